@@ -1,0 +1,56 @@
+# Kerla lane
+
+VENV := build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export PDK_ROOT ?= /opt/pdk
+export MPLBACKEND := Agg
+
+CONFIG := signoff/kerla.toml
+CORNER ?= tt
+
+.PHONY: setup lane blocks bench test signoff pending channel plots clean
+
+# Install the Python packages
+setup: $(VENV)/bin/python
+
+$(VENV)/bin/python: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --upgrade pip
+	$(VENV)/bin/python -m pip install -q -r requirements.txt
+	touch $@
+
+# Run the main job: the whole transistor lane at one corner
+lane: setup
+	signoff sim $(CONFIG) lane --corner $(CORNER)
+
+# Run the block runs, model and loop at one corner
+blocks: setup
+	signoff sim $(CONFIG) blocks --corner $(CORNER)
+
+# Run any one bench at one corner, e.g. make bench BENCH=pi CORNER=ss_hot
+bench: setup
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Run the tests, then the whole sign-off
+test: setup
+	python3 -m pytest -q tests
+	$(MAKE) --no-print-directory signoff
+
+signoff:
+	@status=0; signoff run $(CONFIG) || status=$$?; \
+	$(MAKE) --no-print-directory pending; exit $$status
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+# Regenerate the channel netlist and its loss plot
+channel: setup
+	python3 channel/fit_channel.py
+
+# Redraw the eye and training plots at the typical corner
+plots: setup
+	python3 -m kerla.lane lane --png
+
+clean:
+	rm -rf build

@@ -1,0 +1,114 @@
+Timing model and loop
+=====================
+
+The model builds the waveform at the latch inputs from one step response per corner. Every
+transition of the bit stream adds a signed copy of the step, and a falling transition is
+delayed by the rise/fall asymmetry, so the asymmetry enters exactly. The source is AC-coupled,
+so the pattern's mean level (including the part that the asymmetry adds) is taken off. The
+functions are in ``kerla/model.py`` and ``kerla/loop.py``.
+
+Eye and margin
+--------------
+
+``model.eye`` computes the periodic PRBS7 waveform on a 256-point-per-UI grid, so each of the
+127 bit positions is seen with its whole history, and folds the zero crossings on one UI.
+The width is the largest gap between folded crossings and the centre is the middle of that gap.
+The height is the inner opening at the centre. Timing comes from the linear step. Where the
+settled linear level (half the step's final value) exceeds ``swing_v``, the height is scaled
+by ``swing_v`` over that level.
+
+``model.statistical_eye`` takes the crossing of every PRBS7 transition at the latch threshold
+and widens it by Gaussian random jitter and by a uniform window the width of the latch
+aperture. Each transition can corrupt the sample before it and the sample after it, and the
+error rate is counted per bit. The opening is the range of sampling phase where the rate is at
+or below the target. ``model.margin`` takes that opening with the threshold at +offset and at
+-offset, keeps the smaller, and subtracts the wander. A transition that has no crossing within
+half a UI of its nominal time closes the eye.
+
+``model.crossing_times`` gives the crossing of each edge pattern relative to the mean crossing
+of its direction. The pattern index is the one that the logic's mask register uses.
+
+=====  ==========================================================
+Bit    Meaning for the edge between b[n] and b[n+1]
+=====  ==========================================================
+3      b[n-2]
+2      b[n-1]
+1      b[n+2]
+0      b[n+3]
+=====  ==========================================================
+
+Loop
+----
+
+``loop.run`` samples one 128-bit word at a time. The data samplers sit at the interpolator's
+phase for the current code, and the edge samplers at the phase of the code plus 16. Each
+sample gets 0.015 UI rms of seeded Gaussian jitter and is decided against the latch offset. A
+positive ``ppm`` means that the sampling clock runs fast against the data, so the samples drift
+earlier and the code advances to follow. The post-processed detector counts early and late
+decisions on enabled rising edges only, and the word's vote is the sign of the count. The
+plain detector counts every edge. The ``mask`` and ``edge_trim`` arguments stand for the
+logic's mask and edge trim registers. A trim of -1 moves the data samplers one code later
+against the locked edge samplers.
+
+The loop filter adds ``Kp v + f`` to the phase accumulator and ``Ki v`` to the integral ``f``.
+The code is the accumulator's integer part. Every word moves the accumulator by at most one
+code, and the proportional gain is cut to ``1 - |f|`` where that is smaller than the gear's
+gain, so that both vote directions stay inside the one-code step.
+
+The lock detector counts words. It clears the count on a run of more than 12 equal votes and
+holds it at zero until the votes reverse. Lock is declared when the count reaches 32 and the
+vote sum over the last 32 words is within 16. The loop then enters the tracking gear.
+
+=======================  ================  ===============================
+Parameter                Value             Note
+=======================  ================  ===============================
+Kp, acquisition gear     1 code/word
+Kp, tracking gear        1/16 code/word
+Ki                       1/1024
+Integral range           ±4.5 codes/word   about ±1100 ppm
+Vote latency             2 words           samples of word n set code n + 2
+Lock window              32 words
+Slewing run              12 words
+Frequency check          8192 words        integral settles within 2500
+Settling before record   256 words
+=======================  ================  ===============================
+
+The logic's loop filter and lock detector must follow these rules, or the model's lock times
+and wander will not apply to it.
+
+``loop.lock_time_us`` runs the frequency check once, locks, and finds the locked code from a
+short tracking run. It then restarts the acquisition gear from each of the 64 codes at that
+same moment with the integral kept, and returns the worst time to lock at 8 ns a word.
+
+Design failures
+---------------
+
+Acquisition gear winds up the integral at 200 ppm
+   At +200 ppm the integral holds 0.82 codes a word. With a proportional step of one code, a
+   late vote asks for 1.82 codes, which the one-code limit cuts to 1, while an early vote moves
+   -0.18. The votes could then balance only with five late votes to one early, so the integral
+   ran on to 1.17 codes a word and the loop never locked in 4096 words. Cutting the
+   proportional gain to ``1 - |f|`` keeps both directions equal (±0.18 codes a word against
+   the data at 200 ppm), and the integral settles to the offset within 1 ppm. Acquisition is
+   slower at the offset, and the worst lock takes about 160 words (1.3 µs).
+
+Lock declared while slewing
+   A lock detector that cleared its count when one run of votes had moved the phase by more
+   than a few codes declared lock at +200 ppm from start codes that were still slewing,
+   because a slew of 0.18 codes a word needs 30 words to move 6 codes. Runs are now counted in
+   words, and the count stays clear until the votes reverse, so no slewing word counts towards
+   lock. Lock from the locked code plus 16 then takes 18 words longer than from the locked code
+   at 0 ppm and about 100 words longer at 200 ppm.
+
+Rising crossings split by intersymbol interference
+   On a synthetic step with a 25 ps rise, a 60 ps pole and 450 ps of delay (PRBS7 eye
+   0.56 UI), the rising crossings fall into four clusters by the two bits ahead of the edge, at
+   -0.19, -0.08, +0.09 and +0.18 UI from their mean, and every pattern is within the 0.25 UI
+   limit. Between -0.08 and +0.09 UI the early and late decisions cancel, and the mean vote
+   stays near -0.13 over 0.1 UI of phase, so the post-processed loop has no gain there. At
+   +200 ppm and 0.1 UI asymmetry it wandered 0.22 UI over 10^6 bits, against 0.10 UI for
+   the plain loop, whose falling crossings fill the gap. The default mask is kept. With the
+   mask set to one cluster (patterns 4 to 7) and an edge trim of -3 codes, the same run
+   wandered 0.085 UI with the mean phase 0.011 UI from the eye centre. You should therefore
+   read the rising crossing table of each corner before you set the mask, and set the trim
+   with it.

@@ -1,0 +1,139 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it and who were given only
+the requirements and the plan. They worked concrete cases through it and reported the faults that they
+could show. A second reading of the plan and the specification added the cases R1 to R5, which were found
+by reading alone and are checked here by the shortest run that shows them.
+
+Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where the
+covering part is not built yet, the row says so, and the item stands on the pending list
+(signoff/pending).
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR1
+     - A binary-to-thermometer decode changes 15 unit lines and both signs at a quadrant boundary, and
+       skewed lines leave transient weights up to 0.48 UI away, so CKD jumps or the divider skips.
+     - high
+     - One steering bit per unit cell in Johnson order (kerla/pi_decode.py), so each event moves one line,
+       and a sign changes only while its pair carries no cell.
+     - The pi bench steps the code across 15/16, 31/32, 47/48 and 63/0 both ways with 100 ps of skew on
+       the lines and prints boundary_step_ps (row pi_boundary). The ck4 skip check needs clkdiv in the
+       same bench and is pending.
+   * - DR2
+     - refclk sampled in ck125 aliases, and a pass band of exactly 200 ppm rejects inputs on the limit.
+     - high
+     - Count refclk in its own domain, cross a Gray count, window of 2^16 cycles, pass within 250 ppm.
+     - The logic bench with refclk on an incommensurate period. The logic is not built yet (pending).
+   * - DR3
+     - One 4 GHz phase cannot capture four streams that change 31.25 ps apart.
+     - high
+     - The latch bank retimes E0, D1 and E1 onto CKD's rising edge. Every capture window of the retiming
+       chains is at least 0.5 UI wide (circuits/latch_bank.spice).
+     - The timing bench (latch_bank, clkdiv and four demux4) prints the setup and hold slack of each stream
+       at the first demux latch at every corner (rows timing_setup and timing_hold, at least 25 ps).
+   * - DR4
+     - A follower ahead of a stacked latch leaves 0.275 V for the clock pair and tail at ss_cold, and a
+       follower-fed pair sees Vce above the model's 1.6 V.
+     - high
+     - Samplers and demultiplexer latches are driven at collector level, followers only ahead of single
+       pairs with a collector resistor, level shifts sized for ff_cold and ss_cold.
+     - Every CML block's bench prints vce_max_v, mos_max_v and tail_min_v from kerla/stress.py at every
+       corner, held by the project's rows (at most 1.6 V, tails at least 0.3 V).
+   * - DR5
+     - The frequency check outlasts every start code, so the lock-time row would time only the window.
+     - high
+     - A forced start code is loaded into the phase accumulator on entry to phase lock, keeping the
+       integral and setting the acquisition gear.
+     - The blocks bench times lock from each of the 64 forced codes (lock_time_us), and tests/test_loop.py
+       checks that lock from the locked code plus 16 takes at least 16 words longer. The RTL register is
+       not built yet (pending).
+   * - DR6
+     - A source that starts on its first bit charges the 100 nF coupling capacitors to the 1 level, and the
+       eye closes on one side.
+     - high
+     - The bench source sits at its differential mean through the operating point and the lead-in.
+     - The lane bench prints pad_mean_pct over the compared bits (row pad_mean, at most 2 %).
+       tests/test_lane.py runs a source that starts on a 1 and shows the offset.
+   * - DR7
+     - ESD capacitance falls at the cold corners, so a pad sized to 200 fF at tt reads about 198 fF there.
+     - high
+     - The pad load is sized so that the least value over the four corners is at least 200 fF.
+     - The termination bench at every corner (row pad_capacitance).
+   * - DR8
+     - A 1:8 stage at 2 GHz has no margin in sg13g2_dfrbp_1, and a binary counter's carry takes 0.6 ns.
+     - high
+     - deser8 samples on both edges of a 1 GHz clock into two 4-deep shift registers with Johnson dividers.
+     - The deser bench at every corner. deser8 is not built yet (pending).
+   * - DR9
+     - The hand-off from cml2cmos into deser8 has no bench, and the wrong clock polarity crosses the next
+       transition at ss_hot.
+     - medium
+     - The clock edge into deser8 is chosen so that the first rank samples mid-bit (see R2).
+     - The deser bench fed through real cml2cmos cells. Not built yet (pending).
+   * - DR10
+     - The wander budget left out the hold drift at 200 ppm and the interpolator INL.
+     - medium
+     - Unit cells sized for equal phase steps, an eye-width design target of 0.6 UI at the slow corners,
+       and the timing budget written term by term.
+     - The blocks bench prints wander and margin with both signs of offset and asymmetry, and
+       tests/test_loop.py runs a synthetic arctangent interpolator whose wander is known.
+   * - DR11
+     - The energy budget left out level shifters, followers and the retiming latches.
+     - medium
+     - The budget was itemised again, 9.8 pJ/bit against the 12 pJ/bit limit.
+     - The lane bench prints energy_pj_per_bit and each block's current against its line at tt.
+
+Cases of the second reading
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - D0 leaves the latch bank 2 UI ahead of the other three streams, so a natural bit map scrambles the
+       data and pairs edges with the wrong bits.
+     - high
+     - The slot order is E0, D1, E1, D0, kept in one map (kerla/bitmap.py) that every bench uses.
+     - The lane bench maps its sixteen streams through kerla/bitmap.py and compares data and edges with
+       the bits sent. The replay through deser8 and word_1to2 waits for the logic (pending).
+   * - R2
+     - Inverting ck1g swaps its edges but cannot move deser8's sampling instants.
+     - high
+     - The rule for deser8: select the ck2 edge that clocks the last divider, not ck1g's polarity, and
+       drive the deser bench with the ck1g-to-data delay measured in the lane at the same corner.
+     - deser8 and its bench are not built yet (pending).
+   * - R3
+     - The edge samples are never checked on transistors, although they feed the detector.
+     - high
+     - In every lane run each edge sample that lies between two equal data bits is compared with them.
+     - The lane bench adds edge mismatches to bit_errors (kerla.measure.edge_check).
+   * - R4
+     - Nothing checks the RTL's steering decode against the interpolator over all 64 codes.
+     - high
+     - The pi bench takes its vectors from the decode, today kerla/pi_decode.py.
+     - The pi bench drives its lines from kerla/pi_decode.py. Dumping the vectors from the RTL's
+       pi_decode in Icarus waits for the logic (pending).
+   * - R5
+     - Only one sign of rise/fall asymmetry is run, which can hide a phase offset above the limit.
+     - medium
+     - Row 4 is run with the falling edge slowed and again with the rising edge slowed, at both signs of
+       the frequency offset.
+     - The blocks bench prints the worst absolute offset and wander of the four runs.

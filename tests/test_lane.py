@@ -1,0 +1,190 @@
+# Lane bench arithmetic and the coupling-capacitor start
+
+import os
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from kerla import lane, prbs
+
+ROOT = Path(__file__).resolve().parents[1]
+MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/models")
+UI = lane.UI
+
+
+def level_at(points, t):
+    times, values = zip(*points)
+    return np.interp(t, times, values)
+
+
+def mid_crossings(points, level=0.0):
+    times, values = (np.array(column, dtype=float) for column in zip(*points))
+    found = []
+    for k in range(len(times) - 1):
+        a, b = values[k] - level, values[k + 1] - level
+        if a * b < 0:
+            found.append((times[k] + a / (a - b) * (times[k + 1] - times[k]), b > a))
+    return found
+
+
+def test_source_edges_on_bit_boundaries():
+    print("source edges cross mid-level on n x UI, and the rest level is the bits' mean")
+    bits = np.array([1, 1, 0, 1, 0, 0, 0, 1])
+    points, rest = lane.source_points(bits, 10 * UI)
+    assert rest == pytest.approx(0.4 * (2 * bits.mean() - 1))
+    assert level_at(points, 0.0) == pytest.approx(rest)
+    assert level_at(points, 5 * UI) == pytest.approx(rest)
+    for n, bit in enumerate(bits):
+        assert level_at(points, (10 + n + 0.5) * UI) == pytest.approx(0.4 if bit else -0.4)
+    boundaries = [t / UI - 10 for t, _ in mid_crossings(points)]
+    assert np.allclose(boundaries, [2, 3, 4, 7])
+
+
+def test_source_asymmetry_moves_falling_crossings_only():
+    print("0.1 UI asymmetry delays each falling mid-crossing by 0.1 UI")
+    bits = [1, 0, 1, 0, 1]
+    points, _ = lane.source_points(bits, 0.0, rest=0.4, asym_ui=0.1)
+    found = mid_crossings(points)
+    rising = [t / UI for t, up in found if up]
+    falling = [t / UI for t, up in found if not up]
+    assert np.allclose(rising, [2, 4])
+    assert np.allclose(falling, [1.1, 3.1])
+
+
+def test_clock_crossing_phase():
+    print("a bench clock's rising differential crossing lands where asked, mod 125 ps")
+    for crossing in (0.0, lane.CLOCK_PERIOD / 4, 100e-12):
+        text = lane.clock_lines("ck", "a", "b", crossing, 2.3, 2.1)
+        fields = text.split("\n")[0].split("pulse(")[1].rstrip(")").split()
+        delay, rise = float(fields[2]), float(fields[3])
+        error = (delay + rise / 2 - crossing + lane.CLOCK_PERIOD / 2) % lane.CLOCK_PERIOD - lane.CLOCK_PERIOD / 2
+        assert error == pytest.approx(0.0, abs=1e-16)
+        assert fields[0] == "2.1" and fields[1] == "2.3"
+
+
+def test_unwrap_phase():
+    print("a phase curve that wraps at 125 ps is unwrapped to a rising one")
+    phase = (np.arange(64) * 125 / 64 + 100.0) % 125
+    unwrapped = lane.unwrap_ps(phase)
+    assert np.allclose(np.diff(unwrapped), 125 / 64)
+    assert unwrapped[0] == pytest.approx(100.0)
+
+
+def test_threshold_counts_and_brackets():
+    print("sampling threshold from decisions, both ends, and a disorder")
+    offsets = np.arange(9) * 1e-12
+    assert lane.threshold(offsets, [1, 1, 1, 0, 0, 0, 0, 0, 0]) == pytest.approx(2.5e-12)
+    assert lane.threshold(offsets[::-1], [0, 0, 0, 0, 0, 0, 1, 1, 1]) == pytest.approx(2.5e-12)
+    assert lane.threshold(offsets, [1, 1, 1, 1, 1, 1, 0, 1, 0]) == pytest.approx(6.5e-12)
+    assert lane.threshold(offsets, [1] * 9) == np.inf
+    assert lane.threshold(offsets, [0] * 9) == -np.inf
+    with pytest.raises(RuntimeError):
+        lane.threshold(offsets, [0, 1, 1, 1, 0, 0, 0, 0, 0])
+
+
+def test_width_error_and_mean():
+    print("model error against transistors, and a time-weighted mean")
+    assert lane.width_error_pct(0.6, 0.5) == pytest.approx(20.0)
+    assert lane.width_error_pct(0.4, 0.5) == pytest.approx(20.0)
+    assert lane.width_error_pct(0.5, 0.6) == pytest.approx(100 / 6)
+    with pytest.raises(RuntimeError):
+        lane.width_error_pct(0.5, 0.0)
+    t = np.array([0.0, 1.0, 2.0, 4.0])
+    v = np.array([0.0, 2.0, 2.0, 0.0])
+    assert lane.mean_over(t, v, 0.0, 4.0) == pytest.approx(5.0 / 4.0)
+    assert lane.mean_over(t, v, 1.0, 2.0) == pytest.approx(2.0)
+
+
+def sample_run(sent, keep, junk=37, seed=2):
+    """Recovered data and edges as an error-free lane would give them: junk bits from the lead-in,
+    then the first keep sent bits, with each edge sample equal to the bit before or after it."""
+    rng = np.random.default_rng(seed)
+    data = np.concatenate([rng.integers(0, 2, junk), sent[:keep]]).astype(np.uint8)
+    edge = np.where(rng.integers(0, 2, data.size - 1) > 0, data[:-1], data[1:]).astype(np.uint8)
+    times = np.arange(data.size) * UI
+    return data, edge, times
+
+
+def test_compare_bits_error_free_and_counted():
+    print("alignment finds the lag, counts data errors and edge mismatches separately")
+    sent = prbs.prbs7(266)
+    data, edge, times = sample_run(sent, keep=258)
+    found = lane.compare_bits(sent, data, edge, times, 60 * UI)
+    assert found["errors"] == 0 and found["edge_mismatches"] == 0
+    assert found["shift"] == 0
+    assert found["compared"] == 258
+    assert found["edges_checked"] > 100
+
+    # one data error, then one edge between equal bits flipped
+    broken = data.copy()
+    broken[150] ^= 1
+    assert lane.compare_bits(sent, broken, edge, times, 60 * UI)["errors"] == 1
+    steady = np.nonzero(data[100:-1] == data[101:])[0][0] + 100
+    wrong = edge.copy()
+    wrong[steady] ^= 1
+    found = lane.compare_bits(sent, data, wrong, times, 60 * UI)
+    assert found["errors"] == 0 and found["edge_mismatches"] == 1
+
+
+def test_compare_bits_rejects_unrelated_data():
+    print("data that is not the PRBS must raise, not pass")
+    sent = prbs.prbs7(266)
+    noise = np.random.default_rng(5).integers(0, 2, 300).astype(np.uint8)
+    with pytest.raises(RuntimeError):
+        lane.compare_bits(sent, noise, noise[:-1], np.arange(300) * UI, 60 * UI)
+
+
+def typical_header(folder):
+    lines = [f".lib {MODELS}/cornerMOSlv.lib mos_tt", f".lib {MODELS}/cornerRES.lib res_typ",
+             f".lib {MODELS}/cornerCAP.lib cap_typ", f".lib {MODELS}/cornerHBT.lib hbt_typ",
+             f".lib {MODELS}/cornerDIO.lib dio_tt", ".option seed=1 reltol=1e-4", ".temp 25",
+             ".param vdd=1.2", ".param vcc=2.5"]
+    path = Path(folder) / "header.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def pad_offset_pct(folder, rest):
+    """Mean differential pad voltage over one PRBS7 period, as a share of the 400 mV swing."""
+    bench = lane.Bench(ROOT, folder, typical_header(folder), ROOT / "circuits/rx_term.spice", "tt", 2.5, 1.2)
+    sent = prbs.prbs7(127)
+    t0 = 20 * UI
+    points, _ = lane.source_points(sent, t0, rest=rest)
+    body = "\n".join(["vvcc vcc 0 {vcc}", lane.data_source("src", "tx_p", "tx_n", points),
+                      "xch tx_p tx_n pad_p pad_n channel", "xterm pad_p pad_n vcc 0 rx_term"])
+    stop = t0 + 128 * UI + 1e-9
+    vectors = bench.simulate("dr6", "coupling capacitor start", body, ["v(pad_p)", "v(pad_n)"],
+                             f"tran 2p {stop:.6e}", channel=True, lane=False)
+    from kerla import measure
+    start = t0 + 0.6e-9
+    return measure.pad_mean_pct(vectors["time"], vectors["pad_p"] - vectors["pad_n"], start, start + 127 * UI, 0.4)
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None or not MODELS.is_dir(), reason="needs ngspice and the kit")
+def test_source_starting_on_a_one_offsets_the_pads(tmp_path):
+    print("DR6: a source resting on its first bit charges the coupling capacitors to the 1 level")
+    first = 0.4
+    offset = pad_offset_pct(tmp_path / "first", first)
+    print(f"pad mean {offset:.2f} % with the source resting on its first bit")
+    assert offset > 20.0
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None or not MODELS.is_dir(), reason="needs ngspice and the kit")
+def test_source_resting_at_its_mean_keeps_the_pads_centred(tmp_path):
+    print("DR6: a source resting at its mean keeps the pad mean under 2 % of the swing")
+    offset = pad_offset_pct(tmp_path / "mean", None)
+    print(f"pad mean {offset:.2f} % with the source resting at its mean")
+    assert offset < 2.0
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
+def test_read_raw_round_trip(tmp_path):
+    print("binary raw file read back: a divider's node and its source current")
+    (tmp_path / "rc.sp").write_text("* divider\nv1 a 0 pwl(0 0 1n 1)\nr1 a b 1k\nr2 b 0 3k\n.save v(b) i(v1)\n"
+                                    ".control\nset filetype=binary\ntran 0.1n 1n\nwrite rc.raw\n.endc\n.end\n")
+    lane.run_ngspice(tmp_path, "rc.sp", tmp_path / "rc.log")
+    vectors = lane.read_raw(tmp_path / "rc.raw")
+    assert np.allclose(vectors["b"], 0.75 * vectors["time"] / 1e-9, atol=1e-9)
+    assert np.allclose(vectors["i(v1)"], -vectors["time"] / 1e-9 / 4000, atol=1e-12)

@@ -1,0 +1,166 @@
+# Loop tests
+
+import numpy as np
+import pytest
+
+from kerla import loop, model
+
+QUICK = dict(frequency_words=2500)
+
+
+def report(name, **figures):
+    print(name, " ".join("%s=%.4g" % item for item in figures.items()))
+
+
+def vote_at(blocks, phase_ui, detector="post", asym_ui=0.0, words=4):
+    """Vote sum with the data samples forced to one phase in the eye frame."""
+    lane = loop.Lane(blocks, 0.0, asym_ui, words + 2, seed=5, pattern="prbs7")
+    phases = np.array([lane.relative_phase(0, code)[0] for code in range(model.CODES)])
+    code = int(np.argmin(np.abs((phases - phase_ui + 0.5) % 1.0 - 0.5)))
+    mask = np.ones(16, dtype=bool)
+    data_history = np.zeros(5, dtype=np.int8)
+    edge_history = np.zeros(3, dtype=np.int8)
+    total = 0
+    for word in range(words):
+        data, edges = lane.sample(word, code)
+        if word:
+            total += loop.word_vote(np.concatenate([data_history, data]),
+                                    np.concatenate([edge_history, edges[:-3]]), detector, mask)
+        data_history, edge_history = data[-5:], edges[-3:]
+    return total
+
+
+# detector signs
+
+def test_early_samples_vote_later():
+    blocks = model.synthetic()
+    center = model.eye(blocks)["center_ui"]
+    for detector in ("post", "plain"):
+        early = vote_at(blocks, center - 0.15, detector)
+        late = vote_at(blocks, center + 0.15, detector)
+        report(detector, early=early, late=late)
+        assert early > 20
+        assert late < -20
+
+
+def test_later_code_samples_later():
+    lane = loop.Lane(model.synthetic(), 0.0, 0.0, 4, seed=1)
+    first = lane.relative_phase(0, 10)[0]
+    assert abs(lane.relative_phase(0, 11)[0] - first - 1 / 32) < 1e-9
+    assert abs(lane.relative_phase(0, 10 + model.CODES)[0] - first - 2.0) < 1e-9
+
+
+def test_post_detector_ignores_falling_edges_and_masked_patterns():
+    data = np.array([0, 0, 1, 1, 0, 0, 1, 1, 0, 0, 0, 0, 1, 1], dtype=np.int8)
+    early = data[2:-3].copy()
+    everything = np.ones(16, dtype=bool)
+    plain = loop.word_vote(data, early, "plain", everything)
+    post = loop.word_vote(data, early, "post", everything)
+    rising = np.count_nonzero((data[2:-3] == 0) & (data[3:-2] == 1))
+    falling = np.count_nonzero((data[2:-3] == 1) & (data[3:-2] == 0))
+    assert post == rising and plain == rising + falling
+    assert loop.word_vote(data, early, "post", np.zeros(16, dtype=bool)) == 0
+    with pytest.raises(ValueError):
+        loop.word_vote(data, early, "hogge", everything)
+
+
+def test_default_mask_drops_patterns_beyond_limit():
+    blocks = model.synthetic(rise_ps=1.0, tau_ps=70.0, dt_ps=0.1)
+    rising = model.crossing_times(blocks)["rising"]
+    mask = loop.default_mask(blocks)
+    report("mask", enabled=mask.sum(), worst_ui=np.nanmax(np.abs(rising)))
+    assert np.array_equal(mask, np.nan_to_num(np.abs(rising), nan=1.0) <= 0.25)
+    assert 0 < mask.sum() < 16
+    assert loop.default_mask(model.synthetic()).all()
+
+
+# frequency offset
+
+@pytest.mark.parametrize("ppm", [200, -200])
+def test_frequency_offset_is_tracked_with_the_code(ppm):
+    result = loop.run(model.synthetic(), ppm, 0.0, 20000, 2, **QUICK)
+    codes = np.unwrap(result["codes"][-150:].astype(float), period=model.CODES)
+    rate = (codes[-1] - codes[0]) / (codes.size - 1)
+    expected = ppm * 1e-6 * 128 * 32
+    report("tracking", ppm=ppm, codes_per_word=rate, integral_ppm=result["integral_ppm"])
+    assert abs(rate - expected) < 0.08
+    assert abs(result["integral_ppm"] - ppm) < 15
+    assert result["phase_offset_ui"] < 0.03
+
+
+# lock point and wander
+
+def test_post_detector_locks_on_rising_crossings():
+    blocks = model.synthetic(tau_ps=20.0)
+    asym = 0.1
+    crossings = model.crossing_times(blocks, asym)
+    post = loop.run(blocks, 200, asym, 20000, 3, detector="post", **QUICK)
+    plain = loop.run(blocks, 200, asym, 20000, 3, detector="plain", **QUICK)
+    rising = (crossings["rising_mean_ui"] + 0.5) % 1.0
+    falling = (crossings["falling_mean_ui"] + 0.5) % 1.0
+    report("lock point", post=post["phase_mean_ui"], plain=plain["phase_mean_ui"], rising=rising, falling=falling)
+    assert abs((post["phase_mean_ui"] - rising + 0.5) % 1.0 - 0.5) < 0.015
+    assert abs(post["phase_offset_ui"] - asym / 2) < 0.02
+    assert plain["phase_offset_ui"] < 0.03
+
+
+def test_interpolator_inl_adds_to_wander():
+    inl_ui = model.pi_inl_ps(model.synthetic_pi("atan")) / 62.5
+    wander = {}
+    for curve in ("linear", "atan"):
+        blocks = model.synthetic(pi=curve)
+        wander[curve] = loop.run(blocks, 200, 0.0, 30000, 4, **QUICK)["wander_pp_ui"]
+    growth = wander["atan"] - wander["linear"]
+    report("inl", linear_ui=wander["linear"], atan_ui=wander["atan"], inl_ui=inl_ui)
+    assert 0.04 < wander["linear"] < 0.08
+    assert 0.7 * inl_ui < growth < 1.3 * inl_ui
+
+
+def test_edge_trim_moves_the_data_samples():
+    blocks = model.synthetic()
+    base = loop.run(blocks, 200, 0.0, 20000, 8, **QUICK)["phase_mean_ui"]
+    trimmed = loop.run(blocks, 200, 0.0, 20000, 8, edge_trim=-3, **QUICK)["phase_mean_ui"]
+    report("trim", base=base, trimmed=trimmed)
+    assert abs((trimmed - base + 0.5) % 1.0 - 0.5 - 3 / 32) < 0.01
+
+
+def test_run_reports_requested_bits():
+    result = loop.run(model.synthetic(), 0, 0.0, 1000, 1, frequency_words=200)
+    assert result["wander_bits"] == 1000
+    assert 0 <= result["data_code"] < 64
+    assert result["codes"].max() < 64 and result["codes"].min() >= 0
+
+
+def test_run_rejects_bad_arguments():
+    blocks = model.synthetic()
+    with pytest.raises(ValueError):
+        loop.run(blocks, 0, 0.0, 1000, 1, detector="hogge", frequency_words=10)
+    with pytest.raises(ValueError):
+        loop.run(blocks, 0, 0.0, 1000, 1, pattern="prbs15", frequency_words=10)
+    with pytest.raises(ValueError):
+        loop.run(blocks, 0, 0.0, 10, 1)
+    with pytest.raises(ValueError):
+        loop.run(blocks, 0, 0.0, 1000, 1, mask=np.ones(8, dtype=bool), frequency_words=10)
+    with pytest.raises(ValueError):
+        loop.run(blocks, 0, 0.0, 1000, 1, mask=np.ones(16), frequency_words=10)
+
+
+# lock time
+
+def test_lock_from_half_ui_away_takes_sixteen_words_longer():
+    for ppm in (0, 200):
+        locked, words = loop.lock_words(model.synthetic(), ppm, 0.1, 6, start_codes=[0, 16, -16],
+                                        relative=True, **QUICK)
+        report("lock", ppm=ppm, locked=words[0], plus16=words[1], minus16=words[2])
+        assert words[0] >= loop.LOCK_WINDOW_WORDS
+        assert words[1] - words[0] >= 16
+        assert words[2] - words[0] >= 16
+
+
+def test_lock_time_is_worst_start_code():
+    blocks = model.synthetic()
+    _, words = loop.lock_words(blocks, 0, 0.0, 7, frequency_words=300)
+    worst = loop.lock_time_us(blocks, 0, 0.0, 7, frequency_words=300)
+    report("lock time", worst_us=worst, best_words=words.min())
+    assert worst == pytest.approx(words.max() * 8e-3)
+    assert words.max() > words.min()

@@ -1,0 +1,155 @@
+# Interpolator testbench figures
+
+import os
+
+import numpy as np
+import pytest
+
+from kerla import pibench
+from kerla.pibench import (CODES, HOLD, PERIOD, SWEEP_SETTLE, SWEEP_START, BenchError, Schedule, code_figures,
+                           crossings, figures, half_period_change, read_wave, window_phase)
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+LSB = PERIOD / CODES
+
+
+def phases_from_steps(steps, start=30e-12):
+    return (start + np.concatenate([[0.0], np.cumsum(steps)])) % PERIOD
+
+
+def test_uniform_codes():
+    print("checking a uniform curve")
+    found = code_figures(phases_from_steps(np.full(CODES, LSB)))
+    assert found["max_step_ps"] == pytest.approx(1.953125, abs=1e-6)
+    assert found["reversals"] == 0
+    assert found["codes_per_period"] == 64
+    assert found["inl_ps"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("first, second", [(1.5e-12, 0.5e-12), (0.5e-12, 1.5e-12)])
+def test_largest_step_in_either_order(first, second):
+    print(f"checking the worst step with {first:g} then {second:g}")
+    steps = np.full(CODES, LSB)
+    steps[5] += first
+    steps[40] += second
+    steps[50] -= 1e-12
+    steps[51] -= 1e-12
+    found = code_figures(phases_from_steps(steps))
+    assert found["max_step_ps"] == pytest.approx(LSB * 1e12 + 1.5, abs=1e-6)
+    assert found["reversals"] == 0
+
+
+def test_inl_of_a_bump():
+    print("checking INL of a 1 ps bump")
+    steps = np.full(CODES, LSB)
+    steps[5] += 1e-12
+    steps[40] -= 1e-12
+    assert code_figures(phases_from_steps(steps))["inl_ps"] == pytest.approx(0.5, abs=1e-6)
+
+
+def test_reversal_and_wrap_step():
+    print("checking a backward step and the 63 -> 0 step")
+    steps = np.full(CODES, LSB)
+    steps[10] = -0.5e-12
+    steps[11] = 2 * LSB + 0.5e-12
+    found = code_figures(phases_from_steps(steps))
+    assert found["reversals"] == 1
+    steps = np.full(CODES, LSB)
+    steps[63] += 3e-12
+    steps[0] -= 3e-12
+    assert code_figures(phases_from_steps(steps))["max_step_ps"] == pytest.approx(LSB * 1e12 + 3, abs=1e-6)
+
+
+def test_two_periods_and_backward_curve():
+    print("checking codes per period")
+    assert code_figures(phases_from_steps(np.full(CODES, 2 * LSB)))["codes_per_period"] == 32
+    found = code_figures(phases_from_steps(np.full(CODES, -LSB)))
+    assert found["codes_per_period"] == 0
+    assert found["reversals"] == CODES
+
+
+def test_crossings_and_direction():
+    print("checking crossings of a sine")
+    t = np.arange(0, 1e-9, 1e-12)
+    v = np.sin(2 * np.pi * (t - 10e-12) / PERIOD)
+    rises = crossings(t, v, 1)
+    falls = crossings(t, v, -1)
+    assert rises[0] == pytest.approx(10e-12, abs=0.02e-12)
+    assert falls[0] == pytest.approx(10e-12 + PERIOD / 2, abs=0.02e-12)
+
+
+def test_window_phase_wraps():
+    print("checking phase across the period wrap")
+    reference = np.arange(0, 2e-9, PERIOD)
+    clock = reference + PERIOD - 0.2e-12
+    clock[5] = reference[5] + 0.3e-12 + PERIOD
+    phase = window_phase(clock, reference, 0.2e-9, 1.5e-9)
+    assert min(phase, PERIOD - phase) < 0.2e-12
+
+
+def test_half_period_change_both_kinds():
+    print("checking half-period change of rising and falling kinds")
+    for kind in (1, -1):
+        times = np.arange(0, 40) * PERIOD / 2
+        directions = np.where(np.arange(40) % 2 == 0, 1, -1)
+        stretch = times.copy()
+        first = 20 if directions[20] == kind else 21
+        stretch[first + 1:] += 3e-12
+        change = half_period_change(stretch, directions, (0, 8 * PERIOD), (9 * PERIOD, 20 * PERIOD))
+        assert change == pytest.approx(3e-12, abs=1e-15)
+
+
+def synthetic_wave(bump=2e-12):
+    schedule = Schedule()
+    t = np.arange(0, pibench.STOP, 0.5e-12)
+    window = np.clip(np.floor((t - SWEEP_START - SWEEP_SETTLE) / HOLD), 0, CODES)
+    phase = np.where(t >= SWEEP_START, window * PERIOD / CODES, 0.0) + 30e-12
+    # One smooth phase bump inside the second boundary test
+    _, _, _, check_from, _ = schedule.tests[1]
+    ramp = np.clip((t - check_from - 3 * PERIOD) / 20e-12, 0, 1) - np.clip((t - check_from - 8 * PERIOD) / 20e-12, 0, 1)
+    data = np.sin(2 * np.pi * (t - phase - bump * ramp) / PERIOD)
+    edge = np.sin(2 * np.pi * (t - phase - 16 * PERIOD / CODES) / PERIOD)
+    return schedule, {"time": t, "vd": data, "ve": edge, "vi": np.sin(2 * np.pi * t / PERIOD),
+                      "ivcc": np.full(t.size, 9e-3), "vib": np.full(t.size, 0.8)}
+
+
+def test_figures_of_a_known_wave():
+    print("checking every figure on a synthetic interpolator")
+    schedule, wave = synthetic_wave()
+    found = figures(wave, schedule)
+    assert found["max_step_ps"] == pytest.approx(1.953, abs=0.02)
+    assert found["max_step_e_ps"] == pytest.approx(1.953, abs=0.02)
+    assert found["reversals"] == 0 and found["reversals_e"] == 0
+    assert found["codes_per_period"] == 64 and found["codes_per_period_e"] == 64
+    assert found["inl_ps"] < 0.02
+    assert found["boundary_step_ps"] == pytest.approx(2.0, abs=0.05)
+    assert found["ckd_phase0_ps"] == pytest.approx(30.0, abs=0.02)
+    assert found["vcc_ma"] == pytest.approx(9.0)
+
+
+def test_garbled_inputs_raise(tmp_path):
+    print("checking missing and garbled inputs")
+    with pytest.raises(BenchError):
+        read_wave(str(tmp_path / "missing.txt"))
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("time vd ve\n1 2 x\n")
+    with pytest.raises(BenchError):
+        read_wave(str(garbled))
+    short = tmp_path / "short.txt"
+    short.write_text("time vd\n" + "".join(f"{n} nan\n" for n in range(200)))
+    with pytest.raises(BenchError):
+        read_wave(str(short))
+    with pytest.raises(BenchError):
+        code_figures(np.zeros(10))
+    with pytest.raises(BenchError):
+        window_phase(np.array([]), np.arange(10) * PERIOD, 0, 1e-9)
+    schedule, wave = synthetic_wave()
+    wave["vd"] = np.ones_like(wave["vd"])
+    with pytest.raises(BenchError):
+        figures(wave, schedule)
+
+
+def test_deck_follows_the_schedule():
+    print("checking benches/pi.spice against its generator")
+    with open(os.path.join(ROOT, "benches", "pi.spice")) as handle:
+        assert handle.read() == pibench.deck_text()
