@@ -48,9 +48,12 @@ pending:
 channel: setup
 	python3 channel/fit_channel.py
 
-# Redraw the eye and training plots at the typical corner
+# Redraw the eye and training plots from a lane run at the typical corner
+LANE_RUN := build/signoff/kerla.sim.lane/spec/lane/tt
 plots: setup
-	python3 -m kerla.lane lane --png
+	signoff sim $(CONFIG) lane --corner tt
+	cp $(LANE_RUN)/eye_tt.png doc/eye_tt.png
+	cp $(LANE_RUN)/training_tt.png doc/training_tt.png
 
 clean:
 	rm -rf build

@@ -1,5 +1,153 @@
 Phase interpolator: 64 static codes and quadrant steps with skewed lines
 
+* Start the switch gates at their logic levels. From an all-zero guess every
+* driver output floats on the first iteration, the switches then push the
+* emitter and tail nodes far off, and the HBT self-heating goes to NaN.
+.nodeset v(xdut.xdata.xc0.sd)={vdd}
+.nodeset v(xdut.xdata.xc0.sb)=0
+.nodeset v(xdut.xdata.xc0.s1)=0
+.nodeset v(xdut.xdata.xc0.sq)={vdd}
+.nodeset v(xdut.xdata.xc1.sd)={vdd}
+.nodeset v(xdut.xdata.xc1.sb)=0
+.nodeset v(xdut.xdata.xc1.s1)=0
+.nodeset v(xdut.xdata.xc1.sq)={vdd}
+.nodeset v(xdut.xdata.xc2.sd)={vdd}
+.nodeset v(xdut.xdata.xc2.sb)=0
+.nodeset v(xdut.xdata.xc2.s1)=0
+.nodeset v(xdut.xdata.xc2.sq)={vdd}
+.nodeset v(xdut.xdata.xc3.sd)={vdd}
+.nodeset v(xdut.xdata.xc3.sb)=0
+.nodeset v(xdut.xdata.xc3.s1)=0
+.nodeset v(xdut.xdata.xc3.sq)={vdd}
+.nodeset v(xdut.xdata.xc4.sd)={vdd}
+.nodeset v(xdut.xdata.xc4.sb)=0
+.nodeset v(xdut.xdata.xc4.s1)=0
+.nodeset v(xdut.xdata.xc4.sq)={vdd}
+.nodeset v(xdut.xdata.xc5.sd)={vdd}
+.nodeset v(xdut.xdata.xc5.sb)=0
+.nodeset v(xdut.xdata.xc5.s1)=0
+.nodeset v(xdut.xdata.xc5.sq)={vdd}
+.nodeset v(xdut.xdata.xc6.sd)={vdd}
+.nodeset v(xdut.xdata.xc6.sb)=0
+.nodeset v(xdut.xdata.xc6.s1)=0
+.nodeset v(xdut.xdata.xc6.sq)={vdd}
+.nodeset v(xdut.xdata.xc7.sd)={vdd}
+.nodeset v(xdut.xdata.xc7.sb)=0
+.nodeset v(xdut.xdata.xc7.s1)=0
+.nodeset v(xdut.xdata.xc7.sq)={vdd}
+.nodeset v(xdut.xdata.xc8.sd)={vdd}
+.nodeset v(xdut.xdata.xc8.sb)=0
+.nodeset v(xdut.xdata.xc8.s1)=0
+.nodeset v(xdut.xdata.xc8.sq)={vdd}
+.nodeset v(xdut.xdata.xc9.sd)={vdd}
+.nodeset v(xdut.xdata.xc9.sb)=0
+.nodeset v(xdut.xdata.xc9.s1)=0
+.nodeset v(xdut.xdata.xc9.sq)={vdd}
+.nodeset v(xdut.xdata.xc10.sd)={vdd}
+.nodeset v(xdut.xdata.xc10.sb)=0
+.nodeset v(xdut.xdata.xc10.s1)=0
+.nodeset v(xdut.xdata.xc10.sq)={vdd}
+.nodeset v(xdut.xdata.xc11.sd)={vdd}
+.nodeset v(xdut.xdata.xc11.sb)=0
+.nodeset v(xdut.xdata.xc11.s1)=0
+.nodeset v(xdut.xdata.xc11.sq)={vdd}
+.nodeset v(xdut.xdata.xc12.sd)={vdd}
+.nodeset v(xdut.xdata.xc12.sb)=0
+.nodeset v(xdut.xdata.xc12.s1)=0
+.nodeset v(xdut.xdata.xc12.sq)={vdd}
+.nodeset v(xdut.xdata.xc13.sd)={vdd}
+.nodeset v(xdut.xdata.xc13.sb)=0
+.nodeset v(xdut.xdata.xc13.s1)=0
+.nodeset v(xdut.xdata.xc13.sq)={vdd}
+.nodeset v(xdut.xdata.xc14.sd)={vdd}
+.nodeset v(xdut.xdata.xc14.sb)=0
+.nodeset v(xdut.xdata.xc14.s1)=0
+.nodeset v(xdut.xdata.xc14.sq)={vdd}
+.nodeset v(xdut.xdata.xc15.sd)=0
+.nodeset v(xdut.xdata.xc15.sb)={vdd}
+.nodeset v(xdut.xdata.xc15.s1)={vdd}
+.nodeset v(xdut.xdata.xc15.sq)=0
+.nodeset v(xdut.xdata.sib)={vdd}
+.nodeset v(xdut.xdata.sit)=0
+.nodeset v(xdut.xdata.xsdi.an)={vdd}
+.nodeset v(xdut.xdata.xsdi.ad)=0
+.nodeset v(xdut.xdata.sqb)={vdd}
+.nodeset v(xdut.xdata.sqt)=0
+.nodeset v(xdut.xdata.xsdq.an)={vdd}
+.nodeset v(xdut.xdata.xsdq.ad)=0
+.nodeset v(xdut.xedge.xc0.sd)=0
+.nodeset v(xdut.xedge.xc0.sb)={vdd}
+.nodeset v(xdut.xedge.xc0.s1)={vdd}
+.nodeset v(xdut.xedge.xc0.sq)=0
+.nodeset v(xdut.xedge.xc1.sd)=0
+.nodeset v(xdut.xedge.xc1.sb)={vdd}
+.nodeset v(xdut.xedge.xc1.s1)={vdd}
+.nodeset v(xdut.xedge.xc1.sq)=0
+.nodeset v(xdut.xedge.xc2.sd)=0
+.nodeset v(xdut.xedge.xc2.sb)={vdd}
+.nodeset v(xdut.xedge.xc2.s1)={vdd}
+.nodeset v(xdut.xedge.xc2.sq)=0
+.nodeset v(xdut.xedge.xc3.sd)=0
+.nodeset v(xdut.xedge.xc3.sb)={vdd}
+.nodeset v(xdut.xedge.xc3.s1)={vdd}
+.nodeset v(xdut.xedge.xc3.sq)=0
+.nodeset v(xdut.xedge.xc4.sd)=0
+.nodeset v(xdut.xedge.xc4.sb)={vdd}
+.nodeset v(xdut.xedge.xc4.s1)={vdd}
+.nodeset v(xdut.xedge.xc4.sq)=0
+.nodeset v(xdut.xedge.xc5.sd)=0
+.nodeset v(xdut.xedge.xc5.sb)={vdd}
+.nodeset v(xdut.xedge.xc5.s1)={vdd}
+.nodeset v(xdut.xedge.xc5.sq)=0
+.nodeset v(xdut.xedge.xc6.sd)=0
+.nodeset v(xdut.xedge.xc6.sb)={vdd}
+.nodeset v(xdut.xedge.xc6.s1)={vdd}
+.nodeset v(xdut.xedge.xc6.sq)=0
+.nodeset v(xdut.xedge.xc7.sd)=0
+.nodeset v(xdut.xedge.xc7.sb)={vdd}
+.nodeset v(xdut.xedge.xc7.s1)={vdd}
+.nodeset v(xdut.xedge.xc7.sq)=0
+.nodeset v(xdut.xedge.xc8.sd)=0
+.nodeset v(xdut.xedge.xc8.sb)={vdd}
+.nodeset v(xdut.xedge.xc8.s1)={vdd}
+.nodeset v(xdut.xedge.xc8.sq)=0
+.nodeset v(xdut.xedge.xc9.sd)=0
+.nodeset v(xdut.xedge.xc9.sb)={vdd}
+.nodeset v(xdut.xedge.xc9.s1)={vdd}
+.nodeset v(xdut.xedge.xc9.sq)=0
+.nodeset v(xdut.xedge.xc10.sd)=0
+.nodeset v(xdut.xedge.xc10.sb)={vdd}
+.nodeset v(xdut.xedge.xc10.s1)={vdd}
+.nodeset v(xdut.xedge.xc10.sq)=0
+.nodeset v(xdut.xedge.xc11.sd)=0
+.nodeset v(xdut.xedge.xc11.sb)={vdd}
+.nodeset v(xdut.xedge.xc11.s1)={vdd}
+.nodeset v(xdut.xedge.xc11.sq)=0
+.nodeset v(xdut.xedge.xc12.sd)=0
+.nodeset v(xdut.xedge.xc12.sb)={vdd}
+.nodeset v(xdut.xedge.xc12.s1)={vdd}
+.nodeset v(xdut.xedge.xc12.sq)=0
+.nodeset v(xdut.xedge.xc13.sd)=0
+.nodeset v(xdut.xedge.xc13.sb)={vdd}
+.nodeset v(xdut.xedge.xc13.s1)={vdd}
+.nodeset v(xdut.xedge.xc13.sq)=0
+.nodeset v(xdut.xedge.xc14.sd)=0
+.nodeset v(xdut.xedge.xc14.sb)={vdd}
+.nodeset v(xdut.xedge.xc14.s1)={vdd}
+.nodeset v(xdut.xedge.xc14.sq)=0
+.nodeset v(xdut.xedge.xc15.sd)={vdd}
+.nodeset v(xdut.xedge.xc15.sb)=0
+.nodeset v(xdut.xedge.xc15.s1)=0
+.nodeset v(xdut.xedge.xc15.sq)={vdd}
+.nodeset v(xdut.xedge.sib)=0
+.nodeset v(xdut.xedge.sit)={vdd}
+.nodeset v(xdut.xedge.xsdi.an)=0
+.nodeset v(xdut.xedge.xsdi.ad)={vdd}
+.nodeset v(xdut.xedge.sqb)={vdd}
+.nodeset v(xdut.xedge.sqt)=0
+.nodeset v(xdut.xedge.xsdq.an)={vdd}
+.nodeset v(xdut.xedge.xsdq.ad)=0
+
 * supplies and bias
 vvcc vcc 0 {vcc}
 vvdd vdd 0 {vdd}

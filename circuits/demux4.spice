@@ -51,7 +51,7 @@ xb3 b2_p b2_n ck_p ck_n early_p early_n nb vcc vss demux4_latch lcm={lcm} lload=
 .ends demux4_split
 
 .subckt demux4 in_p in_n ck4_p ck4_n ck2_p ck2_n o0_p o0_n o1_p o1_n o2_p o2_n o3_p o3_n ibias vcc vss
-* bias reference, 50 uA
+* bias reference, 50 uA; long channel for mirror accuracy
 xmref ibias ibias vss vss sg13_lv_nmos w=1u l=1u
 
 * input buffer, 0.3 mA, 0.2 V swing under a 0.4 V common-mode drop
@@ -65,12 +65,12 @@ xwck2n ck2_n vss cparasitic c=10f
 xwinp inb_p vss cparasitic c=4f
 xwinn inb_n vss cparasitic c=4f
 
-* first stage at 4 GHz, 0.3 mA latches
-xs4 inb_p inb_n ck4_p ck4_n sa_p sa_n sb_p sb_n ibias vcc vss demux4_split lcm=4.92u lload=2.32u wclock=4u wtail=6u
+* first stage at 4 GHz, 0.3 mA latches; 5u clock pairs keep the tails above 0.3 V at ss_cold
+xs4 inb_p inb_n ck4_p ck4_n sa_p sa_n sb_p sb_n ibias vcc vss demux4_split lcm=4.92u lload=2.32u wclock=5u wtail=6u
 
-* second stage at 2 GHz, 0.175 mA latches
-xs2a sa_p sa_n ck2_p ck2_n ap_p ap_n aq_p aq_n ibias vcc vss demux4_split lcm=8.63u lload=4.18u wclock=3u wtail=3.5u
-xs2b sb_p sb_n ck2_p ck2_n bp_p bp_n bq_p bq_n ibias vcc vss demux4_split lcm=8.63u lload=4.18u wclock=3u wtail=3.5u
+* second stage at 2 GHz, 0.16 mA latches
+xs2a sa_p sa_n ck2_p ck2_n ap_p ap_n aq_p aq_n ibias vcc vss demux4_split lcm=8.63u lload=4.18u wclock=3u wtail=3.2u
+xs2b sb_p sb_n ck2_p ck2_n bp_p bp_n bq_p bq_n ibias vcc vss demux4_split lcm=8.63u lload=4.18u wclock=3u wtail=3.2u
 
 * output buffers to collector level, 0.1 mA, 0.19 V swing under a 0.12 V drop
 xo0 bq_p bq_n o0_p o0_n ibias vcc vss demux4_buffer lcm=4.4u lload=7.13u lseries=0.1u wtail=2u

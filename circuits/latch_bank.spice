@@ -34,14 +34,15 @@ xrln vcc out_p vss rppd w=1u l=1.48u
 xqp out_n in_p emit vss npn13G2 Nx=1
 xqn out_p in_n emit vss npn13G2 Nx=1
 
-* series resistor drops the tail drain 0.12 V below the emitters
-xrs emit amp_tail vss rppd w=1u l=0.31u
+* series resistor drops the tail drain 0.2 V below the emitters, for an input up to vcc
+xrs emit amp_tail vss rppd w=1u l=0.7u
 * 0.8 mA tail
 xmtail amp_tail nb vss vss sg13_lv_nmos w=16u l=1u ng=8
 .ends latch_bank_ckamp
 
 * Follower level shifter onto four clock-pair gates
 .subckt latch_bank_shift in_p in_n g_p g_n nb vcc vss
+* followers, smallest device at 0.6 mA
 xqfp vcc in_p f_p vss npn13G2 Nx=1
 xqfn vcc in_n f_n vss npn13G2 Nx=1
 
@@ -60,28 +61,29 @@ xcwn g_n vss cparasitic c=8f
 
 * Output buffer to collector level
 .subckt latch_bank_outbuf in_p in_n out_p out_n nb vcc vss
-* 0.12 V common-mode drop and 0.19 V swing at 0.6 mA
-xrcm vcc top vss rppd w=1u l=0.5u
-xrlp top out_p vss rppd w=1u l=0.97u
-xrln top out_n vss rppd w=1u l=0.97u
+* 0.12 V common-mode drop and 0.19 V swing at 0.45 mA
+xrcm vcc top vss rppd w=1u l=0.77u
+xrlp top out_p vss rppd w=1u l=1.37u
+xrln top out_n vss rppd w=1u l=1.37u
 
-* single-level pair, smallest device at 0.6 mA
+* single-level pair, smallest device at 0.45 mA
 xqp out_n in_p tail vss npn13G2 Nx=1
 xqn out_p in_n tail vss npn13G2 Nx=1
 
-* 0.6 mA tail
-xmtail tail nb vss vss sg13_lv_nmos w=12u l=1u ng=6
+* 0.45 mA tail
+xmtail tail nb vss vss sg13_lv_nmos w=9u l=1u ng=3
 .ends latch_bank_outbuf
 
 .subckt latch_bank d_p d_n ckd_p ckd_n cke_p cke_n q0_p q0_n q1_p q1_n q2_p q2_n q3_p q3_n ibias vcc vss
-* bias reference, 50 uA
+* bias reference, 50 uA; long channel for mirror accuracy, pin near 0.8 V
 xmref ibias ibias vss vss sg13_lv_nmos w=1u l=1u
 
-* data buffer
+* data buffer, isolates the limiter from four samplers
 * 0.2 V swing at 1.2 mA under a 0.3 V common-mode drop
 xrdcm vcc dtop vss rppd w=1u l=0.7u
 xrdlp dtop db_n vss rppd w=1u l=0.38u
 xrdln dtop db_p vss rppd w=1u l=0.38u
+* input pair, smallest device at 1.2 mA
 xqdp db_n d_p demit vss npn13G2 Nx=1
 xqdn db_p d_n demit vss npn13G2 Nx=1
 * series resistor keeps the tail drain under 1.6 V with the input at vcc

@@ -52,10 +52,12 @@ xcf out_p out_n cap_cmim w=5.8u l=5.8u
 + s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 si sq
 + nbias vcc vdd vss
 
-* summing loads, 250 ohm and a 100 ohm common resistor
+* summing loads, 250 ohm and a 50 ohm common resistor
+* The common drop stays small so that the buffer's emitters sit high
+* enough to hold its Vce below 1.6 V at ff_cold.
 xrc1 top sum_p vss rppd w=2u l=1.65u
 xrc2 top sum_n vss rppd w=2u l=1.65u
-xrtop vcc top vss rppd w=4u l=1.27u
+xrtop vcc top vss rppd w=8u l=1.27u
 
 * pairs of both signs for I and Q, one finger each for up to 2 mA
 xqip1 sum_n ii_p eip vss npn13G2 Nx=1
@@ -78,16 +80,16 @@ xbqm eqm vss vss rhigh w=0.5u l=36u
 * sign switches, 2 mA in weak inversion, no wider because itail and
 * qtail must settle within a clock period when the first cell arrives
 xsip eip sib itail vss sg13_lv_nmos w=64u l=0.13u ng=8
-xsim eim si itail vss sg13_lv_nmos w=64u l=0.13u ng=8
+xsim eim sit itail vss sg13_lv_nmos w=64u l=0.13u ng=8
 xsqp eqp sqb qtail vss sg13_lv_nmos w=64u l=0.13u ng=8
-xsqm eqm sq qtail vss sg13_lv_nmos w=64u l=0.13u ng=8
+xsqm eqm sqt qtail vss sg13_lv_nmos w=64u l=0.13u ng=8
 
 * Half-size dummies on the opposite gate cancel the charge that a sign
 * flip kicks into the idle emitter nodes, which the pair would otherwise
 * pass to the output as a glitch of several ps.
-xdip eip si eip vss sg13_lv_nmos w=32u l=0.13u ng=4
+xdip eip sit eip vss sg13_lv_nmos w=32u l=0.13u ng=4
 xdim eim sib eim vss sg13_lv_nmos w=32u l=0.13u ng=4
-xdqp eqp sq eqp vss sg13_lv_nmos w=32u l=0.13u ng=4
+xdqp eqp sqt eqp vss sg13_lv_nmos w=32u l=0.13u ng=4
 xdqm eqm sqb eqm vss sg13_lv_nmos w=32u l=0.13u ng=4
 
 * Keep-alive 25 uA, half the reference, through the selected sign switch.
@@ -96,27 +98,38 @@ xdqm eqm sqb eqm vss sg13_lv_nmos w=32u l=0.13u ng=4
 * current, about 0.5 ps of phase.
 xkai itail nbias vss vss sg13_lv_nmos w=2u l=1u
 xkaq qtail nbias vss vss sg13_lv_nmos w=2u l=1u
-xinvi si sib vdd vss pi_inv
-xinvq sq sqb vdd vss pi_inv
 
-* Unit cells. Widths follow sin/(sin + cos) of 16 equal phase steps, so
-* the end cells carry about 1.8 x the middle ones.
-xc0 s0 itail qtail nbias vdd vss pi_cell wc=4.73u nc=2
-xc1 s1 itail qtail nbias vdd vss pi_cell wc=7.60u nc=4
-xc2 s2 itail qtail nbias vdd vss pi_cell wc=7.71u nc=4
-xc3 s3 itail qtail nbias vdd vss pi_cell wc=8.24u nc=4
-xc4 s4 itail qtail nbias vdd vss pi_cell wc=8.86u nc=4
-xc5 s5 itail qtail nbias vdd vss pi_cell wc=9.78u nc=5
-xc6 s6 itail qtail nbias vdd vss pi_cell wc=10.57u nc=5
-xc7 s7 itail qtail nbias vdd vss pi_cell wc=11.34u nc=6
-xc8 s8 itail qtail nbias vdd vss pi_cell wc=11.94u nc=6
-xc9 s9 itail qtail nbias vdd vss pi_cell wc=12.23u nc=6
-xc10 s10 itail qtail nbias vdd vss pi_cell wc=12.35u nc=6
-xc11 s11 itail qtail nbias vdd vss pi_cell wc=12.10u nc=6
-xc12 s12 itail qtail nbias vdd vss pi_cell wc=11.88u nc=6
-xc13 s13 itail qtail nbias vdd vss pi_cell wc=11.06u nc=6
+* Sign drivers. Both gates of a sign pair move within the same few ps, so
+* that the charge the turning-on switch and its dummy put into the emitter
+* and tail nodes is taken out again by the other two devices. One driver
+* behind the other left the nodes lifted toward 1.67 V.
+xsdi si sib sit vdd vss pi_sign
+xsdq sq sqb sqt vdd vss pi_sign
+
+* Unit cells. Widths were fitted to the simulated phase curve at tt so
+* that every code moves one sixty-fourth of the period. The I and Q
+* signals at the pairs are nearer triangles than sines, so the first cell
+* of a quadrant is the smallest and the middle ones the largest. The sign
+* of a pair flips as soon as its last cell leaves, so the keep-alive's move
+* adds to the last cell's step, and a pair with only tens of uA follows the
+* clock weakly, which makes the first cell count for less. Cell 15 is cut
+* and cell 0 widened to match.
+xc0 s0 itail qtail nbias vdd vss pi_cell wc=5.00u nc=3
+xc1 s1 itail qtail nbias vdd vss pi_cell wc=8.00u nc=4
+xc2 s2 itail qtail nbias vdd vss pi_cell wc=7.94u nc=4
+xc3 s3 itail qtail nbias vdd vss pi_cell wc=8.17u nc=4
+xc4 s4 itail qtail nbias vdd vss pi_cell wc=8.50u nc=4
+xc5 s5 itail qtail nbias vdd vss pi_cell wc=8.97u nc=4
+xc6 s6 itail qtail nbias vdd vss pi_cell wc=9.75u nc=5
+xc7 s7 itail qtail nbias vdd vss pi_cell wc=10.95u nc=5
+xc8 s8 itail qtail nbias vdd vss pi_cell wc=12.08u nc=6
+xc9 s9 itail qtail nbias vdd vss pi_cell wc=12.94u nc=6
+xc10 s10 itail qtail nbias vdd vss pi_cell wc=13.28u nc=7
+xc11 s11 itail qtail nbias vdd vss pi_cell wc=13.05u nc=7
+xc12 s12 itail qtail nbias vdd vss pi_cell wc=12.34u nc=6
+xc13 s13 itail qtail nbias vdd vss pi_cell wc=11.34u nc=6
 xc14 s14 itail qtail nbias vdd vss pi_cell wc=10.07u nc=5
-xc15 s15 itail qtail nbias vdd vss pi_cell wc=9.51u nc=5
+xc15 s15 itail qtail nbias vdd vss pi_cell wc=8.00u nc=4
 
 * output buffer
 * 1.5 mA tail, 30 x the reference
@@ -136,13 +149,62 @@ xrb2 vcc out_n vss rppd w=2u l=1.65u
 xmtail tail nbias vss vss sg13_lv_nmos w={wc} l=1u ng={nc}
 * switches sized for 0.05 V at ss_cold
 xswi itail sb tail vss sg13_lv_nmos w=12u l=0.13u ng=3
-xswq qtail s tail vss sg13_lv_nmos w=12u l=0.13u ng=3
-xinv s sb vdd vss pi_inv
+xswq qtail sq tail vss sg13_lv_nmos w=12u l=0.13u ng=3
+
+* Gate drivers rise fast and fall slowly, so the switch turning on
+* conducts before the other lets go. A gap would starve the tail and pull
+* it below 0.3 V. Both gates see one inverter and one predriver stage,
+* because an extra stage on one side outlasted the slow fall at ss_cold.
+xpass s sd vdd vss pi_pass
+xinv sd sb vdd vss pi_gate
+xbuf s s1 vdd vss pi_inv
+xbufq s1 sq vdd vss pi_gate
 .ends pi_cell
 
-* steering inverter
+* Always-on transmission gate, about one pi_inv delay into a pi_gate
+.subckt pi_pass a y vdd vss
+xmn a vdd y vss sg13_lv_nmos w=0.5u l=0.13u
+xmp a vss y vdd sg13_lv_pmos w=1u l=0.13u
+.ends pi_pass
+
+* plain inverter, one gate load
 .subckt pi_inv a y vdd vss
-* minimum inverter, the switch gates are its only load
 xmp y a vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmn y a vss vss sg13_lv_nmos w=0.5u l=0.13u
 .ends pi_inv
+
+* Switch gate driver, 15 fF load
+.subckt pi_gate a y vdd vss
+* rises in about 15 ps
+xmp y a vdd vdd sg13_lv_pmos w=3u l=0.13u
+* falls in about 90 ps
+xmn y a vss vss sg13_lv_nmos w=0.5u l=0.13u
+.ends pi_gate
+
+* Sign gates with matched edges. The true gate goes through an inverter
+* and the inverted gate through an always-on transmission gate of about the
+* same delay, and a weak cross-coupled pair pulls the two crossings
+* together ahead of the drivers.
+.subckt pi_sign a yb yt vdd vss
+xpre a an vdd vss pi_pre
+* about one predriver delay
+xtgn a vdd ad vss sg13_lv_nmos w=1u l=0.13u
+xtgp a vss ad vdd sg13_lv_pmos w=2u l=0.13u
+xlat1 an ad vdd vss pi_inv
+xlat2 ad an vdd vss pi_inv
+xdrb ad yb vdd vss pi_driver
+xdrt an yt vdd vss pi_driver
+.ends pi_sign
+
+* Predriver, 30 fF load
+.subckt pi_pre a y vdd vss
+xmp y a vdd vdd sg13_lv_pmos w=2u l=0.13u
+xmn y a vss vss sg13_lv_nmos w=1u l=0.13u
+.ends pi_pre
+
+* Sign switch driver, 100 fF load
+.subckt pi_driver a y vdd vss
+* edges near 50 ps, strong enough that the switch overlap cannot lift it past vdd
+xmp y a vdd vdd sg13_lv_pmos w=8u l=0.13u
+xmn y a vss vss sg13_lv_nmos w=4u l=0.13u
+.ends pi_driver

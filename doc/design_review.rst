@@ -119,7 +119,10 @@ Cases of the second reading
      - high
      - The rule for deser8: select the ck2 edge that clocks the last divider, not ck1g's polarity, and
        drive the deser bench with the ck1g-to-data delay measured in the lane at the same corner.
-     - deser8 and its bench are not built yet (pending).
+     - The timing bench prints the delay from ck1 to the demux4 output transitions and back
+       (data_to_ck1_ps, ck1_to_data_ps), 244 to 252.5 ps at every corner, so ck1 lands mid-bit.
+       The lane bench prints ck1g_to_data_ps for the deser bench. deser8 and its bench are not
+       built yet (pending).
    * - R3
      - The edge samples are never checked on transistors, although they feed the detector.
      - high
@@ -136,4 +139,6 @@ Cases of the second reading
      - medium
      - Row 4 is run with the falling edge slowed and again with the rising edge slowed, at both signs of
        the frequency offset.
-     - The blocks bench prints the worst absolute offset and wander of the four runs.
+     - The blocks bench runs the loop at +200 and -200 ppm with +0.1 and -0.1 UI and prints the
+       worst absolute offset and wander of the four runs. A negative asymmetry slows the rising
+       edge of the lane's source.

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kerla import bitmap, loop, measure, model, pi_decode, prbs, streams
+from kerla import bitmap, loop, measure, model, pi_decode, pibench, prbs, streams
 
 UI = 62.5e-12
 CLOCK_PERIOD = 125e-12
@@ -34,7 +34,7 @@ SMALL_STEP = 0.01
 LINEAR_LIMIT = 0.3
 
 # Interpolator run
-PI_SETTLE = 1e-9
+PI_SETTLE = 3e-9
 PI_PERIODS_PER_CODE = 2
 
 # Latch runs
@@ -44,14 +44,17 @@ LATCH_EDGE = 4e-12
 LATCH_START = 0.5e-9
 LATCH_PITCH = 0.7e-12
 OFFSET_RANGE_V = 0.008
+LATCH_ATTEMPTS = 6
 OFFSET_PERIODS = 32
+WARM_PERIODS = 3
 
 # Lane run
 LEAD_IN_UI = 66
 SENT_BITS = 266
 PIPELINE_MARGIN = 2e-9
 ALIGN_BITS = 96
-LANE_STEP = 1e-12
+LANE_STEP = 4e-12
+STEER_AT = 100e-12
 COMPARED_MIN = 254
 PAD_MEAN_LIMIT_PCT = 2.0
 
@@ -61,9 +64,17 @@ BLOCK_NAMES = {"term": "term", "ctle": "ctle", "limamp": "limamp", "pi": "pi", "
 BUDGET_MA = {"term": 0.2, "ctle": 3.5, "limamp": 4.5, "pi": 10.0, "latch": 18.0, "clkdiv": 5.0,
              "demux": 16.0, "c2c": 17 * 0.15, "bias": 0.8, "vdd": 5.0}
 
-# A 1 Tohm shunt on every node; without it the operating point of a clocked latch_bank fails for
-# some data levels, where the HBT self-heating limiter is handed NaN during gmin stepping
-OPTIONS = ".option rshunt=1e12"
+# The HBT self-heating limiter can be handed NaN on the first operating-point iteration, after
+# which gmin and source stepping fail. gmin is raised to 1e-10 S because the interpolator's
+# operating point fails without it. A 1 Tohm shunt on every node is needed by the interpolator
+# decks but breaks some latch sweeps, so a deck whose operating point fails is run again with
+# the next set.
+OPTION_SETS = [".option rshunt=1e12 gmin=1e-10", ".option gmin=1e-10"]
+
+# The whole lane converged with gmin alone at tt and ss_hot after the first set had failed, and
+# a failed try costs minutes, so its deck tries gmin alone first.
+LANE_OPTION_SETS = OPTION_SETS[::-1]
+OPERATING_POINT_FAILED = re.compile(r"Transient op failed|initial timepoint")
 
 KIT_OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 SPICE_ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
@@ -122,17 +133,34 @@ class Bench:
             lines.append(f'.include "{self.root / "channel/channel.spice"}"')
         return "\n".join(lines)
 
-    def simulate(self, name, title, body, saves, analysis, channel=False, lane=True):
+    def simulate(self, name, title, body, saves, analysis, channel=False, lane=True, option_sets=OPTION_SETS):
         """Run one deck in the bench folder and return its saved vectors."""
         raw = self.dir / f"{name}.raw"
         log = self.dir / f"{name}.log"
-        raw.unlink(missing_ok=True)
         saves = " ".join(saves)
-        deck = (f"* Kerla {title}\n{self.includes(channel, lane)}\n{OPTIONS}\n{body}\n.save {saves}\n"
-                f".control\nset filetype=binary\n{analysis}\nwrite {raw.name}\n.endc\n.end\n")
-        (self.dir / f"{name}.sp").write_text(deck)
-        self.cpu[name] = run_ngspice(self.dir, f"{name}.sp", log)
+        self.cpu[name] = 0.0
+        for attempt, options in enumerate(option_sets):
+            raw.unlink(missing_ok=True)
+            deck = (f"* Kerla {title}\n{self.includes(channel, lane)}\n{options}\n{body}\n.save {saves}\n"
+                    f".control\nset filetype=binary\n{analysis}\nwrite {raw.name}\n.endc\n.end\n")
+            (self.dir / f"{name}.sp").write_text(deck)
+            try:
+                self.cpu[name] += run_ngspice(self.dir, f"{name}.sp", log)
+                break
+            except SimulationError as error:
+                self.cpu[name] += error.cpu
+                text = log.read_text(errors="replace")
+                if attempt == len(option_sets) - 1 or not OPERATING_POINT_FAILED.search(text):
+                    raise
+                log.rename(self.dir / f"{name}.op{attempt}.log")
+                say(f"{name}: operating point failed with '{options}', trying the next option set")
         return read_raw(raw)
+
+
+class SimulationError(RuntimeError):
+    def __init__(self, text, cpu):
+        super().__init__(text)
+        self.cpu = cpu
 
 
 def run_ngspice(folder, deck, log):
@@ -145,10 +173,11 @@ def run_ngspice(folder, deck, log):
         child.returncode = os.waitstatus_to_exitcode(status)
     text = Path(log).read_text(errors="replace")
     found = [line.strip() for line in text.splitlines() if SPICE_ERROR.search(line)]
+    cpu = usage.ru_utime + usage.ru_stime
     if child.returncode != 0 or found:
         reason = found[0] if found else f"exit code {child.returncode}"
-        raise RuntimeError(f"ngspice failed on {deck}: {reason} (see {log})")
-    return usage.ru_utime + usage.ru_stime
+        raise SimulationError(f"ngspice failed on {deck}: {reason} (see {log})", cpu)
+    return cpu
 
 
 def read_raw(path):
@@ -199,19 +228,21 @@ def wrap(line, width=100):
 
 def source_points(bits, t0, ui=UI, high=SOURCE_EMF_V / 2, rest=None, edge=SOURCE_EDGE, asym_ui=0.0):
     """Differential EMF of a bit sequence: bit n spans t0 + [n, n + 1) ui, edges centred on the
-    boundaries. Before t0 the source rests at rest (default: the mean of the bits). A falling
-    edge is slowed by 2 x asym_ui x ui, which moves its mid-crossing by asym_ui."""
+    boundaries. Before t0 the source rests at rest (default: the mean of the bits). A positive
+    asym_ui slows every falling edge by 2 x asym_ui x ui, which moves its mid-crossing later by
+    asym_ui, and a negative one slows every rising edge in the same way."""
     bits = np.asarray(bits)
     levels = np.where(bits > 0, high, -high)
     rest = float(np.mean(levels)) if rest is None else rest
-    slow = 2 * asym_ui * ui
+    slow_fall = max(2 * asym_ui * ui, 0.0)
+    slow_rise = max(-2 * asym_ui * ui, 0.0)
     points = [(0.0, rest)]
     previous = rest
     for n, level in enumerate(levels):
         if level == previous:
             continue
         boundary = t0 + n * ui
-        length = edge + (slow if level < previous else 0.0)
+        length = edge + (slow_fall if level < previous else slow_rise)
         points += [(boundary - edge / 2, previous), (boundary - edge / 2 + length, level)]
         previous = level
     return points, rest
@@ -248,21 +279,8 @@ def data_source(name, p, n, points):
 
 def steering_lines(code):
     """Interpolator line levels (0 or 1) for one code: 16 steering bits, I sign, Q sign."""
-    found = pi_decode.decode(int(code) % 64)
-    if isinstance(found, dict):
-        keys = {key.lower(): value for key, value in found.items()}
-        steer = next(value for key, value in keys.items() if "steer" in key or key in ("s", "cells", "bits"))
-        sign_i = next(value for key, value in keys.items() if key in ("sign_i", "si", "sdi", "i_sign", "inv_i"))
-        sign_q = next(value for key, value in keys.items() if key in ("sign_q", "sq", "sdq", "q_sign", "inv_q"))
-        lines = list(steer) + [sign_i, sign_q]
-    elif len(found) == 3 and np.ndim(found[0]) == 1:
-        lines = list(found[0]) + [found[1], found[2]]
-    else:
-        lines = list(found)
-    lines = [int(bool(value)) for value in lines]
-    if len(lines) != 18:
-        raise RuntimeError(f"pi_decode.decode({code}) gave {len(lines)} lines, 18 expected")
-    return lines
+    steer, sign_i, sign_q = pi_decode.decode(int(code) % 64)
+    return [int(bool(bit)) for bit in steer] + [int(bool(sign_i)), int(bool(sign_q))]
 
 
 STEER_DATA = [f"sd{k}" for k in range(16)] + ["sdi", "sdq"]
@@ -270,10 +288,15 @@ STEER_EDGE = [f"se{k}" for k in range(16)] + ["sei", "seq"]
 
 
 def static_steering(data_code, edge_code):
+    """Steering levels held from STEER_AT on. Every line starts low because the operating point of
+    the whole lane fails to converge with some codes applied from the start."""
     lines = []
     for names, code in ((STEER_DATA, data_code), (STEER_EDGE, edge_code)):
         for net, level in zip(names, steering_lines(code)):
-            lines.append(f"v{net} {net} 0 {{vdd}}" if level else f"v{net} {net} 0 0")
+            if level:
+                lines.append(f"v{net} {net} 0 pwl(0 0 {STEER_AT:.6e} 0 {STEER_AT + SOURCE_EDGE:.6e} {{vdd}})")
+            else:
+                lines.append(f"v{net} {net} 0 0")
     return "\n".join(lines)
 
 
@@ -297,7 +320,9 @@ def pi_deck(bench):
     starts = np.concatenate([[0.0], PI_SETTLE + segment * np.arange(63)])
     stop = PI_SETTLE + segment * 63
 
-    lines = ["* supplies and bias", "vvcc vcc 0 {vcc}", "vvdd vdd 0 {vdd}"]
+    lines = ["* interpolator switch gates start at the levels of code 0"]
+    lines += pibench.gate_nodesets("xpi", steering_lines(0), steering_lines(16))
+    lines += ["* supplies and bias", "vvcc vcc 0 {vcc}", "vvdd vdd 0 {vdd}"]
     lines += [f"iib{k} vcc ib{k} 50u" for k in range(3)]
     lines += ["* bench clocks", clock_lines("cki", "cki_p", "cki_n", 0.0, high, low),
               clock_lines("ckq", "ckq_p", "ckq_n", CLOCK_PERIOD / 4, high, low)]
@@ -323,7 +348,8 @@ def pi_deck(bench):
         + " ib0 vcc vdd 0 pi",
         "xwckd ckd_p ckd_n ckdl_p ckdl_n 0 lane_ckwire",
         "xwcke cke_p cke_n ckel_p ckel_n 0 lane_ckwire",
-        f"vdp dl_p 0 {cm + 0.1:.4f}", f"vdn dl_n 0 {cm - 0.1:.4f}",
+        "* static data through 50 ohm; driven stiffly, the loaded interpolator's operating point fails",
+        f"vdp dsrc_p 0 {cm + 0.1:.4f}", f"vdn dsrc_n 0 {cm - 0.1:.4f}", "rdp dsrc_p dl_p 50", "rdn dsrc_n dl_n 50",
         "xlatch dl_p dl_n ckdl_p ckdl_n ckel_p ckel_n q0_p q0_n q1_p q1_n q2_p q2_n q3_p q3_n ib1 vcc 0 latch_bank",
         "xdiv ckdl_p ckdl_n ck4_p ck4_n ck2_p ck2_n ck1_p ck1_n ib2 vcc 0 clkdiv",
         "* demux4 inputs, estimated",
@@ -341,15 +367,27 @@ def interpolator_phase(bench):
     t = vectors["time"]
     ckd = diff(vectors, "ckdl_p", "ckdl_n")
     rising = crossings(t, ckd)
-    ends = np.append(starts[1:], stop)
-    phase = np.empty(64)
-    for code in range(64):
-        inside = rising[(rising > ends[code] - CLOCK_PERIOD) & (rising <= ends[code])]
-        if inside.size != 1:
-            raise RuntimeError(f"code {code}: {inside.size} CKD rising crossings in its last period")
-        phase[code] = inside[0] % CLOCK_PERIOD
+    phase = code_phases(rising, starts, np.append(starts[1:], stop))
     level = (np.percentile(vectors["ckdl_p"][t > PI_SETTLE], 98), np.percentile(vectors["ckdl_p"][t > PI_SETTLE], 2))
     return unwrap_ps(phase * 1e12), level
+
+
+def code_phases(rising, starts, ends, period=CLOCK_PERIOD):
+    """Phase of the last CKD rising crossing that each code sets, modulo period.
+
+    A code whose phase sits on the period boundary puts its last crossing a few ps past its own
+    end. The next code's lines have barely begun to move by then, so a crossing up to an eighth
+    of a period after the end still counts as the code's own.
+    """
+    rising = np.asarray(rising, dtype=float)
+    guard = period / 8
+    phase = np.empty(len(starts))
+    for code, (start, end) in enumerate(zip(starts, ends)):
+        own = rising[(rising >= start + guard) & (rising <= end + guard)]
+        if own.size == 0:
+            raise RuntimeError(f"code {code}: no CKD rising crossing")
+        phase[code] = own[-1] % period
+    return phase
 
 
 def unwrap_ps(phase_ps, period_ps=CLOCK_PERIOD * 1e12):
@@ -496,7 +534,12 @@ def latch_sweep(bench, name, high, low, common, guess, sweeps, amplitude, read=N
     input's rise time between -share and +share of the amplitude, and q0's read delay."""
     offsets = np.concatenate([np.asarray(o) for o, _ in sweeps])
     levels = np.concatenate([np.full(len(o), level) for o, level in sweeps])
-    pieces, stop = sweep_pieces(offsets, levels, amplitude, guess)
+
+    # repeat the first pair a few times ahead of the sweep; the first decisions after the
+    # operating point are not yet those of a running latch
+    warm = 2 * WARM_PERIODS
+    pieces, stop = sweep_pieces(np.concatenate([np.full(WARM_PERIODS, offsets[0]), offsets]),
+                                np.concatenate([np.full(WARM_PERIODS, levels[0]), levels]), amplitude, guess)
     body = latch_deck(bench, high, low, common, pieces, stop)
     vectors = bench.simulate(name, "latch sampling sweep", body, ["v(q0_p)", "v(q0_n)", "v(d_p)", "v(d_n)"],
                              f"tran 1p {stop + 3 * CLOCK_PERIOD:.6e}")
@@ -504,14 +547,15 @@ def latch_sweep(bench, name, high, low, common, guess, sweeps, amplitude, read=N
     q = diff(vectors, "q0_p", "q0_n")
 
     # even periods carry the sweep, odd periods always read high
-    periods = 2 * offsets.size
+    periods = warm + 2 * offsets.size
     expected = np.full(periods, np.nan)
-    expected[1::2] = 1.0
+    expected[warm + 1::2] = 1.0
     span = np.max(np.abs(offsets - np.median(offsets)))
     far = np.abs(offsets - np.median(offsets)) > 0.9 * span
     if read is None:
-        expected[0::2][far] = np.where(offsets[far] < np.median(offsets), 1.0, 0.0)
+        expected[warm::2][far] = np.where(offsets[far] < np.median(offsets), 1.0, 0.0)
     taken, read = decisions(t, q, LATCH_START, periods, expected, read)
+    taken = taken[warm:]
     if not taken[1::2].all():
         raise RuntimeError("latch lost a settled high bit")
     found, k = [], 0
@@ -520,7 +564,8 @@ def latch_sweep(bench, name, high, low, common, guess, sweeps, amplitude, read=N
         found.append(threshold(sweep_offsets, taken[0::2][k:k + count]))
         k += count
 
-    # input rise between the two levels that bound the 10 to 90 % window
+    # input rise between the two levels that bound the 10 to 90 % window, on the first warm-up
+    # edge, which alone starts from a settled low level
     rise = LATCH_START + guess + offsets[0]
     window = (t > rise - 30e-12) & (t < rise + 30e-12)
     edge = diff(vectors, "d_p", "d_n")[window] - levels[0]
@@ -577,27 +622,31 @@ def latch_figures(bench, high, low, common, guess=20e-12):
         raise RuntimeError("sampling instant outside the coarse sweep")
     centres = [guess + middle] * 3
 
-    # narrow each level's bracket, moving it where a sweep missed the threshold
+    # narrow each level's bracket down to the final pitch, widening it where a sweep missed.
+    # Near the 10 and 90 % levels the old bit is only 2 mV from the threshold, and decisions
+    # repeat to about 1 ps only, so a bracket never gets narrower than four final pitches.
     say("latch: sampling window at 10, 50 and 90 %")
     shares = (LATCH_SHARE, 0.0, -LATCH_SHARE)
     widths = [10e-12] * 3
-    for attempt in range(4):
+    floor = 4 * LATCH_PITCH
+    for attempt in range(LATCH_ATTEMPTS):
         sweeps = [(centre - guess + np.linspace(-width, width, 9), offset + share * amplitude)
                   for centre, width, share in zip(centres, widths, shares)]
         found, ramp, _ = latch_sweep(bench, f"latch_fine{attempt}", high, low, common, guess, sweeps, amplitude,
                                      read)
         pitch = max(widths) / 4
+        if all(np.isfinite(found)) and pitch <= LATCH_PITCH * 1.001:
+            centres = [guess + value for value in found]
+            break
         for k, value in enumerate(found):
             if np.isfinite(value):
                 centres[k] = guess + value
-                widths[k] /= 4
+                widths[k] = max(widths[k] / 4, floor)
             else:
-                centres[k] += np.sign(value) * widths[k] * 1.5
-                widths[k] *= 2
-        if all(np.isfinite(found)) and pitch <= LATCH_PITCH:
-            break
-    if not all(np.isfinite(found)):
-        raise RuntimeError("sampling window edges not found")
+                widths[k] *= 3
+    else:
+        raise RuntimeError(f"sampling window edges not found to {LATCH_PITCH * 1e12:.1f} ps")
+
     # the level above the offset is taken up to the latest edge
     latest, middle, earliest = centres
     aperture = max(latest - earliest - ramp, 0.0) / 0.8
@@ -606,7 +655,7 @@ def latch_figures(bench, high, low, common, guess=20e-12):
 
 # (d) model figures
 
-def model_figures(blocks, png_dir=None):
+def model_figures(blocks):
     say("model: loop at +-200 ppm with 0.1 UI asymmetry both ways, 1e6 bits each")
     runs = []
     for ppm in (PPM, -PPM):
@@ -615,8 +664,12 @@ def model_figures(blocks, png_dir=None):
             say(f"loop {ppm:+d} ppm, asymmetry {asym:+.2f} UI: offset {result['phase_offset_ui']:.4f} UI, "
                 f"wander {result['wander_pp_ui']:.4f} UI, code {result['data_code']}")
             runs.append(result)
-    offset = max(abs(run["phase_offset_ui"]) for run in runs)
-    wander = max(run["wander_pp_ui"] for run in runs)
+    # a closed statistical eye leaves no centre to measure the offset from; max() would skip it
+    values = np.array([[run["phase_offset_ui"], run["wander_pp_ui"]] for run in runs])
+    if not np.isfinite(values).all():
+        raise RuntimeError("a loop run has no finite phase offset or wander (statistical eye closed at 1e-12)")
+    offset = float(np.max(np.abs(values[:, 0])))
+    wander = float(np.max(values[:, 1]))
     figure("phase_offset_ui", offset)
     figure("wander_pp_ui", wander)
     figure("wander_bits", min(run["wander_bits"] for run in runs))
@@ -625,6 +678,26 @@ def model_figures(blocks, png_dir=None):
     say("model: lock time from each of 64 forced codes at +-200 ppm")
     lock = max(loop.lock_time_us(blocks, ppm, ASYM_UI, MODEL_SEED) for ppm in (PPM, -PPM))
     figure("lock_time_us", lock)
+
+    say("model: plain Alexander loop, every edge voting, same four runs")
+    plain = []
+    for ppm in (PPM, -PPM):
+        for asym in (ASYM_UI, -ASYM_UI):
+            try:
+                result = loop.run(blocks, ppm, asym, MODEL_BITS, MODEL_SEED, detector="plain")
+            except RuntimeError as error:
+                say(f"plain loop {ppm:+d} ppm, asymmetry {asym:+.2f} UI: {error}")
+                continue
+            say(f"plain loop {ppm:+d} ppm, asymmetry {asym:+.2f} UI: offset {result['phase_offset_ui']:.4f} UI, "
+                f"wander {result['wander_pp_ui']:.4f} UI")
+            plain.append(result)
+    if len(plain) == 4:
+        plain_wander = max(run["wander_pp_ui"] for run in plain)
+        figure("plain_phase_offset_ui", max(abs(run["phase_offset_ui"]) for run in plain))
+        figure("plain_wander_pp_ui", plain_wander)
+        figure("plain_margin_ui", model.margin(blocks, plain_wander, RJ_RMS_UI))
+    else:
+        say(f"plain loop: locked in {len(plain)} of 4 runs, so no plain figures")
 
     eye = model.eye(blocks, 0.0)
     figure("model_eye_width_ui", eye["width_ui"])
@@ -680,7 +753,9 @@ def lane_deck(bench, data_code, edge_code, bits, stop):
               "* PRBS7 source, resting at its mean through the operating point and the lead-in",
               data_source("src", "tx_p", "tx_n", points), "xch tx_p tx_n pad_p pad_n channel",
               "xlane " + ports,
-              "* deser8 inputs: two first-rank D pins per stream, a clock buffer on ck1g"]
+              "* interpolator switch gates start low, as their lines do"]
+    lines += pibench.gate_nodesets("xlane.xpi", [0] * 18, [0] * 18)
+    lines += ["* deser8 inputs: two first-rank D pins per stream, a clock buffer on ck1g"]
     lines += [f"xcs{k} s{k} 0 cparasitic c=4f" for k in range(16)] + ["xcck1g ck1g 0 cparasitic c=10f"]
     saves = (["v(xlane.dl_p)", "v(xlane.dl_n)", "v(pad_p)", "v(pad_n)", "v(ck1g)"]
              + [f"v(s{k})" for k in range(16)] + [f"i(v{name})" for name in SUPPLIES] + ["i(vvdd)"])
@@ -709,7 +784,7 @@ def compare_bits(sent, data, edge, data_times, settled):
                 edges_checked=int(checked))
 
 
-def run_lane(bench, blocks, model_eye, delays, png=False):
+def run_lane(bench, blocks, model_eye, delays):
     result = loop.run(blocks, 0, 0.0, 200_000, MODEL_SEED)
     data_code = result["data_code"]
     edge_code = (data_code + 16) % 64
@@ -721,12 +796,12 @@ def run_lane(bench, blocks, model_eye, delays, png=False):
     say(f"lane: {LEAD_IN_UI} UI lead-in at {rest * 1e3:.2f} mV, then {SENT_BITS} PRBS7 bits, "
         f"transient to {stop * 1e9:.2f} ns")
     vectors = bench.simulate("lane", "transistor lane", body, saves, f"tran {LANE_STEP:g} {stop:.6e}",
-                             channel=True)
+                             channel=True, option_sets=LANE_OPTION_SETS)
     figure("cpu_s", bench.cpu["lane"])
-    return lane_figures(bench, vectors, sent, model_eye, delays, png, result)
+    return lane_figures(bench, vectors, sent, model_eye, delays, result)
 
 
-def lane_figures(bench, vectors, sent, model_eye, delays, png=False, training=None):
+def lane_figures(bench, vectors, sent, model_eye, delays, training=None):
     t = vectors["time"]
     t0 = LEAD_IN_UI * UI
 
@@ -735,6 +810,12 @@ def lane_figures(bench, vectors, sent, model_eye, delays, png=False, training=No
     bits, times, phase = streams.recover(t, waves, STREAM_PERIOD, bench.vdd / 2, t_start=t0 + delays["front"])
     say(f"lane: {bits.shape[1]} stream words recovered, grid at {phase * 1e12:.1f} ps")
     data, edge = bitmap.reassemble(list(bits))
+
+    # stream transitions against ck1g, for the 1:8 stage's bench
+    delay, spread = streams.clock_to_transition(t, vectors["ck1g"], waves, STREAM_PERIOD, bench.vdd / 2,
+                                                t_start=t0 + delays["front"] + PIPELINE_MARGIN)
+    figure("ck1g_to_data_ps", delay * 1e12)
+    figure("ck1g_to_data_spread_ps", spread * 1e12)
     data_times = times[np.arange(data.size) // (data.size // times.size)]
     found = compare_bits(sent, data, edge, data_times, t0 + delays["front"] + PIPELINE_MARGIN)
     say(f"lane: {found['compared']} data bits compared, {found['errors']} errors, "
@@ -771,10 +852,10 @@ def lane_figures(bench, vectors, sent, model_eye, delays, png=False, training=No
     energy, _ = measure.energy_pj_per_bit(supplies, BIT_RATE)
     figure("energy_pj_per_bit", energy)
 
-    if png:
-        plot_eye(bench, t, latch, start, stop, eye)
-        if training is not None:
-            plot_training(bench, training)
+    # plots stay in the run folder; make plots copies them into doc
+    plot_eye(bench, t, latch, start, stop, eye)
+    if training is not None:
+        plot_training(bench, training)
     if mean_pct > PAD_MEAN_LIMIT_PCT:
         raise RuntimeError("the coupling capacitors are off the PRBS mean")
     return dict(eye=eye, found=found, energy=energy, pad_mean_pct=mean_pct)
@@ -807,9 +888,10 @@ def plot_eye(bench, t, v, start, stop, eye):
         axes.plot(fold[trace] * UI * 1e12, value[trace] * 1e3, color="tab:blue", lw=0.5, alpha=0.5)
     axes.set_xlabel("time from eye centre (ps)")
     axes.set_ylabel("latch input (mV)")
-    axes.set_title(f"Latch inputs, PRBS7, {bench.corner}: {eye['width_ui']:.2f} UI, {eye['height_mv']:.0f} mV")
+    axes.set_title(f"Latch inputs, PRBS7, lane bench, {bench.corner}, schematic\n"
+                   f"{eye['width_ui']:.2f} UI, {eye['height_mv']:.0f} mV", fontsize=9)
     figure_.tight_layout()
-    path = bench.root / "doc" / f"eye_{bench.corner}.png"
+    path = bench.dir / f"eye_{bench.corner}.png"
     figure_.savefig(path)
     plt.close(figure_)
     say(f"wrote {path}")
@@ -825,9 +907,9 @@ def plot_training(bench, training):
     axes.plot(words * loop.WORD_US, codes, lw=0.6)
     axes.set_xlabel("time (us)")
     axes.set_ylabel("data code")
-    axes.set_title(f"Loop training on the model, {bench.corner}, 0 ppm")
+    axes.set_title(f"Loop training on the model, lane bench, {bench.corner}, 0 ppm", fontsize=9)
     figure_.tight_layout()
-    path = bench.root / "doc" / f"training_{bench.corner}.png"
+    path = bench.dir / f"training_{bench.corner}.png"
     figure_.savefig(path)
     plt.close(figure_)
     say(f"wrote {path}")
@@ -836,14 +918,13 @@ def plot_training(bench, training):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m kerla.lane")
     parser.add_argument("mode", choices=["blocks", "lane"])
-    parser.add_argument("--png", action="store_true")
     args = parser.parse_args(argv)
     try:
         bench = Bench.from_environment()
         say(f"{args.mode} at {bench.corner}: vcc {bench.vcc} V, vdd {bench.vdd} V")
         blocks, eye, delays = run_blocks(bench)
         if args.mode == "lane":
-            run_lane(bench, blocks, eye, delays, args.png)
+            run_lane(bench, blocks, eye, delays)
     except Exception as error:
         print(f"lane: failed: {error}", file=sys.stderr, flush=True)
         return 1

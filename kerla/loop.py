@@ -84,8 +84,9 @@ class Lane:
             self.bits = model.prbs(31, length, seed=0x7FFFFFFF - (seed % 1000))
         else:
             raise ValueError("pattern must be prbs7 or prbs31")
-        mean_v = model.pattern_mean(blocks, self.bits, self.asym_ui)
-        self.waveform = model.Waveform(blocks, self.bits, self.asym_ui, mean_v)
+        sampled = blocks.sampled()
+        mean_v = model.pattern_mean(sampled, self.bits, self.asym_ui)
+        self.waveform = model.Waveform(sampled, self.bits, self.asym_ui, mean_v)
         self.threshold = 1e-3 * blocks.offset_mv
         self.table = blocks.pi_phase_ps * 1e-12
         self.period = model.PI_PERIOD_PS * 1e-12 * self.clock_scale

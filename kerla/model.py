@@ -29,6 +29,7 @@ class Blocks:
     aperture_ps: float
     offset_mv: float
     _response: object = field(default=None, init=False, repr=False, compare=False)
+    _sampled: object = field(default=None, init=False, repr=False, compare=False)
 
     def __post_init__(self):
         self.step = np.asarray(self.step, dtype=float)
@@ -53,6 +54,19 @@ class Blocks:
         if self._response is None:
             self._response = StepResponse(self.step, self.dt)
         return self._response
+
+    def sampled(self):
+        """The blocks as the latch decides on them: the step averaged over a centred window as wide
+        as the aperture, and no aperture left to apply."""
+        if self._sampled is None:
+            width = int(round(self.aperture_ps * 1e-12 / self.dt))
+            step = self.step
+            if width > 1:
+                padded = np.concatenate([np.zeros(width), step, np.full(width, step[-1])])
+                step = np.convolve(padded, np.ones(width) / width, mode="same")[width:-width]
+            self._sampled = Blocks(corner=self.corner, ui=self.ui, dt=self.dt, step=step, swing_v=self.swing_v,
+                                   pi_phase_ps=self.pi_phase_ps, aperture_ps=0.0, offset_mv=self.offset_mv)
+        return self._sampled
 
 
 class StepResponse:
@@ -298,27 +312,18 @@ def _tail(z):
     return 0.5 * erfc(z / np.sqrt(2.0))
 
 
-def _edge_error(distance_ui, sigma_ui, aperture_ui):
+def _edge_error(distance_ui, sigma_ui):
     # probability that a crossing this far from a sample lands on the wrong side of it
-    if aperture_ui <= 0:
-        return _tail(distance_ui / sigma_ui)
-    half = 0.5 * aperture_ui
-
-    def integral(z):
-        return z * _tail(z) - np.exp(-0.5 * z * z) / np.sqrt(2 * np.pi)
-
-    high = (distance_ui + half) / sigma_ui
-    low = (distance_ui - half) / sigma_ui
-    return sigma_ui / aperture_ui * (integral(high) - integral(low))
+    return _tail(distance_ui / sigma_ui)
 
 
 class _Bathtub:
     def __init__(self, blocks, asym_ui, rj_rms_ui, threshold_mv):
         if not (rj_rms_ui > 0):
             raise ValueError("rj_rms_ui must be positive")
+        blocks = blocks.sampled()
         ui = blocks.ui
         self.sigma = rj_rms_ui
-        self.aperture = blocks.aperture_ps * 1e-12 / ui
         wave = _Prbs7Wave(blocks, asym_ui, 1e-3 * threshold_mv)
         boundary, _, crossing = wave.transition_crossings()
         self.closed = bool(np.isnan(crossing).any())
@@ -333,7 +338,7 @@ class _Bathtub:
         x = np.atleast_1d(np.asarray(x, dtype=float))
         late = (1.0 + x[:, None]) - self.after[None, :]
         early = self.after[None, :] - x[:, None]
-        errors = _edge_error(late, self.sigma, self.aperture) + _edge_error(early, self.sigma, self.aperture)
+        errors = _edge_error(late, self.sigma) + _edge_error(early, self.sigma)
         return errors.sum(axis=1) / 127.0
 
     def opening(self, ber):
@@ -343,7 +348,8 @@ class _Bathtub:
         level = self.ber(x)
         best = int(np.argmin(level))
         if level[best] > ber:
-            return 0.0, float("nan")
+            # closed at this rate, so the centre is the phase of the fewest errors
+            return 0.0, float(x[best])
 
         # refine both walls by bisection on the grid bracket
         def wall(direction):
@@ -366,11 +372,13 @@ class _Bathtub:
 def statistical_eye(blocks, asym_ui=0.0, rj_rms_ui=0.015, ber=1e-12, threshold_mv=None):
     """Bathtub opening at ber and its centre, in UI.
 
-    Every PRBS7 transition's crossing, taken at the latch threshold, is widened by Gaussian
-    random jitter of rj_rms_ui and by a uniform window the width of the latch aperture. The
-    error rate at a sampling phase counts both neighbouring samples of each transition and is
-    normalised per bit. center_ui is in the frame of eye()'s center_ui. A transition with no
-    crossing within half a UI of its nominal time closes the eye (opening 0).
+    The latch decides on its input averaged over a window as wide as its aperture. Every PRBS7
+    transition's crossing of that averaged input, taken at the latch threshold, is widened by
+    Gaussian random jitter of rj_rms_ui. The error rate at a sampling phase counts both
+    neighbouring samples of each transition and is normalised per bit. center_ui is in the
+    frame of eye()'s center_ui. Where the rate never reaches ber, the opening is 0 and the
+    centre is the phase of the lowest rate. A transition with no crossing within half a UI of
+    its nominal time closes the eye (opening 0, centre nan).
     """
     threshold = blocks.offset_mv if threshold_mv is None else threshold_mv
     tub = _Bathtub(blocks, asym_ui, rj_rms_ui, threshold)
@@ -392,8 +400,8 @@ def margin(blocks, wander_pp_ui, rj_rms_ui=0.015, ber=1e-12, asym_ui=0.0):
     """Timing margin in UI: bathtub opening at ber less the locked phase wander.
 
     The latch offset enters as the decision threshold, taken at +offset and at -offset because
-    its sign differs from latch to latch; the smaller opening is kept. The aperture enters as a
-    uniform timing window convolved with the random jitter.
+    its sign differs from latch to latch; the smaller opening is kept. The aperture enters as the
+    averaging window of the latch input.
     """
     if not np.isfinite(wander_pp_ui) or wander_pp_ui < 0:
         raise ValueError("wander_pp_ui must be finite and non-negative")

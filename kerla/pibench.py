@@ -1,6 +1,5 @@
 # Interpolator testbench stimulus and figures
 
-import math
 import os
 import sys
 
@@ -31,8 +30,6 @@ MEASURE_FROM = 3 * PERIOD
 SWEEP_EVENT_SPACING = 60e-12
 STOP = SWEEP_START + SWEEP_SETTLE + (CODES + 1) * HOLD
 STRESS_STOP = TEST_LENGTH
-
-PREFIXES = {"data": "sd", "edge": "se"}
 
 
 class BenchError(Exception):
@@ -147,9 +144,32 @@ def _seconds(value):
     return f"{value * 1e12:.2f}p"
 
 
+def gate_nodesets(prefix, data_bits, edge_bits, high="{vdd}"):
+    """Nodesets for the switch gates of both interpolators from their 18 line levels."""
+    lines = []
+    for instance, bits in (("xdata", data_bits), ("xedge", edge_bits)):
+        levels = {}
+        for cell in range(CELLS):
+            levels[f"xc{cell}.sd"] = bool(bits[cell])
+            levels[f"xc{cell}.sb"] = not bits[cell]
+            levels[f"xc{cell}.s1"] = not bits[cell]
+            levels[f"xc{cell}.sq"] = bool(bits[cell])
+        for name, bit in (("i", bits[CELLS]), ("q", bits[CELLS + 1])):
+            levels[f"s{name}b"] = not bit
+            levels[f"s{name}t"] = bool(bit)
+            levels[f"xsd{name}.an"] = not bit
+            levels[f"xsd{name}.ad"] = bool(bit)
+        lines += [f".nodeset v({prefix}.{instance}.{node})={high if level else 0}" for node, level in levels.items()]
+    return lines
+
+
 def deck_text():
     schedule = Schedule()
     out = ["Phase interpolator: 64 static codes and quadrant steps with skewed lines", ""]
+    out += ["* Start the switch gates at their logic levels. From an all-zero guess every",
+            "* driver output floats on the first iteration, the switches then push the",
+            "* emitter and tail nodes far off, and the HBT self-heating goes to NaN."]
+    out += gate_nodesets("xdut", schedule.initial["data"], schedule.initial["edge"]) + [""]
     out += ["* supplies and bias", "vvcc vcc 0 {vcc}", "vvdd vdd 0 {vdd}", "iib vcc ib 50u", ""]
     out += ["* I and Q clocks, 500 mVppd at vcc - 0.3 V through 50 ohm, 25 ps edges.",
             "* They start from their common mode: a pulse source would hold one side of",

@@ -81,3 +81,31 @@ def recover(t, streams, period, threshold, t_start=None, t_stop=None, band=0.1, 
         row, column = np.argwhere(undecided)[0]
         raise ValueError(f"stream {row} is undecided ({values[row, column]:.3f} V) at {times[column]:.4e} s")
     return (values > threshold).astype(np.uint8), times, phase
+
+
+def clock_to_transition(t, clock, streams, period, threshold, t_start=None, t_stop=None):
+    """Delay from the latest clock edge, rising or falling, to each stream transition.
+
+    period is the clock's half period, which is also the stream bit time. Returns the median
+    delay and the spread (largest less smallest) over every transition in the window.
+    """
+    t, streams, t_start, t_stop = _check(t, streams, period, t_start, t_stop)
+    clock = np.asarray(clock, dtype=float)
+    if clock.shape != t.shape or not np.isfinite(clock).all():
+        raise ValueError("the clock must be a finite waveform on the streams' time points")
+    edges = crossings(t, clock, threshold)
+    if edges.size < 2:
+        raise ValueError("the clock has fewer than two edges")
+
+    # take each transition against the clock edge before it
+    found = np.concatenate([crossings(t, stream, threshold) for stream in streams])
+    found = found[(found >= max(t_start, edges[0])) & (found <= t_stop)]
+    if found.size == 0:
+        raise ValueError("no stream transition after the first clock edge in the window")
+    delay = found - edges[np.searchsorted(edges, found, side="right") - 1]
+    if np.any(delay > 1.5 * period):
+        raise ValueError("the clock misses an edge ahead of a stream transition")
+
+    # fold delays near a whole half period back beside zero
+    delay = (delay + 0.25 * period) % period - 0.25 * period
+    return float(np.median(delay)), float(np.ptp(delay))

@@ -2,7 +2,6 @@
 
 import importlib.util
 import os
-import shutil
 import subprocess
 
 import numpy as np
@@ -18,7 +17,6 @@ PULSE_START = 100e-12
 EDGE = 20e-12
 HALF_WIDTH = 62.5e-12
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
 
 
 def load_fit():

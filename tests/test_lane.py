@@ -1,7 +1,6 @@
 # Lane bench arithmetic and the coupling-capacitor start
 
 import os
-import shutil
 from pathlib import Path
 
 import numpy as np
@@ -53,6 +52,20 @@ def test_source_asymmetry_moves_falling_crossings_only():
     assert np.allclose(falling, [1.1, 3.1])
 
 
+def test_negative_asymmetry_slows_rising_edges():
+    print("-0.1 UI asymmetry slows each rising edge and delays its mid-crossing by 0.1 UI")
+    bits = [1, 0, 1, 0, 1]
+    points, _ = lane.source_points(bits, 0.0, rest=0.4, asym_ui=-0.1)
+    found = mid_crossings(points)
+    rising = [t / UI for t, up in found if up]
+    falling = [t / UI for t, up in found if not up]
+    assert np.allclose(rising, [2.1, 4.1])
+    assert np.allclose(falling, [1, 3])
+    ramps = np.diff([t for t, _ in points])[1::2]
+    assert ramps[0] == pytest.approx(lane.SOURCE_EDGE)
+    assert ramps[1] == pytest.approx(lane.SOURCE_EDGE + 0.2 * UI)
+
+
 def test_clock_crossing_phase():
     print("a bench clock's rising differential crossing lands where asked, mod 125 ps")
     for crossing in (0.0, lane.CLOCK_PERIOD / 4, 100e-12):
@@ -70,6 +83,20 @@ def test_unwrap_phase():
     unwrapped = lane.unwrap_ps(phase)
     assert np.allclose(np.diff(unwrapped), 125 / 64)
     assert unwrapped[0] == pytest.approx(100.0)
+
+
+def test_code_phases_across_the_period_boundary():
+    print("code phases from 120 to 134 ps, settling in one period, wrapping past 125 ps")
+    period = lane.CLOCK_PERIOD
+    starts = 1e-9 + np.arange(8) * 2 * period
+    ends = starts + 2 * period
+    settled = 120e-12 + np.arange(8) * 2e-12
+    rising = np.sort(np.concatenate([starts + settled + 0.7e-12, starts + period + settled]))
+    found = lane.code_phases(rising, starts, ends)
+    assert np.allclose(found, settled % period, atol=1e-16)
+    assert found[3] == pytest.approx(1e-12)
+    with pytest.raises(RuntimeError):
+        lane.code_phases(rising[:6], starts, ends)
 
 
 def test_threshold_counts_and_brackets():
@@ -141,6 +168,7 @@ def typical_header(folder):
              f".lib {MODELS}/cornerCAP.lib cap_typ", f".lib {MODELS}/cornerHBT.lib hbt_typ",
              f".lib {MODELS}/cornerDIO.lib dio_tt", ".option seed=1 reltol=1e-4", ".temp 25",
              ".param vdd=1.2", ".param vcc=2.5"]
+    Path(folder).mkdir(parents=True, exist_ok=True)
     path = Path(folder) / "header.spice"
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -162,7 +190,6 @@ def pad_offset_pct(folder, rest):
     return measure.pad_mean_pct(vectors["time"], vectors["pad_p"] - vectors["pad_n"], start, start + 127 * UI, 0.4)
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None or not MODELS.is_dir(), reason="needs ngspice and the kit")
 def test_source_starting_on_a_one_offsets_the_pads(tmp_path):
     print("DR6: a source resting on its first bit charges the coupling capacitors to the 1 level")
     first = 0.4
@@ -171,7 +198,6 @@ def test_source_starting_on_a_one_offsets_the_pads(tmp_path):
     assert offset > 20.0
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None or not MODELS.is_dir(), reason="needs ngspice and the kit")
 def test_source_resting_at_its_mean_keeps_the_pads_centred(tmp_path):
     print("DR6: a source resting at its mean keeps the pad mean under 2 % of the swing")
     offset = pad_offset_pct(tmp_path / "mean", None)
@@ -179,7 +205,6 @@ def test_source_resting_at_its_mean_keeps_the_pads_centred(tmp_path):
     assert offset < 2.0
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
 def test_read_raw_round_trip(tmp_path):
     print("binary raw file read back: a divider's node and its source current")
     (tmp_path / "rc.sp").write_text("* divider\nv1 a 0 pwl(0 0 1n 1)\nr1 a b 1k\nr2 b 0 3k\n.save v(b) i(v1)\n"
@@ -188,3 +213,11 @@ def test_read_raw_round_trip(tmp_path):
     vectors = lane.read_raw(tmp_path / "rc.raw")
     assert np.allclose(vectors["b"], 0.75 * vectors["time"] / 1e-9, atol=1e-9)
     assert np.allclose(vectors["i(v1)"], -vectors["time"] / 1e-9 / 4000, atol=1e-12)
+
+
+def test_failed_deck_raises_without_retry(tmp_path):
+    print("a deck that fails for a reason other than its operating point raises at once")
+    bench = lane.Bench(ROOT, tmp_path, typical_header(tmp_path), None, "tt", 2.5, 1.2)
+    with pytest.raises(RuntimeError):
+        bench.simulate("broken", "broken deck", "v1 a 0 1\nxmissing a 0 no_such_cell", ["v(a)"], "op", lane=False)
+    assert not list(tmp_path.glob("broken.op*.log"))

@@ -171,20 +171,37 @@ def test_bathtub_rises_away_from_centre():
     rates = model.bathtub(blocks, center + np.array([0.0, 0.4, -0.4, 0.45]))
     report("bathtub", centre=rates[0], late=rates[1], early=rates[2])
     assert rates[0] < 1e-30
-    assert 1e-10 < rates[1] < 1e-6 and 1e-10 < rates[2] < 1e-6
+    assert 1e-13 < rates[1] < 1e-6 and 1e-13 < rates[2] < 1e-6
     assert 0.5 < rates[1] / rates[2] < 2.0
     assert rates[3] > 100 * rates[1]
 
 
-def test_aperture_closes_the_opening():
+def test_aperture_averages_the_latch_input():
+    print("aperture as an averaging window: harmless on a clean step, costly with ISI")
     sigma = 0.015
-    widths = {}
-    for aperture_ps in (0.0, 3.125):
-        blocks = model.synthetic(aperture_ps=aperture_ps)
-        widths[aperture_ps] = model.statistical_eye(blocks, rj_rms_ui=sigma)["opening_ui"]
-    loss = widths[0.0] - widths[3.125]
-    report("aperture", loss_ui=loss)
-    assert 0.03 < loss < 0.05
+    clean = {aperture: model.statistical_eye(model.synthetic(aperture_ps=aperture), rj_rms_ui=sigma)["opening_ui"]
+             for aperture in (0.0, 30.0)}
+    slow = {aperture: model.statistical_eye(model.synthetic(tau_ps=30.0, aperture_ps=aperture),
+                                            rj_rms_ui=sigma)["opening_ui"]
+            for aperture in (0.0, 30.0, 60.0)}
+    report("aperture", clean_0=clean[0.0], clean_30=clean[30.0], slow_0=slow[0.0], slow_30=slow[30.0],
+           slow_60=slow[60.0])
+    assert abs(clean[0.0] - clean[30.0]) < 0.01
+    assert slow[0.0] - slow[30.0] > 0.002
+    assert slow[30.0] - slow[60.0] > 0.02
+
+
+def test_sampled_step_is_a_centred_average():
+    print("a 16 ps window turns an ideal step into a 16 ps ramp centred on it")
+    dt = 1e-12
+    step = np.where(np.arange(400) >= 200, 1.0, 0.0)
+    blocks = model.Blocks(corner="tt", ui=model.UI, dt=dt, step=step, swing_v=0.4,
+                          pi_phase_ps=model.synthetic_pi(), aperture_ps=16.0, offset_mv=0.0)
+    sampled = blocks.sampled().step
+    assert sampled[191] == pytest.approx(0.0) and sampled[208] == pytest.approx(1.0)
+    assert sampled[200] == pytest.approx(0.5, abs=1 / 16)
+    assert blocks.sampled().aperture_ps == 0.0
+    assert blocks.step[199] == 0.0
 
 
 def test_margin_subtracts_wander_and_takes_worse_offset():

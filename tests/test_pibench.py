@@ -153,3 +153,34 @@ def test_deck_follows_the_schedule():
     print("checking benches/pi.spice against its generator")
     with open(os.path.join(ROOT, "benches", "pi.spice")) as handle:
         assert handle.read() == pibench.deck_text()
+
+
+def test_nodesets_name_real_gates():
+    print("checking the gate nodesets against decode and circuits/pi.spice")
+    from kerla.pi_decode import decode
+    steer, sign_i, sign_q = decode(15)
+    lines = pibench.gate_nodesets("xdut", [*steer, sign_i, sign_q], [*steer, sign_i, sign_q], high="1")
+    assert len(lines) == 2 * (4 * 16 + 8)
+    assert ".nodeset v(xdut.xdata.xc0.sq)=1" in lines
+    assert ".nodeset v(xdut.xdata.xc15.sq)=0" in lines
+    assert ".nodeset v(xdut.xdata.xc15.sd)=0" in lines
+    assert ".nodeset v(xdut.xedge.sib)=1" in lines
+    assert ".nodeset v(xdut.xedge.xsdq.ad)=0" in lines
+
+    # Every named node must exist in the subcircuit it points into
+    with open(os.path.join(ROOT, "circuits", "pi.spice")) as handle:
+        text = handle.read().lower()
+    bodies = {}
+    for block in text.split(".subckt ")[1:]:
+        name = block.split()[0]
+        bodies[name] = " ".join(block.split(".ends")[0].split())
+    for line in lines:
+        path = line.split("v(")[1].split(")")[0].split(".")[2:]
+        if path[0].startswith("xc"):
+            assert f"{path[0]} " in bodies["pi_interp"]
+            assert f" {path[1]} " in bodies["pi_cell"]
+        elif path[0].startswith("xsd"):
+            assert f"{path[0]} " in bodies["pi_interp"]
+            assert f" {path[1]} " in bodies["pi_sign"]
+        else:
+            assert f" {path[0]} " in bodies["pi_interp"]

@@ -105,3 +105,25 @@ def test_empty_or_flat_input_raises():
         streams.recover(t, np.zeros((16, t.size)), PERIOD, VDD / 2)
     with pytest.raises(ValueError):
         streams.recover(t, np.zeros((16, t.size - 1)), PERIOD, VDD / 2)
+
+
+def test_clock_to_transition_known_delay():
+    print("streams changing 120 ps after each edge of a 1 GHz clock, either order of skew")
+    bits = random_bits(seed=13)
+    for skew in (np.linspace(-10e-12, 10e-12, 16), np.linspace(10e-12, -10e-12, 16)):
+        t, waves = make_streams(bits, grid_s=120e-12, skew_s=skew)
+        clock = VDD * ((t // PERIOD) % 2 == 1).astype(float)
+        clock = np.convolve(clock, np.ones(10) / 10, mode="same")
+        median, spread = streams.clock_to_transition(t, clock, waves, PERIOD, VDD / 2, t_start=1e-9)
+        assert median == pytest.approx(120e-12, abs=3e-12)
+        assert spread == pytest.approx(20e-12, abs=3e-12)
+
+
+def test_clock_to_transition_refuses_bad_clock():
+    print("a flat or garbled clock must raise")
+    bits = random_bits(seed=13)
+    t, waves = make_streams(bits, grid_s=120e-12)
+    with pytest.raises(ValueError):
+        streams.clock_to_transition(t, np.zeros(t.size), waves, PERIOD, VDD / 2)
+    with pytest.raises(ValueError):
+        streams.clock_to_transition(t, np.zeros(t.size - 1), waves, PERIOD, VDD / 2)

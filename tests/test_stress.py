@@ -1,6 +1,5 @@
 # Device stress post script
 
-import gzip
 import os
 import re
 import shutil
@@ -18,17 +17,48 @@ CASE = ROOT / "tests" / "cases" / "stress"
 FIGURE = re.compile(r"^(\w+) = (-?\d+\.\d+)$")
 WARNING = "Warning: output of command 'listing' will be truncated\n"
 
-# Extremes echoed by ngspice itself in the case run
+# Extremes of the case deck, as ngspice echoed them on this kit
 CASE_VCE = 1.89117
 CASE_MOS = 2.27413
 CASE_TAIL = 0.225871
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 
 
-def unpack_case(folder):
-    for name in ("run.log", "stress.raw"):
-        with gzip.open(CASE / f"{name}.gz", "rb") as source:
-            (folder / name).write_bytes(source.read())
+def run_case(folder):
+    """Run the case deck through ngspice in folder; return ngspice's own echoed extremes."""
+    assert shutil.which("ngspice"), "ngspice is not installed"
+    assert KIT.is_dir(), "PDK_ROOT does not hold the IHP kit"
+    init = ["set num_threads=1", f"setcs sourcepath = ( $sourcepath {KIT}/models )"]
+    init += [f"osdi '{KIT}/osdi/{name}.osdi'" for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")]
+    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+    shutil.copy(CASE / "case.spice", folder / "case.spice")
+    with open(folder / "run.log", "w") as log:
+        subprocess.run(["ngspice", "-b", "case.spice"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                       timeout=60, check=True)
+    log = (folder / "run.log").read_text()
+    return dict(vce=float(re.search(r"check vce (\S+)", log).group(1)),
+                mos=float(re.search(r"check pmos gd \S+ sd (\S+)", log).group(1)),
+                tail=float(re.search(r"ck_tail (\S+)", log).group(1)))
+
+
+@pytest.fixture(scope="module")
+def case_run(tmp_path_factory):
+    print("running the case deck through ngspice once for the module")
+    folder = tmp_path_factory.mktemp("case")
+    echoed = run_case(folder)
+    assert echoed["vce"] == pytest.approx(CASE_VCE, abs=1e-3)
+    assert echoed["mos"] == pytest.approx(CASE_MOS, abs=1e-3)
+    assert echoed["tail"] == pytest.approx(CASE_TAIL, abs=1e-3)
     return folder
+
+
+@pytest.fixture
+def unpack_case(case_run):
+    def copy(folder):
+        for name in ("run.log", "stress.raw"):
+            shutil.copy(case_run / name, folder / name)
+        return folder
+    return copy
 
 
 def figures(output):
@@ -98,7 +128,7 @@ def ramp(start, stop):
 
 
 # Real ngspice case
-def test_case_from_signoff_dir(tmp_path):
+def test_case_from_signoff_dir(tmp_path, unpack_case):
     print("checking the committed ngspice case through SIGNOFF_DIR")
     result = run_module(unpack_case(tmp_path))
     assert result.returncode == 0, result.stderr
@@ -111,14 +141,14 @@ def test_case_from_signoff_dir(tmp_path):
     assert "lowest at xdut.ck_tail" in result.stdout
 
 
-def test_case_from_run_folder(tmp_path):
+def test_case_from_run_folder(tmp_path, unpack_case):
     print("checking the committed ngspice case from its own folder")
     result = run_module(unpack_case(tmp_path), cwd_mode=True)
     assert result.returncode == 0, result.stderr
     assert figures(result.stdout)["mos_max_v"] == pytest.approx(CASE_MOS, abs=1e-5)
 
 
-def test_case_devices_and_tails(tmp_path):
+def test_case_devices_and_tails(tmp_path, unpack_case):
     unpack_case(tmp_path)
     cards = stress.read_listing(tmp_path / "run.log")
     npns, moses = stress.find_devices(cards)
@@ -134,7 +164,7 @@ def test_case_devices_and_tails(tmp_path):
     assert results["mos_max_v"][1].instance == "xdut.x3.xp1"
 
 
-def test_case_mos_order_swapped(tmp_path):
+def test_case_mos_order_swapped(tmp_path, unpack_case):
     print("moving the worst MOS card ahead of the other")
     unpack_case(tmp_path)
     lines = (tmp_path / "run.log").read_text().splitlines()
@@ -149,7 +179,7 @@ def test_case_mos_order_swapped(tmp_path):
     assert "xdut.x3.xp1" in result.stdout
 
 
-def test_case_warning_inside_card(tmp_path):
+def test_case_warning_inside_card(tmp_path, unpack_case):
     print("splitting an element card with the listing warning")
     unpack_case(tmp_path)
     text = (tmp_path / "run.log").read_text()
@@ -162,28 +192,14 @@ def test_case_warning_inside_card(tmp_path):
 
 
 def test_live_ngspice_run(tmp_path):
-    print("running the case deck through ngspice")
-    kit = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    assert shutil.which("ngspice"), "ngspice is not installed"
-    assert kit.is_dir(), "PDK_ROOT does not hold the IHP kit"
-    init = ["set num_threads=1", f"setcs sourcepath = ( $sourcepath {kit}/models )"]
-    init += [f"osdi '{kit}/osdi/{name}.osdi'" for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")]
-    (tmp_path / ".spiceinit").write_text("\n".join(init) + "\n")
-    shutil.copy(CASE / "case.spice", tmp_path / "case.spice")
-    with open(tmp_path / "run.log", "w") as log:
-        subprocess.run(
-            ["ngspice", "-b", "case.spice"], cwd=tmp_path, stdout=log, stderr=subprocess.STDOUT, timeout=60, check=True
-        )
-    log = (tmp_path / "run.log").read_text()
-    vce = float(re.search(r"check vce (\S+)", log).group(1))
-    pmos = float(re.search(r"check pmos gd \S+ sd (\S+)", log).group(1))
-    tail = float(re.search(r"ck_tail (\S+)", log).group(1))
+    print("running the case deck through ngspice and checking against its own echoes")
+    echoed = run_case(tmp_path)
     result = run_module(tmp_path)
     assert result.returncode == 0, result.stderr
     found = figures(result.stdout)
-    assert found["vce_max_v"] == pytest.approx(vce, abs=2e-5)
-    assert found["mos_max_v"] == pytest.approx(pmos, abs=2e-5)
-    assert found["tail_min_v"] == pytest.approx(tail, abs=2e-5)
+    assert found["vce_max_v"] == pytest.approx(echoed["vce"], abs=2e-5)
+    assert found["mos_max_v"] == pytest.approx(echoed["mos"], abs=2e-5)
+    assert found["tail_min_v"] == pytest.approx(echoed["tail"], abs=2e-5)
 
 
 # Synthetic cases
@@ -252,7 +268,7 @@ def test_absent_kinds_print_no_figure(tmp_path, capsys):
 
 
 # Missing and garbled input
-def test_missing_files(tmp_path):
+def test_missing_files(tmp_path, unpack_case):
     unpack_case(tmp_path)
     (tmp_path / "stress.raw").unlink()
     with pytest.raises(stress.StressError, match="stress.raw is missing"):
@@ -267,7 +283,7 @@ def test_missing_files(tmp_path):
         stress.run(tmp_path)
 
 
-def test_listing_absent(tmp_path):
+def test_listing_absent(tmp_path, unpack_case):
     unpack_case(tmp_path)
     text = (tmp_path / "run.log").read_text()
     kept = [line for line in text.splitlines() if not re.match(r"^\s*\d+ : ", line)]
@@ -276,7 +292,7 @@ def test_listing_absent(tmp_path):
         stress.run(tmp_path)
 
 
-def test_listing_cut_short(tmp_path):
+def test_listing_cut_short(tmp_path, unpack_case):
     unpack_case(tmp_path)
     text = (tmp_path / "run.log").read_text()
     (tmp_path / "run.log").write_text(text[: text.index(".end\n")])
@@ -313,7 +329,7 @@ def test_no_device_found(tmp_path):
         lambda text: "",
     ],
 )
-def test_garbled_raw(tmp_path, damage):
+def test_garbled_raw(tmp_path, damage, unpack_case):
     unpack_case(tmp_path)
     text = (tmp_path / "stress.raw").read_text()
     assert "No. Variables: 34" in text and "No. Points: 59" in text

@@ -18,8 +18,9 @@ settled linear level (half the step's final value) exceeds ``swing_v``, the heig
 by ``swing_v`` over that level.
 
 ``model.statistical_eye`` takes the crossing of every PRBS7 transition at the latch threshold
-and widens it by Gaussian random jitter and by a uniform window the width of the latch
-aperture. Each transition can corrupt the sample before it and the sample after it, and the
+and widens it by Gaussian random jitter. The latch decides on its input averaged over a window
+as wide as its aperture, so the step is averaged over that window first (``Blocks.sampled``),
+and the loop's samplers see the same averaged input. Each transition can corrupt the sample before it and the sample after it, and the
 error rate is counted per bit. The opening is the range of sampling phase where the rate is at
 or below the target. ``model.margin`` takes that opening with the threshold at +offset and at
 -offset, keeps the smaller, and subtracts the wander. A transition that has no crossing within
@@ -112,3 +113,10 @@ Rising crossings split by intersymbol interference
    wandered 0.085 UI with the mean phase 0.011 UI from the eye centre. You should therefore
    read the rising crossing table of each corner before you set the mask, and set the trim
    with it.
+
+Aperture taken as random jitter
+   The first model spread every crossing by a uniform window as wide as the latch aperture, as
+   if the aperture were random. The latch bank measured 44 ps (lane bench, tt, schematic), and
+   the statistical eye then opened only 0.07 UI. A window that averages the input is a filter,
+   not a random spread, so the step is now averaged over the aperture before the crossings are
+   taken. On the same tt block figures the opening became 0.73 UI.

@@ -1,6 +1,6 @@
 stress case with one device of each kind
-* Run by hand with the kit's osdi lines in .spiceinit and num_threads=1:
-*   stdbuf -oL ngspice -b case.spice > run.log 2>&1
+* The stress tests run this deck with the kit's osdi lines in .spiceinit and num_threads=1:
+*   ngspice -b case.spice > run.log 2>&1
 * The check lines echo ngspice's own extremes for the test to compare against.
 .param vcc=2.5 vdd=1.2
 .lib cornerMOSlv.lib mos_tt

@@ -1,0 +1,133 @@
+Clock divider
+=============
+
+``clkdiv`` divides CKD by two three times and delivers ck4 and ck2 to the four
+demultiplexers and ck1 to its converter. Each divide-by-two stage is a master-slave pair of
+CML latches with the slave output fed back crossed to the master input. The latch
+(``clkdiv_latch``) is the same topology as the latch bank's: Nx=1 track and regeneration
+pairs over an sg13_lv nMOS clock pair and an nMOS tail mirrored from the 50 µA on ``ibias``.
+The stages run at 0.5 mA (8 GHz input), 0.3 mA and 0.2 mA a latch, with clock pairs of
+16 µm, 8 µm and 6 µm.
+
+Every slave is transparent while its own clock is low, so each stage toggles on the falling
+edge of the clock on its clock pins. The first stage gets CKD crossed and toggles on CKD
+rising, the others on the falling edge of the clock before them:
+
+- ck4 edges follow CKD rising edges by about 100 ps. The latch bank outputs change about
+  45 ps after CKD rising at the demultiplexer latch inputs, so both ck4 edges sample near
+  the middle of the 125 ps bits. A first try with the stage toggling on CKD falling put the
+  samples only 24 ps ahead of the next bit. The extra 0.2 mA amplifier in the ck4 path adds
+  about 20 ps to centre the samples.
+- ck2 edges follow ck4 falling edges, the middle of the 4 GHz stage outputs.
+- ck1 edges follow ck2 falling edges. The demultiplexer outputs change on ck2 rising, so
+  every ck1 edge lands in the middle of a 2 Gb/s bit (see the table below).
+
+The dividers start in either state, which shifts every stream alike.
+
+Clock levels
+------------
+
+CKD enters through a 0.4 mA amplifier and a follower level shifter that drives the first
+stage's clock pairs. ck4 and ck2 leave at gate level, ready for the nMOS clock pairs of the
+demultiplexers and of the next stage. Each is amplified at vcc (ck4 through 0.2 mA and
+0.3 mA stages, ck2 through 0.2 mA) and shifted by one Vbe and a small resistor drop in
+emitter followers with 0.6 mA and 0.4 mA sinks. ck1 leaves at collector level from a
+0.15 mA buffer, 0.19 V of swing a side with its common mode 0.22 V below vcc.
+
+The gate level has to meet two limits at once. At ss_cold the clock crossing must leave at
+least 0.3 V on every tail, and at ff_cold the peak must stay at or below 1.6 V. Both corners
+are cold, so the follower Vbe is high in both, but vcc differs by 0.25 V and the resistor
+and HBT corners add about 0.1 V more. The shift resistors are therefore small, and the
+amplifier loads were cut so that the swing (about 0.3 V peak to peak a side) fits the window.
+
+=========  ================================================================
+Port       Use
+=========  ================================================================
+ckd_p/n    CKD from the interpolator, collector level, 500 mVppd or more
+ck4_p/n    4 GHz at gate level, to the four demultiplexers
+ck2_p/n    2 GHz at gate level, to the four demultiplexers
+ck1_p/n    1 GHz at collector level, to the ck1g converter
+ibias      50 µA into the block, pin near 0.8 V
+vcc, vss   2.5 V supply and ground
+=========  ================================================================
+
+Results
+-------
+
+The clkdiv testbench drives CKD from a 50 ohm sine source and loads ck4 and ck2 with four
+demultiplexers. It counts edges from 1 ns to 5 ns. Figures are from the schematic.
+
+=========  =====  ==========  =====  ==========  ==========  ==========
+Corner     skips  ck1 period  vcc    vce_max_v   mos_max_v   tail_min_v
+                  (ps)        (mA)
+=========  =====  ==========  =====  ==========  ==========  ==========
+tt         0      1000.3      6.88   1.335       1.505       0.672
+ss_hot     0      1000.0      6.65   1.311       1.398       0.550
+ss_cold    0      1000.3      7.14   1.445       1.291       0.371
+ff_cold    0      1000.0      7.16   1.361       1.592       0.761
+=========  =====  ==========  =====  ==========  ==========  ==========
+
+The block draws 6.65 to 7.16 mA against its 5 mA line in the energy budget, so it is over
+that line at every corner. The ck4 and ck2 followers need their sink currents to pull 20
+and 40 demultiplexer clock gates and the wire down at 4 and 2 GHz. The excess has to be
+paid for by another block before the lane lands.
+
+The ff_cold value of mos_max_v is the peak on the CKD gate net in the first 0.1 ns of the
+run, while the bench clocks start. From 0.5 ns on, the highest gate node is 1.568 V (ck2).
+
+Sampling instant of deser8
+--------------------------
+
+deser8 samples each 2 Gb/s stream on both edges of ck1g. Inverting ck1g only swaps which
+edge is called rising, so the sampling instants stay where they are, and the polarity of
+ck1g can never be used to move them. The only choice that moves them by half a bit is the
+edge of ck2 that clocks the last divider. With the slave transparent on ck2 high (as
+drawn), ck1 toggles on ck2 falling, in the middle of the demultiplexer bits. Crossing the
+clock pins of ``xdiv1`` would make ck1 toggle on ck2 rising, next to the bit transitions.
+
+The timing testbench prints the delay from the last transition of any of the sixteen
+demultiplexer outputs to each ck1 crossing (``data_to_ck1_ps``) and from each ck1 crossing
+to the next transition (``ck1_to_data_ps``), both taken as the least over the run and
+measured at the converter inputs:
+
+=========  ===============  ===============
+Corner     data_to_ck1_ps   ck1_to_data_ps
+=========  ===============  ===============
+tt         247              249
+ss_hot     246.5            248.5
+ss_cold    244              252.5
+ff_cold    249              249
+=========  ===============  ===============
+
+These delays are at the CML level. The first rank of deser8 samples later by the insertion
+delay of its ck1g tree beyond that of the data converters, so a tree delay above about
+250 ps less the flip-flop setup time makes it take the next bit. Use these rules for deser8:
+
+- Choose the ck2 edge of the last divider from the ck1g-to-data delay at the first rank's
+  pins, never from the polarity of ck1g.
+- Drive the deser testbench with the ck1g-to-data delay measured in the lane at the same
+  corner, not with a delay chosen for the bench.
+
+Design problems met
+-------------------
+
+- ck4 and ck2 each load 20 and 40 clock-pair gates in the demultiplexers plus wire, about
+  150 fF and 250 fF a side. A follower pulls its net down only with its sink current, so
+  the ck4 followers take 0.6 mA a side and the ck2 followers 0.4 mA a side, and the block
+  draws more than its 5 mA line.
+- With the real converter on ck1 and the four demultiplexers in place, the operating point
+  did not converge in the testbench. The converter is represented there by 15 fF a side.
+- At ss_hot the testbench counted one skip (skips 1, ck1 period 761 ps, clkdiv testbench,
+  ss_hot, schematic). The divider works, but the transient has no noise, and a divider
+  that starts from its balanced operating point kept an imbalance of about 1e-14 V until
+  the 1 GHz stage left its metastable point at 1.4 ns, inside the counted window. The
+  testbench now starts every divider in a set state with an 80 mV offset (``.ic``), which
+  stands in for the noise that starts it in silicon. The timing testbench does the same.
+- Tails at 0.21 V at ss_cold (tail_min_v 0.208 in ``xdiv2``, clkdiv testbench, ss_cold,
+  schematic), with ck4 crossing at 0.96 V. The follower Vbe rises at -40 °C, and the
+  first shift resistors (0.11 to 0.13 V) left the gates too low. The same ck4 level sat
+  0.11 V under the vcc - 1.3 V that the demux4 testbench assumes, so the demultiplexer's
+  4 GHz tails would have been lower still in the lane. Fixed by smaller shift resistors
+  and amplifier loads, wider divider clock pairs and 5 µm clock pairs in the
+  demultiplexer's 4 GHz stage. The tails are now 0.371 V at ss_cold, and the gates peak at
+  1.59 V at ff_cold.

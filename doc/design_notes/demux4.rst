@@ -1,0 +1,72 @@
+Demultiplexer
+=============
+
+``demux4`` splits one 8 Gb/s stream from the latch bank into four 2 Gb/s outputs that all
+change just after one rising edge of ck2. An input buffer (0.3 mA) drives a one-to-two stage
+at 4 GHz with 0.3 mA latches, whose two outputs each drive a one-to-two stage at 2 GHz with
+0.16 mA latches. Four output buffers (0.1 mA) bring the results to collector level for the
+converters. The latch (``demux4_latch``) has the same topology as the latch bank's: Nx=1
+track and regeneration pairs over an sg13_lv nMOS clock pair and an nMOS tail mirrored from
+the 50 µA on ``ibias``.
+
+Each one-to-two stage takes the later bit with a flip-flop on ck rising and the earlier bit
+with a latch closing on ck falling followed by two more latches, so both of its outputs
+change on ck rising. The 4 GHz stage samples on both edges of ck4, and the 2 GHz stages
+sample near the falling edges of ck4, where the 4 GHz outputs are settled.
+
+The clocks arrive already shifted for the nMOS gates from the divider's followers, with
+about 0.3 V of swing a side. In the clkdiv testbench at ff_cold (schematic) ck4 peaks at
+1.55 V once the run has settled. The demultiplexer has no clock buffer of its own. The 4 GHz
+latches have 5 µm clock pairs and the 2 GHz latches 3 µm.
+
+===========  =====================================================================
+Port         Use
+===========  =====================================================================
+in_p, in_n   one stream from the latch bank, collector level
+ck4_p/n      4 GHz clock at gate level, from the divider
+ck2_p/n      2 GHz clock at gate level, from the divider
+o0 .. o3     four bits in arrival order (o0 first), collector level, to cml2cmos
+ibias        50 µA into the block, pin near 0.8 V
+vcc, vss     2.5 V supply and ground
+===========  =====================================================================
+
+As in the latch bank, every latch works about 0.4 V below vcc so that no clock-pair drain
+exceeds 1.6 V at ff_cold. The input buffer's tail never switches, and a 400 ohm resistor
+under its pair keeps the tail drain below 1.6 V with its input at collector level. The
+output buffers give a common mode 0.22 V below vcc.
+
+Results
+-------
+
+The demux4 testbench drives one demultiplexer with an 8 Gb/s pattern through 50 ohm, gate-level
+clocks at vcc - 1.3 V with 0.19 V of amplitude, and four cml2cmos converters as loads. It
+checks 40 output bits. Figures are from the schematic.
+
+=========  ======  =====  ==========  ==========  ==========
+Corner     errors  vcc    vce_max_v   mos_max_v   tail_min_v
+                   (mA)
+=========  ======  =====  ==========  ==========  ==========
+tt         0       4.06   1.121       1.455       0.511
+ss_hot     0       3.77   1.094       1.381       0.387
+ss_cold    0       4.10   1.224       1.266       0.321
+ff_cold    0       4.21   1.160       1.530       0.642
+=========  ======  =====  ==========  ==========  ==========
+
+Note that the testbench clocks peak at 1.515 V at ff_cold, below the divider's 1.55 V, so
+mos_max_v there is not the worst case for the clock gates. The clkdiv testbench, which loads
+the divider with four demultiplexers, covers them.
+
+Design problems met
+-------------------
+
+- With the stream from the latch bank driving the first latches directly, their clock-pair
+  drains would follow a base near vcc and exceed 1.6 V at ff_cold. Fixed with the input
+  buffer and the 0.4 V common-mode drop in every latch.
+- The latches cannot drive collector-level outputs for the same reason, so the output
+  buffers were added. To hold the budget, the 2 GHz latches run at 0.16 mA instead of
+  0.2 mA.
+- Tails at 0.297 V at ss_cold in the 4 GHz latches (tail_min_v, demux4 testbench, ss_cold,
+  schematic). The divider's own ck4 crossed at 0.96 V at ss_cold before its level was
+  raised, lower than the testbench clocks, so the lane would have been worse. The clock-pair Vgs at the crossing was too large
+  for the gate level available at -40 °C. The 4 GHz clock pairs were widened from 4 µm to
+  5 µm, and the divider's ck4 and ck2 levels were raised (see the clock divider note).

@@ -1,0 +1,161 @@
+Lane top level and lane bench
+=============================
+
+``circuits/lane.spice`` joins the blocks from the receiver pads to the sixteen 2 Gb/s CMOS
+streams and the ck1g converter. It holds no devices of its own, only the blocks and their
+estimated wire loads (1 µm Metal2 and Metal3 at 0.15 fF/µm and 0.1 ohm/µm, with a series
+resistor split as a pi section from 100 µm up). Every block has its own vcc pin, so that the
+testbench can read each block's current from its own supply source. The decks include this
+file, and signoff lists only the leaf blocks as cells.
+
+``python3 -m kerla.lane`` is one script for two benches. ``blocks`` measures the blocks at the
+corner and runs the model and the loop. ``lane`` does the same, takes the codes that the loop
+found at 0 ppm, and then simulates the whole transistor lane with PRBS7.
+
+Block runs
+----------
+
+The block runs give the model its inputs at the corner being signed off.
+
+============  ===========================================================================
+Run           What it measures
+============  ===========================================================================
+pi_phase      CKD rising crossing for each of the 64 data codes, two clock periods a
+              code, with the interpolator loaded by latch_bank and clkdiv
+step          step response at the latch inputs through channel, pads, ctle and limamp,
+              one copy with a small step for the linear part and one with the full swing
+              for the limiter level, both loaded by a clocked latch_bank
+latch_offset  D0 decision level, from a slow ramp up and down
+latch_coarse  D0 sampling instant against the CKD crossing, 10 mV edges
+latch_fine    D0 sampling window at 10, 50 and 90 % of the edge, narrowed to 0.7 ps
+============  ===========================================================================
+
+The data code of the lane run is the code that the model's loop holds after lock at 0 ppm
+with no asymmetry, using the post-processed detector: rising data edges only, each enabled
+by the pattern mask that leaves out patterns whose pattern-dependent jitter exceeds
+0.25 UI. The edge code is the data code plus 16.
+
+Lane run
+--------
+
+The source sends 266 PRBS7 bits after a lead-in of 66 UI at the PRBS mean, through the
+channel, the 200 fF far-end load and the real ``rx_term``. The steering lines are held low
+through the operating point and step to the two codes 100 ps later (see below). The
+testbench recovers the sixteen streams at vdd/2 on their common 500 ps grid, restores bit
+order with ``kerla.bitmap``, aligns the data with the bits sent and compares every recovered
+bit that falls on a sent bit.
+
+======================  ==================================================================
+Figure                  Meaning
+======================  ==================================================================
+bits                    data bits compared with those sent
+bit_errors              data errors plus edge samples that differ from two equal data
+                        bits on either side of them
+eye_width_ui            widest gap between the folded zero crossings at the latch inputs
+                        over the compared bits
+eye_height_mv           inner opening at the centre of that gap, differential
+model_eye_width_ui      peak-distortion eye of the model at the same node
+eye_width_error_pct     model against transistors, as a share of the transistor width
+pad_mean_pct            mean differential pad voltage over the compared bits, as a share
+                        of the 400 mV swing
+energy_pj_per_bit       all supply power over the compared bits at 16 Gb/s
+i_<block>_ma            mean current of each block's own supply over the compared bits
+ck1g_to_data_ps         median delay from the latest ck1g edge, either direction, to a
+                        stream transition, and its spread (ck1g_to_data_spread_ps)
+cpu_s                   CPU time of the lane transient, failed operating-point tries
+                        included
+======================  ==================================================================
+
+The eye and training plots of a lane run are written into its own run folder.
+``make plots`` runs the lane bench at tt and copies them to ``doc/eye_tt.png`` and
+``doc/training_tt.png``.
+
+Design failures met
+-------------------
+
+Interpolator operating point with a stiff data level
+   The pi_phase deck set the latch bank's data inputs with ideal voltage sources. Its
+   operating point then failed in ``pi`` (``xpi.xrxi.xq1``) with every option tried, while
+   the same deck without latch_bank converged. The data now comes through 50 ohm per side,
+   as from the limiter, and the operating point converges.
+
+Operating points that depend on the numerical options
+   ngspice's HBT self-heating limiter can be handed NaN on the first iteration, and gmin
+   and source stepping then fail. ``gmin=1e-10`` is needed by every deck that holds ``pi``
+   (its own testbench needs it too). A 1 Tohm shunt on every node was needed by the
+   interpolator deck but made the coarse latch sweep fail, and a change in ``clkdiv`` made the
+   interpolator deck converge only without the shunt. A deck whose operating point fails
+   is therefore run again with the next option set, and the log of the failed try is kept
+   beside it (``NAME.op0.log``). This is a workaround. The fix belongs in the blocks, whose
+   operating point should converge under default options.
+
+Interpolator phase lost at the period boundary
+   The phase of a code was read from the one rising crossing in the last clock period of
+   its segment. A code whose phase sat at 125 ps put that crossing 0.3 ps past the segment
+   end, and the run stopped at code 47. A code's last crossing is now taken up to 1/8 of a
+   period after its end, before the next code's lines have had any effect.
+
+First latch decisions after the operating point
+   The first decision of a fine sampling sweep, 0.5 ns after the start, took the old bit
+   where the next one took the new one, and the sweep was refused as out of order. Each
+   sweep now begins with three warm-up pairs that are not judged.
+
+Phase offset taken over a closed eye
+   With a latch aperture of 44 ps the statistical eye at 1e-12 closed for -0.1 UI
+   asymmetry, so the loop runs at that asymmetry had no eye centre and returned a NaN
+   offset. ``max()`` skipped the NaN and printed the offset of the other runs. The bench now
+   fails when any loop run has no finite offset or wander.
+
+Latch sampling window that does not repeat
+   Near the 10 and 90 % levels the old bit is only 2 mV from the threshold, and the same
+   sweep gave thresholds 1.3 ps apart from one run to the next. Narrowing a bracket by four
+   at each step then missed the threshold for good. A bracket now never gets narrower than
+   four final pitches (2.8 ps either side), and a miss widens it by three about the same
+   centre.
+
+Lane transient too slow
+   ``tran 1p`` capped every step at 1 ps, and the lane ran at about 2 minutes of CPU a
+   nanosecond. The output step, and with it the largest internal step, is now 4 ps, and
+   the transient takes about 1100 s.
+
+Source asymmetry of the wrong sign
+   ``source_points`` slowed the falling edge by 2 x asymmetry, so a negative asymmetry gave a
+   falling edge faster than 20 ps. A negative asymmetry now slows the rising edge instead.
+
+Whole-lane operating point with the new interpolator
+   The interpolator whose sign drivers hold their level in a small CMOS latch made the
+   whole-lane operating point fail with every option set, stopping at
+   ``xlane.xfront.xctle.xqin_p``. From an all-zero first guess every driver output floats,
+   the switches push the emitter and tail nodes far off, and the HBT self-heating goes to
+   NaN. The lane deck and the pi_phase deck now start the interpolator's switch gates at the
+   levels of their lines (``kerla.pibench.gate_nodesets``). The lane's operating point then
+   converges at tt, ss_hot and ss_cold with ``gmin=1e-10`` alone.
+
+Open items
+----------
+
+The pi_phase deck holds each code for two clock periods. Its curve at tt spans 117.9 ps over
+the 63 steps, which leaves a step of 7.1 ps from code 63 back to code 0, where the
+interpolator's own testbench (four periods a code) reads 3.9 ps. The phase has not settled
+after two periods, and the loop crosses that step every 78 words at 200 ppm, so the model's
+wander reads 0.17 UI at tt (lane bench, tt, schematic) against 0.10 UI with the curve of the
+interpolator testbench. A settled sweep, or one up and one down whose mean cancels the lag,
+is the fix to try next.
+
+At ss_cold the lane bench stops in the fine latch sweep with decisions out of order, and in
+mismatch samples at tt the front-end step deck's operating point can fail. Both keep the
+rows of the blocks and lane benches on the pending list.
+
+The operating point of a deck that fails with the first option set costs up to several
+minutes of CPU before the second set converges, and the lane's cpu_s includes it. The whole
+lane failed with the 1 Tohm shunt and converged with gmin alone at tt and ss_hot, so its deck
+now tries gmin alone first.
+
+The latch aperture is measured with 10 mV edges and comes out at 33 to 44 ps. The model now
+treats it as the window over which the latch averages its input.
+
+The bench clocks are pulse sources, which hold one side of every clock pair on through the
+operating point. The interpolator testbench found that the self-heating left behind moves
+the CKD duty cycle for several ns. The pi_phase deck reads its first code 3 ns after the
+start and the lane compares bits from about 6 ns on, so the two see slightly different
+thermal states.

@@ -1,0 +1,121 @@
+Latch bank
+==========
+
+``latch_bank`` samples the limiter output with CKD and CKE and hands four 8 Gb/s streams to
+the demultiplexers, all changing just after the rising edge of CKD. It contains one data
+buffer, a clock amplifier and level shifters for each clock, twelve CML latches and four
+output buffers. Every latch is the same cell (``latch_bank_latch``): an Nx=1 HBT track pair
+and an Nx=1 regeneration pair at collector level, their emitters switched by an sg13_lv nMOS
+clock pair (10 µm, L 0.13 µm) over a 0.6 mA nMOS tail. The tails, sinks and buffers mirror
+the 50 µA on ``ibias`` from one nMOS diode (1 µm by 1 µm).
+
+Latch chains
+------------
+
+The transparent phase of each latch is given in brackets. A capture from a CKE latch into a
+CKD latch always has at least 0.5 UI on either side, and each hop between latches on the
+same clock is an ordinary master-slave hop.
+
+======  ==========================================================  ======
+Stream  Chain                                                       Output
+======  ==========================================================  ======
+D0      master [CKD low], slave [CKD high]                          q0
+E0      master [CKE low], slave [CKE high], retimer [CKD low],       q1
+        retimer [CKD high]
+D1      master [CKD high], slave [CKD low], retimer [CKD high]      q2
+E1      master [CKE high], slave [CKE low], retimer [CKD high]      q3
+======  ==========================================================  ======
+
+The E0 slave output is valid from 0.5 UI to 2.5 UI and is taken at 2 UI, and the E1 slave
+output is valid from 1.5 UI to 3.5 UI and is taken at 3 UI, so both cross-clock captures
+have 1.5 UI of setup and 0.5 UI of hold. The testbench captured its pattern without error
+on all four outputs at tt, ss_hot, ss_cold and ff_cold (table below), so the scheme was
+kept as planned.
+
+Levels
+------
+
+The drain of a clock-pair device follows the highest base of its HBT pair less one Vbe, and
+that Vbe shrinks while the device is switched off. With an input at vcc the drain reached
+1.63 V at ff_cold. Every latch therefore works 0.36 V below vcc (common-mode resistor), and
+the collector-level ports are reached through buffers whose tails never switch:
+
+- The data buffer (1.2 mA) takes the limiter output, which may sit at vcc, and drives the
+  four masters. A 150 ohm resistor under its pair keeps its tail drain below 1.6 V.
+- Each output buffer (0.45 mA) lifts a retimer output to collector level, 0.12 V below vcc.
+
+Each clock is amplified to 0.36 V of swing at vcc (0.8 mA), then shifted by one Vbe and
+0.15 V in an emitter follower with a series rppd and a 0.6 mA nMOS sink. CKD has two
+shifters (samplers on ``sd``, retimers on ``rt``) and CKE one (``se``), so each gate net
+carries four clock pairs. The gate level must keep the tail at or above 0.3 V at the clock
+crossing at ss_cold and the gate itself at or below 1.6 V at ff_cold. The two limits leave a
+window only about 0.3 V wide, which the vcc range nearly fills.
+
+=========  ============================================================
+Port       Use
+=========  ============================================================
+d_p, d_n   data from the limiter, collector level, 400 mVppd or more
+ckd_p/n    CKD from the interpolator, collector level, 500 mVppd or more
+cke_p/n    CKE, CKD delayed by 0.5 UI, same levels
+q0 .. q3   D0, E0, D1, E1 retimed to CKD rising, collector level
+ibias      50 µA into the block, pin near 0.8 V
+vcc, vss   2.5 V supply and ground
+=========  ============================================================
+
+Results
+-------
+
+The latch_bank testbench drives CKD and CKE from 50 ohm sine sources, 0.5 UI apart, and a
+16 Gb/s pattern whose bit boundaries sit a quarter UI after each data sampler, so that all
+four outputs can be checked. Four demultiplexers load the outputs. It checks 13 slots on
+each of the four outputs (52 bits). ck_to_q_ps is the delay from a CKD rising crossing to
+the next q0 change. Figures are from the schematic. The ss_hot, ss_cold and ff_cold runs
+still had 4 µm clock pairs in the 4 GHz stage of the demultiplexer loads, a change that
+reaches only the testbench's own ck4 sources.
+
+=========  ======  =========  =====  ==========  ==========  ==========
+Corner     errors  ck_to_q    vcc    vce_max_v   mos_max_v   tail_min_v
+                   (ps)       (mA)
+=========  ======  =========  =====  ==========  ==========  ==========
+tt         0       33         16.17  1.236       1.471       0.594
+ss_hot     0       38.5       15.69  1.219       1.377       0.480
+ss_cold    0       36.5       16.15  1.342       1.268       0.324
+ff_cold    0       28.5       16.62  1.260       1.568       0.703
+=========  ======  =========  =====  ==========  ==========  ==========
+
+The block stays under its 18 mA line at every corner. The tightest margins are the latch
+tails at ss_cold (24 mV) and the clock gate nets at ff_cold (32 mV). Both are set by the
+output level of ``latch_bank_shift``, which sits in the same window as the divider's.
+
+Timing into the demultiplexers
+------------------------------
+
+The timing testbench joins the latch bank, the divider and four demultiplexers, and times
+each stream at the input of the first demultiplexer latch against the ck4 crossing that
+samples it. Setup and hold slack are taken after a latch setup time of 9 ps and a hold time
+of 2 ps, and each must be at least 25 ps. Figures are from the schematic of all three blocks.
+
+=========  ==================  =================
+Corner     setup_slack_min_ps  hold_slack_min_ps
+=========  ==================  =================
+tt         40                  71
+ss_hot     43.5                67.5
+ss_cold    42.5                69
+ff_cold    36.5                75
+=========  ==================  =================
+
+The four streams lie within 1 ps of each other at every corner, as the retiming intends.
+
+Design problems met
+-------------------
+
+- Clock-pair drains at 1.63 V at ff_cold, with the latches and outputs at collector level.
+  Fixed with the 0.36 V common-mode drop in every latch, the data buffer and the output
+  buffers.
+- Tails at 0.21 V at ss_cold during the clock crossing. Fixed with a wider clock pair (10 µm
+  instead of 6 µm) and a smaller level shift, then trimmed so that the gates stay below
+  1.6 V at ff_cold.
+- Supply current of 19 mA at ff_cold. The follower sinks went from 0.8 to 0.6 mA and the
+  clock amplifiers from 1.0 to 0.8 mA.
+- The operating point failed at tt in gmin stepping (self-heating of the HBT model). The
+  testbenches add 1 nS from every node to ground (``rshunt``).

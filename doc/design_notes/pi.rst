@@ -1,0 +1,241 @@
+Phase interpolator
+==================
+
+The interpolator takes the I and Q bench clocks through two receivers and
+mixes them in two identical interpolators, one for CKD and one for CKE. Each
+receiver is an emitter-degenerated HBT pair with a low-pass load that rounds
+the 25 ps edges and sets its output common mode near vcc - 0.6 V. Each
+interpolator has four HBT pairs (I and Q, each in both signs) over nMOS sign
+switches, sixteen unit cells whose mirrored tail current is steered to the I
+or the Q side by one CMOS line, and an output buffer at collector level.
+
+The logic drives the lines in Johnson order (``kerla.pi_decode``), so each
+code step moves exactly one cell, and a sign line changes only while its pair
+carries no cell. The decode function gives the lines of a code, and the
+events function gives the sequence of single-line changes between two codes,
+for example cell 15, then the I sign, then cell 0 from code 15 to code 17.
+
+Results
+-------
+
+Figures from the pi testbench on the schematic (circuits/pi.spice), with
+the limits of the specification. The tt row is the nominal run, and the
+mismatch columns give the worst of the five fixed-seed samples at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - tt, 5 samples
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Limit
+   * - max_step_ps
+     - 3.88
+     - 4.95
+     - 4.09
+     - 4.87
+     - 3.07
+     - at most 5
+   * - reversals
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - codes_per_period
+     - 64
+     - 64
+     - 64
+     - 64
+     - 64
+     - 64
+   * - boundary_step_ps
+     - 2.30
+     - 3.43
+     - 1.99
+     - 3.04
+     - 2.08
+     - at most 3.95
+   * - vce_max_v
+     - 1.22
+     - 1.23
+     - 1.19
+     - 1.30
+     - 1.26
+     - at most 1.6
+   * - mos_max_v
+     - 1.31
+     - 1.32
+     - 1.24
+     - 1.25
+     - 1.39
+     - at most 1.6
+   * - tail_min_v
+     - 0.475
+     - 0.459
+     - 0.376
+     - 0.338
+     - 0.561
+     - at least 0.3
+
+The largest step at every corner is a step onto a quadrant boundary (code
+15 to 16 or one of its three copies). At ss_cold it is 4.87 ps, within
+0.13 ps of the limit, and the worst tt sample (seed 5) reaches 4.95 ps. A
+further cut of cell 15 is the first thing to try if a later change adds to
+either. The ss_hot, ss_cold and ff_cold runs were made before the cell
+gates' nodesets (node sd) were added to the deck, which changes only the
+starting guess.
+
+Design failures met
+-------------------
+
+Each entry gives what was seen in simulation, its cause and the fix that is
+now in the circuit or testbench.
+
+Cell tails below 0.3 V
+   The first operating point put the cell tails at 0.27 V at tt. The sign
+   switch carried the whole 2 mA at a large overdrive under a gate at vdd.
+   The sign switches and cell switches were widened, and the current sources
+   moved to a lower overdrive. The cell tails now sit near 0.36 V at ss_cold.
+
+Mirror ratios off by up to 35 %
+   Tails drawn with L = 0.5 µm and unequal finger widths carried 25 to 35 %
+   more than their ratio, and the cell weights did not follow their widths.
+   Every tail now has L = 1 µm and fingers near the reference's 2 µm.
+
+CKD duty cycle off by 15 ps
+   The clocks came from pulse sources, which hold one side of every pair on
+   through the operating point. The self-heating left behind took many ns to
+   decay and acted as an offset. The testbench clocks now start from their
+   common mode.
+
+Steps of 8 ps beside every quadrant boundary
+   An empty pair's common node floated up, and it took about 0.8 ns to come
+   back when the first cell arrived. A 25 µA keep-alive now flows through the
+   selected sign switch, and the switches were made smaller to cut the node's
+   capacitance. A sign flip moves only the keep-alive, which is worth about
+   0.5 ps.
+
+Half-period glitch of 8 ps at a sign flip
+   The sign switches' gate overlap kicked the idle emitter nodes, and the
+   pairs passed that charge to the output. Half-size dummy switches on the
+   opposite gate now cancel it.
+
+Steps of 5.7 ps at the ends of each quadrant
+   Widths from sin/(sin + cos) assume sinusoidal I and Q, but the signals at
+   the pairs are nearer triangles. The widths were fitted to the simulated
+   curve at tt in two passes (step at each cell position over the median of
+   the four quadrants).
+
+Cell tails starved during a move
+   With the Q switch on the line itself and the I switch behind a plain
+   inverter, both switches were off for a few ps while a line fell, and the
+   cell tail dropped to 0.11 V. The gate drivers now rise fast and fall
+   slowly, so the switch turning on conducts before the other lets go.
+
+Sign driver pushed above vdd
+   A small inverter could not hold the 100 fF of sign switch and dummy
+   gates, which pulled its output to 1.5 V through their overlap and lifted
+   the idle emitter nodes to 1.72 V. Larger sign drivers replaced it.
+
+Idle emitter nodes lifted to 1.67 V by a sign flip
+   The inverted gate of a sign pair came from the true gate through a second
+   driver, so the two gates moved about 90 ps apart. While the new switch
+   turned on, its gate charge and the opposite dummy's went into the
+   emitter and tail nodes of an empty pair, which only the 25 µA keep-alive
+   and the 10 µA bleeds pull down again. The nodes reached 1.67 V, over the
+   1.6 V device limit, on the drain to bulk of a sign switch at tt. Both
+   gates now come from matched paths (an inverter on one side, an always-on
+   transmission gate on the other, a weak cross-coupled pair between them,
+   then equal drivers), and they cross within a few ps. The charge put in by
+   one switch and dummy is taken out by the other two, and the widest
+   terminal pair dropped to 1.31 V. The largest boundary half-period change
+   fell from 3.74 ps to 2.2 ps as well.
+
+Flat step after each quadrant boundary
+   With matched sign gates the steps at every boundary were about 4 ps into
+   the pure-quadrant code and about 0 ps out of it (-0.07 ps at 32 to 33, a
+   reversal). The decode flips the sign of a pair as soon as its last cell
+   leaves, so the keep-alive's move adds to the step of that last cell,
+   and a pair that carries only tens of µA follows the 8 GHz clock weakly,
+   so the first cell after the boundary counts for less than its current.
+   Cell 15 was cut from 9.37 µm to 8 µm and cell 0 widened from 3.21 µm to
+   5 µm.
+
+Cell tails at 0.22 V during a move at ss_cold
+   The Q gate of a cell came through one more inverter than the I gate. At
+   ss_cold that stage outlasted the slow fall of the other gate, so both
+   switches were nearly off for about 40 ps and the tail of cell 15 fell to
+   0.22 V (0.27 V at ss_hot). The I gate now goes through an always-on
+   transmission gate of about one inverter delay, so both gates start
+   together and only their rise and fall rates set the overlap. The first
+   boundary test alone then gave 0.34 V at ss_cold and 0.38 V at ss_hot.
+
+Operating point fails in some steering states
+   ngspice evaluates every OSDI MOS model at the all-zero starting guess, so
+   on the first iteration every transistor is off. A driver output that
+   feeds only gates then floats, and a switch's linearised current, gm times
+   its gate voltage, drives emitter and tail nodes that see nothing but
+   zero-bias channel conductance far away from any real level. On the next
+   iteration the HBT self-heating equation gets a non-finite power
+   ("temperature limiting function received NaN"), and gmin stepping, source
+   stepping and the transient operating point often fail after it. Which
+   states fail changes with the mismatch seed and the corner, and a
+   ``gmin=1e-10`` option helped some states and broke others (three of the
+   five tt samples failed with it). The NaN shows with four devices alone:
+   an HBT emitter, a 64 µm switch with its gate at vdd and a 2 µm mirror.
+   It goes away with self-heating turned off, with a resistor in place of
+   the mirror or with 1 MΩ from the tail node to ground, and with
+   self-heating turned off every state of the whole block converged.
+   Circuit changes tried were a resistive keep-alive and 1 MΩ
+   pull-downs on every driver output and tail node. They helped but still
+   left some state and corner cases failing, so they were not kept. The
+   testbench instead gives ngspice a starting guess for every switch gate at
+   its logic level (``.nodeset`` lines from ``kerla.pibench.gate_nodesets``).
+   With it and default options, every bench run since has converged (tt,
+   its five samples, ss_hot, ss_cold and ff_cold), and so did the lane's
+   interpolator deck at code 0 at tt and in two tt samples. Any other deck
+   that includes this block needs the same starting guess. The NaN notice
+   still appears and does no harm once the run converges.
+
+Testbench
+---------
+
+The testbench first steps the data code across each quadrant boundary and
+back (15 to 17 and back, and likewise at 31, 47 and 63) while the clocks run.
+The events are two clock periods apart, and in every code step the first line
+is late by the full 100 ps skew, so a move and a sign change can come 150 ps
+apart. The edge interpolator follows at the code plus 16. The testbench then
+holds each of the 64 codes for four periods and measures the last rising edge
+of CKD and of CKE against the I clock at the pins. The deck starts every
+switch gate at its logic level with ``.nodeset`` lines (see the operating
+point entry above).
+
+``python3 -m kerla.pibench`` reads the waveforms that the deck writes and
+prints the figures below. The deck itself is generated by
+``python3 -m kerla.pibench deck``, and a test keeps the two in step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - max_step_ps, max_step_e_ps
+     - largest step between adjacent codes, 63 to 0 included
+   * - reversals, reversals_e
+     - code steps whose phase goes backward
+   * - codes_per_period, codes_per_period_e
+     - 64 when the codes span one 125 ps period exactly once
+   * - inl_ps, inl_e_ps
+     - half the spread of the phase about a line of slope 125 ps / 64
+   * - boundary_step_ps
+     - largest change of a CKD half-period, of its own kind, from before the
+       boundary steps began
+   * - ckd_phase0_ps
+     - delay of CKD's rising edge after the I clock's at code 0
+   * - vcc_ma, ibias_v
+     - mean vcc current and ibias pin voltage

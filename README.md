@@ -1,0 +1,86 @@
+# Kerla
+
+Kerla is a 16 Gb/s NRZ clock-and-data-recovery receiver slice in IHP SG13G2. It takes the
+signal of an optical module's TIA from the module trace at its pads and delivers sixteen
+2 Gb/s CMOS streams, which a 1:8 stage and the logic turn into a 256-bit word every 8 ns. The
+front end is npn13G2 CML at 2.5 V and the logic sg13_lv CMOS at 1.2 V. A post-processed
+Alexander phase detector, which votes on rising data edges only and holds its votes on patterns
+whose pattern-dependent jitter exceeds 0.25 UI, steers a 64-code phase interpolator fed by
+quadrature 8 GHz clocks. Sampling is half rate.
+
+```
+ bench source -- channel --+ pads                                                 CMOS 1.2 V
+ 400 mVppd      7 dB @8GHz |
+ 20 ps edges               rx_term -> ctle -> limamp --+--> latch_bank --> demux4 x4 --> cml2cmos x17
+                                                        |   D0 E0 D1 E1     1:4 each      16 x 2 Gb/s + ck1g
+ I/Q 8 GHz --> pi (clock receivers,          CKD, CKE   |   retimed to CKD                    |
+               data and edge interpolators) -----------+--> clkdiv (4, 2 and 1 GHz)           v
+                    ^                                                              deser8 (not built yet)
+                    |  steering lines and signs                                          |
+                    +------------------- logic (the model's loop for now) <--------------+
+```
+
+The whole data path from the pads to the sixteen CMOS streams is transistors from the kit,
+one hand-written SPICE subcircuit a block in `circuits/`, instantiated with estimated wire
+loads by `circuits/lane.spice`. The design of each block and the failures met on the way are
+in `doc/design_notes/`, the review of the plan in `doc/design_review.rst`, and the figures in
+`doc/datasheet.rst`.
+
+## Results
+
+Every figure below comes from the schematic netlists with estimated wire loads (nothing is
+drawn yet) or from the model built from them at the same corner. Each names the bench that
+printed it; run it with `make bench BENCH=name CORNER=corner`.
+
+| Row (limit) | Figure | Bench, corner, netlist |
+|---|---|---|
+| Channel loss at 8 GHz (at least 7.0 dB) | 7.08 dB | channel, tt, channel model |
+| Pad capacitance (at least 200 fF) | 201.6 to 239.2 fF | termination, all four corners, schematic |
+| Interpolator largest step (at most 5 ps) | 3.07 to 4.87 ps; 4.95 ps worst of 5 samples | pi, all four corners and 5 samples at tt, schematic |
+| Interpolator reversals (0), codes a period (64) | 0, 64 | pi, all four corners and 5 samples at tt, schematic |
+| Quadrant-boundary step (project row, at most 3.95 ps) | 1.99 to 3.43 ps | pi, all four corners and 5 samples at tt, schematic |
+| DR3 setup and hold slack at the first demux latch (project rows, at least 25 ps) | 36.5 to 43.5 ps, 67.5 to 75 ps | timing, all four corners, schematic |
+| DR4 device limits of every CML block (project rows) | met | each block's bench, all four corners, schematic |
+| Phase offset (at most 0.1 UI) | 0.035 UI | lane (block runs and model), tt, model from the schematic |
+| Phase wander over 10^6 bits (at most 0.125 UI) | 0.174 UI, unmet | lane (block runs and model), tt, model from the schematic |
+| Timing margin (at least 0.1 UI) | 0.56 UI at tt; the slow corners stop in the latch sweeps | lane (block runs and model), tt, model from the schematic |
+| Lock time from any code (at most 8 us) | 1.35 us | lane (block runs and model), tt, model from the schematic |
+| Model eye at the latch inputs | 0.94 UI, 444 mV | lane (block runs and model), tt, model from the schematic |
+| PRBS7 through the whole transistor lane (0 errors over at least 254 bits) | not measured: 8 of the 16 streams carry runt pulses, so the bench stops at stream recovery | lane, tt, schematic |
+| Energy (at most 12 pJ/bit) | not measured, same run | lane, tt, schematic |
+
+Figures not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
+
+![Channel loss](doc/channel_loss.png)
+
+The eye plot at the latch inputs waits for a lane run at tt that compares its bits; `make plots`
+makes it.
+
+## Running it
+
+On a fresh machine with the tools below, this sets up a Python environment in `build/venv`
+and runs the main job, the whole transistor lane at the typical corner:
+
+    make lane
+
+This runs the tests and then the whole sign-off, and prints the open items:
+
+    make test
+
+`.ci/run` installs what is missing (apt packages and the Python packages in
+`requirements.txt`) and runs `make test`. Other targets: `make blocks` (block runs, model
+and loop at one corner), `make bench BENCH=pi CORNER=ss_hot`, `make channel` (refit the
+channel), `make plots` (redraw the eye and training plots at tt).
+
+## Tools
+
+| Tool | Use |
+|---|---|
+| ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` | every simulation |
+| `signoff` | the project's sign-off (`signoff help`) |
+| Python 3 with numpy, scipy, matplotlib, pytest | model, loop, measurements, tests |
+
+`signoff` is the sign-off command that this project needs. `signoff run signoff/kerla.toml`
+runs every bench at every corner of the specification and judges each figure against its row.
+Only SIGNOFF PASS, its last line, is signed off. While rows stand on `signoff/pending` the
+run ends in SIGNOFF OPEN.
