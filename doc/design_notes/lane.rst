@@ -134,6 +134,15 @@ Whole-lane operating point with the new interpolator
 Open items
 ----------
 
+With the committed interpolator the whole lane at tt runs to the end (data code 14, edge code
+30, 1992 s of CPU) but the bench stops at stream recovery. Outputs 0 and 1 of every demux4
+carry runt pulses of 74 to 211 ps at their CMOS streams (s0, s1, s4, s5, s8, s9, s12, s13),
+so some of their transitions lie 0.42 of a 500 ps period off the common grid, and no bit is
+compared. The same lane with the interpolator from before its sign-driver change had every
+transition on the grid and compared 266 bits with 0 errors. The lane saves no node inside the
+demultiplexers, so the next run must save the demux4 latch outputs and ck2 to show which
+retiming latch passes a changing input while it is transparent.
+
 The pi_phase deck holds each code for two clock periods. Its curve at tt spans 117.9 ps over
 the 63 steps, which leaves a step of 7.1 ps from code 63 back to code 0, where the
 interpolator's own testbench (four periods a code) reads 3.9 ps. The phase has not settled
