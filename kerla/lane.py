@@ -655,49 +655,45 @@ def latch_figures(bench, high, low, common, guess=20e-12):
 
 # (d) model figures
 
-def model_figures(blocks):
-    say("model: loop at +-200 ppm with 0.1 UI asymmetry both ways, 1e6 bits each")
+def loop_runs(blocks, detector):
+    """The loop at +-200 ppm with 0.1 UI asymmetry of either sign; the worst offset and wander."""
     runs = []
     for ppm in (PPM, -PPM):
         for asym in (ASYM_UI, -ASYM_UI):
-            result = loop.run(blocks, ppm, asym, MODEL_BITS, MODEL_SEED)
-            say(f"loop {ppm:+d} ppm, asymmetry {asym:+.2f} UI: offset {result['phase_offset_ui']:.4f} UI, "
+            result = loop.run(blocks, ppm, asym, MODEL_BITS, MODEL_SEED, detector=detector)
+            say(f"{detector} loop {ppm:+d} ppm, asymmetry {asym:+.2f} UI: offset {result['phase_offset_ui']:.4f} UI, "
                 f"wander {result['wander_pp_ui']:.4f} UI, code {result['data_code']}")
             runs.append(result)
+
     # a closed statistical eye leaves no centre to measure the offset from; max() would skip it
     values = np.array([[run["phase_offset_ui"], run["wander_pp_ui"]] for run in runs])
     if not np.isfinite(values).all():
         raise RuntimeError("a loop run has no finite phase offset or wander (statistical eye closed at 1e-12)")
-    offset = float(np.max(np.abs(values[:, 0])))
-    wander = float(np.max(values[:, 1]))
+    return runs, float(np.max(np.abs(values[:, 0]))), float(np.max(values[:, 1]))
+
+
+def model_figures(blocks):
+    say("model: loop at +-200 ppm with 0.1 UI asymmetry both ways, 1e6 bits each")
+    runs, offset, wander = loop_runs(blocks, "post")
     figure("phase_offset_ui", offset)
     figure("wander_pp_ui", wander)
     figure("wander_bits", min(run["wander_bits"] for run in runs))
     figure("margin_ui", model.margin(blocks, wander, RJ_RMS_UI))
 
+    # the plain Alexander loop is printed for the datasheet and judged by no row
+    say("model: plain Alexander loop, every edge voting, same four runs")
+    try:
+        _, plain_offset, plain_wander = loop_runs(blocks, "plain")
+    except RuntimeError as error:
+        say(f"plain loop: {error}, so no plain figures")
+    else:
+        figure("plain_phase_offset_ui", plain_offset)
+        figure("plain_wander_pp_ui", plain_wander)
+        figure("plain_margin_ui", model.margin(blocks, plain_wander, RJ_RMS_UI))
+
     say("model: lock time from each of 64 forced codes at +-200 ppm")
     lock = max(loop.lock_time_us(blocks, ppm, ASYM_UI, MODEL_SEED) for ppm in (PPM, -PPM))
     figure("lock_time_us", lock)
-
-    say("model: plain Alexander loop, every edge voting, same four runs")
-    plain = []
-    for ppm in (PPM, -PPM):
-        for asym in (ASYM_UI, -ASYM_UI):
-            try:
-                result = loop.run(blocks, ppm, asym, MODEL_BITS, MODEL_SEED, detector="plain")
-            except RuntimeError as error:
-                say(f"plain loop {ppm:+d} ppm, asymmetry {asym:+.2f} UI: {error}")
-                continue
-            say(f"plain loop {ppm:+d} ppm, asymmetry {asym:+.2f} UI: offset {result['phase_offset_ui']:.4f} UI, "
-                f"wander {result['wander_pp_ui']:.4f} UI")
-            plain.append(result)
-    if len(plain) == 4:
-        plain_wander = max(run["wander_pp_ui"] for run in plain)
-        figure("plain_phase_offset_ui", max(abs(run["phase_offset_ui"]) for run in plain))
-        figure("plain_wander_pp_ui", plain_wander)
-        figure("plain_margin_ui", model.margin(blocks, plain_wander, RJ_RMS_UI))
-    else:
-        say(f"plain loop: locked in {len(plain)} of 4 runs, so no plain figures")
 
     eye = model.eye(blocks, 0.0)
     figure("model_eye_width_ui", eye["width_ui"])
