@@ -1,4 +1,4 @@
-Sampling timing from the latch bank into the first demultiplexer latches
+Sampling timing from the latch bank through the demultiplexers
 * 1 nS from every node to ground lets the operating point converge with every clock at its crossing
 .option rshunt=1e9
 .param trim=0p
@@ -58,10 +58,24 @@ xcd ckd_p ckd_n ck4_p ck4_n ck2_p ck2_n ck1_p ck1_n ibcd vcc 0 clkdiv
 .ic v(xcd.d4_p)={vcc-0.46} v(xcd.d4_n)={vcc-0.54}
 .ic v(xcd.d2_p)={vcc-0.46} v(xcd.d2_n)={vcc-0.54}
 .ic v(xcd.d1_p)={vcc-0.46} v(xcd.d1_n)={vcc-0.54}
-xdm0 q0_p q0_n ck4_p ck4_n ck2_p ck2_n o00p o00n o01p o01n o02p o02n o03p o03n ibdm0 vcc 0 demux4
-xdm1 q1_p q1_n ck4_p ck4_n ck2_p ck2_n o10p o10n o11p o11n o12p o12n o13p o13n ibdm1 vcc 0 demux4
-xdm2 q2_p q2_n ck4_p ck4_n ck2_p ck2_n o20p o20n o21p o21n o22p o22n o23p o23n ibdm2 vcc 0 demux4
-xdm3 q3_p q3_n ck4_p ck4_n ck2_p ck2_n o30p o30n o31p o31n o32p o32n o33p o33n ibdm3 vcc 0 demux4
+* ck4 and ck2 spines past the four demultiplexers, as in the lane: about 200 um, 30 fF split
+* over its two ends and 20 ohm
+xsp4a ck4_p 0 cparasitic c=15f
+xsn4a ck4_n 0 cparasitic c=15f
+xrp4 ck4_p ck4l_p Rparasitic r=20
+xrn4 ck4_n ck4l_n Rparasitic r=20
+xsp4b ck4l_p 0 cparasitic c=15f
+xsn4b ck4l_n 0 cparasitic c=15f
+xsp2a ck2_p 0 cparasitic c=15f
+xsn2a ck2_n 0 cparasitic c=15f
+xrp2 ck2_p ck2l_p Rparasitic r=20
+xrn2 ck2_n ck2l_n Rparasitic r=20
+xsp2b ck2l_p 0 cparasitic c=15f
+xsn2b ck2l_n 0 cparasitic c=15f
+xdm0 q0_p q0_n ck4l_p ck4l_n ck2l_p ck2l_n o00p o00n o01p o01n o02p o02n o03p o03n ibdm0 vcc 0 demux4
+xdm1 q1_p q1_n ck4l_p ck4l_n ck2l_p ck2l_n o10p o10n o11p o11n o12p o12n o13p o13n ibdm1 vcc 0 demux4
+xdm2 q2_p q2_n ck4l_p ck4l_n ck2l_p ck2l_n o20p o20n o21p o21n o22p o22n o23p o23n ibdm2 vcc 0 demux4
+xdm3 q3_p q3_n ck4l_p ck4l_n ck2l_p ck2l_n o30p o30n o31p o31n o32p o32n o33p o33n ibdm3 vcc 0 demux4
 
 * converter input estimates on every demultiplexer output and on ck1
 xl00p o00p 0 cparasitic c=15f
@@ -100,10 +114,10 @@ xl1p ck1_p 0 cparasitic c=15f
 xl1n ck1_n 0 cparasitic c=15f
 
 .control
-save ck4_p ck4_n xdm0.inb_p xdm0.inb_n xdm1.inb_p xdm1.inb_n xdm2.inb_p xdm2.inb_n xdm3.inb_p xdm3.inb_n
+save ck4l_p ck4l_n xdm0.inb_p xdm0.inb_n xdm1.inb_p xdm1.inb_n xdm2.inb_p xdm2.inb_n xdm3.inb_p xdm3.inb_n
 save ck1_p ck1_n o00p o00n o01p o01n o02p o02n o03p o03n o10p o10n o11p o11n o12p o12n o13p o13n o20p o20n o21p o21n o22p o22n o23p o23n o30p o30n o31p o31n o32p o32n o33p o33n
 tran 0.5p 4000p
-let c4 = v(ck4_p) - v(ck4_n)
+let c4 = v(ck4l_p) - v(ck4l_n)
 let s0 = v(xdm0.inb_p) - v(xdm0.inb_n)
 let s1 = v(xdm1.inb_p) - v(xdm1.inb_n)
 let s2 = v(xdm2.inb_p) - v(xdm2.inb_n)
@@ -126,6 +140,10 @@ let w31 = v(o31p) - v(o31n)
 let w32 = v(o32p) - v(o32n)
 let w33 = v(o33p) - v(o33n)
 linearize c4 s0 s1 s2 s3 k1 w00 w01 w02 w03 w10 w11 w12 w13 w20 w21 w22 w23 w30 w31 w32 w33
+* the sixteen outputs for the pulse check (kerla.pulses)
+settype voltage w00 w01 w02 w03 w10 w11 w12 w13 w20 w21 w22 w23 w30 w31 w32 w33
+set filetype=ascii
+write streams.raw w00 w01 w02 w03 w10 w11 w12 w13 w20 w21 w22 w23 w30 w31 w32 w33
 let n = length(time)
 let tm = time[1,n-1]
 let tend = time[n-1]

@@ -1,7 +1,7 @@
 * One-to-four demultiplexer
 
 * CML latch, transparent while ck_p is high; sizes set per rate
-.subckt demux4_latch d_p d_n ck_p ck_n q_p q_n nb vcc vss lcm=4.92u lload=2.32u wclock=4u wtail=6u
+.subckt demux4_latch d_p d_n ck_p ck_n q_p q_n nb vcc vss lcm=4.92u lload=2.32u wtrack=4u whold=4u wtail=6u
 * common-mode drop near 0.4 V keeps every clock-pair drain below 1.6 V at ff_cold
 xrcm vcc top vss rppd w=1u l={lcm}
 * 0.2 V swing
@@ -15,8 +15,10 @@ xqr1 q_n q_p hold vss npn13G2 Nx=1
 xqr2 q_p q_n hold vss npn13G2 Nx=1
 
 * clock pair sized for about 0.8 V of Vgs at the tail current
-xmct track ck_p tail vss sg13_lv_nmos w={wclock} l=0.13u ng=2
-xmch hold ck_n tail vss sg13_lv_nmos w={wclock} l=0.13u ng=2
+* A hold device wider than the track device moves the current's balance point above the clock
+* crossing, so the latch opens late and closes early (see the 2 GHz stage below).
+xmct track ck_p tail vss sg13_lv_nmos w={wtrack} l=0.13u ng=2
+xmch hold ck_n tail vss sg13_lv_nmos w={whold} l=0.13u ng=2
 
 * tail, 50 uA for each 1u of width
 xmtail tail nb vss vss sg13_lv_nmos w={wtail} l=1u
@@ -39,15 +41,15 @@ xmtail buffer_tail nb vss vss sg13_lv_nmos w={wtail} l=1u
 .ends demux4_buffer
 
 * One-to-two stage, both outputs change on ck rising
-.subckt demux4_split in_p in_n ck_p ck_n late_p late_n early_p early_n nb vcc vss lcm=4.92u lload=2.32u wclock=4u wtail=6u
+.subckt demux4_split in_p in_n ck_p ck_n late_p late_n early_p early_n nb vcc vss lcm=4.92u lload=2.32u wtrack=4u whold=4u wtail=6u
 * late bit, flip-flop on ck rising
-xa1 in_p in_n ck_n ck_p a1_p a1_n nb vcc vss demux4_latch lcm={lcm} lload={lload} wclock={wclock} wtail={wtail}
-xa2 a1_p a1_n ck_p ck_n late_p late_n nb vcc vss demux4_latch lcm={lcm} lload={lload} wclock={wclock} wtail={wtail}
+xa1 in_p in_n ck_n ck_p a1_p a1_n nb vcc vss demux4_latch lcm={lcm} lload={lload} wtrack={wtrack} whold={whold} wtail={wtail}
+xa2 a1_p a1_n ck_p ck_n late_p late_n nb vcc vss demux4_latch lcm={lcm} lload={lload} wtrack={wtrack} whold={whold} wtail={wtail}
 
 * early bit, sampled on ck falling and moved to ck rising
-xb1 in_p in_n ck_p ck_n b1_p b1_n nb vcc vss demux4_latch lcm={lcm} lload={lload} wclock={wclock} wtail={wtail}
-xb2 b1_p b1_n ck_n ck_p b2_p b2_n nb vcc vss demux4_latch lcm={lcm} lload={lload} wclock={wclock} wtail={wtail}
-xb3 b2_p b2_n ck_p ck_n early_p early_n nb vcc vss demux4_latch lcm={lcm} lload={lload} wclock={wclock} wtail={wtail}
+xb1 in_p in_n ck_p ck_n b1_p b1_n nb vcc vss demux4_latch lcm={lcm} lload={lload} wtrack={wtrack} whold={whold} wtail={wtail}
+xb2 b1_p b1_n ck_n ck_p b2_p b2_n nb vcc vss demux4_latch lcm={lcm} lload={lload} wtrack={wtrack} whold={whold} wtail={wtail}
+xb3 b2_p b2_n ck_p ck_n early_p early_n nb vcc vss demux4_latch lcm={lcm} lload={lload} wtrack={wtrack} whold={whold} wtail={wtail}
 .ends demux4_split
 
 .subckt demux4 in_p in_n ck4_p ck4_n ck2_p ck2_n o0_p o0_n o1_p o1_n o2_p o2_n o3_p o3_n ibias vcc vss
@@ -66,11 +68,15 @@ xwinp inb_p vss cparasitic c=4f
 xwinn inb_n vss cparasitic c=4f
 
 * first stage at 4 GHz, 0.3 mA latches; 5u clock pairs keep the tails above 0.3 V at ss_cold
-xs4 inb_p inb_n ck4_p ck4_n sa_p sa_n sb_p sb_n ibias vcc vss demux4_split lcm=4.92u lload=2.32u wclock=5u wtail=6u
+xs4 inb_p inb_n ck4_p ck4_n sa_p sa_n sb_p sb_n ibias vcc vss demux4_split lcm=4.92u lload=2.32u wtrack=5u whold=5u wtail=6u
 
 * second stage at 2 GHz, 0.16 mA latches
-xs2a sa_p sa_n ck2_p ck2_n ap_p ap_n aq_p aq_n ibias vcc vss demux4_split lcm=8.63u lload=4.18u wclock=3u wtail=3.2u
-xs2b sb_p sb_n ck2_p ck2_n bp_p bp_n bq_p bq_n ibias vcc vss demux4_split lcm=8.63u lload=4.18u wclock=3u wtail=3.2u
+* ck2 crosses at about 3 mV/ps, so with equal clock devices a master that opens on data that
+* arrived while it was shut passes it into its slave before the slave has closed. Track 2u
+* against hold 4u moves each latch's balance point off the crossing toward its own hold side,
+* so a master and its slave are never both half open.
+xs2a sa_p sa_n ck2_p ck2_n ap_p ap_n aq_p aq_n ibias vcc vss demux4_split lcm=8.63u lload=4.18u wtrack=2u whold=4u wtail=3.2u
+xs2b sb_p sb_n ck2_p ck2_n bp_p bp_n bq_p bq_n ibias vcc vss demux4_split lcm=8.63u lload=4.18u wtrack=2u whold=4u wtail=3.2u
 
 * output buffers to collector level, 0.1 mA, 0.19 V swing under a 0.12 V drop
 xo0 bq_p bq_n o0_p o0_n ibias vcc vss demux4_buffer lcm=4.4u lload=7.13u lseries=0.1u wtail=2u

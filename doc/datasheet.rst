@@ -14,36 +14,35 @@ Every figure names the bench that printed it and the corner. Benches are run wit
 Lane at the typical corner
 --------------------------
 
-The lane bench at tt (``signoff sim signoff/kerla.toml lane --corner tt``, schematic) runs
-the whole transistor lane with data code 14 and edge code 30 from the model's loop, but stops
-at stream recovery. Outputs 0 and 1 of every demux4 carry runt pulses of 74 to 211 ps at
-their CMOS streams, so some transitions of those eight streams stray 0.42 of a 500 ps period
-from the common grid, and the bench compares no bit. The transient took 1992 s of CPU, with
-one failed operating-point try, against the 1200 s allowed. The prbs_typical and energy rows
-are therefore on the pending list.
-
-The same script, run outside signoff at tt on the interpolator from before its sign-driver
-change and every other block as committed, gave the figures below. They do not come from
-the committed interpolator netlist and are kept only as the best figures so far.
+The lane bench at tt (``signoff sim signoff/kerla.toml lane --corner tt``, schematic) runs the
+whole transistor lane with data code 13 and edge code 29, which the model's loop held at
+0 ppm with Kerla's detector, and compares the sixteen recovered streams with the PRBS7 sent.
 
 ======================  ===========  ==========================
 Figure                  Value        Limit
 ======================  ===========  ==========================
 bits compared           266          at least 254
 bit errors              0            0 (data and steady edges)
-eye width               0.951 UI     model 0.940 UI
-eye height              583 mV
-eye width error         1.2 %        at most 20 %
-pad mean                0.015 %      at most 2 %
-energy                  9.35 pJ/bit  at most 12
-lane transient CPU      1092 s       at most 1200 s
-ck1g to data            235 ps       spread 74 ps
+steady edges checked    136          
+eye width               0.950 UI     at least 0.5 (slow corners)
+eye height              583 mV       at least 120 (slow corners)
+model eye width         0.940 UI
+eye width error         1.1 %        at most 20 %
+pad mean                0.014 %      at most 2 %
+energy                  9.40 pJ/bit  at most 12
+lane transient CPU      1023 s       at most 1200 s
+ck1g to data            267 ps       spread 74 ps
 ======================  ===========  ==========================
+
+The eye rows belong to ss_hot and ss_cold, where the lane bench does not yet reach its
+transient (see ``signoff/pending``); the tt figures are given for the model comparison. The
+CPU time of the same deck varies from run to run on this machine: an earlier run with codes
+14 and 30 took 790 s for the same 14,100 time points.
 
 Supply currents against the plan
 --------------------------------
 
-From the same earlier run outside signoff (interpolator from before its sign-driver change):
+From the same run:
 
 ==========  ============  ============
 Supply      Measured mA   Budget mA
@@ -51,20 +50,20 @@ Supply      Measured mA   Budget mA
 rx_term     0.21          0.2
 ctle        2.80          3.5
 limamp      4.12          4.5
-pi          9.36          10
+pi          9.38          10
 latch_bank  16.26         18
-clkdiv      6.85          5.0
-demux4      16.27         16
+clkdiv      6.93          5.0
+demux4      16.49         16
 cml2cmos    2.07          2.55
 bias        0.60          0.8
-vdd (CMOS)  2.74          5
+vdd (CMOS)  2.73          5
 ==========  ============  ============
 
-clkdiv is 1.85 mA and demux4 0.27 mA over their lines. Both clock followers of clkdiv drive
-the gates of all four demultiplexers and need their sink current to pull those nets down.
-The excess is paid by latch_bank (1.74 mA under), ctle (0.70 mA), pi (0.64 mA), cml2cmos
-(0.48 mA), limamp (0.38 mA) and bias (0.20 mA), so the vcc total of 58.5 mA stays under the
-plan's 60.6 mA.
+clkdiv is 1.93 mA and demux4 0.49 mA over their lines, rx_term 0.01 mA. Both clock followers
+of clkdiv drive the gates of all four demultiplexers and need their sink current to pull those
+nets down. The excess is paid by latch_bank (1.74 mA under), ctle (0.70 mA), pi (0.62 mA),
+cml2cmos (0.48 mA), limamp (0.38 mA) and bias (0.20 mA), so the vcc total of 58.9 mA stays
+under the plan's 60.6 mA.
 
 Blocks at every corner
 ----------------------
@@ -148,25 +147,30 @@ sg13_lv device, and the lowest tail node, against 1.6 V, 1.6 V and 0.3 V.
      - 1.445 / 1.291 / 0.371
      - 1.361 / 1.592 / 0.761
    * - demux4 errors, current
-     - 0, 4.06 mA
-     - 0, 3.77 mA
-     - 0, 4.10 mA
+     - 0, 4.05 mA
+     - 0, 3.75 mA
+     - 0, 4.09 mA
      - 0, 4.21 mA
    * - demux4 vce / mos / tail (V)
-     - 1.121 / 1.455 / 0.511
-     - 1.094 / 1.381 / 0.387
-     - 1.224 / 1.266 / 0.321
-     - 1.160 / 1.530 / 0.642
+     - 1.121 / 1.476 / 0.508
+     - 1.091 / 1.420 / 0.384
+     - 1.221 / 1.266 / 0.318
+     - 1.161 / 1.552 / 0.639
    * - timing setup / hold slack (ps), at least 25
-     - 40 / 71
      - 43.5 / 67.5
-     - 42.5 / 69
-     - 36.5 / 75
-   * - ck1 to demux4 output transition (ps)
-     - 249
-     - 248.5
-     - 252.5
-     - 249
+     - 47 / 63.5
+     - 45.5 / 66
+     - 39.5 / 72
+   * - demux4 output transition to ck1 / ck1 to transition (ps)
+     - 210 / 286
+     - 203 / 293
+     - 209.5 / 287
+     - 217 / 280.5
+   * - shortest demux4 output pulse (ps), at least 450
+     - 498.5
+     - 498.8
+     - 498.8
+     - 499.3
 
 The front end (benches termination, ctle, limamp), the converters (cml2cmos) and the bias
 block have their corner tables in their design notes. In short: pad capacitance 201.6 to
@@ -178,22 +182,22 @@ sheet resistance spread and its 3100 ppm/K temperature coefficient in the PDK mo
 Kerla against a plain Alexander loop
 ------------------------------------
 
-Both loops run on the same model at tt (lane bench, block runs and model, schematic), over
+Both loops run on the same model at tt (blocks bench, tt, model from the schematic), over
 10^6 bits at +200 and -200 ppm with +0.1 and -0.1 UI of rise/fall asymmetry. The worst of
 the four runs is given.
 
 =================================  ===========  ==============
 Figure                             Kerla        Plain Alexander
 =================================  ===========  ==============
-phase offset from eye centre       0.035 UI     0.011 UI
-peak-to-peak wander                0.174 UI     0.171 UI
-timing margin at 1e-12 (estimate)  0.56 UI      0.56 UI
+phase offset from eye centre       0.032 UI     0.009 UI
+peak-to-peak wander                0.155 UI     0.149 UI
+timing margin at 1e-12 (estimate)  0.58 UI      0.59 UI
 =================================  ===========  ==============
 
 On this channel, with the CTLE restoring most of the loss, the crossings of the rising and
 falling edges spread only about 0.03 UI, so the plain loop has no split cluster to wander
 between, and both loops wander alike. The wander of both is set by the model's interpolator
-curve, whose sweep leaves a 7.1 ps step at the wrap (see the lane design note). Kerla's
+curve, whose sweep leaves a 5.3 ps step at the wrap (see the lane design note). Kerla's
 offset is larger because it locks to the rising crossings alone, while the eye centre moves
 by half the asymmetry. The error rates are estimates from 0.015 UI rms random jitter; the
 lane simulation itself is noiseless and proves no low error rate.

@@ -42,7 +42,9 @@ Findings of the first review
      - The latch bank retimes E0, D1 and E1 onto CKD's rising edge. Every capture window of the retiming
        chains is at least 0.5 UI wide (circuits/latch_bank.spice).
      - The timing bench (latch_bank, clkdiv and four demux4) prints the setup and hold slack of each stream
-       at the first demux latch at every corner (rows timing_setup and timing_hold, at least 25 ps).
+       at the first demux latch at every corner (rows timing_setup and timing_hold, at least 25 ps), and the
+       shortest pulse on the sixteen demux4 outputs (row timing_pulse, at least 450 ps). That row came after
+       the whole lane showed runt pulses from a 2 GHz master passing data into its slave on the slow ck2.
    * - DR4
      - A follower ahead of a stacked latch leaves 0.275 V for the clock pair and tail at ss_cold, and a
        follower-fed pair sees Vce above the model's 1.6 V.
@@ -120,7 +122,8 @@ Cases of the second reading
      - The rule for deser8: select the ck2 edge that clocks the last divider, not ck1g's polarity, and
        drive the deser bench with the ck1g-to-data delay measured in the lane at the same corner.
      - The timing bench prints the delay from ck1 to the demux4 output transitions and back
-       (data_to_ck1_ps, ck1_to_data_ps), 244 to 252.5 ps at every corner, so ck1 lands mid-bit.
+       (data_to_ck1_ps, ck1_to_data_ps), at least 203 and 280.5 ps at every corner, so every ck1 edge
+       lies more than 200 ps from a transition.
        The lane bench prints ck1g_to_data_ps for the deser bench. deser8 and its bench are not
        built yet (pending).
    * - R3

@@ -72,8 +72,10 @@ BUDGET_MA = {"term": 0.2, "ctle": 3.5, "limamp": 4.5, "pi": 10.0, "latch": 18.0,
 OPTION_SETS = [".option rshunt=1e12 gmin=1e-10", ".option gmin=1e-10"]
 
 # The whole lane converged with gmin alone at tt and ss_hot after the first set had failed, and
-# a failed try costs minutes, so its deck tries gmin alone first.
-LANE_OPTION_SETS = OPTION_SETS[::-1]
+# a failed try costs minutes, so its deck tries gmin alone first. Gear integration takes the
+# lane transient in less than half the CPU time of the trapezoidal rule; over 7 ns of the lane
+# at tt the two put the latch-input crossings at most 0.72 ps apart.
+LANE_OPTION_SETS = [options + " method=gear" for options in OPTION_SETS[::-1]]
 OPERATING_POINT_FAILED = re.compile(r"Transient op failed|initial timepoint")
 
 KIT_OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
@@ -313,12 +315,20 @@ def diff(vectors, p, n):
 
 # (b) interpolator phase against code
 
+def sweep_codes():
+    """Data codes of the pi_phase run, one a segment: 0 to 63 and back down to 0."""
+    return np.concatenate([np.arange(64), np.arange(63, -1, -1)])
+
+
 def pi_deck(bench):
-    """Code sweep through all 64 data codes while the clocks run, pi loaded by latch_bank and clkdiv."""
+    """Code sweep up through all 64 data codes and back down while the clocks run, pi loaded by
+    latch_bank and clkdiv. Segment 0 holds code 0 for PI_SETTLE, every other segment one
+    code for PI_PERIODS_PER_CODE clock periods."""
     high, low = bench_clock_levels(bench.vcc)
     segment = PI_PERIODS_PER_CODE * CLOCK_PERIOD
-    starts = np.concatenate([[0.0], PI_SETTLE + segment * np.arange(63)])
-    stop = PI_SETTLE + segment * 63
+    codes = sweep_codes()
+    starts = np.concatenate([[0.0], PI_SETTLE + segment * np.arange(codes.size - 1)])
+    stop = PI_SETTLE + segment * (codes.size - 1)
 
     lines = ["* interpolator switch gates start at the levels of code 0"]
     lines += pibench.gate_nodesets("xpi", steering_lines(0), steering_lines(16))
@@ -329,15 +339,15 @@ def pi_deck(bench):
 
     # step every line at the start of each code's segment
     lines.append("* steering, one code a segment")
-    table = {names: np.array([steering_lines(code + offset) for code in range(64)])
+    table = {names: np.array([steering_lines(code + offset) for code in codes])
              for names, offset in ((tuple(STEER_DATA), 0), (tuple(STEER_EDGE), 16))}
     for names, levels in table.items():
         for column, net in enumerate(names):
             points, previous = [(0.0, levels[0, column])], levels[0, column]
-            for code in range(1, 64):
-                if levels[code, column] != previous:
-                    points += [(starts[code], previous), (starts[code] + SOURCE_EDGE, levels[code, column])]
-                    previous = levels[code, column]
+            for k in range(1, codes.size):
+                if levels[k, column] != previous:
+                    points += [(starts[k], previous), (starts[k] + SOURCE_EDGE, levels[k, column])]
+                    previous = levels[k, column]
             values = " ".join(f"{t:.6e} {{{'vdd' if v else '0'}}}" for t, v in points)
             lines.append(wrap(f"v{net} {net} 0 pwl({values})"))
 
@@ -360,14 +370,16 @@ def pi_deck(bench):
 
 
 def interpolator_phase(bench):
-    say("interpolator: 64 data codes, I and Q bench clocks at 8 GHz")
+    say("interpolator: 64 data codes up and back down, I and Q bench clocks at 8 GHz")
     body, stop, starts = pi_deck(bench)
     vectors = bench.simulate("pi_phase", "interpolator phase against code", body,
                              ["v(ckdl_p)", "v(ckdl_n)"], f"tran 2p {stop:.6e}")
     t = vectors["time"]
     ckd = diff(vectors, "ckdl_p", "ckdl_n")
     rising = crossings(t, ckd)
-    phase = code_phases(rising, starts, np.append(starts[1:], stop))
+    read = code_phases(rising, starts, np.append(starts[1:], stop))
+    phase, drift = up_down_mean(sweep_codes(), read)
+    say(f"interpolator: the two readings of a code differ by {np.min(drift):.2f} to {np.max(drift):.2f} ps")
     level = (np.percentile(vectors["ckdl_p"][t > PI_SETTLE], 98), np.percentile(vectors["ckdl_p"][t > PI_SETTLE], 2))
     return unwrap_ps(phase * 1e12), level
 
@@ -388,6 +400,32 @@ def code_phases(rising, starts, ends, period=CLOCK_PERIOD):
             raise RuntimeError(f"code {code}: no CKD rising crossing")
         phase[code] = own[-1] % period
     return phase
+
+
+def up_down_mean(codes, read, period=CLOCK_PERIOD):
+    """Each code's phase as the mean of its reading on the way up and on the way down.
+
+    Code k is read up at segment k and down at segment 127 - k, so the two readings of every
+    code straddle the same instant: a drift that is linear in time, such as the slow drift of
+    the phase after the operating point, cancels, and so does the lag of the last step,
+    which comes from below on the way up and from above on the way down. Returns the phases
+    modulo period and each code's down reading less its up reading, in ps.
+    """
+    codes = np.asarray(codes)
+    read = np.asarray(read, dtype=float)
+    if codes.shape != read.shape:
+        raise RuntimeError("one reading a segment is needed")
+    phase = np.empty(64)
+    apart = np.empty(64)
+    for code in range(64):
+        where = np.nonzero(codes == code)[0]
+        if where.size != 2:
+            raise RuntimeError(f"code {code} is read {where.size} times, not twice")
+        up, down = read[where[0]], read[where[1]]
+        step = (down - up + period / 2) % period - period / 2
+        phase[code] = (up + step / 2) % period
+        apart[code] = step * 1e12
+    return phase, apart
 
 
 def unwrap_ps(phase_ps, period_ps=CLOCK_PERIOD * 1e12):

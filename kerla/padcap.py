@@ -6,6 +6,9 @@ import sys
 
 import numpy as np
 
+from kerla import post
+
+
 DATA_FILE = "padcap.dat"
 CAPACITANCE_FREQUENCY = 2e9
 RETURN_LOSS_FREQUENCY = 8e9
@@ -110,14 +113,7 @@ def run(folder):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR") or os.getcwd()
-    try:
-        run(folder)
-    except PadDataError as error:
-        print("padcap: %s" % error, file=sys.stderr)
-        return 1
-    return 0
+    return post.main(run, PadDataError, "padcap", argv)
 
 
 if __name__ == "__main__":

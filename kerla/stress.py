@@ -7,6 +7,9 @@ import warnings
 
 import numpy as np
 
+from kerla import post
+
+
 NPN_MODELS = ("npn13g2_nx_vbic",)
 MOS_MODELS = ("sg13g2_lv_nmos_psp", "sg13g2_lv_pmos_psp")
 GROUND = ("0", "gnd")
@@ -269,14 +272,7 @@ def run(folder):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR") or os.getcwd()
-    try:
-        run(folder)
-    except StressError as error:
-        print(f"stress: error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return post.main(run, StressError, "stress", argv)
 
 
 if __name__ == "__main__":

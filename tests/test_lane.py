@@ -85,6 +85,36 @@ def test_unwrap_phase():
     assert unwrapped[0] == pytest.approx(100.0)
 
 
+def test_up_down_mean_cancels_a_linear_drift():
+    print("a true curve of 1.9 ps a code, read with a drift of -0.3 ps a segment and a lag of 0.4 ps")
+    period = lane.CLOCK_PERIOD
+    codes = lane.sweep_codes()
+    assert codes.size == 128 and codes[63] == 63 and codes[64] == 63 and codes[-1] == 0
+    true = (100e-12 + np.arange(64) * 1.9e-12) % period
+    segment = np.arange(codes.size)
+    direction = np.sign(np.diff(np.concatenate([[0], codes])))
+    read = (true[codes] - 0.3e-12 * segment - 0.4e-12 * direction) % period
+    phase, apart = lane.up_down_mean(codes, read)
+    error = (phase - true + 0.3e-12 * 63.5 + period / 2) % period - period / 2
+    assert np.allclose(error[1:63], 0.0, atol=1e-15)
+    # code 0 is first read after the settling segment and code 63 last after its repeat, with
+    # no step before them, so half of one lag stays
+    assert error[0] == pytest.approx(0.2e-12, abs=1e-15)
+    assert error[63] == pytest.approx(-0.2e-12, abs=1e-15)
+    # the two readings of code 0 are 127 segments apart, those of code 63 only one
+    assert apart[0] == pytest.approx(-0.3 * 127 + 0.4, abs=1e-9)
+    assert apart[63] == pytest.approx(-0.3 + 0.4, abs=1e-9)
+
+
+def test_up_down_mean_needs_two_readings_of_each_code():
+    codes = lane.sweep_codes()
+    read = np.zeros(codes.size)
+    with pytest.raises(RuntimeError):
+        lane.up_down_mean(codes[:-1], read[:-1])
+    with pytest.raises(RuntimeError):
+        lane.up_down_mean(codes, read[:-1])
+
+
 def test_code_phases_across_the_period_boundary():
     print("code phases from 120 to 134 ps, settling in one period, wrapping past 125 ps")
     period = lane.CLOCK_PERIOD

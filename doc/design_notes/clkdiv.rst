@@ -18,9 +18,12 @@ rising, the others on the falling edge of the clock before them:
   the middle of the 125 ps bits. A first try with the stage toggling on CKD falling put the
   samples only 24 ps ahead of the next bit. The extra 0.2 mA amplifier in the ck4 path adds
   about 20 ps to centre the samples.
-- ck2 edges follow ck4 falling edges, the middle of the 4 GHz stage outputs.
+- ck2 edges follow ck4 falling edges by about 100 ps. In the lane the 4 GHz stage outputs
+  change about 40 ps after each ck2 edge (lane deck to 7 ns at tt, demux4 nodes saved), so
+  the 2 GHz latches sample about 210 ps into each 250 ps bit, with 40 ps left before the
+  next one.
 - ck1 edges follow ck2 falling edges. The demultiplexer outputs change on ck2 rising, so
-  every ck1 edge lands in the middle of a 2 Gb/s bit (see the table below).
+  every ck1 edge lands more than 200 ps from either end of a 2 Gb/s bit (see the table below).
 
 The dividers start in either state, which shifts every stream alike.
 
@@ -82,7 +85,7 @@ deser8 samples each 2 Gb/s stream on both edges of ck1g. Inverting ck1g only swa
 edge is called rising, so the sampling instants stay where they are, and the polarity of
 ck1g can never be used to move them. The only choice that moves them by half a bit is the
 edge of ck2 that clocks the last divider. With the slave transparent on ck2 high (as
-drawn), ck1 toggles on ck2 falling, in the middle of the demultiplexer bits. Crossing the
+drawn), ck1 toggles on ck2 falling, well inside the demultiplexer bits. Crossing the
 clock pins of ``xdiv1`` would make ck1 toggle on ck2 rising, next to the bit transitions.
 
 The timing testbench prints the delay from the last transition of any of the sixteen
@@ -90,14 +93,19 @@ demultiplexer outputs to each ck1 crossing (``data_to_ck1_ps``) and from each ck
 to the next transition (``ck1_to_data_ps``), both taken as the least over the run and
 measured at the converter inputs:
 
-=========  ===============  ===============
-Corner     data_to_ck1_ps   ck1_to_data_ps
-=========  ===============  ===============
-tt         247              249
-ss_hot     246.5            248.5
-ss_cold    244              252.5
-ff_cold    249              249
-=========  ===============  ===============
+=========  ===============  ===============  ============
+Corner     data_to_ck1_ps   ck1_to_data_ps   pulse_min_ps
+=========  ===============  ===============  ============
+tt         210              286              498.5
+ss_hot     203              293              498.8
+ss_cold    209.5            287              498.8
+ff_cold    217              280.5            499.3
+=========  ===============  ===============  ============
+
+These are from the timing testbench (schematic) with the skewed 2 GHz clock pairs of the
+demultiplexer and the lane's clock spine wires. ``pulse_min_ps`` is the shortest pulse on
+any of the sixteen outputs after 1.5 ns, against 500 ps bits. Before the skew, the same
+delays were 244 to 252.5 ps on either side.
 
 These delays are at the CML level. The first rank of deser8 samples later by the insertion
 delay of its ck1g tree beyond that of the data converters, so a tree delay above about

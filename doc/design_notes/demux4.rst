@@ -17,7 +17,9 @@ sample near the falling edges of ck4, where the 4 GHz outputs are settled.
 The clocks arrive already shifted for the nMOS gates from the divider's followers, with
 about 0.3 V of swing a side. In the clkdiv testbench at ff_cold (schematic) ck4 peaks at
 1.55 V once the run has settled. The demultiplexer has no clock buffer of its own. The 4 GHz
-latches have 5 µm clock pairs and the 2 GHz latches 3 µm.
+latches have 5 µm clock pairs. The 2 GHz latches have a 2 µm track device against a 4 µm
+hold device, so that each latch opens after the ck2 crossing and closes before it (see
+below).
 
 ===========  =====================================================================
 Port         Use
@@ -46,10 +48,10 @@ checks 40 output bits. Figures are from the schematic.
 Corner     errors  vcc    vce_max_v   mos_max_v   tail_min_v
                    (mA)
 =========  ======  =====  ==========  ==========  ==========
-tt         0       4.06   1.121       1.455       0.511
-ss_hot     0       3.77   1.094       1.381       0.387
-ss_cold    0       4.10   1.224       1.266       0.321
-ff_cold    0       4.21   1.160       1.530       0.642
+tt         0       4.05   1.121       1.476       0.508
+ss_hot     0       3.75   1.091       1.420       0.384
+ss_cold    0       4.09   1.221       1.266       0.318
+ff_cold    0       4.21   1.161       1.552       0.639
 =========  ======  =====  ==========  ==========  ==========
 
 Note that the testbench clocks peak at 1.515 V at ff_cold, below the divider's 1.55 V, so
@@ -70,3 +72,20 @@ Design problems met
   raised, lower than the testbench clocks, so the lane would have been worse. The clock-pair Vgs at the crossing was too large
   for the gate level available at -40 °C. The 4 GHz clock pairs were widened from 4 µm to
   5 µm, and the divider's ck4 and ck2 levels were raised (see the clock divider note).
+- Runt pulses of 74 to 211 ps on outputs o0 and o1 of every demultiplexer in the whole lane
+  (lane bench, tt, schematic), so the stream recovery found transitions 0.42 of a period off
+  the common grid and compared no bit. A run of the same lane deck to 7 ns with the first
+  demultiplexer's nodes saved showed the cause in the 2 GHz stage's early path: when ck2
+  rises, the master (``xb1``) opens on data that arrived while it was shut and changes within
+  15 ps, while its slave (``xb2``) is still half open. ck2 crosses at only about 3 mV/ps, a
+  near sine from followers that pull 40 gates down with their sink current, so the slave kept
+  tracking for tens of ps and followed the master. In the timing testbench at tt the same
+  slave dipped from 0.196 V to 0.065 V without flipping (timing bench, tt, schematic, nodes
+  saved by an extra save line), so the margin was thin there too. A stronger ck2 driver
+  (twice the amplifier and follower currents) raised the edge to 4.9 mV/ps but still left a
+  dip to 0.115 V. The fix is in the latch: a 2 µm track device against a 4 µm hold device
+  puts each latch's balance point on its own hold side of the crossing, so a master and its
+  slave are never both half open. The dip is now to 0.172 V, with no extra current, and the
+  outputs leave about 37 ps later. The timing testbench now carries the lane's clock spine
+  wires and checks the shortest pulse on all sixteen outputs (row ``timing_pulse``, at least
+  450 ps).

@@ -20,8 +20,9 @@ The block runs give the model its inputs at the corner being signed off.
 ============  ===========================================================================
 Run           What it measures
 ============  ===========================================================================
-pi_phase      CKD rising crossing for each of the 64 data codes, two clock periods a
-              code, with the interpolator loaded by latch_bank and clkdiv
+pi_phase      CKD rising crossing for each of the 64 data codes, swept up from 0 to 63
+              and back down, two clock periods a code, with the interpolator loaded by
+              latch_bank and clkdiv; each code's phase is the mean of its two readings
 step          step response at the latch inputs through channel, pads, ctle and limamp,
               one copy with a small step for the linear part and one with the full swing
               for the limiter level, both loaded by a clocked latch_bank
@@ -116,7 +117,34 @@ Latch sampling window that does not repeat
 Lane transient too slow
    ``tran 1p`` capped every step at 1 ps, and the lane ran at about 2 minutes of CPU a
    nanosecond. The output step, and with it the largest internal step, is now 4 ps, and
-   the transient takes about 1100 s.
+   the transient took about 1100 s. With the interpolator whose sign drivers hold their level
+   in a CMOS latch it took 1992 s, over the 20 minutes allowed. The lane deck now integrates
+   with Gear's method: the first 7 ns of the lane at tt took 226 s of CPU against 502 s with
+   the trapezoidal rule, and the latch-input crossings of the two runs lie at most 0.72 ps
+   apart (0.17 ps on average), the CKD crossings at most 0.29 ps. The whole lane transient at
+   tt now takes 790 s (lane bench, tt, schematic).
+
+Runt pulses on the 2 Gb/s streams
+   With the interpolator above, outputs o0 and o1 of every demux4 carried runt pulses of 74
+   to 211 ps (lane bench, tt, schematic), so some transitions lay 0.42 of a 500 ps period off
+   the common grid and no bit was compared. A run of the lane deck to 7 ns with the first
+   demux4's nodes saved showed a 2 GHz master passing data into its slave while ck2 crossed
+   slowly. The fix is in the demux4 latches (see the demultiplexer note), and the timing
+   testbench now checks the shortest pulse on all sixteen outputs.
+
+Interpolator phase read on a drifting clock
+   Swept up only, the pi_phase curve at tt spanned 117.9 ps over its 63 steps, which left a
+   step of 7.1 ps from code 63 back to code 0, where the interpolator's own testbench reads
+   3.9 ps. In that run (lane bench, tt, schematic, sign-off run of commit edad82d) code 0,
+   held to the end of the 3 ns settling segment, still moved by -0.04 ps a period, and a
+   code read after a quadrant boundary moved by up to 3.2 ps between its two periods. The
+   phase therefore both drifts after the operating point (the interpolator testbench traced
+   a drift of the CKD duty cycle to the self-heating left by the operating point) and lags a
+   step. The sweep now runs up and back down and takes the mean of each code's two readings,
+   which straddle the same instant, so a drift that is linear in time and the lag of the last
+   step cancel. The two readings of a code differ by -2.5 to +2.8 ps, the curve spans
+   119.7 ps and the step back to code 0 is 5.3 ps (blocks bench, tt, schematic). The drift is
+   not linear over the 35 ns of the sweep, so part of it stays.
 
 Source asymmetry of the wrong sign
    ``source_points`` slowed the falling edge by 2 x asymmetry, so a negative asymmetry gave a
@@ -134,26 +162,18 @@ Whole-lane operating point with the new interpolator
 Open items
 ----------
 
-With the committed interpolator the whole lane at tt runs to the end (data code 14, edge code
-30, 1992 s of CPU) but the bench stops at stream recovery. Outputs 0 and 1 of every demux4
-carry runt pulses of 74 to 211 ps at their CMOS streams (s0, s1, s4, s5, s8, s9, s12, s13),
-so some of their transitions lie 0.42 of a 500 ps period off the common grid, and no bit is
-compared. The same lane with the interpolator from before its sign-driver change had every
-transition on the grid and compared 266 bits with 0 errors. The lane saves no node inside the
-demultiplexers, so the next run must save the demux4 latch outputs and ck2 to show which
-retiming latch passes a changing input while it is transparent.
+The model's wander at tt is 0.155 UI against the 0.125 UI row (blocks bench, tt, schematic).
+The loop crosses the step from code 63 back to code 0 every 78 words at 200 ppm, and the
+swept curve puts 5.3 ps there, where the interpolator's own testbench (four periods a code,
+no latch bank or divider as load) reads 3.9 ps; with that testbench's curve the model gave
+0.10 UI. Which of the two is the settled curve in the lane's load is not known yet.
 
-The pi_phase deck holds each code for two clock periods. Its curve at tt spans 117.9 ps over
-the 63 steps, which leaves a step of 7.1 ps from code 63 back to code 0, where the
-interpolator's own testbench (four periods a code) reads 3.9 ps. The phase has not settled
-after two periods, and the loop crosses that step every 78 words at 200 ppm, so the model's
-wander reads 0.17 UI at tt (lane bench, tt, schematic) against 0.10 UI with the curve of the
-interpolator testbench. A settled sweep, or one up and one down whose mean cancels the lag,
-is the fix to try next.
-
-At ss_cold the lane bench stops in the fine latch sweep with decisions out of order, and in
-mismatch samples at tt the front-end step deck's operating point can fail. Both keep the
-rows of the blocks and lane benches on the pending list.
+At ss_hot, ss_cold and ff_cold the blocks and lane benches stop in their latch sweeps (at
+ss_hot an empty crossing list, at ss_cold decisions out of order, at ff_cold decisions that
+do not follow the data), and in the mismatch samples at tt the front-end step deck's or the
+pi_phase deck's operating point fails or the fine sweep misses its window (the sign-off
+run of commit edad82d). These keep the rows of the blocks and lane benches at
+those corners on the pending list.
 
 The operating point of a deck that fails with the first option set costs up to several
 minutes of CPU before the second set converges, and the lane's cpu_s includes it. The whole

@@ -90,19 +90,23 @@ output level of ``latch_bank_shift``, which sits in the same window as the divid
 Timing into the demultiplexers
 ------------------------------
 
-The timing testbench joins the latch bank, the divider and four demultiplexers, and times
-each stream at the input of the first demultiplexer latch against the ck4 crossing that
-samples it. Setup and hold slack are taken after a latch setup time of 9 ps and a hold time
-of 2 ps, and each must be at least 25 ps. Figures are from the schematic of all three blocks.
+The timing testbench joins the latch bank, the divider and four demultiplexers, with the
+lane's ck4 and ck2 spine wires, and times each stream at the input of the first
+demultiplexer latch against the ck4 crossing at the demultiplexer pins that samples it.
+Setup and hold slack are taken after a latch setup time of 9 ps and a hold time of 2 ps,
+and each must be at least 25 ps. Figures are from the schematic of all three blocks.
 
 =========  ==================  =================
 Corner     setup_slack_min_ps  hold_slack_min_ps
 =========  ==================  =================
-tt         40                  71
-ss_hot     43.5                67.5
-ss_cold    42.5                69
-ff_cold    36.5                75
+tt         43.5                67.5
+ss_hot     47                  63.5
+ss_cold    45.5                66
+ff_cold    39.5                72
 =========  ==================  =================
+
+Without the spine wires, and timed at the divider's pins, the slacks were 36.5 to 43.5 ps
+and 67.5 to 75 ps.
 
 The four streams lie within 1 ps of each other at every corner, as the retiming intends.
 

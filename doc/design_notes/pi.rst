@@ -9,6 +9,12 @@ interpolator has four HBT pairs (I and Q, each in both signs) over nMOS sign
 switches, sixteen unit cells whose mirrored tail current is steered to the I
 or the Q side by one CMOS line, and an output buffer at collector level.
 
+The 10 µA bleeds on the four emitter nodes are rhigh, the kit's high-resistance
+poly (117 kohm for 0.5 µm by 36 µm, operating point at 1 V with res_typ). In
+rppd the same resistor would be about 230 µm long, eight times over in the two
+interpolators. rhigh is a kit device outside the list that the first lane's
+issue names; no other block uses it.
+
 The logic drives the lines in Johnson order (``kerla.pi_decode``), so each
 code step moves exactly one cell, and a sign line changes only while its pair
 carries no cell. The decode function gives the lines of a code, and the

@@ -39,22 +39,31 @@ printed it; run it with `make bench BENCH=name CORNER=corner`.
 | Interpolator largest step (at most 5 ps) | 3.07 to 4.87 ps; 4.95 ps worst of 5 samples | pi, all four corners and 5 samples at tt, schematic |
 | Interpolator reversals (0), codes a period (64) | 0, 64 | pi, all four corners and 5 samples at tt, schematic |
 | Quadrant-boundary step (project row, at most 3.95 ps) | 1.99 to 3.43 ps | pi, all four corners and 5 samples at tt, schematic |
-| DR3 setup and hold slack at the first demux latch (project rows, at least 25 ps) | 36.5 to 43.5 ps, 67.5 to 75 ps | timing, all four corners, schematic |
+| DR3 setup and hold slack at the first demux latch (project rows, at least 25 ps) | 39.5 to 47 ps, 63.5 to 72 ps | timing, all four corners, schematic |
+| DR3 shortest pulse on the sixteen demux4 outputs (project row, at least 450 ps) | 498.5 to 499.3 ps | timing, all four corners, schematic |
 | DR4 device limits of every CML block (project rows) | met | each block's bench, all four corners, schematic |
-| Phase offset (at most 0.1 UI) | 0.035 UI | lane (block runs and model), tt, model from the schematic |
-| Phase wander over 10^6 bits (at most 0.125 UI) | 0.174 UI, unmet | lane (block runs and model), tt, model from the schematic |
-| Timing margin (at least 0.1 UI) | 0.56 UI at tt; the slow corners stop in the latch sweeps | lane (block runs and model), tt, model from the schematic |
-| Lock time from any code (at most 8 us) | 1.35 us | lane (block runs and model), tt, model from the schematic |
-| Model eye at the latch inputs | 0.94 UI, 444 mV | lane (block runs and model), tt, model from the schematic |
-| PRBS7 through the whole transistor lane (0 errors over at least 254 bits) | not measured: 8 of the 16 streams carry runt pulses, so the bench stops at stream recovery | lane, tt, schematic |
-| Energy (at most 12 pJ/bit) | not measured, same run | lane, tt, schematic |
+| Phase offset (at most 0.1 UI) | 0.032 UI | blocks, tt, model from the schematic |
+| Phase wander over 10^6 bits (at most 0.125 UI) | 0.155 UI, unmet | blocks, tt, model from the schematic |
+| Timing margin (at least 0.1 UI) | 0.58 UI at tt; the slow corners stop in the latch sweeps | blocks, tt, model from the schematic |
+| Lock time from any code (at most 8 us) | 1.45 us | blocks, tt, model from the schematic |
+| Model eye at the latch inputs | 0.94 UI, 444 mV | blocks, tt, model from the schematic |
+| PRBS7 through the whole transistor lane (0 errors over at least 254 bits) | 0 errors over 266 bits, 0 mismatches in 136 steady edge samples | lane, tt, schematic |
+| Energy (at most 12 pJ/bit) | 9.40 pJ/bit | lane, tt, schematic |
+| Eye at the latch inputs (rows at the slow corners) | 0.95 UI, 583 mV at tt | lane, tt, schematic |
+| Model against transistors on eye width (at most 20 %) | 1.1 % at tt | lane, tt, schematic |
+| Mean differential pad voltage, DR6 (project row, at most 2 %) | 0.014 % | lane, tt, schematic |
+| CPU time of the lane transient (at most 20 minutes) | 1023 s | lane, tt, schematic |
 
 Figures not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
 ![Channel loss](doc/channel_loss.png)
 
-The eye plot at the latch inputs waits for a lane run at tt that compares its bits; `make plots`
-makes it.
+![Eye at the latch inputs, lane bench, tt](doc/eye_tt.png)
+
+![Loop training on the model, lane bench, tt](doc/training_tt.png)
+
+The eye and training plots are written by the lane bench (`kerla/lane.py`) in its run folder
+at tt; `make plots` runs it and copies them here.
 
 ## Running it
 
