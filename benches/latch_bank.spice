@@ -38,10 +38,13 @@ rdn d_sn d_n 50
 xdut d_p d_n ckd_p ckd_n cke_p cke_n q0_p q0_n q1_p q1_n q2_p q2_n q3_p q3_n ibias vcc_dut 0 latch_bank
 
 * four demultiplexers as loads, clocked at gate level as the divider delivers
-vck4p ck4_sp 0 sin({vcc-1.3} 0.19 4g 62.5p 0 0)
-vck4n ck4_sn 0 sin({vcc-1.3} -0.19 4g 62.5p 0 0)
-vck2p ck2_sp 0 sin({vcc-1.3} 0.19 2g 187.5p 0 0)
-vck2n ck2_sn 0 sin({vcc-1.3} -0.19 2g 187.5p 0 0)
+* ck4 and ck2 lag by 62.5 ps and 187.5 ps, given as phase so that neither sits at its crossing
+* through the operating point: with the 2 GHz latches' skewed clock pairs balanced, the
+* operating point at ff_cold was not found even with the 1 nS shunts
+vck4p ck4_sp 0 sin({vcc-1.3} 0.19 4g 0 0 -90)
+vck4n ck4_sn 0 sin({vcc-1.3} -0.19 4g 0 0 -90)
+vck2p ck2_sp 0 sin({vcc-1.3} 0.19 2g 0 0 -135)
+vck2n ck2_sn 0 sin({vcc-1.3} -0.19 2g 0 0 -135)
 rck4p ck4_sp ck4_p 50
 rck4n ck4_sn ck4_n 50
 rck2p ck2_sp ck2_p 50

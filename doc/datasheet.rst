@@ -132,9 +132,9 @@ sg13_lv device, and the lowest tail node, against 1.6 V, 1.6 V and 0.3 V.
      - 0, 36.5 ps
      - 0, 28.5 ps
    * - latch_bank vce / mos / tail (V)
-     - 1.236 / 1.471 / 0.594
-     - 1.219 / 1.377 / 0.480
-     - 1.342 / 1.268 / 0.324
+     - 1.236 / 1.478 / 0.594
+     - 1.219 / 1.427 / 0.480
+     - 1.342 / 1.269 / 0.324
      - 1.260 / 1.568 / 0.703
    * - clkdiv skips, current
      - 0, 6.88 mA

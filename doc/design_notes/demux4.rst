@@ -88,4 +88,7 @@ Design problems met
   slave are never both half open. The dip is now to 0.172 V, with no extra current, and the
   outputs leave about 37 ps later. The timing testbench now carries the lane's clock spine
   wires and checks the shortest pulse on all sixteen outputs (row ``timing_pulse``, at least
-  450 ps).
+  450 ps). With the skewed pairs, the latch bank testbench's operating point at ff_cold was
+  not found while the sine clocks of its four demultiplexer loads sat at their crossing
+  (latch_bank testbench, ff_cold, schematic, in CI); those clocks now start with a phase
+  instead of a delay, and every row of that testbench is met at the four corners again.

@@ -172,7 +172,7 @@ At ss_hot, ss_cold and ff_cold the blocks and lane benches stop in their latch s
 ss_hot an empty crossing list, at ss_cold decisions out of order, at ff_cold decisions that
 do not follow the data), and in the mismatch samples at tt the front-end step deck's or the
 pi_phase deck's operating point fails or the fine sweep misses its window (the sign-off
-run of commit edad82d). These keep the rows of the blocks and lane benches at
+runs of commits edad82d and 80b9e9f). These keep the rows of the blocks and lane benches at
 those corners on the pending list.
 
 The operating point of a deck that fails with the first option set costs up to several

@@ -77,9 +77,9 @@ reaches only the testbench's own ck4 sources.
 Corner     errors  ck_to_q    vcc    vce_max_v   mos_max_v   tail_min_v
                    (ps)       (mA)
 =========  ======  =========  =====  ==========  ==========  ==========
-tt         0       33         16.17  1.236       1.471       0.594
-ss_hot     0       38.5       15.69  1.219       1.377       0.480
-ss_cold    0       36.5       16.15  1.342       1.268       0.324
+tt         0       33         16.17  1.236       1.478       0.594
+ss_hot     0       38.5       15.69  1.219       1.427       0.480
+ss_cold    0       36.5       16.15  1.342       1.269       0.324
 ff_cold    0       28.5       16.62  1.260       1.568       0.703
 =========  ======  =========  =====  ==========  ==========  ==========
 

@@ -52,7 +52,7 @@ printed it; run it with `make bench BENCH=name CORNER=corner`.
 | Eye at the latch inputs (rows at the slow corners) | 0.95 UI, 583 mV at tt | lane, tt, schematic |
 | Model against transistors on eye width (at most 20 %) | 1.1 % at tt | lane, tt, schematic |
 | Mean differential pad voltage, DR6 (project row, at most 2 %) | 0.014 % | lane, tt, schematic |
-| CPU time of the lane transient (at most 20 minutes) | 1023 s | lane, tt, schematic |
+| CPU time of the lane transient (the first lane's aim, at most 20 minutes on one core) | 1023 s | lane, tt, schematic |
 
 Figures not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
