@@ -1,6 +1,7 @@
 Sampling timing from the latch bank through the demultiplexers
 * 1 nS from every node to ground lets the operating point converge with every clock at its crossing
 .option rshunt=1e9
+.include circuits/lane.spice
 .param trim=0p
 
 * supplies and bias
@@ -58,20 +59,9 @@ xcd ckd_p ckd_n ck4_p ck4_n ck2_p ck2_n ck1_p ck1_n ibcd vcc 0 clkdiv
 .ic v(xcd.d4_p)={vcc-0.46} v(xcd.d4_n)={vcc-0.54}
 .ic v(xcd.d2_p)={vcc-0.46} v(xcd.d2_n)={vcc-0.54}
 .ic v(xcd.d1_p)={vcc-0.46} v(xcd.d1_n)={vcc-0.54}
-* ck4 and ck2 spines past the four demultiplexers, as in the lane: about 200 um, 30 fF split
-* over its two ends and 20 ohm
-xsp4a ck4_p 0 cparasitic c=15f
-xsn4a ck4_n 0 cparasitic c=15f
-xrp4 ck4_p ck4l_p Rparasitic r=20
-xrn4 ck4_n ck4l_n Rparasitic r=20
-xsp4b ck4l_p 0 cparasitic c=15f
-xsn4b ck4l_n 0 cparasitic c=15f
-xsp2a ck2_p 0 cparasitic c=15f
-xsn2a ck2_n 0 cparasitic c=15f
-xrp2 ck2_p ck2l_p Rparasitic r=20
-xrn2 ck2_n ck2l_n Rparasitic r=20
-xsp2b ck2l_p 0 cparasitic c=15f
-xsn2b ck2l_n 0 cparasitic c=15f
+* ck4 and ck2 spines past the four demultiplexers, the lane's own wire estimate
+xwck4 ck4_p ck4_n ck4l_p ck4l_n 0 lane_wire c=30f r=20
+xwck2 ck2_p ck2_n ck2l_p ck2l_n 0 lane_wire c=30f r=20
 xdm0 q0_p q0_n ck4l_p ck4l_n ck2l_p ck2l_n o00p o00n o01p o01n o02p o02n o03p o03n ibdm0 vcc 0 demux4
 xdm1 q1_p q1_n ck4l_p ck4l_n ck2l_p ck2l_n o10p o10n o11p o11n o12p o12n o13p o13n ibdm1 vcc 0 demux4
 xdm2 q2_p q2_n ck4l_p ck4l_n ck2l_p ck2l_n o20p o20n o21p o21n o22p o22n o23p o23n ibdm2 vcc 0 demux4

@@ -5,9 +5,8 @@ import sys
 
 import numpy as np
 
-from kerla import post
+from kerla import measure, post
 from kerla.stress import StressError, read_raw
-
 
 RAW_FILE = "streams.raw"
 STREAMS = [f"w{a}{b}" for a in range(4) for b in range(4)]
@@ -19,19 +18,10 @@ class PulseError(ValueError):
     pass
 
 
-def zero_crossings(time, wave):
-    """Times where wave changes sign, by linear interpolation."""
-    wave = np.asarray(wave, dtype=float)
-    index = np.nonzero(np.signbit(wave[1:]) != np.signbit(wave[:-1]))[0]
-    t0, t1 = time[index], time[index + 1]
-    v0, v1 = wave[index], wave[index + 1]
-    return t0 + (t1 - t0) * v0 / (v0 - v1)
-
-
 def shortest_pulse(time, waves, settled=SETTLED):
     """Shortest time between two successive zero crossings of one wave after settled, over all
-    waves; returns (seconds, name). A wave with fewer than two crossings adds nothing, but at
-    least one wave must have two."""
+    waves; returns (seconds, name, time of the first of the two crossings). A wave with fewer
+    than two crossings adds nothing, but at least one wave must have two."""
     time = np.asarray(time, dtype=float)
     if time.size < 2 or np.any(np.diff(time) <= 0):
         raise PulseError("time does not rise")
@@ -39,7 +29,7 @@ def shortest_pulse(time, waves, settled=SETTLED):
     for name, wave in waves.items():
         if len(wave) != time.size:
             raise PulseError(f"{name} has {len(wave)} points, time has {time.size}")
-        found = zero_crossings(time, wave)
+        found = measure.zero_crossings(time, np.asarray(wave, dtype=float))
         found = found[found >= settled]
         if found.size < 2:
             continue
@@ -54,10 +44,7 @@ def shortest_pulse(time, waves, settled=SETTLED):
 
 def run(folder):
     print(f"pulses: reading {RAW_FILE} in {folder}")
-    try:
-        time, vectors = read_raw(os.path.join(folder, RAW_FILE))
-    except StressError as error:
-        raise PulseError(str(error))
+    time, vectors = read_raw(os.path.join(folder, RAW_FILE))
     missing = [name for name in STREAMS if name not in vectors]
     if missing:
         raise PulseError("no vector for " + ", ".join(missing))
@@ -69,7 +56,7 @@ def run(folder):
 
 
 def main(argv=None):
-    return post.main(run, PulseError, "pulses", argv)
+    return post.main(run, (PulseError, StressError), "pulses", argv)
 
 
 if __name__ == "__main__":

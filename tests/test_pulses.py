@@ -4,37 +4,21 @@ import numpy as np
 import pytest
 
 from kerla import pulses
+from rawfile import write_raw
 
 STEP = 1e-12
 
 
 def square(edges, stop=6e-9, high=0.2):
-    """A +-high wave on a 1 ps grid that changes sign at each of edges (seconds)."""
+    """A +-high wave on a 1 ps grid that changes sign at each of edges (seconds), through a
+    10 ps ramp centred on the edge."""
     time = np.arange(0.0, stop, STEP)
-    sign = np.ones_like(time)
+    points, level = [(0.0, high)], high
     for edge in edges:
-        sign[time >= edge] *= -1
-    # a 10 ps ramp through each edge so that crossings interpolate
-    wave = high * sign
-    for edge in edges:
-        near = np.abs(time - edge) < 5e-12
-        before = -np.interp(edge - 5e-12, time, wave)
-        wave[near] = before * (time[near] - edge) / 5e-12
-    return time, wave
-
-
-def raw_text(time, waves):
-    """An ngspice ASCII raw file with one transient plot."""
-    names = list(waves)
-    lines = ["Title: case", "Date: none", "Plotname: Transient Analysis", "Flags: real",
-             f"No. Variables: {len(names) + 1}", f"No. Points: {time.size}", "Variables:",
-             "\t0\ttime\ttime"]
-    lines += [f"\t{k}\t{name}\tvoltage" for k, name in enumerate(names, start=1)]
-    lines.append("Values:")
-    for point, at in enumerate(time):
-        lines.append(f" {point}\t{at:.12e}")
-        lines += [f"\t{waves[name][point]:.9e}" for name in names]
-    return "\n".join(lines) + "\n"
+        points += [(edge - 5e-12, level), (edge + 5e-12, -level)]
+        level = -level
+    at, value = zip(*points)
+    return time, np.interp(time, at, value)
 
 
 def test_runt_found_with_its_length():
@@ -85,7 +69,7 @@ def test_run_reads_raw_and_prints(tmp_path, capsys):
     _, runt = square([2.0e-9, 3.1e-9, 3.25e-9, 4.0e-9], stop=5e-9)
     waves = {name: clean for name in pulses.STREAMS}
     waves["w23"] = runt
-    (tmp_path / pulses.RAW_FILE).write_text(raw_text(time, waves))
+    write_raw(tmp_path / pulses.RAW_FILE, time, waves)
     assert pulses.main([str(tmp_path)]) == 0
     out = capsys.readouterr().out
     assert "pulse_min_ps = 150.00" in out
@@ -99,12 +83,13 @@ def test_run_without_raw_fails(tmp_path):
 def test_run_with_a_stream_missing_fails(tmp_path):
     time, clean = square([2.0e-9, 2.5e-9], stop=3e-9)
     waves = {name: clean for name in pulses.STREAMS if name != "w31"}
-    (tmp_path / pulses.RAW_FILE).write_text(raw_text(time, waves))
+    write_raw(tmp_path / pulses.RAW_FILE, time, waves)
     assert pulses.main([str(tmp_path)]) == 1
 
 
 def test_run_with_garbled_values_fails(tmp_path):
     time, clean = square([2.0e-9, 2.5e-9], stop=3e-9)
-    text = raw_text(time, {name: clean for name in pulses.STREAMS})
-    (tmp_path / pulses.RAW_FILE).write_text(text.replace("e-01", "e-0x", 1))
+    path = tmp_path / pulses.RAW_FILE
+    write_raw(path, time, {name: clean for name in pulses.STREAMS})
+    path.write_text(path.read_text().replace("e-01", "e-0x", 1))
     assert pulses.main([str(tmp_path)]) == 1

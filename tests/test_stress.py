@@ -11,6 +11,7 @@ import numpy as np
 import pytest
 
 from kerla import stress
+from rawfile import write_raw
 
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "stress"
@@ -83,27 +84,6 @@ def run_module(folder, cwd_mode=False):
     return subprocess.run(
         [sys.executable, "-m", "kerla.stress"], cwd=cwd, env=environment, capture_output=True, text=True, timeout=60
     )
-
-
-def write_raw(path, time, nodes, plotname="Transient Analysis"):
-    names = list(nodes)
-    lines = [
-        "Title: synthetic",
-        "Date: none",
-        f"Plotname: {plotname}",
-        "Flags: real",
-        f"No. Variables: {len(names) + 1}",
-        f"No. Points: {len(time)}",
-        "Variables:",
-        "\t0\ttime\ttime",
-    ]
-    lines += [f"\t{index}\tv({name})\tvoltage" for index, name in enumerate(names, start=1)]
-    lines.append("Values:")
-    for point, at in enumerate(time):
-        lines.append(f" {point}\t{at:.15e}")
-        lines += [f"\t{nodes[name][point]:.15e}" for name in names]
-        lines.append("")
-    path.write_text("\n".join(lines) + "\n")
 
 
 def write_listing(path, cards):
