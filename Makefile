@@ -8,7 +8,7 @@ export MPLBACKEND := Agg
 CONFIG := signoff/kerla.toml
 CORNER ?= tt
 
-.PHONY: setup lane blocks bench test signoff pending channel plots clean
+.PHONY: setup lane blocks bench test signoff pending channel plots clean rtl-check pi-vectors
 
 # Install the Python packages
 setup: $(VENV)/bin/python
@@ -43,6 +43,14 @@ signoff:
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# Lint and synthesise the logic with Yosys, compile it with Icarus and run its reset testbench
+rtl-check:
+	python3 rtl/check.py
+
+# Regenerate the interpolator line vectors from the RTL decode
+pi-vectors:
+	python3 -m kerla.pi_vectors
 
 # Regenerate the channel netlist and its loss plot
 channel: setup

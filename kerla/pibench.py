@@ -5,7 +5,8 @@ import sys
 
 import numpy as np
 
-from kerla.pi_decode import CELLS, CODES, changed_line, decode, events
+from kerla.pi_decode import CELLS, CODES, changed_line, events
+from kerla.pi_vectors import decode
 
 PERIOD = 125e-12
 LINE_EDGE = 50e-12

@@ -68,7 +68,7 @@ module sequencer (
     // judge the frequency window
     assign measured       = refclk_count - window_start;
     assign deviation      = $signed({1'b0, measured}) - $signed({1'b0, frequency_target});
-    assign deviation_size = deviation[24] ? 25'(-deviation) : deviation;
+    assign deviation_size = deviation[24] ? -deviation : deviation;
     assign check_pass     = (deviation_size <= {17'b0, frequency_tolerance}) && !limit_seen
                             && (clean_words >= slip_window);
 
@@ -78,7 +78,7 @@ module sequencer (
     assign next_sum    = block_sum + {{6{word_vote[2]}}, word_vote};
     assign next_slip   = block_slip || word_slip;
     assign next_slew   = block_slew || (run_length > slew_run);
-    assign block_size  = next_sum[8] ? 9'(-next_sum) : next_sum;
+    assign block_size  = next_sum[8] ? -next_sum : next_sum;
     assign block_lock  = (next_active >= lock_active) && (block_size <= {2'b0, lock_balance})
                          && !next_slip && !next_slew;
 

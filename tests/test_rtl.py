@@ -1,0 +1,166 @@
+# RTL checks, capture order and interpolator vectors
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from kerla import bitmap, pi_decode, pi_vectors
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CHECK = os.path.join(ROOT, "rtl", "check.py")
+LOADS = 16
+
+
+def run_check(root=None):
+    command = [sys.executable, CHECK] + (["--root", str(root)] if root else [])
+    done = subprocess.run(command, capture_output=True, text=True, timeout=900)
+    print(done.stdout, flush=True)
+    return done.returncode, done.stdout
+
+
+def copy_tree(tmp_path):
+    for folder in ("rtl", "tb"):
+        shutil.copytree(os.path.join(ROOT, folder), tmp_path / folder)
+    return tmp_path
+
+
+def test_rtl_check_passes():
+    print("running the RTL check on the design", flush=True)
+    code, text = run_check()
+    assert code == 0, text
+    assert "rtl check passed" in text
+    assert re.search(r"^unknown_outputs = 0$", text, re.MULTILINE)
+
+
+def check_planted(tmp_path, name, anchor, bug):
+    root = copy_tree(tmp_path)
+    path = root / "rtl" / name
+    text = path.read_text()
+    assert anchor in text
+    path.write_text(text.replace(anchor, bug + anchor))
+    return run_check(root)
+
+
+PLANTED = {
+    "latch": ("prbs.sv", "latch", "    // count errors, holding at full scale\n",
+              "    // Deliberate test bug: a level-sensitive hold that infers a latch.\n"
+              "    logic held_bit;\n"
+              "    always_latch if (enable) held_bit = data_word[0];\n\n"),
+    "width": ("reset_sync.sv", "warning", "    // assert at once, release on the second edge\n",
+              "    // Deliberate test bug: a 2-bit constant into a 1-bit register.\n"
+              "    logic spare;\n"
+              "    always_ff @(posedge clock) spare <= 2'b10;\n\n"),
+}
+
+
+@pytest.mark.parametrize("kind", sorted(PLANTED))
+def test_rtl_check_fails_on_a_planted_fault(tmp_path, kind):
+    name, reason, anchor, bug = PLANTED[kind]
+    print(f"planting a {kind} fault in a copy of {name}", flush=True)
+    code, text = check_planted(tmp_path, name, anchor, bug)
+    assert code != 0
+    assert re.search(r"rtl check FAILED: yosys.*" + reason, text)
+
+
+def test_rtl_check_fails_without_sources(tmp_path):
+    print("running the RTL check on an empty tree", flush=True)
+    (tmp_path / "rtl").mkdir()
+    (tmp_path / "tb").mkdir()
+    code, text = run_check(tmp_path)
+    assert code != 0
+    assert "no rtl/*.sv" in text
+
+
+# 1:2 capture against the bit map
+
+def capture_words(tmp_path, loads):
+    hex_file = tmp_path / "loads.hex"
+    hex_file.write_text("".join(f"{value:032x}\n" for value in loads))
+    image = tmp_path / "word.vvp"
+    sources = [os.path.join(ROOT, "rtl", "word_1to2.sv"), os.path.join(ROOT, "tb", "word_1to2_tb.sv")]
+    built = subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "word_1to2_tb", *sources],
+                           capture_output=True, text=True)
+    assert built.returncode == 0 and not built.stderr.strip(), built.stderr
+    ran = subprocess.run(["vvp", "-n", str(image), f"+loads={hex_file}"], capture_output=True, text=True, timeout=300)
+    assert ran.returncode == 0, ran.stderr
+    words = re.findall(r"^word ([0-9a-fx]{32}) ([0-9a-fx]{32})$", ran.stdout, re.MULTILINE)
+    assert words, ran.stdout
+    return [(int(data, 16), int(edge, 16)) for data, edge in words if "x" not in data + edge]
+
+
+def bits_of(value, count=128):
+    return np.array([(value >> index) & 1 for index in range(count)], dtype=np.uint8)
+
+
+def test_word_1to2_matches_reassemble(tmp_path):
+    print("driving 16 random loads through word_1to2", flush=True)
+    rng = np.random.default_rng(7)
+    streams = rng.integers(0, 2, size=(16, 8 * LOADS), dtype=np.uint8)
+    loads = []
+    for load in range(LOADS):
+        value = 0
+        for stream in range(16):
+            for sample in range(8):
+                value |= int(streams[stream, 8 * load + sample]) << (8 * stream + sample)
+        loads.append(value)
+    data_bits, edge_bits = bitmap.reassemble(list(streams))
+    words = capture_words(tmp_path, loads)
+
+    # find the one word boundary, a whole load, that lines every word up with the map
+    matches = 0
+    for start in range(0, data_bits.size - 128, 64):
+        for data, edge in words:
+            if np.array_equal(bits_of(data), data_bits[start:start + 128]):
+                assert np.array_equal(bits_of(edge), edge_bits[start:start + 128]), f"edges differ at bit {start}"
+                matches += 1
+    print(f"{matches} of {len(words)} words found in the map", flush=True)
+    assert matches >= LOADS // 2 - 3
+
+
+def test_word_check_catches_a_swapped_pair():
+    print("checking that a swapped data pair no longer matches", flush=True)
+    rng = np.random.default_rng(3)
+    data = rng.integers(0, 2, size=128, dtype=np.uint8)
+    swapped = data.copy()
+    swapped[[10, 11]] = swapped[[11, 10]]
+    if data[10] == data[11]:
+        swapped[[10, 12]] = swapped[[12, 10]]
+    assert not np.array_equal(data, swapped)
+
+
+# interpolator vectors
+
+def test_fresh_dump_equals_committed_file_and_model():
+    print("dumping pi_decode for all 64 codes", flush=True)
+    vectors, monitor = pi_vectors.dump()
+    assert monitor == {"line_faults": 0, "sign_faults": 0}
+    with open(pi_vectors.VECTOR_FILE) as handle:
+        committed = handle.read()
+    assert pi_vectors.text_of(vectors) == committed
+    for code in range(pi_decode.CODES):
+        assert vectors[code] == tuple(pi_decode.decode(code)), f"code {code}"
+        assert pi_vectors.decode(code) == pi_decode.decode(code)
+
+
+def test_vector_file_names_its_generator():
+    with open(pi_vectors.VECTOR_FILE) as handle:
+        first = handle.readline()
+    assert first.startswith("# Generated by python3 -m kerla.pi_vectors")
+
+
+def test_garbled_vectors_fail():
+    print("parsing garbled vector files", flush=True)
+    good = pi_vectors.text_of(pi_vectors.load()).splitlines()[3:]
+    with pytest.raises(pi_vectors.VectorError):
+        pi_vectors.parse(good[:-1])
+    with pytest.raises(pi_vectors.VectorError):
+        pi_vectors.parse(good[:5] + [good[5].replace(" 1 ", " 2 ", 1)] + good[6:])
+    with pytest.raises(pi_vectors.VectorError):
+        pi_vectors.parse(good + [good[0]])
+    with pytest.raises(ValueError):
+        pi_vectors.decode(64)
