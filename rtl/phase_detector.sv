@@ -34,29 +34,22 @@ module phase_detector (
     assign edge_sample = {load_edge[61:0], edge_history};
 
     // decide every pair: pattern is 8 before2 + 4 before1 + 2 after1 + after2
-    always_comb begin
-        for (int m = 0; m < 64; m++) begin
-            enabled[m] = mask[{data[m], data[m + 1], data[m + 4], data[m + 5]}]
-                         && ((!data[m + 2] && data[m + 3])
-                             || (falling_enable && data[m + 2] && !data[m + 3]));
-            early[m]   = enabled[m] && (edge_sample[m] == data[m + 2]);
-            changed[m] = data[m + 2] != data[m + 3];
-            slipped[m] = (data[m + 2] == data[m + 3]) && (edge_sample[m] != data[m + 2]);
-        end
+    for (genvar m = 0; m < 64; m++) begin : pairs
+        assign enabled[m] = mask[{data[m], data[m + 1], data[m + 4], data[m + 5]}]
+                            && ((!data[m + 2] && data[m + 3])
+                                || (falling_enable && data[m + 2] && !data[m + 3]));
+        assign early[m]   = enabled[m] && (edge_sample[m] == data[m + 2]);
+        assign changed[m] = data[m + 2] != data[m + 3];
+        assign slipped[m] = (data[m + 2] == data[m + 3]) && (edge_sample[m] != data[m + 2]);
     end
 
     // count early and enabled decisions
-    always_comb begin
-        enabled_count = '0;
-        early_count   = '0;
-        for (int m = 0; m < 64; m++) begin
-            enabled_count = enabled_count + 7'(enabled[m]);
-            early_count   = early_count + 7'(early[m]);
-        end
-        twice_early = {early_count, 1'b0};
-        transition  = |changed;
-        slip        = |slipped;
-    end
+    popcount #(.WIDTH(64), .COUNT_BITS(7)) count_enabled (.bits(enabled), .count(enabled_count));
+    popcount #(.WIDTH(64), .COUNT_BITS(7)) count_early (.bits(early), .count(early_count));
+
+    assign twice_early = {early_count, 1'b0};
+    assign transition  = |changed;
+    assign slip        = |slipped;
 
     // register the half word's vote: early means the phase must move later
     always_ff @(posedge ck250 or negedge rst_n) begin

@@ -21,18 +21,14 @@ module prbs (
     // One bit in error therefore counts up to three times.
     assign bits = {data_word, tail};
 
-    always_comb begin
-        for (int n = 0; n < 128; n++) begin
-            if (prbs31)
-                errors[n] = bits[31 + n] ^ bits[n] ^ bits[3 + n];
-            else
-                errors[n] = bits[31 + n] ^ bits[24 + n] ^ bits[25 + n];
-        end
-        word_errors = '0;
-        for (int n = 0; n < 128; n++)
-            word_errors = word_errors + 8'(errors[n]);
-        total = {1'b0, error_count} + {25'b0, word_errors};
+    for (genvar n = 0; n < 128; n++) begin : predict
+        assign errors[n] = prbs31 ? bits[31 + n] ^ bits[n] ^ bits[3 + n]
+                                  : bits[31 + n] ^ bits[24 + n] ^ bits[25 + n];
     end
+
+    popcount #(.WIDTH(128), .COUNT_BITS(8)) count_errors (.bits(errors), .count(word_errors));
+
+    assign total = {1'b0, error_count} + {25'b0, word_errors};
 
     // count errors, holding at full scale
     always_ff @(posedge ck125 or negedge rst_n) begin

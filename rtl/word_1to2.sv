@@ -21,14 +21,12 @@ module word_1to2 (
 
     // restore time order within one load
     // load_edge[j] is the edge sample just ahead of load_data[j]
-    always_comb begin
-        for (int k = 0; k < 8; k++) begin
-            for (int o = 0; o < 4; o++) begin
-                load_data[8 * k + 2 * o]     = samples[8 * (8 + o) + k];
-                load_data[8 * k + 2 * o + 1] = samples[8 * o + k];
-                load_edge[8 * k + 2 * o]     = samples[8 * (4 + o) + k];
-                load_edge[8 * k + 2 * o + 1] = samples[8 * (12 + o) + k];
-            end
+    for (genvar k = 0; k < 8; k++) begin : slots
+        for (genvar o = 0; o < 4; o++) begin : outputs
+            assign load_data[8 * k + 2 * o]     = samples[8 * (8 + o) + k];
+            assign load_data[8 * k + 2 * o + 1] = samples[8 * o + k];
+            assign load_edge[8 * k + 2 * o]     = samples[8 * (4 + o) + k];
+            assign load_edge[8 * k + 2 * o + 1] = samples[8 * (12 + o) + k];
         end
     end
 
