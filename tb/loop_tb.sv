@@ -4,7 +4,7 @@
 
 module loop_tb;
 
-    localparam integer BITS = 1 << 22;
+    localparam integer BITS = 1 << 21;
 
     logic         ck250 = 1'b0, ck125 = 1'b0, refclk = 1'b0, rst_n = 1'b0;
     logic [127:0] samples = '0;
@@ -113,10 +113,13 @@ module loop_tb;
 
         #10000 rst_n = 1'b1;
 
-        // shorten the frequency window to 4096 words: 5120 counts nominal
+        // hold the sequencer, then shorten the frequency window to 4096 words: 5120 counts nominal
+        apb_write(8'h00, 32'h10);
         apb_write(8'h20, 32'd4096);
         apb_write(8'h24, {8'd18, 24'd5120});
-        apb_write(8'h00, 32'h11);
+        if ($value$plusargs("start=%d", n))
+            apb_write(8'h2C, 32'h100 | n);
+        apb_write(8'h00, $test$plusargs("skip") ? 32'h15 : 32'h11);
 
         repeat (words) begin
             @(posedge ck125);
@@ -134,6 +137,8 @@ module loop_tb;
         $display("integral = %0d", $signed(read_value));
         apb_read(8'h38, read_value);
         $display("prbs_errors = %0d", read_value);
+        apb_read(8'h3C, read_value);
+        $display("data_code = %0d", read_value[5:0]);
         $display("lock_word = %0d", lock_word);
         $finish;
     end

@@ -1,0 +1,407 @@
+Lane logic
+==========
+
+kerla_logic takes deser8's 128-bit load register on ck250, restores bit order, votes on the
+phase of every half word, filters the votes into a 6-bit interpolator code and drives the
+steering and sign lines of both interpolators. A sequencer on ck125 takes the lane from
+signal detect through a frequency check and phase lock to locked. A PRBS checker and an
+APB register port complete it. The RTL is in rtl/, one module a file, in the SystemVerilog
+that both Icarus 13 (``iverilog -g2012``) and Yosys ``read_slang`` accept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Module
+     - Clock
+     - Does
+   * - word_1to2
+     - ck250, ck125
+     - orders each load in time and pairs two loads into data_word and edge_word
+   * - phase_detector
+     - ck250
+     - pattern-enabled Alexander decisions, one vote a load, word figures for the sequencer
+   * - popcount
+     - none
+     - adder tree used by the detector and the PRBS checker
+   * - loop_filter
+     - ck250
+     - phase and integral accumulators, gears, integral limit, start-code walk
+   * - pi_decode
+     - ck250
+     - Johnson steering and signs of one interpolator, one line a cycle
+   * - frequency_counter
+     - refclk, ck125
+     - refclk count in its own domain, crossed into ck125 in Gray code
+   * - sequencer
+     - ck125
+     - signal detect, frequency check, phase lock, locked, time-outs and events
+   * - prbs
+     - ck125
+     - self-synchronising PRBS7 and PRBS31 checker with a saturating error count
+   * - registers
+     - ck125
+     - APB registers
+   * - reset_sync
+     - each
+     - asynchronous assertion, release on the second edge of the domain's clock
+   * - kerla_logic
+     - all
+     - top level
+
+Ports
+-----
+
+The ports are those of the fixed interface, with no deviation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Use
+   * - ck250, ck125
+     - in
+     - 1 each
+     - load clock and word clock from deser8, related
+   * - rst_n
+     - in
+     - 1
+     - asynchronous reset, active low, released in each domain by reset_sync
+   * - refclk
+     - in
+     - 1
+     - 156.25 MHz reference, asynchronous
+   * - samples
+     - in
+     - 128
+     - deser8 load, samples[8 s + k] is stream s, sample k
+   * - data_word, edge_word
+     - out
+     - 128 each
+     - recovered bits and edge samples on ck125, bit 0 earliest
+   * - steer_d, sign_d_i, sign_d_q
+     - out
+     - 16, 1, 1
+     - data interpolator lines
+   * - steer_e, sign_e_i, sign_e_q
+     - out
+     - 16, 1, 1
+     - edge interpolator lines
+   * - locked
+     - out
+     - 1
+     - sequencer in the locked state
+   * - psel, penable, pwrite, paddr, pwdata
+     - in
+     - 1, 1, 1, 8, 32
+     - APB on ck125
+   * - prdata, pready, pslverr
+     - out
+     - 32, 1, 1
+     - prdata reads 0 while psel is low, pready is always 1, pslverr marks an unmapped address
+
+Capture and bit order
+---------------------
+
+Within one load, data bit 8k + 2o comes from stream 8 + o and bit 8k + 2o + 1 from stream o,
+both at sample k. The edge sample just ahead of data bit 8k + 2o comes from stream 4 + o and
+the one ahead of bit 8k + 2o + 1 from stream 12 + o. This is the map of
+``kerla.bitmap.reassemble``, and a test drives random loads through word_1to2 and finds every
+word in that function's output. The edge after a load's last data bit is the first edge of the
+next load, so each half word leaves its capture register one load late.
+
+ck125 is sampled on the falling edge of ck250, 2 ns from either of its own edges. The pair of
+loads that forms a word is copied to a holding register on the ck250 edge where ck125 falls,
+and data_word and edge_word take it on the next ck125 rising edge. No register that ck125
+reads changes on a ck125 rising edge, so the pairing does not depend on the order in which a
+simulator updates the two clocks.
+
+Detector
+--------
+
+The detector judges every data pair of a load with the edge sample between them. Its 64
+decisions are regrouped to end three bits before the load's end, so that the two bits after
+each edge are already in the load and no decision waits for the next one. A rising pair
+(0 then 1) is enabled when the mask bit of its pattern is set, where the pattern is
+8 before2 + 4 before1 + 2 after1 + after2 as in ``kerla.loop.word_vote``. With CONTROL
+bit 1 set, falling pairs are enabled through the same mask, and with the mask all ones the
+detector is the plain Alexander detector of the datasheet's comparison. An enabled decision
+is early when the edge sample equals the first bit. The load's vote is +1 when more than half
+of its enabled decisions are early (the code must move later), -1 when fewer are, and 0 when
+exactly half are or none is enabled.
+
+For the sequencer the detector also reports, once a word, the sum of the word's two votes,
+whether either half had an enabled decision, whether the data changed anywhere in it, and
+whether any edge sample differed from two equal data samples on either side (a slip).
+
+Loop filter
+-----------
+
+The filter updates once a ck250 cycle on the vote of one load:
+
+  step = clamp(min(Kp, 1 - \|f\|) v + f, -1, +1) codes, phase += step, f = clamp(f + Ki v, -L, +L)
+
+The code is the integer part of the phase, so it moves by at most one step an update. Phase
+and integral carry 16 fraction bits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - one code
+     - 1/32 UI, 1.953 ps
+   * - largest step
+     - one code an update, 488 ppm at one update each 4 ns
+   * - Kp, acquisition gear
+     - 1 code a vote (256/256)
+   * - Kp, tracking gear
+     - 1/16 code a vote (16/256)
+   * - Ki
+     - 1/1024 code an update a vote (64/65536)
+   * - integral limit L
+     - 0.75 code an update (0xC000/65536), 366 ppm
+   * - integral at ±200 ppm
+     - ±0.41 code an update
+   * - latency, load register to steering lines
+     - 3 ck250 cycles (vote, code, line)
+
+Because the proportional gain is held to 1 - \|f\|, an integral near the limit leaves less room
+for the proportional term in both directions alike. The limit lies above the ±220 ppm that the
+frequency check passes and below the 488 ppm that the step allows, so an input that the loop
+cannot follow rails the integral and fails the check.
+
+Interpolator decode
+-------------------
+
+Each interpolator has its own pi_decode. Its target is the loop's code for the data
+interpolator and the data interpolator's present code + 16 + EDGE_TRIM (mod 64) for the edge
+interpolator. Every ck250 cycle it changes exactly one line or none, whatever the cause (a
+loop step, the start-code walk or an edge trim write). While the present code differs from the
+target it first sets the sign that the next code needs on a pair that carries no cell, and
+otherwise moves one cell towards the next code, the shorter way round and forward on a tie.
+At the target it sets the sign of an empty pair to the quadrant's value. A sign therefore only
+changes while its pair carries no cell, and a quadrant boundary costs one extra cycle. The
+static lines of every code equal ``kerla.pi_decode.decode``. rtl/pi_decode_vectors.txt holds
+them as dumped from the RTL by ``python3 -m kerla.pi_vectors`` (``make pi-vectors``), and the
+interpolator bench takes its static codes from that file.
+
+Sequencer
+---------
+
+The sequencer counts words (ck125 cycles). Each wait has a time-out from a register, which
+sets a sticky flag in STATUS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - Loop
+     - Leaves when
+     - Time-out
+   * - 0 signal detect
+     - held, integral cleared
+     - four words in a row with a data edge: to the frequency check, or to phase lock when
+       CONTROL bit 2 skips the check
+     - SIGNAL_TIMEOUT words: flag, keeps waiting
+   * - 1 frequency check
+     - acquisition gear
+     - a window passes: to phase lock. A failed window sets its flag, clears the integral and
+       starts again
+     - FREQUENCY_TIMEOUT words: flag, back to signal detect
+   * - 2 phase lock
+     - walks to the start code if enabled, then acquisition gear
+     - a lock block passes: to locked
+     - LOCK_TIMEOUT words from the end of the walk: flag, back to signal detect
+   * - 3 locked
+     - tracking gear
+     - never, except on loss of signal
+     - none
+
+In every state after signal detect, two words in a row with no data edge return the sequencer
+to signal detect and set the loss-of-signal flag. Clearing CONTROL bit 0 holds it in signal
+detect.
+
+The frequency check counts refclk in its own domain and crosses the count into ck125 in Gray
+code through two registers. A window is FREQUENCY_WINDOW ck125 cycles (2^16 by default, which
+holds 81,920 refclk cycles, so one count is 12.2 ppm). It passes when the count is within
+FREQUENCY_TOLERANCE (18, ±220 ppm) of FREQUENCY_TARGET, the integral did not reach its limit
+during the window, and no slip was seen in the last SLIP_WINDOW words. The loop runs through
+the check, so the integral holds the frequency offset at its end.
+
+On entry to phase lock with START_CODE bit 8 set, the code walks to START_CODE one step an
+update with the votes ignored and the integral kept. The lock timer starts when it arrives.
+Lock is judged on blocks of LOCK_WINDOW words: a block passes when at least LOCK_ACTIVE of its
+words had an enabled decision, the sum of its half-word votes is within ±LOCK_BALANCE, it saw no
+slip, and no run of equal word votes grew longer than SLEW_RUN (a zero vote neither starts nor
+extends a run). With the defaults, 24 of 32 words must carry a decision.
+
+PRBS checker
+------------
+
+The checker predicts each bit from the received bits 7 and 6 before it (PRBS7) or 31 and 28
+before it (PRBS31), the recurrences of ``kerla.model.prbs``, so it needs no seed and is in
+step after one word. One wrong bit counts up to three errors. A constant input counts none,
+which the loss-of-signal flag covers. ERROR_COUNT saturates at 2^32 - 1 and is cleared by any
+write.
+
+Register map
+------------
+
+Registers are 32 bits at byte addresses on multiples of 4. Any other address, or an address
+above 0x44, sets pslverr and reads 0. The mask and edge trim have one reset value each. The
+reset values below are taken from the model's rising-crossing table at tt, where every rising
+pattern lies within 0.25 UI of the mean, so every pattern is enabled and the trim is 0. Both
+are to be set from the tables of all four corners so that rows 4 to 6 hold at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Fields
+     - Reset
+     - Access
+   * - 0x00
+     - CONTROL
+     - [0] run, [1] falling edges too, [2] skip the frequency check, [3] PRBS31 (0 PRBS7),
+       [4] count PRBS errors
+     - 0x19
+     - RW
+   * - 0x04
+     - GAINS
+     - [8:0] Kp acquisition, [24:16] Kp tracking, in 1/256 code a vote
+     - 0x0010_0100
+     - RW
+   * - 0x08
+     - INTEGRAL
+     - [7:0] Ki in 2^-16 code an update a vote, [31:16] integral limit in 2^-16 code an update
+     - 0xC000_0040
+     - RW
+   * - 0x0C
+     - MASK
+     - [15:0] enable of each pattern
+     - 0x0000_FFFF
+     - RW
+   * - 0x10
+     - EDGE_TRIM
+     - [5:0] signed trim of the edge code (reads sign-extended)
+     - 0
+     - RW
+   * - 0x14
+     - SIGNAL_TIMEOUT
+     - [23:0] words
+     - 4096
+     - RW
+   * - 0x18
+     - FREQUENCY_TIMEOUT
+     - [23:0] words
+     - 262,144
+     - RW
+   * - 0x1C
+     - LOCK_TIMEOUT
+     - [23:0] words
+     - 4096
+     - RW
+   * - 0x20
+     - FREQUENCY_WINDOW
+     - [23:0] ck125 cycles
+     - 65,536
+     - RW
+   * - 0x24
+     - FREQUENCY_TARGET
+     - [23:0] nominal refclk count, [31:24] tolerance in counts
+     - 81,920 and 18
+     - RW
+   * - 0x28
+     - LOCK_WINDOW
+     - [5:0] block length in words, [13:8] words with a decision, [22:16] balance in
+       half-word votes, [28:24] slewing run in words
+     - 32, 24, 32, 12
+     - RW
+   * - 0x2C
+     - START_CODE
+     - [5:0] forced start code, [8] enable
+     - 0
+     - RW
+   * - 0x30
+     - SLIP_WINDOW
+     - [15:0] words without a slip at the end of a frequency window
+     - 256
+     - RW
+   * - 0x34
+     - STATUS
+     - [1:0] state, [2] locked, [3] walking, [4] integral at its limit, [5] tracking gear;
+       sticky [8] signal time-out, [9] frequency time-out, [10] frequency check failed,
+       [11] lock time-out, [12] loss of signal, [13] integral reached its limit, [14] slip seen,
+       [15] frequency check passed
+     - 0
+     - RO, sticky bits W1C
+   * - 0x38
+     - ERROR_COUNT
+     - [31:0] PRBS errors
+     - 0
+     - RO, a write clears
+   * - 0x3C
+     - CODE
+     - [5:0] data code, [13:8] edge code, [21:16] loop code
+     - 0x0000_1000
+     - RO
+   * - 0x40
+     - FREQUENCY_COUNT
+     - [23:0] refclk count of the last window
+     - 0
+     - RO
+   * - 0x44
+     - INTEGRAL_VALUE
+     - signed integral in 2^-16 code an update, sign-extended
+     - 0
+     - RO
+
+Checks
+------
+
+``make rtl-check`` runs rtl/check.py. It reads every rtl/\*.sv with ``read_slang -Wextra`` and
+fails on any warning, looks for latches after ``proc`` and again after ``synth -top
+kerla_logic``, runs ``check -assert``, compiles the design with ``iverilog -g2012 -Wall`` and
+fails on any message, and runs tb/reset_tb.sv. That testbench holds random samples and an
+idle APB port with unknown address and data through reset, runs 100 words and prints
+``unknown_outputs = N``, the number of output bits that are X or Z. tests/test_rtl.py runs the
+check, plants a latch and a truncation in copies to see it fail, compares word_1to2 with the
+bit map and the decode dump with the committed vectors and the model.
+
+tb/loop_tb.sv closes the loop in Icarus around an ideal NRZ PRBS7 source with ±0.04 UI of
+uniform jitter, whose sampling instant follows the data code unwrapped. It is a quick check
+of the RTL, not the logic bench. Its frequency window is cut to 4096 words (5120 counts), and
+refclk is offset by the input's ppm as if ck125 followed the input exactly. Runs of 8000 words
+printed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Result
+   * - +200 ppm
+     - check passed (5118 counts), locked at word 4134, integral 0.41 code an update, no PRBS
+       error after lock
+   * - -200 ppm
+     - check passed (5121 counts), locked at word 4134, integral -0.41, no PRBS error after lock
+   * - +1000 ppm (10,000 words)
+     - integral limit and slip flags set, every window failed, never locked
+   * - +200 ppm, source stopped at word 6000
+     - locked at word 4134, then loss of signal and back to signal detect
+
+Design failures
+---------------
+
+The first detector waited a whole load for the edge after a load's last bit and the two bits
+after it, which added a load of latency to every vote. Regrouping the decisions to end three
+bits early keeps every input inside the present load and the four history bits.
+
+The decision counts and PRBS error counts were first written as loops in always_comb blocks.
+Icarus re-ran each loop whole on every change of any input bit, and the closed-loop testbench
+took 8 ms a word. Adder trees of continuous assignments (popcount) bring that to about 3 ms.
+
+A latch on a net that drives nothing was removed by synthesis before the latch check saw it.
+The check now also looks for latches right after ``proc``.
