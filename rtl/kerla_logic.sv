@@ -33,7 +33,7 @@ module kerla_logic (
     logic signed [1:0] vote;
     logic              active;
     logic signed [2:0] word_vote;
-    logic              word_active, word_transition, word_slip;
+    logic              word_active, word_transition, word_slip, word_slew;
     logic [5:0]        loop_code, data_code, edge_code, edge_target;
     logic signed [17:0] integral;
     logic              at_limit, at_start;
@@ -73,9 +73,9 @@ module kerla_logic (
     // vote a half word at a time
     phase_detector detector (
         .ck250(ck250), .rst_n(rst250_n), .load_data(load_data), .load_edge(load_edge),
-        .mid_word(mid_word), .mask(mask), .falling_enable(falling_enable),
+        .mid_word(mid_word), .mask(mask), .falling_enable(falling_enable), .slew_run(slew_run),
         .vote(vote), .active(active), .word_vote(word_vote), .word_active(word_active),
-        .word_transition(word_transition), .word_slip(word_slip)
+        .word_transition(word_transition), .word_slip(word_slip), .word_slew(word_slew)
     );
 
     // filter the votes into a code
@@ -109,13 +109,13 @@ module kerla_logic (
     sequencer control (
         .ck125(ck125), .rst_n(rst125_n), .run(run), .skip_check(skip_check),
         .start_enable(start_enable), .word_transition(word_transition), .word_active(word_active),
-        .word_vote(word_vote), .word_slip(word_slip), .at_limit(at_limit), .at_start(at_start),
+        .word_vote(word_vote), .word_slip(word_slip), .word_slew(word_slew), .at_limit(at_limit), .at_start(at_start),
         .refclk_count(refclk_count), .signal_timeout(signal_timeout),
         .frequency_timeout(frequency_timeout), .lock_timeout(lock_timeout),
         .frequency_window(frequency_window), .frequency_target(frequency_target),
         .frequency_tolerance(frequency_tolerance), .slip_window(slip_window),
         .lock_window(lock_window), .lock_active(lock_active), .lock_balance(lock_balance),
-        .slew_run(slew_run), .state(state), .walking(walking), .loop_hold(loop_hold),
+        .state(state), .walking(walking), .loop_hold(loop_hold),
         .loop_track(loop_track), .locked(locked), .frequency_count(frequency_count),
         .signal_timed_out(signal_timed_out), .frequency_timed_out(frequency_timed_out),
         .frequency_failed(frequency_failed), .frequency_passed(frequency_passed),

@@ -8,12 +8,14 @@ module phase_detector (
     input  logic              mid_word,
     input  logic [15:0]       mask,
     input  logic              falling_enable,
+    input  logic [4:0]        slew_run,
     output logic signed [1:0] vote,
     output logic              active,
     output logic signed [2:0] word_vote,
     output logic              word_active,
     output logic              word_transition,
-    output logic              word_slip
+    output logic              word_slip,
+    output logic              word_slew
 );
 
     logic [4:0]  data_history;
@@ -25,8 +27,9 @@ module phase_detector (
     logic [7:0]  twice_early;
     logic        transition, slip;
     logic        half_transition, half_slip;
-    logic        last_active, last_transition, last_slip;
-    logic signed [1:0] last_vote;
+    logic        last_active, last_transition, last_slip, last_slewing, slewing;
+    logic signed [1:0] last_vote, run_sign;
+    logic [4:0]  run_length;
 
     // line up five earlier data bits and two earlier edges with this load
     // Decision m is the data pair (data[m + 2], data[m + 3]) and edge_sample[m] between them.
@@ -75,6 +78,24 @@ module phase_detector (
         end
     end
 
+    // track runs of equal votes; a zero vote neither starts nor extends a run
+    always_ff @(posedge ck250 or negedge rst_n) begin
+        if (!rst_n) begin
+            run_sign   <= '0;
+            run_length <= '0;
+        end else if (vote != 0) begin
+            if (vote == run_sign) begin
+                if (!(&run_length))
+                    run_length <= run_length + 5'd1;
+            end else begin
+                run_sign   <= vote;
+                run_length <= 5'd1;
+            end
+        end
+    end
+
+    assign slewing = run_length > slew_run;
+
     // pair the half words for ck125
     // The word figures change only where ck125 falls, so ck125 reads them half a ck250 period
     // after they settle.
@@ -84,20 +105,24 @@ module phase_detector (
             last_active     <= 1'b0;
             last_transition <= 1'b0;
             last_slip       <= 1'b0;
+            last_slewing    <= 1'b0;
             word_vote       <= '0;
             word_active     <= 1'b0;
             word_transition <= 1'b0;
             word_slip       <= 1'b0;
+            word_slew       <= 1'b0;
         end else begin
             last_vote       <= vote;
             last_active     <= active;
             last_transition <= half_transition;
             last_slip       <= half_slip;
+            last_slewing    <= slewing;
             if (mid_word) begin
                 word_vote       <= {vote[1], vote} + {last_vote[1], last_vote};
                 word_active     <= active || last_active;
                 word_transition <= half_transition || last_transition;
                 word_slip       <= half_slip || last_slip;
+                word_slew       <= slewing || last_slewing;
             end
         end
     end

@@ -10,6 +10,7 @@ module sequencer (
     input  logic              word_active,
     input  logic signed [2:0] word_vote,
     input  logic              word_slip,
+    input  logic              word_slew,
     input  logic              at_limit,
     input  logic              at_start,
     input  logic [23:0]       refclk_count,
@@ -23,7 +24,6 @@ module sequencer (
     input  logic [5:0]        lock_window,
     input  logic [5:0]        lock_active,
     input  logic [6:0]        lock_balance,
-    input  logic [4:0]        slew_run,
     output logic [1:0]        state,
     output logic              walking,
     output logic              loop_hold,
@@ -57,8 +57,6 @@ module sequencer (
     logic signed [8:0] block_sum, next_sum;
     logic [8:0]        block_size;
     logic              block_slip, block_slew, next_slip, next_slew;
-    logic signed [1:0] run_sign, word_sign;
-    logic [4:0]        run_length;
     logic              lost, check_pass, block_lock;
 
     assign locked     = state == LOCKED;
@@ -73,11 +71,10 @@ module sequencer (
                             && (clean_words >= slip_window);
 
     // judge the lock block with its last word counted
-    assign word_sign  = (word_vote > 0) ? 2'sd1 : (word_vote < 0) ? -2'sd1 : 2'sd0;
     assign next_active = block_active + {5'b0, word_active};
     assign next_sum    = block_sum + {{6{word_vote[2]}}, word_vote};
     assign next_slip   = block_slip || word_slip;
-    assign next_slew   = block_slew || (run_length > slew_run);
+    assign next_slew   = block_slew || word_slew;
     assign block_size  = next_sum[8] ? -next_sum : next_sum;
     assign block_lock  = (next_active >= lock_active) && (block_size <= {2'b0, lock_balance})
                          && !next_slip && !next_slew;
@@ -103,8 +100,6 @@ module sequencer (
             block_sum           <= '0;
             block_slip          <= 1'b0;
             block_slew          <= 1'b0;
-            run_sign            <= '0;
-            run_length          <= '0;
             signal_timed_out    <= 1'b0;
             frequency_timed_out <= 1'b0;
             frequency_failed    <= 1'b0;
@@ -222,16 +217,6 @@ module sequencer (
                 block_sum    <= next_sum;
                 block_slip   <= next_slip;
                 block_slew   <= next_slew;
-            end
-
-            // track runs of equal word votes; a zero vote neither starts nor extends a run
-            if (word_sign != 0) begin
-                if (word_sign == run_sign)
-                    run_length <= (&run_length) ? run_length : run_length + 5'd1;
-                else begin
-                    run_sign   <= word_sign;
-                    run_length <= 5'd1;
-                end
             end
         end
     end

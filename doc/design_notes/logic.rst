@@ -133,7 +133,8 @@ exactly half are or none is enabled.
 
 For the sequencer the detector also reports, once a word, the sum of the word's two votes,
 whether either half had an enabled decision, whether the data changed anywhere in it, and
-whether any edge sample differed from two equal data samples on either side (a slip).
+whether any edge sample differed from two equal data samples on either side (a slip), and
+whether a run of equal votes was longer than SLEW_RUN at either load.
 
 Loop filter
 -----------
@@ -234,8 +235,9 @@ On entry to phase lock with START_CODE bit 8 set, the code walks to START_CODE o
 update with the votes ignored and the integral kept. The lock timer starts when it arrives.
 Lock is judged on blocks of LOCK_WINDOW words: a block passes when at least LOCK_ACTIVE of its
 words had an enabled decision, the sum of its half-word votes is within ±LOCK_BALANCE, it saw no
-slip, and no run of equal word votes grew longer than SLEW_RUN (a zero vote neither starts nor
-extends a run). With the defaults, 24 of 32 words must carry a decision.
+slip, and no run of equal load votes grew longer than SLEW_RUN (a zero vote neither starts nor
+extends a run). With the defaults, 24 of 32 words must carry a decision, and a run of 12 votes
+(6 words, 12 codes in the acquisition gear) marks the loop as slewing.
 
 PRBS checker
 ------------
@@ -317,7 +319,7 @@ are to be set from the tables of all four corners so that rows 4 to 6 hold at ev
    * - 0x28
      - LOCK_WINDOW
      - [5:0] block length in words, [13:8] words with a decision, [22:16] balance in
-       half-word votes, [28:24] slewing run in words
+       load votes, [28:24] slewing run in load votes
      - 32, 24, 32, 12
      - RW
    * - 0x2C
