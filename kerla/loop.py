@@ -4,24 +4,31 @@ import math
 
 import numpy as np
 
-from . import model
+from . import model, pi_decode
 
 WORD_BITS = 128
+LOAD_BITS = 64
 WORD_US = 8e-3
 EDGE_CODES = 16
 RJ_RMS_UI = 0.015
 
+# Loop filter, one update a load (ck250), as the logic's registers reset
 KP_ACQUIRE = 1.0
 KP_TRACK = 1.0 / 16
 KI = 1.0 / 1024
-INTEGRAL_LIMIT = 4.5
+INTEGRAL_LIMIT = 0.75
 
-# Votes reach the interpolator two words after their samples were taken (1:2 capture, then
-# detector and filter).
-LATENCY_WORDS = 2
+# A load's vote steers the samples of the fourth load after it: vote, code and line registers,
+# then deser8's load.
+LATENCY_LOADS = 4
 
+# Lock blocks and the slip monitor of the sequencer
 LOCK_WINDOW_WORDS = 32
-LOCK_RUN_WORDS = 12
+LOCK_ACTIVE_WORDS = 24
+LOCK_BALANCE_VOTES = 32
+SLEW_RUN_VOTES = 12
+SLIP_WINDOW_WORDS = 256
+FREQUENCY_LIMIT_PPM = 220
 
 FREQUENCY_WORDS = 8192
 SETTLE_WORDS = 256
@@ -44,18 +51,18 @@ def _check_mask(blocks, mask):
     return mask
 
 
-def word_vote(data, edges, detector, mask):
-    """Early minus late count of one word's decisions.
+def decisions(data, edges, detector, mask):
+    """Early and late decisions of a run of samples, with slips and data changes.
 
-    data holds the word's data samples with five earlier ones ahead of them, edges its edge
-    samples with three earlier ones, so edge k sits between data k + 2 and k + 3. Positive
-    means the samples came early and the phase must move later.
+    data holds the samples with five earlier ones ahead of them, edges the edge samples with
+    three earlier ones, so edge k sits between data k + 2 and k + 3.
     """
     first, second, edge = data[2:-3], data[3:-2], edges
     before2, before1 = data[:-5], data[1:-4]
     after1, after2 = data[4:-1], data[5:]
-    early = (first != second) & (edge == first)
-    late = (first != second) & (edge == second)
+    changed = first != second
+    early = changed & (edge == first)
+    late = changed & (edge == second)
     if detector == "post":
         pattern = 8 * before2 + 4 * before1 + 2 * after1 + after2
         enabled = (first == 0) & (second == 1) & mask[pattern]
@@ -63,11 +70,18 @@ def word_vote(data, edges, detector, mask):
         late &= enabled
     elif detector != "plain":
         raise ValueError("detector must be post or plain")
+    slipped = ~changed & (edge != first)
+    return early, late, slipped, changed
+
+
+def word_vote(data, edges, detector, mask):
+    """Early minus late count of one run of samples; positive means the phase must move later."""
+    early, late, _, _ = decisions(data, edges, detector, mask)
     return int(np.count_nonzero(early)) - int(np.count_nonzero(late))
 
 
 class Lane:
-    """Bench source, channel and samplers of the model, sampled one word at a time."""
+    """Bench source, channel and samplers of the model, sampled one load or word at a time."""
 
     def __init__(self, blocks, ppm, asym_ui, words, seed, pattern="prbs31", edge_trim=0,
                  history_bits=4096):
@@ -90,115 +104,196 @@ class Lane:
         self.threshold = 1e-3 * blocks.offset_mv
         self.table = blocks.pi_phase_ps * 1e-12
         self.period = model.PI_PERIOD_PS * 1e-12 * self.clock_scale
-        self.offsets = np.arange(WORD_BITS)
-        self.jitter = np.empty((0, 2 * WORD_BITS))
+        self.jitter = np.empty(0)
 
     def phase(self, code):
         turns, index = divmod(int(code), model.CODES)
         return self.table[index] + turns * self.period
 
-    def relative_phase(self, word, code):
-        """Data sampling instants less the data's own bit times, in UI, for one word."""
+    def _relative(self, first_bit, count, code):
         ui = self.blocks.ui
-        index = word * WORD_BITS + self.offsets + self.history
+        index = first_bit + np.arange(count) + self.history
         return (index * ui * (self.clock_scale - 1.0) + self.phase(code)) / ui
 
-    def sample(self, word, code):
+    def relative_phase(self, word, code):
+        """Data sampling instants less the data's own bit times, in UI, for one word."""
+        return self._relative(word * WORD_BITS, WORD_BITS, code)
+
+    def load_phase(self, load, code):
+        return self._relative(load * LOAD_BITS, LOAD_BITS, code)
+
+    def _sample(self, first_bit, count, code):
         ui = self.blocks.ui
-        if not len(self.jitter):
-            self.jitter = self.rng.normal(0.0, RJ_RMS_UI * ui, size=(1024, 2 * WORD_BITS))
-        jitter, self.jitter = self.jitter[0], self.jitter[1:]
-        clock = (word * WORD_BITS + self.history + self.offsets) * (ui * self.clock_scale)
+        if self.jitter.size < 2 * count:
+            self.jitter = np.concatenate([self.jitter, self.rng.normal(0.0, RJ_RMS_UI * ui, size=256 * WORD_BITS)])
+        jitter, self.jitter = self.jitter[:2 * count], self.jitter[2 * count:]
+        clock = (first_bit + self.history + np.arange(count)) * (ui * self.clock_scale)
         times = np.concatenate([clock + self.phase(code), clock + self.phase(code + self.edge_codes)]) + jitter
         decision = (self.waveform(times) > self.threshold).astype(np.int8)
-        return decision[:WORD_BITS], decision[WORD_BITS:]
+        return decision[:count], decision[count:]
+
+    def sample(self, word, code):
+        return self._sample(word * WORD_BITS, WORD_BITS, code)
+
+    def sample_load(self, load, code):
+        return self._sample(load * LOAD_BITS, LOAD_BITS, code)
+
+
+class Lines:
+    """One interpolator's steering and sign lines, moving one line a cycle towards a target.
+
+    The code is kept unwrapped so that the lane's phase stays continuous across turns.
+    """
+
+    def __init__(self, code):
+        self.code = int(code)
+        self.state = pi_decode.decode(self.code % model.CODES)
+
+    def follow(self, target):
+        steer, sign_i, sign_q = self.state
+        empty_i, empty_q = pi_decode.empty_pairs(steer)
+        offset = (int(target) - self.code) % model.CODES
+        step = 0 if offset == 0 else (1 if offset <= model.CODES // 2 else -1)
+        goal = pi_decode.decode((self.code + step) % model.CODES)
+
+        # set a sign on an empty pair first, else move one cell
+        if sign_i != goal[1] and empty_i:
+            self.state = (steer, goal[1], sign_q)
+        elif sign_q != goal[2] and empty_q:
+            self.state = (steer, sign_i, goal[2])
+        elif step:
+            self.state = (goal[0], sign_i, sign_q)
+            self.code += step
+        return self.code
 
 
 class Loop:
-    """Detector, loop filter and lock detector, one word per step."""
+    """Detector, loop filter, interpolator lines and lock detector, one load (half word) a step."""
 
     def __init__(self, lane, detector, mask):
         self.lane = lane
         self.detector = detector
         self.mask = mask
-        self.word = 0
-        self.accumulator = 0.0
-        self.code = 0
+        self.load = 0
+        self.accumulator = 0.5
         self.integral = 0.0
         self.gain = KP_ACQUIRE
-        self.pending = [0] * (LATENCY_WORDS - 1)
+        self.lines = Lines(0)
+        self.walk_to = None
+        self.limit_seen = False
+        self.pending = [0] * (LATENCY_LOADS - 1)
         self.data_history = np.zeros(5, dtype=np.int8)
         self.edge_history = np.zeros(3, dtype=np.int8)
-        self.reset_lock()
-
-    def reset_lock(self):
-        self.lock_count = 0
         self.run_sign = 0
         self.run_length = 0
-        self.slewing = False
-        self.recent = []
+        self.word_figures = []
 
-    def load(self, code):
-        self.code = int(code)
+    @property
+    def code(self):
+        return math.floor(self.accumulator)
+
+    def place(self, code):
+        """Put the loop and both line sets at a code with no walk, as after a long run there."""
         self.accumulator = float(code) + 0.5
-        self.pending = [0] * (LATENCY_WORDS - 1)
-        self.reset_lock()
+        self.lines = Lines(code)
+        self.pending = [0] * (LATENCY_LOADS - 1)
 
-    def step(self):
-        """Sample one word, vote, and update the filter; returns (code used, vote applied)."""
-        code = self.code
-        data, edges = self.lane.sample(self.word, code)
+    def walk(self, start_code):
+        """Walk to the start code one step an update, the shorter way round and forward on a tie."""
+        offset = (int(start_code) - self.code) % model.CODES
+        self.walk_to = self.code + (offset if offset <= model.CODES // 2 else offset - model.CODES)
+
+    def step_load(self):
+        """Sample one load, vote, and update; returns (code used, vote applied)."""
+        code = self.lines.code
+        data, edges = self.lane.sample_load(self.load, code)
         data_all = np.concatenate([self.data_history, data])
         edge_all = np.concatenate([self.edge_history, edges[:-3]])
         self.data_history = data[-5:]
         self.edge_history = edges[-3:]
-        count = word_vote(data_all, edge_all, self.detector, self.mask)
+        early, late, slipped, changed = decisions(data_all, edge_all, self.detector, self.mask)
+        count = int(np.count_nonzero(early)) - int(np.count_nonzero(late))
         self.pending.append((count > 0) - (count < 0))
         vote = self.pending.pop(0)
+        active = bool(np.any(early | late))
 
-        # update the filter, keeping every word's step within one code
-        proportional = min(self.gain, max(0.0, 1.0 - abs(self.integral)))
-        self.accumulator += min(1.0, max(-1.0, proportional * vote + self.integral))
-        self.integral = min(INTEGRAL_LIMIT, max(-INTEGRAL_LIMIT, self.integral + KI * vote))
-        self.code = math.floor(self.accumulator)
+        # walk with the votes ignored, or filter them, keeping every step within one code
+        if self.walk_to is not None:
+            step = (self.walk_to > self.code) - (self.walk_to < self.code)
+            if step == 0:
+                self.walk_to = None
+            self.accumulator = self.code + step + 0.5
+        else:
+            proportional = min(self.gain, max(0.0, 1.0 - abs(self.integral)))
+            self.accumulator += min(1.0, max(-1.0, proportional * vote + self.integral))
+            self.integral = min(INTEGRAL_LIMIT, max(-INTEGRAL_LIMIT, self.integral + KI * vote))
+            self.limit_seen |= abs(self.integral) >= INTEGRAL_LIMIT
+        self.lines.follow(self.code)
 
-        # clear the lock count on a run of equal votes longer than the limit cycle, and hold it
-        # until the votes reverse, so that no slewing word counts towards lock
+        # a run of equal votes longer than the limit cycle marks the loop as slewing
         if vote != 0:
             if vote == self.run_sign:
                 self.run_length += 1
             else:
                 self.run_sign, self.run_length = vote, 1
-                self.slewing = False
-        if self.run_length > LOCK_RUN_WORDS:
-            self.slewing = True
-        self.lock_count = 0 if self.slewing else self.lock_count + 1
-        self.recent = (self.recent + [vote])[-LOCK_WINDOW_WORDS:]
-        self.word += 1
+        self.word_figures.append((vote, active, bool(np.any(slipped)), self.run_length > SLEW_RUN_VOTES))
+        self.load += 1
         return code, vote
 
+    def step(self):
+        """Two loads, one word; returns (code used at its first load, word figures)."""
+        self.word_figures = []
+        code = self.step_load()[0]
+        self.step_load()
+        votes, actives, slips, slews = zip(*self.word_figures)
+        return code, dict(vote=sum(votes), active=any(actives), slip=any(slips), slew=any(slews))
+
     @property
-    def balanced(self):
-        return self.lock_count >= LOCK_WINDOW_WORDS and 2 * abs(sum(self.recent)) <= LOCK_WINDOW_WORDS
+    def word(self):
+        return self.load // 2
 
     def acquire(self, limit=LOCK_LIMIT_WORDS):
-        """Run the acquisition gear until lock; returns the words taken, or None."""
+        """Walk if asked, then run the acquisition gear until a lock block passes.
+
+        Returns the words taken from the end of the walk, or None, and the codes of every word.
+        """
         self.gain = KP_ACQUIRE
-        self.reset_lock()
         codes = []
-        for count in range(1, limit + 1):
+        while self.walk_to is not None:
             codes.append(self.step()[0])
-            if self.balanced:
-                self.gain = KP_TRACK
-                return count, codes
+        block = []
+        for count in range(1, limit + 1):
+            code, figures = self.step()
+            codes.append(code)
+            block.append(figures)
+            if len(block) == LOCK_WINDOW_WORDS:
+                if _block_locks(block):
+                    self.gain = KP_TRACK
+                    return count, codes
+                block = []
         return None, codes
 
 
+def _block_locks(block):
+    active = sum(word["active"] for word in block)
+    balance = abs(sum(word["vote"] for word in block))
+    return (active >= LOCK_ACTIVE_WORDS and balance <= LOCK_BALANCE_VOTES
+            and not any(word["slip"] or word["slew"] for word in block))
+
+
 def _frequency_check(lane, detector, mask, words):
+    """The loop through one frequency window; returns (loop, codes, pass, ppm read)."""
     loop = Loop(lane, detector, mask)
-    loop.load(0)
-    codes = [loop.step()[0] for _ in range(words)]
-    return loop, codes
+    codes, slips = [], []
+    for _ in range(words):
+        code, figures = loop.step()
+        codes.append(code)
+        slips.append(figures["slip"])
+    code_s = model.PI_PERIOD_PS * 1e-12 / model.CODES
+    ppm = (codes[-1] - codes[0]) * code_s / ((len(codes) - 1) * WORD_US * 1e-6) * 1e6 if words > 1 else 0.0
+    clean = not any(slips[-SLIP_WINDOW_WORDS:])
+    passed = abs(ppm) <= FREQUENCY_LIMIT_PPM and not loop.limit_seen and clean
+    return loop, codes, passed, ppm
 
 
 def run(blocks, ppm, asym_ui, bits, seed, detector="post", start_code=None, pattern="prbs31",
@@ -213,26 +308,27 @@ def run(blocks, ppm, asym_ui, bits, seed, detector="post", start_code=None, patt
         raise ValueError("bits must cover at least one word")
     mask = _check_mask(blocks, mask)
     measure_words = int(np.ceil(bits / WORD_BITS))
-    total = frequency_words + LOCK_LIMIT_WORDS + SETTLE_WORDS + measure_words
+    total = frequency_words + LOCK_LIMIT_WORDS + SETTLE_WORDS + measure_words + 64
     lane = Lane(blocks, ppm, asym_ui, total, seed, pattern, edge_trim)
 
-    # pass the frequency check, then enter phase lock from the start code
-    loop, codes = _frequency_check(lane, detector, mask, frequency_words)
+    # pass the frequency check, then enter phase lock, walking to the start code if one is given
+    loop, codes, passed, check_ppm = _frequency_check(lane, detector, mask, frequency_words)
     if start_code is not None:
-        loop.load(_near(loop.code, start_code))
+        loop.walk(start_code)
     lock_words, acquire_codes = loop.acquire()
     codes += acquire_codes
     if lock_words is None:
         raise RuntimeError("loop did not lock within %d words" % LOCK_LIMIT_WORDS)
 
-    # settle in the tracking gear, then record the sampling phase against the data
+    # settle in the tracking gear, then record the sampling phase of every load against the data
     codes += [loop.step()[0] for _ in range(SETTLE_WORDS)]
-    phases = np.empty((measure_words, WORD_BITS))
-    for k in range(measure_words):
-        word = loop.word
-        code = loop.step()[0]
-        codes.append(code)
-        phases[k] = lane.relative_phase(word, code)
+    phases = np.empty((2 * measure_words, LOAD_BITS))
+    for k in range(2 * measure_words):
+        load = loop.load
+        code = loop.step_load()[0]
+        if k % 2 == 0:
+            codes.append(code)
+        phases[k] = lane.load_phase(load, code)
     phases = phases.ravel()[:bits]
 
     center = model.statistical_eye(blocks, asym_ui)["center_ui"]
@@ -241,12 +337,13 @@ def run(blocks, ppm, asym_ui, bits, seed, detector="post", start_code=None, patt
     return dict(phase_offset_ui=float(abs(offset)), wander_pp_ui=float(np.ptp(phases)),
                 wander_bits=int(phases.size), codes=np.asarray(codes) % model.CODES,
                 lock_words=int(lock_words), data_code=int(loop.code % model.CODES),
-                phase_mean_ui=mean % 1.0, center_ui=center, integral_ppm=_ppm(loop.integral, blocks.ui))
+                phase_mean_ui=mean % 1.0, center_ui=center, integral_ppm=_ppm(loop.integral, blocks.ui),
+                frequency_pass=bool(passed), frequency_ppm=float(check_ppm))
 
 
 def _ppm(integral, ui):
     code_s = model.PI_PERIOD_PS * 1e-12 / model.CODES
-    return float(integral * code_s / (WORD_BITS * ui) * 1e6)
+    return float(integral * code_s / (LOAD_BITS * ui) * 1e6)
 
 
 def _near(code, start_code):
@@ -259,14 +356,16 @@ def lock_words(blocks, ppm, asym_ui, seed, detector="post", pattern="prbs31",
     """Words to lock from each forced start code after one frequency check.
 
     The locked code is the code of a short tracking run after the first lock, fitted and carried
-    to the end of that run, where every restart begins. With relative set, start_codes are offsets from the
-    locked code. Returns (locked code, words per start code, nan where the loop did not lock).
+    to the end of that run, where every restart begins. Each restart walks from there to its start
+    code, and its words are counted from the end of the walk. With relative set, start_codes are
+    offsets from the locked code. Returns (locked code, words per start code, nan where the loop
+    did not lock).
     """
     mask = _check_mask(blocks, mask)
     start_codes = np.arange(model.CODES) if start_codes is None else np.asarray(start_codes)
-    total = frequency_words + 2 * LOCK_LIMIT_WORDS
+    total = frequency_words + 2 * LOCK_LIMIT_WORDS + 64
     lane = Lane(blocks, ppm, asym_ui, total, seed, pattern)
-    loop, _ = _frequency_check(lane, detector, mask, frequency_words)
+    loop, _, _, _ = _frequency_check(lane, detector, mask, frequency_words)
     words, _ = loop.acquire()
     if words is None:
         raise RuntimeError("loop did not lock after the frequency check")
@@ -277,15 +376,16 @@ def lock_words(blocks, ppm, asym_ui, seed, detector="post", pattern="prbs31",
     fit = np.polyfit(words_axis[LOCK_WINDOW_WORDS:], tracked[LOCK_WINDOW_WORDS:], 1)
     center = int(round(np.polyval(fit, tracked.size)))
     locked = center % model.CODES
-    state = (center, loop.integral, loop.word)
+    state = (center, loop.integral, loop.load)
 
     # restart from each code at the same moment, with the integral kept and the acquisition
     # gear set; only the jitter differs between restarts
     result = np.full(start_codes.size, np.nan)
     for k, start in enumerate(start_codes):
         code = locked + int(start) if relative else int(start)
-        loop.integral, loop.word = state[1], state[2]
-        loop.load(_near(state[0], code % model.CODES))
+        loop.integral, loop.load = state[1], state[2]
+        loop.place(state[0])
+        loop.walk(code % model.CODES)
         taken, _ = loop.acquire()
         if taken is not None:
             result[k] = taken

@@ -1,5 +1,7 @@
 # Loop tests
 
+import dataclasses
+
 import numpy as np
 import pytest
 
@@ -164,3 +166,93 @@ def test_lock_time_is_worst_start_code():
     report("lock time", worst_us=worst, best_words=words.min())
     assert worst == pytest.approx(words.max() * 8e-3)
     assert words.max() > words.min()
+
+
+# logic behaviour mirrored from the RTL
+
+def test_frequency_check_fails_where_the_loop_cannot_follow():
+    blocks = model.synthetic()
+    for ppm, expected in ((200, True), (-200, True), (1000, False), (5000, False)):
+        lane = loop.Lane(blocks, ppm, 0.0, 2600, 3)
+        checked, _, passed, read_ppm = loop._frequency_check(lane, "post", np.ones(16, dtype=bool), 2500)
+        report("frequency check", ppm=ppm, read_ppm=read_ppm, passed=passed, limit=checked.limit_seen)
+        assert passed == expected
+        if expected:
+            assert not checked.limit_seen
+            assert abs(read_ppm - ppm) < 20
+
+
+def test_start_code_walk_moves_one_line_a_load():
+    lane = loop.Lane(model.synthetic(), 0.0, 0.0, 100, 4)
+    walker = loop.Loop(lane, "post", np.ones(16, dtype=bool))
+    walker.place(5)
+    walker.walk(37)
+    walker.gain = 0.0
+    states, codes = [walker.lines.state], [walker.lines.code]
+    for _ in range(48):
+        walker.step_load()
+        states.append(walker.lines.state)
+        codes.append(walker.lines.code)
+    changes = [sum(a != b for a, b in zip([*s[0], s[1], s[2]], [*t[0], t[1], t[2]])) for s, t in zip(states, states[1:])]
+    report("walk", loads=len(codes) - 1, first=codes[0], last=codes[-1])
+    assert codes[-1] - codes[0] == 32
+    assert max(changes) == 1
+    assert max(abs(b - a) for a, b in zip(codes, codes[1:])) == 1
+
+
+def test_no_lock_without_enabled_decisions():
+    blocks = model.synthetic()
+    lane = loop.Lane(blocks, 0.0, 0.0, 400, 5)
+    silent = loop.Loop(lane, "post", np.zeros(16, dtype=bool))
+    words, _ = silent.acquire(limit=3 * loop.LOCK_WINDOW_WORDS)
+    assert words is None
+
+
+# review cases for the mask and the interpolator's largest step
+
+def test_default_mask_locks_in_the_gap_between_clusters():
+    # the model note's step, whose rising crossings split by the two bits ahead of the edge
+    blocks = model.synthetic(rise_ps=25, tau_ps=60, delay_ps=450)
+    def clusters(asym_ui):
+        rising = model.crossing_times(blocks, asym_ui)["rising"]
+        return np.sort([np.mean(rising[4 * group:4 * group + 4]) for group in range(4)])
+
+    flat = clusters(0.0)
+    report("clusters", first=flat[0], second=flat[1], third=flat[2], fourth=flat[3])
+    assert np.allclose(flat, [-0.19, -0.08, 0.09, 0.18], atol=0.02)
+    assert loop.default_mask(blocks).all()
+    asym = 0.1
+    crossings = model.crossing_times(blocks, asym)
+    middle = clusters(asym)[1:3]
+
+    # the default loop settles between the middle clusters and wanders more than one cluster's
+    one = np.zeros(16, dtype=bool)
+    one[4:8] = True
+    default = loop.run(blocks, 200, asym, 40000, 11, **QUICK)
+    plain = loop.run(blocks, 200, asym, 40000, 11, detector="plain", **QUICK)
+    single = loop.run(blocks, 200, asym, 40000, 11, mask=one, edge_trim=-3, **QUICK)
+    base = (crossings["rising_mean_ui"] + 0.5) % 1.0
+    lock_point = (default["phase_mean_ui"] - base + 0.5) % 1.0 - 0.5
+    report("gap", lock_point=lock_point, default=default["wander_pp_ui"], plain=plain["wander_pp_ui"],
+           single=single["wander_pp_ui"], single_offset=single["phase_offset_ui"])
+    assert middle[0] + 0.02 < lock_point < middle[1] - 0.02
+    assert default["wander_pp_ui"] > plain["wander_pp_ui"] + 0.04
+    assert default["wander_pp_ui"] > single["wander_pp_ui"] + 0.04
+    assert single["wander_pp_ui"] < 0.1
+    assert single["phase_offset_ui"] < 0.03
+
+
+def test_largest_interpolator_step_adds_to_wander():
+    ideal = model.synthetic()
+    steps = np.full(model.CODES, (model.PI_PERIOD_PS - 4.9) / (model.CODES - 1))
+    steps[40] = 4.9
+    stepped = dataclasses.replace(ideal, pi_phase_ps=np.concatenate([[0.0], np.cumsum(steps[:-1])]))
+
+    # one peak-to-peak figure moves with the jitter, so the excess is averaged over three seeds
+    excess = []
+    for seed in (4, 5, 6):
+        flat = loop.run(ideal, 200, 0.0, 60000, seed, **QUICK)["wander_pp_ui"]
+        worst = loop.run(stepped, 200, 0.0, 60000, seed, **QUICK)["wander_pp_ui"]
+        excess.append(worst - flat)
+    report("largest step", excess_ui=np.mean(excess), spread_ui=np.ptp(excess))
+    assert abs(np.mean(excess) - (4.9 - 125 / 64) / 62.5) < 0.006

@@ -41,45 +41,53 @@ Bit    Meaning for the edge between b[n] and b[n+1]
 Loop
 ----
 
-``loop.run`` samples one 128-bit word at a time. The data samplers sit at the interpolator's
-phase for the current code, and the edge samplers at the phase of the code plus 16. Each
-sample gets 0.015 UI rms of seeded Gaussian jitter and is decided against the latch offset. A
-positive ``ppm`` means that the sampling clock runs fast against the data, so the samples drift
-earlier and the code advances to follow. The post-processed detector counts early and late
-decisions on enabled rising edges only, and the word's vote is the sign of the count. The
-plain detector counts every edge. The ``mask`` and ``edge_trim`` arguments stand for the
-logic's mask and edge trim registers. A trim of -1 moves the data samplers one code later
-against the locked edge samplers.
+``loop.run`` samples one 64-bit load (half a word) at a time and updates once a load, as the
+logic does on ck250. The data samplers sit at the interpolator's phase for the current code,
+and the edge samplers at the phase of the code plus 16. Each sample gets 0.015 UI rms of
+seeded Gaussian jitter and is decided against the latch offset. A positive ``ppm`` means that
+the sampling clock runs fast against the data, so the samples drift earlier and the code
+advances to follow. The post-processed detector counts early and late decisions on enabled
+rising edges only, and the load's vote is the sign of the count. The plain detector counts
+every edge. The ``mask`` and ``edge_trim`` arguments stand for the logic's mask and edge trim
+registers. A trim of -1 moves the data samplers one code later against the locked edge
+samplers.
 
 The loop filter adds ``Kp v + f`` to the phase accumulator and ``Ki v`` to the integral ``f``.
-The code is the accumulator's integer part. Every word moves the accumulator by at most one
+The code is the accumulator's integer part. Every update moves the accumulator by at most one
 code, and the proportional gain is cut to ``1 - |f|`` where that is smaller than the gear's
-gain, so that both vote directions stay inside the one-code step.
+gain, so that both vote directions stay inside the one-code step. The interpolator lines follow
+the code one line a load, as pi_decode does, so a quadrant boundary costs one extra load.
 
-The lock detector counts words. It clears the count on a run of more than 12 equal votes and
-holds it at zero until the votes reverse. Lock is declared when the count reaches 32 and the
-vote sum over the last 32 words is within 16. The loop then enters the tracking gear.
+The frequency check runs the loop for a window of words. It fails when the code's rotation
+reads more than 220 ppm, when the integral reaches its limit, or when a slip (an edge sample
+that differs from equal data samples on either side) falls in its last 256 words. On entry to
+phase lock the code walks to a forced start code one step a load with the votes ignored and
+the integral kept. Lock is then judged on blocks of 32 words. A block passes when at least 24
+words had an enabled decision, the sum of its load votes is within ±32, and it saw no slip and
+no run of more than 12 equal load votes. The loop then enters the tracking gear.
 
-=======================  ================  ===============================
-Parameter                Value             Note
-=======================  ================  ===============================
-Kp, acquisition gear     1 code/word
-Kp, tracking gear        1/16 code/word
+=======================  ==================  ===============================
+Parameter                Value               Note
+=======================  ==================  ===============================
+Update                   one a load (4 ns)   one code a load is 488 ppm
+Kp, acquisition gear     1 code/load
+Kp, tracking gear        1/16 code/load
 Ki                       1/1024
-Integral range           ±4.5 codes/word   about ±1100 ppm
-Vote latency             2 words           samples of word n set code n + 2
-Lock window              32 words
-Slewing run              12 words
-Frequency check          8192 words        integral settles within 2500
+Integral limit           ±0.75 code/load     366 ppm
+Vote latency             4 loads             samples of load n set code n + 4
+Lock block               32 words            24 with a decision, balance 32
+Slewing run              12 load votes
+Frequency check          8192 words          slip window 256 words
 Settling before record   256 words
-=======================  ================  ===============================
+=======================  ==================  ===============================
 
-The logic's loop filter and lock detector must follow these rules, or the model's lock times
-and wander will not apply to it.
+These are the reset values of the logic's registers (see the lane logic note), so that the
+model's lock times and wander apply to it.
 
 ``loop.lock_time_us`` runs the frequency check once, locks, and finds the locked code from a
-short tracking run. It then restarts the acquisition gear from each of the 64 codes at that
-same moment with the integral kept, and returns the worst time to lock at 8 ns a word.
+short tracking run. It then walks from there to each of the 64 codes at that same moment with
+the integral kept, restarts the acquisition gear, and returns the worst time to lock from the
+end of the walk at 8 ns a word.
 
 Design failures
 ---------------
@@ -113,6 +121,16 @@ Rising crossings split by intersymbol interference
    wandered 0.085 UI with the mean phase 0.011 UI from the eye centre. You should therefore
    read the rising crossing table of each corner before you set the mask, and set the trim
    with it.
+   With the loop updated once a load, the loop tests run the same step over 40,000 bits at
+   +200 ppm and 0.1 UI asymmetry. The default loop locked 0.052 UI after the mean rising
+   crossing, inside the gap, and wandered 0.148 UI, against 0.077 UI for the plain loop and
+   0.070 UI for the one-cluster loop with a trim of -3 codes.
+
+Largest interpolator step
+   At 200 ppm the code sweeps every code, so the largest step above a code adds to the wander
+   once. On an ideal interpolator curve with one 4.9 ps step (the other 63 steps shortened to
+   keep the period), the loop tests read an excess wander of 0.0495 UI over 60,000 bits at
+   +200 ppm, the mean of three seeds, against (4.9 - 1.95) / 62.5 = 0.047 UI expected.
 
 Aperture taken as random jitter
    The first model spread every crossing by a uniform window as wide as the latch aperture, as
