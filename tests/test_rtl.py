@@ -1,5 +1,6 @@
 # RTL checks, capture order and interpolator vectors
 
+import glob
 import os
 import re
 import shutil
@@ -9,7 +10,7 @@ import sys
 import numpy as np
 import pytest
 
-from kerla import bitmap, pi_decode, pi_vectors
+from kerla import bitmap, loop, pi_decode, pi_vectors
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CHECK = os.path.join(ROOT, "rtl", "check.py")
@@ -78,18 +79,24 @@ def test_rtl_check_fails_without_sources(tmp_path):
 
 # 1:2 capture against the bit map
 
-def capture_words(tmp_path, loads):
+def play_loads(tmp_path, loads):
+    """Run the recorded-load testbench; returns its printed lines."""
     hex_file = tmp_path / "loads.hex"
     hex_file.write_text("".join(f"{value:032x}\n" for value in loads))
-    image = tmp_path / "word.vvp"
-    sources = [os.path.join(ROOT, "rtl", "word_1to2.sv"), os.path.join(ROOT, "tb", "word_1to2_tb.sv")]
-    built = subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "word_1to2_tb", *sources],
+    image = tmp_path / "player.vvp"
+    sources = sorted(glob.glob(os.path.join(ROOT, "rtl", "*.sv"))) + [os.path.join(ROOT, "tb", "load_player_tb.sv")]
+    built = subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "load_player_tb", *sources],
                            capture_output=True, text=True)
     assert built.returncode == 0 and not built.stderr.strip(), built.stderr
-    ran = subprocess.run(["vvp", "-n", str(image), f"+loads={hex_file}"], capture_output=True, text=True, timeout=300)
+    ran = subprocess.run(["vvp", "-n", str(image), f"+loads={hex_file}", f"+count={len(loads)}"],
+                         capture_output=True, text=True, timeout=600)
     assert ran.returncode == 0, ran.stderr
-    words = re.findall(r"^word ([0-9a-fx]{32}) ([0-9a-fx]{32})$", ran.stdout, re.MULTILINE)
-    assert words, ran.stdout
+    return ran.stdout.splitlines()
+
+
+def capture_words(tmp_path, loads):
+    words = [line.split()[1:] for line in play_loads(tmp_path, loads) if line.startswith("word ")]
+    assert words
     return [(int(data, 16), int(edge, 16)) for data, edge in words if "x" not in data + edge]
 
 
@@ -164,3 +171,88 @@ def test_garbled_vectors_fail():
         pi_vectors.parse(good + [good[0]])
     with pytest.raises(ValueError):
         pi_vectors.decode(64)
+
+
+# vote, filter and lines against the model loop
+
+class RecordedLane:
+    """Stands in for the model lane: hands out recorded loads whatever the code."""
+
+    def __init__(self, data, edges):
+        self.data, self.edges = data, edges
+
+    def sample_load(self, load, code):
+        return self.data[load], self.edges[load]
+
+
+def load_samples(data, edges, previous_edges):
+    """deser8's 128 bits of one load; load_edge[j] is the edge sample just ahead of data bit j."""
+    ahead = np.concatenate([[previous_edges[-1]], edges[:-1]])
+    value = 0
+    for k in range(8):
+        for o in range(4):
+            for bit, index in ((data[8 * k + 2 * o], 8 * (8 + o) + k), (data[8 * k + 2 * o + 1], 8 * o + k),
+                               (ahead[8 * k + 2 * o], 8 * (4 + o) + k), (ahead[8 * k + 2 * o + 1], 8 * (12 + o) + k)):
+                value |= int(bit) << index
+    return value
+
+
+def biased_loads(count, seed):
+    """Random data whose edge samples side with the earlier bit with a probability that drifts."""
+    rng = np.random.default_rng(seed)
+    data = rng.integers(0, 2, size=(count, 64), dtype=np.int8)
+    after = np.concatenate([data[:, 1:], np.roll(data[:, :1], -1, axis=0)], axis=1)
+    early = np.where(np.arange(count) < count // 2, 0.9, 0.5 + 0.3 * np.sin(np.arange(count) / 40.0))
+    pick_first = rng.random((count, 64)) < early[:, None]
+    edges = np.where(pick_first, data, after).astype(np.int8)
+    return data, edges
+
+
+def shift_matching(rtl, model_rows, limit=8):
+    """The one offset (in loads) at which the RTL sequence equals the model's, or None."""
+    found = []
+    for shift in range(-limit, limit + 1):
+        first, second = (rtl[shift:], model_rows) if shift >= 0 else (rtl, model_rows[-shift:])
+        overlap = min(len(first), len(second)) - 1
+        if overlap > 100 and first[:overlap] == second[:overlap]:
+            found.append(shift)
+    return found[0] if len(found) == 1 else None
+
+
+def test_vote_filter_and_lines_match_the_model_loop(tmp_path):
+    print("driving 2048 recorded loads through detector, filter and decode", flush=True)
+    count = 2048
+    data, edges = biased_loads(count, 21)
+    previous = np.zeros(64, dtype=np.int8)
+    words = []
+    for load in range(count):
+        words.append(load_samples(data[load], edges[load], previous))
+        previous = edges[load]
+    rows = [line.split()[1:] for line in play_loads(tmp_path, words) if line.startswith("cycle ")]
+    assert len(rows) > count - 10
+
+    # run the model loop on the same loads
+    model_loop = loop.Loop(RecordedLane(data, edges), "post", np.ones(16, dtype=bool))
+    votes, integrals, codes, lines = [], [], [], []
+    for _ in range(count - 1):
+        model_loop.step_load()
+        votes.append(model_loop.pending[-1])
+        integrals.append(round(model_loop.integral * 65536))
+        codes.append(model_loop.code % 64)
+        steer, sign_i, sign_q = model_loop.lines.state
+        lines.append((model_loop.lines.code % 64, int("".join(str(bit) for bit in reversed(steer)), 2), sign_i, sign_q))
+
+    rtl_votes = [int(row[0]) for row in rows]
+    rtl_integrals = [int(row[1]) for row in rows]
+    rtl_codes = [int(row[2]) for row in rows]
+    rtl_lines = [(int(row[3]), int(row[4], 16), int(row[5]), int(row[6])) for row in rows]
+    shifts = dict(vote=shift_matching(rtl_votes, votes), integral=shift_matching(rtl_integrals, integrals),
+                  code=shift_matching(rtl_codes, codes), lines=shift_matching(rtl_lines, lines))
+    limit_hits = sum(abs(value) >= 0xC000 for value in rtl_integrals)
+    print(f"delays in loads {shifts}, integral at its limit on {limit_hits} loads, "
+          f"codes visited {len(set(rtl_codes))}", flush=True)
+    # the RTL prints each register after the edge that loads it, so the model leads by the
+    # registers between the vote and each figure
+    assert shifts == dict(vote=0, integral=-2, code=-2, lines=-1)
+    assert limit_hits > 0
+    assert len(set(rtl_codes)) == 64

@@ -371,7 +371,12 @@ fails on any message, and runs tb/reset_tb.sv. That testbench holds random sampl
 idle APB port with unknown address and data through reset, runs 100 words and prints
 ``unknown_outputs = N``, the number of output bits that are X or Z. tests/test_rtl.py runs the
 check, plants a latch and a truncation in copies to see it fail, compares word_1to2 with the
-bit map and the decode dump with the committed vectors and the model.
+bit map and the decode dump with the committed vectors and the model. It also drives 2048
+recorded loads, whose edge samples side with the earlier bit on 90 % of the decisions for the
+first half and then drift, through detector, filter and decode (tb/load_player_tb.sv, which also prints the words of the
+capture test) and
+through ``kerla.loop.Loop``. Votes, integral, code and lines agree exactly at fixed offsets,
+with the integral at its limit on 381 loads and all 64 codes visited.
 
 tb/loop_tb.sv closes the loop in Icarus around an ideal NRZ PRBS7 source with ±0.04 UI of
 uniform jitter, whose sampling instant follows the data code unwrapped. It is a quick check
