@@ -44,6 +44,7 @@ module kerla_logic (
     logic              signal_timed_out, frequency_timed_out, frequency_failed, frequency_passed;
     logic              lock_timed_out, signal_lost;
     logic [31:0]       error_count;
+    logic              prbs_sync;
 
     logic              run, falling_enable, skip_check, prbs31, prbs_enable, clear_errors;
     logic [8:0]        kp_acquire, kp_track;
@@ -125,7 +126,7 @@ module kerla_logic (
     // check the pattern
     prbs pattern_check (
         .ck125(ck125), .rst_n(rst125_n), .data_word(data_word), .enable(prbs_enable),
-        .prbs31(prbs31), .clear(clear_errors), .error_count(error_count)
+        .prbs31(prbs31), .clear(clear_errors), .in_sync(prbs_sync), .error_count(error_count)
     );
 
     // registers
@@ -145,7 +146,7 @@ module kerla_logic (
         .at_limit(at_limit), .word_slip(word_slip), .signal_timed_out(signal_timed_out),
         .frequency_timed_out(frequency_timed_out), .frequency_failed(frequency_failed),
         .frequency_passed(frequency_passed), .lock_timed_out(lock_timed_out),
-        .signal_lost(signal_lost), .error_count(error_count), .data_code(data_code),
+        .signal_lost(signal_lost), .prbs_sync(prbs_sync), .error_count(error_count), .data_code(data_code),
         .edge_code(edge_code), .loop_code(loop_code), .frequency_count(frequency_count),
         .integral(integral)
     );

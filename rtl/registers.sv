@@ -52,6 +52,7 @@ module registers (
     input  logic               frequency_passed,
     input  logic               lock_timed_out,
     input  logic               signal_lost,
+    input  logic               prbs_sync,
     input  logic [31:0]        error_count,
     input  logic [5:0]         data_code,
     input  logic [5:0]         edge_code,
@@ -108,7 +109,7 @@ module registers (
             LOCK_WINDOW:       read_value = {3'b0, slew_run, 1'b0, lock_balance, 2'b0, lock_active, 2'b0, lock_window};
             START_CODE:        read_value = {23'b0, start_enable, 2'b0, start_code};
             SLIP_WINDOW:       read_value = {16'b0, slip_window};
-            STATUS:            read_value = {16'b0, sticky, 2'b0, track, at_limit, walking, locked, state};
+            STATUS:            read_value = {16'b0, sticky, 1'b0, prbs_sync, track, at_limit, walking, locked, state};
             ERROR_COUNT:       read_value = error_count;
             CODE:              read_value = {10'b0, loop_code, 2'b0, edge_code, 2'b0, data_code};
             FREQUENCY_COUNT:   read_value = {8'b0, frequency_count};

@@ -256,3 +256,43 @@ def test_vote_filter_and_lines_match_the_model_loop(tmp_path):
     assert shifts == dict(vote=0, integral=-2, code=-2, lines=-1)
     assert limit_hits > 0
     assert len(set(rtl_codes)) == 64
+
+
+# PRBS checker
+
+def run_prbs(tmp_path, bits, prbs31):
+    words = [int("".join(str(int(bit)) for bit in reversed(bits[128 * k:128 * k + 128])), 2)
+             for k in range(len(bits) // 128)]
+    hex_file = tmp_path / "words.hex"
+    hex_file.write_text("".join(f"{value:032x}\n" for value in words))
+    image = tmp_path / "prbs.vvp"
+    sources = [os.path.join(ROOT, "rtl", name) for name in ("prbs.sv", "popcount.sv")]
+    built = subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "prbs_tb", *sources,
+                            os.path.join(ROOT, "tb", "prbs_tb.sv")], capture_output=True, text=True)
+    assert built.returncode == 0 and not built.stderr.strip(), built.stderr
+    flags = ["+prbs31"] if prbs31 else []
+    ran = subprocess.run(["vvp", "-n", str(image), f"+words={hex_file}", f"+count={len(words)}", *flags],
+                         capture_output=True, text=True, timeout=300)
+    found = dict(re.findall(r"^(in_sync|error_count) = (\d+)$", ran.stdout, re.MULTILINE))
+    assert set(found) == {"in_sync", "error_count"}, ran.stdout
+    return int(found["in_sync"]), int(found["error_count"])
+
+
+@pytest.mark.parametrize("order", [7, 31])
+def test_prbs_checker_counts_each_wrong_bit_once(tmp_path, order):
+    from kerla import model
+    bits = model.prbs(order, 40 * 128, seed=0x5A).astype(np.uint8)
+    print(f"PRBS{order}: clean, then 5 bits flipped in words 20 to 30", flush=True)
+    assert run_prbs(tmp_path, bits, order == 31) == (1, 0)
+    flipped = bits.copy()
+    for position in (20 * 128 + 3, 22 * 128 + 64, 25 * 128 + 127, 28 * 128, 30 * 128 + 77):
+        flipped[position] ^= 1
+    assert run_prbs(tmp_path, flipped, order == 31) == (1, 5)
+
+
+def test_prbs_checker_rejects_the_wrong_pattern_and_no_data(tmp_path):
+    from kerla import model
+    print("PRBS31 data on the PRBS7 setting, and a constant input", flush=True)
+    bits = model.prbs(31, 20 * 128, seed=0x5A).astype(np.uint8)
+    assert run_prbs(tmp_path, bits, False) == (0, 0)
+    assert run_prbs(tmp_path, np.zeros(20 * 128, dtype=np.uint8), True) == (0, 0)

@@ -37,7 +37,7 @@ that both Icarus 13 (``iverilog -g2012``) and Yosys ``read_slang`` accept.
      - signal detect, frequency check, phase lock, locked, time-outs and events
    * - prbs
      - ck125
-     - self-synchronising PRBS7 and PRBS31 checker with a saturating error count
+     - self-synchronising PRBS7 and PRBS31 checker and generator, saturating error count
    * - registers
      - ck125
      - APB registers
@@ -242,11 +242,14 @@ extends a run). With the defaults, 24 of 32 words must carry a decision, and a r
 PRBS checker
 ------------
 
-The checker predicts each bit from the received bits 7 and 6 before it (PRBS7) or 31 and 28
-before it (PRBS31), the recurrences of ``kerla.model.prbs``, so it needs no seed and is in
-step after one word. One wrong bit counts up to three errors. A constant input counts none,
-which the loss-of-signal flag covers. ERROR_COUNT saturates at 2^32 - 1 and is cleared by any
-write.
+The checker tests each word against the recurrence of the selected pattern, b[n] = b[n-7] ^
+b[n-6] for PRBS7 or b[n] = b[n-31] ^ b[n-28] for PRBS31 (as ``kerla.model.prbs``), using the
+received bits themselves. The first word that agrees throughout, and whose last bits are not
+all zero, seeds a generator with its last 31 bits, and STATUS bit 6 shows the checker in step.
+From then on each word is compared with the generator, which runs free, so each wrong bit
+counts once. A word with more than 16 errors drops the checker out of step, and it seeds
+again from the received data. A constant input never seeds it. ERROR_COUNT counts only while
+the checker is in step, saturates at 2^32 - 1 and is cleared by any write.
 
 Register map
 ------------
@@ -334,7 +337,8 @@ are to be set from the tables of all four corners so that rows 4 to 6 hold at ev
      - RW
    * - 0x34
      - STATUS
-     - [1:0] state, [2] locked, [3] walking, [4] integral at its limit, [5] tracking gear;
+     - [1:0] state, [2] locked, [3] walking, [4] integral at its limit, [5] tracking gear,
+       [6] PRBS checker in step;
        sticky [8] signal time-out, [9] frequency time-out, [10] frequency check failed,
        [11] lock time-out, [12] loss of signal, [13] integral reached its limit, [14] slip seen,
        [15] frequency check passed
@@ -371,7 +375,8 @@ fails on any message, and runs tb/reset_tb.sv. That testbench holds random sampl
 idle APB port with unknown address and data through reset, runs 100 words and prints
 ``unknown_outputs = N``, the number of output bits that are X or Z. tests/test_rtl.py runs the
 check, plants a latch and a truncation in copies to see it fail, compares word_1to2 with the
-bit map and the decode dump with the committed vectors and the model. It also drives 2048
+bit map and the decode dump with the committed vectors and the model, and flips known bits of
+PRBS7 and PRBS31 words for the checker (tb/prbs_tb.sv). It also drives 2048
 recorded loads, whose edge samples side with the earlier bit on 90 % of the decisions for the
 first half and then drift, through detector, filter and decode (tb/load_player_tb.sv, which also prints the words of the
 capture test) and
