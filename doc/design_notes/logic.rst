@@ -386,8 +386,8 @@ with the integral at its limit on 381 loads and all 64 codes visited.
 tb/loop_tb.sv closes the loop in Icarus around an ideal NRZ PRBS7 source with ±0.04 UI of
 uniform jitter, whose sampling instant follows the data code unwrapped. It is a quick check
 of the RTL, not the logic bench. Its frequency window is cut to 4096 words (5120 counts), and
-refclk is offset by the input's ppm as if ck125 followed the input exactly. Runs of 8000 words
-printed:
+refclk is offset by the input's ppm as if ck125 followed the input exactly. Runs of 6000 to
+10,000 words printed:
 
 .. list-table::
    :header-rows: 1
@@ -395,14 +395,18 @@ printed:
    * - Case
      - Result
    * - +200 ppm
-     - check passed (5118 counts), locked at word 4134, integral 0.41 code an update, no PRBS
+     - check passed (5119 counts), locked at word 4144, integral 0.41 code a load, no PRBS
        error after lock
    * - -200 ppm
-     - check passed (5121 counts), locked at word 4134, integral -0.41, no PRBS error after lock
-   * - +1000 ppm (10,000 words)
-     - integral limit and slip flags set, every window failed, never locked
+     - check passed (5122 counts), locked at word 4144, integral -0.41, no PRBS error after lock
+   * - -200 ppm, forced start code 40
+     - locked at word 4148, PRBS checker in step with no error after lock
+   * - +1000 ppm
+     - integral limit, slip and check-failed flags set, never locked in 10,000 words
+   * - +1000 ppm, check skipped
+     - lock time-out flag set, never locked in 6000 words
    * - +200 ppm, source stopped at word 6000
-     - locked at word 4134, then loss of signal and back to signal detect
+     - locked at word 4144, then loss of signal and back to signal detect
 
 Design failures
 ---------------
