@@ -18,15 +18,16 @@ KP_TRACK = 1.0 / 16
 KI = 1.0 / 1024
 INTEGRAL_LIMIT = 0.75
 
-# A load's vote steers the samples of the fourth load after it: vote, code and line registers,
-# then deser8's load.
+# A load's vote reaches the filter's step register three loads later (the vote register, the
+# code and line registers, deser8's load). With the step register the samples of the fifth load
+# after it are the first to move.
 LATENCY_LOADS = 4
 
 # Lock blocks and the slip monitor of the sequencer
 LOCK_WINDOW_WORDS = 32
 LOCK_ACTIVE_WORDS = 24
 LOCK_BALANCE_VOTES = 32
-SLEW_RUN_VOTES = 12
+SLEW_RUN_VOTES = 16
 SLIP_WINDOW_WORDS = 256
 FREQUENCY_LIMIT_PPM = 220
 
@@ -177,6 +178,8 @@ class Loop:
         self.load = 0
         self.accumulator = 0.5
         self.integral = 0.0
+        self.held_proportional = 0.0
+        self.held_step = 0.0
         self.gain = KP_ACQUIRE
         self.lines = Lines(0)
         self.walk_to = None
@@ -195,6 +198,7 @@ class Loop:
     def place(self, code):
         """Put the loop and both line sets at a code with no walk, as after a long run there."""
         self.accumulator = float(code) + 0.5
+        self.held_step = 0.0
         self.lines = Lines(code)
         self.pending = [0] * (LATENCY_LOADS - 1)
 
@@ -218,16 +222,21 @@ class Loop:
         active = bool(np.any(early | late))
 
         # walk with the votes ignored, or filter them, keeping every step within one code
+        # The proportional gain comes from the integral one update earlier and the step reaches
+        # the accumulator one update later, as in the logic's two-stage filter.
+        proportional = min(self.gain, max(0.0, 1.0 - abs(self.integral)))
         if self.walk_to is not None:
             step = (self.walk_to > self.code) - (self.walk_to < self.code)
             if step == 0:
                 self.walk_to = None
             self.accumulator = self.code + step + 0.5
+            self.held_step = 0.0
         else:
-            proportional = min(self.gain, max(0.0, 1.0 - abs(self.integral)))
-            self.accumulator += min(1.0, max(-1.0, proportional * vote + self.integral))
+            self.accumulator += self.held_step
+            self.held_step = min(1.0, max(-1.0, self.held_proportional * vote + self.integral))
             self.integral = min(INTEGRAL_LIMIT, max(-INTEGRAL_LIMIT, self.integral + KI * vote))
             self.limit_seen |= abs(self.integral) >= INTEGRAL_LIMIT
+        self.held_proportional = proportional
         self.lines.follow(self.code)
 
         # a run of equal votes longer than the limit cycle marks the loop as slewing

@@ -23,8 +23,8 @@ module loop_filter (
     localparam logic [15:0] HALF_CODE = 16'h8000;
 
     logic [21:0]        phase;
-    logic [16:0]        magnitude, room, gain, proportional;
-    logic signed [18:0] step, wide_step;
+    logic [16:0]        magnitude, room, gain, proportional, held_proportional;
+    logic signed [18:0] step, wide_step, held_step;
     logic signed [18:0] wide_integral, pushed, limit;
     logic [5:0]         distance;
 
@@ -40,11 +40,13 @@ module loop_filter (
     assign wide_integral = {integral[17], integral};
 
     // form the step and hold it within one code
+    // The proportional term is registered from the integral one update earlier, and the step
+    // reaches the phase one update later, so that each ck250 cycle holds one add and its clamp.
     always_comb begin
         if (vote > 0)
-            wide_step = wide_integral + $signed({2'b0, proportional});
+            wide_step = wide_integral + $signed({2'b0, held_proportional});
         else if (vote < 0)
-            wide_step = wide_integral - $signed({2'b0, proportional});
+            wide_step = wide_integral - $signed({2'b0, held_proportional});
         else
             wide_step = wide_integral;
         if (wide_step > ONE_CODE)
@@ -75,12 +77,18 @@ module loop_filter (
 
     always_ff @(posedge ck250 or negedge rst_n) begin
         if (!rst_n) begin
-            phase    <= {6'd0, HALF_CODE};
-            integral <= '0;
+            phase             <= {6'd0, HALF_CODE};
+            integral          <= '0;
+            held_proportional <= '0;
+            held_step         <= '0;
         end else if (hold) begin
-            integral <= '0;
+            integral          <= '0;
+            held_proportional <= proportional;
+            held_step         <= '0;
         end else if (walk) begin
             // ignore votes and keep the integral while the code walks one step an update
+            held_proportional <= proportional;
+            held_step         <= '0;
             if (at_start)
                 phase <= {code, HALF_CODE};
             else if (distance <= 6'd32)
@@ -88,8 +96,10 @@ module loop_filter (
             else
                 phase <= {code - 6'd1, HALF_CODE};
         end else begin
-            phase    <= phase + {{3{step[18]}}, step};
-            integral <= pushed[17:0];
+            phase             <= phase + {{3{held_step[18]}}, held_step};
+            integral          <= pushed[17:0];
+            held_proportional <= proportional;
+            held_step         <= step;
         end
     end
 

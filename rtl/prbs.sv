@@ -14,55 +14,78 @@ module prbs (
     // resynchronise after a word with more errors than this
     localparam logic [7:0] LOSS_ERRORS = 8'd16;
 
+    // Each bit of the next word as an XOR of the last 31 bits of this one, for
+    // b[n] = b[n-31] ^ b[n-28] (PRBS31) or b[n] = b[n-7] ^ b[n-6] (PRBS7), as in the model.
+    function automatic logic [128*31-1:0] jump_masks(input logic long_pattern);
+        logic [159*31-1:0] term;
+        term = '0;
+        for (int bit_index = 0; bit_index < 31; bit_index++)
+            term[31 * bit_index + bit_index] = 1'b1;
+        for (int n = 0; n < 128; n++)
+            term[31 * (31 + n) +: 31] = long_pattern ? term[31 * n +: 31] ^ term[31 * (n + 3) +: 31]
+                                                     : term[31 * (n + 24) +: 31] ^ term[31 * (n + 25) +: 31];
+        return term[159*31-1:31*31];
+    endfunction
+
+    localparam logic [128*31-1:0] MASKS_31 = jump_masks(1'b1);
+    localparam logic [128*31-1:0] MASKS_7  = jump_masks(1'b0);
+
     logic [30:0]  tail, seed;
     logic [158:0] received;
-    wire  [158:0] predicted;
-    logic [127:0] mismatched, errors;
-    logic [7:0]   word_errors;
+    logic [127:0] mismatched, predicted, errors, held_errors;
+    logic [7:0]   word_errors, held_count;
     logic [32:0]  total;
-    logic         consistent, seed_live;
+    logic         consistent, seed_live, checked, counted;
 
-    // The recurrences are b[n] = b[n-7] ^ b[n-6] and b[n] = b[n-31] ^ b[n-28], as in the model.
     // The received bits check themselves, and once a whole word agrees its last bits seed a
     // generator that then runs free, so that each wrong bit counts once.
-    assign received  = {data_word, tail};
-    assign predicted[30:0] = seed;
+    assign received = {data_word, tail};
 
     for (genvar n = 0; n < 128; n++) begin : recurrence
-        assign mismatched[n]     = prbs31 ? received[31 + n] ^ received[n] ^ received[3 + n]
-                                          : received[31 + n] ^ received[24 + n] ^ received[25 + n];
-        assign predicted[31 + n] = prbs31 ? predicted[n] ^ predicted[3 + n]
-                                          : predicted[24 + n] ^ predicted[25 + n];
+        assign mismatched[n] = prbs31 ? received[31 + n] ^ received[n] ^ received[3 + n]
+                                      : received[31 + n] ^ received[24 + n] ^ received[25 + n];
+        assign predicted[n]  = prbs31 ? ^(seed & MASKS_31[31 * n +: 31]) : ^(seed & MASKS_7[31 * n +: 31]);
     end
 
-    assign errors     = data_word ^ predicted[158:31];
+    assign errors     = data_word ^ predicted;
     assign consistent = ~|mismatched;
     assign seed_live  = prbs31 ? |data_word[127:97] : |data_word[127:121];
 
-    popcount #(.WIDTH(128), .COUNT_BITS(8)) count_errors (.bits(errors), .count(word_errors));
+    popcount #(.WIDTH(128), .COUNT_BITS(8)) count_errors (.bits(held_errors), .count(word_errors));
 
-    assign total = {1'b0, error_count} + {25'b0, word_errors};
+    assign total = {1'b0, error_count} + {25'b0, held_count};
 
-    // seed from a consistent word, then count errors against the generator, holding at full scale
+    // seed from a consistent word, then compare with the generator
+    // Counting takes two more words: one for the count, one for the sum.
     always_ff @(posedge ck125 or negedge rst_n) begin
         if (!rst_n) begin
             tail        <= '0;
             seed        <= '0;
             in_sync     <= 1'b0;
+            held_errors <= '0;
+            held_count  <= '0;
+            checked     <= 1'b0;
+            counted     <= 1'b0;
             error_count <= '0;
         end else begin
-            tail <= data_word[127:97];
+            tail        <= data_word[127:97];
+            held_errors <= errors;
+            held_count  <= word_errors;
+            checked     <= enable && in_sync;
+            counted     <= checked;
             if (!in_sync || !enable) begin
                 seed    <= data_word[127:97];
                 in_sync <= enable && consistent && seed_live;
             end else begin
-                seed <= predicted[158:128];
-                if (word_errors > LOSS_ERRORS)
+                seed <= predicted[127:97];
+                if (checked && word_errors > LOSS_ERRORS)
                     in_sync <= 1'b0;
             end
+
+            // add the word count, holding at full scale
             if (clear)
                 error_count <= '0;
-            else if (enable && in_sync)
+            else if (enable && counted)
                 error_count <= total[32] ? 32'hFFFF_FFFF : total[31:0];
         end
     end

@@ -144,7 +144,7 @@ module registers (
             lock_window         <= 6'd32;
             lock_active         <= 6'd24;
             lock_balance        <= 7'd32;
-            slew_run            <= 5'd12;
+            slew_run            <= 5'd16;
             start_code          <= 6'd0;
             start_enable        <= 1'b0;
             slip_window         <= 16'd256;

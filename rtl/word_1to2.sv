@@ -17,7 +17,7 @@ module word_1to2 (
     logic [63:0]  half_data, half_edge;
     logic [63:0]  early_data, early_edge;
     logic [127:0] hold_data, hold_edge;
-    logic         ck125_seen;
+    logic         ck125_seen, word_edge;
 
     // restore time order within one load
     // load_edge[j] is the edge sample just ahead of load_data[j]
@@ -31,13 +31,20 @@ module word_1to2 (
     end
 
     // find the ck250 edge where ck125 falls
-    // ck125 is sampled half a ck250 period away from both of its edges, so the word
-    // registers below never change on a ck125 rising edge.
+    // ck125 is sampled half a ck250 period away from both of its edges, so the word registers
+    // below never change on a ck125 rising edge. The sample is registered once more on the
+    // rising edge, which inverts its phase, so that its wide fan-out has a whole cycle.
     always_ff @(negedge ck250 or negedge rst250_n) begin
         if (!rst250_n) ck125_seen <= 1'b0;
         else           ck125_seen <= ck125;
     end
-    assign mid_word = ck125_seen;
+
+    always_ff @(posedge ck250 or negedge rst250_n) begin
+        if (!rst250_n) word_edge <= 1'b0;
+        else           word_edge <= ck125_seen;
+    end
+
+    assign mid_word = !word_edge;
 
     // capture loads and take each half word's last edge from the next load
     always_ff @(posedge ck250 or negedge rst250_n) begin

@@ -28,7 +28,7 @@ module load_player_tb;
                        .data_word(data_word), .edge_word(edge_word));
 
     phase_detector detector (.ck250(ck250), .rst_n(rst_n), .load_data(load_data), .load_edge(load_edge),
-                             .mid_word(mid_word), .mask(16'hFFFF), .falling_enable(1'b0), .slew_run(5'd12),
+                             .mid_word(mid_word), .mask(16'hFFFF), .falling_enable(1'b0), .slew_run(5'd16),
                              .vote(vote), .active(active), .word_vote(word_vote), .word_active(word_active),
                              .word_transition(word_transition), .word_slip(word_slip), .word_slew(word_slew));
 

@@ -48,7 +48,7 @@ def check_planted(tmp_path, name, anchor, bug):
 
 
 PLANTED = {
-    "latch": ("prbs.sv", "latch", "    // count errors, holding at full scale\n",
+    "latch": ("prbs.sv", "latch", "    // seed from a consistent word, then compare with the generator\n",
               "    // Deliberate test bug: a level-sensitive hold that infers a latch.\n"
               "    logic held_bit;\n"
               "    always_latch if (enable) held_bit = data_word[0];\n\n"),

@@ -111,8 +111,9 @@ the one ahead of bit 8k + 2o + 1 from stream 12 + o. This is the map of
 word in that function's output. The edge after a load's last data bit is the first edge of the
 next load, so each half word leaves its capture register one load late.
 
-ck125 is sampled on the falling edge of ck250, 2 ns from either of its own edges. The pair of
-loads that forms a word is copied to a holding register on the ck250 edge where ck125 falls,
+ck125 is sampled on the falling edge of ck250, 2 ns from either of its own edges, and registered
+once more on the rising edge so that the wide fan-out of the result has a whole cycle. The pair
+of loads that forms a word is copied to a holding register on the ck250 edge where ck125 falls,
 and data_word and edge_word take it on the next ck125 rising edge. No register that ck125
 reads changes on a ck125 rising edge, so the pairing does not depend on the order in which a
 simulator updates the two clocks.
@@ -144,7 +145,9 @@ The filter updates once a ck250 cycle on the vote of one load:
   step = clamp(min(Kp, 1 - \|f\|) v + f, -1, +1) codes, phase += step, f = clamp(f + Ki v, -L, +L)
 
 The code is the integer part of the phase, so it moves by at most one step an update. Phase
-and integral carry 16 fraction bits.
+and integral carry 16 fraction bits. To hold one add and its clamp in each 4 ns cycle, the
+proportional gain min(Kp, 1 - \|f\|) is registered from the integral of the previous update, and
+each step is registered and reaches the phase one update later.
 
 .. list-table::
    :header-rows: 1
@@ -166,7 +169,7 @@ and integral carry 16 fraction bits.
    * - integral at ±200 ppm
      - ±0.41 code an update
    * - latency, load register to steering lines
-     - 3 ck250 cycles (vote, code, line)
+     - 4 ck250 cycles (vote, step, code, line)
 
 Because the proportional gain is held to 1 - \|f\|, an integral near the limit leaves less room
 for the proportional term in both directions alike. The limit lies above the ±220 ppm that the
@@ -236,8 +239,8 @@ update with the votes ignored and the integral kept. The lock timer starts when 
 Lock is judged on blocks of LOCK_WINDOW words: a block passes when at least LOCK_ACTIVE of its
 words had an enabled decision, the sum of its half-word votes is within ±LOCK_BALANCE, it saw no
 slip, and no run of equal load votes grew longer than SLEW_RUN (a zero vote neither starts nor
-extends a run). With the defaults, 24 of 32 words must carry a decision, and a run of 12 votes
-(6 words, 12 codes in the acquisition gear) marks the loop as slewing.
+extends a run). With the defaults, 24 of 32 words must carry a decision, and a run of 16 votes
+(8 words, 16 codes in the acquisition gear) marks the loop as slewing.
 
 PRBS checker
 ------------
@@ -247,8 +250,10 @@ b[n-6] for PRBS7 or b[n] = b[n-31] ^ b[n-28] for PRBS31 (as ``kerla.model.prbs``
 received bits themselves. The first word that agrees throughout, and whose last bits are not
 all zero, seeds a generator with its last 31 bits, and STATUS bit 6 shows the checker in step.
 From then on each word is compared with the generator, which runs free, so each wrong bit
-counts once. A word with more than 16 errors drops the checker out of step, and it seeds
-again from the received data. A constant input never seeds it. ERROR_COUNT counts only while
+counts once. Each predicted bit is an XOR of the 31 seed bits through a mask computed at
+elaboration, so the generator is a few XOR levels deep. The error count of a word is registered
+before it is added, so the count lags the word by two words. A word with more than 16 errors
+drops the checker out of step, and it seeds again from the received data. A constant input never seeds it. ERROR_COUNT counts only while
 the checker is in step, saturates at 2^32 - 1 and is cleared by any write.
 
 Register map
@@ -323,7 +328,7 @@ are to be set from the tables of all four corners so that rows 4 to 6 hold at ev
      - LOCK_WINDOW
      - [5:0] block length in words, [13:8] words with a decision, [22:16] balance in
        load votes, [28:24] slewing run in load votes
-     - 32, 24, 32, 12
+     - 32, 24, 32, 16
      - RW
    * - 0x2C
      - START_CODE
@@ -408,6 +413,39 @@ refclk is offset by the input's ppm as if ck125 followed the input exactly. Runs
    * - +200 ppm, source stopped at word 6000
      - locked at word 4144, then loss of signal and back to signal detect
 
+Timing estimate
+---------------
+
+The design has not been through place and route. A first estimate maps it with Yosys and ABC
+onto the kit's sg13g2_stdcell_slow_1p08V_125C library (no wire load, no buffering of high
+fan-out nets, no derate) and reads the setup slack of each block's registers in OpenSTA with
+ck250 at 4 ns and ck125 at 8 ns. The area is 0.195 mm2, 45 % of it flip-flops.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Registers of
+     - Worst setup slack
+   * - word_1to2, phase_detector
+     - -4.2 ns, the mid-word enable driving 300 flip-flops unbuffered
+   * - pi_decode
+     - -2.2 ns
+   * - loop_filter
+     - -2.1 ns
+   * - sequencer
+     - -1.6 ns (ck125)
+   * - registers
+     - -0.4 ns (ck125)
+   * - prbs
+     - +0.9 ns (ck125)
+   * - frequency_counter
+     - +2.5 ns
+
+The figures include unbuffered fan-out, which placement and buffering change, so the estimate
+only ranks the paths. The loop
+filter and pi_decode paths are logic depth as well as fan-out, and must be checked after
+placement before the 4 ns cycle can be counted as met at the slow corner.
+
 Design failures
 ---------------
 
@@ -421,3 +459,13 @@ took 8 ms a word. Adder trees of continuous assignments (popcount) bring that to
 
 A latch on a net that drives nothing was removed by synthesis before the latch check saw it.
 The check now also looks for latches right after ``proc``.
+
+The first timing estimate found the PRBS checker 24 ns over its 8 ns cycle, because the free
+generator was written as its recurrence, a chain of more than 20 XORs for PRBS7, followed by the
+error count and the sum in the same cycle. Masks computed at elaboration and two registers
+brought it to +0.9 ns. The same estimate showed the loop filter's integral, gain limit, step
+clamp and phase add in one cycle, which the registered gain and step split in two. The step
+register adds one load to the loop's delay, and the limit cycle of the acquisition gear then
+reached runs of 13 equal votes at 0 ppm in the model, so that the first lock block from the
+locked code failed as slewing. The slewing run was raised from 12 to 16 votes, which a 16-code
+slew (16 votes and the loop's delay) still exceeds.

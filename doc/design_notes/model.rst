@@ -64,7 +64,7 @@ that differs from equal data samples on either side) falls in its last 256 words
 phase lock the code walks to a forced start code one step a load with the votes ignored and
 the integral kept. Lock is then judged on blocks of 32 words. A block passes when at least 24
 words had an enabled decision, the sum of its load votes is within ±32, and it saw no slip and
-no run of more than 12 equal load votes. The loop then enters the tracking gear.
+no run of more than 16 equal load votes. The loop then enters the tracking gear.
 
 =======================  ==================  ===============================
 Parameter                Value               Note
@@ -74,9 +74,9 @@ Kp, acquisition gear     1 code/load
 Kp, tracking gear        1/16 code/load
 Ki                       1/1024
 Integral limit           ±0.75 code/load     366 ppm
-Vote latency             4 loads             samples of load n set code n + 4
+Vote latency             5 loads             samples of load n move load n + 5
 Lock block               32 words            24 with a decision, balance 32
-Slewing run              12 load votes
+Slewing run              16 load votes
 Frequency check          8192 words          slip window 256 words
 Settling before record   256 words
 =======================  ==================  ===============================
@@ -122,14 +122,14 @@ Rising crossings split by intersymbol interference
    read the rising crossing table of each corner before you set the mask, and set the trim
    with it.
    With the loop updated once a load, the loop tests run the same step over 40,000 bits at
-   +200 ppm and 0.1 UI asymmetry. The default loop locked 0.052 UI after the mean rising
-   crossing, inside the gap, and wandered 0.148 UI, against 0.077 UI for the plain loop and
+   +200 ppm and 0.1 UI asymmetry. The default loop locked 0.050 UI after the mean rising
+   crossing, inside the gap, and wandered 0.160 UI, against 0.083 UI for the plain loop and
    0.070 UI for the one-cluster loop with a trim of -3 codes.
 
 Largest interpolator step
    At 200 ppm the code sweeps every code, so the largest step above a code adds to the wander
    once. On an ideal interpolator curve with one 4.9 ps step (the other 63 steps shortened to
-   keep the period), the loop tests read an excess wander of 0.0495 UI over 60,000 bits at
+   keep the period), the loop tests read an excess wander of 0.0494 UI over 60,000 bits at
    +200 ppm, the mean of three seeds, against (4.9 - 1.95) / 62.5 = 0.047 UI expected.
 
 Aperture taken as random jitter
