@@ -134,8 +134,8 @@ exactly half are or none is enabled.
 
 For the sequencer the detector also reports, once a word, the sum of the word's two votes,
 whether either half had an enabled decision, whether the data changed anywhere in it, and
-whether any edge sample differed from two equal data samples on either side (a slip), and
-whether a run of equal votes was longer than SLEW_RUN at either load.
+whether any edge sample differed from two equal data samples on either side (a slip). It also
+reports whether a run of equal votes was longer than SLEW_RUN at either load.
 
 Loop filter
 -----------
@@ -173,8 +173,10 @@ each step is registered and reaches the phase one update later.
 
 Because the proportional gain is held to 1 - \|f\|, an integral near the limit leaves less room
 for the proportional term in both directions alike. The limit lies above the ±220 ppm that the
-frequency check passes and below the 488 ppm that the step allows, so an input that the loop
-cannot follow rails the integral and fails the check.
+frequency check passes and below the 488 ppm that the step allows. An input that the loop
+cannot follow either rails the integral or, where the votes average out as the data slides
+past the samplers, slips, and either fails the check. At +1000 ppm the model loop and the
+closed-loop testbench below both failed on slips with the integral far from its limit.
 
 Interpolator decode
 -------------------
@@ -239,8 +241,8 @@ update with the votes ignored and the integral kept. The lock timer starts when 
 Lock is judged on blocks of LOCK_WINDOW words: a block passes when at least LOCK_ACTIVE of its
 words had an enabled decision, the sum of its half-word votes is within ±LOCK_BALANCE, it saw no
 slip, and no run of equal load votes grew longer than SLEW_RUN (a zero vote neither starts nor
-extends a run). With the defaults, 24 of 32 words must carry a decision, and a run of 16 votes
-(8 words, 16 codes in the acquisition gear) marks the loop as slewing.
+extends a run). With the defaults, 24 of 32 words must carry a decision, and a run of more than
+16 votes (8 words, 16 codes in the acquisition gear) marks the loop as slewing.
 
 PRBS checker
 ------------
@@ -253,8 +255,10 @@ From then on each word is compared with the generator, which runs free, so each 
 counts once. Each predicted bit is an XOR of the 31 seed bits through a mask computed at
 elaboration, so the generator is a few XOR levels deep. The error count of a word is registered
 before it is added, so the count lags the word by two words. A word with more than 16 errors
-drops the checker out of step, and it seeds again from the received data. A constant input never seeds it. ERROR_COUNT counts only while
-the checker is in step, saturates at 2^32 - 1 and is cleared by any write.
+drops the checker out of step, and it seeds again from the received data. A constant input
+never seeds it. ERROR_COUNT counts only while the checker is in step, saturates at 2^32 - 1
+and is cleared by any write. When the input stops after lock, the words of the stop count
+until the checker drops out of step (98 errors in the testbench run below).
 
 Register map
 ------------
@@ -400,16 +404,17 @@ refclk is offset by the input's ppm as if ck125 followed the input exactly. Runs
    * - Case
      - Result
    * - +200 ppm
-     - check passed (5119 counts), locked at word 4144, integral 0.41 code a load, no PRBS
-       error after lock
-   * - -200 ppm
+     - check passed (5119 counts), locked at word 4144, integral 0.41 code a load, PRBS
+       checker in step with no error after lock
+   * - -200 ppm (seed 3)
      - check passed (5122 counts), locked at word 4144, integral -0.41, no PRBS error after lock
    * - -200 ppm, forced start code 40
-     - locked at word 4148, PRBS checker in step with no error after lock
+     - locked at word 4148, no PRBS error after lock
    * - +1000 ppm
-     - integral limit, slip and check-failed flags set, never locked in 10,000 words
+     - check-failed and slip flags set, integral 0.007 code a load at the end, never locked in
+       10,000 words
    * - +1000 ppm, check skipped
-     - lock time-out flag set, never locked in 6000 words
+     - lock time-out and slip flags set, never locked in 6000 words
    * - +200 ppm, source stopped at word 6000
      - locked at word 4144, then loss of signal and back to signal detect
 
