@@ -296,3 +296,38 @@ def test_prbs_checker_rejects_the_wrong_pattern_and_no_data(tmp_path):
     bits = model.prbs(31, 20 * 128, seed=0x5A).astype(np.uint8)
     assert run_prbs(tmp_path, bits, False) == (0, 0)
     assert run_prbs(tmp_path, np.zeros(20 * 128, dtype=np.uint8), True) == (0, 0)
+
+
+def test_synthesised_load_path_matches_the_rtl(tmp_path):
+    print("synthesising capture, detector, filter and decode with Yosys, then replaying loads", flush=True)
+    data, edges = biased_loads(1024, 22)
+    previous = np.zeros(64, dtype=np.int8)
+    loads = []
+    for load in range(len(data)):
+        loads.append(load_samples(data[load], edges[load], previous))
+        previous = edges[load]
+    rtl_lines = [line for line in play_loads(tmp_path, loads) if line.startswith(("cycle ", "word "))]
+
+    # one netlist a module, each flattened, in place of the RTL
+    sources = [os.path.join(ROOT, "rtl", name) for name in
+               ("word_1to2.sv", "phase_detector.sv", "popcount.sv", "loop_filter.sv", "pi_decode.sv")]
+    netlist = tmp_path / "netlist.v"
+    parts = []
+    for top in ("word_1to2", "phase_detector", "loop_filter", "pi_decode"):
+        part = tmp_path / f"{top}.v"
+        script = f"read_slang {' '.join(sources)} --top {top}; synth -top {top} -flatten; write_verilog -noattr {part}"
+        done = subprocess.run(["yosys", "-q", "-p", script], capture_output=True, text=True, timeout=600)
+        assert done.returncode == 0, done.stdout + done.stderr
+        parts.append(part.read_text())
+    netlist.write_text("\n".join(parts))
+    image = tmp_path / "netlist.vvp"
+    built = subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "load_player_tb", str(netlist),
+                            os.path.join(ROOT, "tb", "load_player_tb.sv")], capture_output=True, text=True)
+    assert built.returncode == 0, built.stderr
+    hex_file = tmp_path / "loads.hex"
+    ran = subprocess.run(["vvp", "-n", str(image), f"+loads={hex_file}", f"+count={len(loads)}"],
+                         capture_output=True, text=True, timeout=600)
+    netlist_lines = [line for line in ran.stdout.splitlines() if line.startswith(("cycle ", "word "))]
+    print(f"{len(rtl_lines)} lines from the RTL, {len(netlist_lines)} from the netlist", flush=True)
+    assert len(rtl_lines) > len(loads)
+    assert netlist_lines == rtl_lines

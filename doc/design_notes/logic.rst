@@ -390,7 +390,9 @@ recorded loads, whose edge samples side with the earlier bit on 90 % of the deci
 first half and then drift, through detector, filter and decode (tb/load_player_tb.sv, which also prints the words of the
 capture test) and
 through ``kerla.loop.Loop``. Votes, integral, code and lines agree exactly at fixed offsets,
-with the integral at its limit on 381 loads and all 64 codes visited.
+with the integral at its limit on 381 loads and all 64 codes visited. A further 1024
+loads replayed through Yosys netlists of the four modules (generic gates, each flattened) print
+exactly what the RTL prints.
 
 tb/loop_tb.sv closes the loop in Icarus around an ideal NRZ PRBS7 source with ±0.04 UI of
 uniform jitter, whose sampling instant follows the data code unwrapped. It is a quick check
