@@ -234,6 +234,16 @@ def evaluate(cards, time, vectors):
                 worst = (float(spread[index]), device, time[index])
         results["mos_max_v"] = worst + (len(moses),)
 
+        # Find the highest drain-source voltage, either sign, since the channel is symmetric
+        worst = None
+        for device in moses:
+            drain, _, source = device.nodes[:3]
+            vds = np.abs(voltage(vectors, drain, length, device.element) - voltage(vectors, source, length, device.element))
+            index = int(np.argmax(vds))
+            if worst is None or vds[index] > worst[0]:
+                worst = (float(vds[index]), device, time[index])
+        results["vds_max_v"] = worst + (len(moses),)
+
     # Find the lowest tail node of the device under test
     tails = sorted(set(name for name in vectors if is_tail(name)) | listed_tail_nodes(cards))
     if tails:
@@ -257,6 +267,7 @@ def run(folder):
     labels = {
         "vce_max_v": ("npn13G2 devices", "highest Vce"),
         "mos_max_v": ("sg13_lv MOS devices", "widest terminal pair"),
+        "vds_max_v": ("sg13_lv MOS devices", "highest drain-source voltage"),
         "tail_min_v": ("tail nodes", "lowest"),
     }
     for figure, (kind, title) in labels.items():

@@ -22,6 +22,7 @@ WARNING = "Warning: output of command 'listing' will be truncated\n"
 CASE_VCE = 1.89117
 CASE_MOS = 2.27413
 CASE_TAIL = 0.225871
+CASE_VDS = 2.27413
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 
 
@@ -39,6 +40,8 @@ def run_case(folder):
     log = (folder / "run.log").read_text()
     return dict(vce=float(re.search(r"check vce (\S+)", log).group(1)),
                 mos=float(re.search(r"check pmos gd \S+ sd (\S+)", log).group(1)),
+                vds=max(float(re.search(r"check nmos dg \S+ d (\S+)", log).group(1)),
+                        float(re.search(r"check pmos gd \S+ sd (\S+)", log).group(1))),
                 tail=float(re.search(r"ck_tail (\S+)", log).group(1)))
 
 
@@ -50,6 +53,7 @@ def case_run(tmp_path_factory):
     assert echoed["vce"] == pytest.approx(CASE_VCE, abs=1e-3)
     assert echoed["mos"] == pytest.approx(CASE_MOS, abs=1e-3)
     assert echoed["tail"] == pytest.approx(CASE_TAIL, abs=1e-3)
+    assert echoed["vds"] == pytest.approx(CASE_VDS, abs=1e-3)
     return folder
 
 
@@ -116,6 +120,7 @@ def test_case_from_signoff_dir(tmp_path, unpack_case):
     assert found["vce_max_v"] == pytest.approx(CASE_VCE, abs=1e-5)
     assert found["mos_max_v"] == pytest.approx(CASE_MOS, abs=1e-5)
     assert found["tail_min_v"] == pytest.approx(CASE_TAIL, abs=1e-5)
+    assert found["vds_max_v"] == pytest.approx(CASE_VDS, abs=1e-5)
     assert "xdut.xq1" in result.stdout
     assert "xdut.x3.xp1" in result.stdout
     assert "lowest at xdut.ck_tail" in result.stdout
@@ -180,6 +185,7 @@ def test_live_ngspice_run(tmp_path):
     assert found["vce_max_v"] == pytest.approx(echoed["vce"], abs=2e-5)
     assert found["mos_max_v"] == pytest.approx(echoed["mos"], abs=2e-5)
     assert found["tail_min_v"] == pytest.approx(echoed["tail"], abs=2e-5)
+    assert found["vds_max_v"] == pytest.approx(echoed["vds"], abs=2e-5)
 
 
 # Synthetic cases
@@ -189,13 +195,15 @@ def synthetic(folder, cards, nodes):
     return stress.run(folder)
 
 
+def synthetic_in_order(folder, cards, nodes, worst_first):
+    return synthetic(folder, cards if worst_first else cards[::-1], nodes)
+
+
 @pytest.mark.parametrize("worst_first", [True, False])
 def test_npn_worst_in_both_orders(tmp_path, worst_first):
     nodes = {"c1": ramp(2.0, 2.4), "e1": ramp(0.8, 0.8), "c2": ramp(2.0, 1.9), "e2": ramp(0.9, 0.7)}
     cards = [npn("xdut.xa", "c1", "b", "e1"), npn("xdut.xb", "c2", "b", "e2")]
-    if not worst_first:
-        cards.reverse()
-    results = synthetic(tmp_path, cards, nodes)
+    results = synthetic_in_order(tmp_path, cards, nodes, worst_first)
     assert results["vce_max_v"][0] == pytest.approx(1.6)
     assert results["vce_max_v"][1].instance == "xdut.xa"
     assert results["vce_max_v"][2] == pytest.approx(1e-9)
@@ -206,9 +214,7 @@ def test_mos_worst_in_both_orders(tmp_path, worst_first):
     nodes = {"d1": ramp(1.0, 1.2), "g1": ramp(0.5, 0.5), "s1": ramp(0.3, 0.1), "d2": ramp(1.4, 1.0), "g2": ramp(1.0, 1.0)}
     cards = [mos("xdut.xm1", "d1", "g1", "s1", "0"), mos("xdut.xm2", "vdd", "g2", "d2", "vdd", kind="p")]
     nodes["vdd"] = ramp(1.2, 1.2)
-    if not worst_first:
-        cards.reverse()
-    results = synthetic(tmp_path, cards, nodes)
+    results = synthetic_in_order(tmp_path, cards, nodes, worst_first)
 
     # Drain to bulk of xm1 at the end, 1.2 V against ground
     assert results["mos_max_v"][0] == pytest.approx(1.2)
@@ -220,6 +226,45 @@ def test_mos_sign_of_terminal_pair(tmp_path):
     results = synthetic(tmp_path, [mos("xdut.xm1", "d", "g", "s", "gnd")], nodes)
     assert results["mos_max_v"][0] == pytest.approx(1.5)
     assert results["mos_max_v"][2] == pytest.approx(0.0)
+
+
+def test_vds_known_answer(tmp_path):
+    # Drain to bulk spans 1.9 V, drain to source reaches 1.2 V at the end
+    nodes = {"d": ramp(1.0, 1.4), "g": ramp(0.6, 0.6), "s": ramp(0.2, 0.2), "b": ramp(-0.5, -0.5)}
+    results = synthetic(tmp_path, [mos("xdut.xm1", "d", "g", "s", "b")], nodes)
+    assert results["mos_max_v"][0] == pytest.approx(1.9)
+    assert results["vds_max_v"][0] == pytest.approx(1.2)
+    assert results["vds_max_v"][2] == pytest.approx(1e-9)
+    assert results["vds_max_v"][3] == 1
+
+
+def test_vds_ignores_gate(tmp_path):
+    # A gate 2 V off its source with the drain near it leaves Vds at 0.3 V
+    nodes = {"d": ramp(0.3, 0.3), "g": ramp(2.0, 2.0), "s": ramp(0.0, 0.0)}
+    results = synthetic(tmp_path, [mos("xdut.xm1", "d", "g", "s", "0")], nodes)
+    assert results["mos_max_v"][0] == pytest.approx(2.0)
+    assert results["vds_max_v"][0] == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("worst_first", [True, False])
+def test_vds_worst_in_both_orders(tmp_path, worst_first):
+    # The pMOS has its drain 1.45 V below its source; the nMOS reaches 1.3 V with a wider gate pair
+    nodes = {
+        "vdd": ramp(1.45, 1.45), "pd": ramp(0.6, 0.0), "pg": ramp(0.8, 0.8),
+        "nd": ramp(1.3, 1.3), "ng": ramp(-0.5, -0.5), "ns": ramp(0.0, 0.0),
+    }
+    cards = [mos("xdut.xp1", "pd", "pg", "vdd", "vdd", kind="p"), mos("xdut.xn1", "nd", "ng", "ns", "0")]
+    results = synthetic_in_order(tmp_path, cards, nodes, worst_first)
+    assert results["vds_max_v"][0] == pytest.approx(1.45)
+    assert results["vds_max_v"][1].instance == "xdut.xp1"
+    assert results["vds_max_v"][2] == pytest.approx(1e-9)
+    assert results["mos_max_v"][1].instance == "xdut.xn1"
+
+
+def test_vds_source_above_drain(tmp_path):
+    nodes = {"d": ramp(0.1, 0.1), "g": ramp(0.5, 0.5), "s": ramp(0.2, 1.4)}
+    results = synthetic(tmp_path, [mos("xdut.xm1", "d", "g", "s", "0")], nodes)
+    assert results["vds_max_v"][0] == pytest.approx(1.3)
 
 
 @pytest.mark.parametrize("worst_first", [True, False])
@@ -283,6 +328,25 @@ def test_listing_cut_short(tmp_path, unpack_case):
 def test_node_without_vector(tmp_path):
     with pytest.raises(stress.StressError, match="no vector for node e2"):
         synthetic(tmp_path, [npn("xdut.xa", "c", "b", "e"), npn("xdut.xb", "c", "b", "e2")], {"c": ramp(2, 2), "e": ramp(1, 1)})
+
+
+@pytest.mark.parametrize("missing", ["d", "s"])
+def test_mos_drain_or_source_without_vector(tmp_path, missing):
+    nodes = {"d": ramp(1.0, 1.0), "g": ramp(0.5, 0.5), "s": ramp(0.0, 0.0)}
+    del nodes[missing]
+    with pytest.raises(stress.StressError, match=f"no vector for node {missing} "):
+        synthetic(tmp_path, [mos("xdut.xm1", "d", "g", "s", "0")], nodes)
+
+
+def test_garbled_drain_value(tmp_path):
+    nodes = {"d": ramp(1.0, 1.0), "g": ramp(0.5, 0.5), "s": ramp(0.0, 0.0)}
+    write_listing(tmp_path / "run.log", [mos("xdut.xm1", "d", "g", "s", "0")])
+    write_raw(tmp_path / "stress.raw", TIME, nodes)
+    text = (tmp_path / "stress.raw").read_text()
+    (tmp_path / "stress.raw").write_text(text.replace("1.000000000000000e+00", "1.0000x0000000000e+00", 1))
+    with pytest.raises(stress.StressError, match="not a number"):
+        stress.run(tmp_path)
+    assert stress.main([str(tmp_path)]) != 0
 
 
 def test_listed_tail_without_vector(tmp_path):
