@@ -145,3 +145,28 @@ Cases of the second reading
      - The blocks bench runs the loop at +200 and -200 ppm with +0.1 and -0.1 UI and prints the
        worst absolute offset and wander of the four runs. A negative asymmetry slows the rising
        edge of the lane's source.
+
+Findings of the first lane review
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L5
+     - The DR4 rows hold every sg13_lv terminal pair to 1.6 V, where the model's SOA check warns,
+       but the LV MOS model card states 1.5 V as the drain-source maximum of its data. Follower
+       sinks on the clock gate nets of the divider and the latch bank reach 1.55 to 1.59 V at
+       ff_cold.
+     - medium
+     - Every sg13_lv drain-source voltage within 1.5 V at every corner, by a resistor between a
+       gate net and its sink drain or a larger drop under a pair (clkdiv, demux4).
+     - Each block bench with sg13_lv devices prints vds_max_v from kerla/stress.py, held by the
+       rows pi_vds, latch_bank_vds, clkdiv_vds, demux4_vds, cml2cmos_vds and bias_vds (at most
+       1.5 V). ctle and limamp hold no sg13_lv device and print no vds_max_v. The latch bank's
+       sinks are not mended yet (pending).
