@@ -38,7 +38,10 @@ emitter followers with 0.6 mA and 0.4 mA sinks. ck1 leaves at collector level fr
 0.15 mA buffer, 0.19 V of swing a side with its common mode 0.22 V below vcc.
 
 The gate level has to meet two limits at once. At ss_cold the clock crossing must leave at
-least 0.3 V on every tail, and at ff_cold the peak must stay at or below 1.6 V. Both corners
+least 0.3 V on every tail, and at ff_cold the peak must stay at or below 1.6 V. The follower
+sinks do not sit on the gate nets themselves. Each sink drain hangs from its gate net
+through a short rppd resistor that drops about 0.15 V, so that no sink sees more than the
+1.5 V drain-source maximum of the LV MOS model card while the gates peak near 1.57 V. Both corners
 are cold, so the follower Vbe is high in both, but vcc differs by 0.25 V and the resistor
 and HBT corners add about 0.1 V more. The shift resistors are therefore small, and the
 amplifier loads were cut so that the swing (about 0.3 V peak to peak a side) fits the window.
@@ -119,6 +122,17 @@ delay of its ck1g tree beyond that of the data converters, so a tree delay above
 Design problems met
 -------------------
 
+- Drain-source voltages of 1.55 to 1.59 V at ff_cold on the sinks of all three follower
+  shifters (vds_max_v 1.592, ``xckshift.xmsp``, clkdiv testbench, ff_cold, schematic), whose
+  drains were the clock gate nets, and 1.507 V on the tail of ``xamp4``. The model's SOA
+  check warns only from 1.6 V, so the DR4 rows passed, but the LV MOS model card states 1.5 V
+  as the drain-source maximum of its data. The gate level cannot come down without losing
+  the tails at ss_cold, so a resistor now sits between each gate net and its sink drain
+  (1.6 µm, 1.2 µm and 0.8 µm of rppd for the 0.3, 0.4 and 0.6 mA sinks), and the series
+  resistor under ``xamp4`` went from 2.45 µm to 3.2 µm. The clock levels do not move. The
+  clkdiv figure is now 1.475 V at ff_cold, set by the demultiplexer loads' input buffers,
+  with 1.444 V on the divider's own devices. At ss_cold the sink drains stay at 0.72 V or
+  more.
 - ck4 and ck2 each load 20 and 40 clock-pair gates in the demultiplexers plus wire, about
   150 fF and 250 fF a side. A follower pulls its net down only with its sink current, so
   the ck4 followers take 0.6 mA a side and the ck2 followers 0.4 mA a side, and the block
