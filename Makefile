@@ -8,7 +8,7 @@ export MPLBACKEND := Agg
 CONFIG := signoff/kerla.toml
 CORNER ?= tt
 
-.PHONY: setup lane blocks bench test signoff pending channel plots clean
+.PHONY: setup lane blocks bench crossed test signoff pending channel plots clean
 
 # Install the Python packages
 setup: $(VENV)/bin/python
@@ -30,6 +30,20 @@ blocks: setup
 # Run any one bench at one corner, e.g. make bench BENCH=pi CORNER=ss_hot
 bench: setup
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Run the block benches at the crossed corners, outside sign-off; e.g. make crossed BENCH=pi
+# CROSSED=ff_hot_low for one run, or make crossed for every bench at both crossings
+CROSSED_CONFIG := crossed/crossed.toml
+CROSSED_CORNERS := ss_cold_high ff_hot_low
+CROSSED_BENCHES := termination ctle limamp pi latch_bank clkdiv demux4 timing cml2cmos bias
+crossed: setup
+	python3 crossed/make_config.py
+	@status=0; for corner in $(or $(CROSSED),$(CROSSED_CORNERS)); do \
+	  for bench in $(or $(BENCH),$(CROSSED_BENCHES)); do \
+	    echo "crossed: $$bench at $$corner"; \
+	    signoff sim $(CROSSED_CONFIG) $$bench --corner $$corner --samples 0 || status=1; \
+	  done; \
+	done; exit $$status
 
 # Run the tests, then the whole sign-off
 test: setup
