@@ -78,6 +78,25 @@ that line at every corner. The ck4 and ck2 followers need their sink currents to
 and 40 demultiplexer clock gates and the wire down at 4 and 2 GHz. The excess has to be
 paid for by another block before the lane lands.
 
+The worst drain-source voltage of any sg13_lv device in the testbench (``vds_max_v``, row
+``clkdiv_vds``, at most 1.5 V), before and after the sink resistors and the longer ``xamp4``
+series resistor, is:
+
+=========  ==========  ==========  =====  ==========
+Corner     before (V)  after (V)   skips  tail_min_v
+=========  ==========  ==========  =====  ==========
+tt         1.505       1.388       0      0.675
+ss_hot     1.398       1.293       0      0.554
+ss_cold    1.291       1.177       0      0.376
+ff_cold    1.592       1.475       0      0.764
+=========  ==========  ==========  =====  ==========
+
+Before the change the worst device was the sink of the CKD shifter at tt and ff_cold. After
+it, the worst at tt and ff_cold is the input buffer tail of a demultiplexer load. The timing
+testbench still meets its rows at the four corners with the changed divider and
+demultiplexer (setup slack 39.5 to 46.5 ps, hold slack 64 to 72 ps, shortest pulse 498.4 to
+498.9 ps, schematic).
+
 The ff_cold value of mos_max_v is the peak on the CKD gate net in the first 0.1 ns of the
 run, while the bench clocks start. From 0.5 ns on, the highest gate node is 1.568 V (ck2).
 

@@ -56,7 +56,7 @@ ff_cold    0       4.21   1.161       1.552       0.639
 =========  ======  =====  ==========  ==========  ==========
 
 The worst drain-source voltage of any sg13_lv device (``vds_max_v``, row ``demux4_vds``, at
-most 1.5 V) is the input buffer's tail at every corner. The testbench figures before and after
+most 1.5 V) is the input buffer's tail at ff_cold. The testbench figures before and after
 the longer series resistor (1.29 µm to 1.7 µm of rppd) are:
 
 =========  ==========  ==========
@@ -68,8 +68,9 @@ ss_cold    1.259       1.259
 ff_cold    1.489       1.455
 =========  ==========  ==========
 
-At ss_cold the worst device is a latch tail, which the change does not move. Every other
-figure of the testbench is unchanged at the four corners.
+At ss_cold the worst device is the output nMOS of a converter load (``xc1.xmn4``), whose
+unloaded output overshoots the 1.14 V vdd, and the change does not move it. The errors, vce_max_v,
+mos_max_v and tail_min_v figures are unchanged at the four corners.
 
 Note that the testbench clocks peak at 1.515 V at ff_cold, below the divider's 1.55 V, so
 mos_max_v there is not the worst case for the clock gates. The clkdiv testbench, which loads
