@@ -81,18 +81,19 @@ xmref ibias ibias vss vss sg13_lv_nmos w=1u l=1u
 * data buffer, isolates the limiter from four samplers
 * 0.2 V swing at 1.2 mA under a 0.3 V common-mode drop
 xrdcm vcc dtop vss rppd w=1u l=0.7u
-xrdlp dtop db_n vss rppd w=1u l=0.38u
-xrdln dtop db_p vss rppd w=1u l=0.38u
+xrdlp dtop sampler_n vss rppd w=1u l=0.38u
+xrdln dtop sampler_p vss rppd w=1u l=0.38u
 * input pair, smallest device at 1.2 mA
-xqdp db_n d_p demit vss npn13G2 Nx=1
-xqdn db_p d_n demit vss npn13G2 Nx=1
+xqdp sampler_n d_p demit vss npn13G2 Nx=1
+xqdn sampler_p d_n demit vss npn13G2 Nx=1
 * series resistor keeps the tail drain under 1.6 V with the input at vcc
 xrds demit data_tail vss rppd w=1u l=0.31u
 * 1.2 mA tail
 xmdtail data_tail ibias vss vss sg13_lv_nmos w=24u l=1u ng=12
-* data wiring estimate to four masters
-xcwdp db_p vss cparasitic c=10f
-xcwdn db_n vss cparasitic c=10f
+* data wiring estimate to four masters; sampler_p and sampler_n carry labels in the layout
+* too, because the lane bench reads its eye on them
+xcwdp sampler_p vss cparasitic c=10f
+xcwdn sampler_n vss cparasitic c=10f
 
 * clock buffers
 xckdamp ckd_p ckd_n ckdc_p ckdc_n ibias vcc vss latch_bank_ckamp
@@ -104,22 +105,22 @@ xshdb ckdc_p ckdc_n rt_p rt_n ibias vcc vss latch_bank_shift
 xshea ckec_p ckec_n se_p se_n ibias vcc vss latch_bank_shift
 
 * D0 flip-flop on CKD rising
-xd0m db_p db_n sd_n sd_p d0m_p d0m_n ibias vcc vss latch_bank_latch
+xd0m sampler_p sampler_n sd_n sd_p d0m_p d0m_n ibias vcc vss latch_bank_latch
 xd0s d0m_p d0m_n sd_p sd_n q0l_p q0l_n ibias vcc vss latch_bank_latch
 
 * E0 sampled on CKE rising, then moved onto CKD rising
-xe0m db_p db_n se_n se_p e0m_p e0m_n ibias vcc vss latch_bank_latch
+xe0m sampler_p sampler_n se_n se_p e0m_p e0m_n ibias vcc vss latch_bank_latch
 xe0s e0m_p e0m_n se_p se_n e0s_p e0s_n ibias vcc vss latch_bank_latch
 xe0r1 e0s_p e0s_n rt_n rt_p e0r_p e0r_n ibias vcc vss latch_bank_latch
 xe0r2 e0r_p e0r_n rt_p rt_n q1l_p q1l_n ibias vcc vss latch_bank_latch
 
 * D1 sampled on CKD falling, then moved onto CKD rising
-xd1m db_p db_n sd_p sd_n d1m_p d1m_n ibias vcc vss latch_bank_latch
+xd1m sampler_p sampler_n sd_p sd_n d1m_p d1m_n ibias vcc vss latch_bank_latch
 xd1s d1m_p d1m_n sd_n sd_p d1s_p d1s_n ibias vcc vss latch_bank_latch
 xd1r d1s_p d1s_n rt_p rt_n q2l_p q2l_n ibias vcc vss latch_bank_latch
 
 * E1 sampled on CKE falling, then moved onto CKD rising
-xe1m db_p db_n se_p se_n e1m_p e1m_n ibias vcc vss latch_bank_latch
+xe1m sampler_p sampler_n se_p se_n e1m_p e1m_n ibias vcc vss latch_bank_latch
 xe1s e1m_p e1m_n se_n se_p e1s_p e1s_n ibias vcc vss latch_bank_latch
 xe1r e1s_p e1s_n rt_p rt_n q3l_p q3l_n ibias vcc vss latch_bank_latch
 

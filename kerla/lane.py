@@ -30,7 +30,7 @@ MODEL_SEED = 7
 STEP_AT = 8 * UI
 STEP_LENGTH = 3e-9
 STEP_DT = UI / 64
-SMALL_STEP = 0.01
+SMALL_STEP = 0.0025
 LINEAR_LIMIT = 0.3
 
 # Interpolator run
@@ -38,15 +38,21 @@ PI_SETTLE = 3e-9
 PI_PERIODS_PER_CODE = 2
 
 # Latch runs
-LATCH_AMPLITUDE_V = 0.01
-LATCH_SHARE = 0.8
+LATCH_AMPLITUDE_V = 0.02
+LATCH_SHARE = 0.5
 LATCH_EDGE = 4e-12
 LATCH_START = 0.5e-9
 LATCH_PITCH = 0.7e-12
 OFFSET_RANGE_V = 0.008
-LATCH_ATTEMPTS = 6
+LATCH_ATTEMPTS = 8
 OFFSET_PERIODS = 32
 WARM_PERIODS = 3
+SWEEP_PERIODS = 3
+EDGE_EARLIEST = -60e-12
+EDGE_LATEST = 80e-12
+MAX_BRACKET = 30e-12
+SAMPLER_P = "xdut.sampler_p"
+SAMPLER_N = "xdut.sampler_n"
 
 # Lane run
 LEAD_IN_UI = 66
@@ -76,6 +82,13 @@ OPTION_SETS = [".option rshunt=1e12 gmin=1e-10", ".option gmin=1e-10"]
 # lane transient in less than half the CPU time of the trapezoidal rule; over 7 ns of the lane
 # at tt the two put the latch-input crossings at most 0.72 ps apart.
 LANE_OPTION_SETS = [options + " method=gear" for options in OPTION_SETS[::-1]]
+
+# At 85 C the kit's HBT model hands NaN to its self-heating limiter on the first Newton step of
+# every operating point, even for one transistor, and gmin stepping then starts from that NaN.
+# The three-copy step deck failed so at ss_hot under both sets above. Its operating point
+# converges when it starts with gmin stepping (noopiter), which leaves the solution unchanged,
+# so decks without the interpolator start there.
+BLOCK_OPTION_SETS = [".option gmin=1e-10 noopiter"] + OPTION_SETS
 OPERATING_POINT_FAILED = re.compile(r"Transient op failed|initial timepoint")
 
 KIT_OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
@@ -437,12 +450,12 @@ def unwrap_ps(phase_ps, period_ps=CLOCK_PERIOD * 1e12):
 # (a) front-end step response
 
 def step_deck(bench, small, high, low):
-    """Two copies of the front end, each loaded by a clocked latch_bank: a small step and the full
-    swing. Clock kickback at the latch inputs is far below the small step's response, so the
-    small copy's level before the step arrives is taken as its baseline."""
+    """Three copies of the front end, each loaded by a clocked latch_bank: a small step, the full
+    swing and no step. The copy without a step carries the same clock kickback at the sampler
+    inputs as the small one, and is taken from it."""
     lines = ["* supplies", "vvcc vcc 0 {vcc}"]
     stop = STEP_AT + STEP_LENGTH
-    for k, size in enumerate((small, 1.0)):
+    for k, size in enumerate((small, 1.0, 0.0)):
         start = -SOURCE_EMF_V / 2 if size == 1.0 else 0.0
         points = [(0.0, start), (STEP_AT - SOURCE_EDGE / 2, start),
                   (STEP_AT + SOURCE_EDGE / 2, start + size * SOURCE_EMF_V)]
@@ -457,7 +470,8 @@ def step_deck(bench, small, high, low):
             f"xlatch{k} dl{k}_p dl{k}_n ckd{k}_p ckd{k}_n cke{k}_p cke{k}_n "
             + " ".join(f"q{k}{j}_{s}" for j in range(4) for s in "pn") + f" ibq{k} vcc 0 latch_bank"]
         lines += [f"xcq{k}{j}{s} q{k}{j}_{s} 0 cparasitic c=20f" for j in range(4) for s in "pn"]
-    saves = [f"v(dl{k}_{s})" for k in range(2) for s in "pn"] + ["v(pad1_p)", "v(pad1_n)"]
+    saves = ([f"v(xlatch{k}.{node})" for k in range(3) for node in ("sampler_p", "sampler_n")]
+             + ["v(dl0_p)", "v(dl0_n)", "v(pad1_p)", "v(pad1_n)"])
     return "\n".join(lines), stop, saves
 
 
@@ -467,16 +481,19 @@ def front_end_step(bench, high, low):
         say(f"front end: steps of {small:g} and 1 of the swing through the channel")
         body, stop, saves = step_deck(bench, small, high, low)
         vectors = bench.simulate("step", "front-end step response", body, saves, f"tran 1p {stop:.6e}",
-                                 channel=True)
+                                 channel=True, option_sets=BLOCK_OPTION_SETS)
         t = vectors["time"]
         grid = STEP_AT + np.arange(int(round(STEP_LENGTH / STEP_DT))) * STEP_DT
-        moved, full = (np.interp(grid, t, diff(vectors, f"dl{k}_p", f"dl{k}_n")) for k in range(2))
+        moved, full, still = (np.interp(grid, t, diff(vectors, f"xlatch{k}.sampler_p", f"xlatch{k}.sampler_n"))
+                              for k in range(3))
         swing = float(np.mean(full[grid > grid[-1] - 0.5e-9]))
         if swing <= 0:
             raise RuntimeError(f"limiter output {swing * 1e3:.1f} mV after a positive full step")
 
-        # baseline over the first 100 ps, well before the channel delivers the step
-        linear = moved - np.mean(moved[grid < STEP_AT + 100e-12])
+        # less the kickback, and the baseline over the first 100 ps, well before the channel
+        # delivers the step
+        linear = moved - still
+        linear -= np.mean(linear[grid < STEP_AT + 100e-12])
         if np.max(np.abs(linear)) <= LINEAR_LIMIT * swing:
             break
         say(f"small step reached {np.max(np.abs(linear)) * 1e3:.1f} mV against a {swing * 1e3:.1f} mV limiter, "
@@ -487,7 +504,9 @@ def front_end_step(bench, high, low):
     common = float(np.mean((vectors["dl0_p"] + vectors["dl0_n"])[t > STEP_AT]) / 2)
     step = linear / small
     pad = np.interp(grid, t, diff(vectors, "pad1_p", "pad1_n"))
-    return step, swing, common, half_time(step), half_time(pad)
+    pin = np.interp(grid, t, diff(vectors, "dl0_p", "dl0_n"))
+    pin -= np.mean(pin[grid < STEP_AT + 100e-12])
+    return step, swing, common, dict(front=half_time(step), pin=half_time(pin), pad=half_time(pad))
 
 
 def half_time(step):
@@ -517,17 +536,22 @@ def latch_deck(bench, high, low, common, pieces, stop):
     return "\n".join(lines)
 
 
+LATCH_SAVES = ["v(q0_p)", "v(q0_n)", f"v({SAMPLER_P})", f"v({SAMPLER_N})"]
+
+
 def sweep_pieces(offsets, levels, amplitude, guess):
-    """Data for a sampling sweep: in even periods a rising edge at CKD rise + guess + offset, in odd
-    periods a falling edge half a period away from both samples. levels holds each pair's DC shift."""
+    """Data for a sampling sweep, three periods a point: a rising edge at CKD rise + guess + offset,
+    a settled high bit, then a settled low bit, with the falling edge half a period after the
+    high bit's sample. levels holds each point's DC shift."""
     pieces = [(0.0, levels[0] - amplitude)]
     t = LATCH_START
-    for offset, level in zip(offsets, levels):
+    for k, (offset, level) in enumerate(zip(offsets, levels)):
         rise = t + guess + offset
-        fall = t + CLOCK_PERIOD + guess + CLOCK_PERIOD / 2
+        fall = t + 1.5 * CLOCK_PERIOD + guess
+        after = levels[min(k + 1, len(levels) - 1)]
         pieces += [(rise - LATCH_EDGE / 2, pieces[-1][1]), (rise + LATCH_EDGE / 2, level + amplitude),
-                   (fall - LATCH_EDGE / 2, level + amplitude), (fall + LATCH_EDGE / 2, level - amplitude)]
-        t += 2 * CLOCK_PERIOD
+                   (fall - LATCH_EDGE / 2, level + amplitude), (fall + LATCH_EDGE / 2, after - amplitude)]
+        t += SWEEP_PERIODS * CLOCK_PERIOD
     return pieces, t
 
 
@@ -552,68 +576,84 @@ def decisions(t, q, first, periods, expected, read=None):
 def threshold(offsets, taken):
     """Data-edge offset at which the sample stops taking the new bit.
 
-    Returns the offset, or -inf or +inf when every sample kept the old bit or took the new one.
-    Decisions that chatter near the threshold are counted, not searched for a single change.
+    Returns the offset, or +inf when the latest edge was still taken and -inf when the earliest
+    was already missed, so that the sweep has not passed the threshold. Decisions that chatter
+    near the threshold are counted, not searched for a single change.
     """
     order = np.argsort(offsets)
     offsets, taken = np.asarray(offsets, dtype=float)[order], np.asarray(taken, dtype=bool)[order]
-    if taken.all():
+    if not taken[0] and taken[-1]:
+        raise RuntimeError(f"sampling decisions reversed, late edges taken and early ones missed: "
+                           f"{taken.astype(int)}")
+    if taken[-1]:
         return np.inf
-    if not taken.any():
+    if not taken[0]:
         return -np.inf
-    if not taken[0] or taken[-1]:
-        raise RuntimeError(f"sampling decisions out of order: {taken.astype(int)}")
     pitch = offsets[1] - offsets[0]
     return offsets[0] + (np.count_nonzero(taken) - 0.5) * pitch
 
 
+def node_edge(t, v, rise, share):
+    """Levels of the sampler input around a rising edge that starts from a settled low bit at rise:
+    the time from rise to its mid-level, and its rise time between -share and +share."""
+    before = np.mean(v[(t > rise - 40e-12) & (t < rise - 15e-12)])
+    after = np.mean(v[(t > rise + 50e-12) & (t < rise + 90e-12)])
+    if not after > before:
+        raise RuntimeError(f"sampler input does not rise with the data ({before * 1e3:.1f} to {after * 1e3:.1f} mV)")
+    window = (t > rise - 30e-12) & (t < rise + 60e-12)
+    middle, half = (after + before) / 2, (after - before) / 2
+    times = [crossings(t[window], v[window] - middle - level * half) for level in (0.0, -share, share)]
+    if min(found.size for found in times) == 0:
+        raise RuntimeError("sampler input edge does not cross its own levels")
+    return times[0][0] - rise, times[2][0] - times[1][0]
+
+
 def latch_sweep(bench, name, high, low, common, guess, sweeps, amplitude, read=None):
-    """Rising-edge sweeps, one (offsets, DC level) pair each. Returns the threshold of each, the
-    input's rise time between -share and +share of the amplitude, and q0's read delay."""
+    """Rising-edge sweeps, one (offsets, DC level) pair each. Returns the threshold of each, and the
+    delay and the -share to +share rise time of the edge at the sampler input, and q0's read delay."""
     offsets = np.concatenate([np.asarray(o) for o, _ in sweeps])
     levels = np.concatenate([np.full(len(o), level) for o, level in sweeps])
+    if np.any(guess + offsets < EDGE_EARLIEST) or np.any(guess + offsets > EDGE_LATEST):
+        raise RuntimeError("sweep edge outside the span its pattern keeps settled")
 
-    # repeat the first pair a few times ahead of the sweep; the first decisions after the
+    # repeat the first point a few times ahead of the sweep; the first decisions after the
     # operating point are not yet those of a running latch
-    warm = 2 * WARM_PERIODS
+    warm = SWEEP_PERIODS * WARM_PERIODS
     pieces, stop = sweep_pieces(np.concatenate([np.full(WARM_PERIODS, offsets[0]), offsets]),
                                 np.concatenate([np.full(WARM_PERIODS, levels[0]), levels]), amplitude, guess)
     body = latch_deck(bench, high, low, common, pieces, stop)
-    vectors = bench.simulate(name, "latch sampling sweep", body, ["v(q0_p)", "v(q0_n)", "v(d_p)", "v(d_n)"],
-                             f"tran 1p {stop + 3 * CLOCK_PERIOD:.6e}")
+    vectors = bench.simulate(name, "latch sampling sweep", body, LATCH_SAVES, f"tran 1p {stop + 3 * CLOCK_PERIOD:.6e}",
+                             option_sets=BLOCK_OPTION_SETS)
     t = vectors["time"]
     q = diff(vectors, "q0_p", "q0_n")
 
-    # even periods carry the sweep, odd periods always read high
-    periods = warm + 2 * offsets.size
+    # the second and third period of every point read high and low
+    periods = warm + SWEEP_PERIODS * offsets.size
     expected = np.full(periods, np.nan)
-    expected[warm + 1::2] = 1.0
+    expected[warm + 1::SWEEP_PERIODS] = 1.0
+    expected[warm + 2::SWEEP_PERIODS] = 0.0
     span = np.max(np.abs(offsets - np.median(offsets)))
     far = np.abs(offsets - np.median(offsets)) > 0.9 * span
     if read is None:
-        expected[warm::2][far] = np.where(offsets[far] < np.median(offsets), 1.0, 0.0)
+        expected[warm::SWEEP_PERIODS][far] = np.where(offsets[far] < np.median(offsets), 1.0, 0.0)
     taken, read = decisions(t, q, LATCH_START, periods, expected, read)
     taken = taken[warm:]
-    if not taken[1::2].all():
-        raise RuntimeError("latch lost a settled high bit")
+    if not taken[1::SWEEP_PERIODS].all() or taken[2::SWEEP_PERIODS].any():
+        raise RuntimeError("latch lost a settled bit")
     found, k = [], 0
     for sweep_offsets, _ in sweeps:
         count = len(sweep_offsets)
-        found.append(threshold(sweep_offsets, taken[0::2][k:k + count]))
+        found.append(threshold(sweep_offsets, taken[0::SWEEP_PERIODS][k:k + count]))
         k += count
 
-    # input rise between the two levels that bound the 10 to 90 % window, on the first warm-up
-    # edge, which alone starts from a settled low level
-    rise = LATCH_START + guess + offsets[0]
-    window = (t > rise - 30e-12) & (t < rise + 30e-12)
-    edge = diff(vectors, "d_p", "d_n")[window] - levels[0]
-    share = LATCH_SHARE * amplitude
-    ramp = crossings(t[window], edge - share)[0] - crossings(t[window], edge + share)[0]
-    return found, ramp, read
+    # the first warm-up edge alone starts from a low bit settled since the operating point
+    lag, ramp = node_edge(t, diff(vectors, SAMPLER_P, SAMPLER_N), LATCH_START + guess + offsets[0], LATCH_SHARE)
+    return found, lag, ramp, read
 
 
 def latch_offset(bench, high, low, common):
-    """DC input ramped up then down through the decision level; the mean of both flips."""
+    """DC input ramped up then down through the decision level; the mean of both flips, at the
+    pins and at the sampler input."""
     periods = OFFSET_PERIODS
     ramp = np.linspace(-OFFSET_RANGE_V, OFFSET_RANGE_V, periods)
     levels = np.concatenate([ramp, ramp[::-1]])
@@ -623,9 +663,11 @@ def latch_offset(bench, high, low, common):
         pieces += [(t - LATCH_EDGE / 2, pieces[-1][1]), (t + LATCH_EDGE / 2, level)]
     stop = LATCH_START + (2 * periods + 3) * CLOCK_PERIOD
     body = latch_deck(bench, high, low, common, pieces, stop)
-    vectors = bench.simulate("latch_offset", "latch offset", body, ["v(q0_p)", "v(q0_n)"], f"tran 2p {stop:.6e}")
+    vectors = bench.simulate("latch_offset", "latch offset", body, LATCH_SAVES, f"tran 2p {stop:.6e}",
+                             option_sets=BLOCK_OPTION_SETS)
     t = vectors["time"]
     q = diff(vectors, "q0_p", "q0_n")
+    node = diff(vectors, SAMPLER_P, SAMPLER_N)
 
     # whole-period means need no read phase, and the latency cancels between the two ramps
     edges = LATCH_START + CLOCK_PERIOD / 2 + np.arange(2 * periods + 3) * CLOCK_PERIOD
@@ -638,40 +680,51 @@ def latch_offset(bench, high, low, common):
     step = ramp[1] - ramp[0]
     flip_up = ramp[0] + (rise[0] + 0.5) * step
     flip_down = ramp[-1] - (fall[0] + 0.5) * step
-    return 0.5 * (flip_up + flip_down)
+    pins = 0.5 * (flip_up + flip_down)
+
+    # the data buffer's gain and offset, from the sampler input's mean over each level
+    held = np.array([np.mean(node[(t >= a) & (t < b)]) for a, b in zip(edges[:-1], edges[1:])])[:2 * periods - 1]
+    gain, shift = np.polyfit(levels[1:2 * periods], held, 1)
+    if not gain > 0:
+        raise RuntimeError("sampler input does not follow the data pins")
+    return pins, shift + gain * pins, gain
 
 
 def latch_figures(bench, high, low, common, guess=20e-12):
-    """Offset, effective sampling delay after the CKD crossing, and aperture.
+    """Offset, effective sampling delay after the CKD crossing, and aperture, all at the sampler input.
 
-    The aperture is the width of a uniform sampling window with the measured 10 to 90 % spread:
-    the data-edge times at which a 10 mV edge, shifted by +-0.8 of its amplitude, is taken half
-    the time, less the input's own rise between those levels, over 0.8.
+    The aperture is the width of a uniform sampling window with the measured spread between the
+    data-edge times at which an edge, shifted by +-LATCH_SHARE of its amplitude, is taken half the
+    time, less the edge's own rise at the sampler input between those levels, over LATCH_SHARE.
     """
     say("latch: offset from a slow DC ramp up and down")
-    offset = latch_offset(bench, high, low, common)
+    pins, offset, gain = latch_offset(bench, high, low, common)
+    say(f"latch: offset {pins * 1e3:.2f} mV at the pins, {offset * 1e3:.2f} mV at the sampler input, "
+        f"data buffer gain {gain:.2f}")
     amplitude = LATCH_AMPLITUDE_V
 
-    say("latch: sampling instant, coarse sweep of a 10 mV edge")
+    say(f"latch: sampling instant, coarse sweep of a {amplitude * 1e3:.0f} mV edge")
     coarse = np.linspace(-60e-12, 60e-12, 25)
-    (middle,), _, read = latch_sweep(bench, "latch_coarse", high, low, common, guess, [(coarse, offset)],
-                                     amplitude)
+    (middle,), _, _, read = latch_sweep(bench, "latch_coarse", high, low, common, guess, [(coarse, pins)], amplitude)
     if not np.isfinite(middle):
         raise RuntimeError("sampling instant outside the coarse sweep")
     centres = [guess + middle] * 3
 
-    # narrow each level's bracket down to the final pitch, widening it where a sweep missed.
-    # Near the 10 and 90 % levels the old bit is only 2 mV from the threshold, and decisions
-    # repeat to about 1 ps only, so a bracket never gets narrower than four final pitches.
-    say("latch: sampling window at 10, 50 and 90 %")
+    # narrow each level's bracket down to the final pitch, and move it by one width where the
+    # threshold lay outside. Decisions near a threshold repeat to about 1 ps only, so a bracket
+    # never gets narrower than four final pitches.
+    percent = round(50 * (1 - LATCH_SHARE))
+    say(f"latch: sampling window at {percent}, 50 and {100 - percent} %")
     shares = (LATCH_SHARE, 0.0, -LATCH_SHARE)
     widths = [10e-12] * 3
     floor = 4 * LATCH_PITCH
     for attempt in range(LATCH_ATTEMPTS):
-        sweeps = [(centre - guess + np.linspace(-width, width, 9), offset + share * amplitude)
+        centres = [float(np.clip(centre, EDGE_EARLIEST + width, EDGE_LATEST - width))
+                   for centre, width in zip(centres, widths)]
+        sweeps = [(centre - guess + np.linspace(-width, width, 9), pins + share * amplitude)
                   for centre, width, share in zip(centres, widths, shares)]
-        found, ramp, _ = latch_sweep(bench, f"latch_fine{attempt}", high, low, common, guess, sweeps, amplitude,
-                                     read)
+        found, lag, ramp, _ = latch_sweep(bench, f"latch_fine{attempt}", high, low, common, guess, sweeps,
+                                          amplitude, read)
         pitch = max(widths) / 4
         if all(np.isfinite(found)) and pitch <= LATCH_PITCH * 1.001:
             centres = [guess + value for value in found]
@@ -681,14 +734,18 @@ def latch_figures(bench, high, low, common, guess=20e-12):
                 centres[k] = guess + value
                 widths[k] = max(widths[k] / 4, floor)
             else:
-                widths[k] *= 3
+                centres[k] += np.sign(value) * widths[k]
+                widths[k] = min(2 * widths[k], MAX_BRACKET)
     else:
-        raise RuntimeError(f"sampling window edges not found to {LATCH_PITCH * 1e12:.1f} ps")
+        missed = [f"{round(50 * (1 - share))} %" for share, value in zip(shares, found) if not np.isfinite(value)]
+        raise RuntimeError(f"sampling window edges not found to {LATCH_PITCH * 1e12:.1f} ps"
+                           + (f"; the latch never decides at the {', '.join(missed)} level between "
+                              f"{EDGE_EARLIEST * 1e12:.0f} and {EDGE_LATEST * 1e12:.0f} ps" if missed else ""))
 
-    # the level above the offset is taken up to the latest edge
+    # the edge reaches the samplers lag after it leaves the pins
     latest, middle, earliest = centres
-    aperture = max(latest - earliest - ramp, 0.0) / 0.8
-    return middle, aperture, offset
+    aperture = max(latest - earliest - ramp, 0.0) / LATCH_SHARE
+    return middle + lag, aperture, offset
 
 
 # (d) model figures
@@ -747,9 +804,10 @@ def run_blocks(bench):
     if phase_ps[-1] < phase_ps[0]:
         say("interpolator: phase falls with code")
 
-    step, swing, common, delay, pad_delay = front_end_step(bench, high, low)
-    say(f"front end: limiter level {swing * 1e3:.1f} mV, linear final {step[-1] * 1e3:.1f} mV, "
-        f"50 % at {delay * 1e12:.1f} ps, output common mode {common:.3f} V")
+    step, swing, common, delays = front_end_step(bench, high, low)
+    say(f"front end: sampler input level {swing * 1e3:.1f} mV, linear final {step[-1] * 1e3:.1f} mV, "
+        f"50 % at {delays['front'] * 1e12:.1f} ps ({delays['pin'] * 1e12:.1f} ps at the latch bank pins), "
+        f"limiter common mode {common:.3f} V")
 
     # the latch sees the interpolator's own clock levels
     ck_high, ck_low = ckd_level
@@ -761,13 +819,13 @@ def run_blocks(bench):
     blocks = model.Blocks(corner=bench.corner, ui=UI, dt=STEP_DT, step=step, swing_v=swing,
                           pi_phase_ps=phase_ps + latch_delay * 1e12, aperture_ps=aperture * 1e12,
                           offset_mv=offset * 1e3)
-    figure("front_delay_ps", delay * 1e12)
+    figure("front_delay_ps", delays["front"] * 1e12)
     figure("swing_mv", swing * 1e3)
     figure("aperture_ps", aperture * 1e12)
     figure("offset_mv", offset * 1e3)
     figure("latch_delay_ps", latch_delay * 1e12)
     eye = model_figures(blocks)
-    return blocks, eye, dict(front=delay, pad=pad_delay)
+    return blocks, eye, delays
 
 
 # Whole lane
@@ -791,7 +849,8 @@ def lane_deck(bench, data_code, edge_code, bits, stop):
     lines += pibench.gate_nodesets("xlane.xpi", [0] * 18, [0] * 18)
     lines += ["* deser8 inputs: two first-rank D pins per stream, a clock buffer on ck1g"]
     lines += [f"xcs{k} s{k} 0 cparasitic c=4f" for k in range(16)] + ["xcck1g ck1g 0 cparasitic c=10f"]
-    saves = (["v(xlane.dl_p)", "v(xlane.dl_n)", "v(pad_p)", "v(pad_n)", "v(ck1g)"]
+    saves = (["v(xlane.xlatch.sampler_p)", "v(xlane.xlatch.sampler_n)", "v(xlane.dl_p)", "v(xlane.dl_n)",
+              "v(pad_p)", "v(pad_n)", "v(ck1g)"]
              + [f"v(s{k})" for k in range(16)] + [f"i(v{name})" for name in SUPPLIES] + ["i(vvdd)"])
     return "\n".join(lines), saves, rest
 
@@ -857,13 +916,18 @@ def lane_figures(bench, vectors, sent, model_eye, delays, training=None):
     figure("bits", found["compared"])
     figure("bit_errors", found["errors"] + found["edge_mismatches"])
 
-    # the compared bits at the latch inputs and at the pads
+    # the compared bits at the samplers behind the latch bank's data buffer, at its pins and at the pads
     start = t0 + found["shift"] * UI + delays["front"]
     stop = start + found["compared"] * UI
-    latch = diff(vectors, "xlane.dl_p", "xlane.dl_n")
-    eye = measure.eye(t, latch, UI, start, stop)
+    sampler = diff(vectors, "xlane.xlatch.sampler_p", "xlane.xlatch.sampler_n")
+    eye = measure.eye(t, sampler, UI, start, stop)
     figure("eye_width_ui", eye["width_ui"])
     figure("eye_height_mv", eye["height_mv"])
+    pin_start = t0 + found["shift"] * UI + delays["pin"]
+    pin_eye = measure.eye(t, diff(vectors, "xlane.dl_p", "xlane.dl_n"), UI, pin_start,
+                          pin_start + found["compared"] * UI)
+    figure("eye_width_pin_ui", pin_eye["width_ui"])
+    figure("eye_height_pin_mv", pin_eye["height_mv"])
     figure("model_eye_width_ui", model_eye["width_ui"])
     figure("eye_width_error_pct", width_error_pct(model_eye["width_ui"], eye["width_ui"]))
     pad_start = t0 + found["shift"] * UI + delays["pad"]
@@ -887,7 +951,7 @@ def lane_figures(bench, vectors, sent, model_eye, delays, training=None):
     figure("energy_pj_per_bit", energy)
 
     # plots stay in the run folder; make plots copies them into doc
-    plot_eye(bench, t, latch, start, stop, eye)
+    plot_eye(bench, t, sampler, start, stop, eye)
     if training is not None:
         plot_training(bench, training)
     if mean_pct > PAD_MEAN_LIMIT_PCT:
@@ -921,8 +985,8 @@ def plot_eye(bench, t, v, start, stop, eye):
     for trace in traces:
         axes.plot(fold[trace] * UI * 1e12, value[trace] * 1e3, color="tab:blue", lw=0.5, alpha=0.5)
     axes.set_xlabel("time from eye centre (ps)")
-    axes.set_ylabel("latch input (mV)")
-    axes.set_title(f"Latch inputs, PRBS7, lane bench, {bench.corner}, schematic\n"
+    axes.set_ylabel("sampler input (mV)")
+    axes.set_title(f"Sampler inputs in latch_bank, PRBS7, lane bench, {bench.corner}, schematic\n"
                    f"{eye['width_ui']:.2f} UI, {eye['height_mv']:.0f} mV", fontsize=9)
     figure_.tight_layout()
     path = bench.dir / f"eye_{bench.corner}.png"

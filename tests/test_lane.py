@@ -130,15 +130,49 @@ def test_code_phases_across_the_period_boundary():
 
 
 def test_threshold_counts_and_brackets():
-    print("sampling threshold from decisions, both ends, and a disorder")
+    print("sampling threshold from decisions, both ends, chatter at an end, and reversed decisions")
     offsets = np.arange(9) * 1e-12
     assert lane.threshold(offsets, [1, 1, 1, 0, 0, 0, 0, 0, 0]) == pytest.approx(2.5e-12)
     assert lane.threshold(offsets[::-1], [0, 0, 0, 0, 0, 0, 1, 1, 1]) == pytest.approx(2.5e-12)
     assert lane.threshold(offsets, [1, 1, 1, 1, 1, 1, 0, 1, 0]) == pytest.approx(6.5e-12)
     assert lane.threshold(offsets, [1] * 9) == np.inf
     assert lane.threshold(offsets, [0] * 9) == -np.inf
+    assert lane.threshold(offsets, [1, 1, 1, 1, 1, 1, 0, 1, 1]) == np.inf
+    assert lane.threshold(offsets, [0, 1, 0, 0, 0, 0, 0, 0, 0]) == -np.inf
     with pytest.raises(RuntimeError):
-        lane.threshold(offsets, [0, 1, 1, 1, 0, 0, 0, 0, 0])
+        lane.threshold(offsets, [0, 0, 0, 0, 1, 1, 1, 1, 1])
+
+
+def test_sweep_pieces_hold_each_bit_settled():
+    print("three periods a sweep point: rising edge at the offset, high bit, low bit at the next level")
+    guess, amplitude = 20e-12, 0.02
+    offsets, levels = np.array([-60e-12, 60e-12]), np.array([0.001, -0.004])
+    pieces, stop = lane.sweep_pieces(offsets, levels, amplitude, guess)
+    times, values = (np.array(column) for column in zip(*pieces))
+    assert np.all(np.diff(times) >= 0)
+    assert stop == pytest.approx(lane.LATCH_START + 6 * lane.CLOCK_PERIOD)
+    found = mid_crossings(pieces, level=0.0)
+    first = lane.LATCH_START + guess
+    assert found[0][0] == pytest.approx(first - 60e-12 + 0.05 * lane.LATCH_EDGE, abs=1e-12)
+    assert level_at(pieces, first) == pytest.approx(0.001 + amplitude)
+    assert level_at(pieces, first + 2 * lane.CLOCK_PERIOD) == pytest.approx(-0.004 - amplitude)
+    second = first + 3 * lane.CLOCK_PERIOD
+    assert level_at(pieces, second + 57e-12) == pytest.approx(-0.004 - amplitude)
+    assert level_at(pieces, second + 63e-12) == pytest.approx(-0.004 + amplitude)
+
+
+def test_node_edge_delay_and_rise():
+    print("sampler input edge: 12 ps late, 10 ps from 0 to 1 so 5 ps between +-0.25, flat input fails")
+    t = np.arange(0, 400e-12, 0.25e-12)
+    rise = 100e-12
+    v = np.interp(t, [0, rise + 7e-12, rise + 17e-12, 1], [-0.03, -0.03, 0.05, 0.05])
+    lag, ramp = lane.node_edge(t, v, rise, 0.5)
+    assert lag == pytest.approx(12e-12, abs=0.1e-12)
+    assert ramp == pytest.approx(5e-12, abs=0.1e-12)
+    with pytest.raises(RuntimeError):
+        lane.node_edge(t, np.full(t.size, 0.01), rise, 0.5)
+    with pytest.raises(RuntimeError):
+        lane.node_edge(t, -v, rise, 0.5)
 
 
 def test_width_error_and_mean():

@@ -23,13 +23,25 @@ Run           What it measures
 pi_phase      CKD rising crossing for each of the 64 data codes, swept up from 0 to 63
               and back down, two clock periods a code, with the interpolator loaded by
               latch_bank and clkdiv; each code's phase is the mean of its two readings
-step          step response at the latch inputs through channel, pads, ctle and limamp,
-              one copy with a small step for the linear part and one with the full swing
-              for the limiter level, both loaded by a clocked latch_bank
-latch_offset  D0 decision level, from a slow ramp up and down
-latch_coarse  D0 sampling instant against the CKD crossing, 10 mV edges
-latch_fine    D0 sampling window at 10, 50 and 90 % of the edge, narrowed to 0.7 ps
+step          step response at the samplers' inputs (``sampler_p``, ``sampler_n`` inside
+              latch_bank, behind its data buffer) through channel, pads, ctle, limamp and
+              the buffer: one copy with a small step for the linear part, one with the
+              full swing for the limited level and one without a step, whose clock kickback
+              is taken from the small copy; each is loaded by a clocked latch_bank
+latch_offset  D0 decision level from a slow ramp up and down at the pins, and the data
+              buffer's gain and offset, which refer it to the sampler inputs
+latch_coarse  D0 sampling instant against the CKD crossing, 20 mV edges
+latch_fine    D0 sampling window at 25, 50 and 75 % of the edge, narrowed to 0.7 ps
 ============  ===========================================================================
+
+Every latch sweep point takes three clock periods: the rising edge under test, a settled
+high bit and a settled low bit, so that the old bit of every tested edge has settled for at
+least 60 ps and the latch's last decision is always a 0. The edge may lie from 60 ps before
+to 80 ps after the CKD crossing. The sampling delay and the aperture are referred to the
+sampler inputs: the delay of the edge through the data buffer is added and its rise time
+there is taken off. A bracket whose decisions do not pass the threshold moves by its own
+width towards it, and the bench fails, naming the level, when the threshold lies outside
+that span, because the latch then does not decide there.
 
 The data code of the lane run is the code that the model's loop holds after lock at 0 ppm
 with no asymmetry, using the post-processed detector: rising data edges only, each enabled
@@ -52,10 +64,11 @@ Figure                  Meaning
 bits                    data bits compared with those sent
 bit_errors              data errors plus edge samples that differ from two equal data
                         bits on either side of them
-eye_width_ui            widest gap between the folded zero crossings at the latch inputs
-                        over the compared bits
+eye_width_ui            widest gap between the folded zero crossings at the sampler
+                        inputs inside latch_bank over the compared bits
 eye_height_mv           inner opening at the centre of that gap, differential
-model_eye_width_ui      peak-distortion eye of the model at the same node
+eye_width_pin_ui        the same at the latch_bank input pins (eye_height_pin_mv)
+model_eye_width_ui      peak-distortion eye of the model at the sampler inputs
 eye_width_error_pct     model against transistors, as a share of the transistor width
 pad_mean_pct            mean differential pad voltage over the compared bits, as a share
                         of the 400 mV swing
