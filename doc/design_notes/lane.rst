@@ -172,6 +172,44 @@ Whole-lane operating point with the new interpolator
    levels of their lines (``kerla.pibench.gate_nodesets``). The lane's operating point then
    converges at tt, ss_hot and ss_cold with ``gmin=1e-10`` alone.
 
+Latch sweeps that never pass a threshold
+   At ss_hot, ss_cold and ff_cold (blocks bench, commit a377431) the fine sweeps at the 10
+   and 90 % levels never crossed their thresholds. At ss_hot the 10 % sweep took the new bit
+   even for an edge 84 ps after the CKD crossing, and at ss_cold it found the threshold only
+   near 55 ps, where the 50 % point lay at 16 ps and the 90 % point at 2.5 ps. The offset ramp
+   of the same runs flipped at +3.1 and -1.6 mV (ss_hot) and +2.1 and -0.5 mV (ss_cold), so
+   D0 carries a decision memory of about 3.6 and 1.5 mV at the pins beyond one period of
+   latency. At 10 and 90 % the old bit was only 2 mV from the decision level, so the memory
+   of the last decision, not the edge, decided the sample. Each miss widened the bracket
+   threefold about the same centre, and with two periods a point the edges of a 270 ps
+   bracket overlapped their neighbours. That gave the empty crossing list at ss_hot, the
+   decisions that read 1 1 1 1 1 1 0 1 1 at ss_cold (the 0 and the 1s after it were resolved
+   to only 55 to 190 mV) and the lost settled bits at ff_cold. The sweeps now use 20 mV
+   edges read at 25 and 75 % (10 mV from the decision level at the pins), three periods a
+   point, and a bracket that moves by its own width towards a missed threshold within a
+   fixed span. With the interpolator's clock levels of those runs the window was found at
+   ss_hot and ss_cold without a single decision out of order (latch runs alone): sampling
+   delay 20.3 and 18.4 ps, aperture 19.2 and 9.8 ps, offset 0.98 and 0.95 mV at the
+   sampler inputs.
+
+Operating points at 85 °C
+   The front-end step deck at ss_hot failed with the 1 Tohm shunt and converged without it,
+   and with a third copy it failed under both sets. At 85 °C the kit's HBT model hands NaN to
+   its self-heating limiter on the first Newton step of every operating point, even for one
+   npn13G2 between two resistors; at 25 and -40 °C the same circuit converges in that step.
+   gmin stepping then starts from the NaN and fails behind the channel ladder. The step and
+   latch decks now begin with gmin stepping (``noopiter``), which gives the same solution,
+   and the three-copy step deck's operating point at ss_hot converged so in 14 s. The 1 Tohm
+   set stays behind it as a retry.
+
+Eye read ahead of the latch bank's data buffer
+   The eye rows were read at the latch_bank pins, so a slow or offset data buffer could close
+   the samplers' eye while the rows passed. The buffer's outputs are now labelled
+   ``sampler_p`` and ``sampler_n``, the lane deck reads the eye there and prints the pin eye
+   beside it, and the model's step, the latch offset, sampling delay and aperture are all
+   referred to the same node, so that the model eye and the agreement figure compare like
+   with like.
+
 Open items
 ----------
 
@@ -193,8 +231,10 @@ minutes of CPU before the second set converges, and the lane's cpu_s includes it
 lane failed with the 1 Tohm shunt and converged with gmin alone at tt and ss_hot, so its deck
 now tries gmin alone first.
 
-The latch aperture is measured with 10 mV edges and comes out at 33 to 44 ps. The model now
-treats it as the window over which the latch averages its input.
+The latch aperture was measured with 10 mV edges at 10 and 90 % and came out at 33 to 44 ps
+(tt). It is now read at 25 and 75 % with 20 mV edges and referred to the sampler inputs, and
+came out at 19.2 ps at ss_hot and 9.8 ps at ss_cold. The model treats it as the window over
+which the latch averages its input.
 
 The bench clocks are pulse sources, which hold one side of every clock pair on through the
 operating point. The interpolator testbench found that the self-heating left behind moves
