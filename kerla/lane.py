@@ -682,9 +682,9 @@ def latch_offset(bench, high, low, common):
     flip_down = ramp[-1] - (fall[0] + 0.5) * step
     pins = 0.5 * (flip_up + flip_down)
 
-    # the data buffer's gain and offset, from the sampler input's mean over each level
-    held = np.array([np.mean(node[(t >= a) & (t < b)]) for a, b in zip(edges[:-1], edges[1:])])[:2 * periods - 1]
-    gain, shift = np.polyfit(levels[1:2 * periods], held, 1)
+    # the data buffer's gain and offset, from the sampler input's mean while each level is held
+    held = np.array([np.mean(node[(t >= a) & (t < b)]) for a, b in zip(edges[:-1], edges[1:])])[:2 * periods]
+    gain, shift = np.polyfit(levels, held, 1)
     if not gain > 0:
         raise RuntimeError("sampler input does not follow the data pins")
     return pins, shift + gain * pins, gain
