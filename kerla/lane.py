@@ -30,7 +30,7 @@ MODEL_SEED = 7
 STEP_AT = 8 * UI
 STEP_LENGTH = 3e-9
 STEP_DT = UI / 64
-SMALL_STEP = 0.0025
+SMALL_STEP = 0.01
 LINEAR_LIMIT = 0.3
 
 # Interpolator run
@@ -85,9 +85,9 @@ LANE_OPTION_SETS = [options + " method=gear" for options in OPTION_SETS[::-1]]
 
 # At 85 C the kit's HBT model hands NaN to its self-heating limiter on the first Newton step of
 # every operating point, even for one transistor, and gmin stepping then starts from that NaN.
-# The three-copy step deck failed so at ss_hot under both sets above. Its operating point
-# converges when it starts with gmin stepping (noopiter), which leaves the solution unchanged,
-# so decks without the interpolator start there.
+# The step deck failed so at ss_hot with the shunt, and with a third copy under both sets
+# above. It converges when it starts with gmin stepping (noopiter), which leaves the solution
+# unchanged, so decks without the interpolator start there.
 BLOCK_OPTION_SETS = [".option gmin=1e-10 noopiter"] + OPTION_SETS
 OPERATING_POINT_FAILED = re.compile(r"Transient op failed|initial timepoint")
 
@@ -450,12 +450,14 @@ def unwrap_ps(phase_ps, period_ps=CLOCK_PERIOD * 1e12):
 # (a) front-end step response
 
 def step_deck(bench, small, high, low):
-    """Three copies of the front end, each loaded by a clocked latch_bank: a small step, the full
-    swing and no step. The copy without a step carries the same clock kickback at the sampler
-    inputs as the small one, and is taken from it."""
+    """Two copies of the front end, each loaded by a clocked latch_bank: a small step and the full
+    swing. Clock kickback at the latch bank pins is far below the small step's response, so the
+    small copy's level before the step arrives is taken as its baseline. The samplers' own
+    inputs carry about 7 mV of kickback that changes with the data, 70 % of a linear step there
+    at ss_hot, so the step is read at the pins."""
     lines = ["* supplies", "vvcc vcc 0 {vcc}"]
     stop = STEP_AT + STEP_LENGTH
-    for k, size in enumerate((small, 1.0, 0.0)):
+    for k, size in enumerate((small, 1.0)):
         start = -SOURCE_EMF_V / 2 if size == 1.0 else 0.0
         points = [(0.0, start), (STEP_AT - SOURCE_EDGE / 2, start),
                   (STEP_AT + SOURCE_EDGE / 2, start + size * SOURCE_EMF_V)]
@@ -470,8 +472,7 @@ def step_deck(bench, small, high, low):
             f"xlatch{k} dl{k}_p dl{k}_n ckd{k}_p ckd{k}_n cke{k}_p cke{k}_n "
             + " ".join(f"q{k}{j}_{s}" for j in range(4) for s in "pn") + f" ibq{k} vcc 0 latch_bank"]
         lines += [f"xcq{k}{j}{s} q{k}{j}_{s} 0 cparasitic c=20f" for j in range(4) for s in "pn"]
-    saves = ([f"v(xlatch{k}.{node})" for k in range(3) for node in ("sampler_p", "sampler_n")]
-             + ["v(dl0_p)", "v(dl0_n)", "v(pad1_p)", "v(pad1_n)"])
+    saves = [f"v(dl{k}_{s})" for k in range(2) for s in "pn"] + ["v(pad1_p)", "v(pad1_n)"]
     return "\n".join(lines), stop, saves
 
 
@@ -484,16 +485,13 @@ def front_end_step(bench, high, low):
                                  channel=True, option_sets=BLOCK_OPTION_SETS)
         t = vectors["time"]
         grid = STEP_AT + np.arange(int(round(STEP_LENGTH / STEP_DT))) * STEP_DT
-        moved, full, still = (np.interp(grid, t, diff(vectors, f"xlatch{k}.sampler_p", f"xlatch{k}.sampler_n"))
-                              for k in range(3))
+        moved, full = (np.interp(grid, t, diff(vectors, f"dl{k}_p", f"dl{k}_n")) for k in range(2))
         swing = float(np.mean(full[grid > grid[-1] - 0.5e-9]))
         if swing <= 0:
             raise RuntimeError(f"limiter output {swing * 1e3:.1f} mV after a positive full step")
 
-        # less the kickback, and the baseline over the first 100 ps, well before the channel
-        # delivers the step
-        linear = moved - still
-        linear -= np.mean(linear[grid < STEP_AT + 100e-12])
+        # baseline over the first 100 ps, well before the channel delivers the step
+        linear = moved - np.mean(moved[grid < STEP_AT + 100e-12])
         if np.max(np.abs(linear)) <= LINEAR_LIMIT * swing:
             break
         say(f"small step reached {np.max(np.abs(linear)) * 1e3:.1f} mV against a {swing * 1e3:.1f} mV limiter, "
@@ -504,9 +502,7 @@ def front_end_step(bench, high, low):
     common = float(np.mean((vectors["dl0_p"] + vectors["dl0_n"])[t > STEP_AT]) / 2)
     step = linear / small
     pad = np.interp(grid, t, diff(vectors, "pad1_p", "pad1_n"))
-    pin = np.interp(grid, t, diff(vectors, "dl0_p", "dl0_n"))
-    pin -= np.mean(pin[grid < STEP_AT + 100e-12])
-    return step, swing, common, dict(front=half_time(step), pin=half_time(pin), pad=half_time(pad))
+    return step, swing, common, dict(front=half_time(step), pad=half_time(pad))
 
 
 def half_time(step):
@@ -536,7 +532,7 @@ def latch_deck(bench, high, low, common, pieces, stop):
     return "\n".join(lines)
 
 
-LATCH_SAVES = ["v(q0_p)", "v(q0_n)", f"v({SAMPLER_P})", f"v({SAMPLER_N})"]
+LATCH_SAVES = ["v(q0_p)", "v(q0_n)", "v(d_p)", "v(d_n)", f"v({SAMPLER_P})", f"v({SAMPLER_N})"]
 
 
 def sweep_pieces(offsets, levels, amplitude, guess):
@@ -609,8 +605,9 @@ def node_edge(t, v, rise, share):
 
 
 def latch_sweep(bench, name, high, low, common, guess, sweeps, amplitude, read=None):
-    """Rising-edge sweeps, one (offsets, DC level) pair each. Returns the threshold of each, and the
-    delay and the -share to +share rise time of the edge at the sampler input, and q0's read delay."""
+    """Rising-edge sweeps, one (offsets, DC level) pair each. Returns the threshold of each, the
+    edge's delay through the data buffer, its -share to +share rise time at the pins, and q0's
+    read delay."""
     offsets = np.concatenate([np.asarray(o) for o, _ in sweeps])
     levels = np.concatenate([np.full(len(o), level) for o, level in sweeps])
     if np.any(guess + offsets < EDGE_EARLIEST) or np.any(guess + offsets > EDGE_LATEST):
@@ -647,8 +644,10 @@ def latch_sweep(bench, name, high, low, common, guess, sweeps, amplitude, read=N
         k += count
 
     # the first warm-up edge alone starts from a low bit settled since the operating point
-    lag, ramp = node_edge(t, diff(vectors, SAMPLER_P, SAMPLER_N), LATCH_START + guess + offsets[0], LATCH_SHARE)
-    return found, lag, ramp, read
+    rise = LATCH_START + guess + offsets[0]
+    entry, ramp = node_edge(t, diff(vectors, "d_p", "d_n"), rise, LATCH_SHARE)
+    lag, _ = node_edge(t, diff(vectors, SAMPLER_P, SAMPLER_N), rise, LATCH_SHARE)
+    return found, lag - entry, ramp, read
 
 
 def latch_offset(bench, high, low, common):
@@ -691,11 +690,11 @@ def latch_offset(bench, high, low, common):
 
 
 def latch_figures(bench, high, low, common, guess=20e-12):
-    """Offset, effective sampling delay after the CKD crossing, and aperture, all at the sampler input.
+    """Offset, effective sampling delay after the CKD crossing, and aperture, at the latch bank pins.
 
     The aperture is the width of a uniform sampling window with the measured spread between the
     data-edge times at which an edge, shifted by +-LATCH_SHARE of its amplitude, is taken half the
-    time, less the edge's own rise at the sampler input between those levels, over LATCH_SHARE.
+    time, less the edge's own rise at the pins between those levels, over LATCH_SHARE.
     """
     say("latch: offset from a slow DC ramp up and down")
     pins, offset, gain = latch_offset(bench, high, low, common)
@@ -742,10 +741,12 @@ def latch_figures(bench, high, low, common, guess=20e-12):
                            + (f"; the latch never decides at the {', '.join(missed)} level between "
                               f"{EDGE_EARLIEST * 1e12:.0f} and {EDGE_LATEST * 1e12:.0f} ps" if missed else ""))
 
-    # the edge reaches the samplers lag after it leaves the pins
+    # the model's step is read at the pins, so the figures stay there
+    say(f"latch: the data buffer delays the edge by {lag * 1e12:.1f} ps; offset {offset * 1e3:.2f} mV "
+        "at the sampler inputs")
     latest, middle, earliest = centres
     aperture = max(latest - earliest - ramp, 0.0) / LATCH_SHARE
-    return middle + lag, aperture, offset
+    return middle, aperture, pins
 
 
 # (d) model figures
@@ -805,9 +806,8 @@ def run_blocks(bench):
         say("interpolator: phase falls with code")
 
     step, swing, common, delays = front_end_step(bench, high, low)
-    say(f"front end: sampler input level {swing * 1e3:.1f} mV, linear final {step[-1] * 1e3:.1f} mV, "
-        f"50 % at {delays['front'] * 1e12:.1f} ps ({delays['pin'] * 1e12:.1f} ps at the latch bank pins), "
-        f"limiter common mode {common:.3f} V")
+    say(f"front end: limiter level {swing * 1e3:.1f} mV, linear final {step[-1] * 1e3:.1f} mV, "
+        f"50 % at {delays['front'] * 1e12:.1f} ps, output common mode {common:.3f} V")
 
     # the latch sees the interpolator's own clock levels
     ck_high, ck_low = ckd_level
@@ -923,13 +923,13 @@ def lane_figures(bench, vectors, sent, model_eye, delays, training=None):
     eye = measure.eye(t, sampler, UI, start, stop)
     figure("eye_width_ui", eye["width_ui"])
     figure("eye_height_mv", eye["height_mv"])
-    pin_start = t0 + found["shift"] * UI + delays["pin"]
-    pin_eye = measure.eye(t, diff(vectors, "xlane.dl_p", "xlane.dl_n"), UI, pin_start,
-                          pin_start + found["compared"] * UI)
+    pin_eye = measure.eye(t, diff(vectors, "xlane.dl_p", "xlane.dl_n"), UI, start, stop)
     figure("eye_width_pin_ui", pin_eye["width_ui"])
     figure("eye_height_pin_mv", pin_eye["height_mv"])
+
+    # the model's step is read at the pins, so it is compared with the pin eye
     figure("model_eye_width_ui", model_eye["width_ui"])
-    figure("eye_width_error_pct", width_error_pct(model_eye["width_ui"], eye["width_ui"]))
+    figure("eye_width_error_pct", width_error_pct(model_eye["width_ui"], pin_eye["width_ui"]))
     pad_start = t0 + found["shift"] * UI + delays["pad"]
     mean_pct = measure.pad_mean_pct(t, diff(vectors, "pad_p", "pad_n"), pad_start,
                                     pad_start + found["compared"] * UI, SWING_V)

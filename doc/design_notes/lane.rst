@@ -23,11 +23,9 @@ Run           What it measures
 pi_phase      CKD rising crossing for each of the 64 data codes, swept up from 0 to 63
               and back down, two clock periods a code, with the interpolator loaded by
               latch_bank and clkdiv; each code's phase is the mean of its two readings
-step          step response at the samplers' inputs (``sampler_p``, ``sampler_n`` inside
-              latch_bank, behind its data buffer) through channel, pads, ctle, limamp and
-              the buffer: one copy with a small step for the linear part, one with the
-              full swing for the limited level and one without a step, whose clock kickback
-              is taken from the small copy; each is loaded by a clocked latch_bank
+step          step response at the latch inputs through channel, pads, ctle and limamp,
+              one copy with a small step for the linear part and one with the full swing
+              for the limiter level, both loaded by a clocked latch_bank
 latch_offset  D0 decision level from a slow ramp up and down at the pins, and the data
               buffer's gain and offset, which refer it to the sampler inputs
 latch_coarse  D0 sampling instant against the CKD crossing, 20 mV edges
@@ -37,9 +35,9 @@ latch_fine    D0 sampling window at 25, 50 and 75 % of the edge, narrowed to 0.7
 Every latch sweep point takes three clock periods: the rising edge under test, a settled
 high bit and a settled low bit, so that the old bit of every tested edge has settled for at
 least 60 ps and the latch's last decision is always a 0. The edge may lie from 60 ps before
-to 80 ps after the CKD crossing. The sampling delay and the aperture are referred to the
-sampler inputs: the delay of the edge through the data buffer is added and its rise time
-there is taken off. A bracket whose decisions do not pass the threshold moves by its own
+to 80 ps after the CKD crossing. The sampling delay, aperture and offset are referred to the
+latch bank pins, where the model's step is read, and the edge's delay through the data buffer
+and the offset at the sampler inputs are printed beside them. A bracket whose decisions do not pass the threshold moves by its own
 width towards it, and the bench fails, naming the level, when the threshold lies outside
 that span, because the latch then does not decide there.
 
@@ -68,8 +66,8 @@ eye_width_ui            widest gap between the folded zero crossings at the samp
                         inputs inside latch_bank over the compared bits
 eye_height_mv           inner opening at the centre of that gap, differential
 eye_width_pin_ui        the same at the latch_bank input pins (eye_height_pin_mv)
-model_eye_width_ui      peak-distortion eye of the model at the sampler inputs
-eye_width_error_pct     model against transistors, as a share of the transistor width
+model_eye_width_ui      peak-distortion eye of the model at the latch_bank pins
+eye_width_error_pct     model against the pin eye, as a share of its width
 pad_mean_pct            mean differential pad voltage over the compared bits, as a share
                         of the 400 mV swing
 energy_pj_per_bit       all supply power over the compared bits at 16 Gb/s
@@ -187,10 +185,10 @@ Latch sweeps that never pass a threshold
    to only 55 to 190 mV) and the lost settled bits at ff_cold. The sweeps now use 20 mV
    edges read at 25 and 75 % (10 mV from the decision level at the pins), three periods a
    point, and a bracket that moves by its own width towards a missed threshold within a
-   fixed span. With the interpolator's clock levels of those runs the window was found at
-   ss_hot and ss_cold without a single decision out of order (latch runs alone): sampling
-   delay 20.3 and 18.4 ps, aperture 19.2 and 9.8 ps, offset 0.98 and 0.95 mV at the
-   sampler inputs.
+   fixed span. With the interpolator's clock levels the window was then found at ss_hot and
+   ss_cold without a single decision out of order (lane bench, commit e36cf4a, where the
+   figures were referred to the sampler inputs): sampling delay 20.3 and 18.4 ps, aperture
+   19.2 and 9.8 ps, offset 0.98 and 0.95 mV.
 
 Operating points at 85 °C
    The front-end step deck at ss_hot failed with the 1 Tohm shunt and converged without it,
@@ -205,10 +203,15 @@ Operating points at 85 °C
 Eye read ahead of the latch bank's data buffer
    The eye rows were read at the latch_bank pins, so a slow or offset data buffer could close
    the samplers' eye while the rows passed. The buffer's outputs are now labelled
-   ``sampler_p`` and ``sampler_n``, the lane deck reads the eye there and prints the pin eye
-   beside it, and the model's step, the latch offset, sampling delay and aperture are all
-   referred to the same node, so that the model eye and the agreement figure compare like
-   with like.
+   ``sampler_p`` and ``sampler_n``, and the lane deck reads the eye rows there and prints the
+   pin eye beside them. A model step read at the same node failed: the four masters kick
+   back about 7 mV peak to peak onto it, and a copy of the deck without a step cancels that
+   only until the data moves, so the linear step at ss_hot carried 7.4 mV of ripple on a
+   10.8 mV response (4.5 and 7.0 mV against 34 mV at ss_cold). The statistical eye of the
+   model then closed at 1e-12 at ss_hot and the loop runs at ss_cold locked 0.5 UI off
+   (lane bench, commit e36cf4a). The model's step, and with it the agreement figure, is
+   therefore still read at the pins; a step at the samplers needs the buffer's own small-
+   signal response applied to the pin step, which is not built yet.
 
 Open items
 ----------
@@ -219,12 +222,15 @@ swept curve puts 5.3 ps there, where the interpolator's own testbench (four peri
 no latch bank or divider as load) reads 3.9 ps; with that testbench's curve the model gave
 0.10 UI. Which of the two is the settled curve in the lane's load is not known yet.
 
-At ss_hot, ss_cold and ff_cold the blocks and lane benches stop in their latch sweeps (at
-ss_hot an empty crossing list, at ss_cold decisions out of order, at ff_cold decisions that
-do not follow the data), and in the mismatch samples at tt the front-end step deck's or the
-pi_phase deck's operating point fails or the fine sweep misses its window (the sign-off
-runs of commits edad82d and 80b9e9f). These keep the rows of the blocks and lane benches at
-those corners on the pending list.
+In the mismatch samples at tt the front-end step deck's or the pi_phase deck's operating
+point failed (the sign-off runs of commits edad82d and 80b9e9f). Two causes were found in
+latch_bank and are not mended yet. A single output buffer, fed its 50 µA from an ideal current
+source into the nMOS reference diode, hands NaN to the HBT self-heating limiter on the first
+Newton step even at tt, and converges in that step when the same current comes through a
+resistor; the bias block's iref is fed the same way in the lane deck. A lone latch in hold,
+which is bistable, does the same with either feed. With the kit's mismatch libraries at tt
+(seeds 1 and 2, in a deck written for the purpose, so not the draws of the sign-off samples)
+the three-copy step deck failed under gmin alone and under noopiter.
 
 The operating point of a deck that fails with the first option set costs up to several
 minutes of CPU before the second set converges, and the lane's cpu_s includes it. The whole

@@ -13,10 +13,11 @@ Sampler inputs
 --------------
 
 The data buffer's outputs, ``sampler_p`` and ``sampler_n``, feed the four masters. They carry
-labels in the drawn bank as well, because the lane bench reads its eye rows there and the
-model's step response is taken there. The pins sit one buffer ahead, and the lane bench prints
-their eye beside the samplers'. The latch runs of the blocks bench measured a buffer gain of
-1.8 at ss_hot and 2.3 at ss_cold for edges of 20 mV at the pins.
+labels in the drawn bank as well, because the lane bench reads its eye rows there. The pins
+sit one buffer ahead, and the lane bench prints their eye beside the samplers'. The latch runs
+of the lane bench (commit e36cf4a) measured a buffer gain of 1.8 at ss_hot and 2.3 at ss_cold
+for edges of 20 mV at the pins. The masters kick back about 7 mV peak to peak onto these
+nets, and the kickback changes with the data.
 
 Latch chains
 ------------
@@ -135,6 +136,6 @@ Design problems met
 - D0 remembers its last decision. A slow DC ramp up and then down at the pins flipped D0 at
   +3.1 and -1.6 mV at ss_hot and at +2.1 and -0.5 mV at ss_cold; one period of latency
   accounts for 1 mV of that gap, so the memory is about 3.6 and 1.5 mV at the pins (blocks
-  bench, schematic). Against the data's swing it is small, but it decided every 10 mV test
-  edge read 2 mV from the decision level, so the lane bench's latch runs now test 20 mV edges
-  at 25 and 75 % and always after a settled 0.
+  bench, schematic, commit a377431). Against the data's swing it is small, but it decided
+  every 10 mV test edge read 2 mV from the decision level, so the lane bench's latch runs now
+  test 20 mV edges at 25 and 75 % and always after a settled 0.
