@@ -216,6 +216,11 @@ Eye read ahead of the latch bank's data buffer
 Open items
 ----------
 
+At ss_cold the whole lane's operating point converged only in ngspice's transient start,
+after direct Newton, gmin stepping and source stepping had failed, and the lane transient
+then stopped at 5.89 ns with a time step too small in ``xlane.xfront.xctle.xqtail_p``
+(lane bench, ss_cold, commit e36cf4a). Its cause is not known yet.
+
 The model's wander at tt is 0.155 UI against the 0.125 UI row (blocks bench, tt, schematic).
 The loop crosses the step from code 63 back to code 0 every 78 words at 200 ppm, and the
 swept curve puts 5.3 ps there, where the interpolator's own testbench (four periods a code,
