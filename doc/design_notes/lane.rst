@@ -26,10 +26,20 @@ pi_phase      CKD rising crossing for each of the 64 data codes, swept up from 0
 step          step response at the latch inputs through channel, pads, ctle and limamp,
               one copy with a small step for the linear part and one with the full swing
               for the limiter level, both loaded by a clocked latch_bank
-latch_offset  D0 decision level, from a slow ramp up and down
-latch_coarse  D0 sampling instant against the CKD crossing, 10 mV edges
-latch_fine    D0 sampling window at 10, 50 and 90 % of the edge, narrowed to 0.7 ps
+latch_offset  D0 decision level from a slow ramp up and down at the pins, and the data
+              buffer's gain and offset, which refer it to the sampler inputs
+latch_coarse  D0 sampling instant against the CKD crossing, 20 mV edges
+latch_fine    D0 sampling window at 25, 50 and 75 % of the edge, narrowed to 0.7 ps
 ============  ===========================================================================
+
+Every latch sweep point takes three clock periods: the rising edge under test, a settled
+high bit and a settled low bit, so that the old bit of every tested edge has settled for at
+least 60 ps and the latch's last decision is always a 0. The edge may lie from 60 ps before
+to 80 ps after the CKD crossing. The sampling delay, aperture and offset are referred to the
+latch bank pins, where the model's step is read, and the edge's delay through the data buffer
+and the offset at the sampler inputs are printed beside them. A bracket whose decisions do not pass the threshold moves by its own
+width towards it, and the bench fails, naming the level, when the threshold lies outside
+that span, because the latch then does not decide there.
 
 The data code of the lane run is the code that the model's loop holds after lock at 0 ppm
 with no asymmetry, using the post-processed detector: rising data edges only, each enabled
@@ -52,11 +62,12 @@ Figure                  Meaning
 bits                    data bits compared with those sent
 bit_errors              data errors plus edge samples that differ from two equal data
                         bits on either side of them
-eye_width_ui            widest gap between the folded zero crossings at the latch inputs
-                        over the compared bits
+eye_width_ui            widest gap between the folded zero crossings at the sampler
+                        inputs inside latch_bank over the compared bits
 eye_height_mv           inner opening at the centre of that gap, differential
-model_eye_width_ui      peak-distortion eye of the model at the same node
-eye_width_error_pct     model against transistors, as a share of the transistor width
+eye_width_pin_ui        the same at the latch_bank input pins (eye_height_pin_mv)
+model_eye_width_ui      peak-distortion eye of the model at the latch_bank pins
+eye_width_error_pct     model against the pin eye, as a share of its width
 pad_mean_pct            mean differential pad voltage over the compared bits, as a share
                         of the 400 mV swing
 energy_pj_per_bit       all supply power over the compared bits at 16 Gb/s
@@ -159,8 +170,56 @@ Whole-lane operating point with the new interpolator
    levels of their lines (``kerla.pibench.gate_nodesets``). The lane's operating point then
    converges at tt, ss_hot and ss_cold with ``gmin=1e-10`` alone.
 
+Latch sweeps that never pass a threshold
+   At ss_hot, ss_cold and ff_cold (blocks bench, commit a377431) the fine sweeps at the 10
+   and 90 % levels never crossed their thresholds. At ss_hot the 10 % sweep took the new bit
+   even for an edge 84 ps after the CKD crossing, and at ss_cold it found the threshold only
+   near 55 ps, where the 50 % point lay at 16 ps and the 90 % point at 2.5 ps. The offset ramp
+   of the same runs flipped at +3.1 and -1.6 mV (ss_hot) and +2.1 and -0.5 mV (ss_cold), so
+   D0 carries a decision memory of about 3.6 and 1.5 mV at the pins beyond one period of
+   latency. At 10 and 90 % the old bit was only 2 mV from the decision level, so the memory
+   of the last decision, not the edge, decided the sample. Each miss widened the bracket
+   threefold about the same centre, and with two periods a point the edges of a 270 ps
+   bracket overlapped their neighbours. That gave the empty crossing list at ss_hot, the
+   decisions that read 1 1 1 1 1 1 0 1 1 at ss_cold (the 0 and the 1s after it were resolved
+   to only 55 to 190 mV) and the lost settled bits at ff_cold. The sweeps now use 20 mV
+   edges read at 25 and 75 % (10 mV from the decision level at the pins), three periods a
+   point, and a bracket that moves by its own width towards a missed threshold within a
+   fixed span. With the interpolator's clock levels the window was then found at ss_hot and
+   ss_cold without a single decision out of order (lane bench, commit e36cf4a, where the
+   figures were referred to the sampler inputs): sampling delay 20.3 and 18.4 ps, aperture
+   19.2 and 9.8 ps, offset 0.98 and 0.95 mV.
+
+Operating points at 85 °C
+   The front-end step deck at ss_hot failed with the 1 Tohm shunt and converged without it,
+   and with a third copy it failed under both sets. At 85 °C the kit's HBT model hands NaN to
+   its self-heating limiter on the first Newton step of every operating point, even for one
+   npn13G2 between two resistors; at 25 and -40 °C the same circuit converges in that step.
+   gmin stepping then starts from the NaN and fails behind the channel ladder. The step and
+   latch decks now begin with gmin stepping (``noopiter``), which gives the same solution,
+   and the three-copy step deck's operating point at ss_hot converged so in 14 s. The 1 Tohm
+   set stays behind it as a retry.
+
+Eye read ahead of the latch bank's data buffer
+   The eye rows were read at the latch_bank pins, so a slow or offset data buffer could close
+   the samplers' eye while the rows passed. The buffer's outputs are now labelled
+   ``sampler_p`` and ``sampler_n``, and the lane deck reads the eye rows there and prints the
+   pin eye beside them. A model step read at the same node failed: the four masters kick
+   back about 7 mV peak to peak onto it, and a copy of the deck without a step cancels that
+   only until the data moves, so the linear step at ss_hot carried 7.4 mV of ripple on a
+   10.8 mV response (4.5 and 7.0 mV against 34 mV at ss_cold). The statistical eye of the
+   model then closed at 1e-12 at ss_hot and the loop runs at ss_cold locked 0.5 UI off
+   (lane bench, commit e36cf4a). The model's step, and with it the agreement figure, is
+   therefore still read at the pins; a step at the samplers needs the buffer's own small-
+   signal response applied to the pin step, which is not built yet.
+
 Open items
 ----------
+
+At ss_cold the whole lane's operating point converged only in ngspice's transient start,
+after direct Newton, gmin stepping and source stepping had failed, and the lane transient
+then stopped at 5.89 ns with a time step too small in ``xlane.xfront.xctle.xqtail_p``
+(lane bench, ss_cold, commit e36cf4a). Its cause is not known yet.
 
 The model's wander at tt is 0.155 UI against the 0.125 UI row (blocks bench, tt, schematic).
 The loop crosses the step from code 63 back to code 0 every 78 words at 200 ppm, and the
@@ -168,20 +227,25 @@ swept curve puts 5.3 ps there, where the interpolator's own testbench (four peri
 no latch bank or divider as load) reads 3.9 ps; with that testbench's curve the model gave
 0.10 UI. Which of the two is the settled curve in the lane's load is not known yet.
 
-At ss_hot, ss_cold and ff_cold the blocks and lane benches stop in their latch sweeps (at
-ss_hot an empty crossing list, at ss_cold decisions out of order, at ff_cold decisions that
-do not follow the data), and in the mismatch samples at tt the front-end step deck's or the
-pi_phase deck's operating point fails or the fine sweep misses its window (the sign-off
-runs of commits edad82d and 80b9e9f). These keep the rows of the blocks and lane benches at
-those corners on the pending list.
+In the mismatch samples at tt the front-end step deck's or the pi_phase deck's operating
+point failed (the sign-off runs of commits edad82d and 80b9e9f). Two causes were found in
+latch_bank and are not mended yet. A single output buffer, fed its 50 µA from an ideal current
+source into the nMOS reference diode, hands NaN to the HBT self-heating limiter on the first
+Newton step even at tt, and converges in that step when the same current comes through a
+resistor; the bias block's iref is fed the same way in the lane deck. A lone latch in hold,
+which is bistable, does the same with either feed. With the kit's mismatch libraries at tt
+(seeds 1 and 2, in a deck written for the purpose, so not the draws of the sign-off samples)
+the three-copy step deck failed under gmin alone and under noopiter.
 
 The operating point of a deck that fails with the first option set costs up to several
 minutes of CPU before the second set converges, and the lane's cpu_s includes it. The whole
 lane failed with the 1 Tohm shunt and converged with gmin alone at tt and ss_hot, so its deck
 now tries gmin alone first.
 
-The latch aperture is measured with 10 mV edges and comes out at 33 to 44 ps. The model now
-treats it as the window over which the latch averages its input.
+The latch aperture was measured with 10 mV edges at 10 and 90 % and came out at 33 to 44 ps
+(tt). It is now read at 25 and 75 % with 20 mV edges and referred to the sampler inputs, and
+came out at 19.2 ps at ss_hot and 9.8 ps at ss_cold. The model treats it as the window over
+which the latch averages its input.
 
 The bench clocks are pulse sources, which hold one side of every clock pair on through the
 operating point. The interpolator testbench found that the self-heating left behind moves
