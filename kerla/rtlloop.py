@@ -1,0 +1,433 @@
+# RTL loop on the model
+
+import json
+import os
+import resource
+import subprocess
+import sys
+import tempfile
+from dataclasses import asdict
+from pathlib import Path
+
+import numpy as np
+
+from kerla import bitmap, loop, model, pi_decode
+
+LOAD_BITS = 64
+LOAD_US = 4e-3
+LOAD_S = 4e-9
+SAMPLE_BITS = 128
+CELLS = pi_decode.CELLS
+ALL_CELLS = (1 << CELLS) - 1
+RJ_RMS_UI = loop.RJ_RMS_UI
+
+# The samples of a load leave the latches about 1 ns before deser8 loads them, so the first
+# 16 UI of every load were taken while the previous cycle's code still held.
+LAG_BITS = 16
+
+REFCLK_HALF_FS = 3_200_000
+# The reference runs a fraction of a ppm off nominal so that its edges never fall on a fixed
+# phase of ck250, as an asynchronous crystal's would not.
+REFCLK_OFFSET_FS = 2
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL_DIR = ROOT / "rtl"
+TB_DIR = ROOT / "tb" / "logic"
+TOPLEVEL = "kerla_logic_bench"
+
+
+# Interpolator lines to code
+
+def _pack(steer):
+    return sum(int(bit) << cell for cell, bit in enumerate(steer))
+
+
+def _line_table():
+    table = {}
+    for code in range(pi_decode.CODES):
+        steer, sign_i, sign_q = pi_decode.decode(code)
+        empty_i, empty_q = pi_decode.empty_pairs(steer)
+        for given_i in (0, 1) if empty_i else (sign_i,):
+            for given_q in (0, 1) if empty_q else (sign_q,):
+                key = (_pack(steer), given_i, given_q)
+                if key in table:
+                    raise RuntimeError(f"codes {table[key]} and {code} share their lines")
+                table[key] = code
+    return table
+
+
+LINE_TABLE = _line_table()
+
+
+def code_of(lines):
+    """Interpolator code of (steering bits as an integer, sign_i, sign_q)."""
+    steer, sign_i, sign_q = lines
+    try:
+        return LINE_TABLE[(int(steer), int(sign_i), int(sign_q))]
+    except KeyError:
+        raise ValueError(f"steering {int(steer):016b} with signs {sign_i}{sign_q} is no interpolator code") from None
+
+
+def lines_of(code, signs=None):
+    steer, sign_i, sign_q = pi_decode.decode(int(code) % pi_decode.CODES, signs)
+    return _pack(steer), sign_i, sign_q
+
+
+def step_faults(before, after):
+    """What breaks the one-line rule between two line states; empty when the step is clean."""
+    steer_before, i_before, q_before = (int(value) for value in before)
+    steer_after, i_after, q_after = (int(value) for value in after)
+    changed = bin(steer_before ^ steer_after).count("1") + (i_before != i_after) + (q_before != q_after)
+    faults = []
+    if changed > 1:
+        faults.append(f"{changed} lines changed in one cycle")
+
+    # I carries a cell wherever a steering bit is 0, Q wherever one is 1
+    if i_before != i_after and not (steer_before == ALL_CELLS and steer_after == ALL_CELLS):
+        faults.append("sign_i changed while the I pair carries a cell")
+    if q_before != q_after and not (steer_before == 0 and steer_after == 0):
+        faults.append("sign_q changed while the Q pair carries a cell")
+    return faults
+
+
+class Monitor:
+    """Line rule of both interpolators, checked once a ck250 cycle."""
+
+    def __init__(self, keep=8):
+        self.previous = {}
+        self.faults = 0
+        self.messages = []
+        self.keep = keep
+
+    def check(self, cycle, states):
+        for name, state in states.items():
+            before = self.previous.get(name)
+            if before is not None and before != state:
+                for fault in step_faults(before, state):
+                    self.faults += 1
+                    if len(self.messages) < self.keep:
+                        self.messages.append(f"cycle {cycle}, {name}: {fault}")
+            self.previous[name] = state
+        return self.faults
+
+
+def unwrap(previous, code):
+    """Code in the turn nearest the previous unwrapped code."""
+    return previous + ((code - previous + pi_decode.CODES // 2) % pi_decode.CODES - pi_decode.CODES // 2)
+
+
+# Samples of one load in deser8's bit order
+
+def _load_map():
+    gather = np.empty(SAMPLE_BITS, dtype=np.int64)
+    for stream in range(bitmap.STREAMS):
+        latch, _ = divmod(stream, bitmap.DEMUX_OUTPUTS)
+        kind, _ = bitmap.LATCH_SLOT[f"q{latch}"]
+        times = bitmap.sample_time_ui(stream, np.arange(8))
+
+        # data of a load lie at 1 .. 64 UI, edges at 0.5 .. 63.5 UI
+        if kind == "data":
+            gather[8 * stream:8 * stream + 8] = np.rint(times - 1.0).astype(int)
+        else:
+            gather[8 * stream:8 * stream + 8] = LOAD_BITS + np.rint(times - 0.5).astype(int)
+    if sorted(gather) != list(range(2 * LOAD_BITS)):
+        raise RuntimeError("the stream map does not place every sample of a load once")
+    return gather
+
+
+LOAD_MAP = _load_map()
+
+
+def load_bits(data, edges):
+    """samples[8 s + k] of one load from its 64 data and 64 edge samples in time order."""
+    data = np.asarray(data)
+    edges = np.asarray(edges)
+    if data.shape != (LOAD_BITS,) or edges.shape != (LOAD_BITS,):
+        raise ValueError("a load holds 64 data and 64 edge samples")
+    if not (np.isin(data, (0, 1)).all() and np.isin(edges, (0, 1)).all()):
+        raise ValueError("samples must be 0 or 1")
+    return np.concatenate([data, edges]).astype(np.uint8)[LOAD_MAP]
+
+
+def load_word(data, edges):
+    bits = load_bits(data, edges)
+    return int.from_bytes(np.packbits(bits, bitorder="little").tobytes(), "little")
+
+
+def word_bits(value, width=SAMPLE_BITS):
+    raw = int(value).to_bytes(width // 8, "little")
+    return np.unpackbits(np.frombuffer(raw, dtype=np.uint8), bitorder="little")
+
+
+# Model lane, one load at a time
+
+class Source:
+    """The model lane's source, samplers and clocks seen from the logic, one load at a time.
+
+    Load k is the one deser8 presents at ck250 edge k + 1. Its data sample j is model bit
+    64 k + j + 1 and its edge sample j sits half a UI before it, so the samples follow
+    kerla.loop.Lane's frame and Lane.relative_phase gives their phase against the data.
+    """
+
+    def __init__(self, blocks, ppm, asym_ui, loads, seed, pattern="prbs31", stop_load=None, runs=()):
+        words = loads // 2 + 4
+        self.lane = loop.Lane(blocks, ppm, asym_ui, words, seed, pattern)
+        self.ui = blocks.ui
+        self.scale = self.lane.clock_scale
+        self.loads = loads
+        self.positions = np.arange(LOAD_BITS)
+        self.early = self.positions < LAG_BITS
+        self.runs = [LAG_BITS, LOAD_BITS - LAG_BITS] * 2
+        period = self.ui * self.scale
+        self.offsets = np.concatenate([(self.positions + 1) * period, self.positions * period])
+        self.jitter = np.empty((0, 2 * LOAD_BITS))
+        self.rng = np.random.default_rng(seed + 101)
+
+        # identical digits and a stopped source are written into the bit stream itself
+        bits = self.lane.bits.copy()
+        for start, length, level in runs:
+            first = self.lane.history + LOAD_BITS * int(start)
+            bits[first:first + int(length)] = level
+        if stop_load is not None:
+            first = self.lane.history + LOAD_BITS * int(stop_load)
+            bits[first:] = bits[first - 1]
+        if runs or stop_load is not None:
+            self.lane.waveform = model.Waveform(blocks.sampled(), bits, self.lane.asym_ui, self.lane.waveform.mean_v)
+        self.bits = bits
+
+    def phase(self, code):
+        return self.lane.phase(code)
+
+    def sample(self, load, data_codes, edge_codes):
+        """Data and edge decisions of one load, data first; each pair of codes is (previous cycle,
+        this cycle)."""
+        if not 0 <= load < self.loads:
+            raise ValueError(f"load {load} is outside the source's {self.loads} loads")
+        if not len(self.jitter):
+            self.jitter = self.rng.normal(0.0, RJ_RMS_UI * self.ui, size=(1024, 2 * LOAD_BITS))
+        jitter, self.jitter = self.jitter[0], self.jitter[1:]
+        lane = self.lane
+        period = self.ui * self.scale
+        start = (LOAD_BITS * load + lane.history) * period
+        phases = np.repeat([lane.phase(data_codes[0]), lane.phase(data_codes[1]), lane.phase(edge_codes[0]),
+                            lane.phase(edge_codes[1])], self.runs)
+
+        # the data sample of bit n + 1 and the edge between bits n and n + 1 share a clock period
+        times = start + self.offsets + phases + jitter
+        return (lane.waveform(times) > lane.threshold).astype(np.uint8)
+
+    def word(self, load, data_codes, edge_codes):
+        """samples as deser8 loads them, and the decisions in time order."""
+        decision = self.sample(load, data_codes, edge_codes)
+        packed = np.packbits(decision[LOAD_MAP], bitorder="little")
+        return int.from_bytes(packed.tobytes(), "little"), decision
+
+    def relative_phase(self, loads, codes):
+        """Data sampling phase against the data, in UI, of every bit of the given loads."""
+        loads = np.asarray(loads)[:, None]
+        codes = np.asarray(codes)
+        table = self.lane.table
+        turns, index = np.divmod(codes, model.CODES)
+        phase = table[index] + turns * self.lane.period
+        bit = LOAD_BITS * loads + self.lane.history + 1 + self.positions[None, :]
+        return ((bit * self.ui * (self.scale - 1.0) + phase[:, None]) / self.ui).ravel()
+
+
+class Clock:
+    """ck250 edge times: nominal 4 ns of CKD time, moved by each phase step of the data code."""
+
+    def __init__(self, source, start_fs=100_000):
+        self.source = source
+        self.period = LOAD_S * source.scale
+        self.start = start_fs * 1e-15
+        self.base_phase = None
+
+    def rise_fs(self, cycle, code):
+        """Time of ck250 edge cycle + 1 after a cycle spent on the given unwrapped data code."""
+        phase = self.source.phase(code)
+        if self.base_phase is None:
+            self.base_phase = phase
+        return int(round((self.start + (cycle + 1) * self.period + phase - self.base_phase) * 1e15))
+
+
+def blocks_to_json(blocks, path, note):
+    fields = {key: value for key, value in asdict(blocks).items() if not key.startswith("_")}
+    fields = {key: value.tolist() if isinstance(value, np.ndarray) else value for key, value in fields.items()}
+    Path(path).write_text(json.dumps(dict(note=note, blocks=fields), indent=1) + "\n")
+
+
+def blocks_from_json(path):
+    text = json.loads(Path(path).read_text())
+    fields = text["blocks"]
+    return model.Blocks(**{key: np.asarray(value) if isinstance(value, list) else value
+                           for key, value in fields.items()})
+
+
+# Icarus runs through cocotb
+
+def sources(rtl_dir=RTL_DIR):
+    found = sorted(Path(rtl_dir).glob("*.sv"))
+    if not any(path.name == "kerla_logic.sv" for path in found):
+        raise RuntimeError(f"no rtl/kerla_logic.sv under {rtl_dir}")
+    return found + [TB_DIR / "kerla_logic_bench.sv"]
+
+
+def _runner():
+    from cocotb_tools.runner import get_runner
+    return get_runner("icarus")
+
+
+def build(folder, rtl_dir=RTL_DIR):
+    """Compile the logic and its bench top with Icarus; returns the build folder."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    log = folder / "build.log"
+    try:
+        _runner().build(sources=sources(rtl_dir), hdl_toplevel=TOPLEVEL, build_dir=folder, timescale=("1ps", "1fs"),
+                        always=True, log_file=log)
+    except (subprocess.CalledProcessError, SystemExit) as error:
+        raise RuntimeError(f"Icarus could not compile the logic (see {log})") from error
+    if not (folder / "sim.vvp").is_file():
+        raise RuntimeError(f"Icarus left no sim.vvp in {folder}")
+    return folder
+
+
+def refclk_plusargs(seed):
+    rng = np.random.default_rng(seed + 7919)
+    phase = int(rng.integers(0, 2 * REFCLK_HALF_FS))
+    return [f"+refclk_half_fs={REFCLK_HALF_FS + REFCLK_OFFSET_FS}", f"+refclk_phase_fs={phase}"]
+
+
+def _case_child(folder):
+    """Inside a child process: one case through cocotb, results in folder/result.json."""
+    folder = Path(folder).resolve()
+    case = json.loads((folder / "case.json").read_text())
+    for path in (str(TB_DIR), str(ROOT)):
+        if path not in sys.path:
+            sys.path.insert(0, path)
+    _runner().test(test_module="cases", hdl_toplevel=TOPLEVEL, hdl_toplevel_lang="verilog", build_dir=case["build"],
+                   test_dir=folder,
+                   plusargs=refclk_plusargs(case["seed"]), extra_env={"KERLA_CASE": str(folder / "case.json")},
+                   log_file=folder / "sim.log")
+    if not (folder / "result.json").is_file():
+        raise RuntimeError(f"case {case['name']} left no result (see {folder / 'sim.log'})")
+
+
+def simulate(cases, folder, build_dir, jobs=2, say=print):
+    """Run each case (a dict with name, kind and its settings) in its own Icarus run, jobs at a time.
+
+    Returns one result a case, in order: the case's own figures, with 'error' set where the run
+    failed and 'cpu_s' the CPU time of its Python and Icarus.
+    """
+    folder = Path(folder).resolve()
+    environment = {key: value for key, value in os.environ.items() if key != "PYTEST_CURRENT_TEST"}
+    environment["PYTHONPATH"] = os.pathsep.join([str(ROOT), environment.get("PYTHONPATH", "")]).rstrip(os.pathsep)
+    pending = list(enumerate(cases))
+    running = {}
+    results = [None] * len(cases)
+    while pending or running:
+        while pending and len(running) < jobs:
+            index, case = pending.pop(0)
+            where = folder / case["name"]
+            where.mkdir(parents=True, exist_ok=True)
+            (where / "result.json").unlink(missing_ok=True)
+            (where / "case.json").write_text(json.dumps(dict(case, build=str(build_dir)), indent=1))
+            with open(where / "child.log", "w") as log:
+                child = subprocess.Popen([sys.executable, "-m", "kerla.rtlloop", "case", str(where)], cwd=ROOT,
+                                         stdout=log, stderr=subprocess.STDOUT, env=environment)
+            running[child.pid] = (index, case, where)
+            say(f"logic: case {case['name']} started")
+        pid, status, usage = os.wait4(-1, 0)
+        if pid not in running:
+            continue
+        index, case, where = running.pop(pid)
+        cpu = usage.ru_utime + usage.ru_stime
+        code = os.waitstatus_to_exitcode(status)
+        result_file = where / "result.json"
+        if code == 0 and result_file.is_file():
+            result = json.loads(result_file.read_text())
+        else:
+            tail = (where / "child.log").read_text(errors="replace").strip().splitlines()[-3:]
+            result = dict(error=f"exit code {code}: " + " | ".join(tail))
+        result.update(name=case["name"], cpu_s=cpu)
+        results[index] = result
+        say(f"logic: case {case['name']} ended in {cpu:.1f} CPU s" + (f", {result['error']}" if "error" in result else ""))
+    return results
+
+
+# The RTL loop in place of the Python loop
+
+LOOP_SEED = 7
+CHECK_CYCLES = 2 * 65536 + 2048
+LOCK_CYCLES = 2 * 4096 + 512
+ARRIVAL_CYCLES = 256
+RESTART_LOCK_CYCLES = 2048
+RESTART_CYCLES = ARRIVAL_CYCLES + RESTART_LOCK_CYCLES + 64
+SETTLE_CYCLES = 512
+
+
+def loop_case(name, blocks_file, ppm, asym_ui, detector="post", bits=1_000_000, seed=LOOP_SEED, pattern="prbs31",
+              start_codes=tuple(range(64)), relative_codes=()):
+    restarts = len(start_codes) + len(relative_codes)
+    cycles = (CHECK_CYCLES + LOCK_CYCLES + 2 * SETTLE_CYCLES + restarts * RESTART_CYCLES + 256
+              + -(-int(bits) // LOAD_BITS))
+    return dict(name=name, kind="loop", blocks=str(blocks_file), ppm=float(ppm), asym_ui=float(asym_ui),
+                detector=detector, bits=int(bits), seed=int(seed), pattern=pattern, cycles=cycles,
+                start_codes=[int(code) for code in start_codes], relative_codes=[int(code) for code in relative_codes])
+
+
+def figures_of(result):
+    """A loop case's result in the form of kerla.loop.run, with lock_time_us of kerla.loop.lock_time_us."""
+    if "error" in result:
+        raise RuntimeError(f"RTL loop {result['name']}: {result['error']}")
+    if result.get("fault"):
+        raise RuntimeError(f"RTL loop {result['name']}: {result['fault']}")
+    if result["line_faults"] or result["bad_codes"]:
+        raise RuntimeError(f"RTL loop {result['name']}: interpolator lines broke the one-line rule: "
+                           + "; ".join(result["monitor"]))
+    times = result.get("lock_cycles", [])
+    lock = float("inf") if any(taken is None for taken in times) else max(times, default=0) * LOAD_US
+    figures = dict(result, lock_time_us=lock, codes=np.asarray(result["trace_codes"]) % model.CODES,
+                   time_us=np.asarray(result["trace_cycles"]) * LOAD_US)
+    if "wander_bits" in result:
+        figures["lock_words"] = result["lock_cycles_after_check"] / 2
+    return figures
+
+
+def loop_runs(blocks, runs, folder, bits=1_000_000, seed=LOOP_SEED, start_codes=tuple(range(64)), jobs=2,
+              say=print):
+    """The RTL loop for each (ppm, asym_ui, detector) in runs: one frequency check with the default
+    window, lock from every forced start code, then bits of tracking. Returns the raw results and
+    the CPU seconds of all runs."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    blocks_file = folder / "blocks.json"
+    blocks_to_json(blocks, blocks_file, f"model blocks at {blocks.corner}, written by kerla.rtlloop for its runs")
+    build_dir = build(folder / "build")
+    cases = [loop_case(f"{detector}_{ppm:+.0f}ppm_{asym_ui:+.2f}ui", blocks_file, ppm, asym_ui, detector, bits, seed,
+                       start_codes=start_codes) for ppm, asym_ui, detector in runs]
+    results = simulate(cases, folder, build_dir, jobs, say)
+    return results, float(sum(result["cpu_s"] for result in results))
+
+
+def lock_lines(blocks, folder, seed=LOOP_SEED, say=print):
+    """Interpolator lines that the RTL holds when it first locks at 0 ppm, with the training trace."""
+    results, cpu = loop_runs(blocks, [(0.0, 0.0, "post")], folder, bits=0, seed=seed, start_codes=(), jobs=1, say=say)
+    figures = figures_of(results[0])
+    lines = figures["lock_lines"]
+    figures["data_code"] = code_of(lines[:3])
+    figures["edge_code"] = code_of(lines[3:])
+    return figures, cpu
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) == 2 and argv[0] == "case":
+        _case_child(argv[1])
+        return 0
+    print("usage: python3 -m kerla.rtlloop case FOLDER", file=sys.stderr)
+    return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

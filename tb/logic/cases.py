@@ -1,0 +1,262 @@
+# Logic bench cases
+
+import json
+import os
+import time
+from pathlib import Path
+
+import cocotb
+import numpy as np
+
+from harness import Harness
+from kerla import model, rtlloop
+
+# registers of the logic
+CONTROL = 0x00
+MASK = 0x0C
+EDGE_TRIM = 0x10
+FREQUENCY_WINDOW = 0x20
+FREQUENCY_TARGET = 0x24
+START_CODE = 0x2C
+STATUS = 0x34
+ERROR_COUNT = 0x38
+CODE = 0x3C
+FREQUENCY_COUNT = 0x40
+INTEGRAL_READ = 0x44
+
+RUN = 1 << 0
+FALLING = 1 << 1
+SKIP_CHECK = 1 << 2
+PRBS31 = 1 << 3
+PRBS_ENABLE = 1 << 4
+START_ENABLE = 1 << 8
+
+STATES = {0: "signal detect", 1: "frequency check", 2: "phase lock", 3: "locked"}
+FLAGS = {0: "signal_timeout", 1: "frequency_timeout", 2: "frequency_failed", 3: "lock_timeout",
+         4: "signal_lost", 5: "at_limit", 6: "slip", 7: "frequency_passed"}
+
+CHECK_CYCLES = rtlloop.CHECK_CYCLES
+LOCK_CYCLES = rtlloop.LOCK_CYCLES
+SETTLE_CYCLES = rtlloop.SETTLE_CYCLES
+POLL_CYCLES = 256
+
+
+def flags_of(status):
+    sticky = (status >> 8) & 0xFF
+    return {name: bool(sticky >> bit & 1) for bit, name in FLAGS.items()}
+
+
+class Case:
+    def __init__(self, dut, config):
+        self.dut = dut
+        self.config = config
+        self.blocks = rtlloop.blocks_from_json(config["blocks"])
+        self.detector = config.get("detector", "post")
+        self.pattern = config.get("pattern", "prbs31")
+        self.cycles = int(config["cycles"])
+        runs = [tuple(run) for run in config.get("runs", [])]
+        self.source = rtlloop.Source(self.blocks, config.get("ppm", 0.0), config.get("asym_ui", 0.0), self.cycles + 8,
+                                     int(config["seed"]), self.pattern, config.get("stop_load"), runs)
+        self.bench = Harness(dut, self.source, self.cycles)
+        self.events = []
+
+    def note(self, text):
+        self.events.append(f"cycle {self.bench.cycle}: {text}")
+        self.dut._log.info(text)
+
+    def control(self, run=True, skip_check=False):
+        value = (RUN if run else 0) | (SKIP_CHECK if skip_check else 0) | PRBS_ENABLE
+        value |= PRBS31 if self.pattern == "prbs31" else 0
+        value |= FALLING if self.detector == "plain" else 0
+        return value
+
+    async def start(self):
+        await self.bench.start()
+        await self.bench.run(4)
+        if self.detector == "plain":
+            await self.bench.write(MASK, 0xFFFF)
+        elif self.detector != "post":
+            raise ValueError("detector must be post or plain")
+        window = self.config.get("frequency_window")
+        if window:
+            await self.bench.write(FREQUENCY_WINDOW, int(window))
+            await self.bench.write(FREQUENCY_TARGET, int(self.config["frequency_tolerance"]) << 24 | int(window * 5 // 4))
+        await self.bench.write(CONTROL, self.control())
+
+    async def status(self):
+        value = await self.bench.read(STATUS)
+        return dict(state=STATES[value & 3], locked=bool(value >> 2 & 1), **flags_of(value))
+
+    async def wait(self, done, limit, poll=POLL_CYCLES):
+        """Poll the status until done(status) holds; the last status and whether it held."""
+        start = self.bench.cycle
+        while True:
+            status = await self.status()
+            if done(status):
+                return status, True
+            if self.bench.cycle - start >= limit:
+                return status, False
+            await self.bench.run(poll)
+
+    async def check_frequency(self):
+        """Run to the first verdict of the frequency check; its figures."""
+        status, ended = await self.wait(lambda s: s["frequency_passed"] or s["frequency_failed"]
+                                        or s["signal_timeout"] or s["frequency_timeout"], CHECK_CYCLES)
+        count = await self.bench.read(FREQUENCY_COUNT)
+        integral = await self.bench.read(INTEGRAL_READ)
+        integral = integral - (1 << 32) if integral >> 31 else integral
+        self.note(f"frequency check: count {count}, passed {status['frequency_passed']}, "
+                  f"failed {status['frequency_failed']}, state {status['state']}")
+        return dict(frequency_count=count, frequency_passed=status["frequency_passed"],
+                    frequency_failed=status["frequency_failed"], check_ended=ended,
+                    integral_codes=integral / 65536.0, check_flags=status)
+
+    async def lock(self, limit=LOCK_CYCLES):
+        return await self.bench.until(lambda: self.bench.locked, limit)
+
+    async def restart(self, code):
+        """Walk to a forced start code and time lock from its arrival, in ck250 cycles."""
+        bench = self.bench
+        await bench.write(START_CODE, START_ENABLE | int(code))
+        await bench.write(CONTROL, self.control(run=False, skip_check=True))
+        await bench.write(CONTROL, self.control(run=True, skip_check=True))
+        # the lines follow the loop's code one cycle later
+        arrived = await bench.until(lambda: bench.state == 2 and not bench.walking
+                                    and bench.data[1] % model.CODES == code, rtlloop.ARRIVAL_CYCLES)
+        if arrived is None:
+            self.note(f"no arrival at start code {code}: state {bench.state}, code {bench.data[1] % model.CODES}")
+            return None
+        return await self.lock(rtlloop.RESTART_LOCK_CYCLES)
+
+    async def track(self, cycles):
+        first = self.bench.cycle
+        lost = 0
+        was = self.bench.locked
+        for _ in range(int(cycles)):
+            await self.bench.step()
+            lost += was and not self.bench.locked
+            was = self.bench.locked
+        return first, lost
+
+    def phases(self, first, count):
+        codes = self.bench.codes[first - 1:first + count]
+        previous = np.repeat(codes[:-1], rtlloop.LOAD_BITS).reshape(count, rtlloop.LOAD_BITS)
+        present = np.repeat(codes[1:], rtlloop.LOAD_BITS).reshape(count, rtlloop.LOAD_BITS)
+        per_bit = np.where(self.source.early[None, :], previous, present)
+        return self.relative(np.arange(first, first + count), per_bit)
+
+    def relative(self, loads, codes):
+        lane = self.source.lane
+        turns, index = np.divmod(codes, model.CODES)
+        phase = lane.table[index] + turns * lane.period
+        bit = rtlloop.LOAD_BITS * np.asarray(loads)[:, None] + lane.history + 1 + self.source.positions[None, :]
+        return ((bit * self.source.ui * (self.source.scale - 1.0) + phase) / self.source.ui).ravel()
+
+    def figures(self):
+        bench = self.bench
+        return dict(cycles=bench.cycle, line_faults=bench.monitor.faults, bad_codes=bench.bad_codes,
+                    unknown_cycles=bench.unknown_cycles, monitor=bench.monitor.messages, events=self.events,
+                    ever_locked=bool(bench.lock_trace[:bench.cycle].any()))
+
+
+# case kinds
+
+async def loop_case(case):
+    """Frequency check, lock, lock from forced start codes, then a tracking run."""
+    config = case.config
+    await case.start()
+    result = await case.check_frequency()
+    locked = await case.lock() if result["frequency_passed"] else None
+    result["lock_cycles_after_check"] = locked
+    if locked is None:
+        result["fault"] = "no lock after the frequency check"
+        return result
+    bench = case.bench
+    result["lock_lines"] = [int(value) for value in bench.lines] if bench.lines else None
+    result["lock_code"] = int(bench.data[1] % model.CODES)
+    result["lock_edge_code"] = int(bench.edge[1] % model.CODES)
+
+    # settle, then take the locked code as the most common code of a short run
+    await bench.run(SETTLE_CYCLES)
+    recent = bench.codes[bench.cycle - SETTLE_CYCLES:bench.cycle] % model.CODES
+    centre = int(np.bincount(recent, minlength=model.CODES).argmax())
+    result["locked_code"] = centre
+
+    # lock from every forced start code
+    starts = [int(code) for code in config.get("start_codes", [])]
+    starts += [(centre + int(offset)) % model.CODES for offset in config.get("relative_codes", [])]
+    times = []
+    for code in starts:
+        times.append(await case.restart(code))
+    result["start_codes"] = starts
+    result["lock_cycles"] = times
+
+    # track for the measured bits
+    loads = int(np.ceil(config.get("bits", 0) / rtlloop.LOAD_BITS))
+    if loads:
+        await bench.run(SETTLE_CYCLES)
+        clear = await bench.read(ERROR_COUNT)
+        await bench.write(ERROR_COUNT, 0)
+        first, lost = await case.track(loads)
+        errors = await bench.read(ERROR_COUNT)
+        phases = case.phases(first, loads)[:int(config["bits"])]
+        centre_ui = model.statistical_eye(case.blocks, config.get("asym_ui", 0.0))["center_ui"]
+        mean = float(np.mean(phases))
+        offset = (mean - centre_ui + 0.5) % 1.0 - 0.5
+        result.update(phase_offset_ui=float(abs(offset)), phase_mean_ui=mean % 1.0, center_ui=centre_ui,
+                      wander_pp_ui=float(np.ptp(phases)), wander_bits=int(phases.size), lock_losses=int(lost),
+                      prbs_errors=int(errors), errors_before_clear=int(clear),
+                      data_code=int(bench.data[1] % model.CODES), still_locked=bool(bench.locked))
+    step = max(1, bench.cycle // 4000)
+    result["trace_cycles"] = list(range(0, bench.cycle, step))
+    result["trace_codes"] = [int(code) for code in bench.codes[:bench.cycle:step]]
+    return result
+
+
+async def check_case(case):
+    """Frequency check to its first verdict, and whether the loop then locks."""
+    await case.start()
+    result = await case.check_frequency()
+    if result["frequency_passed"]:
+        result["lock_cycles_after_check"] = await case.lock()
+    return result
+
+
+async def forced_case(case):
+    """Skip the check and enter phase lock directly; the lock detector must time out."""
+    bench = case.bench
+    await bench.start()
+    await bench.run(4)
+    await bench.write(CONTROL, case.control(skip_check=True))
+    status, ended = await case.wait(lambda s: s["lock_timeout"], int(case.config["limit_cycles"]))
+    return dict(lock_timeout=status["lock_timeout"], ended=ended, state=status["state"])
+
+
+async def quiet_case(case):
+    """Run until the signal-detect time-out is flagged or the cycle limit; never locked is judged by the bench."""
+    await case.start()
+    limit = int(case.config["limit_cycles"])
+    status, ended = await case.wait(lambda s: s["signal_timeout"], limit)
+    result = dict(signal_timeout=status["signal_timeout"], signal_lost=status["signal_lost"], ended=ended,
+                  state=status["state"], frequency_passed=status["frequency_passed"])
+    stop = case.config.get("stop_load")
+    if stop is not None:
+        result["locked_after_stop"] = bool(case.bench.lock_trace[stop + 64:case.bench.cycle].any())
+        result["locked_before_stop"] = bool(case.bench.lock_trace[:stop].any())
+    return result
+
+
+KINDS = {"loop": loop_case, "check": check_case, "forced": forced_case, "quiet": quiet_case}
+
+
+@cocotb.test()
+async def case(dut):
+    path = Path(os.environ["KERLA_CASE"])
+    config = json.loads(path.read_text())
+    started = time.process_time()
+    case = Case(dut, config)
+    result = await KINDS[config["kind"]](case)
+    result.update(case.figures())
+    result["sim_cpu_s"] = time.process_time() - started
+    result["python_cpu_s"] = case.bench.python_s
+    (path.parent / "result.json").write_text(json.dumps(result, indent=1))

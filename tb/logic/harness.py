@@ -1,0 +1,189 @@
+# Logic bench driver
+
+import time
+from collections import deque
+
+import numpy as np
+from cocotb.triggers import Timer
+
+from kerla import rtlloop
+
+HALF_FS = 2_000_000
+
+
+class Request:
+    def __init__(self, address, write, value):
+        self.address = address
+        self.write = write
+        self.value = value
+        self.read = None
+        self.error = None
+        self.done = False
+
+
+class Harness:
+    """ck250, ck125, samples and APB of one case, one ck250 cycle per step.
+
+    Every step reads the interpolator lines that the logic set on this cycle's rising edge,
+    checks them, samples the model lane at the codes they carry and drives the next load. The
+    next rising edge lands after 4 ns of CKD time plus the phase step of the data code.
+    """
+
+    def __init__(self, dut, source, cycles):
+        self.dut = dut
+        self.source = source
+        self.clock = rtlloop.Clock(source)
+        self.monitor = rtlloop.Monitor()
+        self.cycle = 0
+        self.now = 0
+        self.data = (0, 0)
+        self.edge = (16, 16)
+        self.lines = None
+        self.unknown_cycles = 0
+        self.bad_codes = 0
+        self.locked = 0
+        self.walking = 0
+        self.state = 0
+        self.python_s = 0.0
+        self.queue = deque()
+        self.apb_state = "idle"
+        self.request = None
+        self.codes = np.zeros(cycles, dtype=np.int64)
+        self.edge_codes = np.zeros(cycles, dtype=np.int64)
+        self.lock_trace = np.zeros(cycles, dtype=np.int8)
+        self.sampling = True
+
+    # clocks and samples
+
+    async def start(self, reset_cycles=8):
+        dut = self.dut
+        dut.rst_n.value = 0
+        dut.ck250.value = 0
+        dut.ck125.value = 0
+        dut.psel.value = 0
+        dut.penable.value = 0
+        dut.pwrite.value = 0
+        dut.paddr.value = 0
+        dut.pwdata.value = 0
+        dut.samples.value = 0
+        start = int(round(self.clock.start * 1e15))
+        await Timer(start, "fs")
+        self.now = start
+        await self.run(reset_cycles)
+        dut.rst_n.value = 1
+
+    async def step(self):
+        dut = self.dut
+        k = self.cycle
+        if k >= self.codes.size:
+            raise RuntimeError(f"case ran past its {self.codes.size} cycles")
+        dut.ck250.value = 1
+        dut.ck125.value = 1 - (k & 1)
+        await Timer(HALF_FS, "fs")
+        self.now += HALF_FS
+        dut.ck250.value = 0
+
+        # read the lines the logic set on this rising edge
+        begun = time.process_time()
+        value = dut.lines.value
+        if value.is_resolvable:
+            self.follow(k, value.to_unsigned())
+        else:
+            self.unknown_cycles += 1
+        self.codes[k] = self.data[1]
+        self.edge_codes[k] = self.edge[1]
+        self.lock_trace[k] = self.locked
+
+        if self.sampling:
+            dut.samples.value, _ = self.source.word(k, self.data, self.edge)
+        self.apb(k)
+        self.python_s += time.process_time() - begun
+
+        rise = self.clock.rise_fs(k, self.data[1])
+        await Timer(rise - self.now, "fs")
+        self.now = rise
+        self.cycle += 1
+
+    def follow(self, cycle, value):
+        data_lines = (value & 0xFFFF, (value >> 16) & 1, (value >> 17) & 1)
+        edge_lines = ((value >> 18) & 0xFFFF, (value >> 34) & 1, (value >> 35) & 1)
+        self.locked = (value >> 36) & 1
+        self.walking = (value >> 37) & 1
+        self.state = (value >> 38) & 3
+        self.lines = data_lines + edge_lines
+        self.monitor.check(cycle, {"data": data_lines, "edge": edge_lines})
+        try:
+            data_code = rtlloop.code_of(data_lines)
+            edge_code = rtlloop.code_of(edge_lines)
+        except ValueError as error:
+            self.bad_codes += 1
+            if len(self.monitor.messages) < self.monitor.keep:
+                self.monitor.messages.append(f"cycle {cycle}: {error}")
+            return
+        data = rtlloop.unwrap(self.data[1], data_code)
+        edge = rtlloop.unwrap(data + 16, edge_code)
+        self.data = (self.data[1], data)
+        self.edge = (self.edge[1], edge)
+
+    async def run(self, cycles):
+        for _ in range(int(cycles)):
+            await self.step()
+
+    async def until(self, condition, limit):
+        """Steps until condition() holds; the cycles taken, or None at the limit."""
+        for count in range(int(limit)):
+            if condition():
+                return count
+            await self.step()
+        return count + 1 if condition() else None
+
+    # APB on ck125, which rises on even cycles; signals move at odd falling edges of ck250
+
+    def apb(self, cycle):
+        dut = self.dut
+        if cycle & 1:
+            if self.apb_state == "setup":
+                dut.penable.value = 1
+                self.apb_state = "access"
+            elif self.apb_state in ("idle", "done"):
+                if self.queue:
+                    self.request = self.queue.popleft()
+                    dut.psel.value = 1
+                    dut.penable.value = 0
+                    dut.pwrite.value = int(self.request.write)
+                    dut.paddr.value = self.request.address
+                    dut.pwdata.value = self.request.value if self.request.write else 0
+                    self.apb_state = "setup"
+                else:
+                    dut.psel.value = 0
+                    dut.penable.value = 0
+                    dut.pwrite.value = 0
+                    self.apb_state = "idle"
+        elif self.apb_state == "access":
+            request = self.request
+            value = dut.prdata.value
+            request.read = value.to_unsigned() if value.is_resolvable else None
+            error = dut.pslverr.value
+            request.error = int(error) if error.is_resolvable else None
+            request.done = True
+            self.apb_state = "done"
+
+    async def transfer(self, address, write, value=0):
+        request = Request(address, write, value)
+        self.queue.append(request)
+        while not request.done:
+            await self.step()
+        return request
+
+    async def write(self, address, value):
+        request = await self.transfer(address, True, value)
+        if request.error:
+            raise RuntimeError(f"APB write to 0x{address:02x} answered with pslverr")
+
+    async def read(self, address):
+        request = await self.transfer(address, False)
+        if request.error:
+            raise RuntimeError(f"APB read of 0x{address:02x} answered with pslverr")
+        if request.read is None:
+            raise RuntimeError(f"APB read of 0x{address:02x} returned unknown bits")
+        return request.read

@@ -1,0 +1,49 @@
+// Logic bench top
+`timescale 1ps / 1fs
+
+module kerla_logic_bench;
+  logic ck250 = 1'b0;
+  logic ck125 = 1'b0;
+  logic rst_n = 1'b0;
+  logic refclk = 1'b0;
+  logic [127:0] samples = '0;
+  logic psel = 1'b0;
+  logic penable = 1'b0;
+  logic pwrite = 1'b0;
+  logic [7:0] paddr = '0;
+  logic [31:0] pwdata = '0;
+
+  wire [127:0] data_word;
+  wire [127:0] edge_word;
+  wire [15:0] steer_d;
+  wire [15:0] steer_e;
+  wire sign_d_i, sign_d_q, sign_e_i, sign_e_q;
+  wire locked;
+  wire [31:0] prdata;
+  wire pready, pslverr;
+
+  kerla_logic dut (
+    .ck250(ck250), .ck125(ck125), .rst_n(rst_n), .refclk(refclk), .samples(samples),
+    .data_word(data_word), .edge_word(edge_word),
+    .steer_d(steer_d), .sign_d_i(sign_d_i), .sign_d_q(sign_d_q),
+    .steer_e(steer_e), .sign_e_i(sign_e_i), .sign_e_q(sign_e_q),
+    .locked(locked),
+    .psel(psel), .penable(penable), .pwrite(pwrite), .paddr(paddr), .pwdata(pwdata),
+    .prdata(prdata), .pready(pready), .pslverr(pslverr)
+  );
+
+  // read every line the bench follows in one access a cycle
+  // The sequencer's state and walk flag time lock from the arrival at a forced start code.
+  wire [39:0] lines = {dut.control.state, dut.control.walking, locked, sign_e_q, sign_e_i, steer_e,
+                       sign_d_q, sign_d_i, steer_d};
+
+  // run the reference on its own period and start phase, both in fs
+  integer refclk_half_fs;
+  integer refclk_phase_fs;
+  initial begin
+    if (!$value$plusargs("refclk_half_fs=%d", refclk_half_fs)) refclk_half_fs = 3200002;
+    if (!$value$plusargs("refclk_phase_fs=%d", refclk_phase_fs)) refclk_phase_fs = 0;
+    #(refclk_phase_fs / 1000.0);
+    forever #(refclk_half_fs / 1000.0) refclk = ~refclk;
+  end
+endmodule

@@ -1,0 +1,193 @@
+# RTL loop coupling
+
+import numpy as np
+import pytest
+
+from kerla import bitmap, model, pi_decode, rtlloop
+
+
+def lines(code, signs=None):
+    return rtlloop.lines_of(code, signs)
+
+
+# code recovery from the lines
+
+def test_every_code_reads_back_from_its_lines():
+    codes = [rtlloop.code_of(lines(code)) for code in range(64)]
+    print("codes read back:", codes[:4], "...", codes[-4:])
+    assert codes == list(range(64))
+
+
+def test_every_state_of_a_walk_reads_as_one_of_its_two_codes():
+    for start in range(64):
+        for direction in (1, -1):
+            end = (start + direction) % 64
+            for steer, sign_i, sign_q in pi_decode.events(start, end)[1:]:
+                code = rtlloop.code_of((rtlloop._pack(steer), sign_i, sign_q))
+                assert code in (start, end)
+
+
+def test_known_lines():
+    # code 20: quadrant 1, cells 4 to 15 on Q, I negative
+    assert rtlloop.code_of((0xFFF0, 1, 0)) == 20
+    # code 33: quadrant 2, cell 0 on Q, both negative
+    assert rtlloop.code_of((0x0001, 1, 1)) == 33
+    # all on Q with Q positive is 16 whatever the empty I pair's sign; Q negative is 48
+    assert rtlloop.code_of((0xFFFF, 0, 0)) == 16
+    assert rtlloop.code_of((0xFFFF, 1, 0)) == 16
+    assert rtlloop.code_of((0xFFFF, 0, 1)) == 48
+
+
+@pytest.mark.parametrize("garbled", [(0x0005, 0, 0), (0x00F0, 0, 0), (0x0001, 1, 0), (0xFFF0, 0, 0), (0x10000, 0, 0)])
+def test_garbled_lines_fail(garbled):
+    with pytest.raises(ValueError):
+        rtlloop.code_of(garbled)
+
+
+def test_unwrap_follows_the_nearest_turn():
+    assert rtlloop.unwrap(63, 0) == 64
+    assert rtlloop.unwrap(64, 63) == 63
+    assert rtlloop.unwrap(-1, 62) == -2
+    assert rtlloop.unwrap(100, 36) == 100
+
+
+# line monitor
+
+def test_monitor_passes_every_walk_of_pi_decode():
+    monitor = rtlloop.Monitor()
+    cycle = 0
+    for start in range(64):
+        for steer, sign_i, sign_q in pi_decode.events(start, (start + 1) % 64):
+            monitor.check(cycle, {"data": (rtlloop._pack(steer), sign_i, sign_q)})
+            cycle += 1
+    print("walk states checked:", cycle, "faults:", monitor.faults)
+    assert monitor.faults == 0
+
+
+def test_monitor_catches_two_lines_in_one_cycle():
+    monitor = rtlloop.Monitor()
+    monitor.check(0, {"data": lines(3)})
+    monitor.check(1, {"data": lines(5)})
+    print(monitor.messages)
+    assert monitor.faults == 1 and "2 lines changed" in monitor.messages[0]
+
+
+def test_monitor_catches_a_sign_on_a_carrying_pair():
+    # code 5 to code 37 keeps the cells and flips both signs; one sign alone still fails
+    assert rtlloop.step_faults(lines(5), (lines(5)[0], 1, 0)) == ["sign_i changed while the I pair carries a cell"]
+    assert rtlloop.step_faults(lines(5), (lines(5)[0], 0, 1)) == ["sign_q changed while the Q pair carries a cell"]
+    faults = rtlloop.step_faults(lines(5), lines(37))
+    assert len(faults) == 3
+
+
+def test_monitor_allows_a_sign_on_an_empty_pair():
+    # at code 16 every cell is on Q, so the I sign may follow in its own cycle
+    assert rtlloop.step_faults((0xFFFF, 0, 0), (0xFFFF, 1, 0)) == []
+    assert rtlloop.step_faults((0x0000, 1, 0), (0x0000, 1, 1)) == []
+
+
+def test_monitor_keeps_interpolators_apart():
+    monitor = rtlloop.Monitor()
+    monitor.check(0, {"data": lines(3), "edge": lines(19)})
+    monitor.check(1, {"data": lines(4), "edge": lines(20)})
+    assert monitor.faults == 0
+
+
+# samples in deser8's order
+
+def test_inverse_map_against_reassemble():
+    rng = np.random.default_rng(4)
+    loads = 5
+    data = rng.integers(0, 2, (loads, 64))
+    edges = rng.integers(0, 2, (loads, 64))
+    packed = np.array([rtlloop.load_bits(d, e) for d, e in zip(data, edges)])
+    streams = [packed[:, 8 * s:8 * s + 8].ravel() for s in range(16)]
+    data_bits, edge_bits = bitmap.reassemble(streams)
+    assert np.array_equal(data_bits, data.ravel())
+    # reassemble drops the first load's first edge, which has no data bit ahead of it
+    assert np.array_equal(edge_bits, edges.ravel()[1:])
+
+
+def test_inverse_map_known_positions():
+    data = np.zeros(64, dtype=int)
+    edges = np.zeros(64, dtype=int)
+    data[0] = 1     # 1 UI: q2 (D1) of slot 0, stream 8, first sample
+    edges[63] = 1   # 63.5 UI: q3 (E1) of slot 31, demux output 3, stream 15, last sample
+    word = rtlloop.load_word(data, edges)
+    assert word == (1 << 64) | (1 << 127)
+    data[:] = 0
+    edges[:] = 0
+    data[1] = 1     # 2 UI: q0 (D0) of slot 0, stream 0, first sample
+    assert rtlloop.load_word(data, edges) == 1
+    assert np.array_equal(rtlloop.word_bits(1 << 70)[68:72], [0, 0, 1, 0])
+
+
+def test_garbled_loads_fail():
+    with pytest.raises(ValueError):
+        rtlloop.load_bits(np.zeros(63), np.zeros(64))
+    with pytest.raises(ValueError):
+        rtlloop.load_bits(np.full(64, 2), np.zeros(64))
+
+
+# model lane per load
+
+def test_source_samples_follow_the_code():
+    blocks = model.synthetic()
+    source = rtlloop.Source(blocks, 0.0, 0.0, 64, seed=2, pattern="prbs7")
+    center = model.eye(blocks)["center_ui"]
+    phases = source.relative_phase([0], np.arange(64)[:, None] * np.ones(64, dtype=int))
+    phases = phases.reshape(64, 64)[:, 0]
+    best = int(np.argmin(np.abs((phases - center + 0.5) % 1.0 - 0.5)))
+
+    # at the eye centre the data samples are the PRBS7 bits behind the front end's delay, and a
+    # code 16 later samples the edges
+    word, decision = source.word(10, (best, best), (best + 16, best + 16))
+    data, edges = decision[:64], decision[64:]
+    assert word == rtlloop.load_word(data, edges)
+    first = source.lane.history + 640 + 1
+    errors = [np.count_nonzero(data != source.bits[first - shift:first - shift + 64]) for shift in range(8)]
+    print("code at the centre:", best, "data errors against each bit delay:", errors)
+    assert min(errors) == 0 and sorted(errors)[1] > 10
+    assert 0 < np.count_nonzero(edges != data) < 64
+
+    # a code half a UI off the centre puts the data samples on the crossings
+    data = source.sample(10, (best + 16, best + 16), (best + 32, best + 32))[:64]
+    shift = int(np.argmin(errors))
+    assert np.count_nonzero(data != source.bits[first - shift:first - shift + 64]) > 5
+
+
+def test_source_stops_and_holds_identical_digits():
+    blocks = model.synthetic()
+    source = rtlloop.Source(blocks, 0.0, 0.0, 64, seed=2, pattern="prbs7", stop_load=20, runs=[(8, 72, 1)])
+    first = source.lane.history + 8 * 64
+    assert (source.bits[first:first + 72] == 1).all()
+    decision = source.sample(30, (20, 20), (36, 36))
+    assert np.ptp(decision) == 0
+
+
+def test_clock_moves_by_the_code_step():
+    source = rtlloop.Source(model.synthetic(), 0.0, 0.0, 16, seed=2)
+    clock = rtlloop.Clock(source)
+    first = clock.rise_fs(0, 10)
+    second = clock.rise_fs(1, 11)
+    print("ck250 period after one code step:", second - first, "fs")
+    assert second - first == pytest.approx(4_001_953, abs=1)
+    assert clock.rise_fs(2, 11) - second == 4_000_000
+    assert clock.rise_fs(3, 10) - clock.rise_fs(2, 11) == pytest.approx(4_000_000 - 1953, abs=1)
+
+
+def test_clock_runs_slow_at_positive_ppm():
+    source = rtlloop.Source(model.synthetic(), 1000.0, 0.0, 16, seed=2)
+    clock = rtlloop.Clock(source)
+    assert clock.rise_fs(1, 0) - clock.rise_fs(0, 0) == pytest.approx(4e6 / 1.001, abs=1)
+
+
+def test_blocks_round_trip(tmp_path):
+    blocks = model.synthetic(offset_mv=1.5)
+    path = tmp_path / "blocks.json"
+    rtlloop.blocks_to_json(blocks, path, "test")
+    again = rtlloop.blocks_from_json(path)
+    assert np.array_equal(again.step, blocks.step) and again.offset_mv == 1.5
+    path.write_text('{"blocks": {"corner": "tt"}}')
+    with pytest.raises(TypeError):
+        rtlloop.blocks_from_json(path)
