@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kerla import bitmap, loop, measure, model, pi_decode, pibench, prbs, streams
+from kerla import bitmap, measure, model, pi_decode, pibench, prbs, rtlloop, streams
 
 UI = 62.5e-12
 CLOCK_PERIOD = 125e-12
@@ -693,15 +693,18 @@ def latch_figures(bench, high, low, common, guess=20e-12):
 
 # (d) model figures
 
-def loop_runs(blocks, detector):
-    """The loop at +-200 ppm with 0.1 UI asymmetry of either sign; the worst offset and wander."""
+RUNS = [(ppm, asym) for ppm in (PPM, -PPM) for asym in (ASYM_UI, -ASYM_UI)]
+
+
+def loop_runs(results, detector):
+    """The RTL loop's four runs of one detector; the runs, the worst offset and the worst wander."""
     runs = []
-    for ppm in (PPM, -PPM):
-        for asym in (ASYM_UI, -ASYM_UI):
-            result = loop.run(blocks, ppm, asym, MODEL_BITS, MODEL_SEED, detector=detector)
-            say(f"{detector} loop {ppm:+d} ppm, asymmetry {asym:+.2f} UI: offset {result['phase_offset_ui']:.4f} UI, "
-                f"wander {result['wander_pp_ui']:.4f} UI, code {result['data_code']}")
-            runs.append(result)
+    for (ppm, asym), result in zip(RUNS, results):
+        run = rtlloop.figures_of(result)
+        say(f"{detector} loop {ppm:+d} ppm, asymmetry {asym:+.2f} UI: offset {run['phase_offset_ui']:.4f} UI, "
+            f"wander {run['wander_pp_ui']:.4f} UI, code {run['data_code']}, lock from 64 codes within "
+            f"{run['lock_time_us']:.3f} us")
+        runs.append(run)
 
     # a closed statistical eye leaves no centre to measure the offset from; max() would skip it
     values = np.array([[run["phase_offset_ui"], run["wander_pp_ui"]] for run in runs])
@@ -710,28 +713,29 @@ def loop_runs(blocks, detector):
     return runs, float(np.max(np.abs(values[:, 0]))), float(np.max(values[:, 1]))
 
 
-def model_figures(blocks):
-    say("model: loop at +-200 ppm with 0.1 UI asymmetry both ways, 1e6 bits each")
-    runs, offset, wander = loop_runs(blocks, "post")
+def model_figures(blocks, folder):
+    say("model: the RTL loop at +-200 ppm with 0.1 UI asymmetry both ways, Kerla's detector and the plain one; "
+        "each run checks the frequency, locks from 64 forced codes and tracks 1e6 bits")
+    results, cpu = rtlloop.loop_runs(blocks, [(ppm, asym, detector) for detector in ("post", "plain")
+                                              for ppm, asym in RUNS], folder, MODEL_BITS, MODEL_SEED, say=say)
+    figure("loop_cpu_s", cpu)
+    runs, offset, wander = loop_runs(results[:len(RUNS)], "post")
     figure("phase_offset_ui", offset)
     figure("wander_pp_ui", wander)
     figure("wander_bits", min(run["wander_bits"] for run in runs))
     figure("margin_ui", model.margin(blocks, wander, RJ_RMS_UI))
+    figure("lock_time_us", max(run["lock_time_us"] for run in runs))
 
     # the plain Alexander loop is printed for the datasheet and judged by no row
-    say("model: plain Alexander loop, every edge voting, same four runs")
     try:
-        _, plain_offset, plain_wander = loop_runs(blocks, "plain")
+        plain, plain_offset, plain_wander = loop_runs(results[len(RUNS):], "plain")
     except RuntimeError as error:
         say(f"plain loop: {error}, so no plain figures")
     else:
         figure("plain_phase_offset_ui", plain_offset)
         figure("plain_wander_pp_ui", plain_wander)
         figure("plain_margin_ui", model.margin(blocks, plain_wander, RJ_RMS_UI))
-
-    say("model: lock time from each of 64 forced codes at +-200 ppm")
-    lock = max(loop.lock_time_us(blocks, ppm, ASYM_UI, MODEL_SEED) for ppm in (PPM, -PPM))
-    figure("lock_time_us", lock)
+        figure("plain_lock_time_us", max(run["lock_time_us"] for run in plain))
 
     eye = model.eye(blocks, 0.0)
     figure("model_eye_width_ui", eye["width_ui"])
@@ -739,7 +743,7 @@ def model_figures(blocks):
     return eye
 
 
-def run_blocks(bench):
+def characterise(bench):
     high, low = bench_clock_levels(bench.vcc)
     phase_ps, ckd_level = interpolator_phase(bench)
     say(f"interpolator: CKD phase {phase_ps[0]:.2f} to {phase_ps[-1]:.2f} ps over 64 codes, "
@@ -766,8 +770,13 @@ def run_blocks(bench):
     figure("aperture_ps", aperture * 1e12)
     figure("offset_mv", offset * 1e3)
     figure("latch_delay_ps", latch_delay * 1e12)
-    eye = model_figures(blocks)
-    return blocks, eye, dict(front=delay, pad=pad_delay)
+    return blocks, dict(front=delay, pad=pad_delay)
+
+
+def run_blocks(bench):
+    blocks, delays = characterise(bench)
+    eye = model_figures(blocks, bench.dir / "rtl_loop")
+    return blocks, eye, delays
 
 
 # Whole lane
@@ -819,10 +828,11 @@ def compare_bits(sent, data, edge, data_times, settled):
 
 
 def run_lane(bench, blocks, model_eye, delays):
-    result = loop.run(blocks, 0, 0.0, 200_000, MODEL_SEED)
+    result, cpu = rtlloop.lock_lines(blocks, bench.dir / "rtl_lock", MODEL_SEED, say=say)
     data_code = result["data_code"]
-    edge_code = (data_code + 16) % 64
-    say(f"lane: data code {data_code}, edge code {edge_code} from the loop at 0 ppm")
+    edge_code = result["edge_code"]
+    say(f"lane: data code {data_code}, edge code {edge_code} from the lines the RTL loop held at lock at 0 ppm "
+        f"({cpu:.0f} CPU s)")
 
     sent = prbs.prbs7(SENT_BITS)
     stop = LEAD_IN_UI * UI + SENT_BITS * UI + delays["front"] + PIPELINE_MARGIN
@@ -936,12 +946,11 @@ def plot_training(bench, training):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     codes = np.asarray(training["codes"])
-    words = np.arange(codes.size)
     figure_, axes = plt.subplots(figsize=(5, 3.4), dpi=110)
-    axes.plot(words * loop.WORD_US, codes, lw=0.6)
+    axes.plot(training["time_us"], codes, lw=0.6)
     axes.set_xlabel("time (us)")
     axes.set_ylabel("data code")
-    axes.set_title(f"Loop training on the model, lane bench, {bench.corner}, 0 ppm", fontsize=9)
+    axes.set_title(f"RTL loop training on the model, lane bench, {bench.corner}, 0 ppm", fontsize=9)
     figure_.tight_layout()
     path = bench.dir / f"training_{bench.corner}.png"
     figure_.savefig(path)

@@ -223,31 +223,35 @@ class Source:
         return int.from_bytes(packed.tobytes(), "little"), decision
 
     def relative_phase(self, loads, codes):
-        """Data sampling phase against the data, in UI, of every bit of the given loads."""
+        """Data sampling phase against the data, in UI, of every bit of the given loads; codes
+        holds the unwrapped data code of each bit, one row a load."""
         loads = np.asarray(loads)[:, None]
-        codes = np.asarray(codes)
-        table = self.lane.table
-        turns, index = np.divmod(codes, model.CODES)
-        phase = table[index] + turns * self.lane.period
+        turns, index = np.divmod(np.asarray(codes), model.CODES)
+        phase = self.lane.table[index] + turns * self.lane.period
         bit = LOAD_BITS * loads + self.lane.history + 1 + self.positions[None, :]
-        return ((bit * self.ui * (self.scale - 1.0) + phase[:, None]) / self.ui).ravel()
+        return ((bit * self.ui * (self.scale - 1.0) + phase) / self.ui).ravel()
 
 
 class Clock:
-    """ck250 edge times: nominal 4 ns of CKD time, moved by each phase step of the data code."""
+    """ck250 edge times in the frame of the bench clocks and refclk.
+
+    The model lane keeps time in the data's frame, in which the bench clocks run ppm fast. The
+    logic bench keeps time in the frame of the bench clocks, so a cycle is 4 ns of CKD time plus
+    the phase step of the data code, and refclk is nominal.
+    """
 
     def __init__(self, source, start_fs=100_000):
         self.source = source
-        self.period = LOAD_S * source.scale
         self.start = start_fs * 1e-15
         self.base_phase = None
 
     def rise_fs(self, cycle, code):
         """Time of ck250 edge cycle + 1 after a cycle spent on the given unwrapped data code."""
-        phase = self.source.phase(code)
+        turns, index = divmod(int(code), model.CODES)
+        phase = self.source.lane.table[index] + turns * model.PI_PERIOD_PS * 1e-12
         if self.base_phase is None:
             self.base_phase = phase
-        return int(round((self.start + (cycle + 1) * self.period + phase - self.base_phase) * 1e15))
+        return int(round((self.start + (cycle + 1) * LOAD_S + phase - self.base_phase) * 1e15))
 
 
 def blocks_to_json(blocks, path, note):
@@ -387,11 +391,8 @@ def figures_of(result):
                            + "; ".join(result["monitor"]))
     times = result.get("lock_cycles", [])
     lock = float("inf") if any(taken is None for taken in times) else max(times, default=0) * LOAD_US
-    figures = dict(result, lock_time_us=lock, codes=np.asarray(result["trace_codes"]) % model.CODES,
-                   time_us=np.asarray(result["trace_cycles"]) * LOAD_US)
-    if "wander_bits" in result:
-        figures["lock_words"] = result["lock_cycles_after_check"] / 2
-    return figures
+    return dict(result, lock_time_us=lock, codes=np.asarray(result["trace_codes"]) % model.CODES,
+                time_us=np.asarray(result["trace_cycles"]) * LOAD_US)
 
 
 def loop_runs(blocks, runs, folder, bits=1_000_000, seed=LOOP_SEED, start_codes=tuple(range(64)), jobs=2,

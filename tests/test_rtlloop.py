@@ -135,8 +135,7 @@ def test_source_samples_follow_the_code():
     blocks = model.synthetic()
     source = rtlloop.Source(blocks, 0.0, 0.0, 64, seed=2, pattern="prbs7")
     center = model.eye(blocks)["center_ui"]
-    phases = source.relative_phase([0], np.arange(64)[:, None] * np.ones(64, dtype=int))
-    phases = phases.reshape(64, 64)[:, 0]
+    phases = np.array([source.relative_phase([0], np.full((1, 64), code))[0] for code in range(64)])
     best = int(np.argmin(np.abs((phases - center + 0.5) % 1.0 - 0.5)))
 
     # at the eye centre the data samples are the PRBS7 bits behind the front end's delay, and a
@@ -176,10 +175,12 @@ def test_clock_moves_by_the_code_step():
     assert clock.rise_fs(3, 10) - clock.rise_fs(2, 11) == pytest.approx(4_000_000 - 1953, abs=1)
 
 
-def test_clock_runs_slow_at_positive_ppm():
+def test_clock_keeps_the_bench_clocks_frame_at_any_offset():
+    # a held code gives exactly 4 ns at +1000 ppm; a code step is the step of the bench clocks' frame
     source = rtlloop.Source(model.synthetic(), 1000.0, 0.0, 16, seed=2)
     clock = rtlloop.Clock(source)
-    assert clock.rise_fs(1, 0) - clock.rise_fs(0, 0) == pytest.approx(4e6 / 1.001, abs=1)
+    assert clock.rise_fs(1, 0) - clock.rise_fs(0, 0) == 4_000_000
+    assert clock.rise_fs(2, 1) - clock.rise_fs(1, 0) == pytest.approx(4_001_953, abs=1)
 
 
 def test_blocks_round_trip(tmp_path):

@@ -140,17 +140,8 @@ class Case:
 
     def phases(self, first, count):
         codes = self.bench.codes[first - 1:first + count]
-        previous = np.repeat(codes[:-1], rtlloop.LOAD_BITS).reshape(count, rtlloop.LOAD_BITS)
-        present = np.repeat(codes[1:], rtlloop.LOAD_BITS).reshape(count, rtlloop.LOAD_BITS)
-        per_bit = np.where(self.source.early[None, :], previous, present)
-        return self.relative(np.arange(first, first + count), per_bit)
-
-    def relative(self, loads, codes):
-        lane = self.source.lane
-        turns, index = np.divmod(codes, model.CODES)
-        phase = lane.table[index] + turns * lane.period
-        bit = rtlloop.LOAD_BITS * np.asarray(loads)[:, None] + lane.history + 1 + self.source.positions[None, :]
-        return ((bit * self.source.ui * (self.source.scale - 1.0) + phase) / self.source.ui).ravel()
+        per_bit = np.where(self.source.early[None, :], codes[:-1, None], codes[1:, None])
+        return self.source.relative_phase(np.arange(first, first + count), per_bit)
 
     def figures(self):
         bench = self.bench
@@ -207,6 +198,8 @@ async def loop_case(case):
                       wander_pp_ui=float(np.ptp(phases)), wander_bits=int(phases.size), lock_losses=int(lost),
                       prbs_errors=int(errors), errors_before_clear=int(clear),
                       data_code=int(bench.data[1] % model.CODES), still_locked=bool(bench.locked))
+    result["runs_locked"] = [(int(start), bool(bench.lock_trace[start]))
+                             for start, _, _ in config.get("runs", []) if start < bench.cycle]
     step = max(1, bench.cycle // 4000)
     result["trace_cycles"] = list(range(0, bench.cycle, step))
     result["trace_codes"] = [int(code) for code in bench.codes[:bench.cycle:step]]

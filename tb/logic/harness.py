@@ -11,6 +11,14 @@ from kerla import rtlloop
 HALF_FS = 2_000_000
 
 
+def read_bits(handle):
+    """A signal's value as an integer, or None where a bit is unknown."""
+    try:
+        return int(handle.get_signal_val_binstr(), 2)
+    except ValueError:
+        return None
+
+
 class Request:
     def __init__(self, address, write, value):
         self.address = address
@@ -53,6 +61,9 @@ class Harness:
         self.lock_trace = np.zeros(cycles, dtype=np.int8)
         self.sampling = True
 
+        # the raw handle reads the lines in a few microseconds, against about 60 through .value
+        self.line_handle = dut.lines._handle
+
     # clocks and samples
 
     async def start(self, reset_cycles=8):
@@ -85,11 +96,11 @@ class Harness:
 
         # read the lines the logic set on this rising edge
         begun = time.process_time()
-        value = dut.lines.value
-        if value.is_resolvable:
-            self.follow(k, value.to_unsigned())
-        else:
+        value = read_bits(self.line_handle)
+        if value is None:
             self.unknown_cycles += 1
+        else:
+            self.follow(k, value)
         self.codes[k] = self.data[1]
         self.edge_codes[k] = self.edge[1]
         self.lock_trace[k] = self.locked
@@ -154,7 +165,7 @@ class Harness:
                     dut.paddr.value = self.request.address
                     dut.pwdata.value = self.request.value if self.request.write else 0
                     self.apb_state = "setup"
-                else:
+                elif self.apb_state == "done":
                     dut.psel.value = 0
                     dut.penable.value = 0
                     dut.pwrite.value = 0
