@@ -54,6 +54,11 @@ def cases(blocks_file):
                                          TRACK_BITS, seed, pattern, start_codes=())
                 listed.append(dict(case, judge="track"))
 
+    # tracking after a forced start code, which re-enters phase lock through signal detect
+    case = rtlloop.loop_case("restart_then_track_+200ppm", blocks, 200, 0.1, "post", TRACK_BITS, 201, "prbs31",
+                             start_codes=(), relative_codes=(16,))
+    listed.append(dict(case, restart_first=True, judge="track"))
+
     # identical digits once locked, alternating levels
     runs = [(AFTER_LOCK_LOAD + k * CID_PITCH_LOADS, CID_BITS, k % 2) for k in range(CID_RUNS)]
     case = rtlloop.loop_case("cid72_+200ppm", blocks, 200, 0.1, "post", 64 * (6144 + CID_RUNS * CID_PITCH_LOADS),

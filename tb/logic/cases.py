@@ -120,11 +120,14 @@ class Case:
         await bench.write(START_CODE, START_ENABLE | int(code))
         await bench.write(CONTROL, self.control(run=False, skip_check=True))
         await bench.write(CONTROL, self.control(run=True, skip_check=True))
-        # the lines follow the loop's code one cycle later
-        arrived = await bench.until(lambda: bench.state == 2 and not bench.walking
-                                    and bench.data[1] % model.CODES == code, rtlloop.ARRIVAL_CYCLES)
+        # the lock timer starts where the walk ends; the lines follow the loop's code a cycle or two later
+        arrived = await bench.until(lambda: bench.state == 2 and not bench.walking, rtlloop.ARRIVAL_CYCLES)
         if arrived is None:
             self.note(f"no arrival at start code {code}: state {bench.state}, code {bench.data[1] % model.CODES}")
+            return None
+        apart = (bench.data[1] - code + model.CODES // 2) % model.CODES - model.CODES // 2
+        if abs(apart) > 2:
+            self.note(f"the walk to start code {code} ended with the lines on code {bench.data[1] % model.CODES}")
             return None
         return await self.lock(rtlloop.RESTART_LOCK_CYCLES)
 
@@ -150,15 +153,50 @@ class Case:
                     ever_locked=bool(bench.lock_trace[:bench.cycle].any()))
 
 
+async def restarts(case, centre, result):
+    config = case.config
+    starts = [int(code) for code in config.get("start_codes", [])]
+    starts += [(centre + int(offset)) % model.CODES for offset in config.get("relative_codes", [])]
+    times = []
+    for code in starts:
+        times.append(await case.restart(code))
+        case.note(f"lock from start code {code}: {times[-1]} cycles")
+    result["start_codes"] = starts
+    result["lock_cycles"] = times
+
+
+async def track(case, result):
+    config = case.config
+    bench = case.bench
+    loads = int(np.ceil(config.get("bits", 0) / rtlloop.LOAD_BITS))
+    if not loads:
+        return
+    await bench.run(SETTLE_CYCLES)
+    clear = await bench.read(ERROR_COUNT)
+    await bench.write(ERROR_COUNT, 0)
+    case.note(f"tracking {loads} loads")
+    first, lost = await case.track(loads)
+    errors = await bench.read(ERROR_COUNT)
+    phases = case.phases(first, loads)[:int(config["bits"])]
+    centre_ui = model.statistical_eye(case.blocks, config.get("asym_ui", 0.0))["center_ui"]
+    mean = float(np.mean(phases))
+    offset = (mean - centre_ui + 0.5) % 1.0 - 0.5
+    result.update(phase_offset_ui=float(abs(offset)), phase_mean_ui=mean % 1.0, center_ui=centre_ui,
+                  wander_pp_ui=float(np.ptp(phases)), wander_bits=int(phases.size), lock_losses=int(lost),
+                  prbs_errors=int(errors), errors_before_clear=int(clear),
+                  data_code=int(bench.data[1] % model.CODES), still_locked=bool(bench.locked))
+
+
 # case kinds
 
 async def loop_case(case):
-    """Frequency check, lock, lock from forced start codes, then a tracking run."""
+    """Frequency check, lock, a tracking run and lock from forced start codes, in either order."""
     config = case.config
     await case.start()
     result = await case.check_frequency()
     locked = await case.lock() if result["frequency_passed"] else None
     result["lock_cycles_after_check"] = locked
+    case.note(f"locked {locked} cycles after the check")
     if locked is None:
         result["fault"] = "no lock after the frequency check"
         return result
@@ -173,31 +211,13 @@ async def loop_case(case):
     centre = int(np.bincount(recent, minlength=model.CODES).argmax())
     result["locked_code"] = centre
 
-    # lock from every forced start code
-    starts = [int(code) for code in config.get("start_codes", [])]
-    starts += [(centre + int(offset)) % model.CODES for offset in config.get("relative_codes", [])]
-    times = []
-    for code in starts:
-        times.append(await case.restart(code))
-    result["start_codes"] = starts
-    result["lock_cycles"] = times
-
-    # track for the measured bits
-    loads = int(np.ceil(config.get("bits", 0) / rtlloop.LOAD_BITS))
-    if loads:
-        await bench.run(SETTLE_CYCLES)
-        clear = await bench.read(ERROR_COUNT)
-        await bench.write(ERROR_COUNT, 0)
-        first, lost = await case.track(loads)
-        errors = await bench.read(ERROR_COUNT)
-        phases = case.phases(first, loads)[:int(config["bits"])]
-        centre_ui = model.statistical_eye(case.blocks, config.get("asym_ui", 0.0))["center_ui"]
-        mean = float(np.mean(phases))
-        offset = (mean - centre_ui + 0.5) % 1.0 - 0.5
-        result.update(phase_offset_ui=float(abs(offset)), phase_mean_ui=mean % 1.0, center_ui=centre_ui,
-                      wander_pp_ui=float(np.ptp(phases)), wander_bits=int(phases.size), lock_losses=int(lost),
-                      prbs_errors=int(errors), errors_before_clear=int(clear),
-                      data_code=int(bench.data[1] % model.CODES), still_locked=bool(bench.locked))
+    # track for the measured bits with the integral the check left, then lock from every forced
+    # start code; restarting passes through signal detect, which clears the integral
+    if config.get("restart_first"):
+        await restarts(case, centre, result)
+    await track(case, result)
+    if not config.get("restart_first"):
+        await restarts(case, centre, result)
     result["runs_locked"] = [(int(start), bool(bench.lock_trace[start]))
                              for start, _, _ in config.get("runs", []) if start < bench.cycle]
     step = max(1, bench.cycle // 4000)
