@@ -232,10 +232,10 @@ def plot_training(result, path, title):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    time_us = np.asarray(result["trace_cycles"]) * rtlloop.LOAD_US
+    codes = np.asarray(result["early_codes"])
     figure_, axes = plt.subplots(figsize=(5, 3.4), dpi=110)
-    axes.plot(time_us, np.asarray(result["trace_codes"]) % 64, lw=0.5)
-    axes.set_xlabel("time (us)")
+    axes.plot(np.arange(codes.size) * rtlloop.LOAD_US, codes % 64, lw=0.6)
+    axes.set_xlabel("time after reset (us)")
     axes.set_ylabel("data code")
     axes.set_title(title, fontsize=9)
     figure_.tight_layout()
@@ -249,6 +249,7 @@ def main(argv=None):
     parser.add_argument("--blocks", default=str(BLOCKS), help="model blocks of the corner the loops close through")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--only", help="run only the cases whose name contains this")
+    parser.add_argument("--skip", help="leave out the cases whose name contains this")
     args = parser.parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR") or "build/logic").resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -263,6 +264,8 @@ def main(argv=None):
     listed = cases(args.blocks)
     if args.only:
         listed = [case for case in listed if args.only in case["name"]]
+    if args.skip:
+        listed = [case for case in listed if args.skip not in case["name"]]
     results = rtlloop.simulate(listed, folder / "cases", build_dir, args.jobs, say)
 
     # judge every case; a failed case stays in the count
@@ -294,10 +297,10 @@ def main(argv=None):
     if unknown is not None:
         figure("unknown_outputs", unknown)
 
-    training = by_name.get("track_prbs31_+200ppm_+0.1ui")
-    if training and "trace_codes" in training:
+    training = by_name.get("dr5_lock_from_locked_code")
+    if training and "early_codes" in training:
         plot_training(training, folder / "training_tt.png",
-                      "RTL loop training on the model, logic bench, tt, +200 ppm, PRBS31")
+                      "RTL loop training on the model, logic bench, tt, 0 ppm, PRBS31")
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     figure("cpu_s", own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime)

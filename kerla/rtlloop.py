@@ -391,8 +391,8 @@ def figures_of(result):
                            + "; ".join(result["monitor"]))
     times = result.get("lock_cycles", [])
     lock = float("inf") if any(taken is None for taken in times) else max(times, default=0) * LOAD_US
-    return dict(result, lock_time_us=lock, codes=np.asarray(result["trace_codes"]) % model.CODES,
-                time_us=np.asarray(result["trace_cycles"]) * LOAD_US)
+    early = np.asarray(result["early_codes"])
+    return dict(result, lock_time_us=lock, codes=early % model.CODES, time_us=np.arange(early.size) * LOAD_US)
 
 
 def loop_runs(blocks, runs, folder, bits=1_000_000, seed=LOOP_SEED, start_codes=tuple(range(64)), jobs=2,

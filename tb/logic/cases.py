@@ -39,6 +39,7 @@ CHECK_CYCLES = rtlloop.CHECK_CYCLES
 LOCK_CYCLES = rtlloop.LOCK_CYCLES
 SETTLE_CYCLES = rtlloop.SETTLE_CYCLES
 POLL_CYCLES = 256
+EARLY_CYCLES = 8192
 
 
 def flags_of(status):
@@ -220,6 +221,7 @@ async def loop_case(case):
         await restarts(case, centre, result)
     result["runs_locked"] = [(int(start), bool(bench.lock_trace[start]))
                              for start, _, _ in config.get("runs", []) if start < bench.cycle]
+    result["early_codes"] = [int(code) for code in bench.codes[:min(bench.cycle, EARLY_CYCLES)]]
     step = max(1, bench.cycle // 4000)
     result["trace_cycles"] = list(range(0, bench.cycle, step))
     result["trace_codes"] = [int(code) for code in bench.codes[:bench.cycle:step]]
