@@ -797,7 +797,7 @@ def model_figures(blocks):
     return eye
 
 
-def run_blocks(bench):
+def characterise(bench):
     high, low = bench_clock_levels(bench.vcc)
     phase_ps, ckd_level = interpolator_phase(bench)
     say(f"interpolator: CKD phase {phase_ps[0]:.2f} to {phase_ps[-1]:.2f} ps over 64 codes, "
@@ -824,6 +824,11 @@ def run_blocks(bench):
     figure("aperture_ps", aperture * 1e12)
     figure("offset_mv", offset * 1e3)
     figure("latch_delay_ps", latch_delay * 1e12)
+    return blocks, delays
+
+
+def run_blocks(bench):
+    blocks, delays = characterise(bench)
     eye = model_figures(blocks)
     return blocks, eye, delays
 
