@@ -34,8 +34,11 @@ Findings of the first review
    * - DR2
      - refclk sampled in ck125 aliases, and a pass band of exactly 200 ppm rejects inputs on the limit.
      - high
-     - Count refclk in its own domain, cross a Gray count, window of 2^16 cycles, pass within 250 ppm.
-     - The logic bench with refclk on an incommensurate period. The logic is not built yet (pending).
+     - Count refclk in its own domain, cross a Gray count, window of 2^16 cycles; the pass band is
+       +-18 counts of 81,920 after L7 (rtl/frequency_counter.sv, rtl/sequencer.sv).
+     - The logic bench (kerla/logicbench.py) runs refclk on an incommensurate period from a seeded phase:
+       +-200 ppm on 20 seeds, +-1000 and +5000 ppm, 0 ppm within one count. It is built but not yet in the
+       sign-off run, because it is too slow on the committed RTL (pending, logic rows).
    * - DR3
      - One 4 GHz phase cannot capture four streams that change 31.25 ps apart.
      - high
@@ -59,8 +62,9 @@ Findings of the first review
      - A forced start code is loaded into the phase accumulator on entry to phase lock, keeping the
        integral and setting the acquisition gear.
      - The blocks bench times lock from each of the 64 forced codes (lock_time_us), and tests/test_loop.py
-       checks that lock from the locked code plus 16 takes at least 16 words longer. The RTL register is
-       not built yet (pending).
+       checks that lock from the locked code plus 16 takes at least 16 words longer. The register is
+       START_CODE in rtl/registers.sv; the logic bench's case dr5_lock_from_locked_code fails on the
+       committed RTL, because lock is judged in blocks of 32 words that hide the 16-update walk (pending).
    * - DR6
      - A source that starts on its first bit charges the 100 nF coupling capacitors to the 1 level, and the
        eye closes on one side.
@@ -135,8 +139,9 @@ Cases of the second reading
      - Nothing checks the RTL's steering decode against the interpolator over all 64 codes.
      - high
      - The pi bench takes its vectors from the decode, today kerla/pi_decode.py.
-     - The pi bench drives its lines from kerla/pi_decode.py. Dumping the vectors from the RTL's
-       pi_decode in Icarus waits for the logic (pending).
+     - The pi bench takes its static vectors from rtl/pi_decode_vectors.txt, which kerla/pi_vectors.py
+       dumps from rtl/pi_decode.sv in Icarus. tests/test_rtl.py checks that a fresh dump equals the
+       committed file and kerla/pi_decode.py.
    * - R5
      - Only one sign of rise/fall asymmetry is run, which can hide a phase offset above the limit.
      - medium
@@ -158,6 +163,46 @@ Findings of the first lane review
      - Severity
      - Fix
      - Test or run
+   * - L1
+     - The blocks and lane benches stop in their characterisation at ss_hot, ss_cold and ff_cold and in
+       the mismatch samples, so twelve locked rows have no figure there.
+     - high
+     - The latch sweeps mistook the D0 latch's memory of its last decision for its threshold: a slow
+       offset ramp flipped 1.5 to 3.6 mV apart, and the 10 mV test edges were read at 10 and 90 %, only
+       2 mV from the decision level. Each sweep point now takes three periods (the edge, a settled
+       high and a settled low), the edge is 20 mV, the window is read at 25 and 75 %, and a bracket
+       that misses moves towards its threshold within -60 to +80 ps, outside which the bench fails and
+       names the level (kerla/lane.py). At 85 °C the kit's HBT model hands NaN to its self-heating
+       limiter on the first Newton step, even for one transistor between two resistors, so the step
+       and latch decks start with gmin stepping. Not mended yet: the interpolator's operating point
+       in the mismatch samples, the whole lane's transient at ss_cold (timestep too small in
+       xlane.xfront.xctle.xqtail_p at 5.89 ns) and the cost of a blocks run (see pending).
+     - The blocks and lane benches at all four corners and in every mismatch sample, in every sign-off
+       run; each prints its CPU time. tests/test_lane.py holds the sweep's decision and threshold
+       cases. Open rows stand in signoff/pending.
+   * - L2
+     - The loop wanders over the limit at tt, and the plain loop does as well as Kerla's.
+     - high
+     - The loop of L7 to L10 is in the RTL (rtl/), and kerla/loop.py follows it update for update as its
+       reference. The mask and trim defaults of L6 are still the typical corner's.
+     - The blocks bench prints both loops' offset, wander and margin. It still runs the Python reference
+       loop: the RTL loop through the model (kerla/rtlloop.py) is built, but one blocks run's share took
+       2283 CPU s on a faster rewrite of the RTL and about 2 h on the committed RTL (pending).
+   * - L3
+     - The model's interpolator curve is read before the interpolator settles, up to 4.2 ps apart
+       between the two readings of one code.
+     - medium
+     - Not mended in this design: the curve still comes from the up-and-down sweep of two clock periods
+       a code.
+     - A settled curve within 0.5 ps of the pi bench's static curve at every code (pending).
+   * - L4
+     - The eye rows are read at the latch bank's pins, ahead of its data buffer.
+     - medium
+     - The data buffer's outputs are the nets sampler_p and sampler_n of circuits/latch_bank.spice,
+       and the lane bench reads eye_width_ui and eye_height_mv there. The model's step stays at the
+       pins, because the masters kick back about 7 mV peak to peak onto sampler_p/n.
+     - The lane bench prints the sampler eye and the pin eye (eye_width_pin_ui, eye_height_pin_mv) at
+       every corner where it runs.
    * - L5
      - The DR4 rows hold every sg13_lv terminal pair to 1.6 V, where the model's SOA check warns,
        but the LV MOS model card states 1.5 V as the drain-source maximum of its data. Follower
@@ -165,8 +210,59 @@ Findings of the first lane review
        ff_cold.
      - medium
      - Every sg13_lv drain-source voltage within 1.5 V at every corner, by a resistor between a
-       gate net and its sink drain or a larger drop under a pair (clkdiv, demux4).
+       gate net and its sink drain. In clkdiv that mend met the row at the four corners but cost the
+       lane bench's interpolator run its operating point at tt, so it was withdrawn until the
+       interpolator's operating point is unique (doc/design_notes/clkdiv.rst).
      - Each block bench with sg13_lv devices prints vds_max_v from kerla/stress.py, held by the
        rows pi_vds, latch_bank_vds, clkdiv_vds, demux4_vds, cml2cmos_vds and bias_vds (at most
-       1.5 V). ctle and limamp hold no sg13_lv device and print no vds_max_v. The latch bank's
-       sinks are not mended yet (pending).
+       1.5 V). ctle and limamp hold no sg13_lv device and print no vds_max_v. The divider's and
+       the latch bank's sinks are open (pending).
+   * - L6
+     - With every rising pattern within 0.25 UI enabled, the loop can settle in the gap between two
+       crossing clusters with no gain.
+     - high
+     - The MASK and EDGE_TRIM registers have one reset value each (rtl/registers.sv). They hold the
+       typical corner's table for now (every pattern, trim 0); the values from all four corners wait
+       for the blocks bench to run there (pending).
+     - tests/test_loop.py::test_default_mask_locks_in_the_gap_between_clusters runs the four-cluster
+       synthetic step: the default loop wanders 0.160 UI, one cluster with a trim of -3 wanders 0.070 UI.
+   * - L7
+     - The frequency check sees only the code's rotation, which the one-step limit caps, so +1000 ppm
+       passes.
+     - high
+     - Pass within +-18 counts of 81,920; fail also when the integral reaches its limit, or on a slip
+       (an edge sample unlike two equal data samples on either side) over the end of the check.
+     - tests/test_loop.py::test_frequency_check_fails_where_the_loop_cannot_follow, and the logic bench
+       cases at +-1000 and +5000 ppm with ck125 derived from the code's rotation. At +1000 ppm the
+       integral does not reach its limit in either the model or the RTL; the check fails on slips.
+   * - L8
+     - Loading the forced start code jumps the interpolator by up to 32 codes.
+     - high
+     - The code walks to the start code one step an update with votes ignored, and pi_decode moves at
+       most one line a ck250 cycle on each interpolator for every cause.
+     - A monitor in every logic bench case (tb/logic/harness.py) fails a case on two lines changing in a
+       cycle or a sign changing while its pair carries a cell; tests/test_rtlloop.py checks the monitor
+       and tests/test_loop.py::test_start_code_walk_moves_one_line_a_load the walk.
+   * - L9
+     - The lock detector declares lock on words with no votes.
+     - medium
+     - A 32-word block counts towards lock only with at least 24 words that had an enabled decision;
+       two words with no data edge in any state after signal detect return to signal detect and set a
+       sticky flag.
+     - tests/test_loop.py::test_no_lock_without_enabled_decisions, and the logic bench cases with the
+       source stopping halfway through the check and after lock.
+   * - L10
+     - The wander budget has no line for quantisation and the largest step.
+     - medium
+     - The loop updates on ck250, one step an update at most, which halves the hold drift.
+     - tests/test_loop.py::test_largest_interpolator_step_adds_to_wander: one 4.9 ps step adds
+       0.0494 UI of wander at +200 ppm (three seeds), against 0.047 +- 0.006 UI.
+   * - XC
+     - The locked corners never cross slow transistors with a high supply, fast ones with a low supply,
+       or passives against transistors.
+     - medium
+     - Two crossed corners, ss at -40 °C with vcc 2.625 V and res and cap bcs, and ff at 85 °C with
+       vcc 2.375 V and res and cap wcs, in crossed/crossed.toml outside the sign-off.
+     - make crossed runs every block bench at both (doc/design_notes/corners.rst). Every block works
+       there; the one miss is latch_bank_vds at the slow cold corner (1.542 V), which no row can hold
+       because a row's at key cannot set the res, cap and HBT corners.

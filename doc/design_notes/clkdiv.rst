@@ -38,10 +38,7 @@ emitter followers with 0.6 mA and 0.4 mA sinks. ck1 leaves at collector level fr
 0.15 mA buffer, 0.19 V of swing a side with its common mode 0.22 V below vcc.
 
 The gate level has to meet two limits at once. At ss_cold the clock crossing must leave at
-least 0.3 V on every tail, and at ff_cold the peak must stay at or below 1.6 V. The follower
-sinks do not sit on the gate nets themselves. Each sink drain hangs from its gate net
-through a short rppd resistor that drops about 0.15 V, so that no sink sees more than the
-1.5 V drain-source maximum of the LV MOS model card while the gates peak near 1.57 V. Both corners
+least 0.3 V on every tail, and at ff_cold the peak must stay at or below 1.6 V. Both corners
 are cold, so the follower Vbe is high in both, but vcc differs by 0.25 V and the resistor
 and HBT corners add about 0.1 V more. The shift resistors are therefore small, and the
 amplifier loads were cut so that the swing (about 0.3 V peak to peak a side) fits the window.
@@ -77,25 +74,6 @@ The block draws 6.65 to 7.16 mA against its 5 mA line in the energy budget, so i
 that line at every corner. The ck4 and ck2 followers need their sink currents to pull 20
 and 40 demultiplexer clock gates and the wire down at 4 and 2 GHz. The excess has to be
 paid for by another block before the lane lands.
-
-The worst drain-source voltage of any sg13_lv device in the testbench (``vds_max_v``, row
-``clkdiv_vds``, at most 1.5 V), before and after the sink resistors and the longer ``xamp4``
-series resistor, is:
-
-=========  ==========  ==========  =====  ==========
-Corner     before (V)  after (V)   skips  tail_min_v
-=========  ==========  ==========  =====  ==========
-tt         1.505       1.388       0      0.675
-ss_hot     1.398       1.293       0      0.554
-ss_cold    1.291       1.177       0      0.376
-ff_cold    1.592       1.475       0      0.764
-=========  ==========  ==========  =====  ==========
-
-Before the change the worst device was the sink of the CKD shifter at tt and ff_cold. After
-it, the worst at tt and ff_cold is the input buffer tail of a demultiplexer load. The timing
-testbench still meets its rows at the four corners with the changed divider and
-demultiplexer (setup slack 39.5 to 46.5 ps, hold slack 64 to 72 ps, shortest pulse 498.4 to
-498.9 ps, schematic).
 
 The ff_cold value of mos_max_v is the peak on the CKD gate net in the first 0.1 ns of the
 run, while the bench clocks start. From 0.5 ns on, the highest gate node is 1.568 V (ck2).
@@ -141,17 +119,18 @@ delay of its ck1g tree beyond that of the data converters, so a tree delay above
 Design problems met
 -------------------
 
-- Drain-source voltages of 1.55 to 1.59 V at ff_cold on the sinks of all three follower
-  shifters (vds_max_v 1.592, ``xckshift.xmsp``, clkdiv testbench, ff_cold, schematic), whose
-  drains were the clock gate nets, and 1.507 V on the tail of ``xamp4``. The model's SOA
-  check warns only from 1.6 V, so the DR4 rows passed, but the LV MOS model card states 1.5 V
-  as the drain-source maximum of its data. The gate level cannot come down without losing
-  the tails at ss_cold, so a resistor now sits between each gate net and its sink drain
-  (1.6 µm, 1.2 µm and 0.8 µm of rppd for the 0.3, 0.4 and 0.6 mA sinks), and the series
-  resistor under ``xamp4`` went from 2.45 µm to 3.2 µm. The clock levels do not move. The
-  clkdiv figure is now 1.475 V at ff_cold, set by the demultiplexer loads' input buffers,
-  with 1.444 V on the divider's own devices. At ss_cold the sink drains stay at 0.72 V or
-  more.
+- Drain-source voltages above the 1.5 V maximum of the LV MOS model card on the sinks of the
+  three follower shifters, whose drains are the clock gate nets: 1.505 V at tt and 1.592 V at
+  ff_cold (vds_max_v, ``xckshift.xmsp``, clkdiv testbench, schematic), and 1.507 V on the tail
+  of ``xamp4``. The DR4 rows passed because the model's SOA check warns only from 1.6 V. A
+  resistor between each gate net and its sink drain (1.6, 1.2 and 0.8 µm of rppd) and a longer
+  series resistor under ``xamp4`` (2.45 to 3.2 µm) gave 1.475 V at ff_cold with the clock
+  levels unchanged and every clkdiv and timing row met at the four corners. The mend was
+  withdrawn, because with it the lane bench's pi_phase deck at tt lost its operating point
+  under both option sets (``xpi.xrxi.xq1``, "Transient op failed"), while the same deck with
+  the old divider converged. An interpolator whose operating point hangs on a small change of
+  its load is the fault to mend first, and the sink resistors come back with that mend. Until
+  then the row clkdiv_vds is open.
 - ck4 and ck2 each load 20 and 40 clock-pair gates in the demultiplexers plus wire, about
   150 fF and 250 fF a side. A follower pulls its net down only with its sink current, so
   the ck4 followers take 0.6 mA a side and the ck2 followers 0.4 mA a side, and the block

@@ -33,10 +33,9 @@ vcc, vss     2.5 V supply and ground
 ===========  =====================================================================
 
 As in the latch bank, every latch works about 0.4 V below vcc so that no clock-pair drain
-exceeds 1.6 V at ff_cold. The input buffer's tail never switches, and a resistor of about
-500 ohm under its pair keeps the tail drain below the 1.5 V drain-source maximum of the LV
-MOS model card with its input at collector level. The output buffers give a common mode
-0.22 V below vcc.
+exceeds 1.6 V at ff_cold. The input buffer's tail never switches, and a 400 ohm resistor
+under its pair keeps the tail drain below 1.6 V with its input at collector level. The
+output buffers give a common mode 0.22 V below vcc.
 
 Results
 -------
@@ -55,23 +54,6 @@ ss_cold    0       4.09   1.221       1.266       0.318
 ff_cold    0       4.21   1.161       1.552       0.639
 =========  ======  =====  ==========  ==========  ==========
 
-The worst drain-source voltage of any sg13_lv device (``vds_max_v``, row ``demux4_vds``, at
-most 1.5 V) is the input buffer's tail at ff_cold. The testbench figures before and after
-the longer series resistor (1.29 µm to 1.7 µm of rppd) are:
-
-=========  ==========  ==========
-Corner     before (V)  after (V)
-=========  ==========  ==========
-tt         1.405       1.368
-ss_hot     1.314       1.275
-ss_cold    1.259       1.259
-ff_cold    1.489       1.455
-=========  ==========  ==========
-
-At ss_cold the worst device is the output nMOS of a converter load (``xc1.xmn4``), whose
-unloaded output overshoots the 1.14 V vdd, and the change does not move it. The errors, vce_max_v,
-mos_max_v and tail_min_v figures are unchanged at the four corners.
-
 Note that the testbench clocks peak at 1.515 V at ff_cold, below the divider's 1.55 V, so
 mos_max_v there is not the worst case for the clock gates. The clkdiv testbench, which loads
 the divider with four demultiplexers, covers them.
@@ -82,13 +64,6 @@ Design problems met
 - With the stream from the latch bank driving the first latches directly, their clock-pair
   drains would follow a base near vcc and exceed 1.6 V at ff_cold. Fixed with the input
   buffer and the 0.4 V common-mode drop in every latch.
-- The input buffer's tail drain reached 1.489 V at ff_cold in the demux4 testbench and
-  1.509 V in the clkdiv testbench, whose static demultiplexer inputs sit 20 mV higher
-  (vds_max_v, schematic). Both are within the 1.6 V SOA warning but leave no margin to the
-  1.5 V drain-source maximum of the LV MOS model card. The series resistor under the pair
-  was lengthened from 1.29 µm to 1.7 µm, which gives 1.455 V and 1.475 V. Lengths of
-  1.8 µm and more made the operating point at ff_cold fail or need gmin stepping
-  (2.0 µm and 2.2 µm failed every option set, "Transient op failed"), so 1.7 µm was kept.
 - The latches cannot drive collector-level outputs for the same reason, so the output
   buffers were added. To hold the budget, the 2 GHz latches run at 0.16 mA instead of
   0.2 mA.
