@@ -139,3 +139,15 @@ Design problems met
   bench, schematic, commit a377431). Against the data's swing it is small, but it decided
   every 10 mV test edge read 2 mV from the decision level, so the lane bench's latch runs now
   test 20 mV edges at 25 and 75 % and always after a settled 0.
+- Drain-source voltages of 1.568 V at start-up and about 1.557 V settled at ff_cold on the
+  sinks of all three clock shifters (``xshda``, ``xshdb`` and ``xshea``, latch_bank
+  testbench, schematic), whose drains are the clock gate nets, and 1.542 V at the crossed
+  corner ss_cold_high. The model's SOA check warns only from 1.6 V, but the LV MOS model card
+  states 1.5 V as the drain-source maximum of its data. A 1 µm by 0.8 µm rppd between each
+  gate net and its sink drain drops about 0.17 V with the gate levels unchanged. With it the
+  latch_bank testbench gives vds_max_v of 1.405, 1.305, 1.196 and 1.498 V at tt, ss_hot,
+  ss_cold and ff_cold (the data buffer tail ``xmdtail`` becomes the worst device), errors 0,
+  and the timing testbench keeps every row. The mend is not in this netlist, because the lane
+  bench's interpolator run at tt then lost its operating point under both option sets, as it
+  did with the same mend in the divider. It comes back with the interpolator's operating-point
+  fix, and the row latch_bank_vds stays open until then.

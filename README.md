@@ -15,16 +15,20 @@ quadrature 8 GHz clocks. Sampling is half rate.
                                                         |   D0 E0 D1 E1     1:4 each      16 x 2 Gb/s + ck1g
  I/Q 8 GHz --> pi (clock receivers,          CKD, CKE   |   retimed to CKD                    |
                data and edge interpolators) -----------+--> clkdiv (4, 2 and 1 GHz)           v
-                    ^                                                              deser8 (not built yet)
+                    ^                                                              deser8 (kit flip-flops)
                     |  steering lines and signs                                          |
-                    +------------------- logic (the model's loop for now) <--------------+
+                    +------------------- kerla_logic (rtl/) <------------------------------+
 ```
 
 The whole data path from the pads to the sixteen CMOS streams is transistors from the kit,
 one hand-written SPICE subcircuit a block in `circuits/`, instantiated with estimated wire
-loads by `circuits/lane.spice`. The design of each block and the failures met on the way are
-in `doc/design_notes/`, the review of the plan in `doc/design_review.rst`, and the figures in
-`doc/datasheet.rst`.
+loads by `circuits/lane.spice`. deser8 is a netlist of kit standard cells (`circuits/deser8.v`,
+with its SPICE view generated from it), and the logic is SystemVerilog in `rtl/`. The lane and
+blocks benches still set the lane's codes with `kerla/loop.py`, the Python reference that follows
+the RTL's loop update for update, because the RTL loop through the model under cocotb
+(`kerla/rtlloop.py`) is still too slow for the sign-off run. The design of each block and the
+failures met on the way are in `doc/design_notes/`, the review of the plan in
+`doc/design_review.rst`, and the figures in `doc/datasheet.rst`.
 
 ## Results
 
@@ -88,7 +92,8 @@ benches at the crossed corners outside sign-off, doc/design_notes/corners.rst).
 |---|---|
 | ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` | every simulation |
 | `signoff` | the project's sign-off (`signoff help`) |
-| Python 3 with numpy, scipy, matplotlib, pytest | model, loop, measurements, tests |
+| Python 3 with numpy, scipy, matplotlib, pytest, cocotb | model, loop, measurements, tests, RTL benches |
+| Icarus Verilog 13, Yosys with read_slang | RTL simulation and checks (`make rtl-check`) |
 
 `signoff` is the sign-off command that this project needs. `signoff run signoff/kerla.toml`
 runs every bench at every corner of the specification and judges each figure against its row.
