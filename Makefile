@@ -8,7 +8,7 @@ export MPLBACKEND := Agg
 CONFIG := signoff/kerla.toml
 CORNER ?= tt
 
-.PHONY: setup lane blocks bench test signoff pending channel plots clean
+.PHONY: setup lane blocks bench test signoff pending channel plots clean deser8 deser-sweep replay
 
 # Install the Python packages
 setup: $(VENV)/bin/python
@@ -30,6 +30,19 @@ blocks: setup
 # Run any one bench at one corner, e.g. make bench BENCH=pi CORNER=ss_hot
 bench: setup
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Rewrite deser8's SPICE view from its Verilog, and the deser bench's stream sources
+deser8:
+	python3 -m kerla.deser8_netlist
+	python3 -m kerla.deser_streams
+
+# Sweep the deser bench's stream rate to 2.2 Gb/s at ss_hot, one run at a time (DR8)
+deser-sweep:
+	python3 -m kerla.deser_sweep --corner ss_hot
+
+# Replay the lane's streams through deser8 and word_1to2 in Icarus
+replay:
+	python3 tb/logic/replay.py
 
 # Run the tests, then the whole sign-off
 test: setup

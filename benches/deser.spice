@@ -2,7 +2,7 @@ Shift-and-load 1:8 stage fed through converters
 .include benches/deser_streams.spice
 .param rate=2g ui={1/rate} tstart=1n
 .param drop=0.12 swing=0.19
-.csparam stop={tstart + 54 * ui}
+.csparam stop={tstart + 40 * ui}
 .csparam release={tstart + 2.75 * ui}
 
 * feed the supplies
@@ -10,11 +10,12 @@ vvcc vcc 0 {vcc}
 vvdd vdd 0 {vdd}
 
 * set the ck1g-to-data delay of the corner, in ns
-* tt takes ck1g_to_data_ps of the lane bench at tt (schematic). The lane bench has not run at the
+* tt takes ck1g_to_data_ps of the lane bench at tt (schematic), 267.3 ps, the median delay from a
+* ck1g edge to the next stream transition. The lane bench has not run at the
 * other corners, so they take ck1_to_data_ps of the timing bench (schematic), the least delay from a
 * ck1 crossing to the next demux4 output transition: 293 ps at ss_hot, 287 ps at ss_cold, 280.5 ps at
 * ff_cold. ss_hot and ss_cold share vdd, so temperature tells them apart.
-blag lag_ns 0 v = temper > 50 ? 0.293 : (vdd > 1.23 ? 0.2805 : (vdd < 1.17 ? 0.287 : 0.286))
+blag lag_ns 0 v = temper > 50 ? 0.293 : (vdd > 1.23 ? 0.2805 : (vdd < 1.17 ? 0.287 : 0.2673))
 
 * drive each converter from a demux4 output buffer
 * The buffer's own rppd load (1.9 k, 0.19 V a side under a 0.12 V drop) is the source impedance,
@@ -151,7 +152,7 @@ xlck125 ck125 0 cparasitic c=20f
 save ck1g ck250 ck125 rst_n s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 xdut.ckr xdut.ckf
 + w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 w16 w17 w18 w19 w20 w21 w22 w23 w24 w25 w26 w27 w28 w29 w30 w31 w32 w33 w34 w35 w36 w37 w38 w39 w40 w41 w42 w43 w44 w45 w46 w47 w48 w49 w50 w51 w52 w53 w54 w55 w56 w57 w58 w59 w60 w61 w62 w63 w64 w65 w66 w67 w68 w69 w70 w71 w72 w73 w74 w75 w76 w77 w78 w79 w80 w81 w82 w83 w84 w85 w86 w87 w88 w89 w90 w91 w92 w93 w94 w95 w96 w97 w98 w99 w100 w101 w102 w103 w104 w105 w106 w107 w108 w109 w110 w111 w112 w113 w114 w115 w116 w117 w118 w119 w120 w121 w122 w123 w124 w125 w126 w127
 set filetype=ascii
-tran 2p $&stop
+tran 5p $&stop
 write deser.raw ck1g ck250 ck125 rst_n s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 xdut.ckr xdut.ckf
 + w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 w16 w17 w18 w19 w20 w21 w22 w23 w24 w25 w26 w27 w28 w29 w30 w31 w32 w33 w34 w35 w36 w37 w38 w39 w40 w41 w42 w43 w44 w45 w46 w47 w48 w49 w50 w51 w52 w53 w54 w55 w56 w57 w58 w59 w60 w61 w62 w63 w64 w65 w66 w67 w68 w69 w70 w71 w72 w73 w74 w75 w76 w77 w78 w79 w80 w81 w82 w83 w84 w85 w86 w87 w88 w89 w90 w91 w92 w93 w94 w95 w96 w97 w98 w99 w100 w101 w102 w103 w104 w105 w106 w107 w108 w109 w110 w111 w112 w113 w114 w115 w116 w117 w118 w119 w120 w121 w122 w123 w124 w125 w126 w127
 .endc

@@ -47,7 +47,7 @@ def elaborate(ports, verilog=VERILOG):
         cells = Path(folder) / "cells.v"
         cells.write_text(black_boxes(ports))
         script = (f"read_verilog -lib {cells}; read_verilog {verilog}; hierarchy -top deser8; "
-                  f"proc; flatten; opt_clean; write_json {out}")
+                  f"proc; flatten; write_json {out}")
         run = subprocess.run(["yosys", "-q", "-p", script], capture_output=True, text=True)
         if run.returncode != 0:
             raise RuntimeError(f"yosys failed: {run.stderr.strip() or run.stdout.strip()}")

@@ -12,7 +12,7 @@ from kerla.stress import StressError, read_raw
 RAW_FILE = "deser.raw"
 WORD = 8
 MIN_BITS = 256
-SKIPPED_LOADS = 2
+LOAD_SPAN = 4.5e-9
 
 # dfrbp_1 setup and hold (s) of the kit Liberty by process: the larger of the rise and fall
 # constraints at the table's fastest slews (18.6 ps on D and CLK)
@@ -33,13 +33,13 @@ def rising(t, v, level):
 
 
 def load_words(t, loads, outputs, level, start):
-    """The 128 outputs in the middle of every load period after start, one row a load."""
+    """The 128 outputs in the middle of every load period, one row a load, from the first load
+    whose samples were all taken after start."""
     edges = rising(t, loads, level)
-    edges = edges[edges > start]
-    if edges.size < SKIPPED_LOADS + 2:
-        raise DeserError(f"only {edges.size} ck250 rising edges after the reset")
+    if edges.size < 2:
+        raise DeserError(f"only {edges.size} ck250 rising edges")
     period = float(np.median(np.diff(edges)))
-    middles = edges[SKIPPED_LOADS:] + period / 2
+    middles = edges[edges > start + LOAD_SPAN] + period / 2
     middles = middles[middles < t[-1]]
     return np.array([[np.interp(at, t, wave) > level for wave in outputs] for at in middles], dtype=np.uint8)
 

@@ -70,7 +70,7 @@ def test_known_run(tmp_path, capsys):
     found = deser_check.run(synthetic(tmp_path), "tt")
     out = capsys.readouterr().out
     assert found["errors"] == 0
-    assert found["bits"] == (6 - deser_check.SKIPPED_LOADS) * 128
+    assert found["bits"] == 5 * 128
     # rising rank: 250 ps from the last change, 250 ps to the next; falling: 240 and 260
     assert found["setup"] == pytest.approx(240e-12 - 114.9e-12, abs=2e-12)
     assert found["hold"] == pytest.approx(250e-12 + 31.8e-12, abs=2e-12)

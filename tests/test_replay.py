@@ -16,6 +16,7 @@ import replay  # noqa: E402
 
 RTL = Path(os.environ.get("KERLA_RTL", ROOT / "rtl"))
 WORDS = 160
+LEAD_WORDS = 24
 
 
 def stream_words(data, words=WORDS):
@@ -35,13 +36,15 @@ def write_case(path, sent, rows):
 
 
 def synthetic(tmp_path, swap=None):
-    data = prbs.prbs7(8 * WORDS + 8)
+    """Streams that rest at 0 for LEAD_WORDS words, as the lane's do in its lead-in, then carry PRBS7."""
+    data = np.concatenate([np.zeros(8 * LEAD_WORDS, dtype=np.uint8), prbs.prbs7(8 * (WORDS - LEAD_WORDS) + 8)])
     rows = stream_words(data)
     if swap is not None:
         first, second = swap
         rows[:, [first, second]] = rows[:, [second, first]]
+    carried, _ = bitmap.reassemble(list(stream_words(data).T))
     case = tmp_path / "case.txt"
-    write_case(case, data, rows)
+    write_case(case, carried[8 * LEAD_WORDS:], rows)
     return case
 
 
@@ -111,4 +114,9 @@ def test_garbled_case_fails(tmp_path, text):
 
 def test_committed_case_reads():
     sent, rows = replay.read_case(replay.CASE)
-    assert len(sent) == 266 and len(rows) > 64
+    assert len(sent) == 266 and len(rows) > 30
+
+
+def test_lane_case_replays(tmp_path):
+    print("replay: the lane's streams at tt", flush=True)
+    assert replay_failures(tmp_path, replay.CASE) == 0

@@ -13,6 +13,7 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" /
 HALF_PS = 500
 LEAD_PS = 250
 RESET_EDGES = 8
+FLUSH_EDGES = 48
 WORD = 128
 MIN_COMPARED = 128
 
@@ -117,6 +118,13 @@ async def replay(dut):
             raise AssertionError("ck1g in the case does not alternate with the replay clock")
         dut.s.value = sum(bit << stream for stream, bit in enumerate(values))
         await Timer(LEAD_PS, "ps")
+        dut.ck1g.value = level
+        await Timer(HALF_PS - LEAD_PS, "ps")
+
+    # flush the pipeline with the streams held
+    for edge in range(FLUSH_EDGES):
+        await Timer(LEAD_PS, "ps")
+        level = 1 - level
         dut.ck1g.value = level
         await Timer(HALF_PS - LEAD_PS, "ps")
 
