@@ -77,11 +77,13 @@ def net_names(module):
 
 
 def port_order(module):
-    order = []
+    # Supplies come first: ngspice takes a port past about the hundredth for a parameter of the
+    # same name, which left every cell's vdd unconnected while it was the last port but one.
+    order = list(SUPPLIES.values())
     for port, info in module["ports"].items():
         bits = info["bits"]
         order += [port] if len(bits) == 1 else [f"{port}{index}" for index in range(len(bits))]
-    return order + list(SUPPLIES.values())
+    return order
 
 
 def write_spice(module, ports, path=SPICE):
