@@ -77,13 +77,15 @@ Findings of the first review
      - A 1:8 stage at 2 GHz has no margin in sg13g2_dfrbp_1, and a binary counter's carry takes 0.6 ns.
      - high
      - deser8 samples on both edges of a 1 GHz clock into two 4-deep shift registers with Johnson dividers.
-     - The deser bench at every corner. deser8 is not built yet (pending).
+     - The deser bench at every corner (rows deser_errors and deser_bits) and ``make deser-sweep`` to
+       2.2 Gb/s at ss_hot. See the 1:8 deserialiser note for the corners run so far.
    * - DR9
      - The hand-off from cml2cmos into deser8 has no bench, and the wrong clock polarity crosses the next
        transition at ss_hot.
      - medium
      - The clock edge into deser8 is chosen so that the first rank samples mid-bit (see R2).
-     - The deser bench fed through real cml2cmos cells. Not built yet (pending).
+     - The deser bench feeds its streams and ck1 through seventeen cml2cmos cells from sources like the
+       demux4 output buffer and prints the first rank's setup and hold slack.
    * - DR10
      - The wander budget left out the hold drift at 200 ppm and the interpolator INL.
      - medium
@@ -115,7 +117,8 @@ Cases of the second reading
      - high
      - The slot order is E0, D1, E1, D0, kept in one map (kerla/bitmap.py) that every bench uses.
      - The lane bench maps its sixteen streams through kerla/bitmap.py and compares data and edges with
-       the bits sent. The replay through deser8 and word_1to2 waits for the logic (pending).
+       the bits sent. tb/logic/replay.py replays the lane's streams at tt through the Verilog view of
+       deser8 and word_1to2 (266 data bits, no error, no steady edge wrong, in Icarus).
    * - R2
      - Inverting ck1g swaps its edges but cannot move deser8's sampling instants.
      - high
@@ -124,8 +127,9 @@ Cases of the second reading
      - The timing bench prints the delay from ck1 to the demux4 output transitions and back
        (data_to_ck1_ps, ck1_to_data_ps), at least 203 and 280.5 ps at every corner, so every ck1 edge
        lies more than 200 ps from a transition.
-       The lane bench prints ck1g_to_data_ps for the deser bench. deser8 and its bench are not
-       built yet (pending).
+       The lane bench prints ck1g_to_data_ps (267.3 ps at tt), which the deser bench uses at tt. The
+       lane has not run at the other corners, so there the deser bench takes ck1_to_data_ps of the
+       timing bench (pending).
    * - R3
      - The edge samples are never checked on transistors, although they feed the detector.
      - high

@@ -41,6 +41,7 @@ def main(argv=None):
     parser.add_argument("--corner", default="ss_hot")
     parser.add_argument("--rates", default=",".join(f"{rate:g}" for rate in RATES_GBPS), help="Gb/s, with commas")
     parser.add_argument("--out", default="build/deser_sweep")
+    parser.add_argument("--jobs", type=int, default=1, choices=[1, 2], help="simulations at once")
     args = parser.parse_args(argv)
     rates = [float(rate) for rate in args.rates.split(",")]
     out = ROOT / args.out
@@ -48,21 +49,30 @@ def main(argv=None):
     revision = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                               text=True).stdout.strip() or "an uncommitted tree"
 
-    # run one rate at a time, one simulation at a time
-    rows = []
-    for rate in rates:
-        print(f"deser_sweep: {rate:g} Gb/s at {args.corner}", flush=True)
-        command = ["signoff", "sim", CONFIG, "deser", "--corner", args.corner, "--samples", "0", "-j", "1",
-                   "--at", f"rate={rate * 1e9:g}", "--out", str(Path(args.out) / f"rate_{rate:g}")]
-        run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-        (out / f"rate_{rate:g}.log").write_text(run.stdout + run.stderr)
-        found = figures(run.stdout)
+    # run the rates, at most jobs simulations at once
+    rows = {}
+    pending = list(rates)
+    running = {}
+    while pending or running:
+        while pending and len(running) < args.jobs:
+            rate = pending.pop(0)
+            print(f"deser_sweep: {rate:g} Gb/s at {args.corner}", flush=True)
+            command = ["signoff", "sim", CONFIG, "deser", "--corner", args.corner, "--samples", "0", "-j", "1",
+                       "--at", f"rate={rate * 1e9:g}", "--out", str(Path(args.out) / f"rate_{rate:g}")]
+            log = open(out / f"rate_{rate:g}.log", "w")
+            running[rate] = (subprocess.Popen(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT, text=True), log)
+        rate = next(iter(running))
+        process, log = running.pop(rate)
+        process.wait()
+        log.close()
+        found = figures((out / f"rate_{rate:g}.log").read_text())
         missing = [name for name in FIGURES[:4] if name not in found]
         if missing:
             print(f"deser_sweep: {rate:g} Gb/s printed no {', '.join(missing)}; see {out}/rate_{rate:g}.log",
                   flush=True)
-        rows.append((rate, found))
+        rows[rate] = found
         print(f"deser_sweep: {rate:g} Gb/s: {found}", flush=True)
+    rows = [(rate, rows[rate]) for rate in rates]
 
     text = table(rows, args.corner, f"commit {revision}")
     (out / "table.rst").write_text(text)

@@ -11,7 +11,8 @@ divider or the load register has a whole ck1g period (1 ns) or more.
 
 The structural Verilog ``circuits/deser8.v`` is the source. ``kerla/deser8_netlist.py``
 writes ``circuits/deser8.spice`` from it with the kit's SPICE port order (``make deser8``),
-so both views hold the same cells and nets. Icarus simulates the Verilog with the kit's cell
+so both views hold the same cells and nets. The SPICE view lists vdd and vss ahead of the
+signal ports. Icarus simulates the Verilog with the kit's cell
 Verilog, and the benches simulate the SPICE view with the kit's cell SPICE.
 
 Ports
@@ -66,3 +67,64 @@ insertion delay eats into the 290 ps, so it is kept to one buffer stage.
 Results
 -------
 
+The deser testbench (``benches/deser.spice``) drives sixteen PRBS7 streams and ck1 from
+sources shaped like the demux4 output buffer: 0.19 V a side under a 0.12 V drop from vcc,
+40 ps edges, through the buffer's own 1.9 kohm rppd load and 20 um of wire, into seventeen
+``cml2cmos`` converters and 15 fF of wire each, as in the lane. Each stream changes a fixed
+delay after the ck1 edge, so that ck1g leads the data at deser8's pins as it does in the lane:
+
+=========  ==============  ==============================================================
+Corner     ck1g to data    Source of the delay
+=========  ==============  ==============================================================
+tt         267.3 ps        ck1g_to_data_ps of the lane bench at tt (schematic), the median
+ss_hot     293 ps          ck1_to_data_ps of the timing bench (schematic), the least
+ss_cold    287 ps          ck1_to_data_ps of the timing bench (schematic), the least
+ff_cold    280.5 ps        ck1_to_data_ps of the timing bench (schematic), the least
+=========  ==============  ==============================================================
+
+The lane bench has run only at tt, so the other corners take the timing bench's figures
+from the clock divider note. The post script (``kerla/deser_check.py``) reads the 128
+outputs in the middle of every load whose samples were all taken after the reset, rebuilds
+each stream from ``w[8 s + k]``, aligns all streams to the sent bits once and counts every
+differing bit. It takes the first rank's setup and hold slack from the crossings of the
+stream pins and of the two sampling nets, less the setup and hold of ``sg13g2_dfrbp_1`` in
+the kit Liberty of the same process at its fastest slews (tt: 114.9 and -31.8 ps, ss: 188.3
+and -46.5 ps, ff: 73.4 and -22.0 ps). The figures below are from the schematic of
+``cml2cmos`` and the kit cell SPICE of ``circuits/deser8.spice``.
+
+No run of the deser testbench has finished yet at any corner.
+
+Rate sweep
+----------
+
+``make deser-sweep`` runs the deser testbench at ss_hot with the streams and ck1 raised
+together to 2.2 Gb/s and writes ``build/deser_sweep/table.rst``. The ck1g-to-data delay stays
+at 293 ps, as the CML delays would, so the bit shrinks on the side ahead of the ck1g edge.
+
+The sweep has not been run yet.
+
+Replay of the lane
+------------------
+
+``tests/cases/replay/lane_tt.txt`` holds the sixteen streams at every ck1g edge of the lane
+bench at tt (schematic) as bits, written by ``kerla/replay_case.py`` from the lane's raw
+file, together with the 266 PRBS7 bits that the lane sent. ``tb/logic/replay.py`` clocks
+the Verilog view of deser8 and ``word_1to2`` with them in Icarus, each stream settled
+250 ps ahead of the edge that samples it, and compares the data words with the bits sent
+after one alignment. All 266 sent bits were recovered with no error, and none of the 136 edge samples that lie between two equal data bits differs from them (replay run in Icarus 13 with ``word_1to2`` of the RTL as written so far).
+
+Design problems met
+-------------------
+
+- A single load clock taken straight from a divider on either sampling net races one of
+  the two ranks, because that rank changes a clock-to-Q after the same edge. Found in the
+  timing budget before any run. The delay gate in the ck250 path places the load between
+  the two ranks' changes.
+- The first deser runs at tt and ss_hot started with every deser8 node near 0 V. With vdd as
+  the 151st subcircuit port, ngspice took the port for the parameter ``vdd`` and connected
+  the kit cells to a floating node named ``{vdd}``. A test deck showed the same with 120
+  ports and none with 80. The netlist writer now lists vdd and vss first.
+- A transient of 28 ns with a 2 ps step and the project's reltol of 1e-4 ran more than
+  18 minutes of CPU without finishing (with deser8 unpowered, see above). The testbench now
+  runs 40 stream bits with a 5 ps step and a reltol of 1e-3, so that at least three loads
+  (384 bits) are compared.
