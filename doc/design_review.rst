@@ -85,7 +85,9 @@ Findings of the first review
      - medium
      - The clock edge into deser8 is chosen so that the first rank samples mid-bit (see R2).
      - The deser bench feeds its streams and ck1 through seventeen cml2cmos cells from sources like the
-       demux4 output buffer and prints the first rank's setup and hold slack.
+       demux4 output buffer and prints the first rank's setup and hold slack. At ss_hot the first rank
+       samples at the next transition (setup slack -186.6 ps, 63 of 384 bits wrong), so this case is
+       open.
    * - DR10
      - The wander budget left out the hold drift at 200 ppm and the interpolator INL.
      - medium

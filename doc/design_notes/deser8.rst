@@ -92,7 +92,28 @@ the kit Liberty of the same process at its fastest slews (tt: 114.9 and -31.8 ps
 and -46.5 ps, ff: 73.4 and -22.0 ps). The figures below are from the schematic of
 ``cml2cmos`` and the kit cell SPICE of ``circuits/deser8.spice``.
 
-No run of the deser testbench has finished yet at any corner.
+=========  =====  ==========  ==============  =============  ===============
+Corner     bits   bit_errors  setup_slack_ps  hold_slack_ps  ck1g_to_data_ps
+=========  =====  ==========  ==============  =============  ===============
+tt         384    0           223.7           79.5           238.2
+ss_hot     384    63          -186.6          51.8           256.5
+ss_cold    not run
+ff_cold    not run
+=========  =====  ==========  ==============  =============  ===============
+
+These are from the deser testbench at commit fe7276f (schematic). ``ck1g_to_data_ps`` is
+the median delay from a ck1g edge to the next stream transition at deser8's pins, and the
+spread of that delay over all transitions was 76.8 ps at tt and 118.3 ps at ss_hot.
+deser8 misses at ss_hot: the first rank samples at the next transition. In the same runs
+the rising sampling net follows ck1g by 142 to 154 ps at tt and 195 to 213 ps at ss_hot,
+and the falling net by 106 to 116 ps and 145 to 161 ps. At ss_hot the earliest stream
+transitions arrive about 200 ps after ck1g, so the worst setup window left at the rising
+rank is 1.7 ps against a setup time of 188.3 ps (stream s0 at 14.011 ns). This is the
+failing case of the design review's DR9, and it is open. The sampling instant has to move
+earlier by about 150 ps at ss_hot while keeping the hold side at tt, which leaves three
+ways to go, none of them run yet: the other ck2 edge for the last divider of ``clkdiv``
+(250 ps earlier), a first rank of its own on a lightly loaded net, or a matched buffer in
+each stream ahead of the first rank.
 
 Rate sweep
 ----------
