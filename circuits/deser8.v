@@ -9,16 +9,23 @@ module deser8 (
     output wire         ck125
 );
 
-    wire ckr, ckf;
+    wire ckr, ckf, ckr0, ckf0, ckr0_n;
     wire rst_a, rst_b, rst_l;
     wire [1:0] johnson, johnson_n;
-    wire ck250_tap, ck250_mid, ck125_q, ck125_n;
+    wire ck250_tap, ck125_q, ck125_n;
     wire [63:0] rise, fall;
 
-    // drive the rising and falling sampling nets
-    // One stage each keeps the first rank's clock insertion short (see the design note).
+    // drive the first rank's own sampling nets
+    // Each net carries only the sixteen first-rank flip-flops, so its insertion delay stays short.
+    // One inverter on the falling net is matched by two on the rising net, the second sized up.
+    sg13g2_inv_4 xckf0  (.Y(ckf0), .A(ck1g));
+    sg13g2_inv_4 xckr0a (.Y(ckr0_n), .A(ck1g));
+    sg13g2_inv_8 xckr0b (.Y(ckr0), .A(ckr0_n));
+
+    // drive the shift and divider nets
+    // The falling net is taken from ckr0_n so that ck1g carries no more than three cell inputs.
     sg13g2_buf_8 xckr (.X(ckr), .A(ck1g));
-    sg13g2_inv_8 xckf (.Y(ckf), .A(ck1g));
+    sg13g2_buf_8 xckf (.X(ckf), .A(ckr0_n));
 
     // buffer the reset
     sg13g2_buf_8  xrsta (.X(rst_a), .A(rst_n));
@@ -33,8 +40,8 @@ module deser8 (
             for (k = 0; k < 4; k = k + 1) begin : stage
                 wire rise_n, fall_n;
                 if (k == 0) begin : first
-                    sg13g2_dfrbp_1 xr (.Q(rise[4*i]), .Q_N(rise_n), .CLK(ckr), .D(s[i]), .RESET_B(rst_a));
-                    sg13g2_dfrbp_1 xf (.Q(fall[4*i]), .Q_N(fall_n), .CLK(ckf), .D(s[i]), .RESET_B(rst_b));
+                    sg13g2_dfrbp_1 xr (.Q(rise[4*i]), .Q_N(rise_n), .CLK(ckr0), .D(s[i]), .RESET_B(rst_a));
+                    sg13g2_dfrbp_1 xf (.Q(fall[4*i]), .Q_N(fall_n), .CLK(ckf0), .D(s[i]), .RESET_B(rst_b));
                 end else begin : later
                     sg13g2_dfrbp_1 xr (.Q(rise[4*i+k]), .Q_N(rise_n), .CLK(ckr), .D(rise[4*i+k-1]),
                                        .RESET_B(rst_a));
@@ -49,13 +56,13 @@ module deser8 (
     sg13g2_dfrbp_1 xj0 (.Q(johnson[0]), .Q_N(johnson_n[0]), .CLK(ckr), .D(johnson_n[1]), .RESET_B(rst_a));
     sg13g2_dfrbp_1 xj1 (.Q(johnson[1]), .Q_N(johnson_n[1]), .CLK(ckr), .D(johnson[0]), .RESET_B(rst_a));
 
-    // delay and drive the load clock
+    // drive the load clock
     // The load takes the rising samples of the same ck1g edge and the falling samples of the
-    // edge before, so its clock must arrive well after the rising rank's clock-to-Q and well
-    // before the next falling rank's. The delay cell places it near the middle of that window.
-    sg13g2_buf_2         xck250a (.X(ck250_tap), .A(johnson[0]));
-    sg13g2_dlygate4sd1_1 xck250d (.X(ck250_mid), .A(ck250_tap));
-    sg13g2_buf_16        xck250b (.X(ck250), .A(ck250_mid));
+    // edge before, so its clock must arrive after the rising rank's clock-to-Q and before the
+    // next falling rank's. Two buffers place it in that window at every corner; a delay cell
+    // here put it past the falling rank's change at ss_hot.
+    sg13g2_buf_2  xck250a (.X(ck250_tap), .A(johnson[0]));
+    sg13g2_buf_16 xck250b (.X(ck250), .A(ck250_tap));
 
     // load time order, earliest first
     // w[8*i + 2*j] is a falling sample and w[8*i + 2*j + 1] the rising sample half a cycle later

@@ -149,7 +149,7 @@ def run(folder, process=None):
     edges = streams.crossings(t, clock, level)
     half_period = float(np.median(np.diff(edges[edges > released])))
     last_change = max(float(streams.crossings(t, wave, level)[-1]) for wave in inputs.values())
-    ranks = {"ckr": vector(vectors, "xdut.ckr", t.size), "ckf": vector(vectors, "xdut.ckf", t.size)}
+    ranks = {"ckr0": vector(vectors, "xdut.ckr0", t.size), "ckf0": vector(vectors, "xdut.ckf0", t.size)}
     setup, setup_at, hold, hold_at = slack(t, ranks, inputs, level, limits["setup"], limits["hold"],
                                            released + 2 * half_period, last_change)
     print(f"deser_check: Liberty {limits['table']}, setup {limits['setup'] * 1e12:.1f} ps, "

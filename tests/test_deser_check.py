@@ -43,8 +43,8 @@ def synthetic(folder, rise_delay=50e-12, fall_delay=40e-12, flip=None, swap=None
     t = np.arange(0, 27e-9, 4e-12)
     ck1g_edges = np.arange(1, 56) * UI
     vectors = {"ck1g": square(t, ck1g_edges)}
-    vectors["xdut.ckr"] = square(t, ck1g_edges + rise_delay)
-    vectors["xdut.ckf"] = square(t, ck1g_edges + fall_delay, first=VDD)
+    vectors["xdut.ckr0"] = square(t, ck1g_edges + rise_delay)
+    vectors["xdut.ckf0"] = square(t, ck1g_edges + fall_delay, first=VDD)
     vectors["rst_n"] = square(t, [2.1e-9])
     for stream in range(STREAMS):
         vectors[f"s{stream}"] = bit_wave(t, sent[stream], 1e-9 + LAG - UI)
