@@ -83,11 +83,14 @@ Findings of the first review
      - The hand-off from cml2cmos into deser8 has no bench, and the wrong clock polarity crosses the next
        transition at ss_hot.
      - medium
-     - The clock edge into deser8 is chosen so that the first rank samples mid-bit (see R2).
+     - The clock edge into deser8 is chosen so that the first rank samples mid-bit (see R2), and the
+       first rank has a clock net of its own for each edge with a short insertion delay.
      - The deser bench feeds its streams and ck1 through seventeen cml2cmos cells from sources like the
-       demux4 output buffer and prints the first rank's setup and hold slack. At ss_hot the first rank
-       samples at the next transition (setup slack -186.6 ps, 63 of 384 bits wrong), so this case is
-       open.
+       demux4 output buffer and prints the first rank's setup and hold slack. The first deser8 sampled
+       at the next transition at ss_hot (setup slack -186.6 ps, 63 of 384 bits wrong). With the first
+       rank on its own light clock nets, no bit is wrong at tt and ss_hot (setup slack 187.5 and
+       130.8 ps, hold slack 134.3 and 110.7 ps, 256 bits each); see the 1:8 deserialiser note for
+       ss_cold and ff_cold.
    * - DR10
      - The wander budget left out the hold drift at 200 ppm and the interpolator INL.
      - medium

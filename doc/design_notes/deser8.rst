@@ -5,8 +5,8 @@
 word every 4 ns. Each stream is sampled on both edges of ck1g, rising samples into one 4-deep
 shift register and falling samples into another. A 128-bit load register takes all sixteen
 pairs of registers at once on ck250, and ck125 is ck250 divided by two. Every cell is an
-sg13g2 standard cell of the kit: 259 ``sg13g2_dfrbp_1`` flip-flops, six buffers, an
-inverter and a delay gate. Every register-to-register path inside a shift register, a
+sg13g2 standard cell of the kit: 259 ``sg13g2_dfrbp_1`` flip-flops, six buffers and three
+inverters. Every register-to-register path inside a shift register, a
 divider or the load register has a whole ck1g period (1 ns) or more.
 
 The structural Verilog ``circuits/deser8.v`` is the source. ``kerla/deser8_netlist.py``
@@ -34,21 +34,39 @@ vdd, vss       in     1.2 V logic supply and ground
 Clocks
 ------
 
-ck1g drives two nets through one stage each: ``sg13g2_buf_8`` to the rising net (64
-sampling flip-flops and the two-stage Johnson divider) and ``sg13g2_inv_8`` to the falling
-net (64 sampling flip-flops). One stage keeps the first rank's clock insertion short, and
-every shift register sits on one net, so its hold margin is a flip-flop's clock-to-Q. The
-input pin is about 31 fF.
+ck1g drives four sampling nets. The first rank (the sixteen flip-flops that take the streams
+on each edge) has a net of its own for each edge, and the three later ranks and the Johnson
+divider share a second pair:
 
-The Johnson divider divides the rising net by four. Its output passes through
-``sg13g2_buf_2``, ``sg13g2_dlygate4sd1_1`` and ``sg13g2_buf_16`` to ck250, which clocks the
-load register and the ck125 divider. A load must take the rising samples of the ck1g edge
-that clocked the divider and the falling samples of the edge before it, because both ranks
-can't be stable at a ck1g edge. The rising samples change a clock-to-Q after the rising net's
-edge, and the falling samples change half a period after that. The delay gate puts the ck250
-edge between the two, so the setup margin from the rising registers is the ck250 delay less a
-setup time, and the hold margin from the falling registers is half a period less that delay.
-This is the only path of deser8 that is timed within half a period.
+=========  ==========================================  ===========  =====================
+Net        Driver                                      Flip-flops   Liberty slow (ps)
+=========  ==========================================  ===========  =====================
+ckf0       ``sg13g2_inv_4`` from ck1g                  16           124 to 129
+ckr0       ``sg13g2_inv_4`` then ``sg13g2_inv_8``      16           162 to 166
+ckr        ``sg13g2_buf_8`` from ck1g                  50           240 to 241
+ckf        ``sg13g2_buf_8`` from the ckr0 inverter     48           300 to 307
+=========  ==========================================  ===========  =====================
+
+The delays are from the kit Liberty at slow 1.08 V 125 C with a 130 ps ck1g slew, 2.6 fF a
+clock pin and the bench's wire estimates. The first version drove one net per edge with all
+66 and 64 flip-flops (270 and 201 ps in the same Liberty), and it took the next bit at ss_hot
+(see below). The first rank's nets are kept light so that their insertion delay is short,
+and the odd stage count of ckf0 is balanced by the larger second stage of ckr0. The input
+pin is three cell inputs, about 29 fF, as before.
+
+A later rank's clock arrives after the first rank's by 60 to 180 ps, so the hold of the path
+from the first rank into the second is a clock-to-Q less that skew. Every other path is timed
+within one net.
+
+The Johnson divider divides ckr by four. Its output passes through ``sg13g2_buf_2`` and
+``sg13g2_buf_16`` to ck250, which clocks the load register and the ck125 divider. A load must
+take the rising samples of the ck1g edge that clocked the divider and the falling samples of
+the edge before it, because both ranks can't be stable at a ck1g edge. The rising samples
+change a clock-to-Q after ckr's edge, and the falling samples change half a period after
+that. The two buffers put the ck250 edge between the two (398 to 404 ps in the slow Liberty,
+265 to 269 ps in the typical one), so the setup margin from the rising registers is that
+delay less a setup time, and the hold margin from the falling registers is half a period
+less that delay. This is the only path of deser8 that is timed within half a period.
 
 At ck250's rising edge, stream s's registers hold (earliest first) the falling samples 3.5,
 2.5, 1.5 and 0.5 ns back and the rising samples 3, 2, 1 and 0 ns back, interleaved. The load
@@ -62,7 +80,14 @@ only swaps the two ranks, so the instants are set by the ck2 edge that clocks th
 divider of ``clkdiv`` (see the clock divider note), never by ck1g's polarity. The demux4
 outputs change on ck2 rising and ck1 toggles on ck2 falling, so each ck1g edge comes about
 210 ps after one stream transition and about 290 ps before the next. The first-rank
-insertion delay eats into the 290 ps, so it is kept to one buffer stage.
+insertion delay eats into the 290 ps, so the first rank has its own light nets (see Clocks),
+and the bit is wide enough that no delay is added to the streams.
+
+At ss_hot the earliest stream transitions reach deser8's pins about 200 ps after a ck1g edge,
+and the latest about 180 ps before it (deser testbench, commit fe7276f). With the slow
+Liberty's setup of 188 ps and hold of -46 ps, the first rank's clock may follow ck1g by 6 to
+246 ps there, so an insertion delay near 126 ps samples mid-bit. At tt the same window is
+about -80 to 220 ps.
 
 Results
 -------
@@ -87,33 +112,64 @@ from the clock divider note. The post script (``kerla/deser_check.py``) reads th
 outputs in the middle of every load whose samples were all taken after the reset, rebuilds
 each stream from ``w[8 s + k]``, aligns all streams to the sent bits once and counts every
 differing bit. It takes the first rank's setup and hold slack from the crossings of the
-stream pins and of the two sampling nets, less the setup and hold of ``sg13g2_dfrbp_1`` in
+stream pins and of the two first-rank nets (ckr0 and ckf0), less the setup and hold of ``sg13g2_dfrbp_1`` in
 the kit Liberty of the same process at its fastest slews (tt: 114.9 and -31.8 ps, ss: 188.3
 and -46.5 ps, ff: 73.4 and -22.0 ps). The figures below are from the schematic of
 ``cml2cmos`` and the kit cell SPICE of ``circuits/deser8.spice``.
 
-=========  =====  ==========  ==============  =============  ===============
-Corner     bits   bit_errors  setup_slack_ps  hold_slack_ps  ck1g_to_data_ps
-=========  =====  ==========  ==============  =============  ===============
-tt         384    0           223.7           79.5           238.2
-ss_hot     384    63          -186.6          51.8           256.5
-ss_cold    not run
-ff_cold    not run
-=========  =====  ==========  ==============  =============  ===============
+The run lasts 15 ns. The reset is released at 2.375 ns, the divider starts on the next ckr
+edge, and the first load whose samples all follow the reset comes near 7.5 ns, so the two
+loads that are compared (256 bits, the least the post script accepts) are read by about
+13.6 ns. The step may grow to 10 ps, and reltol is 1e-3.
 
-These are from the deser testbench at commit fe7276f (schematic). ``ck1g_to_data_ps`` is
-the median delay from a ck1g edge to the next stream transition at deser8's pins, and the
-spread of that delay over all transitions was 76.8 ps at tt and 118.3 ps at ss_hot.
-deser8 misses at ss_hot: the first rank samples at the next transition. In the same runs
-the rising sampling net follows ck1g by 142 to 154 ps at tt and 195 to 213 ps at ss_hot,
-and the falling net by 106 to 116 ps and 145 to 161 ps. At ss_hot the earliest stream
-transitions arrive about 200 ps after ck1g, so the worst setup window left at the rising
-rank is 1.7 ps against a setup time of 188.3 ps (stream s0 at 14.011 ns). This is the
-failing case of the design review's DR9, and it is open. The sampling instant has to move
-earlier by about 150 ps at ss_hot while keeping the hold side at tt, which leaves three
-ways to go, none of them run yet: the other ck2 edge for the last divider of ``clkdiv``
-(250 ps earlier), a first rank of its own on a lightly loaded net, or a matched buffer in
-each stream ahead of the first rank.
+=========  =====  ==========  ==============  =============  ===============  ========
+Corner     bits   bit_errors  setup_slack_ps  hold_slack_ps  ck1g_to_data_ps  CPU (s)
+=========  =====  ==========  ==============  =============  ===============  ========
+tt         256    0           187.5           134.3          238.2            951
+ss_hot     256    0           130.8           110.7          254.7            955
+ss_cold    SSCOLD
+ff_cold    FFCOLD
+=========  =====  ==========  ==============  =============  ===============  ========
+
+These are from the deser testbench at commit 527c94d (schematic), two loads each. CPU is
+the user and system time of the whole ``signoff sim`` run, almost all of it in ngspice.
+``ck1g_to_data_ps`` is the median delay from a ck1g edge to the next stream transition at
+deser8's pins, and its spread over all transitions was 76.7 ps at tt and 116.8 ps at
+ss_hot. The worst setup is on ckf0 and the worst hold on ckr0 at both corners. The sampling
+nets follow ck1g as follows in the same runs:
+
+=========  ======  ======  ======  ======
+Corner     ckf0    ckr0    ckr     ckf
+=========  ======  ======  ======  ======
+tt         77-79   98-99   130-137 171-178
+ss_hot     109-112 138     181-191 238-247
+=========  ======  ======  ======  ======
+
+Both first-rank nets sample mid-bit at ss_hot, although ckr0 at 138 ps is above the 100 ps
+aimed for. The load's own timing is not printed by the post script. From the same runs, the
+ck250 edge follows ckr by 655 ps at ss_hot and 470 ps at tt, that is 236 ps and 29 ps after
+the ckf0 edge whose samples it must not take. The falling first rank changes a clock-to-Q
+after ckf0 (about 250 ps at ss_hot from the slow Liberty scaled to the nets above), so the
+load's hold margin at ss_hot is estimated at about 60 ps. It has not been measured.
+
+Earlier attempt
+~~~~~~~~~~~~~~~
+
+The first deser8 drove each edge's 66 and 64 flip-flops from one cell (see Design problems
+met) and ran 40 stream bits with a 5 ps step:
+
+=========  =====  ==========  ==============  =============  ===============  ========
+Corner     bits   bit_errors  setup_slack_ps  hold_slack_ps  ck1g_to_data_ps  CPU
+=========  =====  ==========  ==============  =============  ===============  ========
+tt         384    0           223.7           79.5           238.2            about 40 min
+ss_hot     384    63          -186.6          51.8           256.5            about 40 min
+=========  =====  ==========  ==============  =============  ===============  ========
+
+These are from the deser testbench at commit fe7276f (schematic). The rising sampling net
+followed ck1g by 142 to 154 ps at tt and 195 to 213 ps at ss_hot, and the falling net by
+106 to 116 ps and 145 to 161 ps. At ss_hot the earliest stream transitions arrived about
+200 ps after ck1g, so the rising rank sampled at the next transition (worst setup window
+1.7 ps against a setup time of 188.3 ps, stream s0 at 14.011 ns).
 
 Rate sweep
 ----------
@@ -146,6 +202,17 @@ Design problems met
   the kit cells to a floating node named ``{vdd}``. A test deck showed the same with 120
   ports and none with 80. The netlist writer now lists vdd and vss first.
 - A transient of 28 ns with a 2 ps step and the project's reltol of 1e-4 ran more than
-  18 minutes of CPU without finishing (with deser8 unpowered, see above). The testbench now
-  runs 40 stream bits with a 5 ps step and a reltol of 1e-3, so that at least three loads
-  (384 bits) are compared.
+  18 minutes of CPU without finishing (with deser8 unpowered, see above). The testbench then
+  ran 40 stream bits with a 5 ps step and a reltol of 1e-3, and compared three loads
+  (384 bits).
+- At ss_hot the first rank took the next bit (63 of 384 bits wrong, setup slack -186.6 ps,
+  deser testbench, ss_hot, commit fe7276f). Its nets carried all 66 and 64 sampling
+  flip-flops and 40 fF of wire from one ``sg13g2_buf_8`` and one ``sg13g2_inv_8``, and they
+  followed ck1g by 195 to 213 ps (rising) and 145 to 161 ps (falling). In the same runs the
+  ck250 edge followed ckr by 878 ps at ss_hot and 628 ps at tt, which at ss_hot is after the
+  falling rank's next change, so the load path through the delay gate was out of its window
+  as well. The first rank now has its own nets (see Clocks), and the delay gate is gone.
+- Each deser run took about 40 minutes of CPU. ngspice takes the step limit from the
+  ``tran`` step when none is given, so the 5 ps step pinned all 4214 time points of the 21 ns
+  run. The deck now lets the step grow to 10 ps between edges and stops after the two loads
+  that are compared (256 bits, the least the post script takes), 15 ns in all.
