@@ -78,7 +78,8 @@ Findings of the first review
      - high
      - deser8 samples on both edges of a 1 GHz clock into two 4-deep shift registers with Johnson dividers.
      - The deser bench at every corner (rows deser_errors and deser_bits) and ``make deser-sweep`` to
-       2.2 Gb/s at ss_hot. See the 1:8 deserialiser note for the corners run so far.
+       2.2 Gb/s at ss_hot. See the 1:8 deserialiser note for the corners run so far. The sweep has
+       not been run.
    * - DR9
      - The hand-off from cml2cmos into deser8 has no bench, and the wrong clock polarity crosses the next
        transition at ss_hot.

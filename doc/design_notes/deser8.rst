@@ -127,22 +127,23 @@ Corner     bits   bit_errors  setup_slack_ps  hold_slack_ps  ck1g_to_data_ps  CP
 =========  =====  ==========  ==============  =============  ===============  ========
 tt         256    0           187.5           134.3          238.2            951
 ss_hot     256    0           130.8           110.7          254.7            955
-ss_cold    SSCOLD
-ff_cold    FFCOLD
+ss_cold    not finished
+ff_cold    256    0           189.6           175.5          263.1            1019
 =========  =====  ==========  ==============  =============  ===============  ========
 
 These are from the deser testbench at commit 527c94d (schematic), two loads each. CPU is
 the user and system time of the whole ``signoff sim`` run, almost all of it in ngspice.
 ``ck1g_to_data_ps`` is the median delay from a ck1g edge to the next stream transition at
-deser8's pins, and its spread over all transitions was 76.7 ps at tt and 116.8 ps at
-ss_hot. The worst setup is on ckf0 and the worst hold on ckr0 at both corners. The sampling
-nets follow ck1g as follows in the same runs:
+deser8's pins, and its spread over all transitions was 76.7 ps at tt, 116.8 ps at ss_hot
+and 69.3 ps at ff_cold. The worst setup is on ckf0 and the worst hold on ckr0 at every
+corner run. The sampling nets follow ck1g as follows in the same runs (ps):
 
 =========  ======  ======  ======  ======
 Corner     ckf0    ckr0    ckr     ckf
 =========  ======  ======  ======  ======
 tt         77-79   98-99   130-137 171-178
 ss_hot     109-112 138     181-191 238-247
+ff_cold    55-56   71-72   95-98   125-129
 =========  ======  ======  ======  ======
 
 Both first-rank nets sample mid-bit at ss_hot, although ckr0 at 138 ps is above the 100 ps
@@ -150,7 +151,8 @@ aimed for. The load's own timing is not printed by the post script. From the sam
 ck250 edge follows ckr by 655 ps at ss_hot and 470 ps at tt, that is 236 ps and 29 ps after
 the ckf0 edge whose samples it must not take. The falling first rank changes a clock-to-Q
 after ckf0 (about 250 ps at ss_hot from the slow Liberty scaled to the nets above), so the
-load's hold margin at ss_hot is estimated at about 60 ps. It has not been measured.
+load's hold margin at ss_hot is estimated at about 60 ps. It has not been measured. At
+ff_cold the ck250 edge comes 98 ps ahead of the ckf0 edge (337 ps after ckr).
 
 Earlier attempt
 ~~~~~~~~~~~~~~~
