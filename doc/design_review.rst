@@ -89,9 +89,9 @@ Findings of the first review
      - The deser bench feeds its streams and ck1 through seventeen cml2cmos cells from sources like the
        demux4 output buffer and prints the first rank's setup and hold slack. The first deser8 sampled
        at the next transition at ss_hot (setup slack -186.6 ps, 63 of 384 bits wrong). With the first
-       rank on its own light clock nets, no bit is wrong at tt and ss_hot (setup slack 187.5 and
-       130.8 ps, hold slack 134.3 and 110.7 ps, 256 bits each); see the 1:8 deserialiser note for
-       ss_cold and ff_cold.
+       rank on its own light clock nets, no bit is wrong at tt, ss_hot and ff_cold (setup slack 187.5,
+       130.8 and 189.6 ps, hold slack 134.3, 110.7 and 175.5 ps, 256 bits each). ss_cold has no
+       finished run yet.
    * - DR10
      - The wander budget left out the hold drift at 200 ppm and the interpolator INL.
      - medium
