@@ -91,7 +91,7 @@ Findings of the first review
        at the next transition at ss_hot (setup slack -186.6 ps, 63 of 384 bits wrong). With the first
        rank on its own light clock nets, no bit is wrong at tt, ss_hot and ff_cold (setup slack 187.5,
        130.8 and 189.6 ps, hold slack 134.3, 110.7 and 175.5 ps, 256 bits each). ss_cold has no
-       finished run yet.
+       finished run (stopped after 29.6 min of CPU).
    * - DR10
      - The wander budget left out the hold drift at 200 ppm and the interpolator INL.
      - medium
