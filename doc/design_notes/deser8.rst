@@ -1,0 +1,220 @@
+1:8 deserialiser
+================
+
+``deser8`` turns the sixteen 2 Gb/s CMOS streams and ck1g from the converters into a 128-bit
+word every 4 ns. Each stream is sampled on both edges of ck1g, rising samples into one 4-deep
+shift register and falling samples into another. A 128-bit load register takes all sixteen
+pairs of registers at once on ck250, and ck125 is ck250 divided by two. Every cell is an
+sg13g2 standard cell of the kit: 259 ``sg13g2_dfrbp_1`` flip-flops, six buffers and three
+inverters. Every register-to-register path inside a shift register, a
+divider or the load register has a whole ck1g period (1 ns) or more.
+
+The structural Verilog ``circuits/deser8.v`` is the source. ``kerla/deser8_netlist.py``
+writes ``circuits/deser8.spice`` from it with the kit's SPICE port order (``make deser8``),
+so both views hold the same cells and nets. The SPICE view lists vdd and vss ahead of the
+signal ports. Icarus simulates the Verilog with the kit's cell
+Verilog, and the benches simulate the SPICE view with the kit's cell SPICE.
+
+Ports
+-----
+
+=============  =====  ==============================================================
+Port           Dir    Use
+=============  =====  ==============================================================
+s0 .. s15      in     2 Gb/s streams from the converters, stream s = 4 q + o
+ck1g           in     1 GHz CMOS clock from the ck1 converter
+rst_n          in     asynchronous reset of every flip-flop, active low
+w0 .. w127     out    load register: w[8 s + k] is stream s, k-th sample in time of the
+                      load (k = 0 earliest)
+ck250          out    load clock; w changes on its rising edge
+ck125          out    ck250 divided by two; it rises on every other ck250 rising edge
+vdd, vss       in     1.2 V logic supply and ground
+=============  =====  ==============================================================
+
+Clocks
+------
+
+ck1g drives four sampling nets. The first rank (the sixteen flip-flops that take the streams
+on each edge) has a net of its own for each edge, and the three later ranks and the Johnson
+divider share a second pair:
+
+=========  ==========================================  ===========  =====================
+Net        Driver                                      Flip-flops   Liberty slow (ps)
+=========  ==========================================  ===========  =====================
+ckf0       ``sg13g2_inv_4`` from ck1g                  16           124 to 129
+ckr0       ``sg13g2_inv_4`` then ``sg13g2_inv_8``      16           162 to 166
+ckr        ``sg13g2_buf_8`` from ck1g                  50           240 to 241
+ckf        ``sg13g2_buf_8`` from the ckr0 inverter     48           300 to 307
+=========  ==========================================  ===========  =====================
+
+The delays are from the kit Liberty at slow 1.08 V 125 C with a 130 ps ck1g slew, 2.6 fF a
+clock pin and the bench's wire estimates. The first version drove one net per edge with all
+66 and 64 flip-flops (270 and 201 ps in the same Liberty), and it took the next bit at ss_hot
+(see below). The first rank's nets are kept light so that their insertion delay is short,
+and the odd stage count of ckf0 is balanced by the larger second stage of ckr0. The input
+pin is three cell inputs, about 29 fF, as before.
+
+A later rank's clock arrives after the first rank's by 60 to 180 ps, so the hold of the path
+from the first rank into the second is a clock-to-Q less that skew. Every other path is timed
+within one net.
+
+The Johnson divider divides ckr by four. Its output passes through ``sg13g2_buf_2`` and
+``sg13g2_buf_16`` to ck250, which clocks the load register and the ck125 divider. A load must
+take the rising samples of the ck1g edge that clocked the divider and the falling samples of
+the edge before it, because both ranks can't be stable at a ck1g edge. The rising samples
+change a clock-to-Q after ckr's edge, and the falling samples change half a period after
+that. The two buffers put the ck250 edge between the two (398 to 404 ps in the slow Liberty,
+265 to 269 ps in the typical one), so the setup margin from the rising registers is that
+delay less a setup time, and the hold margin from the falling registers is half a period
+less that delay. This is the only path of deser8 that is timed within half a period.
+
+At ck250's rising edge, stream s's registers hold (earliest first) the falling samples 3.5,
+2.5, 1.5 and 0.5 ns back and the rising samples 3, 2, 1 and 0 ns back, interleaved. The load
+register stores them in that order, w[8 s] to w[8 s + 7].
+
+Sampling instant
+----------------
+
+The first rank samples at ck1g's edges plus the insertion delay of its net. Inverting ck1g
+only swaps the two ranks, so the instants are set by the ck2 edge that clocks the last
+divider of ``clkdiv`` (see the clock divider note), never by ck1g's polarity. The demux4
+outputs change on ck2 rising and ck1 toggles on ck2 falling, so each ck1g edge comes about
+210 ps after one stream transition and about 290 ps before the next. The first-rank
+insertion delay eats into the 290 ps, so the first rank has its own light nets (see Clocks),
+and the bit is wide enough that no delay is added to the streams.
+
+At ss_hot the earliest stream transitions reach deser8's pins about 200 ps after a ck1g edge,
+and the latest about 180 ps before it (deser testbench, commit fe7276f). With the slow
+Liberty's setup of 188 ps and hold of -46 ps, the first rank's clock may follow ck1g by 6 to
+246 ps there, so an insertion delay near 126 ps samples mid-bit. At tt the same window is
+about -80 to 220 ps.
+
+Results
+-------
+
+The deser testbench (``benches/deser.spice``) drives sixteen PRBS7 streams and ck1 from
+sources shaped like the demux4 output buffer: 0.19 V a side under a 0.12 V drop from vcc,
+40 ps edges, through the buffer's own 1.9 kohm rppd load and 20 um of wire, into seventeen
+``cml2cmos`` converters and 15 fF of wire each, as in the lane. Each stream changes a fixed
+delay after the ck1 edge, so that ck1g leads the data at deser8's pins as it does in the lane:
+
+=========  ==============  ==============================================================
+Corner     ck1g to data    Source of the delay
+=========  ==============  ==============================================================
+tt         267.3 ps        ck1g_to_data_ps of the lane bench at tt (schematic), the median
+ss_hot     293 ps          ck1_to_data_ps of the timing bench (schematic), the least
+ss_cold    287 ps          ck1_to_data_ps of the timing bench (schematic), the least
+ff_cold    280.5 ps        ck1_to_data_ps of the timing bench (schematic), the least
+=========  ==============  ==============================================================
+
+The lane bench has run only at tt, so the other corners take the timing bench's figures
+from the clock divider note. The post script (``kerla/deser_check.py``) reads the 128
+outputs in the middle of every load whose samples were all taken after the reset, rebuilds
+each stream from ``w[8 s + k]``, aligns all streams to the sent bits once and counts every
+differing bit. It takes the first rank's setup and hold slack from the crossings of the
+stream pins and of the two first-rank nets (ckr0 and ckf0), less the setup and hold of ``sg13g2_dfrbp_1`` in
+the kit Liberty of the same process at its fastest slews (tt: 114.9 and -31.8 ps, ss: 188.3
+and -46.5 ps, ff: 73.4 and -22.0 ps). The figures below are from the schematic of
+``cml2cmos`` and the kit cell SPICE of ``circuits/deser8.spice``.
+
+The run lasts 15 ns. The reset is released at 2.375 ns, the divider starts on the next ckr
+edge, and the first load whose samples all follow the reset comes near 7.5 ns, so the two
+loads that are compared (256 bits, the least the post script accepts) are read by about
+13.6 ns. The step may grow to 10 ps, and reltol is 1e-3.
+
+=========  =====  ==========  ==============  =============  ===============  ========
+Corner     bits   bit_errors  setup_slack_ps  hold_slack_ps  ck1g_to_data_ps  CPU (s)
+=========  =====  ==========  ==============  =============  ===============  ========
+tt         256    0           187.5           134.3          238.2            951
+ss_hot     256    0           130.8           110.7          254.7            955
+ss_cold    stopped unfinished after 29.6 min of CPU (deadline)
+ff_cold    256    0           189.6           175.5          263.1            1019
+=========  =====  ==========  ==============  =============  ===============  ========
+
+These are from the deser testbench at commit 527c94d (schematic), two loads each. CPU is
+the user and system time of the whole ``signoff sim`` run, almost all of it in ngspice.
+``ck1g_to_data_ps`` is the median delay from a ck1g edge to the next stream transition at
+deser8's pins, and its spread over all transitions was 76.7 ps at tt, 116.8 ps at ss_hot
+and 69.3 ps at ff_cold. The worst setup is on ckf0 and the worst hold on ckr0 at every
+corner run. The sampling nets follow ck1g as follows in the same runs (ps):
+
+=========  ======  ======  ======  ======
+Corner     ckf0    ckr0    ckr     ckf
+=========  ======  ======  ======  ======
+tt         77-79   98-99   130-137 171-178
+ss_hot     109-112 138     181-191 238-247
+ff_cold    55-56   71-72   95-98   125-129
+=========  ======  ======  ======  ======
+
+Both first-rank nets sample mid-bit at ss_hot, although ckr0 at 138 ps is above the 100 ps
+aimed for. The load's own timing is not printed by the post script. From the same runs, the
+ck250 edge follows ckr by 655 ps at ss_hot and 470 ps at tt, that is 236 ps and 29 ps after
+the ckf0 edge whose samples it must not take. The falling first rank changes a clock-to-Q
+after ckf0 (about 250 ps at ss_hot from the slow Liberty scaled to the nets above), so the
+load's hold margin at ss_hot is estimated at about 60 ps. It has not been measured. At
+ff_cold the ck250 edge comes 98 ps ahead of the ckf0 edge (337 ps after ckr).
+
+Earlier attempt
+~~~~~~~~~~~~~~~
+
+The first deser8 drove each edge's 66 and 64 flip-flops from one cell (see Design problems
+met) and ran 40 stream bits with a 5 ps step:
+
+=========  =====  ==========  ==============  =============  ===============  ========
+Corner     bits   bit_errors  setup_slack_ps  hold_slack_ps  ck1g_to_data_ps  CPU
+=========  =====  ==========  ==============  =============  ===============  ========
+tt         384    0           223.7           79.5           238.2            about 40 min
+ss_hot     384    63          -186.6          51.8           256.5            about 40 min
+=========  =====  ==========  ==============  =============  ===============  ========
+
+These are from the deser testbench at commit fe7276f (schematic). The rising sampling net
+followed ck1g by 142 to 154 ps at tt and 195 to 213 ps at ss_hot, and the falling net by
+106 to 116 ps and 145 to 161 ps. At ss_hot the earliest stream transitions arrived about
+200 ps after ck1g, so the rising rank sampled at the next transition (worst setup window
+1.7 ps against a setup time of 188.3 ps, stream s0 at 14.011 ns).
+
+Rate sweep
+----------
+
+``make deser-sweep`` runs the deser testbench at ss_hot with the streams and ck1 raised
+together to 2.2 Gb/s and writes ``build/deser_sweep/table.rst``. The ck1g-to-data delay stays
+at 293 ps, as the CML delays would, so the bit shrinks on the side ahead of the ck1g edge.
+
+The sweep has not been run yet.
+
+Replay of the lane
+------------------
+
+``tests/cases/replay/lane_tt.txt`` holds the sixteen streams at every ck1g edge of the lane
+bench at tt (schematic) as bits, written by ``kerla/replay_case.py`` from the lane's raw
+file, together with the 266 PRBS7 bits that the lane sent. ``tb/logic/replay.py`` clocks
+the Verilog view of deser8 and ``word_1to2`` with them in Icarus, each stream settled
+250 ps ahead of the edge that samples it, and compares the data words with the bits sent
+after one alignment. All 266 sent bits were recovered with no error, and none of the 136 edge samples that lie between two equal data bits differs from them (replay run in Icarus 13 with ``word_1to2`` of the RTL as written so far).
+
+Design problems met
+-------------------
+
+- A single load clock taken straight from a divider on either sampling net races one of
+  the two ranks, because that rank changes a clock-to-Q after the same edge. Found in the
+  timing budget before any run. The delay gate in the ck250 path places the load between
+  the two ranks' changes.
+- The first deser runs at tt and ss_hot started with every deser8 node near 0 V. With vdd as
+  the 151st subcircuit port, ngspice took the port for the parameter ``vdd`` and connected
+  the kit cells to a floating node named ``{vdd}``. A test deck showed the same with 120
+  ports and none with 80. The netlist writer now lists vdd and vss first.
+- A transient of 28 ns with a 2 ps step and the project's reltol of 1e-4 ran more than
+  18 minutes of CPU without finishing (with deser8 unpowered, see above). The testbench then
+  ran 40 stream bits with a 5 ps step and a reltol of 1e-3, and compared three loads
+  (384 bits).
+- At ss_hot the first rank took the next bit (63 of 384 bits wrong, setup slack -186.6 ps,
+  deser testbench, ss_hot, commit fe7276f). Its nets carried all 66 and 64 sampling
+  flip-flops and 40 fF of wire from one ``sg13g2_buf_8`` and one ``sg13g2_inv_8``, and they
+  followed ck1g by 195 to 213 ps (rising) and 145 to 161 ps (falling). In the same runs the
+  ck250 edge followed ckr by 878 ps at ss_hot and 628 ps at tt, which at ss_hot is after the
+  falling rank's next change, so the load path through the delay gate was out of its window
+  as well. The first rank now has its own nets (see Clocks), and the delay gate is gone.
+- Each deser run took about 40 minutes of CPU. ngspice takes the step limit from the
+  ``tran`` step when none is given, so the 5 ps step pinned all 4214 time points of the 21 ns
+  run. The deck now lets the step grow to 10 ps between edges and stops after the two loads
+  that are compared (256 bits, the least the post script takes), 15 ns in all.
