@@ -127,7 +127,7 @@ Corner     bits   bit_errors  setup_slack_ps  hold_slack_ps  ck1g_to_data_ps  CP
 =========  =====  ==========  ==============  =============  ===============  ========
 tt         256    0           187.5           134.3          238.2            951
 ss_hot     256    0           130.8           110.7          254.7            955
-ss_cold    stopped unfinished after 29.6 min of CPU (deadline)
+ss_cold    stopped unfinished after 29.6 min of CPU
 ff_cold    256    0           189.6           175.5          263.1            1019
 =========  =====  ==========  ==============  =============  ===============  ========
 
