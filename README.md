@@ -34,9 +34,11 @@ failures met on the way are in `doc/design_notes/`, the review of the plan in
 
 Every figure below comes from the schematic netlists with estimated wire loads (nothing is
 drawn yet) or from the model built from them at the same corner. Each names the bench that
-printed it; run it with `make bench BENCH=name CORNER=corner`.
+printed it and the commit of its run; run a bench with `make bench BENCH=name CORNER=corner`.
+"Sign-off c8164d8" is the sign-off run of that commit on a clean clone. The model rows use
+kerla/loop.py, the Python reference of the RTL loop (see above).
 
-| Row (limit) | Figure | Bench, corner, netlist |
+| Row (limit) | Figure | Bench, corner, run |
 |---|---|---|
 | Channel loss at 8 GHz (at least 7.0 dB) | 7.08 dB | channel, tt, channel model |
 | Pad capacitance (at least 200 fF) | 201.6 to 239.2 fF | termination, all four corners, schematic |
@@ -46,28 +48,33 @@ printed it; run it with `make bench BENCH=name CORNER=corner`.
 | DR3 setup and hold slack at the first demux latch (project rows, at least 25 ps) | 39.5 to 47 ps, 63.5 to 72 ps | timing, all four corners, schematic |
 | DR3 shortest pulse on the sixteen demux4 outputs (project row, at least 450 ps) | 498.5 to 499.3 ps | timing, all four corners, schematic |
 | DR4 device limits of every CML block (project rows) | met | each block's bench, all four corners, schematic |
-| Phase offset (at most 0.1 UI) | 0.032 UI | blocks, tt, model from the schematic |
-| Phase wander over 10^6 bits (at most 0.125 UI) | 0.155 UI, unmet | blocks, tt, model from the schematic |
-| Timing margin (at least 0.1 UI) | 0.58 UI at tt; the slow corners stop in the latch sweeps | blocks, tt, model from the schematic |
-| Lock time from any code (at most 8 us) | 1.45 us | blocks, tt, model from the schematic |
-| Model eye at the latch inputs | 0.94 UI, 444 mV | blocks, tt, model from the schematic |
-| PRBS7 through the whole transistor lane (0 errors over at least 254 bits) | 0 errors over 266 bits, 0 mismatches in 136 steady edge samples | lane, tt, schematic |
-| Energy (at most 12 pJ/bit) | 9.40 pJ/bit | lane, tt, schematic |
-| Eye at the latch inputs (rows at the slow corners) | 0.95 UI, 583 mV at tt | lane, tt, schematic |
-| Model against transistors on eye width (at most 20 %) | 1.1 % at tt | lane, tt, schematic |
-| Mean differential pad voltage, DR6 (project row, at most 2 %) | 0.014 % | lane, tt, schematic |
-| CPU time of the lane transient (the first lane's aim, at most 20 minutes on one core) | 1023 s | lane, tt, schematic |
+| L5 sg13_lv drain-source voltage (project rows, at most 1.5 V) | met in pi, demux4, cml2cmos, bias; clkdiv 1.592 V and latch_bank 1.568 V at ff_cold, unmet | each block's bench, all four corners, schematic |
+| Phase offset (at most 0.1 UI) | 0.032 to 0.036 UI | blocks, all four corners, model, sign-off c8164d8 |
+| Phase wander over 10^6 bits (at most 0.125 UI) | 0.163 to 0.202 UI, unmet | blocks, all four corners, model, sign-off c8164d8 |
+| Timing margin (at least 0.1 UI, slow corners) | 0.545 UI at ss_hot, 0.524 UI at ss_cold | blocks, model, sign-off c8164d8 |
+| Lock time from any code (at most 8 us) | 0.512 us at every corner | blocks, all four corners, model, sign-off c8164d8 |
+| Model eye at the latch inputs | 0.93 to 0.95 UI, 413 to 536 mV | blocks, all four corners, model, sign-off c8164d8 |
+| PRBS7 through the whole transistor lane (0 errors over at least 254 bits) | 0 errors over 266 bits at tt, 0 mismatches in 136 steady edge samples; ss_cold stops at 5.89 ns of its transient | lane, tt (commit 667b437) and ss_cold (sign-off c8164d8), schematic |
+| Energy (at most 12 pJ/bit) | 9.40 pJ/bit | lane, tt, schematic, commit 667b437 |
+| Eye at the samplers inside latch_bank (rows at the slow corners) | 0.947 UI, 432 mV at tt (pin 0.950 UI, 583 mV) | lane, tt, schematic, commit 667b437 |
+| Model against transistors on eye width (at most 20 %) | 1.0 % at tt | lane, tt, schematic, commit 667b437 |
+| Mean differential pad voltage, DR6 (project row, at most 2 %) | 0.014 % | lane, tt, schematic, commit 667b437 |
+| 1:8 stage bit errors (0 over at least 256 bits) | 0 over 256 at tt, ss_hot and ff_cold | deser, schematic, commit 527c94d |
+| Logic checks | no Yosys warning, no latch, 0 unknown outputs after reset | `make rtl-check` (tests/test_rtl.py) |
+
+The lane transient at tt took 1561 s of CPU in the run of commit 667b437, over the first
+lane's aim of 20 minutes on one core.
 
 Figures not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
 ![Channel loss](doc/channel_loss.png)
 
-![Eye at the latch inputs, lane bench, tt](doc/eye_tt.png)
+![Eye at the samplers inside latch_bank, lane bench, tt](doc/eye_tt.png)
 
-![Loop training on the model, lane bench, tt](doc/training_tt.png)
+![Loop training on the model with the Python reference loop, lane bench, tt](doc/training_tt.png)
 
 The eye and training plots are written by the lane bench (`kerla/lane.py`) in its run folder
-at tt; `make plots` runs it and copies them here.
+at tt (these from the run of commit 667b437); `make plots` runs it and copies them here.
 
 ## Running it
 
