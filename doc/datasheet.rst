@@ -66,8 +66,8 @@ vdd (CMOS)  2.73          5
 
 clkdiv is 1.93 mA and demux4 0.49 mA over their lines, rx_term 0.01 mA. Both clock followers
 of clkdiv drive the gates of all four demultiplexers and need their sink current to pull those
-nets down. The excess is paid by latch_bank (1.74 mA under), ctle (0.70 mA), pi (0.62 mA),
-cml2cmos (0.48 mA), limamp (0.38 mA) and bias (0.20 mA), so the vcc total of 58.9 mA stays
+nets down. The excess is paid by latch_bank (1.74 mA under), ctle (0.70 mA), pi (0.65 mA),
+cml2cmos (0.48 mA), limamp (0.38 mA) and bias (0.20 mA), so the vcc total of 58.8 mA stays
 under the plan's 60.6 mA.
 
 Blocks at every corner

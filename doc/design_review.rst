@@ -189,14 +189,18 @@ Findings of the first lane review
        xlane.xfront.xctle.xqtail_p at 5.89 ns) and the cost of a blocks run (see pending).
      - The blocks and lane benches at all four corners and in every mismatch sample, in every sign-off
        run; each prints its CPU time. tests/test_lane.py holds the sweep's decision and threshold
-       cases. Open rows stand in signoff/pending.
+       cases. In the sign-off run of commit c8164d8 the blocks bench ran to its end at all four
+       corners; mismatch samples 1 (front-end step deck) and 5 (pi_phase deck) at tt still lost
+       their operating points, and the lane at ss_cold stopped in its transient. Open rows stand
+       in signoff/pending.
    * - L2
      - The loop wanders over the limit at tt, and the plain loop does as well as Kerla's.
      - high
      - The loop of L7 to L10 is in the RTL (rtl/), and kerla/loop.py follows it update for update as its
        reference. The mask and trim defaults of L6 are still the typical corner's.
-     - The blocks bench prints both loops' offset, wander and margin. It still runs the Python reference
-       loop: the RTL loop through the model (kerla/rtlloop.py) is built, but one blocks run's share took
+     - The blocks bench prints both loops' offset, wander and margin at every corner: 0.163 to 0.202 UI
+       of wander for Kerla's loop and 0.163 to 0.198 UI for the plain loop (sign-off run of commit
+       c8164d8), so the finding stands. It still runs the Python reference loop: the RTL loop through the model (kerla/rtlloop.py) is built, but one blocks run's share took
        2283 CPU s on a faster rewrite of the RTL and about 2 h on the committed RTL (pending).
    * - L3
      - The model's interpolator curve is read before the interpolator settles, up to 4.2 ps apart
