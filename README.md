@@ -91,7 +91,15 @@ This runs the tests and then the whole sign-off, and prints the open items:
 `requirements.txt`) and runs `make test`. Other targets: `make blocks` (block runs, model
 and loop at one corner), `make bench BENCH=pi CORNER=ss_hot`, `make channel` (refit the
 channel), `make plots` (redraw the eye and training plots at tt), `make crossed` (the block
-benches at the crossed corners outside sign-off, doc/design_notes/corners.rst).
+benches at the crossed corners outside sign-off, doc/design_notes/corners.rst), `make
+rtl-check` (Yosys and Icarus checks of the logic and its reset testbench), `make pi-vectors`
+(the interpolator vectors from the RTL decode), `make deser8` (deser8's SPICE view from its
+Verilog), `make deser-sweep` (the deser bench at ss_hot up to 2.2 Gb/s) and `make replay`
+(the lane's recorded streams through deser8 and word_1to2 in Icarus).
+
+The logic bench, `python3 -m kerla.logicbench`, runs its cocotb cases on Icarus through the
+typical corner's model. It is not yet part of the sign-off run because it takes hours on the
+present RTL (see `signoff/pending`).
 
 ## Tools
 
