@@ -227,7 +227,8 @@ ss_hot     256    0           130.8 ps        110.7 ps
 ff_cold    256    0           189.6 ps        175.5 ps
 =========  =====  ==========  ==============  =============
 
-The ss_cold run had not finished after 29.6 minutes of CPU in that session's run.
+The ss_cold run had not finished after 44 minutes of CPU in the sign-off run of commit
+c8164d8, longer than the bench's 30-minute limit, so that corner has no result yet.
 
 Changes from the published full-rate design
 -------------------------------------------

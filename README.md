@@ -59,7 +59,7 @@ kerla/loop.py, the Python reference of the RTL loop (see above).
 | Eye at the samplers inside latch_bank (rows at the slow corners) | 0.947 UI, 432 mV at tt (pin 0.950 UI, 583 mV) | lane, tt, schematic, commit 667b437 |
 | Model against transistors on eye width (at most 20 %) | 1.0 % at tt | lane, tt, schematic, commit 667b437 |
 | Mean differential pad voltage, DR6 (project row, at most 2 %) | 0.014 % | lane, tt, schematic, commit 667b437 |
-| 1:8 stage bit errors (0 over at least 256 bits) | 0 over 256 at tt, ss_hot and ff_cold | deser, schematic, commit 527c94d |
+| 1:8 stage bit errors (0 over at least 256 bits) | 0 over 256 at tt, ss_hot and ff_cold; ss_cold over its 30-minute limit | deser, schematic, sign-off c8164d8 |
 | Logic checks | no Yosys warning, no latch, 0 unknown outputs after reset | `make rtl-check` (tests/test_rtl.py) |
 
 The lane transient at tt took 1561 s of CPU in the run of commit 667b437, over the first
