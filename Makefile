@@ -8,7 +8,7 @@ export MPLBACKEND := Agg
 CONFIG := signoff/kerla.toml
 CORNER ?= tt
 
-.PHONY: setup lane blocks bench crossed test signoff pending channel plots clean rtl-check pi-vectors deser8 deser-sweep replay
+.PHONY: setup lane blocks characterisation bench crossed test signoff pending channel plots clean rtl-check pi-vectors deser8 deser-sweep replay
 
 # Install the Python packages
 setup: $(VENV)/bin/python
@@ -26,6 +26,14 @@ lane: setup
 # Run the block runs, model and loop at one corner
 blocks: setup
 	signoff sim $(CONFIG) blocks --corner $(CORNER)
+
+# Characterise the blocks at the four corners and write characterisation/, which the lane
+# bench reads; the blocks bench's open rows fail the runs' verdict, so only missing files stop it
+CORNERS := tt,ss_hot,ss_cold,ff_cold
+characterisation: setup
+	@status=0; signoff sim $(CONFIG) blocks --corner $(CORNERS) --samples 0 || status=$$?; \
+	echo "signoff sim ended with status $$status"
+	python3 -m kerla.characterise build/signoff/kerla.sim.blocks/spec/blocks --commit $$(git describe --always --dirty)
 
 # Run any one bench at one corner, e.g. make bench BENCH=pi CORNER=ss_hot
 bench: setup

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kerla import lane, prbs, streams
+from kerla import deck, lane, prbs, streams
 
 ROOT = Path(__file__).resolve().parent.parent
 RAW = ROOT / "build" / "signoff" / "kerla.sim.lane" / "spec" / "lane" / "tt" / "lane.raw"
@@ -61,7 +61,7 @@ def main(argv=None):
     parser.add_argument("--out", default=str(CASE))
     args = parser.parse_args(argv)
     try:
-        vectors = lane.read_raw(args.raw)
+        vectors = deck.read_raw(args.raw)
         missing = [name for name in ["time", "ck1g"] + [f"s{k}" for k in range(STREAMS)] if name not in vectors]
         if missing:
             raise ValueError("no vector for " + ", ".join(missing))
@@ -70,7 +70,7 @@ def main(argv=None):
         settled = t >= t[-1] / 2
         level = (clock[settled].max() + clock[settled].min()) / 2
         waves = [vectors[f"s{k}"] for k in range(STREAMS)]
-        edges, rows = edge_rows(t, clock, waves, level, lane.LEAD_IN_UI * lane.UI)
+        edges, rows = edge_rows(t, clock, waves, level, lane.LEAD_IN_UI * deck.UI)
     except (OSError, RuntimeError, ValueError) as error:
         print(f"replay_case: failed: {error}", file=sys.stderr)
         return 1

@@ -6,11 +6,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from kerla import lane, prbs
+from kerla import characterise, deck, lane, prbs
 
 ROOT = Path(__file__).resolve().parents[1]
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/models")
-UI = lane.UI
+UI = deck.UI
 
 
 def level_at(points, t):
@@ -31,7 +31,7 @@ def mid_crossings(points, level=0.0):
 def test_source_edges_on_bit_boundaries():
     print("source edges cross mid-level on n x UI, and the rest level is the bits' mean")
     bits = np.array([1, 1, 0, 1, 0, 0, 0, 1])
-    points, rest = lane.source_points(bits, 10 * UI)
+    points, rest = deck.source_points(bits, 10 * UI)
     assert rest == pytest.approx(0.4 * (2 * bits.mean() - 1))
     assert level_at(points, 0.0) == pytest.approx(rest)
     assert level_at(points, 5 * UI) == pytest.approx(rest)
@@ -44,7 +44,7 @@ def test_source_edges_on_bit_boundaries():
 def test_source_asymmetry_moves_falling_crossings_only():
     print("0.1 UI asymmetry delays each falling mid-crossing by 0.1 UI")
     bits = [1, 0, 1, 0, 1]
-    points, _ = lane.source_points(bits, 0.0, rest=0.4, asym_ui=0.1)
+    points, _ = deck.source_points(bits, 0.0, rest=0.4, asym_ui=0.1)
     found = mid_crossings(points)
     rising = [t / UI for t, up in found if up]
     falling = [t / UI for t, up in found if not up]
@@ -55,24 +55,24 @@ def test_source_asymmetry_moves_falling_crossings_only():
 def test_negative_asymmetry_slows_rising_edges():
     print("-0.1 UI asymmetry slows each rising edge and delays its mid-crossing by 0.1 UI")
     bits = [1, 0, 1, 0, 1]
-    points, _ = lane.source_points(bits, 0.0, rest=0.4, asym_ui=-0.1)
+    points, _ = deck.source_points(bits, 0.0, rest=0.4, asym_ui=-0.1)
     found = mid_crossings(points)
     rising = [t / UI for t, up in found if up]
     falling = [t / UI for t, up in found if not up]
     assert np.allclose(rising, [2.1, 4.1])
     assert np.allclose(falling, [1, 3])
     ramps = np.diff([t for t, _ in points])[1::2]
-    assert ramps[0] == pytest.approx(lane.SOURCE_EDGE)
-    assert ramps[1] == pytest.approx(lane.SOURCE_EDGE + 0.2 * UI)
+    assert ramps[0] == pytest.approx(deck.SOURCE_EDGE)
+    assert ramps[1] == pytest.approx(deck.SOURCE_EDGE + 0.2 * UI)
 
 
 def test_clock_crossing_phase():
     print("a bench clock's rising differential crossing lands where asked, mod 125 ps")
-    for crossing in (0.0, lane.CLOCK_PERIOD / 4, 100e-12):
-        text = lane.clock_lines("ck", "a", "b", crossing, 2.3, 2.1)
+    for crossing in (0.0, deck.CLOCK_PERIOD / 4, 100e-12):
+        text = deck.clock_lines("ck", "a", "b", crossing, 2.3, 2.1)
         fields = text.split("\n")[0].split("pulse(")[1].rstrip(")").split()
         delay, rise = float(fields[2]), float(fields[3])
-        error = (delay + rise / 2 - crossing + lane.CLOCK_PERIOD / 2) % lane.CLOCK_PERIOD - lane.CLOCK_PERIOD / 2
+        error = (delay + rise / 2 - crossing + deck.CLOCK_PERIOD / 2) % deck.CLOCK_PERIOD - deck.CLOCK_PERIOD / 2
         assert error == pytest.approx(0.0, abs=1e-16)
         assert fields[0] == "2.1" and fields[1] == "2.3"
 
@@ -80,21 +80,21 @@ def test_clock_crossing_phase():
 def test_unwrap_phase():
     print("a phase curve that wraps at 125 ps is unwrapped to a rising one")
     phase = (np.arange(64) * 125 / 64 + 100.0) % 125
-    unwrapped = lane.unwrap_ps(phase)
+    unwrapped = characterise.unwrap_ps(phase)
     assert np.allclose(np.diff(unwrapped), 125 / 64)
     assert unwrapped[0] == pytest.approx(100.0)
 
 
 def test_up_down_mean_cancels_a_linear_drift():
     print("a true curve of 1.9 ps a code, read with a drift of -0.3 ps a segment and a lag of 0.4 ps")
-    period = lane.CLOCK_PERIOD
-    codes = lane.sweep_codes()
+    period = deck.CLOCK_PERIOD
+    codes = characterise.sweep_codes()
     assert codes.size == 128 and codes[63] == 63 and codes[64] == 63 and codes[-1] == 0
     true = (100e-12 + np.arange(64) * 1.9e-12) % period
     segment = np.arange(codes.size)
     direction = np.sign(np.diff(np.concatenate([[0], codes])))
     read = (true[codes] - 0.3e-12 * segment - 0.4e-12 * direction) % period
-    phase, apart = lane.up_down_mean(codes, read)
+    phase, apart = characterise.up_down_mean(codes, read)
     error = (phase - true + 0.3e-12 * 63.5 + period / 2) % period - period / 2
     assert np.allclose(error[1:63], 0.0, atol=1e-15)
     # code 0 is first read after the settling segment and code 63 last after its repeat, with
@@ -107,56 +107,56 @@ def test_up_down_mean_cancels_a_linear_drift():
 
 
 def test_up_down_mean_needs_two_readings_of_each_code():
-    codes = lane.sweep_codes()
+    codes = characterise.sweep_codes()
     read = np.zeros(codes.size)
     with pytest.raises(RuntimeError):
-        lane.up_down_mean(codes[:-1], read[:-1])
+        characterise.up_down_mean(codes[:-1], read[:-1])
     with pytest.raises(RuntimeError):
-        lane.up_down_mean(codes, read[:-1])
+        characterise.up_down_mean(codes, read[:-1])
 
 
 def test_code_phases_across_the_period_boundary():
     print("code phases from 120 to 134 ps, settling in one period, wrapping past 125 ps")
-    period = lane.CLOCK_PERIOD
+    period = deck.CLOCK_PERIOD
     starts = 1e-9 + np.arange(8) * 2 * period
     ends = starts + 2 * period
     settled = 120e-12 + np.arange(8) * 2e-12
     rising = np.sort(np.concatenate([starts + settled + 0.7e-12, starts + period + settled]))
-    found = lane.code_phases(rising, starts, ends)
+    found = characterise.code_phases(rising, starts, ends)
     assert np.allclose(found, settled % period, atol=1e-16)
     assert found[3] == pytest.approx(1e-12)
     with pytest.raises(RuntimeError):
-        lane.code_phases(rising[:6], starts, ends)
+        characterise.code_phases(rising[:6], starts, ends)
 
 
 def test_threshold_counts_and_brackets():
     print("sampling threshold from decisions, both ends, chatter at an end, and reversed decisions")
     offsets = np.arange(9) * 1e-12
-    assert lane.threshold(offsets, [1, 1, 1, 0, 0, 0, 0, 0, 0]) == pytest.approx(2.5e-12)
-    assert lane.threshold(offsets[::-1], [0, 0, 0, 0, 0, 0, 1, 1, 1]) == pytest.approx(2.5e-12)
-    assert lane.threshold(offsets, [1, 1, 1, 1, 1, 1, 0, 1, 0]) == pytest.approx(6.5e-12)
-    assert lane.threshold(offsets, [1] * 9) == np.inf
-    assert lane.threshold(offsets, [0] * 9) == -np.inf
-    assert lane.threshold(offsets, [1, 1, 1, 1, 1, 1, 0, 1, 1]) == np.inf
-    assert lane.threshold(offsets, [0, 1, 0, 0, 0, 0, 0, 0, 0]) == -np.inf
+    assert characterise.threshold(offsets, [1, 1, 1, 0, 0, 0, 0, 0, 0]) == pytest.approx(2.5e-12)
+    assert characterise.threshold(offsets[::-1], [0, 0, 0, 0, 0, 0, 1, 1, 1]) == pytest.approx(2.5e-12)
+    assert characterise.threshold(offsets, [1, 1, 1, 1, 1, 1, 0, 1, 0]) == pytest.approx(6.5e-12)
+    assert characterise.threshold(offsets, [1] * 9) == np.inf
+    assert characterise.threshold(offsets, [0] * 9) == -np.inf
+    assert characterise.threshold(offsets, [1, 1, 1, 1, 1, 1, 0, 1, 1]) == np.inf
+    assert characterise.threshold(offsets, [0, 1, 0, 0, 0, 0, 0, 0, 0]) == -np.inf
     with pytest.raises(RuntimeError):
-        lane.threshold(offsets, [0, 0, 0, 0, 1, 1, 1, 1, 1])
+        characterise.threshold(offsets, [0, 0, 0, 0, 1, 1, 1, 1, 1])
 
 
 def test_sweep_pieces_hold_each_bit_settled():
     print("three periods a sweep point: rising edge at the offset, high bit, low bit at the next level")
     guess, amplitude = 20e-12, 0.02
     offsets, levels = np.array([-60e-12, 60e-12]), np.array([0.001, -0.004])
-    pieces, stop = lane.sweep_pieces(offsets, levels, amplitude, guess)
+    pieces, stop = characterise.sweep_pieces(offsets, levels, amplitude, guess)
     times, values = (np.array(column) for column in zip(*pieces))
     assert np.all(np.diff(times) >= 0)
-    assert stop == pytest.approx(lane.LATCH_START + 6 * lane.CLOCK_PERIOD)
+    assert stop == pytest.approx(characterise.LATCH_START + 6 * deck.CLOCK_PERIOD)
     found = mid_crossings(pieces, level=0.0)
-    first = lane.LATCH_START + guess
-    assert found[0][0] == pytest.approx(first - 60e-12 + 0.05 * lane.LATCH_EDGE, abs=1e-12)
+    first = characterise.LATCH_START + guess
+    assert found[0][0] == pytest.approx(first - 60e-12 + 0.05 * characterise.LATCH_EDGE, abs=1e-12)
     assert level_at(pieces, first) == pytest.approx(0.001 + amplitude)
-    assert level_at(pieces, first + 2 * lane.CLOCK_PERIOD) == pytest.approx(-0.004 - amplitude)
-    second = first + 3 * lane.CLOCK_PERIOD
+    assert level_at(pieces, first + 2 * deck.CLOCK_PERIOD) == pytest.approx(-0.004 - amplitude)
+    second = first + 3 * deck.CLOCK_PERIOD
     assert level_at(pieces, second + 57e-12) == pytest.approx(-0.004 - amplitude)
     assert level_at(pieces, second + 63e-12) == pytest.approx(-0.004 + amplitude)
 
@@ -166,13 +166,13 @@ def test_node_edge_delay_and_rise():
     t = np.arange(0, 400e-12, 0.25e-12)
     rise = 100e-12
     v = np.interp(t, [0, rise + 7e-12, rise + 17e-12, 1], [-0.03, -0.03, 0.05, 0.05])
-    lag, ramp = lane.node_edge(t, v, rise, 0.5)
+    lag, ramp = characterise.node_edge(t, v, rise, 0.5)
     assert lag == pytest.approx(12e-12, abs=0.1e-12)
     assert ramp == pytest.approx(5e-12, abs=0.1e-12)
     with pytest.raises(RuntimeError):
-        lane.node_edge(t, np.full(t.size, 0.01), rise, 0.5)
+        characterise.node_edge(t, np.full(t.size, 0.01), rise, 0.5)
     with pytest.raises(RuntimeError):
-        lane.node_edge(t, -v, rise, 0.5)
+        characterise.node_edge(t, -v, rise, 0.5)
 
 
 def test_width_error_and_mean():
@@ -240,11 +240,11 @@ def typical_header(folder):
 
 def pad_offset_pct(folder, rest):
     """Mean differential pad voltage over one PRBS7 period, as a share of the 400 mV swing."""
-    bench = lane.Bench(ROOT, folder, typical_header(folder), ROOT / "circuits/rx_term.spice", "tt", 2.5, 1.2)
+    bench = deck.Bench(ROOT, folder, typical_header(folder), ROOT / "circuits/rx_term.spice", "tt", 2.5, 1.2)
     sent = prbs.prbs7(127)
     t0 = 20 * UI
-    points, _ = lane.source_points(sent, t0, rest=rest)
-    body = "\n".join(["vvcc vcc 0 {vcc}", lane.data_source("src", "tx_p", "tx_n", points),
+    points, _ = deck.source_points(sent, t0, rest=rest)
+    body = "\n".join(["vvcc vcc 0 {vcc}", deck.data_source("src", "tx_p", "tx_n", points),
                       "xch tx_p tx_n pad_p pad_n channel", "xterm pad_p pad_n vcc 0 rx_term"])
     stop = t0 + 128 * UI + 1e-9
     vectors = bench.simulate("dr6", "coupling capacitor start", body, ["v(pad_p)", "v(pad_n)"],
@@ -273,15 +273,15 @@ def test_read_raw_round_trip(tmp_path):
     print("binary raw file read back: a divider's node and its source current")
     (tmp_path / "rc.sp").write_text("* divider\nv1 a 0 pwl(0 0 1n 1)\nr1 a b 1k\nr2 b 0 3k\n.save v(b) i(v1)\n"
                                     ".control\nset filetype=binary\ntran 0.1n 1n\nwrite rc.raw\n.endc\n.end\n")
-    lane.run_ngspice(tmp_path, "rc.sp", tmp_path / "rc.log")
-    vectors = lane.read_raw(tmp_path / "rc.raw")
+    deck.run_ngspice(tmp_path, "rc.sp", tmp_path / "rc.log")
+    vectors = deck.read_raw(tmp_path / "rc.raw")
     assert np.allclose(vectors["b"], 0.75 * vectors["time"] / 1e-9, atol=1e-9)
     assert np.allclose(vectors["i(v1)"], -vectors["time"] / 1e-9 / 4000, atol=1e-12)
 
 
 def test_failed_deck_raises_without_retry(tmp_path):
     print("a deck that fails for a reason other than its operating point raises at once")
-    bench = lane.Bench(ROOT, tmp_path, typical_header(tmp_path), None, "tt", 2.5, 1.2)
+    bench = deck.Bench(ROOT, tmp_path, typical_header(tmp_path), None, "tt", 2.5, 1.2)
     with pytest.raises(RuntimeError):
         bench.simulate("broken", "broken deck", "v1 a 0 1\nxmissing a 0 no_such_cell", ["v(a)"], "op", lane=False)
     assert not list(tmp_path.glob("broken.op*.log"))

@@ -1,0 +1,605 @@
+# Block characterisation at one corner: interpolator phase against code, front-end step
+# response, latch sampling instant, aperture and offset
+
+import argparse
+import hashlib
+import json
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from kerla import model, pibench
+from kerla.deck import (BLOCK_OPTION_SETS, CLOCK_PERIOD, SOURCE_EDGE, SOURCE_EMF_V, STEER_DATA, STEER_EDGE,
+                        UI, bench_clock_levels, clock_lines, crossings, data_source, diff, figure, pwl, say,
+                        steering_lines, wrap)
+
+ROOT = Path(__file__).resolve().parent.parent
+COMMITTED = ROOT / "characterisation"
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
+
+# Everything besides the corner's header and the cells that the characterisation's decks and
+# their reading depend on. A change to any of them makes the committed characterisation stale.
+STAMPED = ["circuits/lane.spice", "channel/channel.spice", "kerla/characterise.py", "kerla/deck.py",
+           "kerla/pibench.py", "kerla/pi_decode.py"]
+
+# Step run
+STEP_AT = 8 * UI
+STEP_LENGTH = 3e-9
+STEP_DT = UI / 64
+SMALL_STEP = 0.01
+LINEAR_LIMIT = 0.3
+
+# Interpolator run
+PI_SETTLE = 3e-9
+PI_PERIODS_PER_CODE = 2
+
+# Latch runs
+LATCH_AMPLITUDE_V = 0.02
+LATCH_SHARE = 0.5
+LATCH_EDGE = 4e-12
+LATCH_START = 0.5e-9
+LATCH_PITCH = 0.7e-12
+OFFSET_RANGE_V = 0.008
+LATCH_ATTEMPTS = 8
+OFFSET_PERIODS = 32
+WARM_PERIODS = 3
+SWEEP_PERIODS = 3
+EDGE_EARLIEST = -60e-12
+EDGE_LATEST = 80e-12
+MAX_BRACKET = 30e-12
+SAMPLER_P = "xdut.sampler_p"
+SAMPLER_N = "xdut.sampler_n"
+
+
+# (b) interpolator phase against code
+
+def sweep_codes():
+    """Data codes of the pi_phase run, one a segment: 0 to 63 and back down to 0."""
+    return np.concatenate([np.arange(64), np.arange(63, -1, -1)])
+
+
+def pi_deck(bench):
+    """Code sweep up through all 64 data codes and back down while the clocks run, pi loaded by
+    latch_bank and clkdiv. Segment 0 holds code 0 for PI_SETTLE, every other segment one
+    code for PI_PERIODS_PER_CODE clock periods."""
+    high, low = bench_clock_levels(bench.vcc)
+    segment = PI_PERIODS_PER_CODE * CLOCK_PERIOD
+    codes = sweep_codes()
+    starts = np.concatenate([[0.0], PI_SETTLE + segment * np.arange(codes.size - 1)])
+    stop = PI_SETTLE + segment * (codes.size - 1)
+
+    lines = ["* interpolator switch gates start at the levels of code 0"]
+    lines += pibench.gate_nodesets("xpi", steering_lines(0), steering_lines(16))
+    lines += ["* supplies and bias", "vvcc vcc 0 {vcc}", "vvdd vdd 0 {vdd}"]
+    lines += [f"iib{k} vcc ib{k} 50u" for k in range(3)]
+    lines += ["* bench clocks", clock_lines("cki", "cki_p", "cki_n", 0.0, high, low),
+              clock_lines("ckq", "ckq_p", "ckq_n", CLOCK_PERIOD / 4, high, low)]
+
+    # step every line at the start of each code's segment
+    lines.append("* steering, one code a segment")
+    table = {names: np.array([steering_lines(code + offset) for code in codes])
+             for names, offset in ((tuple(STEER_DATA), 0), (tuple(STEER_EDGE), 16))}
+    for names, levels in table.items():
+        for column, net in enumerate(names):
+            points, previous = [(0.0, levels[0, column])], levels[0, column]
+            for k in range(1, codes.size):
+                if levels[k, column] != previous:
+                    points += [(starts[k], previous), (starts[k] + SOURCE_EDGE, levels[k, column])]
+                    previous = levels[k, column]
+            values = " ".join(f"{t:.6e} {{{'vdd' if v else '0'}}}" for t, v in points)
+            lines.append(wrap(f"v{net} {net} 0 pwl({values})"))
+
+    cm = bench.vcc - 0.25
+    lines += [
+        "* interpolator and its loads",
+        "xpi cki_p cki_n ckq_p ckq_n ckd_p ckd_n cke_p cke_n " + " ".join(STEER_DATA + STEER_EDGE)
+        + " ib0 vcc vdd 0 pi",
+        "xwckd ckd_p ckd_n ckdl_p ckdl_n 0 lane_ckwire",
+        "xwcke cke_p cke_n ckel_p ckel_n 0 lane_ckwire",
+        "* static data through 50 ohm; driven stiffly, the loaded interpolator's operating point fails",
+        f"vdp dsrc_p 0 {cm + 0.1:.4f}", f"vdn dsrc_n 0 {cm - 0.1:.4f}", "rdp dsrc_p dl_p 50", "rdn dsrc_n dl_n 50",
+        "xlatch dl_p dl_n ckdl_p ckdl_n ckel_p ckel_n q0_p q0_n q1_p q1_n q2_p q2_n q3_p q3_n ib1 vcc 0 latch_bank",
+        "xdiv ckdl_p ckdl_n ck4_p ck4_n ck2_p ck2_n ck1_p ck1_n ib2 vcc 0 clkdiv",
+        "* demux4 inputs, estimated",
+    ]
+    lines += [f"xcq{k}{side} q{k}_{side} 0 cparasitic c=20f" for k in range(4) for side in "pn"]
+    lines += [f"xcck{k}{side} ck{k}_{side} 0 cparasitic c=40f" for k in (4, 2, 1) for side in "pn"]
+    return "\n".join(lines), stop, starts
+
+
+def interpolator_phase(bench):
+    say("interpolator: 64 data codes up and back down, I and Q bench clocks at 8 GHz")
+    body, stop, starts = pi_deck(bench)
+    vectors = bench.simulate("pi_phase", "interpolator phase against code", body,
+                             ["v(ckdl_p)", "v(ckdl_n)"], f"tran 2p {stop:.6e}")
+    t = vectors["time"]
+    ckd = diff(vectors, "ckdl_p", "ckdl_n")
+    rising = crossings(t, ckd)
+    read = code_phases(rising, starts, np.append(starts[1:], stop))
+    phase, drift = up_down_mean(sweep_codes(), read)
+    say(f"interpolator: the two readings of a code differ by {np.min(drift):.2f} to {np.max(drift):.2f} ps")
+    level = (np.percentile(vectors["ckdl_p"][t > PI_SETTLE], 98), np.percentile(vectors["ckdl_p"][t > PI_SETTLE], 2))
+    return unwrap_ps(phase * 1e12), level
+
+
+def code_phases(rising, starts, ends, period=CLOCK_PERIOD):
+    """Phase of the last CKD rising crossing that each code sets, modulo period.
+
+    A code whose phase sits on the period boundary puts its last crossing a few ps past its own
+    end. The next code's lines have barely begun to move by then, so a crossing up to an eighth
+    of a period after the end still counts as the code's own.
+    """
+    rising = np.asarray(rising, dtype=float)
+    guard = period / 8
+    phase = np.empty(len(starts))
+    for code, (start, end) in enumerate(zip(starts, ends)):
+        own = rising[(rising >= start + guard) & (rising <= end + guard)]
+        if own.size == 0:
+            raise RuntimeError(f"code {code}: no CKD rising crossing")
+        phase[code] = own[-1] % period
+    return phase
+
+
+def up_down_mean(codes, read, period=CLOCK_PERIOD):
+    """Each code's phase as the mean of its reading on the way up and on the way down.
+
+    Code k is read up at segment k and down at segment 127 - k, so the two readings of every
+    code straddle the same instant: a drift that is linear in time, such as the slow drift of
+    the phase after the operating point, cancels, and so does the lag of the last step,
+    which comes from below on the way up and from above on the way down. Returns the phases
+    modulo period and each code's down reading less its up reading, in ps.
+    """
+    codes = np.asarray(codes)
+    read = np.asarray(read, dtype=float)
+    if codes.shape != read.shape:
+        raise RuntimeError("one reading a segment is needed")
+    phase = np.empty(64)
+    apart = np.empty(64)
+    for code in range(64):
+        where = np.nonzero(codes == code)[0]
+        if where.size != 2:
+            raise RuntimeError(f"code {code} is read {where.size} times, not twice")
+        up, down = read[where[0]], read[where[1]]
+        step = (down - up + period / 2) % period - period / 2
+        phase[code] = (up + step / 2) % period
+        apart[code] = step * 1e12
+    return phase, apart
+
+
+def unwrap_ps(phase_ps, period_ps=CLOCK_PERIOD * 1e12):
+    phase_ps = np.asarray(phase_ps, dtype=float)
+    steps = (np.diff(phase_ps) + period_ps / 2) % period_ps - period_ps / 2
+    return phase_ps[0] + np.concatenate([[0.0], np.cumsum(steps)])
+
+
+# (a) front-end step response
+
+def step_deck(bench, small, high, low):
+    """Two copies of the front end, each loaded by a clocked latch_bank: a small step and the full
+    swing. Clock kickback at the latch bank pins is far below the small step's response, so the
+    small copy's level before the step arrives is taken as its baseline. The samplers' own
+    inputs carry about 7 mV of kickback that changes with the data, 70 % of a linear step there
+    at ss_hot, so the step is read at the pins."""
+    lines = ["* supplies", "vvcc vcc 0 {vcc}"]
+    stop = STEP_AT + STEP_LENGTH
+    for k, size in enumerate((small, 1.0)):
+        start = -SOURCE_EMF_V / 2 if size == 1.0 else 0.0
+        points = [(0.0, start), (STEP_AT - SOURCE_EDGE / 2, start),
+                  (STEP_AT + SOURCE_EDGE / 2, start + size * SOURCE_EMF_V)]
+        lines += [
+            f"* copy {k}, step of {size:g} of the swing",
+            data_source(f"src{k}", f"tx{k}_p", f"tx{k}_n", points),
+            f"xch{k} tx{k}_p tx{k}_n pad{k}_p pad{k}_n channel",
+            f"xfront{k} pad{k}_p pad{k}_n dl{k}_p dl{k}_n ibc{k} ibl{k} vcc vcc vcc 0 lane_front",
+            f"iibc{k} vcc ibc{k} 50u", f"iibl{k} vcc ibl{k} 50u", f"iibq{k} vcc ibq{k} 50u",
+            clock_lines(f"ckd{k}", f"ckd{k}_p", f"ckd{k}_n", 0.0, high, low),
+            clock_lines(f"cke{k}", f"cke{k}_p", f"cke{k}_n", CLOCK_PERIOD / 4, high, low),
+            f"xlatch{k} dl{k}_p dl{k}_n ckd{k}_p ckd{k}_n cke{k}_p cke{k}_n "
+            + " ".join(f"q{k}{j}_{s}" for j in range(4) for s in "pn") + f" ibq{k} vcc 0 latch_bank"]
+        lines += [f"xcq{k}{j}{s} q{k}{j}_{s} 0 cparasitic c=20f" for j in range(4) for s in "pn"]
+    saves = [f"v(dl{k}_{s})" for k in range(2) for s in "pn"] + ["v(pad1_p)", "v(pad1_n)"]
+    return "\n".join(lines), stop, saves
+
+
+def front_end_step(bench, high, low):
+    small = SMALL_STEP
+    for attempt in range(3):
+        say(f"front end: steps of {small:g} and 1 of the swing through the channel")
+        body, stop, saves = step_deck(bench, small, high, low)
+        vectors = bench.simulate("step", "front-end step response", body, saves, f"tran 1p {stop:.6e}",
+                                 channel=True, option_sets=BLOCK_OPTION_SETS)
+        t = vectors["time"]
+        grid = STEP_AT + np.arange(int(round(STEP_LENGTH / STEP_DT))) * STEP_DT
+        moved, full = (np.interp(grid, t, diff(vectors, f"dl{k}_p", f"dl{k}_n")) for k in range(2))
+        swing = float(np.mean(full[grid > grid[-1] - 0.5e-9]))
+        if swing <= 0:
+            raise RuntimeError(f"limiter output {swing * 1e3:.1f} mV after a positive full step")
+
+        # baseline over the first 100 ps, well before the channel delivers the step
+        linear = moved - np.mean(moved[grid < STEP_AT + 100e-12])
+        if np.max(np.abs(linear)) <= LINEAR_LIMIT * swing:
+            break
+        say(f"small step reached {np.max(np.abs(linear)) * 1e3:.1f} mV against a {swing * 1e3:.1f} mV limiter, "
+            "trying smaller")
+        small /= 4
+    else:
+        raise RuntimeError("the small step never stayed linear")
+    common = float(np.mean((vectors["dl0_p"] + vectors["dl0_n"])[t > STEP_AT]) / 2)
+    step = linear / small
+    pad = np.interp(grid, t, diff(vectors, "pad1_p", "pad1_n"))
+    return step, swing, common, dict(front=half_time(step), pad=half_time(pad))
+
+
+def half_time(step):
+    """Time from the source's step to the 50 % point of a step response on the STEP_DT grid."""
+    above = np.nonzero(step >= 0.5 * step[-1])[0]
+    if above.size == 0 or above[0] == 0 or step[-1] <= 0:
+        raise RuntimeError("step response has no 50 % point")
+    k = above[0]
+    return float((k - 1 + (0.5 * step[-1] - step[k - 1]) / (step[k] - step[k - 1])) * STEP_DT)
+
+
+# (c) latch sampling instant, aperture and offset
+
+def latch_deck(bench, high, low, common, pieces, stop):
+    """latch_bank alone with bench CKD and CKE; data from a 50 ohm bench source as PWL pieces."""
+    plus = wrap("vdp dsrc_p 0 " + pwl([(t, common + v / 2) for t, v in pieces]))
+    minus = wrap("vdn dsrc_n 0 " + pwl([(t, common - v / 2) for t, v in pieces]))
+    lines = [
+        "* supplies and bias", "vvcc vcc 0 {vcc}", "iib vcc ib 50u",
+        "* bench clocks, CKE half a UI after CKD",
+        clock_lines("ckd", "ckd_p", "ckd_n", 0.0, high, low),
+        clock_lines("cke", "cke_p", "cke_n", CLOCK_PERIOD / 4, high, low),
+        "* data", plus, minus, "rdp dsrc_p d_p 50", "rdn dsrc_n d_n 50",
+        "xdut d_p d_n ckd_p ckd_n cke_p cke_n q0_p q0_n q1_p q1_n q2_p q2_n q3_p q3_n ib vcc 0 latch_bank",
+        "* demux4 inputs, estimated"]
+    lines += [f"xcq{k}{s} q{k}_{s} 0 cparasitic c=20f" for k in range(4) for s in "pn"]
+    return "\n".join(lines)
+
+
+LATCH_SAVES = ["v(q0_p)", "v(q0_n)", "v(d_p)", "v(d_n)", f"v({SAMPLER_P})", f"v({SAMPLER_N})"]
+
+
+def sweep_pieces(offsets, levels, amplitude, guess):
+    """Data for a sampling sweep, three periods a point: a rising edge at CKD rise + guess + offset,
+    a settled high bit, then a settled low bit, with the falling edge half a period after the
+    high bit's sample. levels holds each point's DC shift."""
+    pieces = [(0.0, levels[0] - amplitude)]
+    t = LATCH_START
+    for k, (offset, level) in enumerate(zip(offsets, levels)):
+        rise = t + guess + offset
+        fall = t + 1.5 * CLOCK_PERIOD + guess
+        after = levels[min(k + 1, len(levels) - 1)]
+        pieces += [(rise - LATCH_EDGE / 2, pieces[-1][1]), (rise + LATCH_EDGE / 2, level + amplitude),
+                   (fall - LATCH_EDGE / 2, level + amplitude), (fall + LATCH_EDGE / 2, after - amplitude)]
+        t += SWEEP_PERIODS * CLOCK_PERIOD
+    return pieces, t
+
+
+def decisions(t, q, first, periods, expected, read=None):
+    """q0's sign for each period's sample and the delay after the period start at which it is
+    read: the given one, or the one that best matches the expected decisions (nan where not known)."""
+    known = np.isfinite(expected)
+    best = None
+    for read in np.arange(1, 48) * CLOCK_PERIOD / 16 if read is None else [read]:
+        times = first + np.arange(periods) * CLOCK_PERIOD + read
+        if times[-1] > t[-1]:
+            break
+        values = np.interp(times, t, q)
+        score = (np.count_nonzero((values[known] > 0) == (expected[known] > 0)), np.mean(np.abs(values)))
+        if best is None or score > best[0]:
+            best = (score, values, read)
+    if best is None or best[0][0] < np.count_nonzero(known):
+        raise RuntimeError("latch decisions do not follow the data far from the sampling instant")
+    return best[1] > 0, best[2]
+
+
+def threshold(offsets, taken):
+    """Data-edge offset at which the sample stops taking the new bit.
+
+    Returns the offset, or +inf when the latest edge was still taken and -inf when the earliest
+    was already missed, so that the sweep has not passed the threshold. Decisions that chatter
+    near the threshold are counted, not searched for a single change.
+    """
+    order = np.argsort(offsets)
+    offsets, taken = np.asarray(offsets, dtype=float)[order], np.asarray(taken, dtype=bool)[order]
+    if not taken[0] and taken[-1]:
+        raise RuntimeError(f"sampling decisions reversed, late edges taken and early ones missed: "
+                           f"{taken.astype(int)}")
+    if taken[-1]:
+        return np.inf
+    if not taken[0]:
+        return -np.inf
+    pitch = offsets[1] - offsets[0]
+    return offsets[0] + (np.count_nonzero(taken) - 0.5) * pitch
+
+
+def node_edge(t, v, rise, share):
+    """Levels of the sampler input around a rising edge that starts from a settled low bit at rise:
+    the time from rise to its mid-level, and its rise time between -share and +share."""
+    before = np.mean(v[(t > rise - 40e-12) & (t < rise - 15e-12)])
+    after = np.mean(v[(t > rise + 50e-12) & (t < rise + 90e-12)])
+    if not after > before:
+        raise RuntimeError(f"sampler input does not rise with the data ({before * 1e3:.1f} to {after * 1e3:.1f} mV)")
+    window = (t > rise - 30e-12) & (t < rise + 60e-12)
+    middle, half = (after + before) / 2, (after - before) / 2
+    times = [crossings(t[window], v[window] - middle - level * half) for level in (0.0, -share, share)]
+    if min(found.size for found in times) == 0:
+        raise RuntimeError("sampler input edge does not cross its own levels")
+    return times[0][0] - rise, times[2][0] - times[1][0]
+
+
+def latch_sweep(bench, name, high, low, common, guess, sweeps, amplitude, read=None):
+    """Rising-edge sweeps, one (offsets, DC level) pair each. Returns the threshold of each, the
+    edge's delay through the data buffer, its -share to +share rise time at the pins, and q0's
+    read delay."""
+    offsets = np.concatenate([np.asarray(o) for o, _ in sweeps])
+    levels = np.concatenate([np.full(len(o), level) for o, level in sweeps])
+    if np.any(guess + offsets < EDGE_EARLIEST) or np.any(guess + offsets > EDGE_LATEST):
+        raise RuntimeError("sweep edge outside the span its pattern keeps settled")
+
+    # repeat the first point a few times ahead of the sweep; the first decisions after the
+    # operating point are not yet those of a running latch
+    warm = SWEEP_PERIODS * WARM_PERIODS
+    pieces, stop = sweep_pieces(np.concatenate([np.full(WARM_PERIODS, offsets[0]), offsets]),
+                                np.concatenate([np.full(WARM_PERIODS, levels[0]), levels]), amplitude, guess)
+    body = latch_deck(bench, high, low, common, pieces, stop)
+    vectors = bench.simulate(name, "latch sampling sweep", body, LATCH_SAVES, f"tran 1p {stop + 3 * CLOCK_PERIOD:.6e}",
+                             option_sets=BLOCK_OPTION_SETS)
+    t = vectors["time"]
+    q = diff(vectors, "q0_p", "q0_n")
+
+    # the second and third period of every point read high and low
+    periods = warm + SWEEP_PERIODS * offsets.size
+    expected = np.full(periods, np.nan)
+    expected[warm + 1::SWEEP_PERIODS] = 1.0
+    expected[warm + 2::SWEEP_PERIODS] = 0.0
+    span = np.max(np.abs(offsets - np.median(offsets)))
+    far = np.abs(offsets - np.median(offsets)) > 0.9 * span
+    if read is None:
+        expected[warm::SWEEP_PERIODS][far] = np.where(offsets[far] < np.median(offsets), 1.0, 0.0)
+    taken, read = decisions(t, q, LATCH_START, periods, expected, read)
+    taken = taken[warm:]
+    if not taken[1::SWEEP_PERIODS].all() or taken[2::SWEEP_PERIODS].any():
+        raise RuntimeError("latch lost a settled bit")
+    found, k = [], 0
+    for sweep_offsets, _ in sweeps:
+        count = len(sweep_offsets)
+        found.append(threshold(sweep_offsets, taken[0::SWEEP_PERIODS][k:k + count]))
+        k += count
+
+    # the first warm-up edge alone starts from a low bit settled since the operating point
+    rise = LATCH_START + guess + offsets[0]
+    entry, ramp = node_edge(t, diff(vectors, "d_p", "d_n"), rise, LATCH_SHARE)
+    lag, _ = node_edge(t, diff(vectors, SAMPLER_P, SAMPLER_N), rise, LATCH_SHARE)
+    return found, lag - entry, ramp, read
+
+
+def latch_offset(bench, high, low, common):
+    """DC input ramped up then down through the decision level; the mean of both flips, at the
+    pins and at the sampler input."""
+    periods = OFFSET_PERIODS
+    ramp = np.linspace(-OFFSET_RANGE_V, OFFSET_RANGE_V, periods)
+    levels = np.concatenate([ramp, ramp[::-1]])
+    pieces = [(0.0, levels[0])]
+    for k, level in enumerate(levels):
+        t = LATCH_START + k * CLOCK_PERIOD + CLOCK_PERIOD / 2
+        pieces += [(t - LATCH_EDGE / 2, pieces[-1][1]), (t + LATCH_EDGE / 2, level)]
+    stop = LATCH_START + (2 * periods + 3) * CLOCK_PERIOD
+    body = latch_deck(bench, high, low, common, pieces, stop)
+    vectors = bench.simulate("latch_offset", "latch offset", body, LATCH_SAVES, f"tran 2p {stop:.6e}",
+                             option_sets=BLOCK_OPTION_SETS)
+    t = vectors["time"]
+    q = diff(vectors, "q0_p", "q0_n")
+    node = diff(vectors, SAMPLER_P, SAMPLER_N)
+
+    # whole-period means need no read phase, and the latency cancels between the two ramps
+    edges = LATCH_START + CLOCK_PERIOD / 2 + np.arange(2 * periods + 3) * CLOCK_PERIOD
+    sign = np.array([np.mean(q[(t >= a) & (t < b)]) > 0 for a, b in zip(edges[:-1], edges[1:])])
+    up, down = sign[:periods + 3], sign[periods:]
+    rise = np.nonzero(~up[:-1] & up[1:])[0]
+    fall = np.nonzero(down[:-1] & ~down[1:])[0]
+    if rise.size != 1 or fall.size != 1:
+        raise RuntimeError("latch offset outside the ramp, or decisions chatter")
+    step = ramp[1] - ramp[0]
+    flip_up = ramp[0] + (rise[0] + 0.5) * step
+    flip_down = ramp[-1] - (fall[0] + 0.5) * step
+    pins = 0.5 * (flip_up + flip_down)
+
+    # the data buffer's gain and offset, from the sampler input's mean while each level is held
+    held = np.array([np.mean(node[(t >= a) & (t < b)]) for a, b in zip(edges[:-1], edges[1:])])[:2 * periods]
+    gain, shift = np.polyfit(levels, held, 1)
+    if not gain > 0:
+        raise RuntimeError("sampler input does not follow the data pins")
+    return pins, shift + gain * pins, gain
+
+
+def latch_figures(bench, high, low, common, guess=20e-12):
+    """Offset, effective sampling delay after the CKD crossing, and aperture, at the latch bank pins.
+
+    The aperture is the width of a uniform sampling window with the measured spread between the
+    data-edge times at which an edge, shifted by +-LATCH_SHARE of its amplitude, is taken half the
+    time, less the edge's own rise at the pins between those levels, over LATCH_SHARE.
+    """
+    say("latch: offset from a slow DC ramp up and down")
+    pins, offset, gain = latch_offset(bench, high, low, common)
+    say(f"latch: offset {pins * 1e3:.2f} mV at the pins, {offset * 1e3:.2f} mV at the sampler input, "
+        f"data buffer gain {gain:.2f}")
+    amplitude = LATCH_AMPLITUDE_V
+
+    say(f"latch: sampling instant, coarse sweep of a {amplitude * 1e3:.0f} mV edge")
+    coarse = np.linspace(-60e-12, 60e-12, 25)
+    (middle,), _, _, read = latch_sweep(bench, "latch_coarse", high, low, common, guess, [(coarse, pins)], amplitude)
+    if not np.isfinite(middle):
+        raise RuntimeError("sampling instant outside the coarse sweep")
+    centres = [guess + middle] * 3
+
+    # narrow each level's bracket down to the final pitch, and move it by one width where the
+    # threshold lay outside. Decisions near a threshold repeat to about 1 ps only, so a bracket
+    # never gets narrower than four final pitches.
+    percent = round(50 * (1 - LATCH_SHARE))
+    say(f"latch: sampling window at {percent}, 50 and {100 - percent} %")
+    shares = (LATCH_SHARE, 0.0, -LATCH_SHARE)
+    widths = [10e-12] * 3
+    floor = 4 * LATCH_PITCH
+    for attempt in range(LATCH_ATTEMPTS):
+        centres = [float(np.clip(centre, EDGE_EARLIEST + width, EDGE_LATEST - width))
+                   for centre, width in zip(centres, widths)]
+        sweeps = [(centre - guess + np.linspace(-width, width, 9), pins + share * amplitude)
+                  for centre, width, share in zip(centres, widths, shares)]
+        found, lag, ramp, _ = latch_sweep(bench, f"latch_fine{attempt}", high, low, common, guess, sweeps,
+                                          amplitude, read)
+        pitch = max(widths) / 4
+        if all(np.isfinite(found)) and pitch <= LATCH_PITCH * 1.001:
+            centres = [guess + value for value in found]
+            break
+        for k, value in enumerate(found):
+            if np.isfinite(value):
+                centres[k] = guess + value
+                widths[k] = max(widths[k] / 4, floor)
+            else:
+                centres[k] += np.sign(value) * widths[k]
+                widths[k] = min(2 * widths[k], MAX_BRACKET)
+    else:
+        missed = [f"{round(50 * (1 - share))} %" for share, value in zip(shares, found) if not np.isfinite(value)]
+        raise RuntimeError(f"sampling window edges not found to {LATCH_PITCH * 1e12:.1f} ps"
+                           + (f"; the latch never decides at the {', '.join(missed)} level between "
+                              f"{EDGE_EARLIEST * 1e12:.0f} and {EDGE_LATEST * 1e12:.0f} ps" if missed else ""))
+
+    # the model's step is read at the pins, so the figures stay there
+    say(f"latch: the data buffer delays the edge by {lag * 1e12:.1f} ps; offset {offset * 1e3:.2f} mV "
+        "at the sampler inputs")
+    latest, middle, earliest = centres
+    aperture = max(latest - earliest - ramp, 0.0) / LATCH_SHARE
+    return middle, aperture, pins
+
+
+def characterise(bench):
+    high, low = bench_clock_levels(bench.vcc)
+    phase_ps, ckd_level = interpolator_phase(bench)
+    say(f"interpolator: CKD phase {phase_ps[0]:.2f} to {phase_ps[-1]:.2f} ps over 64 codes, "
+        f"largest step {np.max(np.abs(np.diff(phase_ps))):.2f} ps")
+    if phase_ps[-1] < phase_ps[0]:
+        say("interpolator: phase falls with code")
+
+    step, swing, common, delays = front_end_step(bench, high, low)
+    say(f"front end: limiter level {swing * 1e3:.1f} mV, linear final {step[-1] * 1e3:.1f} mV, "
+        f"50 % at {delays['front'] * 1e12:.1f} ps, output common mode {common:.3f} V")
+
+    # the latch sees the interpolator's own clock levels
+    ck_high, ck_low = ckd_level
+    latch_delay, aperture, offset = latch_figures(bench, ck_high, ck_low, common)
+    say(f"latch: sampling {latch_delay * 1e12:.2f} ps after the CKD crossing, aperture {aperture * 1e12:.2f} ps, "
+        f"offset {offset * 1e3:.2f} mV")
+
+    # pi_phase_ps is the effective D0 sampling instant in the source's bit frame
+    blocks = model.Blocks(corner=bench.corner, ui=UI, dt=STEP_DT, step=step, swing_v=swing,
+                          pi_phase_ps=phase_ps + latch_delay * 1e12, aperture_ps=aperture * 1e12,
+                          offset_mv=offset * 1e3)
+    figure("front_delay_ps", delays["front"] * 1e12)
+    figure("swing_mv", swing * 1e3)
+    figure("aperture_ps", aperture * 1e12)
+    figure("offset_mv", offset * 1e3)
+    figure("latch_delay_ps", latch_delay * 1e12)
+    return blocks, dict(delays, latch=latch_delay)
+
+
+
+# Committed characterisation
+#
+# The blocks bench characterises every corner at each sign-off run. The lane bench needs the
+# same figures for its loop code and its model eye, and its transient alone takes most of a
+# sign-off's time, so it reads them from characterisation/CORNER.json, which make
+# characterisation writes from blocks runs. The file carries a stamp of all that its figures
+# depend on, and the lane refuses a file whose stamp differs from its own bench's.
+
+def _shown(path):
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
+def _spice_text(path):
+    """A SPICE file's text without its comment lines and blank lines, the kit path written as $PDK_ROOT."""
+    kit = os.environ.get("PDK_ROOT", "/opt/pdk")
+    kept = [line.rstrip() for line in Path(path).read_text().splitlines() if line.strip() and not line.lstrip().startswith("*")]
+    return "\n".join(kept).replace(kit, "$PDK_ROOT")
+
+
+def stamp(bench):
+    digest = hashlib.sha256()
+    for name, text in [("header", _spice_text(bench.header)), ("cells", _spice_text(bench.netlist))] + [
+            (name, (ROOT / name).read_text()) for name in STAMPED]:
+        digest.update(f"{name}\n{len(text)}\n".encode())
+        digest.update(text.encode())
+    return digest.hexdigest()
+
+
+def record(bench, blocks, delays):
+    fields = {key: value.tolist() if isinstance(value, np.ndarray) else value
+              for key, value in vars(blocks).items() if not key.startswith("_")}
+    return dict(corner=bench.corner, stamp=stamp(bench), stamped=["header", "cells"] + STAMPED,
+                blocks=fields, delays=delays)
+
+
+def write(bench, blocks, delays):
+    """The run's characterisation beside its decks, and whether it equals the committed one."""
+    found = record(bench, blocks, delays)
+    (bench.dir / "characterisation.json").write_text(json.dumps(found, indent=1) + "\n")
+    path = COMMITTED / f"{bench.corner}.json"
+    if bench.seed:
+        return
+    if not path.is_file():
+        say(f"characterisation: no committed file {_shown(path)} for this corner")
+        return
+    committed = json.loads(path.read_text())
+    same = committed.get("stamp") == found["stamp"]
+    equal = same and committed.get("blocks") == found["blocks"] and committed.get("delays") == found["delays"]
+    say(f"characterisation: committed file {_shown(path)} "
+        + ("has this run's stamp and figures" if equal else
+           "has this run's stamp and other figures" if same else "is stale (its stamp differs)"))
+
+
+def committed(bench):
+    """The committed characterisation of the bench's corner, if its stamp is the bench's own."""
+    path = COMMITTED / f"{bench.corner}.json"
+    if not path.is_file():
+        raise RuntimeError(f"no committed characterisation {_shown(path)}: run make characterisation")
+    found = json.loads(path.read_text())
+    if found.get("stamp") != stamp(bench):
+        raise RuntimeError(f"{_shown(path)} is stale: the cells, the header or a stamped file changed "
+                           "since it was written; run make characterisation")
+    fields = {key: np.asarray(value) if isinstance(value, list) else value for key, value in found["blocks"].items()}
+    say(f"characterisation: read {_shown(path)}, written from {found.get('run', 'a blocks run')}")
+    return model.Blocks(**fields), found["delays"]
+
+
+def collect(folder, commit):
+    """Copy each corner's characterisation.json out of a folder of blocks runs into characterisation/."""
+    COMMITTED.mkdir(exist_ok=True)
+    missing = []
+    for corner in CORNERS:
+        path = Path(folder) / corner / "characterisation.json"
+        if not path.is_file():
+            missing.append(corner)
+            continue
+        found = json.loads(path.read_text())
+        found = dict(note="Generated by make characterisation (python3 -m kerla.characterise) from a blocks bench "
+                          "run; do not edit.", run=f"blocks bench, {corner}, schematic, commit {commit}") | found
+        (COMMITTED / f"{corner}.json").write_text(json.dumps(found, indent=1) + "\n")
+        print(f"wrote characterisation/{corner}.json")
+    if missing:
+        raise SystemExit(f"no characterisation.json from the blocks runs at {', '.join(missing)} in {folder}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m kerla.characterise")
+    parser.add_argument("folder", help="folder of blocks runs, one subfolder a corner")
+    parser.add_argument("--commit", required=True, help="commit of the sources that the runs used")
+    args = parser.parse_args(argv)
+    collect(args.folder, args.commit)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
