@@ -47,6 +47,8 @@ tran 0.5n 300n
 set filetype=ascii
 write stress.raw
 listing e
+* report the analysis time
+rusage time
 .endc
 
 .end

@@ -124,6 +124,8 @@ echo "ivdd_ma = $ivdd"
 set filetype=ascii
 write stress.raw
 listing e
+* report the analysis time
+rusage time
 .endc
 
 .end

@@ -181,5 +181,7 @@ setplot tran1
 set filetype=ascii
 write stress.raw
 listing e
+* report the analysis time
+rusage time
 .endc
 .end

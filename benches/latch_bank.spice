@@ -109,5 +109,7 @@ echo "ivcc_ma = $&ivcc_ma"
 set filetype=ascii
 write stress.raw
 listing e
+* report the analysis time
+rusage time
 .endc
 .end

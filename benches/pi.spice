@@ -220,7 +220,7 @@ vseq seq 0 pwl(0.00p 0 1125.00p 0 1175.00p {vdd} 1975.00p {vdd} 2025.00p 0 2625.
 set wr_singlescale
 set wr_vecnames
 save v(ckd_p) v(ckd_n) v(cke_p) v(cke_n) v(cki_p) v(cki_n) i(vvcc) v(ib)
-tran 2.00p 43250.00p
+tran 5.00p 43250.00p
 let vd = v(ckd_p) - v(ckd_n)
 let ve = v(cke_p) - v(cke_n)
 let vi = v(cki_p) - v(cki_n)
@@ -232,10 +232,12 @@ wrdata pi_wave.txt vd ve vi ivcc vib
 destroy all
 delete all
 save all
-tran 2.00p 2625.00p
+tran 5.00p 2625.00p
 set filetype=ascii
 write stress.raw
 listing e
+* report the analysis time
+rusage time
 .endc
 
 .end

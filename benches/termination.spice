@@ -26,5 +26,7 @@ foreach freq 0.1g 2g 8g
   wrdata padcap.dat v_p i_p v_n i_n
   set appendwrite
 end
+* report the analysis time
+rusage time
 .endc
 .end

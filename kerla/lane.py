@@ -1,6 +1,7 @@
 # Block runs' model figures, and the transistor lane
 
 import argparse
+import resource
 import sys
 
 import numpy as np
@@ -156,7 +157,7 @@ def run_lane(bench, blocks, model_eye, delays):
         f"transient to {stop * 1e9:.2f} ns")
     vectors = bench.simulate("lane", "transistor lane", body, saves, f"tran {LANE_STEP:g} {stop:.6e}",
                              channel=True, option_sets=LANE_OPTION_SETS)
-    figure("cpu_s", bench.cpu["lane"])
+    figure("lane_cpu_s", bench.cpu["lane"])
     return lane_figures(bench, vectors, sent, model_eye, delays, result)
 
 
@@ -290,6 +291,8 @@ def main(argv=None):
             run_blocks(bench)
         else:
             run_lane(bench, *lane_blocks(bench))
+        figure("cpu_s", sum(resource.getrusage(who).ru_utime + resource.getrusage(who).ru_stime
+                            for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)))
     except Exception as error:
         print(f"lane: failed: {error}", file=sys.stderr, flush=True)
         return 1

@@ -12,7 +12,9 @@ PERIOD = 125e-12
 LINE_EDGE = 50e-12
 SKEW = 100e-12
 EVENT_SPACING = 2 * PERIOD
-STEP = 2e-12
+# A 5 ps step limit moved every printed phase figure by at most 0.11 ps from a 2 ps limit
+# at tt (largest step 3.847 against 3.882 ps), and takes a third less CPU time
+STEP = 5e-12
 WAVE_FILE = "pi_wave.txt"
 PHASE_FILE = "pi_phase.txt"
 EDGE_OFFSET = 16
@@ -213,7 +215,8 @@ def deck_text():
             "* rerun the first boundary test with every node saved for the stress figures",
             "destroy all", "delete all", "save all",
             f"tran {_seconds(STEP)} {_seconds(STRESS_STOP)}",
-            "set filetype=ascii", "write stress.raw", "listing e", ".endc", "", ".end"]
+            "set filetype=ascii", "write stress.raw", "listing e", "* report the analysis time", "rusage time",
+            ".endc", "", ".end"]
     return "\n".join(out) + "\n"
 
 

@@ -285,3 +285,12 @@ def test_failed_deck_raises_without_retry(tmp_path):
     with pytest.raises(RuntimeError):
         bench.simulate("broken", "broken deck", "v1 a 0 1\nxmissing a 0 no_such_cell", ["v(a)"], "op", lane=False)
     assert not list(tmp_path.glob("broken.op*.log"))
+
+
+def test_cputime_reads_the_last_analysis_time():
+    print("cpu_s of a deck bench is the last analysis time that 'rusage time' printed")
+    from kerla import cputime
+    text = "x = 1\nTotal analysis time (seconds) = 12.5\nmore\nTotal analysis time (seconds) = 30.25\n"
+    assert cputime.analysis_seconds(text) == pytest.approx(30.25)
+    with pytest.raises(RuntimeError):
+        cputime.analysis_seconds("Total elapsed = 3\n")

@@ -9,8 +9,19 @@ testbench can read each block's current from its own supply source. The decks in
 file, and signoff lists only the leaf blocks as cells.
 
 ``python3 -m kerla.lane`` is one script for two benches. ``blocks`` measures the blocks at the
-corner and runs the model and the loop. ``lane`` does the same, takes the codes that the loop
-found at 0 ppm, and then simulates the whole transistor lane with PRBS7.
+corner (``kerla/characterise.py``) and runs the model and the loop. ``lane`` takes the codes
+that the loop finds at 0 ppm on the same corner's block figures, and then simulates the whole
+transistor lane with PRBS7.
+
+The lane does not measure the blocks again. It reads them from ``characterisation/CORNER.json``,
+which ``make characterisation`` writes from blocks runs at the four corners. Each file holds a
+SHA-256 stamp of the corner's model header, the cells without their comment lines, and the
+scripts and netlists that the block runs read (``STAMPED`` in ``kerla/characterise.py``). The
+lane bench computes the same stamp from its own run and fails when the two differ, so you must
+run ``make characterisation`` after any change to a cell or to those files and commit the four
+files. Every blocks run also writes its own ``characterisation.json`` and says in its log
+whether the committed file has its stamp and its figures. Reading the committed figures saves
+the lane about 20 minutes of block runs at each corner.
 
 Block runs
 ----------
@@ -74,8 +85,10 @@ energy_pj_per_bit       all supply power over the compared bits at 16 Gb/s
 i_<block>_ma            mean current of each block's own supply over the compared bits
 ck1g_to_data_ps         median delay from the latest ck1g edge, either direction, to a
                         stream transition, and its spread (ck1g_to_data_spread_ps)
-cpu_s                   CPU time of the lane transient, failed operating-point tries
+lane_cpu_s              CPU time of the lane transient, failed operating-point tries
                         included
+cpu_s                   CPU time of the whole bench command, its ngspice runs included
+                        (printed by the blocks bench as well)
 ======================  ==================================================================
 
 The eye and training plots of a lane run are written into its own run folder.
@@ -238,7 +251,7 @@ which is bistable, does the same with either feed. With the kit's mismatch libra
 the three-copy step deck failed under gmin alone and under noopiter.
 
 The operating point of a deck that fails with the first option set costs up to several
-minutes of CPU before the second set converges, and the lane's cpu_s includes it. The whole
+minutes of CPU before the second set converges, and the lane's lane_cpu_s includes it. The whole
 lane failed with the 1 Tohm shunt and converged with gmin alone at tt and ss_hot, so its deck
 now tries gmin alone first.
 
