@@ -33,7 +33,10 @@ LINEAR_LIMIT = 0.3
 
 # Interpolator run
 PI_SETTLE = 3e-9
-PI_PERIODS_PER_CODE = 2
+PI_HOLD_PERIODS = 4
+PI_EARLY_PERIODS = (2, 3)
+PI_LATE_PERIODS = (3, 4)
+PI_CURVE_FILE = "pi_curve.txt"
 
 # Latch runs
 LATCH_AMPLITUDE_V = 0.02
@@ -56,16 +59,16 @@ SAMPLER_N = "xdut.sampler_n"
 # (b) interpolator phase against code
 
 def sweep_codes():
-    """Data codes of the pi_phase run, one a segment: 0 to 63 and back down to 0."""
-    return np.concatenate([np.arange(64), np.arange(63, -1, -1)])
+    """Data codes of the pi_phase run, one a segment: 0 to 63 and code 0 again, as the loop steps."""
+    return np.append(np.arange(64), 0)
 
 
 def pi_deck(bench):
-    """Code sweep up through all 64 data codes and back down while the clocks run, pi loaded by
-    latch_bank and clkdiv. Segment 0 holds code 0 for PI_SETTLE, every other segment one
-    code for PI_PERIODS_PER_CODE clock periods."""
+    """Code sweep up through all 64 data codes and over the wrap to code 0 while the clocks run, pi
+    loaded by latch_bank and clkdiv. Segment 0 holds code 0 for PI_SETTLE, every other segment one
+    code for PI_HOLD_PERIODS clock periods, as long as the pi testbench holds a code."""
     high, low = bench_clock_levels(bench.vcc)
-    segment = PI_PERIODS_PER_CODE * CLOCK_PERIOD
+    segment = PI_HOLD_PERIODS * CLOCK_PERIOD
     codes = sweep_codes()
     starts = np.concatenate([[0.0], PI_SETTLE + segment * np.arange(codes.size - 1)])
     stop = PI_SETTLE + segment * (codes.size - 1)
@@ -110,62 +113,73 @@ def pi_deck(bench):
 
 
 def interpolator_phase(bench):
-    say("interpolator: 64 data codes up and back down, I and Q bench clocks at 8 GHz")
+    say(f"interpolator: 64 data codes up and over the wrap, {PI_HOLD_PERIODS} clock periods a code, "
+        "I and Q bench clocks at 8 GHz")
     body, stop, starts = pi_deck(bench)
     vectors = bench.simulate("pi_phase", "interpolator phase against code", body,
                              ["v(ckdl_p)", "v(ckdl_n)"], f"tran 2p {stop:.6e}")
     t = vectors["time"]
-    ckd = diff(vectors, "ckdl_p", "ckdl_n")
-    rising = crossings(t, ckd)
-    read = code_phases(rising, starts, np.append(starts[1:], stop))
-    phase, drift = up_down_mean(sweep_codes(), read)
-    say(f"interpolator: the two readings of a code differ by {np.min(drift):.2f} to {np.max(drift):.2f} ps")
+    rising = crossings(t, diff(vectors, "ckdl_p", "ckdl_n"))
+    ends = np.append(starts[1:], stop)
+    late = code_phases(rising, starts, ends, PI_LATE_PERIODS)
+    early = code_phases(rising, starts, ends, PI_EARLY_PERIODS)
+    curve = settled_curve(late)
+    drift = wrap_ps(late - early) * 1e12
+    say(f"interpolator: the last period of a code differs from the one before by {np.min(drift[1:]):.2f} "
+        f"to {np.max(drift[1:]):.2f} ps")
+    say(f"interpolator: code 0 read again after the wrap moved {curve['closure_ps']:.2f} ps")
+    figure("pi_phase_max_step_ps", curve["max_step_ps"])
+    figure("pi_phase_wrap_step_ps", curve["wrap_step_ps"])
+    figure("pi_phase_settling_ps", float(np.max(np.abs(drift[1:]))))
+    write_curve(bench.dir / PI_CURVE_FILE, curve["phase_ps"])
     level = (np.percentile(vectors["ckdl_p"][t > PI_SETTLE], 98), np.percentile(vectors["ckdl_p"][t > PI_SETTLE], 2))
-    return unwrap_ps(phase * 1e12), level
+    return curve["phase_ps"], level
 
 
-def code_phases(rising, starts, ends, period=CLOCK_PERIOD):
-    """Phase of the last CKD rising crossing that each code sets, modulo period.
+def code_phases(rising, starts, ends, periods, period=CLOCK_PERIOD):
+    """Mean phase, modulo period, of the CKD rising crossings in periods [first, last) of each code.
 
-    A code whose phase sits on the period boundary puts its last crossing a few ps past its own
-    end. The next code's lines have barely begun to move by then, so a crossing up to an eighth
-    of a period after the end still counts as the code's own.
+    A code whose phase sits on the period boundary puts its last crossing a few ps past the end of
+    its window, so every window is moved an eighth of a period late. Each window then holds one
+    crossing a period, and a crossing before the code's own lines have moved is never read.
     """
     rising = np.asarray(rising, dtype=float)
     guard = period / 8
+    first, last = periods
     phase = np.empty(len(starts))
     for code, (start, end) in enumerate(zip(starts, ends)):
-        own = rising[(rising >= start + guard) & (rising <= end + guard)]
-        if own.size == 0:
-            raise RuntimeError(f"code {code}: no CKD rising crossing")
-        phase[code] = own[-1] % period
+        begin = end - (PI_HOLD_PERIODS - first) * period + guard
+        own = rising[(rising >= begin) & (rising < begin + (last - first) * period)]
+        if own.size != last - first or begin < start:
+            raise RuntimeError(f"code {code}: {own.size} CKD rising crossings in its window, not {last - first}")
+        folded = own % period
+        phase[code] = (folded[0] + np.mean(wrap_ps(folded - folded[0], period))) % period
     return phase
 
 
-def up_down_mean(codes, read, period=CLOCK_PERIOD):
-    """Each code's phase as the mean of its reading on the way up and on the way down.
+def wrap_ps(value, period=CLOCK_PERIOD):
+    return (np.asarray(value, dtype=float) + period / 2) % period - period / 2
 
-    Code k is read up at segment k and down at segment 127 - k, so the two readings of every
-    code straddle the same instant: a drift that is linear in time, such as the slow drift of
-    the phase after the operating point, cancels, and so does the lag of the last step,
-    which comes from below on the way up and from above on the way down. Returns the phases
-    modulo period and each code's down reading less its up reading, in ps.
-    """
-    codes = np.asarray(codes)
+
+def settled_curve(read, period=CLOCK_PERIOD):
+    """Curve of 65 readings (codes 0 to 63, then code 0 again): phases in ps, unwrapped to rise
+    from code 0, the largest step of the 64 (63 to 0 included), the wrap step, and how far code 0
+    moved between its two readings."""
     read = np.asarray(read, dtype=float)
-    if codes.shape != read.shape:
-        raise RuntimeError("one reading a segment is needed")
-    phase = np.empty(64)
-    apart = np.empty(64)
-    for code in range(64):
-        where = np.nonzero(codes == code)[0]
-        if where.size != 2:
-            raise RuntimeError(f"code {code} is read {where.size} times, not twice")
-        up, down = read[where[0]], read[where[1]]
-        step = (down - up + period / 2) % period - period / 2
-        phase[code] = (up + step / 2) % period
-        apart[code] = step * 1e12
-    return phase, apart
+    if read.shape != (65,) or not np.all(np.isfinite(read)):
+        raise RuntimeError(f"need 65 finite readings, got {read.size}")
+    steps = wrap_ps(np.diff(read), period)
+    if abs(steps.sum() - period) > period / 4:
+        raise RuntimeError(f"the 64 steps add up to {steps.sum() * 1e12:.1f} ps, not one period")
+    return {"phase_ps": unwrap_ps(read[:64] * 1e12), "max_step_ps": float(np.max(np.abs(steps))) * 1e12,
+            "wrap_step_ps": float(steps[-1]) * 1e12, "closure_ps": float(steps.sum() - period) * 1e12}
+
+
+def write_curve(path, phase_ps):
+    with open(path, "w") as handle:
+        handle.write("code phase_ps\n")
+        for code, value in enumerate(phase_ps):
+            handle.write(f"{code} {value:.4f}\n")
 
 
 def unwrap_ps(phase_ps, period_ps=CLOCK_PERIOD * 1e12):

@@ -85,48 +85,59 @@ def test_unwrap_phase():
     assert unwrapped[0] == pytest.approx(100.0)
 
 
-def test_up_down_mean_cancels_a_linear_drift():
-    print("a true curve of 1.9 ps a code, read with a drift of -0.3 ps a segment and a lag of 0.4 ps")
-    period = deck.CLOCK_PERIOD
+def settled_edges(settled, lag, starts, period):
+    """Rising crossings of codes that start lag ps away from their settled phase and halve it each period."""
+    edges = []
+    for code, start in enumerate(starts):
+        for index in range(characterise.PI_HOLD_PERIODS if code else 24):
+            edges.append(start + index * period + settled[code] + lag * 0.5 ** index)
+    return np.sort(np.array(edges))
+
+
+def test_sweep_codes_step_once_and_wrap():
     codes = characterise.sweep_codes()
-    assert codes.size == 128 and codes[63] == 63 and codes[64] == 63 and codes[-1] == 0
-    true = (100e-12 + np.arange(64) * 1.9e-12) % period
-    segment = np.arange(codes.size)
-    direction = np.sign(np.diff(np.concatenate([[0], codes])))
-    read = (true[codes] - 0.3e-12 * segment - 0.4e-12 * direction) % period
-    phase, apart = characterise.up_down_mean(codes, read)
-    error = (phase - true + 0.3e-12 * 63.5 + period / 2) % period - period / 2
-    assert np.allclose(error[1:63], 0.0, atol=1e-15)
-    # code 0 is first read after the settling segment and code 63 last after its repeat, with
-    # no step before them, so half of one lag stays
-    assert error[0] == pytest.approx(0.2e-12, abs=1e-15)
-    assert error[63] == pytest.approx(-0.2e-12, abs=1e-15)
-    # the two readings of code 0 are 127 segments apart, those of code 63 only one
-    assert apart[0] == pytest.approx(-0.3 * 127 + 0.4, abs=1e-9)
-    assert apart[63] == pytest.approx(-0.3 + 0.4, abs=1e-9)
+    assert codes.size == 65 and codes[0] == 0 and codes[-1] == 0
+    assert np.all(np.diff(codes[:64]) == 1)
 
 
-def test_up_down_mean_needs_two_readings_of_each_code():
-    codes = characterise.sweep_codes()
-    read = np.zeros(codes.size)
-    with pytest.raises(RuntimeError):
-        characterise.up_down_mean(codes[:-1], read[:-1])
-    with pytest.raises(RuntimeError):
-        characterise.up_down_mean(codes, read[:-1])
-
-
-def test_code_phases_across_the_period_boundary():
-    print("code phases from 120 to 134 ps, settling in one period, wrapping past 125 ps")
+def test_code_phases_read_the_settled_end_of_each_code():
+    print("codes 2 ps apart from 120 ps, wrapping past 125 ps, each starting 8 ps late and halving it a period")
     period = deck.CLOCK_PERIOD
-    starts = 1e-9 + np.arange(8) * 2 * period
-    ends = starts + 2 * period
-    settled = 120e-12 + np.arange(8) * 2e-12
-    rising = np.sort(np.concatenate([starts + settled + 0.7e-12, starts + period + settled]))
-    found = characterise.code_phases(rising, starts, ends)
-    assert np.allclose(found, settled % period, atol=1e-16)
-    assert found[3] == pytest.approx(1e-12)
+    hold = characterise.PI_HOLD_PERIODS * period
+    starts = np.concatenate([[0.0], characterise.PI_SETTLE + hold * np.arange(8)])
+    ends = np.append(starts[1:], starts[-1] + hold)
+    settled = 120e-12 + np.arange(9) * 2e-12
+    rising = settled_edges(settled, 8e-12, starts, period)
+    late = characterise.code_phases(rising, starts, ends, characterise.PI_LATE_PERIODS)
+    early = characterise.code_phases(rising, starts, ends, characterise.PI_EARLY_PERIODS)
+    # period 3 keeps 8 ps / 8, period 2 twice that
+    assert np.allclose(late[1:], (settled[1:] + 1e-12) % period, atol=1e-16)
+    assert np.allclose(early[1:], (settled[1:] + 2e-12) % period, atol=1e-16)
+    assert late[3] == pytest.approx(2e-12)
     with pytest.raises(RuntimeError):
-        characterise.code_phases(rising[:6], starts, ends)
+        characterise.code_phases(rising[:-3], starts, ends, characterise.PI_LATE_PERIODS)
+
+
+def test_settled_curve_steps_and_wrap():
+    print("a curve of 1.89 ps steps but 3.6 ps from 47 to 48 and 4.22 ps over the wrap")
+    period = deck.CLOCK_PERIOD
+    steps = np.full(64, 1.89e-12)
+    steps[47] = 3.6e-12
+    steps[63] = period - steps[:63].sum()
+    read = (30e-12 + np.concatenate([[0.0], np.cumsum(steps)])) % period
+    curve = characterise.settled_curve(read)
+    assert curve["wrap_step_ps"] == pytest.approx(4.22)
+    assert curve["max_step_ps"] == pytest.approx(steps[63] * 1e12)
+    assert curve["closure_ps"] == pytest.approx(0.0, abs=1e-9)
+    assert curve["phase_ps"][48] - curve["phase_ps"][47] == pytest.approx(3.6)
+    print("code 0 read 0.8 ps later after the wrap")
+    read[64] += 0.8e-12
+    assert characterise.settled_curve(read)["closure_ps"] == pytest.approx(0.8)
+    with pytest.raises(RuntimeError):
+        characterise.settled_curve(read[:64])
+    read[10] = np.nan
+    with pytest.raises(RuntimeError):
+        characterise.settled_curve(read)
 
 
 def test_threshold_counts_and_brackets():
