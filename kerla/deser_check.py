@@ -75,6 +75,16 @@ def compare(sent, received):
     return best
 
 
+def bit_time(t, clock, level, start):
+    """Half the median ck1g period, from its rising edges after start. Half periods alternate with
+    the clock's duty-cycle error, so their own median depends on how many of them there are."""
+    edges = rising(t, clock, level)
+    edges = edges[edges > start]
+    if edges.size < 2:
+        raise DeserError(f"ck1g rises {edges.size} times after the reset, twice needed")
+    return float(np.median(np.diff(edges))) / 2
+
+
 def slack(t, clocks, data, level, setup, hold, start, stop):
     """Worst setup and hold slack over every clock and data pair: the time from the last data
     transition to each clock edge less setup, and from the edge to the next transition less hold.
@@ -146,8 +156,7 @@ def run(folder, process=None):
     # time the first rank over the data that was sent
     inputs = {f"s{k}": vector(vectors, f"s{k}", t.size) for k in range(STREAMS)}
     clock = vector(vectors, "ck1g", t.size)
-    edges = streams.crossings(t, clock, level)
-    half_period = float(np.median(np.diff(edges[edges > released])))
+    half_period = bit_time(t, clock, level, released)
     last_change = max(float(streams.crossings(t, wave, level)[-1]) for wave in inputs.values())
     ranks = {"ckr0": vector(vectors, "xdut.ckr0", t.size), "ckf0": vector(vectors, "xdut.ckf0", t.size)}
     setup, setup_at, hold, hold_at = slack(t, ranks, inputs, level, limits["setup"], limits["hold"],

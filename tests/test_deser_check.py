@@ -115,6 +115,26 @@ def test_slack_subtracts_constraints():
     assert hold == pytest.approx(1020e-12, abs=2e-12)
 
 
+@pytest.mark.parametrize("rises", [6, 7])
+def test_bit_time_ignores_duty_cycle(rises):
+    # 482 ps high and 518 ps low, with an odd and an even number of half periods after the start
+    t = np.arange(0, 10e-9, 1e-12)
+    edges = np.sort(np.concatenate([np.arange(rises) * 1e-9 + 0.5e-9, np.arange(rises) * 1e-9 + 0.982e-9]))
+    clock = square(t, edges[edges < 9.9e-9])
+    assert deser_check.bit_time(t, clock, 0.6, 0.2e-9) == pytest.approx(500e-12, abs=1e-12)
+    assert deser_check.bit_time(t, clock, 0.6, 0.7e-9) == pytest.approx(500e-12, abs=1e-12)
+
+
+def test_bit_time_doubled_period_and_missing_clock():
+    t = np.arange(0, 10e-9, 1e-12)
+    slow = square(t, np.arange(1, 9) * 1e-9)
+    assert deser_check.bit_time(t, slow, 0.6, 0) == pytest.approx(1e-9, abs=1e-12)
+    with pytest.raises(deser_check.DeserError):
+        deser_check.bit_time(t, np.zeros(t.size), 0.6, 0)
+    with pytest.raises(deser_check.DeserError):
+        deser_check.bit_time(t, slow, 0.6, 7.5e-9)
+
+
 def test_recovered_order():
     words = np.zeros((2, 128), dtype=np.uint8)
     words[0, 8 * 3 + 7] = 1
