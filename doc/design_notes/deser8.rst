@@ -117,42 +117,74 @@ the kit Liberty of the same process at its fastest slews (tt: 114.9 and -31.8 ps
 and -46.5 ps, ff: 73.4 and -22.0 ps). The figures below are from the schematic of
 ``cml2cmos`` and the kit cell SPICE of ``circuits/deser8.spice``.
 
-The run lasts 15 ns. The reset is released at 2.375 ns, the divider starts on the next ckr
-edge, and the first load whose samples all follow the reset comes near 7.5 ns, so the two
-loads that are compared (256 bits, the least the post script accepts) are read by about
-13.6 ns. The step may grow to 10 ps, and reltol is 1e-3.
+The run lasts 13.5 ns. ck1 starts toggling at 0.5 ns, the reset is released at 1.375 ns, the
+divider starts on the next ckr edge, and the first load whose samples all follow the reset
+comes 6.3 to 6.7 ns in, so the two loads that are compared (256 bits, the least the post
+script accepts) are read by 12.3 to 12.7 ns. The step may grow to 25 ps between edges, reltol
+is 1e-3, and ngspice solves the matrix with KLU (see Design problems met).
 
 =========  =====  ==========  ==============  =============  ===============  ========
 Corner     bits   bit_errors  setup_slack_ps  hold_slack_ps  ck1g_to_data_ps  CPU (s)
 =========  =====  ==========  ==============  =============  ===============  ========
-tt         256    0           187.5           134.3          238.2            951
-ss_hot     256    0           130.8           110.7          254.7            955
-ss_cold    stopped unfinished after 29.6 min of CPU
-ff_cold    256    0           189.6           175.5          263.1            1019
+tt         256    0           186.5           130.3          237.7            358
+ss_hot     256    0           132.1           107.0          248.5            306
+ss_cold    256    0           117.6           107.6          250.7            340
+ff_cold    256    0           190.7           172.3          260.7            340
 =========  =====  ==========  ==============  =============  ===============  ========
 
-These are from the deser testbench at commit 527c94d (schematic), two loads each. CPU is
-the user and system time of the whole ``signoff sim`` run, almost all of it in ngspice.
-``ck1g_to_data_ps`` is the median delay from a ck1g edge to the next stream transition at
-deser8's pins, and its spread over all transitions was 76.7 ps at tt, 116.8 ps at ss_hot
-and 69.3 ps at ff_cold. The worst setup is on ckf0 and the worst hold on ckr0 at every
-corner run. The sampling nets follow ck1g as follows in the same runs (ps):
+These are from the deser testbench at commit 02b6bb8 (schematic), two loads each. CPU is the
+user and system time of the whole ``signoff sim`` run, almost all of it in ngspice, with two
+runs at a time on a shared machine. It varies with the machine's load, so two runs of the same
+tt deck took 282 and 358 s and two at ss_cold 273 and 340 s. ``ck1g_to_data_ps`` is the median
+delay from a ck1g edge to the next stream transition at deser8's pins. Its spread over all
+transitions was 77.2 ps at tt, 114.8 ps at ss_hot, 166.1 ps at ss_cold and 69.6 ps at ff_cold.
+The largest delays at ss_hot and ss_cold (293 to 316 ps) are those of the first transitions
+after the reset, near 2.1 ns, while ck1g's half periods are still settling (525, 486 and 508
+ps at ss_cold, then 495 to 504 ps). Later on, a transition after a single bit comes about 60
+ps later than one after four or more equal bits at both slow corners, 44 ps at tt and 29 ps at
+ff_cold. The worst setup is on ckf0 and the worst hold on ckr0 at every corner. The sampling
+nets follow ck1g as follows in the same runs (ps, edges after 3 ns):
 
-=========  ======  ======  ======  ======
-Corner     ckf0    ckr0    ckr     ckf
-=========  ======  ======  ======  ======
-tt         77-79   98-99   130-137 171-178
-ss_hot     109-112 138     181-191 238-247
-ff_cold    55-56   71-72   95-98   125-129
-=========  ======  ======  ======  ======
+=========  =======  =======  =======  =======
+Corner     ckf0     ckr0     ckr      ckf
+=========  =======  =======  =======  =======
+tt         79-80    99-100   138-139  179-181
+ss_hot     112      139      192      249
+ss_cold    107      136-137  185-186  239-240
+ff_cold    57-58    72-73    99-100   130-132
+=========  =======  =======  =======  =======
 
-Both first-rank nets sample mid-bit at ss_hot, although ckr0 at 138 ps is above the 100 ps
-aimed for. The load's own timing is not printed by the post script. From the same runs, the
-ck250 edge follows ckr by 655 ps at ss_hot and 470 ps at tt, that is 236 ps and 29 ps after
-the ckf0 edge whose samples it must not take. The falling first rank changes a clock-to-Q
-after ckf0 (about 250 ps at ss_hot from the slow Liberty scaled to the nets above), so the
-load's hold margin at ss_hot is estimated at about 60 ps. It has not been measured. At
-ff_cold the ck250 edge comes 98 ps ahead of the ckf0 edge (337 ps after ckr).
+Both first-rank nets sample mid-bit at the slow corners, although ckr0 at 136 to 139 ps is
+above the 100 ps aimed for. The load's own timing is not printed by the post script. From the
+same runs, the ck250 edge follows ckr by 658 ps at ss_hot, 652 ps at ss_cold and 473 to 475 ps
+at tt, that is 230 to 243 ps, 205 to 227 ps and 45 to 52 ps after the ckf0 edge whose samples
+it must not take. The falling first rank changes a clock-to-Q after ckf0 (about 250 ps at
+ss_hot from the slow Liberty scaled to the nets above), so the load's hold margin at ss_hot
+is estimated at about 60 ps. It has not been measured. At ff_cold the ck250 edge comes 93 to
+97 ps ahead of the ckf0 edge (340 to 342 ps after ckr).
+
+Cost of a run
+~~~~~~~~~~~~~
+
+Once KLU solves the matrix, about 80 % of a run's CPU goes to the PSP model of deser8's 5200
+MOSFETs and the maths library it calls (profile of the tt run with KLU and a 10 ps step
+limit), so the cost follows the number of time points. With a 25 ps limit the tt run takes
+about 570 time points and 4.5 Newton iterations a point, and the step stays short wherever a
+net switches. The tt figures compare as follows, all with 0 errors in 256 bits:
+
+=================================  =======  ==============  =============  ========
+Deck at tt                         Length   setup_slack_ps  hold_slack_ps  CPU (s)
+=================================  =======  ==============  =============  ========
+Sparse, 10 ps limit (c8164d8)      15 ns    187.5           134.3          951
+KLU, 10 ps limit                   15 ns    187.5           134.3          712
+KLU, 25 ps limit                   15 ns    186.5           130.3          406
+KLU, 25 ps limit (02b6bb8)         13.5 ns  186.5           130.3          282, 358
+=================================  =======  ==============  =============  ========
+
+The first row is the sign-off run of commit c8164d8, with the CPU time of the same deck at
+commit 527c94d. The two middle rows are that run's deck with only the solver and the step
+limit changed, run in ngspice alone (CPU of ngspice). The slacks moved by 4 ps at most, less
+than the old 10 ps step, and starting the stimulus 1 ns earlier moved nothing.
 
 Earlier attempt
 ~~~~~~~~~~~~~~~
@@ -218,3 +250,23 @@ Design problems met
   ``tran`` step when none is given, so the 5 ps step pinned all 4214 time points of the 21 ns
   run. The deck now lets the step grow to 10 ps between edges and stops after the two loads
   that are compared (256 bits, the least the post script takes), 15 ns in all.
+- At ss_cold the operating point never finished. In the sign-off run of commit c8164d8 the
+  log stopped after "Using SPARSE 1.3 as Direct Linear Solver", and the run was stopped at
+  the bench's time limit after 29.6 min of CPU. The seventeen converters alone solved there in
+  about a second, while deser8 alone, with its inputs held low, had not left the first Newton
+  stage after 3.5 min of CPU. The reset state itself is unique, since the reset sets both
+  latches of every ``sg13g2_dfrbp_1`` (read from the kit cell's netlist). In reset, the node
+  between two off nMOS of each stack in the cell (net8 to net11) is tied only by leakage. One
+  flip-flop in reset gave 7e-15 to 1e-14 S at these nodes at ss_cold and 3.5e-11 to 7e-11 S
+  at tt, from the shift of the operating point with 1 fA injected into the node. Sparse 1.3
+  refuses a pivot below its absolute limit (pivtol, 1e-13), and at ss_cold a profile put
+  nearly all of the time in one short list walk inside ngspice rather than in the device
+  models. With pivtol lowered to 1e-20, deser8 alone solved in 105 s of CPU, and with KLU in
+  49 s. The testbench now selects KLU. The message about the temperature limiting function
+  that comes just before in the log is printed at every corner, including those that finish.
+- With the step limit at 10 ps, each run still took 951 to 1019 s of CPU. The testbench now
+  lets the step grow to 25 ps between edges and starts ck1 at 0.5 ns instead of 1.5 ns,
+  13.5 ns in all, and a run takes 273 to 358 s of CPU at the four corners (see Cost of a run).
+- Once the run was shortened, ``stream_ui_ps`` printed 488.2 ps at tt. ck1g's half periods
+  alternate near 483 and 518 ps, and the median of an odd number of them is one of the two.
+  The post script now takes half the median period between rising edges.
