@@ -164,15 +164,23 @@ def wrap_ps(value, period=CLOCK_PERIOD):
 def settled_curve(read, period=CLOCK_PERIOD):
     """Curve of 65 readings (codes 0 to 63, then code 0 again): phases in ps, unwrapped to rise
     from code 0, the largest step of the 64 (63 to 0 included), the wrap step, and how far code 0
-    moved between its two readings."""
+    moved between its two readings.
+
+    The interpolator's phase still drifts slowly after the operating point (about 3 ps over
+    the sweep at tt), so the move of code 0 is taken as a drift linear in time and removed
+    from every reading before the steps are taken.
+    """
     read = np.asarray(read, dtype=float)
     if read.shape != (65,) or not np.all(np.isfinite(read)):
         raise RuntimeError(f"need 65 finite readings, got {read.size}")
     steps = wrap_ps(np.diff(read), period)
-    if abs(steps.sum() - period) > period / 4:
+    closure = steps.sum() - period
+    if abs(closure) > period / 4:
         raise RuntimeError(f"the 64 steps add up to {steps.sum() * 1e12:.1f} ps, not one period")
-    return {"phase_ps": unwrap_ps(read[:64] * 1e12), "max_step_ps": float(np.max(np.abs(steps))) * 1e12,
-            "wrap_step_ps": float(steps[-1]) * 1e12, "closure_ps": float(steps.sum() - period) * 1e12}
+    steps = steps - closure / 64
+    phase = read[0] + np.concatenate([[0.0], np.cumsum(steps[:-1])])
+    return {"phase_ps": phase * 1e12, "max_step_ps": float(np.max(np.abs(steps))) * 1e12,
+            "wrap_step_ps": float(steps[-1]) * 1e12, "closure_ps": float(closure) * 1e12}
 
 
 def write_curve(path, phase_ps):

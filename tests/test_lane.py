@@ -130,9 +130,12 @@ def test_settled_curve_steps_and_wrap():
     assert curve["max_step_ps"] == pytest.approx(steps[63] * 1e12)
     assert curve["closure_ps"] == pytest.approx(0.0, abs=1e-9)
     assert curve["phase_ps"][48] - curve["phase_ps"][47] == pytest.approx(3.6)
-    print("code 0 read 0.8 ps later after the wrap")
-    read[64] += 0.8e-12
-    assert characterise.settled_curve(read)["closure_ps"] == pytest.approx(0.8)
+    print("the same curve read with a drift of 0.8 ps over the sweep, linear in time")
+    drifted = read + np.arange(65) * 0.8e-12 / 64
+    found = characterise.settled_curve(drifted)
+    assert found["closure_ps"] == pytest.approx(0.8)
+    assert np.allclose(found["phase_ps"], curve["phase_ps"], atol=1e-9)
+    assert found["max_step_ps"] == pytest.approx(curve["max_step_ps"])
     with pytest.raises(RuntimeError):
         characterise.settled_curve(read[:64])
     read[10] = np.nan
