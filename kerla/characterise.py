@@ -12,8 +12,8 @@ import numpy as np
 
 from kerla import model, pibench
 from kerla.deck import (BLOCK_OPTION_SETS, CLOCK_PERIOD, SOURCE_EDGE, SOURCE_EMF_V, STEER_DATA, STEER_EDGE,
-                        UI, bench_clock_levels, clock_lines, crossings, data_source, diff, figure, pwl, say,
-                        steering_lines, wrap)
+                        UI, bench_clock_levels, clock_lines, common_mode_clock_lines, crossings, data_source, diff,
+                        figure, pwl, say, steering_lines, wrap)
 
 ROOT = Path(__file__).resolve().parent.parent
 COMMITTED = ROOT / "characterisation"
@@ -77,8 +77,8 @@ def pi_deck(bench):
     lines += pibench.gate_nodesets("xpi", steering_lines(0), steering_lines(16))
     lines += ["* supplies and bias", "vvcc vcc 0 {vcc}", "vvdd vdd 0 {vdd}"]
     lines += [f"iib{k} vcc ib{k} 50u" for k in range(3)]
-    lines += ["* bench clocks", clock_lines("cki", "cki_p", "cki_n", 0.0, high, low),
-              clock_lines("ckq", "ckq_p", "ckq_n", CLOCK_PERIOD / 4, high, low)]
+    lines += ["* bench clocks from their common mode", common_mode_clock_lines("cki", "cki_p", "cki_n", 0.0, high, low),
+              common_mode_clock_lines("ckq", "ckq_p", "ckq_n", CLOCK_PERIOD / 4, high, low)]
 
     # step every line at the start of each code's segment
     lines.append("* steering, one code a segment")
@@ -116,8 +116,10 @@ def interpolator_phase(bench):
     say(f"interpolator: 64 data codes up and over the wrap, {PI_HOLD_PERIODS} clock periods a code, "
         "I and Q bench clocks at 8 GHz")
     body, stop, starts = pi_deck(bench)
+
+    # run a quarter period past the last code, whose window ends an eighth of a period late
     vectors = bench.simulate("pi_phase", "interpolator phase against code", body,
-                             ["v(ckdl_p)", "v(ckdl_n)"], f"tran 2p {stop:.6e}")
+                             ["v(ckdl_p)", "v(ckdl_n)"], f"tran 2p {stop + CLOCK_PERIOD / 4:.6e}")
     t = vectors["time"]
     rising = crossings(t, diff(vectors, "ckdl_p", "ckdl_n"))
     ends = np.append(starts[1:], stop)
@@ -166,9 +168,8 @@ def settled_curve(read, period=CLOCK_PERIOD):
     from code 0, the largest step of the 64 (63 to 0 included), the wrap step, and how far code 0
     moved between its two readings.
 
-    The interpolator's phase still drifts slowly after the operating point (about 3 ps over
-    the sweep at tt), so the move of code 0 is taken as a drift linear in time and removed
-    from every reading before the steps are taken.
+    What slow drift of the phase remains after the operating point is taken from the move of
+    code 0 as linear in time and removed from every reading before the steps are taken.
     """
     read = np.asarray(read, dtype=float)
     if read.shape != (65,) or not np.all(np.isfinite(read)):
@@ -271,9 +272,9 @@ def latch_deck(bench, high, low, common, pieces, stop):
     minus = wrap("vdn dsrc_n 0 " + pwl([(t, common - v / 2) for t, v in pieces]))
     lines = [
         "* supplies and bias", "vvcc vcc 0 {vcc}", "iib vcc ib 50u",
-        "* bench clocks, CKE half a UI after CKD",
-        clock_lines("ckd", "ckd_p", "ckd_n", 0.0, high, low),
-        clock_lines("cke", "cke_p", "cke_n", CLOCK_PERIOD / 4, high, low),
+        "* bench clocks from their common mode, CKE half a UI after CKD",
+        common_mode_clock_lines("ckd", "ckd_p", "ckd_n", 0.0, high, low),
+        common_mode_clock_lines("cke", "cke_p", "cke_n", CLOCK_PERIOD / 4, high, low),
         "* data", plus, minus, "rdp dsrc_p d_p 50", "rdn dsrc_n d_n 50",
         "xdut d_p d_n ckd_p ckd_n cke_p cke_n q0_p q0_n q1_p q1_n q2_p q2_n q3_p q3_n ib vcc 0 latch_bank",
         "* demux4 inputs, estimated"]

@@ -227,6 +227,27 @@ def clock_lines(name, p, n, crossing, high, low, edge=CLOCK_EDGE, period=CLOCK_P
         f"r{name}n {name}_en {n} 50"])
 
 
+def common_mode_clock_lines(name, p, n, crossing, high, low, edge=CLOCK_EDGE, period=CLOCK_PERIOD):
+    """Bench clock as clock_lines, but both sides held at the common mode until its first half edge.
+
+    A pulse source holds one side of every pair that it drives on through the operating point.
+    The HBT self-heating left behind drifts the interpolator's phase by several ps over tens of
+    ns, and in the latch bank's clock buffers it has run away while the operating point was
+    being found.
+    """
+    middle = (high + low) / 2
+    lines = []
+    for side, node, (first, second) in (("p", p, (high, low)), ("n", n, (low, high))):
+        points = [(0.0, middle), (crossing, middle), (crossing + edge / 2, first),
+                  (crossing + period / 2 - edge / 2, first), (crossing + period / 2 + edge / 2, second),
+                  (crossing + period - edge / 2, second), (crossing + period + edge / 2, first)]
+        if crossing == 0.0:
+            points = points[1:]
+        lines.append(f"v{name}{side} {name}_e{side} 0 {pwl(points)} r={crossing + edge / 2:.6e}")
+        lines.append(f"r{name}{side} {name}_e{side} {node} 50")
+    return "\n".join(lines)
+
+
 def bench_clock_levels(vcc, swing=CLOCK_SWING_V):
     middle = vcc - 0.3
     return middle + swing / 4, middle - swing / 4

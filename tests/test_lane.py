@@ -308,3 +308,28 @@ def test_cputime_reads_the_last_analysis_time():
     assert cputime.analysis_seconds(text) == pytest.approx(30.25)
     with pytest.raises(RuntimeError):
         cputime.analysis_seconds("Total elapsed = 3\n")
+
+
+def clock_wave(lines, name, side):
+    line = next(text for text in lines.splitlines() if text.startswith(f"v{name}{side} "))
+    values = [float(word) for word in line.split("pwl(")[1].split(")")[0].split()]
+    repeat = float(line.split("r=")[1])
+    return np.array(values[0::2]), np.array(values[1::2]), repeat
+
+
+def test_common_mode_clock_starts_balanced_and_crosses_on_time():
+    print("Q clock: both sides at the common mode until 31.25 ps, rising crossing there, falling 62.5 ps later")
+    period = deck.CLOCK_PERIOD
+    lines = deck.common_mode_clock_lines("ckq", "ckq_p", "ckq_n", period / 4, 2.3, 2.1)
+    times, plus, repeat = clock_wave(lines, "ckq", "p")
+    _, minus, _ = clock_wave(lines, "ckq", "n")
+    assert plus[0] == pytest.approx(2.2) and minus[0] == pytest.approx(2.2)
+    differential = plus - minus
+    assert np.interp(period / 4 - 1e-12, times, differential) == pytest.approx(0.0, abs=1e-9)
+    assert np.interp(period / 4 + 5e-12, times, differential) > 0
+    assert np.interp(3 * period / 4, times, differential) == pytest.approx(0.0, abs=1e-9)
+    assert np.interp(3 * period / 4 + 5e-12, times, differential) < 0
+
+    # the repeat starts one period before the last point, so the wave stays periodic
+    assert times[-1] - repeat == pytest.approx(period)
+    assert "rckqp ckq_ep ckq_p 50" in lines and "rckqn ckq_en ckq_n 50" in lines
