@@ -71,8 +71,8 @@ Parameter                Value               Note
 =======================  ==================  ===============================
 Update                   one a load (4 ns)   one code a load is 488 ppm
 Kp, acquisition gear     1 code/load
-Kp, tracking gear        1/16 code/load
-Ki                       1/1024
+Kp, tracking gear        1/128 code/load
+Ki                       1/4096
 Integral limit           ±0.75 code/load     366 ppm
 Vote latency             5 loads             samples of load n move load n + 5
 Lock block               32 words            24 with a decision, balance 32
@@ -83,6 +83,17 @@ Settling before record   256 words
 
 These are the reset values of the logic's registers (see the lane logic note), so that the
 model's lock times and wander apply to it.
+
+Lower tracking gains were tried on the model with the post-processed detector, the four runs
+of ±200 ppm and ±0.1 UI asymmetry and 10^6 bits each, on the blocks of the sign-off run of
+commit c8164d8 (tt from tests/cases/logic/blocks_tt.json). The worst wander at tt was
+0.171 UI with the gains above, 0.164 UI with Kp = 1/32, 0.187 UI with Kp = 1/8, 0.160 UI
+with Ki = 1/2048, 0.142 UI with Kp = 1/64 and Ki = 1/4096, 0.135 UI with Kp = 1/128 and
+Ki = 1/4096, and 0.177 UI with Kp = 1/256. With Kp = 1/128 and Ki = 1/4096 it was 0.158 UI
+at ss_hot and 0.168 UI at ss_cold, against 0.178 UI and 0.202 UI. No setting reached the
+specification's 0.125 UI. Those gains were not adopted, because the model's lock from the
+locked code then took two lock blocks at 0 ppm, as long as the lock from 16 codes away, so the
+lock time no longer shows the walk (DR5).
 
 ``loop.lock_time_us`` runs the frequency check once, locks, and finds the locked code from a
 short tracking run. It then walks from there to each of the 64 codes at that same moment with
