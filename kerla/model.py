@@ -3,8 +3,6 @@
 from dataclasses import dataclass, field
 
 import numpy as np
-from scipy.signal import lfilter
-from scipy.special import erf, erfc
 
 UI = 62.5e-12
 PI_PERIOD_PS = 125.0
@@ -309,6 +307,7 @@ def crossing_times(blocks, asym_ui=0.0, threshold_mv=0.0):
 # statistical eye and bathtub
 
 def _tail(z):
+    from scipy.special import erfc
     return 0.5 * erfc(z / np.sqrt(2.0))
 
 
@@ -437,6 +436,9 @@ def synthetic(corner="tt", rise_ps=20.0, tau_ps=0.0, delay_ps=100.0, amplitude_v
               pi="linear", phase0_ps=0.0, aperture_ps=2.0, offset_mv=0.0, dt_ps=0.25, length_ps=2000.0):
     """Blocks with an erf step of the given 10-90 % rise, an optional extra first-order pole,
     a bulk delay, and a linear or arctangent interpolator curve."""
+    # import scipy here to keep simulator start-up short
+    from scipy.signal import lfilter
+    from scipy.special import erf
     dt = dt_ps * 1e-12
     t = np.arange(int(round(length_ps / dt_ps))) * dt
     sigma = rise_ps * 1e-12 / (2 * 1.2815515655446004)

@@ -136,6 +136,7 @@ def _load_map():
 
 
 LOAD_MAP = _load_map()
+TEXT_MAP = LOAD_MAP[::-1].copy()
 
 
 def load_bits(data, edges):
@@ -161,6 +162,92 @@ def word_bits(value, width=SAMPLE_BITS):
 
 # Model lane, one load at a time
 
+class LoadWaveform:
+    """kerla.model.Waveform through tables, for a step sampled at a whole fraction of a UI.
+
+    Every tap of a sample then reads the step at one fraction of its time grid (a second one for
+    the delayed falling edges), so the waveform within one bit is linear between the grid points.
+    The grid values of each bit are computed a block of bits at a time and samples interpolate
+    between them.
+    """
+
+    BLOCK_BITS = 16384
+
+    def __init__(self, waveform):
+        response = waveform.response
+        self.ui = waveform.ui
+        self.dt = response.dt
+        ratio = self.ui / self.dt
+        self.grid = int(round(ratio))
+        if abs(ratio - self.grid) > 1e-12 * ratio:
+            raise ValueError("the step's time step is no whole fraction of a UI")
+        self.span = waveform.span
+        self.t_on = response.t_on
+        self.origin = int(round(response.t_on / self.dt))
+        self.base = (waveform.bits.astype(float) - 0.5) * response.final - waveform.mean_v
+        falling = waveform.change < 0
+        delays = np.unique(waveform.delay[falling])
+        if delays.size > 1 or np.any(waveform.delay[~falling] != 0.0):
+            raise ValueError("falling edges carry more than one delay")
+        self.shift = float(delays[0]) / self.dt if delays.size else 0.0
+
+        # taps oldest first, one row a bit: change of bit n - span + 1 + j in column j of row n - span + 1
+        change = waveform.change
+        self.size = change.size
+        view = np.lib.stride_tricks.sliding_window_view
+        if self.shift == 0.0:
+            self.parts = [(view(change, self.span), self._table(response, 0.0))]
+        else:
+            self.parts = [(view(np.maximum(change, 0.0), self.span), self._table(response, 0.0)),
+                          (view(np.minimum(change, 0.0), self.span), self._table(response, self.shift))]
+        self.leads = [lead for _, (_, lead) in self.parts]
+        self.first = self.last = 0
+        self.knots = None
+
+    def _table(self, response, shift):
+        """Step at grid index i + grid (span - 1 - j) (column i, row j) for every i that a bit's
+        samples reach, held at both ends as the model clips it, and where a sample's offset in its
+        bit falls among the columns."""
+        low = int(np.floor(self.origin - shift))
+        rows = np.arange(low, low + self.grid + 2)
+        index = rows[:, None] + self.grid * np.arange(self.span)[None, ::-1]
+        inside = np.clip(index, 0, response.last)
+        value = np.where(index > response.last, response.final, response.v[inside])
+        return np.ascontiguousarray(value.T), self.origin - shift - low
+
+    def _fill(self, low, high):
+        """Grid values of a block of bits from a little before low to at least high, one row a
+        bit, with the settled level of the bits before the taps added in."""
+        self.first = max(low - self.grid, self.span)
+        self.last = min(self.first + max(self.BLOCK_BITS, high + 1 - self.first), self.size)
+        rows = slice(self.first - self.span + 1, self.last - self.span + 1)
+        self.knots = [windows[rows] @ table for windows, (table, _) in self.parts]
+        self.knots[0] += self.base[self.first - self.span:self.last - self.span, None]
+        self.knots = [knots.ravel() for knots in self.knots]
+
+    def __call__(self, times):
+        return self.at((np.asarray(times, dtype=float) - self.t_on) / self.dt)
+
+    def at(self, grid_times):
+        """Levels at times given in steps of the time grid after t_on."""
+        bit, offset = np.divmod(grid_times, self.grid)
+        low, high = int(bit.min()), int(bit.max())
+        if low - self.span + 1 < 1 or high >= self.size:
+            raise ValueError("times reach outside the bit sequence")
+        if low < self.first or high >= self.last:
+            self._fill(low, high)
+        start = (bit - self.first) * (self.grid + 2)
+        level = 0.0
+        for knots, lead in zip(self.knots, self.leads):
+            # the rounding of divmod can leave an offset of exactly grid, which the last column takes
+            shifted = offset + lead
+            whole = np.floor(shifted)
+            index = (start + whole).astype(np.int64)
+            before = knots[index]
+            level = level + before + (shifted - whole) * (knots[index + 1] - before)
+        return level
+
+
 class Source:
     """The model lane's source, samplers and clocks seen from the logic, one load at a time.
 
@@ -178,9 +265,10 @@ class Source:
         self.positions = np.arange(LOAD_BITS)
         self.early = self.positions < LAG_BITS
         self.runs = [LAG_BITS, LOAD_BITS - LAG_BITS] * 2
+        self.segments = np.repeat(np.arange(4), self.runs)
         period = self.ui * self.scale
         self.offsets = np.concatenate([(self.positions + 1) * period, self.positions * period])
-        self.jitter = np.empty((0, 2 * LOAD_BITS))
+        self.jitter = ()
         self.rng = np.random.default_rng(seed + 101)
 
         # identical digits and a stopped source are written into the bit stream itself
@@ -194,6 +282,7 @@ class Source:
         if runs or stop_load is not None:
             self.lane.waveform = model.Waveform(blocks.sampled(), bits, self.lane.asym_ui, self.lane.waveform.mean_v)
         self.bits = bits
+        self.waveform = LoadWaveform(self.lane.waveform)
 
     def phase(self, code):
         return self.lane.phase(code)
@@ -203,24 +292,30 @@ class Source:
         this cycle)."""
         if not 0 <= load < self.loads:
             raise ValueError(f"load {load} is outside the source's {self.loads} loads")
-        if not len(self.jitter):
-            self.jitter = self.rng.normal(0.0, RJ_RMS_UI * self.ui, size=(1024, 2 * LOAD_BITS))
-        jitter, self.jitter = self.jitter[0], self.jitter[1:]
         lane = self.lane
-        period = self.ui * self.scale
-        start = (LOAD_BITS * load + lane.history) * period
-        phases = np.repeat([lane.phase(data_codes[0]), lane.phase(data_codes[1]), lane.phase(edge_codes[0]),
-                            lane.phase(edge_codes[1])], self.runs)
+        waveform = self.waveform
+        if not len(self.jitter):
+            jitter = self.rng.normal(0.0, RJ_RMS_UI * self.ui, size=(1024, 2 * LOAD_BITS))
+            self.jitter = (self.offsets + jitter) / waveform.dt
+        within, self.jitter = self.jitter[0], self.jitter[1:]
+        start = (LOAD_BITS * load + lane.history) * self.ui * self.scale
+        phases = np.array([lane.phase(data_codes[0]), lane.phase(data_codes[1]), lane.phase(edge_codes[0]),
+                           lane.phase(edge_codes[1])]) / waveform.dt
 
         # the data sample of bit n + 1 and the edge between bits n and n + 1 share a clock period
-        times = start + self.offsets + phases + jitter
-        return (lane.waveform(times) > lane.threshold).astype(np.uint8)
+        grid_times = (start - waveform.t_on) / waveform.dt + within + phases[self.segments]
+        return (waveform.at(grid_times) > lane.threshold).astype(np.uint8)
 
     def word(self, load, data_codes, edge_codes):
         """samples as deser8 loads them, and the decisions in time order."""
         decision = self.sample(load, data_codes, edge_codes)
         packed = np.packbits(decision[LOAD_MAP], bitorder="little")
         return int.from_bytes(packed.tobytes(), "little"), decision
+
+    def text(self, load, data_codes, edge_codes):
+        """samples as deser8 loads them, as a binary string with the top bit first."""
+        decision = self.sample(load, data_codes, edge_codes)
+        return (decision[TEXT_MAP] + ord("0")).tobytes().decode("ascii")
 
     def relative_phase(self, loads, codes):
         """Data sampling phase against the data, in UI, of every bit of the given loads; codes
@@ -267,7 +362,12 @@ def blocks_from_json(path):
                            for key, value in fields.items()})
 
 
-# Icarus runs through cocotb
+# Simulator runs through cocotb
+
+SIMULATORS = ("verilator", "icarus")
+SIMULATOR = os.environ.get("KERLA_SIMULATOR", "verilator")
+BUILD_JOBS = 2
+
 
 def sources(rtl_dir=RTL_DIR):
     found = sorted(Path(rtl_dir).glob("*.sv"))
@@ -276,24 +376,39 @@ def sources(rtl_dir=RTL_DIR):
     return found + [TB_DIR / "kerla_logic_bench.sv"]
 
 
-def _runner():
-    from cocotb_tools.runner import get_runner
-    return get_runner("icarus")
+def _runner(simulator):
+    if simulator not in SIMULATORS:
+        raise ValueError(f"simulator must be one of {', '.join(SIMULATORS)}, not {simulator}")
+    from cocotb_tools import runner
+    runner.MAX_PARALLEL_BUILD_JOBS = BUILD_JOBS
+    return runner.get_runner(simulator)
 
 
-def build(folder, rtl_dir=RTL_DIR):
-    """Compile the logic and its bench top with Icarus; returns the build folder."""
+def build(folder, rtl_dir=RTL_DIR, simulator=None):
+    """Compile the logic and its bench top; returns the build folder, which names its simulator."""
+    simulator = simulator or SIMULATOR
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     log = folder / "build.log"
+    options = dict(always=True) if simulator == "icarus" else dict(build_args=["--timing", "--no-sched-zero-delay", "-O3", "--x-assign", "0",
+                                                                               "--x-initial", "0"])
     try:
-        _runner().build(sources=sources(rtl_dir), hdl_toplevel=TOPLEVEL, build_dir=folder, timescale=("1ps", "1fs"),
-                        always=True, log_file=log)
+        _runner(simulator).build(sources=sources(rtl_dir), hdl_toplevel=TOPLEVEL, build_dir=folder,
+                                 timescale=("1ps", "1fs"), log_file=log, **options)
     except (subprocess.CalledProcessError, SystemExit) as error:
-        raise RuntimeError(f"Icarus could not compile the logic (see {log})") from error
-    if not (folder / "sim.vvp").is_file():
-        raise RuntimeError(f"Icarus left no sim.vvp in {folder}")
+        raise RuntimeError(f"{simulator} could not compile the logic (see {log})") from error
+    image = folder / ("sim.vvp" if simulator == "icarus" else TOPLEVEL)
+    if not image.is_file():
+        raise RuntimeError(f"{simulator} left no {image.name} in {folder}")
+    (folder / "simulator").write_text(simulator + "\n")
     return folder
+
+
+def simulator_of(build_dir):
+    try:
+        return (Path(build_dir) / "simulator").read_text().strip()
+    except FileNotFoundError:
+        raise RuntimeError(f"{build_dir} holds no build of the logic") from None
 
 
 def refclk_plusargs(seed):
@@ -309,23 +424,27 @@ def _case_child(folder):
     for path in (str(TB_DIR), str(ROOT)):
         if path not in sys.path:
             sys.path.insert(0, path)
-    _runner().test(test_module="cases", hdl_toplevel=TOPLEVEL, hdl_toplevel_lang="verilog", build_dir=case["build"],
-                   test_dir=folder,
-                   plusargs=refclk_plusargs(case["seed"]), extra_env={"KERLA_CASE": str(folder / "case.json")},
-                   log_file=folder / "sim.log")
+    # pytest's assertion rewriting of every imported module would triple the start-up
+    environment = {"KERLA_CASE": str(folder / "case.json"), "COCOTB_REWRITE_ASSERTION_FILES": "cases.py"}
+    _runner(simulator_of(case["build"])).test(test_module="cases", hdl_toplevel=TOPLEVEL, hdl_toplevel_lang="verilog",
+                                              build_dir=case["build"], test_dir=folder,
+                                              plusargs=refclk_plusargs(case["seed"]), extra_env=environment,
+                                              log_file=folder / "sim.log")
     if not (folder / "result.json").is_file():
         raise RuntimeError(f"case {case['name']} left no result (see {folder / 'sim.log'})")
 
 
 def simulate(cases, folder, build_dir, jobs=2, say=print):
-    """Run each case (a dict with name, kind and its settings) in its own Icarus run, jobs at a time.
+    """Run each case (a dict with name, kind and its settings) in its own simulator run, jobs at a
+    time.
 
     Returns one result a case, in order: the case's own figures, with 'error' set where the run
-    failed and 'cpu_s' the CPU time of its Python and Icarus.
+    failed and 'cpu_s' the CPU time of its Python and simulator.
     """
     folder = Path(folder).resolve()
     environment = {key: value for key, value in os.environ.items() if key != "PYTEST_CURRENT_TEST"}
     environment["PYTHONPATH"] = os.pathsep.join([str(ROOT), environment.get("PYTHONPATH", "")]).rstrip(os.pathsep)
+    environment.update(OPENBLAS_NUM_THREADS="1", OMP_NUM_THREADS="1")
     pending = list(enumerate(cases))
     running = {}
     results = [None] * len(cases)

@@ -8,18 +8,30 @@ module popcount #(
     output logic [COUNT_BITS-1:0] count
 );
 
-    // add pairs in a tree: node i sums nodes 2i + 1 and 2i + 2, the leaves hold the bits
-    // Continuous assignments keep a change on one bit to its own path in event-driven simulation.
-    wire [COUNT_BITS-1:0] node [0:2*WIDTH-2];
+    localparam int STAGES = $clog2(WIDTH);
 
-    for (genvar leaf = 0; leaf < WIDTH; leaf++) begin : leaves
-        assign node[WIDTH - 1 + leaf] = COUNT_BITS'(bits[leaf]);
-    end
+    // low half of every field of 2 span bits, one mask a stage
+    function automatic logic [STAGES*WIDTH-1:0] field_masks();
+        logic [STAGES*WIDTH-1:0] masks;
+        masks = '0;
+        for (int stage = 0; stage < STAGES; stage++)
+            for (int index = 0; index < WIDTH; index++)
+                masks[stage * WIDTH + index] = ((index >> stage) & 1) == 0;
+        return masks;
+    endfunction
 
-    for (genvar index = 0; index < WIDTH - 1; index++) begin : sums
-        assign node[index] = node[2 * index + 1] + node[2 * index + 2];
-    end
+    localparam logic [STAGES*WIDTH-1:0] MASKS = field_masks();
 
-    assign count = node[0];
+    // add neighbouring fields in place, doubling the field each stage
+    // No carry leaves a field, because the masked halves of a field hold at most half its range.
+    function automatic logic [WIDTH-1:0] fold(input logic [WIDTH-1:0] value);
+        logic [WIDTH-1:0] sum;
+        sum = value;
+        for (int stage = 0; stage < STAGES; stage++)
+            sum = (sum & MASKS[stage * WIDTH +: WIDTH]) + ((sum >> (1 << stage)) & MASKS[stage * WIDTH +: WIDTH]);
+        return sum;
+    endfunction
+
+    assign count = COUNT_BITS'(fold(bits));
 
 endmodule

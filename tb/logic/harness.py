@@ -9,6 +9,8 @@ from cocotb.triggers import Timer
 from kerla import rtlloop
 
 HALF_FS = 2_000_000
+WAKE_FS = 1_000_000
+DEPOSIT = 0
 
 
 def read_bits(handle):
@@ -30,11 +32,12 @@ class Request:
 
 
 class Harness:
-    """ck250, ck125, samples and APB of one case, one ck250 cycle per step.
+    """Clock timing, samples and APB of one case, one ck250 cycle per step.
 
     Every step reads the interpolator lines that the logic set on this cycle's rising edge,
     checks them, samples the model lane at the codes they carry and drives the next load. The
-    next rising edge lands after 4 ns of CKD time plus the phase step of the data code.
+    bench top makes the clocks; the next rising edge lands after 4 ns of CKD time plus the phase
+    step of the data code.
     """
 
     def __init__(self, dut, source, cycles):
@@ -43,7 +46,6 @@ class Harness:
         self.clock = rtlloop.Clock(source)
         self.monitor = rtlloop.Monitor()
         self.cycle = 0
-        self.now = 0
         self.data = (0, 0)
         self.edge = (16, 16)
         self.lines = None
@@ -63,14 +65,17 @@ class Harness:
 
         # the raw handle reads the lines in a few microseconds, against about 60 through .value
         self.line_handle = dut.lines._handle
+        self.samples_handle = dut.samples._handle
+        self.low_handle = dut.low_fs._handle
+        self.last_value = None
+        self.rise = 0
+        self.timers = {}
 
     # clocks and samples
 
     async def start(self, reset_cycles=8):
         dut = self.dut
         dut.rst_n.value = 0
-        dut.ck250.value = 0
-        dut.ck125.value = 0
         dut.psel.value = 0
         dut.penable.value = 0
         dut.pwrite.value = 0
@@ -79,40 +84,49 @@ class Harness:
         dut.samples.value = 0
         start = int(round(self.clock.start * 1e15))
         await Timer(start, "fs")
-        self.now = start
+        dut.go.value = 1
+        self.rise = start
+        await Timer(WAKE_FS, "fs")
         await self.run(reset_cycles)
         dut.rst_n.value = 1
 
     async def step(self):
-        dut = self.dut
+        """One ck250 cycle, entered a nanosecond after its rising edge."""
         k = self.cycle
         if k >= self.codes.size:
             raise RuntimeError(f"case ran past its {self.codes.size} cycles")
-        dut.ck250.value = 1
-        dut.ck125.value = 1 - (k & 1)
-        await Timer(HALF_FS, "fs")
-        self.now += HALF_FS
-        dut.ck250.value = 0
 
         # read the lines the logic set on this rising edge
         begun = time.process_time()
         value = read_bits(self.line_handle)
         if value is None:
             self.unknown_cycles += 1
+        elif value == self.last_value:
+            self.data = (self.data[1], self.data[1])
+            self.edge = (self.edge[1], self.edge[1])
         else:
             self.follow(k, value)
+        self.last_value = value
         self.codes[k] = self.data[1]
         self.edge_codes[k] = self.edge[1]
         self.lock_trace[k] = self.locked
 
+        # drive the next load and the low time that ends this cycle
         if self.sampling:
-            dut.samples.value, _ = self.source.word(k, self.data, self.edge)
-        self.apb(k)
+            self.samples_handle.set_signal_val_binstr(DEPOSIT, self.source.text(k, self.data, self.edge))
+        if self.queue or self.apb_state != "idle":
+            self.apb(k)
+        rise = self.clock.rise_fs(k, self.data[1])
+        self.low_handle.set_signal_val_int(DEPOSIT, rise - self.rise - HALF_FS)
         self.python_s += time.process_time() - begun
 
-        rise = self.clock.rise_fs(k, self.data[1])
-        await Timer(rise - self.now, "fs")
-        self.now = rise
+        # reuse one trigger a period, as the data code takes few steps
+        period = rise - self.rise
+        timer = self.timers.get(period)
+        if timer is None:
+            timer = self.timers[period] = Timer(period, "fs")
+        await timer
+        self.rise = rise
         self.cycle += 1
 
     def follow(self, cycle, value):
@@ -148,7 +162,7 @@ class Harness:
             await self.step()
         return count + 1 if condition() else None
 
-    # APB on ck125, which rises on even cycles; signals move at odd falling edges of ck250
+    # APB on ck125, which rises on even cycles; signals move in the high phase of odd ck250 cycles
 
     def apb(self, cycle):
         dut = self.dut

@@ -12,6 +12,8 @@ module kerla_logic_bench;
   logic pwrite = 1'b0;
   logic [7:0] paddr = '0;
   logic [31:0] pwdata = '0;
+  logic go = 1'b0;
+  integer low_fs = 2000000;
 
   wire [127:0] data_word;
   wire [127:0] edge_word;
@@ -36,6 +38,19 @@ module kerla_logic_bench;
   // The sequencer's state and walk flag time lock from the arrival at a forced start code.
   wire [39:0] lines = {dut.control.state, dut.control.walking, locked, sign_e_q, sign_e_i, steer_e,
                        sign_d_q, sign_d_i, steer_d};
+
+  // run ck250 and ck125 from the first go
+  // The harness writes each cycle's low time while ck250 is high, a nanosecond before it is read.
+  initial begin
+    @(posedge go);
+    forever begin
+      ck250 = 1'b1;
+      ck125 = ~ck125;
+      #2000;
+      ck250 = 1'b0;
+      #(low_fs / 1000.0);
+    end
+  end
 
   // run the reference on its own period and start phase, both in fs
   integer refclk_half_fs;
