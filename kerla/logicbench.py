@@ -28,6 +28,8 @@ CID_PITCH_LOADS = 400
 CHECK_CASE_CYCLES = rtlloop.CHECK_CYCLES + rtlloop.LOCK_CYCLES + 1024
 # a case that locks at 0 ppm does so within the lock window after the check's single window
 AFTER_LOCK_LOAD = rtlloop.CHECK_CYCLES + 2048
+# or within it after signal detect where CONTROL skips the check
+AFTER_SKIP_LOAD = rtlloop.LOCK_CYCLES + 2048
 
 
 def say(text):
@@ -69,19 +71,19 @@ def cases(blocks_file):
     listed.append(dict(name="no_edges", kind="quiet", blocks=blocks, seed=302, ppm=0.0, stop_load=0,
                        cycles=3 * SIGNAL_TIMEOUT_CYCLES, limit_cycles=2 * SIGNAL_TIMEOUT_CYCLES, judge="no_edges"))
 
-    # the source stops halfway through the check, and after lock
+    # the source stops halfway through the check, and after a lock that skipped it
     half = rtlloop.CHECK_CYCLES // 2
     listed.append(dict(name="stop_in_check", kind="quiet", blocks=blocks, seed=303, ppm=200.0, stop_load=half,
                        cycles=half + 3 * SIGNAL_TIMEOUT_CYCLES, limit_cycles=half + 2 * SIGNAL_TIMEOUT_CYCLES,
                        judge="stop"))
-    listed.append(dict(name="stop_after_lock", kind="quiet", blocks=blocks, seed=304, ppm=0.0, stop_load=AFTER_LOCK_LOAD,
-                       cycles=AFTER_LOCK_LOAD + 3 * SIGNAL_TIMEOUT_CYCLES,
-                       limit_cycles=AFTER_LOCK_LOAD + 2 * SIGNAL_TIMEOUT_CYCLES, judge="stop_locked"))
+    listed.append(dict(name="stop_after_lock", kind="quiet", blocks=blocks, seed=304, ppm=0.0, stop_load=AFTER_SKIP_LOAD,
+                       cycles=AFTER_SKIP_LOAD + 3 * SIGNAL_TIMEOUT_CYCLES, skip_check=True,
+                       limit_cycles=AFTER_SKIP_LOAD + 2 * SIGNAL_TIMEOUT_CYCLES, judge="stop_locked"))
 
-    # DR5: lock from the locked code and from 16 codes away
+    # DR5: lock from the locked code and from 16 codes away, past the check through CONTROL bit 2
     case = rtlloop.loop_case("dr5_lock_from_locked_code", blocks, 0, 0.0, "post", 0, 600, "prbs31", start_codes=(),
                              relative_codes=(0, 16, 0, 16))
-    listed.append(dict(case, judge="dr5"))
+    listed.append(dict(case, judge="dr5", skip_check=True))
     # frequency check: DR2 and L7
     listed.append(dict(name="check_0ppm", kind="check", blocks=blocks, seed=500, ppm=0.0, cycles=CHECK_CASE_CYCLES,
                        judge="check_nominal"))

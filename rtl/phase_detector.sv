@@ -22,6 +22,7 @@ module phase_detector (
     logic [1:0]  edge_history;
     logic [68:0] data;
     logic [63:0] edge_sample;
+    logic [63:0] first, second;
     logic [63:0] enabled, early, slipped, changed;
     logic [6:0]  enabled_count, early_count;
     logic [7:0]  twice_early;
@@ -37,14 +38,24 @@ module phase_detector (
     assign edge_sample = {load_edge[61:0], edge_history};
 
     // decide every pair: pattern is 8 before2 + 4 before1 + 2 after1 + after2
-    for (genvar m = 0; m < 64; m++) begin : pairs
-        assign enabled[m] = mask[{data[m], data[m + 1], data[m + 4], data[m + 5]}]
-                            && ((!data[m + 2] && data[m + 3])
-                                || (falling_enable && data[m + 2] && !data[m + 3]));
-        assign early[m]   = enabled[m] && (edge_sample[m] == data[m + 2]);
-        assign changed[m] = data[m + 2] != data[m + 3];
-        assign slipped[m] = (data[m + 2] == data[m + 3]) && (edge_sample[m] != data[m + 2]);
-    end
+    function automatic logic [63:0] patterned(input logic [15:0] enables, input logic [63:0] before2,
+                                              input logic [63:0] before1, input logic [63:0] after1,
+                                              input logic [63:0] after2);
+        logic [63:0] result;
+        result = '0;
+        for (int pattern = 0; pattern < 16; pattern++)
+            result |= {64{enables[pattern]}} & (pattern[3] ? before2 : ~before2) & (pattern[2] ? before1 : ~before1)
+                      & (pattern[1] ? after1 : ~after1) & (pattern[0] ? after2 : ~after2);
+        return result;
+    endfunction
+
+    assign first   = data[65:2];
+    assign second  = data[66:3];
+    assign enabled = patterned(mask, data[63:0], data[64:1], data[67:4], data[68:5])
+                     & ((~first & second) | ({64{falling_enable}} & first & ~second));
+    assign early   = enabled & ~(edge_sample ^ first);
+    assign changed = first ^ second;
+    assign slipped = ~changed & (edge_sample ^ first);
 
     // count early and enabled decisions
     popcount #(.WIDTH(64), .COUNT_BITS(7)) count_enabled (.bits(enabled), .count(enabled_count));

@@ -16,19 +16,32 @@ module prbs (
 
     // Each bit of the next word as an XOR of the last 31 bits of this one, for
     // b[n] = b[n-31] ^ b[n-28] (PRBS31) or b[n] = b[n-7] ^ b[n-6] (PRBS7), as in the model.
-    function automatic logic [128*31-1:0] jump_masks(input logic long_pattern);
+    // Column i holds, for every bit of the word, whether seed bit i enters its XOR.
+    function automatic logic [31*128-1:0] jump_columns(input logic long_pattern);
         logic [159*31-1:0] term;
+        logic [31*128-1:0] columns;
         term = '0;
         for (int bit_index = 0; bit_index < 31; bit_index++)
             term[31 * bit_index + bit_index] = 1'b1;
         for (int n = 0; n < 128; n++)
             term[31 * (31 + n) +: 31] = long_pattern ? term[31 * n +: 31] ^ term[31 * (n + 3) +: 31]
                                                      : term[31 * (n + 24) +: 31] ^ term[31 * (n + 25) +: 31];
-        return term[159*31-1:31*31];
+        for (int n = 0; n < 128; n++)
+            for (int bit_index = 0; bit_index < 31; bit_index++)
+                columns[128 * bit_index + n] = term[31 * (31 + n) + bit_index];
+        return columns;
     endfunction
 
-    localparam logic [128*31-1:0] MASKS_31 = jump_masks(1'b1);
-    localparam logic [128*31-1:0] MASKS_7  = jump_masks(1'b0);
+    localparam logic [31*128-1:0] COLUMNS_31 = jump_columns(1'b1);
+    localparam logic [31*128-1:0] COLUMNS_7  = jump_columns(1'b0);
+
+    function automatic logic [127:0] generated(input logic [30:0] state, input logic [31*128-1:0] columns);
+        logic [127:0] word;
+        word = '0;
+        for (int bit_index = 0; bit_index < 31; bit_index++)
+            word ^= {128{state[bit_index]}} & columns[128 * bit_index +: 128];
+        return word;
+    endfunction
 
     logic [30:0]  tail, seed;
     logic [158:0] received;
@@ -41,11 +54,9 @@ module prbs (
     // generator that then runs free, so that each wrong bit counts once.
     assign received = {data_word, tail};
 
-    for (genvar n = 0; n < 128; n++) begin : recurrence
-        assign mismatched[n] = prbs31 ? received[31 + n] ^ received[n] ^ received[3 + n]
-                                      : received[31 + n] ^ received[24 + n] ^ received[25 + n];
-        assign predicted[n]  = prbs31 ? ^(seed & MASKS_31[31 * n +: 31]) : ^(seed & MASKS_7[31 * n +: 31]);
-    end
+    assign mismatched = prbs31 ? received[158:31] ^ received[127:0] ^ received[130:3]
+                               : received[158:31] ^ received[151:24] ^ received[152:25];
+    assign predicted  = prbs31 ? generated(seed, COLUMNS_31) : generated(seed, COLUMNS_7);
 
     assign errors     = data_word ^ predicted;
     assign consistent = ~|mismatched;

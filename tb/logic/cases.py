@@ -82,7 +82,7 @@ class Case:
         if window:
             await self.bench.write(FREQUENCY_WINDOW, int(window))
             await self.bench.write(FREQUENCY_TARGET, int(self.config["frequency_tolerance"]) << 24 | int(window * 5 // 4))
-        await self.bench.write(CONTROL, self.control())
+        await self.bench.write(CONTROL, self.control(skip_check=bool(self.config.get("skip_check"))))
 
     async def status(self):
         value = await self.bench.read(STATUS)
@@ -191,11 +191,16 @@ async def track(case, result):
 # case kinds
 
 async def loop_case(case):
-    """Frequency check, lock, a tracking run and lock from forced start codes, in either order."""
+    """Frequency check (unless CONTROL skips it), lock, a tracking run and lock from forced start
+    codes, in either order."""
     config = case.config
     await case.start()
-    result = await case.check_frequency()
-    locked = await case.lock() if result["frequency_passed"] else None
+    if config.get("skip_check"):
+        result = dict(frequency_passed=None, check_skipped=True)
+        locked = await case.lock()
+    else:
+        result = await case.check_frequency()
+        locked = await case.lock() if result["frequency_passed"] else None
     result["lock_cycles_after_check"] = locked
     case.note(f"locked {locked} cycles after the check")
     if locked is None:
