@@ -73,6 +73,25 @@ def lines_of(code, signs=None):
     return _pack(steer), sign_i, sign_q
 
 
+CANONICAL = [lines_of(code) for code in range(pi_decode.CODES)]
+
+
+def next_lines(lines, code, target):
+    """Lines of one interpolator after a ck250 edge, from its lines, decode code and target
+    before it, as pi_decode.sv moves them."""
+    steer, sign_i, sign_q = lines
+    if code != target:
+        step = 1 if (target - code) % pi_decode.CODES <= pi_decode.CODES // 2 else -1
+        goal = CANONICAL[(code + step) % pi_decode.CODES]
+    else:
+        goal = CANONICAL[code]
+    if sign_i != goal[1] and steer == ALL_CELLS:
+        return steer, goal[1], sign_q
+    if sign_q != goal[2] and steer == 0:
+        return steer, sign_i, goal[2]
+    return (goal[0], sign_i, sign_q) if code != target else (steer, sign_i, sign_q)
+
+
 def step_faults(before, after):
     """What breaks the one-line rule between two line states; empty when the step is clean."""
     steer_before, i_before, q_before = (int(value) for value in before)
@@ -290,21 +309,32 @@ class Source:
     def sample(self, load, data_codes, edge_codes):
         """Data and edge decisions of one load, data first; each pair of codes is (previous cycle,
         this cycle)."""
-        if not 0 <= load < self.loads:
-            raise ValueError(f"load {load} is outside the source's {self.loads} loads")
+        return self.samples(load, data_codes, edge_codes)[0]
+
+    def samples(self, load, data_codes, edge_codes):
+        """Decisions of loads load, load + 1, .., one row a load; the codes are those of the cycle
+        before the first load and then of each load's own cycle."""
+        count = len(data_codes) - 1
+        if not (0 <= load and load + count <= self.loads):
+            raise ValueError(f"loads {load} to {load + count - 1} are outside the source's {self.loads} loads")
         lane = self.lane
         waveform = self.waveform
-        if not len(self.jitter):
-            jitter = self.rng.normal(0.0, RJ_RMS_UI * self.ui, size=(1024, 2 * LOAD_BITS))
-            self.jitter = (self.offsets + jitter) / waveform.dt
-        within, self.jitter = self.jitter[0], self.jitter[1:]
-        start = (LOAD_BITS * load + lane.history) * self.ui * self.scale
-        phases = np.array([lane.phase(data_codes[0]), lane.phase(data_codes[1]), lane.phase(edge_codes[0]),
-                           lane.phase(edge_codes[1])]) / waveform.dt
+        rows = []
+        for _ in range(count):
+            if not len(self.jitter):
+                jitter = self.rng.normal(0.0, RJ_RMS_UI * self.ui, size=(1024, 2 * LOAD_BITS))
+                self.jitter = (self.offsets + jitter) / waveform.dt
+            rows.append(self.jitter[0])
+            self.jitter = self.jitter[1:]
+        starts = [(LOAD_BITS * (load + index) + lane.history) * self.ui * self.scale for index in range(count)]
+        codes = [lane.phase(code) for code in data_codes] + [lane.phase(code) for code in edge_codes]
+        phases = np.array([[codes[index], codes[index + 1], codes[count + 1 + index], codes[count + 2 + index]]
+                           for index in range(count)]) / waveform.dt
 
         # the data sample of bit n + 1 and the edge between bits n and n + 1 share a clock period
-        grid_times = (start - waveform.t_on) / waveform.dt + within + phases[self.segments]
-        return (waveform.at(grid_times) > lane.threshold).astype(np.uint8)
+        grid_times = ((np.array(starts) - waveform.t_on) / waveform.dt)[:, None] + np.array(rows) \
+            + phases[:, self.segments]
+        return (waveform.at(grid_times.ravel()) > lane.threshold).astype(np.uint8).reshape(count, -1)
 
     def word(self, load, data_codes, edge_codes):
         """samples as deser8 loads them, and the decisions in time order."""
@@ -312,10 +342,10 @@ class Source:
         packed = np.packbits(decision[LOAD_MAP], bitorder="little")
         return int.from_bytes(packed.tobytes(), "little"), decision
 
-    def text(self, load, data_codes, edge_codes):
-        """samples as deser8 loads them, as a binary string with the top bit first."""
-        decision = self.sample(load, data_codes, edge_codes)
-        return (decision[TEXT_MAP] + ord("0")).tobytes().decode("ascii")
+    def texts(self, load, data_codes, edge_codes):
+        """samples of each load as deser8 loads them, as binary strings with the top bit first."""
+        decisions = self.samples(load, data_codes, edge_codes)[:, TEXT_MAP] + ord("0")
+        return [row.tobytes().decode("ascii") for row in decisions]
 
     def relative_phase(self, loads, codes):
         """Data sampling phase against the data, in UI, of every bit of the given loads; codes

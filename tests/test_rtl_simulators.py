@@ -23,11 +23,16 @@ def results(tmp_path_factory):
         print(f"building and running the short loop on {simulator}", flush=True)
         build = rtlloop.build(folder / simulator / "build", simulator=simulator)
         found[simulator] = rtlloop.simulate([short_case()], folder / simulator, build, jobs=1)[0]
+        if simulator == "verilator":
+            single = dict(short_case(), single_steps=True)
+            found["single"] = rtlloop.simulate([single], folder / "single", build, jobs=1)[0]
     return found
 
 
 def test_short_loop_locks_and_moves(results):
     for simulator, result in results.items():
+        if simulator == "single":
+            continue
         assert "error" not in result, f"{simulator}: {result.get('error')}"
         codes = np.asarray(result["early_codes"])
         print(f"{simulator}: {result['cycles']} cycles, check count {result['frequency_count']}, "
@@ -38,15 +43,23 @@ def test_short_loop_locks_and_moves(results):
         assert result["line_faults"] == 0 and result["unknown_cycles"] == 0
 
 
-def test_verilator_follows_icarus_cycle_for_cycle(results):
-    verilator, icarus = (dict(results[name]) for name in ("verilator", "icarus"))
+def same_run(one, other):
+    one, other = dict(one), dict(other)
     for key in RUN_ONLY:
-        verilator.pop(key), icarus.pop(key)
-    assert verilator["cycles"] == icarus["cycles"]
-    apart = np.nonzero(np.asarray(verilator["early_codes"]) != np.asarray(icarus["early_codes"]))[0]
+        one.pop(key), other.pop(key)
+    assert one["cycles"] == other["cycles"]
+    apart = np.nonzero(np.asarray(one["early_codes"]) != np.asarray(other["early_codes"]))[0]
     assert apart.size == 0, f"codes part at cycle {apart[:1]}"
-    assert sorted(verilator) == sorted(icarus)
-    assert {key: value for key, value in verilator.items() if value != icarus[key]} == {}
+    assert sorted(one) == sorted(other)
+    assert {key: value for key, value in one.items() if value != other[key]} == {}
+
+
+def test_verilator_follows_icarus_cycle_for_cycle(results):
+    same_run(results["verilator"], results["icarus"])
+
+
+def test_two_cycles_a_wake_up_match_one(results):
+    same_run(results["verilator"], results["single"])
 
 
 def test_unknown_simulator_fails(tmp_path):

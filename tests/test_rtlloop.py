@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from kerla import bitmap, model, pi_decode, rtlloop
+from kerla import bitmap, loop, model, pi_decode, rtlloop
 
 
 def lines(code, signs=None):
@@ -192,3 +192,61 @@ def test_blocks_round_trip(tmp_path):
     path.write_text('{"blocks": {"corner": "tt"}}')
     with pytest.raises(TypeError):
         rtlloop.blocks_from_json(path)
+
+
+# table waveform
+
+@pytest.mark.parametrize("asym_ui", [0.0, 0.1, -0.1])
+def test_table_waveform_equals_the_model(asym_ui):
+    blocks = rtlloop.blocks_from_json(rtlloop.ROOT / "tests" / "cases" / "logic" / "blocks_tt.json")
+    source = rtlloop.Source(blocks, 200.0, asym_ui, 600, seed=3, pattern="prbs7")
+    model_wave = source.lane.waveform
+    times = np.random.default_rng(1).uniform(200, 30000, 4096) * model_wave.ui
+    apart = np.abs(source.waveform(times) - model_wave(times))
+    moved = np.abs(source.waveform(times + blocks.dt) - model_wave(times))
+    print(f"asym {asym_ui:+.1f} UI: largest difference {apart.max():.2e} V, {moved.max():.2e} V a grid step later")
+    assert apart.max() < 1e-9
+    assert moved.max() > 1e-3
+
+
+def test_table_waveform_refuses_what_it_cannot_do():
+    source = rtlloop.Source(model.synthetic(), 0.0, 0.0, 64, seed=2, pattern="prbs7")
+    with pytest.raises(ValueError):
+        source.waveform(np.array([2 * source.lane.waveform.bits.size * source.ui]))
+    with pytest.raises(ValueError):
+        source.waveform(np.array([0.5 * source.ui]))
+    with pytest.raises(ValueError):
+        rtlloop.Source(model.synthetic(dt_ps=0.3), 0.0, 0.0, 64, seed=2, pattern="prbs7")
+
+
+def test_loads_together_equal_loads_alone():
+    source = rtlloop.Source(model.synthetic(), 150.0, 0.1, 64, seed=2, pattern="prbs7")
+    other = rtlloop.Source(model.synthetic(), 150.0, 0.1, 64, seed=2, pattern="prbs7")
+    together = source.samples(5, (3, 4, 6), (19, 20, 21))
+    alone = np.array([other.sample(5, (3, 4), (19, 20)), other.sample(6, (4, 6), (20, 21))])
+    assert np.array_equal(together, alone)
+    assert source.texts(7, (6, 6), (22, 22)) == [format(other.word(7, (6, 6), (22, 22))[0], "0128b")]
+
+
+# decode prediction
+
+def test_next_lines_follow_the_decode_reference():
+    for start in range(64):
+        for target in range(64):
+            lines = loop.Lines(start)
+            state = lines.state
+            lines.follow(target)
+            packed = rtlloop._pack(state[0]), state[1], state[2]
+            expected = rtlloop._pack(lines.state[0]), lines.state[1], lines.state[2]
+            assert rtlloop.next_lines(packed, start, target) == expected
+
+
+def test_next_lines_set_an_empty_sign_first():
+    # code 15 to 16: the I pair empties as cell 15 moves, and its sign follows at the target
+    assert rtlloop.next_lines(rtlloop.lines_of(15), 15, 16) == (0xFFFF, 0, 0)
+    assert rtlloop.next_lines((0xFFFF, 0, 0), 16, 16) == rtlloop.lines_of(16) == (0xFFFF, 1, 0)
+    # code 16 to 17: I is empty and its sign must be set before a cell returns to it
+    assert rtlloop.next_lines((0xFFFF, 0, 0), 16, 17) == (0xFFFF, 1, 0)
+    assert rtlloop.next_lines((0xFFFF, 1, 0), 16, 17) == rtlloop.lines_of(17)
+    # at the target nothing moves
+    assert rtlloop.next_lines(rtlloop.lines_of(40), 40, 40) == rtlloop.lines_of(40)

@@ -58,7 +58,7 @@ class Case:
         runs = [tuple(run) for run in config.get("runs", [])]
         self.source = rtlloop.Source(self.blocks, config.get("ppm", 0.0), config.get("asym_ui", 0.0), self.cycles + 8,
                                      int(config["seed"]), self.pattern, config.get("stop_load"), runs)
-        self.bench = Harness(dut, self.source, self.cycles)
+        self.bench = Harness(dut, self.source, self.cycles, pairs=not config.get("single_steps"))
         self.events = []
 
     def note(self, text):
@@ -134,13 +134,9 @@ class Case:
 
     async def track(self, cycles):
         first = self.bench.cycle
-        lost = 0
-        was = self.bench.locked
-        for _ in range(int(cycles)):
-            await self.bench.step()
-            lost += was and not self.bench.locked
-            was = self.bench.locked
-        return first, lost
+        await self.bench.run(cycles)
+        trace = self.bench.lock_trace[first - 1:self.bench.cycle]
+        return first, int(np.count_nonzero(trace[:-1] & ~trace[1:]))
 
     def phases(self, first, count):
         codes = self.bench.codes[first - 1:first + count]

@@ -11,6 +11,7 @@ from kerla import rtlloop
 HALF_FS = 2_000_000
 WAKE_FS = 1_000_000
 DEPOSIT = 0
+LINE_BITS = (1 << 36) - 1
 
 
 def read_bits(handle):
@@ -40,8 +41,9 @@ class Harness:
     step of the data code.
     """
 
-    def __init__(self, dut, source, cycles):
+    def __init__(self, dut, source, cycles, pairs=True):
         self.dut = dut
+        self.pairs = pairs
         self.source = source
         self.clock = rtlloop.Clock(source)
         self.monitor = rtlloop.Monitor()
@@ -66,6 +68,11 @@ class Harness:
         # the raw handle reads the lines in a few microseconds, against about 60 through .value
         self.line_handle = dut.lines._handle
         self.samples_handle = dut.samples._handle
+        self.next_handle = dut.samples_next._handle
+        self.low_next_handle = dut.low_next._handle
+        self.twice_handle = dut.twice._handle
+        self.before_handle = dut.lines_before._handle
+        self.decode_handle = dut.decode._handle
         self.low_handle = dut.low_fs._handle
         self.last_value = None
         self.rise = 0
@@ -90,44 +97,100 @@ class Harness:
         await self.run(reset_cycles)
         dut.rst_n.value = 1
 
-    async def step(self):
-        """One ck250 cycle, entered a nanosecond after its rising edge."""
-        k = self.cycle
-        if k >= self.codes.size:
-            raise RuntimeError(f"case ran past its {self.codes.size} cycles")
-
-        # read the lines the logic set on this rising edge
-        begun = time.process_time()
-        value = read_bits(self.line_handle)
+    def take(self, cycle, value):
+        """Follow the lines the logic set on the rising edge of a cycle."""
         if value is None:
             self.unknown_cycles += 1
         elif value == self.last_value:
             self.data = (self.data[1], self.data[1])
             self.edge = (self.edge[1], self.edge[1])
         else:
-            self.follow(k, value)
+            self.follow(cycle, value)
         self.last_value = value
-        self.codes[k] = self.data[1]
-        self.edge_codes[k] = self.edge[1]
-        self.lock_trace[k] = self.locked
+        self.codes[cycle] = self.data[1]
+        self.edge_codes[cycle] = self.edge[1]
+        self.lock_trace[cycle] = self.locked
 
-        # drive the next load and the low time that ends this cycle
+    def wait(self, period):
+        # reuse one trigger a period, as the data code takes few steps
+        timer = self.timers.get(period)
+        if timer is None:
+            timer = self.timers[period] = Timer(period, "fs")
+        return timer
+
+    async def step(self):
+        """One ck250 cycle, entered a nanosecond after its rising edge."""
+        k = self.cycle
+        if k >= self.codes.size:
+            raise RuntimeError(f"case ran past its {self.codes.size} cycles")
+        begun = time.process_time()
+        self.take(k, read_bits(self.line_handle))
+        await self.drive(k, begun)
+
+    async def drive(self, k, begun):
+        """Drive the next load and the low time that ends cycle k, then wait for the next edge."""
         if self.sampling:
-            self.samples_handle.set_signal_val_binstr(DEPOSIT, self.source.text(k, self.data, self.edge))
+            text, = self.source.texts(k, self.data, self.edge)
+            self.samples_handle.set_signal_val_binstr(DEPOSIT, text)
         if self.queue or self.apb_state != "idle":
             self.apb(k)
         rise = self.clock.rise_fs(k, self.data[1])
         self.low_handle.set_signal_val_int(DEPOSIT, rise - self.rise - HALF_FS)
         self.python_s += time.process_time() - begun
 
-        # reuse one trigger a period, as the data code takes few steps
-        period = rise - self.rise
-        timer = self.timers.get(period)
-        if timer is None:
-            timer = self.timers[period] = Timer(period, "fs")
-        await timer
+        await self.wait(rise - self.rise)
         self.rise = rise
         self.cycle += 1
+
+    async def pair(self):
+        """Two ck250 cycles on one wake-up, with the lines of the second predicted from the decode
+        registers; the prediction is checked against the lines the logic then set."""
+        k = self.cycle
+        if k + 1 >= self.codes.size:
+            raise RuntimeError(f"case ran past its {self.codes.size} cycles")
+        begun = time.process_time()
+        value = read_bits(self.line_handle)
+        self.take(k, value)
+        decode = read_bits(self.decode_handle)
+        try:
+            if value is None or decode is None:
+                raise ValueError("unknown lines")
+
+            # the lines of the next edge, as both decoders will set them
+            data_code, loop_code, edge_code, edge_target = ((decode >> shift) & 63 for shift in (0, 6, 12, 18))
+            data_lines = rtlloop.next_lines((value & 0xFFFF, (value >> 16) & 1, (value >> 17) & 1), data_code,
+                                            loop_code)
+            edge_lines = rtlloop.next_lines(((value >> 18) & 0xFFFF, (value >> 34) & 1, (value >> 35) & 1),
+                                            edge_code, edge_target)
+            data_next = rtlloop.unwrap(self.data[1], rtlloop.code_of(data_lines))
+            edge_next = rtlloop.unwrap(data_next + 16, rtlloop.code_of(edge_lines))
+        except ValueError:
+            await self.drive(k, begun)
+            await self.step()
+            return
+        predicted = data_lines[0] | data_lines[1] << 16 | data_lines[2] << 17 | edge_lines[0] << 18 \
+            | edge_lines[1] << 34 | edge_lines[2] << 35
+
+        # drive both loads and both low times
+        first, second = self.source.texts(k, self.data + (data_next,), self.edge + (edge_next,))
+        middle = self.clock.rise_fs(k, self.data[1])
+        rise = self.clock.rise_fs(k + 1, data_next)
+        self.samples_handle.set_signal_val_binstr(DEPOSIT, first)
+        self.low_handle.set_signal_val_int(DEPOSIT, middle - self.rise - HALF_FS)
+        self.next_handle.set_signal_val_binstr(DEPOSIT, second)
+        self.low_next_handle.set_signal_val_int(DEPOSIT, rise - middle - HALF_FS)
+        self.twice_handle.set_signal_val_int(DEPOSIT, 1)
+        self.python_s += time.process_time() - begun
+
+        await self.wait(rise - self.rise)
+        begun = time.process_time()
+        before = read_bits(self.before_handle)
+        if before is None or before & LINE_BITS != predicted:
+            raise RuntimeError(f"cycle {k + 1}: the lines were {before}, not the predicted {predicted}")
+        self.take(k + 1, before)
+        self.rise = rise
+        self.cycle += 2
+        self.python_s += time.process_time() - begun
 
     def follow(self, cycle, value):
         data_lines = (value & 0xFFFF, (value >> 16) & 1, (value >> 17) & 1)
@@ -151,8 +214,15 @@ class Harness:
         self.edge = (self.edge[1], edge)
 
     async def run(self, cycles):
-        for _ in range(int(cycles)):
-            await self.step()
+        """Steps through the given cycles, two a wake-up where the APB is idle."""
+        left = int(cycles)
+        while left:
+            if left >= 2 and self.pairs and self.sampling and not self.queue and self.apb_state == "idle":
+                await self.pair()
+                left -= 2
+            else:
+                await self.step()
+                left -= 1
 
     async def until(self, condition, limit):
         """Steps until condition() holds; the cycles taken, or None at the limit."""

@@ -14,6 +14,9 @@ module kerla_logic_bench;
   logic [31:0] pwdata = '0;
   logic go = 1'b0;
   integer low_fs = 2000000;
+  logic [127:0] samples_next = '0;
+  integer low_next = 2000000;
+  logic twice = 1'b0;
 
   wire [127:0] data_word;
   wire [127:0] edge_word;
@@ -39,14 +42,27 @@ module kerla_logic_bench;
   wire [39:0] lines = {dut.control.state, dut.control.walking, locked, sign_e_q, sign_e_i, steer_e,
                        sign_d_q, sign_d_i, steer_d};
 
+  // hold the lines of the last rising edge and the decode registers that set the next lines
+  logic [39:0] lines_before = '0;
+  wire [23:0] decode = {dut.edge_target, dut.edge_code, dut.loop_code, dut.data_code};
+
+  always @(posedge ck250) lines_before <= lines;
+
   // run ck250 and ck125 from the first go
-  // The harness writes each cycle's low time while ck250 is high, a nanosecond before it is read.
+  // The harness writes each cycle's low time 1 ns after the rising edge, and may write the next
+  // cycle's load and low time with it; those are taken 0.5 ns after the next rising edge.
   initial begin
     @(posedge go);
     forever begin
       ck250 = 1'b1;
       ck125 = ~ck125;
-      #2000;
+      #500;
+      if (twice) begin
+        samples = samples_next;
+        low_fs = low_next;
+        twice = 1'b0;
+      end
+      #1500;
       ck250 = 1'b0;
       #(low_fs / 1000.0);
     end
