@@ -1,5 +1,6 @@
 # RTL loop on the model
 
+import functools
 import json
 import os
 import resource
@@ -158,6 +159,15 @@ LOAD_MAP = _load_map()
 TEXT_MAP = LOAD_MAP[::-1].copy()
 
 
+@functools.lru_cache(maxsize=None)
+def segments(count):
+    """Index of each sample's code among the codes of count loads (data then edge codes, each
+    from the cycle before the first load)."""
+    early = np.arange(2 * LOAD_BITS) % LOAD_BITS < LAG_BITS
+    edge = np.arange(2 * LOAD_BITS) >= LOAD_BITS
+    return np.array([index + (~early) + edge * (count + 1) for index in range(count)])
+
+
 def load_bits(data, edges):
     """samples[8 s + k] of one load from its 64 data and 64 edge samples in time order."""
     data = np.asarray(data)
@@ -283,11 +293,9 @@ class Source:
         self.loads = loads
         self.positions = np.arange(LOAD_BITS)
         self.early = self.positions < LAG_BITS
-        self.runs = [LAG_BITS, LOAD_BITS - LAG_BITS] * 2
-        self.segments = np.repeat(np.arange(4), self.runs)
         period = self.ui * self.scale
         self.offsets = np.concatenate([(self.positions + 1) * period, self.positions * period])
-        self.jitter = ()
+        self.jitter = np.empty((0, 2 * LOAD_BITS))
         self.rng = np.random.default_rng(seed + 101)
 
         # identical digits and a stopped source are written into the bit stream itself
@@ -319,21 +327,16 @@ class Source:
             raise ValueError(f"loads {load} to {load + count - 1} are outside the source's {self.loads} loads")
         lane = self.lane
         waveform = self.waveform
-        rows = []
-        for _ in range(count):
-            if not len(self.jitter):
-                jitter = self.rng.normal(0.0, RJ_RMS_UI * self.ui, size=(1024, 2 * LOAD_BITS))
-                self.jitter = (self.offsets + jitter) / waveform.dt
-            rows.append(self.jitter[0])
-            self.jitter = self.jitter[1:]
-        starts = [(LOAD_BITS * (load + index) + lane.history) * self.ui * self.scale for index in range(count)]
-        codes = [lane.phase(code) for code in data_codes] + [lane.phase(code) for code in edge_codes]
-        phases = np.array([[codes[index], codes[index + 1], codes[count + 1 + index], codes[count + 2 + index]]
-                           for index in range(count)]) / waveform.dt
+        if len(self.jitter) < count:
+            jitter = self.rng.normal(0.0, RJ_RMS_UI * self.ui, size=(1024, 2 * LOAD_BITS))
+            self.jitter = np.concatenate([self.jitter, (self.offsets + jitter) / waveform.dt])
+        rows, self.jitter = self.jitter[:count], self.jitter[count:]
+        starts = (LOAD_BITS * (load + np.arange(count)) + lane.history) * self.ui * self.scale
+        turns, index = np.divmod(np.array(data_codes + edge_codes), model.CODES)
+        phases = (lane.table[index] + turns * lane.period) / waveform.dt
 
         # the data sample of bit n + 1 and the edge between bits n and n + 1 share a clock period
-        grid_times = ((np.array(starts) - waveform.t_on) / waveform.dt)[:, None] + np.array(rows) \
-            + phases[:, self.segments]
+        grid_times = ((starts - waveform.t_on) / waveform.dt)[:, None] + rows + phases[segments(count)]
         return (waveform.at(grid_times.ravel()) > lane.threshold).astype(np.uint8).reshape(count, -1)
 
     def word(self, load, data_codes, edge_codes):
@@ -545,24 +548,25 @@ def figures_of(result):
 
 
 def loop_runs(blocks, runs, folder, bits=1_000_000, seed=LOOP_SEED, start_codes=tuple(range(64)), jobs=2,
-              say=print):
+              say=print, build_dir=None):
     """The RTL loop for each (ppm, asym_ui, detector) in runs: one frequency check with the default
     window, lock from every forced start code, then bits of tracking. Returns the raw results and
-    the CPU seconds of all runs."""
+    the CPU seconds of all runs. A build folder from build() saves compiling the logic again."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     blocks_file = folder / "blocks.json"
     blocks_to_json(blocks, blocks_file, f"model blocks at {blocks.corner}, written by kerla.rtlloop for its runs")
-    build_dir = build(folder / "build")
+    build_dir = build_dir or build(folder / "build")
     cases = [loop_case(f"{detector}_{ppm:+.0f}ppm_{asym_ui:+.2f}ui", blocks_file, ppm, asym_ui, detector, bits, seed,
                        start_codes=start_codes) for ppm, asym_ui, detector in runs]
     results = simulate(cases, folder, build_dir, jobs, say)
     return results, float(sum(result["cpu_s"] for result in results))
 
 
-def lock_lines(blocks, folder, seed=LOOP_SEED, say=print):
+def lock_lines(blocks, folder, seed=LOOP_SEED, say=print, build_dir=None):
     """Interpolator lines that the RTL holds when it first locks at 0 ppm, with the training trace."""
-    results, cpu = loop_runs(blocks, [(0.0, 0.0, "post")], folder, bits=0, seed=seed, start_codes=(), jobs=1, say=say)
+    results, cpu = loop_runs(blocks, [(0.0, 0.0, "post")], folder, bits=0, seed=seed, start_codes=(), jobs=1, say=say,
+                             build_dir=build_dir)
     figures = figures_of(results[0])
     lines = figures["lock_lines"]
     figures["data_code"] = code_of(lines[:3])
