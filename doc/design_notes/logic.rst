@@ -22,7 +22,7 @@ that both Icarus 13 (``iverilog -g2012``) and Yosys ``read_slang`` accept.
      - pattern-enabled Alexander decisions, one vote a load, word figures for the sequencer
    * - popcount
      - none
-     - adder tree used by the detector and the PRBS checker
+     - shift-and-add population count used by the detector and the PRBS checker
    * - loop_filter
      - ck250
      - phase and integral accumulators, gears, integral limit, start-code walk
@@ -420,6 +420,57 @@ refclk is offset by the input's ppm as if ck125 followed the input exactly. Runs
    * - +200 ppm, source stopped at word 6000
      - locked at word 4144, then loss of signal and back to signal detect
 
+Logic bench
+-----------
+
+The logic bench (``python3 -m kerla.logicbench``) closes the loop through the model lane of one
+corner under cocotb. It runs on Verilator 5.046 by default. Set ``KERLA_SIMULATOR=icarus`` to run
+it on Icarus, which takes several times the CPU time. The reset test always runs in Icarus.
+
+The bench top (tb/logic/kerla_logic_bench.sv) makes ck250 and ck125 itself. The harness
+(tb/logic/harness.py) wakes 1 ns after a rising edge, reads the interpolator lines, samples the
+model at the codes they carry, and writes the next load and the low time that places the next
+rising edge. While the APB is idle it covers two cycles on one wake-up. The lines of the second
+cycle follow from the code and target registers of both pi_decode instances, and the bench top
+takes the second load 0.5 ns after the next rising edge. The harness compares those predicted
+lines with the lines the logic then sets and fails the case on any difference.
+tests/test_rtl_simulators.py runs a short loop on both simulators and with one cycle a wake-up,
+and requires the same code on every cycle and the same results.
+
+The harness evaluates the latch-input waveform of ``kerla.model`` through tables of the step
+(``kerla.rtlloop.LoadWaveform``), which needs a step sampled at a whole fraction of a UI. Its levels
+differ from ``kerla.model.Waveform`` only by the rounding of the sample times, which grows with
+time (1e-10 V at 6 us, 1.3e-8 V at 0.53 ms, the end of the longest case, at tt).
+
+Two cases test something other than the frequency check at 0 ppm and start past it with CONTROL
+bit 2: dr5_lock_from_locked_code and stop_after_lock. Every other case runs the check with its
+default window of 2^16 words.
+
+The figures below are CPU times of commit 901ff12 on Verilator at tt (tests/cases/logic/blocks_tt.json),
+taken while the machine's load average stood between 14 and 17 on 8 cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - CPU time
+   * - all 59 cases, ``--jobs 2`` (7.27 million ck250 cycles), with the build and the reset test
+     - 2436 s, 21 min of wall time
+   * - one check case at ±200 ppm (131,329 cycles)
+     - 33 to 46 s, about 330 us a cycle on average, 240 us of it in the harness
+   * - ``kerla.rtlloop.loop_runs``: ±200 ppm, ±0.1 UI, both detectors, each with the check, 64
+       forced start codes and 10^6 bits (1.4 million cycles)
+     - 609 s
+   * - ``kerla.rtlloop.lock_lines``
+     - 42 s
+   * - Verilator build
+     - 55 s
+
+Most of the harness's time goes to the model's samples: about 40 us a load for the step tables of
+each block of 16,384 bits and about as much again for the samples themselves. The run of all 59
+cases failed restart_then_track_+200ppm (286 PRBS errors while locked) and
+dr5_lock_from_locked_code (128 updates to lock from both start codes).
+
 Timing estimate
 ---------------
 
@@ -462,7 +513,13 @@ bits early keeps every input inside the present load and the four history bits.
 
 The decision counts and PRBS error counts were first written as loops in always_comb blocks.
 Icarus re-ran each loop whole on every change of any input bit, and the closed-loop testbench
-took 8 ms a word. Adder trees of continuous assignments (popcount) bring that to about 3 ms.
+took 8 ms a word. Adder trees of continuous assignments (popcount) brought that to about 3 ms.
+The tree kept its nodes in one array, which Verilator reports as a combinational loop
+(UNOPTFLAT) and refuses to build. popcount now adds neighbouring fields of the whole word in
+log2(width) steps, and the detector's pair decisions and the checker's recurrence and generator,
+which were one continuous assignment a bit, are written as vector expressions. Yosys ``equiv_induct``
+proves the new prbs equal to the old, tests/test_rtl.py still agrees with the model exactly, and
+the logic bench case forced_past_check_+1000ppm took 10 CPU s of Icarus instead of 19.
 
 A latch on a net that drives nothing was removed by synthesis before the latch check saw it.
 The check now also looks for latches right after ``proc``.
