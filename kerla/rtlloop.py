@@ -1,6 +1,8 @@
 # RTL loop on the model
 
+import ctypes
 import functools
+import hashlib
 import json
 import os
 import resource
@@ -159,15 +161,6 @@ LOAD_MAP = _load_map()
 TEXT_MAP = LOAD_MAP[::-1].copy()
 
 
-@functools.lru_cache(maxsize=None)
-def segments(count):
-    """Index of each sample's code among the codes of count loads (data then edge codes, each
-    from the cycle before the first load)."""
-    early = np.arange(2 * LOAD_BITS) % LOAD_BITS < LAG_BITS
-    edge = np.arange(2 * LOAD_BITS) >= LOAD_BITS
-    return np.array([index + (~early) + edge * (count + 1) for index in range(count)])
-
-
 def load_bits(data, edges):
     """samples[8 s + k] of one load from its 64 data and 64 edge samples in time order."""
     data = np.asarray(data)
@@ -191,18 +184,35 @@ def word_bits(value, width=SAMPLE_BITS):
 
 # Model lane, one load at a time
 
-class LoadWaveform:
-    """kerla.model.Waveform through tables, for a step sampled at a whole fraction of a UI.
+SAMPLER_SOURCE = Path(__file__).with_name("sampler.c")
 
-    Every tap of a sample then reads the step at one fraction of its time grid (a second one for
-    the delayed falling edges), so the waveform within one bit is linear between the grid points.
-    The grid values of each bit are computed a block of bits at a time and samples interpolate
-    between them.
-    """
 
-    BLOCK_BITS = 16384
+@functools.lru_cache(maxsize=None)
+def sampler_library():
+    """kerla/sampler.c compiled once per version of its source, under build/sampler."""
+    digest = hashlib.sha1(SAMPLER_SOURCE.read_bytes()).hexdigest()[:12]
+    path = ROOT / "build" / "sampler" / f"sampler_{digest}.so"
+    if not path.is_file():
+        path.parent.mkdir(parents=True, exist_ok=True)
+        scratch = path.with_name(f"{path.stem}_{os.getpid()}.so")
+        made = subprocess.run(["cc", "-O2", "-shared", "-fPIC", "-o", str(scratch), str(SAMPLER_SOURCE), "-lm"],
+                              capture_output=True, text=True)
+        if made.returncode != 0:
+            raise RuntimeError(f"cc could not compile {SAMPLER_SOURCE}: {made.stderr.strip()[:300]}")
+        os.replace(scratch, path)
+    library = ctypes.CDLL(str(path))
+    pointer = ctypes.c_void_p
+    library.decide.restype = ctypes.c_int
+    library.decide.argtypes = [ctypes.c_int] + [pointer] * 7 + [ctypes.c_int64] + [ctypes.c_int] * 3 \
+        + [pointer, pointer, ctypes.c_int64, ctypes.c_double, ctypes.c_double, pointer, pointer, pointer]
+    return library
 
-    def __init__(self, waveform):
+
+class Sampler:
+    """Decisions of kerla.model.Waveform at the samples of whole loads, for a step sampled at a
+    whole fraction of a UI, through kerla/sampler.c."""
+
+    def __init__(self, waveform, threshold):
         response = waveform.response
         self.ui = waveform.ui
         self.dt = response.dt
@@ -210,71 +220,58 @@ class LoadWaveform:
         self.grid = int(round(ratio))
         if abs(ratio - self.grid) > 1e-12 * ratio:
             raise ValueError("the step's time step is no whole fraction of a UI")
-        self.span = waveform.span
         self.t_on = response.t_on
         self.origin = int(round(response.t_on / self.dt))
-        self.base = (waveform.bits.astype(float) - 0.5) * response.final - waveform.mean_v
         falling = waveform.change < 0
         delays = np.unique(waveform.delay[falling])
         if delays.size > 1 or np.any(waveform.delay[~falling] != 0.0):
             raise ValueError("falling edges carry more than one delay")
         self.shift = float(delays[0]) / self.dt if delays.size else 0.0
+        self.threshold = float(threshold)
+        self.span = waveform.span
+        self.size = waveform.change.size
+        self.last = response.last
+        self.edge_bit = np.flatnonzero(waveform.change).astype(np.int64)
+        self.change = np.ascontiguousarray(waveform.change[self.edge_bit], dtype=float)
+        self.edges_before = np.searchsorted(self.edge_bit, np.arange(self.size + 1)).astype(np.int64)
+        self.base = np.ascontiguousarray((waveform.bits.astype(float) - 0.5) * response.final - waveform.mean_v)
+        self.step = np.ascontiguousarray(response.v, dtype=float)
+        self.slope = np.ascontiguousarray(response.slope, dtype=float)
+        self.order = np.ascontiguousarray(TEXT_MAP, dtype=np.int64)
+        self.library = sampler_library()
+        self.fixed = [self.edges_before.ctypes.data, self.edge_bit.ctypes.data, self.change.ctypes.data,
+                      self.base.ctypes.data, self.size, self.span, self.grid, self.origin, self.step.ctypes.data,
+                      self.slope.ctypes.data, self.last, self.shift]
+        self._buffers(2)
 
-        # taps oldest first, one row a bit: change of bit n - span + 1 + j in column j of row n - span + 1
-        change = waveform.change
-        self.size = change.size
-        view = np.lib.stride_tricks.sliding_window_view
-        if self.shift == 0.0:
-            self.parts = [(view(change, self.span), self._table(response, 0.0))]
-        else:
-            self.parts = [(view(np.maximum(change, 0.0), self.span), self._table(response, 0.0)),
-                          (view(np.minimum(change, 0.0), self.span), self._table(response, self.shift))]
-        self.leads = [lead for _, (_, lead) in self.parts]
-        self.first = self.last = 0
-        self.knots = None
+    def _buffers(self, count):
+        self.capacity = count
+        self.starts = np.zeros(count)
+        self.phases = np.zeros(4 * count)
+        self.decisions = np.zeros((count, 2 * LOAD_BITS), dtype=np.uint8)
+        self.text = ctypes.create_string_buffer(count * 2 * LOAD_BITS)
+        self.addresses = [self.starts.ctypes.data, self.phases.ctypes.data, self.decisions.ctypes.data]
 
-    def _table(self, response, shift):
-        """Step at grid index i + grid (span - 1 - j) (column i, row j) for every i that a bit's
-        samples reach, held at both ends as the model clips it, and where a sample's offset in its
-        bit falls among the columns."""
-        low = int(np.floor(self.origin - shift))
-        rows = np.arange(low, low + self.grid + 2)
-        index = rows[:, None] + self.grid * np.arange(self.span)[None, ::-1]
-        inside = np.clip(index, 0, response.last)
-        value = np.where(index > response.last, response.final, response.v[inside])
-        return np.ascontiguousarray(value.T), self.origin - shift - low
-
-    def _fill(self, low, high):
-        """Grid values of a block of bits from a little before low to at least high, one row a
-        bit, with the settled level of the bits before the taps added in."""
-        self.first = max(low - self.grid, self.span)
-        self.last = min(self.first + max(self.BLOCK_BITS, high + 1 - self.first), self.size)
-        rows = slice(self.first - self.span + 1, self.last - self.span + 1)
-        self.knots = [windows[rows] @ table for windows, (table, _) in self.parts]
-        self.knots[0] += self.base[self.first - self.span:self.last - self.span, None]
-        self.knots = [knots.ravel() for knots in self.knots]
-
-    def __call__(self, times):
-        return self.at((np.asarray(times, dtype=float) - self.t_on) / self.dt)
-
-    def at(self, grid_times):
-        """Levels at times given in steps of the time grid after t_on."""
-        bit, offset = np.divmod(grid_times, self.grid)
-        low, high = int(bit.min()), int(bit.max())
-        if low - self.span + 1 < 1 or high >= self.size:
-            raise ValueError("times reach outside the bit sequence")
-        if low < self.first or high >= self.last:
-            self._fill(low, high)
-        start = (bit - self.first) * (self.grid + 2)
-        level = 0.0
-        for knots, lead in zip(self.knots, self.leads):
-            # the rounding of divmod can leave an offset of exactly grid, which the last column takes
-            shifted = offset + lead
-            whole = np.floor(shifted)
-            index = (start + whole).astype(np.int64)
-            before = knots[index]
-            level = level + before + (shifted - whole) * (knots[index + 1] - before)
-        return level
+    def decide(self, starts, rows, phases):
+        """Decisions in time order and as deser8 loads them, top bit first, of each load; starts
+        and rows (an array, or the address of one) in steps of the time grid after t_on, phases
+        as (previous data, data, previous edge, edge) of each load in the same steps."""
+        count = len(starts)
+        if count > self.capacity:
+            self._buffers(count)
+        if isinstance(rows, np.ndarray):
+            rows = np.ascontiguousarray(rows, dtype=float)
+            kept, rows = rows, rows.ctypes.data
+        self.starts[:count] = starts
+        self.phases[:4 * count] = phases
+        start_address, phase_address, decision_address = self.addresses
+        failed = self.library.decide(count, start_address, rows, phase_address, *self.fixed, self.threshold,
+                                     self.order.ctypes.data, decision_address, self.text)
+        if failed:
+            raise ValueError("samples reach outside the bit sequence")
+        raw = self.text.raw.decode("ascii")
+        size = 2 * LOAD_BITS
+        return self.decisions[:count].copy(), [raw[size * index:size * (index + 1)] for index in range(count)]
 
 
 class Source:
@@ -296,6 +293,7 @@ class Source:
         period = self.ui * self.scale
         self.offsets = np.concatenate([(self.positions + 1) * period, self.positions * period])
         self.jitter = np.empty((0, 2 * LOAD_BITS))
+        self.row = 0
         self.rng = np.random.default_rng(seed + 101)
 
         # identical digits and a stopped source are written into the bit stream itself
@@ -309,7 +307,7 @@ class Source:
         if runs or stop_load is not None:
             self.lane.waveform = model.Waveform(blocks.sampled(), bits, self.lane.asym_ui, self.lane.waveform.mean_v)
         self.bits = bits
-        self.waveform = LoadWaveform(self.lane.waveform)
+        self.sampler = Sampler(self.lane.waveform, self.lane.threshold)
 
     def phase(self, code):
         return self.lane.phase(code)
@@ -322,22 +320,29 @@ class Source:
     def samples(self, load, data_codes, edge_codes):
         """Decisions of loads load, load + 1, .., one row a load; the codes are those of the cycle
         before the first load and then of each load's own cycle."""
+        return self._decide(load, data_codes, edge_codes)[0]
+
+    def _decide(self, load, data_codes, edge_codes):
         count = len(data_codes) - 1
         if not (0 <= load and load + count <= self.loads):
             raise ValueError(f"loads {load} to {load + count - 1} are outside the source's {self.loads} loads")
         lane = self.lane
-        waveform = self.waveform
-        if len(self.jitter) < count:
+        sampler = self.sampler
+        if self.row + count > len(self.jitter):
             jitter = self.rng.normal(0.0, RJ_RMS_UI * self.ui, size=(1024, 2 * LOAD_BITS))
-            self.jitter = np.concatenate([self.jitter, (self.offsets + jitter) / waveform.dt])
-        rows, self.jitter = self.jitter[:count], self.jitter[count:]
-        starts = (LOAD_BITS * (load + np.arange(count)) + lane.history) * self.ui * self.scale
-        turns, index = np.divmod(np.array(data_codes + edge_codes), model.CODES)
-        phases = (lane.table[index] + turns * lane.period) / waveform.dt
+            self.jitter = np.concatenate([self.jitter[self.row:], (self.offsets + jitter) / sampler.dt])
+            self.row = 0
+        rows = self.jitter.ctypes.data + self.row * self.jitter.strides[0]
+        self.row += count
 
         # the data sample of bit n + 1 and the edge between bits n and n + 1 share a clock period
-        grid_times = ((starts - waveform.t_on) / waveform.dt)[:, None] + rows + phases[segments(count)]
-        return (waveform.at(grid_times.ravel()) > lane.threshold).astype(np.uint8).reshape(count, -1)
+        starts = [((LOAD_BITS * (load + index) + lane.history) * self.ui * self.scale - sampler.t_on) / sampler.dt
+                  for index in range(count)]
+        data = [lane.phase(code) / sampler.dt for code in data_codes]
+        edge = [lane.phase(code) / sampler.dt for code in edge_codes]
+        phases = [phase for index in range(count) for phase in (data[index], data[index + 1], edge[index],
+                                                                 edge[index + 1])]
+        return sampler.decide(starts, rows, phases)
 
     def word(self, load, data_codes, edge_codes):
         """samples as deser8 loads them, and the decisions in time order."""
@@ -347,8 +352,7 @@ class Source:
 
     def texts(self, load, data_codes, edge_codes):
         """samples of each load as deser8 loads them, as binary strings with the top bit first."""
-        decisions = self.samples(load, data_codes, edge_codes)[:, TEXT_MAP] + ord("0")
-        return [row.tobytes().decode("ascii") for row in decisions]
+        return self._decide(load, data_codes, edge_codes)[1]
 
     def relative_phase(self, loads, codes):
         """Data sampling phase against the data, in UI, of every bit of the given loads; codes

@@ -194,27 +194,47 @@ def test_blocks_round_trip(tmp_path):
         rtlloop.blocks_from_json(path)
 
 
-# table waveform
+# compiled sampler
 
 @pytest.mark.parametrize("asym_ui", [0.0, 0.1, -0.1])
-def test_table_waveform_equals_the_model(asym_ui):
+def test_sampler_decides_at_the_model_level(asym_ui):
     blocks = rtlloop.blocks_from_json(rtlloop.ROOT / "tests" / "cases" / "logic" / "blocks_tt.json")
     source = rtlloop.Source(blocks, 200.0, asym_ui, 600, seed=3, pattern="prbs7")
-    model_wave = source.lane.waveform
-    times = np.random.default_rng(1).uniform(200, 30000, 4096) * model_wave.ui
-    apart = np.abs(source.waveform(times) - model_wave(times))
-    moved = np.abs(source.waveform(times + blocks.dt) - model_wave(times))
-    print(f"asym {asym_ui:+.1f} UI: largest difference {apart.max():.2e} V, {moved.max():.2e} V a grid step later")
-    assert apart.max() < 1e-9
-    assert moved.max() > 1e-3
+    wave = source.lane.waveform
+    sampler = source.sampler
+    rows = np.random.default_rng(1).uniform(200, 30000, (1, 128)) * sampler.grid
+    levels = wave(sampler.t_on + rows[0] * sampler.dt)
+
+    # a threshold just under each level must decide 1 and just over it 0
+    wrong = 0
+    for index, level in enumerate(levels):
+        for threshold, expected in ((level - 1e-7, 1), (level + 1e-7, 0)):
+            sampler.threshold = threshold
+            decisions, _ = sampler.decide([0.0], rows, [0.0] * 4)
+            wrong += decisions[0, index] != expected
+    print(f"asym {asym_ui:+.1f} UI: {wrong} of {2 * levels.size} decisions off the model level")
+    assert wrong == 0
 
 
-def test_table_waveform_refuses_what_it_cannot_do():
+def test_sampler_places_codes_and_order():
+    source = rtlloop.Source(model.synthetic(), 0.0, 0.1, 64, seed=2, pattern="prbs7")
+    sampler = source.sampler
+    rows = np.random.default_rng(4).uniform(300, 2000, (1, 128)) * sampler.grid
+    phases = [1.0, 2.0, 3.0, 4.0]
+    decisions, (text,) = sampler.decide([5.5], rows, phases)
+    segment = np.repeat([0, 1, 0, 1], [16, 48, 16, 48]) + np.repeat([0, 2], 64)
+    times = sampler.t_on + (5.5 + rows[0] + np.array(phases)[segment]) * sampler.dt
+    assert np.array_equal(decisions[0], source.lane.waveform(times) > source.lane.threshold)
+    assert text == "".join(str(bit) for bit in decisions[0][rtlloop.TEXT_MAP])
+
+
+def test_sampler_refuses_what_it_cannot_do():
     source = rtlloop.Source(model.synthetic(), 0.0, 0.0, 64, seed=2, pattern="prbs7")
+    far = 2 * source.lane.waveform.bits.size * source.sampler.grid
     with pytest.raises(ValueError):
-        source.waveform(np.array([2 * source.lane.waveform.bits.size * source.ui]))
+        source.sampler.decide([far], np.zeros((1, 128)), [0.0] * 4)
     with pytest.raises(ValueError):
-        source.waveform(np.array([0.5 * source.ui]))
+        source.sampler.decide([0.0], np.zeros((1, 128)), [0.0] * 4)
     with pytest.raises(ValueError):
         rtlloop.Source(model.synthetic(dt_ps=0.3), 0.0, 0.0, 64, seed=2, pattern="prbs7")
 
