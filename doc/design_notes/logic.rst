@@ -437,17 +437,19 @@ lines with the lines the logic then sets and fails the case on any difference.
 tests/test_rtl_simulators.py runs a short loop on both simulators and with one cycle a wake-up,
 and requires the same code on every cycle and the same results.
 
-The harness evaluates the latch-input waveform of ``kerla.model`` through tables of the step
-(``kerla.rtlloop.LoadWaveform``), which needs a step sampled at a whole fraction of a UI. Its levels
-differ from ``kerla.model.Waveform`` only by the rounding of the sample times, which grows with
-time (1e-10 V at 6 us, 1.3e-8 V at 0.53 ms, the end of the longest case, at tt).
+The harness takes the latch decisions of the model lane from kerla/sampler.c, which adds up the
+step of ``kerla.model.Waveform`` over the transitions of each sample's taps. ``kerla.rtlloop``
+compiles it with ``cc -O2`` the first time it is needed, under build/sampler. It needs a step
+sampled at a whole fraction of a UI and a single delay for the falling edges, and refuses any
+other. Its decisions follow the levels of ``kerla.model.Waveform`` to within 1e-8 V, the rounding
+of sample times up to 0.53 ms (the end of the longest case), at tt.
 
 Two cases test something other than the frequency check at 0 ppm and start past it with CONTROL
 bit 2: dr5_lock_from_locked_code and stop_after_lock. Every other case runs the check with its
 default window of 2^16 words.
 
-The figures below are CPU times of commit 901ff12 on Verilator at tt (tests/cases/logic/blocks_tt.json),
-taken while the machine's load average stood between 14 and 17 on 8 cores.
+The figures below are CPU times of commit 6700d00 on Verilator at tt (tests/cases/logic/blocks_tt.json),
+taken while the machine's load average stood between 4 and 6 on 8 cores.
 
 .. list-table::
    :header-rows: 1
@@ -455,21 +457,22 @@ taken while the machine's load average stood between 14 and 17 on 8 cores.
    * - Run
      - CPU time
    * - all 59 cases, ``--jobs 2`` (7.27 million ck250 cycles), with the build and the reset test
-     - 2436 s, 21 min of wall time
+     - 1622 s, 13.7 min of wall time
    * - one check case at ±200 ppm (131,329 cycles)
-     - 33 to 46 s, about 330 us a cycle on average, 240 us of it in the harness
+     - 20 to 32 s, about 210 us a cycle
    * - ``kerla.rtlloop.loop_runs``: ±200 ppm, ±0.1 UI, both detectors, each with the check, 64
        forced start codes and 10^6 bits (1.4 million cycles)
-     - 609 s
+     - 330 s
    * - ``kerla.rtlloop.lock_lines``
-     - 42 s
+     - 30 s
    * - Verilator build
-     - 55 s
+     - 58 s
 
-Most of the harness's time goes to the model's samples: about 40 us a load for the step tables of
-each block of 16,384 bits and about as much again for the samples themselves. The run of all 59
-cases failed restart_then_track_+200ppm (286 PRBS errors while locked) and
-dr5_lock_from_locked_code (128 updates to lock from both start codes).
+Over the first 30,000 cycles of a check case, a cycle took 189 us: 61 us in the C sampler and
+its call, 26 us following the lines and checking them, about 60 us in the rest of the harness's
+Python and about 40 us in cocotb, Verilator and the case's polling. The run of all 59 cases
+failed restart_then_track_+200ppm (286 PRBS errors while locked) and dr5_lock_from_locked_code
+(128 updates to lock from both start codes).
 
 Timing estimate
 ---------------
