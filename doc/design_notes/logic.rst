@@ -469,8 +469,8 @@ taken while the machine's load average stood between 4 and 6 on 8 cores.
      - 58 s
 
 Over the first 30,000 cycles of a check case, a cycle took 189 us: 61 us in the C sampler and
-its call, 26 us following the lines and checking them, about 60 us in the rest of the harness's
-Python and about 40 us in cocotb, Verilator and the case's polling. The run of all 59 cases
+its call, 26 us preparing its inputs, 26 us following and checking the lines, 35 us in the rest
+of the harness and about 40 us in cocotb, Verilator and the case's polling. The run of all 59 cases
 failed restart_then_track_+200ppm (286 PRBS errors while locked) and dr5_lock_from_locked_code
 (128 updates to lock from both start codes).
 
