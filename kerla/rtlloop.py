@@ -1,5 +1,8 @@
 # RTL loop on the model
 
+import ctypes
+import functools
+import hashlib
 import json
 import os
 import resource
@@ -73,6 +76,25 @@ def lines_of(code, signs=None):
     return _pack(steer), sign_i, sign_q
 
 
+CANONICAL = [lines_of(code) for code in range(pi_decode.CODES)]
+
+
+def next_lines(lines, code, target):
+    """Lines of one interpolator after a ck250 edge, from its lines, decode code and target
+    before it, as pi_decode.sv moves them."""
+    steer, sign_i, sign_q = lines
+    if code != target:
+        step = 1 if (target - code) % pi_decode.CODES <= pi_decode.CODES // 2 else -1
+        goal = CANONICAL[(code + step) % pi_decode.CODES]
+    else:
+        goal = CANONICAL[code]
+    if sign_i != goal[1] and steer == ALL_CELLS:
+        return steer, goal[1], sign_q
+    if sign_q != goal[2] and steer == 0:
+        return steer, sign_i, goal[2]
+    return (goal[0], sign_i, sign_q) if code != target else (steer, sign_i, sign_q)
+
+
 def step_faults(before, after):
     """What breaks the one-line rule between two line states; empty when the step is clean."""
     steer_before, i_before, q_before = (int(value) for value in before)
@@ -136,6 +158,7 @@ def _load_map():
 
 
 LOAD_MAP = _load_map()
+TEXT_MAP = LOAD_MAP[::-1].copy()
 
 
 def load_bits(data, edges):
@@ -161,6 +184,96 @@ def word_bits(value, width=SAMPLE_BITS):
 
 # Model lane, one load at a time
 
+SAMPLER_SOURCE = Path(__file__).with_name("sampler.c")
+
+
+@functools.lru_cache(maxsize=None)
+def sampler_library():
+    """kerla/sampler.c compiled once per version of its source, under build/sampler."""
+    digest = hashlib.sha1(SAMPLER_SOURCE.read_bytes()).hexdigest()[:12]
+    path = ROOT / "build" / "sampler" / f"sampler_{digest}.so"
+    if not path.is_file():
+        path.parent.mkdir(parents=True, exist_ok=True)
+        scratch = path.with_name(f"{path.stem}_{os.getpid()}.so")
+        made = subprocess.run(["cc", "-O2", "-shared", "-fPIC", "-o", str(scratch), str(SAMPLER_SOURCE), "-lm"],
+                              capture_output=True, text=True)
+        if made.returncode != 0:
+            raise RuntimeError(f"cc could not compile {SAMPLER_SOURCE}: {made.stderr.strip()[:300]}")
+        os.replace(scratch, path)
+    library = ctypes.CDLL(str(path))
+    pointer = ctypes.c_void_p
+    library.decide.restype = ctypes.c_int
+    library.decide.argtypes = [ctypes.c_int] + [pointer] * 7 + [ctypes.c_int64] + [ctypes.c_int] * 3 \
+        + [pointer, pointer, ctypes.c_int64, ctypes.c_double, ctypes.c_double, pointer, pointer, pointer]
+    return library
+
+
+class Sampler:
+    """Decisions of kerla.model.Waveform at the samples of whole loads, for a step sampled at a
+    whole fraction of a UI, through kerla/sampler.c."""
+
+    def __init__(self, waveform, threshold):
+        response = waveform.response
+        self.ui = waveform.ui
+        self.dt = response.dt
+        ratio = self.ui / self.dt
+        self.grid = int(round(ratio))
+        if abs(ratio - self.grid) > 1e-12 * ratio:
+            raise ValueError("the step's time step is no whole fraction of a UI")
+        self.t_on = response.t_on
+        self.origin = int(round(response.t_on / self.dt))
+        falling = waveform.change < 0
+        delays = np.unique(waveform.delay[falling])
+        if delays.size > 1 or np.any(waveform.delay[~falling] != 0.0):
+            raise ValueError("falling edges carry more than one delay")
+        self.shift = float(delays[0]) / self.dt if delays.size else 0.0
+        self.threshold = float(threshold)
+        self.span = waveform.span
+        self.size = waveform.change.size
+        self.last = response.last
+        self.edge_bit = np.flatnonzero(waveform.change).astype(np.int64)
+        self.change = np.ascontiguousarray(waveform.change[self.edge_bit], dtype=float)
+        self.edges_before = np.searchsorted(self.edge_bit, np.arange(self.size + 1)).astype(np.int64)
+        self.base = np.ascontiguousarray((waveform.bits.astype(float) - 0.5) * response.final - waveform.mean_v)
+        self.step = np.ascontiguousarray(response.v, dtype=float)
+        self.slope = np.ascontiguousarray(response.slope, dtype=float)
+        self.order = np.ascontiguousarray(TEXT_MAP, dtype=np.int64)
+        self.library = sampler_library()
+        self.fixed = [self.edges_before.ctypes.data, self.edge_bit.ctypes.data, self.change.ctypes.data,
+                      self.base.ctypes.data, self.size, self.span, self.grid, self.origin, self.step.ctypes.data,
+                      self.slope.ctypes.data, self.last, self.shift]
+        self._buffers(2)
+
+    def _buffers(self, count):
+        self.capacity = count
+        self.starts = np.zeros(count)
+        self.phases = np.zeros(4 * count)
+        self.decisions = np.zeros((count, 2 * LOAD_BITS), dtype=np.uint8)
+        self.text = ctypes.create_string_buffer(count * 2 * LOAD_BITS)
+        self.addresses = [self.starts.ctypes.data, self.phases.ctypes.data, self.decisions.ctypes.data]
+
+    def decide(self, starts, rows, phases):
+        """Decisions in time order and as deser8 loads them, top bit first, of each load; starts
+        and rows (an array, or the address of one) in steps of the time grid after t_on, phases
+        as (previous data, data, previous edge, edge) of each load in the same steps."""
+        count = len(starts)
+        if count > self.capacity:
+            self._buffers(count)
+        if isinstance(rows, np.ndarray):
+            rows = np.ascontiguousarray(rows, dtype=float)
+            kept, rows = rows, rows.ctypes.data
+        self.starts[:count] = starts
+        self.phases[:4 * count] = phases
+        start_address, phase_address, decision_address = self.addresses
+        failed = self.library.decide(count, start_address, rows, phase_address, *self.fixed, self.threshold,
+                                     self.order.ctypes.data, decision_address, self.text)
+        if failed:
+            raise ValueError("samples reach outside the bit sequence")
+        raw = self.text.raw.decode("ascii")
+        size = 2 * LOAD_BITS
+        return self.decisions[:count].copy(), [raw[size * index:size * (index + 1)] for index in range(count)]
+
+
 class Source:
     """The model lane's source, samplers and clocks seen from the logic, one load at a time.
 
@@ -177,10 +290,10 @@ class Source:
         self.loads = loads
         self.positions = np.arange(LOAD_BITS)
         self.early = self.positions < LAG_BITS
-        self.runs = [LAG_BITS, LOAD_BITS - LAG_BITS] * 2
         period = self.ui * self.scale
         self.offsets = np.concatenate([(self.positions + 1) * period, self.positions * period])
         self.jitter = np.empty((0, 2 * LOAD_BITS))
+        self.row = 0
         self.rng = np.random.default_rng(seed + 101)
 
         # identical digits and a stopped source are written into the bit stream itself
@@ -194,6 +307,7 @@ class Source:
         if runs or stop_load is not None:
             self.lane.waveform = model.Waveform(blocks.sampled(), bits, self.lane.asym_ui, self.lane.waveform.mean_v)
         self.bits = bits
+        self.sampler = Sampler(self.lane.waveform, self.lane.threshold)
 
     def phase(self, code):
         return self.lane.phase(code)
@@ -201,26 +315,44 @@ class Source:
     def sample(self, load, data_codes, edge_codes):
         """Data and edge decisions of one load, data first; each pair of codes is (previous cycle,
         this cycle)."""
-        if not 0 <= load < self.loads:
-            raise ValueError(f"load {load} is outside the source's {self.loads} loads")
-        if not len(self.jitter):
-            self.jitter = self.rng.normal(0.0, RJ_RMS_UI * self.ui, size=(1024, 2 * LOAD_BITS))
-        jitter, self.jitter = self.jitter[0], self.jitter[1:]
+        return self.samples(load, data_codes, edge_codes)[0]
+
+    def samples(self, load, data_codes, edge_codes):
+        """Decisions of loads load, load + 1, .., one row a load; the codes are those of the cycle
+        before the first load and then of each load's own cycle."""
+        return self._decide(load, data_codes, edge_codes)[0]
+
+    def _decide(self, load, data_codes, edge_codes):
+        count = len(data_codes) - 1
+        if not (0 <= load and load + count <= self.loads):
+            raise ValueError(f"loads {load} to {load + count - 1} are outside the source's {self.loads} loads")
         lane = self.lane
-        period = self.ui * self.scale
-        start = (LOAD_BITS * load + lane.history) * period
-        phases = np.repeat([lane.phase(data_codes[0]), lane.phase(data_codes[1]), lane.phase(edge_codes[0]),
-                            lane.phase(edge_codes[1])], self.runs)
+        sampler = self.sampler
+        if self.row + count > len(self.jitter):
+            jitter = self.rng.normal(0.0, RJ_RMS_UI * self.ui, size=(1024, 2 * LOAD_BITS))
+            self.jitter = np.concatenate([self.jitter[self.row:], (self.offsets + jitter) / sampler.dt])
+            self.row = 0
+        rows = self.jitter.ctypes.data + self.row * self.jitter.strides[0]
+        self.row += count
 
         # the data sample of bit n + 1 and the edge between bits n and n + 1 share a clock period
-        times = start + self.offsets + phases + jitter
-        return (lane.waveform(times) > lane.threshold).astype(np.uint8)
+        starts = [((LOAD_BITS * (load + index) + lane.history) * self.ui * self.scale - sampler.t_on) / sampler.dt
+                  for index in range(count)]
+        data = [lane.phase(code) / sampler.dt for code in data_codes]
+        edge = [lane.phase(code) / sampler.dt for code in edge_codes]
+        phases = [phase for index in range(count) for phase in (data[index], data[index + 1], edge[index],
+                                                                 edge[index + 1])]
+        return sampler.decide(starts, rows, phases)
 
     def word(self, load, data_codes, edge_codes):
         """samples as deser8 loads them, and the decisions in time order."""
         decision = self.sample(load, data_codes, edge_codes)
         packed = np.packbits(decision[LOAD_MAP], bitorder="little")
         return int.from_bytes(packed.tobytes(), "little"), decision
+
+    def texts(self, load, data_codes, edge_codes):
+        """samples of each load as deser8 loads them, as binary strings with the top bit first."""
+        return self._decide(load, data_codes, edge_codes)[1]
 
     def relative_phase(self, loads, codes):
         """Data sampling phase against the data, in UI, of every bit of the given loads; codes
@@ -267,7 +399,12 @@ def blocks_from_json(path):
                            for key, value in fields.items()})
 
 
-# Icarus runs through cocotb
+# Simulator runs through cocotb
+
+SIMULATORS = ("verilator", "icarus")
+SIMULATOR = os.environ.get("KERLA_SIMULATOR", "verilator")
+BUILD_JOBS = 2
+
 
 def sources(rtl_dir=RTL_DIR):
     found = sorted(Path(rtl_dir).glob("*.sv"))
@@ -276,24 +413,39 @@ def sources(rtl_dir=RTL_DIR):
     return found + [TB_DIR / "kerla_logic_bench.sv"]
 
 
-def _runner():
-    from cocotb_tools.runner import get_runner
-    return get_runner("icarus")
+def _runner(simulator):
+    if simulator not in SIMULATORS:
+        raise ValueError(f"simulator must be one of {', '.join(SIMULATORS)}, not {simulator}")
+    from cocotb_tools import runner
+    runner.MAX_PARALLEL_BUILD_JOBS = BUILD_JOBS
+    return runner.get_runner(simulator)
 
 
-def build(folder, rtl_dir=RTL_DIR):
-    """Compile the logic and its bench top with Icarus; returns the build folder."""
+def build(folder, rtl_dir=RTL_DIR, simulator=None):
+    """Compile the logic and its bench top; returns the build folder, which names its simulator."""
+    simulator = simulator or SIMULATOR
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     log = folder / "build.log"
+    options = dict(always=True) if simulator == "icarus" else dict(build_args=["--timing", "--no-sched-zero-delay", "-O3", "--x-assign", "0",
+                                                                               "--x-initial", "0"])
     try:
-        _runner().build(sources=sources(rtl_dir), hdl_toplevel=TOPLEVEL, build_dir=folder, timescale=("1ps", "1fs"),
-                        always=True, log_file=log)
+        _runner(simulator).build(sources=sources(rtl_dir), hdl_toplevel=TOPLEVEL, build_dir=folder,
+                                 timescale=("1ps", "1fs"), log_file=log, **options)
     except (subprocess.CalledProcessError, SystemExit) as error:
-        raise RuntimeError(f"Icarus could not compile the logic (see {log})") from error
-    if not (folder / "sim.vvp").is_file():
-        raise RuntimeError(f"Icarus left no sim.vvp in {folder}")
+        raise RuntimeError(f"{simulator} could not compile the logic (see {log})") from error
+    image = folder / ("sim.vvp" if simulator == "icarus" else TOPLEVEL)
+    if not image.is_file():
+        raise RuntimeError(f"{simulator} left no {image.name} in {folder}")
+    (folder / "simulator").write_text(simulator + "\n")
     return folder
+
+
+def simulator_of(build_dir):
+    try:
+        return (Path(build_dir) / "simulator").read_text().strip()
+    except FileNotFoundError:
+        raise RuntimeError(f"{build_dir} holds no build of the logic") from None
 
 
 def refclk_plusargs(seed):
@@ -309,23 +461,27 @@ def _case_child(folder):
     for path in (str(TB_DIR), str(ROOT)):
         if path not in sys.path:
             sys.path.insert(0, path)
-    _runner().test(test_module="cases", hdl_toplevel=TOPLEVEL, hdl_toplevel_lang="verilog", build_dir=case["build"],
-                   test_dir=folder,
-                   plusargs=refclk_plusargs(case["seed"]), extra_env={"KERLA_CASE": str(folder / "case.json")},
-                   log_file=folder / "sim.log")
+    # pytest's assertion rewriting of every imported module would triple the start-up
+    environment = {"KERLA_CASE": str(folder / "case.json"), "COCOTB_REWRITE_ASSERTION_FILES": "cases.py"}
+    _runner(simulator_of(case["build"])).test(test_module="cases", hdl_toplevel=TOPLEVEL, hdl_toplevel_lang="verilog",
+                                              build_dir=case["build"], test_dir=folder,
+                                              plusargs=refclk_plusargs(case["seed"]), extra_env=environment,
+                                              log_file=folder / "sim.log")
     if not (folder / "result.json").is_file():
         raise RuntimeError(f"case {case['name']} left no result (see {folder / 'sim.log'})")
 
 
 def simulate(cases, folder, build_dir, jobs=2, say=print):
-    """Run each case (a dict with name, kind and its settings) in its own Icarus run, jobs at a time.
+    """Run each case (a dict with name, kind and its settings) in its own simulator run, jobs at a
+    time.
 
     Returns one result a case, in order: the case's own figures, with 'error' set where the run
-    failed and 'cpu_s' the CPU time of its Python and Icarus.
+    failed and 'cpu_s' the CPU time of its Python and simulator.
     """
     folder = Path(folder).resolve()
     environment = {key: value for key, value in os.environ.items() if key != "PYTEST_CURRENT_TEST"}
     environment["PYTHONPATH"] = os.pathsep.join([str(ROOT), environment.get("PYTHONPATH", "")]).rstrip(os.pathsep)
+    environment.update(OPENBLAS_NUM_THREADS="1", OMP_NUM_THREADS="1")
     pending = list(enumerate(cases))
     running = {}
     results = [None] * len(cases)
@@ -396,24 +552,25 @@ def figures_of(result):
 
 
 def loop_runs(blocks, runs, folder, bits=1_000_000, seed=LOOP_SEED, start_codes=tuple(range(64)), jobs=2,
-              say=print):
+              say=print, build_dir=None):
     """The RTL loop for each (ppm, asym_ui, detector) in runs: one frequency check with the default
     window, lock from every forced start code, then bits of tracking. Returns the raw results and
-    the CPU seconds of all runs."""
+    the CPU seconds of all runs. A build folder from build() saves compiling the logic again."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     blocks_file = folder / "blocks.json"
     blocks_to_json(blocks, blocks_file, f"model blocks at {blocks.corner}, written by kerla.rtlloop for its runs")
-    build_dir = build(folder / "build")
+    build_dir = build_dir or build(folder / "build")
     cases = [loop_case(f"{detector}_{ppm:+.0f}ppm_{asym_ui:+.2f}ui", blocks_file, ppm, asym_ui, detector, bits, seed,
                        start_codes=start_codes) for ppm, asym_ui, detector in runs]
     results = simulate(cases, folder, build_dir, jobs, say)
     return results, float(sum(result["cpu_s"] for result in results))
 
 
-def lock_lines(blocks, folder, seed=LOOP_SEED, say=print):
+def lock_lines(blocks, folder, seed=LOOP_SEED, say=print, build_dir=None):
     """Interpolator lines that the RTL holds when it first locks at 0 ppm, with the training trace."""
-    results, cpu = loop_runs(blocks, [(0.0, 0.0, "post")], folder, bits=0, seed=seed, start_codes=(), jobs=1, say=say)
+    results, cpu = loop_runs(blocks, [(0.0, 0.0, "post")], folder, bits=0, seed=seed, start_codes=(), jobs=1, say=say,
+                             build_dir=build_dir)
     figures = figures_of(results[0])
     lines = figures["lock_lines"]
     figures["data_code"] = code_of(lines[:3])

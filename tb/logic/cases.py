@@ -58,7 +58,7 @@ class Case:
         runs = [tuple(run) for run in config.get("runs", [])]
         self.source = rtlloop.Source(self.blocks, config.get("ppm", 0.0), config.get("asym_ui", 0.0), self.cycles + 8,
                                      int(config["seed"]), self.pattern, config.get("stop_load"), runs)
-        self.bench = Harness(dut, self.source, self.cycles)
+        self.bench = Harness(dut, self.source, self.cycles, pairs=not config.get("single_steps"))
         self.events = []
 
     def note(self, text):
@@ -82,7 +82,7 @@ class Case:
         if window:
             await self.bench.write(FREQUENCY_WINDOW, int(window))
             await self.bench.write(FREQUENCY_TARGET, int(self.config["frequency_tolerance"]) << 24 | int(window * 5 // 4))
-        await self.bench.write(CONTROL, self.control())
+        await self.bench.write(CONTROL, self.control(skip_check=bool(self.config.get("skip_check"))))
 
     async def status(self):
         value = await self.bench.read(STATUS)
@@ -134,13 +134,9 @@ class Case:
 
     async def track(self, cycles):
         first = self.bench.cycle
-        lost = 0
-        was = self.bench.locked
-        for _ in range(int(cycles)):
-            await self.bench.step()
-            lost += was and not self.bench.locked
-            was = self.bench.locked
-        return first, lost
+        await self.bench.run(cycles)
+        trace = self.bench.lock_trace[first - 1:self.bench.cycle]
+        return first, int(np.count_nonzero(trace[:-1] & ~trace[1:]))
 
     def phases(self, first, count):
         codes = self.bench.codes[first - 1:first + count]
@@ -191,11 +187,16 @@ async def track(case, result):
 # case kinds
 
 async def loop_case(case):
-    """Frequency check, lock, a tracking run and lock from forced start codes, in either order."""
+    """Frequency check (unless CONTROL skips it), lock, a tracking run and lock from forced start
+    codes, in either order."""
     config = case.config
     await case.start()
-    result = await case.check_frequency()
-    locked = await case.lock() if result["frequency_passed"] else None
+    if config.get("skip_check"):
+        result = dict(frequency_passed=None, check_skipped=True)
+        locked = await case.lock()
+    else:
+        result = await case.check_frequency()
+        locked = await case.lock() if result["frequency_passed"] else None
     result["lock_cycles_after_check"] = locked
     case.note(f"locked {locked} cycles after the check")
     if locked is None:
