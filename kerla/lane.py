@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from kerla import bitmap, characterise, loop, measure, model, pibench, prbs, streams
+from kerla import bitmap, characterise, measure, model, pibench, prbs, rtlloop, streams
 from kerla.deck import (BIT_RATE, CLOCK_PERIOD, LANE_OPTION_SETS, STEER_DATA, STEER_EDGE, STREAM_PERIOD,
                         SWING_V, UI, Bench, bench_clock_levels, clock_lines, data_source, diff, figure, say,
                         source_points, static_steering)
@@ -33,47 +33,52 @@ BLOCK_NAMES = {"term": "term", "ctle": "ctle", "limamp": "limamp", "pi": "pi", "
 BUDGET_MA = {"term": 0.2, "ctle": 3.5, "limamp": 4.5, "pi": 10.0, "latch": 18.0, "clkdiv": 5.0,
              "demux": 16.0, "c2c": 17 * 0.15, "bias": 0.8, "vdd": 5.0}
 
-# (d) model figures
+# (d) model figures from the RTL loop
 
-def loop_runs(blocks, detector):
-    """The loop at +-200 ppm with 0.1 UI asymmetry of either sign; the worst offset and wander."""
-    runs = []
-    for ppm in (PPM, -PPM):
-        for asym in (ASYM_UI, -ASYM_UI):
-            result = loop.run(blocks, ppm, asym, MODEL_BITS, MODEL_SEED, detector=detector)
-            say(f"{detector} loop {ppm:+d} ppm, asymmetry {asym:+.2f} UI: offset {result['phase_offset_ui']:.4f} UI, "
-                f"wander {result['wander_pp_ui']:.4f} UI, code {result['data_code']}")
-            runs.append(result)
+RUNS = [(ppm, asym, detector) for detector in ("post", "plain") for ppm in (PPM, -PPM) for asym in (ASYM_UI, -ASYM_UI)]
+
+
+def rtl_loop_figures(bench, blocks):
+    """kerla_logic closed through this corner's model: Kerla's detector and the plain one, each at
+    +-200 ppm with 0.1 UI asymmetry of either sign, with a frequency check, lock from every
+    forced start code and 10^6 bits of tracking a run."""
+    say(f"model: RTL loop on {rtlloop.SIMULATOR}, {len(RUNS)} runs of a frequency check, 64 forced starts "
+        f"and {MODEL_BITS:.0e} bits")
+    build_dir = rtlloop.build(bench.dir / "rtl" / "build")
+    results, cpu = rtlloop.loop_runs(blocks, RUNS, bench.dir / "rtl", bits=MODEL_BITS, seed=MODEL_SEED, jobs=1,
+                                     say=say, build_dir=build_dir)
+    say(f"model: RTL loop runs took {cpu:.0f} CPU s")
+    found = {"post": [], "plain": []}
+    for (ppm, asym, detector), result in zip(RUNS, results):
+        figures = rtlloop.figures_of(result)
+        say(f"{detector} loop {ppm:+d} ppm, asymmetry {asym:+.2f} UI: offset {figures['phase_offset_ui']:.4f} UI, "
+            f"wander {figures['wander_pp_ui']:.4f} UI, lock {figures['lock_time_us']:.3f} us")
+        found[detector].append(figures)
 
     # a closed statistical eye leaves no centre to measure the offset from; max() would skip it
-    values = np.array([[run["phase_offset_ui"], run["wander_pp_ui"]] for run in runs])
-    if not np.isfinite(values).all():
-        raise RuntimeError("a loop run has no finite phase offset or wander (statistical eye closed at 1e-12)")
-    return runs, float(np.max(np.abs(values[:, 0]))), float(np.max(values[:, 1]))
+    worst = {}
+    for detector, runs in found.items():
+        values = np.array([[run["phase_offset_ui"], run["wander_pp_ui"], run["lock_time_us"]] for run in runs])
+        if not np.isfinite(values).all():
+            raise RuntimeError(f"a {detector} loop run has no finite offset, wander or lock time")
+        worst[detector] = dict(offset=float(np.max(np.abs(values[:, 0]))), wander=float(np.max(values[:, 1])),
+                               lock=float(np.max(values[:, 2])), bits=min(run["wander_bits"] for run in runs))
+    return worst
 
 
-def model_figures(blocks):
-    say("model: loop at +-200 ppm with 0.1 UI asymmetry both ways, 1e6 bits each")
-    runs, offset, wander = loop_runs(blocks, "post")
-    figure("phase_offset_ui", offset)
-    figure("wander_pp_ui", wander)
-    figure("wander_bits", min(run["wander_bits"] for run in runs))
-    figure("margin_ui", model.margin(blocks, wander, RJ_RMS_UI))
+def model_figures(bench, blocks):
+    worst = rtl_loop_figures(bench, blocks)
+    post, plain = worst["post"], worst["plain"]
+    figure("phase_offset_ui", post["offset"])
+    figure("wander_pp_ui", post["wander"])
+    figure("wander_bits", post["bits"])
+    figure("margin_ui", model.margin(blocks, post["wander"], RJ_RMS_UI))
+    figure("lock_time_us", post["lock"])
 
     # the plain Alexander loop is printed for the datasheet and judged by no row
-    say("model: plain Alexander loop, every edge voting, same four runs")
-    try:
-        _, plain_offset, plain_wander = loop_runs(blocks, "plain")
-    except RuntimeError as error:
-        say(f"plain loop: {error}, so no plain figures")
-    else:
-        figure("plain_phase_offset_ui", plain_offset)
-        figure("plain_wander_pp_ui", plain_wander)
-        figure("plain_margin_ui", model.margin(blocks, plain_wander, RJ_RMS_UI))
-
-    say("model: lock time from each of 64 forced codes at +-200 ppm")
-    lock = max(loop.lock_time_us(blocks, ppm, ASYM_UI, MODEL_SEED) for ppm in (PPM, -PPM))
-    figure("lock_time_us", lock)
+    figure("plain_phase_offset_ui", plain["offset"])
+    figure("plain_wander_pp_ui", plain["wander"])
+    figure("plain_margin_ui", model.margin(blocks, plain["wander"], RJ_RMS_UI))
 
     eye = model.eye(blocks, 0.0)
     figure("model_eye_width_ui", eye["width_ui"])
@@ -81,11 +86,10 @@ def model_figures(blocks):
     return eye
 
 
-
 def run_blocks(bench):
     blocks, delays = characterise.characterise(bench)
     characterise.write(bench, blocks, delays)
-    eye = model_figures(blocks)
+    eye = model_figures(bench, blocks)
     return blocks, eye, delays
 
 
@@ -145,10 +149,10 @@ def compare_bits(sent, data, edge, data_times, settled):
 
 
 def run_lane(bench, blocks, model_eye, delays):
-    result = loop.run(blocks, 0, 0.0, 200_000, MODEL_SEED)
-    data_code = result["data_code"]
-    edge_code = (data_code + 16) % 64
-    say(f"lane: data code {data_code}, edge code {edge_code} from the loop at 0 ppm")
+    result, cpu = rtlloop.lock_lines(blocks, bench.dir / "rtl", seed=MODEL_SEED, say=say)
+    data_code, edge_code = result["data_code"], result["edge_code"]
+    say(f"lane: data code {data_code}, edge code {edge_code}, the lines that the RTL held at lock on the model "
+        f"at 0 ppm ({cpu:.0f} CPU s)")
 
     sent = prbs.prbs7(SENT_BITS)
     stop = LEAD_IN_UI * UI + SENT_BITS * UI + delays["front"] + PIPELINE_MARGIN
@@ -267,12 +271,11 @@ def plot_training(bench, training):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     codes = np.asarray(training["codes"])
-    words = np.arange(codes.size)
     figure_, axes = plt.subplots(figsize=(5, 3.4), dpi=110)
-    axes.plot(words * loop.WORD_US, codes, lw=0.6)
+    axes.plot(np.asarray(training["time_us"]), codes, lw=0.6)
     axes.set_xlabel("time (us)")
     axes.set_ylabel("data code")
-    axes.set_title(f"Loop training on the model, lane bench, {bench.corner}, 0 ppm", fontsize=9)
+    axes.set_title(f"Training of kerla_logic on the model, lane bench, {bench.corner}, 0 ppm", fontsize=9)
     figure_.tight_layout()
     path = bench.dir / f"training_{bench.corner}.png"
     figure_.savefig(path)

@@ -12,7 +12,7 @@ import numpy as np
 
 from kerla import rtlloop
 
-BLOCKS = rtlloop.ROOT / "tests" / "cases" / "logic" / "blocks_tt.json"
+BLOCKS = rtlloop.ROOT / "characterisation" / "tt.json"
 RESET_TB = rtlloop.ROOT / "tb" / "reset_tb.sv"
 
 NOMINAL_COUNT = 81920
@@ -252,6 +252,7 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--only", help="run only the cases whose name contains this")
     parser.add_argument("--skip", help="leave out the cases whose name contains this")
+    parser.add_argument("--strict", action="store_true", help="exit with 1 when any case fails")
     args = parser.parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR") or "build/logic").resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -306,6 +307,9 @@ def main(argv=None):
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     figure("cpu_s", own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime)
+    if args.strict and failures:
+        print(f"logic: {failures} of {count} cases failed", file=sys.stderr, flush=True)
+        return 1
     return 0 if unknown is not None else 1
 
 

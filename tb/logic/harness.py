@@ -185,8 +185,13 @@ class Harness:
         await self.wait(rise - self.rise)
         begun = time.process_time()
         before = read_bits(self.before_handle)
+
+        # count a line move that the decode does not make as a line fault, and watch every cycle from then on
         if before is None or before & LINE_BITS != predicted:
-            raise RuntimeError(f"cycle {k + 1}: the lines were {before}, not the predicted {predicted}")
+            self.monitor.faults += 1
+            if len(self.monitor.messages) < self.monitor.keep:
+                self.monitor.messages.append(f"cycle {k + 1}: the lines were {before}, not the predicted {predicted}")
+            self.pairs = False
         self.take(k + 1, before)
         self.rise = rise
         self.cycle += 2
