@@ -23,12 +23,13 @@ quadrature 8 GHz clocks. Sampling is half rate.
 The whole data path from the pads to the sixteen CMOS streams is transistors from the kit,
 one hand-written SPICE subcircuit a block in `circuits/`, instantiated with estimated wire
 loads by `circuits/lane.spice`. deser8 is a netlist of kit standard cells (`circuits/deser8.v`,
-with its SPICE view generated from it), and the logic is SystemVerilog in `rtl/`. The lane and
-blocks benches still set the lane's codes with `kerla/loop.py`, the Python reference that follows
-the RTL's loop update for update, because the RTL loop through the model under cocotb
-(`kerla/rtlloop.py`) is still too slow for the sign-off run. The design of each block and the
-failures met on the way are in `doc/design_notes/`, the review of the plan in
-`doc/design_review.rst`, and the figures in `doc/datasheet.rst`.
+with its SPICE view generated from it), and the logic is SystemVerilog in `rtl/`. The blocks
+bench closes the logic's loop through the model of its own corner on Verilator under cocotb
+(`kerla/rtlloop.py`), and the lane bench drives the transistor lane with the steering lines that
+the logic held at lock on its corner's model. `kerla/loop.py` is the Python reference of that
+loop, used by the tests. The design of each block and the failures met on the way are in
+`doc/design_notes/`, the review of the plan in `doc/design_review.rst`, and the figures in
+`doc/datasheet.rst`.
 
 ## Results
 
@@ -97,9 +98,13 @@ rtl-check` (Yosys and Icarus checks of the logic and its reset testbench), `make
 Verilog), `make deser-sweep` (the deser bench at ss_hot up to 2.2 Gb/s) and `make replay`
 (the lane's recorded streams through deser8 and word_1to2 in Icarus).
 
-The logic bench, `python3 -m kerla.logicbench`, runs its cocotb cases on Icarus through the
-typical corner's model. It is not yet part of the sign-off run because it takes hours on the
-present RTL (see `signoff/pending`).
+The logic bench, `python3 -m kerla.logicbench`, runs its cocotb cases on Verilator through the
+typical corner's model (`KERLA_SIMULATOR=icarus` selects Icarus), and its reset test in Icarus.
+
+The lane bench does not characterise the blocks again. It reads `characterisation/CORNER.json`,
+which `make characterisation` writes from blocks runs at the four corners, and it fails when the
+stamp in that file differs from its own cells and scripts. After any change to a cell of the
+lane, run `make characterisation` and commit the four files.
 
 ## Tools
 
@@ -108,7 +113,8 @@ present RTL (see `signoff/pending`).
 | ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` | every simulation |
 | `signoff` | the project's sign-off (`signoff help`) |
 | Python 3 with numpy, scipy, matplotlib, pytest, cocotb | model, loop, measurements, tests, RTL benches |
-| Icarus Verilog 13, Yosys with read_slang | RTL simulation and checks (`make rtl-check`) |
+| Verilator 5.046 and a C compiler (`cc`) | the logic bench and the RTL loop of the blocks and lane benches |
+| Icarus Verilog 13, Yosys with read_slang | the reset test, RTL checks (`make rtl-check`) |
 
 `signoff` is the sign-off command that this project needs. `signoff run signoff/kerla.toml`
 runs every bench at every corner of the specification and judges each figure against its row.
