@@ -139,22 +139,26 @@ def interpolator_phase(bench):
 
 
 def code_phases(rising, starts, ends, periods, period=CLOCK_PERIOD):
-    """Mean phase, modulo period, of the CKD rising crossings in periods [first, last) of each code.
+    """Mean phase, modulo period, of the CKD rising crossings of periods [first, last) of each code.
 
-    A code whose phase sits on the period boundary puts its last crossing a few ps past the end of
-    its window, so every window is moved an eighth of a period late. Each window then holds one
-    crossing a period, and a crossing before the code's own lines have moved is never read.
+    The code's last crossing, up to an eighth of a period after its segment ends, fixes where its
+    periods fall, and each wanted period's crossing is the one nearest its place counted back
+    from there. A window of fixed times would catch two crossings, or none, for a code whose
+    phase sits on the window's edge.
     """
     rising = np.asarray(rising, dtype=float)
     guard = period / 8
     first, last = periods
     phase = np.empty(len(starts))
     for code, (start, end) in enumerate(zip(starts, ends)):
-        begin = end - (PI_HOLD_PERIODS - first) * period + guard
-        own = rising[(rising >= begin) & (rising < begin + (last - first) * period)]
-        if own.size != last - first or begin < start:
-            raise RuntimeError(f"code {code}: {own.size} CKD rising crossings in its window, not {last - first}")
-        folded = own % period
+        own = rising[(rising >= start) & (rising <= end + guard)]
+        if own.size == 0 or own[-1] <= end + guard - period:
+            raise RuntimeError(f"code {code}: no CKD rising crossing in its last period")
+        targets = own[-1] - (PI_HOLD_PERIODS - 1 - np.arange(first, last)) * period
+        nearest = own[np.argmin(np.abs(own[None, :] - targets[:, None]), axis=1)]
+        if np.any(np.abs(nearest - targets) > period / 4) or targets[0] < start:
+            raise RuntimeError(f"code {code}: no CKD rising crossing in each of periods {first} to {last - 1}")
+        folded = nearest % period
         phase[code] = (folded[0] + np.mean(wrap_ps(folded - folded[0], period))) % period
     return phase
 
