@@ -207,6 +207,22 @@ def judge(case, result):
     return reasons
 
 
+# replay of the lane's streams
+
+def replay_test(folder):
+    """Failed tests of tb/logic/replay.py on the lane's recorded streams at tt, or None."""
+    folder.mkdir(parents=True, exist_ok=True)
+    script = (f"import sys; sys.path.insert(0, {str(rtlloop.TB_DIR)!r}); import replay; "
+              f"print('failed', replay.run(build_dir={str(folder / 'build')!r}))")
+    with open(folder / "replay.log", "w") as log:
+        ran = subprocess.run([sys.executable, "-c", script], stdout=log, stderr=subprocess.STDOUT, cwd=rtlloop.ROOT)
+    found = re.findall(r"^failed (\d+)$", (folder / "replay.log").read_text(errors="replace"), re.MULTILINE)
+    if ran.returncode != 0 or len(found) != 1:
+        say(f"replay: no result (see {folder / 'replay.log'})")
+        return None
+    return int(found[0])
+
+
 # reset test
 
 def reset_test(folder):
@@ -285,6 +301,13 @@ def main(argv=None):
     if unknown is None or unknown != 0:
         failures += 1
     say(f"case reset: {'no figure' if unknown is None else f'{unknown} unknown output bits after reset'}")
+
+    # the lane's recorded streams through deser8's Verilog view and word_1to2 (R1)
+    if not args.only:
+        count += 1
+        failed = replay_test(folder / "replay")
+        failures += failed != 0
+        say(f"case r1_replay_lane_tt: {'passed' if failed == 0 else 'no result' if failed is None else 'failed'}")
 
     # the flags of the three special cases, 0 where the case did not run or did not flag
     cid = by_name.get("cid72_+200ppm", {})
