@@ -19,9 +19,13 @@ xrfollow_n follow_n vss vss rppd w=1u l=12u
 xrload2_p vcc out_p vss rppd w=3u l=1.35u
 xrload2_n vcc out_n vss rppd w=3u l=1.35u
 
-* cascodes with bases on vcc hold the follower-driven pair under 1.6 V Vce at ff_cold
-xqcascode_p out_n vcc cascode_n vss npn13G2 Nx=1
-xqcascode_n out_p vcc cascode_p vss npn13G2 Nx=1
+* cascodes on a shared base just below vcc hold the follower-driven pair under 1.6 V Vce at ff_cold
+* The base resistor bounds the current of a forward-biased base junction, which on a bare rail
+* ran away thermally while the operating point was being found. Differential base currents
+* cancel on the shared node, so it needs no bypass. The drop is a few mV.
+xrcb vcc cascode_base vss rppd w=1u l=3.8u
+xqcascode_p out_n cascode_base cascode_n vss npn13G2 Nx=1
+xqcascode_n out_p cascode_base cascode_p vss npn13G2 Nx=1
 
 * second pair, Nx=2 for gain at 2.1 mA
 xqin2_p cascode_n follow_p tail2 vss npn13G2 Nx=2

@@ -35,8 +35,12 @@ xmtail tail nbias vss vss sg13_lv_nmos w=64u l=1u ng=32
 xre1 e1 tail vss rppd w=1u l=1.65u
 xre2 e2 tail vss rppd w=1u l=1.65u
 * one finger at 0.5 mA each
-xq1 out_n in_p e1 vss npn13G2 Nx=1
-xq2 out_p in_n e2 vss npn13G2 Nx=1
+* 250 ohm in each base bounds the junction current from a stiff clock source, which ran away
+* thermally while the operating point was being found at ss_cold; its pole sits near 30 GHz
+xrb1 in_p b1 vss rppd w=1u l=0.7u
+xrb2 in_n b2 vss rppd w=1u l=0.7u
+xq1 out_n b1 e1 vss npn13G2 Nx=1
+xq2 out_p b2 e2 vss npn13G2 Nx=1
 * 200 ohm loads, 0.1 V each of the 0.6 V drop
 xrl1 top out_p vss rppd w=2u l=1.27u
 xrl2 top out_n vss rppd w=2u l=1.27u
