@@ -36,7 +36,7 @@ xre1 e1 tail vss rppd w=1u l=1.65u
 xre2 e2 tail vss rppd w=1u l=1.65u
 * one finger at 0.5 mA each
 * 250 ohm in each base bounds the junction current from a stiff clock source, which ran away
-* thermally while the operating point was being found at ss_cold; its pole sits near 30 GHz
+* thermally while the operating point was being found at ss_cold
 xrb1 in_p b1 vss rppd w=1u l=0.7u
 xrb2 in_n b2 vss rppd w=1u l=0.7u
 xq1 out_n b1 e1 vss npn13G2 Nx=1

@@ -3,11 +3,11 @@ Bias block
 
 The 100 µA reference sinks into two stacked diode-connected sg13_lv nMOS devices, so the iref
 pin sits at 0.92 to 1.11 V. A cascoded nMOS mirror at half the width draws 50 µA from a pMOS
-reference leg. That leg and each of the twelve outputs are low-voltage cascodes of two
-10 µm by 1 µm pMOS devices. A 14.6 k rppd resistor in the reference leg sets the cascode gate,
-which leaves 0.65 to 0.8 V across each mirror device. Every cascode has its bulk on its own
-source, so no output device sees more than 1.6 V between any two terminals with the output pin
-at 0.6 V and vcc at 2.625 V.
+reference leg. That leg and each of the twelve outputs are low-voltage cascodes of two 10 µm
+by 1 µm pMOS devices over a 4 kohm rppd source resistor. A 14.6 k rppd resistor in the
+reference leg sets the cascode gate, which leaves 0.65 to 0.8 V across each mirror device.
+Every cascode has its bulk on its own source, so no output device sees more than 1.6 V between
+any two terminals with the output pin at 0.6 V and vcc at 2.625 V.
 
 Results
 -------
@@ -18,10 +18,10 @@ includes the 100 µA reference, which the testbench draws from vcc.
 ======= =========== ======== ======== =======
 Corner  Worst error iref pin vcc      MOS max
 ======= =========== ======== ======== =======
-tt      0.97 %      1.01 V   0.756 mA 1.25 V
-ss_hot  0.67 %      1.11 V   0.754 mA 1.11 V
-ss_cold 0.62 %      1.11 V   0.753 mA 1.11 V
-ff_cold 1.27 %      0.92 V   0.758 mA 1.44 V
+tt      0.30 %      1.01 V   0.752 mA 1.07 V
+ss_hot  1.24 %      1.11 V   0.743 mA 1.11 V
+ss_cold 0.55 %      1.11 V   0.747 mA 1.11 V
+ff_cold 0.64 %      0.92 V   0.754 mA 1.28 V
 ======= =========== ======== ======== =======
 
 These figures carry no mismatch.
@@ -40,3 +40,17 @@ nMOS cascode drain with a low reference
    1.54 V at tt, and during a step of the reference from zero 2.3 V. Note that the reference must
    therefore come up with vcc. The testbench steps the reference from 90 µA to 100 µA, where
    no device sees more than 1.44 V at any corner.
+
+Output mirrors without degeneration
+   The whole lane's operating point at ss_hot failed under both option sets (lane bench,
+   ss_hot, last sign-off run). In a hand-run deck of the front end alone at ss_hot (this
+   block, the termination, the CTLE and the limiter behind the channel), gmin stepping failed
+   even with the limiter's cascode bases mended, and it converged once the mirrors here were
+   degenerated. Without degeneration only the mirror gate limits an output's current, and in
+   the first gmin steps, before the reference is up, that gate can sit far below its working
+   level, so an output can pass many times its 50 µA into a block's reference and that block's
+   tails follow. A 4 kohm rppd resistor now sits in the source of the reference leg's mirror
+   device and of every output's, about 0.2 V at 50 µA. The front-end deck then converged in
+   its first Newton iterations, and the whole lane's operating point at ss_hot converged by
+   dynamic gmin stepping. The worst output error over the pin range fell from 1.27 to 1.24 %
+   and the highest device voltage from 1.44 to 1.28 V.

@@ -213,13 +213,27 @@ Eye read ahead of the latch bank's data buffer
    therefore still read at the pins; a step at the samplers needs the buffer's own small-
    signal response applied to the pin step, which is not built yet.
 
+Operating points at the slow corners
+   The whole lane's operating point failed under both option sets at ss_hot, and at ss_cold it
+   converged only in ngspice's transient start (lane bench, ss_hot and ss_cold, last sign-off
+   run). That start holds the sources at their first values for 10 µs, which leaves the
+   bench's 100 nF coupling capacitors far from charged, so the ss_cold transient began with
+   the pads at 0.04 V and the CTLE drawing 1.4 µA. The transient that stopped at 5.89 ns in
+   ``xlane.xfront.xctle.xqtail_p`` therefore started far from the operating point. Hand-run
+   decks of parts of the lane found three circuits whose junction or output currents nothing
+   bounded while the gmin steps pulled their nodes low: the limiter's cascode bases on vcc,
+   the interpolator's clock receiver bases on the 50 ohm clock pins, and the bias block's
+   undegenerated output mirrors. Each is mended in its block (see the limiter, interpolator
+   and bias notes). The lane's operating point at ss_hot then converged by dynamic gmin
+   stepping with the first option set.
+
 Open items
 ----------
 
-At ss_cold the whole lane's operating point converged only in ngspice's transient start,
-after direct Newton, gmin stepping and source stepping had failed, and the lane transient
-then stopped at 5.89 ns with a time step too small in ``xlane.xfront.xctle.xqtail_p``
-(lane bench, ss_cold, commit e36cf4a). Its cause is not known yet.
+At ss_cold the whole lane's operating point still fails dynamic gmin stepping after the three
+mends above (hand-run lane deck, ss_cold, first option set). A deck of the front end and the
+interpolator alone converges there by dynamic gmin stepping. The latch bank, divider,
+demultiplexers and converters have not yet been searched with the three mends in place.
 
 The model's wander at tt is 0.155 UI against the 0.125 UI row (blocks bench, tt, schematic).
 The loop crosses the step from code 63 back to code 0 every 78 words at 200 ppm, and the

@@ -5,15 +5,16 @@ Limiting amplifier
 stage is an Nx=2 pair on a 1.0 mA tail with 250 ohm rppd loads, driven at collector level by
 the CTLE. Its outputs sit only 0.13 V below vcc, because the followers and the second pair
 stack two Vbe under them. The followers (Nx=1, 0.48 mA from 3.2 kohm pull-downs) drive an
-Nx=2 pair on a 2.1 mA tail. That pair works through two Nx=1 cascodes with their bases on
-vcc into 140 ohm loads, and the outputs swing 0.58 Vppd at tt around a common mode 0.14 V
+Nx=2 pair on a 2.1 mA tail. That pair works through two Nx=1 cascodes, whose bases share one
+node fed from vcc through 1 kohm, into 140 ohm loads, and the outputs swing 0.58 Vppd at tt around a common mode 0.14 V
 below vcc. The outputs drive the latch bank at collector level.
 
 The cascodes are there for the device limits. A pair fed by a follower has its emitters two
 Vbe below vcc, so a switched-off device would see about 1.8 V from collector to emitter at
 ff_cold. The cascode holds the pair's collectors one Vbe below vcc, which leaves the pair
-near 1.0 V. Note that the bases on vcc put the conducting cascode's collector up to 0.29 V
-below its base. This saves a bias leg; a cascode bias below vcc has not been tried.
+near 1.0 V. Note that a base this close to vcc puts the conducting cascode's collector up to
+0.29 V below its base. This saves a bias leg; a cascode bias further below vcc has not been
+tried.
 
 Both tails mirror the 50 µA on ``ibias`` from a diode-connected Nx=1 device over 0.2 V of
 emitter degeneration. As in the CTLE, the tail base current comes out of the reference, so
@@ -52,10 +53,10 @@ From ``signoff sim signoff/kerla.toml limamp --corner CORNER``, schematic:
 =========  =======  ======  ======  ========  ======  =======  ======  ======
 Corner     gain_dB  bw_GHz  cin_fF  swing_mV  eye_mV  vcc_mA   vce_V   tail_V
 =========  =======  ======  ======  ========  ======  =======  ======  ======
-tt         20.5     16.8    25.4    585       574     4.07     1.341   0.680
-ss_hot     16.5     13.7    24.6    519       502     3.42     1.279   0.658
+tt         20.5     16.8    25.4    585       573     4.07     1.343   0.678
+ss_hot     16.5     13.7    24.6    519       502     3.42     1.280   0.655
 ss_cold    23.8     14.1    30.9    697       675     4.16     1.240   0.410
-ff_cold    24.6     20.9    26.2    609       595     4.61     1.410   0.706
+ff_cold    24.6     20.9    26.2    608       595     4.61     1.411   0.706
 =========  =======  ======  ======  ========  ======  =======  ======  ======
 
 The eye width reads 1.0 UI at every corner, which means that no crossing spreads over
@@ -74,3 +75,17 @@ Output common mode at the edge of collector level
    With a 2.0 mA second tail and 136 ohm loads, the output common mode sat 0.113 V below
    vcc at ss_hot, close to the 0.1 V limit of collector level, and the swing was 453 mVppd.
    The tail was raised to 2.1 mA and the loads to 140 ohm, which gives 0.13 V and 519 mVppd.
+
+Cascode bases on the supply rail
+   The whole lane's operating point at ss_cold failed in dynamic and true gmin stepping and in
+   source stepping, and converged only in ngspice's transient start (lane bench, ss_cold, last
+   sign-off run). A deck of the front end alone (bias, termination, CTLE and this block behind
+   the channel, as in the lane) failed gmin stepping at ss_cold too, and converged when self-
+   heating was turned off in the two cascodes alone, but not when it was turned off in any
+   other single device of this block. A base tied straight to vcc has nothing to limit its
+   junction current while the gmin steps pull the collector or emitter low, and the current
+   and the device temperature then run away together. The bases now share one node fed from
+   vcc through 1 kohm of rppd. The two base currents drop it by a few mV, and the differential
+   base currents cancel on the shared node, so it needs no bypass. The front-end deck then
+   converged by dynamic gmin stepping at ss_cold, and this block's testbench figures changed
+   by at most 3 mV.

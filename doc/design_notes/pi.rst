@@ -208,6 +208,21 @@ Operating point fails in some steering states
    that includes this block needs the same starting guess. The NaN notice
    still appears and does no harm once the run converges.
 
+Clock receiver bases on a stiff source
+   The whole lane's operating point at ss_cold failed in every ngspice
+   method but the transient start (lane bench, ss_cold, last sign-off
+   run). In hand-run decks of the lane's front end and this block at
+   ss_cold, with the limiter and bias block mended, dynamic gmin stepping
+   still failed, and it converged when self-heating was turned off in the
+   two receiver transistors alone, but not in the pairs or the output
+   buffer. The receiver bases sat straight on the clock pins, which the
+   lane drives from 50 ohm, so nothing but that limited a base junction's
+   current while the gmin steps pulled the emitter or collector low, and
+   the current and device temperature ran away together. Each base now
+   takes its clock through 250 ohm of rppd, a pole with the base
+   capacitance far above the 8 GHz clock, and the same deck then converged
+   by dynamic gmin stepping.
+
 Testbench
 ---------
 
