@@ -225,7 +225,11 @@ Operating points at the slow corners
    the interpolator's clock receiver bases on the 50 ohm clock pins, and the bias block's
    undegenerated output mirrors. Each is mended in its block (see the limiter, interpolator
    and bias notes). The lane's operating point at ss_hot then converged by dynamic gmin
-   stepping with the first option set.
+   stepping with the first option set, and its transient ran to its end at 23.18 ns in 2269 s
+   of CPU. The lane bench's own comparison, applied to those waves with the front-end delay of
+   the last sign-off run, found no error in 266 bits and 136 steady edges, and an eye of 0.93
+   UI and 417 mV at the samplers (hand-run lane deck, ss_hot). At tt the operating point still
+   converges by dynamic gmin stepping (hand-run, operating point only).
 
 Open items
 ----------
