@@ -26,7 +26,9 @@ Results
 
 Figures from the pi testbench on the schematic (circuits/pi.spice), with
 the limits of the specification. The tt row is the nominal run, and the
-mismatch columns give the worst of the five fixed-seed samples at tt.
+mismatch columns give the worst of the five fixed-seed samples at tt. The
+four corner columns come from runs with the clock receivers' base
+resistors in place. The mismatch column was not rerun with them.
 
 .. list-table::
    :header-rows: 1
@@ -39,10 +41,10 @@ mismatch columns give the worst of the five fixed-seed samples at tt.
      - ff_cold
      - Limit
    * - max_step_ps
-     - 3.88
+     - 3.89
      - 4.95
-     - 4.09
-     - 4.87
+     - 4.10
+     - 4.88
      - 3.07
      - at most 5
    * - reversals
@@ -60,11 +62,11 @@ mismatch columns give the worst of the five fixed-seed samples at tt.
      - 64
      - 64
    * - boundary_step_ps
-     - 2.30
+     - 2.33
      - 3.43
      - 1.99
-     - 3.04
-     - 2.08
+     - 3.05
+     - 2.05
      - at most 3.95
    * - vce_max_v
      - 1.22
@@ -89,12 +91,10 @@ mismatch columns give the worst of the five fixed-seed samples at tt.
      - at least 0.3
 
 The largest step at every corner is a step onto a quadrant boundary (code
-15 to 16 or one of its three copies). At ss_cold it is 4.87 ps, within
-0.13 ps of the limit, and the worst tt sample (seed 5) reaches 4.95 ps. A
+15 to 16 or one of its three copies). At ss_cold it is 4.88 ps, within
+0.12 ps of the limit, and the worst tt sample (seed 5) reaches 4.95 ps. A
 further cut of cell 15 is the first thing to try if a later change adds to
-either. The ss_hot, ss_cold and ff_cold runs were made before the cell
-gates' nodesets (node sd) were added to the deck, which changes only the
-starting guess.
+either.
 
 Design failures met
 -------------------
@@ -221,7 +221,9 @@ Clock receiver bases on a stiff source
    the current and device temperature ran away together. Each base now
    takes its clock through 250 ohm of rppd, a pole with the base
    capacitance far above the 8 GHz clock, and the same deck then converged
-   by dynamic gmin stepping.
+   by dynamic gmin stepping. CKD at code 0 now comes 0.8 ps later at tt
+   (ckd_phase0_ps 34.66 against 33.84, pi testbench), and the largest step
+   grew by at most 0.01 ps at any corner.
 
 Testbench
 ---------
