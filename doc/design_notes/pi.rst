@@ -223,7 +223,7 @@ Clock receiver bases on a stiff source
    capacitance far above the 8 GHz clock, and the same deck then converged
    by dynamic gmin stepping. CKD at code 0 now comes 0.8 ps later at tt
    (ckd_phase0_ps 34.66 against 33.84, pi testbench), and the largest step
-   grew by at most 0.01 ps at any corner.
+   grew by about 0.01 ps at every corner.
 
 Testbench
 ---------
