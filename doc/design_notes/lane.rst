@@ -234,14 +234,15 @@ Operating points at the slow corners
 Open items
 ----------
 
-At ss_cold the whole lane's operating point still fails dynamic gmin stepping after the three
-mends above (hand-run lane deck, ss_cold, first option set). Decks of the lane cut down to the
-front end, interpolator, latch bank and divider converge there by dynamic gmin stepping, and
-the deck that adds the four demultiplexers does not, even with self-heating turned off in
-them, so their failure is not the runaway found above. A lead not yet followed is that the
-divider's operating point at a static clock has every stage at its balanced state (ck4, ck2
-and ck1 differential below 1 pV in a divider deck at ss_hot, ss_cold and tt), so every
-demultiplexer latch sees a balanced clock.
+At ss_cold the whole lane's operating point still fails dynamic and true gmin stepping and
+source stepping after the three mends above, and so still reaches only ngspice's transient
+start (hand-run lane deck, ss_cold, first option set). Decks of the lane cut down to the front
+end, interpolator, latch bank and divider converge there by dynamic gmin stepping, and the
+deck that adds the four demultiplexers does not, even with self-heating turned off in them, so
+their failure is not the runaway found above. A lead not yet followed is that the divider's
+operating point at a static clock has every stage at its balanced state (ck4, ck2 and ck1
+differential below 1 pV in a divider deck at ss_hot, ss_cold and tt), so every demultiplexer
+latch sees a balanced clock.
 
 The model's wander at tt is 0.155 UI against the 0.125 UI row (blocks bench, tt, schematic).
 The loop crosses the step from code 63 back to code 0 every 78 words at 200 ppm, and the
