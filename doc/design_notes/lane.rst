@@ -229,7 +229,9 @@ Operating points at the slow corners
    of CPU. The lane bench's own comparison, applied to those waves with the front-end delay of
    the last sign-off run, found no error in 266 bits and 136 steady edges, and an eye of 0.93
    UI and 417 mV at the samplers (hand-run lane deck, ss_hot). At tt the operating point still
-   converges by dynamic gmin stepping (hand-run, operating point only).
+   converges by dynamic gmin stepping, and the transient ran to its end in 1498 s of CPU with
+   no error in 266 bits and an eye of 0.95 UI and 429 mV at the samplers (hand-run lane deck,
+   tt, compared the same way).
 
 Open items
 ----------
