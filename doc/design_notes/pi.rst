@@ -26,7 +26,9 @@ Results
 
 Figures from the pi testbench on the schematic (circuits/pi.spice), with
 the limits of the specification. The tt row is the nominal run, and the
-mismatch columns give the worst of the five fixed-seed samples at tt.
+mismatch columns give the worst of the five fixed-seed samples at tt. The
+four corner columns come from runs with the clock receivers' base
+resistors in place. The mismatch column was not rerun with them.
 
 .. list-table::
    :header-rows: 1
@@ -39,10 +41,10 @@ mismatch columns give the worst of the five fixed-seed samples at tt.
      - ff_cold
      - Limit
    * - max_step_ps
-     - 3.88
+     - 3.89
      - 4.95
-     - 4.09
-     - 4.87
+     - 4.10
+     - 4.88
      - 3.07
      - at most 5
    * - reversals
@@ -60,11 +62,11 @@ mismatch columns give the worst of the five fixed-seed samples at tt.
      - 64
      - 64
    * - boundary_step_ps
-     - 2.30
+     - 2.33
      - 3.43
      - 1.99
-     - 3.04
-     - 2.08
+     - 3.05
+     - 2.05
      - at most 3.95
    * - vce_max_v
      - 1.22
@@ -89,12 +91,10 @@ mismatch columns give the worst of the five fixed-seed samples at tt.
      - at least 0.3
 
 The largest step at every corner is a step onto a quadrant boundary (code
-15 to 16 or one of its three copies). At ss_cold it is 4.87 ps, within
-0.13 ps of the limit, and the worst tt sample (seed 5) reaches 4.95 ps. A
+15 to 16 or one of its three copies). At ss_cold it is 4.88 ps, within
+0.12 ps of the limit, and the worst tt sample (seed 5) reaches 4.95 ps. A
 further cut of cell 15 is the first thing to try if a later change adds to
-either. The ss_hot, ss_cold and ff_cold runs were made before the cell
-gates' nodesets (node sd) were added to the deck, which changes only the
-starting guess.
+either.
 
 Design failures met
 -------------------
@@ -207,6 +207,23 @@ Operating point fails in some steering states
    interpolator deck at code 0 at tt and in two tt samples. Any other deck
    that includes this block needs the same starting guess. The NaN notice
    still appears and does no harm once the run converges.
+
+Clock receiver bases on a stiff source
+   The whole lane's operating point at ss_cold failed in every ngspice
+   method but the transient start (lane bench, ss_cold, last sign-off
+   run). In hand-run decks of the lane's front end and this block at
+   ss_cold, with the limiter and bias block mended, dynamic gmin stepping
+   still failed, and it converged when self-heating was turned off in the
+   two receiver transistors alone, but not in the pairs or the output
+   buffer. The receiver bases sat straight on the clock pins, which the
+   lane drives from 50 ohm, so nothing but that limited a base junction's
+   current while the gmin steps pulled the emitter or collector low, and
+   the current and device temperature ran away together. Each base now
+   takes its clock through 250 ohm of rppd, a pole with the base
+   capacitance far above the 8 GHz clock, and the same deck then converged
+   by dynamic gmin stepping. CKD at code 0 now comes 0.8 ps later at tt
+   (ckd_phase0_ps 34.66 against 33.84, pi testbench), and the largest step
+   grew by about 0.01 ps at every corner.
 
 Testbench
 ---------
