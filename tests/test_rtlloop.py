@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from kerla import bitmap, model, pi_decode, rtlloop
+from kerla import bitmap, loop, model, pi_decode, rtlloop
 
 
 def lines(code, signs=None):
@@ -192,3 +192,81 @@ def test_blocks_round_trip(tmp_path):
     path.write_text('{"blocks": {"corner": "tt"}}')
     with pytest.raises(TypeError):
         rtlloop.blocks_from_json(path)
+
+
+# compiled sampler
+
+@pytest.mark.parametrize("asym_ui", [0.0, 0.1, -0.1])
+def test_sampler_decides_at_the_model_level(asym_ui):
+    blocks = rtlloop.blocks_from_json(rtlloop.ROOT / "tests" / "cases" / "logic" / "blocks_tt.json")
+    source = rtlloop.Source(blocks, 200.0, asym_ui, 600, seed=3, pattern="prbs7")
+    wave = source.lane.waveform
+    sampler = source.sampler
+    rows = np.random.default_rng(1).uniform(200, 30000, (1, 128)) * sampler.grid
+    levels = wave(sampler.t_on + rows[0] * sampler.dt)
+
+    # a threshold just under each level must decide 1 and just over it 0
+    wrong = 0
+    for index, level in enumerate(levels):
+        for threshold, expected in ((level - 1e-7, 1), (level + 1e-7, 0)):
+            sampler.threshold = threshold
+            decisions, _ = sampler.decide([0.0], rows, [0.0] * 4)
+            wrong += decisions[0, index] != expected
+    print(f"asym {asym_ui:+.1f} UI: {wrong} of {2 * levels.size} decisions off the model level")
+    assert wrong == 0
+
+
+def test_sampler_places_codes_and_order():
+    source = rtlloop.Source(model.synthetic(), 0.0, 0.1, 64, seed=2, pattern="prbs7")
+    sampler = source.sampler
+    rows = np.random.default_rng(4).uniform(300, 2000, (1, 128)) * sampler.grid
+    phases = [1.0, 2.0, 3.0, 4.0]
+    decisions, (text,) = sampler.decide([5.5], rows, phases)
+    segment = np.repeat([0, 1, 0, 1], [16, 48, 16, 48]) + np.repeat([0, 2], 64)
+    times = sampler.t_on + (5.5 + rows[0] + np.array(phases)[segment]) * sampler.dt
+    assert np.array_equal(decisions[0], source.lane.waveform(times) > source.lane.threshold)
+    assert text == "".join(str(bit) for bit in decisions[0][rtlloop.TEXT_MAP])
+
+
+def test_sampler_refuses_what_it_cannot_do():
+    source = rtlloop.Source(model.synthetic(), 0.0, 0.0, 64, seed=2, pattern="prbs7")
+    far = 2 * source.lane.waveform.bits.size * source.sampler.grid
+    with pytest.raises(ValueError):
+        source.sampler.decide([far], np.zeros((1, 128)), [0.0] * 4)
+    with pytest.raises(ValueError):
+        source.sampler.decide([0.0], np.zeros((1, 128)), [0.0] * 4)
+    with pytest.raises(ValueError):
+        rtlloop.Source(model.synthetic(dt_ps=0.3), 0.0, 0.0, 64, seed=2, pattern="prbs7")
+
+
+def test_loads_together_equal_loads_alone():
+    source = rtlloop.Source(model.synthetic(), 150.0, 0.1, 64, seed=2, pattern="prbs7")
+    other = rtlloop.Source(model.synthetic(), 150.0, 0.1, 64, seed=2, pattern="prbs7")
+    together = source.samples(5, (3, 4, 6), (19, 20, 21))
+    alone = np.array([other.sample(5, (3, 4), (19, 20)), other.sample(6, (4, 6), (20, 21))])
+    assert np.array_equal(together, alone)
+    assert source.texts(7, (6, 6), (22, 22)) == [format(other.word(7, (6, 6), (22, 22))[0], "0128b")]
+
+
+# decode prediction
+
+def test_next_lines_follow_the_decode_reference():
+    for start in range(64):
+        for target in range(64):
+            lines = loop.Lines(start)
+            state = lines.state
+            lines.follow(target)
+            packed = rtlloop._pack(state[0]), state[1], state[2]
+            expected = rtlloop._pack(lines.state[0]), lines.state[1], lines.state[2]
+            assert rtlloop.next_lines(packed, start, target) == expected
+
+
+def test_next_lines_set_an_empty_sign_first():
+    # code 15 to 16: the I pair empties as cell 15 moves, and its sign follows at the target
+    assert rtlloop.next_lines(rtlloop.lines_of(15), 15, 16) == (0xFFFF, 0, 0)
+    assert rtlloop.next_lines((0xFFFF, 0, 0), 16, 16) == rtlloop.lines_of(16) == (0xFFFF, 1, 0)
+    # code 16 to 17: I is empty and its sign must be set before a cell returns to it
+    assert rtlloop.next_lines((0xFFFF, 0, 0), 16, 17) == (0xFFFF, 1, 0)
+    assert rtlloop.next_lines((0xFFFF, 1, 0), 16, 17) == rtlloop.lines_of(17)
+    # at the target nothing moves
+    assert rtlloop.next_lines(rtlloop.lines_of(40), 40, 40) == rtlloop.lines_of(40)
