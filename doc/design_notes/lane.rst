@@ -238,15 +238,23 @@ Operating points at the slow corners
    the interpolator's clock receiver bases on the 50 ohm clock pins, and the bias block's
    undegenerated output mirrors. Each is mended in its block (see the limiter, interpolator
    and bias notes). The lane's operating point at ss_hot then converged by dynamic gmin
-   stepping with the first option set.
+   stepping with the first option set, and its transient ran to its end at 23.18 ns in 2269 s
+   of CPU. The lane bench's own comparison, applied to those waves with the front-end delay of
+   the last sign-off run, found no error in 266 bits and 136 steady edges, and an eye of 0.93
+   UI and 417 mV at the samplers (hand-run lane deck, ss_hot). At tt the operating point still
+   converges by dynamic gmin stepping (hand-run, operating point only).
 
 Open items
 ----------
 
 At ss_cold the whole lane's operating point still fails dynamic gmin stepping after the three
-mends above (hand-run lane deck, ss_cold, first option set). A deck of the front end and the
-interpolator alone converges there by dynamic gmin stepping. The latch bank, divider,
-demultiplexers and converters have not yet been searched with the three mends in place.
+mends above (hand-run lane deck, ss_cold, first option set). Decks of the lane cut down to the
+front end, interpolator, latch bank and divider converge there by dynamic gmin stepping, and
+the deck that adds the four demultiplexers does not, even with self-heating turned off in
+them, so their failure is not the runaway found above. A lead not yet followed is that the
+divider's operating point at a static clock has every stage at its balanced state (ck4, ck2
+and ck1 differential below 1 pV in a divider deck at ss_hot, ss_cold and tt), so every
+demultiplexer latch sees a balanced clock.
 
 The model's wander at tt is 0.155 UI against the 0.125 UI row (blocks bench, tt, schematic).
 The loop crosses the step from code 63 back to code 0 every 78 words at 200 ppm, and the
