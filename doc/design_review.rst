@@ -37,8 +37,8 @@ Findings of the first review
      - Count refclk in its own domain, cross a Gray count, window of 2^16 cycles; the pass band is
        +-18 counts of 81,920 after L7 (rtl/frequency_counter.sv, rtl/sequencer.sv).
      - The logic bench (kerla/logicbench.py) runs refclk on an incommensurate period from a seeded phase:
-       +-200 ppm on 20 seeds, +-1000 and +5000 ppm, 0 ppm within one count. It is built but not yet in the
-       sign-off run, because it is too slow on the committed RTL (pending, logic rows).
+       +-200 ppm on 20 seeds, +-1000 and +5000 ppm, 0 ppm within one count. It runs on Verilator in every
+       sign-off run (bench logic).
    * - DR3
      - One 4 GHz phase cannot capture four streams that change 31.25 ps apart.
      - high
@@ -63,8 +63,8 @@ Findings of the first review
        integral and setting the acquisition gear.
      - The blocks bench times lock from each of the 64 forced codes (lock_time_us), and tests/test_loop.py
        checks that lock from the locked code plus 16 takes at least 16 words longer. The register is
-       START_CODE in rtl/registers.sv; the logic bench's case dr5_lock_from_locked_code fails on the
-       committed RTL, because lock is judged in blocks of 32 words that hide the 16-update walk (pending).
+       START_CODE in rtl/registers.sv; the logic bench's case dr5_lock_from_locked_code fails, because
+       lock is judged in blocks of 32 words that hide the 16-update walk (a listed miss, pending).
    * - DR6
      - A source that starts on its first bit charges the 100 nF coupling capacitors to the 1 level, and the
        eye closes on one side.
@@ -127,8 +127,11 @@ Cases of the second reading
      - high
      - The slot order is E0, D1, E1, D0, kept in one map (kerla/bitmap.py) that every bench uses.
      - The lane bench maps its sixteen streams through kerla/bitmap.py and compares data and edges with
-       the bits sent. tb/logic/replay.py replays the lane's streams at tt through the Verilog view of
-       deser8 and word_1to2 (266 data bits, no error, no steady edge wrong, in Icarus).
+       the bits sent. The logic bench's case r1_replay_lane_tt replays the lane's streams at tt
+       (tests/cases/replay/lane_tt.txt) through the Verilog view of deser8 and word_1to2 in Icarus
+       (tb/logic/replay.py) and compares the recovered words with the bits sent. A synthetic replay
+       case in tests/test_replay.py fails since deser8's clock nets were split, and stays as a listed
+       miss (pending).
    * - R2
      - Inverting ck1g swaps its edges but cannot move deser8's sampling instants.
      - high

@@ -161,6 +161,11 @@ def run_lane(bench, blocks, model_eye, delays):
         f"transient to {stop * 1e9:.2f} ns")
     vectors = bench.simulate("lane", "transistor lane", body, saves, f"tran {LANE_STEP:g} {stop:.6e}",
                              channel=True, option_sets=LANE_OPTION_SETS)
+
+    # refuse a start from ngspice's transient fallback, which leaves the 100 nF coupling capacitors uncharged
+    if "Transient op started" in (bench.dir / "lane.log").read_text(errors="replace"):
+        raise RuntimeError("the lane's operating point came only from ngspice's transient fallback, "
+                           "so its transient did not start from a DC solution")
     figure("lane_cpu_s", bench.cpu["lane"])
     return lane_figures(bench, vectors, sent, model_eye, delays, result)
 
