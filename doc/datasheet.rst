@@ -6,10 +6,9 @@ delivers sixteen 2 Gb/s CMOS streams. This first cut has every block of the data
 transistors from the IHP SG13G2 PDK, simulated from the schematic netlists with estimated
 wire loads. Nothing is drawn yet, so no figure here comes from an extracted layout. The
 deserialiser (deser8) is built from kit flip-flops and has its own bench, and the logic is
-written in SystemVerilog (doc/design_notes/logic.rst has its registers). The lane's
-interpolator codes still come from kerla/loop.py, the Python reference that follows the
-RTL's loop update for update, because the RTL loop through the model is not yet fast enough
-for the sign-off run.
+written in SystemVerilog (doc/design_notes/logic.rst has its registers). The logic closes
+the loop through the model of each corner on Verilator, and the lane is driven with the
+steering lines that it held at lock.
 
 Every figure names the bench that printed it and the corner. Benches are run with
 ``signoff sim signoff/kerla.toml BENCH --corner CORNER`` on the schematic.
@@ -187,48 +186,50 @@ sheet resistance spread and its 3100 ppm/K temperature coefficient in the PDK mo
 Kerla against a plain Alexander loop
 ------------------------------------
 
-Both loops run on the model of each corner (blocks bench, sign-off run of commit c8164d8,
-model from the schematic), over 10^6 bits at +200 and -200 ppm with +0.1 and -0.1 UI of
-rise/fall asymmetry. The loop is kerla/loop.py, which follows the RTL update for update; the
-plain loop is the same loop with the mask open and falling edges enabled. The worst of the
-four runs is given, Kerla first and the plain loop second.
+Both loops are kerla_logic on Verilator, closed through the model of each corner (blocks
+bench, blocks runs of commit f44f37a by ``make characterisation``, whose cells and scripts are
+those of the sign-off commit, model from the schematic), over 10^6 bits at +200 and -200 ppm
+with +0.1 and -0.1 UI of rise/fall asymmetry, each after a frequency check and lock from
+every one of the 64 forced start codes. The plain loop is the same logic with the mask open
+and falling edges enabled. The worst of the four runs is given, Kerla first and the plain
+loop second.
 
 =======================================  ===============  ===============  ===============  ===============
 Figure                                   tt               ss_hot           ss_cold          ff_cold
 =======================================  ===============  ===============  ===============  ===============
-phase offset from eye centre (UI)        0.035 / 0.008    0.032 / 0.008    0.034 / 0.009    0.036 / 0.003
-peak-to-peak wander (UI), limit 0.125    0.163 / 0.163    0.181 / 0.178    0.202 / 0.198    0.170 / 0.167
-timing margin at 1e-12, estimate (UI)    0.578 / 0.578    0.545 / 0.547    0.524 / 0.528    0.587 / 0.590
-lock time from 64 codes (us)             0.512            0.512            0.512            0.512
-latch aperture (ps), offset (mV)         25.7, 0.52       34.4, 0.77       26.7, 0.77       18.6, 1.29
+phase offset from eye centre (UI)        0.048 / 0.021    0.048 / 0.021    0.048 / 0.025    0.048 / 0.016
+peak-to-peak wander (UI), limit 0.125    0.125 / 0.131    0.158 / 0.155    0.164 / 0.161    0.138 / 0.138
+timing margin at 1e-12, estimate (UI)    0.618 / 0.612    0.568 / 0.571    0.563 / 0.567    0.618 / 0.618
+lock time from 64 codes (us)             3.07             3.07             3.07             4.35
+latch aperture (ps), offset (mV)         24.3, 1.03       33.0, 1.03       26.7, 1.03       18.6, 1.29
 =======================================  ===============  ===============  ===============  ===============
 
-Neither loop meets the wander row at any corner, and on this channel the plain loop does as
-well as Kerla's. The CTLE restores most of the loss, so the rising and falling crossings
-spread only about 0.03 UI and the plain loop has no split cluster to wander between. The
-wander of both is set by the loop and the model's interpolator curve, which is read before
-the interpolator settles. Kerla's offset is larger because it locks to the rising crossings
-alone, while the eye centre moves by half the asymmetry. The error rates are estimates from
-0.015 UI rms random jitter; the lane simulation itself is noiseless and proves no low error
-rate.
+Kerla's loop meets the wander row at tt only. With the model's interpolator curve read
+settled (four clock periods a code, as the pi testbench holds it), the wander at tt fell from
+0.163 UI to 0.125 UI, and Kerla's loop now wanders less than the plain one there. At the
+other corners both loops wander alike. The CTLE restores most of the loss, so the rising and
+falling crossings spread only about 0.03 UI and the plain loop has no split cluster to wander
+between. Kerla's offset is larger because it locks to the rising crossings alone, while the
+eye centre moves by half the asymmetry. The error rates are estimates from 0.015 UI rms
+random jitter; the lane simulation itself is noiseless and proves no low error rate.
 
 1:8 stage
 ---------
 
 deser8 (circuits/deser8.v, kit flip-flops) is fed by sixteen PRBS7 streams and ck1g through
 seventeen cml2cmos cells, timed like the lane's demux4 outputs (deser bench, schematic,
-commit 527c94d). Its design note has the clocking.
+commit 02b6bb8). Its design note has the clocking. The deck solves with KLU, because the
+flip-flops' stack nodes in reset are held only by leakage at ss_cold, below the pivot limit
+of ngspice's default solver.
 
 =========  =====  ==========  ==============  =============
 Corner     bits   bit errors  setup slack     hold slack
 =========  =====  ==========  ==============  =============
-tt         256    0           187.5 ps        134.3 ps
-ss_hot     256    0           130.8 ps        110.7 ps
-ff_cold    256    0           189.6 ps        175.5 ps
+tt         256    0           186.5 ps        130.3 ps
+ss_hot     256    0           132.1 ps        107.0 ps
+ss_cold    256    0           117.6 ps        107.6 ps
+ff_cold    256    0           190.7 ps        172.3 ps
 =========  =====  ==========  ==============  =============
-
-The ss_cold run had not finished after 44 minutes of CPU in the sign-off run of commit
-c8164d8, longer than the bench's 30-minute limit, so that corner has no result yet.
 
 Changes from the published full-rate design
 -------------------------------------------

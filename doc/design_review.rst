@@ -185,11 +185,16 @@ Findings of the first lane review
        2 mV from the decision level. Each sweep point now takes three periods (the edge, a settled
        high and a settled low), the edge is 20 mV, the window is read at 25 and 75 %, and a bracket
        that misses moves towards its threshold within -60 to +80 ps, outside which the bench fails and
-       names the level (kerla/lane.py). At 85 °C the kit's HBT model hands NaN to its self-heating
-       limiter on the first Newton step, even for one transistor between two resistors, so the step
-       and latch decks start with gmin stepping. Not mended yet: the interpolator's operating point
-       in the mismatch samples, the whole lane's transient at ss_cold (timestep too small in
-       xlane.xfront.xctle.xqtail_p at 5.89 ns) and the cost of a blocks run (see pending).
+       names the level (kerla/characterise.py). At 85 °C the kit's HBT model hands NaN to its
+       self-heating limiter on the first Newton step, even for one transistor between two resistors,
+       so the step and latch decks start with gmin stepping. Junction currents that ran away
+       thermally while the operating point was found are bounded in the circuits: a base resistor on
+       the limiter's cascodes, base resistors in the interpolator's clock receivers, and source
+       degeneration in the bias mirrors (doc/design_notes/lane.rst). The characterisation's bench
+       clocks start from their common mode. The lane refuses a transient that starts from ngspice's
+       transient fallback, which at ss_cold had left the coupling capacitors uncharged and stopped the
+       transient at 5.89 ns. Not mended yet: the lane's operating point at ss_cold, narrowed to the
+       four demux4 (see pending).
      - The blocks and lane benches at all four corners and in every mismatch sample, in every sign-off
        run; each prints its CPU time. tests/test_lane.py holds the sweep's decision and threshold
        cases. In the sign-off run of commit c8164d8 the blocks bench ran to its end at all four
@@ -199,19 +204,25 @@ Findings of the first lane review
    * - L2
      - The loop wanders over the limit at tt, and the plain loop does as well as Kerla's.
      - high
-     - The loop of L7 to L10 is in the RTL (rtl/), and kerla/loop.py follows it update for update as its
-       reference. The mask and trim defaults of L6 are still the typical corner's.
-     - The blocks bench prints both loops' offset, wander and margin at every corner: 0.163 to 0.202 UI
-       of wander for Kerla's loop and 0.163 to 0.198 UI for the plain loop (sign-off run of commit
-       c8164d8), so the finding stands. It still runs the Python reference loop: the RTL loop through the model (kerla/rtlloop.py) is built, but one blocks run's share took
-       2283 CPU s on a faster rewrite of the RTL and about 2 h on the committed RTL (pending).
+     - The loop of L7 to L10 is in the RTL (rtl/), and the blocks bench closes it on Verilator through
+       the model of its corner (kerla/rtlloop.py). kerla/loop.py is its reference in the tests. With
+       the settled interpolator curve of L3 the wander fell to the limit at tt. The mask and trim
+       defaults of L6 are still the typical corner's.
+     - The blocks bench prints both loops' offset, wander and margin at every corner. In the blocks
+       runs of commit f44f37a (the cells of 5c37340) Kerla's loop wanders 0.125, 0.158, 0.164 and
+       0.138 UI at tt, ss_hot, ss_cold and ff_cold, and the plain loop 0.131, 0.155, 0.161 and
+       0.138 UI. The row is met at tt only (pending).
    * - L3
      - The model's interpolator curve is read before the interpolator settles, up to 4.2 ps apart
        between the two readings of one code.
      - medium
-     - Not mended in this design: the curve still comes from the up-and-down sweep of two clock periods
-       a code.
-     - A settled curve within 0.5 ps of the pi bench's static curve at every code (pending).
+     - The blocks bench steps the code once up through all 64 codes and over the wrap, holds each for
+       four clock periods as the pi testbench does, and reads the last. Its bench clocks start from
+       their common mode, which took the drift of code 0 over the sweep from 2.98 ps to 0.68 ps at
+       tt, and what remains is removed as linear in time (kerla/characterise.py).
+     - The pi bench compares its static curve with the committed model curve of its corner and prints
+       curve_difference_ps (row pi_model_curve, at most 0.5 ps): 0.58, 1.08, 0.84 and 0.44 ps at tt,
+       ss_hot, ss_cold and ff_cold, so the row is open at three corners (pending).
    * - L4
      - The eye rows are read at the latch bank's pins, ahead of its data buffer.
      - medium

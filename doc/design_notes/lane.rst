@@ -52,10 +52,11 @@ and the offset at the sampler inputs are printed beside them. A bracket whose de
 width towards it, and the bench fails, naming the level, when the threshold lies outside
 that span, because the latch then does not decide there.
 
-The data code of the lane run is the code that the model's loop holds after lock at 0 ppm
-with no asymmetry, using the post-processed detector: rising data edges only, each enabled
-by the pattern mask that leaves out patterns whose pattern-dependent jitter exceeds
-0.25 UI. The edge code is the data code plus 16.
+The lane run's steering lines are those that kerla_logic holds when it first locks at
+0 ppm with no asymmetry, its loop closed on Verilator through the model of the same corner
+(``kerla.rtlloop.lock_lines``), with its reset registers: rising data edges only, every
+pattern enabled and no edge trim. The lane drives the data and edge codes of those lines.
+The blocks bench runs the same logic for rows 4 to 6 (``kerla.lane.rtl_loop_figures``).
 
 Lane run
 --------
