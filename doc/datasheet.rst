@@ -17,8 +17,8 @@ Lane at the typical corner
 --------------------------
 
 The lane bench at tt (``signoff sim signoff/kerla.toml lane --corner tt``, schematic, run of
-commit 667b437) runs the whole transistor lane with data code 15 and edge code 31, which the
-loop held at 0 ppm with Kerla's detector on the model of the same corner, and compares the
+commit 5c37340) runs the whole transistor lane with data code 16 and edge code 32, the lines
+that kerla_logic held at lock at 0 ppm on the model of the same corner, and compares the
 sixteen recovered streams with the PRBS7 sent. The eye is read at the samplers' inputs inside
 latch_bank (nets sampler_p and sampler_n, behind the bank's data buffer), with the pin eye
 beside it.
@@ -29,19 +29,19 @@ Figure                  Value                 Limit
 bits compared           266                   at least 254
 bit errors              0                     0 (data and steady edges)
 steady edges checked    136
-eye width, samplers     0.947 UI              at least 0.5 (slow corners)
-eye height, samplers    432 mV                at least 120 (slow corners)
-eye at the pins         0.950 UI, 583 mV
-model eye width         0.941 UI
-eye width error         1.0 %                 at most 20 %
-pad mean                0.014 %               at most 2 %
-energy                  9.40 pJ/bit           at most 12
-lane transient CPU      1561 s
+eye width, samplers     0.946 UI              at least 0.5 (slow corners)
+eye height, samplers    429 mV                at least 120 (slow corners)
+eye at the pins         0.949 UI, 578 mV
+model eye width         0.942 UI
+eye width error         0.71 %                at most 20 %
+pad mean                0.024 %               at most 2 %
+energy                  9.34 pJ/bit           at most 12
+lane transient CPU      1570 s
 ======================  ====================  ==========================
 
-The eye rows belong to ss_hot and ss_cold. At ss_cold the lane transient stops at 5.89 ns
-with the timestep too small in the CTLE's tail device (sign-off run of commit c8164d8), so
-those rows are open (see ``signoff/pending``).
+The eye rows belong to ss_hot and ss_cold. At ss_cold the lane's operating point is reached
+only through ngspice's transient fallback, which leaves the coupling capacitors uncharged, and
+the lane bench refuses that run, so those rows are open (see ``signoff/pending``).
 
 Supply currents against the plan
 --------------------------------
@@ -52,21 +52,21 @@ From the same run:
 Supply      Measured mA   Budget mA
 ==========  ============  ============
 rx_term     0.21          0.2
-ctle        2.80          3.5
-limamp      4.12          4.5
-pi          9.35          10
-latch_bank  16.26         18
-clkdiv      6.93          5.0
-demux4      16.49         16
+ctle        2.78          3.5
+limamp      4.09          4.5
+pi          9.29          10
+latch_bank  16.15         18
+clkdiv      6.89          5.0
+demux4      16.39         16
 cml2cmos    2.07          2.55
 bias        0.60          0.8
 vdd (CMOS)  2.73          5
 ==========  ============  ============
 
-clkdiv is 1.93 mA and demux4 0.49 mA over their lines, rx_term 0.01 mA. Both clock followers
+clkdiv is 1.89 mA and demux4 0.39 mA over their lines, rx_term 0.01 mA. Both clock followers
 of clkdiv drive the gates of all four demultiplexers and need their sink current to pull those
-nets down. The excess is paid by latch_bank (1.74 mA under), ctle (0.70 mA), pi (0.65 mA),
-cml2cmos (0.48 mA), limamp (0.38 mA) and bias (0.20 mA), so the vcc total of 58.8 mA stays
+nets down. The excess is paid by latch_bank (1.85 mA under), ctle (0.72 mA), pi (0.71 mA),
+cml2cmos (0.48 mA), limamp (0.41 mA) and bias (0.20 mA), so the vcc total of 58.5 mA stays
 under the plan's 60.6 mA.
 
 Blocks at every corner

@@ -36,35 +36,36 @@ loop, used by the tests. The design of each block and the failures met on the wa
 Every figure below comes from the schematic netlists with estimated wire loads (nothing is
 drawn yet) or from the model built from them at the same corner. Each names the bench that
 printed it and the commit of its run; run a bench with `make bench BENCH=name CORNER=corner`.
-"Sign-off c8164d8" is the sign-off run of that commit on a clean clone. The model rows use
-kerla/loop.py, the Python reference of the RTL loop (see above).
+"Sign-off 56e266c" is the sign-off run of that commit on a clean clone. The model rows come
+from kerla_logic on Verilator, its loop closed through the model of each corner.
 
 | Row (limit) | Figure | Bench, corner, run |
 |---|---|---|
 | Channel loss at 8 GHz (at least 7.0 dB) | 7.08 dB | channel, tt, channel model |
 | Pad capacitance (at least 200 fF) | 201.6 to 239.2 fF | termination, all four corners, schematic |
-| Interpolator largest step (at most 5 ps) | 3.07 to 4.87 ps; 4.95 ps worst of 5 samples | pi, all four corners and 5 samples at tt, schematic |
-| Interpolator reversals (0), codes a period (64) | 0, 64 | pi, all four corners and 5 samples at tt, schematic |
-| Quadrant-boundary step (project row, at most 3.95 ps) | 1.99 to 3.43 ps | pi, all four corners and 5 samples at tt, schematic |
+| Interpolator largest step (at most 5 ps) | 3.05 to 4.85 ps; 4.42 ps worst of 5 samples | pi, all four corners and 5 samples at tt, schematic, sign-off 56e266c |
+| Interpolator reversals (0), codes a period (64) | 0, 64 | pi, all four corners and 5 samples at tt, schematic, sign-off 56e266c |
+| Quadrant-boundary step (project row, at most 3.95 ps) | 1.96 to 3.02 ps; 3.16 ps worst of 5 samples | pi, all four corners and 5 samples at tt, schematic, sign-off 56e266c |
+| L3 model curve against the static curve (project row, at most 0.5 ps) | 0.58, 1.08, 0.84, 0.44 ps at tt, ss_hot, ss_cold, ff_cold, unmet at three | pi against the committed characterisation, schematic, sign-off 56e266c |
 | DR3 setup and hold slack at the first demux latch (project rows, at least 25 ps) | 39.5 to 47 ps, 63.5 to 72 ps | timing, all four corners, schematic |
 | DR3 shortest pulse on the sixteen demux4 outputs (project row, at least 450 ps) | 498.5 to 499.3 ps | timing, all four corners, schematic |
 | DR4 device limits of every CML block (project rows) | met | each block's bench, all four corners, schematic |
 | L5 sg13_lv drain-source voltage (project rows, at most 1.5 V) | met in pi, demux4, cml2cmos, bias; clkdiv 1.592 V and latch_bank 1.568 V at ff_cold, unmet | each block's bench, all four corners, schematic |
-| Phase offset (at most 0.1 UI) | 0.032 to 0.036 UI | blocks, all four corners, model, sign-off c8164d8 |
-| Phase wander over 10^6 bits (at most 0.125 UI) | 0.163 to 0.202 UI, unmet | blocks, all four corners, model, sign-off c8164d8 |
-| Timing margin (at least 0.1 UI, slow corners) | 0.545 UI at ss_hot, 0.524 UI at ss_cold | blocks, model, sign-off c8164d8 |
-| Lock time from any code (at most 8 us) | 0.512 us at every corner | blocks, all four corners, model, sign-off c8164d8 |
-| Model eye at the latch inputs | 0.93 to 0.95 UI, 413 to 536 mV | blocks, all four corners, model, sign-off c8164d8 |
-| PRBS7 through the whole transistor lane (0 errors over at least 254 bits) | 0 errors over 266 bits at tt, 0 mismatches in 136 steady edge samples; ss_cold stops at 5.89 ns of its transient | lane, tt (commit 667b437) and ss_cold (sign-off c8164d8), schematic |
-| Energy (at most 12 pJ/bit) | 9.40 pJ/bit | lane, tt, schematic, commit 667b437 |
-| Eye at the samplers inside latch_bank (rows at the slow corners) | 0.947 UI, 432 mV at tt (pin 0.950 UI, 583 mV) | lane, tt, schematic, commit 667b437 |
-| Model against transistors on eye width (at most 20 %) | 1.0 % at tt | lane, tt, schematic, commit 667b437 |
-| Mean differential pad voltage, DR6 (project row, at most 2 %) | 0.014 % | lane, tt, schematic, commit 667b437 |
-| 1:8 stage bit errors (0 over at least 256 bits) | 0 over 256 at tt, ss_hot and ff_cold; ss_cold over its 30-minute limit | deser, schematic, sign-off c8164d8 |
+| Phase offset (at most 0.1 UI) | 0.048 UI at every corner | blocks, all four corners, model, make characterisation runs of f44f37a |
+| Phase wander over 10^6 bits (at most 0.125 UI) | 0.125 UI at tt; 0.158, 0.164 and 0.138 UI at ss_hot, ss_cold and ff_cold, unmet | blocks, all four corners, model, same runs |
+| Timing margin (at least 0.1 UI, slow corners) | 0.568 UI at ss_hot, 0.563 UI at ss_cold | blocks, model, same runs |
+| Lock time from any code (at most 8 us) | 3.07 us at tt, ss_hot and ss_cold, 4.35 us at ff_cold | blocks, all four corners, model, same runs |
+| Model eye at the latch inputs | 0.93 to 0.95 UI, 413 to 538 mV | blocks, all four corners, model, same runs |
+| PRBS7 through the whole transistor lane (0 errors over at least 254 bits) | 0 errors over 266 bits at tt, 0 mismatches in 136 steady edge samples; ss_cold reaches its operating point only through ngspice's transient fallback | lane, tt (commit 5c37340), schematic |
+| Energy (at most 12 pJ/bit) | 9.34 pJ/bit | lane, tt, schematic, commit 5c37340 |
+| Eye at the samplers inside latch_bank (rows at the slow corners) | 0.946 UI, 429 mV at tt (pin 0.949 UI, 578 mV) | lane, tt, schematic, commit 5c37340 |
+| Model against transistors on eye width (at most 20 %) | 0.71 % at tt | lane, tt, schematic, commit 5c37340 |
+| Mean differential pad voltage, DR6 (project row, at most 2 %) | 0.024 % | lane, tt, schematic, commit 5c37340 |
+| 1:8 stage bit errors (0 over at least 256 bits) | 0 over 256 at every corner | deser, all four corners, schematic, commit 02b6bb8 |
 | Logic checks | no Yosys warning, no latch, 0 unknown outputs after reset | `make rtl-check` (tests/test_rtl.py) |
 
-The lane transient at tt took 1561 s of CPU in the run of commit 667b437, over the first
-lane's aim of 20 minutes on one core.
+The lane bench at tt took 1633 s of CPU in the run of commit 5c37340, 1570 s of it in the
+lane transient.
 
 Figures not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
@@ -72,10 +73,11 @@ Figures not met yet, and parts not built yet, are listed in `signoff/pending`, w
 
 ![Eye at the samplers inside latch_bank, lane bench, tt](doc/eye_tt.png)
 
-![Loop training on the model with the Python reference loop, lane bench, tt](doc/training_tt.png)
+![Training of kerla_logic on the model, lane bench, tt](doc/training_tt.png)
 
 The eye and training plots are written by the lane bench (`kerla/lane.py`) in its run folder
-at tt (these from the run of commit 667b437); `make plots` runs it and copies them here.
+at tt (these from the run of commit 5c37340); `make plots` runs it and copies them here. The
+training trace is kerla_logic's data code through its frequency check and lock on the model.
 
 ## Running it
 
