@@ -76,7 +76,7 @@ The figures below come from each block's own testbench (schematic). The DR4 colu
 worst npn13G2 collector-emitter voltage, the worst voltage between two terminals of an
 sg13_lv device, and the lowest tail node, against 1.6 V, 1.6 V and 0.3 V.
 
-.. list-table:: Interpolator (bench pi)
+.. list-table:: Interpolator (bench pi, sign-off 56e266c)
    :header-rows: 1
 
    * - Figure
@@ -87,11 +87,11 @@ sg13_lv device, and the lowest tail node, against 1.6 V, 1.6 V and 0.3 V.
      - ff_cold
      - Limit
    * - max_step_ps
-     - 3.88
-     - 4.95
-     - 4.09
-     - 4.87
-     - 3.07
+     - 3.87
+     - 4.42
+     - 4.07
+     - 4.85
+     - 3.05
      - at most 5
    * - reversals
      - 0
@@ -108,18 +108,25 @@ sg13_lv device, and the lowest tail node, against 1.6 V, 1.6 V and 0.3 V.
      - 64
      - 64
    * - boundary_step_ps
-     - 2.30
-     - 3.43
-     - 1.99
-     - 3.04
-     - 2.08
+     - 2.27
+     - 3.16
+     - 1.96
+     - 3.02
+     - 2.02
      - at most 3.95
+   * - curve_difference_ps (L3)
+     - 0.58
+     -
+     - 1.08
+     - 0.84
+     - 0.44
+     - at most 0.5
    * - vce_max_v / mos_max_v / tail_min_v
-     - 1.22 / 1.31 / 0.475
-     - 1.23 / 1.32 / 0.459
+     - 1.22 / 1.31 / 0.476
+     - 1.23 / 1.33 / 0.464
      - 1.19 / 1.24 / 0.376
      - 1.30 / 1.25 / 0.338
-     - 1.26 / 1.39 / 0.561
+     - 1.26 / 1.39 / 0.560
      -
 
 .. list-table:: Sampling and division (benches latch_bank, clkdiv, demux4, timing)
