@@ -71,8 +71,11 @@ test: setup
 	python3 -m pytest -q tests
 	$(MAKE) --no-print-directory signoff
 
+# Half again as many runs as cores, so that the lane's long transients start before the queue of
+# block runs has drained; every run stays one thread
+JOBS ?= $(shell echo $$(( $$(nproc) * 3 / 2 )))
 signoff:
-	@status=0; signoff run $(CONFIG) || status=$$?; \
+	@status=0; signoff run $(CONFIG) -j $(JOBS) || status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 pending:

@@ -41,15 +41,17 @@ RUNS = [(ppm, asym, detector) for detector in ("post", "plain") for ppm in (PPM,
 def rtl_loop_figures(bench, blocks):
     """kerla_logic closed through this corner's model: Kerla's detector and the plain one, each at
     +-200 ppm with 0.1 UI asymmetry of either sign, with a frequency check, lock from every
-    forced start code and 10^6 bits of tracking a run."""
-    say(f"model: RTL loop on {rtlloop.SIMULATOR}, {len(RUNS)} runs of a frequency check, 64 forced starts "
+    forced start code and 10^6 bits of tracking a run. A mismatch sample runs Kerla's detector
+    alone, because no row reads the plain loop there."""
+    runs = [run for run in RUNS if run[2] == "post"] if bench.seed else RUNS
+    say(f"model: RTL loop on {rtlloop.SIMULATOR}, {len(runs)} runs of a frequency check, 64 forced starts "
         f"and {MODEL_BITS:.0e} bits")
     build_dir = rtlloop.build(bench.dir / "rtl" / "build")
-    results, cpu = rtlloop.loop_runs(blocks, RUNS, bench.dir / "rtl", bits=MODEL_BITS, seed=MODEL_SEED, jobs=1,
+    results, cpu = rtlloop.loop_runs(blocks, runs, bench.dir / "rtl", bits=MODEL_BITS, seed=MODEL_SEED, jobs=1,
                                      say=say, build_dir=build_dir)
     say(f"model: RTL loop runs took {cpu:.0f} CPU s")
-    found = {"post": [], "plain": []}
-    for (ppm, asym, detector), result in zip(RUNS, results):
+    found = {detector: [] for _, _, detector in runs}
+    for (ppm, asym, detector), result in zip(runs, results):
         figures = rtlloop.figures_of(result)
         say(f"{detector} loop {ppm:+d} ppm, asymmetry {asym:+.2f} UI: offset {figures['phase_offset_ui']:.4f} UI, "
             f"wander {figures['wander_pp_ui']:.4f} UI, lock {figures['lock_time_us']:.3f} us")
@@ -68,7 +70,7 @@ def rtl_loop_figures(bench, blocks):
 
 def model_figures(bench, blocks):
     worst = rtl_loop_figures(bench, blocks)
-    post, plain = worst["post"], worst["plain"]
+    post = worst["post"]
     figure("phase_offset_ui", post["offset"])
     figure("wander_pp_ui", post["wander"])
     figure("wander_bits", post["bits"])
@@ -76,9 +78,11 @@ def model_figures(bench, blocks):
     figure("lock_time_us", post["lock"])
 
     # the plain Alexander loop is printed for the datasheet and judged by no row
-    figure("plain_phase_offset_ui", plain["offset"])
-    figure("plain_wander_pp_ui", plain["wander"])
-    figure("plain_margin_ui", model.margin(blocks, plain["wander"], RJ_RMS_UI))
+    if "plain" in worst:
+        plain = worst["plain"]
+        figure("plain_phase_offset_ui", plain["offset"])
+        figure("plain_wander_pp_ui", plain["wander"])
+        figure("plain_margin_ui", model.margin(blocks, plain["wander"], RJ_RMS_UI))
 
     eye = model.eye(blocks, 0.0)
     figure("model_eye_width_ui", eye["width_ui"])
