@@ -91,7 +91,8 @@ This runs the tests and then the whole sign-off, and prints the open items:
     make test
 
 `.ci/run` installs what is missing (apt packages and the Python packages in
-`requirements.txt`) and runs `make test`. Other targets: `make blocks` (block runs, model
+`requirements.txt`) and runs `make test`. `make signoff` starts half again as many runs as the
+machine has cores (`JOBS`), each of one thread. Other targets: `make blocks` (block runs, model
 and loop at one corner), `make bench BENCH=pi CORNER=ss_hot`, `make channel` (refit the
 channel), `make plots` (redraw the eye and training plots at tt), `make crossed` (the block
 benches at the crossed corners outside sign-off, doc/design_notes/corners.rst), `make
