@@ -11,11 +11,11 @@ from kerla.deck import (BIT_RATE, CLOCK_PERIOD, LANE_OPTION_SETS, STEER_DATA, ST
                         SWING_V, UI, Bench, bench_clock_levels, clock_lines, data_source, diff, figure, say,
                         source_points, static_steering)
 
-RJ_RMS_UI = 0.015
+RJ_RMS_UI = rtlloop.RJ_RMS_UI
 ASYM_UI = 0.1
 PPM = 200
 MODEL_BITS = 1_000_000
-MODEL_SEED = 7
+MODEL_SEED = rtlloop.LOOP_SEED
 
 # Lane run
 LEAD_IN_UI = 66
