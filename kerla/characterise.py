@@ -38,6 +38,11 @@ PI_EARLY_PERIODS = (2, 3)
 PI_LATE_PERIODS = (3, 4)
 PI_CURVE_FILE = "pi_curve.txt"
 
+# The interpolator testbench's 5 ps step, against 2 ps, moved this curve by at most 0.14 ps at tt
+# with its mean removed (blocks run of commit 56e266c against a rerun of its deck) and takes
+# about 60 % of the CPU time.
+PI_STEP = "5p"
+
 # Latch runs
 LATCH_AMPLITUDE_V = 0.02
 LATCH_SHARE = 0.5
@@ -119,7 +124,7 @@ def interpolator_phase(bench):
 
     # run a quarter period past the last code, whose window ends an eighth of a period late
     vectors = bench.simulate("pi_phase", "interpolator phase against code", body,
-                             ["v(ckdl_p)", "v(ckdl_n)"], f"tran 2p {stop + CLOCK_PERIOD / 4:.6e}")
+                             ["v(ckdl_p)", "v(ckdl_n)"], f"tran {PI_STEP} {stop + CLOCK_PERIOD / 4:.6e}")
     t = vectors["time"]
     rising = crossings(t, diff(vectors, "ckdl_p", "ckdl_n"))
     ends = np.append(starts[1:], stop)
