@@ -105,6 +105,31 @@ def lane_blocks(bench):
 
 # Whole lane
 
+SPLITS = [("xs4", "sa", "sb"), ("xs2a", "ap", "aq"), ("xs2b", "bp", "bq")]
+
+
+def latch_nodesets(prefix, high="{vcc-0.5}", low="{vcc-0.7}"):
+    """Nodesets that start the divider's stages and every demux4 latch in one state."""
+    # a divider's master sits opposite to its output, because the output is fed back crossed
+    states = {}
+    for stage in ("4", "2", "1"):
+        states[f"xdiv.d{stage}"] = True
+        states[f"xdiv.xdiv{stage}.m"] = False
+
+    # every demux4 latch p side high; the latches do not invert
+    for index in range(4):
+        for split, late, early in SPLITS:
+            inner = f"xdmx{index}.{split}"
+            for node in (f"{inner}.a1", f"xdmx{index}.{late}", f"{inner}.b1", f"{inner}.b2", f"xdmx{index}.{early}"):
+                states[node] = True
+
+    lines = []
+    for node, state in states.items():
+        lines += [f".nodeset v({prefix}.{node}_p)={high if state else low}",
+                  f".nodeset v({prefix}.{node}_n)={low if state else high}"]
+    return lines
+
+
 def lane_deck(bench, data_code, edge_code, bits, stop):
     high, low = bench_clock_levels(bench.vcc)
     points, rest = source_points(bits, LEAD_IN_UI * UI)
@@ -122,6 +147,11 @@ def lane_deck(bench, data_code, edge_code, bits, stop):
               "xlane " + ports,
               "* interpolator switch gates start low, as their lines do"]
     lines += pibench.gate_nodesets("xlane.xpi", [0] * 18, [0] * 18)
+    lines += ["* The data is balanced through the operating point and the clocks are static, so",
+              "* every divider stage and demux4 latch that holds can rest at its balanced state.",
+              "* From there the operating point failed every stepping method at ss_cold. The",
+              "* demux4 latches alone were not enough at tt, so the divider starts off balance too."]
+    lines += latch_nodesets("xlane")
     lines += ["* deser8 inputs: two first-rank D pins per stream, a clock buffer on ck1g"]
     lines += [f"xcs{k} s{k} 0 cparasitic c=4f" for k in range(16)] + ["xcck1g ck1g 0 cparasitic c=10f"]
     saves = (["v(xlane.xlatch.sampler_p)", "v(xlane.xlatch.sampler_n)", "v(xlane.dl_p)", "v(xlane.dl_n)",
