@@ -107,6 +107,14 @@ def lane_blocks(bench):
 
 SPLITS = [("xs4", "sa", "sb"), ("xs2a", "ap", "aq"), ("xs2b", "bp", "bq")]
 
+# The data is balanced at DC and the clocks are static, so every divider stage and demux4 latch
+# that holds can rest at its balanced state. From there the ss_cold lane's operating point
+# failed every stepping method, and it converges when these latches start off balance. The
+# demux4 latches alone were not enough at tt. At ff_cold the same nodesets made source
+# stepping, by which that corner's operating point converges, fail with a singular matrix,
+# so they are set only where they are needed.
+LATCH_NODESET_CORNERS = {"ss_cold"}
+
 
 def latch_nodesets(prefix, high="{vcc-0.5}", low="{vcc-0.7}"):
     """Nodesets that start the divider's stages and every demux4 latch in one state."""
@@ -147,11 +155,9 @@ def lane_deck(bench, data_code, edge_code, bits, stop):
               "xlane " + ports,
               "* interpolator switch gates start low, as their lines do"]
     lines += pibench.gate_nodesets("xlane.xpi", [0] * 18, [0] * 18)
-    lines += ["* The data is balanced through the operating point and the clocks are static, so",
-              "* every divider stage and demux4 latch that holds can rest at its balanced state.",
-              "* From there the operating point failed every stepping method at ss_cold. The",
-              "* demux4 latches alone were not enough at tt, so the divider starts off balance too."]
-    lines += latch_nodesets("xlane")
+    if bench.corner in LATCH_NODESET_CORNERS:
+        lines += ["* divider stages and demux4 latches start off balance"]
+        lines += latch_nodesets("xlane")
     lines += ["* deser8 inputs: two first-rank D pins per stream, a clock buffer on ck1g"]
     lines += [f"xcs{k} s{k} 0 cparasitic c=4f" for k in range(16)] + ["xcck1g ck1g 0 cparasitic c=10f"]
     saves = (["v(xlane.xlatch.sampler_p)", "v(xlane.xlatch.sampler_n)", "v(xlane.dl_p)", "v(xlane.dl_n)",

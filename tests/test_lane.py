@@ -2,6 +2,7 @@
 
 import os
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -393,3 +394,13 @@ def test_latch_nodesets_cover_every_latch_once():
         assert values[f"{node}_p"] > values[f"{node}_n"]
     for _, master in stages:
         assert values[f"{master}_p"] < values[f"{master}_n"]
+
+
+def test_latch_nodesets_only_in_the_ss_cold_deck():
+    print("lane deck: divider and demux4 nodesets at ss_cold, none at ff_cold or tt")
+    bits = prbs.prbs7(20)
+    for corner, expected in (("ss_cold", True), ("ff_cold", False), ("tt", False)):
+        bench = SimpleNamespace(corner=corner, vcc=2.5)
+        body, _, _ = lane.lane_deck(bench, 15, 31, bits, 5e-9)
+        assert ("v(xlane.xdmx3.bq_p)" in body) is expected
+        assert ("v(xlane.xdiv.xdiv1.m_n)" in body) is expected
