@@ -247,18 +247,71 @@ Operating points at the slow corners
    no error in 266 bits and an eye of 0.95 UI and 429 mV at the samplers (hand-run lane deck,
    tt, compared the same way).
 
+Balanced latches at the ss_cold operating point
+   The coupling capacitors are open at DC, so the pads sit at one level and the data is
+   balanced through the whole lane, and the bench clocks are static. A CML latch that holds
+   is bistable, and its balanced state is a DC solution as well. In ngspice's transient start
+   of the ss_cold lane every divider stage, every latch_bank output and every demux4 latch sat
+   at that balanced state, after the operating point had failed dynamic and true gmin stepping
+   and source stepping (lane bench, ss_cold, last sign-off run). At ss_cold the lane deck now
+   starts the divider stages (each output with its p side 0.2 V high, its master the other way
+   round) and the 60 demux4 latch outputs (p side 0.2 V high) off balance by nodesets
+   (``kerla.lane.latch_nodesets``). The transient clocks new data into every latch during the
+   lead-in, so either state is a valid start.
+
+   Hand-run operating-point decks of the lane with the first option set gave the following
+   (analysis time of one ngspice thread).
+
+   ==================  ==============================  ==============================
+   Nodesets            ss_cold                         other corners
+   ==================  ==============================  ==============================
+   none                every method failed             not run
+   divider only        dynamic gmin stepping failed    not run
+   demux4 only         dynamic gmin stepping, 98 s     tt: dynamic gmin stepping failed
+   divider and demux4  dynamic gmin stepping, 105 s    tt: dynamic gmin stepping, 163 s;
+                                                       ss_hot: the same, 286 s;
+                                                       ff_cold: every method failed
+   ==================  ==============================  ==============================
+
+   The two runs that failed dynamic gmin stepping were stopped in true gmin stepping, and the
+   divider-only run set its levels 0.02 V lower than the others. Every converged solution
+   still has the divider balanced (ck4, ck2 and ck1 below 1 µV), and the demux4 latches settle
+   0.19 to 0.23 V apart. With the demux4 nodesets alone their polarity came out opposite to
+   the nodesets, so the stepping, not the nodeset value, picks the state. The ff_cold lane
+   converges without these nodesets by source stepping (lane bench, ff_cold, last sign-off
+   run). With them source stepping stopped on a singular matrix in a latch_bank clock
+   transistor (``xlane.xlatch.xd1r.xmch``) after about 29 minutes, so the nodesets are set at
+   ss_cold only.
+
+   With them the lane bench at ss_cold ran to its end (commit 7c7258f, whose ss_cold deck
+   differs from the present one only in a comment). Its operating point converged by dynamic
+   gmin stepping, and the transient ran through the 15.64 ns where it had stopped before.
+
+   ==========================  ============
+   Figure                      ss_cold
+   ==========================  ============
+   bit_errors                  0
+   bits                        266
+   steady edges checked        136
+   eye_width_ui                0.945
+   eye_height_mv               459
+   eye_width_pin_ui            0.941
+   eye_height_pin_mv           680
+   model_eye_width_ui          0.927
+   eye_width_error_pct         1.44
+   pad_mean_pct                0.012
+   energy_pj_per_bit           8.63
+   lane_cpu_s                  1890
+   cpu_s                       1968
+   ==========================  ============
+
 Open items
 ----------
 
-At ss_cold the whole lane's operating point still fails dynamic and true gmin stepping and
-source stepping after the three mends above, and so still reaches only ngspice's transient
-start (hand-run lane deck, ss_cold, first option set). Decks of the lane cut down to the front
-end, interpolator, latch bank and divider converge there by dynamic gmin stepping, and the
-deck that adds the four demultiplexers does not, even with self-heating turned off in them, so
-their failure is not the runaway found above. A lead not yet followed is that the divider's
-operating point at a static clock has every stage at its balanced state (ck4, ck2 and ck1
-differential below 1 pV in a divider deck at ss_hot, ss_cold and tt), so every demultiplexer
-latch sees a balanced clock.
+The ss_cold lane reaches its operating point only through nodesets on the divider and demux4
+latches that are set at that corner alone, because at ff_cold they break the source stepping
+that corner converges by. One set that serves every corner has not been found. The
+nodesets' values only start the stepping, which picks the latch states itself.
 
 The model's wander at tt is 0.155 UI against the 0.125 UI row (blocks bench, tt, schematic).
 The loop crosses the step from code 63 back to code 0 every 78 words at 200 ppm, and the
