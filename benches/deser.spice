@@ -19,12 +19,11 @@ vvcc vcc 0 {vcc}
 vvdd vdd 0 {vdd}
 
 * set the ck1g-to-data delay of the corner, in ns
-* tt, ss_hot and ff_cold take ck1g_to_data_ps of the lane bench at that corner (schematic, sign-off
-* run of commit 56e266c), the median delay from a ck1g edge to the next stream transition: 261.95,
-* 269.02 and 267.76 ps. The lane has no run at ss_cold yet, so ss_cold takes ck1_to_data_ps of the
-* timing bench (schematic), the least delay from a ck1 crossing to the next demux4 output
-* transition, 287 ps. ss_hot and ss_cold share vdd, so temperature tells them apart.
-blag lag_ns 0 v = temper > 50 ? 0.26902 : (vdd > 1.23 ? 0.26776 : (vdd < 1.17 ? 0.287 : 0.26195))
+* Each corner takes ck1g_to_data_ps of the lane bench there (schematic), the median delay from a
+* ck1g edge to the next stream transition: 261.95 ps at tt, 269.02 ps at ss_hot and 267.76 ps at
+* ff_cold (sign-off run of commit 56e266c), 267.08 ps at ss_cold (lane bench, commit 7c7258f).
+* ss_hot and ss_cold share vdd, so temperature tells them apart.
+blag lag_ns 0 v = temper > 50 ? 0.26902 : (vdd > 1.23 ? 0.26776 : (vdd < 1.17 ? 0.26708 : 0.26195))
 
 * drive each converter from a demux4 output buffer
 * The buffer's own rppd load (1.9 k, 0.19 V a side under a 0.12 V drop) is the source impedance,

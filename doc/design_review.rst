@@ -140,9 +140,9 @@ Cases of the second reading
      - The timing bench prints the delay from ck1 to the demux4 output transitions and back
        (data_to_ck1_ps, ck1_to_data_ps), at least 203 and 280.5 ps at every corner, so every ck1 edge
        lies more than 200 ps from a transition.
-       The lane bench prints ck1g_to_data_ps (267.3 ps at tt), which the deser bench uses at tt. The
-       lane has not run at the other corners, so there the deser bench takes ck1_to_data_ps of the
-       timing bench (pending).
+       The lane bench prints ck1g_to_data_ps at every corner, and the deser bench takes it from lane
+       runs: 261.95 ps at tt, 269.02 ps at ss_hot and 267.76 ps at ff_cold (sign-off run of commit
+       56e266c), 267.08 ps at ss_cold (lane bench, commit 7c7258f).
    * - R3
      - The edge samples are never checked on transistors, although they feed the detector.
      - high
