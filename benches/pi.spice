@@ -171,12 +171,30 @@ xdut cki_p cki_n ckq_p ckq_n ckd_p ckd_n cke_p cke_n
 + se0 se1 se2 se3 se4 se5 se6 se7 se8 se9 se10 se11 se12 se13 se14 se15 sei seq
 + ib vcc vdd 0 pi
 
-* CKD goes to the latch bank's clock buffers and clkdiv, CKE to the latch bank:
-* neither is in this testbench, so each side gets an estimated 30 fF
-xlckd_p ckd_p 0 cparasitic c=30f
-xlckd_n ckd_n 0 cparasitic c=30f
+* CKE goes to the latch bank alone, which is not in this testbench: an estimated 30 fF a side
 xlcke_p cke_p 0 cparasitic c=30f
 xlcke_n cke_n 0 cparasitic c=30f
+* CKD drives clkdiv and the latch bank. The latch bank keeps its half of the
+* 30 fF estimate for both clock inputs.
+xlckd_p ckd_p 0 cparasitic c=15f
+xlckd_n ckd_n 0 cparasitic c=15f
+
+* divider on CKD with its own supply, so vcc_ma stays the interpolator's
+vvccd vccd 0 {vcc}
+iibd vccd ibd 50u
+* bias line as in the lane, about 300 um
+xcibd ibd 0 cparasitic c=45f
+xdiv ckd_p ckd_n ck4_p ck4_n ck2_p ck2_n ck1_p ck1_n ibd vccd 0 clkdiv
+* demultiplexer and converter clock inputs, estimated
+xlck4_p ck4_p 0 cparasitic c=40f
+xlck4_n ck4_n 0 cparasitic c=40f
+xlck2_p ck2_p 0 cparasitic c=40f
+xlck2_n ck2_n 0 cparasitic c=40f
+xlck1_p ck1_p 0 cparasitic c=40f
+xlck1_n ck1_n 0 cparasitic c=40f
+* The dividers start from their balanced operating point, because an .ic on them
+* fails every operating-point method in this deck. ck4 toggles within about 0.2 ns
+* at ss_cold, well before the first count, and a late start would show as skips.
 
 * steering and sign lines as logic outputs with 50 ps edges
 vsd0 sd0 0 pwl(0.00p {vdd} 1375.00p {vdd} 1425.00p 0 1625.00p 0 1675.00p {vdd} 2625.00p {vdd} 2675.00p 0 4000.00p 0 4050.00p {vdd} 4250.00p {vdd} 4300.00p 0 5250.00p 0 5300.00p {vdd} 6625.00p {vdd} 6675.00p 0 6875.00p 0 6925.00p {vdd} 7875.00p {vdd} 7925.00p 0 9250.00p 0 9300.00p {vdd} 9500.00p {vdd} 9550.00p 0 11250.00p 0 11300.00p {vdd} 19250.00p {vdd} 19300.00p 0 27250.00p 0 27300.00p {vdd} 35250.00p {vdd} 35300.00p 0)
@@ -219,14 +237,15 @@ vseq seq 0 pwl(0.00p 0 1125.00p 0 1175.00p {vdd} 1975.00p {vdd} 2025.00p 0 2625.
 .control
 set wr_singlescale
 set wr_vecnames
-save v(ckd_p) v(ckd_n) v(cke_p) v(cke_n) v(cki_p) v(cki_n) i(vvcc) v(ib)
+save v(ckd_p) v(ckd_n) v(cke_p) v(cke_n) v(cki_p) v(cki_n) v(ck4_p) v(ck4_n) i(vvcc) v(ib)
 tran 5.00p 43250.00p
 let vd = v(ckd_p) - v(ckd_n)
 let ve = v(cke_p) - v(cke_n)
 let vi = v(cki_p) - v(cki_n)
+let v4 = v(ck4_p) - v(ck4_n)
 let ivcc = -i(vvcc)
 let vib = v(ib)
-wrdata pi_wave.txt vd ve vi ivcc vib
+wrdata pi_wave.txt vd ve vi v4 ivcc vib
 
 * rerun the first boundary test with every node saved for the stress figures
 destroy all

@@ -19,6 +19,12 @@ WAVE_FILE = "pi_wave.txt"
 PHASE_FILE = "pi_phase.txt"
 EDGE_OFFSET = 16
 
+# Divider on CKD: an edge counts once the differential clock passes the opposite threshold
+EDGE_LEVEL = 0.05
+MIN_CLOCK_EDGES = 8
+LATCH_BANK_LOAD = "15f"
+DIVIDER_OUTPUT_LOAD = "40f"
+
 # Boundary tests: preset, settle, baseline, six events, tail
 BOUNDARIES = (16, 32, 48, 0)
 TEST_LENGTH = 21 * PERIOD
@@ -193,11 +199,25 @@ def deck_text():
     data, edge = line_names("sd"), line_names("se")
     out += ["xdut cki_p cki_n ckq_p ckq_n ckd_p ckd_n cke_p cke_n", "+ " + " ".join(data), "+ " + " ".join(edge),
             "+ ib vcc vdd 0 pi", ""]
-    out += ["* CKD goes to the latch bank's clock buffers and clkdiv, CKE to the latch bank:",
-            "* neither is in this testbench, so each side gets an estimated 30 fF"]
-    for node in ("ckd_p", "ckd_n", "cke_p", "cke_n"):
+    out += ["* CKE goes to the latch bank alone, which is not in this testbench: an estimated 30 fF a side"]
+    for node in ("cke_p", "cke_n"):
         out.append(f"xl{node} {node} 0 cparasitic c=30f")
+    out += ["* CKD drives clkdiv and the latch bank. The latch bank keeps its half of the",
+            "* 30 fF estimate for both clock inputs."]
+    for node in ("ckd_p", "ckd_n"):
+        out.append(f"xl{node} {node} 0 cparasitic c={LATCH_BANK_LOAD}")
     out.append("")
+
+    out += ["* divider on CKD with its own supply, so vcc_ma stays the interpolator's",
+            "vvccd vccd 0 {vcc}", "iibd vccd ibd 50u", "* bias line as in the lane, about 300 um",
+            "xcibd ibd 0 cparasitic c=45f",
+            "xdiv ckd_p ckd_n ck4_p ck4_n ck2_p ck2_n ck1_p ck1_n ibd vccd 0 clkdiv",
+            "* demultiplexer and converter clock inputs, estimated"]
+    for node in ("ck4_p", "ck4_n", "ck2_p", "ck2_n", "ck1_p", "ck1_n"):
+        out.append(f"xl{node} {node} 0 cparasitic c={DIVIDER_OUTPUT_LOAD}")
+    out += ["* The dividers start from their balanced operating point, because an .ic on them",
+            "* fails every operating-point method in this deck. ck4 toggles within about 0.2 ns",
+            "* at ss_cold, well before the first count, and a late start would show as skips.", ""]
 
     out += ["* steering and sign lines as logic outputs with 50 ps edges"]
     for which, names in (("data", data), ("edge", edge)):
@@ -207,11 +227,11 @@ def deck_text():
     out.append("")
 
     out += [".control", "set wr_singlescale", "set wr_vecnames",
-            "save v(ckd_p) v(ckd_n) v(cke_p) v(cke_n) v(cki_p) v(cki_n) i(vvcc) v(ib)",
+            "save v(ckd_p) v(ckd_n) v(cke_p) v(cke_n) v(cki_p) v(cki_n) v(ck4_p) v(ck4_n) i(vvcc) v(ib)",
             f"tran {_seconds(STEP)} {_seconds(STOP)}",
             "let vd = v(ckd_p) - v(ckd_n)", "let ve = v(cke_p) - v(cke_n)", "let vi = v(cki_p) - v(cki_n)",
-            "let ivcc = -i(vvcc)", "let vib = v(ib)",
-            f"wrdata {WAVE_FILE} vd ve vi ivcc vib", "",
+            "let v4 = v(ck4_p) - v(ck4_n)", "let ivcc = -i(vvcc)", "let vib = v(ib)",
+            f"wrdata {WAVE_FILE} vd ve vi v4 ivcc vib", "",
             "* rerun the first boundary test with every node saved for the stress figures",
             "destroy all", "delete all", "save all",
             f"tran {_seconds(STEP)} {_seconds(STRESS_STOP)}",
@@ -309,6 +329,50 @@ def half_period_change(times, directions, baseline, check):
     return float(max(abs(half - reference[kind]) for half, kind in zip(halves[inside], kinds[inside])))
 
 
+def threshold_edges(t, v, level=EDGE_LEVEL):
+    """Edges of a differential clock with hysteresis: the times where v passes +level after being
+    below -level (direction +1) or -level after being above +level (direction -1)."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    if t.size < 2 or t.size != v.size or not np.all(np.isfinite(v)):
+        raise BenchError("clock waveform too short, mismatched or not finite")
+    state = np.where(v > level, 1, np.where(v < -level, -1, 0))
+    beyond = np.nonzero(state)[0]
+    if beyond.size == 0:
+        return np.array([]), np.array([], dtype=int)
+    changed = np.nonzero(state[beyond][1:] != state[beyond][:-1])[0] + 1
+    index = beyond[changed]
+    directions = state[index]
+
+    # Interpolate to the threshold between the last sample short of it and the first past it
+    target = directions * level
+    times = t[index - 1] + (target - v[index - 1]) * (t[index] - t[index - 1]) / (v[index] - v[index - 1])
+    return times, directions
+
+
+def divider_skips(t, clock, divided, begin, end, level=EDGE_LEVEL):
+    """Missing or extra edges of a divide-by-two output against the clock's rising edges in [begin, end).
+
+    A divide-by-two toggles once for every rising clock edge. Its toggles are counted over the
+    same edges, shifted by the divider's delay modulo the clock period and widened by half a period
+    at each end, so that each window edge falls midway between two expected toggles."""
+    clock_times, clock_directions = threshold_edges(t, clock, level)
+    rises = clock_times[(clock_directions > 0) & (clock_times >= begin) & (clock_times < end)]
+    if rises.size < MIN_CLOCK_EDGES:
+        raise BenchError(f"{rises.size} rising clock edges between {begin:g} and {end:g} s")
+    period = (rises[-1] - rises[0]) / (rises.size - 1)
+    toggles, _ = threshold_edges(t, divided, level)
+
+    # Take the delay as the circular mean over the toggles among the counted edges
+    among = toggles[(toggles >= rises[0]) & (toggles < rises[-1] + period)]
+    if among.size == 0:
+        return int(rises.size)
+    angle = np.angle(np.mean(np.exp(2j * np.pi * (among - rises[0]) / period)))
+    delay = (angle / (2 * np.pi)) % 1.0 * period
+
+    counted = np.sum((toggles >= rises[0] + delay - period / 2) & (toggles < rises[-1] + delay + period / 2))
+    return int(abs(counted - rises.size))
+
+
 def figures(wave, schedule=None):
     schedule = schedule or Schedule()
     t = wave["time"]
@@ -329,6 +393,15 @@ def figures(wave, schedule=None):
     changes = [half_period_change(times, directions, (base_from, base_to), (check_from, check_to))
                for _, base_from, base_to, check_from, check_to in schedule.tests]
     result["boundary_step_ps"] = max(changes) * 1e12
+
+    # ck4 edges over each boundary test, up to a period before the next preset
+    if "v4" not in wave:
+        raise BenchError("the waveform holds no ck4 column (v4)")
+    result["ck4_skips"] = 0
+    for boundary, base_from, _, _, check_to in schedule.tests:
+        skips = divider_skips(t, wave["vd"], wave["v4"], base_from, check_to - PERIOD)
+        result[f"ck4_skips_{boundary}"] = skips
+        result["ck4_skips"] += skips
     result["ckd_phase0_ps"] = result["phases"][0] * 1e12
     result["vcc_ma"] = float(np.trapezoid(wave["ivcc"], t) / (t[-1] - t[0])) * 1e3
     result["ibias_v"] = float(np.median(wave["vib"]))
@@ -349,14 +422,26 @@ def main():
             edge_window = (code - EDGE_OFFSET) % CODES
             handle.write(f"{code} {found['phases'][window] * 1e12:.4f} {found['phases_e'][edge_window] * 1e12:.4f}\n")
 
+    skip_names = [f"ck4_skips_{boundary}" for boundary in BOUNDARIES] + ["ck4_skips"]
     for name in ("max_step_ps", "reversals", "codes_per_period", "inl_ps", "boundary_step_ps",
-                 "max_step_e_ps", "reversals_e", "codes_per_period_e", "inl_e_ps", "ckd_phase0_ps", "vcc_ma", "ibias_v"):
+                 "max_step_e_ps", "reversals_e", "codes_per_period_e", "inl_e_ps", "ckd_phase0_ps", "vcc_ma", "ibias_v",
+                 *skip_names):
         value = found[name]
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+
+    # Fail the run on a divider skip
+    if found["ck4_skips"]:
+        print(f"pibench: ck4 missed or gained {found['ck4_skips']} edges across the boundary tests", file=sys.stderr)
+        return 1
+    return 0
 
 
 if __name__ == "__main__":
     if sys.argv[1:] == ["deck"]:
         sys.stdout.write(deck_text())
     else:
-        main()
+        try:
+            sys.exit(main())
+        except BenchError as error:
+            print(f"pibench: failed: {error}", file=sys.stderr)
+            sys.exit(1)

@@ -205,8 +205,13 @@ def voltage(vectors, node, length, owner):
     return vectors[node]
 
 
-def evaluate(cards, time, vectors):
+def evaluate(cards, time, vectors, dut_only=False):
     npns, moses = find_devices(cards)
+
+    # Leave out the blocks that a testbench hangs on the device under test
+    if dut_only:
+        npns = [device for device in npns if device.instance.startswith(DUT_PREFIX)]
+        moses = [device for device in moses if device.instance.startswith(DUT_PREFIX)]
     if not npns and not moses:
         raise StressError("no npn13G2 and no sg13_lv MOS found in the listing")
     length = len(time)
@@ -257,12 +262,14 @@ def evaluate(cards, time, vectors):
     return results
 
 
-def run(folder):
+def run(folder, dut_only=False):
     print(f"stress: reading run.log and stress.raw in {folder}")
     cards = read_listing(os.path.join(folder, "run.log"))
     time, vectors = read_raw(os.path.join(folder, "stress.raw"))
     print(f"stress: {len(cards)} listing cards, {len(vectors)} node vectors, {len(time)} time points")
-    results = evaluate(cards, time, vectors)
+    if dut_only:
+        print(f"stress: devices under {DUT_PREFIX} only")
+    results = evaluate(cards, time, vectors, dut_only)
 
     labels = {
         "vce_max_v": ("npn13G2 devices", "highest Vce"),
@@ -283,7 +290,11 @@ def run(folder):
 
 
 def main(argv=None):
-    return post.main(run, StressError, "stress", argv)
+    argv = list(sys.argv[1:] if argv is None else argv)
+    dut_only = "--dut-only" in argv
+    if dut_only:
+        argv.remove("--dut-only")
+    return post.main(lambda folder: run(folder, dut_only), StressError, "stress", argv)
 
 
 if __name__ == "__main__":

@@ -7,7 +7,8 @@ import pytest
 
 from kerla import pibench
 from kerla.pibench import (CODES, HOLD, PERIOD, SWEEP_SETTLE, SWEEP_START, BenchError, Schedule, code_figures,
-                           crossings, figures, half_period_change, read_wave, window_phase)
+                           crossings, divider_skips, figures, half_period_change, read_wave, threshold_edges,
+                           window_phase)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LSB = PERIOD / CODES
@@ -99,7 +100,62 @@ def test_half_period_change_both_kinds():
         assert change == pytest.approx(3e-12, abs=1e-15)
 
 
-def synthetic_wave(bump=2e-12):
+def divided_clock(t, clock, delay=100e-12, drop=(), extra=()):
+    """A divide-by-two of clock that toggles delay after each rising edge, 0.4 V peak to peak,
+    less the toggles nearest the times in drop and with more toggles at the times in extra."""
+    toggles = crossings(t, clock, 1) + delay
+    for time in drop:
+        toggles = np.delete(toggles, np.argmin(np.abs(toggles - time)))
+    toggles = np.sort(np.concatenate([toggles, extra]))
+    return np.where(np.searchsorted(toggles, t, side="right") % 2, 0.2, -0.2)
+
+
+def test_threshold_edges_ignore_chatter():
+    print("checking hysteresis edges of a clock with a dip inside the threshold")
+    t = np.arange(0, 1e-9, 0.5e-12)
+    v = 0.2 * np.sin(2 * np.pi * (t - 10e-12) / PERIOD)
+    v[(t > 300e-12) & (t < 303e-12)] = -0.03
+    assert crossings(t, v, 0)[0].size == 18
+    times, directions = threshold_edges(t, v)
+    assert times.size == 16
+    assert directions[0] == 1 and np.all(directions[1:] != directions[:-1])
+    assert times[0] == pytest.approx(10e-12 + np.arcsin(0.25) / (2 * np.pi) * PERIOD, abs=0.05e-12)
+
+
+def test_divider_without_and_with_a_skip():
+    print("checking ck4 edge counts of a clean, a skipped and a gained toggle")
+    t = np.arange(0, 5e-9, 0.5e-12)
+    clock = 0.2 * np.sin(2 * np.pi * (t - 20e-12) / PERIOD)
+    window = (0.5e-9, 4.5e-9)
+    for delay in (30e-12, 100e-12, 140e-12, 260e-12):
+        assert divider_skips(t, clock, divided_clock(t, clock, delay), *window) == 0
+    assert divider_skips(t, clock, divided_clock(t, clock, drop=[2e-9]), *window) == 1
+    assert divider_skips(t, clock, divided_clock(t, clock, extra=[2.01e-9]), *window) == 1
+    assert divider_skips(t, clock, divided_clock(t, clock, extra=[2.01e-9, 2.03e-9]), *window) == 2
+    assert divider_skips(t, clock, divided_clock(t, clock, drop=[1.5e-9, 3e-9]), *window) == 2
+
+    # Square waves at a half and a quarter of the clock, a dead output and one that follows both edges
+    half = np.where(np.floor((t - 20e-12) / PERIOD) % 2, 0.2, -0.2)
+    quarter = np.where(np.floor((t - 20e-12) / (2 * PERIOD)) % 2, 0.2, -0.2)
+    assert divider_skips(t, clock, half, *window) == 0
+    assert divider_skips(t, clock, quarter, *window) == 16
+    assert divider_skips(t, clock, np.full(t.size, 0.2), *window) == 32
+    assert divider_skips(t, clock, -clock, *window) == 32
+
+
+def test_divider_count_rejects_a_garbled_clock():
+    print("checking a dead and a non-finite clock")
+    t = np.arange(0, 5e-9, 0.5e-12)
+    clock = 0.2 * np.sin(2 * np.pi * t / PERIOD)
+    with pytest.raises(BenchError):
+        divider_skips(t, np.zeros(t.size), divided_clock(t, clock), 0.5e-9, 4.5e-9)
+    garbled = divided_clock(t, clock)
+    garbled[100] = np.nan
+    with pytest.raises(BenchError):
+        divider_skips(t, clock, garbled, 0.5e-9, 4.5e-9)
+
+
+def synthetic_wave(bump=2e-12, drop=()):
     schedule = Schedule()
     t = np.arange(0, pibench.STOP, 0.5e-12)
     window = np.clip(np.floor((t - SWEEP_START - SWEEP_SETTLE) / HOLD), 0, CODES)
@@ -110,7 +166,8 @@ def synthetic_wave(bump=2e-12):
     data = np.sin(2 * np.pi * (t - phase - bump * ramp) / PERIOD)
     edge = np.sin(2 * np.pi * (t - phase - 16 * PERIOD / CODES) / PERIOD)
     return schedule, {"time": t, "vd": data, "ve": edge, "vi": np.sin(2 * np.pi * t / PERIOD),
-                      "ivcc": np.full(t.size, 9e-3), "vib": np.full(t.size, 0.8)}
+                      "v4": divided_clock(t, data, drop=drop), "ivcc": np.full(t.size, 9e-3),
+                      "vib": np.full(t.size, 0.8)}
 
 
 def test_figures_of_a_known_wave():
@@ -125,6 +182,35 @@ def test_figures_of_a_known_wave():
     assert found["boundary_step_ps"] == pytest.approx(2.0, abs=0.05)
     assert found["ckd_phase0_ps"] == pytest.approx(30.0, abs=0.02)
     assert found["vcc_ma"] == pytest.approx(9.0)
+    assert found["ck4_skips"] == 0
+    assert [found[f"ck4_skips_{boundary}"] for boundary in pibench.BOUNDARIES] == [0, 0, 0, 0]
+
+
+def test_skip_in_one_boundary_test():
+    print("checking a ck4 toggle dropped in the third boundary test")
+    schedule, wave = synthetic_wave(drop=[schedule_event(2)])
+    found = figures(wave, schedule)
+    assert [found[f"ck4_skips_{boundary}"] for boundary in pibench.BOUNDARIES] == [0, 0, 1, 0]
+    assert found["ck4_skips"] == 1
+
+
+def schedule_event(test):
+    _, _, _, check_from, _ = Schedule().tests[test]
+    return check_from + 3 * PERIOD
+
+
+def test_main_fails_on_a_skip_and_a_missing_wave(tmp_path, monkeypatch, capsys):
+    print("checking the exit of the post-processing")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(BenchError):
+        pibench.main()
+    for drop, code in (((), 0), ((schedule_event(0),), 1)):
+        _, wave = synthetic_wave(drop=drop)
+        names = list(wave)
+        np.savetxt(tmp_path / pibench.WAVE_FILE, np.column_stack([wave[name] for name in names]),
+                   header=" ".join(names), comments="")
+        assert pibench.main() == code
+        assert f"ck4_skips = {len(drop)}" in capsys.readouterr().out
 
 
 def test_garbled_inputs_raise(tmp_path):
@@ -145,6 +231,10 @@ def test_garbled_inputs_raise(tmp_path):
         window_phase(np.array([]), np.arange(10) * PERIOD, 0, 1e-9)
     schedule, wave = synthetic_wave()
     wave["vd"] = np.ones_like(wave["vd"])
+    with pytest.raises(BenchError):
+        figures(wave, schedule)
+    schedule, wave = synthetic_wave()
+    del wave["v4"]
     with pytest.raises(BenchError):
         figures(wave, schedule)
 

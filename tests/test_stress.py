@@ -282,6 +282,39 @@ def test_tail_worst_in_both_orders(tmp_path, worst_first):
     assert results["tail_min_v"][3] == 2
 
 
+@pytest.mark.parametrize("worst_first", [True, False])
+def test_dut_only_leaves_out_a_load_block(tmp_path, worst_first):
+    # A divider hung on the device under test reaches 1.5 V Vce and 1.4 V Vds, the device 1.2 V and 0.9 V
+    nodes = {"c1": ramp(2.0, 2.0), "e1": ramp(0.8, 0.8), "c2": ramp(2.3, 2.3), "d1": ramp(0.9, 0.9),
+             "d2": ramp(1.4, 1.4), "g": ramp(0.5, 0.5)}
+    cards = [npn("xdut.xq1", "c1", "b", "e1"), mos("xdut.xm1", "d1", "g", "0", "0"),
+             npn("xdiv.xq1", "c2", "b", "e1"), mos("xdiv.xm1", "d2", "g", "0", "0")]
+    write_listing(tmp_path / "run.log", cards if worst_first else cards[::-1])
+    write_raw(tmp_path / "stress.raw", TIME, nodes)
+    every = stress.run(tmp_path)
+    assert every["vce_max_v"][0] == pytest.approx(1.5) and every["vce_max_v"][1].instance == "xdiv.xq1"
+    assert every["vds_max_v"][0] == pytest.approx(1.4) and every["vds_max_v"][3] == 2
+    dut = stress.run(tmp_path, dut_only=True)
+    assert dut["vce_max_v"][0] == pytest.approx(1.2) and dut["vce_max_v"][1].instance == "xdut.xq1"
+    assert dut["vds_max_v"][0] == pytest.approx(0.9) and dut["vds_max_v"][3] == 1
+
+
+def test_dut_only_from_the_command_line(tmp_path, unpack_case):
+    print("checking --dut-only on the committed case, whose devices are all under xdut")
+    unpack_case(tmp_path)
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    result = subprocess.run([sys.executable, "-m", "kerla.stress", "--dut-only"], cwd=ROOT, env=environment,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["vce_max_v"] == pytest.approx(CASE_VCE, abs=1e-5)
+    lines = (tmp_path / "run.log").read_text().replace("xdut.", "xload.")
+    (tmp_path / "run.log").write_text(lines)
+    result = subprocess.run([sys.executable, "-m", "kerla.stress", "--dut-only"], cwd=ROOT, env=environment,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 1
+    assert "no npn13G2 and no sg13_lv MOS" in result.stderr
+
+
 def test_absent_kinds_print_no_figure(tmp_path, capsys):
     synthetic(tmp_path, [npn("xdut.xq1", "c", "b", "e")], {"c": ramp(2, 2), "e": ramp(1, 1)})
     output = capsys.readouterr().out
