@@ -193,8 +193,8 @@ xlck2_n ck2_n 0 cparasitic c=40f
 xlck1_p ck1_p 0 cparasitic c=40f
 xlck1_n ck1_n 0 cparasitic c=40f
 * The dividers start from their balanced operating point, because an .ic on them
-* fails every operating-point method in this deck. ck4 toggles within about 0.2 ns
-* at ss_cold, well before the first count, and a late start would show as skips.
+* fails every operating-point method in this deck. ck4 starts toggling within a few
+* periods, before the first count at 625 ps, and a late start would show as skips.
 
 * steering and sign lines as logic outputs with 50 ps edges
 vsd0 sd0 0 pwl(0.00p {vdd} 1375.00p {vdd} 1425.00p 0 1625.00p 0 1675.00p {vdd} 2625.00p {vdd} 2675.00p 0 4000.00p 0 4050.00p {vdd} 4250.00p {vdd} 4300.00p 0 5250.00p 0 5300.00p {vdd} 6625.00p {vdd} 6675.00p 0 6875.00p 0 6925.00p {vdd} 7875.00p {vdd} 7925.00p 0 9250.00p 0 9300.00p {vdd} 9500.00p {vdd} 9550.00p 0 11250.00p 0 11300.00p {vdd} 19250.00p {vdd} 19300.00p 0 27250.00p 0 27300.00p {vdd} 35250.00p {vdd} 35300.00p 0)

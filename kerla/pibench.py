@@ -216,8 +216,8 @@ def deck_text():
     for node in ("ck4_p", "ck4_n", "ck2_p", "ck2_n", "ck1_p", "ck1_n"):
         out.append(f"xl{node} {node} 0 cparasitic c={DIVIDER_OUTPUT_LOAD}")
     out += ["* The dividers start from their balanced operating point, because an .ic on them",
-            "* fails every operating-point method in this deck. ck4 toggles within about 0.2 ns",
-            "* at ss_cold, well before the first count, and a late start would show as skips.", ""]
+            "* fails every operating-point method in this deck. ck4 starts toggling within a few",
+            "* periods, before the first count at 625 ps, and a late start would show as skips.", ""]
 
     out += ["* steering and sign lines as logic outputs with 50 ps edges"]
     for which, names in (("data", data), ("edge", edge)):
@@ -350,11 +350,9 @@ def threshold_edges(t, v, level=EDGE_LEVEL):
 
 
 def divider_skips(t, clock, divided, begin, end, level=EDGE_LEVEL):
-    """Missing or extra edges of a divide-by-two output against the clock's rising edges in [begin, end).
-
-    A divide-by-two toggles once for every rising clock edge. Its toggles are counted over the
-    same edges, shifted by the divider's delay modulo the clock period and widened by half a period
-    at each end, so that each window edge falls midway between two expected toggles."""
+    """Missing or extra toggles of a divide-by-two against the clock's rising edges in [begin, end).
+    The toggles are counted from half a period before the first edge to half a period after the
+    last, shifted by the divider's delay modulo the period."""
     clock_times, clock_directions = threshold_edges(t, clock, level)
     rises = clock_times[(clock_directions > 0) & (clock_times >= begin) & (clock_times < end)]
     if rises.size < MIN_CLOCK_EDGES:
