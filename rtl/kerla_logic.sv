@@ -40,7 +40,7 @@ module kerla_logic (
     logic              data_settled, edge_settled;
     logic [23:0]       refclk_count, frequency_count;
     logic [1:0]        state;
-    logic              walking, loop_hold, loop_track;
+    logic              walking, loop_hold, loop_clear, loop_track;
     logic              signal_timed_out, frequency_timed_out, frequency_failed, frequency_passed;
     logic              lock_timed_out, signal_lost;
     logic [31:0]       error_count;
@@ -81,7 +81,8 @@ module kerla_logic (
 
     // filter the votes into a code
     loop_filter filter (
-        .ck250(ck250), .rst_n(rst250_n), .vote(vote), .hold(loop_hold), .walk(walking),
+        .ck250(ck250), .rst_n(rst250_n), .vote(vote), .hold(loop_hold), .clear(loop_clear),
+        .walk(walking),
         .track(loop_track), .start_code(start_code), .kp_acquire(kp_acquire), .kp_track(kp_track),
         .ki(ki), .integral_limit(integral_limit), .code(loop_code), .integral(integral),
         .at_limit(at_limit), .at_start(at_start)
@@ -116,7 +117,7 @@ module kerla_logic (
         .frequency_window(frequency_window), .frequency_target(frequency_target),
         .frequency_tolerance(frequency_tolerance), .slip_window(slip_window),
         .lock_window(lock_window), .lock_active(lock_active), .lock_balance(lock_balance),
-        .state(state), .walking(walking), .loop_hold(loop_hold),
+        .state(state), .walking(walking), .loop_hold(loop_hold), .loop_clear(loop_clear),
         .loop_track(loop_track), .locked(locked), .frequency_count(frequency_count),
         .signal_timed_out(signal_timed_out), .frequency_timed_out(frequency_timed_out),
         .frequency_failed(frequency_failed), .frequency_passed(frequency_passed),

@@ -5,6 +5,7 @@ module loop_filter (
     input  logic               rst_n,
     input  logic signed [1:0]  vote,
     input  logic               hold,
+    input  logic               clear,
     input  logic               walk,
     input  logic               track,
     input  logic [5:0]         start_code,
@@ -81,8 +82,12 @@ module loop_filter (
             integral          <= '0;
             held_proportional <= '0;
             held_step         <= '0;
-        end else if (hold) begin
+        end else if (clear) begin
             integral          <= '0;
+            held_proportional <= proportional;
+            held_step         <= '0;
+        end else if (hold) begin
+            // keep the integral, so that a restart tracks the frequency it had learned
             held_proportional <= proportional;
             held_step         <= '0;
         end else if (walk) begin

@@ -27,6 +27,7 @@ module sequencer (
     output logic [1:0]        state,
     output logic              walking,
     output logic              loop_hold,
+    output logic              loop_clear,
     output logic              loop_track,
     output logic              locked,
     output logic [23:0]       frequency_count,
@@ -61,7 +62,8 @@ module sequencer (
 
     assign locked     = state == LOCKED;
     assign loop_track = state == LOCKED;
-    assign loop_hold  = (state == SIGNAL_DETECT) || clear_integral;
+    assign loop_hold  = state == SIGNAL_DETECT;
+    assign loop_clear = clear_integral;
 
     // judge the frequency window
     assign measured       = refclk_count - window_start;

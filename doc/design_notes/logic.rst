@@ -207,7 +207,7 @@ sets a sticky flag in STATUS.
      - Leaves when
      - Time-out
    * - 0 signal detect
-     - held, integral cleared
+     - held, integral kept
      - four words in a row with a data edge: to the frequency check, or to phase lock when
        CONTROL bit 2 skips the check
      - SIGNAL_TIMEOUT words: flag, keeps waiting
@@ -536,3 +536,12 @@ register adds one load to the loop's delay, and the limit cycle of the acquisiti
 reached runs of 13 equal votes at 0 ppm in the model, so that the first lock block from the
 locked code failed as slewing. The slewing run was raised from 12 to 16 votes, which a 16-code
 slew (16 votes and the loop's delay) still exceeds.
+
+The loop filter first cleared its integral whenever the sequencer sat in signal detect. A
+restart from a forced start code passes through signal detect with the check skipped, so the
+loop entered phase lock with no frequency offset learned, locked in the acquisition gear and
+then could not follow +200 ppm in the tracking gear: the logic bench case
+restart_then_track_+200ppm made 101 PRBS errors while locked and wandered 0.54 UI (Verilator,
+tt model, sign-off run of commit 56e266c). Signal detect now holds the integral and only a
+failed frequency window clears it, as the model's restarts always did. The same case then
+made no error and wandered 0.108 UI (logic bench, tt model, ``--only restart_then_track``).
