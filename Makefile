@@ -8,7 +8,7 @@ export MPLBACKEND := Agg
 CONFIG := signoff/kerla.toml
 CORNER ?= tt
 
-.PHONY: setup lane blocks characterisation bench crossed test signoff pending channel plots clean rtl-check pi-vectors deser8 deser-sweep replay
+.PHONY: setup lane blocks characterisation bench crossed test signoff pending channel plots clean rtl-check pi-vectors deser8 deser-sweep replay mask-pick
 
 # Install the Python packages
 setup: $(VENV)/bin/python
@@ -81,6 +81,11 @@ signoff:
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# Pick the detector's reset mask and edge trim from the four committed characterisations, on the
+# Python loop, and run the blocks bench's RTL loop with the reset values and the pick
+mask-pick: setup
+	OPENBLAS_NUM_THREADS=1 python3 -m kerla.maskpick
 
 # Lint and synthesise the logic with Yosys, compile it with Icarus and run its reset testbench
 rtl-check:

@@ -527,13 +527,16 @@ SETTLE_CYCLES = 512
 
 
 def loop_case(name, blocks_file, ppm, asym_ui, detector="post", bits=1_000_000, seed=LOOP_SEED, pattern="prbs31",
-              start_codes=tuple(range(64)), relative_codes=()):
+              start_codes=tuple(range(64)), relative_codes=(), mask=None, edge_trim=None):
+    """One loop case; mask and edge_trim, where given, are written over the reset values before
+    the loop starts."""
     restarts = len(start_codes) + len(relative_codes)
     cycles = (CHECK_CYCLES + LOCK_CYCLES + 2 * SETTLE_CYCLES + restarts * RESTART_CYCLES + 256
               + -(-int(bits) // LOAD_BITS))
     return dict(name=name, kind="loop", blocks=str(blocks_file), ppm=float(ppm), asym_ui=float(asym_ui),
                 detector=detector, bits=int(bits), seed=int(seed), pattern=pattern, cycles=cycles,
-                start_codes=[int(code) for code in start_codes], relative_codes=[int(code) for code in relative_codes])
+                start_codes=[int(code) for code in start_codes], relative_codes=[int(code) for code in relative_codes],
+                mask=None if mask is None else int(mask), edge_trim=None if edge_trim is None else int(edge_trim))
 
 
 def figures_of(result):
@@ -552,17 +555,19 @@ def figures_of(result):
 
 
 def loop_runs(blocks, runs, folder, bits=1_000_000, seed=LOOP_SEED, start_codes=tuple(range(64)), jobs=2,
-              say=print, build_dir=None):
+              say=print, build_dir=None, mask=None, edge_trim=None):
     """The RTL loop for each (ppm, asym_ui, detector) in runs: one frequency check with the default
     window, lock from every forced start code, then bits of tracking. Returns the raw results and
-    the CPU seconds of all runs. A build folder from build() saves compiling the logic again."""
+    the CPU seconds of all runs. A build folder from build() saves compiling the logic again.
+    mask and edge_trim replace the reset values of Kerla's detector where given."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     blocks_file = folder / "blocks.json"
     blocks_to_json(blocks, blocks_file, f"model blocks at {blocks.corner}, written by kerla.rtlloop for its runs")
     build_dir = build_dir or build(folder / "build")
     cases = [loop_case(f"{detector}_{ppm:+.0f}ppm_{asym_ui:+.2f}ui", blocks_file, ppm, asym_ui, detector, bits, seed,
-                       start_codes=start_codes) for ppm, asym_ui, detector in runs]
+                       start_codes=start_codes, mask=mask if detector == "post" else None,
+                       edge_trim=edge_trim if detector == "post" else None) for ppm, asym_ui, detector in runs]
     results = simulate(cases, folder, build_dir, jobs, say)
     return results, float(sum(result["cpu_s"] for result in results))
 

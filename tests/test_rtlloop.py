@@ -270,3 +270,10 @@ def test_next_lines_set_an_empty_sign_first():
     assert rtlloop.next_lines((0xFFFF, 1, 0), 16, 17) == rtlloop.lines_of(17)
     # at the target nothing moves
     assert rtlloop.next_lines(rtlloop.lines_of(40), 40, 40) == rtlloop.lines_of(40)
+
+
+def test_loop_case_carries_a_written_mask_and_trim():
+    case = rtlloop.loop_case("masked", "blocks.json", 200, 0.1, mask=0x0F0F, edge_trim=-2)
+    assert (case["mask"], case["edge_trim"]) == (0x0F0F, -2)
+    plain = rtlloop.loop_case("reset", "blocks.json", 200, 0.1)
+    assert plain["mask"] is None and plain["edge_trim"] is None

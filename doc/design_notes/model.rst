@@ -137,6 +137,64 @@ Rising crossings split by intersymbol interference
    crossing, inside the gap, and wandered 0.160 UI, against 0.083 UI for the plain loop and
    0.070 UI for the one-cluster loop with a trim of -3 codes.
 
+Reset mask and trim against the wander at the slow corners
+   With the reset values (every rising pattern, trim 0) the blocks bench's RTL loop wanders
+   0.125 UI at tt, 0.158 UI at ss_hot, 0.164 UI at ss_cold and 0.138 UI at ff_cold, so row 4
+   is unmet at three corners. ``make mask-pick`` (``python3 -m kerla.maskpick``) reads the
+   rising-crossing tables of the four committed characterisations (blocks bench, schematic,
+   commit f44f37a). No pattern crosses more than 0.031 UI from the mean at any corner or at
+   ±0.1 UI asymmetry, so the four-cluster gap of the synthetic step above does not occur. At
+   tt, ss_hot and ss_cold the patterns with b[n-1] = 1 cross up to 0.03 UI after the mean, and
+   all but one of those with b[n-1] = 0 before it.
+
+   The search ran the Python loop with 16 masks at trim 0, then with trims of -3 to +2 codes on
+   the best four masks and on every pattern. Each of the 41 settings ran at the four corners,
+   ±200 ppm and ±0.1 UI asymmetry, over 150,000 bits after a 2500-word check, seed 7. At a given
+   trim no mask moved the worst wander more than 0.01 UI from that of every pattern. A negative trim lowered it (0.164 UI
+   at 0, 0.150 UI at -1 and 0.145 UI at -2 codes, every pattern) and moved the offset by
+   0.031 UI a code. The RTL loop of the blocks bench (Verilator, the four runs, 64 forced starts
+   and 10^6 bits each, the setting written into the registers) then read these worst figures:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Mask, trim
+        - tt wander, offset (UI)
+        - ss_hot
+        - ss_cold
+        - ff_cold
+      * - 0xFFFF, 0 (reset)
+        - 0.1246, 0.0478
+        - 0.1584, 0.0477
+        - 0.1637, 0.0484
+        - 0.1384, 0.0482
+      * - 0xFFFF, -1
+        - 0.1242, 0.0790
+        - 0.1531, 0.0787
+        - 0.1637, 0.0791
+        - 0.1335, 0.0792
+      * - 0x0F0F (b[n-1] = 0), -2
+        - 0.1235, 0.1010
+        - 0.1453, 0.0906
+        - 0.1523, 0.0896
+        - 0.1271, 0.1104
+      * - 0xD8AA (eight tightest patterns), -1
+        - 0.1263, 0.0819
+        - 0.1563, 0.0840
+        - 0.1706, 0.0857
+        - 0.1399, 0.0794
+
+   The reset values locked in at most 4.61 µs at every corner, and their margin was 0.563 UI at
+   ss_cold. The mask 0x0F0F with a trim of -2 lowered the wander at every corner, but its
+   offset of 0.101 UI at tt and 0.110 UI at ff_cold is over the 0.1 UI limit. A trim of -1
+   with every pattern left ss_cold, the worst corner, at 0.1637 UI. The reset values are
+   therefore kept, and row 4 stays unmet at ss_hot, ss_cold and ff_cold. The RTL loop reads
+   offsets 0.012 to 0.014 UI larger than the Python loop, so the generator passes over a setting
+   whose Python offset leaves less room than that, after the first offset failure on the RTL.
+   It keeps the reset values unless a setting meets offset, margin and lock at every corner with
+   no corner's wander higher. The crossings spread too little for a mask to matter, so the
+   remaining wander has to come out of the loop's update and the interpolator's steps.
+
 Largest interpolator step
    At 200 ppm the code sweeps every code, so the largest step above a code adds to the wander
    once. On an ideal interpolator curve with one 4.9 ps step (the other 63 steps shortened to

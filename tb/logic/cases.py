@@ -78,6 +78,10 @@ class Case:
             await self.bench.write(MASK, 0xFFFF)
         elif self.detector != "post":
             raise ValueError("detector must be post or plain")
+        if self.config.get("mask") is not None:
+            await self.bench.write(MASK, int(self.config["mask"]) & 0xFFFF)
+        if self.config.get("edge_trim") is not None:
+            await self.bench.write(EDGE_TRIM, int(self.config["edge_trim"]) & 0x3F)
         window = self.config.get("frequency_window")
         if window:
             await self.bench.write(FREQUENCY_WINDOW, int(window))
