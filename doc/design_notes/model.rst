@@ -150,9 +150,9 @@ Reset mask and trim against the wander at the slow corners
    The search ran the Python loop with 16 masks at trim 0, then with trims of -3 to +2 codes on
    the best four masks and on every pattern. Each of the 41 settings ran at the four corners,
    ±200 ppm and ±0.1 UI asymmetry, over 150,000 bits after a 2500-word check, seed 7. At a given
-   trim no mask moved the worst wander more than 0.01 UI from that of every pattern. A negative trim lowered it (0.164 UI
-   at 0, 0.150 UI at -1 and 0.145 UI at -2 codes, every pattern) and moved the offset by
-   0.031 UI a code. The RTL loop of the blocks bench (Verilator, the four runs, 64 forced starts
+   trim no mask moved the worst wander more than 0.01 UI from that of every pattern. A negative
+   trim lowered it (0.164 UI at 0, 0.150 UI at -1 and 0.145 UI at -2 codes, every pattern) and
+   moved the offset by 0.031 UI a code. The RTL loop of the blocks bench (Verilator, the four runs, 64 forced starts
    and 10^6 bits each, the setting written into the registers) then read these worst figures:
 
    .. list-table::
@@ -186,14 +186,15 @@ Reset mask and trim against the wander at the slow corners
 
    The reset values locked in at most 4.61 µs at every corner, and their margin was 0.563 UI at
    ss_cold. The mask 0x0F0F with a trim of -2 lowered the wander at every corner, but its
-   offset of 0.101 UI at tt and 0.110 UI at ff_cold is over the 0.1 UI limit. A trim of -1
-   with every pattern left ss_cold, the worst corner, at 0.1637 UI. The reset values are
-   therefore kept, and row 4 stays unmet at ss_hot, ss_cold and ff_cold. The RTL loop reads
-   offsets 0.012 to 0.014 UI larger than the Python loop, so the generator passes over a setting
-   whose Python offset leaves less room than that, after the first offset failure on the RTL.
-   It keeps the reset values unless a setting meets offset, margin and lock at every corner with
-   no corner's wander higher. The crossings spread too little for a mask to matter, so the
-   remaining wander has to come out of the loop's update and the interpolator's steps.
+   offset of 0.101 UI at tt and 0.110 UI at ff_cold is over the specification's 0.1 UI. A trim
+   of -1 with every pattern left ss_cold, the worst corner, at 0.16371 UI against 0.16367 UI.
+   The reset values are therefore kept, and row 4 stays unmet at ss_hot, ss_cold and ff_cold.
+   The RTL loop reads offsets 0.012 to 0.014 UI larger than the Python loop, so the generator
+   passes over a setting whose Python offset leaves less room than that, after the first offset
+   failure on the RTL. It keeps the reset values unless a setting meets offset, margin and lock
+   at every corner with no corner's wander higher. The crossings spread too little for a mask
+   to matter, so the remaining wander has to come out of the loop's update and the
+   interpolator's steps.
 
 Largest interpolator step
    At 200 ppm the code sweeps every code, so the largest step above a code adds to the wander
