@@ -173,6 +173,11 @@ Reset mask and trim against the wander at the slow corners
         - 0.1531, 0.0787
         - 0.1637, 0.0791
         - 0.1335, 0.0792
+      * - 0xFFFF, -2
+        - 0.1208, 0.1102
+        - 0.1440, 0.1096
+        - 0.1555, 0.1098
+        - 0.1248, 0.1102
       * - 0x0F0F (b[n-1] = 0), -2
         - 0.1235, 0.1010
         - 0.1453, 0.0906
@@ -185,16 +190,21 @@ Reset mask and trim against the wander at the slow corners
         - 0.1399, 0.0794
 
    The reset values locked in at most 4.61 µs at every corner, and their margin was 0.563 UI at
-   ss_cold. The mask 0x0F0F with a trim of -2 lowered the wander at every corner, but its
-   offset of 0.101 UI at tt and 0.110 UI at ff_cold is over the specification's 0.1 UI. A trim
-   of -1 with every pattern left ss_cold, the worst corner, at 0.16371 UI against 0.16367 UI.
-   The reset values are therefore kept, and row 4 stays unmet at ss_hot, ss_cold and ff_cold.
+   ss_cold. A trim of -2 lowered the wander at every corner, with every pattern or with the mask
+   0x0F0F, but it put the offset over the specification's 0.1 UI: 0.110 UI at every corner with
+   every pattern, and 0.101 UI at tt and 0.110 UI at ff_cold with that mask. A trim of -1 with
+   every pattern left ss_cold, the worst corner, at 0.16371 UI against 0.16367 UI. The reset
+   values are therefore kept, and row 4 stays unmet at ss_hot, ss_cold and ff_cold. If the
+   offset came down by 0.011 UI, a trim of -2 with every pattern would meet the offset row and
+   the wander at tt and ff_cold (0.1208 and 0.1248 UI), but not the wander at ss_hot and
+   ss_cold.
+
    The RTL loop reads offsets 0.012 to 0.014 UI larger than the Python loop, so the generator
    passes over a setting whose Python offset leaves less room than that, after the first offset
-   failure on the RTL. It keeps the reset values unless a setting meets offset, margin and lock
-   at every corner with no corner's wander higher. The crossings spread too little for a mask
-   to matter, so the remaining wander has to come out of the loop's update and the
-   interpolator's steps.
+   failure on the RTL. It tries settings with the specification's mask first and keeps the reset
+   values unless a setting meets offset, margin and lock at every corner with no corner's wander
+   higher. The crossings spread too little for a mask to matter, so the remaining wander has to
+   come out of the loop's update and the interpolator's steps.
 
 Largest interpolator step
    At 200 ppm the code sweeps every code, so the largest step above a code adds to the wander
