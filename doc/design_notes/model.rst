@@ -203,8 +203,10 @@ Reset mask and trim against the wander at the slow corners
    passes over a setting whose Python offset leaves less room than that, after the first offset
    failure on the RTL. It tries settings with the specification's mask first and keeps the reset
    values unless a setting meets offset, margin and lock at every corner with no corner's wander
-   higher. The crossings spread too little for a mask to matter, so the remaining wander has to
-   come out of the loop's update and the interpolator's steps.
+   higher. Its full run tried the reset values, then trims of -2, -1 and +1 with every pattern,
+   and kept the reset values. A trim of +1 read 0.1246, 0.1553, 0.1637 and 0.1410 UI of wander
+   at tt, ss_hot, ss_cold and ff_cold. The crossings spread too little for a mask to matter, so
+   the remaining wander has to come out of the loop's update and the interpolator's steps.
 
 Largest interpolator step
    At 200 ppm the code sweeps every code, so the largest step above a code adds to the wander
