@@ -29,8 +29,9 @@ Findings of the first review
      - One steering bit per unit cell in Johnson order (kerla/pi_decode.py), so each event moves one line,
        and a sign changes only while its pair carries no cell.
      - The pi bench steps the code across 15/16, 31/32, 47/48 and 63/0 both ways with 100 ps of skew on
-       the lines and prints boundary_step_ps (row pi_boundary). The ck4 skip check needs clkdiv in the
-       same bench and is pending.
+       the lines and prints boundary_step_ps (row pi_boundary). clkdiv hangs on CKD in the same bench,
+       and the bench counts ck4 edges against the CKD edges of each boundary test (row pi_ck4_skips,
+       no skip): 0 skips at tt and ss_cold (pi bench, schematic, commit ddd621b).
    * - DR2
      - refclk sampled in ck125 aliases, and a pass band of exactly 200 ppm rejects inputs on the limit.
      - high
@@ -207,7 +208,7 @@ Findings of the first lane review
      - The loop of L7 to L10 is in the RTL (rtl/), and the blocks bench closes it on Verilator through
        the model of its corner (kerla/rtlloop.py). kerla/loop.py is its reference in the tests. With
        the settled interpolator curve of L3 the wander fell to the limit at tt. The mask and trim
-       defaults of L6 are still the typical corner's.
+       defaults come from the search of L6.
      - The blocks bench prints both loops' offset, wander and margin at every corner. In the blocks
        runs of commit f44f37a (the cells of 5c37340) Kerla's loop wanders 0.125, 0.158, 0.164 and
        0.138 UI at tt, ss_hot, ss_cold and ff_cold, and the plain loop 0.131, 0.155, 0.161 and
@@ -249,11 +250,17 @@ Findings of the first lane review
      - With every rising pattern within 0.25 UI enabled, the loop can settle in the gap between two
        crossing clusters with no gain.
      - high
-     - The MASK and EDGE_TRIM registers have one reset value each (rtl/registers.sv). They hold the
-       typical corner's table for now (every pattern, trim 0); the values from all four corners wait
-       for the blocks bench to run there (pending).
+     - The MASK and EDGE_TRIM registers have one reset value each (rtl/registers.sv), chosen by
+       kerla/maskpick.py (make mask-pick) from the crossing tables of the four committed
+       characterisations: every rising pattern crosses within 0.031 UI of the mean at every corner,
+       no mask moved the worst wander by more than 0.01 UI, and the trims that lowered it moved the
+       offset past 0.1 UI (trim -2: 0.110 UI). The reset values stay every pattern and trim 0
+       (doc/design_notes/model.rst).
      - tests/test_loop.py::test_default_mask_locks_in_the_gap_between_clusters runs the four-cluster
        synthetic step: the default loop wanders 0.160 UI, one cluster with a trim of -3 wanders 0.070 UI.
+       The blocks bench runs the RTL loop with the reset values at every corner; the search's RTL runs
+       with the candidates are in the model note, and tests/test_maskpick.py checks its ranking and
+       adoption rules.
    * - L7
      - The frequency check sees only the code's rotation, which the one-step limit caps, so +1000 ppm
        passes.

@@ -115,6 +115,19 @@ SPLITS = [("xs4", "sa", "sb"), ("xs2a", "ap", "aq"), ("xs2b", "bp", "bq")]
 # so they are set only where they are needed.
 LATCH_NODESET_CORNERS = {"ss_cold"}
 
+# At ff_cold the default sparse solver spent most of the lane transient refactoring its matrix:
+# 4168 s of CPU and 76 minutes of wall time in the sign-off run of commit 56e266c, near the
+# 90-minute limit of a run. The same deck with KLU took 1582 s of analysis, its sampler
+# crossings within 0.04 ps and its sixteen streams within 0.06 ps of that run. KLU's operating
+# point at tt took ten times the iterations of the sparse solver, so the other corners keep it.
+KLU_CORNERS = {"ff_cold"}
+
+
+def lane_option_sets(corner):
+    if corner in KLU_CORNERS:
+        return [options + " klu" for options in LANE_OPTION_SETS]
+    return LANE_OPTION_SETS
+
 
 def latch_nodesets(prefix, high="{vcc-0.5}", low="{vcc-0.7}"):
     """Nodesets that start the divider's stages and every demux4 latch in one state."""
@@ -200,7 +213,7 @@ def run_lane(bench, blocks, model_eye, delays):
     say(f"lane: {LEAD_IN_UI} UI lead-in at {rest * 1e3:.2f} mV, then {SENT_BITS} PRBS7 bits, "
         f"transient to {stop * 1e9:.2f} ns")
     vectors = bench.simulate("lane", "transistor lane", body, saves, f"tran {LANE_STEP:g} {stop:.6e}",
-                             channel=True, option_sets=LANE_OPTION_SETS)
+                             channel=True, option_sets=lane_option_sets(bench.corner))
 
     # refuse a start from ngspice's transient fallback, which leaves the 100 nF coupling capacitors uncharged
     if "Transient op started" in (bench.dir / "lane.log").read_text(errors="replace"):

@@ -404,3 +404,12 @@ def test_latch_nodesets_only_in_the_ss_cold_deck():
         body, _, _ = lane.lane_deck(bench, 15, 31, bits, 5e-9)
         assert ("v(xlane.xdmx3.bq_p)" in body) is expected
         assert ("v(xlane.xdiv.xdiv1.m_n)" in body) is expected
+
+
+def test_klu_only_in_the_ff_cold_option_sets():
+    print("lane option sets: KLU on every set at ff_cold, on none at tt, ss_hot or ss_cold")
+    assert all(options.endswith(" klu") for options in lane.lane_option_sets("ff_cold"))
+    for corner in ("tt", "ss_hot", "ss_cold"):
+        sets = lane.lane_option_sets(corner)
+        assert sets and not any("klu" in options for options in sets)
+    assert len(lane.lane_option_sets("ff_cold")) == len(lane.lane_option_sets("tt"))
