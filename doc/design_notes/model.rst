@@ -100,6 +100,32 @@ short tracking run. It then walks from there to each of the 64 codes at that sam
 the integral kept, restarts the acquisition gear, and returns the worst time to lock from the
 end of the walk at 8 ns a word.
 
+Slips that reach the model's rows
+---------------------------------
+
+The blocks bench characterises the data interpolator (CKD) and the D0 sampler only. The model
+places every edge sample 16 codes on along the same curve and with the same sampling delay, so
+a slip in the CKE path or in the clocks of the edge samplers does not reach the model's rows.
+With the edge samplers' level shifter (xshea in latch_bank) driven from the CKD clock
+amplifier, which puts the edge samplers on the data instants, the blocks bench at tt
+(schematic) gave a phase offset of 0.045 UI, a margin of 0.610 UI and a lock time of 3.33 us,
+against 0.048 UI, 0.618 UI and 3.07 us from the runs that wrote the committed
+characterisation. Its wander rose from 0.125 to 0.129 UI, and the extra load on the CKD
+amplifier lengthened the D0 sampling delay from 12.3 to 13.4 ps.
+
+An interpolator curve error reaches the phase offset only in second order, because the loop
+visits every code at 200 ppm and the data and edge codes read the same curve. It reaches the
+wander in first order wherever it differs between codes 16 apart. With xqqp1 of the positive
+Q pair drawn with two emitters, codes 0 to 31 moved by up to 15 ps, and the blocks bench at tt
+gave a wander of 0.471 UI, a margin of 0.271 UI, a phase offset of 0.057 UI and a lock time of
+3.84 us. With three emitters the differential CKD at tt stays above 37 mV at codes 13 and
+14, so the bench stops while it reads the curve, and four emitters stop it too.
+
+The latch offset enters as a threshold on the linear step, whose settled level is about 4.5 V
+at tt. On the committed tt figures, with the wander of the loop in kerla/loop.py, an offset of
+30 mV took 0.01 UI off the model's margin. The characterisation's offset ramp spans 8 mV
+either side at the pins, and a larger offset stops the bench.
+
 Design failures
 ---------------
 
