@@ -118,8 +118,9 @@ visits every code at 200 ppm and the data and edge codes read the same curve. It
 wander in first order wherever it differs between codes 16 apart. With xqqp1 of the positive
 Q pair drawn with two emitters, codes 0 to 31 moved by up to 15 ps, and the blocks bench at tt
 gave a wander of 0.471 UI, a margin of 0.271 UI, a phase offset of 0.057 UI and a lock time of
-3.84 us. With three emitters the differential CKD at tt stays above 37 mV at codes 13 and
-14, so the bench stops while it reads the curve, and four emitters stop it too.
+3.84 us. At ss_hot the same slip leaves CKD with no rising crossing at code 13, and the bench
+stops while it reads the curve. With three emitters the differential CKD at tt stays above
+37 mV at codes 13 and 14, and the bench stops there too, as it does with four.
 
 The latch offset enters as a threshold on the linear step, whose settled level is about 4.5 V
 at tt. On the committed tt figures, with the wander of the loop in kerla/loop.py, an offset of
