@@ -119,7 +119,9 @@ wander in first order wherever it differs between codes 16 apart. With xqqp1 of 
 Q pair drawn with two emitters, codes 0 to 31 moved by up to 15 ps, and the blocks bench at tt
 gave a wander of 0.471 UI, a margin of 0.271 UI, a phase offset of 0.057 UI and a lock time of
 3.84 us. At ss_hot the same slip leaves CKD with no rising crossing at code 13, and the bench
-stops while it reads the curve. With three emitters the differential CKD at tt stays above
+stops while it reads the curve. At ss_cold the curve is read (largest step 5.49 ps), but the
+RTL loop does not lock after the frequency check at +200 ppm, and the bench stops with no
+figures. With three emitters the differential CKD at tt stays above
 37 mV at codes 13 and 14, and the bench stops there too, as it does with four.
 
 The latch offset enters as a threshold on the linear step, whose settled level is about 4.5 V
