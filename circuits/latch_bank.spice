@@ -50,9 +50,15 @@ xqfn vcc in_n f_n vss npn13G2 Nx=1
 xrsp f_p g_p vss rppd w=1u l=0.7u
 xrsn f_n g_n vss rppd w=1u l=0.7u
 
+* drop the sink drains about 0.15 V below the gate level
+* The gates reach about 1.56 V at ff_cold, above the 1.5 V drain-source maximum of the LV MOS
+* model card, and a resistor moves the sink drain without moving the clock.
+xrkp g_p sink_p vss rppd w=1u l=0.8u
+xrkn g_n sink_n vss rppd w=1u l=0.8u
+
 * 0.6 mA sinks
-xmsp g_p nb vss vss sg13_lv_nmos w=12u l=1u ng=6
-xmsn g_n nb vss vss sg13_lv_nmos w=12u l=1u ng=6
+xmsp sink_p nb vss vss sg13_lv_nmos w=12u l=1u ng=6
+xmsn sink_n nb vss vss sg13_lv_nmos w=12u l=1u ng=6
 
 * gate wiring estimate
 xcwp g_p vss cparasitic c=8f
