@@ -238,13 +238,19 @@ Findings of the first lane review
        ff_cold.
      - medium
      - Every sg13_lv drain-source voltage within 1.5 V at every corner, by a resistor between a
-       gate net and its sink drain. In clkdiv that mend met the row at the four corners but cost the
-       lane bench's interpolator run its operating point at tt, so it was withdrawn until the
-       interpolator's operating point is unique (doc/design_notes/clkdiv.rst).
+       gate net and its sink drain. The latch bank has its resistors (0.8 µm of rppd), and the
+       interpolator deck (four corners) and the lane deck (tt, ss_hot and ff_cold) reach their
+       operating points with them.
+       The divider's resistors, tried again after the interpolator's base resistors, cost the
+       whole lane its operating point at tt and ss_hot together with the latch bank's, although
+       either block's alone leaves it converging there, so they stay out. With them the
+       clkdiv testbench still read 1.509 V at ff_cold on a demultiplexer load's input buffer
+       tail (the clock divider's design note).
      - Each block bench with sg13_lv devices prints vds_max_v from kerla/stress.py, held by the
        rows pi_vds, latch_bank_vds, clkdiv_vds, demux4_vds, cml2cmos_vds and bias_vds (at most
-       1.5 V). ctle and limamp hold no sg13_lv device and print no vds_max_v. The divider's and
-       the latch bank's sinks are open (pending).
+       1.5 V). ctle and limamp hold no sg13_lv device and print no vds_max_v. The latch_bank
+       testbench gives 1.405, 1.305, 1.196 and 1.498 V at tt, ss_hot, ss_cold and ff_cold with its
+       resistors. The divider's sinks are open (pending).
    * - L6
      - With every rising pattern within 0.25 UI enabled, the loop can settle in the gap between two
        crossing clusters with no gain.

@@ -125,12 +125,56 @@ Design problems met
   of ``xamp4``. The DR4 rows passed because the model's SOA check warns only from 1.6 V. A
   resistor between each gate net and its sink drain (1.6, 1.2 and 0.8 µm of rppd) and a longer
   series resistor under ``xamp4`` (2.45 to 3.2 µm) gave 1.475 V at ff_cold with the clock
-  levels unchanged and every clkdiv and timing row met at the four corners. The mend was
-  withdrawn, because with it the lane bench's pi_phase deck at tt lost its operating point
+  levels unchanged and every clkdiv and timing row met at the four corners. That figure also
+  had a longer series resistor in the demultiplexer's input buffer (1.29 to 1.7 µm). The mend
+  was withdrawn, because with it the lane bench's pi_phase deck at tt lost its operating point
   under both option sets (``xpi.xrxi.xq1``, "Transient op failed"), while the same deck with
-  the old divider converged. An interpolator whose operating point hangs on a small change of
-  its load is the fault to mend first, and the sink resistors come back with that mend. Until
-  then the row clkdiv_vds is open.
+  the old divider converged.
+- The divider's resistors and the latch bank's were tried again after the interpolator's clock
+  receivers got their base resistors, without the demultiplexer change. With both blocks'
+  resistors the whole lane lost its operating point at tt and ss_hot, so the divider's stay
+  out and the row clkdiv_vds is open. The latch bank keeps its own, which the lane takes. With
+  the divider's resistors the clkdiv testbench (schematic) gave vds_max_v of 1.424 V at tt
+  and 1.509 V at ff_cold, skips 0, and the timing testbench at ff_cold met every row (setup
+  slack 39.5 ps, hold slack 71.5 ps, shortest pulse 498.4 ps). At both corners the worst
+  device is the input buffer tail of the demultiplexer loads (``xdm0.xin.xmtail``), whose
+  inputs the testbench holds at vcc - 0.1 V. The divider's own devices peak at 1.347 V at tt
+  and 1.445 V at ff_cold, on the tail of ``xamp4``, so the row needs the demultiplexer's input
+  buffer mended as well as the divider.
+
+  The operating points were run on the decks of the last sign-off run (commit 56e266c) with
+  the resistors swapped into the cells. The blocks bench's interpolator deck ran as an ``op``
+  analysis. The lane deck ran its own transient cut to two 4 ps steps, because an ``op``
+  analysis of that deck failed source stepping at ff_cold where the transient's operating
+  point converges. Each deck tried its bench's option sets in order. The lane's tt and ss_hot
+  entries without resistors are from the sign-off run's own transients.
+
+  ============  =======  ================  ================  ================  ================
+  Deck          Corner   No resistors      Both blocks       Latch bank only   Divider only
+  ============  =======  ================  ================  ================  ================
+  interpolator  tt       dynamic gmin      dynamic gmin      dynamic gmin      not run
+  interpolator  ss_hot   dynamic gmin      dynamic gmin      dynamic gmin      not run
+  interpolator  ss_cold  dynamic gmin      dynamic gmin      source stepping   not run
+  interpolator  ff_cold  source stepping   source stepping   source stepping   not run
+  lane          tt       dynamic gmin      both sets fail    dynamic gmin      dynamic gmin
+  lane          ss_hot   dynamic gmin      both sets fail    dynamic gmin      dynamic gmin
+  lane          ff_cold  source stepping   source stepping   source stepping   not run
+  ============  =======  ================  ================  ================  ================
+
+  Every entry that converged did so with the first option set. Note that the interpolator
+  deck at ss_cold with the latch bank's resistors alone needed source stepping after dynamic
+  and true gmin stepping failed, where the other two variants converge in dynamic gmin
+  stepping. A failed set failed dynamic gmin, true gmin and source stepping in turn and reached
+  ngspice's transient fallback, which the lane bench refuses, and the run was stopped there.
+  The lane was not run at ss_cold, where its operating point fails without the resistors as
+  well (see the open items). With both blocks' resistors ngspice
+  named ``xpi.xdata.xc15.xmtail`` as singular during source stepping at tt and
+  ``xdiv.xamp4a.xmtail`` at ss_hot, both with the first set. The interpolator deck at tt,
+  with both blocks' resistors but the clock receivers as they were before their base
+  resistors, still fails every stepping and the transient fallback with the first set. The
+  base resistors therefore settled the interpolator deck, and what remains is an operating
+  point of the whole lane that each block's resistors alone keep at tt and ss_hot but both
+  together lose.
 - ck4 and ck2 each load 20 and 40 clock-pair gates in the demultiplexers plus wire, about
   150 fF and 250 fF a side. A follower pulls its net down only with its sink current, so
   the ck4 followers take 0.6 mA a side and the ck2 followers 0.4 mA a side, and the block

@@ -55,7 +55,9 @@ the collector-level ports are reached through buffers whose tails never switch:
 - Each output buffer (0.45 mA) lifts a retimer output to collector level, 0.12 V below vcc.
 
 Each clock is amplified to 0.36 V of swing at vcc (0.8 mA), then shifted by one Vbe and
-0.15 V in an emitter follower with a series rppd and a 0.6 mA nMOS sink. CKD has two
+0.15 V in an emitter follower with a series rppd and a 0.6 mA nMOS sink. The sink drain
+hangs from the gate net through another 0.8 µm of rppd, whose 0.17 V drop keeps the sink
+under the 1.5 V drain-source maximum of the LV MOS model card at ff_cold. CKD has two
 shifters (samplers on ``sd``, retimers on ``rt``) and CKE one (``se``), so each gate net
 carries four clock pairs. The gate level must keep the tail at or above 0.3 V at the clock
 crossing at ss_cold and the gate itself at or below 1.6 V at ff_cold. The two limits leave a
@@ -144,10 +146,30 @@ Design problems met
   testbench, schematic), whose drains are the clock gate nets, and 1.542 V at the crossed
   corner ss_cold_high. The model's SOA check warns only from 1.6 V, but the LV MOS model card
   states 1.5 V as the drain-source maximum of its data. A 1 µm by 0.8 µm rppd between each
-  gate net and its sink drain drops about 0.17 V with the gate levels unchanged. With it the
-  latch_bank testbench gives vds_max_v of 1.405, 1.305, 1.196 and 1.498 V at tt, ss_hot,
-  ss_cold and ff_cold (the data buffer tail ``xmdtail`` becomes the worst device), errors 0,
-  and the timing testbench keeps every row. The mend is not in this netlist, because the lane
-  bench's interpolator run at tt then lost its operating point under both option sets, as it
-  did with the same mend in the divider. It comes back with the interpolator's operating-point
-  fix, and the row latch_bank_vds stays open until then.
+  gate net and its sink drain drops about 0.17 V with the gate levels unchanged, and met the
+  row at the four corners. The first time it went in, the lane bench's interpolator run at tt
+  lost its operating point under both option sets, as it did with the same mend in the
+  divider, and it was withdrawn.
+- The resistors went back in after the interpolator's clock receivers got their base
+  resistors. The interpolator and lane decks then reach their operating points with the first
+  option set at every corner tried, as without them, although the interpolator deck at ss_cold
+  now needs source stepping where it otherwise converges in dynamic gmin stepping (see the
+  clock divider's note). With the divider's sink resistors added as well, the lane's operating
+  point failed at tt and ss_hot, although each block's resistors alone leave it converging
+  there. The lane's operating point is therefore still close to failing, and you must check a
+  further change to either block with the lane deck. With the resistors the latch_bank
+  testbench gives these figures (schematic):
+
+  =========  ======  =========  =====  ==========  ==========  ==========
+  Corner     errors  ck_to_q    vcc    vce_max_v   vds_max_v   tail_min_v
+                     (ps)       (mA)
+  =========  ======  =========  =====  ==========  ==========  ==========
+  tt         0       33         16.12  1.235       1.405       0.597
+  ss_hot     0       38         15.64  1.218       1.305       0.483
+  ss_cold    0       36.5       16.08  1.341       1.196       0.327
+  ff_cold    0       28.5       16.56  1.259       1.498       0.706
+  =========  ======  =========  =====  ==========  ==========  ==========
+
+  The worst drain-source voltage is now on the data buffer tail ``xmdtail`` at tt, ss_hot and
+  ss_cold, and at ff_cold the row holds by 2 mV. The timing testbench at ff_cold gives a setup
+  slack of 39.5 ps, a hold slack of 71.5 ps and a shortest pulse of 499.3 ps.
