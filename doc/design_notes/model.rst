@@ -71,8 +71,8 @@ Parameter                Value               Note
 =======================  ==================  ===============================
 Update                   one a load (4 ns)   one code a load is 488 ppm
 Kp, acquisition gear     1 code/load
-Kp, tracking gear        1/128 code/load
-Ki                       1/4096
+Kp, tracking gear        1/16 code/load
+Ki                       1/1024
 Integral limit           ±0.75 code/load     366 ppm
 Vote latency             5 loads             samples of load n move load n + 5
 Lock block               32 words            24 with a decision, balance 32
