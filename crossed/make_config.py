@@ -10,6 +10,11 @@ LIMITS = ROOT / "signoff" / "kerla.limits.toml"
 OUTPUT = ROOT / "crossed" / "crossed.toml"
 BENCHES = ["termination", "ctle", "limamp", "pi", "latch_bank", "clkdiv", "demux4", "timing", "cml2cmos", "bias"]
 
+# The model curve comparison needs a committed characterisation of the corner, and the crossed
+# corners have none, so that step of the pi post and its row are left out.
+NO_MODEL_STEP = "python3 -m kerla.picurve"
+NO_MODEL_FIGURE = "pi.curve_difference_ps"
+
 
 def value(item):
     if isinstance(item, bool):
@@ -42,11 +47,23 @@ def main():
     if missing:
         sys.exit(f"make_config: {PROJECT.name} has no bench {', '.join(missing)}")
 
+    # Drop the model curve comparison from the pi post
+    pi = dict(benches["pi"])
+    steps = [step.strip() for step in pi["post"].split("&&")]
+    if NO_MODEL_STEP not in steps:
+        sys.exit(f"make_config: the pi post has no step {NO_MODEL_STEP}")
+    pi["post"] = " && ".join(step for step in steps if step != NO_MODEL_STEP)
+    benches["pi"] = pi
+    print("make_config: leaving out the pi post's model curve comparison, which needs a committed characterisation")
+
     # Keep every row of those benches that holds at every corner on the nominal run
     rows = []
     for row in limits.get("spec", []) + project.get("spec", []):
         bench = row["figure"].split(".", 1)[0]
         if bench not in BENCHES:
+            continue
+        if row["figure"] == NO_MODEL_FIGURE:
+            print(f"make_config: leaving out {row['name']}, which compares with a committed characterisation")
             continue
         if "corners" in row or "samples" in row:
             print(f"make_config: leaving out {row['name']}, which is set at named corners or on samples")
