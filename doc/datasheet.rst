@@ -194,7 +194,7 @@ Kerla against a plain Alexander loop
 ------------------------------------
 
 Both loops are kerla_logic on Verilator, closed through the model of each corner (blocks
-bench, blocks runs of commit f44f37a by ``make characterisation``, whose cells and scripts are
+bench, blocks runs of commit 9158636 by ``make characterisation``, whose cells and scripts are
 those of the sign-off commit, model from the schematic), over 10^6 bits at +200 and -200 ppm
 with +0.1 and -0.1 UI of rise/fall asymmetry, each after a frequency check and lock from
 every one of the 64 forced start codes. The plain loop is the same logic with the mask open
@@ -204,21 +204,27 @@ loop second.
 =======================================  ===============  ===============  ===============  ===============
 Figure                                   tt               ss_hot           ss_cold          ff_cold
 =======================================  ===============  ===============  ===============  ===============
-phase offset from eye centre (UI)        0.048 / 0.021    0.048 / 0.021    0.048 / 0.025    0.048 / 0.016
-peak-to-peak wander (UI), limit 0.125    0.125 / 0.131    0.158 / 0.155    0.164 / 0.161    0.138 / 0.138
-timing margin at 1e-12, estimate (UI)    0.618 / 0.612    0.568 / 0.571    0.563 / 0.567    0.618 / 0.618
-lock time from 64 codes (us)             3.07             3.07             3.07             4.35
-latch aperture (ps), offset (mV)         24.3, 1.03       33.0, 1.03       26.7, 1.03       18.6, 1.29
+phase offset from eye centre (UI)        0.048 / 0.021    0.048 / 0.021    0.049 / 0.025    0.048 / 0.015
+peak-to-peak wander (UI), limit 0.125    0.130 / 0.128    0.151 / 0.152    0.168 / 0.171    0.140 / 0.149
+timing margin at 1e-12, estimate (UI)    0.612 / 0.614    0.575 / 0.574    0.559 / 0.556    0.616 / 0.608
+lock time from 64 codes (us)             0.77             0.77             0.77             1.02
+latch aperture (ps), offset (mV)         25.7, 1.03       33.0, 1.03       26.7, 1.03       18.6, 1.29
 =======================================  ===============  ===============  ===============  ===============
 
-Kerla's loop meets the wander row at tt only. With the model's interpolator curve read
-settled (four clock periods a code, as the pi testbench holds it), the wander at tt fell from
-0.163 UI to 0.125 UI, and Kerla's loop now wanders less than the plain one there. At the
-other corners both loops wander alike. The CTLE restores most of the loss, so the rising and
-falling crossings spread only about 0.03 UI and the plain loop has no split cluster to wander
-between. Kerla's offset is larger because it locks to the rising crossings alone, while the
-eye centre moves by half the asymmetry. The error rates are estimates from 0.015 UI rms
-random jitter; the lane simulation itself is noiseless and proves no low error rate.
+Neither loop meets the wander row at any corner. The CTLE restores most of the loss, so every
+rising pattern crosses within 0.031 UI of the mean at every corner and the plain loop has no
+split cluster to wander between. For the same reason the mask's reset value enables all 16
+rising patterns: a search of masks and edge trims over the four corners' crossing tables
+(``make mask-pick``) found no mask that moves the worst wander by more than 0.01 UI, and the
+edge trims that lower it move the offset past 0.1 UI. Kerla's offset is larger because it
+locks to the rising crossings alone, while the eye centre moves by half the asymmetry. The
+error rates are estimates from 0.015 UI rms random jitter; the lane simulation itself is
+noiseless and proves no low error rate.
+
+The lock time counts from the end of the walk to each forced start code with the integral
+that the frequency check left. Before commit 158645b the logic cleared the integral in signal
+detect, so every restart had to learn the frequency again, and the lock time read 3.07 to
+4.35 us (blocks runs of commit f44f37a).
 
 1:8 stage
 ---------

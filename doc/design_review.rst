@@ -305,5 +305,8 @@ Findings of the first lane review
      - Two crossed corners, ss at -40 °C with vcc 2.625 V and res and cap bcs, and ff at 85 °C with
        vcc 2.375 V and res and cap wcs, in crossed/crossed.toml outside the sign-off.
      - make crossed runs every block bench at both (doc/design_notes/corners.rst). Every block works
-       there; the one miss is latch_bank_vds at the slow cold corner (1.542 V), which no row can hold
-       because a row's at key cannot set the res, cap and HBT corners.
+       there. The latch bank's miss of the first runs (1.542 V at the slow cold corner) is mended by
+       its sink resistors (1.464 V); the one miss left is clkdiv_vds at the slow cold corner
+       (1.570 V), the divider's open row, which no row can hold at that crossing because a row's at
+       key cannot set the res, cap and HBT corners. The timing bench was not repeated after the
+       latch bank's change.

@@ -49,9 +49,13 @@ LATCH_SHARE = 0.5
 LATCH_EDGE = 4e-12
 LATCH_START = 0.5e-9
 LATCH_PITCH = 0.7e-12
-OFFSET_RANGE_V = 0.008
 LATCH_ATTEMPTS = 8
-OFFSET_PERIODS = 32
+
+# Offset ramp of 64 levels 0.516 mV apart, on the grid of the earlier 32 over +-8 mV
+# Mismatch sample 5 at tt never flipped within +-8 mV once the latch bank's sinks got their
+# resistors (sign-off run of commit 0899328), so the ramp spans +-16.3 mV.
+OFFSET_PERIODS = 64
+OFFSET_RANGE_V = 0.008 * (OFFSET_PERIODS - 1) / 31
 WARM_PERIODS = 3
 SWEEP_PERIODS = 3
 EDGE_EARLIEST = -60e-12
