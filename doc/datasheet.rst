@@ -13,40 +13,40 @@ steering lines that it held at lock.
 Every figure names the bench that printed it and the corner. Benches are run with
 ``signoff sim signoff/kerla.toml BENCH --corner CORNER`` on the schematic.
 
-Lane at the typical corner
---------------------------
+Lane at every corner
+--------------------
 
-The lane bench at tt (``signoff sim signoff/kerla.toml lane --corner tt``, schematic, run of
-commit 5c37340) runs the whole transistor lane with data code 16 and edge code 32, the lines
-that kerla_logic held at lock at 0 ppm on the model of the same corner, and compares the
-sixteen recovered streams with the PRBS7 sent. The eye is read at the samplers' inputs inside
-latch_bank (nets sampler_p and sampler_n, behind the bank's data buffer), with the pin eye
-beside it.
+The lane bench (``signoff sim signoff/kerla.toml lane --corner CORNER``, schematic, sign-off
+run of commit 0899328) runs the whole transistor lane with the steering lines that kerla_logic
+held at lock at 0 ppm on the model of the same corner, and compares the sixteen recovered
+streams with the PRBS7 sent. The eye is read at the samplers' inputs inside latch_bank (nets
+sampler_p and sampler_n, behind the bank's data buffer), with the pin eye beside it.
 
-======================  ====================  ==========================
-Figure                  Value                 Limit
-======================  ====================  ==========================
-bits compared           266                   at least 254
-bit errors              0                     0 (data and steady edges)
-steady edges checked    136
-eye width, samplers     0.946 UI              at least 0.5 (slow corners)
-eye height, samplers    429 mV                at least 120 (slow corners)
-eye at the pins         0.949 UI, 578 mV
-model eye width         0.942 UI
-eye width error         0.71 %                at most 20 %
-pad mean                0.024 %               at most 2 %
-energy                  9.34 pJ/bit           at most 12
-lane transient CPU      1570 s
-======================  ====================  ==========================
+======================  ===========  ===========  ===========  ===========  ======================
+Figure                  tt           ss_hot       ss_cold      ff_cold      Limit
+======================  ===========  ===========  ===========  ===========  ======================
+data / edge code        15 / 31      15 / 31      16 / 32      15 / 31
+bits compared           266          266          266          266          at least 254
+bit errors              0            0            0            0            0
+eye width, samplers     0.947 UI     0.932 UI     0.945 UI     0.960 UI     at least 0.5 (slow)
+eye height, samplers    429 mV       418 mV       457 mV       431 mV       at least 120 (slow)
+eye at the pins         0.950, 578   0.936, 505   0.941, 680   0.961, 600
+model eye width         0.942 UI     0.928 UI     0.927 UI     0.953 UI
+eye width error         0.76 %       0.91 %       1.45 %       0.86 %       at most 20 %
+pad mean                0.014 %      0.016 %      0.012 %      0.011 %      at most 2 %
+energy                  9.33 pJ/b    8.26 pJ/b    8.62 pJ/b    10.39 pJ/b   at most 12 (tt)
+ck1g to data            261.9 ps     264.1 ps     267.0 ps     262.6 ps
+lane transient CPU      1391 s       1646 s       1761 s       1635 s
+======================  ===========  ===========  ===========  ===========  ======================
 
-The eye rows belong to ss_hot and ss_cold. At ss_cold the lane's operating point is reached
-only through ngspice's transient fallback, which leaves the coupling capacitors uncharged, and
-the lane bench refuses that run, so those rows are open (see ``signoff/pending``).
+At ss_cold the deck starts the divider stages and the demux4 latches off balance, without
+which the operating point does not converge there, and at ff_cold the transient solves with
+KLU (the lane's design note has both).
 
 Supply currents against the plan
 --------------------------------
 
-From the same run:
+From the same run, at tt:
 
 ==========  ============  ============
 Supply      Measured mA   Budget mA
@@ -54,19 +54,19 @@ Supply      Measured mA   Budget mA
 rx_term     0.21          0.2
 ctle        2.78          3.5
 limamp      4.09          4.5
-pi          9.29          10
-latch_bank  16.15         18
+pi          9.30          10
+latch_bank  16.10         18
 clkdiv      6.89          5.0
 demux4      16.39         16
-cml2cmos    2.07          2.55
+cml2cmos    2.08          2.55
 bias        0.60          0.8
 vdd (CMOS)  2.73          5
 ==========  ============  ============
 
 clkdiv is 1.89 mA and demux4 0.39 mA over their lines, rx_term 0.01 mA. Both clock followers
 of clkdiv drive the gates of all four demultiplexers and need their sink current to pull those
-nets down. The excess is paid by latch_bank (1.85 mA under), ctle (0.72 mA), pi (0.71 mA),
-cml2cmos (0.48 mA), limamp (0.41 mA) and bias (0.20 mA), so the vcc total of 58.5 mA stays
+nets down. The excess is paid by latch_bank (1.90 mA under), ctle (0.72 mA), pi (0.70 mA),
+cml2cmos (0.47 mA), limamp (0.41 mA) and bias (0.20 mA), so the vcc total of 58.4 mA stays
 under the plan's 60.6 mA.
 
 Blocks at every corner
@@ -76,7 +76,7 @@ The figures below come from each block's own testbench (schematic). The DR4 colu
 worst npn13G2 collector-emitter voltage, the worst voltage between two terminals of an
 sg13_lv device, and the lowest tail node, against 1.6 V, 1.6 V and 0.3 V.
 
-.. list-table:: Interpolator (bench pi, sign-off 56e266c)
+.. list-table:: Interpolator (bench pi, clkdiv on CKD, sign-off 0899328)
    :header-rows: 1
 
    * - Figure
@@ -88,10 +88,10 @@ sg13_lv device, and the lowest tail node, against 1.6 V, 1.6 V and 0.3 V.
      - Limit
    * - max_step_ps
      - 3.87
-     - 4.42
-     - 4.07
+     - 4.39
+     - 4.02
      - 4.85
-     - 3.05
+     - 3.16
      - at most 5
    * - reversals
      - 0
@@ -108,18 +108,25 @@ sg13_lv device, and the lowest tail node, against 1.6 V, 1.6 V and 0.3 V.
      - 64
      - 64
    * - boundary_step_ps
-     - 2.27
-     - 3.16
-     - 1.96
-     - 3.02
-     - 2.02
+     - 2.32
+     - 3.14
+     - 1.95
+     - 2.99
+     - 2.14
      - at most 3.95
+   * - ck4_skips (DR1)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
    * - curve_difference_ps (L3)
-     - 0.58
+     - 0.61
      -
-     - 1.08
-     - 0.84
-     - 0.44
+     - 1.17
+     - 0.96
+     - 0.53
      - at most 0.5
    * - vce_max_v / mos_max_v / tail_min_v
      - 1.22 / 1.31 / 0.476
@@ -129,7 +136,7 @@ sg13_lv device, and the lowest tail node, against 1.6 V, 1.6 V and 0.3 V.
      - 1.26 / 1.39 / 0.560
      -
 
-.. list-table:: Sampling and division (benches latch_bank, clkdiv, demux4, timing)
+.. list-table:: Sampling and division (benches latch_bank, clkdiv, demux4, timing; sign-off 0899328 unless noted)
    :header-rows: 1
 
    * - Figure
@@ -139,24 +146,34 @@ sg13_lv device, and the lowest tail node, against 1.6 V, 1.6 V and 0.3 V.
      - ff_cold
    * - latch_bank errors, ck-to-q
      - 0, 33 ps
-     - 0, 38.5 ps
+     - 0, 38 ps
      - 0, 36.5 ps
      - 0, 28.5 ps
    * - latch_bank vce / mos / tail (V)
-     - 1.236 / 1.478 / 0.594
-     - 1.219 / 1.427 / 0.480
-     - 1.342 / 1.269 / 0.324
-     - 1.260 / 1.568 / 0.703
+     - 1.235 / 1.476 / 0.597
+     - 1.218 / 1.427 / 0.483
+     - 1.341 / 1.267 / 0.327
+     - 1.259 / 1.570 / 0.706
+   * - latch_bank vds (V), at most 1.5
+     - 1.405
+     - 1.305
+     - 1.196
+     - 1.498
    * - clkdiv skips, current
      - 0, 6.88 mA
      - 0, 6.65 mA
      - 0, 7.14 mA
      - 0, 7.16 mA
    * - clkdiv vce / mos / tail (V)
-     - 1.335 / 1.505 / 0.672
+     - 1.336 / 1.505 / 0.672
      - 1.311 / 1.398 / 0.550
      - 1.445 / 1.291 / 0.371
      - 1.361 / 1.592 / 0.761
+   * - clkdiv vds (V), at most 1.5
+     - 1.505
+     - 1.398
+     - 1.291
+     - 1.592
    * - demux4 errors, current
      - 0, 4.05 mA
      - 0, 3.75 mA
@@ -169,9 +186,9 @@ sg13_lv device, and the lowest tail node, against 1.6 V, 1.6 V and 0.3 V.
      - 1.161 / 1.552 / 0.639
    * - timing setup / hold slack (ps), at least 25
      - 43.5 / 67.5
-     - 47 / 63.5
-     - 45.5 / 66
-     - 39.5 / 72
+     - 47 / 63
+     - 45.5 / 65.5
+     - 39.5 / 71.5
    * - demux4 output transition to ck1 / ck1 to transition (ps)
      - 210 / 286
      - 203 / 293
@@ -179,7 +196,7 @@ sg13_lv device, and the lowest tail node, against 1.6 V, 1.6 V and 0.3 V.
      - 217 / 280.5
    * - shortest demux4 output pulse (ps), at least 450
      - 498.5
-     - 498.8
+     - 499.1
      - 498.8
      - 499.3
 
@@ -230,18 +247,19 @@ detect, so every restart had to learn the frequency again, and the lock time rea
 ---------
 
 deser8 (circuits/deser8.v, kit flip-flops) is fed by sixteen PRBS7 streams and ck1g through
-seventeen cml2cmos cells, timed like the lane's demux4 outputs (deser bench, schematic,
-commit 02b6bb8). Its design note has the clocking. The deck solves with KLU, because the
-flip-flops' stack nodes in reset are held only by leakage at ss_cold, below the pivot limit
-of ngspice's default solver.
+seventeen cml2cmos cells, timed like the lane's demux4 outputs, with the ck1g-to-data delay
+that the lane bench printed at the same corner (deser bench, schematic, sign-off run of commit
+0899328). Its design note has the clocking. The deck solves with KLU, because the flip-flops'
+stack nodes in reset are held only by leakage at ss_cold, below the pivot limit of ngspice's
+default solver.
 
 =========  =====  ==========  ==============  =============
 Corner     bits   bit errors  setup slack     hold slack
 =========  =====  ==========  ==============  =============
-tt         256    0           186.5 ps        130.3 ps
-ss_hot     256    0           132.1 ps        107.0 ps
-ss_cold    256    0           117.6 ps        107.6 ps
-ff_cold    256    0           190.7 ps        172.3 ps
+tt         256    0           192.8 ps        125.8 ps
+ss_hot     256    0           155.8 ps        83.3 ps
+ss_cold    256    0           139.3 ps        89.2 ps
+ff_cold    256    0           203.2 ps        158.7 ps
 =========  =====  ==========  ==============  =============
 
 Changes from the published full-rate design

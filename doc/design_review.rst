@@ -194,14 +194,17 @@ Findings of the first lane review
        degeneration in the bias mirrors (doc/design_notes/lane.rst). The characterisation's bench
        clocks start from their common mode. The lane refuses a transient that starts from ngspice's
        transient fallback, which at ss_cold had left the coupling capacitors uncharged and stopped the
-       transient at 5.89 ns. Not mended yet: the lane's operating point at ss_cold, narrowed to the
-       four demux4 (see pending).
+       transient at 5.89 ns. At ss_cold the divider stages and demux4 latches rest at their balanced
+       state, from which the whole lane's operating point failed every stepping method; the lane deck
+       starts them off balance there by nodesets (kerla/lane.py), which at ff_cold break the source
+       stepping that converges there, so they are set at ss_cold only (pending). The latch offset
+       ramp spans 16.3 mV after a mismatch sample's offset of 8.26 mV lay outside its 8 mV.
      - The blocks and lane benches at all four corners and in every mismatch sample, in every sign-off
        run; each prints its CPU time. tests/test_lane.py holds the sweep's decision and threshold
-       cases. In the sign-off run of commit c8164d8 the blocks bench ran to its end at all four
-       corners; mismatch samples 1 (front-end step deck) and 5 (pi_phase deck) at tt still lost
-       their operating points, and the lane at ss_cold stopped in its transient. Open rows stand
-       in signoff/pending.
+       cases. In the sign-off run of commit 0899328 the blocks bench and the lane ran to their end
+       at all four corners, the lane with 0 errors over 266 bits at each, and four of the five
+       mismatch samples of the blocks bench at tt; sample 5 stopped in the latch offset ramp, which
+       was then widened (commit c476f25).
    * - L2
      - The loop wanders over the limit at tt, and the plain loop does as well as Kerla's.
      - high
@@ -209,10 +212,11 @@ Findings of the first lane review
        the model of its corner (kerla/rtlloop.py). kerla/loop.py is its reference in the tests. With
        the settled interpolator curve of L3 the wander fell to the limit at tt. The mask and trim
        defaults come from the search of L6.
-     - The blocks bench prints both loops' offset, wander and margin at every corner. In the blocks
-       runs of commit f44f37a (the cells of 5c37340) Kerla's loop wanders 0.125, 0.158, 0.164 and
-       0.138 UI at tt, ss_hot, ss_cold and ff_cold, and the plain loop 0.131, 0.155, 0.161 and
-       0.138 UI. The row is met at tt only (pending).
+     - The blocks bench prints both loops' offset, wander and margin at every corner. In the sign-off
+       run of commit 0899328 Kerla's loop wanders 0.130, 0.151, 0.168 and 0.140 UI at tt, ss_hot,
+       ss_cold and ff_cold, and the plain loop 0.128, 0.152, 0.171 and 0.149 UI. The row is open at
+       every corner (pending); with the characterisation of commit f44f37a it was met at tt with
+       0.125 UI.
    * - L3
      - The model's interpolator curve is read before the interpolator settles, up to 4.2 ps apart
        between the two readings of one code.
@@ -222,8 +226,9 @@ Findings of the first lane review
        their common mode, which took the drift of code 0 over the sweep from 2.98 ps to 0.68 ps at
        tt, and what remains is removed as linear in time (kerla/characterise.py).
      - The pi bench compares its static curve with the committed model curve of its corner and prints
-       curve_difference_ps (row pi_model_curve, at most 0.5 ps): 0.58, 1.08, 0.84 and 0.44 ps at tt,
-       ss_hot, ss_cold and ff_cold, so the row is open at three corners (pending).
+       curve_difference_ps (row pi_model_curve, at most 0.5 ps): 0.61, 1.17, 0.96 and 0.53 ps at tt,
+       ss_hot, ss_cold and ff_cold in the sign-off run of commit 0899328, so the row is open
+       (pending).
    * - L4
      - The eye rows are read at the latch bank's pins, ahead of its data buffer.
      - medium

@@ -305,6 +305,19 @@ Balanced latches at the ss_cold operating point
    cpu_s                       1968
    ==========================  ============
 
+Lane transient at ff_cold
+   In the sign-off run of commit 56e266c the lane at ff_cold took 4168 s of CPU and 76 minutes
+   of wall time, against 1823 s at tt, with about as many timepoints. Over its first 3 ns the
+   ff_cold deck needed 5.0 Newton iterations a timepoint against 3.9 at tt, rejected 210
+   timepoints against 5, and spent 16 ms a factorisation against 4.7 ms, because the sparse
+   solver kept reordering its matrix. With KLU the same whole deck took 1582 s of analysis, and
+   its sampler crossings lay within 0.04 ps and its sixteen streams within 0.06 ps of the
+   sign-off run's (hand-run lane deck, ff_cold). KLU's operating point at tt took 13,104
+   iterations against 1,312, so the lane deck uses KLU at ff_cold only. In the sign-off run of
+   commit 0899328 the lane transient at ff_cold took 1635 s with 0 errors over 266 bits. The
+   divider's ck1 started in the other state than in the sparse run, which moves ck1g by half a
+   period and not the sampling instants (the clock divider's note, R2).
+
 Open items
 ----------
 

@@ -35,37 +35,39 @@ loop, used by the tests. The design of each block and the failures met on the wa
 
 Every figure below comes from the schematic netlists with estimated wire loads (nothing is
 drawn yet) or from the model built from them at the same corner. Each names the bench that
-printed it and the commit of its run; run a bench with `make bench BENCH=name CORNER=corner`.
-"Sign-off 56e266c" is the sign-off run of that commit on a clean clone. The model rows come
-from kerla_logic on Verilator, its loop closed through the model of each corner.
+printed it and the run; run a bench with `make bench BENCH=name CORNER=corner`.
+"Sign-off 0899328" is the sign-off run of that commit on a clean clone with an empty HOME. The
+model rows come from kerla_logic on Verilator, its loop closed through the model of each corner.
 
 | Row (limit) | Figure | Bench, corner, run |
 |---|---|---|
 | Channel loss at 8 GHz (at least 7.0 dB) | 7.08 dB | channel, tt, channel model |
-| Pad capacitance (at least 200 fF) | 201.6 to 239.2 fF | termination, all four corners, schematic |
-| Interpolator largest step (at most 5 ps) | 3.05 to 4.85 ps; 4.42 ps worst of 5 samples | pi, all four corners and 5 samples at tt, schematic, sign-off 56e266c |
-| Interpolator reversals (0), codes a period (64) | 0, 64 | pi, all four corners and 5 samples at tt, schematic, sign-off 56e266c |
-| Quadrant-boundary step (project row, at most 3.95 ps) | 1.96 to 3.02 ps; 3.16 ps worst of 5 samples | pi, all four corners and 5 samples at tt, schematic, sign-off 56e266c |
-| L3 model curve against the static curve (project row, at most 0.5 ps) | 0.58, 1.08, 0.84, 0.44 ps at tt, ss_hot, ss_cold, ff_cold, unmet at three | pi against the committed characterisation, schematic, sign-off 56e266c |
-| DR3 setup and hold slack at the first demux latch (project rows, at least 25 ps) | 39.5 to 47 ps, 63.5 to 72 ps | timing, all four corners, schematic |
-| DR3 shortest pulse on the sixteen demux4 outputs (project row, at least 450 ps) | 498.5 to 499.3 ps | timing, all four corners, schematic |
-| DR4 device limits of every CML block (project rows) | met | each block's bench, all four corners, schematic |
-| L5 sg13_lv drain-source voltage (project rows, at most 1.5 V) | met in pi, demux4, cml2cmos, bias; clkdiv 1.592 V and latch_bank 1.568 V at ff_cold, unmet | each block's bench, all four corners, schematic |
-| Phase offset (at most 0.1 UI) | 0.048 UI at every corner | blocks, all four corners, model, make characterisation runs of f44f37a |
-| Phase wander over 10^6 bits (at most 0.125 UI) | 0.125 UI at tt; 0.158, 0.164 and 0.138 UI at ss_hot, ss_cold and ff_cold, unmet | blocks, all four corners, model, same runs |
-| Timing margin (at least 0.1 UI, slow corners) | 0.568 UI at ss_hot, 0.563 UI at ss_cold | blocks, model, same runs |
-| Lock time from any code (at most 8 us) | 3.07 us at tt, ss_hot and ss_cold, 4.35 us at ff_cold | blocks, all four corners, model, same runs |
-| Model eye at the latch inputs | 0.93 to 0.95 UI, 413 to 538 mV | blocks, all four corners, model, same runs |
-| PRBS7 through the whole transistor lane (0 errors over at least 254 bits) | 0 errors over 266 bits at tt, 0 mismatches in 136 steady edge samples; ss_cold reaches its operating point only through ngspice's transient fallback | lane, tt (commit 5c37340), schematic |
-| Energy (at most 12 pJ/bit) | 9.34 pJ/bit | lane, tt, schematic, commit 5c37340 |
-| Eye at the samplers inside latch_bank (rows at the slow corners) | 0.946 UI, 429 mV at tt (pin 0.949 UI, 578 mV) | lane, tt, schematic, commit 5c37340 |
-| Model against transistors on eye width (at most 20 %) | 0.71 % at tt | lane, tt, schematic, commit 5c37340 |
-| Mean differential pad voltage, DR6 (project row, at most 2 %) | 0.024 % | lane, tt, schematic, commit 5c37340 |
-| 1:8 stage bit errors (0 over at least 256 bits) | 0 over 256 at every corner | deser, all four corners, schematic, commit 02b6bb8 |
+| Pad capacitance (at least 200 fF) | 201.6 to 239.2 fF | termination, all four corners, sign-off 0899328 |
+| Interpolator largest step (at most 5 ps) | 3.16 to 4.85 ps; 4.39 ps worst of 5 samples | pi, all four corners and 5 samples at tt, sign-off 0899328 |
+| Interpolator reversals (0), codes a period (64) | 0, 64 | pi, all four corners and 5 samples at tt, sign-off 0899328 |
+| DR1 ck4 skips across the quadrant boundaries with clkdiv on CKD (project row, 0) | 0 | pi, all four corners and 5 samples at tt, sign-off 0899328 |
+| L3 model curve against the static curve (project row, at most 0.5 ps) | 0.61, 1.17, 0.96, 0.53 ps at tt, ss_hot, ss_cold, ff_cold, unmet | pi against the committed characterisation, sign-off 0899328 |
+| DR3 setup and hold slack at the first demux latch (project rows, at least 25 ps) | 39.5 to 47 ps, 63 to 71.5 ps | timing, all four corners, sign-off 0899328 |
+| DR3 shortest pulse on the sixteen demux4 outputs (project row, at least 450 ps) | 498.5 to 499.3 ps | timing, all four corners, sign-off 0899328 |
+| DR4 device limits of every CML block (project rows) | met | each block's bench, all four corners, sign-off 0899328 |
+| L5 sg13_lv drain-source voltage (project rows, at most 1.5 V) | met in pi, latch_bank (1.498 V at ff_cold), demux4, cml2cmos, bias; clkdiv 1.505 V at tt and 1.592 V at ff_cold, unmet | each block's bench, all four corners, sign-off 0899328 |
+| Phase offset (at most 0.1 UI) | 0.048 to 0.049 UI | blocks, all four corners, model, sign-off 0899328 |
+| Phase wander over 10^6 bits (at most 0.125 UI) | 0.130, 0.151, 0.168 and 0.140 UI at tt, ss_hot, ss_cold and ff_cold, unmet | blocks, all four corners, model, sign-off 0899328 |
+| Timing margin (at least 0.1 UI, slow corners) | 0.575 UI at ss_hot, 0.559 UI at ss_cold; 0.417 to 0.542 UI in 4 of 5 samples at tt | blocks, model, sign-off 0899328 (sample 5 stopped in its latch offset ramp, see below) |
+| Lock time from any code (at most 8 us) | 0.77 us at tt, ss_hot and ss_cold, 1.02 us at ff_cold | blocks, all four corners, model, sign-off 0899328 |
+| PRBS7 through the whole transistor lane (0 errors over at least 254 bits) | 0 errors over 266 bits at every corner | lane, all four corners, sign-off 0899328 |
+| Eye at the samplers inside latch_bank (at least 0.5 UI and 120 mV at ss_hot and ss_cold) | 0.932 UI, 418 mV at ss_hot; 0.945 UI, 457 mV at ss_cold; 0.947 UI, 429 mV at tt; 0.960 UI, 431 mV at ff_cold | lane, sign-off 0899328 |
+| Model against transistors on eye width (at most 20 %) | 0.76, 0.91, 1.45 and 0.86 % at tt, ss_hot, ss_cold, ff_cold | lane, sign-off 0899328 |
+| Mean differential pad voltage, DR6 (project row, at most 2 %) | 0.011 to 0.016 % | lane, all four corners, sign-off 0899328 |
+| Energy (at most 12 pJ/bit) | 9.33 pJ/bit at tt, 8.26 to 10.39 at the other corners | lane, sign-off 0899328 |
+| 1:8 stage bit errors (0 over at least 256 bits) | 0 over 256 at every corner | deser, all four corners, sign-off 0899328 |
+| Logic bench | 60 of 61 cases pass; dr5_lock_from_locked_code is a listed miss | logic, tt model, sign-off 0899328 |
 | Logic checks | no Yosys warning, no latch, 0 unknown outputs after reset | `make rtl-check` (tests/test_rtl.py) |
 
-The lane bench at tt took 1633 s of CPU in the run of commit 5c37340, 1570 s of it in the
-lane transient.
+In that run the lane transients took 1391, 1646, 1761 and 1635 s of CPU at tt, ss_hot, ss_cold
+and ff_cold (KLU at ff_cold). Mismatch sample 5 at tt stopped in the blocks bench's latch offset
+ramp, whose input-referred offset of 8.26 mV lay just outside the ramp's 8 mV; the ramp now
+spans 16.3 mV (commit c476f25), and the committed characterisation was written again for it.
 
 Figures not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
