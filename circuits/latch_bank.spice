@@ -109,6 +109,9 @@ xckeamp cke_p cke_n ckec_p ckec_n ibias vcc vss latch_bank_ckamp
 xshda ckdc_p ckdc_n sd_p sd_n ibias vcc vss latch_bank_shift
 xshdb ckdc_p ckdc_n rt_p rt_n ibias vcc vss latch_bank_shift
 xshea ckec_p ckec_n se_p se_n ibias vcc vss latch_bank_shift
+* dummy shifter: the CKE amplifier then carries two shifters as the CKD amplifier does, because
+* with one the edge samplers sampled 2.5 ps ahead of the data samplers at tt (1.1 ps with it)
+xsheb ckec_p ckec_n sx_p sx_n ibias vcc vss latch_bank_shift
 
 * D0 flip-flop on CKD rising
 xd0m sampler_p sampler_n sd_n sd_p d0m_p d0m_n ibias vcc vss latch_bank_latch

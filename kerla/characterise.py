@@ -295,15 +295,18 @@ def latch_deck(bench, high, low, common, pieces, stop):
     return "\n".join(lines)
 
 
-LATCH_SAVES = ["v(q0_p)", "v(q0_n)", "v(d_p)", "v(d_n)", f"v({SAMPLER_P})", f"v({SAMPLER_N})"]
+LATCH_SAVES = ["v(q0_p)", "v(q0_n)", "v(q1_p)", "v(q1_n)", "v(d_p)", "v(d_n)", f"v({SAMPLER_P})", f"v({SAMPLER_N})"]
+
+# the D0 sampler on CKD and the E0 sampler on CKE, a quarter period later
+SAMPLERS = {"data": ("q0", 0.0), "edge": ("q1", CLOCK_PERIOD / 4)}
 
 
-def sweep_pieces(offsets, levels, amplitude, guess):
-    """Data for a sampling sweep, three periods a point: a rising edge at CKD rise + guess + offset,
-    a settled high bit, then a settled low bit, with the falling edge half a period after the
-    high bit's sample. levels holds each point's DC shift."""
+def sweep_pieces(offsets, levels, amplitude, guess, shift=0.0):
+    """Data for a sampling sweep, three periods a point: a rising edge at the clock's rise + guess
+    + offset, a settled high bit, then a settled low bit, with the falling edge half a period after
+    the high bit's sample. levels holds each point's DC shift; the clock rises shift after CKD."""
     pieces = [(0.0, levels[0] - amplitude)]
-    t = LATCH_START
+    t = LATCH_START + shift
     for k, (offset, level) in enumerate(zip(offsets, levels)):
         rise = t + guess + offset
         fall = t + 1.5 * CLOCK_PERIOD + guess
@@ -315,7 +318,7 @@ def sweep_pieces(offsets, levels, amplitude, guess):
 
 
 def decisions(t, q, first, periods, expected, read=None):
-    """q0's sign for each period's sample and the delay after the period start at which it is
+    """The sampler output's sign for each period's sample and the delay after the period start at which it is
     read: the given one, or the one that best matches the expected decisions (nan where not known)."""
     known = np.isfinite(expected)
     best = None
@@ -367,10 +370,11 @@ def node_edge(t, v, rise, share):
     return times[0][0] - rise, times[2][0] - times[1][0]
 
 
-def latch_sweep(bench, name, high, low, common, guess, sweeps, amplitude, read=None):
-    """Rising-edge sweeps, one (offsets, DC level) pair each. Returns the threshold of each, the
-    edge's delay through the data buffer, its -share to +share rise time at the pins, and q0's
-    read delay."""
+def latch_sweep(bench, name, high, low, common, guess, sweeps, amplitude, read=None, sampler="data"):
+    """Rising-edge sweeps, one (offsets, DC level) pair each, timed from the sampler's own clock.
+    Returns the threshold of each, the edge's delay through the data buffer, its -share to +share
+    rise time at the pins, and the sampler output's read delay."""
+    output, shift = SAMPLERS[sampler]
     offsets = np.concatenate([np.asarray(o) for o, _ in sweeps])
     levels = np.concatenate([np.full(len(o), level) for o, level in sweeps])
     if np.any(guess + offsets < EDGE_EARLIEST) or np.any(guess + offsets > EDGE_LATEST):
@@ -380,12 +384,12 @@ def latch_sweep(bench, name, high, low, common, guess, sweeps, amplitude, read=N
     # operating point are not yet those of a running latch
     warm = SWEEP_PERIODS * WARM_PERIODS
     pieces, stop = sweep_pieces(np.concatenate([np.full(WARM_PERIODS, offsets[0]), offsets]),
-                                np.concatenate([np.full(WARM_PERIODS, levels[0]), levels]), amplitude, guess)
+                                np.concatenate([np.full(WARM_PERIODS, levels[0]), levels]), amplitude, guess, shift)
     body = latch_deck(bench, high, low, common, pieces, stop)
     vectors = bench.simulate(name, "latch sampling sweep", body, LATCH_SAVES, f"tran 1p {stop + 3 * CLOCK_PERIOD:.6e}",
                              option_sets=BLOCK_OPTION_SETS)
     t = vectors["time"]
-    q = diff(vectors, "q0_p", "q0_n")
+    q = diff(vectors, f"{output}_p", f"{output}_n")
 
     # the second and third period of every point read high and low
     periods = warm + SWEEP_PERIODS * offsets.size
@@ -396,7 +400,7 @@ def latch_sweep(bench, name, high, low, common, guess, sweeps, amplitude, read=N
     far = np.abs(offsets - np.median(offsets)) > 0.9 * span
     if read is None:
         expected[warm::SWEEP_PERIODS][far] = np.where(offsets[far] < np.median(offsets), 1.0, 0.0)
-    taken, read = decisions(t, q, LATCH_START, periods, expected, read)
+    taken, read = decisions(t, q, LATCH_START + shift, periods, expected, read)
     taken = taken[warm:]
     if not taken[1::SWEEP_PERIODS].all() or taken[2::SWEEP_PERIODS].any():
         raise RuntimeError("latch lost a settled bit")
@@ -407,7 +411,7 @@ def latch_sweep(bench, name, high, low, common, guess, sweeps, amplitude, read=N
         k += count
 
     # the first warm-up edge alone starts from a low bit settled since the operating point
-    rise = LATCH_START + guess + offsets[0]
+    rise = LATCH_START + shift + guess + offsets[0]
     entry, ramp = node_edge(t, diff(vectors, "d_p", "d_n"), rise, LATCH_SHARE)
     lag, _ = node_edge(t, diff(vectors, SAMPLER_P, SAMPLER_N), rise, LATCH_SHARE)
     return found, lag - entry, ramp, read
@@ -452,8 +456,54 @@ def latch_offset(bench, high, low, common):
     return pins, shift + gain * pins, gain
 
 
+def sampling_levels(bench, high, low, common, guess, pins, amplitude, centres, shares, read, sampler="data"):
+    """Edge offsets, from the sampler's clock rise + guess, at which an edge shifted by each share
+    of its amplitude is taken half the time, to LATCH_PITCH; and the last sweep's data buffer lag
+    and edge rise at the pins.
+
+    Each level's bracket narrows to the final pitch and moves by one width where the threshold
+    lay outside. Decisions near a threshold repeat to about 1 ps only, so a bracket never gets
+    narrower than four final pitches.
+    """
+    widths = [10e-12] * len(shares)
+    floor = 4 * LATCH_PITCH
+    for attempt in range(LATCH_ATTEMPTS):
+        centres = [float(np.clip(centre, EDGE_EARLIEST + width, EDGE_LATEST - width))
+                   for centre, width in zip(centres, widths)]
+        sweeps = [(centre - guess + np.linspace(-width, width, 9), pins + share * amplitude)
+                  for centre, width, share in zip(centres, widths, shares)]
+        found, lag, ramp, _ = latch_sweep(bench, f"latch_{sampler}_fine{attempt}", high, low, common, guess, sweeps,
+                                          amplitude, read, sampler)
+        pitch = max(widths) / 4
+        if all(np.isfinite(found)) and pitch <= LATCH_PITCH * 1.001:
+            return [guess + value for value in found], lag, ramp
+        for k, value in enumerate(found):
+            if np.isfinite(value):
+                centres[k] = guess + value
+                widths[k] = max(widths[k] / 4, floor)
+            else:
+                centres[k] += np.sign(value) * widths[k]
+                widths[k] = min(2 * widths[k], MAX_BRACKET)
+    missed = [f"{round(50 * (1 - share))} %" for share, value in zip(shares, found) if not np.isfinite(value)]
+    raise RuntimeError(f"{sampler} sampling window edges not found to {LATCH_PITCH * 1e12:.1f} ps"
+                       + (f"; the latch never decides at the {', '.join(missed)} level between "
+                          f"{EDGE_EARLIEST * 1e12:.0f} and {EDGE_LATEST * 1e12:.0f} ps" if missed else ""))
+
+
+def coarse_instant(bench, high, low, common, guess, pins, amplitude, sampler):
+    """Sampling instant of one sampler to a 5 ps pitch, and its output's read delay."""
+    say(f"latch: {sampler} sampling instant, coarse sweep of a {amplitude * 1e3:.0f} mV edge")
+    coarse = np.linspace(-60e-12, 60e-12, 25)
+    (middle,), _, _, read = latch_sweep(bench, f"latch_{sampler}_coarse", high, low, common, guess, [(coarse, pins)],
+                                        amplitude, sampler=sampler)
+    if not np.isfinite(middle):
+        raise RuntimeError(f"{sampler} sampling instant outside the coarse sweep")
+    return guess + middle, read
+
+
 def latch_figures(bench, high, low, common, guess=20e-12):
-    """Offset, effective sampling delay after the CKD crossing, and aperture, at the latch bank pins.
+    """Offset, effective sampling delays of the D0 and E0 samplers after their clock crossings,
+    and D0's aperture, at the latch bank pins.
 
     The aperture is the width of a uniform sampling window with the measured spread between the
     data-edge times at which an edge, shifted by +-LATCH_SHARE of its amplitude, is taken half the
@@ -465,51 +515,23 @@ def latch_figures(bench, high, low, common, guess=20e-12):
         f"data buffer gain {gain:.2f}")
     amplitude = LATCH_AMPLITUDE_V
 
-    say(f"latch: sampling instant, coarse sweep of a {amplitude * 1e3:.0f} mV edge")
-    coarse = np.linspace(-60e-12, 60e-12, 25)
-    (middle,), _, _, read = latch_sweep(bench, "latch_coarse", high, low, common, guess, [(coarse, pins)], amplitude)
-    if not np.isfinite(middle):
-        raise RuntimeError("sampling instant outside the coarse sweep")
-    centres = [guess + middle] * 3
-
-    # narrow each level's bracket down to the final pitch, and move it by one width where the
-    # threshold lay outside. Decisions near a threshold repeat to about 1 ps only, so a bracket
-    # never gets narrower than four final pitches.
+    middle, read = coarse_instant(bench, high, low, common, guess, pins, amplitude, "data")
     percent = round(50 * (1 - LATCH_SHARE))
-    say(f"latch: sampling window at {percent}, 50 and {100 - percent} %")
+    say(f"latch: data sampling window at {percent}, 50 and {100 - percent} %")
     shares = (LATCH_SHARE, 0.0, -LATCH_SHARE)
-    widths = [10e-12] * 3
-    floor = 4 * LATCH_PITCH
-    for attempt in range(LATCH_ATTEMPTS):
-        centres = [float(np.clip(centre, EDGE_EARLIEST + width, EDGE_LATEST - width))
-                   for centre, width in zip(centres, widths)]
-        sweeps = [(centre - guess + np.linspace(-width, width, 9), pins + share * amplitude)
-                  for centre, width, share in zip(centres, widths, shares)]
-        found, lag, ramp, _ = latch_sweep(bench, f"latch_fine{attempt}", high, low, common, guess, sweeps,
-                                          amplitude, read)
-        pitch = max(widths) / 4
-        if all(np.isfinite(found)) and pitch <= LATCH_PITCH * 1.001:
-            centres = [guess + value for value in found]
-            break
-        for k, value in enumerate(found):
-            if np.isfinite(value):
-                centres[k] = guess + value
-                widths[k] = max(widths[k] / 4, floor)
-            else:
-                centres[k] += np.sign(value) * widths[k]
-                widths[k] = min(2 * widths[k], MAX_BRACKET)
-    else:
-        missed = [f"{round(50 * (1 - share))} %" for share, value in zip(shares, found) if not np.isfinite(value)]
-        raise RuntimeError(f"sampling window edges not found to {LATCH_PITCH * 1e12:.1f} ps"
-                           + (f"; the latch never decides at the {', '.join(missed)} level between "
-                              f"{EDGE_EARLIEST * 1e12:.0f} and {EDGE_LATEST * 1e12:.0f} ps" if missed else ""))
+    (latest, middle, earliest), lag, ramp = sampling_levels(bench, high, low, common, guess, pins, amplitude,
+                                                            [middle] * 3, shares, read)
+    aperture = max(latest - earliest - ramp, 0.0) / LATCH_SHARE
+
+    # the edge sampler's clock path is its own, so its instant is found alone
+    edge, read = coarse_instant(bench, high, low, common, guess, pins, amplitude, "edge")
+    say("latch: edge sampling instant at 50 %")
+    (edge,), _, _ = sampling_levels(bench, high, low, common, guess, pins, amplitude, [edge], (0.0,), read, "edge")
 
     # the model's step is read at the pins, so the figures stay there
     say(f"latch: the data buffer delays the edge by {lag * 1e12:.1f} ps; offset {offset * 1e3:.2f} mV "
         "at the sampler inputs")
-    latest, middle, earliest = centres
-    aperture = max(latest - earliest - ramp, 0.0) / LATCH_SHARE
-    return middle, aperture, pins
+    return middle, aperture, pins, edge
 
 
 def characterise(bench):
@@ -526,20 +548,22 @@ def characterise(bench):
 
     # the latch sees the interpolator's own clock levels
     ck_high, ck_low = ckd_level
-    latch_delay, aperture, offset = latch_figures(bench, ck_high, ck_low, common)
-    say(f"latch: sampling {latch_delay * 1e12:.2f} ps after the CKD crossing, aperture {aperture * 1e12:.2f} ps, "
-        f"offset {offset * 1e3:.2f} mV")
+    latch_delay, aperture, offset, edge_delay = latch_figures(bench, ck_high, ck_low, common)
+    skew = edge_delay - latch_delay
+    say(f"latch: D0 samples {latch_delay * 1e12:.2f} ps after the CKD crossing, E0 {edge_delay * 1e12:.2f} ps "
+        f"after the CKE crossing; aperture {aperture * 1e12:.2f} ps, offset {offset * 1e3:.2f} mV")
 
     # pi_phase_ps is the effective D0 sampling instant in the source's bit frame
     blocks = model.Blocks(corner=bench.corner, ui=UI, dt=STEP_DT, step=step, swing_v=swing,
                           pi_phase_ps=phase_ps + latch_delay * 1e12, aperture_ps=aperture * 1e12,
-                          offset_mv=offset * 1e3)
+                          offset_mv=offset * 1e3, edge_skew_ps=skew * 1e12)
     figure("front_delay_ps", delays["front"] * 1e12)
     figure("swing_mv", swing * 1e3)
     figure("aperture_ps", aperture * 1e12)
     figure("offset_mv", offset * 1e3)
     figure("latch_delay_ps", latch_delay * 1e12)
-    return blocks, dict(delays, latch=latch_delay)
+    figure("edge_skew_ps", skew * 1e12)
+    return blocks, dict(delays, latch=latch_delay, edge_latch=edge_delay)
 
 
 

@@ -104,12 +104,16 @@ class Lane:
         self.waveform = model.Waveform(sampled, self.bits, self.asym_ui, mean_v)
         self.threshold = 1e-3 * blocks.offset_mv
         self.table = blocks.pi_phase_ps * 1e-12
+        self.edge_skew = blocks.edge_skew_ps * 1e-12
         self.period = model.PI_PERIOD_PS * 1e-12 * self.clock_scale
         self.jitter = np.empty(0)
 
     def phase(self, code):
         turns, index = divmod(int(code), model.CODES)
         return self.table[index] + turns * self.period
+
+    def edge_phase(self, code):
+        return self.phase(code) + self.edge_skew
 
     def _relative(self, first_bit, count, code):
         ui = self.blocks.ui
@@ -129,7 +133,7 @@ class Lane:
             self.jitter = np.concatenate([self.jitter, self.rng.normal(0.0, RJ_RMS_UI * ui, size=256 * WORD_BITS)])
         jitter, self.jitter = self.jitter[:2 * count], self.jitter[2 * count:]
         clock = (first_bit + self.history + np.arange(count)) * (ui * self.clock_scale)
-        times = np.concatenate([clock + self.phase(code), clock + self.phase(code + self.edge_codes)]) + jitter
+        times = np.concatenate([clock + self.phase(code), clock + self.edge_phase(code + self.edge_codes)]) + jitter
         decision = (self.waveform(times) > self.threshold).astype(np.int8)
         return decision[:count], decision[count:]
 

@@ -16,6 +16,8 @@ class Blocks:
     step is the differential step response at the latch inputs (linear part, volts) to a
     0 to 1 source step of the full bench swing, starting at t = 0 and sampled every dt.
     swing_v is the limiter's differential peak output (half its peak-to-peak swing).
+    edge_skew_ps is how much later the edge samplers sample than the data samplers would at the
+    same interpolator code, from the clock buffers and latches of the latch bank.
     """
 
     corner: str
@@ -26,6 +28,7 @@ class Blocks:
     pi_phase_ps: np.ndarray
     aperture_ps: float
     offset_mv: float
+    edge_skew_ps: float = 0.0
     _response: object = field(default=None, init=False, repr=False, compare=False)
     _sampled: object = field(default=None, init=False, repr=False, compare=False)
 
@@ -46,6 +49,8 @@ class Blocks:
             raise ValueError("swing_v must be positive")
         if not (self.aperture_ps >= 0) or not np.isfinite(self.offset_mv):
             raise ValueError("aperture_ps and offset_mv must be finite, aperture non-negative")
+        if not np.isfinite(self.edge_skew_ps):
+            raise ValueError("edge_skew_ps must be finite")
 
     @property
     def response(self):
@@ -63,7 +68,8 @@ class Blocks:
                 padded = np.concatenate([np.zeros(width), step, np.full(width, step[-1])])
                 step = np.convolve(padded, np.ones(width) / width, mode="same")[width:-width]
             self._sampled = Blocks(corner=self.corner, ui=self.ui, dt=self.dt, step=step, swing_v=self.swing_v,
-                                   pi_phase_ps=self.pi_phase_ps, aperture_ps=0.0, offset_mv=self.offset_mv)
+                                   pi_phase_ps=self.pi_phase_ps, aperture_ps=0.0, offset_mv=self.offset_mv,
+                                   edge_skew_ps=self.edge_skew_ps)
         return self._sampled
 
 
@@ -433,7 +439,8 @@ def pi_inl_ps(pi_phase_ps):
 
 
 def synthetic(corner="tt", rise_ps=20.0, tau_ps=0.0, delay_ps=100.0, amplitude_v=0.4, swing_v=0.4,
-              pi="linear", phase0_ps=0.0, aperture_ps=2.0, offset_mv=0.0, dt_ps=0.25, length_ps=2000.0):
+              pi="linear", phase0_ps=0.0, aperture_ps=2.0, offset_mv=0.0, dt_ps=0.25, length_ps=2000.0,
+              edge_skew_ps=0.0):
     """Blocks with an erf step of the given 10-90 % rise, an optional extra first-order pole,
     a bulk delay, and a linear or arctangent interpolator curve."""
     # import scipy here to keep simulator start-up short
@@ -448,4 +455,5 @@ def synthetic(corner="tt", rise_ps=20.0, tau_ps=0.0, delay_ps=100.0, amplitude_v
         step = lfilter([1 - pole], [1, -pole], step)
     step = amplitude_v * step / step[-1]
     return Blocks(corner=corner, ui=UI, dt=dt, step=step, swing_v=swing_v,
-                  pi_phase_ps=synthetic_pi(pi, phase0_ps), aperture_ps=aperture_ps, offset_mv=offset_mv)
+                  pi_phase_ps=synthetic_pi(pi, phase0_ps), aperture_ps=aperture_ps, offset_mv=offset_mv,
+                  edge_skew_ps=edge_skew_ps)

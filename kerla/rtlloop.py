@@ -339,7 +339,7 @@ class Source:
         starts = [((LOAD_BITS * (load + index) + lane.history) * self.ui * self.scale - sampler.t_on) / sampler.dt
                   for index in range(count)]
         data = [lane.phase(code) / sampler.dt for code in data_codes]
-        edge = [lane.phase(code) / sampler.dt for code in edge_codes]
+        edge = [lane.edge_phase(code) / sampler.dt for code in edge_codes]
         phases = [phase for index in range(count) for phase in (data[index], data[index + 1], edge[index],
                                                                  edge[index + 1])]
         return sampler.decide(starts, rows, phases)

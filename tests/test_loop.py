@@ -126,6 +126,15 @@ def test_edge_trim_moves_the_data_samples():
     assert abs((trimmed - base + 0.5) % 1.0 - 0.5 - 3 / 32) < 0.01
 
 
+@pytest.mark.parametrize("skew_ps", [4.0, -2.5])
+def test_edge_skew_moves_the_data_samples_the_other_way(skew_ps):
+    base = loop.run(model.synthetic(), 200, 0.0, 20000, 8, **QUICK)["phase_mean_ui"]
+    skewed = loop.run(model.synthetic(edge_skew_ps=skew_ps), 200, 0.0, 20000, 8, **QUICK)["phase_mean_ui"]
+    moved = (skewed - base + 0.5) % 1.0 - 0.5
+    report("skew", base=base, skewed=skewed, moved_ui=moved)
+    assert abs(moved + skew_ps / 62.5) < 0.01
+
+
 def test_run_reports_requested_bits():
     result = loop.run(model.synthetic(), 0, 0.0, 1000, 1, frequency_words=200)
     assert result["wander_bits"] == 1000

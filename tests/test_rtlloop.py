@@ -155,6 +155,20 @@ def test_source_samples_follow_the_code():
     assert np.count_nonzero(data != source.bits[first - shift:first - shift + 64]) > 5
 
 
+def test_edge_skew_moves_only_the_edge_samples():
+    quarter_ps = model.PI_PERIOD_PS / 4
+    plain = rtlloop.Source(model.synthetic(), 0.0, 0.0, 64, seed=2, pattern="prbs7")
+    skewed = rtlloop.Source(model.synthetic(edge_skew_ps=quarter_ps), 0.0, 0.0, 64, seed=2, pattern="prbs7")
+    late = rtlloop.Source(model.synthetic(edge_skew_ps=-quarter_ps), 0.0, 0.0, 64, seed=2, pattern="prbs7")
+
+    # a skew of a quarter period puts the edge samples of code c where code c + 16 has them
+    moved = skewed.sample(10, (5, 5), (5, 5))
+    assert np.array_equal(moved, plain.sample(10, (5, 5), (21, 21)))
+    back = late.sample(10, (5, 5), (21, 21))
+    assert np.array_equal(back[:64], moved[:64])
+    assert np.array_equal(back[64:], plain.sample(10, (5, 5), (5, 5))[64:])
+
+
 def test_source_stops_and_holds_identical_digits():
     blocks = model.synthetic()
     source = rtlloop.Source(blocks, 0.0, 0.0, 64, seed=2, pattern="prbs7", stop_load=20, runs=[(8, 72, 1)])
