@@ -225,7 +225,8 @@ class Loop:
         # The proportional gain comes from the integral one update earlier and the step reaches
         # the accumulator one update later, as in the logic's two-stage filter.
         proportional = min(self.gain, max(0.0, 1.0 - abs(self.integral)))
-        if self.walk_to is not None:
+        walking = self.walk_to is not None
+        if walking:
             step = (self.walk_to > self.code) - (self.walk_to < self.code)
             if step == 0:
                 self.walk_to = None
@@ -240,7 +241,9 @@ class Loop:
         self.lines.follow(self.code)
 
         # a run of equal votes longer than the limit cycle marks the loop as slewing
-        if vote != 0:
+        if walking:
+            self.run_sign, self.run_length = 0, 0
+        elif vote != 0:
             if vote == self.run_sign:
                 self.run_length += 1
             else:

@@ -75,7 +75,8 @@ module kerla_logic (
     phase_detector detector (
         .ck250(ck250), .rst_n(rst250_n), .load_data(load_data), .load_edge(load_edge),
         .mid_word(mid_word), .mask(mask), .falling_enable(falling_enable), .slew_run(slew_run),
-        .vote(vote), .active(active), .word_vote(word_vote), .word_active(word_active),
+        .votes_ignored(loop_clear || loop_hold || walking), .vote(vote), .active(active),
+        .word_vote(word_vote), .word_active(word_active),
         .word_transition(word_transition), .word_slip(word_slip), .word_slew(word_slew)
     );
 

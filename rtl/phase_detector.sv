@@ -9,6 +9,7 @@ module phase_detector (
     input  logic [15:0]       mask,
     input  logic              falling_enable,
     input  logic [4:0]        slew_run,
+    input  logic              votes_ignored,
     output logic signed [1:0] vote,
     output logic              active,
     output logic signed [2:0] word_vote,
@@ -90,8 +91,14 @@ module phase_detector (
     end
 
     // track runs of equal votes; a zero vote neither starts nor extends a run
+    // Restart the run while the loop filter ignores the votes (held, cleared or walking). A code
+    // held through signal detect draws votes of one sign, and a run carried from there would mark
+    // the first lock block after the walk as slewing.
     always_ff @(posedge ck250 or negedge rst_n) begin
         if (!rst_n) begin
+            run_sign   <= '0;
+            run_length <= '0;
+        end else if (votes_ignored) begin
             run_sign   <= '0;
             run_length <= '0;
         end else if (vote != 0) begin

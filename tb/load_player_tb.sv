@@ -29,8 +29,9 @@ module load_player_tb;
 
     phase_detector detector (.ck250(ck250), .rst_n(rst_n), .load_data(load_data), .load_edge(load_edge),
                              .mid_word(mid_word), .mask(16'hFFFF), .falling_enable(1'b0), .slew_run(5'd16),
-                             .vote(vote), .active(active), .word_vote(word_vote), .word_active(word_active),
-                             .word_transition(word_transition), .word_slip(word_slip), .word_slew(word_slew));
+                             .votes_ignored(1'b0), .vote(vote), .active(active), .word_vote(word_vote),
+                             .word_active(word_active), .word_transition(word_transition), .word_slip(word_slip),
+                             .word_slew(word_slew));
 
     loop_filter filter (.ck250(ck250), .rst_n(rst_n), .vote(vote), .hold(1'b0), .clear(1'b0), .walk(1'b0), .track(1'b0),
                         .start_code(6'd0), .kp_acquire(9'd256), .kp_track(9'd16), .ki(8'd64),
