@@ -64,8 +64,8 @@ Findings of the first review
        integral and setting the acquisition gear.
      - The blocks bench times lock from each of the 64 forced codes (lock_time_us), and tests/test_loop.py
        checks that lock from the locked code plus 16 takes at least 16 words longer. The register is
-       START_CODE in rtl/registers.sv; the logic bench's case dr5_lock_from_locked_code fails, because
-       lock is judged in blocks of 32 words that hide the 16-update walk (a listed miss, pending).
+       START_CODE in rtl/registers.sv. In the logic bench's case dr5_lock_from_locked_code, lock takes
+       64 updates from the locked code and 128 from 16 codes away (logic bench run of commit 99de5f7).
    * - DR6
      - A source that starts on its first bit charges the 100 nF coupling capacitors to the 1 level, and the
        eye closes on one side.

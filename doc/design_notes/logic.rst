@@ -135,7 +135,9 @@ exactly half are or none is enabled.
 For the sequencer the detector also reports, once a word, the sum of the word's two votes,
 whether either half had an enabled decision, whether the data changed anywhere in it, and
 whether any edge sample differed from two equal data samples on either side (a slip). It also
-reports whether a run of equal votes was longer than SLEW_RUN at either load.
+reports whether a run of equal votes was longer than SLEW_RUN at either load. The run starts
+again at every update whose vote the loop filter ignores (signal detect, a cleared integral and
+the start-code walk).
 
 Loop filter
 -----------
@@ -241,8 +243,9 @@ update with the votes ignored and the integral kept. The lock timer starts when 
 Lock is judged on blocks of LOCK_WINDOW words: a block passes when at least LOCK_ACTIVE of its
 words had an enabled decision, the sum of its half-word votes is within ±LOCK_BALANCE, it saw no
 slip, and no run of equal load votes grew longer than SLEW_RUN (a zero vote neither starts nor
-extends a run). With the defaults, 24 of 32 words must carry a decision, and a run of more than
-16 votes (8 words, 16 codes in the acquisition gear) marks the loop as slewing.
+extends a run, and a run starts again at the end of the walk). With the defaults, 24 of 32
+words must carry a decision, and a run of more than 16 votes (8 words, 16 codes in the
+acquisition gear) marks the loop as slewing.
 
 PRBS checker
 ------------
@@ -538,6 +541,21 @@ register adds one load to the loop's delay, and the limit cycle of the acquisiti
 reached runs of 13 equal votes at 0 ppm in the model, so that the first lock block from the
 locked code failed as slewing. The slewing run was raised from 12 to 16 votes, which a 16-code
 slew (16 votes and the loop's delay) still exceeds.
+
+The detector first counted its run of equal votes through signal detect and the start-code
+walk, where the loop ignores the votes. A restart holds the code for about ten loads in signal
+detect, and a code held beside the lock point draws votes of one sign, so the run entered phase
+lock at 14, 17, 8 and 24 votes in the four restarts of the logic bench case
+dr5_lock_from_locked_code. In the first restart from the locked code it reached 21 votes in the
+second word, and that block failed as slewing alone, with 32 active words, a balance of -3 and
+no slip. Lock from the locked code took 128 and 64 updates, and from 16 codes away 128 and 128,
+so the case failed (commit 2e06383, Verilator, tt model, with probes of the sequencer and
+detector in a copy of the bench top). The run now starts again while the loop ignores the
+votes, and the model's walk does the same. Lock from the locked code then took 64 updates at
+both restarts, and from 16 codes away still 128, because its first block failed on its own
+pull-in as slewing, with a slip and a balance of -20 and -16 (commit 99de5f7, run with
+``python3 -m kerla.logicbench --only dr5_lock_from_locked_code --jobs 1``). The whole bench then
+failed none of its 61 cases (``signoff sim signoff/kerla.toml logic --samples 0``, commit 99de5f7).
 
 The loop filter first cleared its integral whenever the sequencer sat in signal detect. A
 restart from a forced start code passes through signal detect with the check skipped, so the

@@ -64,7 +64,8 @@ that differs from equal data samples on either side) falls in its last 256 words
 phase lock the code walks to a forced start code one step a load with the votes ignored and
 the integral kept. Lock is then judged on blocks of 32 words. A block passes when at least 24
 words had an enabled decision, the sum of its load votes is within ±32, and it saw no slip and
-no run of more than 16 equal load votes. The loop then enters the tracking gear.
+no run of more than 16 equal load votes, counted from the end of the walk. The loop then enters
+the tracking gear.
 
 =======================  ==================  ===============================
 Parameter                Value               Note

@@ -61,7 +61,7 @@ model rows come from kerla_logic on Verilator, its loop closed through the model
 | Mean differential pad voltage, DR6 (project row, at most 2 %) | 0.011 to 0.016 % | lane, all four corners, sign-off 0899328 |
 | Energy (at most 12 pJ/bit) | 9.33 pJ/bit at tt, 8.26 to 10.39 at the other corners | lane, sign-off 0899328 |
 | 1:8 stage bit errors (0 over at least 256 bits) | 0 over 256 at every corner | deser, all four corners, sign-off 0899328 |
-| Logic bench | 60 of 61 cases pass; dr5_lock_from_locked_code is a listed miss | logic, tt model, sign-off 0899328 |
+| Logic bench | 61 of 61 cases pass | logic, tt model, `signoff sim` run of commit 99de5f7 |
 | Logic checks | no Yosys warning, no latch, 0 unknown outputs after reset | `make rtl-check` (tests/test_rtl.py) |
 
 In that run the lane transients took 1391, 1646, 1761 and 1635 s of CPU at tt, ss_hot, ss_cold
