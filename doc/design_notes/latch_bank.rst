@@ -58,8 +58,9 @@ Each clock is amplified to 0.36 V of swing at vcc (0.8 mA), then shifted by one 
 0.15 V in an emitter follower with a series rppd and a 0.6 mA nMOS sink. The sink drain
 hangs from the gate net through another 0.8 µm of rppd, whose 0.17 V drop keeps the sink
 under the 1.5 V drain-source maximum of the LV MOS model card at ff_cold. CKD has two
-shifters (samplers on ``sd``, retimers on ``rt``) and CKE one (``se``), so each gate net
-carries four clock pairs. The gate level must keep the tail at or above 0.3 V at the clock
+shifters (samplers on ``sd``, retimers on ``rt``). CKE has its samplers' shifter (``se``) and a
+dummy whose outputs carry only their wire estimate, so both clock amplifiers carry two shifters
+and each gate net carries four clock pairs. The gate level must keep the tail at or above 0.3 V at the clock
 crossing at ss_cold and the gate itself at or below 1.6 V at ff_cold. The two limits leave a
 window only about 0.3 V wide, which the vcc range nearly fills.
 

@@ -104,15 +104,26 @@ end of the walk at 8 ns a word.
 Slips that reach the model's rows
 ---------------------------------
 
-The blocks bench characterises the data interpolator (CKD) and the D0 sampler only. The model
-places every edge sample 16 codes on along the same curve and with the same sampling delay, so
-a slip in the CKE path or in the clocks of the edge samplers does not reach the model's rows.
-With the edge samplers' level shifter (xshea in latch_bank) driven from the CKD clock
-amplifier, which puts the edge samplers on the data instants, the blocks bench at tt
-(schematic) gave a phase offset of 0.045 UI, a margin of 0.610 UI and a lock time of 3.33 us,
-against 0.048 UI, 0.618 UI and 3.07 us from the runs that wrote the committed
-characterisation. Its wander rose from 0.125 to 0.129 UI, and the extra load on the CKD
-amplifier lengthened the D0 sampling delay from 12.3 to 13.4 ps.
+The blocks bench characterises the data interpolator (CKD), the D0 sampler and the E0 sampler.
+The model places every edge sample 16 codes on along the CKD curve, later by the edge skew:
+E0's sampling delay after its CKE crossing less D0's after its CKD crossing, both found by the
+same 50 % sweep of a 20 mV edge. The loop sets the edge samples on the rising crossings, so a
+skew moves the data samples the other way by the same time, and the phase offset with them.
+A curve error on the CKE side alone is still not characterised.
+
+Before the edge sampler was characterised, the edge samplers' level shifter driven from the
+CKD clock amplifier, which puts the edge samplers on the data instants, gave a phase offset of
+0.045 UI against 0.048 UI at tt, because the model never saw it. With the edge sweep in place,
+the latch sweeps at tt (bench clock levels) gave a skew of -2.5 ps on the circuit of commit
+2e06383, where the CKD amplifier drove two shifters and the CKE amplifier one. The dummy shifter
+on CKE brought it to -1.1 ps. With the four retimers clocked from ``se`` instead of ``rt``
+(tests/faults/retimers_on_edge_clock.patch) it was +5.0 ps, and the blocks bench at tt on that copy (commit 3b4647b with the patch,
+schematic) put the phase offset at 0.121 UI, over the 0.1 UI row, against 0.070 UI on the
+clean circuit (make characterisation runs of commit 3b4647b). The committed characterisation
+reads a skew of -1.4 ps at tt and ss_cold and -1.1 ps at ss_hot and ff_cold, which is what
+lifts the offset from 0.048 UI to 0.065 to 0.071 UI. The patch is the circuit fault of the
+model, run by a release sign-off, because its four blocks reruns would come after every other run
+of the plain sign-off.
 
 An interpolator curve error reaches the phase offset only in second order, because the loop
 visits every code at 200 ppm and the data and edge codes read the same curve. It reaches the
