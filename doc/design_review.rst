@@ -132,7 +132,9 @@ Cases of the second reading
        (tests/cases/replay/lane_tt.txt) through the Verilog view of deser8 and word_1to2 in Icarus
        (tb/logic/replay.py) and compares the recovered words with the bits sent. A synthetic replay
        case in tests/test_replay.py fails since deser8's clock nets were split, and stays as a listed
-       miss (pending).
+       miss (pending). In the zero-delay Verilog view the first rising rank (ckr0) changes in the same
+       time step as ck250, whose Johnson ring is clocked from ckr, and Icarus at times loads that rank's
+       previous sample.
    * - R2
      - Inverting ck1g swaps its edges but cannot move deser8's sampling instants.
      - high
