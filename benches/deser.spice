@@ -148,7 +148,7 @@ xdut vdd 0 s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 ck1g rst_n
 + ck250 ck125 deser8
 
 * add wire estimates on the clock nets inside deser8
-* 16 flip-flops on each first-rank net, 50 and 48 on the shift nets, 129 on ck250, in a block of
+* 18 and 16 flip-flops on the first-rank nets, 48 on each shift net, 129 on ck250, in a block of
 * about 80 um by 60 um
 xwckr0 xdut.ckr0 0 cparasitic c=12f
 xwckf0 xdut.ckf0 0 cparasitic c=12f

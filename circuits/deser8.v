@@ -16,7 +16,8 @@ module deser8 (
     wire [63:0] rise, fall;
 
     // drive the first rank's own sampling nets
-    // Each net carries only the sixteen first-rank flip-flops, so its insertion delay stays short.
+    // Each net carries only the sixteen first-rank flip-flops (and the Johnson ring on ckr0), so
+    // its insertion delay stays short.
     // One inverter on the falling net is matched by two on the rising net, the second sized up.
     sg13g2_inv_4 xckf0  (.Y(ckf0), .A(ck1g));
     sg13g2_inv_4 xckr0a (.Y(ckr0_n), .A(ck1g));
@@ -53,8 +54,10 @@ module deser8 (
     endgenerate
 
     // divide ck1g by four in a two-stage Johnson ring
-    sg13g2_dfrbp_1 xj0 (.Q(johnson[0]), .Q_N(johnson_n[0]), .CLK(ckr), .D(johnson_n[1]), .RESET_B(rst_a));
-    sg13g2_dfrbp_1 xj1 (.Q(johnson[1]), .Q_N(johnson_n[1]), .CLK(ckr), .D(johnson[0]), .RESET_B(rst_a));
+    // The ring shares ckr0 with the first rising rank so that ck250 follows that rank's change in
+    // zero-delay simulation too. On ckr, one cell nearer ck1g, Icarus at times loaded the previous sample.
+    sg13g2_dfrbp_1 xj0 (.Q(johnson[0]), .Q_N(johnson_n[0]), .CLK(ckr0), .D(johnson_n[1]), .RESET_B(rst_a));
+    sg13g2_dfrbp_1 xj1 (.Q(johnson[1]), .Q_N(johnson_n[1]), .CLK(ckr0), .D(johnson[0]), .RESET_B(rst_a));
 
     // drive the load clock
     // The load takes the rising samples of the same ck1g edge and the falling samples of the

@@ -131,10 +131,10 @@ Cases of the second reading
        the bits sent. The logic bench's case r1_replay_lane_tt replays the lane's streams at tt
        (tests/cases/replay/lane_tt.txt) through the Verilog view of deser8 and word_1to2 in Icarus
        (tb/logic/replay.py) and compares the recovered words with the bits sent. A synthetic replay
-       case in tests/test_replay.py fails since deser8's clock nets were split, and stays as a listed
-       miss (pending). In the zero-delay Verilog view the first rising rank (ckr0) changes in the same
-       time step as ck250, whose Johnson ring is clocked from ckr, and Icarus at times loads that rank's
-       previous sample.
+       case in tests/test_replay.py recovers all 1088 bits it sends, and fails with two streams
+       swapped. It had failed after deser8's clock nets were split, because the zero-delay Verilog
+       view changed ck250 in the same time step as the first rising rank, and it passes since the
+       Johnson divider shares that rank's net ckr0.
    * - R2
      - Inverting ck1g swaps its edges but cannot move deser8's sampling instants.
      - high

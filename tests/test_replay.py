@@ -63,12 +63,6 @@ def test_bitmap_inverse_round_trip():
     assert np.array_equal(recovered, data[:recovered.size])
 
 
-# Listed miss: this case fails since deser8's first rank got its own clock nets (commit 527c94d),
-# while the replay of the lane's recorded streams still passes. In the zero-delay Verilog view the
-# first rising rank on ckr0 now changes in the same time step as ck250, whose Johnson ring sits on
-# ckr one cell nearer ck1g, and Icarus at times runs the load first, so it takes that rank's
-# previous sample (14 streams at the load of 16.75 ns here).
-@pytest.mark.xfail(reason="zero-delay race between deser8's ckr0 rank and ck250; listed as open", strict=False)
 def test_synthetic_streams_pass(tmp_path):
     print("replay: synthetic streams in the lane's order", flush=True)
     assert replay_failures(tmp_path, synthetic(tmp_path)) == 0

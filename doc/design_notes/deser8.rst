@@ -35,22 +35,23 @@ Clocks
 ------
 
 ck1g drives four sampling nets. The first rank (the sixteen flip-flops that take the streams
-on each edge) has a net of its own for each edge, and the three later ranks and the Johnson
-divider share a second pair:
+on each edge) has a net of its own for each edge, the rising one shared with the Johnson
+divider, and the three later ranks share a second pair:
 
 =========  ==========================================  ===========  =====================
 Net        Driver                                      Flip-flops   Liberty slow (ps)
 =========  ==========================================  ===========  =====================
 ckf0       ``sg13g2_inv_4`` from ck1g                  16           124 to 129
-ckr0       ``sg13g2_inv_4`` then ``sg13g2_inv_8``      16           162 to 166
-ckr        ``sg13g2_buf_8`` from ck1g                  50           240 to 241
+ckr0       ``sg13g2_inv_4`` then ``sg13g2_inv_8``      18           162 to 166
+ckr        ``sg13g2_buf_8`` from ck1g                  48           240 to 241
 ckf        ``sg13g2_buf_8`` from the ckr0 inverter     48           300 to 307
 =========  ==========================================  ===========  =====================
 
 The delays are from the kit Liberty at slow 1.08 V 125 C with a 130 ps ck1g slew, 2.6 fF a
-clock pin and the bench's wire estimates. The first version drove one net per edge with all
-66 and 64 flip-flops (270 and 201 ps in the same Liberty), and it took the next bit at ss_hot
-(see below). The first rank's nets are kept light so that their insertion delay is short,
+clock pin and the bench's wire estimates, worked out while the divider's two flip-flops were
+still on ckr (16 and 50 clock pins). They have not been worked out again. The first version
+drove one net per edge with all 66 and 64 flip-flops (270 and 201 ps in the same Liberty), and
+it took the next bit at ss_hot (see below). The first rank's nets are kept light so that their insertion delay is short,
 and the odd stage count of ckf0 is balanced by the larger second stage of ckr0. The input
 pin is three cell inputs, about 29 fF, as before.
 
@@ -58,15 +59,21 @@ A later rank's clock arrives after the first rank's by 60 to 180 ps, so the hold
 from the first rank into the second is a clock-to-Q less that skew. Every other path is timed
 within one net.
 
-The Johnson divider divides ckr by four. Its output passes through ``sg13g2_buf_2`` and
+The Johnson divider divides ckr0 by four. Its output passes through ``sg13g2_buf_2`` and
 ``sg13g2_buf_16`` to ck250, which clocks the load register and the ck125 divider. A load must
 take the rising samples of the ck1g edge that clocked the divider and the falling samples of
 the edge before it, because both ranks can't be stable at a ck1g edge. The rising samples
-change a clock-to-Q after ckr's edge, and the falling samples change half a period after
-that. The two buffers put the ck250 edge between the two (398 to 404 ps in the slow Liberty,
+change a clock-to-Q after the ckr0 and ckr edges, and the falling samples change half a period
+after that. The two buffers put the ck250 edge between the two (398 to 404 ps in the slow Liberty,
 265 to 269 ps in the typical one), so the setup margin from the rising registers is that
 delay less a setup time, and the hold margin from the falling registers is half a period
 less that delay. This is the only path of deser8 that is timed within half a period.
+
+The divider is on ckr0 so that the Verilog view keeps this order in a zero-delay simulation.
+Icarus gives every kit cell zero delay, so only the order of events within one time step puts
+the load after the first rising rank's change. With the divider on ckr, one cell nearer ck1g
+than ckr0, Icarus at times ran the load first and loaded that rank's previous sample (see
+Design problems met).
 
 At ck250's rising edge, stream s's registers hold (earliest first) the falling samples 3.5,
 2.5, 1.5 and 0.5 ns back and the rising samples 3, 2, 1 and 0 ns back, interleaved. The load
@@ -118,7 +125,7 @@ and -46.5 ps, ff: 73.4 and -22.0 ps). The figures below are from the schematic o
 ``cml2cmos`` and the kit cell SPICE of ``circuits/deser8.spice``.
 
 The run lasts 13.5 ns. ck1 starts toggling at 0.5 ns, the reset is released at 1.375 ns, the
-divider starts on the next ckr edge, and the first load whose samples all follow the reset
+divider starts on the next ckr0 edge, and the first load whose samples all follow the reset
 comes 6.3 to 6.7 ns in, so the two loads that are compared (256 bits, the least the post
 script accepts) are read by 12.3 to 12.7 ns. The step may grow to 25 ps between edges, reltol
 is 1e-3, and ngspice solves the matrix with KLU (see Design problems met).
@@ -162,6 +169,39 @@ it must not take. The falling first rank changes a clock-to-Q after ckf0 (about 
 ss_hot from the slow Liberty scaled to the nets above), so the load's hold margin at ss_hot
 is estimated at about 60 ps. It has not been measured. At ff_cold the ck250 edge comes 93 to
 97 ps ahead of the ckf0 edge (340 to 342 ps after ckr).
+
+Divider on ckr0
+~~~~~~~~~~~~~~~
+
+The runs above had the divider on ckr. With the divider on ckr0, the deser testbench gave the
+following (schematic, one run a corner on top of commit f47c510, with the bench's ck1g-to-data
+delays of commit 9ce8577). The ck250 columns give the delay of its rising edge after the ckr0
+edge and after the nearest ckf0 edge, a negative figure being ahead of it.
+
+=========  =====  ==========  ==============  =============  ===============  =============  =============
+Corner     bits   bit_errors  setup_slack_ps  hold_slack_ps  ck1g_to_data_ps  ck250 - ckr0   ck250 - ckf0
+=========  =====  ==========  ==============  =============  ===============  =============  =============
+tt         256    0           192.6           123.4          233.7            442            -17
+ss_hot     256    0           156.2           80.5           220.5            615            148
+ss_cold    256    0           141.6           87.0           231.5            603 to 604     131 to 132
+ff_cold    256    0           201.8           157.2          248.8            316            -143 to -144
+=========  =====  ==========  ==============  =============  ===============  =============  =============
+
+The same bench at ss_hot with the divider on ckr gave a setup slack of 155.8 ps, a hold slack of
+83.3 ps and a ck250 edge 246 ps after the ckf0 edge. The move therefore brings ck250 about 98 ps
+further from the falling rank's next change at ss_hot and costs the first rank 2.8 ps of hold,
+because ckr0 carries two more clock pins (140.8 to 142.9 ps after ck1g against 137.9 to 140.5
+ps). The sampling nets followed ck1g as follows in the runs with the divider on ckr0 (ps, edges
+after 3 ns):
+
+=========  ===========  ===========  ===========  ===========
+Corner     ckf0         ckr0         ckr          ckf
+=========  ===========  ===========  ===========  ===========
+tt         76 to 80     102          130 to 137   172 to 181
+ss_hot     102 to 120   141 to 143   179 to 192   231 to 257
+ss_cold    100 to 114   138 to 140   173 to 185   226 to 247
+ff_cold    53 to 59     74 to 75     95 to 98     125 to 132
+=========  ===========  ===========  ===========  ===========
 
 Cost of a run
 ~~~~~~~~~~~~~
@@ -224,6 +264,10 @@ the Verilog view of deser8 and ``word_1to2`` with them in Icarus, each stream se
 250 ps ahead of the edge that samples it, and compares the data words with the bits sent
 after one alignment. All 266 sent bits were recovered with no error, and none of the 136 edge samples that lie between two equal data bits differs from them (replay run in Icarus 13 with ``word_1to2`` of the RTL as written so far).
 
+``tests/test_replay.py`` replays synthetic PRBS7 streams the same way, after 24 words at 0. With
+the divider on ckr0, all 1088 sent bits were recovered with no error (Icarus 13). With streams
+0 and 2 swapped, the same case fails, as it must.
+
 Design problems met
 -------------------
 
@@ -270,3 +314,11 @@ Design problems met
 - Once the run was shortened, ``stream_ui_ps`` printed 488.2 ps at tt. ck1g's half periods
   alternate near 483 and 518 ps, and the median of an odd number of them is one of the two.
   The post script now takes half the median period between rising edges.
+- After the clock split of commit 527c94d, the synthetic replay of ``tests/test_replay.py``
+  failed. At its load of 16.75 ns, 14 streams loaded the first rising rank's previous sample,
+  so the first seven bits of the PRBS7 came out as zeros. In the zero-delay Verilog view, the
+  divider on ckr changed ck250 in the same time step as the first rank on ckr0, one cell
+  further from ck1g, and Icarus at times ran the load first. Over 200 random stream sets in a
+  scratch Icarus testbench (not kept), 49 had loads that took that previous sample, and none
+  did with the divider on ckr0. The lane's streams replayed without error either way. The
+  divider now shares ckr0 with the first rising rank (see Divider on ckr0).
