@@ -211,8 +211,8 @@ Kerla against a plain Alexander loop
 ------------------------------------
 
 Both loops are kerla_logic on Verilator, closed through the model of each corner (blocks
-bench, blocks runs of commit 9158636 by ``make characterisation``, whose cells and scripts are
-those of the sign-off commit, model from the schematic), over 10^6 bits at +200 and -200 ppm
+bench, blocks runs of commit 3b4647b by ``make characterisation``, model from the schematic),
+over 10^6 bits at +200 and -200 ppm
 with +0.1 and -0.1 UI of rise/fall asymmetry, each after a frequency check and lock from
 every one of the 64 forced start codes. The plain loop is the same logic with the mask open
 and falling edges enabled. The worst of the four runs is given, Kerla first and the plain
@@ -221,11 +221,12 @@ loop second.
 =======================================  ===============  ===============  ===============  ===============
 Figure                                   tt               ss_hot           ss_cold          ff_cold
 =======================================  ===============  ===============  ===============  ===============
-phase offset from eye centre (UI)        0.048 / 0.021    0.048 / 0.021    0.049 / 0.025    0.048 / 0.015
-peak-to-peak wander (UI), limit 0.125    0.130 / 0.128    0.151 / 0.152    0.168 / 0.171    0.140 / 0.149
-timing margin at 1e-12, estimate (UI)    0.612 / 0.614    0.575 / 0.574    0.559 / 0.556    0.616 / 0.608
-lock time from 64 codes (us)             0.77             0.77             0.77             1.02
+phase offset from eye centre (UI)        0.070 / 0.044    0.065 / 0.039    0.071 / 0.047    0.066 / 0.033
+peak-to-peak wander (UI), limit 0.125    0.129 / 0.127    0.157 / 0.157    0.171 / 0.171    0.141 / 0.142
+timing margin at 1e-12, estimate (UI)    0.613 / 0.615    0.567 / 0.567    0.556 / 0.556    0.616 / 0.615
+lock time from 64 codes (us)             0.77             1.02             0.77             1.02
 latch aperture (ps), offset (mV)         25.7, 1.03       33.0, 1.03       26.7, 1.03       18.6, 1.29
+edge sampler skew (ps)                   -1.4             -1.1             -1.4             -1.1
 =======================================  ===============  ===============  ===============  ===============
 
 Neither loop meets the wander row at any corner. The CTLE restores most of the loss, so every
@@ -235,6 +236,9 @@ rising patterns: a search of masks and edge trims over the four corners' crossin
 (``make mask-pick``) found no mask that moves the worst wander by more than 0.01 UI, and the
 edge trims that lower it move the offset past 0.1 UI. Kerla's offset is larger because it
 locks to the rising crossings alone, while the eye centre moves by half the asymmetry. The
+edge skew is E0's sampling delay after its CKE crossing less D0's after its CKD crossing. The
+loop sets the edge samples on the crossings, so the data samples move by the skew too, which
+adds about 0.02 UI to both loops' offset at the worst sign of the asymmetry. The
 error rates are estimates from 0.015 UI rms random jitter; the lane simulation itself is
 noiseless and proves no low error rate.
 
@@ -261,6 +265,11 @@ ss_hot     256    0           155.8 ps        83.3 ps
 ss_cold    256    0           139.3 ps        89.2 ps
 ff_cold    256    0           203.2 ps        158.7 ps
 =========  =====  ==========  ==============  =============
+
+Those runs had the Johnson ring that makes ck250 on ckr. With it on ckr0, the first rising
+rank's own net (commit 8a431d9), the same bench gave 0 errors in 256 bits at every corner, a
+setup slack of 141.6 to 201.8 ps and a hold slack of 80.5 to 157.2 ps (one run a corner, with
+the ck1g-to-data delays of commit 9ce8577; the deser8 design note has the table).
 
 Changes from the published full-rate design
 -------------------------------------------

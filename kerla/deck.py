@@ -41,6 +41,12 @@ LANE_OPTION_SETS = [options + " method=gear" for options in OPTION_SETS[::-1]]
 # above. It converges when it starts with gmin stepping (noopiter), which leaves the solution
 # unchanged, so decks without the interpolator start there.
 BLOCK_OPTION_SETS = [".option gmin=1e-10 noopiter"] + OPTION_SETS
+# The interpolator deck in the lane's load can lose its operating point under both sets in a
+# mismatch sample, at the HBT self-heating limiter of a clock receiver, while KLU or a start in
+# gmin stepping reaches the same solution. Three of five samples at tt failed so once the CKE
+# amplifier's dummy shifter had moved every later device's draw, and each converged with one of
+# the two sets added here.
+PI_OPTION_SETS = OPTION_SETS + [".option rshunt=1e12 gmin=1e-10 klu", ".option gmin=1e-10 noopiter"]
 OPERATING_POINT_FAILED = re.compile(r"Transient op failed|initial timepoint")
 
 KIT_OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]

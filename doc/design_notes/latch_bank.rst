@@ -174,3 +174,13 @@ Design problems met
   The worst drain-source voltage is now on the data buffer tail ``xmdtail`` at tt, ss_hot and
   ss_cold, and at ff_cold the row holds by 2 mV. The timing testbench at ff_cold gives a setup
   slack of 39.5 ps, a hold slack of 71.5 ps and a shortest pulse of 499.3 ps.
+- The edge samplers sampled ahead of the data samplers. The blocks bench's latch sweeps time
+  E0 from its CKE crossing as they time D0 from CKD, and at tt (bench clock levels) E0 sampled
+  10.2 ps after CKE and D0 12.7 ps after CKD, a skew of -2.5 ps. The CKD amplifier drove two
+  shifters and the CKE amplifier one, and the second follower pair alone accounted for most of
+  it. A dummy shifter on the CKE amplifier, with nothing on its outputs but their wire estimate,
+  brought the skew to -1.1 ps in the same sweeps, for 1.2 mA more from vcc. The committed
+  characterisation (make characterisation, commit 3b4647b) reads -1.4 ps at tt and ss_cold and
+  -1.1 ps at ss_hot and ff_cold, at the interpolator's own clock levels. The rest is within the
+  sweeps' repeatability of about 1 ps, and the dummy's outputs carry no clock pairs, so the
+  retimers' load on ``rt`` is not matched on the CKE side.

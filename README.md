@@ -51,10 +51,10 @@ model rows come from kerla_logic on Verilator, its loop closed through the model
 | DR3 shortest pulse on the sixteen demux4 outputs (project row, at least 450 ps) | 498.5 to 499.3 ps | timing, all four corners, sign-off 0899328 |
 | DR4 device limits of every CML block (project rows) | met | each block's bench, all four corners, sign-off 0899328 |
 | L5 sg13_lv drain-source voltage (project rows, at most 1.5 V) | met in pi, latch_bank (1.498 V at ff_cold), demux4, cml2cmos, bias; clkdiv 1.505 V at tt and 1.592 V at ff_cold, unmet | each block's bench, all four corners, sign-off 0899328 |
-| Phase offset (at most 0.1 UI) | 0.048 to 0.049 UI | blocks, all four corners, model, sign-off 0899328 |
-| Phase wander over 10^6 bits (at most 0.125 UI) | 0.130, 0.151, 0.168 and 0.140 UI at tt, ss_hot, ss_cold and ff_cold, unmet | blocks, all four corners, model, sign-off 0899328 |
+| Phase offset (at most 0.1 UI) | 0.070, 0.065, 0.071 and 0.066 UI at tt, ss_hot, ss_cold and ff_cold | blocks, all four corners, model, make characterisation runs of commit 3b4647b |
+| Phase wander over 10^6 bits (at most 0.125 UI) | 0.129, 0.157, 0.171 and 0.141 UI at tt, ss_hot, ss_cold and ff_cold, unmet | blocks, all four corners, model, make characterisation runs of commit 3b4647b |
 | Timing margin (at least 0.1 UI, slow corners) | 0.575 UI at ss_hot, 0.559 UI at ss_cold; 0.417 to 0.542 UI in 4 of 5 samples at tt | blocks, model, sign-off 0899328 (sample 5 stopped in its latch offset ramp, see below) |
-| Lock time from any code (at most 8 us) | 0.77 us at tt, ss_hot and ss_cold, 1.02 us at ff_cold | blocks, all four corners, model, sign-off 0899328 |
+| Lock time from any code (at most 8 us) | 0.77 us at tt and ss_cold, 1.02 us at ss_hot and ff_cold | blocks, all four corners, model, make characterisation runs of commit 3b4647b |
 | PRBS7 through the whole transistor lane (0 errors over at least 254 bits) | 0 errors over 266 bits at every corner | lane, all four corners, sign-off 0899328 |
 | Eye at the samplers inside latch_bank (at least 0.5 UI and 120 mV at ss_hot and ss_cold) | 0.932 UI, 418 mV at ss_hot; 0.945 UI, 457 mV at ss_cold; 0.947 UI, 429 mV at tt; 0.960 UI, 431 mV at ff_cold | lane, sign-off 0899328 |
 | Model against transistors on eye width (at most 20 %) | 0.76, 0.91, 1.45 and 0.86 % at tt, ss_hot, ss_cold, ff_cold | lane, sign-off 0899328 |
