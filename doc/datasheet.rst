@@ -16,8 +16,8 @@ Every figure names the bench that printed it and the corner. Benches are run wit
 Lane at every corner
 --------------------
 
-The lane bench (``signoff sim signoff/kerla.toml lane --corner CORNER``, schematic, sign-off
-run of commit 0899328) runs the whole transistor lane with the steering lines that kerla_logic
+The lane bench (``signoff sim signoff/kerla.toml lane --corner CORNER``, schematic, one run a
+corner of commit 2cabb4d) runs the whole transistor lane with the steering lines that kerla_logic
 held at lock at 0 ppm on the model of the same corner, and compares the sixteen recovered
 streams with the PRBS7 sent. The eye is read at the samplers' inputs inside latch_bank (nets
 sampler_p and sampler_n, behind the bank's data buffer), with the pin eye beside it.
@@ -25,23 +25,27 @@ sampler_p and sampler_n, behind the bank's data buffer), with the pin eye beside
 ======================  ===========  ===========  ===========  ===========  ======================
 Figure                  tt           ss_hot       ss_cold      ff_cold      Limit
 ======================  ===========  ===========  ===========  ===========  ======================
-data / edge code        15 / 31      15 / 31      16 / 32      15 / 31
+data / edge code        16 / 32      16 / 32      16 / 32      15 / 31
 bits compared           266          266          266          266          at least 254
 bit errors              0            0            0            0            0
 eye width, samplers     0.947 UI     0.932 UI     0.945 UI     0.960 UI     at least 0.5 (slow)
-eye height, samplers    429 mV       418 mV       457 mV       431 mV       at least 120 (slow)
+eye height, samplers    428 mV       417 mV       457 mV       431 mV       at least 120 (slow)
 eye at the pins         0.950, 578   0.936, 505   0.941, 680   0.961, 600
-model eye width         0.942 UI     0.928 UI     0.927 UI     0.953 UI
-eye width error         0.76 %       0.91 %       1.45 %       0.86 %       at most 20 %
+model eye width         0.942 UI     0.926 UI     0.927 UI     0.953 UI
+eye width error         0.80 %       1.07 %       1.44 %       0.86 %       at most 20 %
 pad mean                0.014 %      0.016 %      0.012 %      0.011 %      at most 2 %
-energy                  9.33 pJ/b    8.26 pJ/b    8.62 pJ/b    10.39 pJ/b   at most 12 (tt)
-ck1g to data            261.9 ps     264.1 ps     267.0 ps     262.6 ps
-lane transient CPU      1391 s       1646 s       1761 s       1635 s
+energy                  9.53 pJ/b    8.44 pJ/b    8.81 pJ/b    10.61 pJ/b   at most 12 (tt)
+ck1g to data            262.0 ps     269.0 ps     266.1 ps     262.6 ps
+lane transient CPU      1589 s       1902 s       2719 s       1641 s
 ======================  ===========  ===========  ===========  ===========  ======================
 
 At ss_cold the deck starts the divider stages and the demux4 latches off balance, without
 which the operating point does not converge there, and at ff_cold the transient solves with
-KLU (the lane's design note has both).
+KLU (the lane's design note has both). The four runs shared the machine's
+eight cores with four blocks runs, so their CPU times are longer than alone, and at ss_cold
+the first option set lost the operating point after about ten minutes and the second reached
+it by source stepping. The codes moved from 15 / 31 to 16 / 32 at tt and ss_hot with the edge
+skew in the model.
 
 Supply currents against the plan
 --------------------------------
@@ -54,8 +58,8 @@ Supply      Measured mA   Budget mA
 rx_term     0.21          0.2
 ctle        2.78          3.5
 limamp      4.09          4.5
-pi          9.30          10
-latch_bank  16.10         18
+pi          9.29          10
+latch_bank  17.37         18
 clkdiv      6.89          5.0
 demux4      16.39         16
 cml2cmos    2.08          2.55
@@ -65,9 +69,9 @@ vdd (CMOS)  2.73          5
 
 clkdiv is 1.89 mA and demux4 0.39 mA over their lines, rx_term 0.01 mA. Both clock followers
 of clkdiv drive the gates of all four demultiplexers and need their sink current to pull those
-nets down. The excess is paid by latch_bank (1.90 mA under), ctle (0.72 mA), pi (0.70 mA),
-cml2cmos (0.47 mA), limamp (0.41 mA) and bias (0.20 mA), so the vcc total of 58.4 mA stays
-under the plan's 60.6 mA.
+nets down. The excess is paid by latch_bank (0.63 mA under, after 1.2 mA for the dummy shifter
+that balances its clock amplifiers), ctle (0.72 mA), pi (0.71 mA), cml2cmos (0.47 mA), limamp
+(0.41 mA) and bias (0.20 mA), so the vcc total of 59.7 mA stays under the plan's 60.6 mA.
 
 Blocks at every corner
 ----------------------

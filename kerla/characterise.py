@@ -240,13 +240,19 @@ def step_deck(bench, small, high, low):
     return "\n".join(lines), stop, saves
 
 
+# In a mismatch sample at tt the trapezoidal rule stalled 83 ps into the step deck, its
+# timestep collapsing for over 20 minutes, where Gear integration ran the first 0.3 ns in 21 s.
+# The lane deck integrates with Gear as well.
+STEP_OPTION_SETS = [options + " method=gear" for options in BLOCK_OPTION_SETS]
+
+
 def front_end_step(bench, high, low):
     small = SMALL_STEP
     for attempt in range(3):
         say(f"front end: steps of {small:g} and 1 of the swing through the channel")
         body, stop, saves = step_deck(bench, small, high, low)
         vectors = bench.simulate("step", "front-end step response", body, saves, f"tran 1p {stop:.6e}",
-                                 channel=True, option_sets=BLOCK_OPTION_SETS)
+                                 channel=True, option_sets=STEP_OPTION_SETS)
         t = vectors["time"]
         grid = STEP_AT + np.arange(int(round(STEP_LENGTH / STEP_DT))) * STEP_DT
         moved, full = (np.interp(grid, t, diff(vectors, f"dl{k}_p", f"dl{k}_n")) for k in range(2))

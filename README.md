@@ -55,19 +55,19 @@ model rows come from kerla_logic on Verilator, its loop closed through the model
 | Phase wander over 10^6 bits (at most 0.125 UI) | 0.129, 0.157, 0.171 and 0.141 UI at tt, ss_hot, ss_cold and ff_cold, unmet | blocks, all four corners, model, make characterisation runs of commit 3b4647b |
 | Timing margin (at least 0.1 UI, slow corners) | 0.575 UI at ss_hot, 0.559 UI at ss_cold; 0.417 to 0.542 UI in 4 of 5 samples at tt | blocks, model, sign-off 0899328 (sample 5 stopped in its latch offset ramp, see below) |
 | Lock time from any code (at most 8 us) | 0.77 us at tt and ss_cold, 1.02 us at ss_hot and ff_cold | blocks, all four corners, model, make characterisation runs of commit 3b4647b |
-| PRBS7 through the whole transistor lane (0 errors over at least 254 bits) | 0 errors over 266 bits at every corner | lane, all four corners, sign-off 0899328 |
-| Eye at the samplers inside latch_bank (at least 0.5 UI and 120 mV at ss_hot and ss_cold) | 0.932 UI, 418 mV at ss_hot; 0.945 UI, 457 mV at ss_cold; 0.947 UI, 429 mV at tt; 0.960 UI, 431 mV at ff_cold | lane, sign-off 0899328 |
-| Model against transistors on eye width (at most 20 %) | 0.76, 0.91, 1.45 and 0.86 % at tt, ss_hot, ss_cold, ff_cold | lane, sign-off 0899328 |
-| Mean differential pad voltage, DR6 (project row, at most 2 %) | 0.011 to 0.016 % | lane, all four corners, sign-off 0899328 |
-| Energy (at most 12 pJ/bit) | 9.33 pJ/bit at tt, 8.26 to 10.39 at the other corners | lane, sign-off 0899328 |
+| PRBS7 through the whole transistor lane (0 errors over at least 254 bits) | 0 errors over 266 bits at every corner | lane, all four corners, one run a corner of commit 2cabb4d |
+| Eye at the samplers inside latch_bank (at least 0.5 UI and 120 mV at ss_hot and ss_cold) | 0.932 UI, 417 mV at ss_hot; 0.945 UI, 457 mV at ss_cold; 0.947 UI, 428 mV at tt; 0.960 UI, 431 mV at ff_cold | lane, one run a corner of commit 2cabb4d |
+| Model against transistors on eye width (at most 20 %) | 0.80, 1.07, 1.44 and 0.86 % at tt, ss_hot, ss_cold, ff_cold | lane, one run a corner of commit 2cabb4d |
+| Mean differential pad voltage, DR6 (project row, at most 2 %) | 0.011 to 0.016 % | lane, all four corners, one run a corner of commit 2cabb4d |
+| Energy (at most 12 pJ/bit) | 9.53 pJ/bit at tt, 8.44 to 10.61 at the other corners | lane, one run a corner of commit 2cabb4d |
 | 1:8 stage bit errors (0 over at least 256 bits) | 0 over 256 at every corner | deser, all four corners, sign-off 0899328 |
 | Logic bench | 61 of 61 cases pass | logic, tt model, `signoff sim` run of commit 99de5f7 |
 | Logic checks | no Yosys warning, no latch, 0 unknown outputs after reset | `make rtl-check` (tests/test_rtl.py) |
 
-In that run the lane transients took 1391, 1646, 1761 and 1635 s of CPU at tt, ss_hot, ss_cold
-and ff_cold (KLU at ff_cold). Mismatch sample 5 at tt stopped in the blocks bench's latch offset
-ramp, whose input-referred offset of 8.26 mV lay just outside the ramp's 8 mV; the ramp now
-spans 16.3 mV (commit c476f25), and the committed characterisation was written again for it.
+The lane runs of commit 2cabb4d took 1589, 1902, 2719 and 1641 s of CPU in their transients at
+tt, ss_hot, ss_cold and ff_cold (KLU at ff_cold), with four blocks runs beside them on eight
+cores. The timing margin's mismatch samples are from the sign-off run of commit 0899328, before
+the edge skew was modelled.
 
 Figures not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
