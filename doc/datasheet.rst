@@ -44,7 +44,7 @@ which the operating point does not converge there, and at ff_cold the transient 
 KLU (the lane's design note has both). The four runs shared the machine's
 eight cores with four blocks runs, so their CPU times are longer than alone, and at ss_cold
 the first option set lost the operating point after about ten minutes and the second reached
-it by source stepping. The codes moved from 15 / 31 to 16 / 32 at tt and ss_hot with the edge
+it by source stepping, so the ss_cold deck now tries that set first. The codes moved from 15 / 31 to 16 / 32 at tt and ss_hot with the edge
 skew in the model.
 
 Supply currents against the plan

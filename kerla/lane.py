@@ -122,11 +122,17 @@ LATCH_NODESET_CORNERS = {"ss_cold"}
 # point at tt took ten times the iterations of the sparse solver, so the other corners keep it.
 KLU_CORNERS = {"ff_cold"}
 
+# With the dummy shifter on latch_bank's CKE amplifier the ss_cold lane lost its operating point
+# under gmin alone after about ten minutes of stepping, and reached it with the shunt set by
+# source stepping (lane run of commit 2cabb4d), so that corner tries the shunt set first.
+SHUNT_FIRST_CORNERS = {"ss_cold"}
+
 
 def lane_option_sets(corner):
+    sets = LANE_OPTION_SETS[::-1] if corner in SHUNT_FIRST_CORNERS else LANE_OPTION_SETS
     if corner in KLU_CORNERS:
-        return [options + " klu" for options in LANE_OPTION_SETS]
-    return LANE_OPTION_SETS
+        return [options + " klu" for options in sets]
+    return sets
 
 
 def latch_nodesets(prefix, high="{vcc-0.5}", low="{vcc-0.7}"):

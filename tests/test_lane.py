@@ -413,3 +413,11 @@ def test_klu_only_in_the_ff_cold_option_sets():
         sets = lane.lane_option_sets(corner)
         assert sets and not any("klu" in options for options in sets)
     assert len(lane.lane_option_sets("ff_cold")) == len(lane.lane_option_sets("tt"))
+
+
+def test_shunt_set_first_only_at_ss_cold():
+    print("lane option sets: the shunt set first at ss_cold, gmin alone first elsewhere")
+    assert "rshunt" in lane.lane_option_sets("ss_cold")[0]
+    for corner in ("tt", "ss_hot", "ff_cold"):
+        assert "rshunt" not in lane.lane_option_sets(corner)[0]
+    assert sorted(lane.lane_option_sets("ss_cold")) == sorted(lane.lane_option_sets("tt"))

@@ -305,6 +305,13 @@ Balanced latches at the ss_cold operating point
    cpu_s                       1968
    ==========================  ============
 
+Shunt set first at ss_cold
+   With the dummy shifter on latch_bank's CKE amplifier, the ss_cold lane lost its operating
+   point under the first option set (gmin alone) after about ten minutes of dynamic gmin, true
+   gmin and source stepping, and the second set (the 1 Tohm shunt) reached it by source
+   stepping. The transient then ran with 0 errors over 266 bits (lane run of commit 2cabb4d).
+   The ss_cold deck now tries the shunt set first (``kerla.lane.SHUNT_FIRST_CORNERS``).
+
 Lane transient at ff_cold
    In the sign-off run of commit 56e266c the lane at ff_cold took 4168 s of CPU and 76 minutes
    of wall time, against 1823 s at tt, with about as many timepoints. Over its first 3 ns the
