@@ -215,7 +215,7 @@ Kerla against a plain Alexander loop
 ------------------------------------
 
 Both loops are kerla_logic on Verilator, closed through the model of each corner (blocks
-bench, blocks runs of commit 3b4647b by ``make characterisation``, model from the schematic),
+bench, blocks runs of commit 8548975 by ``make characterisation``, model from the schematic),
 over 10^6 bits at +200 and -200 ppm
 with +0.1 and -0.1 UI of rise/fall asymmetry, each after a frequency check and lock from
 every one of the 64 forced start codes. The plain loop is the same logic with the mask open
@@ -225,10 +225,10 @@ loop second.
 =======================================  ===============  ===============  ===============  ===============
 Figure                                   tt               ss_hot           ss_cold          ff_cold
 =======================================  ===============  ===============  ===============  ===============
-phase offset from eye centre (UI)        0.070 / 0.044    0.065 / 0.039    0.071 / 0.047    0.066 / 0.033
-peak-to-peak wander (UI), limit 0.125    0.129 / 0.127    0.157 / 0.157    0.171 / 0.171    0.141 / 0.142
-timing margin at 1e-12, estimate (UI)    0.613 / 0.615    0.567 / 0.567    0.556 / 0.556    0.616 / 0.615
-lock time from 64 codes (us)             0.77             1.02             0.77             1.02
+phase offset from eye centre (UI)        0.070 / 0.044    0.066 / 0.039    0.071 / 0.047    0.065 / 0.033
+peak-to-peak wander (UI), limit 0.125    0.127 / 0.127    0.153 / 0.154    0.168 / 0.165    0.141 / 0.144
+timing margin at 1e-12, estimate (UI)    0.615 / 0.615    0.571 / 0.571    0.559 / 0.562    0.616 / 0.613
+lock time from 64 codes (us)             0.77             0.77             0.77             1.02
 latch aperture (ps), offset (mV)         25.7, 1.03       33.0, 1.03       26.7, 1.03       18.6, 1.29
 edge sampler skew (ps)                   -1.4             -1.1             -1.4             -1.1
 =======================================  ===============  ===============  ===============  ===============
@@ -242,7 +242,13 @@ edge trims that lower it move the offset past 0.1 UI. Kerla's offset is larger b
 locks to the rising crossings alone, while the eye centre moves by half the asymmetry. The
 edge skew is E0's sampling delay after its CKE crossing less D0's after its CKD crossing. The
 loop sets the edge samples on the crossings, so the data samples move by the skew too, which
-adds about 0.02 UI to both loops' offset at the worst sign of the asymmetry. The
+adds about 0.02 UI to both loops' offset at the worst sign of the asymmetry. Mismatch moves
+the skew much further. In the five fixed-seed mismatch samples at tt the skew read -3.9,
+-5.7, -2.5, -3.2 and -1.8 ps, Kerla's offset 0.110, 0.136, 0.074, 0.093 and 0.063 UI, and the
+timing margin 0.546, 0.459, 0.418, 0.517 and 0.456 UI (blocks bench, samples run of commit
+8548975). The offset row is held at the four corners only, but two of the five samples lie
+over its 0.1 UI, so a sampler skew calibration through the edge trim (one code is 1.95 ps)
+is an open item of the design. The
 error rates are estimates from 0.015 UI rms random jitter; the lane simulation itself is
 noiseless and proves no low error rate.
 

@@ -180,7 +180,7 @@ Design problems met
   shifters and the CKE amplifier one, and the second follower pair alone accounted for most of
   it. A dummy shifter on the CKE amplifier, with nothing on its outputs but their wire estimate,
   brought the skew to -1.1 ps in the same sweeps, for 1.2 mA more from vcc. The committed
-  characterisation (make characterisation, commit 3b4647b) reads -1.4 ps at tt and ss_cold and
+  characterisation (make characterisation runs of commits 3b4647b and 8548975) reads -1.4 ps at tt and ss_cold and
   -1.1 ps at ss_hot and ff_cold, at the interpolator's own clock levels. The rest is within the
   sweeps' repeatability of about 1 ps, and the dummy's outputs carry no clock pairs, so the
   retimers' load on ``rt`` is not matched on the CKE side.

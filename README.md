@@ -51,10 +51,10 @@ model rows come from kerla_logic on Verilator, its loop closed through the model
 | DR3 shortest pulse on the sixteen demux4 outputs (project row, at least 450 ps) | 498.5 to 499.3 ps | timing, all four corners, sign-off 0899328 |
 | DR4 device limits of every CML block (project rows) | met | each block's bench, all four corners, sign-off 0899328 |
 | L5 sg13_lv drain-source voltage (project rows, at most 1.5 V) | met in pi, latch_bank (1.498 V at ff_cold), demux4, cml2cmos, bias; clkdiv 1.505 V at tt and 1.592 V at ff_cold, unmet | each block's bench, all four corners, sign-off 0899328 |
-| Phase offset (at most 0.1 UI) | 0.070, 0.065, 0.071 and 0.066 UI at tt, ss_hot, ss_cold and ff_cold | blocks, all four corners, model, make characterisation runs of commit 3b4647b |
-| Phase wander over 10^6 bits (at most 0.125 UI) | 0.129, 0.157, 0.171 and 0.141 UI at tt, ss_hot, ss_cold and ff_cold, unmet | blocks, all four corners, model, make characterisation runs of commit 3b4647b |
-| Timing margin (at least 0.1 UI, slow corners) | 0.575 UI at ss_hot, 0.559 UI at ss_cold; 0.417 to 0.542 UI in 4 of 5 samples at tt | blocks, model, sign-off 0899328 (sample 5 stopped in its latch offset ramp, see below) |
-| Lock time from any code (at most 8 us) | 0.77 us at tt and ss_cold, 1.02 us at ss_hot and ff_cold | blocks, all four corners, model, make characterisation runs of commit 3b4647b |
+| Phase offset (at most 0.1 UI) | 0.070, 0.066, 0.071 and 0.065 UI at tt, ss_hot, ss_cold and ff_cold; 0.063 to 0.136 UI in 5 mismatch samples at tt (not held there) | blocks, model, make characterisation runs and a samples run of commit 8548975 |
+| Phase wander over 10^6 bits (at most 0.125 UI) | 0.127, 0.153, 0.168 and 0.141 UI at tt, ss_hot, ss_cold and ff_cold, unmet | blocks, all four corners, model, make characterisation runs of commit 8548975 |
+| Timing margin (at least 0.1 UI, slow corners) | 0.571 UI at ss_hot, 0.559 UI at ss_cold; 0.418 to 0.546 UI in 5 mismatch samples at tt | blocks, model, make characterisation runs and a samples run of commit 8548975 |
+| Lock time from any code (at most 8 us) | 0.77 us at tt, ss_hot and ss_cold, 1.02 us at ff_cold | blocks, all four corners, model, make characterisation runs of commit 8548975 |
 | PRBS7 through the whole transistor lane (0 errors over at least 254 bits) | 0 errors over 266 bits at every corner | lane, all four corners, one run a corner of commit 2cabb4d |
 | Eye at the samplers inside latch_bank (at least 0.5 UI and 120 mV at ss_hot and ss_cold) | 0.932 UI, 417 mV at ss_hot; 0.945 UI, 457 mV at ss_cold; 0.947 UI, 428 mV at tt; 0.960 UI, 431 mV at ff_cold | lane, one run a corner of commit 2cabb4d |
 | Model against transistors on eye width (at most 20 %) | 0.80, 1.07, 1.44 and 0.86 % at tt, ss_hot, ss_cold, ff_cold | lane, one run a corner of commit 2cabb4d |
@@ -65,9 +65,8 @@ model rows come from kerla_logic on Verilator, its loop closed through the model
 | Logic checks | no Yosys warning, no latch, 0 unknown outputs after reset | `make rtl-check` (tests/test_rtl.py) |
 
 The lane runs of commit 2cabb4d took 1589, 1902, 2719 and 1641 s of CPU in their transients at
-tt, ss_hot, ss_cold and ff_cold (KLU at ff_cold), with four blocks runs beside them on eight
-cores. The timing margin's mismatch samples are from the sign-off run of commit 0899328, before
-the edge skew was modelled.
+tt, ss_hot, ss_cold and ff_cold (KLU at ff_cold), with other runs beside them on the eight
+cores.
 
 Figures not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
