@@ -109,7 +109,8 @@ The model places every edge sample 16 codes on along the CKD curve, later by the
 E0's sampling delay after its CKE crossing less D0's after its CKD crossing, both found by the
 same 50 % sweep of a 20 mV edge. The loop sets the edge samples on the rising crossings, so a
 skew moves the data samples the other way by the same time, and the phase offset with them.
-A curve error on the CKE side alone is still not characterised.
+A curve error on the CKE side alone is still not characterised, and neither are D1 and E1,
+the samplers on the falling clock edges: the model gives them D0's delay and E0's skew.
 
 Before the edge sampler was characterised, the edge samplers' level shifter driven from the
 CKD clock amplifier, which puts the edge samplers on the data instants, gave a phase offset of
