@@ -34,7 +34,7 @@ xrln top out_n vss rppd w=1u l={lload}
 xqp out_n in_p emit vss npn13G2 Nx=1
 xqn out_p in_n emit vss npn13G2 Nx=1
 
-* series resistor holds the tail drain below 1.6 V with the input at collector level
+* series resistor holds the tail drain below 1.5 V with the input at collector level
 xrs emit buffer_tail vss rppd w=1u l={lseries}
 * tail, 50 uA for each 1u of width
 xmtail buffer_tail nb vss vss sg13_lv_nmos w={wtail} l=1u
@@ -56,8 +56,9 @@ xb3 b2_p b2_n ck_p ck_n early_p early_n nb vcc vss demux4_latch lcm={lcm} lload=
 * bias reference, 50 uA; long channel for mirror accuracy
 xmref ibias ibias vss vss sg13_lv_nmos w=1u l=1u
 
-* input buffer, 0.3 mA, 0.2 V swing under a 0.4 V common-mode drop
-xin in_p in_n inb_p inb_n ibias vcc vss demux4_buffer lcm=4.92u lload=2.32u lseries=1.29u wtail=6u
+* input buffer, 0.3 mA, 0.2 V swing under a 0.4 V common-mode drop; 0.15 V across the series
+* resistor keeps its tail drain below 1.5 V at ff_cold with the input 0.1 V under vcc
+xin in_p in_n inb_p inb_n ibias vcc vss demux4_buffer lcm=4.92u lload=2.32u lseries=1.7u wtail=6u
 
 * clock and data wiring estimates
 xwck4p ck4_p vss cparasitic c=6f

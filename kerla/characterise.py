@@ -11,9 +11,10 @@ from pathlib import Path
 import numpy as np
 
 from kerla import model, pibench
-from kerla.deck import (BLOCK_OPTION_SETS, PI_OPTION_SETS, CLOCK_PERIOD, SOURCE_EDGE, SOURCE_EMF_V, STEER_DATA, STEER_EDGE,
-                        UI, bench_clock_levels, clock_lines, common_mode_clock_lines, crossings, data_source, diff,
-                        figure, pwl, say, steering_lines, wrap)
+from kerla.deck import (BLOCK_OPTION_SETS, PI_OPTION_SETS, STEP_OPTION_SETS, CLOCK_PERIOD, SOURCE_EDGE,
+                        SOURCE_EMF_V, STEER_DATA, STEER_EDGE, UI, bench_clock_levels, clock_lines,
+                        common_mode_clock_lines, crossings, data_source, diff, figure, pwl, say,
+                        steering_lines, wrap)
 
 ROOT = Path(__file__).resolve().parent.parent
 COMMITTED = ROOT / "characterisation"
@@ -238,12 +239,6 @@ def step_deck(bench, small, high, low):
         lines += [f"xcq{k}{j}{s} q{k}{j}_{s} 0 cparasitic c=20f" for j in range(4) for s in "pn"]
     saves = [f"v(dl{k}_{s})" for k in range(2) for s in "pn"] + ["v(pad1_p)", "v(pad1_n)"]
     return "\n".join(lines), stop, saves
-
-
-# In a mismatch sample at tt the trapezoidal rule stalled 83 ps into the step deck, its
-# timestep collapsing for over 20 minutes, where Gear integration ran the first 0.3 ns in 21 s.
-# The lane deck integrates with Gear as well.
-STEP_OPTION_SETS = [options + " method=gear" for options in BLOCK_OPTION_SETS]
 
 
 def front_end_step(bench, high, low):

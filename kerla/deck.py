@@ -43,10 +43,16 @@ LANE_OPTION_SETS = [options + " method=gear" for options in OPTION_SETS[::-1]]
 BLOCK_OPTION_SETS = [".option gmin=1e-10 noopiter"] + OPTION_SETS
 # The interpolator deck in the lane's load can lose its operating point under both sets in a
 # mismatch sample, at the HBT self-heating limiter of a clock receiver, while KLU or a start in
-# gmin stepping reaches the same solution. Three of five samples at tt failed so once the CKE
-# amplifier's dummy shifter had moved every later device's draw, and each converged with one of
-# the two sets added here.
+# gmin stepping converges. Three of five samples at tt failed so once the CKE amplifier's dummy
+# shifter had moved every later device's draw, and each converged with one of the two sets added
+# here. Whether the added sets reach the same solution was compared in one sample only, on its
+# CKD level.
 PI_OPTION_SETS = OPTION_SETS + [".option rshunt=1e12 gmin=1e-10 klu", ".option gmin=1e-10 noopiter"]
+
+# In a mismatch sample at tt the trapezoidal rule stalled 83 ps into the front-end step deck,
+# its timestep collapsing for over 20 minutes, where Gear integration ran the first 0.3 ns in
+# 21 s. The lane deck integrates with Gear as well.
+STEP_OPTION_SETS = [options + " method=gear" for options in BLOCK_OPTION_SETS]
 OPERATING_POINT_FAILED = re.compile(r"Transient op failed|initial timepoint")
 
 KIT_OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
