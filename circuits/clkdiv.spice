@@ -44,15 +44,16 @@ xmtail amp_tail nb vss vss sg13_lv_nmos w={wtail} l=1u
 .ends clkdiv_amp
 
 * Follower level shifter onto clock-pair gates, about 0.15 V below one Vbe
-* The sinks are resistors: an sg13_lv sink with its drain on the gate net saw up to 1.59 V at
-* ff_cold, past the 1.5 V of the LV MOS model card, and a resistor has no such limit.
-.subckt clkdiv_shift in_p in_n g_p g_n vcc vss lshift=0.7u lsink=8.2u
+* The sinks are resistors, because an sg13_lv sink with its drain on the gate net saw up to
+* 1.59 V at ff_cold, past the 1.5 V of the LV MOS model card. The shift and sink resistors
+* divide the swing by about 0.92, which the amplifier loads make up.
+.subckt clkdiv_shift in_p in_n g_p g_n vcc vss lshift=0.7u lsink=7u
 * followers, smallest device
 xqfp vcc in_p f_p vss npn13G2 Nx=1
 xqfn vcc in_n f_n vss npn13G2 Nx=1
 xrsp f_p g_p vss rppd w=1u l={lshift}
 xrsn f_n g_n vss rppd w=1u l={lshift}
-* sinks, about 260 ohm for each 1u of length; 8.2u carries 0.6 mA from a 1.33 V gate net at tt
+* sinks, about 260 ohm for each 1u of length; 7u carries 0.7 mA from a 1.33 V gate net at tt
 xrkp g_p vss vss rppd w=1u l={lsink}
 xrkn g_n vss vss rppd w=1u l={lsink}
 .ends clkdiv_shift
@@ -61,11 +62,11 @@ xrkn g_n vss vss rppd w=1u l={lsink}
 * bias reference, 50 uA; long channel for mirror accuracy
 xmref ibias ibias vss vss sg13_lv_nmos w=1u l=1u
 
-* CKD input, 0.4 mA amplifier and 0.3 mA followers
+* CKD input, 0.4 mA amplifier and 0.35 mA followers
 * 0.2 V across the series resistor keeps the tail drain below 1.6 V for an input up to vcc
-xckamp ckd_p ckd_n ckc_p ckc_n ibias vcc vss clkdiv_amp lcm=0.1u lload=2.7u lseries=1.67u wtail=8u
+xckamp ckd_p ckd_n ckc_p ckc_n ibias vcc vss clkdiv_amp lcm=0.1u lload=2.95u lseries=1.67u wtail=8u
 * 0.1 V shift, small for the same gate window as ck4
-xckshift ckc_p ckc_n ckg_p ckg_n vcc vss clkdiv_shift lshift=1.0u lsink=17u
+xckshift ckc_p ckc_n ckg_p ckg_n vcc vss clkdiv_shift lshift=1.0u lsink=14.5u
 
 * divide to 4 GHz on CKD rising, 0.5 mA latches
 * The clock pins are crossed so that this stage toggles on CKD rising. The latch bank outputs
@@ -78,18 +79,18 @@ xdiv4 ckg_n ckg_p d4_p d4_n ibias vcc vss clkdiv_div lcm=2.69u lload=1.29u wcloc
 * two amplifiers (0.2 and 0.3 mA); the first adds about 20 ps to centre ck4 on the bits
 xamp4a d4_p d4_n a4a_p a4a_n ibias vcc vss clkdiv_amp lcm=0.1u lload=6.74u lseries=0.1u wtail=4u
 * 0.27 V across the series resistor keeps the tail drain below 1.5 V with its input at vcc
-xamp4 a4a_p a4a_n a4_p a4_n ibias vcc vss clkdiv_amp lcm=0.1u lload=3.6u lseries=3.2u wtail=6u
-* 0.6 mA followers
+xamp4 a4a_p a4a_n a4_p a4_n ibias vcc vss clkdiv_amp lcm=0.1u lload=3.9u lseries=3.2u wtail=6u
+* 0.7 mA followers, as much as the mirrored sinks that they replace
 * The Vbe of the followers rises about 0.13 V at -40 C, so the shift resistor is kept small and
 * the swing trimmed to fit the gates between 0.3 V of tail at ss_cold and 1.6 V at ff_cold.
-xshift4 a4_p a4_n ck4_p ck4_n vcc vss clkdiv_shift lshift=0.35u lsink=8.2u
+xshift4 a4_p a4_n ck4_p ck4_n vcc vss clkdiv_shift lshift=0.35u lsink=7u
 
 * divide to 2 GHz on ck4 falling, 0.3 mA latches
 xdiv2 ck4_p ck4_n d2_p d2_n ibias vcc vss clkdiv_div lcm=4.92u lload=2.32u wclock=8u wtail=6u
 
-* ck2 onto the demultiplexer gates, 0.2 mA amplifier and 0.4 mA followers
-xamp2 d2_p d2_n a2_p a2_n ibias vcc vss clkdiv_amp lcm=0.1u lload=5.6u lseries=0.1u wtail=4u
-xshift2 a2_p a2_n ck2_p ck2_n vcc vss clkdiv_shift lshift=0.85u lsink=12.6u
+* ck2 onto the demultiplexer gates, 0.2 mA amplifier and 0.47 mA followers
+xamp2 d2_p d2_n a2_p a2_n ibias vcc vss clkdiv_amp lcm=0.1u lload=6.1u lseries=0.1u wtail=4u
+xshift2 a2_p a2_n ck2_p ck2_n vcc vss clkdiv_shift lshift=0.85u lsink=10.7u
 
 * divide to 1 GHz on ck2 falling, 0.2 mA latches
 xdiv1 ck2_p ck2_n d1_p d1_n ibias vcc vss clkdiv_div lcm=7.52u lload=3.62u wclock=6u wtail=4u
