@@ -1,7 +1,7 @@
 * Clock divider, 4, 2 and 1 GHz
 
 * CML latch, transparent while ck_p is high; sizes set per rate
-.subckt clkdiv_latch d_p d_n ck_p ck_n q_p q_n nb vcc vss lcm=4.92u lload=2.32u wclock=4u wtail=6u
+.subckt clkdiv_latch d_p d_n ck_p ck_n q_p q_n nb vcc vss lcm=4.92u lload=2.32u wclock=4u whold=4u wtail=6u
 * common-mode drop near 0.38 V keeps every clock-pair drain below 1.6 V at ff_cold
 xrcm vcc top vss rppd w=1u l={lcm}
 * 0.2 V swing
@@ -14,18 +14,19 @@ xqt2 q_p d_n track vss npn13G2 Nx=1
 xqr1 q_n q_p hold vss npn13G2 Nx=1
 xqr2 q_p q_n hold vss npn13G2 Nx=1
 
-* clock pair, wide enough for 0.3 V of tail at the ss_cold clock crossing
+* clock pair, wide enough for 0.3 V of tail at the ss_cold clock crossing; a hold device
+* wider than the track device opens the latch late and closes it early
 xmct track ck_p tail vss sg13_lv_nmos w={wclock} l=0.13u ng=2
-xmch hold ck_n tail vss sg13_lv_nmos w={wclock} l=0.13u ng=2
+xmch hold ck_n tail vss sg13_lv_nmos w={whold} l=0.13u ng=2
 
 * tail, 50 uA for each 1u of width
 xmtail tail nb vss vss sg13_lv_nmos w={wtail} l=1u
 .ends clkdiv_latch
 
 * Divide by two, output toggles on ck falling
-.subckt clkdiv_div ck_p ck_n q_p q_n nb vcc vss lcm=4.92u lload=2.32u wclock=4u wtail=6u
-xmaster q_n q_p ck_p ck_n m_p m_n nb vcc vss clkdiv_latch lcm={lcm} lload={lload} wclock={wclock} wtail={wtail}
-xslave m_p m_n ck_n ck_p q_p q_n nb vcc vss clkdiv_latch lcm={lcm} lload={lload} wclock={wclock} wtail={wtail}
+.subckt clkdiv_div ck_p ck_n q_p q_n nb vcc vss lcm=4.92u lload=2.32u wclock=4u whold=4u wtail=6u
+xmaster q_n q_p ck_p ck_n m_p m_n nb vcc vss clkdiv_latch lcm={lcm} lload={lload} wclock={wclock} whold={whold} wtail={wtail}
+xslave m_p m_n ck_n ck_p q_p q_n nb vcc vss clkdiv_latch lcm={lcm} lload={lload} wclock={wclock} whold={whold} wtail={wtail}
 .ends clkdiv_div
 
 * Single-level amplifier; lcm sets the common-mode drop, lseries the tail drain drop
@@ -73,7 +74,7 @@ xckshift ckc_p ckc_n ckg_p ckg_n vcc vss clkdiv_shift lshift=1.0u lsink=14.5u
 * change about 45 ps after CKD rising at the demultiplexer latches, and ck4 arrives about
 * 100 ps after its CKD edge, so it lands near the middle of each 125 ps bit.
 * 16u clock pair keeps the tail above 0.3 V at ss_cold
-xdiv4 ckg_n ckg_p d4_p d4_n ibias vcc vss clkdiv_div lcm=2.69u lload=1.29u wclock=16u wtail=10u
+xdiv4 ckg_n ckg_p d4_p d4_n ibias vcc vss clkdiv_div lcm=2.69u lload=1.29u wclock=16u whold=16u wtail=10u
 
 * ck4 onto the demultiplexer gates
 * two amplifiers (0.2 and 0.3 mA); the first adds about 20 ps to centre ck4 on the bits
@@ -86,14 +87,17 @@ xamp4 a4a_p a4a_n a4_p a4_n ibias vcc vss clkdiv_amp lcm=0.1u lload=3.9u lseries
 xshift4 a4_p a4_n ck4_p ck4_n vcc vss clkdiv_shift lshift=0.35u lsink=7u
 
 * divide to 2 GHz on ck4 falling, 0.3 mA latches
-xdiv2 ck4_p ck4_n d2_p d2_n ibias vcc vss clkdiv_div lcm=4.92u lload=2.32u wclock=8u wtail=6u
+xdiv2 ck4_p ck4_n d2_p d2_n ibias vcc vss clkdiv_div lcm=4.92u lload=2.32u wclock=8u whold=8u wtail=6u
 
 * ck2 onto the demultiplexer gates, 0.2 mA amplifier and 0.47 mA followers
 xamp2 d2_p d2_n a2_p a2_n ibias vcc vss clkdiv_amp lcm=0.1u lload=6.1u lseries=0.1u wtail=4u
 xshift2 a2_p a2_n ck2_p ck2_n vcc vss clkdiv_shift lshift=0.85u lsink=10.7u
 
 * divide to 1 GHz on ck2 falling, 0.2 mA latches
-xdiv1 ck2_p ck2_n d1_p d1_n ibias vcc vss clkdiv_div lcm=7.52u lload=3.62u wclock=6u wtail=4u
+* ck2 crosses at about 2.5 mV/ps, and with equal clock devices both latches stay half open long
+* enough for the pair to oscillate near 3 GHz at ff_hot_low. Track 4u against hold 8u keeps
+* the master and the slave from being open together.
+xdiv1 ck2_p ck2_n d1_p d1_n ibias vcc vss clkdiv_div lcm=7.52u lload=3.62u wclock=4u whold=8u wtail=4u
 
 * ck1 at collector level, 0.15 mA, 0.19 V swing under a 0.12 V drop
 xamp1 d1_p d1_n ck1_p ck1_n ibias vcc vss clkdiv_amp lcm=2.84u lload=4.67u lseries=0.1u wtail=3u

@@ -68,8 +68,10 @@ xwck2n ck2_n vss cparasitic c=10f
 xwinp inb_p vss cparasitic c=4f
 xwinn inb_n vss cparasitic c=4f
 
-* first stage at 4 GHz, 0.3 mA latches; 5u clock pairs keep the tails above 0.3 V at ss_cold
-xs4 inb_p inb_n ck4_p ck4_n sa_p sa_n sb_p sb_n ibias vcc vss demux4_split lcm=4.92u lload=2.32u wtrack=5u whold=5u wtail=6u
+* first stage at 4 GHz, 0.3 mA latches; 5u track devices keep the tails above 0.3 V at ss_cold
+* With equal clock devices the early path's master opened before its slave had shut and
+* passed a runt to sb in the lane at ss_hot; the 7u hold devices keep them apart.
+xs4 inb_p inb_n ck4_p ck4_n sa_p sa_n sb_p sb_n ibias vcc vss demux4_split lcm=4.92u lload=2.32u wtrack=5u whold=7u wtail=6u
 
 * second stage at 2 GHz, 0.16 mA latches
 * ck2 crosses at about 3 mV/ps, so with equal clock devices a master that opens on data that
