@@ -20,10 +20,10 @@ vvdd vdd 0 {vdd}
 
 * set the ck1g-to-data delay of the corner, in ns
 * Each corner takes ck1g_to_data_ps of the lane bench there (schematic), the median delay from a
-* ck1g edge to the next stream transition: 261.95 ps at tt, 269.02 ps at ss_hot and 267.76 ps at
-* ff_cold (sign-off run of commit 56e266c), 267.08 ps at ss_cold (lane bench, commit 7c7258f).
+* ck1g edge to the next stream transition: 239.87 ps at tt, 233.41 ps at ss_hot, 239.50 ps at
+* ss_cold and 238.52 ps at ff_cold (lane bench runs on the cells of commit e49445d).
 * ss_hot and ss_cold share vdd, so temperature tells them apart.
-blag lag_ns 0 v = temper > 50 ? 0.26902 : (vdd > 1.23 ? 0.26776 : (vdd < 1.17 ? 0.26708 : 0.26195))
+blag lag_ns 0 v = temper > 50 ? 0.23341 : (vdd > 1.23 ? 0.23852 : (vdd < 1.17 ? 0.23950 : 0.23987))
 
 * drive each converter from a demux4 output buffer
 * The buffer's own rppd load (1.9 k, 0.19 V a side under a 0.12 V drop) is the source impedance,

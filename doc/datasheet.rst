@@ -163,46 +163,51 @@ sg13_lv device, and the lowest tail node, against 1.6 V, 1.6 V and 0.3 V.
      - 1.305
      - 1.196
      - 1.498
-   * - clkdiv skips, current
-     - 0, 6.88 mA
-     - 0, 6.65 mA
-     - 0, 7.14 mA
-     - 0, 7.16 mA
-   * - clkdiv vce / mos / tail (V)
-     - 1.336 / 1.505 / 0.672
-     - 1.311 / 1.398 / 0.550
-     - 1.445 / 1.291 / 0.371
-     - 1.361 / 1.592 / 0.761
-   * - clkdiv vds (V), at most 1.5
-     - 1.505
-     - 1.398
-     - 1.291
-     - 1.592
-   * - demux4 errors, current
-     - 0, 4.05 mA
-     - 0, 3.75 mA
-     - 0, 4.09 mA
-     - 0, 4.21 mA
-   * - demux4 vce / mos / tail (V)
+   * - clkdiv skips, current (runs of e49445d)
+     - 0, 6.77 mA
+     - 0, 6.20 mA
+     - 0, 6.28 mA
+     - 0, 7.44 mA
+   * - clkdiv vce / mos / tail (V) (runs of e49445d)
+     - 1.329 / 1.498 / 0.670
+     - 1.312 / 1.413 / 0.575
+     - 1.458 / 1.325 / 0.422
+     - 1.346 / 1.567 / 0.742
+   * - clkdiv vds (V), at most 1.5 (runs of e49445d)
+     - 1.388
+     - 1.292
+     - 1.173
+     - 1.475
+   * - demux4 errors, current (runs of e49445d)
+     - 0, 4.06 mA
+     - 0, 3.78 mA
+     - 0, 4.11 mA
+     - 0, 4.22 mA
+   * - demux4 vce / mos / tail (V) (runs of e49445d)
      - 1.121 / 1.476 / 0.508
      - 1.091 / 1.420 / 0.384
-     - 1.221 / 1.266 / 0.318
-     - 1.161 / 1.552 / 0.639
-   * - timing setup / hold slack (ps), at least 25
-     - 43.5 / 67.5
-     - 47 / 63
-     - 45.5 / 65.5
-     - 39.5 / 71.5
-   * - demux4 output transition to ck1 / ck1 to transition (ps)
-     - 210 / 286
-     - 203 / 293
-     - 209.5 / 287
-     - 217 / 280.5
-   * - shortest demux4 output pulse (ps), at least 450
-     - 498.5
-     - 499.1
-     - 498.8
-     - 499.3
+     - 1.221 / 1.266 / 0.319
+     - 1.161 / 1.552 / 0.640
+   * - demux4 vds (V), at most 1.5 (runs of e49445d)
+     - 1.368
+     - 1.275
+     - 1.259
+     - 1.455
+   * - timing setup / hold slack (ps), at least 25 (runs of e49445d)
+     - 44 / 67
+     - 49 / 61.5
+     - 49 / 61.5
+     - 37.5 / 73.5
+   * - demux4 output transition to ck1 / ck1 to transition (ps) (runs of e49445d)
+     - 240 / 257
+     - 238.5 / 258
+     - 237.5 / 258.5
+     - 243 / 255
+   * - shortest demux4 output pulse (ps), at least 450 (runs of e49445d)
+     - 498.9
+     - 498.7
+     - 498.6
+     - 499.8
 
 The front end (benches termination, ctle, limamp), the converters (cml2cmos) and the bias
 block have their corner tables in their design notes. In short: pad capacitance 201.6 to
@@ -215,7 +220,7 @@ Kerla against a plain Alexander loop
 ------------------------------------
 
 Both loops are kerla_logic on Verilator, closed through the model of each corner (blocks
-bench, blocks runs of commit 8548975 by ``make characterisation``, model from the schematic),
+bench, blocks runs of commit e49445d by ``make characterisation``, model from the schematic),
 over 10^6 bits at +200 and -200 ppm
 with +0.1 and -0.1 UI of rise/fall asymmetry, each after a frequency check and lock from
 every one of the 64 forced start codes. The plain loop is the same logic with the mask open
@@ -225,9 +230,9 @@ loop second.
 =======================================  ===============  ===============  ===============  ===============
 Figure                                   tt               ss_hot           ss_cold          ff_cold
 =======================================  ===============  ===============  ===============  ===============
-phase offset from eye centre (UI)        0.070 / 0.044    0.066 / 0.039    0.071 / 0.047    0.065 / 0.033
-peak-to-peak wander (UI), limit 0.125    0.127 / 0.127    0.153 / 0.154    0.168 / 0.165    0.141 / 0.144
-timing margin at 1e-12, estimate (UI)    0.615 / 0.615    0.571 / 0.571    0.559 / 0.562    0.616 / 0.613
+phase offset from eye centre (UI)        0.070 / 0.044    0.065 / 0.039    0.071 / 0.047    0.065 / 0.033
+peak-to-peak wander (UI), limit 0.125    0.126 / 0.127    0.156 / 0.153    0.168 / 0.168    0.142 / 0.142
+timing margin at 1e-12, estimate (UI)    0.616 / 0.615    0.568 / 0.571    0.559 / 0.559    0.614 / 0.614
 lock time from 64 codes (us)             0.77             0.77             0.77             1.02
 latch aperture (ps), offset (mV)         25.7, 1.03       33.0, 1.03       26.7, 1.03       18.6, 1.29
 edge sampler skew (ps)                   -1.4             -1.1             -1.4             -1.1

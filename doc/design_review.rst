@@ -141,11 +141,11 @@ Cases of the second reading
      - The rule for deser8: select the ck2 edge that clocks the last divider, not ck1g's polarity, and
        drive the deser bench with the ck1g-to-data delay measured in the lane at the same corner.
      - The timing bench prints the delay from ck1 to the demux4 output transitions and back
-       (data_to_ck1_ps, ck1_to_data_ps), at least 203 and 280.5 ps at every corner, so every ck1 edge
-       lies more than 200 ps from a transition.
+       (data_to_ck1_ps, ck1_to_data_ps), at least 237.5 and 255 ps at every corner (runs of commit
+       e49445d), so every ck1 edge lies more than 200 ps from a transition.
        The lane bench prints ck1g_to_data_ps at every corner, and the deser bench takes it from lane
-       runs: 261.95 ps at tt, 269.02 ps at ss_hot and 267.76 ps at ff_cold (sign-off run of commit
-       56e266c), 267.08 ps at ss_cold (lane bench, commit 7c7258f).
+       runs: 239.87 ps at tt, 233.41 ps at ss_hot, 239.50 ps at ss_cold and 238.52 ps at ff_cold
+       (lane bench runs on the cells of commit e49445d).
    * - R3
      - The edge samples are never checked on transistors, although they feed the detector.
      - high
@@ -199,7 +199,10 @@ Findings of the first lane review
        transient at 5.89 ns. At ss_cold the divider stages and demux4 latches rest at their balanced
        state, from which the whole lane's operating point failed every stepping method; the lane deck
        starts them off balance there by nodesets (kerla/lane.py), which at ff_cold break the source
-       stepping that converges there, so they are set at ss_cold only (pending). The latch offset
+       stepping that converges there, so they are set at ss_cold only (pending). With the
+       divider's resistor sinks (commit e49445d) the ss_cold deck also reached its operating point
+       without them in an op-only run, by source stepping; they stay until a whole lane run at
+       ss_cold confirms it. The latch offset
        ramp spans 16.3 mV after a mismatch sample's offset of 8.26 mV lay outside its 8 mV.
      - The blocks and lane benches at all four corners and in every mismatch sample, in every sign-off
        run; each prints its CPU time. tests/test_lane.py holds the sweep's decision and threshold
@@ -245,20 +248,24 @@ Findings of the first lane review
        sinks on the clock gate nets of the divider and the latch bank reach 1.55 to 1.59 V at
        ff_cold.
      - medium
-     - Every sg13_lv drain-source voltage within 1.5 V at every corner, by a resistor between a
-       gate net and its sink drain. The latch bank has its resistors (0.8 µm of rppd), and the
-       interpolator deck (four corners) and the lane deck (tt, ss_hot and ff_cold) reach their
-       operating points with them.
-       The divider's resistors, tried again after the interpolator's base resistors, cost the
-       whole lane its operating point at tt and ss_hot together with the latch bank's, although
-       either block's alone leaves it converging there, so they stay out. With them the
-       clkdiv testbench still read 1.509 V at ff_cold on a demultiplexer load's input buffer
-       tail (the clock divider's design note).
+     - Every sg13_lv drain-source voltage within 1.5 V at every corner. The latch bank has a
+       resistor between each gate net and its sink drain (0.8 µm of rppd). The divider's
+       followers sink into rppd resistors to ground instead of sg13_lv devices, with amplifier
+       loads lengthened to keep the clock swing, and the demultiplexer's input buffer and the
+       divider's ``xamp4`` have longer series resistors under their pairs. The divider's
+       earlier mend, a resistor above each mirrored sink, cost the whole lane its operating
+       point at tt and ss_hot together with the latch bank's resistors, so it was withdrawn (the
+       clock divider's design note). The resistor sinks leave a slower clock edge, on which the
+       divider's 1 GHz stage oscillated at ff_hot_low and the demultiplexer's 4 GHz stage passed
+       a runt in the lane at ss_hot, so both stages now have hold devices wider than their
+       track devices. With the resistor sinks the lane deck reached its operating point at all
+       four corners (lane bench runs on the cells of commit e49445d).
      - Each block bench with sg13_lv devices prints vds_max_v from kerla/stress.py, held by the
        rows pi_vds, latch_bank_vds, clkdiv_vds, demux4_vds, cml2cmos_vds and bias_vds (at most
        1.5 V). ctle and limamp hold no sg13_lv device and print no vds_max_v. The latch_bank
        testbench gives 1.405, 1.305, 1.196 and 1.498 V at tt, ss_hot, ss_cold and ff_cold with its
-       resistors. The divider's sinks are open (pending).
+       resistors (sign-off run of commit 0899328). The clkdiv testbench gives 1.388, 1.292, 1.173
+       and 1.475 V (runs of commit e49445d), each on a demultiplexer load's input buffer tail.
    * - L6
      - With every rising pattern within 0.25 UI enabled, the loop can settle in the gap between two
        crossing clusters with no gain.
@@ -312,8 +319,10 @@ Findings of the first lane review
      - Two crossed corners, ss at -40 °C with vcc 2.625 V and res and cap bcs, and ff at 85 °C with
        vcc 2.375 V and res and cap wcs, in crossed/crossed.toml outside the sign-off.
      - make crossed runs every block bench at both (doc/design_notes/corners.rst). Every block works
-       there. The latch bank's miss of the first runs (1.542 V at the slow cold corner) is mended by
-       its sink resistors (1.464 V); the one miss left is clkdiv_vds at the slow cold corner
-       (1.570 V), the divider's open row, which no row can hold at that crossing because a row's at
-       key cannot set the res, cap and HBT corners. The timing bench was not repeated after the
-       latch bank's change.
+       there and every row holds. Three cases failed on the way and were mended in their blocks:
+       the latch bank's drain-source row at the slow cold corner (1.542 V, mended by its sink
+       resistors to 1.464 V), the divider's drain-source row there (1.570 V on a follower sink,
+       mended by the resistor sinks to 1.452 V), and the first sizing of those sinks, on which
+       the divider's 1 GHz stage lost its count at the fast hot corner (mended by longer
+       amplifier loads and then made robust by skewed clock pairs in that stage). A row's at key cannot set the res, cap and HBT corners, so the cases stay
+       in crossed/crossed.toml rather than in the sign-off.

@@ -34,8 +34,14 @@ CKD enters through a 0.4 mA amplifier and a follower level shifter that drives t
 stage's clock pairs. ck4 and ck2 leave at gate level, ready for the nMOS clock pairs of the
 demultiplexers and of the next stage. Each is amplified at vcc (ck4 through 0.2 mA and
 0.3 mA stages, ck2 through 0.2 mA) and shifted by one Vbe and a small resistor drop in
-emitter followers with 0.6 mA and 0.4 mA sinks. ck1 leaves at collector level from a
-0.15 mA buffer, 0.19 V of swing a side with its common mode 0.22 V below vcc.
+emitter followers. The followers sink into rppd resistors to ground, which carry about
+0.7 mA (ck4), 0.47 mA (ck2) and 0.35 mA (CKD) at tt. The sink current follows the gate level
+and the sheet resistance, from about 0.57 mA at ss_cold to 0.84 mA at ff_cold on ck4. A
+resistor sink is used because the gate nets sit up to 1.59 V above ground, more than an
+sg13_lv device may hold across its drain and source. The shift and sink resistors divide the
+swing by about 0.92, and the amplifier loads are longer by as much to make it up. ck1 leaves
+at collector level from a 0.15 mA buffer, 0.19 V of swing a side with its common mode 0.22 V
+below vcc.
 
 The gate level has to meet two limits at once. At ss_cold the clock crossing must leave at
 least 0.3 V on every tail, and at ff_cold the peak must stay at or below 1.6 V. Both corners
@@ -60,23 +66,25 @@ Results
 The clkdiv testbench drives CKD from a 50 ohm sine source and loads ck4 and ck2 with four
 demultiplexers. It counts edges from 1 ns to 5 ns. Figures are from the schematic.
 
-=========  =====  ==========  =====  ==========  ==========  ==========
-Corner     skips  ck1 period  vcc    vce_max_v   mos_max_v   tail_min_v
+=========  =====  ==========  =====  ==========  ==========  ==========  ==========
+Corner     skips  ck1 period  vcc    vce_max_v   mos_max_v   vds_max_v   tail_min_v
                   (ps)        (mA)
-=========  =====  ==========  =====  ==========  ==========  ==========
-tt         0      1000.3      6.88   1.335       1.505       0.672
-ss_hot     0      1000.0      6.65   1.311       1.398       0.550
-ss_cold    0      1000.3      7.14   1.445       1.291       0.371
-ff_cold    0      1000.0      7.16   1.361       1.592       0.761
-=========  =====  ==========  =====  ==========  ==========  ==========
+=========  =====  ==========  =====  ==========  ==========  ==========  ==========
+tt         0      1000        6.77   1.329       1.498       1.388       0.670
+ss_hot     0      1000        6.20   1.312       1.413       1.292       0.575
+ss_cold    0      1000        6.28   1.458       1.325       1.173       0.422
+ff_cold    0      1000        7.44   1.346       1.567       1.475       0.742
+=========  =====  ==========  =====  ==========  ==========  ==========  ==========
 
-The block draws 6.65 to 7.16 mA against its 5 mA line in the energy budget, so it is over
-that line at every corner. The ck4 and ck2 followers need their sink currents to pull 20
-and 40 demultiplexer clock gates and the wire down at 4 and 2 GHz. The excess has to be
-paid for by another block before the lane lands.
+These are the clkdiv testbench runs of commit e49445d, one at each corner. The block draws
+6.20 to 7.44 mA against its 5 mA line in the energy budget, so it is over that line at every
+corner. The ck4 and ck2 followers need their sink currents to pull 20 and 40 demultiplexer
+clock gates and the wire down at 4 and 2 GHz. The excess has to be paid for by another block
+before the lane lands.
 
-The ff_cold value of mos_max_v is the peak on the CKD gate net in the first 0.1 ns of the
-run, while the bench clocks start. From 0.5 ns on, the highest gate node is 1.568 V (ck2).
+The ff_cold value of mos_max_v is the peak on the CKD gate net (gate to source of the first
+stage's clock pair) in the first 0.1 ns of the run, while the bench clocks start. The worst
+drain-source voltage is on the input buffer tail of a demultiplexer load at every corner.
 
 Sampling instant of deser8
 --------------------------
@@ -96,16 +104,18 @@ measured at the converter inputs:
 =========  ===============  ===============  ============
 Corner     data_to_ck1_ps   ck1_to_data_ps   pulse_min_ps
 =========  ===============  ===============  ============
-tt         210              286              498.5
-ss_hot     203              293              498.8
-ss_cold    209.5            287              498.8
-ff_cold    217              280.5            499.3
+tt         240              257              498.9
+ss_hot     238.5            258              498.7
+ss_cold    237.5            258.5            498.6
+ff_cold    243              255              499.8
 =========  ===============  ===============  ============
 
-These are from the timing testbench (schematic) with the skewed 2 GHz clock pairs of the
-demultiplexer and the lane's clock spine wires. ``pulse_min_ps`` is the shortest pulse on
-any of the sixteen outputs after 1.5 ns, against 500 ps bits. Before the skew, the same
-delays were 244 to 252.5 ps on either side.
+These are from the timing testbench runs of commit e49445d (schematic) with the skewed
+2 GHz clock pairs of the demultiplexer and the lane's clock spine wires. ``pulse_min_ps`` is
+the shortest pulse on any of the sixteen outputs after 1.5 ns, against 500 ps bits. Before
+the skew, the same delays were 244 to 252.5 ps on either side. The skewed clock pairs of the
+1 GHz stage (see below) toggle it about 27 ps later than equal pairs did, which brought the
+two sides nearer each other.
 
 These delays are at the CML level. The first rank of deser8 samples later by the insertion
 delay of its ck1g tree beyond that of the data converters, so a tree delay above about
@@ -175,10 +185,34 @@ Design problems met
   base resistors therefore settled the interpolator deck, and what remains is an operating
   point of the whole lane that each block's resistors alone keep at tt and ss_hot but both
   together lose.
+- The third mend, which stands, takes the sg13_lv sinks out of the followers. Each follower
+  now sinks into an rppd resistor to ground, so no MOS device sits on a gate net, and the
+  demultiplexer's input buffer has the longer series resistor (1.7 µm) with ``xamp4``'s
+  (3.2 µm). The first sizing (8.2, 12.6 and 17 µm for 0.6, 0.4 and 0.3 mA) met every clkdiv
+  and timing row at the four corners (runs of commit 3f63008), but at the crossed corner
+  ff_hot_low the 1 GHz stage lost its count in the timing testbench (ck1 crossings 6 ps from
+  a demultiplexer output transition, shortest pulse 218 ps, where the same deck with the
+  mirrored sinks gave 209 ps to the nearest transition). The resistor sinks carried less than the mirrored sinks, whose
+  current rises with their drain voltage, so the gate nets sat 25 to 50 mV higher, and the
+  shift and sink resistors divide the swing, which fell from 0.45 to 0.41 V peak to peak at
+  ff_hot_low. Shorter sinks (7, 10.7 and 14.5 µm) and amplifier loads longer by the division
+  (3.9, 6.1 and 2.95 µm) brought the 1 GHz stage back (209 ps to the nearest transition and a
+  shortest pulse of 498.3 ps at ff_hot_low, commit 8f22eb3). vds_max_v is 1.388 V at tt and
+  1.475 V at ff_cold, on a demultiplexer load's input buffer tail, and the divider's own
+  devices stay below that at every corner.
+- The 1 GHz stage was still marginal. With the ck2 level 30 mV lower than in that sizing (a
+  longer shift resistor, tried against a runt in the demultiplexer) it oscillated near
+  3 GHz at ff_hot_low in the timing testbench, its edges 300 to 390 ps apart. ck2 crosses at
+  about 2.5 mV/ps, and with equal clock devices the master and the slave both stay half open
+  long enough for the pair to run free. Its clock pairs now have a 4 µm track device against
+  an 8 µm hold device, as the demultiplexer's 2 GHz latches do, and the same testbench with
+  the lower ck2 level then counted cleanly (210 ps and 257 ps to the nearest transitions). The
+  sizing of the item above was kept with the skew (timing testbench runs of commit e49445d at
+  the four corners and both crossed corners).
 - ck4 and ck2 each load 20 and 40 clock-pair gates in the demultiplexers plus wire, about
   150 fF and 250 fF a side. A follower pulls its net down only with its sink current, so
-  the ck4 followers take 0.6 mA a side and the ck2 followers 0.4 mA a side, and the block
-  draws more than its 5 mA line.
+  the ck4 followers take about 0.7 mA a side and the ck2 followers 0.47 mA a side at tt,
+  and the block draws more than its 5 mA line.
 - With the real converter on ck1 and the four demultiplexers in place, the operating point
   did not converge in the testbench. The converter is represented there by 15 fF a side.
 - At ss_hot the testbench counted one skip (skips 1, ck1 period 761 ps, clkdiv testbench,

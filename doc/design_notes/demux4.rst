@@ -17,9 +17,9 @@ sample near the falling edges of ck4, where the 4 GHz outputs are settled.
 The clocks arrive already shifted for the nMOS gates from the divider's followers, with
 about 0.3 V of swing a side. In the clkdiv testbench at ff_cold (schematic) ck4 peaks at
 1.55 V once the run has settled. The demultiplexer has no clock buffer of its own. The 4 GHz
-latches have 5 µm clock pairs. The 2 GHz latches have a 2 µm track device against a 4 µm
-hold device, so that each latch opens after the ck2 crossing and closes before it (see
-below).
+latches have a 5 µm track device against a 7 µm hold device, and the 2 GHz latches a 2 µm
+track device against a 4 µm hold device, so that each latch opens after its clock crossing
+and closes before it (see below).
 
 ===========  =====================================================================
 Port         Use
@@ -33,8 +33,8 @@ vcc, vss     2.5 V supply and ground
 ===========  =====================================================================
 
 As in the latch bank, every latch works about 0.4 V below vcc so that no clock-pair drain
-exceeds 1.6 V at ff_cold. The input buffer's tail never switches, and a 400 ohm resistor
-under its pair keeps the tail drain below 1.6 V with its input at collector level. The
+exceeds 1.6 V at ff_cold. The input buffer's tail never switches, and a 510 ohm resistor
+under its pair keeps the tail drain below 1.5 V with its input at collector level. The
 output buffers give a common mode 0.22 V below vcc.
 
 Results
@@ -42,17 +42,18 @@ Results
 
 The demux4 testbench drives one demultiplexer with an 8 Gb/s pattern through 50 ohm, gate-level
 clocks at vcc - 1.3 V with 0.19 V of amplitude, and four cml2cmos converters as loads. It
-checks 40 output bits. Figures are from the schematic.
+checks 40 output bits. Figures are from the demux4 testbench runs of commit e49445d
+(schematic).
 
-=========  ======  =====  ==========  ==========  ==========
-Corner     errors  vcc    vce_max_v   mos_max_v   tail_min_v
+=========  ======  =====  ==========  ==========  ==========  ==========
+Corner     errors  vcc    vce_max_v   mos_max_v   vds_max_v   tail_min_v
                    (mA)
-=========  ======  =====  ==========  ==========  ==========
-tt         0       4.05   1.121       1.476       0.508
-ss_hot     0       3.75   1.091       1.420       0.384
-ss_cold    0       4.09   1.221       1.266       0.318
-ff_cold    0       4.21   1.161       1.552       0.639
-=========  ======  =====  ==========  ==========  ==========
+=========  ======  =====  ==========  ==========  ==========  ==========
+tt         0       4.06   1.121       1.476       1.368       0.508
+ss_hot     0       3.78   1.091       1.420       1.275       0.384
+ss_cold    0       4.11   1.221       1.266       1.259       0.319
+ff_cold    0       4.22   1.161       1.552       1.455       0.640
+=========  ======  =====  ==========  ==========  ==========  ==========
 
 Note that the testbench clocks peak at 1.515 V at ff_cold, below the divider's 1.55 V, so
 mos_max_v there is not the worst case for the clock gates. The clkdiv testbench, which loads
@@ -92,3 +93,19 @@ Design problems met
   not found while the sine clocks of its four demultiplexer loads sat at their crossing
   (latch_bank testbench, ff_cold, schematic, in CI); those clocks now start with a phase
   instead of a delay, and every row of that testbench is met at the four corners again.
+- The input buffer's tail drain reached 1.509 V at ff_cold in the clkdiv testbench, whose
+  demultiplexer loads hold their inputs 0.1 V under vcc, over the 1.5 V of the LV MOS model
+  card. The series resistor under the pair was lengthened from 1.29 to 1.7 µm (400 to
+  510 ohm), and the same device now reads 1.475 V there (clkdiv testbench, ff_cold, commit
+  8f22eb3) and 1.455 V in the demux4 testbench.
+- A runt of 142 ps on the 4 GHz stage's early output (``sb``) of two demultiplexers, and so
+  one bit error in 266, in the lane at ss_hot once the divider's followers sank into
+  resistors (lane deck to 9.5 ns with the demultiplexer nodes saved). The latch bank outputs
+  met the ck4 edges with 65 ps of setup and 56 ps of hold, so the data was not late. The ck4
+  swing at the demultiplexers had fallen from 0.45 to 0.44 V peak to peak and its crossing
+  slope from 4.8 to 4.6 mV/ps, and with equal clock devices the early path's master opened
+  before its slave had shut, as in the 2 GHz stage above. A ck4 level 30 mV lower, with
+  0.41 V of swing, made the runt 66 ps long in all four demultiplexers. The 4 GHz latches now
+  have 7 µm hold devices against their 5 µm track devices (the track devices set the ss_cold
+  tail, so they were kept). In the same deck the settled outputs of the 4 GHz stage then stay
+  at least 129 mV from zero, where the earlier divider and demultiplexer left 81 mV.

@@ -105,17 +105,21 @@ sources shaped like the demux4 output buffer: 0.19 V a side under a 0.12 V drop 
 ``cml2cmos`` converters and 15 fF of wire each, as in the lane. Each stream changes a fixed
 delay after the ck1 edge, so that ck1g leads the data at deser8's pins as it does in the lane:
 
-=========  ==============  ==============================================================
-Corner     ck1g to data    Source of the delay
-=========  ==============  ==============================================================
-tt         267.3 ps        ck1g_to_data_ps of the lane bench at tt (schematic), the median
-ss_hot     293 ps          ck1_to_data_ps of the timing bench (schematic), the least
-ss_cold    287 ps          ck1_to_data_ps of the timing bench (schematic), the least
-ff_cold    280.5 ps        ck1_to_data_ps of the timing bench (schematic), the least
-=========  ==============  ==============================================================
+=========  ==============
+Corner     ck1g to data
+=========  ==============
+tt         239.87 ps
+ss_hot     233.41 ps
+ss_cold    239.50 ps
+ff_cold    238.52 ps
+=========  ==============
 
-The lane bench has run only at tt, so the other corners take the timing bench's figures
-from the clock divider note. The post script (``kerla/deser_check.py``) reads the 128
+Each is ck1g_to_data_ps of the lane bench at that corner (schematic), the median delay from a
+ck1g edge to the next stream transition, from lane bench runs on the cells of commit e49445d.
+The figures in the tables below come from earlier delays (262 to 269 ps) and have not been run
+again with these.
+
+The post script (``kerla/deser_check.py``) reads the 128
 outputs in the middle of every load whose samples were all taken after the reset, rebuilds
 each stream from ``w[8 s + k]``, aligns all streams to the sent bits once and counts every
 differing bit. It takes the first rank's setup and hold slack from the crossings of the

@@ -47,14 +47,14 @@ model rows come from kerla_logic on Verilator, its loop closed through the model
 | Interpolator reversals (0), codes a period (64) | 0, 64 | pi, all four corners and 5 samples at tt, sign-off 0899328 |
 | DR1 ck4 skips across the quadrant boundaries with clkdiv on CKD (project row, 0) | 0 | pi, all four corners and 5 samples at tt, sign-off 0899328 |
 | L3 model curve against the static curve (project row, at most 0.5 ps) | 0.61, 1.17, 0.96, 0.53 ps at tt, ss_hot, ss_cold, ff_cold, unmet | pi against the committed characterisation, sign-off 0899328 |
-| DR3 setup and hold slack at the first demux latch (project rows, at least 25 ps) | 39.5 to 47 ps, 63 to 71.5 ps | timing, all four corners, sign-off 0899328 |
-| DR3 shortest pulse on the sixteen demux4 outputs (project row, at least 450 ps) | 498.5 to 499.3 ps | timing, all four corners, sign-off 0899328 |
+| DR3 setup and hold slack at the first demux latch (project rows, at least 25 ps) | 37.5 to 49 ps, 61.5 to 73.5 ps | timing, all four corners, one run a corner of commit e49445d |
+| DR3 shortest pulse on the sixteen demux4 outputs (project row, at least 450 ps) | 498.6 to 499.8 ps | timing, all four corners, one run a corner of commit e49445d |
 | DR4 device limits of every CML block (project rows) | met | each block's bench, all four corners, sign-off 0899328 |
-| L5 sg13_lv drain-source voltage (project rows, at most 1.5 V) | met in pi, latch_bank (1.498 V at ff_cold), demux4, cml2cmos, bias; clkdiv 1.505 V at tt and 1.592 V at ff_cold, unmet | each block's bench, all four corners, sign-off 0899328 |
-| Phase offset (at most 0.1 UI) | 0.070, 0.066, 0.071 and 0.065 UI at tt, ss_hot, ss_cold and ff_cold; 0.063 to 0.136 UI in 5 mismatch samples at tt (not held there) | blocks, model, make characterisation runs and a samples run of commit 8548975 |
-| Phase wander over 10^6 bits (at most 0.125 UI) | 0.127, 0.153, 0.168 and 0.141 UI at tt, ss_hot, ss_cold and ff_cold, unmet | blocks, all four corners, model, make characterisation runs of commit 8548975 |
-| Timing margin (at least 0.1 UI, slow corners) | 0.571 UI at ss_hot, 0.559 UI at ss_cold; 0.418 to 0.546 UI in 5 mismatch samples at tt | blocks, model, make characterisation runs and a samples run of commit 8548975 |
-| Lock time from any code (at most 8 us) | 0.77 us at tt, ss_hot and ss_cold, 1.02 us at ff_cold | blocks, all four corners, model, make characterisation runs of commit 8548975 |
+| L5 sg13_lv drain-source voltage (project rows, at most 1.5 V) | met in every block; highest 1.498 V (latch_bank), 1.475 V (clkdiv), 1.455 V (demux4), all at ff_cold | each block's bench, all four corners; clkdiv and demux4 one run a corner of commit e49445d, the others sign-off 0899328 |
+| Phase offset (at most 0.1 UI) | 0.070, 0.065, 0.071 and 0.065 UI at tt, ss_hot, ss_cold and ff_cold; 0.063 to 0.136 UI in 5 mismatch samples at tt (not held there) | blocks, model, make characterisation runs of commit e49445d; samples run of commit 8548975 |
+| Phase wander over 10^6 bits (at most 0.125 UI) | 0.126, 0.156, 0.168 and 0.142 UI at tt, ss_hot, ss_cold and ff_cold, unmet | blocks, all four corners, model, make characterisation runs of commit e49445d |
+| Timing margin (at least 0.1 UI, slow corners) | 0.568 UI at ss_hot, 0.559 UI at ss_cold; 0.418 to 0.546 UI in 5 mismatch samples at tt | blocks, model, make characterisation runs of commit e49445d; samples run of commit 8548975 |
+| Lock time from any code (at most 8 us) | 0.77 us at tt, ss_hot and ss_cold, 1.02 us at ff_cold | blocks, all four corners, model, make characterisation runs of commit e49445d |
 | PRBS7 through the whole transistor lane (0 errors over at least 254 bits) | 0 errors over 266 bits at every corner | lane, all four corners, one run a corner of commit 2cabb4d |
 | Eye at the samplers inside latch_bank (at least 0.5 UI and 120 mV at ss_hot and ss_cold) | 0.932 UI, 417 mV at ss_hot; 0.945 UI, 457 mV at ss_cold; 0.947 UI, 428 mV at tt; 0.960 UI, 431 mV at ff_cold | lane, one run a corner of commit 2cabb4d |
 | Model against transistors on eye width (at most 20 %) | 0.80, 1.07, 1.44 and 0.86 % at tt, ss_hot, ss_cold, ff_cold | lane, one run a corner of commit 2cabb4d |
