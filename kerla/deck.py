@@ -40,7 +40,11 @@ LANE_OPTION_SETS = [options + " method=gear" for options in OPTION_SETS[::-1]]
 # The step deck failed so at ss_hot with the shunt, and with a third copy under both sets
 # above. It converges when it starts with gmin stepping (noopiter), which leaves the solution
 # unchanged, so decks without the interpolator start there.
-BLOCK_OPTION_SETS = [".option gmin=1e-10 noopiter"] + OPTION_SETS
+# In mismatch sample 4 at tt the latch offset deck failed every stepping under the first three
+# sets, with the bench clocks at their crossing, and converged by gmin stepping with a 10 Gohm
+# shunt on every node. That shunt draws 0.25 nA at vcc, far below any bias current, and it is
+# tried only where every other set has failed.
+BLOCK_OPTION_SETS = [".option gmin=1e-10 noopiter"] + OPTION_SETS + [".option rshunt=1e10 gmin=1e-10"]
 # The interpolator deck in the lane's load can lose its operating point under both sets in a
 # mismatch sample, at the HBT self-heating limiter of a clock receiver, while KLU or a start in
 # gmin stepping converges. Three of five samples at tt failed so once the CKE amplifier's dummy
