@@ -16,8 +16,8 @@ Every figure names the bench that printed it and the corner. Benches are run wit
 Lane at every corner
 --------------------
 
-The lane bench (``signoff sim signoff/kerla.toml lane --corner CORNER``, schematic, one run a
-corner of commit 2cabb4d) runs the whole transistor lane with the steering lines that kerla_logic
+The lane bench (``signoff sim signoff/kerla.toml lane --corner CORNER``, schematic, the CI run
+of commit 235c325 on a clean clone) runs the whole transistor lane with the steering lines that kerla_logic
 held at lock at 0 ppm on the model of the same corner, and compares the sixteen recovered
 streams with the PRBS7 sent. The eye is read at the samplers' inputs inside latch_bank (nets
 sampler_p and sampler_n, behind the bank's data buffer), with the pin eye beside it.
@@ -25,27 +25,28 @@ sampler_p and sampler_n, behind the bank's data buffer), with the pin eye beside
 ======================  ===========  ===========  ===========  ===========  ======================
 Figure                  tt           ss_hot       ss_cold      ff_cold      Limit
 ======================  ===========  ===========  ===========  ===========  ======================
-data / edge code        16 / 32      16 / 32      16 / 32      15 / 31
+data / edge code        16 / 32      16 / 32      15 / 31      15 / 31
 bits compared           266          266          266          266          at least 254
 bit errors              0            0            0            0            0
-eye width, samplers     0.947 UI     0.932 UI     0.945 UI     0.960 UI     at least 0.5 (slow)
-eye height, samplers    428 mV       417 mV       457 mV       431 mV       at least 120 (slow)
+eye width, samplers     0.947 UI     0.932 UI     0.944 UI     0.960 UI     at least 0.5 (slow)
+eye height, samplers    428 mV       417 mV       459 mV       431 mV       at least 120 (slow)
 eye at the pins         0.950, 578   0.936, 505   0.941, 680   0.961, 600
-model eye width         0.942 UI     0.926 UI     0.927 UI     0.953 UI
-eye width error         0.80 %       1.07 %       1.44 %       0.86 %       at most 20 %
-pad mean                0.014 %      0.016 %      0.012 %      0.011 %      at most 2 %
-energy                  9.53 pJ/b    8.44 pJ/b    8.81 pJ/b    10.61 pJ/b   at most 12 (tt)
-ck1g to data            262.0 ps     269.0 ps     266.1 ps     262.6 ps
-lane transient CPU      1589 s       1902 s       2719 s       1641 s
+model eye width         0.944 UI     0.926 UI     0.927 UI     0.953 UI
+eye width error         0.56 %       1.07 %       1.44 %       0.87 %       at most 20 %
+pad mean                0.014 %      0.016 %      0.012 %      0.010 %      at most 2 %
+energy                  9.52 pJ/b    8.40 pJ/b    8.73 pJ/b    10.64 pJ/b   at most 12 (tt)
+ck1g to data            239.9 ps     233.4 ps     239.2 ps     238.5 ps
+lane transient CPU      1072 s       1286 s       1606 s       948 s
 ======================  ===========  ===========  ===========  ===========  ======================
 
-At ss_cold the deck starts the divider stages and the demux4 latches off balance, without
-which the operating point does not converge there, and at ff_cold the transient solves with
-KLU (the lane's design note has both). The four runs shared the machine's
-eight cores with four blocks runs, so their CPU times are longer than alone, and at ss_cold
-the first option set lost the operating point after about ten minutes and the second reached
-it by source stepping, so the ss_cold deck now tries that set first. The codes moved from 15 / 31 to 16 / 32 at tt and ss_hot with the edge
-skew in the model.
+At ss_cold the deck starts the divider stages and the demux4 latches off balance, and at
+ff_cold the transient solves with KLU (the lane's design note has both). With the divider's
+resistor sinks an op-only run of the ss_cold deck also converged without those nodesets, and
+a whole ss_cold lane run without them (codes 16 / 32, cells of commit e49445d) gave the same
+figures, but the bench keeps them until a sign-off run confirms it. The ss_cold deck tries the
+shunt option set first, which reaches the operating point by source stepping there. The four
+runs shared the machine's eight cores with the other benches of the sign-off, so their CPU
+times are longer than alone.
 
 Supply currents against the plan
 --------------------------------
@@ -60,18 +61,18 @@ ctle        2.78          3.5
 limamp      4.09          4.5
 pi          9.29          10
 latch_bank  17.37         18
-clkdiv      6.89          5.0
-demux4      16.39         16
+clkdiv      6.78          5.0
+demux4      16.40         16
 cml2cmos    2.08          2.55
 bias        0.60          0.8
 vdd (CMOS)  2.73          5
 ==========  ============  ============
 
-clkdiv is 1.89 mA and demux4 0.39 mA over their lines, rx_term 0.01 mA. Both clock followers
+clkdiv is 1.78 mA and demux4 0.40 mA over their lines, rx_term 0.01 mA. Both clock followers
 of clkdiv drive the gates of all four demultiplexers and need their sink current to pull those
 nets down. The excess is paid by latch_bank (0.63 mA under, after 1.2 mA for the dummy shifter
 that balances its clock amplifiers), ctle (0.72 mA), pi (0.71 mA), cml2cmos (0.47 mA), limamp
-(0.41 mA) and bias (0.20 mA), so the vcc total of 59.7 mA stays under the plan's 60.6 mA.
+(0.41 mA) and bias (0.20 mA), so the vcc total of 59.6 mA stays under the plan's 60.6 mA.
 
 Blocks at every corner
 ----------------------
@@ -267,24 +268,28 @@ detect, so every restart had to learn the frequency again, and the lock time rea
 
 deser8 (circuits/deser8.v, kit flip-flops) is fed by sixteen PRBS7 streams and ck1g through
 seventeen cml2cmos cells, timed like the lane's demux4 outputs, with the ck1g-to-data delay
-that the lane bench printed at the same corner (deser bench, schematic, sign-off run of commit
-0899328). Its design note has the clocking. The deck solves with KLU, because the flip-flops'
-stack nodes in reset are held only by leakage at ss_cold, below the pivot limit of ngspice's
-default solver.
+that the lane bench printed at the same corner (deser bench, schematic, the CI run of commit
+235c325 on a clean clone, with the lane's delays of the cells of commit e49445d). Its design
+note has the clocking. The deck solves with KLU, because the flip-flops' stack nodes in reset
+are held only by leakage at ss_cold, below the pivot limit of ngspice's default solver.
 
 =========  =====  ==========  ==============  =============
 Corner     bits   bit errors  setup slack     hold slack
 =========  =====  ==========  ==============  =============
-tt         256    0           192.8 ps        125.8 ps
-ss_hot     256    0           155.8 ps        83.3 ps
-ss_cold    256    0           139.3 ps        89.2 ps
-ff_cold    256    0           203.2 ps        158.7 ps
+tt         256    0           214.1 ps        101.6 ps
+ss_hot     256    0           -187.6 ps       50.4 ps
+ss_cold    256    0           168.3 ps        60.3 ps
+ff_cold    256    0           232.4 ps        128.5 ps
 =========  =====  ==========  ==============  =============
 
-Those runs had the Johnson ring that makes ck250 on ckr. With it on ckr0, the first rising
-rank's own net (commit 8a431d9), the same bench gave 0 errors in 256 bits at every corner, a
-setup slack of 141.6 to 201.8 ps and a hold slack of 80.5 to 157.2 ps (one run a corner, with
-the ck1g-to-data delays of commit 9ce8577; the deser8 design note has the table).
+At ss_hot the first rank clocks stream s1 0.7 ps after its transition, so the 0 errors there
+come from a noiseless simulation and prove nothing. The skewed clock pairs of the divider's
+1 GHz stage made ck1 about 30 ps later, which cut the lane's ck1g-to-data delay from 262 to
+269 ps down to 233 to 240 ps, and at ss_hot the first rank's clock tree delay now matches
+it. This is an open item of the design (signoff/pending): by the rule of the clock divider's
+note, the ck2 edge that clocks the last divider is chosen from the delay at the first rank's
+pins, so the other edge, or a shorter tree, is the mend, and either needs a new
+characterisation and sign-off run.
 
 Changes from the published full-rate design
 -------------------------------------------

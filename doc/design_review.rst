@@ -145,7 +145,9 @@ Cases of the second reading
        e49445d), so every ck1 edge lies more than 200 ps from a transition.
        The lane bench prints ck1g_to_data_ps at every corner, and the deser bench takes it from lane
        runs: 239.87 ps at tt, 233.41 ps at ss_hot, 239.50 ps at ss_cold and 238.52 ps at ff_cold
-       (lane bench runs on the cells of commit e49445d).
+       (lane bench runs on the cells of commit e49445d). With those delays the deser bench at
+       ss_hot read a setup slack of -187.6 ps (CI run of commit 235c325): the first rank clocks
+       one stream at its transition, which is open in signoff/pending.
    * - R3
      - The edge samples are never checked on transistors, although they feed the detector.
      - high
@@ -201,8 +203,12 @@ Findings of the first lane review
        starts them off balance there by nodesets (kerla/lane.py), which at ff_cold break the source
        stepping that converges there, so they are set at ss_cold only (pending). With the
        divider's resistor sinks (commit e49445d) the ss_cold deck also reached its operating point
-       without them in an op-only run, by source stepping; they stay until a whole lane run at
-       ss_cold confirms it. The latch offset
+       without them in an op-only run, by source stepping, and a whole ss_cold lane run without
+       them (codes 16 / 32) gave 0 errors; they stay until a sign-off run confirms it with the
+       sign-off's own codes. The block decks try a fourth option set last, with a 10 Gohm shunt on
+       every node, because mismatch sample 4 at tt lost the latch offset deck's operating point
+       under the other three once the divider and demultiplexer changes had moved its draws (CI
+       run of commit 235c325); that deck converged with it by gmin stepping. The latch offset
        ramp spans 16.3 mV after a mismatch sample's offset of 8.26 mV lay outside its 8 mV.
      - The blocks and lane benches at all four corners and in every mismatch sample, in every sign-off
        run; each prints its CPU time. tests/test_lane.py holds the sweep's decision and threshold

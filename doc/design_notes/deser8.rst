@@ -116,8 +116,8 @@ ff_cold    238.52 ps
 
 Each is ck1g_to_data_ps of the lane bench at that corner (schematic), the median delay from a
 ck1g edge to the next stream transition, from lane bench runs on the cells of commit e49445d.
-The figures in the tables below come from earlier delays (262 to 269 ps) and have not been run
-again with these.
+The first table below is from the CI run of commit 235c325 with these delays. The tables
+after it come from earlier delays (262 to 269 ps).
 
 The post script (``kerla/deser_check.py``) reads the 128
 outputs in the middle of every load whose samples were all taken after the reset, rebuilds
@@ -137,18 +137,17 @@ is 1e-3, and ngspice solves the matrix with KLU (see Design problems met).
 =========  =====  ==========  ==============  =============  ===============  ========
 Corner     bits   bit_errors  setup_slack_ps  hold_slack_ps  ck1g_to_data_ps  CPU (s)
 =========  =====  ==========  ==============  =============  ===============  ========
-tt         256    0           186.5           130.3          237.7            358
-ss_hot     256    0           132.1           107.0          248.5            306
-ss_cold    256    0           117.6           107.6          250.7            340
-ff_cold    256    0           190.7           172.3          260.7            340
+tt         256    0           214.1           101.6          211.1            362
+ss_hot     256    0           -187.6          50.4           184.7            357
+ss_cold    256    0           168.3           60.3           203.4            381
+ff_cold    256    0           232.4           128.5          217.8            441
 =========  =====  ==========  ==============  =============  ===============  ========
 
-These are from the deser testbench at commit 02b6bb8 (schematic), two loads each. CPU is the
-user and system time of the whole ``signoff sim`` run, almost all of it in ngspice, with two
-runs at a time on a shared machine. It varies with the machine's load, so two runs of the same
-tt deck took 282 and 358 s and two at ss_cold 273 and 340 s. ``ck1g_to_data_ps`` is the median
-delay from a ck1g edge to the next stream transition at deser8's pins. Its spread over all
-transitions was 77.2 ps at tt, 114.8 ps at ss_hot, 166.1 ps at ss_cold and 69.6 ps at ff_cold.
+These are from the deser testbench in the CI run of commit 235c325 (schematic), two loads
+each. CPU is the post script's cpu_s, the ngspice time of the run, with the other benches of
+the sign-off on the same machine. ``ck1g_to_data_ps`` is the median
+delay from a ck1g edge to the next stream transition at deser8's pins. In the deser testbench
+runs of commit 02b6bb8, with the earlier delays, its spread over all transitions was 77.2 ps at tt, 114.8 ps at ss_hot, 166.1 ps at ss_cold and 69.6 ps at ff_cold.
 The largest delays at ss_hot and ss_cold (293 to 316 ps) are those of the first transitions
 after the reset, near 2.1 ns, while ck1g's half periods are still settling (525, 486 and 508
 ps at ss_cold, then 495 to 504 ps). Later on, a transition after a single bit comes about 60
@@ -326,3 +325,10 @@ Design problems met
   scratch Icarus testbench (not kept), 49 had loads that took that previous sample, and none
   did with the divider on ckr0. The lane's streams replayed without error either way. The
   divider now shares ckr0 with the first rising rank (see Divider on ckr0).
+- At ss_hot the first rank clocks stream s1 0.7 ps after its transition (setup slack
+  -187.6 ps, deser bench, CI run of commit 235c325). The divider's 1 GHz stage got skewed
+  clock pairs in commit e49445d, which made ck1 about 30 ps later and cut the lane's
+  ck1g-to-data delay at ss_hot from 269 to 233 ps, and the first rank's clock tree delay at
+  ss_hot now matches it. The 0 errors there come from a noiseless simulation. This is open:
+  by the rule of the clock divider's note the other ck2 edge on the last divider, or a shorter
+  first-rank tree, is the mend.

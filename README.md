@@ -36,7 +36,10 @@ loop, used by the tests. The design of each block and the failures met on the wa
 Every figure below comes from the schematic netlists with estimated wire loads (nothing is
 drawn yet) or from the model built from them at the same corner. Each names the bench that
 printed it and the run; run a bench with `make bench BENCH=name CORNER=corner`.
-"Sign-off 0899328" is the sign-off run of that commit on a clean clone with an empty HOME. The
+"Sign-off 0899328" is the sign-off run of that commit on a clean clone with an empty HOME.
+"CI run of commit 235c325" is .ci/run on a clean clone of that commit with an empty HOME; it
+ended in SIGNOFF FAIL because mismatch sample 4 lost the latch offset deck's operating point,
+which commit 27a5a21 mends, and its other figures stand. The
 model rows come from kerla_logic on Verilator, its loop closed through the model of each corner.
 
 | Row (limit) | Figure | Bench, corner, run |
@@ -55,18 +58,18 @@ model rows come from kerla_logic on Verilator, its loop closed through the model
 | Phase wander over 10^6 bits (at most 0.125 UI) | 0.126, 0.156, 0.168 and 0.142 UI at tt, ss_hot, ss_cold and ff_cold, unmet | blocks, all four corners, model, make characterisation runs of commit e49445d |
 | Timing margin (at least 0.1 UI, slow corners) | 0.568 UI at ss_hot, 0.559 UI at ss_cold; 0.418 to 0.546 UI in 5 mismatch samples at tt | blocks, model, make characterisation runs of commit e49445d; samples run of commit 8548975 |
 | Lock time from any code (at most 8 us) | 0.77 us at tt, ss_hot and ss_cold, 1.02 us at ff_cold | blocks, all four corners, model, make characterisation runs of commit e49445d |
-| PRBS7 through the whole transistor lane (0 errors over at least 254 bits) | 0 errors over 266 bits at every corner | lane, all four corners, one run a corner of commit 2cabb4d |
-| Eye at the samplers inside latch_bank (at least 0.5 UI and 120 mV at ss_hot and ss_cold) | 0.932 UI, 417 mV at ss_hot; 0.945 UI, 457 mV at ss_cold; 0.947 UI, 428 mV at tt; 0.960 UI, 431 mV at ff_cold | lane, one run a corner of commit 2cabb4d |
-| Model against transistors on eye width (at most 20 %) | 0.80, 1.07, 1.44 and 0.86 % at tt, ss_hot, ss_cold, ff_cold | lane, one run a corner of commit 2cabb4d |
-| Mean differential pad voltage, DR6 (project row, at most 2 %) | 0.011 to 0.016 % | lane, all four corners, one run a corner of commit 2cabb4d |
-| Energy (at most 12 pJ/bit) | 9.53 pJ/bit at tt, 8.44 to 10.61 at the other corners | lane, one run a corner of commit 2cabb4d |
-| 1:8 stage bit errors (0 over at least 256 bits) | 0 over 256 at every corner | deser, all four corners, sign-off 0899328 |
+| PRBS7 through the whole transistor lane (0 errors over at least 254 bits) | 0 errors over 266 bits at every corner | lane, all four corners, CI run of commit 235c325 |
+| Eye at the samplers inside latch_bank (at least 0.5 UI and 120 mV at ss_hot and ss_cold) | 0.932 UI, 417 mV at ss_hot; 0.944 UI, 459 mV at ss_cold; 0.947 UI, 428 mV at tt; 0.960 UI, 431 mV at ff_cold | lane, CI run of commit 235c325 |
+| Model against transistors on eye width (at most 20 %) | 0.56, 1.07, 1.44 and 0.87 % at tt, ss_hot, ss_cold, ff_cold | lane, CI run of commit 235c325 |
+| Mean differential pad voltage, DR6 (project row, at most 2 %) | 0.010 to 0.016 % | lane, all four corners, CI run of commit 235c325 |
+| Energy (at most 12 pJ/bit) | 9.52 pJ/bit at tt, 8.40 to 10.64 at the other corners | lane, CI run of commit 235c325 |
+| 1:8 stage bit errors (0 over at least 256 bits) | 0 over 256 at every corner; at ss_hot the first rank clocks one stream 0.7 ps after its transition (open item) | deser, all four corners, CI run of commit 235c325 |
 | Logic bench | 61 of 61 cases pass | logic, tt model, `signoff sim` run of commit 99de5f7 |
 | Logic checks | no Yosys warning, no latch, 0 unknown outputs after reset | `make rtl-check` (tests/test_rtl.py) |
 
-The lane runs of commit 2cabb4d took 1589, 1902, 2719 and 1641 s of CPU in their transients at
-tt, ss_hot, ss_cold and ff_cold (KLU at ff_cold), with other runs beside them on the eight
-cores.
+The lane runs in the CI run of commit 235c325 took 1072, 1286, 1606 and 948 s of CPU in their
+transients at tt, ss_hot, ss_cold and ff_cold (KLU at ff_cold), with the other benches beside
+them on the eight cores.
 
 Figures not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
