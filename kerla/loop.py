@@ -18,10 +18,14 @@ KP_TRACK = 1.0 / 16
 KI = 1.0 / 1024
 INTEGRAL_LIMIT = 0.75
 
-# A load's vote reaches the filter's step register three loads later (the vote register, the
-# code and line registers, deser8's load). With the step register the samples of the fifth load
-# after it are the first to move.
+# ck250 edges from deser8's load of a cycle's samples to the lines that their vote moves: the
+# vote, step, phase and line registers. deser8 loads a cycle's samples one edge after the cycle,
+# so the samples of load n first move those of load n + 5.
 LATENCY_LOADS = 4
+
+# The samples of a load leave the latches about 1 ns before deser8 loads them, so the first
+# 16 UI of every load were taken while the previous cycle's code still held.
+LAG_BITS = 16
 
 # Lock blocks and the slip monitor of the sequencer
 LOCK_WINDOW_WORDS = 32
@@ -115,33 +119,43 @@ class Lane:
     def edge_phase(self, code):
         return self.phase(code) + self.edge_skew
 
-    def _relative(self, first_bit, count, code):
+    def _phases(self, count, code, previous, skew=0.0, offset=0):
+        if previous is None:
+            return np.full(count, self.phase(code + offset) + skew)
+        early = np.arange(count) < LAG_BITS
+        return np.where(early, self.phase(previous + offset), self.phase(code + offset)) + skew
+
+    def _relative(self, first_bit, count, code, previous=None):
         ui = self.blocks.ui
         index = first_bit + np.arange(count) + self.history
-        return (index * ui * (self.clock_scale - 1.0) + self.phase(code)) / ui
+        return (index * ui * (self.clock_scale - 1.0) + self._phases(count, code, previous)) / ui
 
     def relative_phase(self, word, code):
         """Data sampling instants less the data's own bit times, in UI, for one word."""
         return self._relative(word * WORD_BITS, WORD_BITS, code)
 
-    def load_phase(self, load, code):
-        return self._relative(load * LOAD_BITS, LOAD_BITS, code)
+    def load_phase(self, load, code, previous=None):
+        """Data sampling instants less the data's bit times, in UI, for one load; with previous
+        given, its first LAG_BITS samples sit at that code."""
+        return self._relative(load * LOAD_BITS, LOAD_BITS, code, previous)
 
-    def _sample(self, first_bit, count, code):
+    def _sample(self, first_bit, count, code, previous=None):
         ui = self.blocks.ui
         if self.jitter.size < 2 * count:
             self.jitter = np.concatenate([self.jitter, self.rng.normal(0.0, RJ_RMS_UI * ui, size=256 * WORD_BITS)])
         jitter, self.jitter = self.jitter[:2 * count], self.jitter[2 * count:]
         clock = (first_bit + self.history + np.arange(count)) * (ui * self.clock_scale)
-        times = np.concatenate([clock + self.phase(code), clock + self.edge_phase(code + self.edge_codes)]) + jitter
+        data = self._phases(count, code, previous)
+        edges = self._phases(count, code, previous, self.edge_skew, self.edge_codes)
+        times = np.concatenate([clock + data, clock + edges]) + jitter
         decision = (self.waveform(times) > self.threshold).astype(np.int8)
         return decision[:count], decision[count:]
 
     def sample(self, word, code):
         return self._sample(word * WORD_BITS, WORD_BITS, code)
 
-    def sample_load(self, load, code):
-        return self._sample(load * LOAD_BITS, LOAD_BITS, code)
+    def sample_load(self, load, code, previous=None):
+        return self._sample(load * LOAD_BITS, LOAD_BITS, code, previous)
 
 
 class Lines:
@@ -186,6 +200,7 @@ class Loop:
         self.held_step = 0.0
         self.gain = KP_ACQUIRE
         self.lines = Lines(0)
+        self.previous_code = 0
         self.walk_to = None
         self.limit_seen = False
         self.pending = [0] * (LATENCY_LOADS - 1)
@@ -204,6 +219,7 @@ class Loop:
         self.accumulator = float(code) + 0.5
         self.held_step = 0.0
         self.lines = Lines(code)
+        self.previous_code = code
         self.pending = [0] * (LATENCY_LOADS - 1)
 
     def walk(self, start_code):
@@ -212,9 +228,13 @@ class Loop:
         self.walk_to = self.code + (offset if offset <= model.CODES // 2 else offset - model.CODES)
 
     def step_load(self):
-        """Sample one load, vote, and update; returns (code used, vote applied)."""
+        """Sample one load, vote, and update; returns (code used, vote applied).
+
+        The first LAG_BITS samples of the load are taken at the code of the load before.
+        """
         code = self.lines.code
-        data, edges = self.lane.sample_load(self.load, code)
+        data, edges = self.lane.sample_load(self.load, code, self.previous_code)
+        self.previous_code = code
         data_all = np.concatenate([self.data_history, data])
         edge_all = np.concatenate([self.edge_history, edges[:-3]])
         self.data_history = data[-5:]
@@ -341,10 +361,11 @@ def run(blocks, ppm, asym_ui, bits, seed, detector="post", start_code=None, patt
     phases = np.empty((2 * measure_words, LOAD_BITS))
     for k in range(2 * measure_words):
         load = loop.load
+        previous = loop.previous_code
         code = loop.step_load()[0]
         if k % 2 == 0:
             codes.append(code)
-        phases[k] = lane.load_phase(load, code)
+        phases[k] = lane.load_phase(load, code, previous)
     phases = phases.ravel()[:bits]
 
     center = model.statistical_eye(blocks, asym_ui)["center_ui"]

@@ -21,12 +21,15 @@ LOAD_US = 4e-3
 LOAD_S = 4e-9
 SAMPLE_BITS = 128
 CELLS = pi_decode.CELLS
+DATA_LINE_BITS = (1 << 18) - 1
 ALL_CELLS = (1 << CELLS) - 1
 RJ_RMS_UI = loop.RJ_RMS_UI
 
-# The samples of a load leave the latches about 1 ns before deser8 loads them, so the first
-# 16 UI of every load were taken while the previous cycle's code still held.
-LAG_BITS = 16
+LAG_BITS = loop.LAG_BITS
+
+# deser8 loads the samples of cycle k at ck250 edge k + 1, and the logic moves the interpolator
+# lines on their vote 4 edges after that (vote, step, phase and line registers).
+LOAD_TO_LINES_CYCLES = 4
 
 REFCLK_HALF_FS = 3_200_000
 # The reference runs a fraction of a ppm off nominal so that its edges never fall on a fixed
@@ -277,12 +280,14 @@ class Sampler:
 class Source:
     """The model lane's source, samplers and clocks seen from the logic, one load at a time.
 
-    Load k is the one deser8 presents at ck250 edge k + 1. Its data sample j is model bit
-    64 k + j + 1 and its edge sample j sits half a UI before it, so the samples follow
-    kerla.loop.Lane's frame and Lane.relative_phase gives their phase against the data.
+    Load k is sampled in ck250 cycle k, and deser8 presents it at edge k + 1. Its data sample j
+    is model bit 64 k + j + 1 and its edge sample j sits half a UI before it, so the samples
+    follow kerla.loop.Lane's frame and Lane.relative_phase gives their phase against the data.
+    A phase step (first load, UI) moves every sample of that load and later ones against the data.
     """
 
-    def __init__(self, blocks, ppm, asym_ui, loads, seed, pattern="prbs31", stop_load=None, runs=()):
+    def __init__(self, blocks, ppm, asym_ui, loads, seed, pattern="prbs31", stop_load=None, runs=(),
+                 phase_step=None):
         words = loads // 2 + 4
         self.lane = loop.Lane(blocks, ppm, asym_ui, words, seed, pattern)
         self.ui = blocks.ui
@@ -295,6 +300,7 @@ class Source:
         self.jitter = np.empty((0, 2 * LOAD_BITS))
         self.row = 0
         self.rng = np.random.default_rng(seed + 101)
+        self.step_load, self.step_ui = (self.loads + 1, 0.0) if phase_step is None else phase_step
 
         # identical digits and a stopped source are written into the bit stream itself
         bits = self.lane.bits.copy()
@@ -336,13 +342,16 @@ class Source:
         self.row += count
 
         # the data sample of bit n + 1 and the edge between bits n and n + 1 share a clock period
-        starts = [((LOAD_BITS * (load + index) + lane.history) * self.ui * self.scale - sampler.t_on) / sampler.dt
-                  for index in range(count)]
+        starts = [((LOAD_BITS * (load + index) + lane.history) * self.ui * self.scale - sampler.t_on
+                   + self.shift_ui(load + index) * self.ui) / sampler.dt for index in range(count)]
         data = [lane.phase(code) / sampler.dt for code in data_codes]
         edge = [lane.edge_phase(code) / sampler.dt for code in edge_codes]
         phases = [phase for index in range(count) for phase in (data[index], data[index + 1], edge[index],
                                                                  edge[index + 1])]
         return sampler.decide(starts, rows, phases)
+
+    def shift_ui(self, load):
+        return self.step_ui if load >= self.step_load else 0.0
 
     def word(self, load, data_codes, edge_codes):
         """samples as deser8 loads them, and the decisions in time order."""
@@ -361,7 +370,8 @@ class Source:
         turns, index = np.divmod(np.asarray(codes), model.CODES)
         phase = self.lane.table[index] + turns * self.lane.period
         bit = LOAD_BITS * loads + self.lane.history + 1 + self.positions[None, :]
-        return ((bit * self.ui * (self.scale - 1.0) + phase) / self.ui).ravel()
+        shift = np.where(loads >= self.step_load, self.step_ui, 0.0)
+        return ((bit * self.ui * (self.scale - 1.0) + phase) / self.ui + shift).ravel()
 
 
 class Clock:
@@ -537,6 +547,34 @@ def loop_case(name, blocks_file, ppm, asym_ui, detector="post", bits=1_000_000, 
                 detector=detector, bits=int(bits), seed=int(seed), pattern=pattern, cycles=cycles,
                 start_codes=[int(code) for code in start_codes], relative_codes=[int(code) for code in relative_codes],
                 mask=None if mask is None else int(mask), edge_trim=None if edge_trim is None else int(edge_trim))
+
+
+def latency_case(name, blocks_file, step_load=400, step_ui=0.25, seed=LOOP_SEED):
+    """A phase step after six loads with no rising edge, with both gears at one code a vote and
+    no integral, so that the step's vote alone moves the lines.
+
+    The source holds still for its first 32 loads, so that no vote reaches the integral before
+    the gains are written.
+    """
+    quiet = [(0, 32 * LOAD_BITS, 0), (step_load - 6, 3 * LOAD_BITS, 1), (step_load - 3, 3 * LOAD_BITS, 0)]
+    return dict(name=name, kind="latency", blocks=str(blocks_file), ppm=0.0, asym_ui=0.0, seed=int(seed),
+                pattern="prbs31", cycles=step_load + 48, runs=quiet, phase_step=[int(step_load), float(step_ui)],
+                single_steps=True)
+
+
+def first_move(result):
+    """Edges from deser8's load of the stepped samples to the first change of the data
+    interpolator's lines after it, and the edges where those lines moved in the loads before.
+
+    The data lines answer first, and the edge interpolator follows them a cycle later. A vote
+    just ahead of the quiet loads may still move the data lines up to the load edge itself.
+    """
+    load_edge = result["step_load"] + 1
+    values = {cycle: value & DATA_LINE_BITS for cycle, value in result["lines"]}
+    moved = [cycle for cycle in sorted(values) if cycle - 1 in values and values[cycle] != values[cycle - 1]]
+    before = [cycle for cycle in moved if cycle <= load_edge]
+    after = [cycle for cycle in moved if cycle > load_edge]
+    return (after[0] - load_edge if after else None), before
 
 
 def figures_of(result):

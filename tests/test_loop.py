@@ -179,6 +179,41 @@ def test_lock_time_is_worst_start_code():
 
 # logic behaviour mirrored from the RTL
 
+class SteppedLane:
+    """Loads with no data change up to the step, then rising edges whose edge samples all side
+    with the earlier bit, whatever the code."""
+
+    def __init__(self, step_load):
+        self.step_load = step_load
+
+    def sample_load(self, load, code, previous=None):
+        if load < self.step_load:
+            return np.zeros(64, dtype=np.int8), np.zeros(64, dtype=np.int8)
+        data = np.tile(np.array([0, 1], dtype=np.int8), 32)
+        return data, data.copy()
+
+
+def test_reference_loop_moves_the_lines_four_edges_after_deser8s_load():
+    step_load = 20
+    stepped = loop.Loop(SteppedLane(step_load), "post", np.ones(16, dtype=bool))
+    states = [stepped.lines.state]
+    for _ in range(step_load + 12):
+        stepped.step_load()
+        states.append(stepped.lines.state)
+
+    # the lines after update k are those of ck250 edge k + 1; deser8 loads load n at edge n + 1
+    moved = [edge for edge in range(1, len(states)) if states[edge] != states[edge - 1]]
+    report("latency", first_move_edge=moved[0], deser8_load_edge=step_load + 1)
+    assert moved[0] - (step_load + 1) == loop.LATENCY_LOADS == 4
+
+
+def test_first_samples_of_a_load_keep_the_previous_code():
+    lane = loop.Lane(model.synthetic(), 0.0, 0.0, 8, seed=1)
+    both = lane.load_phase(3, 11, previous=10)
+    assert np.array_equal(both[:loop.LAG_BITS], lane.load_phase(3, 10)[:loop.LAG_BITS])
+    assert np.array_equal(both[loop.LAG_BITS:], lane.load_phase(3, 11)[loop.LAG_BITS:])
+
+
 def test_frequency_check_fails_where_the_loop_cannot_follow():
     blocks = model.synthetic()
     for ppm, expected in ((200, True), (-200, True), (1000, False), (5000, False)):

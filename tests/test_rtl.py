@@ -181,7 +181,7 @@ class RecordedLane:
     def __init__(self, data, edges):
         self.data, self.edges = data, edges
 
-    def sample_load(self, load, code):
+    def sample_load(self, load, code, previous=None):
         return self.data[load], self.edges[load]
 
 

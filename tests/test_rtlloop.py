@@ -291,3 +291,35 @@ def test_loop_case_carries_a_written_mask_and_trim():
     assert (case["mask"], case["edge_trim"]) == (0x0F0F, -2)
     plain = rtlloop.loop_case("reset", "blocks.json", 200, 0.1)
     assert plain["mask"] is None and plain["edge_trim"] is None
+
+
+# loop latency against the chip
+
+def test_phase_step_moves_the_lines_as_deser8_and_the_logic_do(tmp_path):
+    blocks = rtlloop.ROOT / "tests" / "cases" / "logic" / "blocks_tt.json"
+    case = rtlloop.latency_case("phase_step", blocks)
+    print("building the logic and stepping the model's phase by 0.25 UI at load", case["phase_step"][0], flush=True)
+    build = rtlloop.build(tmp_path / "build")
+    result = rtlloop.simulate([case], tmp_path, build, jobs=1)[0]
+    assert "error" not in result, result.get("error")
+    count, before = rtlloop.first_move(result)
+    print(f"data lines moved at edges {before} up to deser8's load of the step, then {count} edges after it "
+          f"(chip {rtlloop.LOAD_TO_LINES_CYCLES}); {result['state']}, integral {result['integral']}", flush=True)
+    assert result["line_faults"] == 0 and result["unknown_cycles"] == 0 and result["integral"] == 0
+    assert count == rtlloop.LOAD_TO_LINES_CYCLES
+
+
+def test_reference_loop_has_the_chip_latency():
+    assert loop.LATENCY_LOADS == rtlloop.LOAD_TO_LINES_CYCLES
+
+
+def test_source_phase_step_moves_the_samples_from_its_load():
+    plain = rtlloop.Source(model.synthetic(), 0.0, 0.0, 64, seed=2, pattern="prbs7")
+    stepped = rtlloop.Source(model.synthetic(), 0.0, 0.0, 64, seed=2, pattern="prbs7", phase_step=(12, 0.5))
+    assert np.array_equal(stepped.sample(11, (5, 5), (21, 21)), plain.sample(11, (5, 5), (21, 21)))
+
+    # half a UI later puts the data samples where the edge samples were
+    moved = stepped.sample(12, (5, 5), (21, 21))
+    assert not np.array_equal(moved, plain.sample(12, (5, 5), (21, 21)))
+    codes = np.full((1, 64), 5)
+    assert np.allclose(stepped.relative_phase([12], codes) - plain.relative_phase([12], codes), 0.5)

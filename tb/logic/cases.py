@@ -13,6 +13,8 @@ from kerla import model, rtlloop
 
 # registers of the logic
 CONTROL = 0x00
+GAINS = 0x04
+INTEGRAL = 0x08
 MASK = 0x0C
 EDGE_TRIM = 0x10
 FREQUENCY_WINDOW = 0x20
@@ -56,8 +58,10 @@ class Case:
         self.pattern = config.get("pattern", "prbs31")
         self.cycles = int(config["cycles"])
         runs = [tuple(run) for run in config.get("runs", [])]
+        step = config.get("phase_step")
         self.source = rtlloop.Source(self.blocks, config.get("ppm", 0.0), config.get("asym_ui", 0.0), self.cycles + 8,
-                                     int(config["seed"]), self.pattern, config.get("stop_load"), runs)
+                                     int(config["seed"]), self.pattern, config.get("stop_load"), runs,
+                                     None if step is None else (int(step[0]), float(step[1])))
         self.bench = Harness(dut, self.source, self.cycles, pairs=not config.get("single_steps"))
         self.events = []
 
@@ -266,7 +270,26 @@ async def quiet_case(case):
     return result
 
 
-KINDS = {"loop": loop_case, "check": check_case, "forced": forced_case, "quiet": quiet_case}
+async def latency_case(case):
+    """Both gears at one code a vote and no integral, then the lines of every edge around the
+    phase step and the integral at the end."""
+    bench = case.bench
+    await bench.start()
+    await bench.run(4)
+    await bench.write(GAINS, 0x0100_0100)
+    await bench.write(INTEGRAL, 0xC000_0000)
+    step_load = int(case.config["phase_step"][0])
+    lines = []
+    while bench.cycle < case.cycles - 16:
+        await bench.step()
+        if bench.cycle > step_load - 16:
+            lines.append((bench.cycle - 1, bench.last_value))
+    integral = await bench.read(INTEGRAL_READ)
+    return dict(step_load=step_load, lines=lines, state=STATES[bench.state], integral=integral)
+
+
+KINDS = {"loop": loop_case, "check": check_case, "forced": forced_case, "quiet": quiet_case,
+         "latency": latency_case}
 
 
 @cocotb.test()

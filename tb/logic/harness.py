@@ -36,9 +36,9 @@ class Harness:
     """Clock timing, samples and APB of one case, one ck250 cycle per step.
 
     Every step reads the interpolator lines that the logic set on this cycle's rising edge,
-    checks them, samples the model lane at the codes they carry and drives the next load. The
-    bench top makes the clocks; the next rising edge lands after 4 ns of CKD time plus the phase
-    step of the data code.
+    checks them, samples the model lane at the codes they carry and drives the load of the cycle
+    before, which deser8 presents at this edge. The bench top makes the clocks; the next rising
+    edge lands after 4 ns of CKD time plus the phase step of the data code.
     """
 
     def __init__(self, dut, source, cycles, pairs=True):
@@ -64,6 +64,9 @@ class Harness:
         self.edge_codes = np.zeros(cycles, dtype=np.int64)
         self.lock_trace = np.zeros(cycles, dtype=np.int8)
         self.sampling = True
+
+        # hold each load back one cycle, as deser8's load register does
+        self.presented = "0" * rtlloop.SAMPLE_BITS
 
         # the raw handle reads the lines in a few microseconds, against about 60 through .value
         self.line_handle = dut.lines._handle
@@ -128,10 +131,12 @@ class Harness:
         await self.drive(k, begun)
 
     async def drive(self, k, begun):
-        """Drive the next load and the low time that ends cycle k, then wait for the next edge."""
+        """Drive the load that deser8 presents at this edge and the low time that ends cycle k,
+        then wait for the next edge."""
         if self.sampling:
             text, = self.source.texts(k, self.data, self.edge)
-            self.samples_handle.set_signal_val_binstr(DEPOSIT, text)
+            self.samples_handle.set_signal_val_binstr(DEPOSIT, self.presented)
+            self.presented = text
         if self.queue or self.apb_state != "idle":
             self.apb(k)
         rise = self.clock.rise_fs(k, self.data[1])
@@ -171,13 +176,14 @@ class Harness:
         predicted = data_lines[0] | data_lines[1] << 16 | data_lines[2] << 17 | edge_lines[0] << 18 \
             | edge_lines[1] << 34 | edge_lines[2] << 35
 
-        # drive both loads and both low times
+        # drive the held load and this cycle's, keep the next one back, and set both low times
         first, second = self.source.texts(k, self.data + (data_next,), self.edge + (edge_next,))
         middle = self.clock.rise_fs(k, self.data[1])
         rise = self.clock.rise_fs(k + 1, data_next)
-        self.samples_handle.set_signal_val_binstr(DEPOSIT, first)
+        self.samples_handle.set_signal_val_binstr(DEPOSIT, self.presented)
         self.low_handle.set_signal_val_int(DEPOSIT, middle - self.rise - HALF_FS)
-        self.next_handle.set_signal_val_binstr(DEPOSIT, second)
+        self.next_handle.set_signal_val_binstr(DEPOSIT, first)
+        self.presented = second
         self.low_next_handle.set_signal_val_int(DEPOSIT, rise - middle - HALF_FS)
         self.twice_handle.set_signal_val_int(DEPOSIT, 1)
         self.python_s += time.process_time() - begun
