@@ -332,3 +332,36 @@ Findings of the first lane review
        the divider's 1 GHz stage lost its count at the fast hot corner (mended by longer
        amplifier loads and then made robust by skewed clock pairs in that stage). A row's at key cannot set the res, cap and HBT corners, so the cases stay
        in crossed/crossed.toml rather than in the sign-off.
+
+Findings of the review of the logic and corners
+-----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C2
+     - The logic bench's harness wrote load k about 1 ns after ck250 edge k, so the detector took
+       its vote at edge k + 1. deser8 presents load k only at edge k + 1, so in the chip the vote
+       register takes it at edge k + 2. The bench closed the loop one load sooner than the chip
+       (the vote of load n moved load n + 4, against n + 5), and every model row comes from it.
+     - high
+     - The harness holds each load back one cycle and writes it where deser8 presents it
+       (tb/logic/harness.py), which the blocks bench's RTL loop uses too. The lag of the first
+       16 UI of a load behind the lines stays a term of its own (``LAG_BITS``). The Python
+       reference loop, which already applied a vote five loads on, now takes that lag as well.
+       From deser8's load to the lines is 4 ck250 cycles (vote, step, phase and line registers,
+       see the lane logic note, Loop latency).
+     - tests/test_rtlloop.py::test_phase_step_moves_the_lines_as_deser8_and_the_logic_do counts
+       4 edges from deser8's load of a stepped load to the first data line change (3 on the old
+       harness), and tests/test_loop.py::test_reference_loop_moves_the_lines_four_edges_after_deser8s_load
+       counts the same on the reference loop. The logic bench passes 61 of 61 cases (commit
+       3cda89a). The blocks bench at tt on that commit reads an offset of 0.070 UI, a wander of 0.130 UI, a
+       margin of 0.612 UI and a lock time of 1.28 us, against 0.070, 0.126, 0.616 UI and 0.77 us
+       before (Timing model and loop, Loop latency).
+

@@ -195,6 +195,54 @@ static lines of every code equal ``kerla.pi_decode.decode``. rtl/pi_decode_vecto
 them as dumped from the RTL by ``python3 -m kerla.pi_vectors`` (``make pi-vectors``), and the
 interpolator bench takes its static codes from that file.
 
+Loop latency
+------------
+
+The samples that the latches take in ck250 cycle k reach deser8's first rank about 1 ns later,
+and deser8's load register (the ``xe`` and ``xl`` flip-flops of ``circuits/deser8.v``, clocked
+by its own ck250 output) takes them at edge k + 1. Its outputs change a clock-to-output delay
+after that edge, so the logic's first registers take the load at edge k + 2. word_1to2 only
+rewires ``samples`` into ``load_data`` and ``load_edge`` in front of the detector, and its own
+capture registers feed the words for ck125, not the loop. Counted from the edge at which deser8
+loads it (E = k + 1), a load moves the data interpolator's lines as follows:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge
+     - Register
+     - Block
+   * - E
+     - load register ``w``
+     - deser8
+   * - E + 1
+     - ``vote``
+     - phase_detector
+   * - E + 2
+     - ``held_step`` and the integral
+     - loop_filter
+   * - E + 3
+     - ``phase``, so ``loop_code``
+     - loop_filter
+   * - E + 4
+     - ``steer``, ``sign_i``, ``sign_q`` (the first line of a move, a sign where the pair is empty)
+     - pi_decode, data interpolator
+
+The edge interpolator's target follows the data interpolator's code register, so its lines move
+one edge later. From deser8's load to the first change of the lines is therefore 4 ck250 cycles
+(``kerla.rtlloop.LOAD_TO_LINES_CYCLES``). The lines set at edge k + 5 steer the samples of cycle
+k + 5, except the first 16 UI of that load, which were taken before the new phase reached the
+latches and deser8. The vote of load n thus first moves load n + 5 from its 17th sample on,
+5.25 loads later counted in bits.
+
+``tests/test_rtlloop.py::test_phase_step_moves_the_lines_as_deser8_and_the_logic_do`` checks this
+count in the logic bench's harness on Verilator. Both gears are set to one code a vote and Ki to
+0, so that every vote moves the code at once and nothing else moves it. The source has no rising
+edge in the six loads before load 400, and the model's phase steps by 0.25 UI at that load. The
+test counts the edges from deser8's load of load 400 to the first change of the data lines and
+requires ``LOAD_TO_LINES_CYCLES``. ``tests/test_loop.py::test_reference_loop_moves_the_lines_four_edges_after_deser8s_load``
+makes the same count on ``kerla.loop.Loop``, whose ``LATENCY_LOADS`` must equal it.
+
 Sequencer
 ---------
 
@@ -434,10 +482,14 @@ it on Icarus, which takes several times the CPU time. The reset test always runs
 
 The bench top (tb/logic/kerla_logic_bench.sv) makes ck250 and ck125 itself. The harness
 (tb/logic/harness.py) wakes 1 ns after a rising edge, reads the interpolator lines, samples the
-model at the codes they carry, and writes the next load and the low time that places the next
-rising edge. While the APB is idle it covers two cycles on one wake-up. The lines of the second
-cycle follow from the code and target registers of both pi_decode instances, and the bench top
-takes the second load 0.5 ns after the next rising edge. The harness compares those predicted
+model at the codes they carry, and writes the low time that places the next rising edge. It
+holds each load back one cycle and writes it at the wake-up after the cycle in which it was
+sampled, which is where deser8 presents it (see Loop latency). The first 16 UI of each load are
+sampled at the previous cycle's code (``kerla.rtlloop.LAG_BITS``), which stands for the delay
+from the lines to the samples at deser8's pins and is kept apart from deser8's cycle. While the
+APB is idle the harness covers two cycles on one wake-up. The lines of the second cycle follow
+from the code and target registers of both pi_decode instances, and the bench top takes the
+second load 0.5 ns after the next rising edge. The harness compares those predicted
 lines with the lines the logic then sets and fails the case on any difference.
 tests/test_rtl_simulators.py runs a short loop on both simulators and with one cycle a wake-up,
 and requires the same code on every cycle and the same results.
@@ -565,3 +617,11 @@ restart_then_track_+200ppm made 101 PRBS errors while locked and wandered 0.54 U
 tt model, sign-off run of commit 56e266c). Signal detect now holds the integral and only a
 failed frequency window clears it, as the model's restarts always did. The same case then
 made no error and wandered 0.108 UI (logic bench, tt model, ``--only restart_then_track``).
+
+The harness first wrote each load at the wake-up 1 ns after the edge that opened its cycle, so
+the logic took load k at edge k + 1, one edge before deser8 can present it in the chip. The bench
+then closed the loop one load sooner than the chip, and the vote of load n moved load n + 4. The
+phase step test counted 3 edges from deser8's load to the lines on that harness and 4 once each
+load was held back a cycle (Verilator, tt model, commit 3cda89a and the same tree with the hold
+taken out). The Python reference loop already applied a vote five loads on, but took every
+sample of a load at one code. It now takes the first 16 UI at the previous code, as the harness does.

@@ -43,7 +43,9 @@ Loop
 
 ``loop.run`` samples one 64-bit load (half a word) at a time and updates once a load, as the
 logic does on ck250. The data samplers sit at the interpolator's phase for the current code,
-and the edge samplers at the phase of the code plus 16. Each sample gets 0.015 UI rms of
+and the edge samplers at the phase of the code plus 16. The first 16 samples of each load
+(``loop.LAG_BITS``) keep the code of the load before, because they left the latches before the
+new phase reached them. Each sample gets 0.015 UI rms of
 seeded Gaussian jitter and is decided against the latch offset. A positive ``ppm`` means that
 the sampling clock runs fast against the data, so the samples drift earlier and the code
 advances to follow. The post-processed detector counts early and late decisions on enabled
@@ -75,7 +77,7 @@ Kp, acquisition gear     1 code/load
 Kp, tracking gear        1/16 code/load
 Ki                       1/1024
 Integral limit           ±0.75 code/load     366 ppm
-Vote latency             5 loads             samples of load n move load n + 5
+Vote latency             5 loads             samples of load n move load n + 5 from bit 17
 Lock block               32 words            24 with a decision, balance 32
 Slewing run              16 load votes
 Frequency check          8192 words          slip window 256 words
@@ -100,6 +102,47 @@ lock time no longer shows the walk (DR5).
 short tracking run. It then walks from there to each of the 64 codes at that same moment with
 the integral kept, restarts the acquisition gear, and returns the worst time to lock from the
 end of the walk at 8 ns a word.
+
+Loop latency
+------------
+
+deser8 loads the samples of a ck250 cycle at the next edge, and the logic moves the lines 4
+edges after that (see the lane logic note, Loop latency). The RTL loop of the blocks bench and
+the logic bench present every load at that edge, and both take the first 16 samples of a load at
+the previous cycle's code. The vote of load n therefore first moves load n + 5 from its 17th
+sample, as in the chip. Until commit 3cda89a the harness presented each load one edge early, so
+the bench's votes moved load n + 4. The blocks bench at tt read these worst figures over its four
+runs before and after that change:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Load n moves n + 4 (before)
+     - Load n moves n + 5 (after)
+   * - phase offset (UI)
+     - 0.070
+     - 0.070
+   * - wander over 10^6 bits (UI), limit 0.125
+     - 0.126
+     - 0.130
+   * - timing margin (UI)
+     - 0.616
+     - 0.612
+   * - lock time from 64 codes (us)
+     - 0.77
+     - 1.28
+   * - plain loop: phase offset, wander (UI)
+     - 0.044, 0.127
+     - 0.044, 0.137
+
+The figures before are from the make characterisation run of commit e49445d, and those after
+from one blocks bench run at tt on commit 3cda89a (``signoff sim signoff/kerla.toml blocks
+--corner tt --samples 0``), both on the schematic. The latency costs 0.004 UI of wander in
+Kerla's loop and 0.010 UI in the plain loop. The lock time grew at -200 ppm. There the worst
+start codes needed four and five lock blocks (256 and 320 cycles) against at most three before,
+while at +200 ppm no start code needed more than three. The other three corners have not been
+run again.
 
 Slips that reach the model's rows
 ---------------------------------

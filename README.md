@@ -64,7 +64,7 @@ model rows come from kerla_logic on Verilator, its loop closed through the model
 | Mean differential pad voltage, DR6 (project row, at most 2 %) | 0.010 to 0.016 % | lane, all four corners, CI run of commit 235c325 |
 | Energy (at most 12 pJ/bit) | 9.52 pJ/bit at tt, 8.40 to 10.64 at the other corners | lane, CI run of commit 235c325 |
 | 1:8 stage bit errors (0 over at least 256 bits) | 0 over 256 at every corner; at ss_hot the first rank clocks one stream 0.7 ps after its transition (open item) | deser, all four corners, CI run of commit 235c325 |
-| Logic bench | 61 of 61 cases pass | logic, tt model, `signoff sim` run of commit 99de5f7 |
+| Logic bench | 61 of 61 cases pass | logic, tt model, `signoff sim` run of commit 3cda89a |
 | Logic checks | no Yosys warning, no latch, 0 unknown outputs after reset | `make rtl-check` (tests/test_rtl.py) |
 
 The lane runs in the CI run of commit 235c325 took 1072, 1286, 1606 and 948 s of CPU in their
