@@ -619,7 +619,7 @@ failed frequency window clears it, as the model's restarts always did. The same 
 made no error and wandered 0.108 UI (logic bench, tt model, ``--only restart_then_track``).
 
 The harness first wrote each load at the wake-up 1 ns after the edge that opened its cycle, so
-the logic took load k at edge k + 1, one edge before deser8 can present it in the chip. The bench
+the logic took load k at edge k + 1, where the logic in the chip takes it at edge k + 2. The bench
 then closed the loop one load sooner than the chip, and the vote of load n moved load n + 4. The
 phase step test counted 3 edges from deser8's load to the lines on that harness and 4 once each
 load was held back a cycle (Verilator, tt model, commit 3cda89a and the same tree with the hold
