@@ -364,4 +364,66 @@ Findings of the review of the logic and corners
        3cda89a). The blocks bench at tt on that commit reads an offset of 0.070 UI, a wander of 0.130 UI, a
        margin of 0.612 UI and a lock time of 1.28 us, against 0.070, 0.126, 0.616 UI and 0.77 us
        before (Timing model and loop, Loop latency).
-
+   * - C3
+     - Two judges of the logic bench cannot fail. LOCKED is left only after two words with no data
+       change, so a 72-bit run can never raise cid72_lock_losses even if the loop slips a whole UI
+       in it, and the tracking cases pass on a zero error count while the PRBS checker counts only
+       when it is in step, which no case reads.
+     - high
+     - The CID case is to be judged by the recovered bits against the bits sent, through each run
+       and for 1000 bits after it, and by the phase excursion during it; every tracking run is to
+       require the checker's in-step status at its start and end.
+     - Not built yet (pending, review_c3_judges): two patches on a copy in the bench's own tests, a
+       loop that slips one UI inside the run and a checker whose seed never loads, each failing
+       its case.
+   * - C4
+     - A lock block passes while the acquisition gear can still carry 0.5 code an update (244 ppm),
+       the gain then drops straight to 1/16 code, and once LOCKED no block is judged again, so
+       locked stays high through slips.
+     - medium
+     - The gain is to step down one passing block at a time (1, 1/4, 1/16 code), and blocks are to
+       be judged in LOCKED too, with a return to phase lock and a flag on a failing block.
+     - Not built yet (pending, review_c4_lock_judged): a case with the frequency check skipped from
+       reset at +200 ppm judged on PRBS errors, and a case that forces slips after lock and
+       expects the flag and the return.
+   * - C5
+     - ck1g drives about 46 fF in deser8 from a cml2cmos stage sized for 10 fF, the lane deck puts
+       10 fF on it, and at ss_hot deser8's first rank clocks stream s1 0.7 ps after its
+       transition (setup slack -187.6 ps, deser bench, CI run of commit 235c325).
+     - high
+     - A ck1 converter sized for deser8's real load, that load in the lane deck, the deser bench
+       timed from the lane's delay at deser8's pins, and a first-rank sampling point with margin
+       on both sides at every corner.
+     - Not built yet (pending, review_r2_first_rank_ss_hot): project rows on the deser bench's
+       first-rank setup and hold slack, at least 25 ps at every corner.
+   * - C6
+     - CI never runs the circuit fault of the model or the interpolator fault (both release only),
+       nothing fails when the blocks bench builds figures other than the committed
+       characterisation, and a whole CI run took 34 to 89 minutes depending on the machine.
+     - high
+     - Every fault in CI, each aimed at the shortest bench that catches it; the committed
+       characterisation held equal to what the blocks bench builds at each corner; the blocks
+       bench's sweeps cut where they are finer than the model needs, with a CPU table in the
+       README.
+     - Not built yet (pending, fault_pi_circuit, fault_model_circuit and
+       review_c6_characterisation).
+   * - C7
+     - The documents quoted runs of circuits that had changed since, disagreed with each other on
+       the deser8 slack, and read as a log.
+     - medium
+     - Every figure from the last whole CI run of the landed commit or marked with its own run,
+       pending rows of one or two plain sentences, a training plot from reset through lock and
+       tracking, and the README and datasheet as a user guide.
+     - Read at the next review. The interpolator rows of the README and datasheet now name the
+       runs of the reworked interpolator; the training plot is not redrawn yet (pending,
+       review_c7_training_plot).
+   * - C8
+     - The plain loop centres better than Kerla's at every corner (worst offset 0.070 against
+       0.044 UI at tt, CI run of commit 7e1084f), with the same wander, because voting on rising
+       edges alone locks on the rising crossings and the clusters are narrower than the loop's
+       dither.
+     - medium
+     - None is needed for row 4, which both loops meet on offset. The datasheet states the
+       comparison as measured at every corner and says why.
+     - The blocks bench prints both loops at every corner (datasheet, Kerla against a plain
+       Alexander loop).
