@@ -15,6 +15,12 @@ xmref nbias nbias vss vss sg13_lv_nmos w=4u l=1u ng=2
 xrxi cki_p cki_n rxi_p rxi_n nbias vcc vss pi_rx
 xrxq ckq_p ckq_n rxq_p rxq_n nbias vcc vss pi_rx
 
+* receiver output wires, about 100 um to both interpolators
+xwri_p rxi_p vss cparasitic c=15f
+xwri_n rxi_n vss cparasitic c=15f
+xwrq_p rxq_p vss cparasitic c=15f
+xwrq_n rxq_n vss cparasitic c=15f
+
 * data and edge interpolators
 xdata rxi_p rxi_n rxq_p rxq_n ckd_p ckd_n
 + sd0 sd1 sd2 sd3 sd4 sd5 sd6 sd7 sd8 sd9 sd10 sd11 sd12 sd13 sd14 sd15 sdi sdq
@@ -24,30 +30,33 @@ xedge rxi_p rxi_n rxq_p rxq_n cke_p cke_n
 + nbias vcc vdd vss pi_interp
 .ends pi
 
-* Clock receiver: degenerated pair with a low-pass load, which takes the
-* bench clock's edges down toward a sinusoid. The common resistor sets the
-* output common mode near vcc - 0.6 V, which keeps the steering switches
-* below them within 1.6 V at ff_cold and on at ss_cold.
+* Clock receiver: lightly degenerated pair that drives the interpolating pairs
+* with about 0.3 Vppd, enough to switch them fully. Its bandwidth comes from
+* the loads and the pairs' bases alone, with no filter capacitor, so its edges
+* stay short against the summing node's time constant at every corner. The
+* common resistor sets the output common mode near vcc - 0.6 V, which keeps
+* the steering switches below them within 1.6 V at ff_cold and on at ss_cold,
+* and the collectors' small swing keeps the input devices out of saturation.
 .subckt pi_rx in_p in_n out_p out_n nbias vcc vss
 * 0.8 mA tail, 16 x the reference
 xmtail tail nbias vss vss sg13_lv_nmos w=64u l=1u ng=32
-* 500 ohm per emitter linearises 250 mV peak input
-xre1 e1 tail vss rppd w=1u l=1.65u
-xre2 e2 tail vss rppd w=1u l=1.65u
-* one finger at 0.5 mA each
+* 0.4 square of rppd per emitter. Every receiver resistor is drawn at four times
+* the area of its first size, because their mismatch moved the receiver's
+* crossings by several ps in the mismatch samples at tt.
+xre1 e1 tail vss rppd w=4u l=1.6u
+xre2 e2 tail vss rppd w=4u l=1.6u
 * 250 ohm in each base bounds the junction current from a stiff clock source, which ran away
 * thermally while the operating point was being found at ss_cold
-xrb1 in_p b1 vss rppd w=1u l=0.7u
-xrb2 in_n b2 vss rppd w=1u l=0.7u
-xq1 out_n b1 e1 vss npn13G2 Nx=1
-xq2 out_p b2 e2 vss npn13G2 Nx=1
-* 200 ohm loads, 0.1 V each of the 0.6 V drop
-xrl1 top out_p vss rppd w=2u l=1.27u
-xrl2 top out_n vss rppd w=2u l=1.27u
-* 500 ohm common resistor, 0.5 V of the drop
-xrtop vcc top vss rppd w=1u l=1.65u
-* 50 fF across the outputs, differential pole near 8 GHz with the loads
-xcf out_p out_n cap_cmim w=5.8u l=5.8u
+xrb1 in_p b1 vss rppd w=2u l=1.4u
+xrb2 in_n b2 vss rppd w=2u l=1.4u
+* two fingers, so that 0.8 mA stays well below the knee
+xq1 out_n b1 e1 vss npn13G2 Nx=2
+xq2 out_p b2 e2 vss npn13G2 Nx=2
+* 200 ohm loads, 0.16 V at most of the drop
+xrl1 top out_p vss rppd w=4u l=2.54u
+xrl2 top out_n vss rppd w=4u l=2.54u
+* 650 ohm common resistor, 0.52 V of the drop
+xrtop vcc top vss rppd w=2u l=3.3u
 .ends pi_rx
 
 * Interpolator: I and Q pairs in both signs over their sign switches,
@@ -58,50 +67,75 @@ xcf out_p out_n cap_cmim w=5.8u l=5.8u
 
 * summing loads, 250 ohm and a 50 ohm common resistor
 * The common drop stays small so that the buffer's emitters sit high
-* enough to hold its Vce below 1.6 V at ff_cold.
-xrc1 top sum_p vss rppd w=2u l=1.65u
-xrc2 top sum_n vss rppd w=2u l=1.65u
+* enough to hold its Vce below 1.6 V at ff_cold. The loads are drawn at
+* four times their first area for matching.
+xrc1 top sum_p vss rppd w=4u l=3.3u
+xrc2 top sum_n vss rppd w=4u l=3.3u
 xrtop vcc top vss rppd w=8u l=1.27u
 
-* pairs of both signs for I and Q, one finger each for up to 2 mA
-xqip1 sum_n ii_p eip vss npn13G2 Nx=1
-xqip2 sum_p ii_n eip vss npn13G2 Nx=1
-xqim1 sum_p ii_p eim vss npn13G2 Nx=1
-xqim2 sum_n ii_n eim vss npn13G2 Nx=1
-xqqp1 sum_n iq_p eqp vss npn13G2 Nx=1
-xqqp2 sum_p iq_n eqp vss npn13G2 Nx=1
-xqqm1 sum_p iq_p eqm vss npn13G2 Nx=1
-xqqm2 sum_n iq_n eqm vss npn13G2 Nx=1
+* Integrating summing node. About 130 fF across the loads sets a time
+* constant estimated near 80 ps, so the summed square currents reach the buffer as
+* near triangles, whose crossing moves in proportion to the weights. A
+* change of 20 % in this time constant moves the curve by a few tenths of
+* a ps, where the receiver's pole of the earlier design moved it by
+* several.
+xcs sum_p sum_n cap_cmim w=9.3u l=9.3u
 
-* Bleed 10 uA from every emitter node. It holds an idle pair's emitter
-* down so that its open sign switch stays within 1.6 V, and the two signs
-* of a pair bleed alike, so the bleeds cancel at the output.
-xbip eip vss vss rhigh w=0.5u l=36u
-xbim eim vss vss rhigh w=0.5u l=36u
-xbqp eqp vss vss rhigh w=0.5u l=36u
-xbqm eqm vss vss rhigh w=0.5u l=36u
+* Pairs of both signs for I and Q. Four fingers put the knee current at
+* 9 mA, four times the most that a pair carries, so the pairs switch the
+* same way at every corner.
+xqip1 sum_n ii_p eip vss npn13G2 Nx=4
+xqip2 sum_p ii_n eip vss npn13G2 Nx=4
+xqim1 sum_p ii_p eim vss npn13G2 Nx=4
+xqim2 sum_n ii_n eim vss npn13G2 Nx=4
+xqqp1 sum_n iq_p eqp vss npn13G2 Nx=4
+xqqp2 sum_p iq_n eqp vss npn13G2 Nx=4
+xqqm1 sum_p iq_p eqm vss npn13G2 Nx=4
+xqqm2 sum_n iq_n eqm vss npn13G2 Nx=4
 
-* sign switches, 2 mA in weak inversion, no wider because itail and
-* qtail must settle within a clock period when the first cell arrives
-xsip eip sib itail vss sg13_lv_nmos w=64u l=0.13u ng=8
-xsim eim sit itail vss sg13_lv_nmos w=64u l=0.13u ng=8
-xsqp eqp sqb qtail vss sg13_lv_nmos w=64u l=0.13u ng=8
-xsqm eqm sqt qtail vss sg13_lv_nmos w=64u l=0.13u ng=8
+* Bleed about 100 uA from every emitter node. It holds an idle pair's
+* emitter down so that its open sign switch stays within 1.6 V, and it
+* keeps an empty pair switching, so that the first cell to arrive counts
+* like the others. The two signs of a pair bleed alike, so the bleeds
+* cancel at the output. Resistors rather than mirrors, because a mirror on
+* an HBT emitter node is where ngspice's first iteration goes to NaN.
+xbip eip vss vss rhigh w=1u l=6.2u
+xbim eim vss vss rhigh w=1u l=6.2u
+xbqp eqp vss vss rhigh w=1u l=6.2u
+xbqm eqm vss vss rhigh w=1u l=6.2u
+
+* Sign switches, 2 mA in weak inversion. They are cut from 64 um to 40 um,
+* and the cell switches to 6 um, to take capacitance off the emitter nodes
+* that a pair with few cells must pull at 16 GHz. The tails still hold
+* 0.3 V at ss_cold.
+xsip eip sib itail vss sg13_lv_nmos w=40u l=0.13u ng=5
+xsim eim sit itail vss sg13_lv_nmos w=40u l=0.13u ng=5
+xsqp eqp sqb qtail vss sg13_lv_nmos w=40u l=0.13u ng=5
+xsqm eqm sqt qtail vss sg13_lv_nmos w=40u l=0.13u ng=5
 
 * Half-size dummies on the opposite gate cancel the charge that a sign
 * flip kicks into the idle emitter nodes, which the pair would otherwise
 * pass to the output as a glitch of several ps.
-xdip eip sit eip vss sg13_lv_nmos w=32u l=0.13u ng=4
-xdim eim sib eim vss sg13_lv_nmos w=32u l=0.13u ng=4
-xdqp eqp sqt eqp vss sg13_lv_nmos w=32u l=0.13u ng=4
-xdqm eqm sqb eqm vss sg13_lv_nmos w=32u l=0.13u ng=4
+xdip eip sit eip vss sg13_lv_nmos w=20u l=0.13u ng=3
+xdim eim sib eim vss sg13_lv_nmos w=20u l=0.13u ng=3
+xdqp eqp sqt eqp vss sg13_lv_nmos w=20u l=0.13u ng=3
+xdqm eqm sqb eqm vss sg13_lv_nmos w=20u l=0.13u ng=3
 
 * Keep-alive 25 uA, half the reference, through the selected sign switch.
 * An empty pair's common node would float up and take hundreds of ps to
 * come back when its first cell arrives. A sign flip moves only this
 * current, about 0.5 ps of phase.
-xkai itail nbias vss vss sg13_lv_nmos w=2u l=1u
-xkaq qtail nbias vss vss sg13_lv_nmos w=2u l=1u
+* tail wires along the sixteen cells, about 70 um
+xwit itail vss cparasitic c=10f
+xwqt qtail vss cparasitic c=10f
+
+* Keep-alive 50 uA, the reference's current, through the selected sign
+* switch. Without it an empty pair's common node floats with no current
+* through its switch, and the first cell after the boundary landed 2 ps
+* off whenever no sign flip had come just before it. Its flip at each
+* boundary is taken up by the width of cell 15.
+xkai itail nbias vss vss sg13_lv_nmos w=4u l=1u ng=2
+xkaq qtail nbias vss vss sg13_lv_nmos w=4u l=1u ng=2
 
 * Sign drivers. Both gates of a sign pair move within the same few ps, so
 * that the charge the turning-on switch and its dummy put into the emitter
@@ -110,50 +144,56 @@ xkaq qtail nbias vss vss sg13_lv_nmos w=2u l=1u
 xsdi si sib sit vdd vss pi_sign
 xsdq sq sqb sqt vdd vss pi_sign
 
-* Unit cells. Widths were fitted to the simulated phase curve at tt so
-* that every code moves one sixty-fourth of the period. The I and Q
-* signals at the pairs are nearer triangles than sines, so the first cell
-* of a quadrant is the smallest and the middle ones the largest. The sign
-* of a pair flips as soon as its last cell leaves, so the keep-alive's move
-* adds to the last cell's step, and a pair with only tens of uA follows the
-* clock weakly, which makes the first cell count for less. Cell 15 is cut
-* and cell 0 widened to match.
-xc0 s0 itail qtail nbias vdd vss pi_cell wc=5.00u nc=3
-xc1 s1 itail qtail nbias vdd vss pi_cell wc=8.00u nc=4
-xc2 s2 itail qtail nbias vdd vss pi_cell wc=7.94u nc=4
-xc3 s3 itail qtail nbias vdd vss pi_cell wc=8.17u nc=4
-xc4 s4 itail qtail nbias vdd vss pi_cell wc=8.50u nc=4
-xc5 s5 itail qtail nbias vdd vss pi_cell wc=8.97u nc=4
-xc6 s6 itail qtail nbias vdd vss pi_cell wc=9.75u nc=5
-xc7 s7 itail qtail nbias vdd vss pi_cell wc=10.95u nc=5
-xc8 s8 itail qtail nbias vdd vss pi_cell wc=12.08u nc=6
-xc9 s9 itail qtail nbias vdd vss pi_cell wc=12.94u nc=6
-xc10 s10 itail qtail nbias vdd vss pi_cell wc=13.28u nc=7
-xc11 s11 itail qtail nbias vdd vss pi_cell wc=13.05u nc=7
-xc12 s12 itail qtail nbias vdd vss pi_cell wc=12.34u nc=6
-xc13 s13 itail qtail nbias vdd vss pi_cell wc=11.34u nc=6
-xc14 s14 itail qtail nbias vdd vss pi_cell wc=10.07u nc=5
-xc15 s15 itail qtail nbias vdd vss pi_cell wc=8.00u nc=4
+* Unit cells. Widths were fitted to the settled curves of tt, ss_hot,
+* ss_cold and ff_cold together, each cell's width set so that the corners'
+* mean deviation at every code is centred on a line. With switching pairs
+* into an integrating node the weights are near linear. Cell 15 is cut,
+* because the keep-alive's flip adds to its step, and cell 0 is widened,
+* because the first cell on a pair that carries only its bleed counts for
+* somewhat less.
+xc0 s0 itail qtail nbias vdd vss pi_cell wc=11.86u nc=6
+xc1 s1 itail qtail nbias vdd vss pi_cell wc=10.87u nc=5
+xc2 s2 itail qtail nbias vdd vss pi_cell wc=9.97u nc=5
+xc3 s3 itail qtail nbias vdd vss pi_cell wc=9.52u nc=5
+xc4 s4 itail qtail nbias vdd vss pi_cell wc=9.60u nc=5
+xc5 s5 itail qtail nbias vdd vss pi_cell wc=9.49u nc=5
+xc6 s6 itail qtail nbias vdd vss pi_cell wc=10.12u nc=5
+xc7 s7 itail qtail nbias vdd vss pi_cell wc=9.92u nc=5
+xc8 s8 itail qtail nbias vdd vss pi_cell wc=10.31u nc=5
+xc9 s9 itail qtail nbias vdd vss pi_cell wc=10.38u nc=5
+xc10 s10 itail qtail nbias vdd vss pi_cell wc=10.70u nc=5
+xc11 s11 itail qtail nbias vdd vss pi_cell wc=10.30u nc=5
+xc12 s12 itail qtail nbias vdd vss pi_cell wc=10.75u nc=5
+xc13 s13 itail qtail nbias vdd vss pi_cell wc=11.24u nc=6
+xc14 s14 itail qtail nbias vdd vss pi_cell wc=11.58u nc=6
+xc15 s15 itail qtail nbias vdd vss pi_cell wc=3.77u nc=2
 
 * output buffer
 * 1.5 mA tail, 30 x the reference
 xmbtail btail nbias vss vss sg13_lv_nmos w=120u l=1u ng=60
 * 100 ohm keeps the tail below 1.6 V at ff_cold
 xrbe be btail vss rppd w=4u l=1.27u
-xqb1 out_n sum_p be vss npn13G2 Nx=1
-xqb2 out_p sum_n be vss npn13G2 Nx=1
-* 250 ohm loads, 750 mVppd when fully switched
-xrb1 vcc out_p vss rppd w=2u l=1.65u
-xrb2 vcc out_n vss rppd w=2u l=1.65u
+* four fingers a side in separate devices, which match better than one
+xqb1a out_n sum_p be vss npn13G2 Nx=1
+xqb1b out_n sum_p be vss npn13G2 Nx=1
+xqb1c out_n sum_p be vss npn13G2 Nx=1
+xqb1d out_n sum_p be vss npn13G2 Nx=1
+xqb2a out_p sum_n be vss npn13G2 Nx=1
+xqb2b out_p sum_n be vss npn13G2 Nx=1
+xqb2c out_p sum_n be vss npn13G2 Nx=1
+xqb2d out_p sum_n be vss npn13G2 Nx=1
+* 250 ohm loads, 750 mVppd when fully switched, at four times their first area
+xrb1 vcc out_p vss rppd w=4u l=3.3u
+xrb2 vcc out_n vss rppd w=4u l=3.3u
 .ends pi_interp
 
 * Unit cell: mirrored tail steered to the I or Q common node
 .subckt pi_cell s itail qtail nbias vdd vss wc=10u nc=5
 * 10u is 125 uA, 2.5 x the reference, in fingers near 2u like the reference
 xmtail tail nbias vss vss sg13_lv_nmos w={wc} l=1u ng={nc}
-* switches sized for 0.05 V at ss_cold
-xswi itail sb tail vss sg13_lv_nmos w=12u l=0.13u ng=3
-xswq qtail sq tail vss sg13_lv_nmos w=12u l=0.13u ng=3
+* switches sized for a small drop at ss_cold
+xswi itail sb tail vss sg13_lv_nmos w=6u l=0.13u ng=2
+xswq qtail sq tail vss sg13_lv_nmos w=6u l=0.13u ng=2
 
 * Gate drivers rise fast and fall slowly, so the switch turning on
 * conducts before the other lets go. A gap would starve the tail and pull

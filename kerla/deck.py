@@ -51,7 +51,11 @@ BLOCK_OPTION_SETS = [".option gmin=1e-10 noopiter"] + OPTION_SETS + [".option rs
 # shifter had moved every later device's draw, and each converged with one of the two sets added
 # here. Whether the added sets reach the same solution was compared in one sample only, on its
 # CKD level.
-PI_OPTION_SETS = OPTION_SETS + [".option rshunt=1e12 gmin=1e-10 klu", ".option gmin=1e-10 noopiter"]
+# In mismatch sample 2 at tt, scratch variants of the interpolator of finding C1 lost the
+# operating point under all four sets above, at the HBT self-heating limiter, and reached it by
+# dynamic gmin stepping with the 10 Gohm shunt that the latch offset deck also falls back on.
+PI_OPTION_SETS = OPTION_SETS + [".option rshunt=1e12 gmin=1e-10 klu", ".option gmin=1e-10 noopiter",
+                                ".option rshunt=1e10 gmin=1e-10"]
 
 # In a mismatch sample at tt the trapezoidal rule stalled 83 ps into the front-end step deck,
 # its timestep collapsing for over 20 minutes, where Gear integration ran the first 0.3 ns in

@@ -61,3 +61,29 @@ def test_every_corner_is_committed():
         assert found["corner"] == corner and len(found["stamp"]) == 64
         model.Blocks(**{key: np.asarray(value) if isinstance(value, list) else value
                         for key, value in found["blocks"].items()})
+
+
+def settled_readings(deviation_ps, start_ps=40.0):
+    """65 readings of a settled sweep in seconds, modulo the clock period, from a deviation a code."""
+    codes = np.arange(65)
+    phase_ps = start_ps + codes * 125.0 / 64 + np.append(deviation_ps, deviation_ps[0])
+    return (phase_ps % 125.0) * 1e-12
+
+
+def test_settled_curve_reports_its_inl():
+    print("a curve with one code 1.5 ps late and a 2 ps wide bow reads its INL peak to peak")
+    late = np.zeros(64)
+    late[10] = 1.5
+    assert characterise.settled_curve(settled_readings(late))["inl_pp_ps"] == pytest.approx(1.5, abs=0.01)
+    bow = np.sin(2 * np.pi * np.arange(64) / 16)
+    curve = characterise.settled_curve(settled_readings(bow, start_ps=120.0))
+    assert curve["inl_pp_ps"] == pytest.approx(2.0, abs=0.01)
+    assert curve["inl_pp_ps"] == pytest.approx(model.pi_inl_ps(curve["phase_ps"]))
+
+
+def test_settled_curve_refuses_garbled_readings():
+    print("a short, non-finite or wrongly wound set of readings is refused")
+    good = settled_readings(np.zeros(64))
+    for garbled in (good[:64], np.where(np.arange(65) == 7, np.nan, good), 8e-12 * np.arange(65)):
+        with pytest.raises(RuntimeError):
+            characterise.settled_curve(garbled)
