@@ -40,23 +40,31 @@ xedge rxi_p rxi_n rxq_p rxq_n cke_p cke_n
 .subckt pi_rx in_p in_n out_p out_n nbias vcc vss
 * 0.8 mA tail, 16 x the reference
 xmtail tail nbias vss vss sg13_lv_nmos w=64u l=1u ng=32
-* 0.4 square of rppd per emitter. Every receiver resistor is drawn at four times
-* the area of its first size, because their mismatch moved the receiver's
-* crossings by several ps in the mismatch samples at tt.
-xre1 e1 tail vss rppd w=4u l=1.6u
-xre2 e2 tail vss rppd w=4u l=1.6u
+* 0.4 square of rppd per emitter. Every receiver resistor is drawn at
+* sixteen times the area of its first size, because their mismatch moved
+* the receiver's crossings by several ps in a mismatch sample at tt.
+xre1 e1 tail vss rppd w=8u l=3.2u
+xre2 e2 tail vss rppd w=8u l=3.2u
 * 250 ohm in each base bounds the junction current from a stiff clock source, which ran away
 * thermally while the operating point was being found at ss_cold
-xrb1 in_p b1 vss rppd w=2u l=1.4u
-xrb2 in_n b2 vss rppd w=2u l=1.4u
-* two fingers, so that 0.8 mA stays well below the knee
-xq1 out_n b1 e1 vss npn13G2 Nx=2
-xq2 out_p b2 e2 vss npn13G2 Nx=2
+xrb1 in_p b1 vss rppd w=4u l=2.8u
+xrb2 in_n b2 vss rppd w=4u l=2.8u
+* Four one-finger devices a side keep 0.8 mA well below the knee. The kit
+* draws each device's area apart with 10 %, whatever its finger count, so
+* separate devices match better than one of four fingers.
+xq1a out_n b1 e1 vss npn13G2 Nx=1
+xq1b out_n b1 e1 vss npn13G2 Nx=1
+xq1c out_n b1 e1 vss npn13G2 Nx=1
+xq1d out_n b1 e1 vss npn13G2 Nx=1
+xq2a out_p b2 e2 vss npn13G2 Nx=1
+xq2b out_p b2 e2 vss npn13G2 Nx=1
+xq2c out_p b2 e2 vss npn13G2 Nx=1
+xq2d out_p b2 e2 vss npn13G2 Nx=1
 * 200 ohm loads, 0.16 V at most of the drop
-xrl1 top out_p vss rppd w=4u l=2.54u
-xrl2 top out_n vss rppd w=4u l=2.54u
+xrl1 top out_p vss rppd w=8u l=5.08u
+xrl2 top out_n vss rppd w=8u l=5.08u
 * 650 ohm common resistor, 0.52 V of the drop
-xrtop vcc top vss rppd w=2u l=3.3u
+xrtop vcc top vss rppd w=4u l=6.6u
 .ends pi_rx
 
 * Interpolator: I and Q pairs in both signs over their sign switches,
@@ -81,17 +89,42 @@ xrtop vcc top vss rppd w=8u l=1.27u
 * several.
 xcs sum_p sum_n cap_cmim w=9.3u l=9.3u
 
-* Pairs of both signs for I and Q. Four fingers put the knee current at
-* 9 mA, four times the most that a pair carries, so the pairs switch the
-* same way at every corner.
-xqip1 sum_n ii_p eip vss npn13G2 Nx=4
-xqip2 sum_p ii_n eip vss npn13G2 Nx=4
-xqim1 sum_p ii_p eim vss npn13G2 Nx=4
-xqim2 sum_n ii_n eim vss npn13G2 Nx=4
-xqqp1 sum_n iq_p eqp vss npn13G2 Nx=4
-xqqp2 sum_p iq_n eqp vss npn13G2 Nx=4
-xqqm1 sum_p iq_p eqm vss npn13G2 Nx=4
-xqqm2 sum_n iq_n eqm vss npn13G2 Nx=4
+* Pairs of both signs for I and Q. Four one-finger devices a side put the
+* knee current at 9 mA, four times the most that a pair carries, so the
+* pairs switch the same way at every corner, and as separate devices they
+* halve the kit's area mismatch.
+xqip1a sum_n ii_p eip vss npn13G2 Nx=1
+xqip1b sum_n ii_p eip vss npn13G2 Nx=1
+xqip1c sum_n ii_p eip vss npn13G2 Nx=1
+xqip1d sum_n ii_p eip vss npn13G2 Nx=1
+xqip2a sum_p ii_n eip vss npn13G2 Nx=1
+xqip2b sum_p ii_n eip vss npn13G2 Nx=1
+xqip2c sum_p ii_n eip vss npn13G2 Nx=1
+xqip2d sum_p ii_n eip vss npn13G2 Nx=1
+xqim1a sum_p ii_p eim vss npn13G2 Nx=1
+xqim1b sum_p ii_p eim vss npn13G2 Nx=1
+xqim1c sum_p ii_p eim vss npn13G2 Nx=1
+xqim1d sum_p ii_p eim vss npn13G2 Nx=1
+xqim2a sum_n ii_n eim vss npn13G2 Nx=1
+xqim2b sum_n ii_n eim vss npn13G2 Nx=1
+xqim2c sum_n ii_n eim vss npn13G2 Nx=1
+xqim2d sum_n ii_n eim vss npn13G2 Nx=1
+xqqp1a sum_n iq_p eqp vss npn13G2 Nx=1
+xqqp1b sum_n iq_p eqp vss npn13G2 Nx=1
+xqqp1c sum_n iq_p eqp vss npn13G2 Nx=1
+xqqp1d sum_n iq_p eqp vss npn13G2 Nx=1
+xqqp2a sum_p iq_n eqp vss npn13G2 Nx=1
+xqqp2b sum_p iq_n eqp vss npn13G2 Nx=1
+xqqp2c sum_p iq_n eqp vss npn13G2 Nx=1
+xqqp2d sum_p iq_n eqp vss npn13G2 Nx=1
+xqqm1a sum_p iq_p eqm vss npn13G2 Nx=1
+xqqm1b sum_p iq_p eqm vss npn13G2 Nx=1
+xqqm1c sum_p iq_p eqm vss npn13G2 Nx=1
+xqqm1d sum_p iq_p eqm vss npn13G2 Nx=1
+xqqm2a sum_n iq_n eqm vss npn13G2 Nx=1
+xqqm2b sum_n iq_n eqm vss npn13G2 Nx=1
+xqqm2c sum_n iq_n eqm vss npn13G2 Nx=1
+xqqm2d sum_n iq_n eqm vss npn13G2 Nx=1
 
 * Bleed about 100 uA from every emitter node. It holds an idle pair's
 * emitter down so that its open sign switch stays within 1.6 V, and it
@@ -151,22 +184,22 @@ xsdq sq sqb sqt vdd vss pi_sign
 * because the keep-alive's flip adds to its step, and cell 0 is widened,
 * because the first cell on a pair that carries only its bleed counts for
 * somewhat less.
-xc0 s0 itail qtail nbias vdd vss pi_cell wc=11.86u nc=6
-xc1 s1 itail qtail nbias vdd vss pi_cell wc=10.87u nc=5
-xc2 s2 itail qtail nbias vdd vss pi_cell wc=9.97u nc=5
-xc3 s3 itail qtail nbias vdd vss pi_cell wc=9.52u nc=5
-xc4 s4 itail qtail nbias vdd vss pi_cell wc=9.60u nc=5
-xc5 s5 itail qtail nbias vdd vss pi_cell wc=9.49u nc=5
-xc6 s6 itail qtail nbias vdd vss pi_cell wc=10.12u nc=5
-xc7 s7 itail qtail nbias vdd vss pi_cell wc=9.92u nc=5
-xc8 s8 itail qtail nbias vdd vss pi_cell wc=10.31u nc=5
-xc9 s9 itail qtail nbias vdd vss pi_cell wc=10.38u nc=5
-xc10 s10 itail qtail nbias vdd vss pi_cell wc=10.70u nc=5
-xc11 s11 itail qtail nbias vdd vss pi_cell wc=10.30u nc=5
-xc12 s12 itail qtail nbias vdd vss pi_cell wc=10.75u nc=5
-xc13 s13 itail qtail nbias vdd vss pi_cell wc=11.24u nc=6
-xc14 s14 itail qtail nbias vdd vss pi_cell wc=11.58u nc=6
-xc15 s15 itail qtail nbias vdd vss pi_cell wc=3.77u nc=2
+xc0 s0 itail qtail nbias vdd vss pi_cell wc=11.93u nc=6
+xc1 s1 itail qtail nbias vdd vss pi_cell wc=10.72u nc=5
+xc2 s2 itail qtail nbias vdd vss pi_cell wc=9.96u nc=5
+xc3 s3 itail qtail nbias vdd vss pi_cell wc=9.51u nc=5
+xc4 s4 itail qtail nbias vdd vss pi_cell wc=10.08u nc=5
+xc5 s5 itail qtail nbias vdd vss pi_cell wc=10.17u nc=5
+xc6 s6 itail qtail nbias vdd vss pi_cell wc=10.36u nc=5
+xc7 s7 itail qtail nbias vdd vss pi_cell wc=9.71u nc=5
+xc8 s8 itail qtail nbias vdd vss pi_cell wc=10.16u nc=5
+xc9 s9 itail qtail nbias vdd vss pi_cell wc=10.26u nc=5
+xc10 s10 itail qtail nbias vdd vss pi_cell wc=10.55u nc=5
+xc11 s11 itail qtail nbias vdd vss pi_cell wc=10.25u nc=5
+xc12 s12 itail qtail nbias vdd vss pi_cell wc=10.65u nc=5
+xc13 s13 itail qtail nbias vdd vss pi_cell wc=11.15u nc=6
+xc14 s14 itail qtail nbias vdd vss pi_cell wc=11.54u nc=6
+xc15 s15 itail qtail nbias vdd vss pi_cell wc=3.37u nc=2
 
 * output buffer
 * 1.5 mA tail, 30 x the reference
