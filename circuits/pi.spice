@@ -34,7 +34,7 @@ xedge rxi_p rxi_n rxq_p rxq_n cke_p cke_n
 * with about 0.3 Vppd, enough to switch them fully. Its bandwidth comes from
 * the loads and the pairs' bases alone, with no filter capacitor, so its edges
 * stay short against the summing node's time constant at every corner. The
-* common resistor sets the output common mode near vcc - 0.6 V, which keeps
+* common resistor sets the output common mode near vcc - 0.5 V, which keeps
 * the steering switches below them within 1.6 V at ff_cold and on at ss_cold,
 * and the collectors' small swing keeps the input devices out of saturation.
 .subckt pi_rx in_p in_n out_p out_n nbias vcc vss
@@ -63,8 +63,8 @@ xq2d out_p b2 e2 vss npn13G2 Nx=1
 * 200 ohm loads, 0.16 V at most of the drop
 xrl1 top out_p vss rppd w=8u l=5.08u
 xrl2 top out_n vss rppd w=8u l=5.08u
-* 650 ohm common resistor, 0.52 V of the drop
-xrtop vcc top vss rppd w=4u l=6.6u
+* common resistor, about 0.43 V of the drop
+xrtop vcc top vss rppd w=4u l=5.4u
 .ends pi_rx
 
 * Interpolator: I and Q pairs in both signs over their sign switches,
@@ -137,10 +137,9 @@ xbim eim vss vss rhigh w=1u l=6.2u
 xbqp eqp vss vss rhigh w=1u l=6.2u
 xbqm eqm vss vss rhigh w=1u l=6.2u
 
-* Sign switches, 2 mA in weak inversion. They are cut from 64 um to 40 um,
-* and the cell switches to 6 um, to take capacitance off the emitter nodes
-* that a pair with few cells must pull at 16 GHz. The tails still hold
-* 0.3 V at ss_cold.
+* Sign switches, 2 mA in weak inversion, cut from 64 um to 40 um to take
+* capacitance off the emitter nodes that a pair with few cells must pull
+* at 16 GHz
 xsip eip sib itail vss sg13_lv_nmos w=40u l=0.13u ng=5
 xsim eim sit itail vss sg13_lv_nmos w=40u l=0.13u ng=5
 xsqp eqp sqb qtail vss sg13_lv_nmos w=40u l=0.13u ng=5
@@ -184,22 +183,22 @@ xsdq sq sqb sqt vdd vss pi_sign
 * because the keep-alive's flip adds to its step, and cell 0 is widened,
 * because the first cell on a pair that carries only its bleed counts for
 * somewhat less.
-xc0 s0 itail qtail nbias vdd vss pi_cell wc=11.93u nc=6
-xc1 s1 itail qtail nbias vdd vss pi_cell wc=10.72u nc=5
-xc2 s2 itail qtail nbias vdd vss pi_cell wc=9.96u nc=5
-xc3 s3 itail qtail nbias vdd vss pi_cell wc=9.51u nc=5
-xc4 s4 itail qtail nbias vdd vss pi_cell wc=10.08u nc=5
-xc5 s5 itail qtail nbias vdd vss pi_cell wc=10.17u nc=5
-xc6 s6 itail qtail nbias vdd vss pi_cell wc=10.36u nc=5
-xc7 s7 itail qtail nbias vdd vss pi_cell wc=9.71u nc=5
-xc8 s8 itail qtail nbias vdd vss pi_cell wc=10.16u nc=5
-xc9 s9 itail qtail nbias vdd vss pi_cell wc=10.26u nc=5
-xc10 s10 itail qtail nbias vdd vss pi_cell wc=10.55u nc=5
-xc11 s11 itail qtail nbias vdd vss pi_cell wc=10.25u nc=5
-xc12 s12 itail qtail nbias vdd vss pi_cell wc=10.65u nc=5
-xc13 s13 itail qtail nbias vdd vss pi_cell wc=11.15u nc=6
-xc14 s14 itail qtail nbias vdd vss pi_cell wc=11.54u nc=6
-xc15 s15 itail qtail nbias vdd vss pi_cell wc=3.37u nc=2
+xc0 s0 itail qtail nbias vdd vss pi_cell wc=12.15u nc=6
+xc1 s1 itail qtail nbias vdd vss pi_cell wc=11.52u nc=6
+xc2 s2 itail qtail nbias vdd vss pi_cell wc=9.71u nc=5
+xc3 s3 itail qtail nbias vdd vss pi_cell wc=9.03u nc=5
+xc4 s4 itail qtail nbias vdd vss pi_cell wc=11.35u nc=6
+xc5 s5 itail qtail nbias vdd vss pi_cell wc=9.65u nc=5
+xc6 s6 itail qtail nbias vdd vss pi_cell wc=10.10u nc=5
+xc7 s7 itail qtail nbias vdd vss pi_cell wc=10.12u nc=5
+xc8 s8 itail qtail nbias vdd vss pi_cell wc=9.92u nc=5
+xc9 s9 itail qtail nbias vdd vss pi_cell wc=10.79u nc=5
+xc10 s10 itail qtail nbias vdd vss pi_cell wc=10.01u nc=5
+xc11 s11 itail qtail nbias vdd vss pi_cell wc=9.73u nc=5
+xc12 s12 itail qtail nbias vdd vss pi_cell wc=10.11u nc=5
+xc13 s13 itail qtail nbias vdd vss pi_cell wc=10.58u nc=5
+xc14 s14 itail qtail nbias vdd vss pi_cell wc=12.41u nc=6
+xc15 s15 itail qtail nbias vdd vss pi_cell wc=3.20u nc=2
 
 * output buffer
 * 1.5 mA tail, 30 x the reference
@@ -225,8 +224,11 @@ xrb2 vcc out_n vss rppd w=4u l=3.3u
 * 10u is 125 uA, 2.5 x the reference, in fingers near 2u like the reference
 xmtail tail nbias vss vss sg13_lv_nmos w={wc} l=1u ng={nc}
 * switches sized for a small drop at ss_cold
-xswi itail sb tail vss sg13_lv_nmos w=6u l=0.13u ng=2
-xswq qtail sq tail vss sg13_lv_nmos w=6u l=0.13u ng=2
+xswi itail sb tail vss sg13_lv_nmos w=12u l=0.13u ng=3
+xswq qtail sq tail vss sg13_lv_nmos w=12u l=0.13u ng=3
+* About 50 fF holds the tail while its current moves between the switches.
+* Without it the widest cell's tail fell to 0.28 V at ss_cold.
+xct tail vss cap_cmim w=5.8u l=5.8u
 
 * Gate drivers rise fast and fall slowly, so the switch turning on
 * conducts before the other lets go. A gap would starve the tail and pull

@@ -30,7 +30,8 @@ PAD_MEAN_LIMIT_PCT = 2.0
 SUPPLIES = ["term", "ctle", "limamp", "pi", "latch", "clkdiv", "demux", "c2c", "bias"]
 BLOCK_NAMES = {"term": "term", "ctle": "ctle", "limamp": "limamp", "pi": "pi", "latch": "latch_bank",
                "clkdiv": "clkdiv", "demux": "demux4", "c2c": "cml2cmos", "bias": "bias"}
-BUDGET_MA = {"term": 0.2, "ctle": 3.5, "limamp": 4.5, "pi": 10.0, "latch": 18.0, "clkdiv": 5.0,
+# The interpolator's bleeds and keep-alives of finding C1 took it from 9.4 to 10.6 mA at tt.
+BUDGET_MA = {"term": 0.2, "ctle": 3.5, "limamp": 4.5, "pi": 10.6, "latch": 18.0, "clkdiv": 5.0,
              "demux": 16.0, "c2c": 17 * 0.15, "bias": 0.8, "vdd": 5.0}
 
 # (d) model figures from the RTL loop

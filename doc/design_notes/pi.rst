@@ -3,17 +3,18 @@ Phase interpolator
 
 The interpolator takes the I and Q bench clocks through two receivers and
 mixes them in two identical interpolators, one for CKD and one for CKE. Each
-receiver is an emitter-degenerated HBT pair with a low-pass load that rounds
-the 25 ps edges and sets its output common mode near vcc - 0.6 V. Each
+receiver is a lightly degenerated HBT pair whose loads and the bases it
+drives set its bandwidth, with its output common mode near vcc - 0.6 V. Each
 interpolator has four HBT pairs (I and Q, each in both signs) over nMOS sign
 switches, sixteen unit cells whose mirrored tail current is steered to the I
-or the Q side by one CMOS line, and an output buffer at collector level.
+or the Q side by one CMOS line, a summing node with a capacitor across its
+loads, and an output buffer at collector level. The pairs switch fully, and
+the summing node integrates their square currents into near triangles, whose
+crossing moves in proportion to the weights.
 
-The 10 µA bleeds on the four emitter nodes are rhigh, the kit's high-resistance
-poly (117 kohm for 0.5 µm by 36 µm, operating point at 1 V with res_typ). In
-rppd the same resistor would be about 230 µm long, eight times over in the two
-interpolators. rhigh is a kit device outside the list that the first lane's
-issue names; no other block uses it.
+The bleeds of about 100 µA on the four emitter nodes are rhigh, the kit's
+high-resistance poly (1 µm by 6.2 µm). rhigh is a kit device outside the list
+that the first lane's issue names; no other block uses it.
 
 The logic drives the lines in Johnson order (``kerla.pi_decode``), so each
 code step moves exactly one cell, and a sign line changes only while its pair
@@ -95,6 +96,289 @@ The largest step at every corner is a step onto a quadrant boundary (code
 0.12 ps of the limit, and the worst tt sample (seed 5) reaches 4.95 ps. A
 further cut of cell 15 is the first thing to try if a later change adds to
 either.
+
+Settled curve in the lane's load
+--------------------------------
+
+At ±200 ppm the loop sweeps every code, and the curve's deviation from a
+line passes straight into the phase wander (finding C1). The curve that the
+model uses is the settled one in the lane's load, read by the blocks bench
+(``kerla.characterise.interpolator_phase``): the interpolator drives the
+lane's CKD and CKE wires, latch_bank and clkdiv, the code goes through all
+64 codes and over the wrap with four clock periods a code, and the last
+period of each code is read. The bench prints the curve's peak-to-peak
+deviation from uniform 125/64 ps steps (``pi_phase_inl_pp_ps``) beside its
+largest step (``pi_phase_max_step_ps``). The project rows pi_settled_inl
+and pi_settled_step hold them to 1.2 ps and 2.7 ps at every corner and in
+the five mismatch samples at tt.
+
+Three things bent the curve of commit 7e1084f, and each moved with the
+corner. The interpolating pairs were one-finger devices carrying up to
+2.15 mA against a knee current of 2.25 mA, so the pair carrying most of the
+current gave less than its share, by an amount that grew from tt to the
+slow corners. The receivers filtered the clocks with a pole near 8 GHz and
+drove the pairs part way into switching, so the shape of the I and Q
+signals, and with it the curve, followed the resistor, capacitor and HBT
+corners. The pure-quadrant codes also sat 1 to 2 ps late, because the first
+cell to reach a nearly empty pair counted for less than its width.
+
+The pairs now switch fully and the summing node integrates. A switched pair
+passes a square current whatever its current and corner, and a first-order
+node whose time constant is comparable to the clock period turns the
+weighted sum of the I and Q squares into near triangles, whose crossing
+moves almost in proportion to the weights. A change of 20 % in that time
+constant moves the curve by a few tenths of a ps. The sizes and their
+reasons:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Size
+     - Reason
+   * - Interpolating pairs
+     - four one-finger npn13G2 a side
+     - knee current 9 mA, four times the most a pair carries; the kit draws
+       each device's area apart with 10 %, whatever its finger count, so
+       separate devices halve the offset
+   * - Summing capacitor
+     - cap_cmim 9.3 µm square across the 250 ohm loads
+     - time constant estimated near 80 ps
+   * - Receiver
+     - 0.8 mA tail, 200 ohm loads, 0.4 square of rppd per emitter, four
+       one-finger devices a side, no filter capacitor
+     - about 0.3 Vppd switches the pairs, while the collectors' small swing
+       keeps the input devices out of saturation
+   * - Receiver resistors
+     - sixteen times the area of their first sizes
+     - their mismatch moved the quadrant spans by up to 3 ps
+   * - Bleeds
+     - rhigh 1 µm by 6.2 µm on every emitter node, about 100 µA
+     - an empty pair keeps switching, and the two signs of a pair cancel
+   * - Keep-alive
+     - 50 µA on itail and qtail
+     - an empty pair's common node stays defined
+   * - Sign switches and dummies
+     - 40 µm and 20 µm
+     - less capacitance on the emitter nodes
+   * - Cell switches and tail capacitor
+     - 12 µm, and cap_cmim 5.8 µm square on every cell tail
+     - the capacitor holds the tail while its current moves between the
+       switches
+   * - Receiver common resistor
+     - rppd 4 µm by 5.4 µm
+     - output common mode near vcc - 0.5 V
+   * - Output buffer
+     - four one-finger devices a side, loads at four times their area
+     - matching
+   * - Wire loads
+     - 15 fF on each receiver output, 10 fF on itail and qtail
+     - about 100 µm to both interpolators and 70 µm along the cells, at
+       0.15 fF/µm
+   * - Cell widths
+     - 3.2 to 12.4 µm
+     - fitted to the four corners' curves together
+
+The cell widths come from a linear program on the four corners' curves,
+with each cell's step taken as proportional to its width and the
+pure-quadrant codes held where they are. It chooses the widths that make the
+worst corner's peak-to-peak deviation least. Its answer overshot at one
+corner each time, so the committed widths lie halfway between its last two
+solutions (attempts 13 to 15 below). The curve then reads 0.52, 1.20, 1.24
+and 1.23 ps at tt, ss_hot, ss_cold and ff_cold, over the 1.2 ps row by
+0.04 ps at ss_cold and 0.03 ps at ff_cold, with no step above 2.55 ps. Cell 15 is the smallest,
+because the keep-alive's flip at each boundary adds to its step, and cell
+0 the largest, because the first cell on a pair that carries only its
+bleed counts for somewhat less.
+
+The interpolator draws 10.56 mA of vcc in the pi testbench at tt, against
+9.38 mA for commit 7e1084f. The difference is the eight emitter-node bleeds
+and the larger keep-alives, and the lane's budget line for the interpolator
+is 10.6 mA.
+
+Design attempts
+~~~~~~~~~~~~~~~
+
+Every figure in the table comes from a scratch settled-curve deck, the deck
+of ``kerla.characterise.interpolator_phase`` run alone with one ngspice
+thread, on the schematic with the corner's models. The attempts are cumulative:
+each keeps what the row before it had unless it says otherwise. The first row is
+the circuit of commit 7e1084f, attempt 8 is the circuit of commit fdc9966,
+attempt 11 that of commit 1ca352e, and the others were scratch variants of
+the working tree between those commits. INL and largest step are in ps,
+given for tt, ss_hot, ss_cold and ff_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - INL peak to peak
+     - Largest step
+     - Quadrant spans, least to most
+   * - 0, commit 7e1084f
+     - 2.33, 3.78, 4.62, 2.41
+     - 3.66, 4.46, 4.99, 2.90
+     - 30.55 to 32.22
+   * - 1, four-finger pairs, 100 µA mirrors on the emitter nodes in place of
+       the keep-alive and the rhigh bleeds
+     - 3.87, 4.31, 3.66, 4.65
+     - 3.12, 3.89, 3.48, 2.95
+     - 30.93 to 31.77
+   * - 2, widths refitted to attempt 1
+     - 2.91, 3.42, 3.36, 1.92
+     - 4.82, 5.37, 5.31, 3.03
+     - 30.93 to 31.77
+   * - 3, 50 µA keep-alive back on itail and qtail, 40 µm sign switches
+     - 2.46, 2.91, 3.09, 1.76
+     - 3.56, 3.54, 3.72, 3.22
+     - 30.99 to 31.55
+   * - 4, widths refitted at tt
+     - 0.65, 1.63, 1.33, 1.48
+     - 2.46, 3.06, 3.04, 2.37
+     - 31.00 to 31.54
+   * - 5, wire loads, rhigh bleeds, output buffer and summing loads
+       matched
+     - 0.77, 1.76, 1.64, 1.11
+     - 2.60, 2.93, 3.07, 2.29
+     - 31.03 to 31.53
+   * - 6, receiver at 1.6 mA into 250 ohm loads without filter capacitor,
+       summing capacitor
+     - 1.40, 2.29, 2.16, 0.51
+     - 2.44, 2.80, 2.83, 2.32
+     - 30.85 to 31.70
+   * - 7, receiver back to 0.8 mA into 200 ohm loads, 0.4 square
+       emitter resistors at four times their area, 6 µm cell switches,
+       widths refitted
+     - 0.63, 1.06, 1.14, 1.37
+     - 2.29, 2.40, 2.64, 2.27
+     - 30.97 to 31.54
+   * - 8, widths refitted on the four corners (commit fdc9966)
+     - 0.43, 1.28, 1.14, 0.84
+     - 2.17, 2.28, 2.51, 2.11
+     - 30.98 to 31.53
+   * - 9, widths refitted again
+     - 0.39, 1.22, 1.09, 0.90
+     - 2.11, 2.21, 2.44, 2.13
+     - 30.98 to 31.53
+   * - 10, widths from the linear program
+     - not run, 1.07, 0.96, 1.07
+     - not run, 2.21, 2.44, 2.23
+     - 30.98 to 31.53
+   * - 11, one-finger devices in the pairs and receivers, receiver
+       resistors at sixteen times their area (commit 1ca352e)
+     - 0.35, 1.13, 1.01, 1.07
+     - 2.09, 2.19, 2.30, 2.17
+     - 31.00 to 31.59
+   * - 12, 8 µm cell switches, receiver common resistor 5.4 µm long
+     - 0.39, 1.22, 1.12, 1.05
+     - 2.14, 2.24, 2.38, 2.18
+     - 30.96 to 31.65
+   * - 13, 12 µm cell switches with 50 fF on every cell tail, widths from
+       the linear program
+     - 0.57, 1.32, 1.29, 1.17
+     - 2.29, 2.43, 2.56, 2.34
+     - 30.84 to 31.49
+   * - 14, widths from the linear program on attempt 13
+     - 0.64, 1.09, 1.19, 1.34
+     - 2.30, 2.40, 2.54, 2.39
+     - 30.84 to 31.48
+   * - 15, widths halfway between attempts 13 and 14 (the circuit in
+       circuits/pi.spice)
+     - 0.52, 1.20, 1.24, 1.23
+     - 2.28, 2.42, 2.55, 2.32
+     - 30.84 to 31.49
+
+Single-corner trials beside them: bleeds of 250 and 500 µA in attempt 2
+changed nothing at tt (2.78 and 2.77 ps against 2.91 ps). In attempt 6 at
+ss_hot, with its widths refitted (1.20 ps), bleeds of 400 µA gave 1.18 ps
+and 6 µm cell switches 0.95 ps. A summing capacitor twice as large in
+attempt 8 gave 1.96 ps at ss_hot against 1.28 ps.
+
+The pi testbench's lowest tail, always the tail of the edge interpolator's
+cell 0 during the first boundary test, set the cell switches and the tail
+capacitor. At ss_cold it read 0.227 V in attempt 11 (0.266 V at ss_hot),
+0.255 V with 8 µm cell switches, 0.283 V with 12 µm, 0.290 V with 12 µm and
+64 µm sign switches, 0.256 V in attempt 12, 0.288 V and 0.302 V with 25 fF
+and 50 fF on every cell tail in attempt 12, and 0.319 V in attempt 13.
+
+Mismatch
+~~~~~~~~
+
+The curve in the mismatch samples still misses the rows. The pure-quadrant
+codes land where the receiver and the pairs put the crossings of I, Q and
+their inverses, and no cell width moves them. In mismatch sample 2 at tt
+the mismatch was switched off device group by device group (the kit's
+mm_ok parameter) in scratch decks of attempts 5 and 7:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mismatch left in
+     - Attempt 5 INL
+     - Attempt 7 INL
+   * - every device
+     - 8.35
+     - 6.60
+   * - receivers, resistors and HBTs
+     - 9.66
+     - not run
+   * - receiver resistors
+     - 6.45
+     - 1.72
+   * - receiver HBTs
+     - 2.41
+     - 2.01
+   * - interpolating pairs
+     - 2.92
+     - 1.59
+   * - output buffer, summing loads and summing capacitor
+     - 0.76
+     - not run
+   * - sg13_lv devices of the interpolators
+     - 0.74
+     - not run
+
+The latch bank and clkdiv kept their mismatch in every run. The receivers'
+resistors and HBTs and the pairs set the spans, so the last attempt draws
+the receiver resistors at sixteen times their first area and splits every
+pair and receiver device into one-finger devices. Sample 2 fell from 6.60 ps
+(attempt 7) to 3.44 ps (attempt 11). The five samples of attempt 11:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample at tt
+     - INL peak to peak
+     - Largest step
+     - Quadrant spans
+   * - 1
+     - 2.01
+     - 2.16
+     - 31.93, 31.37, 29.37, 32.32
+   * - 2
+     - 3.44
+     - 2.31
+     - 28.95, 30.99, 30.55, 34.51
+   * - 3
+     - 3.98
+     - 2.23
+     - 30.14, 33.83, 32.53, 28.51
+   * - 4
+     - 4.50
+     - 2.39
+     - 29.23, 35.75, 27.79, 32.23
+   * - 5
+     - 1.85
+     - 2.20
+     - 31.66, 29.91, 33.10, 30.33
+
+Every step is under 2.7 ps, but no sample holds the INL row. The spans still
+move by up to 4.5 ps, about half as far as in commit 7e1084f (22.0 to
+39.6 ps). Holding 1.2 ps takes spans within about 0.3 ps of 31.25 ps, which
+needs the receiver and pair offsets several times smaller again against the
+slope at the pairs' bases: larger devices in parallel, a faster receiver,
+or the offset taken out at the receiver outputs, none of which was tried.
+Attempt 4 read 3.18 ps in sample 1 (spans 28.49 to 33.44 ps).
 
 Design failures met
 -------------------
@@ -224,6 +508,60 @@ Clock receiver bases on a stiff source
    by dynamic gmin stepping. CKD at code 0 now comes 0.8 ps later at tt
    (ckd_phase0_ps 34.66 against 33.84, pi testbench), and the largest step
    grew by about 0.01 ps at every corner.
+
+Pairs near the knee, receiver pole and late boundaries (C1)
+   The settled curves of commit 7e1084f in the lane's load had an INL of
+   2.3 to 4.6 ps peak to peak over the four corners (attempt 0 of the
+   settled curve section). The pairs ran at the knee current, the receivers
+   drove them part way into switching through a pole near 8 GHz, and the
+   cell widths were fitted at tt alone. The pairs now have four one-finger
+   devices a side and switch fully into an integrating summing node, and
+   the widths are fitted on the four corners together.
+
+First cell of quadrant 0 off by 2 ps
+   With bleeds on the emitter nodes and no keep-alive (attempt 2), code 1
+   sat 2 ps early while the first cell of the other three quadrants was on
+   time. An empty pair's common node carried no current through its sign
+   switch, so its voltage depended on what had happened before, and only
+   quadrant 0 began without a sign flip just ahead of it. A 50 µA
+   keep-alive on itail and qtail holds the node again. At 100 µA its flip
+   made the boundary step 3.9 to 4.6 ps, which cell 15 could not take up.
+
+Operating point lost in mismatch sample 2
+   Attempt 4, with mirrors as the emitter-node bleeds, lost the operating
+   point of the settled-curve deck in mismatch sample 2 at tt under all
+   four option sets, with the HBT self-heating limiter handed NaN. Two
+   later variants with part of the mismatch switched off failed the same
+   way. The bleeds are resistors again, and the deck now ends its option
+   sets with the 10 Gohm shunt that the latch offset deck already uses,
+   with which dynamic gmin stepping converged in both variants.
+
+Receiver in saturation
+   A receiver of 1.6 mA into 250 ohm loads (attempt 6) pulled its
+   collectors 0.4 V below their common mode while the bench clock lifted
+   its bases 0.125 V above theirs, about 0.6 V forward on the base-collector
+   junction. Mismatch sample 2 then read an INL of 11.9 ps with spans of
+   22.5 to 41.9 ps. The receiver is back to 0.8 mA into 200 ohm loads, with
+   less emitter degeneration, so that it still switches the pairs.
+
+Quadrant spans moved by the receivers in mismatch
+   In mismatch sample 2 at tt the spans of attempt 5 ran from 24.6 to
+   35.2 ps, and switching the mismatch off group by group showed the
+   receivers' resistors and HBTs and the pairs as the causes (mismatch
+   table of the settled curve section). The receiver resistors are drawn
+   at sixteen times their first area, and every pair and receiver device
+   is split into one-finger devices, because the kit draws each device's
+   area apart with 10 % whatever its finger count. Sample 2 came down from
+   8.35 ps to 3.44 ps, still over the 1.2 ps row.
+
+Cell tails below 0.3 V after the rework
+   The pi testbench put the tail of the edge interpolator's cell 0 at
+   0.227 V at ss_cold and 0.266 V at ss_hot in commit 1ca352e, during its
+   move in the first boundary test. That cell carries about 150 µA now,
+   against 62 µA before, and its switches had been cut to 6 µm. Wider
+   switches and a lifted receiver common mode brought it only to 0.29 V.
+   The cell switches are 12 µm again, and a 50 fF capacitor on every cell
+   tail holds the node while the current moves between the switches.
 
 Testbench
 ---------
