@@ -34,7 +34,7 @@ xedge rxi_p rxi_n rxq_p rxq_n cke_p cke_n
 * with about 0.3 Vppd, enough to switch them fully. Its bandwidth comes from
 * the loads and the pairs' bases alone, with no filter capacitor, so its edges
 * stay short against the summing node's time constant at every corner. The
-* common resistor sets the output common mode near vcc - 0.5 V, which keeps
+* common resistor sets the output common mode near vcc - 0.42 V, which keeps
 * the steering switches below them within 1.6 V at ff_cold and on at ss_cold,
 * and the collectors' small swing keeps the input devices out of saturation.
 .subckt pi_rx in_p in_n out_p out_n nbias vcc vss
@@ -63,7 +63,7 @@ xq2d out_p b2 e2 vss npn13G2 Nx=1
 * 200 ohm loads, 0.16 V at most of the drop
 xrl1 top out_p vss rppd w=8u l=5.08u
 xrl2 top out_n vss rppd w=8u l=5.08u
-* common resistor, about 0.43 V of the drop
+* common resistor, 0.34 V of the drop at tt
 xrtop vcc top vss rppd w=4u l=5.4u
 .ends pi_rx
 
@@ -82,11 +82,10 @@ xrc2 top sum_n vss rppd w=4u l=3.3u
 xrtop vcc top vss rppd w=8u l=1.27u
 
 * Integrating summing node. About 130 fF across the loads sets a time
-* constant estimated near 80 ps, so the summed square currents reach the buffer as
-* near triangles, whose crossing moves in proportion to the weights. A
-* change of 20 % in this time constant moves the curve by a few tenths of
-* a ps, where the receiver's pole of the earlier design moved it by
-* several.
+* constant estimated near 80 ps, so the summed square currents reach the
+* buffer as near triangles, whose crossing moves in proportion to the
+* weights. In an ideal model a change of 20 % in this time constant moves
+* the curve by a few tenths of a ps.
 xcs sum_p sum_n cap_cmim w=9.3u l=9.3u
 
 * Pairs of both signs for I and Q. Four one-finger devices a side put the
@@ -126,7 +125,7 @@ xqqm2b sum_n iq_n eqm vss npn13G2 Nx=1
 xqqm2c sum_n iq_n eqm vss npn13G2 Nx=1
 xqqm2d sum_n iq_n eqm vss npn13G2 Nx=1
 
-* Bleed about 100 uA from every emitter node. It holds an idle pair's
+* Bleed about 150 uA at tt from every emitter node. It holds an idle pair's
 * emitter down so that its open sign switch stays within 1.6 V, and it
 * keeps an empty pair switching, so that the first cell to arrive counts
 * like the others. The two signs of a pair bleed alike, so the bleeds
@@ -177,8 +176,8 @@ xsdi si sib sit vdd vss pi_sign
 xsdq sq sqb sqt vdd vss pi_sign
 
 * Unit cells. Widths were fitted to the settled curves of tt, ss_hot,
-* ss_cold and ff_cold together, each cell's width set so that the corners'
-* mean deviation at every code is centred on a line. With switching pairs
+* ss_cold and ff_cold together, for the least deviation from a line at the
+* worst of the four. With switching pairs
 * into an integrating node the weights are near linear. Cell 15 is cut,
 * because the keep-alive's flip adds to its step, and cell 0 is widened,
 * because the first cell on a pair that carries only its bleed counts for

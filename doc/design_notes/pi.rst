@@ -4,7 +4,7 @@ Phase interpolator
 The interpolator takes the I and Q bench clocks through two receivers and
 mixes them in two identical interpolators, one for CKD and one for CKE. Each
 receiver is a lightly degenerated HBT pair whose loads and the bases it
-drives set its bandwidth, with its output common mode near vcc - 0.6 V. Each
+drives set its bandwidth, with its output common mode near vcc - 0.42 V. Each
 interpolator has four HBT pairs (I and Q, each in both signs) over nMOS sign
 switches, sixteen unit cells whose mirrored tail current is steered to the I
 or the Q side by one CMOS line, a summing node with a capacitor across its
@@ -12,7 +12,7 @@ loads, and an output buffer at collector level. The pairs switch fully, and
 the summing node integrates their square currents into near triangles, whose
 crossing moves in proportion to the weights.
 
-The bleeds of about 100 µA on the four emitter nodes are rhigh, the kit's
+The bleeds of about 150 µA at tt on the four emitter nodes are rhigh, the kit's
 high-resistance poly (1 µm by 6.2 µm). rhigh is a kit device outside the list
 that the first lane's issue names; no other block uses it.
 
@@ -25,11 +25,10 @@ for example cell 15, then the I sign, then cell 0 from code 15 to code 17.
 Results
 -------
 
-Figures from the pi testbench on the schematic (circuits/pi.spice), with
-the limits of the specification. The tt row is the nominal run, and the
-mismatch columns give the worst of the five fixed-seed samples at tt. The
-four corner columns come from runs with the clock receivers' base
-resistors in place. The mismatch column was not rerun with them.
+Figures from the pi testbench on the schematic of commit c9d4ca6, with the
+limits of the specification, from ``signoff sim`` runs at the four corners
+and at tt with its five fixed-seed mismatch samples. The samples column
+gives the worst of the five. vcc_ma is the interpolator's own vcc current.
 
 .. list-table::
    :header-rows: 1
@@ -42,11 +41,11 @@ resistors in place. The mismatch column was not rerun with them.
      - ff_cold
      - Limit
    * - max_step_ps
-     - 3.89
-     - 4.95
-     - 4.10
-     - 4.88
-     - 3.07
+     - 2.36
+     - 2.60
+     - 3.19
+     - 3.28
+     - 2.44
      - at most 5
    * - reversals
      - 0
@@ -63,39 +62,61 @@ resistors in place. The mismatch column was not rerun with them.
      - 64
      - 64
    * - boundary_step_ps
-     - 2.33
-     - 3.43
-     - 1.99
-     - 3.05
-     - 2.05
+     - 2.78
+     - 2.78
+     - 3.16
+     - 3.87
+     - 2.77
      - at most 3.95
+   * - ck4_skips
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
    * - vce_max_v
-     - 1.22
-     - 1.23
-     - 1.19
-     - 1.30
-     - 1.26
+     - 1.24
+     - 1.24
+     - 1.20
+     - 1.29
+     - 1.29
      - at most 1.6
    * - mos_max_v
-     - 1.31
+     - 1.40
+     - 1.41
      - 1.32
-     - 1.24
-     - 1.25
-     - 1.39
+     - 1.23
+     - 1.49
      - at most 1.6
+   * - vds_max_v
+     - 1.40
+     - 1.40
+     - 1.32
+     - 1.23
+     - 1.48
+     - at most 1.5
    * - tail_min_v
-     - 0.475
-     - 0.459
-     - 0.376
-     - 0.338
-     - 0.561
+     - 0.441
+     - 0.429
+     - 0.353
+     - 0.316
+     - 0.528
      - at least 0.3
+   * - vcc_ma
+     - 10.56
+     - 10.58
+     - 10.07
+     - 9.73
+     - 11.20
+     -
 
-The largest step at every corner is a step onto a quadrant boundary (code
-15 to 16 or one of its three copies). At ss_cold it is 4.88 ps, within
-0.12 ps of the limit, and the worst tt sample (seed 5) reaches 4.95 ps. A
-further cut of cell 15 is the first thing to try if a later change adds to
-either.
+The row pi_model_curve reads 1.46, 2.11, 2.31 and 1.67 ps at tt, ss_hot,
+ss_cold and ff_cold, because the committed characterisation still holds the
+curve of the earlier circuit (see the next section). The largest
+boundary half-period change, 3.87 ps at ss_cold, is within 0.08 ps of its
+limit, and the widest sg13_lv drain-source voltage, 1.48 V at ff_cold on the
+receiver tail mirror, within 0.02 V of its limit.
 
 Settled curve in the lane's load
 --------------------------------
@@ -126,9 +147,10 @@ The pairs now switch fully and the summing node integrates. A switched pair
 passes a square current whatever its current and corner, and a first-order
 node whose time constant is comparable to the clock period turns the
 weighted sum of the I and Q squares into near triangles, whose crossing
-moves almost in proportion to the weights. A change of 20 % in that time
-constant moves the curve by a few tenths of a ps. The sizes and their
-reasons:
+moves almost in proportion to the weights. In an ideal model of square
+currents with 10 ps edges into a first-order node, worked out in a scratch
+calculation, a change of 20 % in a time constant of 60 to 100 ps moves the
+middle of a quadrant by 0.3 to 0.4 ps. The sizes and their reasons:
 
 .. list-table::
    :header-rows: 1
@@ -147,13 +169,14 @@ reasons:
    * - Receiver
      - 0.8 mA tail, 200 ohm loads, 0.4 square of rppd per emitter, four
        one-finger devices a side, no filter capacitor
-     - about 0.3 Vppd switches the pairs, while the collectors' small swing
-       keeps the input devices out of saturation
+     - about 0.3 Vppd, estimated from its tail and loads, switches the
+       pairs, while the collectors' small swing keeps the input devices out
+       of saturation
    * - Receiver resistors
      - sixteen times the area of their first sizes
      - their mismatch moved the quadrant spans by up to 3 ps
    * - Bleeds
-     - rhigh 1 µm by 6.2 µm on every emitter node, about 100 µA
+     - rhigh 1 µm by 6.2 µm on every emitter node, about 150 µA at tt
      - an empty pair keeps switching, and the two signs of a pair cancel
    * - Keep-alive
      - 50 µA on itail and qtail
@@ -167,7 +190,8 @@ reasons:
        switches
    * - Receiver common resistor
      - rppd 4 µm by 5.4 µm
-     - output common mode near vcc - 0.5 V
+     - output common mode 0.42 V below vcc at tt, which lifts the emitter
+       nodes and tails
    * - Output buffer
      - four one-finger devices a side, loads at four times their area
      - matching
@@ -186,15 +210,23 @@ worst corner's peak-to-peak deviation least. Its answer overshot at one
 corner each time, so the committed widths lie halfway between its last two
 solutions (attempts 13 to 15 below). The curve then reads 0.52, 1.20, 1.24
 and 1.23 ps at tt, ss_hot, ss_cold and ff_cold, over the 1.2 ps row by
-0.04 ps at ss_cold and 0.03 ps at ff_cold, with no step above 2.55 ps. Cell 15 is the smallest,
-because the keep-alive's flip at each boundary adds to its step, and cell
-0 the largest, because the first cell on a pair that carries only its
-bleed counts for somewhat less.
+0.04 ps at ss_cold and 0.03 ps at ff_cold, with no step above 2.55 ps.
+Cell 15 is the smallest, because the keep-alive's flip at each boundary
+adds to its step, and cell 0 is among the largest, because the first cell
+on a pair that carries only its bleed counts for somewhat less.
 
 The interpolator draws 10.56 mA of vcc in the pi testbench at tt, against
 9.38 mA for commit 7e1084f. The difference is the eight emitter-node bleeds
 and the larger keep-alives, and the lane's budget line for the interpolator
 is 10.6 mA.
+
+The pi testbench's static curve, from its runs at the four corners on this
+circuit, differs from the settled curve of attempt 15 at the
+same corner by at most 0.28, 0.86, 0.70 and 0.18 ps at tt, ss_hot, ss_cold
+and ff_cold, mean offset removed, against 0.61, 1.17, 0.96 and 0.53 ps for
+the model's curve of commit 7e1084f. The row pi_model_curve reads the
+committed characterisation, which was built from the earlier circuit, so it
+reads 1.46 to 2.31 ps until the blocks are characterised again.
 
 Design attempts
 ~~~~~~~~~~~~~~~
@@ -339,10 +371,11 @@ mm_ok parameter) in scratch decks of attempts 5 and 7:
      - not run
 
 The latch bank and clkdiv kept their mismatch in every run. The receivers'
-resistors and HBTs and the pairs set the spans, so the last attempt draws
-the receiver resistors at sixteen times their first area and splits every
-pair and receiver device into one-finger devices. Sample 2 fell from 6.60 ps
-(attempt 7) to 3.44 ps (attempt 11). The five samples of attempt 11:
+resistors and HBTs and the pairs set the spans, so attempt 11 draws the
+receiver resistors at sixteen times their first area and splits every pair
+and receiver device into one-finger devices. Sample 2 fell from 6.60 ps
+(attempt 7) to 3.44 ps (attempt 11). The five samples of attempt 15, the
+circuit in circuits/pi.spice:
 
 .. list-table::
    :header-rows: 1
@@ -352,33 +385,34 @@ pair and receiver device into one-finger devices. Sample 2 fell from 6.60 ps
      - Largest step
      - Quadrant spans
    * - 1
-     - 2.01
-     - 2.16
-     - 31.93, 31.37, 29.37, 32.32
+     - 2.40
+     - 2.26
+     - 32.10, 31.25, 29.35, 32.30
    * - 2
-     - 3.44
-     - 2.31
-     - 28.95, 30.99, 30.55, 34.51
+     - 3.61
+     - 2.45
+     - 29.14, 31.05, 30.42, 34.38
    * - 3
-     - 3.98
-     - 2.23
-     - 30.14, 33.83, 32.53, 28.51
-   * - 4
-     - 4.50
+     - 4.12
      - 2.39
-     - 29.23, 35.75, 27.79, 32.23
+     - 30.11, 33.82, 32.61, 28.45
+   * - 4
+     - 4.98
+     - 2.59
+     - 29.18, 36.06, 27.59, 32.17
    * - 5
-     - 1.85
-     - 2.20
-     - 31.66, 29.91, 33.10, 30.33
+     - 2.01
+     - 2.35
+     - 31.60, 30.17, 33.02, 30.21
 
 Every step is under 2.7 ps, but no sample holds the INL row. The spans still
-move by up to 4.5 ps, about half as far as in commit 7e1084f (22.0 to
+move by up to 4.8 ps, about half as far as in commit 7e1084f (22.0 to
 39.6 ps). Holding 1.2 ps takes spans within about 0.3 ps of 31.25 ps, which
 needs the receiver and pair offsets several times smaller again against the
 slope at the pairs' bases: larger devices in parallel, a faster receiver,
 or the offset taken out at the receiver outputs, none of which was tried.
-Attempt 4 read 3.18 ps in sample 1 (spans 28.49 to 33.44 ps).
+Attempt 4 read 3.18 ps in sample 1 (spans 28.49 to 33.44 ps), and attempt
+11 read 2.01, 3.44, 3.98, 4.50 and 1.85 ps in samples 1 to 5.
 
 Design failures met
 -------------------
@@ -534,7 +568,8 @@ Operating point lost in mismatch sample 2
    later variants with part of the mismatch switched off failed the same
    way. The bleeds are resistors again, and the deck now ends its option
    sets with the 10 Gohm shunt that the latch offset deck already uses,
-   with which dynamic gmin stepping converged in both variants.
+   with which both variants converged. In the committed circuit's runs,
+   sample 1 needed the third set and every other run the first.
 
 Receiver in saturation
    A receiver of 1.6 mA into 250 ohm loads (attempt 6) pulled its
@@ -552,7 +587,8 @@ Quadrant spans moved by the receivers in mismatch
    at sixteen times their first area, and every pair and receiver device
    is split into one-finger devices, because the kit draws each device's
    area apart with 10 % whatever its finger count. Sample 2 came down from
-   8.35 ps to 3.44 ps, still over the 1.2 ps row.
+   8.35 ps to 3.44 ps, and reads 3.61 ps in the committed circuit, still
+   over the 1.2 ps row.
 
 Cell tails below 0.3 V after the rework
    The pi testbench put the tail of the edge interpolator's cell 0 at
