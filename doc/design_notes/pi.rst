@@ -332,6 +332,9 @@ capacitor. At ss_cold it read 0.227 V in attempt 11 (0.266 V at ss_hot),
 0.255 V with 8 µm cell switches, 0.283 V with 12 µm, 0.290 V with 12 µm and
 64 µm sign switches, 0.256 V in attempt 12, 0.288 V and 0.302 V with 25 fF
 and 50 fF on every cell tail in attempt 12, and 0.319 V in attempt 13.
+Half a further step of the linear program from attempt 15 read 0.53, 1.14,
+1.17 and 1.25 ps at the four corners, no better at its worst corner, and was
+not kept.
 
 Mismatch
 ~~~~~~~~
