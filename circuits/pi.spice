@@ -152,10 +152,6 @@ xdim eim sib eim vss sg13_lv_nmos w=20u l=0.13u ng=3
 xdqp eqp sqt eqp vss sg13_lv_nmos w=20u l=0.13u ng=3
 xdqm eqm sqb eqm vss sg13_lv_nmos w=20u l=0.13u ng=3
 
-* Keep-alive 25 uA, half the reference, through the selected sign switch.
-* An empty pair's common node would float up and take hundreds of ps to
-* come back when its first cell arrives. A sign flip moves only this
-* current, about 0.5 ps of phase.
 * tail wires along the sixteen cells, about 70 um
 xwit itail vss cparasitic c=10f
 xwqt qtail vss cparasitic c=10f
