@@ -221,47 +221,58 @@ Kerla against a plain Alexander loop
 ------------------------------------
 
 Both loops are kerla_logic on Verilator, closed through the model of each corner (blocks
-bench, blocks runs of commit e49445d by ``make characterisation``, model from the schematic),
-over 10^6 bits at +200 and -200 ppm
-with +0.1 and -0.1 UI of rise/fall asymmetry, each after a frequency check and lock from
-every one of the 64 forced start codes. The plain loop is the same logic with the mask open
-and falling edges enabled. The worst of the four runs is given, Kerla first and the plain
-loop second.
+bench, runs of commit baceaaf at the four corners, model from the schematic), over 10^6 bits
+at +200 and -200 ppm with +0.1 and -0.1 UI of rise/fall asymmetry, each after a frequency
+check and lock from every one of the 64 forced start codes. The logic takes each load one
+ck250 cycle after its samples, as deser8 presents it. The plain loop is the same logic with
+the mask open and falling edges enabled. The worst of the four runs is given, Kerla first and
+the plain loop second.
 
 =======================================  ===============  ===============  ===============  ===============
 Figure                                   tt               ss_hot           ss_cold          ff_cold
 =======================================  ===============  ===============  ===============  ===============
-phase offset from eye centre (UI)        0.070 / 0.044    0.065 / 0.039    0.071 / 0.047    0.065 / 0.033
-peak-to-peak wander (UI), limit 0.125    0.126 / 0.127    0.156 / 0.153    0.168 / 0.168    0.142 / 0.142
-timing margin at 1e-12, estimate (UI)    0.616 / 0.615    0.568 / 0.571    0.559 / 0.559    0.614 / 0.614
-lock time from 64 codes (us)             0.77             0.77             0.77             1.02
-latch aperture (ps), offset (mV)         25.7, 1.03       33.0, 1.03       26.7, 1.03       18.6, 1.29
-edge sampler skew (ps)                   -1.4             -1.1             -1.4             -1.1
+phase offset from eye centre (UI)        0.064 / 0.038    0.074 / 0.048    0.069 / 0.044    0.065 / 0.033
+peak-to-peak wander (UI), limit 0.125    0.093 / 0.089    0.122 / 0.113    0.111 / 0.110    0.103 / 0.102
+timing margin at 1e-12, estimate (UI)    0.650 / 0.654    0.602 / 0.611    0.616 / 0.617    0.654 / 0.655
+lock time from 64 codes (us)             1.28             2.30             1.28             1.28
+settled interpolator INL (ps)            0.52             1.20             1.24             1.23
+latch aperture (ps), offset (mV)         24.3, 1.03       33.0, 1.03       26.7, 1.03       18.6, 1.29
+edge sampler skew (ps)                   -1.1             -1.8             -1.4             -1.1
 =======================================  ===============  ===============  ===============  ===============
 
-Neither loop meets the wander row at any corner. The CTLE restores most of the loss, so every
-rising pattern crosses within 0.031 UI of the mean at every corner and the plain loop has no
-split cluster to wander between. For the same reason the mask's reset value enables all 16
-rising patterns: a search of masks and edge trims over the four corners' crossing tables
-(``make mask-pick``) found no mask that moves the worst wander by more than 0.01 UI, and the
-edge trims that lower it move the offset past 0.1 UI. Kerla's offset is larger because it
-locks to the rising crossings alone, while the eye centre moves by half the asymmetry. The
-edge skew is E0's sampling delay after its CKE crossing less D0's after its CKD crossing. The
-loop sets the edge samples on the crossings, so the data samples move by the skew too, which
-adds about 0.02 UI to both loops' offset at the worst sign of the asymmetry. Mismatch moves
-the skew much further. In the five fixed-seed mismatch samples at tt the skew read -3.9,
--5.7, -2.5, -3.2 and -1.8 ps, Kerla's offset 0.110, 0.136, 0.074, 0.093 and 0.063 UI, and the
-timing margin 0.546, 0.459, 0.418, 0.517 and 0.456 UI (blocks bench, samples run of commit
-8548975). The offset row is held at the four corners only, but two of the five samples lie
-over its 0.1 UI, so a sampler skew calibration through the edge trim (one code is 1.95 ps)
-is an open item of the design. The
-error rates are estimates from 0.015 UI rms random jitter; the lane simulation itself is
-noiseless and proves no low error rate.
+Both loops meet the wander row at every corner since the interpolator was made linear over
+the corners (the interpolator's design note), against 0.126 to 0.168 UI on the earlier
+interpolator. What wander is left is mostly the loop's own dither, and Kerla's loop wanders
+as the plain loop does, within 0.009 UI. The CTLE restores most of the loss, so every rising
+pattern crosses within 0.031 UI of the mean at every corner and the plain loop has no split
+cluster to wander between. For the same reason the mask's reset value enables all 16 rising
+patterns: a search of masks and edge trims over the corners' crossing tables of the earlier
+characterisation (``make mask-pick``) found no mask that moved the worst wander by more than
+0.01 UI. Kerla's offset is larger because it locks to the rising crossings alone, while the
+eye centre moves by half the asymmetry. The edge skew is E0's sampling delay after its CKE
+crossing less D0's after its CKD crossing. The loop sets the edge samples on the crossings,
+so the data samples move by the skew too, which adds about 0.02 UI to both loops' offset at
+the worst sign of the asymmetry.
+
+Mismatch moves the skew and the interpolator curve much further. In the five fixed-seed
+mismatch samples at tt the skew read -4.3, -5.7, -2.5, -2.5 and -2.5 ps, the settled
+interpolator INL 2.40, 3.61, 4.12, 4.98 and 2.01 ps, Kerla's offset 0.118, 0.138, 0.083,
+0.082 and 0.090 UI, its wander 0.142, 0.169, 0.172, 0.211 and 0.122 UI, and the timing margin
+0.599, 0.569, 0.573, 0.534 and 0.620 UI (blocks bench, runs of commit baceaaf). The offset and
+wander rows are held at the four corners only, but two samples lie over 0.1 UI of offset and
+four over 0.125 UI of wander. A sampler skew calibration through the edge trim (one code is
+1.95 ps) and an offset trim of the interpolator's clock receivers are open items of the
+design. The error rates are estimates from 0.015 UI rms random jitter; the lane simulation
+itself is noiseless and proves no low error rate.
 
 The lock time counts from the end of the walk to each forced start code with the integral
 that the frequency check left. Before commit 158645b the logic cleared the integral in signal
 detect, so every restart had to learn the frequency again, and the lock time read 3.07 to
 4.35 us (blocks runs of commit f44f37a).
+
+Since the logic takes each load one ck250 cycle later, as deser8 presents it, the lock time
+reads 1.28 us at tt against 0.77 us before (the model's design note, Loop latency), and
+2.30 us at ss_hot, where some start codes at -200 ppm need four or five lock blocks.
 
 1:8 stage
 ---------

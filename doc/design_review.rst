@@ -225,9 +225,10 @@ Findings of the first lane review
        defaults come from the search of L6.
      - The blocks bench prints both loops' offset, wander and margin at every corner. In the sign-off
        run of commit 0899328 Kerla's loop wanders 0.130, 0.151, 0.168 and 0.140 UI at tt, ss_hot,
-       ss_cold and ff_cold, and the plain loop 0.128, 0.152, 0.171 and 0.149 UI. The row is open at
-       every corner (pending); with the characterisation of commit f44f37a it was met at tt with
-       0.125 UI.
+       ss_cold and ff_cold, and the plain loop 0.128, 0.152, 0.171 and 0.149 UI. With the
+       interpolator of C1 and the latency of C2 (runs of commit baceaaf) Kerla's loop wanders
+       0.093, 0.122, 0.111 and 0.103 UI and the plain loop 0.089, 0.113, 0.110 and 0.102 UI, and
+       the row is met at every corner.
    * - L3
      - The model's interpolator curve is read before the interpolator settles, up to 4.2 ps apart
        between the two readings of one code.
@@ -345,6 +346,26 @@ Findings of the review of the logic and corners
      - Severity
      - Fix
      - Test or run
+   * - C1
+     - The interpolator's curve, not the loop, set the wander. The settled curves in the lane's load
+       had an INL of 2.3, 3.8, 4.6 and 2.4 ps peak to peak at tt, ss_hot, ss_cold and ff_cold and
+       4.5 to 10.6 ps in the mismatch samples, with steps up to 4.9 ps, and the RTL loop wandered
+       0.126 to 0.168 UI against 0.125 UI. The pairs ran at the knee current, the receivers' pole
+       at 8 GHz moved with the corners, the boundary codes landed late, and the cell widths were
+       fitted at tt alone.
+     - high
+     - Each interpolating pair has four one-finger devices a side, well below the knee, and
+       switches fully into an integrating summing node (130 fF across its loads); the receivers
+       have no filter capacitor, larger resistors and one-finger devices; bleeds of about 150 uA
+       and a 50 uA keep-alive hold the emitter nodes; wire estimates sit on the receiver outputs
+       and tails; the cell widths are fitted on the four corners together (the interpolator's
+       design note, fifteen recorded attempts).
+     - The blocks bench prints the settled curve's INL and largest step (rows pi_settled_inl,
+       pi_settled_step and their mismatch rows). Runs of commit baceaaf: INL 0.52, 1.20, 1.24 and
+       1.23 ps, steps 2.28 to 2.55 ps at the four corners, INL 2.01 to 4.98 ps and steps up to
+       2.59 ps in the five samples. The INL rows stay open at ss_cold, ff_cold and in the samples
+       (pending). The wander reads 0.093, 0.122, 0.111 and 0.103 UI at tt, ss_hot, ss_cold and
+       ff_cold, within its row at every corner.
    * - C2
      - The logic bench's harness wrote load k about 1 ns after ck250 edge k, so the detector took
        its vote at edge k + 1. deser8 presents load k only at edge k + 1, so in the chip the vote

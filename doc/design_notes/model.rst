@@ -141,8 +141,33 @@ from one blocks bench run at tt on commit 3cda89a (``signoff sim signoff/kerla.t
 --corner tt --samples 0``), both on the schematic. The latency costs 0.004 UI of wander in
 Kerla's loop and 0.010 UI in the plain loop. The lock time grew at -200 ppm. There the worst
 start codes needed four and five lock blocks (256 and 320 cycles) against at most three before,
-while at +200 ppm no start code needed more than three. The other three corners have not been
-run again.
+while at +200 ppm no start code needed more than three. The other three corners were not run on that
+commit.
+
+Interpolator linear over the corners
+------------------------------------
+
+With the interpolator reworked for a settled curve near a line at every corner (the
+interpolator's design note, finding C1), the blocks bench ran at the four corners and in the
+five mismatch samples at tt on commit baceaaf, all with the chip's latency. The worst of the
+four runs:
+
+==============================  =======  =======  =======  =======
+Figure                          tt       ss_hot   ss_cold  ff_cold
+==============================  =======  =======  =======  =======
+settled curve INL (ps)          0.52     1.20     1.24     1.23
+phase offset (UI)               0.064    0.074    0.069    0.065
+wander over 10^6 bits (UI)      0.093    0.122    0.111    0.103
+timing margin (UI)              0.650    0.602    0.616    0.654
+lock time from 64 codes (us)    1.28     2.30     1.28     1.28
+plain loop: wander (UI)         0.089    0.113    0.110    0.102
+==============================  =======  =======  =======  =======
+
+The wander row is met at every corner, against 0.130 UI at tt on the earlier interpolator with
+the same latency. The review's estimate of the straight curve's floor, 0.071 to 0.085 UI at tt
+and ss_cold, with about 0.017 UI for each picosecond of INL, puts the corners where they are
+read. In the five mismatch samples the curve's INL of 2.01 to 4.98 ps takes the wander to
+0.122 to 0.211 UI, which no row holds yet; the settled curve's own mismatch row is open.
 
 Slips that reach the model's rows
 ---------------------------------

@@ -417,6 +417,14 @@ or the offset taken out at the receiver outputs, none of which was tried.
 Attempt 4 read 3.18 ps in sample 1 (spans 28.49 to 33.44 ps), and attempt
 11 read 2.01, 3.44, 3.98, 4.50 and 1.85 ps in samples 1 to 5.
 
+The blocks bench on commit baceaaf, the committed circuit, read the same settled curves as
+the scratch decks of attempt 15: INL 0.521, 1.200, 1.236 and 1.230 ps at tt, ss_hot, ss_cold
+and ff_cold, and 2.40, 3.61, 4.12, 4.98 and 2.01 ps in the five samples at tt. The same
+invocation also started the five samples at ss_hot, because ``signoff sim`` with a list of
+corners runs the samples at each of them. Their runs were stopped after the interpolator deck,
+which read 4.86, 7.02, 7.57, 9.03 and 3.50 ps of INL with steps up to 3.02 ps, so mismatch
+moves the spans further at the slow hot corner. No row holds the samples there.
+
 Design failures met
 -------------------
 

@@ -54,10 +54,12 @@ model rows come from kerla_logic on Verilator, its loop closed through the model
 | DR3 shortest pulse on the sixteen demux4 outputs (project row, at least 450 ps) | 498.6 to 499.8 ps | timing, all four corners, one run a corner of commit e49445d |
 | DR4 device limits of every CML block (project rows) | met | each block's bench, all four corners, sign-off 0899328 |
 | L5 sg13_lv drain-source voltage (project rows, at most 1.5 V) | met in every block; highest 1.498 V (latch_bank), 1.475 V (clkdiv), 1.455 V (demux4), all at ff_cold | each block's bench, all four corners; clkdiv and demux4 one run a corner of commit e49445d, the others sign-off 0899328 |
-| Phase offset (at most 0.1 UI) | 0.070, 0.065, 0.071 and 0.065 UI at tt, ss_hot, ss_cold and ff_cold; 0.063 to 0.136 UI in 5 mismatch samples at tt (not held there) | blocks, model, make characterisation runs of commit e49445d; samples run of commit 8548975 |
-| Phase wander over 10^6 bits (at most 0.125 UI) | 0.126, 0.156, 0.168 and 0.142 UI at tt, ss_hot, ss_cold and ff_cold, unmet | blocks, all four corners, model, make characterisation runs of commit e49445d |
-| Timing margin (at least 0.1 UI, slow corners) | 0.568 UI at ss_hot, 0.559 UI at ss_cold; 0.418 to 0.546 UI in 5 mismatch samples at tt | blocks, model, make characterisation runs of commit e49445d; samples run of commit 8548975 |
-| Lock time from any code (at most 8 us) | 0.77 us at tt, ss_hot and ss_cold, 1.02 us at ff_cold | blocks, all four corners, model, make characterisation runs of commit e49445d |
+| Phase offset (at most 0.1 UI) | 0.064, 0.074, 0.069 and 0.065 UI at tt, ss_hot, ss_cold and ff_cold; 0.082 to 0.138 UI in 5 mismatch samples at tt (not held there) | blocks, model, runs of commit baceaaf at the four corners and in 5 samples at tt |
+| Phase wander over 10^6 bits (at most 0.125 UI) | 0.093, 0.122, 0.111 and 0.103 UI at tt, ss_hot, ss_cold and ff_cold; 0.122 to 0.211 UI in 5 mismatch samples at tt (not held there) | blocks, model, runs of commit baceaaf at the four corners and in 5 samples at tt |
+| Timing margin (at least 0.1 UI, slow corners) | 0.602 UI at ss_hot, 0.616 UI at ss_cold; 0.534 to 0.620 UI in 5 mismatch samples at tt | blocks, model, runs of commit baceaaf at the four corners and in 5 samples at tt |
+| Lock time from any code (at most 8 us) | 1.28 us at tt, ss_cold and ff_cold, 2.30 us at ss_hot; 1.28 to 1.79 us in 5 mismatch samples at tt | blocks, model, runs of commit baceaaf at the four corners and in 5 samples at tt |
+| C1 settled interpolator curve in the lane's load, INL (project rows, at most 1.2 ps peak to peak) | 0.52, 1.20, 1.24 and 1.23 ps at tt, ss_hot, ss_cold and ff_cold; 2.01 to 4.98 ps in 5 mismatch samples at tt; unmet at ss_cold, ff_cold and in the samples | blocks, model, runs of commit baceaaf at the four corners and in 5 samples at tt |
+| C1 settled interpolator curve, largest step (project rows, at most 2.7 ps) | 2.28, 2.42, 2.55 and 2.32 ps; 2.26 to 2.59 ps in 5 mismatch samples at tt | blocks, model, runs of commit baceaaf at the four corners and in 5 samples at tt |
 | PRBS7 through the whole transistor lane (0 errors over at least 254 bits) | 0 errors over 266 bits at every corner | lane, all four corners, CI run of commit 235c325 |
 | Eye at the samplers inside latch_bank (at least 0.5 UI and 120 mV at ss_hot and ss_cold) | 0.932 UI, 417 mV at ss_hot; 0.944 UI, 459 mV at ss_cold; 0.947 UI, 428 mV at tt; 0.960 UI, 431 mV at ff_cold | lane, CI run of commit 235c325 |
 | Model against transistors on eye width (at most 20 %) | 0.56, 1.07, 1.44 and 0.87 % at tt, ss_hot, ss_cold, ff_cold | lane, CI run of commit 235c325 |
