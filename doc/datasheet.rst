@@ -81,7 +81,7 @@ The figures below come from each block's own testbench (schematic). The DR4 colu
 worst npn13G2 collector-emitter voltage, the worst voltage between two terminals of an
 sg13_lv device, and the lowest tail node, against 1.6 V, 1.6 V and 0.3 V.
 
-.. list-table:: Interpolator (bench pi, clkdiv on CKD, sign-off 0899328)
+.. list-table:: Interpolator (bench pi, clkdiv on CKD, runs of commit a0115bb)
    :header-rows: 1
 
    * - Figure
@@ -92,11 +92,11 @@ sg13_lv device, and the lowest tail node, against 1.6 V, 1.6 V and 0.3 V.
      - ff_cold
      - Limit
    * - max_step_ps
-     - 3.87
-     - 4.39
-     - 4.02
-     - 4.85
-     - 3.16
+     - 2.36
+     - 2.60
+     - 3.19
+     - 3.28
+     - 2.44
      - at most 5
    * - reversals
      - 0
@@ -113,11 +113,11 @@ sg13_lv device, and the lowest tail node, against 1.6 V, 1.6 V and 0.3 V.
      - 64
      - 64
    * - boundary_step_ps
-     - 2.32
-     - 3.14
-     - 1.95
-     - 2.99
-     - 2.14
+     - 2.78
+     - 2.76
+     - 3.16
+     - 3.87
+     - 2.78
      - at most 3.95
    * - ck4_skips (DR1)
      - 0
@@ -127,19 +127,32 @@ sg13_lv device, and the lowest tail node, against 1.6 V, 1.6 V and 0.3 V.
      - 0
      - 0
    * - curve_difference_ps (L3)
-     - 0.61
+     - 0.29
      -
-     - 1.17
-     - 0.96
-     - 0.53
+     - 0.86
+     - 0.71
+     - 0.17
      - at most 0.5
-   * - vce_max_v / mos_max_v / tail_min_v
-     - 1.22 / 1.31 / 0.476
-     - 1.23 / 1.33 / 0.464
-     - 1.19 / 1.24 / 0.376
-     - 1.30 / 1.25 / 0.338
-     - 1.26 / 1.39 / 0.560
+   * - vce_max_v / vds_max_v / tail_min_v
+     - 1.24 / 1.40 / 0.441
+     - 1.24 / 1.40 / 0.429
+     - 1.20 / 1.32 / 0.353
+     - 1.29 / 1.23 / 0.316
+     - 1.29 / 1.48 / 0.528
      -
+   * - vcc_ma
+     - 10.56
+     - 10.58
+     - 10.07
+     - 9.73
+     - 11.20
+     -
+
+The settled curve that the model uses, read by the blocks bench in the lane's load (runs of
+commit baceaaf), deviates 0.52, 1.20, 1.24 and 1.23 ps peak to peak from uniform steps at tt,
+ss_hot, ss_cold and ff_cold, and 2.01 to 4.98 ps in the five samples at tt, with no step above
+2.59 ps. The project rows hold it to 1.2 ps and 2.7 ps, and the INL rows are open at ss_cold,
+ff_cold and in the samples (signoff/pending).
 
 .. list-table:: Sampling and division (benches latch_bank, clkdiv, demux4, timing; sign-off 0899328 unless noted)
    :header-rows: 1

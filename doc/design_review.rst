@@ -239,8 +239,9 @@ Findings of the first lane review
        tt, and what remains is removed as linear in time (kerla/characterise.py).
      - The pi bench compares its static curve with the committed model curve of its corner and prints
        curve_difference_ps (row pi_model_curve, at most 0.5 ps): 0.61, 1.17, 0.96 and 0.53 ps at tt,
-       ss_hot, ss_cold and ff_cold in the sign-off run of commit 0899328, so the row is open
-       (pending).
+       ss_hot, ss_cold and ff_cold in the sign-off run of commit 0899328, and 0.29, 0.86, 0.71 and
+       0.17 ps on the interpolator of C1 (pi testbench runs of commit a0115bb), so the row is open
+       at the slow corners (pending).
    * - L4
      - The eye rows are read at the latch bank's pins, ahead of its data buffer.
      - medium

@@ -27,6 +27,7 @@ Results
 
 Figures from the pi testbench on the schematic of commit c9d4ca6, with the
 limits of the specification, from ``signoff sim`` runs at the four corners
+(the same figures again on commit a0115bb, after the blocks were characterised)
 and at tt with its five fixed-seed mismatch samples. The samples column
 gives the worst of the five. vcc_ma is the interpolator's own vcc current.
 
@@ -111,9 +112,10 @@ gives the worst of the five. vcc_ma is the interpolator's own vcc current.
      - 11.20
      -
 
-The row pi_model_curve reads 1.46, 2.11, 2.31 and 1.67 ps at tt, ss_hot,
-ss_cold and ff_cold, because the committed characterisation still holds the
-curve of the earlier circuit (see the next section). The largest
+Against the characterisation of commit baceaaf, the row pi_model_curve
+reads 0.29, 0.86, 0.71 and 0.17 ps at tt, ss_hot, ss_cold and ff_cold
+(pi testbench runs of commit a0115bb), so it is met at tt and ff_cold and
+open at the slow corners (see the next section). The largest
 boundary half-period change, 3.87 ps at ss_cold, is within 0.08 ps of its
 limit, and the widest sg13_lv drain-source voltage, 1.48 V at ff_cold on the
 receiver tail mirror, within 0.02 V of its limit.
@@ -224,9 +226,11 @@ The pi testbench's static curve, from its runs at the four corners on this
 circuit, differs from the settled curve of attempt 15 at the
 same corner by at most 0.28, 0.86, 0.70 and 0.18 ps at tt, ss_hot, ss_cold
 and ff_cold, mean offset removed, against 0.61, 1.17, 0.96 and 0.53 ps for
-the model's curve of commit 7e1084f. The row pi_model_curve reads the
-committed characterisation, which was built from the earlier circuit, so it
-reads 1.46 to 2.31 ps until the blocks are characterised again.
+the model's curve of commit 7e1084f. The row pi_model_curve, run against
+the characterisation of commit baceaaf, reads 0.29, 0.86, 0.71 and 0.17 ps.
+At the slow corners the static curve still sits up to 0.9 ps from the settled
+one, whose last period of each code moves up to 1.06 ps from the period
+before at ss_hot (pi_phase_settling_ps, blocks bench, commit baceaaf).
 
 Design attempts
 ~~~~~~~~~~~~~~~

@@ -46,14 +46,14 @@ model rows come from kerla_logic on Verilator, its loop closed through the model
 |---|---|---|
 | Channel loss at 8 GHz (at least 7.0 dB) | 7.08 dB | channel, tt, channel model |
 | Pad capacitance (at least 200 fF) | 201.6 to 239.2 fF | termination, all four corners, sign-off 0899328 |
-| Interpolator largest step (at most 5 ps) | 3.16 to 4.85 ps; 4.39 ps worst of 5 samples | pi, all four corners and 5 samples at tt, sign-off 0899328 |
-| Interpolator reversals (0), codes a period (64) | 0, 64 | pi, all four corners and 5 samples at tt, sign-off 0899328 |
-| DR1 ck4 skips across the quadrant boundaries with clkdiv on CKD (project row, 0) | 0 | pi, all four corners and 5 samples at tt, sign-off 0899328 |
-| L3 model curve against the static curve (project row, at most 0.5 ps) | 0.61, 1.17, 0.96, 0.53 ps at tt, ss_hot, ss_cold, ff_cold, unmet | pi against the committed characterisation, sign-off 0899328 |
+| Interpolator largest step (at most 5 ps) | 2.36 to 3.28 ps; 2.60 ps worst of 5 samples | pi, all four corners and 5 samples at tt, runs of commit a0115bb |
+| Interpolator reversals (0), codes a period (64) | 0, 64 | pi, all four corners and 5 samples at tt, runs of commit a0115bb |
+| DR1 ck4 skips across the quadrant boundaries with clkdiv on CKD (project row, 0) | 0 | pi, all four corners and 5 samples at tt, runs of commit a0115bb |
+| L3 model curve against the static curve (project row, at most 0.5 ps) | 0.29, 0.86, 0.71, 0.17 ps at tt, ss_hot, ss_cold, ff_cold, unmet at the slow corners | pi against the characterisation of commit baceaaf, runs of commit a0115bb |
 | DR3 setup and hold slack at the first demux latch (project rows, at least 25 ps) | 37.5 to 49 ps, 61.5 to 73.5 ps | timing, all four corners, one run a corner of commit e49445d |
 | DR3 shortest pulse on the sixteen demux4 outputs (project row, at least 450 ps) | 498.6 to 499.8 ps | timing, all four corners, one run a corner of commit e49445d |
-| DR4 device limits of every CML block (project rows) | met | each block's bench, all four corners, sign-off 0899328 |
-| L5 sg13_lv drain-source voltage (project rows, at most 1.5 V) | met in every block; highest 1.498 V (latch_bank), 1.475 V (clkdiv), 1.455 V (demux4), all at ff_cold | each block's bench, all four corners; clkdiv and demux4 one run a corner of commit e49445d, the others sign-off 0899328 |
+| DR4 device limits of every CML block (project rows) | met | each block's bench, all four corners; pi runs of commit a0115bb, the others sign-off 0899328 |
+| L5 sg13_lv drain-source voltage (project rows, at most 1.5 V) | met in every block; highest 1.498 V (latch_bank), 1.483 V (pi), 1.475 V (clkdiv), 1.455 V (demux4), all at ff_cold | each block's bench, all four corners; pi runs of commit a0115bb, clkdiv and demux4 one run a corner of commit e49445d, the others sign-off 0899328 |
 | Phase offset (at most 0.1 UI) | 0.064, 0.074, 0.069 and 0.065 UI at tt, ss_hot, ss_cold and ff_cold; 0.082 to 0.138 UI in 5 mismatch samples at tt (not held there) | blocks, model, runs of commit baceaaf at the four corners and in 5 samples at tt |
 | Phase wander over 10^6 bits (at most 0.125 UI) | 0.093, 0.122, 0.111 and 0.103 UI at tt, ss_hot, ss_cold and ff_cold; 0.122 to 0.211 UI in 5 mismatch samples at tt (not held there) | blocks, model, runs of commit baceaaf at the four corners and in 5 samples at tt |
 | Timing margin (at least 0.1 UI, slow corners) | 0.602 UI at ss_hot, 0.616 UI at ss_cold; 0.534 to 0.620 UI in 5 mismatch samples at tt | blocks, model, runs of commit baceaaf at the four corners and in 5 samples at tt |
