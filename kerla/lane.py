@@ -128,9 +128,16 @@ KLU_CORNERS = {"ff_cold"}
 # source stepping (lane run of commit 2cabb4d), so that corner tries the shunt set first.
 SHUNT_FIRST_CORNERS = {"ss_cold"}
 
+# With the interpolator reworked for a linear curve, the lane at tt and ff_cold lost its
+# operating point under both sets, the HBT self-heating limiter handed NaN, and reached it with
+# a 10 Gohm shunt on every node, the set that the block decks fall back on last (lane runs of
+# commit a0115bb), so every corner tries that set last.
+LANE_LAST_SET = ".option rshunt=1e10 gmin=1e-10 method=gear"
+
 
 def lane_option_sets(corner):
     sets = LANE_OPTION_SETS[::-1] if corner in SHUNT_FIRST_CORNERS else LANE_OPTION_SETS
+    sets = sets + [LANE_LAST_SET]
     if corner in KLU_CORNERS:
         return [options + " klu" for options in sets]
     return sets

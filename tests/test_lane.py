@@ -421,3 +421,11 @@ def test_shunt_set_first_only_at_ss_cold():
     for corner in ("tt", "ss_hot", "ff_cold"):
         assert "rshunt" not in lane.lane_option_sets(corner)[0]
     assert sorted(lane.lane_option_sets("ss_cold")) == sorted(lane.lane_option_sets("tt"))
+
+
+def test_ten_gohm_shunt_set_last_at_every_corner():
+    print("lane option sets: the 10 Gohm shunt set last at every corner")
+    for corner in ("tt", "ss_hot", "ss_cold", "ff_cold"):
+        sets = lane.lane_option_sets(corner)
+        assert "rshunt=1e10" in sets[-1] and "method=gear" in sets[-1]
+        assert not any("rshunt=1e10" in options for options in sets[:-1])
