@@ -116,31 +116,27 @@ SPLITS = [("xs4", "sa", "sb"), ("xs2a", "ap", "aq"), ("xs2b", "bp", "bq")]
 # so they are set only where they are needed.
 LATCH_NODESET_CORNERS = {"ss_cold"}
 
-# At ff_cold the default sparse solver spent most of the lane transient refactoring its matrix:
-# 4168 s of CPU and 76 minutes of wall time in the sign-off run of commit 56e266c, near the
-# 90-minute limit of a run. The same deck with KLU took 1582 s of analysis, its sampler
-# crossings within 0.04 ps and its sixteen streams within 0.06 ps of that run. KLU's operating
-# point at tt took ten times the iterations of the sparse solver, so the other corners keep it.
-KLU_CORNERS = {"ff_cold"}
-
 # With the dummy shifter on latch_bank's CKE amplifier the ss_cold lane lost its operating point
 # under gmin alone after about ten minutes of stepping, and reached it with the shunt set by
 # source stepping (lane run of commit 2cabb4d), so that corner tries the shunt set first.
-SHUNT_FIRST_CORNERS = {"ss_cold"}
+# With the interpolator reworked for a linear curve, the ff_cold lane lost its operating point
+# under every set with KLU, which the deck had used there for its transient's speed, and reached
+# it with the shunt set by source stepping without KLU, where gmin alone failed. The whole deck
+# then took 865 s of CPU with the sparse solver (hand-run lane deck of commit a0115bb), against
+# 1635 s with KLU on the earlier interpolator, so ff_cold tries the shunt set first too, and no
+# corner uses KLU.
+SHUNT_FIRST_CORNERS = {"ss_cold", "ff_cold"}
 
-# With the interpolator reworked for a linear curve, the lane at tt and ff_cold lost its
-# operating point under both sets, the HBT self-heating limiter handed NaN, and reached it with
-# a 10 Gohm shunt on every node, the set that the block decks fall back on last (lane runs of
-# commit a0115bb), so every corner tries that set last.
+# The lane at tt lost its operating point under both sets on the reworked interpolator, the HBT
+# self-heating limiter handed NaN, and reached it with a 10 Gohm shunt on every node, the set
+# that the block decks fall back on last (lane runs of commit a0115bb), so every corner tries
+# that set last.
 LANE_LAST_SET = ".option rshunt=1e10 gmin=1e-10 method=gear"
 
 
 def lane_option_sets(corner):
     sets = LANE_OPTION_SETS[::-1] if corner in SHUNT_FIRST_CORNERS else LANE_OPTION_SETS
-    sets = sets + [LANE_LAST_SET]
-    if corner in KLU_CORNERS:
-        return [options + " klu" for options in sets]
-    return sets
+    return sets + [LANE_LAST_SET]
 
 
 def latch_nodesets(prefix, high="{vcc-0.5}", low="{vcc-0.7}"):

@@ -406,19 +406,18 @@ def test_latch_nodesets_only_in_the_ss_cold_deck():
         assert ("v(xlane.xdiv.xdiv1.m_n)" in body) is expected
 
 
-def test_klu_only_in_the_ff_cold_option_sets():
-    print("lane option sets: KLU on every set at ff_cold, on none at tt, ss_hot or ss_cold")
-    assert all(options.endswith(" klu") for options in lane.lane_option_sets("ff_cold"))
-    for corner in ("tt", "ss_hot", "ss_cold"):
+def test_no_klu_in_the_lane_option_sets():
+    print("lane option sets: no KLU at any corner")
+    for corner in ("tt", "ss_hot", "ss_cold", "ff_cold"):
         sets = lane.lane_option_sets(corner)
         assert sets and not any("klu" in options for options in sets)
-    assert len(lane.lane_option_sets("ff_cold")) == len(lane.lane_option_sets("tt"))
 
 
-def test_shunt_set_first_only_at_ss_cold():
-    print("lane option sets: the shunt set first at ss_cold, gmin alone first elsewhere")
-    assert "rshunt" in lane.lane_option_sets("ss_cold")[0]
-    for corner in ("tt", "ss_hot", "ff_cold"):
+def test_shunt_set_first_only_at_ss_cold_and_ff_cold():
+    print("lane option sets: the shunt set first at ss_cold and ff_cold, gmin alone first elsewhere")
+    for corner in ("ss_cold", "ff_cold"):
+        assert "rshunt=1e12" in lane.lane_option_sets(corner)[0]
+    for corner in ("tt", "ss_hot"):
         assert "rshunt" not in lane.lane_option_sets(corner)[0]
     assert sorted(lane.lane_option_sets("ss_cold")) == sorted(lane.lane_option_sets("tt"))
 
