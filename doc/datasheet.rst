@@ -16,63 +16,46 @@ Every figure names the bench that printed it and the corner. Benches are run wit
 Lane at every corner
 --------------------
 
-The lane bench (``signoff sim signoff/kerla.toml lane --corner CORNER``, schematic, the CI run
-of commit 235c325 on a clean clone) runs the whole transistor lane with the steering lines that kerla_logic
-held at lock at 0 ppm on the model of the same corner, and compares the sixteen recovered
-streams with the PRBS7 sent. The eye is read at the samplers' inputs inside latch_bank (nets
-sampler_p and sampler_n, behind the bank's data buffer), with the pin eye beside it.
+The lane bench (``signoff sim signoff/kerla.toml lane --corner CORNER``, schematic) runs the
+whole transistor lane with the steering lines that kerla_logic held at lock at 0 ppm on the
+model of the same corner, and compares the sixteen recovered streams with the PRBS7 sent. The
+eye is read at the samplers' inputs inside latch_bank (nets sampler_p and sampler_n, behind the
+bank's data buffer), with the pin eye beside it. The runs are those of commits fc4f5af (ss_hot,
+ss_cold), 3ae9258 (tt) and 8e91d38 (ff_cold), on the same cells and characterisation; the
+later commits changed only the deck's operating-point option sets.
 
 ======================  ===========  ===========  ===========  ===========  ======================
 Figure                  tt           ss_hot       ss_cold      ff_cold      Limit
 ======================  ===========  ===========  ===========  ===========  ======================
-data / edge code        16 / 32      16 / 32      15 / 31      15 / 31
+data / edge code        5 / 21       4 / 20       5 / 21       5 / 21
 bits compared           266          266          266          266          at least 254
 bit errors              0            0            0            0            0
-eye width, samplers     0.947 UI     0.932 UI     0.944 UI     0.960 UI     at least 0.5 (slow)
-eye height, samplers    428 mV       417 mV       459 mV       431 mV       at least 120 (slow)
+eye width, samplers     0.947 UI     0.932 UI     0.945 UI     0.960 UI     at least 0.5 (slow)
+eye height, samplers    428 mV       417 mV       457 mV       431 mV       at least 120 (slow)
 eye at the pins         0.950, 578   0.936, 505   0.941, 680   0.961, 600
 model eye width         0.944 UI     0.926 UI     0.927 UI     0.953 UI
-eye width error         0.56 %       1.07 %       1.44 %       0.87 %       at most 20 %
-pad mean                0.014 %      0.016 %      0.012 %      0.010 %      at most 2 %
-energy                  9.52 pJ/b    8.40 pJ/b    8.73 pJ/b    10.64 pJ/b   at most 12 (tt)
-ck1g to data            239.9 ps     233.4 ps     239.2 ps     238.5 ps
-lane transient CPU      1072 s       1286 s       1606 s       948 s
+eye width error         0.64 %       1.10 %       1.50 %       0.81 %       at most 20 %
+pad mean                0.014 %      0.016 %      0.013 %      0.010 %      at most 2 %
+energy                  9.70 pJ/b    8.55 pJ/b    8.84 pJ/b    10.87 pJ/b   at most 12 (tt)
+ck1g to data            240.3 ps     237.8 ps     239.2 ps     243.1 ps
+lane transient CPU      703 s        484 s        587 s        785 s
 ======================  ===========  ===========  ===========  ===========  ======================
 
-At ss_cold the deck starts the divider stages and the demux4 latches off balance, and at
-ff_cold the transient solves with KLU (the lane's design note has both). With the divider's
-resistor sinks an op-only run of the ss_cold deck also converged without those nodesets, and
-a whole ss_cold lane run without them (codes 16 / 32, cells of commit e49445d) gave the same
-figures, but the bench keeps them until a sign-off run confirms it. The ss_cold deck tries the
-shunt option set first, which reaches the operating point by source stepping there. The four
-runs shared the machine's eight cores with the other benches of the sign-off, so their CPU
-times are longer than alone.
+The locked codes moved from 16 / 32 and 15 / 31 to 4 / 20 and 5 / 21, because the reworked
+interpolator's code 0 samples 21.6 ps later at tt (48.2 against 69.8 ps in the committed
+characterisations before and after). At ss_cold the deck starts the divider stages
+and the demux4 latches off balance and tries the shunt option set first, and ff_cold tries the
+shunt set first too; tt reached its operating point only with the last set, a 10 Gohm shunt,
+and its CPU time includes the two failed tries (the lane's design note has all three). With
+the divider's resistor sinks an op-only run of the ss_cold deck also converged without its
+nodesets, but the bench keeps them until a sign-off run confirms it. The runs shared the
+machine's eight cores with other runs.
 
 Supply currents against the plan
 --------------------------------
 
-From the same run, at tt:
-
-==========  ============  ============
-Supply      Measured mA   Budget mA
-==========  ============  ============
-rx_term     0.21          0.2
-ctle        2.78          3.5
-limamp      4.09          4.5
-pi          9.29          10
-latch_bank  17.37         18
-clkdiv      6.78          5.0
-demux4      16.40         16
-cml2cmos    2.08          2.55
-bias        0.60          0.8
-vdd (CMOS)  2.73          5
-==========  ============  ============
-
-clkdiv is 1.78 mA and demux4 0.40 mA over their lines, rx_term 0.01 mA. Both clock followers
-of clkdiv drive the gates of all four demultiplexers and need their sink current to pull those
-nets down. The excess is paid by latch_bank (0.63 mA under, after 1.2 mA for the dummy shifter
-that balances its clock amplifiers), ctle (0.72 mA), pi (0.71 mA), cml2cmos (0.47 mA), limamp
-(0.41 mA) and bias (0.20 mA), so the vcc total of 59.6 mA stays under the plan's 60.6 mA.
+The supply currents of the lane at tt, each against its line of the plan, are in the README's
+supply budget table.
 
 Blocks at every corner
 ----------------------

@@ -325,6 +325,20 @@ Lane transient at ff_cold
    divider's ck1 started in the other state than in the sparse run, which moves ck1g by half a
    period and not the sampling instants (the clock divider's note, R2).
 
+Operating point on the reworked interpolator
+   With the interpolator reworked for a linear curve (the interpolator's design note, C1) the
+   lane lost its operating point at tt under both option sets and at ff_cold under both sets
+   with KLU, each time with the HBT self-heating limiter handed NaN on the first iteration and
+   every stepping failing after it (lane runs of commit fc4f5af). ss_hot and ss_cold converged
+   on their first sets. Hand-run copies of the deck with other sets showed that a 10 Gohm shunt
+   on every node reaches the operating point at tt, and at ff_cold the 1 Tohm shunt set and
+   the 10 Gohm set do so by source stepping once KLU is left out, while every KLU set tried,
+   with or without the latch nodesets and noopiter, fell back on ngspice's transient operating
+   point, which the bench refuses. The deck now tries the 10 Gohm set last at every corner,
+   ff_cold starts with the 1 Tohm shunt set, and no corner uses KLU. The whole ff_cold deck
+   with the sparse solver took 865 s of CPU (hand-run lane deck of commit a0115bb), against
+   1635 s with KLU on the earlier interpolator.
+
 Open items
 ----------
 
@@ -332,35 +346,3 @@ The ss_cold lane reaches its operating point only through nodesets on the divide
 latches that are set at that corner alone, because at ff_cold they break the source stepping
 that corner converges by. One set that serves every corner has not been found. The
 nodesets' values only start the stepping, which picks the latch states itself.
-
-The model's wander at tt is 0.155 UI against the 0.125 UI row (blocks bench, tt, schematic).
-The loop crosses the step from code 63 back to code 0 every 78 words at 200 ppm, and the
-swept curve puts 5.3 ps there, where the interpolator's own testbench (four periods a code,
-no latch bank or divider as load) reads 3.9 ps; with that testbench's curve the model gave
-0.10 UI. Which of the two is the settled curve in the lane's load is not known yet.
-
-In the mismatch samples at tt the front-end step deck's or the pi_phase deck's operating
-point failed (the sign-off runs of commits edad82d and 80b9e9f). Two causes were found in
-latch_bank and are not mended yet. A single output buffer, fed its 50 µA from an ideal current
-source into the nMOS reference diode, hands NaN to the HBT self-heating limiter on the first
-Newton step even at tt, and converges in that step when the same current comes through a
-resistor; the bias block's iref is fed the same way in the lane deck. A lone latch in hold,
-which is bistable, does the same with either feed. With the kit's mismatch libraries at tt
-(seeds 1 and 2, in a deck written for the purpose, so not the draws of the sign-off samples)
-the three-copy step deck failed under gmin alone and under noopiter.
-
-The operating point of a deck that fails with the first option set costs up to several
-minutes of CPU before the second set converges, and the lane's lane_cpu_s includes it. The whole
-lane failed with the 1 Tohm shunt and converged with gmin alone at tt and ss_hot, so its deck
-now tries gmin alone first.
-
-The latch aperture was measured with 10 mV edges at 10 and 90 % and came out at 33 to 44 ps
-(tt). It is now read at 25 and 75 % with 20 mV edges and referred to the sampler inputs, and
-came out at 19.2 ps at ss_hot and 9.8 ps at ss_cold. The model treats it as the window over
-which the latch averages its input.
-
-The bench clocks are pulse sources, which hold one side of every clock pair on through the
-operating point. The interpolator testbench found that the self-heating left behind moves
-the CKD duty cycle for several ns. The pi_phase deck reads its first code 3 ns after the
-start and the lane compares bits from about 6 ns on, so the two see slightly different
-thermal states.

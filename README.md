@@ -60,18 +60,44 @@ model rows come from kerla_logic on Verilator, its loop closed through the model
 | Lock time from any code (at most 8 us) | 1.28 us at tt, ss_cold and ff_cold, 2.30 us at ss_hot; 1.28 to 1.79 us in 5 mismatch samples at tt | blocks, model, runs of commit baceaaf at the four corners and in 5 samples at tt |
 | C1 settled interpolator curve in the lane's load, INL (project rows, at most 1.2 ps peak to peak) | 0.52, 1.20, 1.24 and 1.23 ps at tt, ss_hot, ss_cold and ff_cold; 2.01 to 4.98 ps in 5 mismatch samples at tt; unmet at ss_cold, ff_cold and in the samples | blocks, model, runs of commit baceaaf at the four corners and in 5 samples at tt |
 | C1 settled interpolator curve, largest step (project rows, at most 2.7 ps) | 2.28, 2.42, 2.55 and 2.32 ps; 2.26 to 2.59 ps in 5 mismatch samples at tt | blocks, model, runs of commit baceaaf at the four corners and in 5 samples at tt |
-| PRBS7 through the whole transistor lane (0 errors over at least 254 bits) | 0 errors over 266 bits at every corner | lane, all four corners, CI run of commit 235c325 |
-| Eye at the samplers inside latch_bank (at least 0.5 UI and 120 mV at ss_hot and ss_cold) | 0.932 UI, 417 mV at ss_hot; 0.944 UI, 459 mV at ss_cold; 0.947 UI, 428 mV at tt; 0.960 UI, 431 mV at ff_cold | lane, CI run of commit 235c325 |
-| Model against transistors on eye width (at most 20 %) | 0.56, 1.07, 1.44 and 0.87 % at tt, ss_hot, ss_cold, ff_cold | lane, CI run of commit 235c325 |
-| Mean differential pad voltage, DR6 (project row, at most 2 %) | 0.010 to 0.016 % | lane, all four corners, CI run of commit 235c325 |
-| Energy (at most 12 pJ/bit) | 9.52 pJ/bit at tt, 8.40 to 10.64 at the other corners | lane, CI run of commit 235c325 |
+| PRBS7 through the whole transistor lane (0 errors over at least 254 bits) | 0 errors over 266 bits at every corner | lane, all four corners, runs of commits fc4f5af, 3ae9258 and 8e91d38 |
+| Eye at the samplers inside latch_bank (at least 0.5 UI and 120 mV at ss_hot and ss_cold) | 0.932 UI, 417 mV at ss_hot; 0.945 UI, 457 mV at ss_cold; 0.947 UI, 428 mV at tt; 0.960 UI, 431 mV at ff_cold | lane, all four corners, runs of commits fc4f5af, 3ae9258 and 8e91d38 |
+| Model against transistors on eye width (at most 20 %) | 0.64, 1.10, 1.50 and 0.81 % at tt, ss_hot, ss_cold, ff_cold | lane, all four corners, runs of commits fc4f5af, 3ae9258 and 8e91d38 |
+| Mean differential pad voltage, DR6 (project row, at most 2 %) | 0.010 to 0.016 % | lane, all four corners, runs of commits fc4f5af, 3ae9258 and 8e91d38 |
+| Energy (at most 12 pJ/bit) | 9.70 pJ/bit at tt, 8.55 to 10.87 at the other corners | lane, all four corners, runs of commits fc4f5af, 3ae9258 and 8e91d38 |
 | 1:8 stage bit errors (0 over at least 256 bits) | 0 over 256 at every corner; at ss_hot the first rank clocks one stream 0.7 ps after its transition (open item) | deser, all four corners, CI run of commit 235c325 |
 | Logic bench | 61 of 61 cases pass | logic, tt model, `signoff sim` run of commit 3cda89a |
 | Logic checks | no Yosys warning, no latch, 0 unknown outputs after reset | `make rtl-check` (tests/test_rtl.py) |
 
-The lane runs in the CI run of commit 235c325 took 1072, 1286, 1606 and 948 s of CPU in their
-transients at tt, ss_hot, ss_cold and ff_cold (KLU at ff_cold), with the other benches beside
-them on the eight cores.
+The lane runs of those commits took 703, 484, 587 and 785 s of CPU in their transients at tt,
+ss_hot, ss_cold and ff_cold, the tt figure with two failed operating-point tries, beside
+other runs on the eight cores.
+
+## Supply budget
+
+The lane bench measures each block's supply current in the whole lane. At tt (lane run of
+commit 3ae9258, schematic), against the plan's line for each block:
+
+| Supply | Measured (mA) | Budget (mA) |
+|---|---|---|
+| rx_term | 0.21 | 0.2 |
+| ctle | 2.78 | 3.5 |
+| limamp | 4.09 | 4.5 |
+| pi | 10.48 | 10.6 |
+| latch_bank | 17.36 | 18 |
+| clkdiv | 6.77 | 5.0 |
+| demux4 | 16.40 | 16 |
+| cml2cmos | 2.08 | 2.55 |
+| bias | 0.60 | 0.8 |
+| vdd (CMOS) | 2.71 | 5 |
+
+The interpolator's line grew from 10 to 10.6 mA for the reworked interpolator, whose bleeds of
+about 150 uA on its eight emitter nodes and 50 uA keep-alives keep every pair switching; it
+draws 10.48 mA in the lane, 1.2 mA more than before. clkdiv is 1.77 mA and demux4 0.40 mA over
+their lines, because both clock followers of clkdiv drive the gates of all four
+demultiplexers and need their sink current to pull those nets down. The rest of the lane is
+under its lines, so the vcc total of 60.8 mA stays under the plan's 61.2 mA, and the energy
+at tt is 9.70 pJ/bit against the 12 pJ/bit limit.
 
 Figures not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
@@ -82,7 +108,7 @@ Figures not met yet, and parts not built yet, are listed in `signoff/pending`, w
 ![Training of kerla_logic on the model, lane bench, tt](doc/training_tt.png)
 
 The eye and training plots are written by the lane bench (`kerla/lane.py`) in its run folder
-at tt (these from the run of commit 5c37340); `make plots` runs it and copies them here. The
+at tt (these from the lane run of commit 3ae9258); `make plots` runs it and copies them here. The
 training trace is kerla_logic's data code through its frequency check and lock on the model.
 
 ## Running it
