@@ -436,8 +436,10 @@ Findings of the review of the logic and corners
      - Every figure from the last whole CI run of the landed commit or marked with its own run,
        pending rows of one or two plain sentences, a training plot from reset through lock and
        tracking, and the README and datasheet as a user guide.
-     - Read at the next review. The interpolator rows of the README and datasheet now name the
-       runs of the reworked interpolator; the training plot is not redrawn yet (pending,
+     - Read at the next review. The README and datasheet name the runs of the reworked
+       interpolator, each reproduced to the printed digit by the CI run of commit f784f5d. The
+       training plot, copied from the lane run of commit 3ae9258, still plots the data code
+       alone, which wraps between 0 and 63 around the new lock code (pending,
        review_c7_training_plot).
    * - C8
      - The plain loop centres better than Kerla's at every corner (worst offset 0.070 against

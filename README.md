@@ -99,6 +99,10 @@ demultiplexers and need their sink current to pull those nets down. The rest of 
 under its lines, so the vcc total of 60.8 mA stays under the plan's 61.2 mA, and the energy
 at tt is 9.70 pJ/bit against the 12 pJ/bit limit.
 
+The CI run of commit f784f5d (.ci/run on a clean clone with an empty HOME, 1862 s on eight
+cores) printed every blocks, pi and lane figure above to the same digits, with 67 of 76 sign-off
+items passed and the other nine on the open list.
+
 Figures not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
 ![Channel loss](doc/channel_loss.png)
