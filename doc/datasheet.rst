@@ -97,7 +97,7 @@ sg13_lv device, and the lowest tail node, against 1.6 V, 1.6 V and 0.3 V.
      - 64
    * - boundary_step_ps
      - 2.78
-     - 2.76
+     - 2.78
      - 3.16
      - 3.87
      - 2.78
