@@ -66,7 +66,7 @@ model rows come from kerla_logic on Verilator, its loop closed through the model
 | Mean differential pad voltage, DR6 (project row, at most 2 %) | 0.010 to 0.016 % | lane, all four corners, runs of commits fc4f5af, 3ae9258 and 8e91d38 |
 | Energy (at most 12 pJ/bit) | 9.70 pJ/bit at tt, 8.55 to 10.87 at the other corners | lane, all four corners, runs of commits fc4f5af, 3ae9258 and 8e91d38 |
 | 1:8 stage bit errors (0 over at least 256 bits) | 0 over 256 at every corner; at ss_hot the first rank clocks one stream 0.7 ps after its transition (open item) | deser, all four corners, CI run of commit 235c325 |
-| Logic bench | 61 of 61 cases pass | logic, tt model, `signoff sim` run of commit 3cda89a |
+| Logic bench | 61 of 61 cases pass | logic, tt model, CI run of commit f784f5d |
 | Logic checks | no Yosys warning, no latch, 0 unknown outputs after reset | `make rtl-check` (tests/test_rtl.py) |
 
 The lane runs of those commits took 703, 484, 587 and 785 s of CPU in their transients at tt,
