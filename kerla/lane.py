@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 from kerla import bitmap, characterise, measure, model, pibench, prbs, rtlloop, streams
-from kerla.deck import (BIT_RATE, CLOCK_PERIOD, LANE_OPTION_SETS, STEER_DATA, STEER_EDGE, STREAM_PERIOD,
+from kerla.deck import (BIT_RATE, BLOCK_OPTION_SETS, CLOCK_PERIOD, LANE_OPTION_SETS, STEER_DATA, STEER_EDGE, STREAM_PERIOD,
                         SWING_V, UI, Bench, bench_clock_levels, clock_lines, data_source, diff, figure, say,
                         source_points, static_steering)
 
@@ -131,7 +131,7 @@ SHUNT_FIRST_CORNERS = {"ss_cold", "ff_cold"}
 # self-heating limiter handed NaN, and reached it with a 10 Gohm shunt on every node, the set
 # that the block decks fall back on last (lane runs of commit a0115bb), so every corner tries
 # that set last.
-LANE_LAST_SET = ".option rshunt=1e10 gmin=1e-10 method=gear"
+LANE_LAST_SET = BLOCK_OPTION_SETS[-1] + " method=gear"
 
 
 def lane_option_sets(corner):

@@ -28,8 +28,9 @@ RJ_RMS_UI = loop.RJ_RMS_UI
 LAG_BITS = loop.LAG_BITS
 
 # deser8 loads the samples of cycle k at ck250 edge k + 1, and the logic moves the interpolator
-# lines on their vote 4 edges after that (vote, step, phase and line registers).
-LOAD_TO_LINES_CYCLES = 4
+# lines on their vote 4 edges after that (vote, step, phase and line registers), the latency
+# that the reference loop applies.
+LOAD_TO_LINES_CYCLES = loop.LATENCY_LOADS
 
 REFCLK_HALF_FS = 3_200_000
 # The reference runs a fraction of a ppm off nominal so that its edges never fall on a fixed
@@ -351,7 +352,7 @@ class Source:
         return sampler.decide(starts, rows, phases)
 
     def shift_ui(self, load):
-        return self.step_ui if load >= self.step_load else 0.0
+        return np.where(np.asarray(load) >= self.step_load, self.step_ui, 0.0)
 
     def word(self, load, data_codes, edge_codes):
         """samples as deser8 loads them, and the decisions in time order."""
@@ -370,7 +371,7 @@ class Source:
         turns, index = np.divmod(np.asarray(codes), model.CODES)
         phase = self.lane.table[index] + turns * self.lane.period
         bit = LOAD_BITS * loads + self.lane.history + 1 + self.positions[None, :]
-        shift = np.where(loads >= self.step_load, self.step_ui, 0.0)
+        shift = self.shift_ui(loads)
         return ((bit * self.ui * (self.scale - 1.0) + phase) / self.ui + shift).ravel()
 
 

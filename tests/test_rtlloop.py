@@ -309,10 +309,6 @@ def test_phase_step_moves_the_lines_as_deser8_and_the_logic_do(tmp_path):
     assert count == rtlloop.LOAD_TO_LINES_CYCLES
 
 
-def test_reference_loop_has_the_chip_latency():
-    assert loop.LATENCY_LOADS == rtlloop.LOAD_TO_LINES_CYCLES
-
-
 def test_source_phase_step_moves_the_samples_from_its_load():
     plain = rtlloop.Source(model.synthetic(), 0.0, 0.0, 64, seed=2, pattern="prbs7")
     stepped = rtlloop.Source(model.synthetic(), 0.0, 0.0, 64, seed=2, pattern="prbs7", phase_step=(12, 0.5))

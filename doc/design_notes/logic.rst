@@ -241,7 +241,8 @@ count in the logic bench's harness on Verilator. Both gears are set to one code 
 edge in the six loads before load 400, and the model's phase steps by 0.25 UI at that load. The
 test counts the edges from deser8's load of load 400 to the first change of the data lines and
 requires ``LOAD_TO_LINES_CYCLES``. ``tests/test_loop.py::test_reference_loop_moves_the_lines_four_edges_after_deser8s_load``
-makes the same count on ``kerla.loop.Loop``, whose ``LATENCY_LOADS`` must equal it.
+makes the same count on ``kerla.loop.Loop``, whose ``LATENCY_LOADS`` is the constant that
+``LOAD_TO_LINES_CYCLES`` takes.
 
 Sequencer
 ---------
