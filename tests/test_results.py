@@ -1,0 +1,44 @@
+# Results table from a sign-off run
+
+from pathlib import Path
+
+import pytest
+
+from kerla import results
+
+CASES = Path(__file__).resolve().parent / "cases" / "results"
+
+
+def table():
+    return results.table(CASES / "run", [CASES / "limits.toml"]).splitlines()
+
+
+def test_each_row_has_its_corners_samples_and_status():
+    lines = table()
+    print("\n".join(lines))
+    offset = next(line for line in lines if line.startswith("| Distance"))
+    assert "| at most 0.1 UI | 0.06413 | 0.07401 | 0.06882 | 0.06549 |  | met |" in offset
+    margin = next(line for line in lines if line.startswith("| Timing margin"))
+    assert "| 0.5341 to 0.5995 | met |" in margin
+
+
+def test_a_stretch_row_over_its_bound_is_missed_and_an_unbuilt_row_is_open():
+    lines = table()
+    assert next(line for line in lines if line.startswith("| Stretch")).endswith("| stretch missed |")
+    assert next(line for line in lines if line.startswith("| Violations")).endswith("|  |  |  |  |  | open |")
+
+
+def test_the_readme_block_is_replaced_between_its_markers_only():
+    text = f"head\n{results.BEGIN}\nold\n{results.END}\ntail\n"
+    replaced = results.replace(text, "new")
+    print(replaced)
+    assert replaced == f"head\n{results.BEGIN}\nnew\n{results.END}\ntail\n"
+    with pytest.raises(SystemExit):
+        results.replace("no markers here", "new")
+
+
+def test_a_missing_run_fails(tmp_path):
+    with pytest.raises(SystemExit):
+        results.values(tmp_path)
+    with pytest.raises(SystemExit):
+        results.statuses(tmp_path)
