@@ -200,12 +200,11 @@ Findings of the first lane review
        transient fallback, which at ss_cold had left the coupling capacitors uncharged and stopped the
        transient at 5.89 ns. At ss_cold the divider stages and demux4 latches rest at their balanced
        state, from which the whole lane's operating point failed every stepping method; the lane deck
-       starts them off balance there by nodesets (kerla/lane.py), which at ff_cold break the source
-       stepping that converges there, so they are set at ss_cold only (pending). With the
-       divider's resistor sinks (commit e49445d) the ss_cold deck also reached its operating point
-       without them in an op-only run, by source stepping, and a whole ss_cold lane run without
-       them (codes 16 / 32) gave 0 errors; they stay until a sign-off run confirms it with the
-       sign-off's own codes. The block decks try a fourth option set last, with a 10 Gohm shunt on
+       started them off balance there by nodesets, which at ff_cold broke the source stepping that
+       converges there. With the divider's resistor sinks (commit e49445d) the ss_cold deck
+       reaches its operating point without them, and a lane run at ss_cold on the sign-off's own
+       codes 5 / 21 (cells of commit 852dc99) gave 0 errors over 266 bits and the same eye, so the
+       nodesets were removed and one lane deck serves every corner. The block decks try a fourth option set last, with a 10 Gohm shunt on
        every node, because mismatch sample 4 at tt lost the latch offset deck's operating point
        under the other three once the divider and demultiplexer changes had moved its draws (CI
        run of commit 235c325); that deck converged with it by gmin stepping. The latch offset

@@ -106,16 +106,6 @@ def lane_blocks(bench):
 
 # Whole lane
 
-SPLITS = [("xs4", "sa", "sb"), ("xs2a", "ap", "aq"), ("xs2b", "bp", "bq")]
-
-# The data is balanced at DC and the clocks are static, so every divider stage and demux4 latch
-# that holds can rest at its balanced state. From there the ss_cold lane's operating point
-# failed every stepping method, and it converges when these latches start off balance. The
-# demux4 latches alone were not enough at tt. At ff_cold the same nodesets made source
-# stepping, by which that corner's operating point converges, fail with a singular matrix,
-# so they are set only where they are needed.
-LATCH_NODESET_CORNERS = {"ss_cold"}
-
 # With the dummy shifter on latch_bank's CKE amplifier the ss_cold lane lost its operating point
 # under gmin alone after about ten minutes of stepping, and reached it with the shunt set by
 # source stepping (lane run of commit 2cabb4d), so that corner tries the shunt set first.
@@ -139,28 +129,6 @@ def lane_option_sets(corner):
     return sets + [LANE_LAST_SET]
 
 
-def latch_nodesets(prefix, high="{vcc-0.5}", low="{vcc-0.7}"):
-    """Nodesets that start the divider's stages and every demux4 latch in one state."""
-    # a divider's master sits opposite to its output, because the output is fed back crossed
-    states = {}
-    for stage in ("4", "2", "1"):
-        states[f"xdiv.d{stage}"] = True
-        states[f"xdiv.xdiv{stage}.m"] = False
-
-    # every demux4 latch p side high; the latches do not invert
-    for index in range(4):
-        for split, late, early in SPLITS:
-            inner = f"xdmx{index}.{split}"
-            for node in (f"{inner}.a1", f"xdmx{index}.{late}", f"{inner}.b1", f"{inner}.b2", f"xdmx{index}.{early}"):
-                states[node] = True
-
-    lines = []
-    for node, state in states.items():
-        lines += [f".nodeset v({prefix}.{node}_p)={high if state else low}",
-                  f".nodeset v({prefix}.{node}_n)={low if state else high}"]
-    return lines
-
-
 def lane_deck(bench, data_code, edge_code, bits, stop):
     high, low = bench_clock_levels(bench.vcc)
     points, rest = source_points(bits, LEAD_IN_UI * UI)
@@ -178,9 +146,6 @@ def lane_deck(bench, data_code, edge_code, bits, stop):
               "xlane " + ports,
               "* interpolator switch gates start low, as their lines do"]
     lines += pibench.gate_nodesets("xlane.xpi", [0] * 18, [0] * 18)
-    if bench.corner in LATCH_NODESET_CORNERS:
-        lines += ["* divider stages and demux4 latches start off balance"]
-        lines += latch_nodesets("xlane")
     lines += ["* deser8 inputs: two first-rank D pins per stream, a clock buffer on ck1g"]
     lines += [f"xcs{k} s{k} 0 cparasitic c=4f" for k in range(16)] + ["xcck1g ck1g 0 cparasitic c=10f"]
     saves = (["v(xlane.xlatch.sampler_p)", "v(xlane.xlatch.sampler_n)", "v(xlane.dl_p)", "v(xlane.dl_n)",

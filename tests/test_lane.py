@@ -336,74 +336,16 @@ def test_common_mode_clock_starts_balanced_and_crosses_on_time():
     assert "rckqp ckq_ep ckq_p 50" in lines and "rckqn ckq_en ckq_n 50" in lines
 
 
-def subcircuits(path):
-    """Ports and instance lines of each subcircuit in a netlist."""
-    bodies, name = {}, None
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if words[:1] == [".subckt"]:
-            name, bodies[words[1]] = words[1], (words[2:], [])
-        elif words[:1] == [".ends"]:
-            name = None
-        elif name and words and words[0].startswith("x"):
-            bodies[name][1].append(words)
-    return bodies
-
-
-def lane_instances(cell):
-    lines = (ROOT / "circuits" / "lane.spice").read_text().splitlines()
-    return [line.split()[0] for line in lines if line.split()[-1:] == [cell]]
-
-
-def demux4_latch_outputs():
-    """Every demux4_latch output in the lane, as hierarchical names read from the netlists."""
-    bodies = subcircuits(ROOT / "circuits" / "demux4.spice")
-    outputs = set()
-    for split in bodies["demux4"][1]:
-        if "demux4_split" not in split:
-            continue
-        ports = dict(zip(bodies["demux4_split"][0], split[1:]))
-        for latch in bodies["demux4_split"][1]:
-            node = latch[5][:-2]
-            outer = ports.get(f"{node}_p")
-            outputs.add(outer[:-2] if outer else f"{split[0]}.{node}")
-    return {f"xlane.{instance}.{node}" for instance in lane_instances("demux4") for node in outputs}
-
-
-def divider_stages():
-    """Output and master nodes of each divide-by-two stage of the lane's clkdiv."""
-    bodies = subcircuits(ROOT / "circuits" / "clkdiv.spice")
-    master = next(words for words in bodies["clkdiv_div"][1] if words[0] == "xmaster")
-    (instance,) = lane_instances("clkdiv")
-    return [(f"xlane.{instance}.{stage[3][:-2]}", f"xlane.{instance}.{stage[0]}.{master[5][:-2]}")
-            for stage in bodies["clkdiv"][1] if "clkdiv_div" in stage]
-
-
-def test_latch_nodesets_cover_every_latch_once():
-    print("latch nodesets: each of the 60 demux4 latches p side high, each divider master opposite to its output")
-    lines = lane.latch_nodesets("xlane", high="2", low="1")
-    values = {}
-    for line in lines:
-        node, value = line.removeprefix(".nodeset v(").split(")=")
-        values[node] = float(value)
-    assert len(values) == len(lines)
-    demux, stages = demux4_latch_outputs(), divider_stages()
-    assert len(demux) == 60 and len(stages) == 3
-    assert {node[:-2] for node in values} == demux | {node for stage in stages for node in stage}
-    for node in demux | {output for output, _ in stages}:
-        assert values[f"{node}_p"] > values[f"{node}_n"]
-    for _, master in stages:
-        assert values[f"{master}_p"] < values[f"{master}_n"]
-
-
-def test_latch_nodesets_only_in_the_ss_cold_deck():
-    print("lane deck: divider and demux4 nodesets at ss_cold, none at ff_cold or tt")
+def test_one_lane_deck_for_every_corner():
+    print("lane deck: the same lines at every corner, with no divider or demux4 nodesets")
     bits = prbs.prbs7(20)
-    for corner, expected in (("ss_cold", True), ("ff_cold", False), ("tt", False)):
+    bodies = []
+    for corner in ("tt", "ss_hot", "ss_cold", "ff_cold"):
         bench = SimpleNamespace(corner=corner, vcc=2.5)
         body, _, _ = lane.lane_deck(bench, 15, 31, bits, 5e-9)
-        assert ("v(xlane.xdmx3.bq_p)" in body) is expected
-        assert ("v(xlane.xdiv.xdiv1.m_n)" in body) is expected
+        assert "v(xlane.xdmx3.bq_p)" not in body and "v(xlane.xdiv.xdiv1.m_n)" not in body
+        bodies.append(body)
+    assert all(body == bodies[0] for body in bodies)
 
 
 def test_no_klu_in_the_lane_option_sets():

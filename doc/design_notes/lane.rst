@@ -339,10 +339,10 @@ Operating point on the reworked interpolator
    with the sparse solver took 865 s of CPU (hand-run lane deck of commit a0115bb), against
    1635 s with KLU on the earlier interpolator.
 
-Open items
-----------
-
-The ss_cold lane reaches its operating point only through nodesets on the divider and demux4
-latches that are set at that corner alone, because at ff_cold they break the source stepping
-that corner converges by. One set that serves every corner has not been found. The
-nodesets' values only start the stepping, which picks the latch states itself.
+One deck for every corner
+   With the divider's resistor sinks the ss_cold lane no longer needs the latch nodesets. A lane
+   run at ss_cold without them (cells of commit 852dc99, shunt set first) reached its operating
+   point and gave 0 errors over 266 bits, an eye of 0.945 UI and 457 mV at the samplers and
+   8.84 pJ/bit, the figures of the run with the nodesets, in 387 s of transient CPU against
+   587 s. The nodesets and ``latch_nodesets`` were removed, so the deck differs between corners
+   only in its corner parameters and in the order in which it tries its option sets.
