@@ -3,6 +3,7 @@
 import argparse
 import csv
 import json
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -10,8 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CONFIGS = [ROOT / "signoff" / "kerla.limits.toml", ROOT / "signoff" / "kerla.toml"]
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
-BEGIN = "<!-- results: written by python3 -m kerla.results from a whole sign-off run; do not edit -->"
-END = "<!-- end of results -->"
+SUPPLY = re.compile(r"^(\w+): ([0-9.]+) mA, budget ([0-9.]+) mA$", re.M)
 STATUS = {"pass": "met", "fail": "open"}
 
 
@@ -89,13 +89,32 @@ def table(folder, configs=CONFIGS):
     return "\n".join(lines)
 
 
-def replace(text, block):
-    """The text with the part between the markers replaced by the block."""
-    if BEGIN not in text or END not in text:
-        raise SystemExit("results: the README has no results markers")
-    head, rest = text.split(BEGIN, 1)
-    _, tail = rest.split(END, 1)
-    return head + BEGIN + "\n" + block + "\n" + END + tail
+def supplies(folder):
+    """Each supply group's current in the lane at tt against its budget line."""
+    path = Path(folder) / "spec" / "lane" / "tt" / "command.log"
+    if not path.is_file():
+        raise SystemExit(f"results: {path} is missing; the lane at tt did not run")
+    found = SUPPLY.findall(path.read_text())
+    if not found:
+        raise SystemExit(f"results: {path} holds no supply currents")
+    lines = ["| Supply | Measured (mA) | Budget (mA) |", "|---|---|---|"]
+    lines += [f"| {name} | {measured} | {budget} |" for name, measured, budget in found]
+    return "\n".join(lines)
+
+
+def markers(name):
+    return (f"<!-- {name}: written by python3 -m kerla.results from a whole sign-off run; do not edit -->",
+            f"<!-- end of {name} -->")
+
+
+def replace(text, name, block):
+    """The text with the part between a pair of markers replaced by the block."""
+    begin, end = markers(name)
+    if begin not in text or end not in text:
+        raise SystemExit(f"results: the README has no {name} markers")
+    head, rest = text.split(begin, 1)
+    _, tail = rest.split(end, 1)
+    return head + begin + "\n" + block + "\n" + end + tail
 
 
 def main(argv=None):
@@ -105,11 +124,14 @@ def main(argv=None):
     parser.add_argument("--readme", default=str(ROOT / "README.md"))
     args = parser.parse_args(argv)
 
-    # build the table and put it between the markers
-    block = f"Figures of the {args.run}.\n\n" + table(args.folder)
+    # build the tables and put each between its markers
     path = Path(args.readme)
-    path.write_text(replace(path.read_text(), block))
-    print(f"results: wrote {len(block.splitlines()) - 4} rows into {path}")
+    text = path.read_text()
+    blocks = {"results": table(args.folder), "supplies": supplies(args.folder)}
+    for name, block in blocks.items():
+        text = replace(text, name, f"From the {args.run}.\n\n{block}")
+        print(f"results: wrote the {name} table, {len(block.splitlines()) - 2} rows")
+    path.write_text(text)
     return 0
 
 

@@ -28,13 +28,20 @@ def test_a_stretch_row_over_its_bound_is_missed_and_an_unbuilt_row_is_open():
     assert next(line for line in lines if line.startswith("| Violations")).endswith("|  |  |  |  |  | open |")
 
 
-def test_the_readme_block_is_replaced_between_its_markers_only():
-    text = f"head\n{results.BEGIN}\nold\n{results.END}\ntail\n"
-    replaced = results.replace(text, "new")
+def test_the_supply_table_reads_the_lane_at_tt():
+    lines = results.supplies(CASES / "run").splitlines()
+    print("\n".join(lines))
+    assert lines[2:] == ["| pi | 10.475 | 10.60 |", "| clkdiv | 6.774 | 5.00 |"]
+
+
+def test_a_readme_block_is_replaced_between_its_markers_only():
+    begin, end = results.markers("results")
+    text = f"head\n{begin}\nold\n{end}\ntail\n"
+    replaced = results.replace(text, "results", "new")
     print(replaced)
-    assert replaced == f"head\n{results.BEGIN}\nnew\n{results.END}\ntail\n"
+    assert replaced == f"head\n{begin}\nnew\n{end}\ntail\n"
     with pytest.raises(SystemExit):
-        results.replace("no markers here", "new")
+        results.replace(text, "supplies", "new")
 
 
 def test_a_missing_run_fails(tmp_path):
@@ -42,3 +49,5 @@ def test_a_missing_run_fails(tmp_path):
         results.values(tmp_path)
     with pytest.raises(SystemExit):
         results.statuses(tmp_path)
+    with pytest.raises(SystemExit):
+        results.supplies(tmp_path)

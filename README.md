@@ -20,130 +20,188 @@ quadrature 8 GHz clocks. Sampling is half rate.
                     +------------------- kerla_logic (rtl/) <------------------------------+
 ```
 
-The whole data path from the pads to the sixteen CMOS streams is transistors from the kit,
-one hand-written SPICE subcircuit a block in `circuits/`, instantiated with estimated wire
-loads by `circuits/lane.spice`. deser8 is a netlist of kit standard cells (`circuits/deser8.v`,
-with its SPICE view generated from it), and the logic is SystemVerilog in `rtl/`. The blocks
-bench closes the logic's loop through the model of its own corner on Verilator under cocotb
-(`kerla/rtlloop.py`), and the lane bench drives the transistor lane with the steering lines that
-the logic held at lock on its corner's model. `kerla/loop.py` is the Python reference of that
-loop, used by the tests. The design of each block and the failures met on the way are in
-`doc/design_notes/`, the review of the plan in `doc/design_review.rst`, and the figures in
-`doc/datasheet.rst`.
+The whole data path from the pads to the sixteen CMOS streams is transistors from the kit. You
+will find one hand-written SPICE subcircuit a block in `circuits/`, instantiated with estimated
+wire loads by `circuits/lane.spice`. deser8 is a netlist of kit standard cells
+(`circuits/deser8.v`, with its SPICE view generated from it), and the logic is SystemVerilog in
+`rtl/`. The blocks bench closes the logic's loop through the model of its own corner on
+Verilator under cocotb (`kerla/rtlloop.py`), and the lane bench drives the transistor lane with
+the steering lines that the logic held at lock on its corner's model. `kerla/loop.py` is the
+Python reference of that loop, used by the tests. The datasheet (`doc/datasheet.rst`) tells you
+how to use the slice and gives its figures at every corner. The design of each block and the
+failures met on the way are in `doc/design_notes/`, and the review findings with the test that
+covers each in `doc/design_review.rst`.
 
 ## Results
 
-Every figure below comes from the schematic netlists with estimated wire loads (nothing is
-drawn yet) or from the model built from them at the same corner. Each names the bench that
-printed it and the run; run a bench with `make bench BENCH=name CORNER=corner`.
-"Sign-off 0899328" is the sign-off run of that commit on a clean clone with an empty HOME.
-"CI run of commit 235c325" is .ci/run on a clean clone of that commit with an empty HOME; it
-ended in SIGNOFF FAIL because mismatch sample 4 lost the latch offset deck's operating point,
-which commit 27a5a21 mends, and its other figures stand. The
-model rows come from kerla_logic on Verilator, its loop closed through the model of each corner.
+The table gives every row of the specification and every project row at each corner where it
+is judged, from the last whole sign-off run. The circuits are schematic netlists with
+estimated wire loads (nothing is drawn yet), and the rows marked (model) come from
+kerla_logic on Verilator with its loop closed through the model of that corner. A row whose
+status is open stands on `signoff/pending` with its best figure and the reason. To run one
+bench yourself, use `make bench BENCH=name CORNER=corner`.
 
-| Row (limit) | Figure | Bench, corner, run |
-|---|---|---|
-| Channel loss at 8 GHz (at least 7.0 dB) | 7.08 dB | channel, tt, channel model |
-| Pad capacitance (at least 200 fF) | 201.6 to 239.2 fF | termination, all four corners, sign-off 0899328 |
-| Interpolator largest step (at most 5 ps) | 2.36 to 3.28 ps; 2.60 ps worst of 5 samples | pi, all four corners and 5 samples at tt, runs of commit a0115bb |
-| Interpolator reversals (0), codes a period (64) | 0, 64 | pi, all four corners and 5 samples at tt, runs of commit a0115bb |
-| DR1 ck4 skips across the quadrant boundaries with clkdiv on CKD (project row, 0) | 0 | pi, all four corners and 5 samples at tt, runs of commit a0115bb |
-| L3 model curve against the static curve (project row, at most 0.5 ps) | 0.29, 0.86, 0.71, 0.17 ps at tt, ss_hot, ss_cold, ff_cold, unmet at the slow corners | pi against the characterisation of commit baceaaf, runs of commit a0115bb |
-| DR3 setup and hold slack at the first demux latch (project rows, at least 25 ps) | 37.5 to 49 ps, 61.5 to 73.5 ps | timing, all four corners, one run a corner of commit e49445d |
-| DR3 shortest pulse on the sixteen demux4 outputs (project row, at least 450 ps) | 498.6 to 499.8 ps | timing, all four corners, one run a corner of commit e49445d |
-| DR4 device limits of every CML block (project rows) | met | each block's bench, all four corners; pi runs of commit a0115bb, the others sign-off 0899328 |
-| L5 sg13_lv drain-source voltage (project rows, at most 1.5 V) | met in every block; highest 1.498 V (latch_bank), 1.483 V (pi), 1.475 V (clkdiv), 1.455 V (demux4), all at ff_cold | each block's bench, all four corners; pi runs of commit a0115bb, clkdiv and demux4 one run a corner of commit e49445d, the others sign-off 0899328 |
-| Phase offset (at most 0.1 UI) | 0.064, 0.074, 0.069 and 0.065 UI at tt, ss_hot, ss_cold and ff_cold; 0.082 to 0.138 UI in 5 mismatch samples at tt (not held there) | blocks, model, runs of commit baceaaf at the four corners and in 5 samples at tt |
-| Phase wander over 10^6 bits (at most 0.125 UI) | 0.093, 0.122, 0.111 and 0.103 UI at tt, ss_hot, ss_cold and ff_cold; 0.122 to 0.211 UI in 5 mismatch samples at tt (not held there) | blocks, model, runs of commit baceaaf at the four corners and in 5 samples at tt |
-| Timing margin (at least 0.1 UI, slow corners) | 0.602 UI at ss_hot, 0.616 UI at ss_cold; 0.534 to 0.620 UI in 5 mismatch samples at tt | blocks, model, runs of commit baceaaf at the four corners and in 5 samples at tt |
-| Lock time from any code (at most 8 us) | 1.28 us at tt, ss_cold and ff_cold, 2.30 us at ss_hot; 1.28 to 1.79 us in 5 mismatch samples at tt | blocks, model, runs of commit baceaaf at the four corners and in 5 samples at tt |
-| C1 settled interpolator curve in the lane's load, INL (project rows, at most 1.2 ps peak to peak) | 0.52, 1.20, 1.24 and 1.23 ps at tt, ss_hot, ss_cold and ff_cold; 2.01 to 4.98 ps in 5 mismatch samples at tt; unmet at ss_cold, ff_cold and in the samples | blocks, model, runs of commit baceaaf at the four corners and in 5 samples at tt |
-| C1 settled interpolator curve, largest step (project rows, at most 2.7 ps) | 2.28, 2.42, 2.55 and 2.32 ps; 2.26 to 2.59 ps in 5 mismatch samples at tt | blocks, model, runs of commit baceaaf at the four corners and in 5 samples at tt |
-| PRBS7 through the whole transistor lane (0 errors over at least 254 bits) | 0 errors over 266 bits at every corner | lane, all four corners, runs of commits fc4f5af, 3ae9258 and 8e91d38 |
-| Eye at the samplers inside latch_bank (at least 0.5 UI and 120 mV at ss_hot and ss_cold) | 0.932 UI, 417 mV at ss_hot; 0.945 UI, 457 mV at ss_cold; 0.947 UI, 428 mV at tt; 0.960 UI, 431 mV at ff_cold | lane, all four corners, runs of commits fc4f5af, 3ae9258 and 8e91d38 |
-| Model against transistors on eye width (at most 20 %) | 0.64, 1.10, 1.50 and 0.81 % at tt, ss_hot, ss_cold, ff_cold | lane, all four corners, runs of commits fc4f5af, 3ae9258 and 8e91d38 |
-| Mean differential pad voltage, DR6 (project row, at most 2 %) | 0.010 to 0.016 % | lane, all four corners, runs of commits fc4f5af, 3ae9258 and 8e91d38 |
-| Energy (at most 12 pJ/bit) | 9.70 pJ/bit at tt, 8.55 to 10.87 at the other corners | lane, all four corners, runs of commits fc4f5af, 3ae9258 and 8e91d38 |
-| 1:8 stage bit errors (0 over at least 256 bits) | 0 over 256 at every corner; at ss_hot the first rank clocks one stream 0.7 ps after its transition (open item) | deser, all four corners, CI run of commit 235c325 |
-| Logic bench | 61 of 61 cases pass | logic, tt model, CI run of commit f784f5d |
-| Logic checks | no Yosys warning, no latch, 0 unknown outputs after reset | `make rtl-check` (tests/test_rtl.py) |
+<!-- results: written by python3 -m kerla.results from a whole sign-off run; do not edit -->
+From the CI run of commit 852dc99.
 
-The lane runs of those commits took 703, 484, 587 and 785 s of CPU in their transients at tt,
-ss_hot, ss_cold and ff_cold, the tt figure with two failed operating-point tries, beside
-other runs on the eight cores.
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | 5 samples at tt | Status |
+|---|---|---|---|---|---|---|---|
+| Channel insertion loss at 8 GHz, between 50 ohm ports, pads excluded | at least 7 dB | 7.078 |  |  |  |  | met |
+| Pad, ESD and termination capacitance at each receiver pad | at least 200 fF | 220.7 | 239.2 | 235.9 | 201.6 |  | met |
+| Eye width at the latch inputs, PRBS7, symmetric edges (transistors) | at least 0.5 UI |  | 0.9322 | 0.9446 |  |  | met |
+| Eye height at the latch inputs, differential peak to peak (transistors) | at least 120 mV |  | 416.9 | 457.2 |  |  | met |
+| Largest phase step between adjacent interpolator codes, over all 64 (transistors) | at most 5 ps | 2.364 | 3.186 | 3.28 | 2.442 |  | met |
+| Interpolator codes whose phase steps backward, over all 64 (transistors) | at most 0 | 0 | 0 | 0 | 0 |  | met |
+| Interpolator codes that span one 125 ps clock period (transistors) | at least 64, at most 64 | 64 | 64 | 64 | 64 |  | met |
+| Largest interpolator step under mismatch, five fixed-seed samples (transistors) | at most 5 ps |  |  |  |  | 2.361 to 2.601 | met |
+| Backward interpolator steps under mismatch, five fixed-seed samples (transistors) | at most 0 |  |  |  |  | 0 | met |
+| Distance of the locked phase's mean from eye centre, 0.1 UI asymmetry, +-200 ppm (model) | at most 0.1 UI | 0.06413 | 0.07401 | 0.06882 | 0.06549 |  | met |
+| Peak-to-peak wander of the locked phase over 10^6 bits, 0.1 UI asymmetry, +-200 ppm (model) | at most 0.125 UI | 0.09251 | 0.1219 | 0.1107 | 0.1028 |  | met |
+| Bits over which the wander is taken (model) | at least 1e+06 bit | 1e+06 | 1e+06 | 1e+06 | 1e+06 |  | met |
+| Bathtub opening at an estimated 1e-12 less phase wander, 0.015 UI rms RJ, +-200 ppm (model) | at least 0.1 UI |  | 0.6022 | 0.6162 |  |  | met |
+| Timing margin with latch and interpolator mismatch, five fixed-seed samples (model) | at least 0.1 UI |  |  |  |  | 0.5341 to 0.6203 | met |
+| Stretch: timing margin of 0.2 UI (model) | at least 0.2 UI |  | 0.6022 | 0.6162 |  |  | stretch met |
+| Phase lock time after the frequency check, worst over all 64 start codes (model) | at most 8 us | 1.28 | 2.304 | 1.28 | 1.28 |  | met |
+| Stretch: phase lock within 2 us (model) | at most 2 us | 1.28 | 2.304 | 1.28 | 1.28 |  | stretch missed |
+| Energy from pad to the 2 Gb/s CMOS outputs, clock buffers included (transistors) | at most 12 pJ/bit | 9.699 |  |  |  |  | met |
+| Bit errors of PRBS7 through pads, channel and the transistor lane, typical corner | at most 0 | 0 |  |  |  |  | met |
+| Bit errors of PRBS7 through pads, channel and the transistor lane, every corner | at most 0 | 0 | 0 | 0 | 0 |  | met |
+| Bits compared with those sent in each lane run | at least 254 bit | 266 | 266 | 266 | 266 |  | met |
+| Model against transistors on eye width at the latch inputs | at most 20 % | 0.6383 | 1.098 | 1.497 | 0.8075 |  | met |
+| Bit errors through the shift-and-load 1:8 stage from 2 Gb/s to 250 MHz (transistors) | at most 0 | 0 | 0 | 0 | 0 |  | met |
+| Bits compared in each run of the 1:8 stage | at least 256 bit | 256 | 256 | 256 | 256 |  | met |
+| Failed cases of the logic's self-checking bench | at most 0 | 0 |  |  |  |  | met |
+| Cases run by the logic's self-checking bench | at least 6 | 61 |  |  |  |  | met |
+| Losses of lock through 72 consecutive identical digits | at most 0 | 0 |  |  |  |  | met |
+| Signal-detect time-out flagged on an input with no edges (1 = flagged) | at least 1 | 1 |  |  |  |  | met |
+| Failure flagged in the case where calibration can't succeed (1 = flagged) | at least 1 | 1 |  |  |  |  | met |
+| Outputs that are unknown after reset, in Icarus | at most 0 | 0 |  |  |  |  | met |
+| Worst setup slack at the slow corner, 5% derate | at least 0 ns |  |  |  |  |  | open |
+| Worst hold slack at the slow corner, 5% derate | at least 0 ns |  |  |  |  |  | open |
+| Worst setup slack at the fast corner, 5% derate | at least 0 ns |  |  |  |  |  | open |
+| Worst hold slack at the fast corner, 5% derate | at least 0 ns |  |  |  |  |  | open |
+| On-chip variation derate applied early and late | at least 5 % |  |  |  |  |  | open |
+| Violations left by the detailed router | at most 0 |  |  |  |  |  | open |
+| Worst npn13G2 collector-emitter voltage in ctle | at most 1.6 V | 1.384 | 1.355 | 1.307 | 1.425 |  | met |
+| Lowest tail node voltage in ctle | at least 0.3 V | 1.032 | 0.9572 | 0.8619 | 1.108 |  | met |
+| Worst npn13G2 collector-emitter voltage in limamp | at most 1.6 V | 1.343 | 1.28 | 1.24 | 1.411 |  | met |
+| Lowest tail node voltage in limamp | at least 0.3 V | 0.6779 | 0.6551 | 0.4099 | 0.7063 |  | met |
+| Worst npn13G2 collector-emitter voltage in pi | at most 1.6 V | 1.239 | 1.198 | 1.289 | 1.289 |  | met |
+| Worst voltage between two terminals of an sg13_lv device in pi | at most 1.6 V | 1.404 | 1.317 | 1.232 | 1.492 |  | met |
+| Worst drain-source voltage of an sg13_lv device in pi | at most 1.5 V | 1.403 | 1.317 | 1.232 | 1.483 |  | met |
+| Lowest tail node voltage in pi | at least 0.3 V | 0.4408 | 0.3527 | 0.316 | 0.5281 |  | met |
+| Worst npn13G2 collector-emitter voltage in latch_bank | at most 1.6 V | 1.267 | 1.252 | 1.373 | 1.287 |  | met |
+| Worst voltage between two terminals of an sg13_lv device in latch_bank | at most 1.6 V | 1.479 | 1.427 | 1.268 | 1.57 |  | met |
+| Worst drain-source voltage of an sg13_lv device in latch_bank | at most 1.5 V | 1.405 | 1.305 | 1.196 | 1.498 |  | met |
+| Lowest tail node voltage in latch_bank | at least 0.3 V | 0.597 | 0.4826 | 0.3279 | 0.7062 |  | met |
+| Worst npn13G2 collector-emitter voltage in clkdiv | at most 1.6 V | 1.329 | 1.312 | 1.458 | 1.346 |  | met |
+| Worst voltage between two terminals of an sg13_lv device in clkdiv | at most 1.6 V | 1.498 | 1.413 | 1.325 | 1.567 |  | met |
+| Worst drain-source voltage of an sg13_lv device in clkdiv | at most 1.5 V | 1.388 | 1.291 | 1.173 | 1.475 |  | met |
+| Lowest tail node voltage in clkdiv | at least 0.3 V | 0.6699 | 0.5753 | 0.4223 | 0.742 |  | met |
+| Worst npn13G2 collector-emitter voltage in demux4 | at most 1.6 V | 1.121 | 1.091 | 1.221 | 1.161 |  | met |
+| Worst voltage between two terminals of an sg13_lv device in demux4 | at most 1.6 V | 1.476 | 1.42 | 1.266 | 1.552 |  | met |
+| Worst drain-source voltage of an sg13_lv device in demux4 | at most 1.5 V | 1.368 | 1.275 | 1.259 | 1.455 |  | met |
+| Lowest tail node voltage in demux4 | at least 0.3 V | 0.5082 | 0.3842 | 0.3187 | 0.6398 |  | met |
+| Worst npn13G2 collector-emitter voltage in cml2cmos | at most 1.6 V | 0.9539 | 0.8967 | 1.014 | 1.016 |  | met |
+| Worst voltage between two terminals of an sg13_lv device in cml2cmos | at most 1.6 V | 1.233 | 1.173 | 1.194 | 1.294 |  | met |
+| Worst drain-source voltage of an sg13_lv device in cml2cmos | at most 1.5 V | 1.233 | 1.173 | 1.194 | 1.294 |  | met |
+| Lowest tail node voltage in cml2cmos | at least 0.3 V | 0.9364 | 0.9241 | 0.941 | 0.9495 |  | met |
+| Worst voltage between two terminals of an sg13_lv device in bias | at most 1.6 V | 1.068 | 1.113 | 1.109 | 1.277 |  | met |
+| Worst drain-source voltage of an sg13_lv device in bias | at most 1.5 V | 1.068 | 0.8579 | 0.8742 | 1.277 |  | met |
+| Wrong bits on the four retimed latch bank outputs, known pattern | at most 0 | 0 | 0 | 0 | 0 |  | met |
+| Missing or extra edges of ck4, ck2 and ck1 | at most 0 | 0 | 0 | 0 | 0 |  | met |
+| Wrong bits on the four demux4 outputs, known pattern | at most 0 | 0 | 0 | 0 | 0 |  | met |
+| Wrong bits at the CMOS output, 2 Gb/s PRBS7 at three input common modes | at most 0 | 0 | 0 | 0 | 0 |  | met |
+| Worst bias output error over a 0.6 to 1.3 V pin voltage | at most 5 % | 0.3021 | 1.235 | 0.5522 | 0.6374 |  | met |
+| Largest change of a CKD half-period while the code crosses a quadrant boundary, 100 ps line skew | at most 3.95 ps | 2.78 | 3.164 | 3.869 | 2.775 |  | met |
+| Missing or extra ck4 edges of clkdiv on CKD while the code crosses the four quadrant boundaries, 100 ps line skew | at most 0 | 0 | 0 | 0 | 0 |  | met |
+| Largest difference at one code between the model's interpolator curve and the static curve, mean offset removed | at most 0.5 ps | 0.285 | 0.8621 | 0.7086 | 0.1734 |  | open |
+| Peak-to-peak deviation of the settled interpolator curve from uniform steps, lane's load | at most 1.2 ps | 0.521 | 1.2 | 1.236 | 1.23 |  | open |
+| Peak-to-peak deviation of the settled interpolator curve from uniform steps under mismatch, five fixed-seed samples | at most 1.2 ps |  |  |  |  | 2.008 to 4.984 | open |
+| Largest step of the settled interpolator curve, lane's load | at most 2.7 ps | 2.281 | 2.416 | 2.551 | 2.32 |  | met |
+| Largest step of the settled interpolator curve under mismatch, five fixed-seed samples | at most 2.7 ps |  |  |  |  | 2.265 to 2.59 | met |
+| Worst setup slack of the four streams at the first demux latch | at least 25 ps | 44 | 49 | 49 | 37.5 |  | met |
+| Worst hold slack of the four streams at the first demux latch | at least 25 ps | 67 | 61.5 | 61.5 | 73.5 |  | met |
+| Shortest pulse on the sixteen demultiplexer outputs, whose bits last 500 ps | at least 450 ps | 498.9 | 498.7 | 498.6 | 499.8 |  | met |
+| Mean differential pad voltage over the compared bits, as a share of the 400 mV swing | at most 2 % | 0.01389 | 0.01628 | 0.0126 | 0.01032 |  | met |
+<!-- end of results -->
+
+`python3 -m kerla.results build/signoff/kerla --run "..."` rewrites this table and the supply
+table from the folder that a whole sign-off run leaves.
 
 ## Supply budget
 
-The lane bench measures each block's supply current in the whole lane. At tt (lane run of
-commit 3ae9258, schematic), against the plan's line for each block:
+The lane bench measures the current of each supply group in the whole lane at tt, against the
+plan's line for each block.
+
+<!-- supplies: written by python3 -m kerla.results from a whole sign-off run; do not edit -->
+From the CI run of commit 852dc99.
 
 | Supply | Measured (mA) | Budget (mA) |
 |---|---|---|
-| rx_term | 0.21 | 0.2 |
-| ctle | 2.78 | 3.5 |
-| limamp | 4.09 | 4.5 |
-| pi | 10.48 | 10.6 |
-| latch_bank | 17.36 | 18 |
-| clkdiv | 6.77 | 5.0 |
-| demux4 | 16.40 | 16 |
-| cml2cmos | 2.08 | 2.55 |
-| bias | 0.60 | 0.8 |
-| vdd (CMOS) | 2.71 | 5 |
+| term | 0.207 | 0.20 |
+| ctle | 2.780 | 3.50 |
+| limamp | 4.092 | 4.50 |
+| pi | 10.475 | 10.60 |
+| latch_bank | 17.364 | 18.00 |
+| clkdiv | 6.774 | 5.00 |
+| demux4 | 16.404 | 16.00 |
+| cml2cmos | 2.075 | 2.55 |
+| bias | 0.601 | 0.80 |
+| vdd | 2.705 | 5.00 |
+<!-- end of supplies -->
 
-The interpolator's line grew from 10 to 10.6 mA for the reworked interpolator, whose bleeds of
-about 150 uA on its eight emitter nodes and 50 uA keep-alives keep every pair switching; it
-draws 10.48 mA in the lane, 1.2 mA more than before. clkdiv is 1.77 mA and demux4 0.40 mA over
-their lines, because both clock followers of clkdiv drive the gates of all four
-demultiplexers and need their sink current to pull those nets down. The rest of the lane is
-under its lines, so the vcc total of 60.8 mA stays under the plan's 61.2 mA, and the energy
-at tt is 9.70 pJ/bit against the 12 pJ/bit limit.
+clkdiv and demux4 run over their lines, because both clock followers of clkdiv drive the
+gates of all four demultiplexers and need their sink current to pull those nets down. The
+rest of the lane is under its lines, so the vcc total stays under the plan's 61.2 mA.
 
-The CI run of commit f784f5d (.ci/run on a clean clone with an empty HOME, 1862 s on eight
-cores) printed every blocks, pi and lane figure above to the same digits, with 67 of 76 sign-off
-items passed and the other nine on the open list.
-
-Figures not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
+## Plots
 
 ![Channel loss](doc/channel_loss.png)
 
 ![Eye at the samplers inside latch_bank, lane bench, tt](doc/eye_tt.png)
 
-![Training of kerla_logic on the model, lane bench, tt](doc/training_tt.png)
+![Training of kerla_logic on the model, logic bench, tt](doc/training_tt.png)
 
-The eye and training plots are written by the lane bench (`kerla/lane.py`) in its run folder
-at tt (these from the lane run of commit 3ae9258); `make plots` runs it and copies them here. The
-training trace is kerla_logic's data code through its frequency check and lock on the model.
+The lane bench writes the eye plot in its run folder at tt, and `make plots` runs it and
+copies the plot here.
 
 ## Running it
 
-On a fresh machine with the tools below, this sets up a Python environment in `build/venv`
-and runs the main job, the whole transistor lane at the typical corner:
+On a fresh machine with the tools below, you set up a Python environment in `build/venv` and
+run the main job, the whole transistor lane at the typical corner, with
 
     make lane
 
-This runs the tests and then the whole sign-off, and prints the open items:
+To run the tests and then the whole sign-off, which ends by printing the open items, use
 
     make test
 
 `.ci/run` installs what is missing (apt packages and the Python packages in
 `requirements.txt`) and runs `make test`. `make signoff` starts half again as many runs as the
-machine has cores (`JOBS`), each of one thread. Other targets: `make blocks` (block runs, model
-and loop at one corner), `make bench BENCH=pi CORNER=ss_hot`, `make channel` (refit the
-channel), `make plots` (redraw the eye and training plots at tt), `make crossed` (the block
-benches at the crossed corners outside sign-off, doc/design_notes/corners.rst), `make
-rtl-check` (Yosys and Icarus checks of the logic and its reset testbench), `make pi-vectors`
-(the interpolator vectors from the RTL decode), `make deser8` (deser8's SPICE view from its
-Verilog), `make deser-sweep` (the deser bench at ss_hot up to 2.2 Gb/s) and `make replay`
-(the lane's recorded streams through deser8 and word_1to2 in Icarus).
+machine has cores (`JOBS`), each of one thread.
+
+| Target | What it does |
+|---|---|
+| `make bench BENCH=pi CORNER=ss_hot` | one bench at one corner |
+| `make blocks` | the block runs, model and loop at one corner (`CORNER`) |
+| `make characterisation` | the blocks bench at the four corners, written to `characterisation/` |
+| `make channel` | refit the channel model |
+| `make plots` | redraw the eye plot at tt |
+| `make crossed` | the block benches at the crossed corners, outside sign-off (doc/design_notes/corners.rst) |
+| `make rtl-check` | Yosys and Icarus checks of the logic and its reset testbench |
+| `make pi-vectors` | the interpolator vectors from the RTL decode |
+| `make deser8` | deser8's SPICE view from its Verilog |
+| `make deser-sweep` | the deser bench at ss_hot up to 2.2 Gb/s |
+| `make replay` | the lane's recorded streams through deser8 and word_1to2 in Icarus |
 
 The logic bench, `python3 -m kerla.logicbench`, runs its cocotb cases on Verilator through the
 typical corner's model (`KERLA_SIMULATOR=icarus` selects Icarus), and its reset test in Icarus.
 
 The lane bench does not characterise the blocks again. It reads `characterisation/CORNER.json`,
 which `make characterisation` writes from blocks runs at the four corners, and it fails when the
-stamp in that file differs from its own cells and scripts. After any change to a cell of the
-lane, run `make characterisation` and commit the four files.
+stamp in that file differs from its own cells and scripts. After you change a cell of the lane,
+run `make characterisation` and commit the four files.
 
 ## Tools
 
@@ -156,6 +214,6 @@ lane, run `make characterisation` and commit the four files.
 | Icarus Verilog 13, Yosys with read_slang | the reset test, RTL checks (`make rtl-check`) |
 
 `signoff` is the sign-off command that this project needs. `signoff run signoff/kerla.toml`
-runs every bench at every corner of the specification and judges each figure against its row.
-Only SIGNOFF PASS, its last line, is signed off. While rows stand on `signoff/pending` the
-run ends in SIGNOFF OPEN.
+runs every bench at every corner of the specification, judges each figure against its row and
+plants each fault of the configuration in a copy of the project. Only SIGNOFF PASS, its last
+line, is signed off. While rows stand on `signoff/pending` the run ends in SIGNOFF OPEN.
