@@ -1,17 +1,100 @@
 Kerla datasheet
 ===============
 
-Kerla recovers clock and data from a 16 Gb/s NRZ signal at the end of a module trace and
-delivers sixteen 2 Gb/s CMOS streams. This first cut has every block of the data path as
-transistors from the IHP SG13G2 PDK, simulated from the schematic netlists with estimated
-wire loads. Nothing is drawn yet, so no figure here comes from an extracted layout. The
-deserialiser (deser8) is built from kit flip-flops and has its own bench, and the logic is
-written in SystemVerilog (doc/design_notes/logic.rst has its registers). The logic closes
-the loop through the model of each corner on Verilator, and the lane is driven with the
-steering lines that it held at lock.
+Kerla recovers clock and data from a 16 Gb/s NRZ signal at the end of a module trace. You feed
+it the differential signal at its pads, quadrature 8 GHz clocks and a 100 uA reference current,
+and it gives you the recovered data and edge samples as two 128-bit words every 8 ns, with the
+phase tracked by its own logic. The analog slice is npn13G2 CML at 2.5 V in IHP SG13G2, the
+1:8 stage (deser8) is kit flip-flops and the logic (kerla_logic) is synthesisable
+SystemVerilog at 1.2 V. Every figure here comes from the schematic netlists with estimated
+wire loads, or from the model built from them at the same corner, and names its run. Nothing
+is drawn yet, so no figure comes from an extracted layout.
 
-Every figure names the bench that printed it and the corner. Benches are run with
-``signoff sim signoff/kerla.toml BENCH --corner CORNER`` on the schematic.
+Ports
+-----
+
+.. list-table:: Analog slice (``lane`` in circuits/lane.spice)
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - pad_p, pad_n
+     - in
+     - line input, 400 mV peak to peak differential at the transmitter, AC coupled ahead of the
+       pads (100 nF in the testbenches)
+   * - cki_p, cki_n, ckq_p, ckq_n
+     - in
+     - 8 GHz clocks in quadrature, CML
+   * - sd0 to sd15, sdi, sdq
+     - in
+     - data interpolator's unit lines and I and Q signs, from kerla_logic (steer_d, sign_d_i,
+       sign_d_q)
+   * - se0 to se15, sei, seq
+     - in
+     - edge interpolator's lines and signs, from kerla_logic (steer_e, sign_e_i, sign_e_q)
+   * - iref
+     - in
+     - 100 uA reference current into the bias block
+   * - s0 to s15
+     - out
+     - sixteen 2 Gb/s CMOS streams, the four samplers (D0, E0, D1, E1) each demultiplexed 1:4,
+       to deser8
+   * - ck1g
+     - out
+     - 1 GHz CMOS clock to deser8
+   * - vcc_term to vcc_bias
+     - supply
+     - 2.5 V, one pin a block group (term, ctle, limamp, pi, latch, clkdiv, demux, c2c, bias)
+   * - vdd, vss
+     - supply
+     - 1.2 V for the converters' outputs and deser8, and ground
+
+.. list-table:: Logic (``kerla_logic`` in rtl/kerla_logic.sv)
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - ck250, ck125
+     - in
+     - 250 and 125 MHz clocks from deser8's dividers
+   * - rst_n
+     - in
+     - asynchronous reset, active low, released synchronously
+   * - refclk
+     - in
+     - reference clock for the frequency check, asynchronous (156.25 MHz nominal)
+   * - samples[127:0]
+     - in
+     - deser8's load register, one 128-bit load every 4 ns
+   * - data_word[127:0], edge_word[127:0]
+     - out
+     - recovered data and edge bits in time order, every 8 ns on ck125
+   * - steer_d, sign_d_i, sign_d_q, steer_e, sign_e_i, sign_e_q
+     - out
+     - interpolator lines and signs, one unit line per step in Johnson order
+   * - locked
+     - out
+     - the sequencer is in its locked state
+   * - psel, penable, pwrite, paddr, pwdata, prdata, pready, pslverr
+     - APB
+     - register port on ck125
+
+Bringing up a lane
+------------------
+
+After you release rst_n with the data running, the logic trains the lane by itself. It waits
+for four words in a row with a data edge (signal detect), runs the loop through a frequency
+check of the recovered clock against refclk (2^16 ck125 cycles, ±220 ppm), judges lock on
+blocks of 32 words, and then tracks. You read the state and the sticky flags in STATUS (0x34),
+the codes in CODE (0x3C) and the PRBS checker's error count in ERROR_COUNT (0x38). The reset
+values suit every corner, so you need no register write for normal operation. The whole
+register map and the sequencer's states and time-outs are in the logic's design note.
+
+The training plot shows a run of the logic bench at tt from reset through lock and tracking.
+
+.. image:: training_tt.png
 
 Lane at every corner
 --------------------
