@@ -23,6 +23,7 @@ LOCK_TIMEOUT_CYCLES = 2 * 4096
 CID_BITS = 72
 CID_RUNS = 24
 CID_PITCH_LOADS = 400
+SLIP_TRACK_BITS = 64_000
 
 # every case ends well before the check could end a second time
 CHECK_CASE_CYCLES = rtlloop.CHECK_CYCLES + rtlloop.LOCK_CYCLES + 1024
@@ -59,7 +60,19 @@ def cases(blocks_file):
     # tracking after a forced start code, which re-enters phase lock through signal detect
     case = rtlloop.loop_case("restart_then_track_+200ppm", blocks, 200, 0.1, "post", TRACK_BITS, 201, "prbs31",
                              start_codes=(), relative_codes=(16,))
-    listed.append(dict(case, restart_first=True, judge="track"))
+    listed.append(dict(case, restart_first=True, judge="track", training=True))
+
+    # lock from reset with the frequency check skipped, so the integral starts at zero
+    case = rtlloop.loop_case("skip_check_then_track_+200ppm", blocks, 200, 0.1, "post", TRACK_BITS, 202, "prbs31",
+                             start_codes=())
+    listed.append(dict(case, skip_check=True, judge="track_skipped"))
+
+    # half a UI of phase step once locked
+    step_load = AFTER_LOCK_LOAD + 1024
+    listed.append(dict(name="slip_after_lock_+200ppm", kind="slip", blocks=blocks, seed=203, ppm=200.0, asym_ui=0.1,
+                       pattern="prbs31", bits=SLIP_TRACK_BITS, phase_step=[step_load, 0.5],
+                       cycles=step_load + 2 * rtlloop.LOCK_CYCLES + 2 * rtlloop.SETTLE_CYCLES + 1024
+                       + SLIP_TRACK_BITS // rtlloop.LOAD_BITS, judge="slip"))
 
     # identical digits once locked, alternating levels
     runs = [(AFTER_LOCK_LOAD + k * CID_PITCH_LOADS, CID_BITS, k % 2) for k in range(CID_RUNS)]
@@ -113,27 +126,67 @@ def common(result):
     return reasons
 
 
-def judge_track(result):
+def tracked(result):
+    """Reasons a tracking run failed: PRBS errors, the checker out of step at either end, a lost lock."""
     reasons = []
-    if not result.get("frequency_passed"):
-        reasons.append("the frequency check did not pass")
-    elif result.get("lock_cycles_after_check") is None:
-        reasons.append("no lock after the check")
-    elif result.get("prbs_errors") != 0 or result.get("lock_losses") != 0 or not result.get("still_locked"):
+    if result.get("prbs_errors") != 0 or result.get("lock_losses") != 0 or not result.get("still_locked"):
         reasons.append(f"{result.get('prbs_errors')} PRBS errors and {result.get('lock_losses')} losses of lock "
                        "while tracking")
+    if not (result.get("in_step_start") and result.get("in_step_end")):
+        reasons.append(f"PRBS checker in step at the start {result.get('in_step_start')} and at the end "
+                       f"{result.get('in_step_end')} of the tracking run")
     return reasons
 
 
+def judge_track(result):
+    if not result.get("frequency_passed"):
+        return ["the frequency check did not pass"]
+    if result.get("lock_cycles_after_check") is None:
+        return ["no lock after the check"]
+    return tracked(result)
+
+
+def judge_track_skipped(result):
+    if result.get("lock_cycles_after_check") is None:
+        return ["no lock with the frequency check skipped"]
+    return tracked(result)
+
+
 def judge_cid(result):
-    reasons = []
     if result.get("lock_cycles_after_check") is None or result.get("lock_losses") is None:
         return ["never locked before the identical digits"]
-    if result["lock_losses"] or not result.get("still_locked"):
-        reasons.append(f"{result['lock_losses']} losses of lock through the identical digits")
+    reasons = []
     outside = [start for start, locked in result.get("runs_locked", []) if not locked]
     if outside or len(result.get("runs_locked", [])) != CID_RUNS:
         reasons.append(f"runs of identical digits outside the locked tracking run, at loads {outside}")
+    runs = result.get("identical_digits", [])
+    bound = result.get("eye_half_opening_ui")
+    if len(runs) != CID_RUNS or bound is None:
+        reasons.append(f"{len(runs)} of {CID_RUNS} runs of identical digits recorded")
+    wrong = [(run["load"], run["wrong_bits"]) for run in runs if run["wrong_bits"] != 0]
+    if wrong:
+        reasons.append(f"wrong or unaligned recovered bits (load, bits): {wrong}")
+    far = [(run["load"], round(run["worst_phase_ui"], 3)) for run in runs if bound is not None
+           and run["worst_phase_ui"] > bound]
+    if far:
+        reasons.append(f"sampling phase beyond the eye's half opening of {bound:.3f} UI (load, UI): {far}")
+    return reasons
+
+
+def judge_slip(result):
+    if result.get("fault"):
+        return [result["fault"]]
+    reasons = []
+    if result.get("unlock_cycles") is None:
+        reasons.append("lock held through the phase step")
+    elif result.get("relock_cycles") is None:
+        reasons.append("no lock again after the phase step")
+    if not (result.get("after_relock") or {}).get("lock_lost") or (result.get("before_step") or {}).get("lock_lost"):
+        reasons.append("the lock-lost flag was not set by the phase step alone")
+    if result.get("states_after_step") != ["locked", "phase lock"]:
+        reasons.append(f"states after the phase step: {result.get('states_after_step')}")
+    if result.get("relock_cycles") is not None:
+        reasons += tracked(result)
     return reasons
 
 
@@ -195,7 +248,7 @@ def judge_dr5(result):
     return []
 
 
-JUDGES = {"track": judge_track, "cid": judge_cid, "no_edges": judge_no_edges, "stop": judge_stop,
+JUDGES = {"track": judge_track, "track_skipped": judge_track_skipped, "slip": judge_slip, "cid": judge_cid, "no_edges": judge_no_edges, "stop": judge_stop,
           "stop_locked": judge_stop_locked, "check_pass": judge_check_pass, "check_nominal": judge_check_nominal,
           "check_fail": judge_check_fail, "forced": judge_forced, "dr5": judge_dr5}
 
@@ -246,17 +299,56 @@ def reset_test(folder):
 
 # training plot
 
+TRAINING_STATES = [("signal detect", "#bdbdbd"), ("frequency check", "#c6dbef"), ("phase lock", "#fdae6b"),
+                   ("locked", "#c7e9c0"), ("walk", "#e7298a")]
+
+
+def training_spans(result):
+    """(first cycle, end cycle, state name) of each stretch of one sequencer state."""
+    changes = result["training_states"] + [[result["cycles"], None]]
+    spans = []
+    for (first, value), (end, _) in zip(changes, changes[1:]):
+        name = "walk" if value & 4 else TRAINING_STATES[value & 3][0]
+        spans.append((first, end, name))
+    return spans
+
+
 def plot_training(result, path, title):
+    """Sampling phase from reset to the end of tracking, with the sequencer's states shaded: the
+    whole case and three closer views (signal detect, the first lock, the restart's walk and lock)."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    codes = np.asarray(result["early_codes"])
-    figure_, axes = plt.subplots(figsize=(5, 3.4), dpi=110)
-    axes.plot(np.arange(codes.size) * rtlloop.LOAD_US, codes % 64, lw=0.6)
-    axes.set_xlabel("time after reset (us)")
-    axes.set_ylabel("data code")
-    axes.set_title(title, fontsize=9)
-    figure_.tight_layout()
+    from matplotlib.patches import Patch
+    colours = dict(TRAINING_STATES)
+    time_us = np.asarray(result["training_cycles"]) * rtlloop.LOAD_US
+    phase = np.asarray(result["training_phase_ui"]) - result["center_ui"]
+    phase -= np.round(np.median(phase[-len(phase) // 8:]))
+    spans = training_spans(result)
+    starts = {}
+    for first, end, name in spans:
+        starts.setdefault(name, []).append(first * rtlloop.LOAD_US)
+    lock = starts["phase lock"][0]
+    walk = starts.get("walk", [lock])[0]
+    views = [("whole case", 0.0, time_us[-1]), ("signal detect", 0.0, 0.6),
+             ("first lock", lock - 0.5, lock + 2.5), ("restart, walk and lock", walk - 0.3, walk + 2.7)]
+    figure_, grid = plt.subplots(2, 2, figsize=(7.2, 5.0), dpi=100, sharey=True)
+    for axes, (label, low, high) in zip(grid.ravel(), views):
+        for first, end, name in spans:
+            axes.axvspan(first * rtlloop.LOAD_US, end * rtlloop.LOAD_US, color=colours[name], lw=0)
+        shown = (time_us >= low) & (time_us <= high)
+        axes.plot(time_us[shown], phase[shown], lw=0.5 if label == "whole case" else 0.8, color="black")
+        axes.set_xlim(low, high)
+        axes.set_title(label, fontsize=8)
+        axes.tick_params(labelsize=7)
+    for axes in grid[1]:
+        axes.set_xlabel("time after reset (us)", fontsize=8)
+    for axes in grid[:, 0]:
+        axes.set_ylabel("phase from eye centre (UI)", fontsize=8)
+    figure_.legend(handles=[Patch(color=colour, label=name) for name, colour in TRAINING_STATES], fontsize=7,
+                   loc="lower center", ncol=5, frameon=False)
+    figure_.suptitle(title, fontsize=9)
+    figure_.tight_layout(rect=(0, 0.05, 1, 1))
     figure_.savefig(path)
     plt.close(figure_)
     say(f"wrote {path}")
@@ -323,10 +415,10 @@ def main(argv=None):
     if unknown is not None:
         figure("unknown_outputs", unknown)
 
-    training = by_name.get("dr5_lock_from_locked_code")
-    if training and "early_codes" in training:
+    training = by_name.get("restart_then_track_+200ppm")
+    if training and "training_phase_ui" in training:
         plot_training(training, folder / "training_tt.png",
-                      "RTL loop training on the model, logic bench, tt, 0 ppm, PRBS31")
+                      "kerla_logic on the tt model, logic bench case restart_then_track_+200ppm")
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     figure("cpu_s", own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime)

@@ -15,6 +15,10 @@ RJ_RMS_UI = 0.015
 # Loop filter, one update a load (ck250), as the logic's registers reset
 KP_ACQUIRE = 1.0
 KP_TRACK = 1.0 / 16
+# Each passing lock block quarters the acquisition gain, up to three times, and the block that
+# would bring it to the tracking gain or below declares lock (1, 1/4, then 1/16 locked).
+GEAR_STEP = 4
+LAST_GEAR = 3
 KI = 1.0 / 1024
 INTEGRAL_LIMIT = 0.75
 
@@ -199,6 +203,11 @@ class Loop:
         self.held_proportional = 0.0
         self.held_step = 0.0
         self.gain = KP_ACQUIRE
+        self.gear = 0
+        self.locked = False
+        self.lock_losses = 0
+        self.judging = False
+        self.block = []
         self.lines = Lines(0)
         self.previous_code = 0
         self.walk_to = None
@@ -281,40 +290,70 @@ class Loop:
         self.word_figures = []
         code = self.step_load()[0]
         self.step_load()
+        return code, self.end_word()
+
+    def end_word(self):
+        """Word figures of the last two loads, added to the lock block where blocks are judged."""
         votes, actives, slips, slews = zip(*self.word_figures)
-        return code, dict(vote=sum(votes), active=any(actives), slip=any(slips), slew=any(slews))
+        self.word_figures = []
+        figures = dict(vote=sum(votes), active=any(actives), slip=any(slips), slew=any(slews))
+        if self.judging and self.walk_to is None:
+            self.block.append(figures)
+            if len(self.block) == LOCK_WINDOW_WORDS:
+                self.judge_block(_block_locks(self.block, slew=not self.locked and self.gear == 0))
+                self.block = []
+        return figures
+
+    def enter_phase_lock(self):
+        self.judging = True
+        self.locked = False
+        self.gear = 0
+        self.gain = KP_ACQUIRE
+        self.block = []
+
+    def judge_block(self, passed):
+        """Gear and lock after a block, as the sequencer steps them."""
+        if self.locked:
+            if not passed:
+                self.lock_losses += 1
+                self.enter_phase_lock()
+            return
+        if not passed:
+            self.gear = 0
+        elif KP_ACQUIRE / GEAR_STEP ** (self.gear + 1) <= KP_TRACK or self.gear == LAST_GEAR:
+            self.locked = True
+            self.gear = 0
+        else:
+            self.gear += 1
+        self.gain = KP_TRACK if self.locked else KP_ACQUIRE / GEAR_STEP ** self.gear
 
     @property
     def word(self):
         return self.load // 2
 
     def acquire(self, limit=LOCK_LIMIT_WORDS):
-        """Walk if asked, then run the acquisition gear until a lock block passes.
+        """Walk if asked, then step the gear down one passing lock block at a time until lock.
 
         Returns the words taken from the end of the walk, or None, and the codes of every word.
         """
-        self.gain = KP_ACQUIRE
+        self.enter_phase_lock()
         codes = []
         while self.walk_to is not None:
             codes.append(self.step()[0])
-        block = []
+        self.block = []
         for count in range(1, limit + 1):
-            code, figures = self.step()
-            codes.append(code)
-            block.append(figures)
-            if len(block) == LOCK_WINDOW_WORDS:
-                if _block_locks(block):
-                    self.gain = KP_TRACK
-                    return count, codes
-                block = []
+            codes.append(self.step()[0])
+            if self.locked:
+                return count, codes
         return None, codes
 
 
-def _block_locks(block):
+def _block_locks(block, slew=True):
+    # below the acquisition gain a long run of equal votes is the loop's normal dither
     active = sum(word["active"] for word in block)
     balance = abs(sum(word["vote"] for word in block))
     return (active >= LOCK_ACTIVE_WORDS and balance <= LOCK_BALANCE_VOTES
-            and not any(word["slip"] or word["slew"] for word in block))
+            and not any(word["slip"] or (slew and word["slew"]) for word in block))
 
 
 def _frequency_check(lane, detector, mask, words):
@@ -365,6 +404,8 @@ def run(blocks, ppm, asym_ui, bits, seed, detector="post", start_code=None, patt
         code = loop.step_load()[0]
         if k % 2 == 0:
             codes.append(code)
+        else:
+            loop.end_word()
         phases[k] = lane.load_phase(load, code, previous)
     phases = phases.ravel()[:bits]
 
@@ -375,7 +416,7 @@ def run(blocks, ppm, asym_ui, bits, seed, detector="post", start_code=None, patt
                 wander_bits=int(phases.size), codes=np.asarray(codes) % model.CODES,
                 lock_words=int(lock_words), data_code=int(loop.code % model.CODES),
                 phase_mean_ui=mean % 1.0, center_ui=center, integral_ppm=_ppm(loop.integral, blocks.ui),
-                frequency_pass=bool(passed), frequency_ppm=float(check_ppm))
+                frequency_pass=bool(passed), frequency_ppm=float(check_ppm), lock_losses=loop.lock_losses)
 
 
 def _ppm(integral, ui):

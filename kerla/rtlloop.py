@@ -374,6 +374,37 @@ class Source:
         shift = self.shift_ui(loads)
         return ((bit * self.ui * (self.scale - 1.0) + phase) / self.ui + shift).ravel()
 
+    def load_phase(self, loads, codes):
+        """Data sampling phase against the data, in UI, of the middle bit of each load, taken at
+        that load's unwrapped data code."""
+        loads = np.asarray(loads)
+        turns, index = np.divmod(np.asarray(codes), model.CODES)
+        phase = self.lane.table[index] + turns * self.lane.period
+        bit = LOAD_BITS * loads + self.lane.history + 1 + LOAD_BITS // 2
+        return (bit * self.ui * (self.scale - 1.0) + phase) / self.ui + self.shift_ui(loads)
+
+
+def recovered_errors(words, sent, first, count, search_bits=16 * LOAD_BITS):
+    """Wrong bits among the data words read on consecutive ck125 cycles, against the bits sent.
+
+    The first word is aligned with the sent bits by the only exact match within search_bits
+    ahead of first, the index of the first bit to compare. Returns the wrong bits among count
+    bits from first, or None where the first word matches nowhere or the words end too soon.
+    """
+    received = np.concatenate([word_bits(value) for value in words]) if words else np.zeros(0, dtype=np.uint8)
+    sent = np.asarray(sent, dtype=np.uint8)
+    if received.size < SAMPLE_BITS:
+        return None
+    low = max(0, first - search_bits)
+    windows = np.lib.stride_tricks.sliding_window_view(sent[low:first + SAMPLE_BITS], SAMPLE_BITS)
+    matches = np.flatnonzero((windows == received[:SAMPLE_BITS]).all(axis=1))
+    if matches.size != 1:
+        return None
+    start = first - (low + int(matches[0]))
+    if start < 0 or start + count > received.size:
+        return None
+    return int(np.count_nonzero(received[start:start + count] != sent[first:first + count]))
+
 
 class Clock:
     """ck250 edge times in the frame of the bench clocks and refclk.
@@ -506,14 +537,16 @@ def simulate(cases, folder, build_dir, jobs=2, say=print):
             with open(where / "child.log", "w") as log:
                 child = subprocess.Popen([sys.executable, "-m", "kerla.rtlloop", "case", str(where)], cwd=ROOT,
                                          stdout=log, stderr=subprocess.STDOUT, env=environment)
-            running[child.pid] = (index, case, where)
+            # keep the Popen object, or its collection would hand the pid to subprocess's own reaping
+            running[child.pid] = (index, case, where, child)
             say(f"logic: case {case['name']} started")
         pid, status, usage = os.wait4(-1, 0)
         if pid not in running:
             continue
-        index, case, where = running.pop(pid)
+        index, case, where, child = running.pop(pid)
         cpu = usage.ru_utime + usage.ru_stime
         code = os.waitstatus_to_exitcode(status)
+        child.returncode = code
         result_file = where / "result.json"
         if code == 0 and result_file.is_file():
             result = json.loads(result_file.read_text())

@@ -40,9 +40,10 @@ module kerla_logic (
     logic              data_settled, edge_settled;
     logic [23:0]       refclk_count, frequency_count;
     logic [1:0]        state;
-    logic              walking, loop_hold, loop_clear, loop_track;
+    logic              walking, loop_hold, loop_clear, loop_track, last_gear;
+    logic [1:0]        gear;
     logic              signal_timed_out, frequency_timed_out, frequency_failed, frequency_passed;
-    logic              lock_timed_out, signal_lost;
+    logic              lock_timed_out, signal_lost, lock_lost;
     logic [31:0]       error_count;
     logic              prbs_sync;
 
@@ -84,9 +85,9 @@ module kerla_logic (
     loop_filter filter (
         .ck250(ck250), .rst_n(rst250_n), .vote(vote), .hold(loop_hold), .clear(loop_clear),
         .walk(walking),
-        .track(loop_track), .start_code(start_code), .kp_acquire(kp_acquire), .kp_track(kp_track),
+        .track(loop_track), .gear(gear), .start_code(start_code), .kp_acquire(kp_acquire), .kp_track(kp_track),
         .ki(ki), .integral_limit(integral_limit), .code(loop_code), .integral(integral),
-        .at_limit(at_limit), .at_start(at_start)
+        .at_limit(at_limit), .at_start(at_start), .last_gear(last_gear)
     );
 
     // steer both interpolators one line a cycle
@@ -113,16 +114,16 @@ module kerla_logic (
         .ck125(ck125), .rst_n(rst125_n), .run(run), .skip_check(skip_check),
         .start_enable(start_enable), .word_transition(word_transition), .word_active(word_active),
         .word_vote(word_vote), .word_slip(word_slip), .word_slew(word_slew), .at_limit(at_limit), .at_start(at_start),
-        .refclk_count(refclk_count), .signal_timeout(signal_timeout),
+        .last_gear(last_gear), .refclk_count(refclk_count), .signal_timeout(signal_timeout),
         .frequency_timeout(frequency_timeout), .lock_timeout(lock_timeout),
         .frequency_window(frequency_window), .frequency_target(frequency_target),
         .frequency_tolerance(frequency_tolerance), .slip_window(slip_window),
         .lock_window(lock_window), .lock_active(lock_active), .lock_balance(lock_balance),
         .state(state), .walking(walking), .loop_hold(loop_hold), .loop_clear(loop_clear),
-        .loop_track(loop_track), .locked(locked), .frequency_count(frequency_count),
+        .loop_track(loop_track), .gear(gear), .locked(locked), .frequency_count(frequency_count),
         .signal_timed_out(signal_timed_out), .frequency_timed_out(frequency_timed_out),
         .frequency_failed(frequency_failed), .frequency_passed(frequency_passed),
-        .lock_timed_out(lock_timed_out), .signal_lost(signal_lost)
+        .lock_timed_out(lock_timed_out), .signal_lost(signal_lost), .lock_lost(lock_lost)
     );
 
     // check the pattern
@@ -148,7 +149,7 @@ module kerla_logic (
         .at_limit(at_limit), .word_slip(word_slip), .signal_timed_out(signal_timed_out),
         .frequency_timed_out(frequency_timed_out), .frequency_failed(frequency_failed),
         .frequency_passed(frequency_passed), .lock_timed_out(lock_timed_out),
-        .signal_lost(signal_lost), .prbs_sync(prbs_sync), .error_count(error_count), .data_code(data_code),
+        .signal_lost(signal_lost), .lock_lost(lock_lost), .gear(gear), .prbs_sync(prbs_sync), .error_count(error_count), .data_code(data_code),
         .edge_code(edge_code), .loop_code(loop_code), .frequency_count(frequency_count),
         .integral(integral)
     );

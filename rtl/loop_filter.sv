@@ -8,6 +8,7 @@ module loop_filter (
     input  logic               clear,
     input  logic               walk,
     input  logic               track,
+    input  logic [1:0]         gear,
     input  logic [5:0]         start_code,
     input  logic [8:0]         kp_acquire,
     input  logic [8:0]         kp_track,
@@ -16,7 +17,8 @@ module loop_filter (
     output logic [5:0]         code,
     output logic signed [17:0] integral,
     output logic               at_limit,
-    output logic               at_start
+    output logic               at_start,
+    output logic               last_gear
 );
 
     // phase and integral carry 16 fraction bits of a code
@@ -25,6 +27,7 @@ module loop_filter (
 
     logic [21:0]        phase;
     logic [16:0]        magnitude, room, gain, proportional, held_proportional;
+    logic [8:0]         geared, quartered;
     logic signed [18:0] step, wide_step, held_step;
     logic signed [18:0] wide_integral, pushed, limit;
     logic [5:0]         distance;
@@ -32,10 +35,15 @@ module loop_filter (
     assign code     = phase[21:16];
     assign at_start = code == start_code;
 
+    // quarter the acquisition gain once for each gear
+    assign geared    = kp_acquire >> {gear, 1'b0};
+    assign quartered = geared >> 2;
+    assign last_gear = (quartered <= kp_track) || (&gear);
+
     // keep the proportional term within the room the integral leaves in one code
     assign magnitude     = integral[17] ? 17'(-integral) : integral[16:0];
     assign room          = (magnitude >= 17'd65536) ? 17'd0 : 17'd65536 - magnitude;
-    assign gain          = {track ? kp_track : kp_acquire, 8'b0};
+    assign gain          = {track ? kp_track : geared, 8'b0};
     assign proportional  = (gain < room) ? gain : room;
     assign at_limit      = magnitude >= {1'b0, integral_limit};
     assign wide_integral = {integral[17], integral};

@@ -52,6 +52,8 @@ module registers (
     input  logic               frequency_passed,
     input  logic               lock_timed_out,
     input  logic               signal_lost,
+    input  logic               lock_lost,
+    input  logic [1:0]         gear,
     input  logic               prbs_sync,
     input  logic [31:0]        error_count,
     input  logic [5:0]         data_code,
@@ -80,7 +82,7 @@ module registers (
     localparam logic [7:0] FREQUENCY_COUNT   = 8'h40;
     localparam logic [7:0] INTEGRAL_READ     = 8'h44;
 
-    logic [7:0]  sticky;
+    logic [8:0]  sticky;
     logic [31:0] read_value;
     logic        mapped, write;
     logic [31:0] trim_read, integral_read;
@@ -109,7 +111,7 @@ module registers (
             LOCK_WINDOW:       read_value = {3'b0, slew_run, 1'b0, lock_balance, 2'b0, lock_active, 2'b0, lock_window};
             START_CODE:        read_value = {23'b0, start_enable, 2'b0, start_code};
             SLIP_WINDOW:       read_value = {16'b0, slip_window};
-            STATUS:            read_value = {16'b0, sticky, 1'b0, prbs_sync, track, at_limit, walking, locked, state};
+            STATUS:            read_value = {13'b0, gear, sticky, 1'b0, prbs_sync, track, at_limit, walking, locked, state};
             ERROR_COUNT:       read_value = error_count;
             CODE:              read_value = {10'b0, loop_code, 2'b0, edge_code, 2'b0, data_code};
             FREQUENCY_COUNT:   read_value = {8'b0, frequency_count};
@@ -202,7 +204,7 @@ module registers (
             sticky <= '0;
         end else begin
             if (write && paddr == STATUS)
-                sticky <= sticky & ~pwdata[15:8];
+                sticky <= sticky & ~pwdata[16:8];
             if (signal_timed_out)    sticky[0] <= 1'b1;
             if (frequency_timed_out) sticky[1] <= 1'b1;
             if (frequency_failed)    sticky[2] <= 1'b1;
@@ -211,6 +213,7 @@ module registers (
             if (at_limit)            sticky[5] <= 1'b1;
             if (word_slip)           sticky[6] <= 1'b1;
             if (frequency_passed)    sticky[7] <= 1'b1;
+            if (lock_lost)           sticky[8] <= 1'b1;
         end
     end
 

@@ -13,6 +13,7 @@ module sequencer (
     input  logic              word_slew,
     input  logic              at_limit,
     input  logic              at_start,
+    input  logic              last_gear,
     input  logic [23:0]       refclk_count,
     input  logic [23:0]       signal_timeout,
     input  logic [23:0]       frequency_timeout,
@@ -29,6 +30,7 @@ module sequencer (
     output logic              loop_hold,
     output logic              loop_clear,
     output logic              loop_track,
+    output logic [1:0]        gear,
     output logic              locked,
     output logic [23:0]       frequency_count,
     output logic              signal_timed_out,
@@ -36,7 +38,8 @@ module sequencer (
     output logic              frequency_failed,
     output logic              frequency_passed,
     output logic              lock_timed_out,
-    output logic              signal_lost
+    output logic              signal_lost,
+    output logic              lock_lost
 );
 
     localparam logic [1:0] SIGNAL_DETECT   = 2'd0;
@@ -58,7 +61,7 @@ module sequencer (
     logic signed [8:0] block_sum, next_sum;
     logic [8:0]        block_size;
     logic              block_slip, block_slew, next_slip, next_slew;
-    logic              lost, check_pass, block_lock;
+    logic              lost, check_pass, block_held, block_lock, block_end, judging;
 
     assign locked     = state == LOCKED;
     assign loop_track = state == LOCKED;
@@ -78,8 +81,12 @@ module sequencer (
     assign next_slip   = block_slip || word_slip;
     assign next_slew   = block_slew || word_slew;
     assign block_size  = next_sum[8] ? -next_sum : next_sum;
-    assign block_lock  = (next_active >= lock_active) && (block_size <= {2'b0, lock_balance})
-                         && !next_slip && !next_slew;
+    assign block_held  = (next_active >= lock_active) && (block_size <= {2'b0, lock_balance}) && !next_slip;
+    // A run of more than slew_run equal votes marks slewing in the acquisition gear alone. At a
+    // quarter of that gain or less it is the loop's normal dither, and slewing shows as imbalance.
+    assign block_lock  = block_held && !(next_slew && gear == 2'd0);
+    assign judging     = (state == PHASE_LOCK && !walking) || state == LOCKED;
+    assign block_end   = judging && block_words == lock_window - 6'd1;
 
     // two words without a data edge end every state after signal detect
     assign lost = run && (state != SIGNAL_DETECT) && (quiet_words != 2'd0) && !word_transition;
@@ -108,6 +115,8 @@ module sequencer (
             frequency_passed    <= 1'b0;
             lock_timed_out      <= 1'b0;
             signal_lost         <= 1'b0;
+            lock_lost           <= 1'b0;
+            gear                <= '0;
         end else begin
             signal_timed_out    <= 1'b0;
             frequency_timed_out <= 1'b0;
@@ -115,6 +124,7 @@ module sequencer (
             frequency_passed    <= 1'b0;
             lock_timed_out      <= 1'b0;
             signal_lost         <= 1'b0;
+            lock_lost           <= 1'b0;
             clear_integral      <= 1'b0;
 
             // watch for quiet words and slips
@@ -122,6 +132,8 @@ module sequencer (
             clean_words <= word_slip ? 16'd0 : (&clean_words ? clean_words : clean_words + 16'd1);
             if (at_limit)
                 limit_seen <= 1'b1;
+            if (state != PHASE_LOCK)
+                gear <= '0;
 
             if (!run) begin
                 state        <= SIGNAL_DETECT;
@@ -195,19 +207,32 @@ module sequencer (
                             lock_timed_out <= 1'b1;
                         end else begin
                             timer <= timer + 24'd1;
-                            if (block_words == lock_window - 6'd1 && block_lock)
+
+                            // quarter the gain on each passing block, down to the tracking gear
+                            if (block_end && !block_lock)
+                                gear <= '0;
+                            else if (block_end && last_gear) begin
                                 state <= LOCKED;
+                                gear  <= '0;
+                            end else if (block_end)
+                                gear <= gear + 2'd1;
                         end
                     end
 
                     default: begin
                         timer <= '0;
+
+                        // a failing block once locked returns to phase lock in the acquisition gear
+                        if (block_end && !block_held) begin
+                            state     <= PHASE_LOCK;
+                            lock_lost <= 1'b1;
+                        end
                     end
                 endcase
             end
 
-            // collect lock blocks of lock_window words while phase lock runs
-            if (state != PHASE_LOCK || walking || block_words == lock_window - 6'd1) begin
+            // collect blocks of lock_window words through phase lock and locked
+            if (!judging || block_end) begin
                 block_words  <= '0;
                 block_active <= '0;
                 block_sum    <= '0;

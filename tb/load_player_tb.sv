@@ -34,9 +34,9 @@ module load_player_tb;
                              .word_slew(word_slew));
 
     loop_filter filter (.ck250(ck250), .rst_n(rst_n), .vote(vote), .hold(1'b0), .clear(1'b0), .walk(1'b0), .track(1'b0),
-                        .start_code(6'd0), .kp_acquire(9'd256), .kp_track(9'd16), .ki(8'd64),
+                        .gear(2'd0), .start_code(6'd0), .kp_acquire(9'd256), .kp_track(9'd16), .ki(8'd64),
                         .integral_limit(16'hC000), .code(loop_code), .integral(integral),
-                        .at_limit(at_limit), .at_start(at_start));
+                        .at_limit(at_limit), .at_start(at_start), .last_gear());
 
     pi_decode lines (.ck250(ck250), .rst_n(rst_n), .target(loop_code), .code(data_code), .steer(steer),
                      .sign_i(sign_i), .sign_q(sign_q), .settled(settled));

@@ -300,3 +300,37 @@ def test_largest_interpolator_step_adds_to_wander():
         excess.append(worst - flat)
     report("largest step", excess_ui=np.mean(excess), spread_ui=np.ptp(excess))
     assert abs(np.mean(excess) - (4.9 - 125 / 64) / 62.5) < 0.006
+
+
+# gears and lock that stays judged
+
+def test_gain_steps_down_one_passing_block_at_a_time():
+    lane = loop.Lane(model.synthetic(), 0.0, 0.0, 8, 3)
+    judged = loop.Loop(lane, "post", np.ones(16, dtype=bool))
+    judged.enter_phase_lock()
+    steps = []
+    for passed in (True, False, True, True, True, False, True):
+        judged.judge_block(passed)
+        steps.append((judged.gain, judged.locked))
+    report("gears", losses=judged.lock_losses)
+    assert steps == [(0.25, False), (1.0, False), (0.25, False), (1 / 16, True), (1 / 16, True), (1.0, False),
+                     (0.25, False)]
+    assert judged.lock_losses == 1
+
+
+def test_locked_blocks_ignore_slewing_but_not_slips():
+    word = dict(vote=0, active=True, slip=False, slew=False)
+    block = [word] * loop.LOCK_WINDOW_WORDS
+    slewing = block[:-1] + [dict(word, slew=True)]
+    slipped = block[:-1] + [dict(word, slip=True)]
+    assert loop._block_locks(block) and loop._block_locks(block, slew=False)
+    assert not loop._block_locks(slewing) and loop._block_locks(slewing, slew=False)
+    assert not loop._block_locks(slipped, slew=False)
+
+
+@pytest.mark.parametrize("ppm", [200, -200])
+def test_tracking_keeps_lock_at_the_offset(ppm):
+    result = loop.run(model.synthetic(), ppm, 0.1, 200_000, 7, **QUICK)
+    report("tracking", ppm=ppm, lock_words=result["lock_words"], losses=result["lock_losses"])
+    assert result["lock_losses"] == 0
+    assert result["lock_words"] >= 2 * loop.LOCK_WINDOW_WORDS

@@ -35,7 +35,7 @@ START_ENABLE = 1 << 8
 
 STATES = {0: "signal detect", 1: "frequency check", 2: "phase lock", 3: "locked"}
 FLAGS = {0: "signal_timeout", 1: "frequency_timeout", 2: "frequency_failed", 3: "lock_timeout",
-         4: "signal_lost", 5: "at_limit", 6: "slip", 7: "frequency_passed"}
+         4: "signal_lost", 5: "at_limit", 6: "slip", 7: "frequency_passed", 8: "lock_lost"}
 
 CHECK_CYCLES = rtlloop.CHECK_CYCLES
 LOCK_CYCLES = rtlloop.LOCK_CYCLES
@@ -43,9 +43,16 @@ SETTLE_CYCLES = rtlloop.SETTLE_CYCLES
 POLL_CYCLES = 256
 EARLY_CYCLES = 8192
 
+# data words are read from this many loads before each run of identical digits to these after its
+# last compared bit
+RECORD_LEAD_LOADS = 6
+RECORD_TAIL_LOADS = 6
+CID_AFTER_BITS = 1000
+TRAINING_STEP = 4
+
 
 def flags_of(status):
-    sticky = (status >> 8) & 0xFF
+    sticky = (status >> 8) & 0x1FF
     return {name: bool(sticky >> bit & 1) for bit, name in FLAGS.items()}
 
 
@@ -64,6 +71,7 @@ class Case:
                                      None if step is None else (int(step[0]), float(step[1])))
         self.bench = Harness(dut, self.source, self.cycles, pairs=not config.get("single_steps"))
         self.events = []
+        self.recorded = []
 
     def note(self, text):
         self.events.append(f"cycle {self.bench.cycle}: {text}")
@@ -94,7 +102,8 @@ class Case:
 
     async def status(self):
         value = await self.bench.read(STATUS)
-        return dict(state=STATES[value & 3], locked=bool(value >> 2 & 1), **flags_of(value))
+        return dict(state=STATES[value & 3], locked=bool(value >> 2 & 1), in_step=bool(value >> 6 & 1),
+                    gear=value >> 17 & 3, **flags_of(value))
 
     async def wait(self, done, limit, poll=POLL_CYCLES):
         """Poll the status until done(status) holds; the last status and whether it held."""
@@ -141,10 +150,55 @@ class Case:
         return await self.lock(rtlloop.RESTART_LOCK_CYCLES)
 
     async def track(self, cycles):
-        first = self.bench.cycle
-        await self.bench.run(cycles)
-        trace = self.bench.lock_trace[first - 1:self.bench.cycle]
+        """Run the given cycles, reading the data words around every run of identical digits
+        that lies wholly inside them."""
+        bench = self.bench
+        first = bench.cycle
+        end = first + int(cycles)
+        for start, length, level in sorted(tuple(run) for run in self.config.get("runs", [])):
+            lead = start - RECORD_LEAD_LOADS
+            stop = start + -(-(length + CID_AFTER_BITS) // rtlloop.LOAD_BITS) + RECORD_TAIL_LOADS
+            if lead < bench.cycle or stop > end:
+                continue
+            await bench.run(lead - bench.cycle)
+            bench.words = []
+            bench.recording = True
+            await bench.run(stop - bench.cycle)
+            bench.recording = False
+            self.recorded.append((start, length, [value for _, value in bench.words]))
+        await bench.run(end - bench.cycle)
+        trace = bench.lock_trace[first - 1:bench.cycle]
         return first, int(np.count_nonzero(trace[:-1] & ~trace[1:]))
+
+    def identical_digits(self, centre_ui):
+        """Wrong recovered bits through each recorded run and the bits after it, and the sampling
+        phase's largest distance from the eye centre over the same loads, unwrapped from the
+        loads before the run."""
+        figures = []
+        history = self.source.lane.history
+        for start, length, words in self.recorded:
+            count = length + CID_AFTER_BITS
+            wrong = None
+            if words and all(value is not None for value in words):
+                wrong = rtlloop.recovered_errors(words, self.source.bits, history + rtlloop.LOAD_BITS * start, count)
+            before = self.phases(start - RECORD_LEAD_LOADS, RECORD_LEAD_LOADS)
+            during = self.phases(start, -(-count // rtlloop.LOAD_BITS))
+            reference = float(np.mean(before))
+            distance = (reference - centre_ui + 0.5) % 1.0 - 0.5 + during - reference
+            figures.append(dict(load=int(start), wrong_bits=wrong, words=len(words),
+                                worst_phase_ui=float(np.max(np.abs(distance)))))
+        return figures
+
+    def training(self):
+        """Sampling phase against the data at every fourth cycle, and the cycles where the
+        sequencer's state or walk changed."""
+        bench = self.bench
+        cycles = np.arange(0, bench.cycle, TRAINING_STEP)
+        phase = self.source.load_phase(cycles, bench.codes[cycles])
+        states = bench.state_trace[:bench.cycle]
+        changes = np.flatnonzero(np.diff(states)) + 1
+        return dict(training_cycles=cycles.tolist(), training_phase_ui=np.round(phase, 4).tolist(),
+                    training_states=[[0, int(states[0])]] + [[int(k), int(states[k])] for k in changes])
 
     def phases(self, first, count):
         codes = self.bench.codes[first - 1:first + count]
@@ -177,11 +231,13 @@ async def track(case, result):
     if not loads:
         return
     await bench.run(SETTLE_CYCLES)
+    before = await case.status()
     clear = await bench.read(ERROR_COUNT)
     await bench.write(ERROR_COUNT, 0)
     case.note(f"tracking {loads} loads")
     first, lost = await case.track(loads)
     errors = await bench.read(ERROR_COUNT)
+    after = await case.status()
     phases = case.phases(first, loads)[:int(config["bits"])]
     centre_ui = model.statistical_eye(case.blocks, config.get("asym_ui", 0.0))["center_ui"]
     mean = float(np.mean(phases))
@@ -189,7 +245,11 @@ async def track(case, result):
     result.update(phase_offset_ui=float(abs(offset)), phase_mean_ui=mean % 1.0, center_ui=centre_ui,
                   wander_pp_ui=float(np.ptp(phases)), wander_bits=int(phases.size), lock_losses=int(lost),
                   prbs_errors=int(errors), errors_before_clear=int(clear),
-                  data_code=int(bench.data[1] % model.CODES), still_locked=bool(bench.locked))
+                  data_code=int(bench.data[1] % model.CODES), still_locked=bool(bench.locked),
+                  in_step_start=before["in_step"], in_step_end=after["in_step"], lock_lost_flag=after["lock_lost"])
+    if case.recorded:
+        result["eye_half_opening_ui"] = model.statistical_eye(case.blocks, config.get("asym_ui", 0.0))["opening_ui"] / 2
+        result["identical_digits"] = case.identical_digits(centre_ui)
 
 
 # case kinds
@@ -234,6 +294,38 @@ async def loop_case(case):
     step = max(1, bench.cycle // 4000)
     result["trace_cycles"] = list(range(0, bench.cycle, step))
     result["trace_codes"] = [int(code) for code in bench.codes[:bench.cycle:step]]
+    if config.get("training"):
+        result.update(case.training())
+    return result
+
+
+async def slip_case(case):
+    """Frequency check and lock, then a phase step of the samples against the data; the loop must
+    flag the failed block, return to phase lock and lock again, then track without error."""
+    config = case.config
+    bench = case.bench
+    await case.start()
+    result = await case.check_frequency()
+    locked = await case.lock() if result["frequency_passed"] else None
+    result["lock_cycles_after_check"] = locked
+    step_load = int(config["phase_step"][0])
+    if locked is None or bench.cycle >= step_load - SETTLE_CYCLES:
+        result["fault"] = "no lock before the phase step"
+        return result
+    await bench.run(step_load - SETTLE_CYCLES - bench.cycle)
+    result["before_step"] = await case.status()
+    await bench.run(step_load - bench.cycle)
+    case.note(f"phase step of {config['phase_step'][1]} UI")
+
+    # watch the lock fall and return
+    result["unlock_cycles"] = await bench.until(lambda: not bench.locked, LOCK_CYCLES)
+    result["relock_cycles"] = await case.lock(LOCK_CYCLES) if result["unlock_cycles"] is not None else None
+    states = bench.state_trace[step_load:bench.cycle] & 3
+    result["states_after_step"] = sorted({STATES[int(state)] for state in states})
+    case.note(f"unlocked after {result['unlock_cycles']} cycles, locked again after {result['relock_cycles']}")
+    result["after_relock"] = await case.status()
+    if result["relock_cycles"] is not None:
+        await track(case, result)
     return result
 
 
@@ -289,7 +381,7 @@ async def latency_case(case):
 
 
 KINDS = {"loop": loop_case, "check": check_case, "forced": forced_case, "quiet": quiet_case,
-         "latency": latency_case}
+         "latency": latency_case, "slip": slip_case}
 
 
 @cocotb.test()

@@ -63,7 +63,12 @@ class Harness:
         self.codes = np.zeros(cycles, dtype=np.int64)
         self.edge_codes = np.zeros(cycles, dtype=np.int64)
         self.lock_trace = np.zeros(cycles, dtype=np.int8)
+        self.state_trace = np.zeros(cycles, dtype=np.int8)
         self.sampling = True
+
+        # data words read while recording, one a ck125 cycle, as (cycle, value)
+        self.recording = False
+        self.words = []
 
         # hold each load back one cycle, as deser8's load register does
         self.presented = "0" * rtlloop.SAMPLE_BITS
@@ -77,6 +82,8 @@ class Harness:
         self.before_handle = dut.lines_before._handle
         self.decode_handle = dut.decode._handle
         self.low_handle = dut.low_fs._handle
+        self.word_handle = dut.data_word._handle
+        self.ck125_handle = dut.ck125._handle
         self.last_value = None
         self.rise = 0
         self.timers = {}
@@ -113,6 +120,7 @@ class Harness:
         self.codes[cycle] = self.data[1]
         self.edge_codes[cycle] = self.edge[1]
         self.lock_trace[cycle] = self.locked
+        self.state_trace[cycle] = self.state | self.walking << 2
 
     def wait(self, period):
         # reuse one trigger a period, as the data code takes few steps
@@ -128,6 +136,10 @@ class Harness:
             raise RuntimeError(f"case ran past its {self.codes.size} cycles")
         begun = time.process_time()
         self.take(k, read_bits(self.line_handle))
+
+        # ck125 rose on this edge where it reads high, and data_word took a new word
+        if self.recording and read_bits(self.ck125_handle) == 1:
+            self.words.append((k, read_bits(self.word_handle)))
         await self.drive(k, begun)
 
     async def drive(self, k, begun):
@@ -228,7 +240,8 @@ class Harness:
         """Steps through the given cycles, two a wake-up where the APB is idle."""
         left = int(cycles)
         while left:
-            if left >= 2 and self.pairs and self.sampling and not self.queue and self.apb_state == "idle":
+            if (left >= 2 and self.pairs and self.sampling and not self.recording and not self.queue
+                    and self.apb_state == "idle"):
                 await self.pair()
                 left -= 2
             else:
