@@ -99,12 +99,14 @@ pi-vectors:
 channel: setup
 	python3 channel/fit_channel.py
 
-# Redraw the eye and training plots from a lane run at the typical corner
+# Redraw the eye plot from a lane run and the training plot from a logic bench run, both at tt
 LANE_RUN := build/signoff/kerla.sim.lane/spec/lane/tt
+LOGIC_RUN := build/signoff/kerla.sim.logic/spec/logic/tt
 plots: setup
 	signoff sim $(CONFIG) lane --corner tt
+	signoff sim $(CONFIG) logic
 	cp $(LANE_RUN)/eye_tt.png doc/eye_tt.png
-	cp $(LANE_RUN)/training_tt.png doc/training_tt.png
+	cp $(LOGIC_RUN)/training_tt.png doc/training_tt.png
 
 clean:
 	rm -rf build

@@ -298,6 +298,45 @@ note, the ck2 edge that clocks the last divider is chosen from the delay at the 
 pins, so the other edge, or a shorter tree, is the mend, and either needs a new
 characterisation and sign-off run.
 
+Acquisition and lock status
+---------------------------
+
+After reset the logic waits for four words with data edges, checks the frequency against
+refclk over one window, and then locks the phase. Phase lock starts at 1 code a vote and
+quarters the gain on each passing lock block of 32 words, so with the reset gains it runs one
+block at 1 and one at 1/4 code a vote and declares lock at 1/16. Blocks are still judged once
+locked. A failing block returns the logic to phase lock at 1 code a vote and sets the lock-lost
+flag, and the lock output falls until the gain has stepped down again. You poll STATUS (0x34)
+for these states and events. The other registers are listed in the lane logic note.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bits
+     - Field
+     - Access
+   * - [1:0]
+     - state: 0 signal detect, 1 frequency check, 2 phase lock, 3 locked
+     - RO
+   * - [2], [3], [4], [5]
+     - locked, walking to a forced start code, integral at its limit, tracking gear
+     - RO
+   * - [6]
+     - PRBS checker in step (ERROR_COUNT counts only while it is set)
+     - RO
+   * - [8], [9], [10], [11]
+     - signal time-out, frequency time-out, frequency check failed, lock time-out
+     - sticky, write 1 to clear
+   * - [12], [13], [14], [15]
+     - loss of signal, integral reached its limit, slip seen, frequency check passed
+     - sticky, write 1 to clear
+   * - [16]
+     - lock lost: a lock block failed once locked
+     - sticky, write 1 to clear
+   * - [18:17]
+     - gear in phase lock: the acquisition gain is divided by 4 to this power
+     - RO
+
 Changes from the published full-rate design
 -------------------------------------------
 

@@ -392,22 +392,35 @@ Findings of the review of the logic and corners
        in it, and the tracking cases pass on a zero error count while the PRBS checker counts only
        when it is in step, which no case reads.
      - high
-     - The CID case is to be judged by the recovered bits against the bits sent, through each run
-       and for 1000 bits after it, and by the phase excursion during it; every tracking run is to
-       require the checker's in-step status at its start and end.
-     - Not built yet (pending, review_c3_judges): two patches on a copy in the bench's own tests, a
-       loop that slips one UI inside the run and a checker whose seed never loads, each failing
-       its case.
+     - The CID case reads data_word around each of its 24 runs and requires the recovered bits to
+       equal the bits sent through the run and the 1000 bits after it, and the sampling phase to
+       stay within half the eye's opening at 1e-12 of its centre (0.345 UI at tt). Every tracking
+       run requires the checker's in-step bit (STATUS bit 6) before the error count is cleared
+       and after it is read. cid72_lock_losses is still printed and judges nothing (the lane logic
+       note, Judges).
+     - tests/test_logicbench.py applies two patches from tests/cases/logic/ to a copy and runs one
+       case each: cid_slip.patch (the loop slips one UI at a run) fails cid72_+200ppm at 9 of 24
+       runs with 35 to 71 wrong bits and the phase up to 0.580 UI from the centre, and
+       prbs_never_seeded.patch fails skip_check_then_track_+200ppm on the in-step bit. Both cases
+       pass on a clean copy (commit 21f26e5).
    * - C4
      - A lock block passes while the acquisition gear can still carry 0.5 code an update (244 ppm),
        the gain then drops straight to 1/16 code, and once LOCKED no block is judged again, so
        locked stays high through slips.
      - medium
-     - The gain is to step down one passing block at a time (1, 1/4, 1/16 code), and blocks are to
-       be judged in LOCKED too, with a return to phase lock and a flag on a failing block.
-     - Not built yet (pending, review_c4_lock_judged): a case with the frequency check skipped from
-       reset at +200 ppm judged on PRBS errors, and a case that forces slips after lock and
-       expects the flag and the return.
+     - Each passing block quarters the gain (1, then 1/4, then locked at 1/16 code a vote), and
+       blocks are judged once locked. A failing locked block returns to phase lock at 1 code a
+       vote and sets the lock-lost flag (STATUS bit 16). The slewing run is judged at 1 code a vote
+       alone, because below it a long run of equal votes is the loop's dither. The reference loop
+       follows the same rules (the lane logic note, Sequencer).
+     - The logic bench cases skip_check_then_track_+200ppm (lock from reset with the check skipped,
+       then 256,000 bits with no PRBS error and the checker in step) and slip_after_lock_+200ppm
+       (a 0.5 UI phase step once locked: the lock falls after 21 cycles, the flag is set, the
+       sequencer returns to phase lock and locks again after 192 cycles, then 64,000 bits pass)
+       both pass, and the logic bench passes 63 of 63 cases (``signoff sim signoff/kerla.toml
+       logic``, commit 21f26e5). On the RTL of commit 852dc99 the slip case fails (lock held
+       through the step) and the skip case passes. The blocks bench at tt reads the same rows 4 to
+       6 as before (Timing model and loop, Gain steps and locked blocks).
    * - C5
      - ck1g drives about 46 fF in deser8 from a cml2cmos stage sized for 10 fF, the lane deck puts
        10 fF on it, and at ss_hot deser8's first rank clocks stream s1 0.7 ps after its
@@ -438,9 +451,10 @@ Findings of the review of the logic and corners
        tracking, and the README and datasheet as a user guide.
      - Read at the next review. The README and datasheet name the runs of the reworked
        interpolator, each reproduced to the printed digit by the CI run of commit f784f5d. The
-       training plot, copied from the lane run of commit 3ae9258, still plots the data code
-       alone, which wraps between 0 and 63 around the new lock code (pending,
-       review_c7_training_plot).
+       training plot now comes from the logic bench (case restart_then_track_+200ppm, run of
+       commit 21f26e5, tt model): the sampling phase against the eye centre, unwrapped, from
+       reset through signal detect, the frequency check, lock, the walk and tracking, with the
+       states shaded.
    * - C8
      - The plain loop centres better than Kerla's at every corner (worst offset 0.070 against
        0.044 UI at tt, CI run of commit 7e1084f), with the same wander, because voting on rising

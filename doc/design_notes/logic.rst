@@ -268,12 +268,12 @@ sets a sticky flag in STATUS.
        starts again
      - FREQUENCY_TIMEOUT words: flag, back to signal detect
    * - 2 phase lock
-     - walks to the start code if enabled, then acquisition gear
-     - a lock block passes: to locked
-     - LOCK_TIMEOUT words from the end of the walk: flag, back to signal detect
+     - walks to the start code if enabled, then the acquisition gear, quartered on each passing block
+     - a passing lock block whose next quarter would reach the tracking gain: to locked
+     - LOCK_TIMEOUT words from the end of the walk or from the return: flag, back to signal detect
    * - 3 locked
      - tracking gear
-     - never, except on loss of signal
+     - a failing block: lock-lost flag, back to phase lock in the acquisition gear
      - none
 
 In every state after signal detect, two words in a row with no data edge return the sequencer
@@ -295,6 +295,21 @@ slip, and no run of equal load votes grew longer than SLEW_RUN (a zero vote neit
 extends a run, and a run starts again at the end of the walk). With the defaults, 24 of 32
 words must carry a decision, and a run of more than 16 votes (8 words, 16 codes in the
 acquisition gear) marks the loop as slewing.
+
+The gain steps down one passing block at a time. Phase lock starts in gear 0 with Kp acquisition
+(1 code a vote). Each passing block quarters it (STATUS bits [18:17] show the gear), and the
+passing block after which a further quarter would reach Kp tracking or less declares lock and sets
+the tracking gear. With the reset gains the loop thus runs blocks at 1 and 1/4 code a vote and
+locks at 1/16, so lock takes at least two blocks. A failing block in phase lock returns to gear 0.
+The quartering stops after three steps whatever the gains.
+
+Blocks are still judged once locked, on the same words, decisions, balance and slips. A failing
+block returns the sequencer to phase lock in gear 0, with the walk off and the lock timer started
+again, and sets the sticky lock-lost flag (STATUS bit 16). The slewing run is judged in gear 0
+alone. At a quarter of the acquisition gain or less, a run of more than 16 equal votes moves the
+code by 4 codes or fewer and is the loop's normal dither, and a loop that cannot follow shows as
+an imbalance or a slip instead. The reference loop (``kerla.loop.Loop``) steps its gain and judges
+its blocks by the same rules.
 
 PRBS checker
 ------------
@@ -401,10 +416,10 @@ model and loop, Design failures), so these values are kept.
    * - 0x34
      - STATUS
      - [1:0] state, [2] locked, [3] walking, [4] integral at its limit, [5] tracking gear,
-       [6] PRBS checker in step;
+       [6] PRBS checker in step, [18:17] gear in phase lock;
        sticky [8] signal time-out, [9] frequency time-out, [10] frequency check failed,
        [11] lock time-out, [12] loss of signal, [13] integral reached its limit, [14] slip seen,
-       [15] frequency check passed
+       [15] frequency check passed, [16] lock lost (a failing block once locked)
      - 0
      - RO, sticky bits W1C
    * - 0x38
@@ -494,6 +509,10 @@ second load 0.5 ns after the next rising edge. The harness compares those predic
 lines with the lines the logic then sets and fails the case on any difference.
 tests/test_rtl_simulators.py runs a short loop on both simulators and with one cycle a wake-up,
 and requires the same code on every cycle and the same results.
+While it records data words, around each run of identical digits, the harness takes one cycle a
+wake-up and reads data_word at every wake-up where ck125 has just risen, so each word is read
+once. It also keeps the sequencer's state and walk flag for every cycle, from which the training
+plot shades the states.
 
 The harness takes the latch decisions of the model lane from kerla/sampler.c, which adds up the
 step of ``kerla.model.Waveform`` over the transitions of each sample's taps. ``kerla.rtlloop``
@@ -502,9 +521,83 @@ sampled at a whole fraction of a UI and a single delay for the falling edges, an
 other. Its decisions follow the levels of ``kerla.model.Waveform`` to within 1e-8 V, the rounding
 of sample times up to 0.53 ms (the end of the longest case), at tt.
 
-Two cases test something other than the frequency check at 0 ppm and start past it with CONTROL
-bit 2: dr5_lock_from_locked_code and stop_after_lock. Every other case runs the check with its
+Three cases start past the frequency check with CONTROL bit 2: dr5_lock_from_locked_code,
+stop_after_lock and skip_check_then_track_+200ppm. Every other case runs the check with its
 default window of 2^16 words.
+
+Judges
+~~~~~~
+
+Every case fails on a line that breaks the one-line rule, on lines that no code sets and on
+unknown lines. Beyond that each kind of case has its own judge. With the reset test and the
+lane's replayed streams the bench counts 63 cases, and all 63 passed in
+``signoff sim signoff/kerla.toml logic`` on commit 21f26e5 (298 CPU s).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cases
+     - Pass when
+   * - track_* (8), restart_then_track_+200ppm
+     - the check passes, the loop locks, and the tracking run of 256,000 bits makes no PRBS error,
+       keeps lock throughout, and reads the checker in step (STATUS bit 6) both before the error
+       count is cleared and after it is read at the end
+   * - skip_check_then_track_+200ppm
+     - the same tracking judge after a lock from reset with the check skipped, so that the
+       integral starts at zero at +200 ppm
+   * - cid72_+200ppm
+     - each of the 24 runs of 72 identical digits lies inside the locked tracking run, the
+       recovered bits (data_word, read on every ck125 cycle from 6 loads before the run) equal
+       the bits sent through the run and the 1000 bits after it, and the sampling phase of every
+       bit of those loads stays within half the eye's opening at 1e-12 of its centre
+   * - slip_after_lock_+200ppm
+     - the samples step by 0.5 UI against the data once locked, the lock falls, the sequencer
+       passes through phase lock alone and locks again within 8704 cycles, the lock-lost flag is
+       set by the step and not before, and 64,000 bits of tracking then pass the tracking judge
+   * - dr5_lock_from_locked_code
+     - lock from 16 codes away takes at least 16 updates longer than from the locked code
+   * - check_*, forced_past_check_+1000ppm, no_edges, stop_*
+     - the check passes at ±200 ppm (40 seeds) and reads 81,920 within one at 0 ppm, and is
+       flagged as failed without a lock at ±1000 and +5000 ppm, phase lock times out past the
+       check at +1000 ppm, and the signal-detect time-out is flagged without a lock once the
+       input stops
+
+The phase bound of the CID case is the half opening of ``kerla.model.statistical_eye`` for the
+case's asymmetry at the blocks' corner (0.345 UI at tt and +0.1 UI), because a sampling phase
+beyond it lies where the model expects more than 1e-12 errors a bit. The recovered bits are
+aligned once, by the only exact match of the first data word read within 1024 bits before the
+run, and are then compared bit for bit, so a slip of one UI shows as wrong bits from where it
+occurs. The phase is unwrapped from the mean of the 6 loads before the run, so a whole-UI slip
+cannot fold back inside the bound. cid72_lock_losses is still printed, but LOCKED needs two
+words without a data change to fall on loss of signal, and a failing block to fall otherwise, so
+it judges nothing.
+
+Two planted bugs prove these judges, each a patch in tests/cases/logic/ that
+tests/test_logicbench.py applies to a copy of kerla/, rtl/, tb/ and characterisation/ before it
+runs one case with ``--jobs 1 --strict``. The same test runs the case on a clean copy. The
+results below are from ``pytest tests/test_logicbench.py`` on commit 21f26e5.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Patch
+     - Bug
+     - Case
+     - Clean copy
+     - Patched copy
+   * - cid_slip.patch
+     - the detector counts a load with three enabled decisions or fewer as inactive, and the loop
+       filter adds 32 codes to its phase on every inactive load, which under PRBS31 practically
+       only a run of identical digits leaves
+     - cid72_+200ppm
+     - passed
+     - failed at 9 of the 24 runs, with 35 to 71 wrong bits and the phase 0.544 to 0.580 UI from the centre
+   * - prbs_never_seeded.patch
+     - the checker seeds only from a word that ends in 31 ones, so under PRBS31 it never comes
+       into step and counts no error
+     - skip_check_then_track_+200ppm
+     - passed
+     - failed, the checker out of step at both ends of the tracking run with 0 errors counted
 
 The figures below are CPU times of commit 6700d00 on Verilator at tt (tests/cases/logic/blocks_tt.json),
 taken while the machine's load average stood between 4 and 6 on 8 cores.
@@ -618,6 +711,26 @@ restart_then_track_+200ppm made 101 PRBS errors while locked and wandered 0.54 U
 tt model, sign-off run of commit 56e266c). Signal detect now holds the integral and only a
 failed frequency window clears it, as the model's restarts always did. The same case then
 made no error and wandered 0.108 UI (logic bench, tt model, ``--only restart_then_track``).
+
+The first lock policy judged the slewing run in every block. In the reference loop at tt, 10^6
+bits at each sign of ±200 ppm and ±0.1 UI then lost lock once to three times at three of the four
+pairs, each time on a locked block with 32 active words, a balance within ±10, no slip and a
+slewing run, and the wander rose to 0.25 UI. Locked blocks were then judged without the run. In
+the logic bench the gear of 1/4 code a vote still failed blocks on the run alone, and
+dr5_lock_from_locked_code took 256, 576, 640 and 960 cycles to lock and failed. The run is now
+judged in gear 0 alone, and the same case took 128, 192, 128 and 192 cycles (logic bench,
+``--only dr5``, tt model, the RTL of commit a2c5812).
+
+The first planted CID slip added its UI on loads with no enabled decision at all, and the
+cid72_+200ppm case passed on it. The channel's delay puts a few PRBS bits at the head of every
+load that holds a run of identical digits, so each such load carried one to three rising edges
+(``kerla.rtlloop.Source`` at tt, code 5). The patch now counts a load with three enabled
+decisions or fewer as empty.
+
+The logic bench's case runner waited for any child with ``os.wait4`` but dropped each Popen
+object once the next case started. Python's subprocess module then reaped a finished case
+itself, and the bench stopped with ChildProcessError after its last case. The runner now keeps
+every Popen object until it has waited for it.
 
 The harness first wrote each load at the wake-up 1 ns after the edge that opened its cycle, so
 the logic took load k at edge k + 1, where the logic in the chip takes it at edge k + 2. The bench

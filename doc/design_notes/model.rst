@@ -169,6 +169,46 @@ and ss_cold, with about 0.017 UI for each picosecond of INL, puts the corners wh
 read. In the five mismatch samples the curve's INL of 2.01 to 4.98 ps takes the wander to
 0.122 to 0.211 UI, which no row holds yet; the settled curve's own mismatch row is open.
 
+Gain steps and locked blocks
+----------------------------
+
+The logic now quarters its gain on each passing lock block and declares lock at the tracking
+gain, and it keeps judging blocks once locked (the lane logic note, Sequencer). The blocks bench
+at tt read these worst figures over its four runs before and after that change:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - phase offset (UI), limit 0.1
+     - 0.064
+     - 0.064
+   * - wander over 10^6 bits (UI), limit 0.125
+     - 0.093
+     - 0.093
+   * - timing margin (UI)
+     - 0.650
+     - 0.650
+   * - lock time from 64 codes (us)
+     - 1.28
+     - 1.28
+   * - plain loop: phase offset, wander (UI)
+     - 0.038, 0.089
+     - 0.038, 0.090
+   * - plain loop: timing margin (UI)
+     - 0.654
+     - 0.653
+
+The figures before are from the blocks bench run at tt of commit baceaaf, and those after from
+one blocks bench run at tt on commit a2c5812 (``signoff sim signoff/kerla.toml blocks --corner tt
+--samples 0``), both on the schematic. No locked block failed in the tracking run of any of the
+eight runs, and the checker stayed in step with no error, so the tracking figures stand where
+they were. Most start codes now lock in two blocks (0.51 us), the least that the gain steps
+allow. The worst is still 1.28 us, five blocks, for one start code of Kerla's loop at -200 ppm and
++0.1 UI. The other three corners were not run on that commit.
+
 Slips that reach the model's rows
 ---------------------------------
 

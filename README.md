@@ -66,7 +66,7 @@ model rows come from kerla_logic on Verilator, its loop closed through the model
 | Mean differential pad voltage, DR6 (project row, at most 2 %) | 0.010 to 0.016 % | lane, all four corners, runs of commits fc4f5af, 3ae9258 and 8e91d38 |
 | Energy (at most 12 pJ/bit) | 9.70 pJ/bit at tt, 8.55 to 10.87 at the other corners | lane, all four corners, runs of commits fc4f5af, 3ae9258 and 8e91d38 |
 | 1:8 stage bit errors (0 over at least 256 bits) | 0 over 256 at every corner; at ss_hot the first rank clocks one stream 0.7 ps after its transition (open item) | deser, all four corners, CI run of commit 235c325 |
-| Logic bench | 61 of 61 cases pass | logic, tt model, CI run of commit f784f5d |
+| Logic bench | 63 of 63 cases pass | logic, tt model, run of commit 21f26e5 |
 | Logic checks | no Yosys warning, no latch, 0 unknown outputs after reset | `make rtl-check` (tests/test_rtl.py) |
 
 The lane runs of those commits took 703, 484, 587 and 785 s of CPU in their transients at tt,
@@ -109,11 +109,15 @@ Figures not met yet, and parts not built yet, are listed in `signoff/pending`, w
 
 ![Eye at the samplers inside latch_bank, lane bench, tt](doc/eye_tt.png)
 
-![Training of kerla_logic on the model, lane bench, tt](doc/training_tt.png)
+![Training of kerla_logic on the model, logic bench, tt](doc/training_tt.png)
 
-The eye and training plots are written by the lane bench (`kerla/lane.py`) in its run folder
-at tt (these from the lane run of commit 3ae9258); `make plots` runs it and copies them here. The
-training trace is kerla_logic's data code through its frequency check and lock on the model.
+The eye plot is written by the lane bench (`kerla/lane.py`) in its run folder at tt (this one
+from the lane run of commit 3ae9258). The training plot is drawn by `plot_training` in
+`kerla/logicbench.py` from the logic bench's case restart_then_track_+200ppm (logic bench run
+of commit 21f26e5, tt model). It shows the sampling phase against the eye centre, unwrapped,
+from reset through signal detect, the frequency check, the first lock, a restart's walk and
+lock, and tracking, with the sequencer's states shaded. `make plots` runs both benches and
+copies the plots here.
 
 ## Running it
 
