@@ -67,7 +67,7 @@ def cases(blocks_file):
                              start_codes=())
     listed.append(dict(case, skip_check=True, judge="track_skipped"))
 
-    # half a UI of phase step once locked
+    # step the samples by half a UI once locked
     step_load = AFTER_LOCK_LOAD + 1024
     listed.append(dict(name="slip_after_lock_+200ppm", kind="slip", blocks=blocks, seed=203, ppm=200.0, asym_ui=0.1,
                        pattern="prbs31", bits=SLIP_TRACK_BITS, phase_step=[step_load, 0.5],

@@ -309,7 +309,9 @@ again, and sets the sticky lock-lost flag (STATUS bit 16). The slewing run is ju
 alone. At a quarter of the acquisition gain or less, a run of more than 16 equal votes moves the
 code by 4 codes or fewer and is the loop's normal dither, and a loop that cannot follow shows as
 an imbalance or a slip instead. The reference loop (``kerla.loop.Loop``) steps its gain and judges
-its blocks by the same rules.
+its blocks by the same rules. At tt and 0 ppm, from the locked code and from 16 codes away twice,
+``kerla.loop.lock_words`` (seed 600) gave 64, 96, 64 and 96 words and the logic bench case
+dr5_lock_from_locked_code 128, 192, 128 and 192 ck250 cycles, which are the same times.
 
 PRBS checker
 ------------
@@ -467,7 +469,9 @@ tb/loop_tb.sv closes the loop in Icarus around an ideal NRZ PRBS7 source with ±
 uniform jitter, whose sampling instant follows the data code unwrapped. It is a quick check
 of the RTL, not the logic bench. Its frequency window is cut to 4096 words (5120 counts), and
 refclk is offset by the input's ppm as if ck125 followed the input exactly. Runs of 6000 to
-10,000 words printed:
+10,000 words on the RTL of commit a2c5812 (``vvp -n`` with the plusargs ppm, seed, start, skip,
+stop and words) printed the following. Lock comes one block (32 words) later than with the
+earlier single gain step.
 
 .. list-table::
    :header-rows: 1
@@ -475,19 +479,19 @@ refclk is offset by the input's ppm as if ck125 followed the input exactly. Runs
    * - Case
      - Result
    * - +200 ppm
-     - check passed (5119 counts), locked at word 4144, integral 0.41 code a load, PRBS
+     - check passed (5119 counts), locked at word 4176, integral 0.41 code a load, PRBS
        checker in step with no error after lock
    * - -200 ppm (seed 3)
-     - check passed (5122 counts), locked at word 4144, integral -0.41, no PRBS error after lock
+     - check passed (5122 counts), locked at word 4176, integral -0.41, no PRBS error after lock
    * - -200 ppm, forced start code 40
-     - locked at word 4148, no PRBS error after lock
+     - locked at word 4180, no PRBS error after lock
    * - +1000 ppm
      - check-failed and slip flags set, integral 0.007 code a load at the end, never locked in
        10,000 words
    * - +1000 ppm, check skipped
      - lock time-out and slip flags set, never locked in 6000 words
    * - +200 ppm, source stopped at word 6000
-     - locked at word 4144, then loss of signal and back to signal detect
+     - locked at word 4176, then loss of signal and back to signal detect
 
 Logic bench
 -----------

@@ -43,8 +43,8 @@ SETTLE_CYCLES = rtlloop.SETTLE_CYCLES
 POLL_CYCLES = 256
 EARLY_CYCLES = 8192
 
-# data words are read from this many loads before each run of identical digits to these after its
-# last compared bit
+# read data words from this many loads before each run of identical digits to this many after
+# its last compared bit
 RECORD_LEAD_LOADS = 6
 RECORD_TAIL_LOADS = 6
 CID_AFTER_BITS = 1000
