@@ -163,8 +163,13 @@ rest of the lane is under its lines, so the vcc total stays under the plan's 61.
 
 ![Training of kerla_logic on the model, logic bench, tt](doc/training_tt.png)
 
-The lane bench writes the eye plot in its run folder at tt, and `make plots` runs it and
-copies the plot here.
+The eye plot is written by the lane bench (`kerla/lane.py`) in its run folder at tt (this one
+from the lane run of commit 3ae9258). The training plot is drawn by `plot_training` in
+`kerla/logicbench.py` from the logic bench's case restart_then_track_+200ppm (logic bench run
+of commit 21f26e5, tt model). It shows the sampling phase against the eye centre, unwrapped,
+from reset through signal detect, the frequency check, the first lock, a restart's walk and
+lock, and tracking, with the sequencer's states shaded. `make plots` runs both benches and
+copies the plots here.
 
 ## Running it
 
