@@ -173,6 +173,18 @@ def judge_cid(result):
     return reasons
 
 
+def cid_losses(result):
+    """Runs of identical digits through which the loop lost the data, None where the case fell short."""
+
+    # count lock by the data, because LOCKED cannot fall within a 72-bit run
+    runs = result.get("identical_digits", [])
+    bound = result.get("eye_half_opening_ui")
+    if len(runs) != CID_RUNS or bound is None or result.get("lock_losses") is None:
+        return None
+    lost = sum(run["wrong_bits"] != 0 or run["worst_phase_ui"] > bound for run in runs)
+    return lost + result["lock_losses"]
+
+
 def judge_slip(result):
     if result.get("fault"):
         return [result["fault"]]
@@ -403,7 +415,7 @@ def main(argv=None):
 
     # the flags of the three special cases, 0 where the case did not run or did not flag
     cid = by_name.get("cid72_+200ppm", {})
-    losses = cid.get("lock_losses") if cid.get("runs_locked") else None
+    losses = cid_losses(cid) if cid.get("runs_locked") else None
     no_edges = by_name.get("no_edges", {})
     calibration = by_name.get("check_+1000ppm", {})
     figure("failures", failures)

@@ -109,6 +109,15 @@ def test_cid_is_judged_by_recovered_bits_and_phase():
     assert logicbench.judge(case, cid_result(lock_losses=1)) == []
 
 
+def test_cid_losses_count_every_run_that_lost_the_data():
+    assert logicbench.cid_losses(cid_result()) == 0
+    runs = cid_result()["identical_digits"]
+    runs[2] = dict(runs[2], wrong_bits=5)
+    runs[9] = dict(runs[9], worst_phase_ui=0.36)
+    assert logicbench.cid_losses(cid_result(identical_digits=runs, lock_losses=1)) == 3
+    assert logicbench.cid_losses(cid_result(identical_digits=runs[:5])) is None
+
+
 def test_tracking_needs_the_checker_in_step_at_both_ends():
     case = dict(judge="track")
     passed = dict(CLEAN, frequency_passed=True, lock_cycles_after_check=500, prbs_errors=0, lock_losses=0,
@@ -172,20 +181,25 @@ def run_on_copy(tmp_path, case, patch=None):
                          cwd=root, env=environment, capture_output=True, text=True)
     verdict = [line for line in ran.stdout.splitlines() if line.startswith(f"case {case}:")]
     print(ran.returncode, verdict, flush=True)
-    return ran.returncode, verdict
+    return ran.returncode, verdict, ran.stdout
 
 
 @pytest.mark.parametrize("planted", sorted(PLANTED))
 def test_planted_bug_fails_its_case(tmp_path, planted):
     case, reason = PLANTED[planted]
-    code, verdict = run_on_copy(tmp_path, case, planted)
+    code, verdict, output = run_on_copy(tmp_path, case, planted)
     assert code == 1
     assert len(verdict) == 1 and reason in verdict[0]
+
+    # the specification's CID row reads the runs that lost the data
+    if planted == "cid_slip":
+        losses = [line for line in output.splitlines() if line.startswith("cid72_lock_losses = ")]
+        assert len(losses) == 1 and float(losses[0].split(" = ")[1]) > 0
 
 
 @pytest.mark.parametrize("planted", sorted(PLANTED))
 def test_clean_copy_passes_the_planted_bugs_case(tmp_path, planted):
     case, _ = PLANTED[planted]
-    code, verdict = run_on_copy(tmp_path, case)
+    code, verdict, _ = run_on_copy(tmp_path, case)
     assert code == 0
     assert verdict == [f"case {case}: passed"]

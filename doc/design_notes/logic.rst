@@ -572,9 +572,11 @@ beyond it lies where the model expects more than 1e-12 errors a bit. The recover
 aligned once, by the only exact match of the first data word read within 1024 bits before the
 run, and are then compared bit for bit, so a slip of one UI shows as wrong bits from where it
 occurs. The phase is unwrapped from the mean of the 6 loads before the run, so a whole-UI slip
-cannot fold back inside the bound. cid72_lock_losses is still printed, but LOCKED needs two
-words without a data change to fall on loss of signal, and a failing block to fall otherwise, so
-it judges nothing.
+cannot fold back inside the bound. LOCKED needs two words without a data change to fall on
+loss of signal, and a failing block to fall otherwise, so the state bit alone would never fall
+in a 72-bit run. The specification's CID row therefore reads cid72_lock_losses as the number of
+runs through which the loop lost the data (a wrong recovered bit or a phase beyond the bound),
+plus any exit from LOCKED. On the cid_slip patch below it is no longer 0.
 
 Two planted bugs prove these judges, each a patch in tests/cases/logic/ that
 tests/test_logicbench.py applies to a copy of kerla/, rtl/, tb/ and characterisation/ before it
