@@ -85,312 +85,16 @@ Bringing up a lane
 ------------------
 
 After you release rst_n with the data running, the logic trains the lane by itself. It waits
-for four words in a row with a data edge (signal detect), runs the loop through a frequency
-check of the recovered clock against refclk (2^16 ck125 cycles, ±220 ppm), judges lock on
-blocks of 32 words, and then tracks. You read the state and the sticky flags in STATUS (0x34),
-the codes in CODE (0x3C) and the PRBS checker's error count in ERROR_COUNT (0x38). The reset
-values suit every corner, so you need no register write for normal operation. The whole
-register map and the sequencer's states and time-outs are in the logic's design note.
-
-The training plot shows a run of the logic bench at tt from reset through lock and tracking.
-
-.. image:: training_tt.png
-
-Lane at every corner
---------------------
-
-The lane bench (``signoff sim signoff/kerla.toml lane --corner CORNER``, schematic) runs the
-whole transistor lane with the steering lines that kerla_logic held at lock at 0 ppm on the
-model of the same corner, and compares the sixteen recovered streams with the PRBS7 sent. The
-eye is read at the samplers' inputs inside latch_bank (nets sampler_p and sampler_n, behind the
-bank's data buffer), with the pin eye beside it. The runs are those of commits fc4f5af (ss_hot,
-ss_cold), 3ae9258 (tt) and 8e91d38 (ff_cold), on the same cells and characterisation; the
-later commits changed only the deck's operating-point option sets.
-
-======================  ===========  ===========  ===========  ===========  ======================
-Figure                  tt           ss_hot       ss_cold      ff_cold      Limit
-======================  ===========  ===========  ===========  ===========  ======================
-data / edge code        5 / 21       4 / 20       5 / 21       5 / 21
-bits compared           266          266          266          266          at least 254
-bit errors              0            0            0            0            0
-eye width, samplers     0.947 UI     0.932 UI     0.945 UI     0.960 UI     at least 0.5 (slow)
-eye height, samplers    428 mV       417 mV       457 mV       431 mV       at least 120 (slow)
-eye at the pins         0.950, 578   0.936, 505   0.941, 680   0.961, 600
-model eye width         0.944 UI     0.926 UI     0.927 UI     0.953 UI
-eye width error         0.64 %       1.10 %       1.50 %       0.81 %       at most 20 %
-pad mean                0.014 %      0.016 %      0.013 %      0.010 %      at most 2 %
-energy                  9.70 pJ/b    8.55 pJ/b    8.84 pJ/b    10.87 pJ/b   at most 12 (tt)
-ck1g to data            240.3 ps     237.8 ps     239.2 ps     243.1 ps
-lane transient CPU      703 s        484 s        587 s        785 s
-======================  ===========  ===========  ===========  ===========  ======================
-
-The locked codes moved from 16 / 32 and 15 / 31 to 4 / 20 and 5 / 21, because the reworked
-interpolator's code 0 samples 21.6 ps later at tt (48.2 against 69.8 ps in the committed
-characterisations before and after). At ss_cold the deck starts the divider stages
-and the demux4 latches off balance and tries the shunt option set first, and ff_cold tries the
-shunt set first too; tt reached its operating point only with the last set, a 10 Gohm shunt,
-and its CPU time includes the two failed tries (the lane's design note has all three). With
-the divider's resistor sinks an op-only run of the ss_cold deck also converged without its
-nodesets, but the bench keeps them until a sign-off run confirms it. The runs shared the
-machine's eight cores with other runs.
-
-Supply currents against the plan
---------------------------------
-
-The supply currents of the lane at tt, each against its line of the plan, are in the README's
-supply budget table.
-
-Blocks at every corner
-----------------------
-
-The figures below come from each block's own testbench (schematic). The DR4 columns are the
-worst npn13G2 collector-emitter voltage, the worst voltage between two terminals of an
-sg13_lv device, and the lowest tail node, against 1.6 V, 1.6 V and 0.3 V.
-
-.. list-table:: Interpolator (bench pi, clkdiv on CKD, runs of commit a0115bb)
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - tt, worst of 5 samples
-     - ss_hot
-     - ss_cold
-     - ff_cold
-     - Limit
-   * - max_step_ps
-     - 2.36
-     - 2.60
-     - 3.19
-     - 3.28
-     - 2.44
-     - at most 5
-   * - reversals
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-   * - codes_per_period
-     - 64
-     - 64
-     - 64
-     - 64
-     - 64
-     - 64
-   * - boundary_step_ps
-     - 2.78
-     - 2.78
-     - 3.16
-     - 3.87
-     - 2.78
-     - at most 3.95
-   * - ck4_skips (DR1)
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-   * - curve_difference_ps (L3)
-     - 0.29
-     -
-     - 0.86
-     - 0.71
-     - 0.17
-     - at most 0.5
-   * - vce_max_v / vds_max_v / tail_min_v
-     - 1.24 / 1.40 / 0.441
-     - 1.24 / 1.40 / 0.429
-     - 1.20 / 1.32 / 0.353
-     - 1.29 / 1.23 / 0.316
-     - 1.29 / 1.48 / 0.528
-     -
-   * - vcc_ma
-     - 10.56
-     - 10.58
-     - 10.07
-     - 9.73
-     - 11.20
-     -
-
-The settled curve that the model uses, read by the blocks bench in the lane's load (runs of
-commit baceaaf), deviates 0.52, 1.20, 1.24 and 1.23 ps peak to peak from uniform steps at tt,
-ss_hot, ss_cold and ff_cold, and 2.01 to 4.98 ps in the five samples at tt, with no step above
-2.59 ps. The project rows hold it to 1.2 ps and 2.7 ps, and the INL rows are open at ss_cold,
-ff_cold and in the samples (signoff/pending).
-
-.. list-table:: Sampling and division (benches latch_bank, clkdiv, demux4, timing; sign-off 0899328 unless noted)
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss_hot
-     - ss_cold
-     - ff_cold
-   * - latch_bank errors, ck-to-q
-     - 0, 33 ps
-     - 0, 38 ps
-     - 0, 36.5 ps
-     - 0, 28.5 ps
-   * - latch_bank vce / mos / tail (V)
-     - 1.235 / 1.476 / 0.597
-     - 1.218 / 1.427 / 0.483
-     - 1.341 / 1.267 / 0.327
-     - 1.259 / 1.570 / 0.706
-   * - latch_bank vds (V), at most 1.5
-     - 1.405
-     - 1.305
-     - 1.196
-     - 1.498
-   * - clkdiv skips, current (runs of e49445d)
-     - 0, 6.77 mA
-     - 0, 6.20 mA
-     - 0, 6.28 mA
-     - 0, 7.44 mA
-   * - clkdiv vce / mos / tail (V) (runs of e49445d)
-     - 1.329 / 1.498 / 0.670
-     - 1.312 / 1.413 / 0.575
-     - 1.458 / 1.325 / 0.422
-     - 1.346 / 1.567 / 0.742
-   * - clkdiv vds (V), at most 1.5 (runs of e49445d)
-     - 1.388
-     - 1.292
-     - 1.173
-     - 1.475
-   * - demux4 errors, current (runs of e49445d)
-     - 0, 4.06 mA
-     - 0, 3.78 mA
-     - 0, 4.11 mA
-     - 0, 4.22 mA
-   * - demux4 vce / mos / tail (V) (runs of e49445d)
-     - 1.121 / 1.476 / 0.508
-     - 1.091 / 1.420 / 0.384
-     - 1.221 / 1.266 / 0.319
-     - 1.161 / 1.552 / 0.640
-   * - demux4 vds (V), at most 1.5 (runs of e49445d)
-     - 1.368
-     - 1.275
-     - 1.259
-     - 1.455
-   * - timing setup / hold slack (ps), at least 25 (runs of e49445d)
-     - 44 / 67
-     - 49 / 61.5
-     - 49 / 61.5
-     - 37.5 / 73.5
-   * - demux4 output transition to ck1 / ck1 to transition (ps) (runs of e49445d)
-     - 240 / 257
-     - 238.5 / 258
-     - 237.5 / 258.5
-     - 243 / 255
-   * - shortest demux4 output pulse (ps), at least 450 (runs of e49445d)
-     - 498.9
-     - 498.7
-     - 498.6
-     - 499.8
-
-The front end (benches termination, ctle, limamp), the converters (cml2cmos) and the bias
-block have their corner tables in their design notes. In short: pad capacitance 201.6 to
-239.2 fF against at least 200 fF; CTLE peaking 6.9 to 8.3 dB; limiter swing 519 to
-697 mVppd; cml2cmos delay 143 to 283 ps with no errors; bias mirror error at most 1.27 %.
-The rsil termination moves from 34.6 to 67.3 ohm per side over the corners, because of the
-sheet resistance spread and its 3100 ppm/K temperature coefficient in the PDK models.
-
-Kerla against a plain Alexander loop
-------------------------------------
-
-Both loops are kerla_logic on Verilator, closed through the model of each corner (blocks
-bench, runs of commit baceaaf at the four corners, model from the schematic), over 10^6 bits
-at +200 and -200 ppm with +0.1 and -0.1 UI of rise/fall asymmetry, each after a frequency
-check and lock from every one of the 64 forced start codes. The logic takes each load one
-ck250 cycle after its samples, as deser8 presents it. The plain loop is the same logic with
-the mask open and falling edges enabled. The worst of the four runs is given, Kerla first and
-the plain loop second.
-
-=======================================  ===============  ===============  ===============  ===============
-Figure                                   tt               ss_hot           ss_cold          ff_cold
-=======================================  ===============  ===============  ===============  ===============
-phase offset from eye centre (UI)        0.064 / 0.038    0.074 / 0.048    0.069 / 0.044    0.065 / 0.033
-peak-to-peak wander (UI), limit 0.125    0.093 / 0.089    0.122 / 0.113    0.111 / 0.110    0.103 / 0.102
-timing margin at 1e-12, estimate (UI)    0.650 / 0.654    0.602 / 0.611    0.616 / 0.617    0.654 / 0.655
-lock time from 64 codes (us)             1.28             2.30             1.28             1.28
-settled interpolator INL (ps)            0.52             1.20             1.24             1.23
-latch aperture (ps), offset (mV)         24.3, 1.03       33.0, 1.03       26.7, 1.03       18.6, 1.29
-edge sampler skew (ps)                   -1.1             -1.8             -1.4             -1.1
-=======================================  ===============  ===============  ===============  ===============
-
-Both loops meet the wander row at every corner since the interpolator was made linear over
-the corners (the interpolator's design note), against 0.126 to 0.168 UI on the earlier
-interpolator. What wander is left is mostly the loop's own dither, and Kerla's loop wanders
-as the plain loop does, within 0.009 UI. The CTLE restores most of the loss, so every rising
-pattern crosses within 0.031 UI of the mean at every corner and the plain loop has no split
-cluster to wander between. For the same reason the mask's reset value enables all 16 rising
-patterns: a search of masks and edge trims over the corners' crossing tables of the earlier
-characterisation (``make mask-pick``) found no mask that moved the worst wander by more than
-0.01 UI. Kerla's offset is larger because it locks to the rising crossings alone, while the
-eye centre moves by half the asymmetry. The edge skew is E0's sampling delay after its CKE
-crossing less D0's after its CKD crossing. The loop sets the edge samples on the crossings,
-so the data samples move by the skew too, which adds about 0.02 UI to both loops' offset at
-the worst sign of the asymmetry.
-
-Mismatch moves the skew and the interpolator curve much further. In the five fixed-seed
-mismatch samples at tt the skew read -4.3, -5.7, -2.5, -2.5 and -2.5 ps, the settled
-interpolator INL 2.40, 3.61, 4.12, 4.98 and 2.01 ps, Kerla's offset 0.118, 0.138, 0.083,
-0.082 and 0.090 UI, its wander 0.142, 0.169, 0.172, 0.211 and 0.122 UI, and the timing margin
-0.599, 0.569, 0.573, 0.534 and 0.620 UI (blocks bench, runs of commit baceaaf). The offset and
-wander rows are held at the four corners only, but two samples lie over 0.1 UI of offset and
-four over 0.125 UI of wander. A sampler skew calibration through the edge trim (one code is
-1.95 ps) and an offset trim of the interpolator's clock receivers are open items of the
-design. The error rates are estimates from 0.015 UI rms random jitter; the lane simulation
-itself is noiseless and proves no low error rate.
-
-The lock time counts from the end of the walk to each forced start code with the integral
-that the frequency check left. Before commit 158645b the logic cleared the integral in signal
-detect, so every restart had to learn the frequency again, and the lock time read 3.07 to
-4.35 us (blocks runs of commit f44f37a).
-
-Since the logic takes each load one ck250 cycle later, as deser8 presents it, the lock time
-reads 1.28 us at tt against 0.77 us before (the model's design note, Loop latency), and
-2.30 us at ss_hot, where some start codes at -200 ppm need four or five lock blocks.
-
-1:8 stage
----------
-
-deser8 (circuits/deser8.v, kit flip-flops) is fed by sixteen PRBS7 streams and ck1g through
-seventeen cml2cmos cells, timed like the lane's demux4 outputs, with the ck1g-to-data delay
-that the lane bench printed at the same corner (deser bench, schematic, the CI run of commit
-235c325 on a clean clone, with the lane's delays of the cells of commit e49445d). Its design
-note has the clocking. The deck solves with KLU, because the flip-flops' stack nodes in reset
-are held only by leakage at ss_cold, below the pivot limit of ngspice's default solver.
-
-=========  =====  ==========  ==============  =============
-Corner     bits   bit errors  setup slack     hold slack
-=========  =====  ==========  ==============  =============
-tt         256    0           214.1 ps        101.6 ps
-ss_hot     256    0           -187.6 ps       50.4 ps
-ss_cold    256    0           168.3 ps        60.3 ps
-ff_cold    256    0           232.4 ps        128.5 ps
-=========  =====  ==========  ==============  =============
-
-At ss_hot the first rank clocks stream s1 0.7 ps after its transition, so the 0 errors there
-come from a noiseless simulation and prove nothing. The skewed clock pairs of the divider's
-1 GHz stage made ck1 about 30 ps later, which cut the lane's ck1g-to-data delay from 262 to
-269 ps down to 233 to 240 ps, and at ss_hot the first rank's clock tree delay now matches
-it. This is an open item of the design (signoff/pending): by the rule of the clock divider's
-note, the ck2 edge that clocks the last divider is chosen from the delay at the first rank's
-pins, so the other edge, or a shorter tree, is the mend, and either needs a new
-characterisation and sign-off run.
-
-Acquisition and lock status
----------------------------
-
-After reset the logic waits for four words with data edges, checks the frequency against
-refclk over one window, and then locks the phase. Phase lock starts at 1 code a vote and
-quarters the gain on each passing lock block of 32 words, so with the reset gains it runs one
-block at 1 and one at 1/4 code a vote and declares lock at 1/16. Blocks are still judged once
-locked. A failing block returns the logic to phase lock at 1 code a vote and sets the lock-lost
-flag, and the lock output falls until the gain has stepped down again. You poll STATUS (0x34)
-for these states and events. The other registers are listed in the lane logic note.
+for four words in a row with a data edge (signal detect) and checks the recovered frequency
+against refclk over one window of 2^16 ck125 cycles (±220 ppm), with the loop running. It then
+locks the phase. Phase lock starts at 1 code a vote and quarters the gain on each passing lock
+block of 32 words, so with the reset gains it runs one block at 1 and one at 1/4 code a vote
+and declares lock at 1/16. Blocks are still judged once locked. A failing block returns the
+logic to phase lock at 1 code a vote and sets the lock-lost flag, and the locked output falls
+until the gain has stepped down again. The reset values suit every corner, so you need no
+register write for normal operation. You poll STATUS (0x34) for the states and events below,
+read the codes in CODE (0x3C) and the PRBS checker's error count in ERROR_COUNT (0x38). The
+whole register map and the sequencer's time-outs are in the logic's design note.
 
 .. list-table::
    :header-rows: 1
@@ -419,6 +123,395 @@ for these states and events. The other registers are listed in the lane logic no
    * - [18:17]
      - gear in phase lock: the acquisition gain is divided by 4 to this power
      - RO
+
+The training plot shows a run of the logic bench at tt from reset through lock and tracking.
+
+.. image:: training_tt.png
+
+Lane at every corner
+--------------------
+
+The lane bench runs the whole transistor lane with the steering lines that kerla_logic held at
+lock at 0 ppm on the model of the same corner, and compares the sixteen recovered streams with
+the PRBS7 sent. The eye is read at the samplers' inputs inside latch_bank (nets sampler_p and
+sampler_n, behind the bank's data buffer), with the eye at the pins beside it. Every corner
+runs the same deck. The simulation is noiseless, so the bit errors prove the function and the
+eye, not a low error rate.
+
+.. lane: written by python3 -m kerla.results from a whole sign-off run; do not edit
+
+From the CI run of commit 852dc99.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - bits compared
+     - 266
+     - 266
+     - 266
+     - 266
+   * - bit errors
+     - 0
+     - 0
+     - 0
+     - 0
+   * - eye width at the samplers (UI)
+     - 0.9474
+     - 0.9322
+     - 0.9446
+     - 0.96
+   * - eye height at the samplers (mV)
+     - 428.1
+     - 416.9
+     - 457.2
+     - 430.8
+   * - eye width at the pins (UI)
+     - 0.9503
+     - 0.9365
+     - 0.9411
+     - 0.9607
+   * - eye height at the pins (mV)
+     - 577.6
+     - 505.3
+     - 679.5
+     - 599.9
+   * - model eye width (UI)
+     - 0.9443
+     - 0.9262
+     - 0.927
+     - 0.9529
+   * - eye width error (%)
+     - 0.6383
+     - 1.098
+     - 1.497
+     - 0.8075
+   * - pad mean (%)
+     - 0.01389
+     - 0.01628
+     - 0.0126
+     - 0.01032
+   * - energy (pJ/bit)
+     - 9.699
+     - 8.547
+     - 8.84
+     - 10.87
+   * - ck1g to data at deser8's pins (ps)
+     - 240.3
+     - 237.8
+     - 239.2
+     - 243.1
+   * - transient CPU (s)
+     - 575.1
+     - 441
+     - 536.2
+     - 654.2
+
+.. end of lane
+
+The supply currents of the lane at tt, each against its line of the plan, are in the README's
+supply budget table.
+
+Interpolator
+------------
+
+The pi testbench steps the data interpolator through its 64 static codes, then across the four
+quadrant boundaries with 100 ps of skew on its lines and clkdiv hung on CKD, so that a skipped
+ck4 edge would show. The model curve difference compares its static curve with the settled
+curve that the blocks bench reads in the lane's load, with the mean offset removed.
+
+.. pi: written by python3 -m kerla.results from a whole sign-off run; do not edit
+
+From the CI run of commit 852dc99.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - 5 samples at tt
+   * - largest step (ps)
+     - 2.364
+     - 3.186
+     - 3.28
+     - 2.442
+     - 2.361 to 2.601
+   * - reversals
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - codes a period
+     - 64
+     - 64
+     - 64
+     - 64
+     - 64
+   * - boundary step (ps)
+     - 2.78
+     - 3.164
+     - 3.869
+     - 2.775
+     - 2.609 to 2.778
+   * - ck4 skips
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - model curve difference (ps)
+     - 0.285
+     - 0.8621
+     - 0.7086
+     - 0.1734
+     -
+   * - worst Vce (V)
+     - 1.239
+     - 1.198
+     - 1.289
+     - 1.289
+     - 1.241 to 1.242
+   * - worst sg13_lv Vds (V)
+     - 1.403
+     - 1.317
+     - 1.232
+     - 1.483
+     - 1.4 to 1.403
+   * - lowest tail (V)
+     - 0.4408
+     - 0.3527
+     - 0.316
+     - 0.5281
+     - 0.4285 to 0.4445
+   * - vcc current (mA)
+     - 10.56
+     - 10.07
+     - 9.734
+     - 11.2
+     - 10.5 to 10.58
+
+.. end of pi
+
+Retiming into the demultiplexers
+--------------------------------
+
+The timing testbench drives latch_bank, clkdiv and demux4 together and measures the slack of
+the four streams at the first demux latch and the shortest pulse on the sixteen outputs,
+whose bits last 500 ps.
+
+.. sampling: written by python3 -m kerla.results from a whole sign-off run; do not edit
+
+From the CI run of commit 852dc99.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - setup slack at the first demux latch (ps)
+     - 44
+     - 49
+     - 49
+     - 37.5
+   * - hold slack at the first demux latch (ps)
+     - 67
+     - 61.5
+     - 61.5
+     - 73.5
+   * - shortest demux4 output pulse (ps)
+     - 498.9
+     - 498.7
+     - 498.6
+     - 499.8
+   * - demux4 output to ck1 (ps)
+     - 240
+     - 238.5
+     - 237.5
+     - 243
+   * - ck1 to demux4 output (ps)
+     - 257
+     - 258
+     - 258.5
+     - 255
+
+.. end of sampling
+
+Kerla against a plain Alexander loop
+------------------------------------
+
+Both loops are kerla_logic on Verilator, closed through the model of each corner, over 10^6
+bits at +200 and -200 ppm with +0.1 and -0.1 UI of rise/fall asymmetry, each after a frequency
+check and lock from every one of the 64 forced start codes. The logic takes each load one
+ck250 cycle after its samples, as deser8 presents it. The plain loop is the same logic with the
+mask open and falling edges enabled. Each figure is the worst of the four runs.
+
+.. loops: written by python3 -m kerla.results from a whole sign-off run; do not edit
+
+From the CI run of commit 852dc99.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - 5 samples at tt
+   * - phase offset, Kerla (UI)
+     - 0.06413
+     - 0.07401
+     - 0.06882
+     - 0.06549
+     - 0.08206 to 0.1376
+   * - phase offset, plain loop (UI)
+     - 0.03775
+     - 0.04756
+     - 0.04413
+     - 0.03299
+     -
+   * - wander, Kerla (UI)
+     - 0.09251
+     - 0.1219
+     - 0.1107
+     - 0.1028
+     - 0.1219 to 0.2106
+   * - wander, plain loop (UI)
+     - 0.08927
+     - 0.1128
+     - 0.1102
+     - 0.1016
+     -
+   * - margin at 1e-12, Kerla (UI)
+     - 0.6503
+     - 0.6022
+     - 0.6162
+     - 0.6536
+     - 0.5341 to 0.6203
+   * - margin at 1e-12, plain loop (UI)
+     - 0.6536
+     - 0.6114
+     - 0.6168
+     - 0.6548
+     -
+   * - lock time from 64 codes (us)
+     - 1.28
+     - 2.304
+     - 1.28
+     - 1.28
+     - 1.28 to 1.792
+   * - settled interpolator INL (ps)
+     - 0.521
+     - 1.2
+     - 1.236
+     - 1.23
+     - 2.008 to 4.984
+   * - settled interpolator largest step (ps)
+     - 2.281
+     - 2.416
+     - 2.551
+     - 2.32
+     - 2.265 to 2.59
+   * - latch aperture (ps)
+     - 24.34
+     - 33.02
+     - 26.67
+     - 18.58
+     - 23.52 to 25.7
+   * - latch offset (mV)
+     - 1.032
+     - 1.032
+     - 1.032
+     - 1.29
+     - -2.581 to 7.742
+   * - edge sampler skew (ps)
+     - -1.1
+     - -1.8
+     - -1.4
+     - -1.1
+     - -5.7 to -2.5
+
+.. end of loops
+
+Both loops meet the wander row at every corner, and Kerla's loop wanders as the plain loop
+does. The CTLE restores most of the loss, so every rising pattern crosses within 0.031 UI of
+the mean at every corner (the mask search's crossing tables), and the plain loop has no split
+cluster to wander between. For the same reason the mask's reset value enables all 16 rising
+patterns. The plain loop centres better. Kerla votes on rising edges alone, so it locks its
+edge samplers on the rising crossings and its data samplers sit half the remaining split
+between rising and falling crossings from the eye centre, while the plain loop averages both.
+That split at the samplers is smaller than the source's 0.1 UI, because the AC coupling's
+baseline shift moves the threshold against it. The edge sampler skew (E0's sampling delay
+after its CKE crossing less D0's after its CKD crossing) moves the data samples by the same
+amount in both loops. Where a loop's dither falls below the gap between the crossing clusters,
+the post-processing can show its gain. A trim that places the data samplers between the two
+clusters from the falling edges' own votes is a later mode.
+
+The mismatch samples move the sampler skew and the interpolator curve much further than the
+corners do, so the offset and wander of some samples lie over the specification's limits,
+which hold at the four corners. A sampler skew calibration through the edge trim (one code is
+1.95 ps) and an offset trim of the interpolator's clock receivers are open items of the
+design. The margins are estimates from 0.015 UI rms random jitter.
+
+1:8 stage
+---------
+
+deser8 (circuits/deser8.v, kit flip-flops) is fed by sixteen PRBS7 streams and ck1g through
+seventeen cml2cmos cells, timed like the lane's demux4 outputs, with the ck1g-to-data delay
+that the lane bench printed at the same corner. Its design note has the clocking. The deck
+solves with KLU, because the flip-flops' stack nodes in reset are held only by leakage at
+ss_cold, below the pivot limit of ngspice's default solver.
+
+.. deser: written by python3 -m kerla.results from a whole sign-off run; do not edit
+
+From the CI run of commit 852dc99.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - bits compared
+     - 256
+     - 256
+     - 256
+     - 256
+   * - bit errors
+     - 0
+     - 0
+     - 0
+     - 0
+   * - first-rank setup slack (ps)
+     - 214.1
+     - -187.6
+     - 168.3
+     - 232.4
+   * - first-rank hold slack (ps)
+     - 101.6
+     - 50.4
+     - 60.3
+     - 128.5
+   * - ck1g to data at deser8's pins (ps)
+     - 211.1
+     - 184.7
+     - 203.4
+     - 217.8
+
+.. end of deser
 
 Changes from the published full-rate design
 -------------------------------------------

@@ -11,6 +11,38 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CONFIGS = [ROOT / "signoff" / "kerla.limits.toml", ROOT / "signoff" / "kerla.toml"]
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
+FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$", re.M)
+
+# Datasheet tables: the bench, then each figure with its label
+DATASHEET = {
+    "lane": ("lane", [
+        ("bits", "bits compared"), ("bit_errors", "bit errors"),
+        ("eye_width_ui", "eye width at the samplers (UI)"), ("eye_height_mv", "eye height at the samplers (mV)"),
+        ("eye_width_pin_ui", "eye width at the pins (UI)"), ("eye_height_pin_mv", "eye height at the pins (mV)"),
+        ("model_eye_width_ui", "model eye width (UI)"), ("eye_width_error_pct", "eye width error (%)"),
+        ("pad_mean_pct", "pad mean (%)"), ("energy_pj_per_bit", "energy (pJ/bit)"),
+        ("ck1g_to_data_ps", "ck1g to data at deser8's pins (ps)"), ("lane_cpu_s", "transient CPU (s)")]),
+    "loops": ("blocks", [
+        ("phase_offset_ui", "phase offset, Kerla (UI)"), ("plain_phase_offset_ui", "phase offset, plain loop (UI)"),
+        ("wander_pp_ui", "wander, Kerla (UI)"), ("plain_wander_pp_ui", "wander, plain loop (UI)"),
+        ("margin_ui", "margin at 1e-12, Kerla (UI)"), ("plain_margin_ui", "margin at 1e-12, plain loop (UI)"),
+        ("lock_time_us", "lock time from 64 codes (us)"), ("pi_phase_inl_pp_ps", "settled interpolator INL (ps)"),
+        ("pi_phase_max_step_ps", "settled interpolator largest step (ps)"), ("aperture_ps", "latch aperture (ps)"),
+        ("offset_mv", "latch offset (mV)"), ("edge_skew_ps", "edge sampler skew (ps)")]),
+    "pi": ("pi", [
+        ("max_step_ps", "largest step (ps)"), ("reversals", "reversals"), ("codes_per_period", "codes a period"),
+        ("boundary_step_ps", "boundary step (ps)"), ("ck4_skips", "ck4 skips"),
+        ("curve_difference_ps", "model curve difference (ps)"), ("vce_max_v", "worst Vce (V)"),
+        ("vds_max_v", "worst sg13_lv Vds (V)"), ("tail_min_v", "lowest tail (V)"), ("vcc_ma", "vcc current (mA)")]),
+    "deser": ("deser", [
+        ("bits", "bits compared"), ("bit_errors", "bit errors"), ("setup_slack_ps", "first-rank setup slack (ps)"),
+        ("hold_slack_ps", "first-rank hold slack (ps)"), ("ck1g_to_data_ps", "ck1g to data at deser8's pins (ps)")]),
+    "sampling": ("timing", [
+        ("setup_slack_min_ps", "setup slack at the first demux latch (ps)"),
+        ("hold_slack_min_ps", "hold slack at the first demux latch (ps)"),
+        ("pulse_min_ps", "shortest demux4 output pulse (ps)"), ("data_to_ck1_ps", "demux4 output to ck1 (ps)"),
+        ("ck1_to_data_ps", "ck1 to demux4 output (ps)")]),
+}
 SUPPLY = re.compile(r"^(\w+): ([0-9.]+) mA, budget ([0-9.]+) mA$", re.M)
 STATUS = {"pass": "met", "fail": "open"}
 
@@ -102,16 +134,51 @@ def supplies(folder):
     return "\n".join(lines)
 
 
-def markers(name):
+def bench_figures(folder, bench):
+    """Each printed figure of a bench by where it ran, from the logs in its run folders."""
+    found = {}
+    for where in sorted((Path(folder) / "spec" / bench).iterdir()):
+        if not where.is_dir():
+            continue
+        text = "\n".join(log.read_text(errors="replace") for log in sorted(where.glob("*.log")))
+        label = where.name.replace("_sample_", " sample ")
+        found[label] = {name: float(value) for name, value in FIGURE.findall(text)
+                        if re.fullmatch(r"[-+0-9.eE]+|nan|inf", value)}
+    if not found:
+        raise SystemExit(f"results: no runs of the {bench} bench in {folder}")
+    return found
+
+
+def rst_table(folder, bench, figures):
+    """An RST list-table of some figures of a bench, one column a corner and one for the samples."""
+    found = bench_figures(folder, bench)
+    sampled = any(" sample " in where for where in found)
+    head = ["Figure"] + CORNERS + (["5 samples at tt"] if sampled else [])
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    lines += [("   * - " if k == 0 else "     - ") + title for k, title in enumerate(head)]
+    for name, label in figures:
+        cells = [number(found[corner][name]) if name in found.get(corner, {}) else "" for corner in CORNERS]
+        if sampled:
+            cells.append(samples({where: values[name] for where, values in found.items() if name in values}))
+        if not any(cells):
+            raise SystemExit(f"results: the {bench} bench printed no {name}")
+        lines += ["   * - " + label] + [f"     - {cell}".rstrip() for cell in cells]
+    return "\n".join(lines)
+
+
+def markers(name, rst=False):
+    if rst:
+        return (f".. {name}: written by python3 -m kerla.results from a whole sign-off run; do not edit",
+                f".. end of {name}")
     return (f"<!-- {name}: written by python3 -m kerla.results from a whole sign-off run; do not edit -->",
             f"<!-- end of {name} -->")
 
 
-def replace(text, name, block):
+def replace(text, name, block, rst=False):
     """The text with the part between a pair of markers replaced by the block."""
-    begin, end = markers(name)
+    begin, end = markers(name, rst)
     if begin not in text or end not in text:
-        raise SystemExit(f"results: the README has no {name} markers")
+        raise SystemExit(f"results: no {name} markers")
     head, rest = text.split(begin, 1)
     _, tail = rest.split(end, 1)
     return head + begin + "\n" + block + "\n" + end + tail
@@ -122,6 +189,7 @@ def main(argv=None):
     parser.add_argument("folder", help="a whole sign-off run's folder, such as build/signoff/kerla")
     parser.add_argument("--run", required=True, help="the run's name, as the README gives it")
     parser.add_argument("--readme", default=str(ROOT / "README.md"))
+    parser.add_argument("--datasheet", default=str(ROOT / "doc" / "datasheet.rst"))
     args = parser.parse_args(argv)
 
     # build the tables and put each between its markers
@@ -131,6 +199,15 @@ def main(argv=None):
     for name, block in blocks.items():
         text = replace(text, name, f"From the {args.run}.\n\n{block}")
         print(f"results: wrote the {name} table, {len(block.splitlines()) - 2} rows")
+    path.write_text(text)
+
+    # the datasheet's tables of bench figures
+    path = Path(args.datasheet)
+    text = path.read_text()
+    for name, (bench, figures) in DATASHEET.items():
+        block = rst_table(args.folder, bench, figures)
+        text = replace(text, name, f"\nFrom the {args.run}.\n\n{block}\n", rst=True)
+        print(f"results: wrote the datasheet's {name} table from the {bench} bench")
     path.write_text(text)
     return 0
 

@@ -51,3 +51,19 @@ def test_a_missing_run_fails(tmp_path):
         results.statuses(tmp_path)
     with pytest.raises(SystemExit):
         results.supplies(tmp_path)
+
+
+def test_a_datasheet_table_has_a_column_a_corner():
+    table = results.rst_table(CASES / "run", "deser", [("setup_slack_ps", "setup slack (ps)"), ("bits", "bits")])
+    print(table)
+    lines = table.splitlines()
+    assert lines[:8] == [".. list-table::", "   :header-rows: 1", "", "   * - Figure", "     - tt", "     - ss_hot",
+                         "     - ss_cold", "     - ff_cold"]
+    assert lines[8:13] == ["   * - setup slack (ps)", "     - 214.1", "     - 31.5", "     -", "     -"]
+
+
+def test_a_figure_that_no_run_printed_fails():
+    with pytest.raises(SystemExit):
+        results.rst_table(CASES / "run", "deser", [("ck1g_to_data_ps", "ck1g to data (ps)")])
+    with pytest.raises(SystemExit):
+        results.rst_table(CASES / "run", "lane", [("bits", "bits")])

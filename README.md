@@ -126,8 +126,8 @@ From the CI run of commit 852dc99.
 | Mean differential pad voltage over the compared bits, as a share of the 400 mV swing | at most 2 % | 0.01389 | 0.01628 | 0.0126 | 0.01032 |  | met |
 <!-- end of results -->
 
-`python3 -m kerla.results build/signoff/kerla --run "..."` rewrites this table and the supply
-table from the folder that a whole sign-off run leaves.
+`python3 -m kerla.results build/signoff/kerla --run "..."` rewrites this table, the supply table
+and the datasheet's tables of bench figures from the folder that a whole sign-off run leaves.
 
 ## Supply budget
 
