@@ -8,7 +8,7 @@ export MPLBACKEND := Agg
 CONFIG := signoff/kerla.toml
 CORNER ?= tt
 
-.PHONY: setup lane blocks characterisation bench crossed test signoff pending channel plots clean rtl-check pi-vectors deser8 deser-sweep replay mask-pick
+.PHONY: setup lane blocks characterisation bench crossed test signoff pending channel plots clean rtl-check pi-vectors deser8 deser-sweep replay mask-pick skew-check cpu-table
 
 # Install the Python packages
 setup: $(VENV)/bin/python
@@ -34,6 +34,18 @@ characterisation: setup
 	@status=0; signoff sim $(CONFIG) blocks --corner $(CORNERS) --samples 0 || status=$$?; \
 	echo "signoff sim ended with status $$status"
 	python3 -m kerla.characterise build/signoff/kerla.sim.blocks/spec/blocks --commit $$(git describe --always --dirty)
+
+# Check the samplers' skew at one corner: both sampling instants measured again, the rest of the
+# committed characterisation, and the phase offset of Kerla's loop on that model against its row
+SKEW_CORNER ?= tt
+skew-check:
+	signoff sim $(CONFIG) skew --corner $(SKEW_CORNER) --samples 0
+	python3 -m kerla.skew build/signoff/kerla.sim.skew/spec/skew/$(SKEW_CORNER)
+
+# Print the CPU time of every run of a sign-off run folder, e.g. make cpu-table RUN=build/signoff/kerla
+RUN ?= build/signoff/kerla
+cpu-table:
+	python3 -m kerla.cputable $(RUN)
 
 # Run any one bench at one corner, e.g. make bench BENCH=pi CORNER=ss_hot
 bench: setup

@@ -419,16 +419,28 @@ Findings of the review of the logic and corners
      - Not built yet (pending, review_r2_first_rank_ss_hot): project rows on the deser bench's
        first-rank setup and hold slack, at least 25 ps at every corner.
    * - C6
-     - CI never runs the circuit fault of the model or the interpolator fault (both release only),
-       nothing fails when the blocks bench builds figures other than the committed
+     - CI never ran the circuit fault of the model or the interpolator fault (both release only),
+       nothing failed when the blocks bench built figures other than the committed
        characterisation, and a whole CI run took 34 to 89 minutes depending on the machine.
      - high
-     - Every fault in CI, each aimed at the shortest bench that catches it; the committed
-       characterisation held equal to what the blocks bench builds at each corner; the blocks
-       bench's sweeps cut where they are finer than the model needs, with a CPU table in the
-       README.
-     - Not built yet (pending, fault_pi_circuit, fault_model_circuit and
-       review_c6_characterisation).
+     - Every sign-off plants all three faults. The interpolator fault reruns the pi_step row
+       alone, the pi bench at the four corners, where the patch reads 12.6 to 15.3 ps against
+       5 ps. The model's circuit fault runs ``make skew-check``, the blocks bench's latch sweeps
+       at tt on the committed tt figures and Kerla's loop offset from them, judged against the
+       phase offset row. Every blocks run at a corner prints ``characterisation_differs``, held
+       at 0 by the project row ``characterisation_equal``, and a missing or stale file prints 1.
+       The edge sampler's coarse sweep and the offset ramp were shortened, which saves 13 to 19 s
+       of a blocks run with every model figure unchanged at tt, ss_hot and ss_cold. The other
+       decks are as fine as their rows need, so the bench stays about a third of a CI run's CPU.
+       ``make cpu-table`` prints a run's CPU table, which the README holds for the CI run of
+       commit 852dc99.
+     - Skew check at tt (circuits of commit 852dc99): 0.0639 UI on the clean copy, 0.1096 UI on
+       the patched one, about 115 s of CPU each. tests/test_characterise.py fails the row on a
+       changed figure in a committed file and on a missing file, tests/test_skew.py judges the
+       check, and tests/test_cputable.py reads a fixture run folder. The blocks bench's cut and
+       the figures before and after are in the timing model's note (CPU of the blocks bench).
+       The wall time of a CI run with the three faults is estimated at about 29 minutes on eight
+       cores; no whole CI run has been made on this change yet.
    * - C7
      - The documents quoted runs of circuits that had changed since, disagreed with each other on
        the deser8 slack, and read as a log.

@@ -25,6 +25,10 @@ CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 STAMPED = ["circuits/lane.spice", "channel/channel.spice", "kerla/characterise.py", "kerla/deck.py",
            "kerla/pibench.py", "kerla/pi_decode.py"]
 
+# A committed figure equals a run's within this share of its field's largest value. ngspice
+# repeats a deck bit for bit on one host, and the share is far below what the model resolves.
+EQUAL_SHARE = 1e-9
+
 # Step run
 STEP_AT = 8 * UI
 STEP_LENGTH = 3e-9
@@ -52,11 +56,20 @@ LATCH_START = 0.5e-9
 LATCH_PITCH = 0.7e-12
 LATCH_ATTEMPTS = 8
 
-# Offset ramp of 64 levels 0.516 mV apart, on the grid of the earlier 32 over +-8 mV
+# Offset ramps of 32 levels over +-8 mV, then 64 over +-16.3 mV, both on one grid 0.516 mV apart
 # Mismatch sample 5 at tt never flipped within +-8 mV once the latch bank's sinks got their
-# resistors (sign-off run of commit 0899328), so the ramp spans +-16.3 mV.
-OFFSET_PERIODS = 64
-OFFSET_RANGE_V = 0.008 * (OFFSET_PERIODS - 1) / 31
+# resistors (sign-off run of commit 0899328), so a latch that does not flip on the first ramp
+# gets the wide one. The sampling sweeps are shifted by this offset, and a grid of 1.05 mV moved
+# the aperture at tt from 24.3 to 29.5 ps (the model's design note), so the grid stays.
+OFFSET_RAMPS = [(32, 0.008), (64, 0.008 * 63 / 31)]
+
+# Coarse sweeps of the sampling instants over +-60 ps, and the first fine bracket of +-10 ps.
+# The data sampler's 25 and 75 % levels lie about 9 ps from its 50 % instant at tt, so its coarse
+# pitch stays at 5 ps. The edge sampler's fine sweep has the 50 % level alone, which a 10 ps
+# pitch puts inside the bracket.
+COARSE_SPAN = 60e-12
+COARSE_POINTS = {"data": 25, "edge": 13}
+FINE_WIDTH = 10e-12
 WARM_PERIODS = 3
 SWEEP_PERIODS = 3
 EDGE_EARLIEST = -60e-12
@@ -423,9 +436,19 @@ def latch_sweep(bench, name, high, low, common, guess, sweeps, amplitude, read=N
 
 def latch_offset(bench, high, low, common):
     """DC input ramped up then down through the decision level; the mean of both flips, at the
-    pins and at the sampler input."""
-    periods = OFFSET_PERIODS
-    ramp = np.linspace(-OFFSET_RANGE_V, OFFSET_RANGE_V, periods)
+    pins and at the sampler input, and the data buffer's gain. A latch that does not flip on a
+    ramp is tried on the next, wider one."""
+    for attempt, (periods, span) in enumerate(OFFSET_RAMPS):
+        found = offset_ramp(bench, high, low, common, periods, span, "latch_offset" + "_wide" * attempt)
+        if found is not None:
+            return found
+        say(f"latch: no flip within {span * 1e3:.1f} mV of zero at the pins")
+    raise RuntimeError(f"latch offset outside +-{OFFSET_RAMPS[-1][1] * 1e3:.1f} mV at the pins")
+
+
+def offset_ramp(bench, high, low, common, periods, span, name):
+    """One ramp of periods levels from -span to +span and back; None where the latch never flips."""
+    ramp = np.linspace(-span, span, periods)
     levels = np.concatenate([ramp, ramp[::-1]])
     pieces = [(0.0, levels[0])]
     for k, level in enumerate(levels):
@@ -433,7 +456,7 @@ def latch_offset(bench, high, low, common):
         pieces += [(t - LATCH_EDGE / 2, pieces[-1][1]), (t + LATCH_EDGE / 2, level)]
     stop = LATCH_START + (2 * periods + 3) * CLOCK_PERIOD
     body = latch_deck(bench, high, low, common, pieces, stop)
-    vectors = bench.simulate("latch_offset", "latch offset", body, LATCH_SAVES, f"tran 2p {stop:.6e}",
+    vectors = bench.simulate(name, "latch offset", body, LATCH_SAVES, f"tran 2p {stop:.6e}",
                              option_sets=BLOCK_OPTION_SETS)
     t = vectors["time"]
     q = diff(vectors, "q0_p", "q0_n")
@@ -445,8 +468,10 @@ def latch_offset(bench, high, low, common):
     up, down = sign[:periods + 3], sign[periods:]
     rise = np.nonzero(~up[:-1] & up[1:])[0]
     fall = np.nonzero(down[:-1] & ~down[1:])[0]
+    if rise.size == 0 or fall.size == 0:
+        return None
     if rise.size != 1 or fall.size != 1:
-        raise RuntimeError("latch offset outside the ramp, or decisions chatter")
+        raise RuntimeError("latch offset decisions chatter on the ramp")
     step = ramp[1] - ramp[0]
     flip_up = ramp[0] + (rise[0] + 0.5) * step
     flip_down = ramp[-1] - (fall[0] + 0.5) * step
@@ -469,7 +494,7 @@ def sampling_levels(bench, high, low, common, guess, pins, amplitude, centres, s
     lay outside. Decisions near a threshold repeat to about 1 ps only, so a bracket never gets
     narrower than four final pitches.
     """
-    widths = [10e-12] * len(shares)
+    widths = [FINE_WIDTH] * len(shares)
     floor = 4 * LATCH_PITCH
     for attempt in range(LATCH_ATTEMPTS):
         centres = [float(np.clip(centre, EDGE_EARLIEST + width, EDGE_LATEST - width))
@@ -495,9 +520,9 @@ def sampling_levels(bench, high, low, common, guess, pins, amplitude, centres, s
 
 
 def coarse_instant(bench, high, low, common, guess, pins, amplitude, sampler):
-    """Sampling instant of one sampler to a 5 ps pitch, and its output's read delay."""
+    """Sampling instant of one sampler to half the coarse pitch, and its output's read delay."""
     say(f"latch: {sampler} sampling instant, coarse sweep of a {amplitude * 1e3:.0f} mV edge")
-    coarse = np.linspace(-60e-12, 60e-12, 25)
+    coarse = np.linspace(-COARSE_SPAN, COARSE_SPAN, COARSE_POINTS[sampler])
     (middle,), _, _, read = latch_sweep(bench, f"latch_{sampler}_coarse", high, low, common, guess, [(coarse, pins)],
                                         amplitude, sampler=sampler)
     if not np.isfinite(middle):
@@ -505,18 +530,20 @@ def coarse_instant(bench, high, low, common, guess, pins, amplitude, sampler):
     return guess + middle, read
 
 
-def latch_figures(bench, high, low, common, guess=20e-12):
+def latch_figures(bench, high, low, common, guess=20e-12, pins=None):
     """Offset, effective sampling delays of the D0 and E0 samplers after their clock crossings,
-    and D0's aperture, at the latch bank pins.
+    and D0's aperture, at the latch bank pins. A given offset at the pins (pins, in volts) skips
+    its ramp.
 
     The aperture is the width of a uniform sampling window with the measured spread between the
     data-edge times at which an edge, shifted by +-LATCH_SHARE of its amplitude, is taken half the
     time, less the edge's own rise at the pins between those levels, over LATCH_SHARE.
     """
-    say("latch: offset from a slow DC ramp up and down")
-    pins, offset, gain = latch_offset(bench, high, low, common)
-    say(f"latch: offset {pins * 1e3:.2f} mV at the pins, {offset * 1e3:.2f} mV at the sampler input, "
-        f"data buffer gain {gain:.2f}")
+    if pins is None:
+        say("latch: offset from a slow DC ramp up and down")
+        pins, offset, gain = latch_offset(bench, high, low, common)
+        say(f"latch: offset {pins * 1e3:.2f} mV at the pins, {offset * 1e3:.2f} mV at the sampler input, "
+            f"data buffer gain {gain:.2f}")
     amplitude = LATCH_AMPLITUDE_V
 
     middle, read = coarse_instant(bench, high, low, common, guess, pins, amplitude, "data")
@@ -533,9 +560,17 @@ def latch_figures(bench, high, low, common, guess=20e-12):
     (edge,), _, _ = sampling_levels(bench, high, low, common, guess, pins, amplitude, [edge], (0.0,), read, "edge")
 
     # the model's step is read at the pins, so the figures stay there
-    say(f"latch: the data buffer delays the edge by {lag * 1e12:.1f} ps; offset {offset * 1e3:.2f} mV "
-        "at the sampler inputs")
+    say(f"latch: the data buffer delays the edge by {lag * 1e12:.1f} ps")
     return middle, aperture, pins, edge
+
+
+def sampler_skew(bench, levels, pins):
+    """D0's and E0's sampling instants, found as the blocks run finds them, on the latch levels and
+    the offset at the pins that it found."""
+    high, low, common = levels["clock_high_v"], levels["clock_low_v"], levels["common_v"]
+    data, _, _, edge = latch_figures(bench, high, low, common, pins=pins)
+    say(f"latch: D0 samples {data * 1e12:.2f} ps after the CKD crossing, E0 {edge * 1e12:.2f} ps after the CKE crossing")
+    return data, edge
 
 
 def characterise(bench):
@@ -567,7 +602,11 @@ def characterise(bench):
     figure("offset_mv", offset * 1e3)
     figure("latch_delay_ps", latch_delay * 1e12)
     figure("edge_skew_ps", skew * 1e12)
-    return blocks, dict(delays, latch=latch_delay, edge_latch=edge_delay)
+
+    # report each deck's CPU time
+    say("cpu: " + ", ".join(f"{name} {seconds:.1f} s" for name, seconds in bench.cpu.items()))
+    levels = dict(clock_high_v=float(ck_high), clock_low_v=float(ck_low), common_v=common)
+    return blocks, dict(delays, latch=latch_delay, edge_latch=edge_delay, latch_levels=levels)
 
 
 
@@ -606,31 +645,69 @@ def record(bench, blocks, delays):
                 blocks=fields, delays=delays)
 
 
+def differences(found, committed):
+    """Parts of a run's characterisation that the committed one does not hold equal: its stamp, a
+    field missing on either side, or a number off by more than EQUAL_SHARE of its field's largest."""
+    if committed.get("stamp") != found["stamp"]:
+        return ["stamp"]
+    parts = []
+    for group in ("blocks", "delays"):
+        mine, theirs = _flat(found.get(group, {})), _flat(committed.get(group, {}))
+        parts += [f"{group}.{key}" for key in sorted(mine.keys() ^ theirs.keys())]
+        for key in sorted(mine.keys() & theirs.keys()):
+            one, other = mine[key], theirs[key]
+            if isinstance(one, str) or isinstance(other, str):
+                same = one == other
+            else:
+                one, other = np.asarray(one, dtype=float), np.asarray(other, dtype=float)
+                scale = max(float(np.max(np.abs(one), initial=0.0)), float(np.max(np.abs(other), initial=0.0)))
+                same = one.shape == other.shape and bool(np.all(np.abs(one - other) <= EQUAL_SHARE * scale))
+            if not same:
+                parts.append(f"{group}.{key}")
+    return parts
+
+
+def _flat(fields, prefix=""):
+    flat = {}
+    for key, value in fields.items():
+        if isinstance(value, dict):
+            flat |= _flat(value, f"{prefix}{key}.")
+        else:
+            flat[prefix + key] = value
+    return flat
+
+
 def write(bench, blocks, delays):
-    """The run's characterisation beside its decks, and whether it equals the committed one."""
+    """The run's characterisation beside its decks; at a corner, whether the committed one equals it."""
     found = record(bench, blocks, delays)
     (bench.dir / "characterisation.json").write_text(json.dumps(found, indent=1) + "\n")
-    path = COMMITTED / f"{bench.corner}.json"
     if bench.seed:
         return
+    path = COMMITTED / f"{bench.corner}.json"
     if not path.is_file():
         say(f"characterisation: no committed file {_shown(path)} for this corner")
+        figure("characterisation_differs", 1)
         return
-    committed = json.loads(path.read_text())
-    same = committed.get("stamp") == found["stamp"]
-    equal = same and committed.get("blocks") == found["blocks"] and committed.get("delays") == found["delays"]
-    say(f"characterisation: committed file {_shown(path)} "
-        + ("has this run's stamp and figures" if equal else
-           "has this run's stamp and other figures" if same else "is stale (its stamp differs)"))
+    parts = differences(found, json.loads(path.read_text()))
+    if parts == ["stamp"]:
+        say(f"characterisation: committed file {_shown(path)} is stale (its stamp differs)")
+    elif parts:
+        say(f"characterisation: committed file {_shown(path)} has this run's stamp and other figures: {', '.join(parts)}")
+    else:
+        say(f"characterisation: committed file {_shown(path)} has this run's stamp and figures")
+    figure("characterisation_differs", int(bool(parts)))
 
 
-def committed(bench):
-    """The committed characterisation of the bench's corner, if its stamp is the bench's own."""
+def committed(bench, stamped=True):
+    """The committed characterisation of the bench's corner, if its stamp is the bench's own.
+
+    stamped=False reads a stale file too, for a check that replaces the figures that changed.
+    """
     path = COMMITTED / f"{bench.corner}.json"
     if not path.is_file():
         raise RuntimeError(f"no committed characterisation {_shown(path)}: run make characterisation")
     found = json.loads(path.read_text())
-    if found.get("stamp") != stamp(bench):
+    if stamped and found.get("stamp") != stamp(bench):
         raise RuntimeError(f"{_shown(path)} is stale: the cells, the header or a stamped file changed "
                            "since it was written; run make characterisation")
     fields = {key: np.asarray(value) if isinstance(value, list) else value for key, value in found["blocks"].items()}

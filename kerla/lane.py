@@ -1,6 +1,7 @@
 # Block runs' model figures, and the transistor lane
 
 import argparse
+import dataclasses
 import resource
 import sys
 
@@ -39,21 +40,25 @@ BUDGET_MA = {"term": 0.2, "ctle": 3.5, "limamp": 4.5, "pi": 10.6, "latch": 18.0,
 RUNS = [(ppm, asym, detector) for detector in ("post", "plain") for ppm in (PPM, -PPM) for asym in (ASYM_UI, -ASYM_UI)]
 
 
-def rtl_loop_figures(bench, blocks):
+def rtl_loop_figures(bench, blocks, detectors=("post", "plain"), lock=True):
     """kerla_logic closed through this corner's model: Kerla's detector and the plain one, each at
     +-200 ppm with 0.1 UI asymmetry of either sign, with a frequency check, lock from every
     forced start code and 10^6 bits of tracking a run. A mismatch sample runs Kerla's detector
-    alone, because no row reads the plain loop there."""
-    runs = [run for run in RUNS if run[2] == "post"] if bench.seed else RUNS
-    say(f"model: RTL loop on {rtlloop.SIMULATOR}, {len(runs)} runs of a frequency check, 64 forced starts "
+    alone, because no row reads the plain loop there. lock=False skips the forced starts, which
+    shortens every run and so changes its jitter draws."""
+    runs = [run for run in RUNS if run[2] in detectors and (run[2] == "post" or not bench.seed)]
+    starts = tuple(range(64)) if lock else ()
+    say(f"model: RTL loop on {rtlloop.SIMULATOR}, {len(runs)} runs of a frequency check, {len(starts)} forced starts "
         f"and {MODEL_BITS:.0e} bits")
     build_dir = rtlloop.build(bench.dir / "rtl" / "build")
-    results, cpu = rtlloop.loop_runs(blocks, runs, bench.dir / "rtl", bits=MODEL_BITS, seed=MODEL_SEED, jobs=1,
-                                     say=say, build_dir=build_dir)
+    results, cpu = rtlloop.loop_runs(blocks, runs, bench.dir / "rtl", bits=MODEL_BITS, seed=MODEL_SEED,
+                                     start_codes=starts, jobs=1, say=say, build_dir=build_dir)
     say(f"model: RTL loop runs took {cpu:.0f} CPU s")
     found = {detector: [] for _, _, detector in runs}
     for (ppm, asym, detector), result in zip(runs, results):
         figures = rtlloop.figures_of(result)
+        if not starts:
+            figures["lock_time_us"] = float("nan")
         say(f"{detector} loop {ppm:+d} ppm, asymmetry {asym:+.2f} UI: offset {figures['phase_offset_ui']:.4f} UI, "
             f"wander {figures['wander_pp_ui']:.4f} UI, lock {figures['lock_time_us']:.3f} us")
         found[detector].append(figures)
@@ -62,7 +67,7 @@ def rtl_loop_figures(bench, blocks):
     worst = {}
     for detector, runs in found.items():
         values = np.array([[run["phase_offset_ui"], run["wander_pp_ui"], run["lock_time_us"]] for run in runs])
-        if not np.isfinite(values).all():
+        if not np.isfinite(values[:, :2 + bool(starts)]).all():
             raise RuntimeError(f"a {detector} loop run has no finite offset, wander or lock time")
         worst[detector] = dict(offset=float(np.max(np.abs(values[:, 0]))), wander=float(np.max(values[:, 1])),
                                lock=float(np.max(values[:, 2])), bits=min(run["wander_bits"] for run in runs))
@@ -96,6 +101,27 @@ def run_blocks(bench):
     characterise.write(bench, blocks, delays)
     eye = model_figures(bench, blocks)
     return blocks, eye, delays
+
+
+def run_skew(bench):
+    """Kerla's loop offset at the bench's corner with both samplers' instants measured again and
+    every other block figure from the committed characterisation, which is read even when stale."""
+    blocks, delays = characterise.committed(bench, stamped=False)
+    if "latch_levels" not in delays:
+        raise RuntimeError("the committed characterisation holds no latch levels; run make characterisation")
+    data, edge = characterise.sampler_skew(bench, delays["latch_levels"], blocks.offset_mv * 1e-3)
+    figure("latch_delay_ps", data * 1e12)
+    figure("edge_skew_ps", (edge - data) * 1e12)
+    blocks = skewed_blocks(blocks, delays["latch"], data, edge)
+    post = rtl_loop_figures(bench, blocks, detectors=("post",), lock=False)["post"]
+    figure("phase_offset_ui", post["offset"])
+
+
+def skewed_blocks(blocks, committed_delay, data, edge):
+    """Blocks with the data samplers' instant moved from committed_delay to data, and the edge
+    samplers' skew from it, all in seconds."""
+    return dataclasses.replace(blocks, pi_phase_ps=blocks.pi_phase_ps + (data - committed_delay) * 1e12,
+                               edge_skew_ps=(edge - data) * 1e12)
 
 
 def lane_blocks(bench):
@@ -353,13 +379,15 @@ def plot_training(bench, training):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m kerla.lane")
-    parser.add_argument("mode", choices=["blocks", "lane"])
+    parser.add_argument("mode", choices=["blocks", "lane", "skew"])
     args = parser.parse_args(argv)
     try:
         bench = Bench.from_environment()
         say(f"{args.mode} at {bench.corner}: vcc {bench.vcc} V, vdd {bench.vdd} V")
         if args.mode == "blocks":
             run_blocks(bench)
+        elif args.mode == "skew":
+            run_skew(bench)
         else:
             run_lane(bench, *lane_blocks(bench))
         figure("cpu_s", sum(resource.getrusage(who).ru_utime + resource.getrusage(who).ru_stime

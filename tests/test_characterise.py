@@ -54,6 +54,87 @@ def test_committed_file_round_trip_and_stale_refusal(tmp_path, monkeypatch):
         characterise.committed(changed)
 
 
+def differs_figure(text):
+    found = [line for line in text.splitlines() if line.startswith("characterisation_differs = ")]
+    assert len(found) == 1, text
+    return int(found[0].split("=")[1])
+
+
+def committed_copy(tmp_path, monkeypatch):
+    """A run's characterisation written, and the same file committed."""
+    monkeypatch.setattr(characterise, "COMMITTED", tmp_path / "committed")
+    bench = small_bench(tmp_path / "run", "r1 a b 1k\n")
+    delays = dict(front=1.1e-10, pad=6e-11, latch=5e-12, latch_levels=dict(clock_high_v=2.3, clock_low_v=2.1,
+                                                                             common_v=2.35))
+    characterise.write(bench, some_blocks(), delays)
+    characterise.COMMITTED.mkdir()
+    path = characterise.COMMITTED / "tt.json"
+    path.write_text((bench.dir / "characterisation.json").read_text())
+    return bench, delays, path
+
+
+def test_equal_committed_file_prints_zero(tmp_path, monkeypatch, capsys):
+    print("a committed file equal to the run's prints characterisation_differs = 0")
+    bench, delays, _ = committed_copy(tmp_path, monkeypatch)
+    capsys.readouterr()
+    characterise.write(bench, some_blocks(), delays)
+    assert differs_figure(capsys.readouterr().out) == 0
+
+
+@pytest.mark.parametrize("group, key, change", [
+    ("blocks", "aperture_ps", lambda value: value + 0.01),
+    ("blocks", "pi_phase_ps", lambda value: value[:10] + [value[10] + 1e-3] + value[11:]),
+    ("blocks", "step", lambda value: value[:-1]),
+    ("delays", "front", lambda value: value * 1.0001),
+    ("delays", "latch_levels", lambda value: dict(value, common_v=value["common_v"] + 1e-3)),
+])
+def test_changed_committed_figure_prints_one(tmp_path, monkeypatch, capsys, group, key, change):
+    print(f"a committed file with {group}.{key} changed prints characterisation_differs = 1")
+    bench, delays, path = committed_copy(tmp_path, monkeypatch)
+    found = json.loads(path.read_text())
+    found[group][key] = change(found[group][key])
+    path.write_text(json.dumps(found))
+    capsys.readouterr()
+    characterise.write(bench, some_blocks(), delays)
+    out = capsys.readouterr().out
+    assert differs_figure(out) == 1
+    assert f"{group}.{key}" in out
+
+
+def test_missing_or_stale_committed_file_prints_one(tmp_path, monkeypatch, capsys):
+    print("a missing committed file, a missing field and a stale stamp each print characterisation_differs = 1")
+    bench, delays, path = committed_copy(tmp_path, monkeypatch)
+    found = json.loads(path.read_text())
+    for changed in (dict(found, stamp="0" * 64), dict(found, delays={k: v for k, v in found["delays"].items() if k != "pad"})):
+        path.write_text(json.dumps(changed))
+        capsys.readouterr()
+        characterise.write(bench, some_blocks(), delays)
+        assert differs_figure(capsys.readouterr().out) == 1
+    path.unlink()
+    characterise.write(bench, some_blocks(), delays)
+    out = capsys.readouterr().out
+    assert differs_figure(out) == 1 and "no committed file" in out
+
+
+def test_mismatch_sample_prints_no_comparison(tmp_path, monkeypatch, capsys):
+    print("a mismatch sample writes its characterisation and compares nothing")
+    bench, delays, _ = committed_copy(tmp_path, monkeypatch)
+    bench.seed = "3"
+    capsys.readouterr()
+    characterise.write(bench, some_blocks(), delays)
+    assert "characterisation_differs" not in capsys.readouterr().out
+
+
+def test_stale_file_read_for_the_skew_check(tmp_path, monkeypatch):
+    print("the skew check reads a stale committed file, and the lane still refuses it")
+    bench, delays, _ = committed_copy(tmp_path, monkeypatch)
+    changed = small_bench(tmp_path / "changed", "r1 a b 1.1k\n")
+    blocks, found = characterise.committed(changed, stamped=False)
+    assert found == delays and blocks.aperture_ps == some_blocks().aperture_ps
+    with pytest.raises(RuntimeError, match="stale"):
+        characterise.committed(changed)
+
+
 def test_every_corner_is_committed():
     print("characterisation/ holds one file a corner, each with a stamp and the model's fields")
     for corner in characterise.CORNERS:
@@ -87,3 +168,46 @@ def test_settled_curve_refuses_garbled_readings():
     for garbled in (good[:64], np.where(np.arange(65) == 7, np.nan, good), 8e-12 * np.arange(65)):
         with pytest.raises(RuntimeError):
             characterise.settled_curve(garbled)
+
+
+class RampBench:
+    """Stands in for the offset decks: a latch that decides on the held level against its offset."""
+
+    def __init__(self, offset_v):
+        self.offset_v = offset_v
+        self.decks = []
+
+    def simulate(self, name, title, body, saves, analysis, **options):
+        self.decks.append(name)
+        periods, span = dict(latch_offset=characterise.OFFSET_RAMPS[0],
+                             latch_offset_wide=characterise.OFFSET_RAMPS[1])[name]
+        ramp = np.linspace(-span, span, periods)
+        levels = np.concatenate([ramp, ramp[::-1], np.full(3, -span)])
+        period = deck.CLOCK_PERIOD
+        t = characterise.LATCH_START + period / 2 + np.arange(levels.size * 16) * period / 16
+        held = levels[np.arange(t.size) // 16]
+        q = np.where(held > self.offset_v, 0.2, -0.2)
+        node = 2.0 * held + 1e-4
+        return {"time": t, "q0_p": q / 2, "q0_n": -q / 2, characterise.SAMPLER_P: node / 2,
+                characterise.SAMPLER_N: -node / 2}
+
+
+@pytest.mark.parametrize("offset_mv, decks", [(1.0, ["latch_offset"]), (-3.0, ["latch_offset"]),
+                                              (12.0, ["latch_offset", "latch_offset_wide"])])
+def test_offset_ramp_widens_only_without_a_flip(offset_mv, decks):
+    print(f"a latch offset of {offset_mv} mV is read on the grid 0.516 mV apart, from decks {decks}")
+    bench = RampBench(offset_mv * 1e-3)
+    pins, at_sampler, gain = characterise.latch_offset(bench, 2.4, 2.1, 2.3)
+    assert bench.decks == decks
+    step = 0.016 / 31
+    assert abs(pins - offset_mv * 1e-3) <= step
+    assert (pins + 0.008) / (step / 2) == pytest.approx(round((pins + 0.008) / (step / 2)))
+    assert gain == pytest.approx(2.0) and at_sampler == pytest.approx(2.0 * pins + 1e-4)
+
+
+def test_offset_beyond_the_wide_ramp_stops_the_bench():
+    print("a latch that never flips within 16.3 mV stops the bench")
+    bench = RampBench(0.020)
+    with pytest.raises(RuntimeError, match="outside"):
+        characterise.latch_offset(bench, 2.4, 2.1, 2.3)
+    assert bench.decks == ["latch_offset", "latch_offset_wide"]

@@ -19,9 +19,18 @@ SHA-256 stamp of the corner's model header, the cells without their comment line
 scripts and netlists that the block runs read (``STAMPED`` in ``kerla/characterise.py``). The
 lane bench computes the same stamp from its own run and fails when the two differ, so you must
 run ``make characterisation`` after any change to a cell or to those files and commit the four
-files. Every blocks run also writes its own ``characterisation.json`` and says in its log
-whether the committed file has its stamp and its figures. Reading the committed figures saves
-the lane about 20 minutes of block runs at each corner.
+files. Reading the committed figures saves the lane 5 to 8 minutes of CPU in block runs at each
+corner.
+
+Every blocks run writes its own ``characterisation.json``. At a corner it compares the committed
+file with it and prints ``characterisation_differs``, 0 when the stamp and every figure are
+equal and 1 otherwise, and the project row ``characterisation_equal`` holds that figure at 0 at
+the four corners. A missing committed file prints 1. A figure counts as equal within 10^-9 of
+its field's largest value (``EQUAL_SHARE``), because ngspice repeats a deck bit for bit on one
+host: blocks runs at tt and ss_hot of commit 852dc99, with only a print of each deck's CPU time
+added, rebuilt every figure of the committed tt and ss_hot files of commit baceaaf exactly. Any change to a cell or a stamped file therefore
+fails that row at every corner until ``make characterisation`` runs again, as the lane does. A
+mismatch sample compares nothing, because no file is committed for it.
 
 Block runs
 ----------
@@ -32,15 +41,17 @@ The block runs give the model its inputs at the corner being signed off.
 Run           What it measures
 ============  ===========================================================================
 pi_phase      CKD rising crossing for each of the 64 data codes, swept up from 0 to 63
-              and back down, two clock periods a code, with the interpolator loaded by
-              latch_bank and clkdiv; each code's phase is the mean of its two readings
+              and over the wrap to code 0, four clock periods a code, read in the last
+              period, with the interpolator loaded by latch_bank and clkdiv
 step          step response at the latch inputs through channel, pads, ctle and limamp,
               one copy with a small step for the linear part and one with the full swing
               for the limiter level, both loaded by a clocked latch_bank
 latch_offset  D0 decision level from a slow ramp up and down at the pins, and the data
               buffer's gain and offset, which refer it to the sampler inputs
-latch_coarse  D0 sampling instant against the CKD crossing, 20 mV edges
-latch_fine    D0 sampling window at 25, 50 and 75 % of the edge, narrowed to 0.7 ps
+latch_coarse  D0 sampling instant against the CKD crossing, 20 mV edges, 5 ps apart, and
+              E0's against the CKE crossing, 10 ps apart
+latch_fine    D0 sampling window at 25, 50 and 75 % of the edge, and E0's instant at
+              50 %, narrowed to 0.7 ps
 ============  ===========================================================================
 
 Every latch sweep point takes three clock periods: the rising edge under test, a settled
@@ -48,9 +59,11 @@ high bit and a settled low bit, so that the old bit of every tested edge has set
 least 60 ps and the latch's last decision is always a 0. The edge may lie from 60 ps before
 to 80 ps after the CKD crossing. The sampling delay, aperture and offset are referred to the
 latch bank pins, where the model's step is read, and the edge's delay through the data buffer
-and the offset at the sampler inputs are printed beside them. A bracket whose decisions do not pass the threshold moves by its own
-width towards it, and the bench fails, naming the level, when the threshold lies outside
-that span, because the latch then does not decide there.
+and the offset at the sampler inputs are printed beside them. A bracket whose decisions do not
+pass the threshold moves by its own width towards it, and the bench fails, naming the level,
+when the threshold lies outside that span, because the latch then does not decide there. The
+offset ramp spans ±8 mV first, and ±16.3 mV on the same grid where the latch does not flip
+within that. The bench prints each deck's CPU time on a ``cpu:`` line.
 
 The lane run's steering lines are those that kerla_logic holds when it first locks at
 0 ppm with no asymmetry, its loop closed on Verilator through the model of the same corner

@@ -190,9 +190,19 @@ on CKE brought it to -1.1 ps. With the four retimers clocked from ``se`` instead
 schematic) put the phase offset at 0.121 UI, over the 0.1 UI row, against 0.070 UI on the
 clean circuit (make characterisation runs of commit 3b4647b). The committed characterisation
 reads a skew of -1.4 ps at tt and ss_cold and -1.1 ps at ss_hot and ff_cold, which is what
-lifts the offset from 0.048 UI to 0.065 to 0.071 UI. The patch is the circuit fault of the
-model, run by a release sign-off, because its four blocks reruns would come after every other run
-of the plain sign-off.
+lifts the offset from 0.048 UI to 0.065 to 0.071 UI.
+
+The patch is the circuit fault of the model, and every sign-off plants it. Its check, ``make
+skew-check`` (bench ``skew``, ``python3 -m kerla.lane skew``, judged by ``python3 -m
+kerla.skew``), runs the blocks bench's latch sweeps alone at tt, on the clock levels, common
+mode and offset that the committed tt characterisation recorded. It takes every other block
+figure from that file, even when its stamp is stale, runs Kerla's four RTL loop runs without the
+forced starts, and fails when the phase offset exceeds the specification's 0.1 UI. On commit
+852dc99 with this branch's scripts and a tt file holding those levels, the clean copy read the
+blocks bench's own sweeps (D0 at 12.70 ps, skew -1.1 ps) and a phase offset of 0.0639 UI, and
+the patched copy read D0 at 12.30 ps, a skew of +4.3 ps and 0.1096 UI, over the row. Each
+took about 115 s of CPU. The clean offset differs from the blocks bench's 0.0641 UI because a
+run without forced starts is shorter and draws its jitter differently.
 
 An interpolator curve error reaches the phase offset only in second order, because the loop
 visits every code at 200 ppm and the data and edge codes read the same curve. It reaches the
@@ -207,11 +217,111 @@ figures. With three emitters the differential CKD at tt stays above
 
 The latch offset enters as a threshold on the linear step, whose settled level is about 4.5 V
 at tt. On the committed tt figures, with the wander of the loop in kerla/loop.py, an offset of
-30 mV took 0.01 UI off the model's margin. The characterisation's offset ramp spans 8 mV
+30 mV took 0.01 UI off the model's margin. The characterisation's offset ramp spans 16.3 mV
 either side at the pins, and a larger offset stops the bench.
+
+CPU of the blocks bench
+-----------------------
+
+The blocks bench took 3258 of the 9683 CPU seconds of the CI run of commit 852dc99, about a
+third. Its decks were run once each at tt, ss_hot and ss_cold on the circuits of commit 852dc99,
+before the cut with only a print of each deck's CPU time added, and after it with the scripts of
+this change (``signoff sim signoff/kerla.toml blocks --corner C --samples 0``, schematic). CPU
+seconds of each deck:
+
+==================  =======  =======  =======  =======  =======  =======
+Deck                tt       tt       ss_hot   ss_hot   ss_cold  ss_cold
+                    before   after    before   after    before   after
+==================  =======  =======  =======  =======  =======  =======
+pi_phase            121.3    117.6    115.0    118.1    169.8    147.5
+step                18.3     17.3     17.3     15.8     14.1     14.0
+latch_offset        22.6     10.6     15.8     8.8      23.9     11.8
+latch_data (all)    58.5     50.2     97.9     87.4     110.3    114.0
+latch_edge (all)    33.2     25.7     33.3     27.8     38.6     30.1
+whole bench         319.9    289.3    344.6    324.6    424.9    382.0
+==================  =======  =======  =======  =======  =======  =======
+
+The whole bench includes the Verilator build and the eight RTL loop runs (53 to 56 s). The
+machine ran other helpers' simulations beside these, so a deck that did not change still moved
+by up to 13 % (pi_phase at ss_cold) between the two runs. The two decks that changed saved
+19.1, 13.0 and 19.4 s at tt, ss_hot and ss_cold, 4 to 6 % of the bench, or about 150 s of
+CPU over the nine blocks runs of a CI run. Two cuts are kept:
+
+* The edge sampler's coarse sweep has 13 points 10 ps apart instead of 25 points 5 ps apart.
+  Its fine sweep holds the 50 % level alone, and its ±10 ps bracket still contains that
+  threshold, so the last fine sweep and the instant are unchanged. The instant moved only in
+  floating-point rounding, from 11.600000000000012 to 11.599999999999998 ps at tt.
+* The offset ramp spans ±8 mV in 32 levels first, on the grid of the ±16.3 mV ramp, and takes
+  the wide ramp only where the latch does not flip within it. The flips, and so the offset and
+  every later deck, are unchanged at the corners. The offset referred to the sampler inputs,
+  which is only printed, reads 1.49 mV at tt instead of 1.15 mV, because the data buffer's line
+  is fitted over the narrower ramp.
+
+Every model and characterisation figure that the blocks bench prints is unchanged by them, to
+the printed digit, at the three corners:
+
+=================================  =======  =======  =======
+Figure, before and after           tt       ss_hot   ss_cold
+=================================  =======  =======  =======
+phase offset (UI)                  0.0641   0.0740   0.0688
+wander over 10^6 bits (UI)         0.0925   0.1219   0.1107
+timing margin (UI)                 0.650    0.602    0.616
+lock time from 64 codes (us)       1.28     2.30     1.28
+settled curve INL (ps)             0.521    1.200    1.236
+settled curve largest step (ps)    2.281    2.416    2.551
+aperture (ps)                      24.34    33.02    26.67
+D0 instant, E0 skew (ps)           12.7,    13.4,    11.6,
+                                   -1.1     -1.8     -1.4
+=================================  =======  =======  =======
+
+The runs before also rebuilt the committed tt, ss_hot and ss_cold characterisations of commit
+baceaaf, and with them the figures of the table in Interpolator linear over the corners, exactly.
+
+The tolerance set for a cut was 0.002 UI on the phase offset, wander and margin, no change of
+the lock time, and 0.02 ps on the settled curve's INL and largest step. These cuts were tried
+and withdrawn, because they moved judged figures beyond it:
+
+* An offset ramp of 32 levels 1.05 mV apart over ±16.3 mV read 1.57 mV at tt instead of
+  1.03 mV. The sampling sweeps sit on that offset, and the aperture moved from 24.3 to 29.5 ps,
+  the wander from 0.0925 to 0.0944 UI, the margin from 0.650 to 0.645 UI and the lock time from
+  1.28 to 1.54 us.
+* A data coarse sweep 10 ps apart put the 75 % level outside its first fine bracket at tt, and
+  the two extra decks cost more than the 8 s saved.
+* Sweeping again only the levels not yet found at the final pitch, with a missed final bracket
+  moved by its whole span, saved 26 s at ss_hot and 30 s at ss_cold, but moved the aperture
+  from 33.0 to 39.4 ps at ss_hot and from 26.7 to 33.1 ps at ss_cold, the data sampler's instant
+  at ss_hot from 13.4 to 12.7 ps, the phase offset at ss_hot from 0.0740 to 0.0619 UI and its
+  lock time from 2.30 to 2.05 us (see Design failures).
+* Skipping the plain loop's forced starts saved about 0.7 s of a 6.6 s run, and a shorter run
+  draws its jitter differently, so it was not kept.
+
+These were not cut:
+
+* pi_phase, the largest deck. The last period of a code differs from the one before by up to
+  0.73 ps at tt and 1.06 ps at ss_hot (``pi_phase_settling_ps``), so fewer periods a code move
+  the settled curve, whose INL at ss_hot (1.20 ps) sits on its row's 1.2 ps. Its 5 ps time step
+  was already chosen against 2 ps (0.14 ps at tt).
+* The front-end step. Its linear part is still 1.2 to 2.2 % from its final value 2.5 ns after
+  the step at the four corners (committed characterisations of commit baceaaf), so a shorter run
+  changes the step's final level, which the model's levels and margin read.
+* The RTL loop. The frequency check and the 10^6 bits that the wander row needs take most of
+  each run, and the forced starts, which the lock time row needs, about 0.7 s of it.
+
+The blocks bench therefore stays about a third of a CI run's CPU time. Its decks are as fine as
+the rows that read them.
 
 Design failures
 ---------------
+
+The aperture depends on the path of the sampling sweeps
+   The sampling sweeps find each level's threshold on a final grid 0.7 ps apart, and each fine
+   sweep holds every level of the sampler. Sweeping again only the levels that a final bracket
+   had missed put the thresholds on other grids, and the spread of the ±25 % levels changed by
+   up to 3.2 ps. The aperture, that spread over half the edge, moved by up to 6.4 ps (ss_hot,
+   above), and the phase offset with it. Decisions near a threshold repeat to about 1 ps only,
+   and which other points share a level's deck was not isolated as a cause. The sweep path is
+   therefore kept as it was, so that the characterisation repeats and the committed files can
+   be held equal to a run's.
 
 Acquisition gear winds up the integral at 200 ppm
    At +200 ppm the integral holds 0.82 codes a word. With a proportional step of one code, a

@@ -115,6 +115,34 @@ The eye and training plots are written by the lane bench (`kerla/lane.py`) in it
 at tt (these from the lane run of commit 3ae9258); `make plots` runs it and copies them here. The
 training trace is kerla_logic's data code through its frequency check and lock on the model.
 
+## CPU time
+
+Every run prints its CPU time as `cpu_s`, and `make cpu-table RUN=build/signoff/kerla` prints
+them for a whole sign-off run folder. A deck bench counts ngspice's analysis time, and a command
+bench its whole process with its ngspice and Verilator runs. The table below is from the CI run
+of commit 852dc99 (seconds, one thread a run, 1463 s of wall time on eight cores). That run
+planted only the logic fault, whose two one-case runs print no `cpu_s`, so the two circuit
+faults, which every sign-off now plants, are not in it.
+
+| Bench | tt | ss_hot | ss_cold | ff_cold | tt_sample_1 | tt_sample_2 | tt_sample_3 | tt_sample_4 | tt_sample_5 | Total |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| bias | 0 | 0 | 0 | 0 |  |  |  |  |  | 1 |
+| blocks | 352 | 375 | 450 | 437 | 355 | 344 | 318 | 313 | 312 | 3258 |
+| channel | 0 |  |  |  |  |  |  |  |  | 0 |
+| clkdiv | 71 | 92 | 72 | 92 |  |  |  |  |  | 327 |
+| cml2cmos | 2 | 2 | 2 | 2 |  |  |  |  |  | 7 |
+| ctle | 2 | 2 | 2 | 2 |  |  |  |  |  | 7 |
+| demux4 | 17 | 27 | 16 | 19 |  |  |  |  |  | 79 |
+| deser | 173 | 165 | 177 | 194 |  |  |  |  |  | 709 |
+| lane | 594 | 463 | 557 | 674 |  |  |  |  |  | 2288 |
+| latch_bank | 57 | 48 | 90 | 69 |  |  |  |  |  | 264 |
+| limamp | 1 | 1 | 1 | 0 |  |  |  |  |  | 3 |
+| logic | 308 |  |  |  |  |  |  |  |  | 308 |
+| pi | 218 | 200 | 272 | 277 | 239 | 225 | 218 | 221 | 215 | 2085 |
+| termination | 0 | 0 | 0 | 0 |  |  |  |  |  | 0 |
+| timing | 121 | 76 | 77 | 74 |  |  |  |  |  | 348 |
+| Total | 1915 | 1452 | 1715 | 1840 | 594 | 569 | 536 | 534 | 527 | 9683 |
+
 ## Running it
 
 On a fresh machine with the tools below, this sets up a Python environment in `build/venv`
@@ -129,7 +157,9 @@ This runs the tests and then the whole sign-off, and prints the open items:
 `.ci/run` installs what is missing (apt packages and the Python packages in
 `requirements.txt`) and runs `make test`. `make signoff` starts half again as many runs as the
 machine has cores (`JOBS`), each of one thread. Other targets: `make blocks` (block runs, model
-and loop at one corner), `make bench BENCH=pi CORNER=ss_hot`, `make channel` (refit the
+and loop at one corner), `make bench BENCH=pi CORNER=ss_hot`, `make skew-check` (the samplers'
+skew at tt and the phase offset from it, which the model's circuit fault must fail), `make
+cpu-table` (the CPU table above from a run folder), `make channel` (refit the
 channel), `make plots` (redraw the eye and training plots at tt), `make crossed` (the block
 benches at the crossed corners outside sign-off, doc/design_notes/corners.rst), `make
 rtl-check` (Yosys and Icarus checks of the logic and its reset testbench), `make pi-vectors`
@@ -143,7 +173,9 @@ typical corner's model (`KERLA_SIMULATOR=icarus` selects Icarus), and its reset 
 The lane bench does not characterise the blocks again. It reads `characterisation/CORNER.json`,
 which `make characterisation` writes from blocks runs at the four corners, and it fails when the
 stamp in that file differs from its own cells and scripts. After any change to a cell of the
-lane, run `make characterisation` and commit the four files.
+lane, run `make characterisation` and commit the four files. Every blocks run at a corner
+compares the committed file with the one it builds, and the project row `characterisation_equal`
+fails when they differ in a figure or when the file is missing or stale.
 
 ## Tools
 
