@@ -435,8 +435,9 @@ Findings of the review of the logic and corners
        ``make cpu-table`` prints a run's CPU table, which the README holds for the CI run of
        commit 852dc99.
      - Skew check at tt (circuits of commit 852dc99): 0.0639 UI on the clean copy, 0.1096 UI on
-       the patched one, about 115 s of CPU each. tests/test_characterise.py fails the row on a
-       changed figure in a committed file and on a missing file, tests/test_skew.py judges the
+       the patched one, about 115 s of CPU each. A blocks run at tt on a tt file rebuilt from
+       commit bf2287e printed characterisation_differs = 0. tests/test_characterise.py fails the
+       row on a changed figure in a committed file and on a missing file, tests/test_skew.py judges the
        check, and tests/test_cputable.py reads a fixture run folder. The blocks bench's cut and
        the figures before and after are in the timing model's note (CPU of the blocks bench).
        The wall time of a CI run with the three faults is estimated at about 29 minutes on eight

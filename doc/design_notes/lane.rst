@@ -26,11 +26,14 @@ Every blocks run writes its own ``characterisation.json``. At a corner it compar
 file with it and prints ``characterisation_differs``, 0 when the stamp and every figure are
 equal and 1 otherwise, and the project row ``characterisation_equal`` holds that figure at 0 at
 the four corners. A missing committed file prints 1. A figure counts as equal within 10^-9 of
-its field's largest value (``EQUAL_SHARE``), because ngspice repeats a deck bit for bit on one
-host: blocks runs at tt and ss_hot of commit 852dc99, with only a print of each deck's CPU time
-added, rebuilt every figure of the committed tt and ss_hot files of commit baceaaf exactly. Any change to a cell or a stamped file therefore
-fails that row at every corner until ``make characterisation`` runs again, as the lane does. A
-mismatch sample compares nothing, because no file is committed for it.
+its field's largest value (``EQUAL_SHARE``). ngspice repeats a deck bit for bit on one host:
+blocks runs at tt, ss_hot and ss_cold of commit 852dc99, with only a print of each deck's CPU
+time added, rebuilt every figure of the committed files of commit baceaaf exactly. The
+tolerance admits rounding in the last bits of a figure, such as the shorter edge sweep left in
+E0's instant. A blocks run at tt of commit bf2287e, whose file ``python3 -m kerla.characterise``
+then committed, and a second run on that file printed 1 and then 0. Any change to a cell or a stamped file fails that row at every corner until
+``make characterisation`` runs again, as the lane does. A mismatch sample compares nothing,
+because no file is committed for it.
 
 Block runs
 ----------

@@ -197,8 +197,8 @@ skew-check`` (bench ``skew``, ``python3 -m kerla.lane skew``, judged by ``python
 kerla.skew``), runs the blocks bench's latch sweeps alone at tt, on the clock levels, common
 mode and offset that the committed tt characterisation recorded. It takes every other block
 figure from that file, even when its stamp is stale, runs Kerla's four RTL loop runs without the
-forced starts, and fails when the phase offset exceeds the specification's 0.1 UI. On commit
-852dc99 with this branch's scripts and a tt file holding those levels, the clean copy read the
+forced starts, and fails when the phase offset exceeds the specification's 0.1 UI. In skew runs
+at tt of commit bf2287e, with the committed tt file given those levels, the clean copy read the
 blocks bench's own sweeps (D0 at 12.70 ps, skew -1.1 ps) and a phase offset of 0.0639 UI, and
 the patched copy read D0 at 12.30 ps, a skew of +4.3 ps and 0.1096 UI, over the row. Each
 took about 115 s of CPU. The clean offset differs from the blocks bench's 0.0641 UI because a
@@ -226,7 +226,7 @@ CPU of the blocks bench
 The blocks bench took 3258 of the 9683 CPU seconds of the CI run of commit 852dc99, about a
 third. Its decks were run once each at tt, ss_hot and ss_cold on the circuits of commit 852dc99,
 before the cut with only a print of each deck's CPU time added, and after it with the scripts of
-this change (``signoff sim signoff/kerla.toml blocks --corner C --samples 0``, schematic). CPU
+commit bf2287e (``signoff sim signoff/kerla.toml blocks --corner C --samples 0``, schematic). CPU
 seconds of each deck:
 
 ==================  =======  =======  =======  =======  =======  =======
