@@ -226,8 +226,9 @@ CPU of the blocks bench
 The blocks bench took 3258 of the 9683 CPU seconds of the CI run of commit 852dc99, about a
 third. Its decks were run once each at tt, ss_hot and ss_cold on the circuits of commit 852dc99,
 before the cut with only a print of each deck's CPU time added, and after it with the scripts of
-commit bf2287e (``signoff sim signoff/kerla.toml blocks --corner C --samples 0``, schematic). CPU
-seconds of each deck:
+commit bf2287e (``signoff sim signoff/kerla.toml blocks --corner C --samples 0``, schematic; the
+runs after differed from that commit in one comment of kerla/characterise.py, and a run at tt of
+the commit itself read the same figures). CPU seconds of each deck:
 
 ==================  =======  =======  =======  =======  =======  =======
 Deck                tt       tt       ss_hot   ss_hot   ss_cold  ss_cold
