@@ -8,6 +8,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from kerla import cputable
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIGS = [ROOT / "signoff" / "kerla.limits.toml", ROOT / "signoff" / "kerla.toml"]
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
@@ -195,7 +197,11 @@ def main(argv=None):
     # build the tables and put each between its markers
     path = Path(args.readme)
     text = path.read_text()
-    blocks = {"results": table(args.folder), "supplies": supplies(args.folder)}
+    runs = cputable.spec_runs(Path(args.folder) / "spec") | cputable.fault_runs(Path(args.folder) / "faults")
+    cpu, _, missing = cputable.table(runs)
+    if missing:
+        raise SystemExit(f"results: {missing} runs printed no cpu_s")
+    blocks = {"results": table(args.folder), "supplies": supplies(args.folder), "cpu": cpu}
     for name, block in blocks.items():
         text = replace(text, name, f"From the {args.run}.\n\n{block}")
         print(f"results: wrote the {name} table, {len(block.splitlines()) - 2} rows")

@@ -120,6 +120,7 @@ From the CI run of commit 852dc99.
 | Peak-to-peak deviation of the settled interpolator curve from uniform steps under mismatch, five fixed-seed samples | at most 1.2 ps |  |  |  |  | 2.008 to 4.984 | open |
 | Largest step of the settled interpolator curve, lane's load | at most 2.7 ps | 2.281 | 2.416 | 2.551 | 2.32 |  | met |
 | Largest step of the settled interpolator curve under mismatch, five fixed-seed samples | at most 2.7 ps |  |  |  |  | 2.265 to 2.59 | met |
+| Committed characterisation of the corner that is stale, missing or differs from the blocks run's | at most 0 |  |  |  |  |  | not run |
 | Worst setup slack of the four streams at the first demux latch | at least 25 ps | 44 | 49 | 49 | 37.5 |  | met |
 | Worst hold slack of the four streams at the first demux latch | at least 25 ps | 67 | 61.5 | 61.5 | 73.5 |  | met |
 | Shortest pulse on the sixteen demultiplexer outputs, whose bits last 500 ps | at least 450 ps | 498.9 | 498.7 | 498.6 | 499.8 |  | met |
@@ -171,6 +172,36 @@ from reset through signal detect, the frequency check, the first lock, a restart
 lock, and tracking, with the sequencer's states shaded. `make plots` runs both benches and
 copies the plots here.
 
+## CPU time
+
+Every run prints its CPU time as `cpu_s`, counted in one thread. A deck bench counts ngspice's
+analysis time, and a command bench its whole process with its ngspice and Verilator runs. The
+rows whose bench is named after a fault are that fault's reruns in a copy of the project.
+`make cpu-table RUN=build/signoff/kerla` prints the same table for any sign-off run folder.
+
+<!-- cpu: written by python3 -m kerla.results from a whole sign-off run; do not edit -->
+From the CI run of commit 852dc99.
+
+| Bench | tt | ss_hot | ss_cold | ff_cold | tt_sample_1 | tt_sample_2 | tt_sample_3 | tt_sample_4 | tt_sample_5 | Total |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| bias | 0 | 0 | 0 | 0 |  |  |  |  |  | 1 |
+| blocks | 352 | 375 | 450 | 437 | 355 | 344 | 318 | 313 | 312 | 3258 |
+| channel | 0 |  |  |  |  |  |  |  |  | 0 |
+| clkdiv | 71 | 92 | 72 | 92 |  |  |  |  |  | 327 |
+| cml2cmos | 2 | 2 | 2 | 2 |  |  |  |  |  | 7 |
+| ctle | 2 | 2 | 2 | 2 |  |  |  |  |  | 7 |
+| demux4 | 17 | 27 | 16 | 19 |  |  |  |  |  | 79 |
+| deser | 173 | 165 | 177 | 194 |  |  |  |  |  | 709 |
+| lane | 594 | 463 | 557 | 674 |  |  |  |  |  | 2288 |
+| latch_bank | 57 | 48 | 90 | 69 |  |  |  |  |  | 264 |
+| limamp | 1 | 1 | 1 | 0 |  |  |  |  |  | 3 |
+| logic | 308 |  |  |  |  |  |  |  |  | 308 |
+| pi | 218 | 200 | 272 | 277 | 239 | 225 | 218 | 221 | 215 | 2085 |
+| termination | 0 | 0 | 0 | 0 |  |  |  |  |  | 0 |
+| timing | 121 | 76 | 77 | 74 |  |  |  |  |  | 348 |
+| Total | 1915 | 1452 | 1715 | 1840 | 594 | 569 | 536 | 534 | 527 | 9683 |
+<!-- end of cpu -->
+
 ## Running it
 
 On a fresh machine with the tools below, you set up a Python environment in `build/venv` and
@@ -199,6 +230,8 @@ machine has cores (`JOBS`), each of one thread.
 | `make deser8` | deser8's SPICE view from its Verilog |
 | `make deser-sweep` | the deser bench at ss_hot up to 2.2 Gb/s |
 | `make replay` | the lane's recorded streams through deser8 and word_1to2 in Icarus |
+| `make skew-check` | the samplers' skew at tt and the phase offset of the loop on it, which the model's circuit fault must fail |
+| `make cpu-table RUN=build/signoff/kerla` | the CPU time of every run in a sign-off run folder |
 
 The logic bench, `python3 -m kerla.logicbench`, runs its cocotb cases on Verilator through the
 typical corner's model (`KERLA_SIMULATOR=icarus` selects Icarus), and its reset test in Icarus.
@@ -206,7 +239,9 @@ typical corner's model (`KERLA_SIMULATOR=icarus` selects Icarus), and its reset 
 The lane bench does not characterise the blocks again. It reads `characterisation/CORNER.json`,
 which `make characterisation` writes from blocks runs at the four corners, and it fails when the
 stamp in that file differs from its own cells and scripts. After you change a cell of the lane,
-run `make characterisation` and commit the four files.
+run `make characterisation` and commit the four files. Every blocks run at a corner compares the
+committed file with the one it builds, and the project row `characterisation_equal` fails when
+they differ in a figure or when the file is missing or stale.
 
 ## Tools
 
