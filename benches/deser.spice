@@ -18,12 +18,20 @@ Shift-and-load 1:8 stage fed through converters
 vvcc vcc 0 {vcc}
 vvdd vdd 0 {vdd}
 
-* set the ck1g-to-data delay of the corner, in ns
-* Each corner takes ck1g_to_data_ps of the lane bench there (schematic), the median delay from a
-* ck1g edge to the next stream transition: 239.87 ps at tt, 233.41 ps at ss_hot, 239.50 ps at
-* ss_cold and 238.52 ps at ff_cold (lane bench runs on the cells of commit e49445d).
+* set the lane's ck1g-to-data delay at deser8's pins, in ns
+* ck1g_to_data_ps of the lane bench (schematic, ck1 converter at mult=3): 243.02 ps at tt and
+* 242.72 ps at ss_hot. At ss_cold and ff_cold, where the lane has not run on this converter, the
+* lane's 239.50 and 238.52 ps on the cells of commit e49445d plus the 4.0 and 1.6 ps by which the
+* new ck1 converter and load bring ck1g earlier in a converter-only deck. The same estimate gave
+* 242.5 ps at tt and 237.6 ps at ss_hot.
 * ss_hot and ss_cold share vdd, so temperature tells them apart.
-blag lag_ns 0 v = temper > 50 ? 0.23341 : (vdd > 1.23 ? 0.23852 : (vdd < 1.17 ? 0.23950 : 0.23987))
+blane lane_ns 0 v = temper > 50 ? 0.24272 : (vdd > 1.23 ? 0.24012 : (vdd < 1.17 ? 0.24350 : 0.24302))
+
+* add this bench's converter skew to the streams' lag
+* Here the ck1g converter switches later than the median stream converter, by 11.3 ps at tt,
+* 24.4 ps at ss_hot, 13.0 ps at ss_cold and 5.7 ps at ff_cold (deser bench runs with no skew
+* added), so the streams leave their sources that much later to meet the lane's delay at the pins.
+blag lag_ns 0 v = v(lane_ns) + (temper > 50 ? 0.0244 : (vdd > 1.23 ? 0.0057 : (vdd < 1.17 ? 0.0130 : 0.0113)))
 
 * drive each converter from a demux4 output buffer
 * The buffer's own rppd load (1.9 k, 0.19 V a side under a 0.12 V drop) is the source impedance,
@@ -115,7 +123,7 @@ xc2c12 d12_p d12_n s12 vcc vdd 0 cml2cmos
 xc2c13 d13_p d13_n s13 vcc vdd 0 cml2cmos
 xc2c14 d14_p d14_n s14 vcc vdd 0 cml2cmos
 xc2c15 d15_p d15_n s15 vcc vdd 0 cml2cmos
-xc2cck ck_p ck_n ck1g vcc vdd 0 cml2cmos
+xc2cck ck_p ck_n ck1g vcc vdd 0 cml2cmos mult=3
 * wire from the converters to deser8, as in the lane
 xcs0 s0 0 cparasitic c=15f
 xcs1 s1 0 cparasitic c=15f
@@ -134,6 +142,8 @@ xcs13 s13 0 cparasitic c=15f
 xcs14 s14 0 cparasitic c=15f
 xcs15 s15 0 cparasitic c=15f
 xcck1g ck1g 0 cparasitic c=15f
+* wire inside deser8 from its ck1g pin to the three clock cells, about 20 um
+xcck1g_in ck1g 0 cparasitic c=3f
 
 * release the reset between two ck1g edges
 vrst rst_n 0 pwl(0 0 {tstart + 2.75 * ui} 0 {tstart + 2.75 * ui + 50p} {vdd})
@@ -160,12 +170,12 @@ xlck250 ck250 0 cparasitic c=20f
 xlck125 ck125 0 cparasitic c=20f
 
 .control
-save ck1g ck250 ck125 rst_n s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 xdut.ckr0 xdut.ckf0 xdut.ckr xdut.ckf
+save lane_ns ck1g ck250 ck125 rst_n s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 xdut.ckr0 xdut.ckf0 xdut.ckr xdut.ckf
 + w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 w16 w17 w18 w19 w20 w21 w22 w23 w24 w25 w26 w27 w28 w29 w30 w31 w32 w33 w34 w35 w36 w37 w38 w39 w40 w41 w42 w43 w44 w45 w46 w47 w48 w49 w50 w51 w52 w53 w54 w55 w56 w57 w58 w59 w60 w61 w62 w63 w64 w65 w66 w67 w68 w69 w70 w71 w72 w73 w74 w75 w76 w77 w78 w79 w80 w81 w82 w83 w84 w85 w86 w87 w88 w89 w90 w91 w92 w93 w94 w95 w96 w97 w98 w99 w100 w101 w102 w103 w104 w105 w106 w107 w108 w109 w110 w111 w112 w113 w114 w115 w116 w117 w118 w119 w120 w121 w122 w123 w124 w125 w126 w127
 set filetype=ascii
 * let the step grow to 25 ps between edges
 tran 5p $&stop 0 25p
-write deser.raw ck1g ck250 ck125 rst_n s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 xdut.ckr0 xdut.ckf0 xdut.ckr xdut.ckf
+write deser.raw lane_ns ck1g ck250 ck125 rst_n s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 xdut.ckr0 xdut.ckf0 xdut.ckr xdut.ckf
 + w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 w16 w17 w18 w19 w20 w21 w22 w23 w24 w25 w26 w27 w28 w29 w30 w31 w32 w33 w34 w35 w36 w37 w38 w39 w40 w41 w42 w43 w44 w45 w46 w47 w48 w49 w50 w51 w52 w53 w54 w55 w56 w57 w58 w59 w60 w61 w62 w63 w64 w65 w66 w67 w68 w69 w70 w71 w72 w73 w74 w75 w76 w77 w78 w79 w80 w81 w82 w83 w84 w85 w86 w87 w88 w89 w90 w91 w92 w93 w94 w95 w96 w97 w98 w99 w100 w101 w102 w103 w104 w105 w106 w107 w108 w109 w110 w111 w112 w113 w114 w115 w116 w117 w118 w119 w120 w121 w122 w123 w124 w125 w126 w127
 * report the analysis time
 rusage time

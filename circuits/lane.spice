@@ -187,7 +187,8 @@ xc2c12 o30_p o30_n s12 vcc_c2c vdd vss cml2cmos
 xc2c13 o31_p o31_n s13 vcc_c2c vdd vss cml2cmos
 xc2c14 o32_p o32_n s14 vcc_c2c vdd vss cml2cmos
 xc2c15 o33_p o33_n s15 vcc_c2c vdd vss cml2cmos
-xc2cck ck1_p ck1_n ck1g vcc_c2c vdd vss cml2cmos
+* ck1g carries deser8's three clock cells (31 fF) and 18 fF of wire, three times a stream's load
+xc2cck ck1_p ck1_n ck1g vcc_c2c vdd vss cml2cmos mult=3
 * stream wires to the 1:8 stage, about 100 um
 xcs0 s0 vss cparasitic c=15f
 xcs1 s1 vss cparasitic c=15f

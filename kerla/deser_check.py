@@ -167,14 +167,21 @@ def run(folder, process=None):
     delay, spread = streams.clock_to_transition(t, clock, list(inputs.values()), half_period, level,
                                                 t_start=released, t_stop=last_change)
 
+    # compare the delay at the pins with the lane's, which the bench sets
+    lane_delay = float(np.median(vector(vectors, "lane_ns", t.size))) * 1e-9
+    mismatch = abs(delay - lane_delay)
+
     print(f"bits = {bits}")
     print(f"bit_errors = {errors}")
     print(f"setup_slack_ps = {setup * 1e12:.1f}")
     print(f"hold_slack_ps = {hold * 1e12:.1f}")
     print(f"ck1g_to_data_ps = {delay * 1e12:.1f}")
     print(f"ck1g_to_data_spread_ps = {spread * 1e12:.1f}")
+    print(f"lane_ck1g_to_data_ps = {lane_delay * 1e12:.1f}")
+    print(f"ck1g_delay_mismatch_ps = {mismatch * 1e12:.1f}")
     print(f"stream_ui_ps = {half_period * 1e12:.1f}")
-    return dict(bits=bits, errors=errors, setup=setup, hold=hold, delay=delay, ui=half_period)
+    return dict(bits=bits, errors=errors, setup=setup, hold=hold, delay=delay, lane_delay=lane_delay,
+                mismatch=mismatch, ui=half_period)
 
 
 def main(argv=None):

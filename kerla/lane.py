@@ -181,8 +181,11 @@ def lane_deck(bench, data_code, edge_code, bits, stop):
     if bench.corner in LATCH_NODESET_CORNERS:
         lines += ["* divider stages and demux4 latches start off balance"]
         lines += latch_nodesets("xlane")
-    lines += ["* deser8 inputs: two first-rank D pins per stream, a clock buffer on ck1g"]
-    lines += [f"xcs{k} s{k} 0 cparasitic c=4f" for k in range(16)] + ["xcck1g ck1g 0 cparasitic c=10f"]
+    # load the pins with deser8's inputs
+    # Each stream drives two first-rank D pins (1.5 fF each). ck1g drives two sg13g2_inv_4 and one
+    # sg13g2_buf_8 (31 fF in the typical Liberty) and about 20 um of wire to them inside deser8.
+    lines += ["* deser8 inputs: two D pins a stream, three clock cells and their wire on ck1g"]
+    lines += [f"xcs{k} s{k} 0 cparasitic c=4f" for k in range(16)] + ["xcck1g ck1g 0 cparasitic c=34f"]
     saves = (["v(xlane.xlatch.sampler_p)", "v(xlane.xlatch.sampler_n)", "v(xlane.dl_p)", "v(xlane.dl_n)",
               "v(pad_p)", "v(pad_n)", "v(ck1g)"]
              + [f"v(s{k})" for k in range(16)] + [f"i(v{name})" for name in SUPPLIES] + ["i(vvdd)"])

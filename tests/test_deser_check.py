@@ -36,7 +36,7 @@ def bit_wave(t, bits, start, period=UI, rise=10e-12):
     return wave
 
 
-def synthetic(folder, rise_delay=50e-12, fall_delay=40e-12, flip=None, swap=None):
+def synthetic(folder, rise_delay=50e-12, fall_delay=40e-12, flip=None, swap=None, lane_delay=LAG):
     """A raw file as the bench writes it: ck1g toggling every UI from 0, streams changing LAG after
     ck1g edges from 1 ns, ck250 rising every 4 ns, and each load holding eight stream bits in order."""
     sent = stream_bits()
@@ -46,6 +46,7 @@ def synthetic(folder, rise_delay=50e-12, fall_delay=40e-12, flip=None, swap=None
     vectors["xdut.ckr0"] = square(t, ck1g_edges + rise_delay)
     vectors["xdut.ckf0"] = square(t, ck1g_edges + fall_delay, first=VDD)
     vectors["rst_n"] = square(t, [2.1e-9])
+    vectors["lane_ns"] = np.full(t.size, lane_delay * 1e9)
     for stream in range(STREAMS):
         vectors[f"s{stream}"] = bit_wave(t, sent[stream], 1e-9 + LAG - UI)
     loads = np.arange(1, 7) * 4e-9 + 0.2e-9
@@ -75,7 +76,16 @@ def test_known_run(tmp_path, capsys):
     assert found["setup"] == pytest.approx(240e-12 - 114.9e-12, abs=2e-12)
     assert found["hold"] == pytest.approx(250e-12 + 31.8e-12, abs=2e-12)
     assert found["delay"] == pytest.approx(LAG, abs=2e-12)
+    assert found["mismatch"] == pytest.approx(0, abs=2e-12)
     assert "bit_errors = 0" in out and "setup_slack_ps = " in out
+    assert "lane_ck1g_to_data_ps = 300.0" in out
+
+
+def test_delay_mismatch_against_lane(tmp_path, capsys):
+    found = deser_check.run(synthetic(tmp_path, lane_delay=LAG + 12e-12), "tt")
+    assert found["lane_delay"] == pytest.approx(LAG + 12e-12, abs=1e-15)
+    assert found["mismatch"] == pytest.approx(12e-12, abs=2e-12)
+    assert "ck1g_delay_mismatch_ps = 1" in capsys.readouterr().out
 
 
 def test_worst_rank_in_both_orders(tmp_path):
