@@ -13,10 +13,11 @@ FIGURES = ["bits", "bit_errors", "setup_slack_ps", "hold_slack_ps", "ck1g_to_dat
 
 
 def figures(text):
-    """The last value printed under each figure name as 'name = number'."""
+    """The last value printed under each figure name as 'name = number', alone on its line or in
+    signoff's one-line summary of a run ('deser ss_hot: bits=256, bit_errors=0, ...')."""
     found = {}
     for name in FIGURES:
-        values = re.findall(rf"^\s*(?:deser\.)?{name}\s*[=:]\s*(-?[0-9.]+(?:[eE][-+]?[0-9]+)?)", text, re.M)
+        values = re.findall(rf"(?:^|[\s,])(?:deser\.)?{name}\s*[=:]\s*(-?[0-9.]+(?:[eE][-+]?[0-9]+)?)", text, re.M)
         if values:
             found[name] = float(values[-1])
     return found

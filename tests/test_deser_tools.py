@@ -101,3 +101,12 @@ def test_sweep_reads_figures_and_marks_failures():
     assert found == {"bits": 512, "bit_errors": 0, "setup_slack_ps": -12.5, "hold_slack_ps": 310.0}
     rendered = deser_sweep.table([(2.0, found), (2.2, {})], "ss_hot", "commit abc")
     assert "-12.5" in rendered and rendered.count("failed") == 4
+
+
+def test_sweep_reads_signoffs_summary_line():
+    text = ("deser ss_hot rate=2200000000.0: bits=256, bit_errors=3, setup_slack_ps=61.4, hold_slack_ps=128.4, "
+            "ck1g_to_data_ps=243.6, ck1g_to_data_spread_ps=114.3, lane_ck1g_to_data_ps=242.7\n"
+            "row deser_hold, met on the schematic: 128.4 ps (at least 25) at ss_hot rate=2200000000.0\n")
+    found = deser_sweep.figures(text)
+    assert found == {"bits": 256, "bit_errors": 3, "setup_slack_ps": 61.4, "hold_slack_ps": 128.4,
+                     "ck1g_to_data_ps": 243.6}
