@@ -273,30 +273,41 @@ reads 1.28 us at tt against 0.77 us before (the model's design note, Loop latenc
 1:8 stage
 ---------
 
-deser8 (circuits/deser8.v, kit flip-flops) is fed by sixteen PRBS7 streams and ck1g through
-seventeen cml2cmos cells, timed like the lane's demux4 outputs, with the ck1g-to-data delay
-that the lane bench printed at the same corner (deser bench, schematic, the CI run of commit
-235c325 on a clean clone, with the lane's delays of the cells of commit e49445d). Its design
-note has the clocking. The deck solves with KLU, because the flip-flops' stack nodes in reset
-are held only by leakage at ss_cold, below the pivot limit of ngspice's default solver.
+deser8 (circuits/deser8.v, kit flip-flops) is fed by sixteen PRBS7 streams through sixteen
+cml2cmos cells and by ck1g through one cml2cmos cell at ``mult=3``, timed like the lane's
+demux4 outputs. The deck sets the lane's ck1g-to-data delay at deser8's pins and prints the
+delay it measures there beside it. Its design note has the clocking. The deck solves with KLU,
+because the flip-flops' stack nodes in reset are held only by leakage at ss_cold, below the
+pivot limit of ngspice's default solver.
 
-=========  =====  ==========  ==============  =============
-Corner     bits   bit errors  setup slack     hold slack
-=========  =====  ==========  ==============  =============
-tt         256    0           214.1 ps        101.6 ps
-ss_hot     256    0           -187.6 ps       50.4 ps
-ss_cold    256    0           168.3 ps        60.3 ps
-ff_cold    256    0           232.4 ps        128.5 ps
-=========  =====  ==========  ==============  =============
+=========  =====  ==========  ============  ============  ====================  ====================
+Corner     bits   bit errors  setup slack   hold slack    ck1g to data at pins  lane's ck1g to data
+=========  =====  ==========  ============  ============  ====================  ====================
+tt         256    0           168.2 ps      151.3 ps      242.5 ps              243.02 ps
+ss_hot     256    0           111.1 ps      128.4 ps      243.6 ps              242.72 ps
+ss_cold    256    0           103.0 ps      126.1 ps      242.8 ps              243.50 ps (estimate)
+ff_cold    256    0           201.9 ps      158.4 ps      238.6 ps              240.12 ps (estimate)
+=========  =====  ==========  ============  ============  ====================  ====================
 
-At ss_hot the first rank clocks stream s1 0.7 ps after its transition, so the 0 errors there
-come from a noiseless simulation and prove nothing. The skewed clock pairs of the divider's
-1 GHz stage made ck1 about 30 ps later, which cut the lane's ck1g-to-data delay from 262 to
-269 ps down to 233 to 240 ps, and at ss_hot the first rank's clock tree delay now matches
-it. This is an open item of the design (signoff/pending): by the rule of the clock divider's
-note, the ck2 edge that clocks the last divider is chosen from the delay at the first rank's
-pins, so the other edge, or a shorter tree, is the mend, and either needs a new
-characterisation and sign-off run.
+These are from the deser bench (schematic, commit 66b7086). The lane's delays at tt and
+ss_hot are from lane bench runs on the same cells, and those at ss_cold and ff_cold are
+estimates from older lane runs until the lane runs there again. The rows require 25 ps of
+setup and hold slack and the two delays within 10 ps at every corner. The slack is that left
+after the kit Liberty's setup and hold of ``sg13g2_dfrbp_1``, in a simulation without noise.
+
+``make deser-sweep`` raises the streams and ck1 together above 2 Gb/s at ss_hot, with the
+delays of the 2 Gb/s deck, so the bit shrinks on the side ahead of the ck1g edge and the setup
+slack falls first:
+
+===========  ====  ==========  ==============  =============
+Rate (Gb/s)  bits  bit errors  setup slack     hold slack
+===========  ====  ==========  ==============  =============
+2.00         256   0           111.1 ps        128.4 ps
+2.10         256   0           81.6 ps         130.7 ps
+2.20         256   0           58.4 ps         127.4 ps
+===========  ====  ==========  ==============  =============
+
+These are from the deser bench at ss_hot (schematic, commit d9580c7, ``make deser-sweep``).
 
 Changes from the published full-rate design
 -------------------------------------------

@@ -82,9 +82,10 @@ Findings of the first review
      - A 1:8 stage at 2 GHz has no margin in sg13g2_dfrbp_1, and a binary counter's carry takes 0.6 ns.
      - high
      - deser8 samples on both edges of a 1 GHz clock into two 4-deep shift registers with Johnson dividers.
-     - The deser bench at every corner (rows deser_errors and deser_bits) and ``make deser-sweep`` to
-       2.2 Gb/s at ss_hot. See the 1:8 deserialiser note for the corners run so far. The sweep has
-       not been run.
+     - The deser bench at every corner (rows deser_errors and deser_bits), 0 errors in 256 bits at
+       each (commit 66b7086), and ``make deser-sweep`` to 2.2 Gb/s at ss_hot, 0 errors in 256 bits
+       at 2.0, 2.1 and 2.2 Gb/s with a setup slack of 111.1, 81.6 and 58.4 ps (deser bench, ss_hot,
+       schematic, commit d9580c7).
    * - DR9
      - The hand-off from cml2cmos into deser8 has no bench, and the wrong clock polarity crosses the next
        transition at ss_hot.
@@ -94,9 +95,9 @@ Findings of the first review
      - The deser bench feeds its streams and ck1 through seventeen cml2cmos cells from sources like the
        demux4 output buffer and prints the first rank's setup and hold slack. The first deser8 sampled
        at the next transition at ss_hot (setup slack -186.6 ps, 63 of 384 bits wrong). With the first
-       rank on its own light clock nets, no bit is wrong at tt, ss_hot and ff_cold (setup slack 187.5,
-       130.8 and 189.6 ps, hold slack 134.3, 110.7 and 175.5 ps, 256 bits each). ss_cold has no
-       finished run (stopped after 29.6 min of CPU).
+       rank on its own light clock nets and the ck1 converter at mult=3 (C5), no bit is wrong at any
+       corner, and the setup and hold slack are at least 103.0 and 126.1 ps (deser bench, schematic,
+       commit 66b7086, 256 bits each).
    * - DR10
      - The wander budget left out the hold drift at 200 ppm and the interpolator INL.
      - medium
@@ -413,11 +414,21 @@ Findings of the review of the logic and corners
        10 fF on it, and at ss_hot deser8's first rank clocks stream s1 0.7 ps after its
        transition (setup slack -187.6 ps, deser bench, CI run of commit 235c325).
      - high
-     - A ck1 converter sized for deser8's real load, that load in the lane deck, the deser bench
-       timed from the lane's delay at deser8's pins, and a first-rank sampling point with margin
-       on both sides at every corner.
-     - Not built yet (pending, review_r2_first_rank_ss_hot): project rows on the deser bench's
-       first-rank setup and hold slack, at least 25 ps at every corner.
+     - The ck1 converter is the stream converter at mult=3, every device multiplied, for ck1g's
+       49 fF (31 fF of cell inputs in the typical Liberty and 18 fF of wire). The lane deck loads
+       ck1g with 34 fF for deser8's cells and inner wire. The deser bench sets the lane's
+       ck1g-to-data delay at deser8's pins and adds its own converter skew at the sources. The
+       first-rank nets and the ck2 edge are unchanged, because with the delays equal they sample
+       about 100 ps inside the window on both sides at ss_hot (the 1:8 deserialiser note,
+       Sampling instant).
+     - Rows deser_setup and deser_hold (at least 25 ps) and deser_ck1g_delay (at most 10 ps) on
+       the deser bench: setup 168.2, 111.1, 103.0 and 201.9 ps, hold 151.3, 128.4, 126.1 and
+       158.4 ps, and 0.5, 0.9, 0.7 and 1.5 ps between the delays at tt, ss_hot, ss_cold and
+       ff_cold, 0 errors in 256 bits each (deser bench, schematic, commit 66b7086). The lane
+       prints ck1g_to_data_ps at the ck1g node that carries deser8's load, 243.02 ps at tt and
+       242.72 ps at ss_hot with 0 errors in 266 bits (lane bench, schematic, cells of commit
+       66b7086). The ss_cold and ff_cold delays are estimates until the lane runs there
+       (pending, review_c5_lane_delays).
    * - C6
      - CI never runs the circuit fault of the model or the interpolator fault (both release only),
        nothing fails when the blocks bench builds figures other than the committed

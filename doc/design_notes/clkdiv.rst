@@ -123,8 +123,9 @@ delay of its ck1g tree beyond that of the data converters, so a tree delay above
 
 - Choose the ck2 edge of the last divider from the ck1g-to-data delay at the first rank's
   pins, never from the polarity of ck1g.
-- Drive the deser testbench with the ck1g-to-data delay measured in the lane at the same
-  corner, not with a delay chosen for the bench.
+- Drive the deser testbench so that deser8's pins see the ck1g-to-data delay measured in the
+  lane at the same corner, not a delay chosen for the bench, and load ck1g with deser8's real
+  input in both.
 
 Design problems met
 -------------------

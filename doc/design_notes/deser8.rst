@@ -52,8 +52,10 @@ clock pin and the bench's wire estimates, worked out while the divider's two fli
 still on ckr (16 and 50 clock pins). They have not been worked out again. The first version
 drove one net per edge with all 66 and 64 flip-flops (270 and 201 ps in the same Liberty), and
 it took the next bit at ss_hot (see below). The first rank's nets are kept light so that their insertion delay is short,
-and the odd stage count of ckf0 is balanced by the larger second stage of ckr0. The input
-pin is three cell inputs, about 29 fF, as before.
+and the odd stage count of ckf0 is balanced by the larger second stage of ckr0. The ck1g
+pin is three cell inputs, 31 fF in the typical Liberty, and with its wire it takes three
+times a stream's load, so the ck1 converter is the stream converter at ``mult=3`` (see the CML
+to CMOS converter note).
 
 A later rank's clock arrives after the first rank's by 60 to 180 ps, so the hold of the path
 from the first rank into the second is a clock-to-Q less that skew. Every other path is timed
@@ -85,39 +87,52 @@ Sampling instant
 The first rank samples at ck1g's edges plus the insertion delay of its net. Inverting ck1g
 only swaps the two ranks, so the instants are set by the ck2 edge that clocks the last
 divider of ``clkdiv`` (see the clock divider note), never by ck1g's polarity. The demux4
-outputs change on ck2 rising and ck1 toggles on ck2 falling, so each ck1g edge comes about
-210 ps after one stream transition and about 290 ps before the next. The first-rank
-insertion delay eats into the 290 ps, so the first rank has its own light nets (see Clocks),
-and the bit is wide enough that no delay is added to the streams.
+outputs change on ck2 rising and ck1 toggles on ck2 falling, so in the lane each ck1g edge
+comes about 260 ps after one stream transition and about 240 ps before the next
+(ck1g_to_data_ps). The first rank has its own light nets (see Clocks), and the bit is wide
+enough that no delay is added to the streams or the clock.
 
-At ss_hot the earliest stream transitions reach deser8's pins about 200 ps after a ck1g edge,
-and the latest about 180 ps before it (deser testbench, commit fe7276f). With the slow
-Liberty's setup of 188 ps and hold of -46 ps, the first rank's clock may follow ck1g by 6 to
-246 ps there, so an insertion delay near 126 ps samples mid-bit. At tt the same window is
-about -80 to 220 ps.
+If the stream transitions at the pins fall between D - a and D + b after a ck1g edge, a
+first-rank net that follows ck1g by I has a hold slack of D - a - I - hold and a setup slack
+of I + 500 ps - D - b - setup. At ss_hot the lane gives D = 243 ps, the deser testbench shows
+transitions from about 45 ps ahead of the median to about 50 ps after it, and the slow
+Liberty gives a setup of 188.3 ps and a hold of -46.5 ps. I may then lie between about -20 and
+245 ps, and the middle of that window is near 110 ps. The nets follow ck1g by 80 to 120 ps
+there (see Results), inside the window by 100 ps or more on either side, so neither the tree nor
+the ck2 edge is changed. The other ck2 edge would move ck1g by 250 ps, bring the stream
+transitions to within about 50 ps of the ck1g edges, and leave the first rank less than the
+188 ps setup time after a transition at ss_hot. At tt, with the typical Liberty's 114.9 and
+-31.8 ps, the window is about -105 to 235 ps, and the nets at 60 to 90 ps sit on its early side.
 
 Results
 -------
 
 The deser testbench (``benches/deser.spice``) drives sixteen PRBS7 streams and ck1 from
 sources shaped like the demux4 output buffer: 0.19 V a side under a 0.12 V drop from vcc,
-40 ps edges, through the buffer's own 1.9 kohm rppd load and 20 um of wire, into seventeen
-``cml2cmos`` converters and 15 fF of wire each, as in the lane. Each stream changes a fixed
-delay after the ck1 edge, so that ck1g leads the data at deser8's pins as it does in the lane:
+40 ps edges, through the buffer's own 1.9 kohm rppd load and 20 um of wire, into sixteen
+``cml2cmos`` converters and the ck1 converter at ``mult=3``, with 15 fF of wire on each output
+and 3 fF more on ck1g inside deser8, as in the lane. Each stream changes a fixed delay after
+the ck1 edge. That delay is the lane's ck1g-to-data delay at deser8's pins (``lane_ns`` in the
+deck) plus this bench's own skew between the ck1g converter and the median stream converter,
+so that the pins see the lane's delay:
 
-=========  ==============
-Corner     ck1g to data
-=========  ==============
-tt         239.87 ps
-ss_hot     233.41 ps
-ss_cold    239.50 ps
-ff_cold    238.52 ps
-=========  ==============
+=========  ===============  ==========================  ===========  ===============
+Corner     Lane's delay     From                        Bench skew   At deser8's pins
+=========  ===============  ==========================  ===========  ===============
+tt         243.02 ps        lane run                    11.3 ps      242.5 ps
+ss_hot     242.72 ps        lane run                    24.4 ps      243.6 ps
+ss_cold    243.50 ps        estimate                    13.0 ps      242.8 ps
+ff_cold    240.12 ps        estimate                    5.7 ps       238.6 ps
+=========  ===============  ==========================  ===========  ===============
 
-Each is ck1g_to_data_ps of the lane bench at that corner (schematic), the median delay from a
-ck1g edge to the next stream transition, from lane bench runs on the cells of commit e49445d.
-The first table below is from the CI run of commit 235c325 with these delays. The tables
-after it come from earlier delays (262 to 269 ps).
+The lane runs are the lane bench at tt and ss_hot (schematic, the cells of commit 66b7086, on
+characterisations built from blocks runs of the same cells). The lane has not run at ss_cold
+and ff_cold on these cells, so those two delays are the lane's 239.50 and 238.52 ps on the
+cells of commit e49445d plus the 4.0 and 1.6 ps by which the ck1 converter at ``mult=3`` and
+its new load bring ck1g earlier in a converter-only deck. The same estimate gave 242.5 ps at tt
+and 237.6 ps at ss_hot, 0.5 and 5.1 ps below the lane runs. The skews are from deser testbench
+runs with no skew added, made with three joined converters on ck1g, which the single cell at
+``mult=3`` matches within 1 ps in the converter-only deck (see Design problems met).
 
 The post script (``kerla/deser_check.py``) reads the 128
 outputs in the middle of every load whose samples were all taken after the reset, rebuilds
@@ -125,8 +140,10 @@ each stream from ``w[8 s + k]``, aligns all streams to the sent bits once and co
 differing bit. It takes the first rank's setup and hold slack from the crossings of the
 stream pins and of the two first-rank nets (ckr0 and ckf0), less the setup and hold of ``sg13g2_dfrbp_1`` in
 the kit Liberty of the same process at its fastest slews (tt: 114.9 and -31.8 ps, ss: 188.3
-and -46.5 ps, ff: 73.4 and -22.0 ps). The figures below are from the schematic of
-``cml2cmos`` and the kit cell SPICE of ``circuits/deser8.spice``.
+and -46.5 ps, ff: 73.4 and -22.0 ps). It prints the median delay from a ck1g edge to the next
+stream transition at deser8's pins (``ck1g_to_data_ps``), the lane's delay that the deck sets
+(``lane_ck1g_to_data_ps``) and their difference (``ck1g_delay_mismatch_ps``). The figures below
+are from the schematic of ``cml2cmos`` and the kit cell SPICE of ``circuits/deser8.spice``.
 
 The run lasts 13.5 ns. ck1 starts toggling at 0.5 ns, the reset is released at 1.375 ns, the
 divider starts on the next ckr0 edge, and the first load whose samples all follow the reset
@@ -134,51 +151,47 @@ comes 6.3 to 6.7 ns in, so the two loads that are compared (256 bits, the least 
 script accepts) are read by 12.3 to 12.7 ns. The step may grow to 25 ps between edges, reltol
 is 1e-3, and ngspice solves the matrix with KLU (see Design problems met).
 
-=========  =====  ==========  ==============  =============  ===============  ========
-Corner     bits   bit_errors  setup_slack_ps  hold_slack_ps  ck1g_to_data_ps  CPU (s)
-=========  =====  ==========  ==============  =============  ===============  ========
-tt         256    0           214.1           101.6          211.1            362
-ss_hot     256    0           -187.6          50.4           184.7            357
-ss_cold    256    0           168.3           60.3           203.4            381
-ff_cold    256    0           232.4           128.5          217.8            441
-=========  =====  ==========  ==============  =============  ===============  ========
+The rows deser_setup and deser_hold require 25 ps of slack on either side at every corner, and
+deser_ck1g_delay holds the delay at the pins within 10 ps of the lane's.
 
-These are from the deser testbench in the CI run of commit 235c325 (schematic), two loads
-each. CPU is the post script's cpu_s, the ngspice time of the run, with the other benches of
-the sign-off on the same machine. ``ck1g_to_data_ps`` is the median
-delay from a ck1g edge to the next stream transition at deser8's pins. In the deser testbench
-runs of commit 02b6bb8, with the earlier delays, its spread over all transitions was 77.2 ps at tt, 114.8 ps at ss_hot, 166.1 ps at ss_cold and 69.6 ps at ff_cold.
-The largest delays at ss_hot and ss_cold (293 to 316 ps) are those of the first transitions
-after the reset, near 2.1 ns, while ck1g's half periods are still settling (525, 486 and 508
-ps at ss_cold, then 495 to 504 ps). Later on, a transition after a single bit comes about 60
-ps later than one after four or more equal bits at both slow corners, 44 ps at tt and 29 ps at
-ff_cold. The worst setup is on ckf0 and the worst hold on ckr0 at every corner. The sampling
-nets follow ck1g as follows in the same runs (ps, edges after 3 ns):
+=========  =====  ==========  ==============  =============  ===============  =========  ========
+Corner     bits   bit_errors  setup_slack_ps  hold_slack_ps  ck1g_to_data_ps  Lane (ps)  CPU (s)
+=========  =====  ==========  ==============  =============  ===============  =========  ========
+tt         256    0           168.2           151.3          242.5            243.0      111
+ss_hot     256    0           111.1           128.4          243.6            242.7      167
+ss_cold    256    0           103.0           126.1          242.8            243.5      106
+ff_cold    256    0           201.9           158.4          238.6            240.1      132
+=========  =====  ==========  ==============  =============  ===============  =========  ========
 
-=========  =======  =======  =======  =======
-Corner     ckf0     ckr0     ckr      ckf
-=========  =======  =======  =======  =======
-tt         79-80    99-100   138-139  179-181
-ss_hot     112      139      192      249
-ss_cold    107      136-137  185-186  239-240
-ff_cold    57-58    72-73    99-100   130-132
-=========  =======  =======  =======  =======
+These are from the deser testbench at commit 66b7086 (schematic), two loads each, two runs at
+a time. CPU is the post script's cpu_s, the ngspice time of the run. After 3 ns the stream
+transitions at the pins fall 204 to 281 ps after a ck1g edge at tt, 199 to 292 ps at ss_hot,
+192 to 295 ps at ss_cold and 200 to 273 ps at ff_cold. The worst setup is on ckf0 and the
+worst hold on ckr0 at every corner. The sampling nets follow ck1g as follows in the same runs
+(ps, edges after 3 ns):
 
-Both first-rank nets sample mid-bit at the slow corners, although ckr0 at 136 to 139 ps is
-above the 100 ps aimed for. The load's own timing is not printed by the post script. From the
-same runs, the ck250 edge follows ckr by 658 ps at ss_hot, 652 ps at ss_cold and 473 to 475 ps
-at tt, that is 230 to 243 ps, 205 to 227 ps and 45 to 52 ps after the ckf0 edge whose samples
-it must not take. The falling first rank changes a clock-to-Q after ckf0 (about 250 ps at
-ss_hot from the slow Liberty scaled to the nets above), so the load's hold margin at ss_hot
-is estimated at about 60 ps. It has not been measured. At ff_cold the ck250 edge comes 93 to
-97 ps ahead of the ckf0 edge (340 to 342 ps after ckr).
+=========  ===========  ===========  ===========  ===========
+Corner     ckf0         ckr0         ckr          ckf
+=========  ===========  ===========  ===========  ===========
+tt         58 to 65     85 to 88     115 to 120   155 to 166
+ss_hot     82 to 90     117 to 121   160 to 165   213 to 227
+ss_cold    77 to 84     111 to 117   152 to 157   204 to 218
+ff_cold    43 to 48     62 to 66     83 to 88     115 to 122
+=========  ===========  ===========  ===========  ===========
+
+The first-rank nets follow ck1g 10 to 30 ps sooner than with one converter on ck1g (below),
+because ck1g's edges are sharper. The ck250 rising edge follows the ckr0 edge by 440
+to 441 ps at tt, 609 ps at ss_hot, 598 to 600 ps at ss_cold and 317 to 318 ps at ff_cold, and
+lies -21 to -18, 142, 124 to 125 and -144 to -140 ps from the nearest ckf0 edge, within 7 ps of
+the runs with the divider on ckr0 below. The post script does not time the load itself.
 
 Divider on ckr0
 ~~~~~~~~~~~~~~~
 
-The runs above had the divider on ckr. With the divider on ckr0, the deser testbench gave the
-following (schematic, one run a corner on top of commit f47c510, with the bench's ck1g-to-data
-delays of commit 9ce8577). The ck250 columns give the delay of its rising edge after the ckr0
+The runs before commit f47c510 had the divider on ckr, and all runs in this section had one
+converter on ck1g. With the divider on ckr0, the deser testbench gave the following
+(schematic, one run a corner on top of commit f47c510, with the bench's ck1g-to-data delays of
+commit 9ce8577, set at the converters' inputs). The ck250 columns give the delay of its rising edge after the ckr0
 edge and after the nearest ckf0 edge, a negative figure being ahead of it.
 
 =========  =====  ==========  ==============  =============  ===============  =============  =============
@@ -252,10 +265,20 @@ Rate sweep
 ----------
 
 ``make deser-sweep`` runs the deser testbench at ss_hot with the streams and ck1 raised
-together to 2.2 Gb/s and writes ``build/deser_sweep/table.rst``. The ck1g-to-data delay stays
-at 293 ps, as the CML delays would, so the bit shrinks on the side ahead of the ck1g edge.
+together to 2.2 Gb/s and writes ``build/deser_sweep/table.rst``. The streams keep their lag in
+ns, as the CML delays would, so the bit shrinks on the side ahead of the ck1g edge:
 
-The sweep has not been run yet.
+===========  =====  ==========  ==============  =============  ===============
+Rate (Gb/s)  bits   bit_errors  setup_slack_ps  hold_slack_ps  ck1g_to_data_ps
+===========  =====  ==========  ==============  =============  ===============
+2.00         256    0           111.1           128.4          243.6
+2.10         256    0           81.6            130.7          248.4
+2.20         256    0           58.4            127.4          249.1
+===========  =====  ==========  ==============  =============  ===============
+
+These are from ``make deser-sweep`` at commit d9580c7 (deser testbench, ss_hot, schematic). The
+setup slack falls by 30 and 23 ps over the two steps, about what the bit loses (24 and 22 ps),
+and the stage still samples 2.2 Gb/s with 58 ps of setup slack.
 
 Replay of the lane
 ------------------
@@ -325,10 +348,18 @@ Design problems met
   scratch Icarus testbench (not kept), 49 had loads that took that previous sample, and none
   did with the divider on ckr0. The lane's streams replayed without error either way. The
   divider now shares ckr0 with the first rising rank (see Divider on ckr0).
-- At ss_hot the first rank clocks stream s1 0.7 ps after its transition (setup slack
-  -187.6 ps, deser bench, CI run of commit 235c325). The divider's 1 GHz stage got skewed
-  clock pairs in commit e49445d, which made ck1 about 30 ps later and cut the lane's
-  ck1g-to-data delay at ss_hot from 269 to 233 ps, and the first rank's clock tree delay at
-  ss_hot now matches it. The 0 errors there come from a noiseless simulation. This is open:
-  by the rule of the clock divider's note the other ck2 edge on the last divider, or a shorter
-  first-rank tree, is the mend.
+- At ss_hot the first rank clocked stream s1 0.7 ps after its transition (setup slack
+  -187.6 ps, hold slack 50.4 ps, deser bench, CI run of commit 235c325), with 0 errors only
+  because the simulation has no noise. One converter drove ck1g, which carries deser8's three
+  clock cells (31 fF) and 18 fF of wire, while the lane deck put 10 fF there. ck1g therefore
+  came about 28 ps later in deser8 than in the lane, and the bench, which applied the lane's
+  delay at the converters' inputs, saw 184.7 ps at the pins against the lane's 233.41 ps. The
+  ck1 converter now runs at ``mult=3``, the lane deck carries deser8's real ck1g load, and the
+  bench sets the lane's delay at the pins (see Results). With the delays at the pins equal, the
+  existing first-rank nets sample 103 to 202 ps after the setup time and 126 to 158 ps ahead of
+  the hold time at the four corners, so the tree and the ck2 edge were left as they were (see
+  Sampling instant).
+- The first try at ``mult=3`` was three whole converters with their outputs joined. They
+  matched the single cell within 1 ps in the converter-only deck, but the lane at tt lost its operating
+  point under all three option sets (see the CML to CMOS converter note), so the ck1
+  converter is one cell with its devices multiplied.

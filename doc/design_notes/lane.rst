@@ -85,7 +85,8 @@ pad_mean_pct            mean differential pad voltage over the compared bits, as
 energy_pj_per_bit       all supply power over the compared bits at 16 Gb/s
 i_<block>_ma            mean current of each block's own supply over the compared bits
 ck1g_to_data_ps         median delay from the latest ck1g edge, either direction, to a
-                        stream transition, and its spread (ck1g_to_data_spread_ps)
+                        stream transition, and its spread (ck1g_to_data_spread_ps), at
+                        the ck1g and stream nodes that carry deser8's input load
 lane_cpu_s              CPU time of the lane transient, failed operating-point tries
                         included
 cpu_s                   CPU time of the whole bench command, its ngspice runs included
