@@ -467,11 +467,14 @@ design. The margins are estimates from 0.015 UI rms random jitter.
 1:8 stage
 ---------
 
-deser8 (circuits/deser8.v, kit flip-flops) is fed by sixteen PRBS7 streams and ck1g through
-seventeen cml2cmos cells, timed like the lane's demux4 outputs, with the ck1g-to-data delay
-that the lane bench printed at the same corner. Its design note has the clocking. The deck
-solves with KLU, because the flip-flops' stack nodes in reset are held only by leakage at
-ss_cold, below the pivot limit of ngspice's default solver.
+deser8 (circuits/deser8.v, kit flip-flops) is fed by sixteen PRBS7 streams through sixteen
+cml2cmos cells and by ck1g through one cml2cmos cell at ``mult=3``, timed like the lane's
+demux4 outputs. The deck sets the lane's ck1g-to-data delay at deser8's pins and prints the
+delay it measures there beside it. The rows require 25 ps of setup and hold slack and the two
+delays within 10 ps at every corner. The slack is that left after the kit Liberty's setup and
+hold of ``sg13g2_dfrbp_1``, in a simulation without noise. Its design note has the clocking.
+The deck solves with KLU, because the flip-flops' stack nodes in reset are held only by leakage
+at ss_cold, below the pivot limit of ngspice's default solver.
 
 .. deser: written by python3 -m kerla.results from a whole sign-off run; do not edit
 
@@ -512,6 +515,20 @@ From the CI run of commit 852dc99.
      - 217.8
 
 .. end of deser
+
+``make deser-sweep`` raises the streams and ck1 together above 2 Gb/s at ss_hot, with the
+delays of the 2 Gb/s deck, so the bit shrinks on the side ahead of the ck1g edge and the setup
+slack falls first:
+
+===========  ====  ==========  ==============  =============
+Rate (Gb/s)  bits  bit errors  setup slack     hold slack
+===========  ====  ==========  ==============  =============
+2.00         256   0           111.1 ps        128.4 ps
+2.10         256   0           81.6 ps         130.7 ps
+2.20         256   0           58.4 ps         127.4 ps
+===========  ====  ==========  ==============  =============
+
+These are from the deser bench at ss_hot (schematic, commit d9580c7, ``make deser-sweep``).
 
 Changes from the published full-rate design
 -------------------------------------------

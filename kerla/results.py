@@ -38,7 +38,9 @@ DATASHEET = {
         ("vds_max_v", "worst sg13_lv Vds (V)"), ("tail_min_v", "lowest tail (V)"), ("vcc_ma", "vcc current (mA)")]),
     "deser": ("deser", [
         ("bits", "bits compared"), ("bit_errors", "bit errors"), ("setup_slack_ps", "first-rank setup slack (ps)"),
-        ("hold_slack_ps", "first-rank hold slack (ps)"), ("ck1g_to_data_ps", "ck1g to data at deser8's pins (ps)")]),
+        ("hold_slack_ps", "first-rank hold slack (ps)"), ("ck1g_to_data_ps", "ck1g to data at deser8's pins (ps)"),
+        ("lane_ck1g_to_data_ps", "lane's ck1g to data, set by the deck (ps)"),
+        ("ck1g_delay_mismatch_ps", "difference of the two (ps)")]),
     "sampling": ("timing", [
         ("setup_slack_min_ps", "setup slack at the first demux latch (ps)"),
         ("hold_slack_min_ps", "hold slack at the first demux latch (ps)"),
