@@ -55,7 +55,7 @@ bench: setup
 # CROSSED=ff_hot_low for one run, or make crossed for every bench at both crossings
 CROSSED_CONFIG := crossed/crossed.toml
 CROSSED_CORNERS := ss_cold_high ff_hot_low
-CROSSED_BENCHES := termination ctle limamp pi latch_bank clkdiv demux4 timing cml2cmos bias
+CROSSED_BENCHES := termination ctle limamp pi latch_bank clkdiv demux4 timing cml2cmos bias deser
 crossed: setup
 	python3 crossed/make_config.py
 	@status=0; for corner in $(or $(CROSSED),$(CROSSED_CORNERS)); do \

@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parents[1]
 PROJECT = ROOT / "signoff" / "kerla.toml"
 LIMITS = ROOT / "signoff" / "kerla.limits.toml"
 OUTPUT = ROOT / "crossed" / "crossed.toml"
-BENCHES = ["termination", "ctle", "limamp", "pi", "latch_bank", "clkdiv", "demux4", "timing", "cml2cmos", "bias"]
+BENCHES = ["termination", "ctle", "limamp", "pi", "latch_bank", "clkdiv", "demux4", "timing", "cml2cmos", "bias", "deser"]
 
 # The model curve comparison needs a committed characterisation of the corner, and the crossed
 # corners have none, so that step of the pi post and its row are left out.

@@ -396,11 +396,13 @@ Findings of the review of the logic and corners
        equal the bits sent through the run and the 1000 bits after it, and the sampling phase to
        stay within half the eye's opening at 1e-12 of its centre (0.345 UI at tt). Every tracking
        run requires the checker's in-step bit (STATUS bit 6) before the error count is cleared
-       and after it is read. cid72_lock_losses is still printed and judges nothing (the lane logic
-       note, Judges).
+       and after it is read. The specification's CID row reads cid72_lock_losses as the runs through
+       which the loop lost the data (a wrong bit or the phase past that bound) plus any exit from
+       LOCKED, so the row can fail as well (the lane logic note, Judges).
      - tests/test_logicbench.py applies two patches from tests/cases/logic/ to a copy and runs one
        case each: cid_slip.patch (the loop slips one UI at a run) fails cid72_+200ppm at 9 of 24
-       runs with 35 to 71 wrong bits and the phase up to 0.580 UI from the centre, and
+       runs with 35 to 71 wrong bits and the phase up to 0.580 UI from the centre, and prints a
+       nonzero cid72_lock_losses, and
        prbs_never_seeded.patch fails skip_check_then_track_+200ppm on the in-step bit. Both cases
        pass on a clean copy (commit 21f26e5).
    * - C4
