@@ -283,7 +283,7 @@ whole bench         319.9    289.3    344.6    324.6    424.9    382.0
 ==================  =======  =======  =======  =======  =======  =======
 
 The whole bench includes the Verilator build and the eight RTL loop runs (53 to 56 s). The
-machine ran other helpers' simulations beside these, so a deck that did not change still moved
+machine ran other simulations beside these, so a deck that did not change still moved
 by up to 13 % (pi_phase at ss_cold) between the two runs. The two decks that changed saved
 19.1, 13.0 and 19.4 s at tt, ss_hot and ss_cold, 4 to 6 % of the bench, or about 150 s of
 CPU over the nine blocks runs of a CI run. Two cuts are kept:
