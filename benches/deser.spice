@@ -20,12 +20,10 @@ vvdd vdd 0 {vdd}
 
 * set the lane's ck1g-to-data delay at deser8's pins, in ns
 * ck1g_to_data_ps of the lane bench (schematic, ck1 converter at mult=3): 243.02 ps at tt and
-* 242.72 ps at ss_hot. At ss_cold and ff_cold, where the lane has not run on this converter, the
-* lane's 239.50 and 238.52 ps on the cells of commit e49445d plus the 4.0 and 1.6 ps by which the
-* new ck1 converter and load bring ck1g earlier in a converter-only deck. The same estimate gave
-* 242.5 ps at tt and 237.6 ps at ss_hot.
+* 242.72 ps at ss_hot on the cells of commit 66b7086, and 244.51 ps at ss_cold and 244.79 ps
+* at ff_cold on the cells of commit 21996d5, which are the same.
 * ss_hot and ss_cold share vdd, so temperature tells them apart.
-blane lane_ns 0 v = temper > 50 ? 0.24272 : (vdd > 1.23 ? 0.24012 : (vdd < 1.17 ? 0.24350 : 0.24302))
+blane lane_ns 0 v = temper > 50 ? 0.24272 : (vdd > 1.23 ? 0.24479 : (vdd < 1.17 ? 0.24451 : 0.24302))
 
 * add this bench's converter skew to the streams' lag
 * Here the ck1g converter switches later than the median stream converter, by 11.3 ps at tt,

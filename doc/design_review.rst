@@ -441,8 +441,9 @@ Findings of the review of the logic and corners
        ff_cold, 0 errors in 256 bits each (deser bench, schematic, commit 66b7086). The lane
        prints ck1g_to_data_ps at the ck1g node that carries deser8's load, 243.02 ps at tt and
        242.72 ps at ss_hot with 0 errors in 266 bits (lane bench, schematic, cells of commit
-       66b7086). The ss_cold and ff_cold delays are estimates until the lane runs there
-       (pending, review_c5_lane_delays).
+       66b7086), and 244.51 and 244.79 ps at ss_cold and ff_cold (cells of commit 21996d5), which
+       the deser bench then met at deser8's pins within 0.4 and 1.2 ps with 101.9 and 196.1 ps
+       of setup and 127.2 and 166.3 ps of hold slack.
    * - C6
      - CI never ran the circuit fault of the model or the interpolator fault (both release only),
        nothing failed when the blocks bench built figures other than the committed

@@ -121,16 +121,15 @@ Corner     Lane's delay     From                        Bench skew   At deser8's
 =========  ===============  ==========================  ===========  ===============
 tt         243.02 ps        lane run                    11.3 ps      242.5 ps
 ss_hot     242.72 ps        lane run                    24.4 ps      243.6 ps
-ss_cold    243.50 ps        estimate                    13.0 ps      242.8 ps
-ff_cold    240.12 ps        estimate                    5.7 ps       238.6 ps
+ss_cold    244.51 ps        lane run                    13.0 ps      244.1 ps
+ff_cold    244.79 ps        lane run                    5.7 ps       243.6 ps
 =========  ===============  ==========================  ===========  ===============
 
-The lane runs are the lane bench at tt and ss_hot (schematic, the cells of commit 66b7086, on
-characterisations built from blocks runs of the same cells). The lane has not run at ss_cold
-and ff_cold on these cells, so those two delays are the lane's 239.50 and 238.52 ps on the
-cells of commit e49445d plus the 4.0 and 1.6 ps by which the ck1 converter at ``mult=3`` and
-its new load bring ck1g earlier in a converter-only deck. The same estimate gave 242.5 ps at tt
-and 237.6 ps at ss_hot, 0.5 and 5.1 ps below the lane runs. The skews are from deser testbench
+The lane runs are the lane bench at tt and ss_hot (schematic, the cells of commit 66b7086) and
+at ss_cold and ff_cold (schematic, the same cells at commit 21996d5), each on characterisations
+built from blocks runs of the same cells. The deck first set estimates at ss_cold and ff_cold
+(243.50 and 240.12 ps, the lane's delays on the cells of commit e49445d plus the shift of a
+converter-only deck), which the lane runs then replaced, 1.0 and 4.7 ps later. The skews are from deser testbench
 runs with no skew added, made with three joined converters on ck1g, which the single cell at
 ``mult=3`` matches within 1 ps in the converter-only deck (see Design problems met).
 
@@ -159,16 +158,18 @@ Corner     bits   bit_errors  setup_slack_ps  hold_slack_ps  ck1g_to_data_ps  La
 =========  =====  ==========  ==============  =============  ===============  =========  ========
 tt         256    0           168.2           151.3          242.5            243.0      111
 ss_hot     256    0           111.1           128.4          243.6            242.7      167
-ss_cold    256    0           103.0           126.1          242.8            243.5      106
-ff_cold    256    0           201.9           158.4          238.6            240.1      132
+ss_cold    256    0           101.9           127.2          244.1            244.5      86
+ff_cold    256    0           196.1           166.3          243.6            244.8      108
 =========  =====  ==========  ==============  =============  ===============  =========  ========
 
-These are from the deser testbench at commit 66b7086 (schematic), two loads each, two runs at
-a time. CPU is the post script's cpu_s, the ngspice time of the run. After 3 ns the stream
+These are from the deser testbench at commit 66b7086 (schematic) at tt and ss_hot, and with the
+lane's measured delays at ss_cold and ff_cold on the cells of commit 21996d5, two loads each, two
+runs at a time. CPU is the post script's cpu_s, the ngspice time of the run. After 3 ns the stream
 transitions at the pins fall 204 to 281 ps after a ck1g edge at tt, 199 to 292 ps at ss_hot,
 192 to 295 ps at ss_cold and 200 to 273 ps at ff_cold. The worst setup is on ckf0 and the
-worst hold on ckr0 at every corner. The sampling nets follow ck1g as follows in the same runs
-(ps, edges after 3 ns):
+worst hold on ckr0 at every corner. The spans at ss_cold and ff_cold are from the first runs
+there, with the estimated delays. The sampling nets follow ck1g as follows in those runs (ps,
+edges after 3 ns):
 
 =========  ===========  ===========  ===========  ===========
 Corner     ckf0         ckr0         ckr          ckf
