@@ -89,7 +89,9 @@ for four words in a row with a data edge (signal detect) and checks the recovere
 against refclk over one window of 2^16 ck125 cycles (±220 ppm), with the loop running. It then
 locks the phase. Phase lock starts at 1 code a vote and quarters the gain on each passing lock
 block of 32 words, so with the reset gains it runs one block at 1 and one at 1/4 code a vote
-and declares lock at 1/16. Blocks are still judged once locked. A failing block returns the
+and declares lock at 1/16. Blocks are still judged once locked, against a balance bound half as
+wide again so that the loop's dither on the interpolator's large steps is not taken for a loss.
+A failing block returns the
 logic to phase lock at 1 code a vote and sets the lock-lost flag, and the locked output falls
 until the gain has stepped down again. The reset values suit every corner, so you need no
 register write for normal operation. You poll STATUS (0x34) for the states and events below,
@@ -140,7 +142,7 @@ eye, not a low error rate.
 
 .. lane: written by python3 -m kerla.results from a whole sign-off run; do not edit
 
-From the CI run of commit 852dc99.
+From the CI run of commit f9a69b6.
 
 .. list-table::
    :header-rows: 1
@@ -164,17 +166,17 @@ From the CI run of commit 852dc99.
      - 0.9474
      - 0.9322
      - 0.9446
-     - 0.96
+     - 0.9601
    * - eye height at the samplers (mV)
      - 428.1
      - 416.9
      - 457.2
-     - 430.8
+     - 431.5
    * - eye width at the pins (UI)
      - 0.9503
      - 0.9365
      - 0.9411
-     - 0.9607
+     - 0.9608
    * - eye height at the pins (mV)
      - 577.6
      - 505.3
@@ -189,27 +191,27 @@ From the CI run of commit 852dc99.
      - 0.6383
      - 1.098
      - 1.497
-     - 0.8075
+     - 0.8149
    * - pad mean (%)
-     - 0.01389
+     - 0.01388
      - 0.01628
      - 0.0126
      - 0.01032
    * - energy (pJ/bit)
-     - 9.699
-     - 8.547
-     - 8.84
-     - 10.87
+     - 9.763
+     - 8.599
+     - 8.881
+     - 10.96
    * - ck1g to data at deser8's pins (ps)
-     - 240.3
-     - 237.8
-     - 239.2
-     - 243.1
+     - 243
+     - 242.7
+     - 244.5
+     - 244.8
    * - transient CPU (s)
-     - 575.1
-     - 441
-     - 536.2
-     - 654.2
+     - 421.2
+     - 345.4
+     - 387.3
+     - 530.3
 
 .. end of lane
 
@@ -226,7 +228,7 @@ curve that the blocks bench reads in the lane's load, with the mean offset remov
 
 .. pi: written by python3 -m kerla.results from a whole sign-off run; do not edit
 
-From the CI run of commit 852dc99.
+From the CI run of commit f9a69b6.
 
 .. list-table::
    :header-rows: 1
@@ -309,7 +311,7 @@ whose bits last 500 ps.
 
 .. sampling: written by python3 -m kerla.results from a whole sign-off run; do not edit
 
-From the CI run of commit 852dc99.
+From the CI run of commit f9a69b6.
 
 .. list-table::
    :header-rows: 1
@@ -358,7 +360,7 @@ mask open and falling edges enabled. Each figure is the worst of the four runs.
 
 .. loops: written by python3 -m kerla.results from a whole sign-off run; do not edit
 
-From the CI run of commit 852dc99.
+From the CI run of commit f9a69b6.
 
 .. list-table::
    :header-rows: 1
@@ -370,47 +372,47 @@ From the CI run of commit 852dc99.
      - ff_cold
      - 5 samples at tt
    * - phase offset, Kerla (UI)
-     - 0.06413
-     - 0.07401
-     - 0.06882
-     - 0.06549
-     - 0.08206 to 0.1376
+     - 0.06412
+     - 0.07402
+     - 0.06879
+     - 0.06545
+     - 0.08328 to 0.1376
    * - phase offset, plain loop (UI)
      - 0.03775
-     - 0.04756
+     - 0.0475
      - 0.04413
-     - 0.03299
+     - 0.03298
      -
    * - wander, Kerla (UI)
-     - 0.09251
+     - 0.09284
      - 0.1219
      - 0.1107
      - 0.1028
-     - 0.1219 to 0.2106
+     - 0.1226 to 0.4379
    * - wander, plain loop (UI)
-     - 0.08927
-     - 0.1128
+     - 0.09008
+     - 0.1125
      - 0.1102
-     - 0.1016
+     - 0.1014
      -
    * - margin at 1e-12, Kerla (UI)
-     - 0.6503
+     - 0.65
      - 0.6022
      - 0.6162
      - 0.6536
-     - 0.5341 to 0.6203
+     - 0.3068 to 0.6196
    * - margin at 1e-12, plain loop (UI)
-     - 0.6536
-     - 0.6114
+     - 0.6528
+     - 0.6116
      - 0.6168
-     - 0.6548
+     - 0.655
      -
    * - lock time from 64 codes (us)
      - 1.28
-     - 2.304
      - 1.28
+     - 1.024
      - 1.28
-     - 1.28 to 1.792
+     - 1.024 to 1.536
    * - settled interpolator INL (ps)
      - 0.521
      - 1.2
@@ -428,13 +430,13 @@ From the CI run of commit 852dc99.
      - 33.02
      - 26.67
      - 18.58
-     - 23.52 to 25.7
+     - 23.52 to 25.54
    * - latch offset (mV)
      - 1.032
      - 1.032
      - 1.032
      - 1.29
-     - -2.581 to 7.742
+     - -2.839 to 7.742
    * - edge sampler skew (ps)
      - -1.1
      - -1.8
@@ -478,7 +480,7 @@ at ss_cold, below the pivot limit of ngspice's default solver.
 
 .. deser: written by python3 -m kerla.results from a whole sign-off run; do not edit
 
-From the CI run of commit 852dc99.
+From the CI run of commit f9a69b6.
 
 .. list-table::
    :header-rows: 1
@@ -499,20 +501,30 @@ From the CI run of commit 852dc99.
      - 0
      - 0
    * - first-rank setup slack (ps)
-     - 214.1
-     - -187.6
-     - 168.3
-     - 232.4
+     - 168.2
+     - 111.1
+     - 101.9
+     - 196.1
    * - first-rank hold slack (ps)
-     - 101.6
-     - 50.4
-     - 60.3
-     - 128.5
+     - 151.3
+     - 128.4
+     - 127.2
+     - 166.3
    * - ck1g to data at deser8's pins (ps)
-     - 211.1
-     - 184.7
-     - 203.4
-     - 217.8
+     - 242.5
+     - 243.6
+     - 244.1
+     - 243.6
+   * - lane's ck1g to data, set by the deck (ps)
+     - 243
+     - 242.7
+     - 244.5
+     - 244.8
+   * - difference of the two (ps)
+     - 0.5
+     - 0.9
+     - 0.4
+     - 1.2
 
 .. end of deser
 

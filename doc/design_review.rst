@@ -412,8 +412,11 @@ Findings of the review of the logic and corners
      - medium
      - Each passing block quarters the gain (1, then 1/4, then locked at 1/16 code a vote), and
        blocks are judged once locked. A failing locked block returns to phase lock at 1 code a
-       vote and sets the lock-lost flag (STATUS bit 16). The slewing run is judged at 1 code a vote
-       alone, because below it a long run of equal votes is the loop's dither. The reference loop
+       vote and sets the lock-lost flag (STATUS bit 16). Once locked the balance bound is half as
+       wide again (48 load votes), because at the acquisition bound the tracking loop lost lock 18
+       to 25 times in 10^6 bits in a mismatch sample while following the curve's large steps (CI
+       run of commit f9a69b6). The slewing run is judged at 1 code a vote alone, because below it
+       a long run of equal votes is the loop's dither. The reference loop
        follows the same rules (the lane logic note, Sequencer).
      - The logic bench cases skip_check_then_track_+200ppm (lock from reset with the check skipped,
        then 256,000 bits with no PRBS error and the checker in step) and slip_after_lock_+200ppm
@@ -472,15 +475,15 @@ Findings of the review of the logic and corners
      - The documents quoted runs of circuits that had changed since, disagreed with each other on
        the deser8 slack, and read as a log.
      - medium
-     - Every figure from the last whole CI run of the landed commit or marked with its own run,
-       pending rows of one or two plain sentences, a training plot from reset through lock and
-       tracking, and the README and datasheet as a user guide.
-     - Read at the next review. The README and datasheet name the runs of the reworked
-       interpolator, each reproduced to the printed digit by the CI run of commit f784f5d. The
-       training plot now comes from the logic bench (case restart_then_track_+200ppm, run of
-       commit 21f26e5, tt model): the sampling phase against the eye centre, unwrapped, from
-       reset through signal detect, the frequency check, lock, the walk and tracking, with the
-       states shaded.
+     - The README's results, supply and CPU tables and the datasheet's tables of bench figures
+       are written by ``python3 -m kerla.results`` from the folder of one whole sign-off run,
+       which each table names, so every figure in them comes from that run. The open items are
+       one or two plain sentences each. The training plot runs from reset through signal detect,
+       the frequency check, lock, a restart's walk and tracking. The README and datasheet address
+       the reader, with the ports, the bring-up and the status register in tables.
+     - Read at the next review. tests/test_results.py checks the generator on a fixture run
+       folder, and a figure that no run printed fails it. The training plot comes from the logic
+       bench (case restart_then_track_+200ppm, run of commit 21f26e5, tt model).
    * - C8
      - The plain loop centres better than Kerla's at every corner (worst offset 0.070 against
        0.044 UI at tt, CI run of commit 7e1084f), with the same wander, because voting on rising

@@ -35,6 +35,9 @@ LAG_BITS = 16
 LOCK_WINDOW_WORDS = 32
 LOCK_ACTIVE_WORDS = 24
 LOCK_BALANCE_VOTES = 32
+# Once locked a block fails only past half as much imbalance again, because the tracking loop on
+# a curve with large steps dithers between codes of unequal weight and lost lock falsely at 32.
+LOCKED_BALANCE_VOTES = LOCK_BALANCE_VOTES * 3 // 2
 SLEW_RUN_VOTES = 16
 SLIP_WINDOW_WORDS = 256
 FREQUENCY_LIMIT_PPM = 220
@@ -300,7 +303,8 @@ class Loop:
         if self.judging and self.walk_to is None:
             self.block.append(figures)
             if len(self.block) == LOCK_WINDOW_WORDS:
-                self.judge_block(_block_locks(self.block, slew=not self.locked and self.gear == 0))
+                balance = LOCKED_BALANCE_VOTES if self.locked else LOCK_BALANCE_VOTES
+                self.judge_block(_block_locks(self.block, slew=not self.locked and self.gear == 0, balance=balance))
                 self.block = []
         return figures
 
@@ -348,11 +352,11 @@ class Loop:
         return None, codes
 
 
-def _block_locks(block, slew=True):
+def _block_locks(block, slew=True, balance=LOCK_BALANCE_VOTES):
     # below the acquisition gain a long run of equal votes is the loop's normal dither
     active = sum(word["active"] for word in block)
-    balance = abs(sum(word["vote"] for word in block))
-    return (active >= LOCK_ACTIVE_WORDS and balance <= LOCK_BALANCE_VOTES
+    found = abs(sum(word["vote"] for word in block))
+    return (active >= LOCK_ACTIVE_WORDS and found <= balance
             and not any(word["slip"] or (slew and word["slew"]) for word in block))
 
 

@@ -61,7 +61,8 @@ module sequencer (
     logic signed [8:0] block_sum, next_sum;
     logic [8:0]        block_size;
     logic              block_slip, block_slew, next_slip, next_slew;
-    logic              lost, check_pass, block_held, block_lock, block_end, judging;
+    logic [8:0]        locked_balance;
+    logic              lost, check_pass, block_held, block_kept, block_lock, block_end, judging;
 
     assign locked     = state == LOCKED;
     assign loop_track = state == LOCKED;
@@ -82,6 +83,11 @@ module sequencer (
     assign next_slew   = block_slew || word_slew;
     assign block_size  = next_sum[8] ? -next_sum : next_sum;
     assign block_held  = (next_active >= lock_active) && (block_size <= {2'b0, lock_balance}) && !next_slip;
+    // Once locked a block fails only past half as much imbalance again. The tracking loop on a
+    // curve with large steps dithers between codes of unequal weight and lost lock falsely at the
+    // acquisition bound, while a real loss piles up votes of one sign far beyond it.
+    assign locked_balance = {2'b0, lock_balance} + {3'b0, lock_balance[6:1]};
+    assign block_kept  = (next_active >= lock_active) && (block_size <= locked_balance) && !next_slip;
     // A run of more than slew_run equal votes marks slewing in the acquisition gear alone. At a
     // quarter of that gain or less it is the loop's normal dither, and slewing shows as imbalance.
     assign block_lock  = block_held && !(next_slew && gear == 2'd0);
@@ -223,7 +229,7 @@ module sequencer (
                         timer <= '0;
 
                         // a failing block once locked returns to phase lock in the acquisition gear
-                        if (block_end && !block_held) begin
+                        if (block_end && !block_kept) begin
                             state     <= PHASE_LOCK;
                             lock_lost <= 1'b1;
                         end

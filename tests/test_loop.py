@@ -328,6 +328,16 @@ def test_locked_blocks_ignore_slewing_but_not_slips():
     assert not loop._block_locks(slipped, slew=False)
 
 
+def test_locked_blocks_allow_half_as_much_imbalance_again():
+    word = dict(vote=0, active=True, slip=False, slew=False)
+    leaning = [dict(word, vote=2)] * 20 + [word] * (loop.LOCK_WINDOW_WORDS - 20)
+    assert loop.LOCKED_BALANCE_VOTES == 48
+    assert not loop._block_locks(leaning, slew=False)
+    assert loop._block_locks(leaning, slew=False, balance=loop.LOCKED_BALANCE_VOTES)
+    assert not loop._block_locks([dict(word, vote=2)] * loop.LOCK_WINDOW_WORDS, slew=False,
+                                 balance=loop.LOCKED_BALANCE_VOTES)
+
+
 @pytest.mark.parametrize("ppm", [200, -200])
 def test_tracking_keeps_lock_at_the_offset(ppm):
     result = loop.run(model.synthetic(), ppm, 0.1, 200_000, 7, **QUICK)

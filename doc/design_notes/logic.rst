@@ -303,8 +303,15 @@ the tracking gear. With the reset gains the loop thus runs blocks at 1 and 1/4 c
 locks at 1/16, so lock takes at least two blocks. A failing block in phase lock returns to gear 0.
 The quartering stops after three steps whatever the gains.
 
-Blocks are still judged once locked, on the same words, decisions, balance and slips. A failing
-block returns the sequencer to phase lock in gear 0, with the walk off and the lock timer started
+Blocks are still judged once locked, on the same words, decisions and slips, and on a balance
+bound half as wide again (48 load votes with the reset LOCK_WINDOW). With the acquisition bound
+in force once locked, the tracking loop lost lock 18 to 25 times in 10^6 bits in mismatch sample 4
+at tt and 5 to 20 times in sample 3, and each relock in the acquisition gear took its wander to
+0.43 UI, with no PRBS error (CI run of commit f9a69b6). Its blocks there reach 38 load votes of
+imbalance while it follows the curve's large steps, where a real loss, such as a 0.5 UI phase
+step, piles up far more. With the wider bound the same samples kept lock and wandered 0.14 to
+0.21 UI (RTL loop runs on those samples' committed model blocks, commit f9a69b6 with the bound),
+and the slip case below still loses lock. A failing block returns the sequencer to phase lock in gear 0, with the walk off and the lock timer started
 again, and sets the sticky lock-lost flag (STATUS bit 16). The slewing run is judged in gear 0
 alone. At a quarter of the acquisition gain or less, a run of more than 16 equal votes moves the
 code by 4 codes or fewer and is the loop's normal dither, and a loop that cannot follow shows as
@@ -401,7 +408,7 @@ model and loop, Design failures), so these values are kept.
      - RW
    * - 0x28
      - LOCK_WINDOW
-     - [5:0] block length in words, [13:8] words with a decision, [22:16] balance in
+     - [5:0] block length in words, [13:8] words with a decision, [22:16] balance (1.5 times once locked) in
        load votes, [28:24] slewing run in load votes
      - 32, 24, 32, 16
      - RW
