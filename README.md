@@ -42,7 +42,7 @@ status is open stands on `signoff/pending` with its best figure and the reason. 
 bench yourself, use `make bench BENCH=name CORNER=corner`.
 
 <!-- results: written by python3 -m kerla.results from a whole sign-off run; do not edit -->
-From the CI run of commit 852dc99.
+From the CI run of commit f9a69b6.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | 5 samples at tt | Status |
 |---|---|---|---|---|---|---|---|
@@ -55,23 +55,23 @@ From the CI run of commit 852dc99.
 | Interpolator codes that span one 125 ps clock period (transistors) | at least 64, at most 64 | 64 | 64 | 64 | 64 |  | met |
 | Largest interpolator step under mismatch, five fixed-seed samples (transistors) | at most 5 ps |  |  |  |  | 2.361 to 2.601 | met |
 | Backward interpolator steps under mismatch, five fixed-seed samples (transistors) | at most 0 |  |  |  |  | 0 | met |
-| Distance of the locked phase's mean from eye centre, 0.1 UI asymmetry, +-200 ppm (model) | at most 0.1 UI | 0.06413 | 0.07401 | 0.06882 | 0.06549 |  | met |
-| Peak-to-peak wander of the locked phase over 10^6 bits, 0.1 UI asymmetry, +-200 ppm (model) | at most 0.125 UI | 0.09251 | 0.1219 | 0.1107 | 0.1028 |  | met |
+| Distance of the locked phase's mean from eye centre, 0.1 UI asymmetry, +-200 ppm (model) | at most 0.1 UI | 0.06412 | 0.07402 | 0.06879 | 0.06545 |  | met |
+| Peak-to-peak wander of the locked phase over 10^6 bits, 0.1 UI asymmetry, +-200 ppm (model) | at most 0.125 UI | 0.09284 | 0.1219 | 0.1107 | 0.1028 |  | met |
 | Bits over which the wander is taken (model) | at least 1e+06 bit | 1e+06 | 1e+06 | 1e+06 | 1e+06 |  | met |
 | Bathtub opening at an estimated 1e-12 less phase wander, 0.015 UI rms RJ, +-200 ppm (model) | at least 0.1 UI |  | 0.6022 | 0.6162 |  |  | met |
-| Timing margin with latch and interpolator mismatch, five fixed-seed samples (model) | at least 0.1 UI |  |  |  |  | 0.5341 to 0.6203 | met |
+| Timing margin with latch and interpolator mismatch, five fixed-seed samples (model) | at least 0.1 UI |  |  |  |  | 0.3068 to 0.6196 | met |
 | Stretch: timing margin of 0.2 UI (model) | at least 0.2 UI |  | 0.6022 | 0.6162 |  |  | stretch met |
-| Phase lock time after the frequency check, worst over all 64 start codes (model) | at most 8 us | 1.28 | 2.304 | 1.28 | 1.28 |  | met |
-| Stretch: phase lock within 2 us (model) | at most 2 us | 1.28 | 2.304 | 1.28 | 1.28 |  | stretch missed |
-| Energy from pad to the 2 Gb/s CMOS outputs, clock buffers included (transistors) | at most 12 pJ/bit | 9.699 |  |  |  |  | met |
+| Phase lock time after the frequency check, worst over all 64 start codes (model) | at most 8 us | 1.28 | 1.28 | 1.024 | 1.28 |  | met |
+| Stretch: phase lock within 2 us (model) | at most 2 us | 1.28 | 1.28 | 1.024 | 1.28 |  | stretch met |
+| Energy from pad to the 2 Gb/s CMOS outputs, clock buffers included (transistors) | at most 12 pJ/bit | 9.763 |  |  |  |  | met |
 | Bit errors of PRBS7 through pads, channel and the transistor lane, typical corner | at most 0 | 0 |  |  |  |  | met |
 | Bit errors of PRBS7 through pads, channel and the transistor lane, every corner | at most 0 | 0 | 0 | 0 | 0 |  | met |
 | Bits compared with those sent in each lane run | at least 254 bit | 266 | 266 | 266 | 266 |  | met |
-| Model against transistors on eye width at the latch inputs | at most 20 % | 0.6383 | 1.098 | 1.497 | 0.8075 |  | met |
+| Model against transistors on eye width at the latch inputs | at most 20 % | 0.6383 | 1.098 | 1.497 | 0.8149 |  | met |
 | Bit errors through the shift-and-load 1:8 stage from 2 Gb/s to 250 MHz (transistors) | at most 0 | 0 | 0 | 0 | 0 |  | met |
 | Bits compared in each run of the 1:8 stage | at least 256 bit | 256 | 256 | 256 | 256 |  | met |
 | Failed cases of the logic's self-checking bench | at most 0 | 0 |  |  |  |  | met |
-| Cases run by the logic's self-checking bench | at least 6 | 61 |  |  |  |  | met |
+| Cases run by the logic's self-checking bench | at least 6 | 63 |  |  |  |  | met |
 | Losses of lock through 72 consecutive identical digits | at most 0 | 0 |  |  |  |  | met |
 | Signal-detect time-out flagged on an input with no edges (1 = flagged) | at least 1 | 1 |  |  |  |  | met |
 | Failure flagged in the case where calibration can't succeed (1 = flagged) | at least 1 | 1 |  |  |  |  | met |
@@ -120,11 +120,14 @@ From the CI run of commit 852dc99.
 | Peak-to-peak deviation of the settled interpolator curve from uniform steps under mismatch, five fixed-seed samples | at most 1.2 ps |  |  |  |  | 2.008 to 4.984 | open |
 | Largest step of the settled interpolator curve, lane's load | at most 2.7 ps | 2.281 | 2.416 | 2.551 | 2.32 |  | met |
 | Largest step of the settled interpolator curve under mismatch, five fixed-seed samples | at most 2.7 ps |  |  |  |  | 2.265 to 2.59 | met |
-| Committed characterisation of the corner that is stale, missing or differs from the blocks run's | at most 0 |  |  |  |  |  | not run |
+| Committed characterisation of the corner that is stale, missing or differs from the blocks run's | at most 0 | 0 | 0 | 0 | 0 |  | met |
+| Worst setup slack of the sixteen streams at deser8's first rank, less the kit Liberty's setup | at least 25 ps | 168.2 | 111.1 | 101.9 | 196.1 |  | met |
+| Worst hold slack of the sixteen streams at deser8's first rank, less the kit Liberty's hold | at least 25 ps | 151.3 | 128.4 | 127.2 | 166.3 |  | met |
+| Difference between the deser bench's ck1g-to-data delay at deser8's pins and the lane's, which it sets | at most 10 ps | 0.5 | 0.9 | 0.4 | 1.2 |  | met |
 | Worst setup slack of the four streams at the first demux latch | at least 25 ps | 44 | 49 | 49 | 37.5 |  | met |
 | Worst hold slack of the four streams at the first demux latch | at least 25 ps | 67 | 61.5 | 61.5 | 73.5 |  | met |
 | Shortest pulse on the sixteen demultiplexer outputs, whose bits last 500 ps | at least 450 ps | 498.9 | 498.7 | 498.6 | 499.8 |  | met |
-| Mean differential pad voltage over the compared bits, as a share of the 400 mV swing | at most 2 % | 0.01389 | 0.01628 | 0.0126 | 0.01032 |  | met |
+| Mean differential pad voltage over the compared bits, as a share of the 400 mV swing | at most 2 % | 0.01388 | 0.01628 | 0.0126 | 0.01032 |  | met |
 <!-- end of results -->
 
 `python3 -m kerla.results build/signoff/kerla --run "..."` rewrites this table, the supply table
@@ -136,7 +139,7 @@ The lane bench measures the current of each supply group in the whole lane at tt
 plan's line for each block.
 
 <!-- supplies: written by python3 -m kerla.results from a whole sign-off run; do not edit -->
-From the CI run of commit 852dc99.
+From the CI run of commit f9a69b6.
 
 | Supply | Measured (mA) | Budget (mA) |
 |---|---|---|
@@ -145,16 +148,17 @@ From the CI run of commit 852dc99.
 | limamp | 4.092 | 4.50 |
 | pi | 10.475 | 10.60 |
 | latch_bank | 17.364 | 18.00 |
-| clkdiv | 6.774 | 5.00 |
+| clkdiv | 6.775 | 5.00 |
 | demux4 | 16.404 | 16.00 |
-| cml2cmos | 2.075 | 2.55 |
+| cml2cmos | 2.318 | 2.55 |
 | bias | 0.601 | 0.80 |
-| vdd | 2.705 | 5.00 |
+| vdd | 3.056 | 5.00 |
 <!-- end of supplies -->
 
 clkdiv and demux4 run over their lines, because both clock followers of clkdiv drive the
-gates of all four demultiplexers and need their sink current to pull those nets down. The
-rest of the lane is under its lines, so the vcc total stays under the plan's 61.2 mA.
+gates of all four demultiplexers and need their sink current to pull those nets down, and
+rx_term's bias draws a few microamperes over its 0.2 mA. The vcc total of the lane (61.0 mA in
+the CI run of commit f9a69b6) stays under the plan's 61.2 mA.
 
 ## Plots
 
@@ -180,26 +184,29 @@ rows whose bench is named after a fault are that fault's reruns in a copy of the
 `make cpu-table RUN=build/signoff/kerla` prints the same table for any sign-off run folder.
 
 <!-- cpu: written by python3 -m kerla.results from a whole sign-off run; do not edit -->
-From the CI run of commit 852dc99.
+From the CI run of commit f9a69b6.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold | tt_sample_1 | tt_sample_2 | tt_sample_3 | tt_sample_4 | tt_sample_5 | Total |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
 | bias | 0 | 0 | 0 | 0 |  |  |  |  |  | 1 |
-| blocks | 352 | 375 | 450 | 437 | 355 | 344 | 318 | 313 | 312 | 3258 |
+| blocks | 292 | 322 | 385 | 377 | 312 | 285 | 305 | 264 | 281 | 2822 |
 | channel | 0 |  |  |  |  |  |  |  |  | 0 |
-| clkdiv | 71 | 92 | 72 | 92 |  |  |  |  |  | 327 |
-| cml2cmos | 2 | 2 | 2 | 2 |  |  |  |  |  | 7 |
-| ctle | 2 | 2 | 2 | 2 |  |  |  |  |  | 7 |
-| demux4 | 17 | 27 | 16 | 19 |  |  |  |  |  | 79 |
-| deser | 173 | 165 | 177 | 194 |  |  |  |  |  | 709 |
-| lane | 594 | 463 | 557 | 674 |  |  |  |  |  | 2288 |
-| latch_bank | 57 | 48 | 90 | 69 |  |  |  |  |  | 264 |
-| limamp | 1 | 1 | 1 | 0 |  |  |  |  |  | 3 |
-| logic | 308 |  |  |  |  |  |  |  |  | 308 |
-| pi | 218 | 200 | 272 | 277 | 239 | 225 | 218 | 221 | 215 | 2085 |
+| clkdiv | 57 | 85 | 57 | 81 |  |  |  |  |  | 280 |
+| cml2cmos | 1 | 2 | 1 | 1 |  |  |  |  |  | 6 |
+| ctle | 2 | 2 | 2 | 1 |  |  |  |  |  | 6 |
+| demux4 | 15 | 20 | 15 | 15 |  |  |  |  |  | 65 |
+| deser | 166 | 241 | 154 | 198 |  |  |  |  |  | 759 |
+| lane | 438 | 363 | 405 | 547 |  |  |  |  |  | 1753 |
+| latch_bank | 47 | 45 | 72 | 55 |  |  |  |  |  | 219 |
+| limamp | 0 | 1 | 1 | 1 |  |  |  |  |  | 3 |
+| logic | 291 |  |  |  |  |  |  |  |  | 291 |
+| pi | 184 | 174 | 236 | 228 | 199 | 177 | 171 | 184 | 168 | 1721 |
 | termination | 0 | 0 | 0 | 0 |  |  |  |  |  | 0 |
-| timing | 121 | 76 | 77 | 74 |  |  |  |  |  | 348 |
-| Total | 1915 | 1452 | 1715 | 1840 | 594 | 569 | 536 | 534 | 527 | 9683 |
+| timing | 109 | 66 | 68 | 63 |  |  |  |  |  | 305 |
+| pi_cell_width: pi | 114 | 104 | 145 | 155 |  |  |  |  |  | 517 |
+| retimers_on_edge_clock: skew | 110 |  |  |  |  |  |  |  |  | 110 |
+| clean copy: skew | 108 |  |  |  |  |  |  |  |  | 108 |
+| Total | 1934 | 1424 | 1540 | 1722 | 511 | 462 | 476 | 448 | 449 | 8967 |
 <!-- end of cpu -->
 
 ## Running it
