@@ -142,7 +142,7 @@ eye, not a low error rate.
 
 .. lane: written by python3 -m kerla.results from a whole sign-off run; do not edit
 
-From the CI run of commit f9a69b6.
+From the CI run of commit 5df1e7b.
 
 .. list-table::
    :header-rows: 1
@@ -208,10 +208,10 @@ From the CI run of commit f9a69b6.
      - 244.5
      - 244.8
    * - transient CPU (s)
-     - 421.2
-     - 345.4
-     - 387.3
-     - 530.3
+     - 411.5
+     - 322.7
+     - 377.7
+     - 530.6
 
 .. end of lane
 
@@ -228,7 +228,7 @@ curve that the blocks bench reads in the lane's load, with the mean offset remov
 
 .. pi: written by python3 -m kerla.results from a whole sign-off run; do not edit
 
-From the CI run of commit f9a69b6.
+From the CI run of commit 5df1e7b.
 
 .. list-table::
    :header-rows: 1
@@ -311,7 +311,7 @@ whose bits last 500 ps.
 
 .. sampling: written by python3 -m kerla.results from a whole sign-off run; do not edit
 
-From the CI run of commit f9a69b6.
+From the CI run of commit 5df1e7b.
 
 .. list-table::
    :header-rows: 1
@@ -360,7 +360,7 @@ mask open and falling edges enabled. Each figure is the worst of the four runs.
 
 .. loops: written by python3 -m kerla.results from a whole sign-off run; do not edit
 
-From the CI run of commit f9a69b6.
+From the CI run of commit 5df1e7b.
 
 .. list-table::
    :header-rows: 1
@@ -376,7 +376,7 @@ From the CI run of commit f9a69b6.
      - 0.07402
      - 0.06879
      - 0.06545
-     - 0.08328 to 0.1376
+     - 0.08201 to 0.1376
    * - phase offset, plain loop (UI)
      - 0.03775
      - 0.0475
@@ -388,7 +388,7 @@ From the CI run of commit f9a69b6.
      - 0.1219
      - 0.1107
      - 0.1028
-     - 0.1226 to 0.4379
+     - 0.1226 to 0.2106
    * - wander, plain loop (UI)
      - 0.09008
      - 0.1125
@@ -400,7 +400,7 @@ From the CI run of commit f9a69b6.
      - 0.6022
      - 0.6162
      - 0.6536
-     - 0.3068 to 0.6196
+     - 0.5341 to 0.6196
    * - margin at 1e-12, plain loop (UI)
      - 0.6528
      - 0.6116
@@ -447,8 +447,9 @@ From the CI run of commit f9a69b6.
 .. end of loops
 
 Both loops meet the wander row at every corner, and Kerla's loop wanders as the plain loop
-does. The CTLE restores most of the loss, so every rising pattern crosses within 0.031 UI of
-the mean at every corner (the mask search's crossing tables), and the plain loop has no split
+does. The CTLE restores most of the loss, so every rising pattern crosses within 0.030 UI of
+the mean at every corner (the crossing tables of ``kerla.maskpick`` on the characterisation of
+commit 21996d5), and the plain loop has no split
 cluster to wander between. For the same reason the mask's reset value enables all 16 rising
 patterns. The plain loop centres better. Kerla votes on rising edges alone, so it locks its
 edge samplers on the rising crossings and its data samplers sit half the remaining split
@@ -480,7 +481,7 @@ at ss_cold, below the pivot limit of ngspice's default solver.
 
 .. deser: written by python3 -m kerla.results from a whole sign-off run; do not edit
 
-From the CI run of commit f9a69b6.
+From the CI run of commit 5df1e7b.
 
 .. list-table::
    :header-rows: 1

@@ -439,14 +439,12 @@ Findings of the review of the logic and corners
        about 100 ps inside the window on both sides at ss_hot (the 1:8 deserialiser note,
        Sampling instant).
      - Rows deser_setup and deser_hold (at least 25 ps) and deser_ck1g_delay (at most 10 ps) on
-       the deser bench: setup 168.2, 111.1, 103.0 and 201.9 ps, hold 151.3, 128.4, 126.1 and
-       158.4 ps, and 0.5, 0.9, 0.7 and 1.5 ps between the delays at tt, ss_hot, ss_cold and
-       ff_cold, 0 errors in 256 bits each (deser bench, schematic, commit 66b7086). The lane
-       prints ck1g_to_data_ps at the ck1g node that carries deser8's load, 243.02 ps at tt and
-       242.72 ps at ss_hot with 0 errors in 266 bits (lane bench, schematic, cells of commit
-       66b7086), and 244.51 and 244.79 ps at ss_cold and ff_cold (cells of commit 21996d5), which
-       the deser bench then met at deser8's pins within 0.4 and 1.2 ps with 101.9 and 196.1 ps
-       of setup and 127.2 and 166.3 ps of hold slack.
+       the deser bench. In the CI run of commit 5df1e7b: setup 168.2, 111.1, 101.9 and 196.1 ps,
+       hold 151.3, 128.4, 127.2 and 166.3 ps, 0 errors in 256 bits each, and the delay at
+       deser8's pins 0.5, 0.9, 0.4 and 1.2 ps from the lane's at tt, ss_hot, ss_cold and ff_cold.
+       The lane printed 243.0, 242.7, 244.5 and 244.8 ps for ck1g_to_data_ps at the ck1g node
+       that carries deser8's load in the same run, the delays that the deser bench sets, with 0
+       errors in 266 bits at every corner.
    * - C6
      - CI never ran the circuit fault of the model or the interpolator fault (both release only),
        nothing failed when the blocks bench built figures other than the committed
@@ -464,13 +462,15 @@ Findings of the review of the logic and corners
        ``make cpu-table`` prints a run's CPU table, which the README holds for the CI run of
        commit 852dc99.
      - Skew check at tt (circuits of commit 852dc99): 0.0639 UI on the clean copy, 0.1096 UI on
-       the patched one, about 115 s of CPU each. A blocks run at tt on a tt file rebuilt from
-       commit bf2287e printed characterisation_differs = 0. tests/test_characterise.py fails the
-       row on a changed figure in a committed file and on a missing file, tests/test_skew.py judges the
-       check, and tests/test_cputable.py reads a fixture run folder. The blocks bench's cut and
-       the figures before and after are in the timing model's note (CPU of the blocks bench).
-       The wall time of a CI run with the three faults is estimated at about 29 minutes on eight
-       cores; no whole CI run has been made on this change yet.
+       the patched one, about 110 s of CPU each. tests/test_characterise.py fails the row on a
+       changed figure in a committed file and on a missing file, tests/test_skew.py judges the
+       check, and tests/test_cputable.py reads a fixture run folder. The CI run of commit
+       5df1e7b (.ci/run on a clean clone with an empty HOME) planted all three faults and caught
+       each: the interpolator fault at 12.6 to 15.3 ps of step, the skew check over the offset
+       row, and the decode fault's line check. characterisation_equal read 0 at every corner,
+       and the whole run took 1430 s of wall time on eight cores (8889 CPU s in the README's
+       table). The blocks bench's cut and its figures before and after are in the timing
+       model's note (CPU of the blocks bench).
    * - C7
      - The documents quoted runs of circuits that had changed since, disagreed with each other on
        the deser8 slack, and read as a log.

@@ -342,7 +342,8 @@ Register map
 Registers are 32 bits at byte addresses on multiples of 4. Any other address, or an address
 above 0x44, sets pslverr and reads 0. The mask and edge trim have one reset value each,
 because the chip does not know its corner. At every corner every rising pattern lies within
-0.031 UI of the mean, far inside the 0.25 UI limit, so the mask enables every pattern and the
+0.030 UI of the mean (characterisation of commit 21996d5), far inside the 0.25 UI limit, so the
+mask enables every pattern and the
 trim is 0. ``make mask-pick`` searches other masks and trims against the tables of all four
 corners. None of them lowered the wander at every corner within the offset limit (see Timing
 model and loop, Design failures), so these values are kept.

@@ -42,7 +42,7 @@ status is open stands on `signoff/pending` with its best figure and the reason. 
 bench yourself, use `make bench BENCH=name CORNER=corner`.
 
 <!-- results: written by python3 -m kerla.results from a whole sign-off run; do not edit -->
-From the CI run of commit f9a69b6.
+From the CI run of commit 5df1e7b.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | 5 samples at tt | Status |
 |---|---|---|---|---|---|---|---|
@@ -59,7 +59,7 @@ From the CI run of commit f9a69b6.
 | Peak-to-peak wander of the locked phase over 10^6 bits, 0.1 UI asymmetry, +-200 ppm (model) | at most 0.125 UI | 0.09284 | 0.1219 | 0.1107 | 0.1028 |  | met |
 | Bits over which the wander is taken (model) | at least 1e+06 bit | 1e+06 | 1e+06 | 1e+06 | 1e+06 |  | met |
 | Bathtub opening at an estimated 1e-12 less phase wander, 0.015 UI rms RJ, +-200 ppm (model) | at least 0.1 UI |  | 0.6022 | 0.6162 |  |  | met |
-| Timing margin with latch and interpolator mismatch, five fixed-seed samples (model) | at least 0.1 UI |  |  |  |  | 0.3068 to 0.6196 | met |
+| Timing margin with latch and interpolator mismatch, five fixed-seed samples (model) | at least 0.1 UI |  |  |  |  | 0.5341 to 0.6196 | met |
 | Stretch: timing margin of 0.2 UI (model) | at least 0.2 UI |  | 0.6022 | 0.6162 |  |  | stretch met |
 | Phase lock time after the frequency check, worst over all 64 start codes (model) | at most 8 us | 1.28 | 1.28 | 1.024 | 1.28 |  | met |
 | Stretch: phase lock within 2 us (model) | at most 2 us | 1.28 | 1.28 | 1.024 | 1.28 |  | stretch met |
@@ -139,7 +139,7 @@ The lane bench measures the current of each supply group in the whole lane at tt
 plan's line for each block.
 
 <!-- supplies: written by python3 -m kerla.results from a whole sign-off run; do not edit -->
-From the CI run of commit f9a69b6.
+From the CI run of commit 5df1e7b.
 
 | Supply | Measured (mA) | Budget (mA) |
 |---|---|---|
@@ -168,45 +168,46 @@ the CI run of commit f9a69b6) stays under the plan's 61.2 mA.
 
 ![Training of kerla_logic on the model, logic bench, tt](doc/training_tt.png)
 
-The eye plot is written by the lane bench (`kerla/lane.py`) in its run folder at tt (this one
-from the lane run of commit 3ae9258). The training plot is drawn by `plot_training` in
-`kerla/logicbench.py` from the logic bench's case restart_then_track_+200ppm (logic bench run
-of commit 21f26e5, tt model). It shows the sampling phase against the eye centre, unwrapped,
-from reset through signal detect, the frequency check, the first lock, a restart's walk and
-lock, and tracking, with the sequencer's states shaded. `make plots` runs both benches and
-copies the plots here.
+The lane bench writes the eye plot in its run folder at tt, and the logic bench draws the
+training plot from its case restart_then_track_+200ppm (`plot_training` in
+`kerla/logicbench.py`). Both here come from the CI run of commit 5df1e7b. The training plot
+shows the sampling phase against the eye centre, unwrapped, from reset through signal detect,
+the frequency check, the first lock, a restart's walk and lock, and tracking, with the
+sequencer's states shaded. `make plots` runs both benches and copies the plots here.
 
 ## CPU time
 
 Every run prints its CPU time as `cpu_s`, counted in one thread. A deck bench counts ngspice's
 analysis time, and a command bench its whole process with its ngspice and Verilator runs. The
 rows whose bench is named after a fault are that fault's reruns in a copy of the project.
-`make cpu-table RUN=build/signoff/kerla` prints the same table for any sign-off run folder.
+`make cpu-table RUN=build/signoff/kerla` prints the same table for any sign-off run folder. The
+whole CI run of commit 5df1e7b, with the tests, every bench and the three faults, took 1430 s
+of wall time on eight cores.
 
 <!-- cpu: written by python3 -m kerla.results from a whole sign-off run; do not edit -->
-From the CI run of commit f9a69b6.
+From the CI run of commit 5df1e7b.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold | tt_sample_1 | tt_sample_2 | tt_sample_3 | tt_sample_4 | tt_sample_5 | Total |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
 | bias | 0 | 0 | 0 | 0 |  |  |  |  |  | 1 |
-| blocks | 292 | 322 | 385 | 377 | 312 | 285 | 305 | 264 | 281 | 2822 |
+| blocks | 286 | 317 | 380 | 372 | 307 | 281 | 301 | 258 | 279 | 2781 |
 | channel | 0 |  |  |  |  |  |  |  |  | 0 |
-| clkdiv | 57 | 85 | 57 | 81 |  |  |  |  |  | 280 |
-| cml2cmos | 1 | 2 | 1 | 1 |  |  |  |  |  | 6 |
-| ctle | 2 | 2 | 2 | 1 |  |  |  |  |  | 6 |
-| demux4 | 15 | 20 | 15 | 15 |  |  |  |  |  | 65 |
-| deser | 166 | 241 | 154 | 198 |  |  |  |  |  | 759 |
-| lane | 438 | 363 | 405 | 547 |  |  |  |  |  | 1753 |
-| latch_bank | 47 | 45 | 72 | 55 |  |  |  |  |  | 219 |
-| limamp | 0 | 1 | 1 | 1 |  |  |  |  |  | 3 |
-| logic | 291 |  |  |  |  |  |  |  |  | 291 |
-| pi | 184 | 174 | 236 | 228 | 199 | 177 | 171 | 184 | 168 | 1721 |
+| clkdiv | 58 | 85 | 56 | 79 |  |  |  |  |  | 278 |
+| cml2cmos | 2 | 2 | 1 | 2 |  |  |  |  |  | 6 |
+| ctle | 1 | 2 | 1 | 1 |  |  |  |  |  | 5 |
+| demux4 | 12 | 21 | 16 | 15 |  |  |  |  |  | 64 |
+| deser | 162 | 240 | 160 | 201 |  |  |  |  |  | 763 |
+| lane | 428 | 340 | 395 | 547 |  |  |  |  |  | 1711 |
+| latch_bank | 51 | 44 | 66 | 59 |  |  |  |  |  | 220 |
+| limamp | 0 | 1 | 0 | 1 |  |  |  |  |  | 3 |
+| logic | 287 |  |  |  |  |  |  |  |  | 287 |
+| pi | 172 | 164 | 233 | 247 | 182 | 186 | 174 | 173 | 199 | 1730 |
 | termination | 0 | 0 | 0 | 0 |  |  |  |  |  | 0 |
-| timing | 109 | 66 | 68 | 63 |  |  |  |  |  | 305 |
-| pi_cell_width: pi | 114 | 104 | 145 | 155 |  |  |  |  |  | 517 |
+| timing | 104 | 68 | 69 | 66 |  |  |  |  |  | 306 |
+| pi_cell_width: pi | 114 | 103 | 145 | 154 |  |  |  |  |  | 516 |
 | retimers_on_edge_clock: skew | 110 |  |  |  |  |  |  |  |  | 110 |
 | clean copy: skew | 108 |  |  |  |  |  |  |  |  | 108 |
-| Total | 1934 | 1424 | 1540 | 1722 | 511 | 462 | 476 | 448 | 449 | 8967 |
+| Total | 1897 | 1386 | 1522 | 1743 | 489 | 467 | 474 | 431 | 478 | 8889 |
 <!-- end of cpu -->
 
 ## Running it
