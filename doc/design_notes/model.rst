@@ -209,6 +209,15 @@ they were. Most start codes now lock in two blocks (0.51 us), the least that the
 allow. The worst is still 1.28 us, five blocks, for one start code of Kerla's loop at -200 ppm and
 +0.1 UI. The other three corners were not run on that commit.
 
+The mismatch samples were not run on that commit either, and in the CI run of commit f9a69b6
+they showed what the corners did not. At the acquisition bound of 32 load votes the locked
+blocks of samples 2 to 4 failed 1 to 25 times in 10^6 bits, each relock started again at 1 code
+a vote, and the wander of samples 3 and 4 rose to 0.43 and 0.44 UI against 0.17 and 0.21 UI
+before, their margin to 0.31 UI. Their locked blocks reach 38 load votes of imbalance while the
+loop follows the curve's large steps. Locked blocks are now judged against 48 load votes, and in
+the CI run of commit 5df1e7b no run lost lock and the samples read as before the gain steps:
+wander 0.122 to 0.211 UI, margin 0.534 to 0.620 UI, offset 0.082 to 0.138 UI.
+
 Slips that reach the model's rows
 ---------------------------------
 
