@@ -211,7 +211,7 @@ allow. The worst is still 1.28 us, five blocks, for one start code of Kerla's lo
 
 The mismatch samples were not run on that commit either, and in the CI run of commit f9a69b6
 they showed what the corners did not. At the acquisition bound of 32 load votes the locked
-blocks of samples 2 to 4 failed 1 to 25 times in 10^6 bits, each relock started again at 1 code
+blocks of samples 2 to 4 failed up to 25 times in 10^6 bits, each relock started again at 1 code
 a vote, and the wander of samples 3 and 4 rose to 0.43 and 0.44 UI against 0.17 and 0.21 UI
 before, their margin to 0.31 UI. Their locked blocks reach 38 load votes of imbalance while the
 loop follows the curve's large steps. Locked blocks are now judged against 48 load votes, and in
