@@ -138,6 +138,11 @@ def supplies(folder):
     return "\n".join(lines)
 
 
+def printed(text):
+    """Every numeric figure that a run printed as 'name = value', the last of each name."""
+    return {name: float(value) for name, value in FIGURE.findall(text) if re.fullmatch(r"[-+0-9.eE]+|nan|inf", value)}
+
+
 def bench_figures(folder, bench):
     """Each printed figure of a bench by where it ran, from the logs in its run folders."""
     found = {}
@@ -145,9 +150,7 @@ def bench_figures(folder, bench):
         if not where.is_dir():
             continue
         text = "\n".join(log.read_text(errors="replace") for log in sorted(where.glob("*.log")))
-        label = where.name.replace("_sample_", " sample ")
-        found[label] = {name: float(value) for name, value in FIGURE.findall(text)
-                        if re.fullmatch(r"[-+0-9.eE]+|nan|inf", value)}
+        found[where.name.replace("_sample_", " sample ")] = printed(text)
     if not found:
         raise SystemExit(f"results: no runs of the {bench} bench in {folder}")
     return found

@@ -367,20 +367,17 @@ class Source:
     def relative_phase(self, loads, codes):
         """Data sampling phase against the data, in UI, of every bit of the given loads; codes
         holds the unwrapped data code of each bit, one row a load."""
-        loads = np.asarray(loads)[:, None]
-        turns, index = np.divmod(np.asarray(codes), model.CODES)
-        phase = self.lane.table[index] + turns * self.lane.period
-        bit = LOAD_BITS * loads + self.lane.history + 1 + self.positions[None, :]
-        shift = self.shift_ui(loads)
-        return ((bit * self.ui * (self.scale - 1.0) + phase) / self.ui + shift).ravel()
+        return self._phase(np.asarray(loads)[:, None], codes, self.positions[None, :]).ravel()
 
     def load_phase(self, loads, codes):
         """Data sampling phase against the data, in UI, of the middle bit of each load, taken at
         that load's unwrapped data code."""
-        loads = np.asarray(loads)
+        return self._phase(np.asarray(loads), codes, LOAD_BITS // 2)
+
+    def _phase(self, loads, codes, positions):
         turns, index = np.divmod(np.asarray(codes), model.CODES)
         phase = self.lane.table[index] + turns * self.lane.period
-        bit = LOAD_BITS * loads + self.lane.history + 1 + LOAD_BITS // 2
+        bit = LOAD_BITS * loads + self.lane.history + 1 + positions
         return (bit * self.ui * (self.scale - 1.0) + phase) / self.ui + self.shift_ui(loads)
 
 

@@ -1,14 +1,14 @@
 # Sampler skew check
 
 import argparse
-import re
 import sys
 import tomllib
 from pathlib import Path
 
+from kerla.results import printed
+
 LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "kerla.limits.toml"
 ROW = "phase_offset"
-FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
 
 
 def offset_limit(path=LIMITS):
@@ -17,16 +17,12 @@ def offset_limit(path=LIMITS):
     return float(next(row["max"] for row in rows if row["name"] == ROW))
 
 
-def figures(text):
-    return {name: float(value) for name, value in FIGURE.findall(text)}
-
-
 def judge(folder, limit):
     """Exit status and verdict of one skew run's folder."""
     log = Path(folder) / "command.log"
     if not log.is_file():
         return 2, f"skew check: no run in {folder}"
-    found = figures(log.read_text(errors="replace"))
+    found = printed(log.read_text(errors="replace"))
     if "phase_offset_ui" not in found:
         return 2, f"skew check: the run in {folder} printed no phase offset"
     offset = found["phase_offset_ui"]
