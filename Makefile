@@ -8,7 +8,7 @@ export MPLBACKEND := Agg
 CONFIG := signoff/kerla.toml
 CORNER ?= tt
 
-.PHONY: setup lane blocks characterisation bench crossed test signoff pending channel plots clean rtl-check pi-vectors deser8 deser-sweep replay mask-pick skew-check cpu-table
+.PHONY: setup layout lane blocks characterisation bench crossed test signoff pending channel plots clean rtl-check pi-vectors deser8 deser-sweep replay mask-pick skew-check cpu-table
 
 # Install the Python packages
 setup: $(VENV)/bin/python
@@ -22,6 +22,11 @@ $(VENV)/bin/python: requirements.txt
 # Run the main job: the whole transistor lane at one corner
 lane: setup
 	signoff sim $(CONFIG) lane --corner $(CORNER)
+
+# Draw the latch bank with the kit's PCells into build/layout/latch_bank.gds
+KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+layout:
+	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/latch_bank.py
 
 # Run the block runs, model and loop at one corner
 blocks: setup
@@ -86,8 +91,9 @@ test: setup
 # Half again as many runs as cores, so that the lane's long transients start before the queue of
 # block runs has drained; every run stays one thread
 JOBS ?= $(shell echo $$(( $$(nproc) * 3 / 2 )))
-signoff:
-	@status=0; signoff run $(CONFIG) -j $(JOBS) || status=$$?; \
+signoff: layout
+	@status=0; signoff run signoff/latch_bank.toml -j 4 || status=$$?; \
+	signoff run $(CONFIG) -j $(JOBS) || status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 pending:

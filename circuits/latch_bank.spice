@@ -59,10 +59,6 @@ xrkn g_n sink_n vss rppd w=1u l=0.8u
 * 0.6 mA sinks
 xmsp sink_p nb vss vss sg13_lv_nmos w=12u l=1u ng=6
 xmsn sink_n nb vss vss sg13_lv_nmos w=12u l=1u ng=6
-
-* gate wiring estimate
-xcwp g_p vss cparasitic c=8f
-xcwn g_n vss cparasitic c=8f
 .ends latch_bank_shift
 
 * Output buffer to collector level
@@ -87,19 +83,18 @@ xmref ibias ibias vss vss sg13_lv_nmos w=1u l=1u
 * data buffer, isolates the limiter from four samplers
 * 0.2 V swing at 1.2 mA under a 0.3 V common-mode drop
 xrdcm vcc dtop vss rppd w=1u l=0.7u
-xrdlp dtop sampler_n vss rppd w=1u l=0.38u
-xrdln dtop sampler_p vss rppd w=1u l=0.38u
+* 2 um wide loads, as the kit's rppd is drawn no shorter than 0.5 um; about 168 ohm each
+xrdlp dtop sampler_n vss rppd w=2u l=1.03u
+xrdln dtop sampler_p vss rppd w=2u l=1.03u
 * input pair, smallest device at 1.2 mA
 xqdp sampler_n d_p demit vss npn13G2 Nx=1
 xqdn sampler_p d_n demit vss npn13G2 Nx=1
 * series resistor keeps the tail drain under 1.6 V with the input at vcc
-xrds demit data_tail vss rppd w=1u l=0.31u
+* 2 um wide for the same reason, about 150 ohm
+xrds demit data_tail vss rppd w=2u l=0.89u
 * 1.2 mA tail
 xmdtail data_tail ibias vss vss sg13_lv_nmos w=24u l=1u ng=12
-* data wiring estimate to four masters; sampler_p and sampler_n carry labels in the layout
-* too, because the lane bench reads its eye on them
-xcwdp sampler_p vss cparasitic c=10f
-xcwdn sampler_n vss cparasitic c=10f
+* sampler_p and sampler_n carry labels in the layout, because the lane bench reads its eye on them
 
 * clock buffers
 xckdamp ckd_p ckd_n ckdc_p ckdc_n ibias vcc vss latch_bank_ckamp
