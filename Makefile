@@ -8,7 +8,7 @@ export MPLBACKEND := Agg
 CONFIG := signoff/kerla.toml
 CORNER ?= tt
 
-.PHONY: setup layout lane blocks characterisation bench crossed test signoff pending channel plots clean rtl-check pi-vectors deser8 deser-sweep replay mask-pick skew-check cpu-table
+.PHONY: setup layout layout-plot lane blocks characterisation bench crossed test signoff pending channel plots clean rtl-check pi-vectors deser8 deser-sweep replay mask-pick skew-check cpu-table
 
 # Install the Python packages
 setup: $(VENV)/bin/python
@@ -27,6 +27,10 @@ lane: setup
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 layout:
 	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/latch_bank.py
+
+# Plot the drawn latch bank into doc/latch_bank_layout.png
+layout-plot: layout
+	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/render.py
 
 # Run the block runs, model and loop at one corner
 blocks: setup

@@ -509,16 +509,20 @@ def latch_bank(layout):
     block.pin("Metal3", "vss", -(edge - 1.0), 0.0)
 
     # run the data buffer's outputs to the four masters along equal paths: Metal4 across the
-    # channel, Metal5 up and down at each master's centre, Metal4 taps of 12.9 um to its inputs
-    block.route([databuf["sampler_p"], (3.6, 0.4)], end="Metal4")
-    block.route([databuf["sampler_n"], (-3.6, -0.4)], end="Metal4")
-    block.hwire("Metal4", 0.4, -inner - 0.4, inner + 0.4)
-    block.hwire("Metal4", -0.4, -inner + 0.4, inner - 0.4)
-    block.label("Metal4", "sampler_p", 0.0, 0.4)
-    block.label("Metal4", "sampler_n", 0.0, -0.4)
+    # channel, Metal5 up and down beside each master's centre, Metal4 taps to its inputs.
+    # The p and n wires of every pair run 3 to 4 um apart, because at the 0.5 um gap first drawn
+    # their coupling was two thirds of each net's capacitance and slowed the clocks at ss_hot.
+    split, data_y = 2.0, 1.5
+    block.route([databuf["sampler_p"], (3.6, data_y)], end="Metal4")
+    block.route([databuf["sampler_n"], (-3.6, -data_y)], end="Metal4")
+    block.hwire("Metal4", data_y, -inner - split, inner + split)
+    block.hwire("Metal4", -data_y, -inner + split, inner - split)
+    block.label("Metal4", "sampler_p", 0.0, data_y)
+    block.label("Metal4", "sampler_n", 0.0, -data_y)
     for master in (d0m, e0m, d1m, e1m):
         sign = 1 if master.x > 0 else -1
-        for pin, start_y, trunk_x in (("d_p", 0.4, master.x + sign * 0.4), ("d_n", -0.4, master.x - sign * 0.4)):
+        for pin, start_y, trunk_x in (("d_p", data_y, master.x + sign * split),
+                                      ("d_n", -data_y, master.x - sign * split)):
             x, y = master[pin]
             block.route([(trunk_x, start_y), (trunk_x, y), (x, y)], start="Metal4")
 
@@ -526,8 +530,8 @@ def latch_bank(layout):
     # under each row, Metal5 up at 1.2 um either side of each latch's centre, Metal4 to its pins
     for shifter, (first, second, third, fourth) in ((shda, (d0s, d0m, d1s, d1m)), (shea, (e0s, e0m, e1s, e1m))):
         sign = 1 if shifter.x > 0 else -1
-        trunk = {"g_p": shifter.x + sign * 0.4, "g_n": shifter.x - sign * 0.4}
-        track = {"g_p": 17.9, "g_n": 17.1}
+        trunk = {"g_p": shifter.x + sign * split, "g_n": shifter.x - sign * split}
+        track = {"g_p": 18.5, "g_n": 16.5}
         for pin in ("g_p", "g_n"):
             x, y = shifter[pin]
             block.route([(x, y), (x, 0.0), (trunk[pin], 0.0)], end="Metal5")
@@ -552,7 +556,7 @@ def latch_bank(layout):
 
     # feed each clock amplifier's outputs to its two shifters on a Metal4 pair above them
     for amplifier, near, far, sign in ((ckdamp, shda, shdb, -1), (ckeamp, shea, sheb, 1)):
-        for out, pin, track_y in (("out_p", "in_p", 7.0), ("out_n", "in_n", 6.2)):
+        for out, pin, track_y in (("out_p", "in_p", 7.6), ("out_n", "in_n", 6.0)):
             ends = [amplifier[out], near[pin], far[pin]]
             for x, y in ends:
                 block.route([(x, y), (x, track_y)], end="Metal4")
@@ -560,7 +564,7 @@ def latch_bank(layout):
             block.hwire("Metal4", track_y, min(xs), max(xs))
 
     # run the retiming clock from the second CKD shifter to the four retimers
-    rt = {"g_p": 39.6, "g_n": 38.8}
+    rt = {"g_p": 42.6, "g_n": 39.3}
     retimers = [(e0r1, 1, {"ck_p": "g_n", "ck_n": "g_p"}), (e0r2, 1, {"ck_p": "g_p", "ck_n": "g_n"}),
                 (d1r, -1, {"ck_p": "g_p", "ck_n": "g_n"}), (e1r, -1, {"ck_p": "g_p", "ck_n": "g_n"})]
     for pin in ("g_p", "g_n"):
