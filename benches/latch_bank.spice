@@ -20,18 +20,21 @@ rcken cke_sn cke_n 50
 
 * data at 16 Gb/s, 400 mVppd at vcc - 0.1 V, 20 ps edges
 * Bit boundaries sit a quarter UI after each data sampler, so the edge samplers also take
-* settled bits and all four outputs can be checked against the pattern.
+* settled bits and all four outputs can be checked against the pattern. The 8.5 ps delay
+* centres the boundaries between the data and edge samplers' gate-clock crossings on the
+* extracted bank at tt; without it the data samplers' gates crossed 6 to 8 ps before the
+* next boundary at every corner, and D1 failed at ss_hot.
 vdcm dcm 0 {vcc-0.1}
 vdp d_sp dcm pwl(
 + 0.00p 0.100 390.63p 0.100 410.63p -0.100 765.62p -0.100 785.62p 0.100 828.13p 0.100
 + 848.12p -0.100 1140.62p -0.100 1160.62p 0.100 1265.63p 0.100 1285.62p -0.100 1515.63p -0.100
 + 1535.62p 0.100 1578.12p 0.100 1598.12p -0.100 1640.62p -0.100 1660.62p 0.100 1703.13p 0.100
-+ 1723.12p -0.100 1890.63p -0.100 1910.63p 0.100 2140.62p 0.100 2160.63p -0.100)
++ 1723.12p -0.100 1890.63p -0.100 1910.63p 0.100 2140.62p 0.100 2160.63p -0.100) td=8.5p
 vdn d_sn dcm pwl(
 + 0.00p -0.100 390.63p -0.100 410.63p 0.100 765.62p 0.100 785.62p -0.100 828.13p -0.100
 + 848.12p 0.100 1140.62p 0.100 1160.62p -0.100 1265.63p -0.100 1285.62p 0.100 1515.63p 0.100
 + 1535.62p -0.100 1578.12p -0.100 1598.12p 0.100 1640.62p 0.100 1660.62p -0.100 1703.13p -0.100
-+ 1723.12p 0.100 1890.63p 0.100 1910.63p -0.100 2140.62p -0.100 2160.63p 0.100)
++ 1723.12p 0.100 1890.63p 0.100 1910.63p -0.100 2140.62p -0.100 2160.63p 0.100) td=8.5p
 rdp d_sp d_p 50
 rdn d_sn d_n 50
 

@@ -90,8 +90,9 @@ xrdln dtop sampler_p vss rppd w=2u l=1.03u
 xqdp sampler_n d_p demit vss npn13G2 Nx=1
 xqdn sampler_p d_n demit vss npn13G2 Nx=1
 * series resistor keeps the tail drain under 1.6 V with the input at vcc
-* 2 um wide for the same reason, about 150 ohm
-xrds demit data_tail vss rppd w=2u l=0.89u
+* 2 um wide for the same reason, 158 ohm; the drop also keeps the tail under the 1.5 V
+* drain-source maximum at ff_cold, where the kit's rppd runs 8 % low
+xrds demit data_tail vss rppd w=2u l=0.95u
 * 1.2 mA tail
 xmdtail data_tail ibias vss vss sg13_lv_nmos w=24u l=1u ng=12
 * sampler_p and sampler_n carry labels in the layout, because the lane bench reads its eye on them

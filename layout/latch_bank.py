@@ -433,7 +433,7 @@ def data_buffer(layout):
 
     # degenerate the tail through a 2 um wide resistor
     join_emitters(block, inner)
-    _, gates = degenerated_tail(block, vss_y, 0.89, 2.0, -8.43, 24, 12)
+    _, gates = degenerated_tail(block, vss_y, 0.95, 2.0, -8.43, 24, 12)
 
     # strap the reference diode's drain to its gate and take its source down to vss
     nb_y = -11.05
