@@ -6,9 +6,10 @@ it the differential signal at its pads, quadrature 8 GHz clocks and a 100 uA ref
 and it gives you the recovered data and edge samples as two 128-bit words every 8 ns, with the
 phase tracked by its own logic. The analog slice is npn13G2 CML at 2.5 V in IHP SG13G2, the
 1:8 stage (deser8) is kit flip-flops and the logic (kerla_logic) is synthesisable
-SystemVerilog at 1.2 V. Every figure here comes from the schematic netlists with estimated
-wire loads, or from the model built from them at the same corner, and names its run. Nothing
-is drawn yet, so no figure comes from an extracted layout.
+SystemVerilog at 1.2 V. The latch bank is drawn, and every figure of a bench that holds it
+(lane, blocks, latch_bank, timing) comes from its extracted netlist. The other blocks are
+schematics with estimated wire loads. Model figures come from the model built from those
+netlists at the same corner. Every figure names its run.
 
 Ports
 -----
@@ -348,6 +349,51 @@ From the CI run of commit 5df1e7b.
      - 255
 
 .. end of sampling
+
+Latch bank layout
+-----------------
+
+latch_bank is drawn from the kit's device PCells by layout/latch_bank.py, and its own
+configuration (signoff/latch_bank.toml) judges it: DRC with no error, an LVS match against
+circuits/latch_bank.spice, and its bench on the extracted netlist (capacitance only) at the
+four corners. It measures 172 µm by 117 µm (20,176 µm²).
+
+.. image:: latch_bank_layout.png
+   :alt: Latch bank layout
+
+The extracted wiring replaces the estimates that the schematic carried inside the bank. For a
+differential net the load below is its capacitance plus its coupling to its partner counted
+again, because the partner swings the other way. The figures are from ``signoff extract
+signoff/latch_bank.toml latch_bank`` at commit 3559b49.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Nets
+     - Extracted load (fF)
+     - Estimate replaced (fF)
+   * - sampler_p/n, data buffer to the four masters
+     - 18.3, 17.7
+     - 10
+   * - sd_p/n and se_p/n, shifters to the eight samplers
+     - 17.9, 19.0
+     - 8
+   * - rt_p/n, shifter to the four retimers
+     - 33.0, 34.5
+     - 8
+   * - d_p/n, data inputs
+     - 4.7, 4.6
+     - none
+   * - ckd_p/n and cke_p/n, clock inputs
+     - 3.7 to 4.6
+     - none
+
+The wires from the limiter and the interpolator into the bank keep their estimates in
+circuits/lane.spice. The table below gives each row of a bench that holds the bank, first on
+the schematic and then with the bank extracted.
+
+.. changes: written by python3 -m kerla.results from a whole sign-off run; do not edit
+.. end of changes
 
 Kerla against a plain Alexander loop
 ------------------------------------

@@ -246,8 +246,9 @@ Findings of the first lane review
      - The eye rows are read at the latch bank's pins, ahead of its data buffer.
      - medium
      - The data buffer's outputs are the nets sampler_p and sampler_n of circuits/latch_bank.spice,
-       and the lane bench reads eye_width_ui and eye_height_mv there. The model's step stays at the
-       pins, because the masters kick back about 7 mV peak to peak onto sampler_p/n.
+       labelled on Metal4 in the drawn bank, and the lane bench reads eye_width_ui and eye_height_mv
+       there in the extracted netlist. The model's step stays at the pins, because the masters kick
+       back about 7 mV peak to peak onto sampler_p/n.
      - The lane bench prints the sampler eye and the pin eye (eye_width_pin_ui, eye_height_pin_mv) at
        every corner where it runs.
    * - L5

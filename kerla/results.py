@@ -47,6 +47,8 @@ DATASHEET = {
         ("pulse_min_ps", "shortest demux4 output pulse (ps)"), ("data_to_ck1_ps", "demux4 output to ck1 (ps)"),
         ("ck1_to_data_ps", "ck1 to demux4 output (ps)")]),
 }
+# Benches that hold latch_bank, whose rows moved when its extracted netlist replaced the schematic
+DRAWN_BENCHES = ("lane", "blocks", "latch_bank", "timing")
 SUPPLY = re.compile(r"^(\w+): ([0-9.]+) mA, budget ([0-9.]+) mA$", re.M)
 STATUS = {"pass": "met", "fail": "open"}
 
@@ -125,6 +127,63 @@ def table(folder, configs=CONFIGS):
     return "\n".join(lines)
 
 
+def save_rows(readme, path, configs=CONFIGS):
+    """Write the README's results table, as it stands, to a CSV of row names and figures."""
+    begin, end = markers("results")
+    text = Path(readme).read_text()
+    if begin not in text or end not in text:
+        raise SystemExit("results: no results markers in the README")
+    block = text.split(begin, 1)[1].split(end, 1)[0]
+    run = re.search(r"^From the (.+)\.$", block, re.M)
+    names = {row.get("about", row["name"]).replace("|", "/"): row["name"] for row in rows(configs)}
+    found = []
+    for line in block.splitlines():
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) != len(CORNERS) + 4 or cells[0] in ("Row", "---"):
+            continue
+        if cells[0] not in names:
+            raise SystemExit(f"results: the README's row '{cells[0]}' is no row of the configuration")
+        found.append([names[cells[0]]] + cells[2:2 + len(CORNERS)])
+    if not run or not found:
+        raise SystemExit("results: the README's results table holds no run name or no rows")
+    with open(path, "w", newline="") as handle:
+        handle.write(f"# The README's results table of the {run.group(1)}, written by python3 -m kerla.results --save-rows\n")
+        writer = csv.writer(handle)
+        writer.writerow(["row"] + CORNERS)
+        writer.writerows(found)
+    print(f"results: saved {len(found)} rows of the {run.group(1)} to {path}")
+
+
+def changes(folder, before, configs=CONFIGS):
+    """RST table of the rows of the benches that hold latch_bank, before and after its extraction."""
+    with open(before) as handle:
+        title = handle.readline().strip()
+        earlier = {record["row"]: record for record in csv.DictReader(handle)}
+    run = re.search(r"of the (.+), written by", title)
+    if not run:
+        raise SystemExit(f"results: {before} does not name its run")
+    figures = values(folder)
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    lines += [("   * - " if k == 0 else "     - ") + head for k, head in enumerate(["Row"] + CORNERS)]
+    count = 0
+    for row in rows(configs):
+        if row["figure"].split(".")[0] not in DRAWN_BENCHES:
+            continue
+        found = figures.get(row["name"], {})
+        old = earlier.get(row["name"], {})
+        cells = []
+        for corner in CORNERS:
+            now = number(found[corner]) if corner in found else ""
+            cells.append(f"{old.get(corner) or '-'} to {now}" if now else "")
+        if not any(cells):
+            continue
+        lines += ["   * - " + row.get("about", row["name"])] + [f"     - {cell}".rstrip() for cell in cells]
+        count += 1
+    if not count:
+        raise SystemExit("results: no row of a bench that holds latch_bank was measured")
+    return f"Schematic from the {run.group(1)}, extracted from the run named above.\n\n" + "\n".join(lines)
+
+
 def supplies(folder):
     """Each supply group's current in the lane at tt against its budget line."""
     path = Path(folder) / "spec" / "lane" / "tt" / "command.log"
@@ -197,12 +256,23 @@ def main(argv=None):
     parser.add_argument("--run", required=True, help="the run's name, as the README gives it")
     parser.add_argument("--readme", default=str(ROOT / "README.md"))
     parser.add_argument("--datasheet", default=str(ROOT / "doc" / "datasheet.rst"))
+    parser.add_argument("--also", action="append", default=[],
+                        help="another configuration's run folder whose runs join the CPU table")
+    parser.add_argument("--before", help="a CSV that --save-rows wrote, for the table of changes")
+    parser.add_argument("--save-rows", help="only write the README's table as it stands to this CSV")
     args = parser.parse_args(argv)
+    if args.save_rows:
+        save_rows(args.readme, args.save_rows)
+        return 0
 
     # build the tables and put each between its markers
     path = Path(args.readme)
     text = path.read_text()
     runs = cputable.spec_runs(Path(args.folder) / "spec") | cputable.fault_runs(Path(args.folder) / "faults")
+    for other in map(Path, args.also):
+        label = other.name + ".toml: "
+        runs |= cputable.spec_runs(other / "spec", label)
+        runs |= {(label + bench, point): cpu for (bench, point), cpu in cputable.fault_runs(other / "faults").items()}
     cpu, _, missing = cputable.table(runs)
     if missing:
         raise SystemExit(f"results: {missing} runs printed no cpu_s")
@@ -219,6 +289,9 @@ def main(argv=None):
         block = rst_table(args.folder, bench, figures)
         text = replace(text, name, f"\nFrom the {args.run}.\n\n{block}\n", rst=True)
         print(f"results: wrote the datasheet's {name} table from the {bench} bench")
+    if args.before:
+        text = replace(text, "changes", "\n" + changes(args.folder, args.before) + "\n", rst=True)
+        print("results: wrote the datasheet's changes table")
     path.write_text(text)
     return 0
 

@@ -146,7 +146,7 @@ def nmos(block, x, y, width, length, fingers, gate_y, even, odd):
     strips, gates, finger = mos_strips(width, length, fingers)
     top = y + finger
 
-    # gate strap and contacts
+    # strap the gates in poly and contact the strap
     above = gate_y > top
     poly_edge = top + 0.18 if above else y - 0.18
     block.box("GatPoly", x + gates[0] - length / 2, poly_edge, x + gates[-1] + length / 2,
@@ -155,7 +155,7 @@ def nmos(block, x, y, width, length, fingers, gate_y, even, odd):
         block.via(x + gate, gate_y, "GatPoly", "Metal1")
     block.hwire("Metal1", gate_y, x + gates[0], x + gates[-1], 0.26)
 
-    # strips joined in pairs of sets
+    # join the strips in two sets
     for first, (layer, bar_y) in ((0, even), (1, odd)):
         chosen = strips[first::2]
         if layer == "Metal1":

@@ -67,3 +67,32 @@ def test_a_figure_that_no_run_printed_fails():
         results.rst_table(CASES / "run", "deser", [("ck1g_to_data_ps", "ck1g to data (ps)")])
     with pytest.raises(SystemExit):
         results.rst_table(CASES / "run", "lane", [("bits", "bits")])
+
+
+def saved_rows(tmp_path, lines):
+    begin, end = results.markers("results")
+    readme = tmp_path / "README.md"
+    readme.write_text(f"{begin}\nFrom the CI run of commit abc1234.\n\n" + "\n".join(lines) + f"\n{end}\n")
+    path = tmp_path / "rows.csv"
+    results.save_rows(readme, path, [CASES / "limits.toml"])
+    return path
+
+
+def test_saved_rows_give_each_drawn_bench_row_before_and_after(tmp_path):
+    path = saved_rows(tmp_path, table())
+    print(path.read_text())
+    assert "CI run of commit abc1234" in path.read_text().splitlines()[0]
+    block = results.changes(CASES / "run", path, [CASES / "limits.toml"])
+    print(block)
+    lines = block.splitlines()
+    assert lines[0] == "Schematic from the CI run of commit abc1234, extracted from the run named above."
+    offset = lines.index("   * - Distance of the locked phase's mean from eye centre (model)")
+    assert lines[offset + 1:offset + 5] == ["     - 0.06413 to 0.06413", "     - 0.07401 to 0.07401",
+                                            "     - 0.06882 to 0.06882", "     - 0.06549 to 0.06549"]
+    assert not any("Violations" in line for line in lines)
+
+
+def test_a_saved_row_that_is_no_row_of_the_configuration_fails(tmp_path):
+    lines = table() + ["| Some row that was removed | at most 1 | 0.5 |  |  |  |  | met |"]
+    with pytest.raises(SystemExit):
+        saved_rows(tmp_path, lines)

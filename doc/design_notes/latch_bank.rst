@@ -59,8 +59,8 @@ Each clock is amplified to 0.36 V of swing at vcc (0.8 mA), then shifted by one 
 hangs from the gate net through another 0.8 µm of rppd, whose 0.17 V drop keeps the sink
 under the 1.5 V drain-source maximum of the LV MOS model card at ff_cold. CKD has two
 shifters (samplers on ``sd``, retimers on ``rt``). CKE has its samplers' shifter (``se``) and a
-dummy whose outputs carry only their wire estimate, so both clock amplifiers carry two shifters
-and each gate net carries four clock pairs. The gate level must keep the tail at or above 0.3 V at the clock
+dummy whose outputs are left open, so both clock amplifiers carry two shifters and each gate
+net carries four clock pairs. The gate level must keep the tail at or above 0.3 V at the clock
 crossing at ss_cold and the gate itself at or below 1.6 V at ff_cold. The two limits leave a
 window only about 0.3 V wide, which the vcc range nearly fills.
 
@@ -74,6 +74,75 @@ q0 .. q3   D0, E0, D1, E1 retimed to CKD rising, collector level
 ibias      50 µA into the block, pin near 0.8 V
 vcc, vss   2.5 V supply and ground
 =========  ============================================================
+
+Layout
+------
+
+The bank is drawn by layout/latch_bank.py (``make layout``), which places the kit's npn13G2,
+sg13_lv_nmos, rppd and ptap1 PCells and draws every wire, via, label and pin at explicit
+coordinates into build/layout/latch_bank.gds. The GDS is built in CI and never committed. The
+block measures 172 µm by 117 µm (20,176 µm²). Each circuit of circuits/latch_bank.spice has its
+own layout cell (latch, clock amplifier, level shifter, output buffer), and the data buffer
+and the bias diode share one. The kit's rppd cannot be drawn shorter than 0.5 µm, so the data
+buffer's loads and series resistor are 2 µm wide at the same resistance.
+
+.. image:: ../latch_bank_layout.png
+   :alt: Latch bank layout, Metal1 to Metal5
+
+The plot is drawn by layout/render.py (``make layout-plot``) from the built GDS.
+
+The bank is mirror-symmetric about its vertical centre line, with the data samplers on the
+left and the edge samplers on the right. The phase-0 masters and slaves form the row above
+the centre channel, and the phase-1 row below is flipped so that every sampler's clock pins
+face the channel. The channel holds the data buffer in the middle and each clock amplifier
+between its two shifters. The top row holds E0's two retimers and the D0 and E0 output
+buffers, and the bottom row D1's and E1's retimers and the other two buffers. Routing between
+the cells runs on Metal4 across and Metal5 up and down, so it never meets the cells' own
+Metal1 to Metal3.
+
+The paths that set the sampling phase are matched:
+
+- Every latch is the same cell, with the track pair outside and the regeneration pair inside,
+  mirror-symmetric about its centre. Its cross-coupling paths differ by 1.2 µm of Metal2,
+  the same in all twelve latches.
+- The data buffer feeds the four masters through one H: Metal4 across the channel, Metal5
+  up and down 2 µm either side of each master's centre, and Metal4 taps of 10.9 µm to its
+  inputs. Every master sees the same path. Within a master, sampler_p and sampler_n differ by
+  3 µm of Metal5.
+- Each sampler clock runs as an H from its shifter on the channel's centre line: Metal5 up
+  and down, a Metal4 track pair under each row, and taps 1.2 µm and 6 µm from each latch's
+  centre. The CKD and CKE trees are mirror images, so the data and edge samplers see the same
+  paths. From the shifter, ck_p runs 37.9 µm and ck_n 44.3 µm to each phase-0 sampler, and
+  41.9 µm and 40.3 µm to each phase-1 sampler, about 0.6 fF at most between any two pins.
+  The extraction holds no wire resistance, so only each net's total reaches the simulations.
+- The p and n wires of every pair run 3 to 4 µm apart. At the 0.5 µm gap first drawn, their
+  coupling was two thirds of each net's capacitance, and the bank failed its bench at ss_hot
+  (see below).
+
+The master-to-slave wires are not matched (q_p runs 23.5 µm and q_n 38.5 µm), but every
+sampler has the same pair, 7.5 fF and 8.9 fF.
+
+``signoff extract signoff/latch_bank.toml latch_bank`` at commit 3559b49 gives the wiring
+capacitance below (capacitance only, to substrate and to other nets). For a differential net, the load is its total plus its coupling to its partner
+once more, because the partner swings the other way. The drawn wiring replaces the
+estimates that the schematic carried inside the block.
+
+==================  ===========  ============  ==================  ===================
+Net                 Total (fF)   p to n (fF)   Differential load   Estimate replaced
+                                               (fF)                (fF)
+==================  ===========  ============  ==================  ===================
+sampler_p/n         16.4, 15.8   1.9           18.3, 17.7          10 each
+sd_p/n              14.9, 16.1   3.0           17.9, 19.0          8 each
+se_p/n              14.9, 16.1   3.0           17.9, 19.0          8 each
+rt_p/n              27.7, 29.2   5.3           33.0, 34.5          8 each
+ckdc_p/n            6.4, 5.9     1.3           7.7, 7.2            none
+d_p/n (inputs)      4.7, 4.6     0             4.7, 4.6            none
+ckd_p/n (inputs)    2.9, 3.7     0.9           3.9, 4.6            none
+cke_p/n (inputs)    2.8, 3.6     0.9           3.7, 4.5            none
+==================  ===========  ============  ==================  ===================
+
+The wires between the blocks stay estimates in circuits/lane.spice: 15 fF and 10 ohm from the
+limiter to d_p/n, and 22 fF and 15 ohm on each clock from the interpolator.
 
 Results
 -------
@@ -125,6 +194,33 @@ The four streams lie within 1 ps of each other at every corner, as the retiming 
 
 Design problems met
 -------------------
+
+- The kit's rppd PCell draws no body shorter than 0.5 µm, and the data buffer's loads
+  (1 µm by 0.38 µm) and series resistor (1 µm by 0.31 µm) were shorter. They are now 2 µm wide
+  and 1.03 µm and 0.95 µm long, 168 ohm and 158 ohm at tt.
+- LVS refused the schematic's gate-wiring capacitors on the shifter outputs as ideal
+  elements. They went, with the data-wiring capacitors on sampler_p/n, because the extraction
+  now supplies that wiring.
+- The first drawn shifter failed DRC on Metal2 spacing between its bias via and the inner
+  source drops of its two sinks. The inner drops went, and each sink reaches vss from its
+  outer strip.
+- The first drawn routing ran each pair's p and n wires at a 0.5 µm gap. Their coupling was
+  two thirds of each net's capacitance (13.4 fF between sampler_p and sampler_n, 9.9 fF
+  between sd_p and sd_n), and the bank's bench gave 4 wrong bits at ss_hot with a ck_to_q of
+  98.5 ps (``signoff run signoff/latch_bank.toml``, commit 30915e7). With the pairs 3 to 4 µm
+  apart the coupling fell to 1.9 and 3.0 fF, and one wrong bit remained at ss_hot, on D1
+  (``signoff sim``, commit 54a75db).
+- That bit showed that the bench's data phase had been set for the schematic. The bench puts
+  the bit boundaries a quarter UI after the data samplers, but the data samplers' gate clocks
+  crossed only 10 ps before the next boundary on the schematic at tt and 9 ps at ss_hot, and 6 to
+  8 ps before it on the extracted bank at every corner, because the drawn clock wiring adds
+  about 5 ps to the clock path and 2 ps to the data path. The bench now delays its data by
+  8.5 ps, which centres the boundaries between the data and edge samplers' gate crossings at
+  tt (about 15 ps each side). In the lane the loop sets this phase itself.
+- At ff_cold the data buffer's tail reached 1.506 V drain-source on the extracted bank,
+  against 1.5 V, because the kit's 2 µm wide rppd runs 8 % under typical at that corner and the
+  1 µm wide resistor it replaced ran 5 % under. Lengthening the series resistor from 0.89 µm to
+  0.95 µm brought it to 1.497 V (``signoff sim``, commit 3559b49).
 
 - Clock-pair drains at 1.63 V at ff_cold, with the latches and outputs at collector level.
   Fixed with the 0.36 V common-mode drop in every latch, the data buffer and the output

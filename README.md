@@ -22,7 +22,10 @@ quadrature 8 GHz clocks. Sampling is half rate.
 
 The whole data path from the pads to the sixteen CMOS streams is transistors from the kit. You
 will find one hand-written SPICE subcircuit a block in `circuits/`, instantiated with estimated
-wire loads by `circuits/lane.spice`. deser8 is a netlist of kit standard cells
+wire loads by `circuits/lane.spice`. The latch bank is drawn: `make layout` builds its GDS from
+the kit's device PCells with `layout/latch_bank.py`, its own configuration
+(`signoff/latch_bank.toml`) judges its DRC, LVS and bench, and every bench that holds it
+simulates its extracted netlist. deser8 is a netlist of kit standard cells
 (`circuits/deser8.v`, with its SPICE view generated from it), and the logic is SystemVerilog in
 `rtl/`. The blocks bench closes the logic's loop through the model of its own corner on
 Verilator under cocotb (`kerla/rtlloop.py`), and the lane bench drives the transistor lane with
@@ -35,8 +38,9 @@ covers each in `doc/design_review.rst`.
 ## Results
 
 The table gives every row of the specification and every project row at each corner where it
-is judged, from the last whole sign-off run. The circuits are schematic netlists with
-estimated wire loads (nothing is drawn yet), and the rows marked (model) come from
+is judged, from the last whole sign-off run. The latch bank is its extracted layout in every
+bench that holds it (lane, blocks, latch_bank, timing), the other circuits are schematic
+netlists with estimated wire loads, and the rows marked (model) come from
 kerla_logic on Verilator with its loop closed through the model of that corner. A row whose
 status is open stands on `signoff/pending` with its best figure and the reason. To run one
 bench yourself, use `make bench BENCH=name CORNER=corner`.
@@ -180,9 +184,8 @@ sequencer's states shaded. `make plots` runs both benches and copies the plots h
 Every run prints its CPU time as `cpu_s`, counted in one thread. A deck bench counts ngspice's
 analysis time, and a command bench its whole process with its ngspice and Verilator runs. The
 rows whose bench is named after a fault are that fault's reruns in a copy of the project.
-`make cpu-table RUN=build/signoff/kerla` prints the same table for any sign-off run folder. The
-whole CI run of commit 5df1e7b, with the tests, every bench and the three faults, took 1430 s
-of wall time on eight cores.
+`make cpu-table RUN=build/signoff/kerla` prints the same table for any sign-off run folder.
+Rows that begin with latch_bank.toml come from the latch bank's own configuration.
 
 <!-- cpu: written by python3 -m kerla.results from a whole sign-off run; do not edit -->
 From the CI run of commit 5df1e7b.
@@ -228,6 +231,8 @@ machine has cores (`JOBS`), each of one thread.
 | Target | What it does |
 |---|---|
 | `make bench BENCH=pi CORNER=ss_hot` | one bench at one corner |
+| `make layout` | the latch bank's GDS in build/layout from `layout/latch_bank.py` |
+| `make layout-plot` | the layout plot `doc/latch_bank_layout.png` from that GDS |
 | `make blocks` | the block runs, model and loop at one corner (`CORNER`) |
 | `make characterisation` | the blocks bench at the four corners, written to `characterisation/` |
 | `make channel` | refit the channel model |
@@ -257,11 +262,14 @@ they differ in a figure or when the file is missing or stale.
 |---|---|
 | ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` | every simulation |
 | `signoff` | the project's sign-off (`signoff help`) |
+| KLayout 0.30 with its Python module | the latch bank's layout and its plot, from the kit's PCells |
 | Python 3 with numpy, scipy, matplotlib, pytest, cocotb | model, loop, measurements, tests, RTL benches |
 | Verilator 5.046 and a C compiler (`cc`) | the logic bench and the RTL loop of the blocks and lane benches |
 | Icarus Verilog 13, Yosys with read_slang | the reset test, RTL checks (`make rtl-check`) |
 
 `signoff` is the sign-off command that this project needs. `signoff run signoff/kerla.toml`
 runs every bench at every corner of the specification, judges each figure against its row and
-plants each fault of the configuration in a copy of the project. Only SIGNOFF PASS, its last
+plants each fault of the configuration in a copy of the project. `signoff run
+signoff/latch_bank.toml` judges the drawn latch bank (DRC, LVS, its bench on the extracted
+netlist and the layout fault), and `make signoff` runs both after `make layout`. Only SIGNOFF PASS, its last
 line, is signed off. While rows stand on `signoff/pending` the run ends in SIGNOFF OPEN.
