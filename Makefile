@@ -23,10 +23,13 @@ $(VENV)/bin/python: requirements.txt
 lane: setup
 	signoff sim $(CONFIG) lane --corner $(CORNER)
 
-# Draw the latch bank with the kit's PCells into build/layout/latch_bank.gds
+# Draw the latch bank with the kit's PCells into build/layout/latch_bank.gds, extract it and
+# merge its MOS fingers into the netlist that the benches simulate
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 layout:
 	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/latch_bank.py
+	signoff extract layout/extract.toml latch_bank
+	python3 -m kerla.extraction build/extracted/latch_bank.spice build/extracted/latch_bank_merged.spice
 
 # Plot the drawn latch bank into doc/latch_bank_layout.png
 layout-plot: layout
