@@ -144,6 +144,12 @@ cke_p/n (inputs)    2.8, 3.6     0.9           3.7, 4.5            none
 The wires between the blocks stay estimates in circuits/lane.spice: 15 fF and 10 ohm from the
 limiter to d_p/n, and 22 fF and 15 ohm on each clock from the interpolator.
 
+Magic writes each MOS finger as its own device, 257 in all against the schematic's 52. ``make
+layout`` therefore runs ``python3 -m kerla.extraction``, which joins the fingers of each device
+into one instance of m fingers with their mean diffusion areas and keeps every capacitor, and
+both configurations simulate that netlist (the ``extracted`` key, which signoff matches against
+the schematic and against Magic's capacitance).
+
 Results
 -------
 
@@ -217,6 +223,12 @@ Design problems met
   about 5 ps to the clock path and 2 ps to the data path. The bench now delays its data by
   8.5 ps, which centres the boundaries between the data and edge samplers' gate crossings at
   tt (about 15 ps each side). In the lane the loop sets this phase itself.
+- The blocks bench took 2100 to 2900 CPU seconds a corner on Magic's netlist (make
+  characterisation of commit bb4a403), about seven times its time on the schematic, which would
+  have taken a CI run past 75 minutes. One latch sweep deck (latch_data_fine0 at tt) ran in
+  124 s on Magic's netlist, 110 s with the 74 floating resistor-body nodes and every capacitor
+  under 5 aF dropped, 65 s with the fingers merged, and 60 s on the schematic. Every finger is
+  a PSP instance, so the fingers are merged.
 - At ff_cold the data buffer's tail reached 1.506 V drain-source on the extracted bank,
   against 1.5 V, because the kit's 2 µm wide rppd runs 8 % under typical at that corner and the
   1 µm wide resistor it replaced ran 5 % under. Lengthening the series resistor from 0.89 µm to
