@@ -355,8 +355,8 @@ Latch bank layout
 
 latch_bank is drawn from the kit's device PCells by layout/latch_bank.py, and its own
 configuration (signoff/latch_bank.toml) judges it: DRC with no error, an LVS match against
-circuits/latch_bank.spice, and its bench on the extracted netlist (capacitance only) at the
-four corners. It measures 172 µm by 117 µm (20,176 µm²).
+circuits/latch_bank.spice, and its bench on the extracted netlist (capacitance only, each
+device's fingers merged into one instance) at the four corners. It measures 172 µm by 117 µm (20,176 µm²).
 
 .. image:: latch_bank_layout.png
    :alt: Latch bank layout

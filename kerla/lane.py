@@ -319,7 +319,7 @@ def plot_eye(bench, t, v, start, stop, eye):
         axes.plot(fold[trace] * UI * 1e12, value[trace] * 1e3, color="tab:blue", lw=0.5, alpha=0.5)
     axes.set_xlabel("time from eye centre (ps)")
     axes.set_ylabel("sampler input (mV)")
-    axes.set_title(f"Sampler inputs in latch_bank, PRBS7, lane bench, {bench.corner}, schematic\n"
+    axes.set_title(f"Sampler inputs in latch_bank, PRBS7, lane bench, {bench.corner}, latch_bank extracted\n"
                    f"{eye['width_ui']:.2f} UI, {eye['height_mv']:.0f} mV", fontsize=9)
     figure_.tight_layout()
     path = bench.dir / f"eye_{bench.corner}.png"
