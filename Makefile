@@ -8,7 +8,7 @@ export MPLBACKEND := Agg
 CONFIG := signoff/kerla.toml
 CORNER ?= tt
 
-.PHONY: setup layout layout-plot lane blocks characterisation bench crossed test signoff pending channel plots clean rtl-check pi-vectors deser8 deser-sweep replay mask-pick skew-check cpu-table
+.PHONY: setup gds layout layout-plot lane blocks characterisation bench crossed test signoff pending channel plots clean rtl-check pi-vectors deser8 deser-sweep replay mask-pick skew-check cpu-table
 
 # Install the Python packages
 setup: $(VENV)/bin/python
@@ -26,10 +26,13 @@ lane: setup
 # Draw the latch bank with the kit's PCells into build/layout/latch_bank.gds, extract it and
 # merge its MOS fingers into the netlist that the benches simulate
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-layout:
-	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/latch_bank.py
+layout: gds
 	signoff extract layout/extract.toml latch_bank
 	python3 -m kerla.extraction build/extracted/latch_bank.spice build/extracted/latch_bank_merged.spice
+
+# Draw the GDS alone, as the layout fault's build does, whose slip the extraction would refuse
+gds:
+	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/latch_bank.py
 
 # Plot the drawn latch bank into doc/latch_bank_layout.png
 layout-plot: layout

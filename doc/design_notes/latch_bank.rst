@@ -144,6 +144,11 @@ cke_p/n (inputs)    2.8, 3.6     0.9           3.7, 4.5            none
 The wires between the blocks stay estimates in circuits/lane.spice: 15 fF and 10 ohm from the
 limiter to d_p/n, and 22 fF and 15 ohm on each clock from the interpolator.
 
+The committed characterisation (characterisation/CORNER.json) was written by make
+characterisation of commit c7be0bf, with the extracted bank in every blocks deck. Its run field
+still reads "schematic", because kerla/characterise.py writes that word into every file and
+is itself part of the files' stamp, so the label is mended with the next characterisation.
+
 Magic writes each MOS finger as its own device, 257 in all against the schematic's 52. ``make
 layout`` therefore runs ``python3 -m kerla.extraction``, which joins the fingers of each device
 into one instance of m fingers with their mean diffusion areas and keeps every capacitor, and
