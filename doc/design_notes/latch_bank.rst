@@ -234,6 +234,18 @@ Design problems met
   124 s on Magic's netlist, 110 s with the 74 floating resistor-body nodes and every capacitor
   under 5 aF dropped, 65 s with the fingers merged, and 60 s on the schematic. Every finger is
   a PSP instance, so the fingers are merged.
+- Open: in the first CI run with the extracted bank (.ci/run of commit 75f4edf on a clean
+  clone), the blocks bench's interpolator deck in mismatch sample 1 at tt lost its operating
+  point under all five option sets, at the HBT self-heating limiter of the interpolator's I
+  clock receiver (``xpi.xrxi.xq1a``), as earlier samples did on the schematic. Run again by hand
+  with each set's options changed and the transient cut to 20 ps, it failed with KLU, with
+  noopiter, with a 1 Gohm or 10 Gohm shunt, with gmin at 1e-9 S and with itl1 and itl6 at 1000,
+  and reached its operating point only with reltol loosened to 1e-3, which would apply to the
+  whole transient of that deck. The fix still to make is an operating point found at the looser
+  tolerance and handed to the transient at 1e-4 (kerla/deck.py, which the characterisation's
+  stamp holds, so the four files must be written again with it). The same run also showed the
+  layout fault's build failing in the extraction, which refused the slip before LVS could judge
+  it; the fault now builds the GDS alone (``make gds``) and LVS catches it.
 - At ff_cold the data buffer's tail reached 1.506 V drain-source on the extracted bank,
   against 1.5 V, because the kit's 2 µm wide rppd runs 8 % under typical at that corner and the
   1 µm wide resistor it replaced ran 5 % under. Lengthening the series resistor from 0.89 µm to
