@@ -6,10 +6,11 @@ it the differential signal at its pads, quadrature 8 GHz clocks and a 100 uA ref
 and it gives you the recovered data and edge samples as two 128-bit words every 8 ns, with the
 phase tracked by its own logic. The analog slice is npn13G2 CML at 2.5 V in IHP SG13G2, the
 1:8 stage (deser8) is kit flip-flops and the logic (kerla_logic) is synthesisable
-SystemVerilog at 1.2 V. The latch bank is drawn, and every figure of a bench that holds it
-(lane, blocks, latch_bank, timing) comes from its extracted netlist. The other blocks are
-schematics with estimated wire loads. Model figures come from the model built from those
-netlists at the same corner. Every figure names its run.
+SystemVerilog at 1.2 V. The latch bank is drawn, and the benches that hold it (lane, blocks,
+latch_bank, timing) now simulate its extracted netlist. The tables of bench figures below are
+still from the CI run of commit 5df1e7b, on the schematic with estimated wire loads, because no
+whole run with the extracted bank has finished. Model figures come from the model built from
+the netlists of the same run and corner. Every figure names its run.
 
 Ports
 -----

@@ -38,9 +38,11 @@ covers each in `doc/design_review.rst`.
 ## Results
 
 The table gives every row of the specification and every project row at each corner where it
-is judged, from the last whole sign-off run. The latch bank is its extracted layout in every
-bench that holds it (lane, blocks, latch_bank, timing), the other circuits are schematic
-netlists with estimated wire loads, and the rows marked (model) come from
+is judged, from the last whole sign-off run that finished, the CI run of commit 5df1e7b. In
+that run every circuit was a schematic netlist with estimated wire loads, the latch bank
+included. The benches now simulate the drawn bank's extracted netlist, and no whole run with it
+has finished yet (doc/design_notes/latch_bank.rst gives the figures measured so far). The rows
+marked (model) come from
 kerla_logic on Verilator with its loop closed through the model of that corner. A row whose
 status is open stands on `signoff/pending` with its best figure and the reason. To run one
 bench yourself, use `make bench BENCH=name CORNER=corner`.
