@@ -158,6 +158,15 @@ the schematic and against Magic's capacitance).
 Results
 -------
 
+The first whole run with the extracted bank, the CI run of commit 75f4edf (.ci/run on a clean
+clone), had not finished its faults when these figures were read. Its spec check passed 69 of
+80 rows in 4594 s of wall time, every eye, lane, timing and latch_bank row among them. The lane
+carried its 266 PRBS7 bits without error with an eye at the samplers of 0.950 UI and 421 mV at
+tt and 0.931 UI and 425 mV at ss_hot. The three rows that it missed outside the open items got
+no value from mismatch sample 1, whose interpolator deck lost its operating point (see the
+design problems below). The tables that follow are from the schematic.
+
+
 The latch_bank testbench drives CKD and CKE from 50 ohm sine sources, 0.5 UI apart, and a
 16 Gb/s pattern whose bit boundaries sit a quarter UI after each data sampler, so that all
 four outputs can be checked. Four demultiplexers load the outputs. It checks 13 slots on
