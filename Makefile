@@ -35,7 +35,7 @@ gds:
 	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/latch_bank.py
 
 # Plot the drawn latch bank into doc/latch_bank_layout.png
-layout-plot: layout
+layout-plot: gds
 	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/render.py
 
 # Run the block runs, model and loop at one corner

@@ -447,6 +447,15 @@ def data_buffer(layout):
     return block
 
 
+def clock_tap(block, latch_cell, pin, track_y):
+    """Tap a latch's clock pin from a Metal4 track: Metal5 up 1.2 um beside the latch's centre on
+    the pin's side, Metal4 out to the pin; returns the tap's x."""
+    x, y = latch_cell[pin]
+    tap_x = latch_cell.x + (1.2 if x > latch_cell.x else -1.2)
+    block.route([(tap_x, track_y), (tap_x, y), (x, y)], start="Metal4")
+    return tap_x
+
+
 def latch_bank(layout):
     """The bank, mirror-symmetric about x = 0: data samplers left, edge samplers right.
     Rows from the top: E0 retimers and two output buffers, the phase-0 samplers, the clock
@@ -547,10 +556,7 @@ def latch_bank(layout):
                 for sampler in latch_pair:
                     for ck in ("ck_p", "ck_n"):
                         if net[sampler][ck] == pin:
-                            x, y = sampler[ck]
-                            tap_x = sampler.x + (1.2 if x > sampler.x else -1.2)
-                            taps.append(tap_x)
-                            block.route([(tap_x, rows * track[pin]), (tap_x, y), (x, y)], start="Metal4")
+                            taps.append(clock_tap(block, sampler, ck, rows * track[pin]))
                 block.hwire("Metal4", rows * track[pin], min(taps + [trunk[pin]]), max(taps + [trunk[pin]]))
                 block.via(trunk[pin], rows * track[pin], "Metal4", "Metal5")
 
@@ -578,10 +584,7 @@ def latch_bank(layout):
                     continue
                 for ck, source in net.items():
                     if source == pin:
-                        cx, cy = retimer[ck]
-                        tap_x = retimer.x + (1.2 if cx > retimer.x else -1.2)
-                        taps.append(tap_x)
-                        block.route([(tap_x, rows * rt[pin]), (tap_x, cy), (cx, cy)], start="Metal4")
+                        taps.append(clock_tap(block, retimer, ck, rows * rt[pin]))
             block.hwire("Metal4", rows * rt[pin], min(taps), max(taps))
             block.via(x, rows * rt[pin], "Metal4", "Metal5")
 
