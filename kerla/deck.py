@@ -54,8 +54,17 @@ BLOCK_OPTION_SETS = [".option gmin=1e-10 noopiter"] + OPTION_SETS + [".option rs
 # In mismatch sample 2 at tt, scratch variants of the interpolator of finding C1 lost the
 # operating point under all four sets above, at the HBT self-heating limiter, and reached it by
 # dynamic gmin stepping with the 10 Gohm shunt that the latch offset deck also falls back on.
+# In mismatch sample 1 at tt with the extracted latch bank, every set above failed, and so did
+# nodesets from the typical corner's solution and a start from zero volts (uic), after which the
+# clocks had not recovered 20 ns later. The last set skips the iteration and both steppings and
+# takes the operating point from a 50 ns transient with every source held at its value at time
+# zero (ngspice's optran). Its HBTs are then a few kelvin short of their steady temperature, and
+# at tt the settled curve so started differs from the regular start by 0.04 ps in INL, 0.01 ps in
+# its largest step and 0.28 ps in the phase of code 0. An entry that is a pair holds the option
+# line and the control line run before the analysis.
+TRANSIENT_OP = (".option gmin=1e-10", "optran 0 0 0 10p 50n 0")
 PI_OPTION_SETS = OPTION_SETS + [".option rshunt=1e12 gmin=1e-10 klu", ".option gmin=1e-10 noopiter",
-                                ".option rshunt=1e10 gmin=1e-10"]
+                                ".option rshunt=1e10 gmin=1e-10", TRANSIENT_OP]
 
 # In a mismatch sample at tt the trapezoidal rule stalled 83 ps into the front-end step deck,
 # its timestep collapsing for over 20 minutes, where Gear integration ran the first 0.3 ns in
@@ -126,10 +135,11 @@ class Bench:
         log = self.dir / f"{name}.log"
         saves = " ".join(saves)
         self.cpu[name] = 0.0
-        for attempt, options in enumerate(option_sets):
+        for attempt, entry in enumerate(option_sets):
+            options, control = (entry, "") if isinstance(entry, str) else entry
             raw.unlink(missing_ok=True)
             deck = (f"* Kerla {title}\n{self.includes(channel, lane)}\n{options}\n{body}\n.save {saves}\n"
-                    f".control\nset filetype=binary\n{analysis}\nwrite {raw.name}\n.endc\n.end\n")
+                    f".control\nset filetype=binary\n{control}\n{analysis}\nwrite {raw.name}\n.endc\n.end\n")
             (self.dir / f"{name}.sp").write_text(deck)
             try:
                 self.cpu[name] += run_ngspice(self.dir, f"{name}.sp", log)
@@ -140,7 +150,8 @@ class Bench:
                 if attempt == len(option_sets) - 1 or not OPERATING_POINT_FAILED.search(text):
                     raise
                 log.rename(self.dir / f"{name}.op{attempt}.log")
-                say(f"{name}: operating point failed with '{options}', trying the next option set")
+                shown = f"{options}' and '{control}" if control else options
+                say(f"{name}: operating point failed with '{shown}', trying the next option set")
         return read_raw(raw)
 
 

@@ -1,9 +1,9 @@
-# Extracted netlist with merged MOS fingers
+# Extracted netlist with merged MOS fingers and no floating conductors
 
 import argparse
 import re
 import sys
-from collections import OrderedDict
+from collections import OrderedDict, defaultdict
 
 # Magic writes one sg13_lv device a finger; the simulations are twice as slow with the 257
 # fingers of the latch bank as with its 52 devices, because every finger is a PSP instance
@@ -11,6 +11,12 @@ MOS = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_(?:lv|hv)_[np
 PARAMETER = re.compile(r"(\w+)=(\S+)")
 SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
+CAPACITOR = re.compile(r"^(C\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.I)
+
+# signoff extract ties each net that touches no device to ground through 1e15 ohm. Sparse 1.3
+# then pivots on those 1e-15 S entries, and a latch deck spent twice as long in factoring as
+# with the schematic.
+FLOAT_TIE = re.compile(r"^(Rfloat\S*)\s+(\S+)\s+0\s+1e15\s*$", re.I)
 
 
 class ExtractionError(Exception):
@@ -62,10 +68,74 @@ def merge(lines):
     return out, sum(device["count"] for device in devices.values()), len(devices)
 
 
+def nodes(line):
+    """Nets of a subcircuit call: every word after the name up to the model, none with '='."""
+    words = [word for word in line.split()[1:] if "=" not in word]
+    return words[:-1]
+
+
+def float_out(lines):
+    """The netlist with every floating conductor (a net that only capacitors and its ground tie
+    touch) taken out by the star-mesh transform: each pair of its neighbours gains Ca * Cb / sum C,
+    which is exact for a node that holds no charge of its own. Conductors are taken in the order of
+    fewest neighbours, parallel capacitors are joined, and every other line stays as it was."""
+    ports, wired, ties = set(), set(), {}
+    coupling = defaultdict(dict)
+    kept = []
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            ports.update(words[2:])
+        found = CAPACITOR.match(line)
+        if found:
+            _, first, second, text = found.groups()
+            if first != second:
+                size = value(text)
+                coupling[first][second] = coupling[first].get(second, 0.0) + size
+                coupling[second][first] = coupling[second].get(first, 0.0) + size
+            continue
+        tie = FLOAT_TIE.match(line)
+        if tie:
+            ties[tie.group(2)] = line
+            continue
+        if words and words[0][0] in "Xx":
+            wired.update(nodes(line))
+        elif words and words[0][0] in "RrLlVvIiDdQqMm":
+            wired.update(words[1:3])
+        kept.append(line)
+
+    floating = [net for net in coupling if net not in wired and net not in ports and net != "0"]
+    for net in sorted(floating, key=lambda net: (len(coupling[net]), net)):
+        neighbours = coupling.pop(net)
+        total = sum(neighbours.values())
+        for other in neighbours:
+            del coupling[other][net]
+        pairs = list(neighbours.items())
+        for index, (first, first_size) in enumerate(pairs):
+            for second, second_size in pairs[index + 1:]:
+                size = first_size * second_size / total
+                coupling[first][second] = coupling[first].get(second, 0.0) + size
+                coupling[second][first] = coupling[second].get(first, 0.0) + size
+    untied = [line for net, line in ties.items() if net not in floating]
+    if untied:
+        raise ExtractionError(f"a ground tie on a net that a device touches: {untied[0].strip()}")
+
+    capacitors, seen = [], set()
+    for first in coupling:
+        for second, size in coupling[first].items():
+            if (second, first) not in seen:
+                seen.add((first, second))
+                capacitors.append(f"C{len(capacitors)} {first} {second} {size:.5g}\n")
+    end = next((index for index, line in enumerate(kept) if line.lower().startswith(".ends")), None)
+    if end is None:
+        raise ExtractionError("no .ends line")
+    return kept[:end] + capacitors + kept[end:], len(floating)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m kerla.extraction")
     parser.add_argument("netlist", help="the extracted netlist that signoff extract wrote")
-    parser.add_argument("output", help="the netlist with merged fingers")
+    parser.add_argument("output", help="the netlist with merged fingers and no floating conductors")
     args = parser.parse_args(argv)
     try:
         with open(args.netlist) as handle:
@@ -75,13 +145,16 @@ def main(argv=None):
         merged, fingers, devices = merge(lines)
         if not devices:
             raise ExtractionError("no MOS device found")
+        merged, conductors = float_out(merged)
     except (OSError, ExtractionError) as error:
         print(f"extraction: {error}", file=sys.stderr)
         return 1
     with open(args.output, "w") as handle:
-        handle.write(f"* {args.netlist} with its MOS fingers merged, written by python3 -m kerla.extraction\n")
+        handle.write(f"* {args.netlist} with its MOS fingers merged and its floating conductors taken out, "
+                     "written by python3 -m kerla.extraction\n")
         handle.writelines(merged)
-    print(f"extraction: {fingers} MOS fingers into {devices} devices, written to {args.output}")
+    print(f"extraction: {fingers} MOS fingers into {devices} devices, {conductors} floating conductors taken out, "
+          f"written to {args.output}")
     return 0
 
 

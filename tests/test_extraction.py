@@ -2,6 +2,7 @@
 
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from kerla import extraction
@@ -60,3 +61,41 @@ def test_the_command_writes_the_merged_netlist_and_fails_on_a_missing_file(tmp_p
     empty = tmp_path / "empty.spice"
     empty.write_text("* nothing\n")
     assert extraction.main([str(empty), str(output)]) == 1
+
+
+def capacitance_matrix(lines, nets):
+    """Nodal capacitance matrix over nets, from the capacitor lines."""
+    index = {net: position for position, net in enumerate(nets)}
+    matrix = np.zeros((len(nets), len(nets)))
+    for line in lines:
+        found = extraction.CAPACITOR.match(line)
+        if found:
+            _, first, second, text = found.groups()
+            size = extraction.value(text)
+            for one, other in ((first, second), (second, first)):
+                matrix[index[one], index[one]] += size
+                matrix[index[one], index[other]] -= size
+    return matrix
+
+
+def test_floating_conductors_go_and_the_network_between_the_other_nets_stays_exact():
+    lines = (CASES / "floating.spice").read_text().splitlines(keepends=True)
+    out, conductors = extraction.float_out(lines)
+    print("".join(out))
+    assert conductors == 2
+    assert not any("f1" in line.split() or "f2" in line.split() for line in out)
+    assert not any(line.startswith("Rfloat") for line in out)
+    assert "X0 a b vss rppd l=0.9u w=1u b=0\n" in out
+    assert out[-1] == ".ends cell\n"
+
+    # the Schur complement of the floating nets is the reduced network
+    kept, gone = ["a", "b", "vss"], ["f1", "f2"]
+    full = capacitance_matrix(lines, kept + gone)
+    inner = full[3:, 3:]
+    expected = full[:3, :3] - full[:3, 3:] @ np.linalg.solve(inner, full[3:, :3])
+    assert capacitance_matrix(out, kept) == pytest.approx(expected, rel=1e-4)
+
+
+def test_a_ground_tie_on_a_wired_net_fails():
+    with pytest.raises(extraction.ExtractionError):
+        extraction.float_out(["X0 a b vss rppd l=1u w=1u b=0\n", "C0 a b 1f\n", "Rfloat0 a 0 1e15\n", ".ends cell\n"])
