@@ -145,15 +145,19 @@ The wires between the blocks stay estimates in circuits/lane.spice: 15 fF and 10
 limiter to d_p/n, and 22 fF and 15 ohm on each clock from the interpolator.
 
 The committed characterisation (characterisation/CORNER.json) was written by make
-characterisation of commit c7be0bf, with the extracted bank in every blocks deck. Its run field
-still reads "schematic", because kerla/characterise.py writes that word into every file and
-is itself part of the files' stamp, so the label is mended with the next characterisation.
+characterisation of commit d408e61, with the extracted bank in every blocks deck. A blocks run
+then took 1092 to 1377 CPU seconds a corner, of which the interpolator deck took 396 to 658 s
+and the latch decks 380 to 610 s.
 
-Magic writes each MOS finger as its own device, 257 in all against the schematic's 52. ``make
-layout`` therefore runs ``python3 -m kerla.extraction``, which joins the fingers of each device
-into one instance of m fingers with their mean diffusion areas and keeps every capacitor, and
-both configurations simulate that netlist (the ``extracted`` key, which signoff matches against
-the schematic and against Magic's capacitance).
+Magic writes each MOS finger as its own device, 257 in all against the schematic's 52, and
+ties each of 74 floating conductors (pieces of metal and poly that touch no device) to ground
+through 1e15 ohm. ``make layout`` therefore runs ``python3 -m kerla.extraction``, which joins
+the fingers of each device into one instance of m fingers with their mean diffusion areas, and
+takes each floating conductor out by the star-mesh transform (each pair of its neighbours
+gains Ca Cb / sum C, exact for a node that holds no charge of its own). The netlist keeps
+771.9 fF of Magic's 788.0 fF as capacitor values, and the capacitance between the remaining
+nets is unchanged. Both configurations simulate that netlist (the ``extracted`` key, which
+signoff matches against the schematic and against Magic's capacitance).
 
 Results
 -------
@@ -242,19 +246,27 @@ Design problems met
   have taken a CI run past 75 minutes. One latch sweep deck (latch_data_fine0 at tt) ran in
   124 s on Magic's netlist, 110 s with the 74 floating resistor-body nodes and every capacitor
   under 5 aF dropped, 65 s with the fingers merged, and 60 s on the schematic. Every finger is
-  a PSP instance, so the fingers are merged.
-- Open: in the first CI run with the extracted bank (.ci/run of commit 75f4edf on a clean
-  clone), the blocks bench's interpolator deck in mismatch sample 1 at tt lost its operating
-  point under all five option sets, at the HBT self-heating limiter of the interpolator's I
-  clock receiver (``xpi.xrxi.xq1a``), as earlier samples did on the schematic. Run again by hand
-  with each set's options changed and the transient cut to 20 ps, it failed with KLU, with
-  noopiter, with a 1 Gohm or 10 Gohm shunt, with gmin at 1e-9 S and with itl1 and itl6 at 1000,
-  and reached its operating point only with reltol loosened to 1e-3, which would apply to the
-  whole transient of that deck. The fix still to make is an operating point found at the looser
-  tolerance and handed to the transient at 1e-4 (kerla/deck.py, which the characterisation's
-  stamp holds, so the four files must be written again with it). The same run also showed the
-  layout fault's build failing in the extraction, which refused the slip before LVS could judge
-  it; the fault now builds the GDS alone (``make gds``) and LVS catches it.
+  a PSP instance, so the fingers were merged first. The CI run of commit 75f4edf still took
+  1550 to 1960 CPU seconds a blocks run against 286 to 380 s on the schematic. Over the first
+  3 ns of that deck ngspice spent 15.4 s factoring the matrix on the merged netlist against
+  2.6 s on the schematic, because Sparse 1.3 pivots on the 1e-15 S ground ties of the floating
+  conductors. With the conductors taken out the same 3 ns took 15.6 s in all against 16.4 s on
+  the schematic and 31.6 s before, and the interpolator curve at tt moved by under 0.001 ps.
+  The lane deck gained little (105 s against 110 s for its first 2 ns), because its time goes
+  into loading the devices.
+- In the first CI run with the extracted bank (.ci/run of commit 75f4edf on a clean clone),
+  the blocks bench's interpolator deck in mismatch sample 1 at tt lost its operating point
+  under all five option sets, with NaN in the HBT self-heating limiter. Run again by hand it
+  failed with KLU, noopiter, 1 and 10 Gohm shunts, gmin at 1e-9 S, itl1 and itl6 at 1000,
+  nodesets from the typical corner's solution and, on the netlist without floating
+  conductors, reltol at 1e-3. A start from zero volts (uic) ran, but the clocks had not
+  recovered 20 ns later. The deck now falls back on a transient operating point (ngspice's
+  optran, 50 ns at 10 ps with the sources held), which reached it, and gave that sample a
+  settled INL of 2.43 ps. At tt the same start differs from the regular one by 0.04 ps in INL,
+  0.01 ps in the largest step and 0.28 ps in the phase of code 0, because the HBTs are still a
+  few kelvin short of their steady temperature. The same run also showed the layout fault's
+  build failing in the extraction, which refused the slip before LVS could judge it. The fault
+  now builds the GDS alone (``make gds``) and LVS catches it.
 - At ff_cold the data buffer's tail reached 1.506 V drain-source on the extracted bank,
   against 1.5 V, because the kit's 2 µm wide rppd runs 8 % under typical at that corner and the
   1 µm wide resistor it replaced ran 5 % under. Lengthening the series resistor from 0.89 µm to
