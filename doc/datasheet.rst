@@ -6,11 +6,11 @@ it the differential signal at its pads, quadrature 8 GHz clocks and a 100 uA ref
 and it gives you the recovered data and edge samples as two 128-bit words every 8 ns, with the
 phase tracked by its own logic. The analog slice is npn13G2 CML at 2.5 V in IHP SG13G2, the
 1:8 stage (deser8) is kit flip-flops and the logic (kerla_logic) is synthesisable
-SystemVerilog at 1.2 V. The latch bank is drawn, and the benches that hold it (lane, blocks,
-latch_bank, timing) now simulate its extracted netlist. The tables of bench figures below are
-still from the CI run of commit 5df1e7b, on the schematic with estimated wire loads, because no
-whole run with the extracted bank has finished. Model figures come from the model built from
-the netlists of the same run and corner. Every figure names its run.
+SystemVerilog at 1.2 V. The latch bank is drawn. The tables of bench figures below are from
+the CI run of commit acdd9ba, in which the benches that hold the bank (lane, blocks, latch_bank,
+timing) simulated its extracted netlist and every other block its schematic with estimated
+wire loads. Model figures come from the model built from the netlists of the same run and
+corner. Every figure names its run.
 
 Ports
 -----
@@ -144,7 +144,7 @@ eye, not a low error rate.
 
 .. lane: written by python3 -m kerla.results from a whole sign-off run; do not edit
 
-From the CI run of commit 5df1e7b.
+From the CI run of commit acdd9ba.
 
 .. list-table::
    :header-rows: 1
@@ -165,55 +165,55 @@ From the CI run of commit 5df1e7b.
      - 0
      - 0
    * - eye width at the samplers (UI)
-     - 0.9474
-     - 0.9322
-     - 0.9446
-     - 0.9601
+     - 0.95
+     - 0.9305
+     - 0.9439
+     - 0.9633
    * - eye height at the samplers (mV)
-     - 428.1
-     - 416.9
-     - 457.2
-     - 431.5
+     - 420.5
+     - 424.8
+     - 455.1
+     - 407.6
    * - eye width at the pins (UI)
-     - 0.9503
-     - 0.9365
-     - 0.9411
-     - 0.9608
+     - 0.9504
+     - 0.936
+     - 0.9405
+     - 0.961
    * - eye height at the pins (mV)
-     - 577.6
-     - 505.3
-     - 679.5
+     - 577.5
+     - 503.5
+     - 679.2
      - 599.9
    * - model eye width (UI)
-     - 0.9443
-     - 0.9262
-     - 0.927
-     - 0.9529
+     - 0.9353
+     - 0.9223
+     - 0.9273
+     - 0.9507
    * - eye width error (%)
-     - 0.6383
-     - 1.098
-     - 1.497
-     - 0.8149
+     - 1.594
+     - 1.462
+     - 1.402
+     - 1.072
    * - pad mean (%)
-     - 0.01388
-     - 0.01628
-     - 0.0126
-     - 0.01032
+     - 0.01362
+     - 0.01644
+     - 0.01237
+     - 0.01006
    * - energy (pJ/bit)
-     - 9.763
-     - 8.599
-     - 8.881
-     - 10.96
+     - 9.756
+     - 8.591
+     - 8.871
+     - 10.95
    * - ck1g to data at deser8's pins (ps)
      - 243
-     - 242.7
-     - 244.5
-     - 244.8
+     - 242.4
+     - 244.3
+     - 239.9
    * - transient CPU (s)
-     - 411.5
-     - 322.7
-     - 377.7
-     - 530.6
+     - 1512
+     - 1534
+     - 2156
+     - 1895
 
 .. end of lane
 
@@ -230,7 +230,7 @@ curve that the blocks bench reads in the lane's load, with the mean offset remov
 
 .. pi: written by python3 -m kerla.results from a whole sign-off run; do not edit
 
-From the CI run of commit 5df1e7b.
+From the CI run of commit acdd9ba.
 
 .. list-table::
    :header-rows: 1
@@ -272,10 +272,10 @@ From the CI run of commit 5df1e7b.
      - 0
      - 0
    * - model curve difference (ps)
-     - 0.285
-     - 0.8621
-     - 0.7086
-     - 0.1734
+     - 0.2968
+     - 0.8664
+     - 0.6656
+     - 0.1811
      -
    * - worst Vce (V)
      - 1.239
@@ -313,7 +313,7 @@ whose bits last 500 ps.
 
 .. sampling: written by python3 -m kerla.results from a whole sign-off run; do not edit
 
-From the CI run of commit 5df1e7b.
+From the CI run of commit acdd9ba.
 
 .. list-table::
    :header-rows: 1
@@ -324,27 +324,27 @@ From the CI run of commit 5df1e7b.
      - ss_cold
      - ff_cold
    * - setup slack at the first demux latch (ps)
-     - 44
-     - 49
-     - 49
-     - 37.5
+     - 34.5
+     - 40
+     - 39.5
+     - 28.5
    * - hold slack at the first demux latch (ps)
-     - 67
-     - 61.5
-     - 61.5
-     - 73.5
+     - 74
+     - 68.5
+     - 69
+     - 80
    * - shortest demux4 output pulse (ps)
+     - 499.1
+     - 499
      - 498.9
-     - 498.7
-     - 498.6
-     - 499.8
+     - 499.9
    * - demux4 output to ck1 (ps)
-     - 240
+     - 240.5
      - 238.5
      - 237.5
-     - 243
+     - 242.5
    * - ck1 to demux4 output (ps)
-     - 257
+     - 256.5
      - 258
      - 258.5
      - 255
@@ -394,6 +394,148 @@ circuits/lane.spice. The table below gives each row of a bench that holds the ba
 the schematic and then with the bank extracted.
 
 .. changes: written by python3 -m kerla.results from a whole sign-off run; do not edit
+
+Schematic from the CI run of commit 5df1e7b, extracted from the run named above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Eye width at the latch inputs, PRBS7, symmetric edges (transistors)
+     -
+     - 0.9322 to 0.9305
+     - 0.9446 to 0.9439
+     -
+   * - Eye height at the latch inputs, differential peak to peak (transistors)
+     -
+     - 416.9 to 424.8
+     - 457.2 to 455.1
+     -
+   * - Distance of the locked phase's mean from eye centre, 0.1 UI asymmetry, +-200 ppm (model)
+     - 0.06412 to 0.07628
+     - 0.07402 to 0.06339
+     - 0.06879 to 0.06764
+     - 0.06545 to 0.06551
+   * - Peak-to-peak wander of the locked phase over 10^6 bits, 0.1 UI asymmetry, +-200 ppm (model)
+     - 0.09284 to 0.09607
+     - 0.1219 to 0.1169
+     - 0.1107 to 0.12
+     - 0.1028 to 0.1037
+   * - Bits over which the wander is taken (model)
+     - 1e+06 to 1e+06
+     - 1e+06 to 1e+06
+     - 1e+06 to 1e+06
+     - 1e+06 to 1e+06
+   * - Bathtub opening at an estimated 1e-12 less phase wander, 0.015 UI rms RJ, +-200 ppm (model)
+     -
+     - 0.6022 to 0.5944
+     - 0.6162 to 0.5998
+     -
+   * - Stretch: timing margin of 0.2 UI (model)
+     -
+     - 0.6022 to 0.5944
+     - 0.6162 to 0.5998
+     -
+   * - Phase lock time after the frequency check, worst over all 64 start codes (model)
+     - 1.28 to 1.792
+     - 1.28 to 1.792
+     - 1.024 to 1.024
+     - 1.28 to 1.28
+   * - Stretch: phase lock within 2 us (model)
+     - 1.28 to 1.792
+     - 1.28 to 1.792
+     - 1.024 to 1.024
+     - 1.28 to 1.28
+   * - Energy from pad to the 2 Gb/s CMOS outputs, clock buffers included (transistors)
+     - 9.763 to 9.756
+     -
+     -
+     -
+   * - Bit errors of PRBS7 through pads, channel and the transistor lane, typical corner
+     - 0 to 0
+     -
+     -
+     -
+   * - Bit errors of PRBS7 through pads, channel and the transistor lane, every corner
+     - 0 to 0
+     - 0 to 0
+     - 0 to 0
+     - 0 to 0
+   * - Bits compared with those sent in each lane run
+     - 266 to 266
+     - 266 to 266
+     - 266 to 266
+     - 266 to 266
+   * - Model against transistors on eye width at the latch inputs
+     - 0.6383 to 1.594
+     - 1.098 to 1.462
+     - 1.497 to 1.402
+     - 0.8149 to 1.072
+   * - Worst npn13G2 collector-emitter voltage in latch_bank
+     - 1.267 to 1.264
+     - 1.252 to 1.246
+     - 1.373 to 1.366
+     - 1.287 to 1.286
+   * - Worst voltage between two terminals of an sg13_lv device in latch_bank
+     - 1.479 to 1.479
+     - 1.427 to 1.427
+     - 1.268 to 1.268
+     - 1.57 to 1.562
+   * - Worst drain-source voltage of an sg13_lv device in latch_bank
+     - 1.405 to 1.395
+     - 1.305 to 1.286
+     - 1.196 to 1.183
+     - 1.498 to 1.497
+   * - Lowest tail node voltage in latch_bank
+     - 0.597 to 0.5978
+     - 0.4826 to 0.482
+     - 0.3279 to 0.3291
+     - 0.7062 to 0.7089
+   * - Wrong bits on the four retimed latch bank outputs, known pattern
+     - 0 to 0
+     - 0 to 0
+     - 0 to 0
+     - 0 to 0
+   * - Peak-to-peak deviation of the settled interpolator curve from uniform steps, lane's load
+     - 0.521 to 0.5205
+     - 1.2 to 1.244
+     - 1.236 to 1.23
+     - 1.23 to 1.204
+   * - Largest step of the settled interpolator curve, lane's load
+     - 2.281 to 2.323
+     - 2.416 to 2.418
+     - 2.551 to 2.561
+     - 2.32 to 2.334
+   * - Committed characterisation of the corner that is stale, missing or differs from the blocks run's
+     - 0 to 0
+     - 0 to 0
+     - 0 to 0
+     - 0 to 0
+   * - Worst setup slack of the four streams at the first demux latch
+     - 44 to 34.5
+     - 49 to 40
+     - 49 to 39.5
+     - 37.5 to 28.5
+   * - Worst hold slack of the four streams at the first demux latch
+     - 67 to 74
+     - 61.5 to 68.5
+     - 61.5 to 69
+     - 73.5 to 80
+   * - Shortest pulse on the sixteen demultiplexer outputs, whose bits last 500 ps
+     - 498.9 to 499.1
+     - 498.7 to 499
+     - 498.6 to 498.9
+     - 499.8 to 499.9
+   * - Mean differential pad voltage over the compared bits, as a share of the 400 mV swing
+     - 0.01388 to 0.01362
+     - 0.01628 to 0.01644
+     - 0.0126 to 0.01237
+     - 0.01032 to 0.01006
+
 .. end of changes
 
 Kerla against a plain Alexander loop
@@ -407,7 +549,7 @@ mask open and falling edges enabled. Each figure is the worst of the four runs.
 
 .. loops: written by python3 -m kerla.results from a whole sign-off run; do not edit
 
-From the CI run of commit 5df1e7b.
+From the CI run of commit acdd9ba.
 
 .. list-table::
    :header-rows: 1
@@ -419,77 +561,77 @@ From the CI run of commit 5df1e7b.
      - ff_cold
      - 5 samples at tt
    * - phase offset, Kerla (UI)
-     - 0.06412
-     - 0.07402
-     - 0.06879
-     - 0.06545
-     - 0.08201 to 0.1376
+     - 0.07628
+     - 0.06339
+     - 0.06764
+     - 0.06551
+     - 0.07133 to 0.1737
    * - phase offset, plain loop (UI)
-     - 0.03775
-     - 0.0475
-     - 0.04413
-     - 0.03298
+     - 0.04857
+     - 0.03682
+     - 0.04498
+     - 0.03437
      -
    * - wander, Kerla (UI)
-     - 0.09284
-     - 0.1219
-     - 0.1107
-     - 0.1028
-     - 0.1226 to 0.2106
+     - 0.09607
+     - 0.1169
+     - 0.12
+     - 0.1037
+     - 0.1261 to 0.2044
    * - wander, plain loop (UI)
-     - 0.09008
-     - 0.1125
-     - 0.1102
-     - 0.1014
+     - 0.09492
+     - 0.1196
+     - 0.1124
+     - 0.1027
      -
    * - margin at 1e-12, Kerla (UI)
-     - 0.65
-     - 0.6022
-     - 0.6162
-     - 0.6536
-     - 0.5341 to 0.6196
+     - 0.6328
+     - 0.5944
+     - 0.5998
+     - 0.6471
+     - 0.5289 to 0.6037
    * - margin at 1e-12, plain loop (UI)
-     - 0.6528
-     - 0.6116
-     - 0.6168
-     - 0.655
+     - 0.634
+     - 0.5918
+     - 0.6073
+     - 0.6481
      -
    * - lock time from 64 codes (us)
-     - 1.28
-     - 1.28
+     - 1.792
+     - 1.792
      - 1.024
      - 1.28
      - 1.024 to 1.536
    * - settled interpolator INL (ps)
-     - 0.521
-     - 1.2
-     - 1.236
+     - 0.5205
+     - 1.244
      - 1.23
-     - 2.008 to 4.984
+     - 1.204
+     - 2.037 to 4.988
    * - settled interpolator largest step (ps)
-     - 2.281
-     - 2.416
-     - 2.551
-     - 2.32
-     - 2.265 to 2.59
+     - 2.323
+     - 2.418
+     - 2.561
+     - 2.334
+     - 2.29 to 2.623
    * - latch aperture (ps)
-     - 24.34
-     - 33.02
-     - 26.67
-     - 18.58
-     - 23.52 to 25.54
+     - 34.15
+     - 44.21
+     - 35.24
+     - 25.72
+     - 33.47 to 35.53
    * - latch offset (mV)
-     - 1.032
-     - 1.032
+     - 0.7742
+     - 1.29
      - 1.032
      - 1.29
-     - -2.839 to 7.742
+     - -9.032 to -0.5161
    * - edge sampler skew (ps)
-     - -1.1
      - -1.8
+     - -1.1
      - -1.4
      - -1.1
-     - -5.7 to -2.5
+     - -8.2 to 2.5
 
 .. end of loops
 
@@ -528,7 +670,7 @@ at ss_cold, below the pivot limit of ngspice's default solver.
 
 .. deser: written by python3 -m kerla.results from a whole sign-off run; do not edit
 
-From the CI run of commit 5df1e7b.
+From the CI run of commit acdd9ba.
 
 .. list-table::
    :header-rows: 1

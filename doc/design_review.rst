@@ -451,7 +451,8 @@ Findings of the review of the logic and corners
        nothing failed when the blocks bench built figures other than the committed
        characterisation, and a whole CI run took 34 to 89 minutes depending on the machine.
      - high
-     - Every sign-off plants all three faults. The interpolator fault reruns the pi_step row
+     - Every sign-off plants all four faults, three in the lane's configuration and the
+       crossed clock pair in the latch bank's own. The interpolator fault reruns the pi_step row
        alone, the pi bench at the four corners, where the patch reads 12.6 to 15.3 ps against
        5 ps. The model's circuit fault runs ``make skew-check``, the blocks bench's latch sweeps
        at tt on the committed tt figures and Kerla's loop offset from them, judged against the
@@ -470,8 +471,12 @@ Findings of the review of the logic and corners
        each: the interpolator fault at 12.6 to 15.3 ps of step, the skew check over the offset
        row, and the decode fault's line check. characterisation_equal read 0 at every corner,
        and the whole run took 1430 s of wall time on eight cores (8889 CPU s in the README's
-       table). The blocks bench's cut and its figures before and after are in the timing
-       model's note (CPU of the blocks bench).
+       table). The CI run of commit acdd9ba, with the latch bank extracted, caught all four
+       (the crossed clock pair by LVS in the latch bank's configuration) with
+       characterisation_equal at 0, and took 100.5 minutes of wall time, over the 75 minutes
+       aimed at. Its CPU table in the README shows every bench slower than in the run of
+       5df1e7b, the pi bench (which holds no latch bank) too. The blocks bench's cut and its
+       figures before and after are in the timing model's note (CPU of the blocks bench).
    * - C7
      - The documents quoted runs of circuits that had changed since, disagreed with each other on
        the deser8 slack, and read as a log.

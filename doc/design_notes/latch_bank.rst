@@ -162,36 +162,38 @@ signoff matches against the schematic and against Magic's capacitance).
 Results
 -------
 
-The first whole run with the extracted bank, the CI run of commit 75f4edf (.ci/run on a clean
-clone), had not finished its faults when these figures were read. Its spec check passed 69 of
-80 rows in 4594 s of wall time, every eye, lane, timing and latch_bank row among them. The lane
-carried its 266 PRBS7 bits without error with an eye at the samplers of 0.950 UI and 421 mV at
-tt and 0.931 UI and 425 mV at ss_hot. The three rows that it missed outside the open items got
-no value from mismatch sample 1, whose interpolator deck lost its operating point (see the
-design problems below). The tables that follow are from the schematic.
-
+The figures below are from the CI run of commit acdd9ba (.ci/run on a clean clone with an
+empty HOME), in which the lane, blocks, latch_bank and timing benches simulated the extracted
+bank and every other block its schematic. The lane carried its 266 PRBS7 bits without error at
+every corner, with an eye at the samplers of 0.950 UI and 421 mV at tt, 0.931 UI and 425 mV at
+ss_hot, 0.944 UI and 455 mV at ss_cold and 0.963 UI and 408 mV at ff_cold. The datasheet's
+table of changes gives every row of the four benches on the schematic (CI run of commit
+5df1e7b) and on the extracted bank.
 
 The latch_bank testbench drives CKD and CKE from 50 ohm sine sources, 0.5 UI apart, and a
-16 Gb/s pattern whose bit boundaries sit a quarter UI after each data sampler, so that all
-four outputs can be checked. Four demultiplexers load the outputs. It checks 13 slots on
-each of the four outputs (52 bits). ck_to_q_ps is the delay from a CKD rising crossing to
-the next q0 change. Figures are from the schematic. The ss_hot, ss_cold and ff_cold runs
-still had 4 µm clock pairs in the 4 GHz stage of the demultiplexer loads, a change that
-reaches only the testbench's own ck4 sources.
+16 Gb/s pattern whose bit boundaries sit between the data and edge samplers' gate crossings,
+so that all four outputs can be checked. Four demultiplexers load the outputs. It checks 13
+slots on each of the four outputs (52 bits). ck_to_q_ps is the delay from a CKD rising
+crossing to the next q0 change.
 
-=========  ======  =========  =====  ==========  ==========  ==========
-Corner     errors  ck_to_q    vcc    vce_max_v   mos_max_v   tail_min_v
-                   (ps)       (mA)
-=========  ======  =========  =====  ==========  ==========  ==========
-tt         0       33         16.17  1.236       1.478       0.594
-ss_hot     0       38.5       15.69  1.219       1.427       0.480
-ss_cold    0       36.5       16.15  1.342       1.269       0.324
-ff_cold    0       28.5       16.62  1.260       1.568       0.703
-=========  ======  =========  =====  ==========  ==========  ==========
+=========  ======  =========  ===========  ==========  ==========  ==========  ==========
+Corner     errors  ck_to_q    ck_to_q,     vce_max_v   mos_max_v   vds_max_v   tail_min_v
+                   (ps)       schematic
+                              (ps)
+=========  ======  =========  ===========  ==========  ==========  ==========  ==========
+tt         0       39.5       33           1.264       1.479       1.395       0.598
+ss_hot     0       44.5       38.5         1.246       1.427       1.286       0.482
+ss_cold    0       43.5       36.5         1.366       1.268       1.183       0.329
+ff_cold    0       35         28.5         1.286       1.562       1.497       0.709
+=========  ======  =========  ===========  ==========  ==========  ==========  ==========
 
-The block stays under its 18 mA line at every corner. The tightest margins are the latch
-tails at ss_cold (24 mV) and the clock gate nets at ff_cold (32 mV). Both are set by the
-output level of ``latch_bank_shift``, which sits in the same window as the divider's.
+The drawn clock wiring adds 5 to 8 ps to ck_to_q. The schematic column is from the schematic
+runs of the earlier design of this note, before the layout.
+
+The lane bench measured 17.33 mA into the bank at tt, under its 18 mA line. The tightest
+margins are the latch tails at ss_cold (29 mV) and the clock gate nets at ff_cold (38 mV). Both
+are set by the output level of ``latch_bank_shift``, which sits in the same window as the
+divider's.
 
 Timing into the demultiplexers
 ------------------------------
@@ -200,21 +202,24 @@ The timing testbench joins the latch bank, the divider and four demultiplexers, 
 lane's ck4 and ck2 spine wires, and times each stream at the input of the first
 demultiplexer latch against the ck4 crossing at the demultiplexer pins that samples it.
 Setup and hold slack are taken after a latch setup time of 9 ps and a hold time of 2 ps,
-and each must be at least 25 ps. Figures are from the schematic of all three blocks.
+and each must be at least 25 ps.
 
-=========  ==================  =================
-Corner     setup_slack_min_ps  hold_slack_min_ps
-=========  ==================  =================
-tt         43.5                67.5
-ss_hot     47                  63.5
-ss_cold    45.5                66
-ff_cold    39.5                72
-=========  ==================  =================
+=========  ==================  =================  ==================  =================
+Corner     setup_slack_min_ps  hold_slack_min_ps  setup, schematic    hold, schematic
+=========  ==================  =================  ==================  =================
+tt         34.5                74                 44                  67
+ss_hot     40                  68.5               49                  61.5
+ss_cold    39.5                69                 49                  61.5
+ff_cold    28.5                80                 37.5                73.5
+=========  ==================  =================  ==================  =================
 
-Without the spine wires, and timed at the divider's pins, the slacks were 36.5 to 43.5 ps
-and 67.5 to 75 ps.
+The first two columns are from the CI run of commit acdd9ba with the bank extracted, the
+schematic columns from the CI run of commit 5df1e7b. The drawn clock path delays the streams
+by about 10 ps, which moves that much slack from setup to hold. Setup at ff_cold keeps 3.5 ps
+over its 25 ps.
 
-The four streams lie within 1 ps of each other at every corner, as the retiming intends.
+On the schematic the four streams lay within 1 ps of each other at every corner, as the
+retiming intends. That spread was not read again on the extracted bank.
 
 Design problems met
 -------------------

@@ -38,42 +38,41 @@ covers each in `doc/design_review.rst`.
 ## Results
 
 The table gives every row of the specification and every project row at each corner where it
-is judged, from the last whole sign-off run that finished, the CI run of commit 5df1e7b. In
-that run every circuit was a schematic netlist with estimated wire loads, the latch bank
-included. The benches now simulate the drawn bank's extracted netlist, and no whole run with it
-has finished yet (doc/design_notes/latch_bank.rst gives the figures measured so far). The rows
+is judged, from the last whole sign-off run, the CI run of commit acdd9ba. In that run the
+benches that hold the latch bank (lane, blocks, latch_bank, timing) simulated its extracted
+netlist, and every other block was a schematic netlist with estimated wire loads. The rows
 marked (model) come from
 kerla_logic on Verilator with its loop closed through the model of that corner. A row whose
 status is open stands on `signoff/pending` with its best figure and the reason. To run one
 bench yourself, use `make bench BENCH=name CORNER=corner`.
 
 <!-- results: written by python3 -m kerla.results from a whole sign-off run; do not edit -->
-From the CI run of commit 5df1e7b.
+From the CI run of commit acdd9ba.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | 5 samples at tt | Status |
 |---|---|---|---|---|---|---|---|
 | Channel insertion loss at 8 GHz, between 50 ohm ports, pads excluded | at least 7 dB | 7.078 |  |  |  |  | met |
 | Pad, ESD and termination capacitance at each receiver pad | at least 200 fF | 220.7 | 239.2 | 235.9 | 201.6 |  | met |
-| Eye width at the latch inputs, PRBS7, symmetric edges (transistors) | at least 0.5 UI |  | 0.9322 | 0.9446 |  |  | met |
-| Eye height at the latch inputs, differential peak to peak (transistors) | at least 120 mV |  | 416.9 | 457.2 |  |  | met |
+| Eye width at the latch inputs, PRBS7, symmetric edges (transistors) | at least 0.5 UI |  | 0.9305 | 0.9439 |  |  | met |
+| Eye height at the latch inputs, differential peak to peak (transistors) | at least 120 mV |  | 424.8 | 455.1 |  |  | met |
 | Largest phase step between adjacent interpolator codes, over all 64 (transistors) | at most 5 ps | 2.364 | 3.186 | 3.28 | 2.442 |  | met |
 | Interpolator codes whose phase steps backward, over all 64 (transistors) | at most 0 | 0 | 0 | 0 | 0 |  | met |
 | Interpolator codes that span one 125 ps clock period (transistors) | at least 64, at most 64 | 64 | 64 | 64 | 64 |  | met |
 | Largest interpolator step under mismatch, five fixed-seed samples (transistors) | at most 5 ps |  |  |  |  | 2.361 to 2.601 | met |
 | Backward interpolator steps under mismatch, five fixed-seed samples (transistors) | at most 0 |  |  |  |  | 0 | met |
-| Distance of the locked phase's mean from eye centre, 0.1 UI asymmetry, +-200 ppm (model) | at most 0.1 UI | 0.06412 | 0.07402 | 0.06879 | 0.06545 |  | met |
-| Peak-to-peak wander of the locked phase over 10^6 bits, 0.1 UI asymmetry, +-200 ppm (model) | at most 0.125 UI | 0.09284 | 0.1219 | 0.1107 | 0.1028 |  | met |
+| Distance of the locked phase's mean from eye centre, 0.1 UI asymmetry, +-200 ppm (model) | at most 0.1 UI | 0.07628 | 0.06339 | 0.06764 | 0.06551 |  | met |
+| Peak-to-peak wander of the locked phase over 10^6 bits, 0.1 UI asymmetry, +-200 ppm (model) | at most 0.125 UI | 0.09607 | 0.1169 | 0.12 | 0.1037 |  | met |
 | Bits over which the wander is taken (model) | at least 1e+06 bit | 1e+06 | 1e+06 | 1e+06 | 1e+06 |  | met |
-| Bathtub opening at an estimated 1e-12 less phase wander, 0.015 UI rms RJ, +-200 ppm (model) | at least 0.1 UI |  | 0.6022 | 0.6162 |  |  | met |
-| Timing margin with latch and interpolator mismatch, five fixed-seed samples (model) | at least 0.1 UI |  |  |  |  | 0.5341 to 0.6196 | met |
-| Stretch: timing margin of 0.2 UI (model) | at least 0.2 UI |  | 0.6022 | 0.6162 |  |  | stretch met |
-| Phase lock time after the frequency check, worst over all 64 start codes (model) | at most 8 us | 1.28 | 1.28 | 1.024 | 1.28 |  | met |
-| Stretch: phase lock within 2 us (model) | at most 2 us | 1.28 | 1.28 | 1.024 | 1.28 |  | stretch met |
-| Energy from pad to the 2 Gb/s CMOS outputs, clock buffers included (transistors) | at most 12 pJ/bit | 9.763 |  |  |  |  | met |
+| Bathtub opening at an estimated 1e-12 less phase wander, 0.015 UI rms RJ, +-200 ppm (model) | at least 0.1 UI |  | 0.5944 | 0.5998 |  |  | met |
+| Timing margin with latch and interpolator mismatch, five fixed-seed samples (model) | at least 0.1 UI |  |  |  |  | 0.5289 to 0.6037 | met |
+| Stretch: timing margin of 0.2 UI (model) | at least 0.2 UI |  | 0.5944 | 0.5998 |  |  | stretch met |
+| Phase lock time after the frequency check, worst over all 64 start codes (model) | at most 8 us | 1.792 | 1.792 | 1.024 | 1.28 |  | met |
+| Stretch: phase lock within 2 us (model) | at most 2 us | 1.792 | 1.792 | 1.024 | 1.28 |  | stretch met |
+| Energy from pad to the 2 Gb/s CMOS outputs, clock buffers included (transistors) | at most 12 pJ/bit | 9.756 |  |  |  |  | met |
 | Bit errors of PRBS7 through pads, channel and the transistor lane, typical corner | at most 0 | 0 |  |  |  |  | met |
 | Bit errors of PRBS7 through pads, channel and the transistor lane, every corner | at most 0 | 0 | 0 | 0 | 0 |  | met |
 | Bits compared with those sent in each lane run | at least 254 bit | 266 | 266 | 266 | 266 |  | met |
-| Model against transistors on eye width at the latch inputs | at most 20 % | 0.6383 | 1.098 | 1.497 | 0.8149 |  | met |
+| Model against transistors on eye width at the latch inputs | at most 20 % | 1.594 | 1.462 | 1.402 | 1.072 |  | met |
 | Bit errors through the shift-and-load 1:8 stage from 2 Gb/s to 250 MHz (transistors) | at most 0 | 0 | 0 | 0 | 0 |  | met |
 | Bits compared in each run of the 1:8 stage | at least 256 bit | 256 | 256 | 256 | 256 |  | met |
 | Failed cases of the logic's self-checking bench | at most 0 | 0 |  |  |  |  | met |
@@ -96,10 +95,10 @@ From the CI run of commit 5df1e7b.
 | Worst voltage between two terminals of an sg13_lv device in pi | at most 1.6 V | 1.404 | 1.317 | 1.232 | 1.492 |  | met |
 | Worst drain-source voltage of an sg13_lv device in pi | at most 1.5 V | 1.403 | 1.317 | 1.232 | 1.483 |  | met |
 | Lowest tail node voltage in pi | at least 0.3 V | 0.4408 | 0.3527 | 0.316 | 0.5281 |  | met |
-| Worst npn13G2 collector-emitter voltage in latch_bank | at most 1.6 V | 1.267 | 1.252 | 1.373 | 1.287 |  | met |
-| Worst voltage between two terminals of an sg13_lv device in latch_bank | at most 1.6 V | 1.479 | 1.427 | 1.268 | 1.57 |  | met |
-| Worst drain-source voltage of an sg13_lv device in latch_bank | at most 1.5 V | 1.405 | 1.305 | 1.196 | 1.498 |  | met |
-| Lowest tail node voltage in latch_bank | at least 0.3 V | 0.597 | 0.4826 | 0.3279 | 0.7062 |  | met |
+| Worst npn13G2 collector-emitter voltage in latch_bank | at most 1.6 V | 1.264 | 1.246 | 1.366 | 1.286 |  | met |
+| Worst voltage between two terminals of an sg13_lv device in latch_bank | at most 1.6 V | 1.479 | 1.427 | 1.268 | 1.562 |  | met |
+| Worst drain-source voltage of an sg13_lv device in latch_bank | at most 1.5 V | 1.395 | 1.286 | 1.183 | 1.497 |  | met |
+| Lowest tail node voltage in latch_bank | at least 0.3 V | 0.5978 | 0.482 | 0.3291 | 0.7089 |  | met |
 | Worst npn13G2 collector-emitter voltage in clkdiv | at most 1.6 V | 1.329 | 1.312 | 1.458 | 1.346 |  | met |
 | Worst voltage between two terminals of an sg13_lv device in clkdiv | at most 1.6 V | 1.498 | 1.413 | 1.325 | 1.567 |  | met |
 | Worst drain-source voltage of an sg13_lv device in clkdiv | at most 1.5 V | 1.388 | 1.291 | 1.173 | 1.475 |  | met |
@@ -121,19 +120,19 @@ From the CI run of commit 5df1e7b.
 | Worst bias output error over a 0.6 to 1.3 V pin voltage | at most 5 % | 0.3021 | 1.235 | 0.5522 | 0.6374 |  | met |
 | Largest change of a CKD half-period while the code crosses a quadrant boundary, 100 ps line skew | at most 3.95 ps | 2.78 | 3.164 | 3.869 | 2.775 |  | met |
 | Missing or extra ck4 edges of clkdiv on CKD while the code crosses the four quadrant boundaries, 100 ps line skew | at most 0 | 0 | 0 | 0 | 0 |  | met |
-| Largest difference at one code between the model's interpolator curve and the static curve, mean offset removed | at most 0.5 ps | 0.285 | 0.8621 | 0.7086 | 0.1734 |  | open |
-| Peak-to-peak deviation of the settled interpolator curve from uniform steps, lane's load | at most 1.2 ps | 0.521 | 1.2 | 1.236 | 1.23 |  | open |
-| Peak-to-peak deviation of the settled interpolator curve from uniform steps under mismatch, five fixed-seed samples | at most 1.2 ps |  |  |  |  | 2.008 to 4.984 | open |
-| Largest step of the settled interpolator curve, lane's load | at most 2.7 ps | 2.281 | 2.416 | 2.551 | 2.32 |  | met |
-| Largest step of the settled interpolator curve under mismatch, five fixed-seed samples | at most 2.7 ps |  |  |  |  | 2.265 to 2.59 | met |
+| Largest difference at one code between the model's interpolator curve and the static curve, mean offset removed | at most 0.5 ps | 0.2968 | 0.8664 | 0.6656 | 0.1811 |  | open |
+| Peak-to-peak deviation of the settled interpolator curve from uniform steps, lane's load | at most 1.2 ps | 0.5205 | 1.244 | 1.23 | 1.204 |  | open |
+| Peak-to-peak deviation of the settled interpolator curve from uniform steps under mismatch, five fixed-seed samples | at most 1.2 ps |  |  |  |  | 2.037 to 4.988 | open |
+| Largest step of the settled interpolator curve, lane's load | at most 2.7 ps | 2.323 | 2.418 | 2.561 | 2.334 |  | met |
+| Largest step of the settled interpolator curve under mismatch, five fixed-seed samples | at most 2.7 ps |  |  |  |  | 2.29 to 2.623 | met |
 | Committed characterisation of the corner that is stale, missing or differs from the blocks run's | at most 0 | 0 | 0 | 0 | 0 |  | met |
 | Worst setup slack of the sixteen streams at deser8's first rank, less the kit Liberty's setup | at least 25 ps | 168.2 | 111.1 | 101.9 | 196.1 |  | met |
 | Worst hold slack of the sixteen streams at deser8's first rank, less the kit Liberty's hold | at least 25 ps | 151.3 | 128.4 | 127.2 | 166.3 |  | met |
 | Difference between the deser bench's ck1g-to-data delay at deser8's pins and the lane's, which it sets | at most 10 ps | 0.5 | 0.9 | 0.4 | 1.2 |  | met |
-| Worst setup slack of the four streams at the first demux latch | at least 25 ps | 44 | 49 | 49 | 37.5 |  | met |
-| Worst hold slack of the four streams at the first demux latch | at least 25 ps | 67 | 61.5 | 61.5 | 73.5 |  | met |
-| Shortest pulse on the sixteen demultiplexer outputs, whose bits last 500 ps | at least 450 ps | 498.9 | 498.7 | 498.6 | 499.8 |  | met |
-| Mean differential pad voltage over the compared bits, as a share of the 400 mV swing | at most 2 % | 0.01388 | 0.01628 | 0.0126 | 0.01032 |  | met |
+| Worst setup slack of the four streams at the first demux latch | at least 25 ps | 34.5 | 40 | 39.5 | 28.5 |  | met |
+| Worst hold slack of the four streams at the first demux latch | at least 25 ps | 74 | 68.5 | 69 | 80 |  | met |
+| Shortest pulse on the sixteen demultiplexer outputs, whose bits last 500 ps | at least 450 ps | 499.1 | 499 | 498.9 | 499.9 |  | met |
+| Mean differential pad voltage over the compared bits, as a share of the 400 mV swing | at most 2 % | 0.01362 | 0.01644 | 0.01237 | 0.01006 |  | met |
 <!-- end of results -->
 
 `python3 -m kerla.results build/signoff/kerla --run "..."` rewrites this table, the supply table
@@ -145,17 +144,17 @@ The lane bench measures the current of each supply group in the whole lane at tt
 plan's line for each block.
 
 <!-- supplies: written by python3 -m kerla.results from a whole sign-off run; do not edit -->
-From the CI run of commit 5df1e7b.
+From the CI run of commit acdd9ba.
 
 | Supply | Measured (mA) | Budget (mA) |
 |---|---|---|
 | term | 0.207 | 0.20 |
 | ctle | 2.780 | 3.50 |
 | limamp | 4.092 | 4.50 |
-| pi | 10.475 | 10.60 |
-| latch_bank | 17.364 | 18.00 |
-| clkdiv | 6.775 | 5.00 |
-| demux4 | 16.404 | 16.00 |
+| pi | 10.467 | 10.60 |
+| latch_bank | 17.327 | 18.00 |
+| clkdiv | 6.774 | 5.00 |
+| demux4 | 16.403 | 16.00 |
 | cml2cmos | 2.318 | 2.55 |
 | bias | 0.601 | 0.80 |
 | vdd | 3.056 | 5.00 |
@@ -176,7 +175,7 @@ the CI run of commit f9a69b6) stays under the plan's 61.2 mA.
 
 The lane bench writes the eye plot in its run folder at tt, and the logic bench draws the
 training plot from its case restart_then_track_+200ppm (`plot_training` in
-`kerla/logicbench.py`). Both here come from the CI run of commit 5df1e7b. The training plot
+`kerla/logicbench.py`). Both here come from the CI run of commit acdd9ba. The training plot
 shows the sampling phase against the eye centre, unwrapped, from reset through signal detect,
 the frequency check, the first lock, a restart's walk and lock, and tracking, with the
 sequencer's states shaded. `make plots` runs both benches and copies the plots here.
@@ -190,29 +189,30 @@ rows whose bench is named after a fault are that fault's reruns in a copy of the
 Rows that begin with latch_bank.toml come from the latch bank's own configuration.
 
 <!-- cpu: written by python3 -m kerla.results from a whole sign-off run; do not edit -->
-From the CI run of commit 5df1e7b.
+From the CI run of commit acdd9ba.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold | tt_sample_1 | tt_sample_2 | tt_sample_3 | tt_sample_4 | tt_sample_5 | Total |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| bias | 0 | 0 | 0 | 0 |  |  |  |  |  | 1 |
-| blocks | 286 | 317 | 380 | 372 | 307 | 281 | 301 | 258 | 279 | 2781 |
+| bias | 1 | 1 | 0 | 1 |  |  |  |  |  | 2 |
+| blocks | 1397 | 1306 | 1722 | 1533 | 1913 | 1175 | 1382 | 1095 | 1336 | 12858 |
 | channel | 0 |  |  |  |  |  |  |  |  | 0 |
-| clkdiv | 58 | 85 | 56 | 79 |  |  |  |  |  | 278 |
-| cml2cmos | 2 | 2 | 1 | 2 |  |  |  |  |  | 6 |
-| ctle | 1 | 2 | 1 | 1 |  |  |  |  |  | 5 |
-| demux4 | 12 | 21 | 16 | 15 |  |  |  |  |  | 64 |
-| deser | 162 | 240 | 160 | 201 |  |  |  |  |  | 763 |
-| lane | 428 | 340 | 395 | 547 |  |  |  |  |  | 1711 |
-| latch_bank | 51 | 44 | 66 | 59 |  |  |  |  |  | 220 |
-| limamp | 0 | 1 | 0 | 1 |  |  |  |  |  | 3 |
-| logic | 287 |  |  |  |  |  |  |  |  | 287 |
-| pi | 172 | 164 | 233 | 247 | 182 | 186 | 174 | 173 | 199 | 1730 |
+| clkdiv | 272 | 404 | 226 | 373 |  |  |  |  |  | 1274 |
+| cml2cmos | 5 | 7 | 4 | 5 |  |  |  |  |  | 21 |
+| ctle | 7 | 5 | 6 | 6 |  |  |  |  |  | 25 |
+| demux4 | 60 | 78 | 45 | 63 |  |  |  |  |  | 246 |
+| deser | 366 | 624 | 393 | 525 |  |  |  |  |  | 1909 |
+| lane | 1589 | 1611 | 2233 | 1963 |  |  |  |  |  | 7395 |
+| latch_bank | 261 | 232 | 337 | 248 |  |  |  |  |  | 1079 |
+| limamp | 3 | 3 | 1 | 2 |  |  |  |  |  | 10 |
+| logic | 1311 |  |  |  |  |  |  |  |  | 1311 |
+| pi | 818 | 796 | 1030 | 1086 | 901 | 787 | 817 | 783 | 864 | 7882 |
 | termination | 0 | 0 | 0 | 0 |  |  |  |  |  | 0 |
-| timing | 104 | 68 | 69 | 66 |  |  |  |  |  | 306 |
-| pi_cell_width: pi | 114 | 103 | 145 | 154 |  |  |  |  |  | 516 |
-| retimers_on_edge_clock: skew | 110 |  |  |  |  |  |  |  |  | 110 |
-| clean copy: skew | 108 |  |  |  |  |  |  |  |  | 108 |
-| Total | 1897 | 1386 | 1522 | 1743 | 489 | 467 | 474 | 431 | 478 | 8889 |
+| timing | 367 | 351 | 321 | 427 |  |  |  |  |  | 1467 |
+| pi_cell_width: pi | 416 | 375 | 500 | 539 |  |  |  |  |  | 1831 |
+| retimers_on_edge_clock: skew | 421 |  |  |  |  |  |  |  |  | 421 |
+| clean copy: skew | 497 |  |  |  |  |  |  |  |  | 497 |
+| latch_bank.toml: latch_bank | 136 | 117 | 165 | 132 |  |  |  |  |  | 550 |
+| Total | 7926 | 5912 | 6984 | 6902 | 2814 | 1962 | 2199 | 1879 | 2200 | 38778 |
 <!-- end of cpu -->
 
 ## Running it
