@@ -76,7 +76,7 @@ def nodes(line):
 
 def float_out(lines):
     """The netlist with every floating conductor (a net that only capacitors and its ground tie
-    touch) taken out by the star-mesh transform: each pair of its neighbours gains Ca * Cb / sum C,
+    touch, or the tie alone) taken out by the star-mesh transform: each pair of its neighbours gains Ca * Cb / sum C,
     which is exact for a node that holds no charge of its own. Conductors are taken in the order of
     fewest neighbours, parallel capacitors are joined, and every other line stays as it was."""
     ports, wired, ties = set(), set(), {}
@@ -116,9 +116,9 @@ def float_out(lines):
                 size = first_size * second_size / total
                 coupling[first][second] = coupling[first].get(second, 0.0) + size
                 coupling[second][first] = coupling[second].get(first, 0.0) + size
-    untied = [line for net, line in ties.items() if net not in floating]
+    untied = [line for net, line in ties.items() if net in wired or net in ports]
     if untied:
-        raise ExtractionError(f"a ground tie on a net that a device touches: {untied[0].strip()}")
+        raise ExtractionError(f"a ground tie on a net that a device or port touches: {untied[0].strip()}")
 
     capacitors, seen = [], set()
     for first in coupling:
@@ -129,7 +129,7 @@ def float_out(lines):
     end = next((index for index, line in enumerate(kept) if line.lower().startswith(".ends")), None)
     if end is None:
         raise ExtractionError("no .ends line")
-    return kept[:end] + capacitors + kept[end:], len(floating)
+    return kept[:end] + capacitors + kept[end:], len(set(floating) | set(ties))
 
 
 def main(argv=None):

@@ -96,6 +96,9 @@ def test_floating_conductors_go_and_the_network_between_the_other_nets_stays_exa
     assert capacitance_matrix(out, kept) == pytest.approx(expected, rel=1e-4)
 
 
-def test_a_ground_tie_on_a_wired_net_fails():
+def test_a_ground_tie_on_a_wired_net_fails_and_one_on_a_bare_net_goes():
     with pytest.raises(extraction.ExtractionError):
         extraction.float_out(["X0 a b vss rppd l=1u w=1u b=0\n", "C0 a b 1f\n", "Rfloat0 a 0 1e15\n", ".ends cell\n"])
+    out, conductors = extraction.float_out(["X0 a b vss rppd l=1u w=1u b=0\n", "Rfloat0 bare 0 1e15\n", ".ends cell\n"])
+    assert conductors == 1
+    assert out == ["X0 a b vss rppd l=1u w=1u b=0\n", ".ends cell\n"]

@@ -187,8 +187,10 @@ ss_cold    0       43.5       36.5         1.366       1.268       1.183       0
 ff_cold    0       35         28.5         1.286       1.562       1.497       0.709
 =========  ======  =========  ===========  ==========  ==========  ==========  ==========
 
-The drawn clock wiring adds 5 to 8 ps to ck_to_q. The schematic column is from the schematic
-runs of the earlier design of this note, before the layout.
+ck_to_q is 5 to 8 ps longer than on the schematic, about 5 ps of it from the drawn clock wiring
+(see the design problems below). The schematic column is the table that this note gave before
+the layout, from latch_bank bench runs on the schematic whose ss_hot, ss_cold and ff_cold runs
+still had 4 µm clock pairs in the 4 GHz stage of the demultiplexer loads.
 
 The lane bench measured 17.33 mA into the bank at tt, under its 18 mA line. The tightest
 margins are the latch tails at ss_cold (29 mV) and the clock gate nets at ff_cold (38 mV). Both
@@ -214,9 +216,9 @@ ff_cold    28.5                80                 37.5                73.5
 =========  ==================  =================  ==================  =================
 
 The first two columns are from the CI run of commit acdd9ba with the bank extracted, the
-schematic columns from the CI run of commit 5df1e7b. The drawn clock path delays the streams
-by about 10 ps, which moves that much slack from setup to hold. Setup at ff_cold keeps 3.5 ps
-over its 25 ps.
+schematic columns from the CI run of commit 5df1e7b. Setup slack fell 9 to 9.5 ps and hold
+slack rose 6.5 to 7 ps, as the drawn bank delays the streams against the ck4 crossing. Setup at
+ff_cold keeps 3.5 ps over its 25 ps.
 
 On the schematic the four streams lay within 1 ps of each other at every corner, as the
 retiming intends. That spread was not read again on the extracted bank.
