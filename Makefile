@@ -7,6 +7,7 @@ export MPLBACKEND := Agg
 
 CONFIG := signoff/kerla.toml
 CORNER ?= tt
+EXTRACTED := build/extracted/latch_bank_merged.spice
 
 .PHONY: setup gds layout layout-plot lane blocks characterisation bench crossed test signoff pending channel plots clean rtl-check pi-vectors deser8 deser-sweep replay mask-pick skew-check cpu-table
 
@@ -20,7 +21,7 @@ $(VENV)/bin/python: requirements.txt
 	touch $@
 
 # Run the main job: the whole transistor lane at one corner
-lane: setup
+lane: setup $(EXTRACTED)
 	signoff sim $(CONFIG) lane --corner $(CORNER)
 
 # Draw the latch bank with the kit's PCells into build/layout/latch_bank.gds, extract it and
@@ -28,7 +29,11 @@ lane: setup
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 layout: gds
 	signoff extract layout/extract.toml latch_bank
-	python3 -m kerla.extraction build/extracted/latch_bank.spice build/extracted/latch_bank_merged.spice
+	python3 -m kerla.extraction build/extracted/latch_bank.spice $(EXTRACTED)
+
+# Build the extracted bank before any bench that holds it, and again when its sources change
+$(EXTRACTED): layout/latch_bank.py layout/extract.toml circuits/latch_bank.spice kerla/extraction.py | setup
+	$(MAKE) --no-print-directory layout
 
 # Draw the GDS alone, as the layout fault's build does, whose slip the extraction would refuse
 gds:
@@ -39,23 +44,22 @@ layout-plot: gds
 	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/render.py
 
 # Run the block runs, model and loop at one corner
-blocks: setup
+blocks: setup $(EXTRACTED)
 	signoff sim $(CONFIG) blocks --corner $(CORNER)
 
 # Characterise the blocks at the four corners and write characterisation/, which the lane
 # bench reads; the blocks bench's open rows fail the runs' verdict, so only missing files stop it
 CORNERS := tt,ss_hot,ss_cold,ff_cold
-characterisation: setup
+characterisation: setup $(EXTRACTED)
 	@status=0; signoff sim $(CONFIG) blocks --corner $(CORNERS) --samples 0 || status=$$?; \
 	echo "signoff sim ended with status $$status"
 	python3 -m kerla.characterise build/signoff/kerla.sim.blocks/spec/blocks --commit $$(git describe --always --dirty)
 
-# Check the samplers' skew at one corner: both sampling instants measured again, the rest of the
-# committed characterisation, and the phase offset of Kerla's loop on that model against its row
+# Measure the samplers' skew at one corner again, with the rest of the committed
+# characterisation, and print the phase offset of Kerla's loop on that model
 SKEW_CORNER ?= tt
-skew-check:
+skew-check: setup $(EXTRACTED)
 	signoff sim $(CONFIG) skew --corner $(SKEW_CORNER) --samples 0
-	python3 -m kerla.skew build/signoff/kerla.sim.skew/spec/skew/$(SKEW_CORNER)
 
 # Print the CPU time of every run of a sign-off run folder, e.g. make cpu-table RUN=build/signoff/kerla
 RUN ?= build/signoff/kerla
@@ -63,7 +67,7 @@ cpu-table:
 	python3 -m kerla.cputable $(RUN)
 
 # Run any one bench at one corner, e.g. make bench BENCH=pi CORNER=ss_hot
-bench: setup
+bench: setup $(EXTRACTED)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Run the block benches at the crossed corners, outside sign-off; e.g. make crossed BENCH=pi
@@ -71,7 +75,7 @@ bench: setup
 CROSSED_CONFIG := crossed/crossed.toml
 CROSSED_CORNERS := ss_cold_high ff_hot_low
 CROSSED_BENCHES := termination ctle limamp pi latch_bank clkdiv demux4 timing cml2cmos bias deser
-crossed: setup
+crossed: setup $(EXTRACTED)
 	python3 crossed/make_config.py
 	@status=0; for corner in $(or $(CROSSED),$(CROSSED_CORNERS)); do \
 	  for bench in $(or $(BENCH),$(CROSSED_BENCHES)); do \
@@ -130,7 +134,7 @@ channel: setup
 # Redraw the eye plot from a lane run and the training plot from a logic bench run, both at tt
 LANE_RUN := build/signoff/kerla.sim.lane/spec/lane/tt
 LOGIC_RUN := build/signoff/kerla.sim.logic/spec/logic/tt
-plots: setup
+plots: setup $(EXTRACTED)
 	signoff sim $(CONFIG) lane --corner tt
 	signoff sim $(CONFIG) logic
 	cp $(LANE_RUN)/eye_tt.png doc/eye_tt.png

@@ -155,6 +155,7 @@ def interpolator_phase(bench):
         f"to {np.max(drift[1:]):.2f} ps")
     say(f"interpolator: code 0 read again after the wrap moved {curve['closure_ps']:.2f} ps")
     figure("pi_phase_max_step_ps", curve["max_step_ps"])
+    figure("pi_phase_reversals", curve["reversals"])
     figure("pi_phase_inl_pp_ps", curve["inl_pp_ps"])
     figure("pi_phase_wrap_step_ps", curve["wrap_step_ps"])
     figure("pi_phase_settling_ps", float(np.max(np.abs(drift[1:]))))
@@ -194,8 +195,8 @@ def wrap_ps(value, period=CLOCK_PERIOD):
 
 def settled_curve(read, period=CLOCK_PERIOD):
     """Curve of 65 readings (codes 0 to 63, then code 0 again): phases in ps, unwrapped to rise
-    from code 0, the largest step of the 64 (63 to 0 included), the peak-to-peak INL, the wrap
-    step, and how far code 0 moved between its two readings.
+    from code 0, the largest step of the 64 (63 to 0 included), the steps that go backward, the
+    peak-to-peak INL, the wrap step, and how far code 0 moved between its two readings.
 
     What slow drift of the phase remains after the operating point is taken from the move of
     code 0 as linear in time and removed from every reading before the steps are taken.
@@ -210,7 +211,7 @@ def settled_curve(read, period=CLOCK_PERIOD):
     steps = steps - closure / 64
     phase = read[0] + np.concatenate([[0.0], np.cumsum(steps[:-1])])
     return {"phase_ps": phase * 1e12, "max_step_ps": float(np.max(np.abs(steps))) * 1e12,
-            "inl_pp_ps": model.pi_inl_ps(phase * 1e12),
+            "reversals": int(np.count_nonzero(steps < 0)), "inl_pp_ps": model.pi_inl_ps(phase * 1e12),
             "wrap_step_ps": float(steps[-1]) * 1e12, "closure_ps": float(closure) * 1e12}
 
 

@@ -162,6 +162,19 @@ def test_settled_curve_reports_its_inl():
     assert curve["inl_pp_ps"] == pytest.approx(model.pi_inl_ps(curve["phase_ps"]))
 
 
+def test_settled_curve_counts_backward_steps():
+    print("a straight curve has no backward step; codes 20 and 41 pulled 2.5 ps late give two")
+    assert characterise.settled_curve(settled_readings(np.zeros(64)))["reversals"] == 0
+    late = np.zeros(64)
+    late[[20, 41]] = 2.5
+    curve = characterise.settled_curve(settled_readings(late, start_ps=100.0))
+    assert curve["reversals"] == 2
+    print("the same pull early on code 63 steps back over the wrap")
+    early = np.zeros(64)
+    early[0] = -2.5
+    assert characterise.settled_curve(settled_readings(early))["reversals"] == 1
+
+
 def test_settled_curve_refuses_garbled_readings():
     print("a short, non-finite or wrongly wound set of readings is refused")
     good = settled_readings(np.zeros(64))

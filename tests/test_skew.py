@@ -1,4 +1,4 @@
-# Sampler skew check and the blocks bench's loop runs
+# Sampler skew bench and the blocks bench's loop runs
 
 from pathlib import Path
 from types import SimpleNamespace
@@ -6,7 +6,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from kerla import lane, model, rtlloop, skew
+from kerla import lane, model, rtlloop
 
 
 def some_blocks(skew_ps=-1.1):
@@ -14,32 +14,6 @@ def some_blocks(skew_ps=-1.1):
     return model.Blocks(corner="tt", ui=62.5e-12, dt=62.5e-12 / 64, step=step, swing_v=0.3,
                         pi_phase_ps=52.7 + np.arange(64) * 125.0 / 64, aperture_ps=25.0, offset_mv=1.0,
                         edge_skew_ps=skew_ps)
-
-
-def write_run(folder, text):
-    folder.mkdir(parents=True)
-    (folder / "command.log").write_text(text)
-    return folder
-
-
-def test_limit_is_the_phase_offset_row():
-    print("the skew check's bound is the specification's phase offset limit")
-    assert skew.offset_limit() == 0.1
-
-
-def test_judge_passes_a_clean_run_and_fails_a_late_edge_sampler(tmp_path):
-    print("0.064 UI passes, 0.121 UI fails with the fault's text, a run without the figure is refused")
-    clean = write_run(tmp_path / "clean", "edge_skew_ps = -1.1\nphase_offset_ui = 0.0641\ncpu_s = 150\n")
-    status, verdict = skew.judge(clean, 0.1)
-    print(verdict)
-    assert status == 0 and "is over the specification's" not in verdict
-    late = write_run(tmp_path / "late", "edge_skew_ps = 5.0\nphase_offset_ui = 0.121\n")
-    status, verdict = skew.judge(late, 0.1)
-    print(verdict)
-    assert status == 1 and "is over the specification's 0.1 UI" in verdict
-    broken = write_run(tmp_path / "broken", "lane: failed: ngspice failed\n")
-    assert skew.judge(broken, 0.1)[0] == 2
-    assert skew.judge(tmp_path / "none", 0.1)[0] == 2
 
 
 def test_skewed_blocks_move_both_samplers():

@@ -242,11 +242,12 @@ reads a skew of -1.4 ps at tt and ss_cold and -1.1 ps at ss_hot and ff_cold, whi
 lifts the offset from 0.048 UI to 0.065 to 0.071 UI.
 
 The patch is the circuit fault of the model, and every sign-off plants it. Its check, ``make
-skew-check`` (bench ``skew``, ``python3 -m kerla.lane skew``, judged by ``python3 -m
-kerla.skew``), runs the blocks bench's latch sweeps alone at tt, on the clock levels, common
-mode and offset that the committed tt characterisation recorded. It takes every other block
-figure from that file, even when its stamp is stale, runs Kerla's four RTL loop runs without the
-forced starts, and fails when the phase offset exceeds the specification's 0.1 UI. In skew runs
+skew-check`` (bench ``skew``, ``python3 -m kerla.lane skew``), runs the blocks bench's latch
+sweeps alone at tt, on the clock levels, common mode and offset that the committed tt
+characterisation recorded. It takes every other block figure from that file, even when its stamp
+is stale, runs Kerla's four RTL loop runs without the forced starts, and prints the phase offset,
+which the sign-off holds to the specification's 0.1 UI in the project row skew_phase_offset at
+tt. The fault names that row. In skew runs
 at tt of commit bf2287e, with the committed tt file given those levels, the clean copy read the
 blocks bench's own sweeps (D0 at 12.70 ps, skew -1.1 ps) and a phase offset of 0.0639 UI, and
 the patched copy read D0 at 12.30 ps, a skew of +4.3 ps and 0.1096 UI, over the row. Each
