@@ -98,16 +98,22 @@ replay:
 	python3 tb/logic/replay.py
 
 # Run the tests, then the whole sign-off
+# The tests run beside the sign-off, and their log is printed when both have ended
 test: setup
-	python3 -m pytest -q tests
-	$(MAKE) --no-print-directory signoff
+	@mkdir -p build; echo "pytest: running beside the sign-off, log in build/pytest.log"; \
+	python3 -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
+	status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
+	wait $$tests || status=1; cat build/pytest.log; exit $$status
 
-# Half again as many runs as cores, so that the lane's long transients start before the queue of
-# block runs has drained; every run stays one thread
-JOBS ?= $(shell echo $$(( $$(nproc) * 3 / 2 )))
+# Three times as many runs as cores, so that all four lane transients and the nine blocks runs
+# start at once instead of queueing behind the block benches, and the latch bank's own sign-off
+# runs beside the lane's; every run stays one thread
+JOBS ?= $(shell echo $$(( $$(nproc) * 3 )))
 signoff: layout
-	@status=0; signoff run signoff/latch_bank.toml -j 4 || status=$$?; \
-	signoff run $(CONFIG) -j $(JOBS) || status=$$?; \
+	@echo "signoff: latch_bank.toml runs beside kerla.toml, log in build/latch_bank_signoff.log"; \
+	signoff run signoff/latch_bank.toml -j 4 > build/latch_bank_signoff.log 2>&1 & bank=$$!; \
+	status=0; signoff run $(CONFIG) -j $(JOBS) || status=$$?; \
+	wait $$bank || status=$$?; cat build/latch_bank_signoff.log; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 pending:

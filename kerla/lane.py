@@ -150,9 +150,16 @@ SHUNT_FIRST_CORNERS = {"ss_cold", "ff_cold"}
 LANE_LAST_SET = BLOCK_OPTION_SETS[-1] + " method=gear"
 
 
+# The lane transient runs at ngspice's default reltol of 1e-3 instead of the sign-off's 1e-4. At
+# ss_cold this took its CPU from 1228 to 869 s and moved every figure by less than 0.25 % of its
+# value, or by less than 1 % of its row's limit for the eye width error and the pad mean, and
+# changed no bit (lane runs of commit e68f3e6 side by side, the lane's design note).
+LANE_TOLERANCE = "reltol=1e-3"
+
+
 def lane_option_sets(corner):
     sets = LANE_OPTION_SETS[::-1] if corner in SHUNT_FIRST_CORNERS else LANE_OPTION_SETS
-    return sets + [LANE_LAST_SET]
+    return [f"{entry} {LANE_TOLERANCE}" for entry in sets + [LANE_LAST_SET]]
 
 
 def lane_deck(bench, data_code, edge_code, bits, stop):

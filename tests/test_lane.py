@@ -370,3 +370,10 @@ def test_ten_gohm_shunt_set_last_at_every_corner():
         sets = lane.lane_option_sets(corner)
         assert "rshunt=1e10" in sets[-1] and "method=gear" in sets[-1]
         assert not any("rshunt=1e10" in options for options in sets[:-1])
+
+
+def test_lane_transient_at_the_default_reltol():
+    print("lane option sets: every set ends on reltol 1e-3, after the sign-off header's 1e-4")
+    for corner in ("tt", "ss_hot", "ss_cold", "ff_cold"):
+        for options in lane.lane_option_sets(corner):
+            assert options.split()[-1] == "reltol=1e-3"
