@@ -500,3 +500,81 @@ Findings of the review of the logic and corners
        comparison as measured at every corner and says why.
      - The blocks bench prints both loops at every corner (datasheet, Kerla against a plain
        Alexander loop).
+
+Findings of the review of the interpolator and the drawn latch bank
+-------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - B1
+     - Row 4 fails in every mismatch sample. In the CI run of commit acdd9ba the five samples at tt
+       lock 0.071 to 0.174 UI from eye centre and wander 0.126 to 0.204 UI, because the blocks
+       bench finds E0's sampling instant on a 20 mV test edge centred on D0's offset, so E0's own
+       threshold reads as about 1 ps of skew a millivolt, and the settled interpolator curves
+       carry 2.0 to 5.0 ps of INL.
+     - high
+     - Not fixed yet. The locked limits now hold row 4 in the five samples (rows
+       phase_offset_mismatch and phase_wander_mismatch). E0's own offset ramp, each sampler's
+       threshold in the model and the interpolator's quadrant spans under mismatch come next.
+     - Both rows run in every CI run on the blocks bench's five samples and stand on
+       signoff/pending with their figures ({B1_RUN}).
+   * - B2
+     - The stock flow on kerla_logic gave -2.91 ns of setup slack at the slow corner on the 4 ns
+       ck250, and one more register inside the loop costs about 0.005 UI of wander where ss_cold
+       has 0.005 UI left.
+     - high
+     - Not built yet: the flow and the timing closure with the loop's cycle count unchanged come
+       with the flow script.
+     - The six flow rows stand on signoff/pending.
+   * - B3
+     - In mismatch sample 1 the interpolator deck reaches its operating point only from a held
+       50 ns transient (ngspice's optran), and a start from zero volts left the clocks stopped.
+     - high
+     - Not fixed yet: a start from a ramp of vcc and vdd with the clocks running, compared with
+       the held start, comes with the work on row 4 in the samples.
+     - None yet. Sample 1's settled curve and model rows still rest on the held start, which
+       every CI run repeats.
+   * - B4
+     - CI of commit e68f3e6 took 107 minutes against the 120 minutes of a landing, which leaves
+       no room for the flow.
+     - high
+     - The interpolator fault reruns a project row at tt alone (pi_step_tt, the pi bench's largest
+       step) instead of pi_step at four corners. The locked limits judge the interpolator under
+       mismatch on the blocks bench's settled curve, which now prints its backward steps
+       (pi_phase_reversals), so the pi bench's five samples no longer run. The lane transient runs
+       at reltol 1e-3 (the lane's design note, CPU of the lane transient). The tests and the latch
+       bank's own sign-off run beside the lane's, and signoff starts three times as many runs as
+       cores, so that every lane and blocks run starts at once. Solver settings of the blocks
+       bench's decks, the pi, clkdiv and timing benches were tried side by side at the slowest
+       corner and not adopted (the timing model's note, CPU of the blocks bench).
+     - {B4_RUN}
+   * - B5
+     - CKD's amplifier drives the retimers' clock pairs and about 28 fF of wire through its second
+       shifter while CKE's dummy shifter drives nothing, so the edge-sampler skew grew from
+       -1.4 ps on the schematic to -1.8 ps extracted.
+     - medium
+     - Not fixed yet: the dummy shifter's load comes with the work on row 4 in the samples.
+     - None yet. The skew at each corner is in the blocks bench's figures (edge_skew_ps).
+   * - B6
+     - ``make lane`` on a fresh clone stopped because no target built the extracted latch bank.
+     - medium
+     - Every Makefile target that runs a bench holding the latch bank (lane, blocks,
+       characterisation, bench, skew-check, crossed and plots) depends on the extracted netlist,
+       which is built again when the layout script, its extraction configuration, the latch
+       bank's schematic or the finger merge change.
+     - {B6_RUN}
+   * - B7
+     - kerla/skew.py compared the loop's offset with the specification's limit and printed the
+       verdict that the retimer fault matched, so a project file judged a row.
+     - medium
+     - kerla/skew.py is gone. The skew bench prints the loop's offset, the project row
+       skew_phase_offset holds it at tt to the specification's 0.1 UI, and the retimer fault
+       names that row.
+     - {B7_RUN}

@@ -141,7 +141,10 @@ def lane_blocks(bench):
 # then took 865 s of CPU with the sparse solver (hand-run lane deck of commit a0115bb), against
 # 1635 s with KLU on the earlier interpolator, so ff_cold tries the shunt set first too, and no
 # corner uses KLU.
-SHUNT_FIRST_CORNERS = {"ss_cold", "ff_cold"}
+# At tt the lane lost its operating point under gmin alone after about eleven minutes, and reached
+# it with the shunt set (lane run at reltol 1e-3 of commit e68f3e6), so tt tries the shunt set
+# first as well, which leaves its deck as it was.
+SHUNT_FIRST_CORNERS = {"tt", "ss_cold", "ff_cold"}
 
 # The lane at tt lost its operating point under both sets on the reworked interpolator, the HBT
 # self-heating limiter handed NaN, and reached it with a 10 Gohm shunt on every node, the set
@@ -151,9 +154,9 @@ LANE_LAST_SET = BLOCK_OPTION_SETS[-1] + " method=gear"
 
 
 # The lane transient runs at ngspice's default reltol of 1e-3 instead of the sign-off's 1e-4. At
-# ss_cold this took its CPU from 1228 to 869 s and moved every figure by less than 0.25 % of its
-# value, or by less than 1 % of its row's limit for the eye width error and the pad mean, and
-# changed no bit (lane runs of commit e68f3e6 side by side, the lane's design note).
+# ss_cold this took its CPU from 1228 to 869 s, and at ss_cold, tt and ff_cold it moved every
+# figure by less than 0.6 % of its value and changed no bit (the lane's design note, CPU of the
+# lane transient).
 LANE_TOLERANCE = "reltol=1e-3"
 
 

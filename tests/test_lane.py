@@ -355,12 +355,11 @@ def test_no_klu_in_the_lane_option_sets():
         assert sets and not any("klu" in options for options in sets)
 
 
-def test_shunt_set_first_only_at_ss_cold_and_ff_cold():
-    print("lane option sets: the shunt set first at ss_cold and ff_cold, gmin alone first elsewhere")
-    for corner in ("ss_cold", "ff_cold"):
+def test_shunt_set_first_but_at_ss_hot():
+    print("lane option sets: the shunt set first at tt, ss_cold and ff_cold, gmin alone first at ss_hot")
+    for corner in ("tt", "ss_cold", "ff_cold"):
         assert "rshunt=1e12" in lane.lane_option_sets(corner)[0]
-    for corner in ("tt", "ss_hot"):
-        assert "rshunt" not in lane.lane_option_sets(corner)[0]
+    assert "rshunt" not in lane.lane_option_sets("ss_hot")[0]
     assert sorted(lane.lane_option_sets("ss_cold")) == sorted(lane.lane_option_sets("tt"))
 
 

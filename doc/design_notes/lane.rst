@@ -113,6 +113,41 @@ The eye and training plots of a lane run are written into its own run folder.
 ``make plots`` runs the lane bench at tt and copies them to ``doc/eye_tt.png`` and
 ``doc/training_tt.png``.
 
+CPU of the lane transient
+-------------------------
+
+The lane transient, the longest run of a CI run, integrates at ngspice's default reltol of
+1e-3 instead of the sign-off's 1e-4. Unlike the block decks, whose time steps are held by the
+bench clocks' corners, its 4 ps output step leaves the steps to the truncation error, so the
+looser tolerance takes about a third off its CPU time. The change was run side by side with the
+deck as committed, at ss_cold, the slowest corner, and then at tt, ff_cold and ss_hot against the
+CI run of commit acdd9ba (lane bench, latch bank extracted, scripts of commit e68f3e6 with only the
+tolerance changed):
+
+===============================  =========  =========  =========  =========  =========  =========  =========  =========
+Figure                           ss_cold    ss_cold    tt         tt         ff_cold    ff_cold    ss_hot     ss_hot
+                                 1e-4       1e-3       1e-4       1e-3       1e-4       1e-3       1e-4       1e-3
+===============================  =========  =========  =========  =========  =========  =========  =========  =========
+bit errors in 266 bits           0          0          0          0          0          0          0          0
+eye width at the samplers (UI)   0.9439     0.9440     0.9500     0.9506     0.9633     0.9683     0.9305     0.9318
+eye height at the samplers (mV)  455.1      456.2      420.5      421.5      407.6      408.6      424.8      424.7
+eye width at the pins (UI)       0.9405     0.9390     0.9504     0.9525     0.9610     0.9599     0.9360     0.9378
+eye height at the pins (mV)      679.2      679.4      577.5      577.5      599.9      599.8      503.5      503.8
+eye width error (%)              1.402      1.252      1.594      1.810      1.072      0.959      1.462      1.655
+pad mean (%)                     0.0124     0.0129     0.0136     0.0145     0.0101     0.0108     0.0164     0.0174
+energy (pJ/bit)                  8.871      8.872      9.756      9.757      10.95      10.95      8.591      8.591
+ck1g to data (ps)                244.3      244.3      243.0      242.7      239.9      240.0      242.4      242.6
+transient CPU (s)                1228       869        1512       755        1895       893        1534       618
+===============================  =========  =========  =========  =========  =========  =========  =========  =========
+
+Every figure moved by less than 0.6 % of its value (the sampler eye width at ff_cold, 0.3 ps),
+and the eye width error and the pad mean, which are small differences of such figures, by at
+most 0.22 and 0.001 percentage points, against limits of 20 and 2 %. The CPU times at 1e-4 for
+tt, ff_cold and ss_hot are the CI run's, on a machine that ran slower, so only the ss_cold pair, run
+together on one machine, shows the saving (29 %). The tt run at 1e-3 also spent about half of its
+CPU on an operating point that failed under gmin alone before the shunt set reached it, so tt
+now tries the shunt set first, as ss_cold and ff_cold do, which leaves its deck as it was.
+
 Design failures met
 -------------------
 

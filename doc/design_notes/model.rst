@@ -361,6 +361,32 @@ These were not cut:
 The blocks bench therefore stays about a third of a CI run's CPU time. Its decks are as fine as
 the rows that read them.
 
+Solver settings were then tried on the decks at ss_cold, the slowest corner, each against the
+same decks as committed (``signoff sim`` of commit e68f3e6 and a script that ran the bench's own
+decks with one setting changed, latch bank extracted). The runs shared the machine with up to
+eight other simulations, so the CPU seconds move by about 15 % between runs of one deck:
+
+=============================  =========  =========  =========  ==========  =========
+Deck and setting               pi_phase   latch      settled    settled     aperture
+                               CPU (s)    decks (s)  INL (ps)   step (ps)   (ps)
+=============================  =========  =========  =========  ==========  =========
+as committed                   398.6      330.1      1.2300     2.5607      35.24
+reltol 1e-3 in every deck      416.0      334.9      1.2393     2.5686      35.24
+Gear on pi_phase               546.1      -          1.3033     2.6883      35.84
+10 ps step on pi_phase         523.1      -          1.2103     2.5211      35.24
+2 ps step on the latch sweeps  -          317.8      -          -           34.10
+=============================  =========  =========  =========  ==========  =========
+
+None saved CPU beyond the spread between runs, and the step and Gear changes moved the settled
+curve by up to 0.13 ps, so none was adopted. The decks' time steps are held by the bench
+clocks' corners, not by the truncation error: a latch offset deck ran the same 6356 time points
+at reltol 1e-4 and 1e-3, under Gear and with vntol raised tenfold, with 4.0 against 3.5 Newton
+iterations a point at the two tolerances. The pi, clkdiv and timing benches, run at reltol 1e-3
+at their slowest corners of the CI run of commit acdd9ba (ss_cold, ss_hot and ff_cold), took
+889 against 929, 691 against 694 and 812 against 836 CPU seconds, so they keep the sign-off's
+1e-4 as well. Only the lane transient, whose steps are set by its truncation error, runs at
+1e-3 (the lane's design note, CPU of the lane transient).
+
 Design failures
 ---------------
 

@@ -217,18 +217,21 @@ From the CI run of commit acdd9ba.
 
 ## Running it
 
-On a fresh machine with the tools below, you set up a Python environment in `build/venv` and
-run the main job, the whole transistor lane at the typical corner, with
+On a fresh machine with the tools below, you set up a Python environment in `build/venv`, draw
+and extract the latch bank, and run the main job, the whole transistor lane at the typical
+corner, with
 
     make lane
 
-To run the tests and then the whole sign-off, which ends by printing the open items, use
+To run the tests and the whole sign-off, which ends by printing the open items, use
 
     make test
 
 `.ci/run` installs what is missing (apt packages and the Python packages in
-`requirements.txt`) and runs `make test`. `make signoff` starts half again as many runs as the
-machine has cores (`JOBS`), each of one thread.
+`requirements.txt`) and runs `make test`, which runs the tests beside the sign-off and prints
+their log (build/pytest.log) at the end. `make signoff` builds the latch bank's layout, runs its
+own configuration beside the lane's, and starts three times as many runs as the machine has
+cores (`JOBS`), each of one thread, so that every lane and blocks run starts at once.
 
 | Target | What it does |
 |---|---|
@@ -245,7 +248,7 @@ machine has cores (`JOBS`), each of one thread.
 | `make deser8` | deser8's SPICE view from its Verilog |
 | `make deser-sweep` | the deser bench at ss_hot up to 2.2 Gb/s |
 | `make replay` | the lane's recorded streams through deser8 and word_1to2 in Icarus |
-| `make skew-check` | the samplers' skew at tt and the phase offset of the loop on it, which the model's circuit fault must fail |
+| `make skew-check` | the samplers' skew at tt measured again and the phase offset of the loop on it, which the project row skew_phase_offset holds and the model's circuit fault must fail |
 | `make cpu-table RUN=build/signoff/kerla` | the CPU time of every run in a sign-off run folder |
 
 The logic bench, `python3 -m kerla.logicbench`, runs its cocotb cases on Verilator through the
