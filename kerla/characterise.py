@@ -11,9 +11,9 @@ from pathlib import Path
 import numpy as np
 
 from kerla import model, pibench
-from kerla.deck import (BLOCK_OPTION_SETS, PI_OPTION_SETS, STEP_OPTION_SETS, CLOCK_PERIOD, SOURCE_EDGE,
+from kerla.deck import (BLOCK_OPTION_SETS, STEP_OPTION_SETS, CLOCK_PERIOD, SOURCE_EDGE,
                         SOURCE_EMF_V, STEER_DATA, STEER_EDGE, UI, bench_clock_levels, clock_lines,
-                        common_mode_clock_lines, crossings, data_source, diff, figure, pwl, say,
+                        common_mode_clock_lines, crossings, data_source, diff, figure, pi_option_sets, pwl, say,
                         steering_lines, wrap)
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -143,7 +143,7 @@ def interpolator_phase(bench):
     # run a quarter period past the last code, whose window ends an eighth of a period late
     vectors = bench.simulate("pi_phase", "interpolator phase against code", body,
                              ["v(ckdl_p)", "v(ckdl_n)"], f"tran {PI_STEP} {stop + CLOCK_PERIOD / 4:.6e}",
-                             option_sets=PI_OPTION_SETS)
+                             option_sets=pi_option_sets(bench.seed))
     t = vectors["time"]
     rising = crossings(t, diff(vectors, "ckdl_p", "ckdl_n"))
     ends = np.append(starts[1:], stop)

@@ -66,6 +66,19 @@ TRANSIENT_OP = (".option gmin=1e-10", "optran 0 0 0 10p 50n 0")
 PI_OPTION_SETS = OPTION_SETS + [".option rshunt=1e12 gmin=1e-10 klu", ".option gmin=1e-10 noopiter",
                                 ".option rshunt=1e10 gmin=1e-10", TRANSIENT_OP]
 
+# Mismatch sample 1 at tt spent about a quarter of its blocks run in the five sets that fail
+# before the transient start (CI run of commit 7b7fc63), and finished last, so that sample tries
+# the transient start first. Its deck is then the one that ran before.
+TRANSIENT_FIRST_SAMPLES = {"1"}
+
+
+def pi_option_sets(seed):
+    """The interpolator deck's option sets for a run: the transient start first in the mismatch
+    samples that reach their operating point only that way."""
+    if seed in TRANSIENT_FIRST_SAMPLES:
+        return [TRANSIENT_OP] + [entry for entry in PI_OPTION_SETS if entry != TRANSIENT_OP]
+    return PI_OPTION_SETS
+
 # In a mismatch sample at tt the trapezoidal rule stalled 83 ps into the front-end step deck,
 # its timestep collapsing for over 20 minutes, where Gear integration ran the first 0.3 ns in
 # 21 s. The lane deck integrates with Gear as well.

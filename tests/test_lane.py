@@ -376,3 +376,12 @@ def test_lane_transient_at_the_default_reltol():
     for corner in ("tt", "ss_hot", "ss_cold", "ff_cold"):
         for options in lane.lane_option_sets(corner):
             assert options.split()[-1] == "reltol=1e-3"
+
+
+def test_sample_one_starts_its_interpolator_deck_from_the_transient_start():
+    print("interpolator option sets: sample 1 tries the transient start first, every other run as before")
+    assert deck.pi_option_sets("1")[0] == deck.TRANSIENT_OP
+    assert sorted(map(str, deck.pi_option_sets("1"))) == sorted(map(str, deck.PI_OPTION_SETS))
+    for seed in (None, "", "2", "5"):
+        assert deck.pi_option_sets(seed) == deck.PI_OPTION_SETS
+        assert deck.pi_option_sets(seed)[-1] == deck.TRANSIENT_OP
