@@ -47,8 +47,8 @@ tran 0.5n 300n
 set filetype=ascii
 write stress.raw
 listing e
-* report the analysis time
-rusage time
+* report the CPU time of this ngspice process
+shell python3 $ROOT/kerla/cputime.py ngspice
 .endc
 
 .end

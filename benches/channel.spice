@@ -18,7 +18,7 @@ ac lin 1 8g 8g
 let sdd21 = 2 * (v(out_p) - v(out_n))
 let loss = -db(sdd21)
 echo "loss_db = $&loss"
-* report the analysis time
-rusage time
+* report the CPU time of this ngspice process
+shell python3 $ROOT/kerla/cputime.py ngspice
 .endc
 .end

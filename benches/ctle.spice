@@ -181,7 +181,7 @@ setplot tran1
 set filetype=ascii
 write stress.raw
 listing e
-* report the analysis time
-rusage time
+* report the CPU time of this ngspice process
+shell python3 $ROOT/kerla/cputime.py ngspice
 .endc
 .end

@@ -112,7 +112,7 @@ echo "ivcc_ma = $&ivcc_ma"
 set filetype=ascii
 write stress.raw
 listing e
-* report the analysis time
-rusage time
+* report the CPU time of this ngspice process
+shell python3 $ROOT/kerla/cputime.py ngspice
 .endc
 .end

@@ -255,8 +255,8 @@ tran 5.00p 2625.00p
 set filetype=ascii
 write stress.raw
 listing e
-* report the analysis time
-rusage time
+* report the CPU time of this ngspice process
+shell python3 $ROOT/kerla/cputime.py ngspice
 .endc
 
 .end

@@ -26,7 +26,7 @@ foreach freq 0.1g 2g 8g
   wrdata padcap.dat v_p i_p v_n i_n
   set appendwrite
 end
-* report the analysis time
-rusage time
+* report the CPU time of this ngspice process
+shell python3 $ROOT/kerla/cputime.py ngspice
 .endc
 .end

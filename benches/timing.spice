@@ -293,7 +293,7 @@ let data_to_ck1_ps = lead * 1e12
 let ck1_to_data_ps = lag * 1e12
 echo "data_to_ck1_ps = $&data_to_ck1_ps"
 echo "ck1_to_data_ps = $&ck1_to_data_ps"
-* report the analysis time
-rusage time
+* report the CPU time of this ngspice process
+shell python3 $ROOT/kerla/cputime.py ngspice
 .endc
 .end

@@ -235,7 +235,8 @@ def deck_text():
             "* rerun the first boundary test with every node saved for the stress figures",
             "destroy all", "delete all", "save all",
             f"tran {_seconds(STEP)} {_seconds(STRESS_STOP)}",
-            "set filetype=ascii", "write stress.raw", "listing e", "* report the analysis time", "rusage time",
+            "set filetype=ascii", "write stress.raw", "listing e", "* report the CPU time of this ngspice process",
+            "shell python3 $ROOT/kerla/cputime.py ngspice",
             ".endc", "", ".end"]
     return "\n".join(out) + "\n"
 

@@ -302,13 +302,39 @@ def test_failed_deck_raises_without_retry(tmp_path):
     assert not list(tmp_path.glob("broken.op*.log"))
 
 
-def test_cputime_reads_the_last_analysis_time():
-    print("cpu_s of a deck bench is the last analysis time that 'rusage time' printed")
+def fake_proc(root, processes):
+    """A /proc of stat files: pid -> (name, parent, user ticks, system ticks)."""
+    for pid, (name, parent, user, system) in processes.items():
+        (root / str(pid)).mkdir(parents=True)
+        fields = ["S", str(parent)] + ["0"] * 9 + [str(user), str(system)] + ["0"] * 30
+        (root / str(pid) / "stat").write_text(f"{pid} ({name}) " + " ".join(fields) + "\n")
+    return root
+
+
+def test_cputime_reads_the_ngspice_process_above_it(tmp_path):
     from kerla import cputime
-    text = "x = 1\nTotal analysis time (seconds) = 12.5\nmore\nTotal analysis time (seconds) = 30.25\n"
-    assert cputime.analysis_seconds(text) == pytest.approx(30.25)
+    ticks = os.sysconf("SC_CLK_TCK")
+    print("python under sh under ngspice: the CPU of ngspice, user and system added, not of the shell")
+    proc = fake_proc(tmp_path, {40: ("python3", 30, 5, 1), 30: ("sh", 20, 2, 2),
+                                20: ("ngspice", 10, 300 * ticks, 25 * ticks), 10: ("signoff run", 1, 9, 9)})
+    assert cputime.ngspice_cpu(40, proc) == pytest.approx(325.0)
+    print("system and user ticks in the other order give the same sum; a name with a space and a bracket is read")
+    swapped = fake_proc(tmp_path / "swapped", {7: ("ngspice", 1, 25 * ticks, 300 * ticks), 8: ("a (b) c", 7, 0, 0)})
+    assert cputime.ngspice_cpu(8, swapped) == pytest.approx(325.0)
+    print("no ngspice above the process fails")
+    alone = fake_proc(tmp_path / "alone", {5: ("python3", 3, 1, 1), 3: ("bash", 1, 1, 1)})
     with pytest.raises(RuntimeError):
-        cputime.analysis_seconds("Total elapsed = 3\n")
+        cputime.ngspice_cpu(5, alone)
+
+
+def test_cputime_reads_the_last_cpu_line_of_a_run_log():
+    print("cpu_s of a deck bench is the last CPU line that the deck printed, after ngspice's progress")
+    from kerla import cputime
+    text = "x = 1\nngspice used 12.50 s of CPU\nReference value : 1e-09\rngspice used 30.25 s of CPU\n"
+    assert cputime.used_seconds(text.replace("\r", "\n")) == pytest.approx(30.25)
+    for garbled in ("Total analysis time (seconds) = 3\n", "ngspice used many s of CPU\n", ""):
+        with pytest.raises((RuntimeError, ValueError)):
+            cputime.used_seconds(garbled)
 
 
 def clock_wave(lines, name, side):

@@ -182,9 +182,12 @@ sequencer's states shaded. `make plots` runs both benches and copies the plots h
 
 ## CPU time
 
-Every run prints its CPU time as `cpu_s`, counted in one thread. A deck bench counts ngspice's
-analysis time, and a command bench its whole process with its ngspice and Verilator runs. The
-rows whose bench is named after a fault are that fault's reruns in a copy of the project.
+Every run prints its CPU time as `cpu_s`, counted in one thread. A deck bench counts the user and
+system time of its ngspice process, which the deck's last line reads from /proc
+(`kerla/cputime.py`), and a command bench its whole process with its ngspice and Verilator runs.
+Up to the CI run of commit 7b7fc63 a deck bench printed ngspice's analysis time, which is elapsed
+time and grows with the runs that share the machine, so deck benches of earlier tables read
+high. The rows whose bench is named after a fault are that fault's reruns in a copy of the project.
 `make cpu-table RUN=build/signoff/kerla` prints the same table for any sign-off run folder.
 Rows that begin with latch_bank.toml come from the latch bank's own configuration.
 
