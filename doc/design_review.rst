@@ -456,7 +456,8 @@ Findings of the review of the logic and corners
        alone, the pi bench at the four corners, where the patch reads 12.6 to 15.3 ps against
        5 ps. The model's circuit fault runs ``make skew-check``, the blocks bench's latch sweeps
        at tt on the committed tt figures and Kerla's loop offset from them, judged against the
-       phase offset row. Every blocks run at a corner prints ``characterisation_differs``, held
+       phase offset row. (B4 moved the interpolator fault to a row at tt, and B7 moved the skew
+       check's judgement into a project row.) Every blocks run at a corner prints ``characterisation_differs``, held
        at 0 by the project row ``characterisation_equal``, and a missing or stale file prints 1.
        The edge sampler's coarse sweep and the offset ramp were shortened, which saves 13 to 19 s
        of a blocks run with every model figure unchanged at tt, ss_hot and ss_cold. The other

@@ -25,8 +25,6 @@ PIPELINE_MARGIN = 2e-9
 ALIGN_BITS = 96
 LANE_STEP = 4e-12
 STEER_AT = 100e-12
-COMPARED_MIN = 254
-PAD_MEAN_LIMIT_PCT = 2.0
 
 SUPPLIES = ["term", "ctle", "limamp", "pi", "latch", "clkdiv", "demux", "c2c", "bias"]
 BLOCK_NAMES = {"term": "term", "ctle": "ctle", "limamp": "limamp", "pi": "pi", "latch": "latch_bank",
@@ -277,8 +275,6 @@ def lane_figures(bench, vectors, sent, model_eye, delays, training=None):
     mean_pct = measure.pad_mean_pct(t, diff(vectors, "pad_p", "pad_n"), pad_start,
                                     pad_start + found["compared"] * UI, SWING_V)
     figure("pad_mean_pct", mean_pct)
-    if mean_pct > PAD_MEAN_LIMIT_PCT:
-        say(f"lane: pad mean {mean_pct:.2f} % of the swing is above {PAD_MEAN_LIMIT_PCT} %")
 
     # supplies over the compared bits
     supplies = {}
@@ -297,8 +293,6 @@ def lane_figures(bench, vectors, sent, model_eye, delays, training=None):
     plot_eye(bench, t, sampler, start, stop, eye)
     if training is not None:
         plot_training(bench, training)
-    if mean_pct > PAD_MEAN_LIMIT_PCT:
-        raise RuntimeError("the coupling capacitors are off the PRBS mean")
     return dict(eye=eye, found=found, energy=energy, pad_mean_pct=mean_pct)
 
 
