@@ -570,7 +570,9 @@ Findings of the review of the interpolator and the drawn latch bank
        characterisation, bench, skew-check, crossed and plots) depends on the extracted netlist,
        which is built again when the layout script, its extraction configuration, the latch
        bank's schematic or the finger merge change.
-     - {B6_RUN}
+     - ``make lane`` on a fresh clone of commit 7b7fc63, with no build folder, made the Python
+       environment, drew, extracted and merged the latch bank, and ran the lane at tt: 0 errors in
+       266 bits, 9.757 pJ/bit.
    * - B7
      - kerla/skew.py compared the loop's offset with the specification's limit and printed the
        verdict that the retimer fault matched, so a project file judged a row.
