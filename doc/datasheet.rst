@@ -7,7 +7,7 @@ and it gives you the recovered data and edge samples as two 128-bit words every 
 phase tracked by its own logic. The analog slice is npn13G2 CML at 2.5 V in IHP SG13G2, the
 1:8 stage (deser8) is kit flip-flops and the logic (kerla_logic) is synthesisable
 SystemVerilog at 1.2 V. The latch bank is drawn. The tables of bench figures below are from
-the CI run of commit acdd9ba, in which the benches that hold the bank (lane, blocks, latch_bank,
+the CI run of commit 3400212, in which the benches that hold the bank (lane, blocks, latch_bank,
 timing) simulated its extracted netlist and every other block its schematic with estimated
 wire loads. Model figures come from the model built from the netlists of the same run and
 corner. Every figure names its run.

@@ -550,11 +550,17 @@ Findings of the review of the interpolator and the drawn latch bank
        step) instead of pi_step at four corners. The locked limits judge the interpolator under
        mismatch on the blocks bench's settled curve, which now prints its backward steps
        (pi_phase_reversals), so the pi bench's five samples no longer run. The lane transient runs
-       at reltol 1e-3 (the lane's design note, CPU of the lane transient). The tests and the latch
-       bank's own sign-off run beside the lane's, and signoff starts three times as many runs as
-       cores, so that every lane and blocks run starts at once. Solver settings of the blocks
-       bench's decks, the pi, clkdiv and timing benches were tried side by side at the slowest
-       corner and not adopted (the timing model's note, CPU of the blocks bench).
+       at reltol 1e-3 (the lane's design note, CPU of the lane transient), and tt tries the shunt
+       set first, which it had reached only after a failed try under gmin alone. Mismatch sample
+       1's interpolator deck tries the transient start first, the only set that reaches its
+       operating point (B3), because the failed tries had made it the last run to finish. The
+       tests and the latch bank's own sign-off run beside the lane's, and signoff starts three
+       times as many runs as cores, so that every lane and blocks run starts at once. Solver
+       settings of the blocks bench's decks, the pi, clkdiv and timing benches were tried side
+       by side at the slowest corner and not adopted (the timing model's note, CPU of the blocks
+       bench). A deck bench now counts the CPU time of its ngspice process, because ngspice's
+       analysis time, which it printed before, is elapsed time and tripled under the sign-off's
+       load.
      - {B4_RUN}
    * - B5
      - CKD's amplifier drives the retimers' clock pairs and about 28 fF of wire through its second

@@ -38,11 +38,11 @@ covers each in `doc/design_review.rst`.
 ## Results
 
 The table gives every row of the specification and every project row at each corner where it
-is judged, from the last whole sign-off run, the CI run of commit acdd9ba. In that run the
+is judged, from the last whole sign-off run, the CI run of commit 3400212. In that run the
 benches that hold the latch bank (lane, blocks, latch_bank, timing) simulated its extracted
 netlist, and every other block was a schematic netlist with estimated wire loads. The rows
-marked (model) come from
-kerla_logic on Verilator with its loop closed through the model of that corner. A row whose
+marked (model) come from kerla_logic on Verilator with its loop closed through the model of
+that corner. A row whose
 status is open stands on `signoff/pending` with its best figure and the reason. To run one
 bench yourself, use `make bench BENCH=name CORNER=corner`.
 
@@ -175,7 +175,7 @@ the CI run of commit f9a69b6) stays under the plan's 61.2 mA.
 
 The lane bench writes the eye plot in its run folder at tt, and the logic bench draws the
 training plot from its case restart_then_track_+200ppm (`plot_training` in
-`kerla/logicbench.py`). Both here come from the CI run of commit acdd9ba. The training plot
+`kerla/logicbench.py`). Both here come from the CI run of commit 3400212. The training plot
 shows the sampling phase against the eye centre, unwrapped, from reset through signal detect,
 the frequency check, the first lock, a restart's walk and lock, and tracking, with the
 sequencer's states shaded. `make plots` runs both benches and copies the plots here.
