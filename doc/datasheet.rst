@@ -7,7 +7,7 @@ and it gives you the recovered data and edge samples as two 128-bit words every 
 phase tracked by its own logic. The analog slice is npn13G2 CML at 2.5 V in IHP SG13G2, the
 1:8 stage (deser8) is kit flip-flops and the logic (kerla_logic) is synthesisable
 SystemVerilog at 1.2 V. The latch bank is drawn. The tables of bench figures below are from
-the CI run of commit 3400212, in which the benches that hold the bank (lane, blocks, latch_bank,
+the CI run of commit 018fe2d, in which the benches that hold the bank (lane, blocks, latch_bank,
 timing) simulated its extracted netlist and every other block its schematic with estimated
 wire loads. Model figures come from the model built from the netlists of the same run and
 corner. Every figure names its run.
@@ -144,7 +144,7 @@ eye, not a low error rate.
 
 .. lane: written by python3 -m kerla.results from a whole sign-off run; do not edit
 
-From the CI run of commit acdd9ba.
+From the CI run of commit 018fe2d.
 
 .. list-table::
    :header-rows: 1
@@ -165,55 +165,55 @@ From the CI run of commit acdd9ba.
      - 0
      - 0
    * - eye width at the samplers (UI)
-     - 0.95
-     - 0.9305
-     - 0.9439
-     - 0.9633
+     - 0.9506
+     - 0.9318
+     - 0.944
+     - 0.9683
    * - eye height at the samplers (mV)
-     - 420.5
-     - 424.8
-     - 455.1
-     - 407.6
+     - 421.5
+     - 424.7
+     - 456.2
+     - 408.6
    * - eye width at the pins (UI)
-     - 0.9504
-     - 0.936
-     - 0.9405
-     - 0.961
+     - 0.9525
+     - 0.9378
+     - 0.939
+     - 0.9599
    * - eye height at the pins (mV)
      - 577.5
-     - 503.5
-     - 679.2
-     - 599.9
+     - 503.8
+     - 679.4
+     - 599.8
    * - model eye width (UI)
      - 0.9353
      - 0.9223
      - 0.9273
      - 0.9507
    * - eye width error (%)
-     - 1.594
-     - 1.462
-     - 1.402
-     - 1.072
+     - 1.81
+     - 1.655
+     - 1.252
+     - 0.9586
    * - pad mean (%)
-     - 0.01362
-     - 0.01644
-     - 0.01237
-     - 0.01006
+     - 0.01452
+     - 0.01736
+     - 0.0129
+     - 0.01081
    * - energy (pJ/bit)
-     - 9.756
+     - 9.757
      - 8.591
-     - 8.871
+     - 8.872
      - 10.95
    * - ck1g to data at deser8's pins (ps)
-     - 243
-     - 242.4
+     - 242.7
+     - 242.6
      - 244.3
-     - 239.9
+     - 240
    * - transient CPU (s)
-     - 1512
-     - 1534
-     - 2156
-     - 1895
+     - 640
+     - 680.7
+     - 763.4
+     - 901.6
 
 .. end of lane
 
@@ -226,11 +226,14 @@ Interpolator
 The pi testbench steps the data interpolator through its 64 static codes, then across the four
 quadrant boundaries with 100 ps of skew on its lines and clkdiv hung on CKD, so that a skipped
 ck4 edge would show. The model curve difference compares its static curve with the settled
-curve that the blocks bench reads in the lane's load, with the mean offset removed.
+curve that the blocks bench reads in the lane's load, with the mean offset removed. The pi
+testbench runs at the four corners only: the interpolator under mismatch is judged on the blocks
+bench's settled curve in the five samples: its largest step is in the loops table below, and
+it steps backward at no code in any sample (the README's results table).
 
 .. pi: written by python3 -m kerla.results from a whole sign-off run; do not edit
 
-From the CI run of commit acdd9ba.
+From the CI run of commit 018fe2d.
 
 .. list-table::
    :header-rows: 1
@@ -240,15 +243,12 @@ From the CI run of commit acdd9ba.
      - ss_hot
      - ss_cold
      - ff_cold
-     - 5 samples at tt
    * - largest step (ps)
      - 2.364
      - 3.186
      - 3.28
      - 2.442
-     - 2.361 to 2.601
    * - reversals
-     - 0
      - 0
      - 0
      - 0
@@ -258,15 +258,12 @@ From the CI run of commit acdd9ba.
      - 64
      - 64
      - 64
-     - 64
    * - boundary step (ps)
      - 2.78
      - 3.164
      - 3.869
      - 2.775
-     - 2.609 to 2.778
    * - ck4 skips
-     - 0
      - 0
      - 0
      - 0
@@ -276,31 +273,26 @@ From the CI run of commit acdd9ba.
      - 0.8664
      - 0.6656
      - 0.1811
-     -
    * - worst Vce (V)
      - 1.239
      - 1.198
      - 1.289
      - 1.289
-     - 1.241 to 1.242
    * - worst sg13_lv Vds (V)
      - 1.403
      - 1.317
      - 1.232
      - 1.483
-     - 1.4 to 1.403
    * - lowest tail (V)
      - 0.4408
      - 0.3527
      - 0.316
      - 0.5281
-     - 0.4285 to 0.4445
    * - vcc current (mA)
      - 10.56
      - 10.07
      - 9.734
      - 11.2
-     - 10.5 to 10.58
 
 .. end of pi
 
@@ -313,7 +305,7 @@ whose bits last 500 ps.
 
 .. sampling: written by python3 -m kerla.results from a whole sign-off run; do not edit
 
-From the CI run of commit acdd9ba.
+From the CI run of commit 018fe2d.
 
 .. list-table::
    :header-rows: 1
@@ -549,7 +541,7 @@ mask open and falling edges enabled. Each figure is the worst of the four runs.
 
 .. loops: written by python3 -m kerla.results from a whole sign-off run; do not edit
 
-From the CI run of commit acdd9ba.
+From the CI run of commit 018fe2d.
 
 .. list-table::
    :header-rows: 1
@@ -670,7 +662,7 @@ at ss_cold, below the pivot limit of ngspice's default solver.
 
 .. deser: written by python3 -m kerla.results from a whole sign-off run; do not edit
 
-From the CI run of commit acdd9ba.
+From the CI run of commit 018fe2d.
 
 .. list-table::
    :header-rows: 1

@@ -525,7 +525,8 @@ Findings of the review of the interpolator and the drawn latch bank
        phase_offset_mismatch and phase_wander_mismatch). E0's own offset ramp, each sampler's
        threshold in the model and the interpolator's quadrant spans under mismatch come next.
      - Both rows run in every CI run on the blocks bench's five samples and stand on
-       signoff/pending with their figures ({B1_RUN}).
+       signoff/pending with their figures. In the CI run of commit 018fe2d they read 0.071 to
+       0.174 UI and 0.126 to 0.204 UI.
    * - B2
      - The stock flow on kerla_logic gave -2.91 ns of setup slack at the slow corner on the 4 ns
        ck250, and one more register inside the loop costs about 0.005 UI of wander where ss_cold
@@ -561,7 +562,16 @@ Findings of the review of the interpolator and the drawn latch bank
        bench). A deck bench now counts the CPU time of its ngspice process, because ngspice's
        analysis time, which it printed before, is elapsed time and tripled under the sign-off's
        load.
-     - {B4_RUN}
+     - .ci/run on a clean clone of commit 018fe2d, with an empty HOME, took 43 minutes (2,583 s)
+       on an eight-core machine, where CI of commit e68f3e6 had taken 107 minutes on the
+       developers' machine and 55 minutes on another of this kind. The README's CPU table
+       gives 17,172 CPU-s against 38,778 in the CI run of commit acdd9ba, whose deck benches
+       counted elapsed time. Every row, corner, sample, bit count and fault ran: 73
+       of 84 spec items passed with only the rows of signoff/pending failing, and the three
+       faults were caught (pi_cell_width at 14.12 ps on pi_step_tt, the retimer fault at
+       0.1191 UI on skew_phase_offset, the decode fault pi_sign_wrong_pair by the logic bench's
+       line check). The lane's side-by-side runs at reltol 1e-4 and 1e-3 are in its design
+       note. The closing note of the CI-room issue gives the run of the landed head.
    * - B5
      - CKD's amplifier drives the retimers' clock pairs and about 28 fF of wire through its second
        shifter while CKE's dummy shifter drives nothing, so the edge-sampler skew grew from
@@ -586,4 +596,6 @@ Findings of the review of the interpolator and the drawn latch bank
      - kerla/skew.py is gone. The skew bench prints the loop's offset, the project row
        skew_phase_offset holds it at tt to the specification's 0.1 UI, and the retimer fault
        names that row.
-     - {B7_RUN}
+     - In the CI run of commit 018fe2d, skew_phase_offset read 0.0760 UI on the clean project
+       and 0.1191 UI with the retimer fault's patch, so signoff failed the patched copy on that
+       row.

@@ -38,7 +38,7 @@ covers each in `doc/design_review.rst`.
 ## Results
 
 The table gives every row of the specification and every project row at each corner where it
-is judged, from the last whole sign-off run, the CI run of commit 3400212. In that run the
+is judged, from the last whole sign-off run, the CI run of commit 018fe2d. In that run the
 benches that hold the latch bank (lane, blocks, latch_bank, timing) simulated its extracted
 netlist, and every other block was a schematic netlist with estimated wire loads. The rows
 marked (model) come from kerla_logic on Verilator with its loop closed through the model of
@@ -47,32 +47,34 @@ status is open stands on `signoff/pending` with its best figure and the reason. 
 bench yourself, use `make bench BENCH=name CORNER=corner`.
 
 <!-- results: written by python3 -m kerla.results from a whole sign-off run; do not edit -->
-From the CI run of commit acdd9ba.
+From the CI run of commit 018fe2d.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | 5 samples at tt | Status |
 |---|---|---|---|---|---|---|---|
 | Channel insertion loss at 8 GHz, between 50 ohm ports, pads excluded | at least 7 dB | 7.078 |  |  |  |  | met |
 | Pad, ESD and termination capacitance at each receiver pad | at least 200 fF | 220.7 | 239.2 | 235.9 | 201.6 |  | met |
-| Eye width at the latch inputs, PRBS7, symmetric edges (transistors) | at least 0.5 UI |  | 0.9305 | 0.9439 |  |  | met |
-| Eye height at the latch inputs, differential peak to peak (transistors) | at least 120 mV |  | 424.8 | 455.1 |  |  | met |
+| Eye width at the latch inputs, PRBS7, symmetric edges (transistors) | at least 0.5 UI |  | 0.9318 | 0.944 |  |  | met |
+| Eye height at the latch inputs, differential peak to peak (transistors) | at least 120 mV |  | 424.7 | 456.2 |  |  | met |
 | Largest phase step between adjacent interpolator codes, over all 64 (transistors) | at most 5 ps | 2.364 | 3.186 | 3.28 | 2.442 |  | met |
 | Interpolator codes whose phase steps backward, over all 64 (transistors) | at most 0 | 0 | 0 | 0 | 0 |  | met |
 | Interpolator codes that span one 125 ps clock period (transistors) | at least 64, at most 64 | 64 | 64 | 64 | 64 |  | met |
-| Largest interpolator step under mismatch, five fixed-seed samples (transistors) | at most 5 ps |  |  |  |  | 2.361 to 2.601 | met |
-| Backward interpolator steps under mismatch, five fixed-seed samples (transistors) | at most 0 |  |  |  |  | 0 | met |
+| Largest step of the settled interpolator curve under mismatch, five fixed-seed samples (transistors) | at most 5 ps |  |  |  |  | 2.29 to 2.623 | met |
+| Codes whose settled interpolator phase steps backward under mismatch, five fixed-seed samples (transistors) | at most 0 |  |  |  |  | 0 | met |
 | Distance of the locked phase's mean from eye centre, 0.1 UI asymmetry, +-200 ppm (model) | at most 0.1 UI | 0.07628 | 0.06339 | 0.06764 | 0.06551 |  | met |
 | Peak-to-peak wander of the locked phase over 10^6 bits, 0.1 UI asymmetry, +-200 ppm (model) | at most 0.125 UI | 0.09607 | 0.1169 | 0.12 | 0.1037 |  | met |
+| Distance of the locked phase's mean from eye centre under latch and interpolator mismatch, five fixed-seed samples (model) | at most 0.1 UI |  |  |  |  | 0.07133 to 0.1737 | open |
+| Peak-to-peak wander of the locked phase over 10^6 bits under latch and interpolator mismatch, five fixed-seed samples (model) | at most 0.125 UI |  |  |  |  | 0.1261 to 0.2044 | open |
 | Bits over which the wander is taken (model) | at least 1e+06 bit | 1e+06 | 1e+06 | 1e+06 | 1e+06 |  | met |
 | Bathtub opening at an estimated 1e-12 less phase wander, 0.015 UI rms RJ, +-200 ppm (model) | at least 0.1 UI |  | 0.5944 | 0.5998 |  |  | met |
 | Timing margin with latch and interpolator mismatch, five fixed-seed samples (model) | at least 0.1 UI |  |  |  |  | 0.5289 to 0.6037 | met |
 | Stretch: timing margin of 0.2 UI (model) | at least 0.2 UI |  | 0.5944 | 0.5998 |  |  | stretch met |
 | Phase lock time after the frequency check, worst over all 64 start codes (model) | at most 8 us | 1.792 | 1.792 | 1.024 | 1.28 |  | met |
 | Stretch: phase lock within 2 us (model) | at most 2 us | 1.792 | 1.792 | 1.024 | 1.28 |  | stretch met |
-| Energy from pad to the 2 Gb/s CMOS outputs, clock buffers included (transistors) | at most 12 pJ/bit | 9.756 |  |  |  |  | met |
+| Energy from pad to the 2 Gb/s CMOS outputs, clock buffers included (transistors) | at most 12 pJ/bit | 9.757 |  |  |  |  | met |
 | Bit errors of PRBS7 through pads, channel and the transistor lane, typical corner | at most 0 | 0 |  |  |  |  | met |
 | Bit errors of PRBS7 through pads, channel and the transistor lane, every corner | at most 0 | 0 | 0 | 0 | 0 |  | met |
 | Bits compared with those sent in each lane run | at least 254 bit | 266 | 266 | 266 | 266 |  | met |
-| Model against transistors on eye width at the latch inputs | at most 20 % | 1.594 | 1.462 | 1.402 | 1.072 |  | met |
+| Model against transistors on eye width at the latch inputs | at most 20 % | 1.81 | 1.655 | 1.252 | 0.9586 |  | met |
 | Bit errors through the shift-and-load 1:8 stage from 2 Gb/s to 250 MHz (transistors) | at most 0 | 0 | 0 | 0 | 0 |  | met |
 | Bits compared in each run of the 1:8 stage | at least 256 bit | 256 | 256 | 256 | 256 |  | met |
 | Failed cases of the logic's self-checking bench | at most 0 | 0 |  |  |  |  | met |
@@ -132,7 +134,9 @@ From the CI run of commit acdd9ba.
 | Worst setup slack of the four streams at the first demux latch | at least 25 ps | 34.5 | 40 | 39.5 | 28.5 |  | met |
 | Worst hold slack of the four streams at the first demux latch | at least 25 ps | 74 | 68.5 | 69 | 80 |  | met |
 | Shortest pulse on the sixteen demultiplexer outputs, whose bits last 500 ps | at least 450 ps | 499.1 | 499 | 498.9 | 499.9 |  | met |
-| Mean differential pad voltage over the compared bits, as a share of the 400 mV swing | at most 2 % | 0.01362 | 0.01644 | 0.01237 | 0.01006 |  | met |
+| Mean differential pad voltage over the compared bits, as a share of the 400 mV swing | at most 2 % | 0.01452 | 0.01736 | 0.0129 | 0.01081 |  | met |
+| Largest phase step between adjacent interpolator codes at tt, the interpolator fault's row (transistors) | at most 5 ps | 2.364 |  |  |  |  | met |
+| Distance of the locked phase's mean from eye centre, both samplers measured again at tt (model) | at most 0.1 UI | 0.07601 |  |  |  |  | met |
 <!-- end of results -->
 
 `python3 -m kerla.results build/signoff/kerla --run "..."` rewrites this table, the supply table
@@ -144,7 +148,7 @@ The lane bench measures the current of each supply group in the whole lane at tt
 plan's line for each block.
 
 <!-- supplies: written by python3 -m kerla.results from a whole sign-off run; do not edit -->
-From the CI run of commit acdd9ba.
+From the CI run of commit 018fe2d.
 
 | Supply | Measured (mA) | Budget (mA) |
 |---|---|---|
@@ -152,12 +156,12 @@ From the CI run of commit acdd9ba.
 | ctle | 2.780 | 3.50 |
 | limamp | 4.092 | 4.50 |
 | pi | 10.467 | 10.60 |
-| latch_bank | 17.327 | 18.00 |
-| clkdiv | 6.774 | 5.00 |
+| latch_bank | 17.326 | 18.00 |
+| clkdiv | 6.773 | 5.00 |
 | demux4 | 16.403 | 16.00 |
 | cml2cmos | 2.318 | 2.55 |
 | bias | 0.601 | 0.80 |
-| vdd | 3.056 | 5.00 |
+| vdd | 3.077 | 5.00 |
 <!-- end of supplies -->
 
 clkdiv and demux4 run over their lines, because both clock followers of clkdiv drive the
@@ -175,7 +179,7 @@ the CI run of commit f9a69b6) stays under the plan's 61.2 mA.
 
 The lane bench writes the eye plot in its run folder at tt, and the logic bench draws the
 training plot from its case restart_then_track_+200ppm (`plot_training` in
-`kerla/logicbench.py`). Both here come from the CI run of commit 3400212. The training plot
+`kerla/logicbench.py`). Both here come from the CI run of commit 018fe2d. The training plot
 shows the sampling phase against the eye centre, unwrapped, from reset through signal detect,
 the frequency check, the first lock, a restart's walk and lock, and tracking, with the
 sequencer's states shaded. `make plots` runs both benches and copies the plots here.
@@ -190,32 +194,34 @@ time and grows with the runs that share the machine, so deck benches of earlier 
 high. The rows whose bench is named after a fault are that fault's reruns in a copy of the project.
 `make cpu-table RUN=build/signoff/kerla` prints the same table for any sign-off run folder.
 Rows that begin with latch_bank.toml come from the latch bank's own configuration.
+The whole .ci/run of commit 018fe2d on a clean clone with an empty HOME took 43 minutes
+(2,583 s) on an eight-core machine, tests included.
 
 <!-- cpu: written by python3 -m kerla.results from a whole sign-off run; do not edit -->
-From the CI run of commit acdd9ba.
+From the CI run of commit 018fe2d.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold | tt_sample_1 | tt_sample_2 | tt_sample_3 | tt_sample_4 | tt_sample_5 | Total |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| bias | 1 | 1 | 0 | 1 |  |  |  |  |  | 2 |
-| blocks | 1397 | 1306 | 1722 | 1533 | 1913 | 1175 | 1382 | 1095 | 1336 | 12858 |
+| bias | 0 | 0 | 0 | 1 |  |  |  |  |  | 2 |
+| blocks | 783 | 769 | 972 | 912 | 936 | 701 | 813 | 651 | 791 | 7330 |
 | channel | 0 |  |  |  |  |  |  |  |  | 0 |
-| clkdiv | 272 | 404 | 226 | 373 |  |  |  |  |  | 1274 |
-| cml2cmos | 5 | 7 | 4 | 5 |  |  |  |  |  | 21 |
-| ctle | 7 | 5 | 6 | 6 |  |  |  |  |  | 25 |
-| demux4 | 60 | 78 | 45 | 63 |  |  |  |  |  | 246 |
-| deser | 366 | 624 | 393 | 525 |  |  |  |  |  | 1909 |
-| lane | 1589 | 1611 | 2233 | 1963 |  |  |  |  |  | 7395 |
-| latch_bank | 261 | 232 | 337 | 248 |  |  |  |  |  | 1079 |
-| limamp | 3 | 3 | 1 | 2 |  |  |  |  |  | 10 |
-| logic | 1311 |  |  |  |  |  |  |  |  | 1311 |
-| pi | 818 | 796 | 1030 | 1086 | 901 | 787 | 817 | 783 | 864 | 7882 |
-| termination | 0 | 0 | 0 | 0 |  |  |  |  |  | 0 |
-| timing | 367 | 351 | 321 | 427 |  |  |  |  |  | 1467 |
-| pi_cell_width: pi | 416 | 375 | 500 | 539 |  |  |  |  |  | 1831 |
-| retimers_on_edge_clock: skew | 421 |  |  |  |  |  |  |  |  | 421 |
-| clean copy: skew | 497 |  |  |  |  |  |  |  |  | 497 |
-| latch_bank.toml: latch_bank | 136 | 117 | 165 | 132 |  |  |  |  |  | 550 |
-| Total | 7926 | 5912 | 6984 | 6902 | 2814 | 1962 | 2199 | 1879 | 2200 | 38778 |
+| clkdiv | 120 | 185 | 114 | 183 |  |  |  |  |  | 601 |
+| cml2cmos | 15 | 16 | 16 | 15 |  |  |  |  |  | 62 |
+| ctle | 18 | 19 | 16 | 16 |  |  |  |  |  | 69 |
+| demux4 | 25 | 32 | 24 | 24 |  |  |  |  |  | 104 |
+| deser | 215 | 315 | 201 | 246 |  |  |  |  |  | 976 |
+| lane | 683 | 724 | 808 | 946 |  |  |  |  |  | 3161 |
+| latch_bank | 108 | 100 | 141 | 107 |  |  |  |  |  | 456 |
+| limamp | 2 | 3 | 2 | 2 |  |  |  |  |  | 10 |
+| logic | 839 |  |  |  |  |  |  |  |  | 839 |
+| pi | 321 | 304 | 397 | 409 |  |  |  |  |  | 1432 |
+| skew | 314 |  |  |  |  |  |  |  |  | 314 |
+| termination | 0 | 0 | 0 | 0 |  |  |  |  |  | 1 |
+| timing | 192 | 195 | 180 | 269 |  |  |  |  |  | 836 |
+| pi_cell_width: pi | 255 |  |  |  |  |  |  |  |  | 255 |
+| retimers_on_edge_clock: skew | 304 |  |  |  |  |  |  |  |  | 304 |
+| latch_bank.toml: latch_bank | 102 | 90 | 135 | 92 |  |  |  |  |  | 419 |
+| Total | 4299 | 2752 | 3006 | 3221 | 936 | 701 | 813 | 651 | 791 | 17172 |
 <!-- end of cpu -->
 
 ## Running it
