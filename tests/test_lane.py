@@ -328,10 +328,10 @@ def test_cputime_reads_the_ngspice_process_above_it(tmp_path):
 
 
 def test_cputime_reads_the_last_cpu_line_of_a_run_log():
-    print("cpu_s of a deck bench is the last CPU line that the deck printed, after ngspice's progress")
+    print("cpu_s of a deck bench is its last CPU line, also behind a carriage return")
     from kerla import cputime
     text = "x = 1\nngspice used 12.50 s of CPU\nReference value : 1e-09\rngspice used 30.25 s of CPU\n"
-    assert cputime.used_seconds(text.replace("\r", "\n")) == pytest.approx(30.25)
+    assert cputime.used_seconds(text) == pytest.approx(30.25)
     for garbled in ("Total analysis time (seconds) = 3\n", "ngspice used many s of CPU\n", ""):
         with pytest.raises((RuntimeError, ValueError)):
             cputime.used_seconds(garbled)
