@@ -3,13 +3,14 @@
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
+export FLOW_HOME ?= /opt/orfs/flow
 export MPLBACKEND := Agg
 
 CONFIG := signoff/kerla.toml
 CORNER ?= tt
 EXTRACTED := build/extracted/latch_bank_merged.spice
 
-.PHONY: setup gds layout layout-plot lane blocks characterisation bench crossed test signoff pending channel plots clean rtl-check pi-vectors deser8 deser-sweep replay mask-pick skew-check cpu-table
+.PHONY: flow setup gds layout layout-plot lane blocks characterisation bench crossed test signoff pending channel plots clean rtl-check pi-vectors deser8 deser-sweep replay mask-pick skew-check cpu-table
 
 # Install the Python packages
 setup: $(VENV)/bin/python
@@ -107,7 +108,7 @@ test: setup
 
 # Three times as many runs as cores, so that all four lane transients and the nine blocks runs
 # start at once instead of queueing behind the block benches, and the latch bank's own sign-off
-# runs beside the lane's; every run stays one thread
+# runs beside the lane's; every run stays one thread except the flow, which takes four
 JOBS ?= $(shell echo $$(( $$(nproc) * 3 )))
 signoff: layout
 	@echo "signoff: latch_bank.toml runs beside kerla.toml, log in build/latch_bank_signoff.log"; \
@@ -128,6 +129,11 @@ mask-pick: setup
 # Lint and synthesise the logic with Yosys, compile it with Icarus and run its reset testbench
 rtl-check:
 	python3 rtl/check.py
+
+# Place and route the logic with the kit's stock OpenROAD flow and print its slack and violations
+flow: setup
+	signoff sim $(CONFIG) flow
+	cp build/signoff/kerla.sim.flow/spec/flow/logic_layout.png doc/logic_layout.png
 
 # Regenerate the interpolator line vectors from the RTL decode
 pi-vectors:

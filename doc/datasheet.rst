@@ -81,7 +81,8 @@ Ports
      - the sequencer is in its locked state
    * - psel, penable, pwrite, paddr, pwdata, prdata, pready, pslverr
      - APB
-     - register port on ck125
+     - register port on ck125; read data is registered at the end of the setup phase, with no
+       wait state
 
 Bringing up a lane
 ------------------

@@ -532,9 +532,15 @@ Findings of the review of the interpolator and the drawn latch bank
        ck250, and one more register inside the loop costs about 0.005 UI of wander where ss_cold
        has 0.005 UI left.
      - high
-     - Not built yet: the flow and the timing closure with the loop's cycle count unchanged come
-       with the flow script.
-     - The six flow rows stand on signoff/pending.
+     - The flow bench runs the stock flow at both corners with a 5 % derate. The detector
+       registers group counts where the vote was, the filter selects candidates formed beside the
+       vote, pi_decode registers the patterns of code + 1 and code - 1, settings reach ck250
+       through registers and the APB read data is registered, with the loop's cycle count
+       unchanged. The slow corner's setup slack is not met after three recorded attempts (the
+       logic's design note, Place and route).
+     - The flow bench's six rows in the CI run named in signoff/pending, flow_setup_slow on
+       signoff/pending with its figure; the latency test (4 edges), the logic bench (63 of 63
+       cases) and the blocks bench at ss_cold (wander row) in the same run.
    * - B3
      - In mismatch sample 1 the interpolator deck reaches its operating point only from a held
        50 ns transient (ngspice's optran), and a start from zero volts left the clocks stopped.

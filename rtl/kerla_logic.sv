@@ -34,7 +34,7 @@ module kerla_logic (
     logic              active;
     logic signed [2:0] word_vote;
     logic              word_active, word_transition, word_slip, word_slew;
-    logic [5:0]        loop_code, data_code, edge_code, edge_target;
+    logic [5:0]        loop_code, data_code, edge_code, edge_target, edge_offset;
     logic signed [17:0] integral;
     logic              at_limit, at_start;
     logic              data_settled, edge_settled;
@@ -91,7 +91,11 @@ module kerla_logic (
     );
 
     // steer both interpolators one line a cycle
-    assign edge_target = data_code + EDGE_OFFSET + edge_trim;
+    // The edge offset is taken into ck250 once, so the edge target waits on one add.
+    always_ff @(posedge ck250)
+        edge_offset <= EDGE_OFFSET + edge_trim;
+
+    assign edge_target = data_code + edge_offset;
 
     pi_decode #(.RESET_CODE(6'd0)) data_pi (
         .ck250(ck250), .rst_n(rst250_n), .target(loop_code), .code(data_code),

@@ -25,6 +25,9 @@ module phase_detector (
     logic [63:0] edge_sample;
     logic [63:0] first, second;
     logic [63:0] enabled, early, slipped, changed;
+    logic [15:0] mask_copy;
+    logic        falling_copy;
+    logic [7:0][3:0] enabled_part, early_part, enabled_group, early_group;
     logic [6:0]  enabled_count, early_count;
     logic [7:0]  twice_early;
     logic        transition, slip;
@@ -50,44 +53,76 @@ module phase_detector (
         return result;
     endfunction
 
+    // take the settings into ck250 once, away from the vote's path
+    always_ff @(posedge ck250) begin
+        mask_copy    <= mask;
+        falling_copy <= falling_enable;
+    end
+
     assign first   = data[65:2];
     assign second  = data[66:3];
-    assign enabled = patterned(mask, data[63:0], data[64:1], data[67:4], data[68:5])
-                     & ((~first & second) | ({64{falling_enable}} & first & ~second));
+    assign enabled = patterned(mask_copy, data[63:0], data[64:1], data[67:4], data[68:5])
+                     & ((~first & second) | ({64{falling_copy}} & first & ~second));
     assign early   = enabled & ~(edge_sample ^ first);
     assign changed = first ^ second;
     assign slipped = ~changed & (edge_sample ^ first);
 
-    // count early and enabled decisions
-    popcount #(.WIDTH(64), .COUNT_BITS(7)) count_enabled (.bits(enabled), .count(enabled_count));
-    popcount #(.WIDTH(64), .COUNT_BITS(7)) count_early (.bits(early), .count(early_count));
+    // count early and enabled decisions in groups of eight
+    for (genvar group = 0; group < 8; group++) begin : groups
+        popcount #(.WIDTH(8), .COUNT_BITS(4)) count_enabled (.bits(enabled[8 * group +: 8]),
+                                                             .count(enabled_part[group]));
+        popcount #(.WIDTH(8), .COUNT_BITS(4)) count_early (.bits(early[8 * group +: 8]),
+                                                           .count(early_part[group]));
+    end
 
-    assign twice_early = {early_count, 1'b0};
-    assign transition  = |changed;
-    assign slip        = |slipped;
+    assign transition = |changed;
+    assign slip       = |slipped;
 
-    // register the half word's vote: early means the phase must move later
+    // register the group counts of the half word
+    // The register sits where the vote's register was, so the loop keeps its cycle count. The
+    // groups are summed and the vote formed in the next cycle, beside the filter's candidates.
     always_ff @(posedge ck250 or negedge rst_n) begin
         if (!rst_n) begin
             data_history    <= '0;
             edge_history    <= '0;
-            vote            <= '0;
-            active          <= 1'b0;
+            enabled_group   <= '0;
+            early_group     <= '0;
             half_transition <= 1'b0;
             half_slip       <= 1'b0;
         end else begin
             data_history    <= load_data[63:59];
             edge_history    <= load_edge[63:62];
-            active          <= enabled_count != 0;
+            enabled_group   <= enabled_part;
+            early_group     <= early_part;
             half_transition <= transition;
             half_slip       <= slip;
-            if (twice_early > {1'b0, enabled_count})
-                vote <= 2'sd1;
-            else if (twice_early < {1'b0, enabled_count})
-                vote <= -2'sd1;
-            else
-                vote <= 2'sd0;
         end
+    end
+
+    // sum the groups as a balanced tree
+    function automatic logic [6:0] group_sum(input logic [7:0][3:0] parts);
+        logic [4:0] pairs [4];
+        logic [5:0] quads [2];
+        for (int index = 0; index < 4; index++)
+            pairs[index] = {1'b0, parts[2 * index]} + {1'b0, parts[2 * index + 1]};
+        for (int index = 0; index < 2; index++)
+            quads[index] = {1'b0, pairs[2 * index]} + {1'b0, pairs[2 * index + 1]};
+        return {1'b0, quads[0]} + {1'b0, quads[1]};
+    endfunction
+
+    assign enabled_count = group_sum(enabled_group);
+    assign early_count   = group_sum(early_group);
+    assign twice_early   = {early_count, 1'b0};
+    assign active        = |enabled_group;
+
+    // vote the half word: early means the phase must move later
+    always_comb begin
+        if (twice_early > {1'b0, enabled_count})
+            vote = 2'sd1;
+        else if (twice_early < {1'b0, enabled_count})
+            vote = -2'sd1;
+        else
+            vote = 2'sd0;
     end
 
     // track runs of equal votes; a zero vote neither starts nor extends a run

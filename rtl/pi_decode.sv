@@ -22,15 +22,19 @@ module pi_decode #(
     endfunction
 
     localparam logic [17:0] RESET_LINES = canonical(RESET_CODE);
+    localparam logic [17:0] RESET_UP    = canonical(RESET_CODE + 6'd1);
+    localparam logic [17:0] RESET_DOWN  = canonical(RESET_CODE - 6'd1);
 
     logic [5:0]  distance, next_code;
-    logic [17:0] next_lines, here_lines;
-    logic        empty_i, empty_q;
+    logic [17:0] next_lines, here_lines, up_lines, down_lines;
+    logic        forward, empty_i, empty_q;
 
+    // The patterns of code + 1 and code - 1 are registered beside the code, so a step only
+    // chooses between them.
     assign distance   = target - code;
-    assign next_code  = (distance <= 6'd32) ? code + 6'd1 : code - 6'd1;
-    assign next_lines = canonical(next_code);
-    assign here_lines = canonical(code);
+    assign forward    = distance <= 6'd32;
+    assign next_code  = forward ? code + 6'd1 : code - 6'd1;
+    assign next_lines = forward ? up_lines : down_lines;
     assign empty_i    = &steer;
     assign empty_q    = ~|steer;
     assign settled    = (code == target) && ({sign_q, sign_i} == here_lines[17:16]);
@@ -38,10 +42,13 @@ module pi_decode #(
     // change one line a cycle: a sign only while its pair carries no cell, else one cell
     always_ff @(posedge ck250 or negedge rst_n) begin
         if (!rst_n) begin
-            code   <= RESET_CODE;
-            steer  <= RESET_LINES[15:0];
-            sign_i <= RESET_LINES[16];
-            sign_q <= RESET_LINES[17];
+            code       <= RESET_CODE;
+            steer      <= RESET_LINES[15:0];
+            sign_i     <= RESET_LINES[16];
+            sign_q     <= RESET_LINES[17];
+            here_lines <= RESET_LINES;
+            up_lines   <= RESET_UP;
+            down_lines <= RESET_DOWN;
         end else if (code != target) begin
             if (sign_i != next_lines[16] && empty_i)
                 sign_i <= next_lines[16];
@@ -50,6 +57,15 @@ module pi_decode #(
             else begin
                 steer <= next_lines[15:0];
                 code  <= next_code;
+                if (forward) begin
+                    down_lines <= here_lines;
+                    here_lines <= up_lines;
+                    up_lines   <= canonical(code + 6'd2);
+                end else begin
+                    up_lines   <= here_lines;
+                    here_lines <= down_lines;
+                    down_lines <= canonical(code - 6'd2);
+                end
             end
         end else begin
             if (sign_i != here_lines[16] && empty_i)

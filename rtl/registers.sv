@@ -120,8 +120,18 @@ module registers (
         endcase
     end
 
-    assign prdata  = psel ? read_value : 32'b0;
-    assign pslverr = psel && penable && !mapped;
+    // register the read data at the end of the setup phase
+    // The access phase then drives prdata and pslverr from flops with no wait state, and they
+    // hold until the next transfer's setup.
+    always_ff @(posedge ck125 or negedge rst_n) begin
+        if (!rst_n) begin
+            prdata  <= '0;
+            pslverr <= 1'b0;
+        end else if (psel && !penable) begin
+            prdata  <= read_value;
+            pslverr <= !mapped;
+        end
+    end
 
     // write the settings
     always_ff @(posedge ck125 or negedge rst_n) begin

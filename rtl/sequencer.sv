@@ -59,7 +59,6 @@ module sequencer (
     logic              limit_seen, clear_integral;
     logic [5:0]        block_words, block_active, next_active;
     logic signed [8:0] block_sum, next_sum;
-    logic [8:0]        block_size;
     logic              block_slip, block_slew, next_slip, next_slew;
     logic [8:0]        locked_balance;
     logic              lost, check_pass, block_held, block_kept, block_lock, block_end, judging;
@@ -77,17 +76,21 @@ module sequencer (
                             && (clean_words >= slip_window);
 
     // judge the lock block with its last word counted
+    function automatic logic bounded(input logic signed [8:0] sum, input logic [8:0] bound);
+        return (sum <= $signed(bound)) && (sum >= -$signed(bound));
+    endfunction
+
     assign next_active = block_active + {5'b0, word_active};
     assign next_sum    = block_sum + {{6{word_vote[2]}}, word_vote};
     assign next_slip   = block_slip || word_slip;
     assign next_slew   = block_slew || word_slew;
-    assign block_size  = next_sum[8] ? -next_sum : next_sum;
-    assign block_held  = (next_active >= lock_active) && (block_size <= {2'b0, lock_balance}) && !next_slip;
+    // bound the sum on both sides rather than take its size, so the compares run beside the add
+    assign block_held  = (next_active >= lock_active) && bounded(next_sum, {2'b0, lock_balance}) && !next_slip;
     // Once locked a block fails only past half as much imbalance again. The tracking loop on a
     // curve with large steps dithers between codes of unequal weight and lost lock falsely at the
     // acquisition bound, while a real loss piles up votes of one sign far beyond it.
     assign locked_balance = {2'b0, lock_balance} + {3'b0, lock_balance[6:1]};
-    assign block_kept  = (next_active >= lock_active) && (block_size <= locked_balance) && !next_slip;
+    assign block_kept  = (next_active >= lock_active) && bounded(next_sum, locked_balance) && !next_slip;
     // A run of more than slew_run equal votes marks slewing in the acquisition gear alone. At a
     // quarter of that gain or less it is the loop's normal dither, and slewing shows as imbalance.
     assign block_lock  = block_held && !(next_slew && gear == 2'd0);

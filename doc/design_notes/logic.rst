@@ -99,7 +99,9 @@ The ports are those of the fixed interface, with no deviation.
    * - prdata, pready, pslverr
      - out
      - 32, 1, 1
-     - prdata reads 0 while psel is low, pready is always 1, pslverr marks an unmapped address
+     - registered at the end of the setup phase and held until the next transfer's setup, so the
+       access phase reads flops with no wait state; pready is always 1, pslverr marks an
+       unmapped address
 
 Capture and bit order
 ---------------------
@@ -132,6 +134,12 @@ is early when the edge sample equals the first bit. The load's vote is +1 when m
 of its enabled decisions are early (the code must move later), -1 when fewer are, and 0 when
 exactly half are or none is enabled.
 
+The 64 decisions are counted in eight groups of eight, and the group counts are registered
+where the vote used to be. In the next cycle the counts are summed and the vote is formed, and
+the filter selects its candidates with it (see below), so the loop keeps its cycle count. The
+mask and the falling-edge enable are taken into ck250 once, so a write reaches the detector one
+ck250 cycle later.
+
 For the sequencer the detector also reports, once a word, the sum of the word's two votes,
 whether either half had an enabled decision, whether the data changed anywhere in it, and
 whether any edge sample differed from two equal data samples on either side (a slip). It also
@@ -147,9 +155,18 @@ The filter updates once a ck250 cycle on the vote of one load:
   step = clamp(min(Kp, 1 - \|f\|) v + f, -1, +1) codes, phase += step, f = clamp(f + Ki v, -L, +L)
 
 The code is the integer part of the phase, so it moves by at most one step an update. Phase
-and integral carry 16 fraction bits. To hold one add and its clamp in each 4 ns cycle, the
-proportional gain min(Kp, 1 - \|f\|) is registered from the integral of the previous update, and
-each step is registered and reaches the phase one update later.
+and integral carry 16 fraction bits. The proportional gain min(Kp, 1 - \|f\|) is registered
+from the integral of the previous update, and each step is registered and reaches the phase one
+update later.
+
+The vote is formed in the filter's own cycle from the detector's group counts, so the filter
+forms every value that a vote can lead to at the same time and the vote only selects: the
+three steps (f + P, f - P and f, the first two clamped to one code) and the three integrals
+(f + Ki, f - Ki and f, each compared with the limit ahead of the add). The gain, Ki and the
+limit are taken into ck250 once (the limit's four bounds with Ki in a second stage), so a
+register write or a gear change reaches the filter one or two ck250 cycles later. The limit
+flag and the start-code flag reach the sequencer from registers, a ck250 cycle late, so that
+the ck125 registers hold against ck125's later edge.
 
 .. list-table::
    :header-rows: 1
@@ -171,7 +188,7 @@ each step is registered and reaches the phase one update later.
    * - integral at ±200 ppm
      - ±0.41 code an update
    * - latency, load register to steering lines
-     - 4 ck250 cycles (vote, step, code, line)
+     - 4 ck250 cycles (counts, step, code, line)
 
 Because the proportional gain is held to 1 - \|f\|, an integral near the limit leaves less room
 for the proportional term in both directions alike. The limit lies above the ±220 ppm that the
@@ -185,7 +202,8 @@ Interpolator decode
 
 Each interpolator has its own pi_decode. Its target is the loop's code for the data
 interpolator and the data interpolator's present code + 16 + EDGE_TRIM (mod 64) for the edge
-interpolator. Every ck250 cycle it changes exactly one line or none, whatever the cause (a
+interpolator, with 16 + EDGE_TRIM taken into ck250 once. The line patterns of code + 1 and
+code - 1 are registered beside the code, so a step only chooses between them. Every ck250 cycle it changes exactly one line or none, whatever the cause (a
 loop step, the start-code walk or an edge trim write). While the present code differs from the
 target it first sets the sign that the next code needs on a pair that carries no cell, and
 otherwise moves one cell towards the next code, the shorter way round and forward on a tie.
@@ -216,10 +234,10 @@ loads it (E = k + 1), a load moves the data interpolator's lines as follows:
      - load register ``w``
      - deser8
    * - E + 1
-     - ``vote``
+     - the eight group counts
      - phase_detector
    * - E + 2
-     - ``held_step`` and the integral
+     - ``held_step`` and the integral, selected by the vote formed from the counts
      - loop_filter
    * - E + 3
      - ``phase``, so ``loop_code``
@@ -639,38 +657,93 @@ of the harness and about 40 us in cocotb, Verilator and the case's polling. The 
 failed restart_then_track_+200ppm (286 PRBS errors while locked) and dr5_lock_from_locked_code
 (128 updates to lock from both start codes).
 
-Timing estimate
+Place and route
 ---------------
 
-The design has not been through place and route. A first estimate maps it with Yosys and ABC
-onto the kit's sg13g2_stdcell_slow_1p08V_125C library (no wire load, no buffering of high
-fan-out nets, no derate) and reads the setup slack of each block's registers in OpenSTA with
-ck250 at 4 ns and ck125 at 8 ns. The area is 0.195 mm2, 45 % of it flip-flops.
+The flow bench (``python3 -m kerla.flow``, ``make flow``) runs the kit's stock OpenROAD flow on
+kerla_logic from ``flow/config.mk`` to a routed, filled design, in the bench's run folder. It
+reads the worst setup and hold slack at the slow and fast Liberty corners from a report that the
+final step writes for each corner (``flow/corner_report.tcl``), the derate from the constraints
+that the flow writes with the finished design, and the router's violations from its log, held
+equal to the entries of its DRC report. A missing report, section or line fails the bench.
 
 .. list-table::
    :header-rows: 1
 
-   * - Registers of
-     - Worst setup slack
-   * - word_1to2, phase_detector
-     - -4.2 ns, the mid-word enable driving 300 flip-flops unbuffered
-   * - pi_decode
-     - -2.2 ns
-   * - loop_filter
-     - -2.1 ns
-   * - sequencer
-     - -1.6 ns (ck125)
-   * - registers
-     - -0.4 ns (ck125)
-   * - prbs
-     - +0.9 ns (ck125)
-   * - frequency_counter
-     - +2.5 ns
+   * - Setting
+     - Value and reason
+   * - corners
+     - slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C), both repaired in one run
+   * - derate
+     - 5 % early and late on every cell and net
+   * - clock tree
+     - at most 8 sinks a buffer, the Liberty's fanout limit, and a buffer every 100 um
+   * - repair after the tree
+     - the constraints read again with propagated clocks, then setup and hold repair with
+       0.05 ns and 0.1 ns of margin
+   * - tracks
+     - 0.48 um across and 0.42 um up on Metal1 to Metal5, the cells' grid, and a layer
+       adjustment of 0.3
+   * - fill
+     - filler cells only; the kit's decap cells are left out
+   * - threads
+     - four (``FLOW_THREADS``), beside the one-thread benches of the sign-off
 
-The figures include unbuffered fan-out, which placement and buffering change, so the estimate
-only ranks the paths. The loop
-filter and pi_decode paths are logic depth as well as fan-out, and must be checked after
-placement before the 4 ns cycle can be counted as met at the slow corner.
+The constraints (``flow/kerla_logic.sdc``) give ck250 at 4 ns and ck125 at 8 ns as related
+clocks. ck125 comes 0.1 to 0.6 ns after ck250 from deser8's divider, which the SDC gives as its
+source latency. refclk (6.4 ns) is bounded into ck125 by a maximum delay of one refclk period
+without clock latency and no hold check, because its Gray-coded count is the only crossing, and
+the reset input is bounded the same way. The ports count from the mean clock arrival at the
+block's registers: samples 0.1 to 0.6 ns after ck250 (deser8's load register), APB inputs
+0.2 to 3.2 ns and outputs 3.2 ns outside on ck125, the words and the lock flag 3.2 ns outside
+on ck125, and the interpolator lines 1 ns outside on ck250 for their level shifters and wire.
+The word registers of word_1to2 and the detector's word figures load only on the ck250 edge
+where ck125 falls, so their hold into ck125 counts from the ck125 edge before (a multicycle
+hold of one).
+
+The logic was changed for timing without adding a cycle to the loop: the detector registers
+eight group counts where the vote was registered, the filter forms every step and integral a
+vote can choose beside the vote and compares the integral with its limit ahead of the add, the
+settings reach ck250 through registers, pi_decode registers the line patterns of code + 1 and
+code - 1, the sequencer bounds its block sum on both sides instead of taking its size, and the
+APB read data is registered at the end of the setup phase. The logic bench passes every case
+and the latency test counts 4 edges as before.
+
+The slow corner's setup slack is not met. One 19-bit add or compare takes 2.5 to 3 ns from a
+register at the slow corner, and clock-to-output, setup, uncertainty and the derate take about
+0.8 ns of the 4 ns, so a cycle holds one add and one selection. The loop's update needs an
+add or compare whose result the vote of the same update selects, and the vote itself is a sum
+of eight group counts. The attempts, each a run of the flow script on this machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Worst setup slack, slow corner
+     - Worst paths
+   * - the RTL of commit 7bd5361 with budgets at the ideal clock
+     - -4.61 ns routed
+     - APB read through the integral's limit flag, the vote, the integral; hold buffers on the
+       APB inputs
+   * - group counts, candidates selected by the vote, registered read data, budgets at the
+       mean arrival, the word multicycle hold
+     - -1.62 ns routed
+     - vote to the integral and the step register, vote to the run of equal votes
+   * - the vote registered after the counts, the filter forming the three phase sums in one
+       cycle with the integral one update behind
+     - -1.96 ns after global routing
+     - integral and proportional term to the phase through two adds
+   * - the phase sums as one carry-save stage and one add
+     - -2.32 ns after the clock tree
+     - the clamp tests ahead of the phase sums
+
+The second arrangement gave the best slack and is the one in rtl/. With the settings' bounds in
+a second register stage and the limit flag registered it gave -1.61 ns routed, 0 router
+violations, +1.51 ns at the fast corner, +0.21 ns of hold at the slow corner and -0.08 ns of
+hold at the fast corner, on the start-code flag into ck125, which is now registered too. Closing
+the slow corner without more loop latency needs the filter's arithmetic in carry-save form with
+its clamps looked ahead over two votes. The row stands on signoff/pending with its figure from
+the CI run.
 
 Design failures
 ---------------
@@ -753,3 +826,11 @@ phase step test counted 3 edges from deser8's load to the lines on that harness 
 load was held back a cycle (Verilator, tt model, commit 3cda89a and the same tree with the hold
 taken out). The Python reference loop already applied a vote five loads on, but took every
 sample of a load at one code. It now takes the first 16 UI at the previous code, as the harness does.
+
+The first flow run counted every port budget from the ideal clock. After the clock tree the
+registers see their clock about 1 ns later, so the hold repair put 1,387 delay cells on the APB
+inputs and on the word registers' way into ck125, and the delay cells on the APB write path cost
+it 1.5 ns of setup. The budgets now count from the mean clock arrival at the registers, the APB
+inputs hold for at least 0.2 ns (a master's clock-to-output), and the word registers carry the
+multicycle hold that their mid-word load allows; the next run repaired hold with 8 cells after
+the tree.

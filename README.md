@@ -240,7 +240,8 @@ To run the tests and the whole sign-off, which ends by printing the open items, 
 `requirements.txt`) and runs `make test`, which runs the tests beside the sign-off and prints
 their log (build/pytest.log) at the end. `make signoff` builds the latch bank's layout, runs its
 own configuration beside the lane's, and starts three times as many runs as the machine has
-cores (`JOBS`), each of one thread, so that every lane and blocks run starts at once.
+cores (`JOBS`), each of one thread except the flow's four, so that every lane and blocks run
+starts at once.
 
 | Target | What it does |
 |---|---|
@@ -253,6 +254,7 @@ cores (`JOBS`), each of one thread, so that every lane and blocks run starts at 
 | `make plots` | redraw the eye plot at tt |
 | `make crossed` | the block benches at the crossed corners, outside sign-off (doc/design_notes/corners.rst) |
 | `make rtl-check` | Yosys and Icarus checks of the logic and its reset testbench |
+| `make flow` | kerla_logic through the kit's OpenROAD flow (`flow/`), with its slack at the slow and fast corners and the router's violations |
 | `make pi-vectors` | the interpolator vectors from the RTL decode |
 | `make deser8` | deser8's SPICE view from its Verilog |
 | `make deser-sweep` | the deser bench at ss_hot up to 2.2 Gb/s |
@@ -280,6 +282,7 @@ they differ in a figure or when the file is missing or stale.
 | Python 3 with numpy, scipy, matplotlib, pytest, cocotb | model, loop, measurements, tests, RTL benches |
 | Verilator 5.046 and a C compiler (`cc`) | the logic bench and the RTL loop of the blocks and lane benches |
 | Icarus Verilog 13, Yosys with read_slang | the reset test, RTL checks (`make rtl-check`) |
+| OpenROAD flow scripts in `$FLOW_HOME` with OpenROAD and Yosys | the flow bench, which places and routes kerla_logic |
 
 `signoff` is the sign-off command that this project needs. `signoff run signoff/kerla.toml`
 runs every bench at every corner of the specification, judges each figure against its row and
