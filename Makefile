@@ -133,7 +133,7 @@ rtl-check:
 # Place and route the logic with the kit's stock OpenROAD flow and print its slack and violations
 flow: setup
 	signoff sim $(CONFIG) flow
-	cp build/signoff/kerla.sim.flow/spec/flow/logic_layout.png doc/logic_layout.png
+	cp build/signoff/kerla.sim.flow/spec/flow/tt/logic_layout.png doc/logic_layout.png
 
 # Regenerate the interpolator line vectors from the RTL decode
 pi-vectors:

@@ -7,7 +7,7 @@ and it gives you the recovered data and edge samples as two 128-bit words every 
 phase tracked by its own logic. The analog slice is npn13G2 CML at 2.5 V in IHP SG13G2, the
 1:8 stage (deser8) is kit flip-flops and the logic (kerla_logic) is synthesisable
 SystemVerilog at 1.2 V. The latch bank is drawn. The tables of bench figures below are from
-the CI run of commit 018fe2d, in which the benches that hold the bank (lane, blocks, latch_bank,
+the CI run of commit 35044d6, in which the benches that hold the bank (lane, blocks, latch_bank,
 timing) simulated its extracted netlist and every other block its schematic with estimated
 wire loads. Model figures come from the model built from the netlists of the same run and
 corner. Every figure names its run.
@@ -145,7 +145,7 @@ eye, not a low error rate.
 
 .. lane: written by python3 -m kerla.results from a whole sign-off run; do not edit
 
-From the CI run of commit 018fe2d.
+From the CI run of commit 35044d6.
 
 .. list-table::
    :header-rows: 1
@@ -172,8 +172,8 @@ From the CI run of commit 018fe2d.
      - 0.9683
    * - eye height at the samplers (mV)
      - 421.5
-     - 424.7
-     - 456.2
+     - 424.9
+     - 455.7
      - 408.6
    * - eye width at the pins (UI)
      - 0.9525
@@ -191,7 +191,7 @@ From the CI run of commit 018fe2d.
      - 0.9273
      - 0.9507
    * - eye width error (%)
-     - 1.81
+     - 1.811
      - 1.655
      - 1.252
      - 0.9586
@@ -201,20 +201,20 @@ From the CI run of commit 018fe2d.
      - 0.0129
      - 0.01081
    * - energy (pJ/bit)
-     - 9.757
-     - 8.591
-     - 8.872
+     - 9.758
+     - 8.592
+     - 8.87
      - 10.95
    * - ck1g to data at deser8's pins (ps)
      - 242.7
-     - 242.6
+     - 242.7
      - 244.3
      - 240
    * - transient CPU (s)
-     - 640
-     - 680.7
-     - 763.4
-     - 901.6
+     - 586.6
+     - 691.5
+     - 734.2
+     - 904.3
 
 .. end of lane
 
@@ -234,7 +234,7 @@ it steps backward at no code in any sample (the README's results table).
 
 .. pi: written by python3 -m kerla.results from a whole sign-off run; do not edit
 
-From the CI run of commit 018fe2d.
+From the CI run of commit 35044d6.
 
 .. list-table::
    :header-rows: 1
@@ -306,7 +306,7 @@ whose bits last 500 ps.
 
 .. sampling: written by python3 -m kerla.results from a whole sign-off run; do not edit
 
-From the CI run of commit 018fe2d.
+From the CI run of commit 35044d6.
 
 .. list-table::
    :header-rows: 1
@@ -542,7 +542,7 @@ mask open and falling edges enabled. Each figure is the worst of the four runs.
 
 .. loops: written by python3 -m kerla.results from a whole sign-off run; do not edit
 
-From the CI run of commit 018fe2d.
+From the CI run of commit 35044d6.
 
 .. list-table::
    :header-rows: 1
@@ -554,47 +554,47 @@ From the CI run of commit 018fe2d.
      - ff_cold
      - 5 samples at tt
    * - phase offset, Kerla (UI)
-     - 0.07628
-     - 0.06339
-     - 0.06764
-     - 0.06551
-     - 0.07133 to 0.1737
+     - 0.07626
+     - 0.0634
+     - 0.0676
+     - 0.06554
+     - 0.07135 to 0.1736
    * - phase offset, plain loop (UI)
-     - 0.04857
+     - 0.04855
      - 0.03682
      - 0.04498
-     - 0.03437
+     - 0.03435
      -
    * - wander, Kerla (UI)
-     - 0.09607
+     - 0.09576
      - 0.1169
      - 0.12
      - 0.1037
-     - 0.1261 to 0.2044
+     - 0.1224 to 0.2075
    * - wander, plain loop (UI)
-     - 0.09492
-     - 0.1196
-     - 0.1124
+     - 0.09203
+     - 0.1165
+     - 0.1104
      - 0.1027
      -
    * - margin at 1e-12, Kerla (UI)
-     - 0.6328
+     - 0.6331
      - 0.5944
      - 0.5998
      - 0.6471
-     - 0.5289 to 0.6037
+     - 0.5257 to 0.6074
    * - margin at 1e-12, plain loop (UI)
-     - 0.634
-     - 0.5918
-     - 0.6073
+     - 0.6369
+     - 0.5948
+     - 0.6094
      - 0.6481
      -
    * - lock time from 64 codes (us)
-     - 1.792
-     - 1.792
-     - 1.024
      - 1.28
-     - 1.024 to 1.536
+     - 1.28
+     - 1.024
+     - 1.024
+     - 1.28 to 1.792
    * - settled interpolator INL (ps)
      - 0.5205
      - 1.244
@@ -663,7 +663,7 @@ at ss_cold, below the pivot limit of ngspice's default solver.
 
 .. deser: written by python3 -m kerla.results from a whole sign-off run; do not edit
 
-From the CI run of commit 018fe2d.
+From the CI run of commit 35044d6.
 
 .. list-table::
    :header-rows: 1

@@ -538,9 +538,9 @@ Findings of the review of the interpolator and the drawn latch bank
        through registers and the APB read data is registered, with the loop's cycle count
        unchanged. The slow corner's setup slack is not met after three recorded attempts (the
        logic's design note, Place and route).
-     - The flow bench's six rows in the CI run named in signoff/pending, flow_setup_slow on
-       signoff/pending with its figure; the latency test (4 edges), the logic bench (63 of 63
-       cases) and the blocks bench at ss_cold (wander row) in the same run.
+     - The CI run of commit 35044d6: five flow rows met, flow_setup_slow at -1.45 ns on
+       signoff/pending with its attempts; the latency test (4 edges), the logic bench (63 of 63
+       cases) and the blocks bench at ss_cold (wander 0.120 UI against 0.125) in the same run.
    * - B3
      - In mismatch sample 1 the interpolator deck reaches its operating point only from a held
        50 ns transient (ngspice's optran), and a start from zero volts left the clocks stopped.

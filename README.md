@@ -38,7 +38,7 @@ covers each in `doc/design_review.rst`.
 ## Results
 
 The table gives every row of the specification and every project row at each corner where it
-is judged, from the last whole sign-off run, the CI run of commit 018fe2d. In that run the
+is judged, from the last whole sign-off run, the CI run of commit 35044d6. In that run the
 benches that hold the latch bank (lane, blocks, latch_bank, timing) simulated its extracted
 netlist, and every other block was a schematic netlist with estimated wire loads. The rows
 marked (model) come from kerla_logic on Verilator with its loop closed through the model of
@@ -47,34 +47,34 @@ status is open stands on `signoff/pending` with its best figure and the reason. 
 bench yourself, use `make bench BENCH=name CORNER=corner`.
 
 <!-- results: written by python3 -m kerla.results from a whole sign-off run; do not edit -->
-From the CI run of commit 018fe2d.
+From the CI run of commit 35044d6.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | 5 samples at tt | Status |
 |---|---|---|---|---|---|---|---|
 | Channel insertion loss at 8 GHz, between 50 ohm ports, pads excluded | at least 7 dB | 7.078 |  |  |  |  | met |
 | Pad, ESD and termination capacitance at each receiver pad | at least 200 fF | 220.7 | 239.2 | 235.9 | 201.6 |  | met |
 | Eye width at the latch inputs, PRBS7, symmetric edges (transistors) | at least 0.5 UI |  | 0.9318 | 0.944 |  |  | met |
-| Eye height at the latch inputs, differential peak to peak (transistors) | at least 120 mV |  | 424.7 | 456.2 |  |  | met |
+| Eye height at the latch inputs, differential peak to peak (transistors) | at least 120 mV |  | 424.9 | 455.7 |  |  | met |
 | Largest phase step between adjacent interpolator codes, over all 64 (transistors) | at most 5 ps | 2.364 | 3.186 | 3.28 | 2.442 |  | met |
 | Interpolator codes whose phase steps backward, over all 64 (transistors) | at most 0 | 0 | 0 | 0 | 0 |  | met |
 | Interpolator codes that span one 125 ps clock period (transistors) | at least 64, at most 64 | 64 | 64 | 64 | 64 |  | met |
 | Largest step of the settled interpolator curve under mismatch, five fixed-seed samples (transistors) | at most 5 ps |  |  |  |  | 2.29 to 2.623 | met |
 | Codes whose settled interpolator phase steps backward under mismatch, five fixed-seed samples (transistors) | at most 0 |  |  |  |  | 0 | met |
-| Distance of the locked phase's mean from eye centre, 0.1 UI asymmetry, +-200 ppm (model) | at most 0.1 UI | 0.07628 | 0.06339 | 0.06764 | 0.06551 |  | met |
-| Peak-to-peak wander of the locked phase over 10^6 bits, 0.1 UI asymmetry, +-200 ppm (model) | at most 0.125 UI | 0.09607 | 0.1169 | 0.12 | 0.1037 |  | met |
-| Distance of the locked phase's mean from eye centre under latch and interpolator mismatch, five fixed-seed samples (model) | at most 0.1 UI |  |  |  |  | 0.07133 to 0.1737 | open |
-| Peak-to-peak wander of the locked phase over 10^6 bits under latch and interpolator mismatch, five fixed-seed samples (model) | at most 0.125 UI |  |  |  |  | 0.1261 to 0.2044 | open |
+| Distance of the locked phase's mean from eye centre, 0.1 UI asymmetry, +-200 ppm (model) | at most 0.1 UI | 0.07626 | 0.0634 | 0.0676 | 0.06554 |  | met |
+| Peak-to-peak wander of the locked phase over 10^6 bits, 0.1 UI asymmetry, +-200 ppm (model) | at most 0.125 UI | 0.09576 | 0.1169 | 0.12 | 0.1037 |  | met |
+| Distance of the locked phase's mean from eye centre under latch and interpolator mismatch, five fixed-seed samples (model) | at most 0.1 UI |  |  |  |  | 0.07135 to 0.1736 | open |
+| Peak-to-peak wander of the locked phase over 10^6 bits under latch and interpolator mismatch, five fixed-seed samples (model) | at most 0.125 UI |  |  |  |  | 0.1224 to 0.2075 | open |
 | Bits over which the wander is taken (model) | at least 1e+06 bit | 1e+06 | 1e+06 | 1e+06 | 1e+06 |  | met |
 | Bathtub opening at an estimated 1e-12 less phase wander, 0.015 UI rms RJ, +-200 ppm (model) | at least 0.1 UI |  | 0.5944 | 0.5998 |  |  | met |
-| Timing margin with latch and interpolator mismatch, five fixed-seed samples (model) | at least 0.1 UI |  |  |  |  | 0.5289 to 0.6037 | met |
+| Timing margin with latch and interpolator mismatch, five fixed-seed samples (model) | at least 0.1 UI |  |  |  |  | 0.5257 to 0.6074 | met |
 | Stretch: timing margin of 0.2 UI (model) | at least 0.2 UI |  | 0.5944 | 0.5998 |  |  | stretch met |
-| Phase lock time after the frequency check, worst over all 64 start codes (model) | at most 8 us | 1.792 | 1.792 | 1.024 | 1.28 |  | met |
-| Stretch: phase lock within 2 us (model) | at most 2 us | 1.792 | 1.792 | 1.024 | 1.28 |  | stretch met |
-| Energy from pad to the 2 Gb/s CMOS outputs, clock buffers included (transistors) | at most 12 pJ/bit | 9.757 |  |  |  |  | met |
+| Phase lock time after the frequency check, worst over all 64 start codes (model) | at most 8 us | 1.28 | 1.28 | 1.024 | 1.024 |  | met |
+| Stretch: phase lock within 2 us (model) | at most 2 us | 1.28 | 1.28 | 1.024 | 1.024 |  | stretch met |
+| Energy from pad to the 2 Gb/s CMOS outputs, clock buffers included (transistors) | at most 12 pJ/bit | 9.758 |  |  |  |  | met |
 | Bit errors of PRBS7 through pads, channel and the transistor lane, typical corner | at most 0 | 0 |  |  |  |  | met |
 | Bit errors of PRBS7 through pads, channel and the transistor lane, every corner | at most 0 | 0 | 0 | 0 | 0 |  | met |
 | Bits compared with those sent in each lane run | at least 254 bit | 266 | 266 | 266 | 266 |  | met |
-| Model against transistors on eye width at the latch inputs | at most 20 % | 1.81 | 1.655 | 1.252 | 0.9586 |  | met |
+| Model against transistors on eye width at the latch inputs | at most 20 % | 1.811 | 1.655 | 1.252 | 0.9586 |  | met |
 | Bit errors through the shift-and-load 1:8 stage from 2 Gb/s to 250 MHz (transistors) | at most 0 | 0 | 0 | 0 | 0 |  | met |
 | Bits compared in each run of the 1:8 stage | at least 256 bit | 256 | 256 | 256 | 256 |  | met |
 | Failed cases of the logic's self-checking bench | at most 0 | 0 |  |  |  |  | met |
@@ -83,12 +83,12 @@ From the CI run of commit 018fe2d.
 | Signal-detect time-out flagged on an input with no edges (1 = flagged) | at least 1 | 1 |  |  |  |  | met |
 | Failure flagged in the case where calibration can't succeed (1 = flagged) | at least 1 | 1 |  |  |  |  | met |
 | Outputs that are unknown after reset, in Icarus | at most 0 | 0 |  |  |  |  | met |
-| Worst setup slack at the slow corner, 5% derate | at least 0 ns |  |  |  |  |  | open |
-| Worst hold slack at the slow corner, 5% derate | at least 0 ns |  |  |  |  |  | open |
-| Worst setup slack at the fast corner, 5% derate | at least 0 ns |  |  |  |  |  | open |
-| Worst hold slack at the fast corner, 5% derate | at least 0 ns |  |  |  |  |  | open |
-| On-chip variation derate applied early and late | at least 5 % |  |  |  |  |  | open |
-| Violations left by the detailed router | at most 0 |  |  |  |  |  | open |
+| Worst setup slack at the slow corner, 5% derate | at least 0 ns | -1.451 |  |  |  |  | open |
+| Worst hold slack at the slow corner, 5% derate | at least 0 ns | 0.2235 |  |  |  |  | met |
+| Worst setup slack at the fast corner, 5% derate | at least 0 ns | 1.524 |  |  |  |  | met |
+| Worst hold slack at the fast corner, 5% derate | at least 0 ns | 0.0205 |  |  |  |  | met |
+| On-chip variation derate applied early and late | at least 5 % | 5 |  |  |  |  | met |
+| Violations left by the detailed router | at most 0 | 0 |  |  |  |  | met |
 | Worst npn13G2 collector-emitter voltage in ctle | at most 1.6 V | 1.384 | 1.355 | 1.307 | 1.425 |  | met |
 | Lowest tail node voltage in ctle | at least 0.3 V | 1.032 | 0.9572 | 0.8619 | 1.108 |  | met |
 | Worst npn13G2 collector-emitter voltage in limamp | at most 1.6 V | 1.343 | 1.28 | 1.24 | 1.411 |  | met |
@@ -136,7 +136,7 @@ From the CI run of commit 018fe2d.
 | Shortest pulse on the sixteen demultiplexer outputs, whose bits last 500 ps | at least 450 ps | 499.1 | 499 | 498.9 | 499.9 |  | met |
 | Mean differential pad voltage over the compared bits, as a share of the 400 mV swing | at most 2 % | 0.01452 | 0.01736 | 0.0129 | 0.01081 |  | met |
 | Largest phase step between adjacent interpolator codes at tt, the interpolator fault's row (transistors) | at most 5 ps | 2.364 |  |  |  |  | met |
-| Distance of the locked phase's mean from eye centre, both samplers measured again at tt (model) | at most 0.1 UI | 0.07601 |  |  |  |  | met |
+| Distance of the locked phase's mean from eye centre, both samplers measured again at tt (model) | at most 0.1 UI | 0.07599 |  |  |  |  | met |
 <!-- end of results -->
 
 `python3 -m kerla.results build/signoff/kerla --run "..."` rewrites this table, the supply table
@@ -148,20 +148,20 @@ The lane bench measures the current of each supply group in the whole lane at tt
 plan's line for each block.
 
 <!-- supplies: written by python3 -m kerla.results from a whole sign-off run; do not edit -->
-From the CI run of commit 018fe2d.
+From the CI run of commit 35044d6.
 
 | Supply | Measured (mA) | Budget (mA) |
 |---|---|---|
 | term | 0.207 | 0.20 |
 | ctle | 2.780 | 3.50 |
 | limamp | 4.092 | 4.50 |
-| pi | 10.467 | 10.60 |
+| pi | 10.471 | 10.60 |
 | latch_bank | 17.326 | 18.00 |
 | clkdiv | 6.773 | 5.00 |
 | demux4 | 16.403 | 16.00 |
 | cml2cmos | 2.318 | 2.55 |
 | bias | 0.601 | 0.80 |
-| vdd | 3.077 | 5.00 |
+| vdd | 3.080 | 5.00 |
 <!-- end of supplies -->
 
 clkdiv and demux4 run over their lines, because both clock followers of clkdiv drive the
@@ -179,10 +179,17 @@ the CI run of commit f9a69b6) stays under the plan's 61.2 mA.
 
 The lane bench writes the eye plot in its run folder at tt, and the logic bench draws the
 training plot from its case restart_then_track_+200ppm (`plot_training` in
-`kerla/logicbench.py`). Both here come from the CI run of commit 018fe2d. The training plot
+`kerla/logicbench.py`). Both here come from the CI run of commit 35044d6. The training plot
 shows the sampling phase against the eye centre, unwrapped, from reset through signal detect,
 the frequency check, the first lock, a restart's walk and lock, and tracking, with the
 sequencer's states shaded. `make plots` runs both benches and copies the plots here.
+
+![kerla_logic placed and routed by the kit's OpenROAD flow, flow bench](doc/logic_layout.png)
+
+The flow bench places and routes kerla_logic with the kit's stock OpenROAD flow and judges its
+slack at the slow and fast Liberty corners with a 5 % derate (the rows flow_*). The picture is
+the flow's own, from the same CI run, and `make flow` copies it here. The slow corner's setup
+slack is open; the logic's design note (Place and route) gives the attempts.
 
 ## CPU time
 
@@ -194,34 +201,36 @@ time and grows with the runs that share the machine, so deck benches of earlier 
 high. The rows whose bench is named after a fault are that fault's reruns in a copy of the project.
 `make cpu-table RUN=build/signoff/kerla` prints the same table for any sign-off run folder.
 Rows that begin with latch_bank.toml come from the latch bank's own configuration.
-The whole .ci/run of commit 018fe2d on a clean clone with an empty HOME took 43 minutes
-(2,583 s) on an eight-core machine, tests included.
+The whole .ci/run of commit 35044d6 on a clean clone with an empty HOME took 57 minutes
+(3,395 s) on an eight-core machine, tests included. The flow bench was the longest run, 52
+minutes of wall time on four threads beside the other runs.
 
 <!-- cpu: written by python3 -m kerla.results from a whole sign-off run; do not edit -->
-From the CI run of commit 018fe2d.
+From the CI run of commit 35044d6.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold | tt_sample_1 | tt_sample_2 | tt_sample_3 | tt_sample_4 | tt_sample_5 | Total |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| bias | 0 | 0 | 0 | 1 |  |  |  |  |  | 2 |
-| blocks | 783 | 769 | 972 | 912 | 936 | 701 | 813 | 651 | 791 | 7330 |
+| bias | 0 | 0 | 0 | 0 |  |  |  |  |  | 2 |
+| blocks | 739 | 729 | 925 | 870 | 887 | 659 | 774 | 607 | 762 | 6953 |
 | channel | 0 |  |  |  |  |  |  |  |  | 0 |
-| clkdiv | 120 | 185 | 114 | 183 |  |  |  |  |  | 601 |
-| cml2cmos | 15 | 16 | 16 | 15 |  |  |  |  |  | 62 |
-| ctle | 18 | 19 | 16 | 16 |  |  |  |  |  | 69 |
-| demux4 | 25 | 32 | 24 | 24 |  |  |  |  |  | 104 |
-| deser | 215 | 315 | 201 | 246 |  |  |  |  |  | 976 |
-| lane | 683 | 724 | 808 | 946 |  |  |  |  |  | 3161 |
-| latch_bank | 108 | 100 | 141 | 107 |  |  |  |  |  | 456 |
-| limamp | 2 | 3 | 2 | 2 |  |  |  |  |  | 10 |
-| logic | 839 |  |  |  |  |  |  |  |  | 839 |
-| pi | 321 | 304 | 397 | 409 |  |  |  |  |  | 1432 |
-| skew | 314 |  |  |  |  |  |  |  |  | 314 |
+| clkdiv | 98 | 149 | 98 | 151 |  |  |  |  |  | 496 |
+| cml2cmos | 15 | 14 | 14 | 14 |  |  |  |  |  | 58 |
+| ctle | 16 | 16 | 17 | 16 |  |  |  |  |  | 66 |
+| demux4 | 22 | 29 | 20 | 23 |  |  |  |  |  | 95 |
+| deser | 188 | 278 | 176 | 220 |  |  |  |  |  | 862 |
+| flow | 4391 |  |  |  |  |  |  |  |  | 4391 |
+| lane | 627 | 732 | 775 | 944 |  |  |  |  |  | 3078 |
+| latch_bank | 95 | 88 | 122 | 92 |  |  |  |  |  | 397 |
+| limamp | 2 | 3 | 3 | 2 |  |  |  |  |  | 10 |
+| logic | 766 |  |  |  |  |  |  |  |  | 766 |
+| pi | 280 | 263 | 348 | 360 |  |  |  |  |  | 1250 |
+| skew | 315 |  |  |  |  |  |  |  |  | 315 |
 | termination | 0 | 0 | 0 | 0 |  |  |  |  |  | 1 |
-| timing | 192 | 195 | 180 | 269 |  |  |  |  |  | 836 |
-| pi_cell_width: pi | 255 |  |  |  |  |  |  |  |  | 255 |
-| retimers_on_edge_clock: skew | 304 |  |  |  |  |  |  |  |  | 304 |
-| latch_bank.toml: latch_bank | 102 | 90 | 135 | 92 |  |  |  |  |  | 419 |
-| Total | 4299 | 2752 | 3006 | 3221 | 936 | 701 | 813 | 651 | 791 | 17172 |
+| timing | 188 | 182 | 166 | 275 |  |  |  |  |  | 811 |
+| pi_cell_width: pi | 208 |  |  |  |  |  |  |  |  | 208 |
+| retimers_on_edge_clock: skew | 278 |  |  |  |  |  |  |  |  | 278 |
+| latch_bank.toml: latch_bank | 90 | 84 | 116 | 87 |  |  |  |  |  | 376 |
+| Total | 8319 | 2568 | 2780 | 3055 | 887 | 659 | 774 | 607 | 762 | 20411 |
 <!-- end of cpu -->
 
 ## Running it
