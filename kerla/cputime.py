@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import sys
 from pathlib import Path
 
@@ -19,6 +20,12 @@ def process_cpu(pid, proc=Path("/proc")):
     fields = rest.split()
     ticks = os.sysconf("SC_CLK_TCK")
     return name, int(fields[1]), (int(fields[11]) + int(fields[12])) / ticks
+
+
+def command_cpu():
+    """CPU seconds of this process and of every child it has waited for, as a command bench prints."""
+    return sum(usage.ru_utime + usage.ru_stime
+               for usage in map(resource.getrusage, (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)))
 
 
 def ngspice_cpu(pid, proc=Path("/proc")):

@@ -3,12 +3,13 @@
 import argparse
 import os
 import re
-import resource
 import shutil
 import subprocess
 import sys
 import time
 from pathlib import Path
+
+from kerla import cputime
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "flow" / "config.mk"
@@ -128,8 +129,7 @@ def main(argv=None):
         figure("derate_pct", derate(results))
         figure("route_violations", route_violations(logs, reports))
         plot(reports, folder)
-        used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-        figure("cpu_s", sum(usage.ru_utime + usage.ru_stime for usage in used))
+        figure("cpu_s", cputime.command_cpu())
     except FlowError as error:
         print(f"flow: failed: {error}", file=sys.stderr, flush=True)
         return 1

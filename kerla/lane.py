@@ -2,12 +2,11 @@
 
 import argparse
 import dataclasses
-import resource
 import sys
 
 import numpy as np
 
-from kerla import bitmap, characterise, measure, model, pibench, prbs, rtlloop, streams
+from kerla import bitmap, characterise, cputime, measure, model, pibench, prbs, rtlloop, streams
 from kerla.deck import (BIT_RATE, BLOCK_OPTION_SETS, CLOCK_PERIOD, LANE_OPTION_SETS, STEER_DATA, STEER_EDGE, STREAM_PERIOD,
                         SWING_V, UI, Bench, bench_clock_levels, clock_lines, data_source, diff, figure, say,
                         source_points, static_steering)
@@ -362,8 +361,7 @@ def main(argv=None):
             run_skew(bench)
         else:
             run_lane(bench, *lane_blocks(bench))
-        figure("cpu_s", sum(resource.getrusage(who).ru_utime + resource.getrusage(who).ru_stime
-                            for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)))
+        figure("cpu_s", cputime.command_cpu())
     except Exception as error:
         print(f"lane: failed: {error}", file=sys.stderr, flush=True)
         return 1

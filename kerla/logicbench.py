@@ -3,14 +3,13 @@
 import argparse
 import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from kerla import rtlloop
+from kerla import cputime, rtlloop
 
 BLOCKS = rtlloop.ROOT / "characterisation" / "tt.json"
 RESET_TB = rtlloop.ROOT / "tb" / "reset_tb.sv"
@@ -431,9 +430,7 @@ def main(argv=None):
     if training and "training_phase_ui" in training:
         plot_training(training, folder / "training_tt.png",
                       "kerla_logic on the tt model, logic bench case restart_then_track_+200ppm")
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figure("cpu_s", own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime)
+    figure("cpu_s", cputime.command_cpu())
     if args.strict and failures:
         print(f"logic: {failures} of {count} cases failed", file=sys.stderr, flush=True)
         return 1

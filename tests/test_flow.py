@@ -1,8 +1,11 @@
 """Reading the flow's reports into the flow bench's figures."""
 
+import subprocess
+import sys
+
 import pytest
 
-from kerla import flow
+from kerla import cputime, flow
 
 CORNERS = """slow setup worst slack -0.1234
 slow hold worst slack 0.0812
@@ -56,3 +59,11 @@ def test_route_violations_agree_between_log_and_report(tmp_path):
     write(tmp_path, "5_2_route.log", "no count here\n")
     with pytest.raises(flow.FlowError):
         flow.route_violations(tmp_path, tmp_path)
+
+
+def test_command_cpu_counts_a_waited_child():
+    before = cputime.command_cpu()
+    subprocess.run([sys.executable, "-c", "sum(range(3_000_000))"], check=True)
+    after = cputime.command_cpu()
+    print(f"command CPU {before:.3f} s before the child, {after:.3f} s after it", flush=True)
+    assert after > before
