@@ -108,7 +108,7 @@ test: setup
 
 # Three times as many runs as cores, so that all four lane transients and the nine blocks runs
 # start at once instead of queueing behind the block benches, and the latch bank's own sign-off
-# runs beside the lane's; every run stays one thread except the flow, which takes four
+# runs beside the lane's; every run stays one thread except the flow, which takes eight
 JOBS ?= $(shell echo $$(( $$(nproc) * 3 )))
 signoff: layout
 	@echo "signoff: latch_bank.toml runs beside kerla.toml, log in build/latch_bank_signoff.log"; \

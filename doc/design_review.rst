@@ -537,7 +537,11 @@ Findings of the review of the interpolator and the drawn latch bank
        vote, pi_decode registers the patterns of code + 1 and code - 1, settings reach ck250
        through registers and the APB read data is registered, with the loop's cycle count
        unchanged. The slow corner's setup slack is not met after three recorded attempts (the
-       logic's design note, Place and route).
+       logic's design note, Place and route). The CI run of commit 606ab9f on the landing
+       machine ran the flow past its 60-minute time-out. Global routing now keeps wires off the
+       pin layer Metal2 and the repair works on the worst 5 % of failing endpoints, which took
+       the flow from 4,600 to 2,706 CPU-s on four threads (the logic's design note, Design
+       failures); it runs on eight threads with a time-out of 95 minutes.
      - The CI run of commit 35044d6: five flow rows met, flow_setup_slow at -1.45 ns on
        signoff/pending with its attempts; the latency test (4 edges), the logic bench (63 of 63
        cases) and the blocks bench at ss_cold (wander 0.120 UI against 0.125) in the same run.

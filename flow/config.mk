@@ -24,7 +24,9 @@ export ABC_CLOCK_PERIOD_IN_PS = 2400
 export CORNERS = slow fast
 export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0.05
-export TNS_END_PERCENT    = 100
+# repair the worst 5 % of failing endpoints; the whole 100 % cost 6 minutes of CPU in the
+# repairs after the tree and after global routing and moved the worst slack by 0.01 ns
+export TNS_END_PERCENT    = 5
 
 # floorplan
 export CORE_UTILIZATION = 45
@@ -36,7 +38,7 @@ export CTS_BUF_DISTANCE  = 100
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(KERLA_FLOW)/post_cts.tcl
 
-# tracks on the cells' grid and a lighter layer adjustment
+# tracks on the cells' grid, and global routing kept off the pin layer Metal2
 export MAKE_TRACKS   = $(KERLA_FLOW)/tracks.tcl
 export FASTROUTE_TCL = $(KERLA_FLOW)/fastroute.tcl
 

@@ -113,8 +113,8 @@ def plot(reports, folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--threads", type=int, default=int(os.environ.get("FLOW_THREADS", "4")))
-    parser.add_argument("--minutes", type=int, default=55)
+    parser.add_argument("--threads", type=int, default=int(os.environ.get("FLOW_THREADS", "8")))
+    parser.add_argument("--minutes", type=int, default=95)
     args = parser.parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow").resolve()
     work = folder / "orfs"

@@ -680,14 +680,17 @@ equal to the entries of its DRC report. A missing report, section or line fails 
      - at most 8 sinks a buffer, the Liberty's fanout limit, and a buffer every 100 um
    * - repair after the tree
      - the constraints read again with propagated clocks, then setup and hold repair with
-       0.05 ns and 0.1 ns of margin
+       0.05 ns and 0.1 ns of margin, on the worst 5 % of the failing endpoints
    * - tracks
-     - 0.48 um across and 0.42 um up on Metal1 to Metal5, the cells' grid, and a layer
-       adjustment of 0.3
+     - 0.48 um across and 0.42 um up on Metal1 to Metal5, the cells' grid
+   * - global routing
+     - capacity reduced by 0.5 on Metal2, the pin-access layer, 0.3 on Metal3 and 0.1 on
+       Metal4 and Metal5
    * - fill
      - filler cells only; the kit's decap cells are left out
    * - threads
-     - four (``FLOW_THREADS``), beside the one-thread benches of the sign-off
+     - eight (``FLOW_THREADS``), beside the one-thread benches of the sign-off, and a time-out
+       of 95 minutes in the script (100 for the bench)
 
 The constraints (``flow/kerla_logic.sdc``) give ck250 at 4 ns and ck125 at 8 ns as related
 clocks. ck125 comes 0.1 to 0.6 ns after ck250 from deser8's divider, which the SDC gives as its
@@ -836,3 +839,56 @@ it 1.5 ns of setup. The budgets now count from the mean clock arrival at the reg
 inputs hold for at least 0.2 ns (a master's clock-to-output), and the word registers carry the
 multicycle hold that their mid-word load allows; the next run repaired hold with 8 cells after
 the tree.
+
+The CI run of commit 606ab9f on the landing machine failed after 3,641 s. The part of its output
+on record shows the kerla.toml sign-off failing, without its bench lines. The flow bench had a
+time-out of 60 minutes, and 3,641 s is that time-out after the run's set-up. On this machine
+the flow took 1,545 s and 4,600 CPU-s on four threads alone, and 52 of the 57 minutes of the CI
+run of commit 35044d6 beside the other runs, so a slower machine ran it past the time-out. The
+detailed router took three quarters of the CPU time: with one capacity reduction of 0.3 on
+every layer, global routing left Metal2, the pin-access layer, full and Metal4 and Metal5 nearly
+empty, and the router met 6,100 violations in its first pass. Runs of the stock flow on the RTL
+of commit 606ab9f, four threads each, on this machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change from the flow of commit 606ab9f
+     - User CPU-s
+     - First-pass violations
+     - Slow setup / hold (ns)
+     - Fast setup / hold (ns)
+   * - none
+     - 4,600
+     - 6,100
+     - -1.451 / +0.224
+     - +1.524 / +0.021
+   * - core utilisation 55 % and placement density 0.68
+     - 6,179
+     - 7,577
+     - -1.660 / +0.301
+     - +1.525 / +0.038
+   * - reductions of 0.5, 0.3, 0.1 and 0.1 on Metal2 to Metal5
+     - 3,054
+     - 4,451
+     - -1.432 / +0.248
+     - +1.524 / +0.013
+   * - repair on the worst 5 % of failing endpoints
+     - 3,877
+     - 6,123
+     - -1.442 / +0.265
+     - +1.522 / +0.060
+   * - both of the last two
+     - 2,706
+     - 4,439
+     - -1.347 / +0.289
+     - +1.526 / +0.049
+   * - reductions of 0.6 and 0.4 on Metal2 and Metal3, and the repair on 5 %
+     - 2,828
+     - 3,560
+     - -1.351 / +0.259
+     - +1.530 / +0.064
+
+Every run routed with no violation left. The flow now uses the fifth set, runs on eight
+threads, and its time-out is 95 minutes in the script and 100 minutes for the bench, within the
+120 minutes of a landing.

@@ -249,7 +249,7 @@ To run the tests and the whole sign-off, which ends by printing the open items, 
 `requirements.txt`) and runs `make test`, which runs the tests beside the sign-off and prints
 their log (build/pytest.log) at the end. `make signoff` builds the latch bank's layout, runs its
 own configuration beside the lane's, and starts three times as many runs as the machine has
-cores (`JOBS`), each of one thread except the flow's four, so that every lane and blocks run
+cores (`JOBS`), each of one thread except the flow's eight, so that every lane and blocks run
 starts at once.
 
 | Target | What it does |
