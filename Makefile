@@ -106,13 +106,14 @@ test: setup
 	status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
 	wait $$tests || status=1; cat build/pytest.log; exit $$status
 
-# Three times as many runs as cores, so that all four lane transients and the nine blocks runs
-# start at once instead of queueing behind the block benches, and the latch bank's own sign-off
-# runs beside the lane's; every run stays one thread except the flow, which takes eight
-JOBS ?= $(shell echo $$(( $$(nproc) * 3 )))
+# As many runs as cores, so that each run has a core and its wall time stays near its CPU time
+# under signoff's time-outs; the lane and blocks runs are listed first and start first. The latch
+# bank's own sign-off runs beside the lane's on two more, and every run stays one thread except
+# the flow, which takes four.
+JOBS ?= $(shell nproc)
 signoff: layout
 	@echo "signoff: latch_bank.toml runs beside kerla.toml, log in build/latch_bank_signoff.log"; \
-	signoff run signoff/latch_bank.toml -j 4 > build/latch_bank_signoff.log 2>&1 & bank=$$!; \
+	signoff run signoff/latch_bank.toml -j 2 > build/latch_bank_signoff.log 2>&1 & bank=$$!; \
 	status=0; signoff run $(CONFIG) -j $(JOBS) || status=$$?; \
 	wait $$bank || status=$$?; cat build/latch_bank_signoff.log; \
 	$(MAKE) --no-print-directory pending; exit $$status

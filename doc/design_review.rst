@@ -541,7 +541,7 @@ Findings of the review of the interpolator and the drawn latch bank
        machine ran the flow past its 60-minute time-out. Global routing now keeps wires off the
        pin layer Metal2 and the repair works on the worst 5 % of failing endpoints, which took
        the flow from 4,600 to 2,706 CPU-s on four threads (the logic's design note, Design
-       failures); it runs on eight threads with a time-out of 95 minutes.
+       failures). Its time-out is 95 minutes, and its four threads wait passively.
      - The CI run of commit 35044d6: five flow rows met, flow_setup_slow at -1.45 ns on
        signoff/pending with its attempts; the latency test (4 edges), the logic bench (63 of 63
        cases) and the blocks bench at ss_cold (wander 0.120 UI against 0.125) in the same run.
@@ -565,8 +565,11 @@ Findings of the review of the interpolator and the drawn latch bank
        set first, which it had reached only after a failed try under gmin alone. Mismatch sample
        1's interpolator deck tries the transient start first, the only set that reaches its
        operating point (B3), because the failed tries had made it the last run to finish. The
-       tests and the latch bank's own sign-off run beside the lane's, and signoff starts three
-       times as many runs as cores, so that every lane and blocks run starts at once. Solver
+       tests and the latch bank's own sign-off run beside the lane's. signoff started three
+       times as many runs as cores, so that every lane and blocks run started at once, until
+       the CI run of commit 2929f5c: its pi decks at ss_cold and ff_cold, with a third of a core
+       each, passed signoff's 30-minute time-out. It now starts as many runs as cores, and the
+       flow's threads wait passively (the logic's design note, Design failures). Solver
        settings of the blocks bench's decks, the pi, clkdiv and timing benches were tried side
        by side at the slowest corner and not adopted (the timing model's note, CPU of the blocks
        bench). A deck bench now counts the CPU time of its ngspice process, because ngspice's

@@ -40,9 +40,13 @@ def run_flow(work, threads, minutes):
                f"NUM_CORES={threads}", "finish"]
     say(f"running the stock flow with {threads} threads in {work}")
     started = time.monotonic()
+    # OpenMP threads that wait by spinning took ten times their CPU time in global placement
+    # beside the sign-off's other runs; passive waiting leaves those cores to the other runs
+    environment = dict(os.environ, OMP_WAIT_POLICY="PASSIVE")
     with open(work / "flow.log", "w") as log:
         try:
-            done = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT, timeout=60 * minutes)
+            done = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT, timeout=60 * minutes,
+                                  env=environment)
         except subprocess.TimeoutExpired as error:
             raise FlowError(f"the flow ran past {minutes} minutes") from error
     say(f"the flow ended with status {done.returncode} after {time.monotonic() - started:.0f} s")
@@ -113,7 +117,7 @@ def plot(reports, folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--threads", type=int, default=int(os.environ.get("FLOW_THREADS", "8")))
+    parser.add_argument("--threads", type=int, default=int(os.environ.get("FLOW_THREADS", "4")))
     parser.add_argument("--minutes", type=int, default=95)
     args = parser.parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow").resolve()

@@ -689,8 +689,9 @@ equal to the entries of its DRC report. A missing report, section or line fails 
    * - fill
      - filler cells only; the kit's decap cells are left out
    * - threads
-     - eight (``FLOW_THREADS``), beside the one-thread benches of the sign-off, and a time-out
-       of 95 minutes in the script (100 for the bench)
+     - four (``FLOW_THREADS``) that wait passively (``OMP_WAIT_POLICY``), beside the
+       one-thread benches of the sign-off, and a time-out of 95 minutes in the script (100 for
+       the bench)
 
 The constraints (``flow/kerla_logic.sdc``) give ck250 at 4 ns and ck125 at 8 ns as related
 clocks. ck125 comes 0.1 to 0.6 ns after ck250 from deser8's divider, which the SDC gives as its
@@ -841,11 +842,11 @@ multicycle hold that their mid-word load allows; the next run repaired hold with
 the tree.
 
 The CI run of commit 606ab9f on the landing machine failed after 3,641 s. The part of its output
-on record shows the kerla.toml sign-off failing, without its bench lines. The flow bench had a
-time-out of 60 minutes, and 3,641 s is that time-out after the run's set-up. On this machine
-the flow took 1,545 s and 4,600 CPU-s on four threads alone, and 52 of the 57 minutes of the CI
-run of commit 35044d6 beside the other runs, so a slower machine ran it past the time-out. The
-detailed router took three quarters of the CPU time: with one capacity reduction of 0.3 on
+on record shows the kerla.toml sign-off failing, without its bench lines, so which run failed
+is not known. The flow bench had a time-out of 60 minutes, and 3,641 s is that time-out after
+the run's set-up. On this machine the flow took 1,545 s and 4,600 CPU-s on four threads alone,
+and 52 of the 57 minutes of the CI run of commit 35044d6 beside the other runs. The detailed
+router took three quarters of the CPU time: with one capacity reduction of 0.3 on
 every layer, global routing left Metal2, the pin-access layer, full and Metal4 and Metal5 nearly
 empty, and the router met 6,100 violations in its first pass. Runs of the stock flow on the RTL
 of commit 606ab9f, four threads each, on this machine:
@@ -889,6 +890,16 @@ of commit 606ab9f, four threads each, on this machine:
      - -1.351 / +0.259
      - +1.530 / +0.064
 
-Every run routed with no violation left. The flow now uses the fifth set, runs on eight
-threads, and its time-out is 95 minutes in the script and 100 minutes for the bench, within the
-120 minutes of a landing.
+Every run routed with no violation left. The flow uses the fifth set, and its time-out is 95
+minutes in the script and 100 minutes for the bench, within the 120 minutes of a landing.
+
+The CI run of commit 2929f5c on this machine, which gave the flow eight threads, then failed
+after 3,842 s. The pi bench's decks at ss_cold and ff_cold had not finished after signoff's
+30 minutes. The sign-off ran 24 runs at once on eight cores, beside the latch bank's sign-off
+on four and the flow's eight threads, so each ngspice process had about a third of a core. The
+flow's OpenMP threads wait by spinning, and under that load its global placement took 730 CPU-s
+against 74 alone and the whole flow 4,593 CPU-s against 3,236 alone; every other bench's CPU
+time rose by a third against the CI run of commit 35044d6. The flow gave the same figures as
+alone (-1.3474 ns of setup at the slow corner, 0 violations). The sign-off now starts as many
+runs as cores and the latch bank's on two, and the flow takes four threads that wait passively
+(``OMP_WAIT_POLICY=PASSIVE``).

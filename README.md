@@ -248,9 +248,9 @@ To run the tests and the whole sign-off, which ends by printing the open items, 
 `.ci/run` installs what is missing (apt packages and the Python packages in
 `requirements.txt`) and runs `make test`, which runs the tests beside the sign-off and prints
 their log (build/pytest.log) at the end. `make signoff` builds the latch bank's layout, runs its
-own configuration beside the lane's, and starts three times as many runs as the machine has
-cores (`JOBS`), each of one thread except the flow's eight, so that every lane and blocks run
-starts at once.
+own configuration beside the lane's on two more runs, and starts as many runs as the machine has
+cores (`JOBS`), each of one thread except the flow's four, so that each run has a core and its
+wall time stays near its CPU time under the sign-off's time-outs.
 
 | Target | What it does |
 |---|---|
