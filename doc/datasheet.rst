@@ -7,7 +7,7 @@ and it gives you the recovered data and edge samples as two 128-bit words every 
 phase tracked by its own logic. The analog slice is npn13G2 CML at 2.5 V in IHP SG13G2, the
 1:8 stage (deser8) is kit flip-flops and the logic (kerla_logic) is synthesisable
 SystemVerilog at 1.2 V. The latch bank is drawn. The tables of bench figures below are from
-the CI run of commit 35044d6, in which the benches that hold the bank (lane, blocks, latch_bank,
+the CI run of commit a951e08, in which the benches that hold the bank (lane, blocks, latch_bank,
 timing) simulated its extracted netlist and every other block its schematic with estimated
 wire loads. Model figures come from the model built from the netlists of the same run and
 corner. Every figure names its run.
@@ -145,7 +145,7 @@ eye, not a low error rate.
 
 .. lane: written by python3 -m kerla.results from a whole sign-off run; do not edit
 
-From the CI run of commit 35044d6.
+From the CI run of commit a951e08.
 
 .. list-table::
    :header-rows: 1
@@ -211,10 +211,10 @@ From the CI run of commit 35044d6.
      - 244.3
      - 240
    * - transient CPU (s)
-     - 586.6
-     - 691.5
-     - 734.2
-     - 904.3
+     - 510.4
+     - 673.1
+     - 788
+     - 852.6
 
 .. end of lane
 
@@ -234,7 +234,7 @@ it steps backward at no code in any sample (the README's results table).
 
 .. pi: written by python3 -m kerla.results from a whole sign-off run; do not edit
 
-From the CI run of commit 35044d6.
+From the CI run of commit a951e08.
 
 .. list-table::
    :header-rows: 1
@@ -306,7 +306,7 @@ whose bits last 500 ps.
 
 .. sampling: written by python3 -m kerla.results from a whole sign-off run; do not edit
 
-From the CI run of commit 35044d6.
+From the CI run of commit a951e08.
 
 .. list-table::
    :header-rows: 1
@@ -542,7 +542,7 @@ mask open and falling edges enabled. Each figure is the worst of the four runs.
 
 .. loops: written by python3 -m kerla.results from a whole sign-off run; do not edit
 
-From the CI run of commit 35044d6.
+From the CI run of commit a951e08.
 
 .. list-table::
    :header-rows: 1
@@ -663,7 +663,7 @@ at ss_cold, below the pivot limit of ngspice's default solver.
 
 .. deser: written by python3 -m kerla.results from a whole sign-off run; do not edit
 
-From the CI run of commit 35044d6.
+From the CI run of commit a951e08.
 
 .. list-table::
    :header-rows: 1

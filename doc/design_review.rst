@@ -542,9 +542,10 @@ Findings of the review of the interpolator and the drawn latch bank
        pin layer Metal2 and the repair works on the worst 5 % of failing endpoints, which took
        the flow from 4,600 to 2,706 CPU-s on four threads (the logic's design note, Design
        failures). Its time-out is 95 minutes, and its four threads wait passively.
-     - The CI run of commit 35044d6: five flow rows met, flow_setup_slow at -1.45 ns on
-       signoff/pending with its attempts; the latency test (4 edges), the logic bench (63 of 63
-       cases) and the blocks bench at ss_cold (wander 0.120 UI against 0.125) in the same run.
+     - The CI run of commit a951e08: five flow rows met, flow_setup_slow at -1.35 ns on
+       signoff/pending with its attempts, the flow at 2,706 CPU-s and the whole run in 49
+       minutes; the latency test (4 edges), the logic bench (63 of 63 cases) and the blocks
+       bench at ss_cold (wander 0.120 UI against 0.125) in the same run.
    * - B3
      - In mismatch sample 1 the interpolator deck reaches its operating point only from a held
        50 ns transient (ngspice's optran), and a start from zero volts left the clocks stopped.

@@ -746,10 +746,10 @@ a second register stage and the limit flag registered it gave -1.61 ns routed, 0
 violations, +1.51 ns at the fast corner, +0.21 ns of hold at the slow corner and -0.08 ns of
 hold at the fast corner, on the start-code flag into ck125, which is now registered too. Closing
 the slow corner without more loop latency needs the filter's arithmetic in carry-save form with
-its clamps looked ahead over two votes. In the CI run of commit 35044d6 the flow bench read
--1.45 ns of setup and +0.22 ns of hold at the slow corner, +1.52 ns of setup and +0.02 ns of
-hold at the fast corner, a 5 % derate and 0 router violations, so only the slow corner's setup
-row stands on signoff/pending.
+its clamps looked ahead over two votes. In the CI run of commit a951e08, with the routing and
+repair settings above, the flow bench read -1.35 ns of setup and +0.29 ns of hold at the slow
+corner, +1.53 ns of setup and +0.05 ns of hold at the fast corner, a 5 % derate and 0 router
+violations, so only the slow corner's setup row stands on signoff/pending.
 
 Design failures
 ---------------

@@ -38,7 +38,7 @@ covers each in `doc/design_review.rst`.
 ## Results
 
 The table gives every row of the specification and every project row at each corner where it
-is judged, from the last whole sign-off run, the CI run of commit 35044d6. In that run the
+is judged, from the last whole sign-off run, the CI run of commit a951e08. In that run the
 benches that hold the latch bank (lane, blocks, latch_bank, timing) simulated its extracted
 netlist, and every other block was a schematic netlist with estimated wire loads. The rows
 marked (model) come from kerla_logic on Verilator with its loop closed through the model of
@@ -47,7 +47,7 @@ status is open stands on `signoff/pending` with its best figure and the reason. 
 bench yourself, use `make bench BENCH=name CORNER=corner`.
 
 <!-- results: written by python3 -m kerla.results from a whole sign-off run; do not edit -->
-From the CI run of commit 35044d6.
+From the CI run of commit a951e08.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | 5 samples at tt | Status |
 |---|---|---|---|---|---|---|---|
@@ -83,10 +83,10 @@ From the CI run of commit 35044d6.
 | Signal-detect time-out flagged on an input with no edges (1 = flagged) | at least 1 | 1 |  |  |  |  | met |
 | Failure flagged in the case where calibration can't succeed (1 = flagged) | at least 1 | 1 |  |  |  |  | met |
 | Outputs that are unknown after reset, in Icarus | at most 0 | 0 |  |  |  |  | met |
-| Worst setup slack at the slow corner, 5% derate | at least 0 ns | -1.451 |  |  |  |  | open |
-| Worst hold slack at the slow corner, 5% derate | at least 0 ns | 0.2235 |  |  |  |  | met |
-| Worst setup slack at the fast corner, 5% derate | at least 0 ns | 1.524 |  |  |  |  | met |
-| Worst hold slack at the fast corner, 5% derate | at least 0 ns | 0.0205 |  |  |  |  | met |
+| Worst setup slack at the slow corner, 5% derate | at least 0 ns | -1.347 |  |  |  |  | open |
+| Worst hold slack at the slow corner, 5% derate | at least 0 ns | 0.2893 |  |  |  |  | met |
+| Worst setup slack at the fast corner, 5% derate | at least 0 ns | 1.526 |  |  |  |  | met |
+| Worst hold slack at the fast corner, 5% derate | at least 0 ns | 0.0493 |  |  |  |  | met |
 | On-chip variation derate applied early and late | at least 5 % | 5 |  |  |  |  | met |
 | Violations left by the detailed router | at most 0 | 0 |  |  |  |  | met |
 | Worst npn13G2 collector-emitter voltage in ctle | at most 1.6 V | 1.384 | 1.355 | 1.307 | 1.425 |  | met |
@@ -148,7 +148,7 @@ The lane bench measures the current of each supply group in the whole lane at tt
 plan's line for each block.
 
 <!-- supplies: written by python3 -m kerla.results from a whole sign-off run; do not edit -->
-From the CI run of commit 35044d6.
+From the CI run of commit a951e08.
 
 | Supply | Measured (mA) | Budget (mA) |
 |---|---|---|
@@ -179,7 +179,7 @@ the CI run of commit f9a69b6) stays under the plan's 61.2 mA.
 
 The lane bench writes the eye plot in its run folder at tt, and the logic bench draws the
 training plot from its case restart_then_track_+200ppm (`plot_training` in
-`kerla/logicbench.py`). Both here come from the CI run of commit 35044d6. The training plot
+`kerla/logicbench.py`). Both here come from the CI run of commit a951e08. The training plot
 shows the sampling phase against the eye centre, unwrapped, from reset through signal detect,
 the frequency check, the first lock, a restart's walk and lock, and tracking, with the
 sequencer's states shaded. `make plots` runs both benches and copies the plots here.
@@ -201,36 +201,36 @@ time and grows with the runs that share the machine, so deck benches of earlier 
 high. The rows whose bench is named after a fault are that fault's reruns in a copy of the project.
 `make cpu-table RUN=build/signoff/kerla` prints the same table for any sign-off run folder.
 Rows that begin with latch_bank.toml come from the latch bank's own configuration.
-The whole .ci/run of commit 35044d6 on a clean clone with an empty HOME took 57 minutes
-(3,395 s) on an eight-core machine, tests included. The flow bench was the longest run, 52
-minutes of wall time on four threads beside the other runs.
+The whole .ci/run of commit a951e08 on a clean clone with an empty HOME took 49 minutes
+(2,964 s) on an eight-core machine, tests included, with eight sign-off runs at once. The flow
+bench started 26 minutes in and took 2,706 CPU-s on four threads.
 
 <!-- cpu: written by python3 -m kerla.results from a whole sign-off run; do not edit -->
-From the CI run of commit 35044d6.
+From the CI run of commit a951e08.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold | tt_sample_1 | tt_sample_2 | tt_sample_3 | tt_sample_4 | tt_sample_5 | Total |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| bias | 0 | 0 | 0 | 0 |  |  |  |  |  | 2 |
-| blocks | 739 | 729 | 925 | 870 | 887 | 659 | 774 | 607 | 762 | 6953 |
+| bias | 0 | 0 | 0 | 1 |  |  |  |  |  | 2 |
+| blocks | 706 | 676 | 898 | 831 | 955 | 704 | 753 | 618 | 729 | 6869 |
 | channel | 0 |  |  |  |  |  |  |  |  | 0 |
-| clkdiv | 98 | 149 | 98 | 151 |  |  |  |  |  | 496 |
-| cml2cmos | 15 | 14 | 14 | 14 |  |  |  |  |  | 58 |
-| ctle | 16 | 16 | 17 | 16 |  |  |  |  |  | 66 |
-| demux4 | 22 | 29 | 20 | 23 |  |  |  |  |  | 95 |
-| deser | 188 | 278 | 176 | 220 |  |  |  |  |  | 862 |
-| flow | 4391 |  |  |  |  |  |  |  |  | 4391 |
-| lane | 627 | 732 | 775 | 944 |  |  |  |  |  | 3078 |
-| latch_bank | 95 | 88 | 122 | 92 |  |  |  |  |  | 397 |
-| limamp | 2 | 3 | 3 | 2 |  |  |  |  |  | 10 |
-| logic | 766 |  |  |  |  |  |  |  |  | 766 |
-| pi | 280 | 263 | 348 | 360 |  |  |  |  |  | 1250 |
-| skew | 315 |  |  |  |  |  |  |  |  | 315 |
+| clkdiv | 91 | 128 | 93 | 145 |  |  |  |  |  | 458 |
+| cml2cmos | 15 | 16 | 18 | 16 |  |  |  |  |  | 66 |
+| ctle | 16 | 17 | 17 | 17 |  |  |  |  |  | 67 |
+| demux4 | 24 | 27 | 21 | 22 |  |  |  |  |  | 94 |
+| deser | 188 | 268 | 178 | 222 |  |  |  |  |  | 857 |
+| flow | 2706 |  |  |  |  |  |  |  |  | 2706 |
+| lane | 550 | 724 | 838 | 890 |  |  |  |  |  | 3002 |
+| latch_bank | 96 | 87 | 114 | 77 |  |  |  |  |  | 374 |
+| limamp | 2 | 4 | 2 | 3 |  |  |  |  |  | 12 |
+| logic | 767 |  |  |  |  |  |  |  |  | 767 |
+| pi | 327 | 318 | 408 | 422 |  |  |  |  |  | 1476 |
+| skew | 289 |  |  |  |  |  |  |  |  | 289 |
 | termination | 0 | 0 | 0 | 0 |  |  |  |  |  | 1 |
-| timing | 188 | 182 | 166 | 275 |  |  |  |  |  | 811 |
-| pi_cell_width: pi | 208 |  |  |  |  |  |  |  |  | 208 |
-| retimers_on_edge_clock: skew | 278 |  |  |  |  |  |  |  |  | 278 |
-| latch_bank.toml: latch_bank | 90 | 84 | 116 | 87 |  |  |  |  |  | 376 |
-| Total | 8319 | 2568 | 2780 | 3055 | 887 | 659 | 774 | 607 | 762 | 20411 |
+| timing | 163 | 164 | 151 | 221 |  |  |  |  |  | 699 |
+| pi_cell_width: pi | 256 |  |  |  |  |  |  |  |  | 256 |
+| retimers_on_edge_clock: skew | 291 |  |  |  |  |  |  |  |  | 291 |
+| latch_bank.toml: latch_bank | 117 | 106 | 156 | 110 |  |  |  |  |  | 489 |
+| Total | 6606 | 2536 | 2896 | 2977 | 955 | 704 | 753 | 618 | 729 | 18774 |
 <!-- end of cpu -->
 
 ## Running it
