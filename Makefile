@@ -107,9 +107,9 @@ test: setup
 	wait $$tests || status=1; cat build/pytest.log; exit $$status
 
 # As many runs as cores, so that each run has a core and its wall time stays near its CPU time
-# under signoff's time-outs; the lane and blocks runs are listed first and start first. The latch
-# bank's own sign-off runs beside the lane's on two more, and every run stays one thread except
-# the flow, which takes four.
+# under signoff's time-outs. signoff picks the order itself (in the CI run of commit a951e08 the
+# flow started 26 minutes in). The latch bank's own sign-off runs beside the lane's on two more,
+# and every run stays one thread except the flow, which takes four.
 JOBS ?= $(shell nproc)
 signoff: layout
 	@echo "signoff: latch_bank.toml runs beside kerla.toml, log in build/latch_bank_signoff.log"; \

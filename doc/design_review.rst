@@ -538,10 +538,11 @@ Findings of the review of the interpolator and the drawn latch bank
        through registers and the APB read data is registered, with the loop's cycle count
        unchanged. The slow corner's setup slack is not met after three recorded attempts (the
        logic's design note, Place and route). The CI run of commit 606ab9f on the landing
-       machine ran the flow past its 60-minute time-out. Global routing now keeps wires off the
-       pin layer Metal2 and the repair works on the worst 5 % of failing endpoints, which took
-       the flow from 4,600 to 2,706 CPU-s on four threads (the logic's design note, Design
-       failures). Its time-out is 95 minutes, and its four threads wait passively.
+       machine failed at the flow's 60-minute time-out after set-up, on a run that its record
+       does not name; the flow or the pi decks (B4) can have caused it. Global routing now keeps
+       wires off the pin layer Metal2 and the repair works on the worst 5 % of failing endpoints,
+       which took the flow from 4,600 to 2,706 CPU-s on four threads (the logic's design note,
+       Design failures). Its time-out is 95 minutes, and its four threads wait passively.
      - The CI run of commit a951e08: five flow rows met, flow_setup_slow at -1.35 ns on
        signoff/pending with its attempts, the flow at 2,706 CPU-s and the whole run in 49
        minutes; the latency test (4 edges), the logic bench (63 of 63 cases) and the blocks
