@@ -436,19 +436,26 @@ def latch_sweep(bench, name, high, low, common, guess, sweeps, amplitude, read=N
 
 
 def latch_offset(bench, high, low, common):
-    """DC input ramped up then down through the decision level; the mean of both flips, at the
-    pins and at the sampler input, and the data buffer's gain. A latch that does not flip on a
-    ramp is tried on the next, wider one."""
+    """DC input ramped up then down through the decision levels of D0 and E0, which the same ramp
+    drives; each sampler's offset at the pins as the mean of its two flips, D0's offset at the
+    sampler input, and the data buffer's gain. A sampler that does not flip on a ramp is read from
+    the next, wider one."""
+    found = {}
     for attempt, (periods, span) in enumerate(OFFSET_RAMPS):
-        found = offset_ramp(bench, high, low, common, periods, span, "latch_offset" + "_wide" * attempt)
-        if found is not None:
-            return found
-        say(f"latch: no flip within {span * 1e3:.1f} mV of zero at the pins")
+        flips, node_offset, gain = offset_ramp(bench, high, low, common, periods, span,
+                                               "latch_offset" + "_wide" * attempt)
+        found |= {sampler: value for sampler, value in flips.items() if sampler not in found and value is not None}
+        if len(found) == len(SAMPLERS):
+            return found, node_offset(found["data"]), gain
+        missing = ", ".join(sampler for sampler in SAMPLERS if sampler not in found)
+        say(f"latch: no flip of the {missing} sampler within {span * 1e3:.1f} mV of zero at the pins")
     raise RuntimeError(f"latch offset outside +-{OFFSET_RAMPS[-1][1] * 1e3:.1f} mV at the pins")
 
 
 def offset_ramp(bench, high, low, common, periods, span, name):
-    """One ramp of periods levels from -span to +span and back; None where the latch never flips."""
+    """One ramp of periods levels from -span to +span and back. Returns each sampler's offset at
+    the pins (None where it never flips), the offset at the sampler input for an offset at the
+    pins, and the data buffer's gain."""
     ramp = np.linspace(-span, span, periods)
     levels = np.concatenate([ramp, ramp[::-1]])
     pieces = [(0.0, levels[0])]
@@ -460,30 +467,33 @@ def offset_ramp(bench, high, low, common, periods, span, name):
     vectors = bench.simulate(name, "latch offset", body, LATCH_SAVES, f"tran 2p {stop:.6e}",
                              option_sets=BLOCK_OPTION_SETS)
     t = vectors["time"]
-    q = diff(vectors, "q0_p", "q0_n")
     node = diff(vectors, SAMPLER_P, SAMPLER_N)
-
-    # whole-period means need no read phase, and the latency cancels between the two ramps
     edges = LATCH_START + CLOCK_PERIOD / 2 + np.arange(2 * periods + 3) * CLOCK_PERIOD
-    sign = np.array([np.mean(q[(t >= a) & (t < b)]) > 0 for a, b in zip(edges[:-1], edges[1:])])
-    up, down = sign[:periods + 3], sign[periods:]
-    rise = np.nonzero(~up[:-1] & up[1:])[0]
-    fall = np.nonzero(down[:-1] & ~down[1:])[0]
-    if rise.size == 0 or fall.size == 0:
-        return None
-    if rise.size != 1 or fall.size != 1:
-        raise RuntimeError("latch offset decisions chatter on the ramp")
     step = ramp[1] - ramp[0]
-    flip_up = ramp[0] + (rise[0] + 0.5) * step
-    flip_down = ramp[-1] - (fall[0] + 0.5) * step
-    pins = 0.5 * (flip_up + flip_down)
+
+    # whole-period means need no read phase, and each output's latency cancels between the ramps
+    flips = {}
+    for sampler, (output, _) in SAMPLERS.items():
+        q = diff(vectors, f"{output}_p", f"{output}_n")
+        sign = np.array([np.mean(q[(t >= a) & (t < b)]) > 0 for a, b in zip(edges[:-1], edges[1:])])
+        up, down = sign[:periods + 3], sign[periods:]
+        rise = np.nonzero(~up[:-1] & up[1:])[0]
+        fall = np.nonzero(down[:-1] & ~down[1:])[0]
+        if rise.size == 0 or fall.size == 0:
+            flips[sampler] = None
+            continue
+        if rise.size != 1 or fall.size != 1:
+            raise RuntimeError(f"{sampler} sampler's offset decisions chatter on the ramp")
+        flip_up = ramp[0] + (rise[0] + 0.5) * step
+        flip_down = ramp[-1] - (fall[0] + 0.5) * step
+        flips[sampler] = 0.5 * (flip_up + flip_down)
 
     # the data buffer's gain and offset, from the sampler input's mean while each level is held
     held = np.array([np.mean(node[(t >= a) & (t < b)]) for a, b in zip(edges[:-1], edges[1:])])[:2 * periods]
     gain, shift = np.polyfit(levels, held, 1)
     if not gain > 0:
         raise RuntimeError("sampler input does not follow the data pins")
-    return pins, shift + gain * pins, gain
+    return flips, lambda pins: shift + gain * pins, gain
 
 
 def sampling_levels(bench, high, low, common, guess, pins, amplitude, centres, shares, read, sampler="data"):
@@ -532,33 +542,38 @@ def coarse_instant(bench, high, low, common, guess, pins, amplitude, sampler):
 
 
 def latch_figures(bench, high, low, common, guess=20e-12, pins=None):
-    """Offset, effective sampling delays of the D0 and E0 samplers after their clock crossings,
-    and D0's aperture, at the latch bank pins. A given offset at the pins (pins, in volts) skips
-    its ramp.
+    """Offsets of the D0 and E0 samplers, their effective sampling delays after their clock
+    crossings, and D0's aperture, at the latch bank pins. Given offsets at the pins (pins, in volts
+    by sampler) skip their ramp.
+
+    Each sampler's instant is found on a test edge centred on its own offset, because an edge of
+    LATCH_AMPLITUDE_V crosses a threshold a millivolt away about a picosecond later, where the
+    lane's eye moves its crossing by well under a tenth of that.
 
     The aperture is the width of a uniform sampling window with the measured spread between the
     data-edge times at which an edge, shifted by +-LATCH_SHARE of its amplitude, is taken half the
     time, less the edge's own rise at the pins between those levels, over LATCH_SHARE.
     """
     if pins is None:
-        say("latch: offset from a slow DC ramp up and down")
+        say("latch: D0 and E0 offsets from a slow DC ramp up and down")
         pins, offset, gain = latch_offset(bench, high, low, common)
-        say(f"latch: offset {pins * 1e3:.2f} mV at the pins, {offset * 1e3:.2f} mV at the sampler input, "
-            f"data buffer gain {gain:.2f}")
+        say(f"latch: D0 offset {pins['data'] * 1e3:.2f} mV at the pins, {offset * 1e3:.2f} mV at the sampler input, "
+            f"data buffer gain {gain:.2f}; E0 offset {pins['edge'] * 1e3:.2f} mV at the pins")
     amplitude = LATCH_AMPLITUDE_V
 
-    middle, read = coarse_instant(bench, high, low, common, guess, pins, amplitude, "data")
+    middle, read = coarse_instant(bench, high, low, common, guess, pins["data"], amplitude, "data")
     percent = round(50 * (1 - LATCH_SHARE))
     say(f"latch: data sampling window at {percent}, 50 and {100 - percent} %")
     shares = (LATCH_SHARE, 0.0, -LATCH_SHARE)
-    (latest, middle, earliest), lag, ramp = sampling_levels(bench, high, low, common, guess, pins, amplitude,
+    (latest, middle, earliest), lag, ramp = sampling_levels(bench, high, low, common, guess, pins["data"], amplitude,
                                                             [middle] * 3, shares, read)
     aperture = max(latest - earliest - ramp, 0.0) / LATCH_SHARE
 
     # the edge sampler's clock path is its own, so its instant is found alone
-    edge, read = coarse_instant(bench, high, low, common, guess, pins, amplitude, "edge")
+    edge, read = coarse_instant(bench, high, low, common, guess, pins["edge"], amplitude, "edge")
     say("latch: edge sampling instant at 50 %")
-    (edge,), _, _ = sampling_levels(bench, high, low, common, guess, pins, amplitude, [edge], (0.0,), read, "edge")
+    (edge,), _, _ = sampling_levels(bench, high, low, common, guess, pins["edge"], amplitude, [edge], (0.0,), read,
+                                    "edge")
 
     # the model's step is read at the pins, so the figures stay there
     say(f"latch: the data buffer delays the edge by {lag * 1e12:.1f} ps")
@@ -567,7 +582,7 @@ def latch_figures(bench, high, low, common, guess=20e-12, pins=None):
 
 def sampler_skew(bench, levels, pins):
     """D0's and E0's sampling instants, found as the blocks run finds them, on the latch levels and
-    the offset at the pins that it found."""
+    the offsets at the pins that it found."""
     high, low, common = levels["clock_high_v"], levels["clock_low_v"], levels["common_v"]
     data, _, _, edge = latch_figures(bench, high, low, common, pins=pins)
     say(f"latch: D0 samples {data * 1e12:.2f} ps after the CKD crossing, E0 {edge * 1e12:.2f} ps after the CKE crossing")
@@ -588,19 +603,22 @@ def characterise(bench):
 
     # the latch sees the interpolator's own clock levels
     ck_high, ck_low = ckd_level
-    latch_delay, aperture, offset, edge_delay = latch_figures(bench, ck_high, ck_low, common)
+    latch_delay, aperture, offsets, edge_delay = latch_figures(bench, ck_high, ck_low, common)
     skew = edge_delay - latch_delay
     say(f"latch: D0 samples {latch_delay * 1e12:.2f} ps after the CKD crossing, E0 {edge_delay * 1e12:.2f} ps "
-        f"after the CKE crossing; aperture {aperture * 1e12:.2f} ps, offset {offset * 1e3:.2f} mV")
+        f"after the CKE crossing; aperture {aperture * 1e12:.2f} ps, offsets {offsets['data'] * 1e3:.2f} mV (D0) "
+        f"and {offsets['edge'] * 1e3:.2f} mV (E0)")
 
     # pi_phase_ps is the effective D0 sampling instant in the source's bit frame
     blocks = model.Blocks(corner=bench.corner, ui=UI, dt=STEP_DT, step=step, swing_v=swing,
                           pi_phase_ps=phase_ps + latch_delay * 1e12, aperture_ps=aperture * 1e12,
-                          offset_mv=offset * 1e3, edge_skew_ps=skew * 1e12)
+                          offset_mv=offsets["data"] * 1e3, edge_skew_ps=skew * 1e12,
+                          edge_offset_mv=offsets["edge"] * 1e3)
     figure("front_delay_ps", delays["front"] * 1e12)
     figure("swing_mv", swing * 1e3)
     figure("aperture_ps", aperture * 1e12)
-    figure("offset_mv", offset * 1e3)
+    figure("offset_mv", offsets["data"] * 1e3)
+    figure("edge_offset_mv", offsets["edge"] * 1e3)
     figure("latch_delay_ps", latch_delay * 1e12)
     figure("edge_skew_ps", skew * 1e12)
 

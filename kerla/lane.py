@@ -106,7 +106,8 @@ def run_skew(bench):
     blocks, delays = characterise.committed(bench, stamped=False)
     if "latch_levels" not in delays:
         raise RuntimeError("the committed characterisation holds no latch levels; run make characterisation")
-    data, edge = characterise.sampler_skew(bench, delays["latch_levels"], blocks.offset_mv * 1e-3)
+    pins = dict(data=blocks.offset_mv * 1e-3, edge=blocks.edge_offset_mv * 1e-3)
+    data, edge = characterise.sampler_skew(bench, delays["latch_levels"], pins)
     figure("latch_delay_ps", data * 1e12)
     figure("edge_skew_ps", (edge - data) * 1e12)
     blocks = skewed_blocks(blocks, delays["latch"], data, edge)

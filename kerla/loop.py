@@ -114,6 +114,7 @@ class Lane:
         mean_v = model.pattern_mean(sampled, self.bits, self.asym_ui)
         self.waveform = model.Waveform(sampled, self.bits, self.asym_ui, mean_v)
         self.threshold = 1e-3 * blocks.offset_mv
+        self.edge_threshold = 1e-3 * blocks.edge_offset_mv
         self.table = blocks.pi_phase_ps * 1e-12
         self.edge_skew = blocks.edge_skew_ps * 1e-12
         self.period = model.PI_PERIOD_PS * 1e-12 * self.clock_scale
@@ -155,7 +156,8 @@ class Lane:
         data = self._phases(count, code, previous)
         edges = self._phases(count, code, previous, self.edge_skew, self.edge_codes)
         times = np.concatenate([clock + data, clock + edges]) + jitter
-        decision = (self.waveform(times) > self.threshold).astype(np.int8)
+        thresholds = np.repeat([self.threshold, self.edge_threshold], count)
+        decision = (self.waveform(times) > thresholds).astype(np.int8)
         return decision[:count], decision[count:]
 
     def sample(self, word, code):

@@ -18,6 +18,8 @@ class Blocks:
     swing_v is the limiter's differential peak output (half its peak-to-peak swing).
     edge_skew_ps is how much later the edge samplers sample than the data samplers would at the
     same interpolator code, from the clock buffers and latches of the latch bank.
+    offset_mv and edge_offset_mv are the data and edge samplers' thresholds at the latch inputs;
+    blocks made without an edge threshold give the edge samplers the data samplers' one.
     """
 
     corner: str
@@ -29,6 +31,7 @@ class Blocks:
     aperture_ps: float
     offset_mv: float
     edge_skew_ps: float = 0.0
+    edge_offset_mv: float | None = None
     _response: object = field(default=None, init=False, repr=False, compare=False)
     _sampled: object = field(default=None, init=False, repr=False, compare=False)
 
@@ -51,6 +54,10 @@ class Blocks:
             raise ValueError("aperture_ps and offset_mv must be finite, aperture non-negative")
         if not np.isfinite(self.edge_skew_ps):
             raise ValueError("edge_skew_ps must be finite")
+        if self.edge_offset_mv is None:
+            self.edge_offset_mv = self.offset_mv
+        if not np.isfinite(self.edge_offset_mv):
+            raise ValueError("edge_offset_mv must be finite")
 
     @property
     def response(self):
@@ -69,7 +76,7 @@ class Blocks:
                 step = np.convolve(padded, np.ones(width) / width, mode="same")[width:-width]
             self._sampled = Blocks(corner=self.corner, ui=self.ui, dt=self.dt, step=step, swing_v=self.swing_v,
                                    pi_phase_ps=self.pi_phase_ps, aperture_ps=0.0, offset_mv=self.offset_mv,
-                                   edge_skew_ps=self.edge_skew_ps)
+                                   edge_skew_ps=self.edge_skew_ps, edge_offset_mv=self.edge_offset_mv)
         return self._sampled
 
 
@@ -440,7 +447,7 @@ def pi_inl_ps(pi_phase_ps):
 
 def synthetic(corner="tt", rise_ps=20.0, tau_ps=0.0, delay_ps=100.0, amplitude_v=0.4, swing_v=0.4,
               pi="linear", phase0_ps=0.0, aperture_ps=2.0, offset_mv=0.0, dt_ps=0.25, length_ps=2000.0,
-              edge_skew_ps=0.0):
+              edge_skew_ps=0.0, edge_offset_mv=None):
     """Blocks with an erf step of the given 10-90 % rise, an optional extra first-order pole,
     a bulk delay, and a linear or arctangent interpolator curve."""
     # import scipy here to keep simulator start-up short
@@ -456,4 +463,4 @@ def synthetic(corner="tt", rise_ps=20.0, tau_ps=0.0, delay_ps=100.0, amplitude_v
     step = amplitude_v * step / step[-1]
     return Blocks(corner=corner, ui=UI, dt=dt, step=step, swing_v=swing_v,
                   pi_phase_ps=synthetic_pi(pi, phase0_ps), aperture_ps=aperture_ps, offset_mv=offset_mv,
-                  edge_skew_ps=edge_skew_ps)
+                  edge_skew_ps=edge_skew_ps, edge_offset_mv=edge_offset_mv)

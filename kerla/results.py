@@ -30,7 +30,8 @@ DATASHEET = {
         ("margin_ui", "margin at 1e-12, Kerla (UI)"), ("plain_margin_ui", "margin at 1e-12, plain loop (UI)"),
         ("lock_time_us", "lock time from 64 codes (us)"), ("pi_phase_inl_pp_ps", "settled interpolator INL (ps)"),
         ("pi_phase_max_step_ps", "settled interpolator largest step (ps)"), ("aperture_ps", "latch aperture (ps)"),
-        ("offset_mv", "latch offset (mV)"), ("edge_skew_ps", "edge sampler skew (ps)")]),
+        ("offset_mv", "D0 offset (mV)"), ("edge_offset_mv", "E0 offset (mV)"),
+        ("edge_skew_ps", "edge sampler skew (ps)")]),
     "pi": ("pi", [
         ("max_step_ps", "largest step (ps)"), ("reversals", "reversals"), ("codes_per_period", "codes a period"),
         ("boundary_step_ps", "boundary step (ps)"), ("ck4_skips", "ck4 skips"),

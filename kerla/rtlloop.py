@@ -208,15 +208,16 @@ def sampler_library():
     pointer = ctypes.c_void_p
     library.decide.restype = ctypes.c_int
     library.decide.argtypes = [ctypes.c_int] + [pointer] * 7 + [ctypes.c_int64] + [ctypes.c_int] * 3 \
-        + [pointer, pointer, ctypes.c_int64, ctypes.c_double, ctypes.c_double, pointer, pointer, pointer]
+        + [pointer, pointer, ctypes.c_int64, ctypes.c_double, ctypes.c_double, ctypes.c_double, pointer, pointer, pointer]
     return library
 
 
 class Sampler:
-    """Decisions of kerla.model.Waveform at the samples of whole loads, for a step sampled at a
-    whole fraction of a UI, through kerla/sampler.c."""
+    """Decisions of kerla.model.Waveform at the samples of whole loads, against the data and the
+    edge samplers' own thresholds, for a step sampled at a whole fraction of a UI, through
+    kerla/sampler.c."""
 
-    def __init__(self, waveform, threshold):
+    def __init__(self, waveform, threshold, edge_threshold):
         response = waveform.response
         self.ui = waveform.ui
         self.dt = response.dt
@@ -232,6 +233,7 @@ class Sampler:
             raise ValueError("falling edges carry more than one delay")
         self.shift = float(delays[0]) / self.dt if delays.size else 0.0
         self.threshold = float(threshold)
+        self.edge_threshold = float(edge_threshold)
         self.span = waveform.span
         self.size = waveform.change.size
         self.last = response.last
@@ -270,7 +272,7 @@ class Sampler:
         self.phases[:4 * count] = phases
         start_address, phase_address, decision_address = self.addresses
         failed = self.library.decide(count, start_address, rows, phase_address, *self.fixed, self.threshold,
-                                     self.order.ctypes.data, decision_address, self.text)
+                                     self.edge_threshold, self.order.ctypes.data, decision_address, self.text)
         if failed:
             raise ValueError("samples reach outside the bit sequence")
         raw = self.text.raw.decode("ascii")
@@ -314,7 +316,7 @@ class Source:
         if runs or stop_load is not None:
             self.lane.waveform = model.Waveform(blocks.sampled(), bits, self.lane.asym_ui, self.lane.waveform.mean_v)
         self.bits = bits
-        self.sampler = Sampler(self.lane.waveform, self.lane.threshold)
+        self.sampler = Sampler(self.lane.waveform, self.lane.threshold, self.lane.edge_threshold)
 
     def phase(self, code):
         return self.lane.phase(code)

@@ -4,7 +4,8 @@
 #include <stdint.h>
 
 /*
- * Level of kerla.model.Waveform at each sample of count loads, compared with the threshold.
+ * Level of kerla.model.Waveform at each sample of count loads, compared with the data or the edge
+ * samplers' threshold.
  * The transitions are listed by bit (edge_bit, with their sign in change), and edges_before[n]
  * counts those before bit n.
  * Times are in steps of the step response's time grid after t_on: sample s of load i sits at
@@ -17,6 +18,7 @@ int decide(int count, const double *start, const double *rows, const double *pha
            const int64_t *edges_before, const int64_t *edge_bit, const double *change,
            const double *base, int64_t size, int span, int grid, int origin,
            const double *step, const double *slope, int64_t last, double shift, double threshold,
+           double edge_threshold,
            const int64_t *order, unsigned char *decisions, char *text)
 {
     for (int load = 0; load < count; load++) {
@@ -46,7 +48,7 @@ int decide(int count, const double *start, const double *rows, const double *pha
                 }
                 level += edge * value;
             }
-            decisions[128 * load + sample] = level > threshold;
+            decisions[128 * load + sample] = level > (sample >= 64 ? edge_threshold : threshold);
         }
         for (int place = 0; place < 128; place++)
             text[128 * load + place] = '0' + decisions[128 * load + order[place]];

@@ -184,10 +184,10 @@ def test_settled_curve_refuses_garbled_readings():
 
 
 class RampBench:
-    """Stands in for the offset decks: a latch that decides on the held level against its offset."""
+    """Stands in for the offset decks: D0 and E0 deciding on the held level against their offsets."""
 
-    def __init__(self, offset_v):
-        self.offset_v = offset_v
+    def __init__(self, offset_v, edge_offset_v):
+        self.offsets = dict(q0=offset_v, q1=edge_offset_v)
         self.decks = []
 
     def simulate(self, name, title, body, saves, analysis, **options):
@@ -199,28 +199,90 @@ class RampBench:
         period = deck.CLOCK_PERIOD
         t = characterise.LATCH_START + period / 2 + np.arange(levels.size * 16) * period / 16
         held = levels[np.arange(t.size) // 16]
-        q = np.where(held > self.offset_v, 0.2, -0.2)
         node = 2.0 * held + 1e-4
-        return {"time": t, "q0_p": q / 2, "q0_n": -q / 2, characterise.SAMPLER_P: node / 2,
-                characterise.SAMPLER_N: -node / 2}
+        vectors = {"time": t, characterise.SAMPLER_P: node / 2, characterise.SAMPLER_N: -node / 2}
+        for output, offset in self.offsets.items():
+            q = np.where(held > offset, 0.2, -0.2)
+            vectors[f"{output}_p"], vectors[f"{output}_n"] = q / 2, -q / 2
+        return vectors
 
 
-@pytest.mark.parametrize("offset_mv, decks", [(1.0, ["latch_offset"]), (-3.0, ["latch_offset"]),
-                                              (12.0, ["latch_offset", "latch_offset_wide"])])
-def test_offset_ramp_widens_only_without_a_flip(offset_mv, decks):
-    print(f"a latch offset of {offset_mv} mV is read on the grid 0.516 mV apart, from decks {decks}")
-    bench = RampBench(offset_mv * 1e-3)
+@pytest.mark.parametrize("offset_mv, edge_mv, decks", [(1.0, 1.5, ["latch_offset"]), (-3.0, 2.0, ["latch_offset"]),
+                                                       (12.0, 0.5, ["latch_offset", "latch_offset_wide"]),
+                                                       (0.5, -12.0, ["latch_offset", "latch_offset_wide"])])
+def test_offset_ramp_widens_only_without_a_flip(offset_mv, edge_mv, decks):
+    print(f"D0 and E0 offsets of {offset_mv} and {edge_mv} mV are read on the grid 0.516 mV apart, from decks {decks}")
+    bench = RampBench(offset_mv * 1e-3, edge_mv * 1e-3)
     pins, at_sampler, gain = characterise.latch_offset(bench, 2.4, 2.1, 2.3)
     assert bench.decks == decks
     step = 0.016 / 31
-    assert abs(pins - offset_mv * 1e-3) <= step
-    assert (pins + 0.008) / (step / 2) == pytest.approx(round((pins + 0.008) / (step / 2)))
-    assert gain == pytest.approx(2.0) and at_sampler == pytest.approx(2.0 * pins + 1e-4)
+    for sampler, expected in (("data", offset_mv), ("edge", edge_mv)):
+        assert abs(pins[sampler] - expected * 1e-3) <= step
+        assert (pins[sampler] + 0.008) / (step / 2) == pytest.approx(round((pins[sampler] + 0.008) / (step / 2)))
+    assert gain == pytest.approx(2.0) and at_sampler == pytest.approx(2.0 * pins["data"] + 1e-4)
 
 
-def test_offset_beyond_the_wide_ramp_stops_the_bench():
-    print("a latch that never flips within 16.3 mV stops the bench")
-    bench = RampBench(0.020)
+@pytest.mark.parametrize("offset_mv, edge_mv", [(20.0, 0.0), (0.0, -20.0)])
+def test_offset_beyond_the_wide_ramp_stops_the_bench(offset_mv, edge_mv):
+    print(f"a sampler that never flips within 16.3 mV stops the bench (D0 {offset_mv} mV, E0 {edge_mv} mV)")
+    bench = RampBench(offset_mv * 1e-3, edge_mv * 1e-3)
     with pytest.raises(RuntimeError, match="outside"):
         characterise.latch_offset(bench, 2.4, 2.1, 2.3)
     assert bench.decks == ["latch_offset", "latch_offset_wide"]
+
+
+class LatchModel:
+    """Stands in for the latch decks: D0 on CKD and E0 on CKE, each deciding at its own instant
+    after its clock on the data filtered by the data buffer, against its own offset at the pins."""
+
+    TAU = 8e-12
+    DT = 0.25e-12
+    LATENCY = 40e-12
+
+    def __init__(self, offsets_v, instants):
+        self.offsets = offsets_v
+        self.instants = instants
+        self.decks = []
+
+    def simulate(self, name, title, body, saves, analysis, **options):
+        self.decks.append(name)
+        pieces, _ = body
+        stop = float(analysis.split()[2])
+        t = np.arange(0.0, stop, self.DT)
+        times, values = zip(*pieces)
+        pins = np.interp(t, times, values)
+        node = np.empty_like(pins)
+        node[0], pole = pins[0], np.exp(-self.DT / self.TAU)
+        for k in range(1, t.size):
+            node[k] = pole * node[k - 1] + (1 - pole) * pins[k]
+        vectors = {"time": t, "d_p": pins / 2, "d_n": -pins / 2, characterise.SAMPLER_P: node / 2,
+                   characterise.SAMPLER_N: -node / 2}
+        for sampler, (output, shift) in characterise.SAMPLERS.items():
+            sampled = np.arange(shift, stop, deck.CLOCK_PERIOD) + self.instants[sampler]
+            decided = np.interp(sampled, t, node) > self.offsets[sampler]
+            index = np.searchsorted(sampled + self.LATENCY, t, side="right") - 1
+            q = np.where(index < 0, -0.2, np.where(decided[np.maximum(index, 0)], 0.2, -0.2))
+            vectors[f"{output}_p"], vectors[f"{output}_n"] = q / 2, -q / 2
+        return vectors
+
+
+def model_skew(monkeypatch, offsets_mv, instants_ps):
+    monkeypatch.setattr(characterise, "latch_deck", lambda bench, high, low, common, pieces, stop: (pieces, stop))
+    bench = LatchModel({k: v * 1e-3 for k, v in offsets_mv.items()}, {k: v * 1e-12 for k, v in instants_ps.items()})
+    data, _, pins, edge = characterise.latch_figures(bench, 2.4, 2.1, 2.3)
+    print(f"offsets {pins['data'] * 1e3:.2f} and {pins['edge'] * 1e3:.2f} mV, instants {data * 1e12:.2f} and "
+          f"{edge * 1e12:.2f} ps, skew read {(edge - data) * 1e12:.2f} ps")
+    return pins, (edge - data) * 1e12
+
+
+def test_edge_sampler_offset_reads_no_skew(monkeypatch):
+    print("E0 3.6 mV above D0 and both sampling 12 ps after their clocks")
+    pins, skew_ps = model_skew(monkeypatch, dict(data=-4.9, edge=-1.3), dict(data=12.0, edge=12.0))
+    assert abs(pins["edge"] - pins["data"] - 3.6e-3) <= 0.016 / 31
+    assert abs(skew_ps) <= 0.5
+
+
+def test_known_skew_is_read(monkeypatch):
+    print("both samplers at 0 mV, E0 3 ps later than D0")
+    _, skew_ps = model_skew(monkeypatch, dict(data=0.0, edge=0.0), dict(data=12.0, edge=15.0))
+    assert abs(skew_ps - 3.0) <= 0.5

@@ -135,6 +135,14 @@ def test_edge_skew_moves_the_data_samples_the_other_way(skew_ps):
     assert abs(moved + skew_ps / 62.5) < 0.01
 
 
+def test_edge_threshold_barely_moves_the_lock():
+    base = loop.run(model.synthetic(), 200, 0.0, 20000, 8, **QUICK)["phase_mean_ui"]
+    raised = loop.run(model.synthetic(edge_offset_mv=5.0), 200, 0.0, 20000, 8, **QUICK)["phase_mean_ui"]
+    moved = (raised - base + 0.5) % 1.0 - 0.5
+    report("edge threshold 5 mV", base=base, raised=raised, moved_ui=moved)
+    assert abs(moved) < 0.01
+
+
 def test_run_reports_requested_bits():
     result = loop.run(model.synthetic(), 0, 0.0, 1000, 1, frequency_words=200)
     assert result["wander_bits"] == 1000

@@ -169,6 +169,18 @@ def test_edge_skew_moves_only_the_edge_samples():
     assert np.array_equal(back[64:], plain.sample(10, (5, 5), (5, 5))[64:])
 
 
+def test_edge_threshold_moves_only_the_edge_samples():
+    plain = rtlloop.Source(model.synthetic(), 0.0, 0.0, 64, seed=2, pattern="prbs7")
+    raised = rtlloop.Source(model.synthetic(edge_offset_mv=1e3), 0.0, 0.0, 64, seed=2, pattern="prbs7")
+
+    # an edge threshold above the whole swing leaves every edge sample low and no data sample moved
+    ahead, moved = plain.sample(10, (5, 5), (21, 21)), raised.sample(10, (5, 5), (21, 21))
+    print(f"edge samples high: {np.count_nonzero(ahead[64:])} at the data threshold, {np.count_nonzero(moved[64:])} "
+          "above the swing")
+    assert np.array_equal(moved[:64], ahead[:64])
+    assert np.count_nonzero(ahead[64:]) > 0 and not moved[64:].any()
+
+
 def test_source_stops_and_holds_identical_digits():
     blocks = model.synthetic()
     source = rtlloop.Source(blocks, 0.0, 0.0, 64, seed=2, pattern="prbs7", stop_load=20, runs=[(8, 72, 1)])
@@ -219,11 +231,14 @@ def test_sampler_decides_at_the_model_level(asym_ui):
     rows = np.random.default_rng(1).uniform(200, 30000, (1, 128)) * sampler.grid
     levels = wave(sampler.t_on + rows[0] * sampler.dt)
 
-    # a threshold just under each level must decide 1 and just over it 0
+    # a sample's own threshold just under its level must decide 1 and just over it 0, whatever
+    # the other samplers' threshold
     wrong = 0
     for index, level in enumerate(levels):
+        own, other = ("threshold", "edge_threshold") if index < 64 else ("edge_threshold", "threshold")
         for threshold, expected in ((level - 1e-7, 1), (level + 1e-7, 0)):
-            sampler.threshold = threshold
+            setattr(sampler, own, threshold)
+            setattr(sampler, other, 2 * level - threshold)
             decisions, _ = sampler.decide([0.0], rows, [0.0] * 4)
             wrong += decisions[0, index] != expected
     print(f"asym {asym_ui:+.1f} UI: {wrong} of {2 * levels.size} decisions off the model level")

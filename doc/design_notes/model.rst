@@ -46,7 +46,8 @@ logic does on ck250. The data samplers sit at the interpolator's phase for the c
 and the edge samplers at the phase of the code plus 16. The first 16 samples of each load
 (``loop.LAG_BITS``) keep the code of the load before, because they left the latches before the
 new phase reached them. Each sample gets 0.015 UI rms of
-seeded Gaussian jitter and is decided against the latch offset. A positive ``ppm`` means that
+seeded Gaussian jitter and is decided against its own samplers' threshold: the data samples
+against D0's offset and the edge samples against E0's, both referred to the latch bank pins. A positive ``ppm`` means that
 the sampling clock runs fast against the data, so the samples drift earlier and the code
 advances to follow. The post-processed detector counts early and late decisions on enabled
 rising edges only, and the load's vote is the sign of the count. The plain detector counts
@@ -223,11 +224,12 @@ Slips that reach the model's rows
 
 The blocks bench characterises the data interpolator (CKD), the D0 sampler and the E0 sampler.
 The model places every edge sample 16 codes on along the CKD curve, later by the edge skew:
-E0's sampling delay after its CKE crossing less D0's after its CKD crossing, both found by the
-same 50 % sweep of a 20 mV edge. The loop sets the edge samples on the rising crossings, so a
+E0's sampling delay after its CKE crossing less D0's after its CKD crossing, each found by a
+50 % sweep of a 20 mV edge centred on that sampler's own offset. The loop sets the edge samples on the rising crossings, so a
 skew moves the data samples the other way by the same time, and the phase offset with them.
 A curve error on the CKE side alone is still not characterised, and neither are D1 and E1,
-the samplers on the falling clock edges: the model gives them D0's delay and E0's skew.
+the samplers on the falling clock edges: the model gives them D0's delay, E0's skew and the
+thresholds of D0 and E0.
 
 Before the edge sampler was characterised, the edge samplers' level shifter driven from the
 CKD clock amplifier, which puts the edge samplers on the data instants, gave a phase offset of
@@ -240,6 +242,56 @@ schematic) put the phase offset at 0.121 UI, over the 0.1 UI row, against 0.070 
 clean circuit (make characterisation runs of commit 3b4647b). The committed characterisation
 reads a skew of -1.4 ps at tt and ss_cold and -1.1 ps at ss_hot and ff_cold, which is what
 lifts the offset from 0.048 UI to 0.065 to 0.071 UI.
+
+Until commit TBD the edge sweep was centred on D0's offset, so E0's own threshold turned into
+time at the slope of the 20 mV test edge, about 1 ps a millivolt, where the lane's eye moves its
+crossing by well under 0.1 ps a millivolt. The offset ramp drives both samplers, and it now
+reads E0's flips as well as D0's, and each sampler's sweep is centred on its own offset. The
+table gives the five mismatch samples at tt before, from the CI run of commit a951e08, and
+after, with the edge sweeps of that run's decks simulated again on the new code and every
+other deck read back from that run's raw files (``kerla.blocksfile.Replay``), then Kerla's four
+RTL loop runs with the forced starts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample at tt
+     - D0, E0 offset (mV)
+     - Skew before, after (ps)
+     - Phase offset before, after (UI)
+     - Wander before, after (UI)
+   * - 1
+     - -9.03, -12.65
+     - +2.5, -1.4
+     - 0.083, 0.066
+     - 0.143, 0.139
+   * - 2
+     - -0.52, +1.55
+     - -4.3, -1.8
+     - 0.114, 0.074
+     - 0.172, 0.175
+   * - 3
+     - -6.97, -4.13
+     - -5.0, -1.8
+     - 0.124, 0.073
+     - 0.177, 0.177
+   * - 4
+     - -4.90, -1.29
+     - -8.2, -3.9
+     - 0.174, 0.106
+     - 0.208, 0.208
+   * - 5
+     - -1.29, -5.94
+     - +2.1, -2.5
+     - 0.071, 0.086
+     - 0.122, 0.123
+
+The skew now spreads over -1.4 to -3.9 ps against -1.8 ps at nominal tt, which is the mismatch
+of the two clock paths. The wander hardly moved, because the settled interpolator curves of
+2.0 to 5.0 ps INL set it. tests/test_characterise.py drives ``latch_figures`` with a modelled
+latch: E0 3.6 mV above D0 with no skew reads a skew of 0.0 ps (the former centring on D0's offset
+reads -1.8 ps there), and a skew of 3 ps with no offsets reads 3.2 ps, within the 0.7 ps pitch
+of the fine sweep.
 
 The patch is the circuit fault of the model, and every sign-off plants it. Its check, ``make
 skew-check`` (bench ``skew``, ``python3 -m kerla.lane skew``), runs the blocks bench's latch
