@@ -61,6 +61,15 @@ xmsp sink_p nb vss vss sg13_lv_nmos w=12u l=1u ng=6
 xmsn sink_n nb vss vss sg13_lv_nmos w=12u l=1u ng=6
 .ends latch_bank_shift
 
+* Dummy clock pair, the load of one latch's clock pair on the dummy shifter
+* Drain, source and bulk go to vss, so the pair draws no current, because four running pairs
+* would add 2.4 mA against the bank's 18 mA in the lane. The gate then stays inverted over its
+* whole swing, which loads the shifter about as much as a switching pair with its tail does.
+.subckt latch_bank_dummy g_p g_n vss
+xmdt vss g_p vss vss sg13_lv_nmos w=10u l=0.13u ng=4
+xmdh vss g_n vss vss sg13_lv_nmos w=10u l=0.13u ng=4
+.ends latch_bank_dummy
+
 * Output buffer to collector level
 .subckt latch_bank_outbuf in_p in_n out_p out_n nb vcc vss
 * 0.12 V common-mode drop and 0.19 V swing at 0.45 mA
@@ -108,6 +117,11 @@ xshea ckec_p ckec_n se_p se_n ibias vcc vss latch_bank_shift
 * dummy shifter: the CKE amplifier then carries two shifters as the CKD amplifier does, because
 * with one the edge samplers sampled 2.5 ps ahead of the data samplers at tt (1.1 ps with it)
 xsheb ckec_p ckec_n sx_p sx_n ibias vcc vss latch_bank_shift
+* four dummy clock pairs on the dummy shifter, as the retimers load rt
+xsx0 sx_p sx_n vss latch_bank_dummy
+xsx1 sx_p sx_n vss latch_bank_dummy
+xsx2 sx_p sx_n vss latch_bank_dummy
+xsx3 sx_p sx_n vss latch_bank_dummy
 
 * D0 flip-flop on CKD rising
 xd0m sampler_p sampler_n sd_n sd_p d0m_p d0m_n ibias vcc vss latch_bank_latch

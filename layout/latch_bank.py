@@ -326,6 +326,30 @@ def latch(layout):
     return block
 
 
+def dummy_pair(layout):
+    """Dummy clock pair: the latch's clock pair with drains and sources on a Metal1 bar to the
+    vss rail below, gates strapped and taken to Metal3 pins as in the latch."""
+    block = Block(layout, "latch_bank_dummy")
+    edge, bar_y, gate_y = 6.4, 1.4, 4.85
+
+    # draw the rail with a substrate tie at each end
+    block.hwire("Metal2", 0.0, -edge, edge, RAIL)
+    for x in (-5.4, 5.4):
+        ptap(block, x, 0.0)
+        block.via(x, 0.0, "Metal1", "Metal2", columns=2)
+
+    # place the pair as in the latch, every strip down to one bar
+    _, gates_t = nmos(block, -4.2, 1.8, 10, 0.13, 4, gate_y, ("Metal1", bar_y), ("Metal1", bar_y))
+    _, gates_h = nmos(block, 1.86, 1.8, 10, 0.13, 4, gate_y, ("Metal1", bar_y), ("Metal1", bar_y))
+    block.hwire("Metal1", bar_y, -4.05, 4.05)
+    block.vwire("Metal1", 0.0, 0.0, bar_y)
+    block.via(0.0, 0.0, "Metal1", "Metal2")
+    gate_pin(block, "g_p", -6.0, gate_y, gates_t[0])
+    gate_pin(block, "g_n", 6.0, gate_y, gates_h[-1])
+    block.pin("Metal2", "vss", -edge + 0.5, 0.0)
+    return block
+
+
 def clock_amp(layout):
     """Clock amplifier: loads above the pair, series resistor and tail below."""
     block = Block(layout, "latch_bank_ckamp")
@@ -460,7 +484,8 @@ def latch_bank(layout):
     """The bank, mirror-symmetric about x = 0: data samplers left, edge samplers right.
     Rows from the top: E0 retimers and two output buffers, the phase-0 samplers, the clock
     buffers with the data buffer between them, the phase-1 samplers flipped in y, then the
-    D1 and E1 retimers with the other two output buffers."""
+    D1 and E1 retimers with the other two output buffers. The dummy clock pairs sit right of
+    the rows."""
     block = Block(layout, "latch_bank")
     latch_cell, clock_cell = latch(layout), clock_amp(layout)
     shift_cell, buffer_cell, data_cell = level_shift(layout), output_buffer(layout), data_buffer(layout)
@@ -484,6 +509,11 @@ def latch_bank(layout):
     ob2 = block.instance(buffer_cell, -inner, -45.2, flip_y=True)
     ob3 = block.instance(buffer_cell, inner, -45.2, flip_y=True)
     e1r = block.instance(latch_cell, outer, -outer_row, flip_y=True)
+
+    # place the dummy clock pairs right of every row, their rails on the rows' vss rails
+    dummy_cell = dummy_pair(layout)
+    dummies = [block.instance(dummy_cell, 72.0, rail_y, mirror_x=True, flip_y=rail_y < 0)
+               for rail_y in (36.2, 12.7, -12.7, -36.2)]
 
     # place the clock buffers and the data buffer, their vss rails in line at y = -10.4
     shdb = block.instance(shift_cell, -71.0, 3.1)
@@ -588,6 +618,21 @@ def latch_bank(layout):
             block.hwire("Metal4", rows * rt[pin], min(taps), max(taps))
             block.via(x, rows * rt[pin], "Metal4", "Metal5")
 
+    # run the dummy shifter's outputs as rt runs, mirrored, on the free tracks outside the links
+    # Each track ends at the mirror image of rt's farthest tap, so it is as long as rt's. The
+    # dummy pairs have no room there and sit right of the rows, on stubs from the trunks.
+    sx = {"g_p": 57.8, "g_n": 54.5}
+    reach = max(retimer.x for retimer, _, _ in retimers) + 1.2
+    for pin in ("g_p", "g_n"):
+        x, y = sheb[pin]
+        block.vwire("Metal5", x, -sx[pin], sx[pin])
+        block.via(x, y, "Metal3", "Metal5")
+        for rows in (1, -1):
+            block.hwire("Metal4", rows * sx[pin], -reach, x)
+            block.via(x, rows * sx[pin], "Metal4", "Metal5")
+        for dummy in dummies:
+            block.route([(x, dummy[pin][1]), dummy[pin]], start="Metal5")
+
     # chain the latches: masters to slaves within a row, slaves on to retimers and buffers
     links = [(d0m, d0s, 27.5, 28.3), (e0m, e0s, 27.5, 28.3), (d1m, d1s, -27.5, -28.3), (e1m, e1s, -27.5, -28.3),
              (e0s, e0r1, 35.0, 35.8), (e1s, e1r, -35.0, -35.8), (d1s, d1r, -35.0, -35.8),
@@ -666,7 +711,8 @@ def main():
     out = os.environ.get("LAYOUT_OUT", "build/layout/%s.gds" % cell)
     builders = {"latch_bank_latch": latch, "latch_bank_ckamp": clock_amp,
                 "latch_bank_shift": level_shift, "latch_bank_outbuf": output_buffer,
-                "latch_bank_databuf": data_buffer, "latch_bank": latch_bank}
+                "latch_bank_databuf": data_buffer, "latch_bank_dummy": dummy_pair,
+                "latch_bank": latch_bank}
     top = builders[cell](layout)
     os.makedirs(os.path.dirname(out), exist_ok=True)
     layout.write(out)
