@@ -57,12 +57,36 @@ the collector-level ports are reached through buffers whose tails never switch:
 Each clock is amplified to 0.36 V of swing at vcc (0.8 mA), then shifted by one Vbe and
 0.15 V in an emitter follower with a series rppd and a 0.6 mA nMOS sink. The sink drain
 hangs from the gate net through another 0.8 µm of rppd, whose 0.17 V drop keeps the sink
-under the 1.5 V drain-source maximum of the LV MOS model card at ff_cold. CKD has two
-shifters (samplers on ``sd``, retimers on ``rt``). CKE has its samplers' shifter (``se``) and a
-dummy whose outputs are left open, so both clock amplifiers carry two shifters and each gate
-net carries four clock pairs. The gate level must keep the tail at or above 0.3 V at the clock
-crossing at ss_cold and the gate itself at or below 1.6 V at ff_cold. The two limits leave a
-window only about 0.3 V wide, which the vcc range nearly fills.
+under the 1.5 V drain-source maximum of the LV MOS model card at ff_cold. The gate level must
+keep the tail at or above 0.3 V at the clock crossing at ss_cold and the gate itself at or
+below 1.6 V at ff_cold. The two limits leave a window only about 0.3 V wide, which the vcc
+range nearly fills.
+
+CKD has two shifters (samplers on ``sd``, retimers on ``rt``). CKE has its samplers' shifter
+(``se``) and a dummy (``sx``) loaded with four dummy clock pairs (``latch_bank_dummy``), so both
+clock amplifiers carry two shifters and every shifter output carries four clock pairs. A
+dummy pair is a latch's clock pair with drain, source and bulk on vss. It draws no current,
+because four pairs running from their own tails would add 2.4 mA and the lane holds the bank
+under 18 mA. In the latch_bank testbench of commit cccf903 the bank drew 3 to 5 µA more than
+in the CI run of commit a951e08 (17.39 mA at tt, 17.87 mA at ff_cold). The dummy's gates stay inverted over the whole
+swing, which loads the shifter a little more than a switching pair does. In scratch decks of
+commit f71b4d8's schematic with each load added and CKD and CKE driven alike, sx crossed this
+long after the CKE amplifier's output:
+
+==========================================  =========  =========  =========
+Load on sx                                  tt (ps)    ss_cold    ff_cold
+                                                       (ps)       (ps)
+==========================================  =========  =========  =========
+none (before)                               1.9
+four dummy pairs to vss                     16.6       17.1       15.8
+four running latches, as the retimers       16.0       17.0       14.8
+rt, loaded by the retimers                  15.4       16.2       14.5
+==========================================  =========  =========  =========
+
+With either load on sx the two amplifier outputs crossed within 0.03 ps of each other at each corner,
+and 0.21 ps apart with none, because the followers isolate the amplifiers from their loads.
+Dummy pairs with drain and source on a floating node (11.5 ps at tt) or on a fixed 0.7 V
+(14.7 ps) loaded less, and an off tail under the pair pulled the node to vss and gave 16.7 ps.
 
 =========  ============================================================
 Port       Use
@@ -96,7 +120,8 @@ left and the edge samplers on the right. The phase-0 masters and slaves form the
 the centre channel, and the phase-1 row below is flipped so that every sampler's clock pins
 face the channel. The channel holds the data buffer in the middle and each clock amplifier
 between its two shifters. The top row holds E0's two retimers and the D0 and E0 output
-buffers, and the bottom row D1's and E1's retimers and the other two buffers. Routing between
+buffers, and the bottom row D1's and E1's retimers and the other two buffers. The four dummy
+clock pairs stand right of the four rows, each on its row's vss rail. Routing between
 the cells runs on Metal4 across and Metal5 up and down, so it never meets the cells' own
 Metal1 to Metal3.
 
@@ -115,6 +140,14 @@ The paths that set the sampling phase are matched:
   paths. From the shifter, ck_p runs 37.9 µm and ck_n 44.3 µm to each phase-0 sampler, and
   41.9 µm and 40.3 µm to each phase-1 sampler, about 0.6 fF at most between any two pins.
   The extraction holds no wire resistance, so only each net's total reaches the simulations.
+- The dummy shifter's outputs (sx) run as rt does, mirrored: Metal5 trunks from the shifter,
+  and Metal4 tracks 3.3 µm apart across both retimer rows to x = -47.7 µm, the mirror image
+  of rt's farthest tap, so each track is as long as rt's. The tracks use the free lanes
+  outside the retimers' links (y = ±54.5 µm and ±57.8 µm), so the trunks are 30 µm longer than
+  rt's. The dummy pairs have no room under the far ends of the tracks and hang on 1.4 µm and
+  3.4 µm Metal4 stubs from the trunks. On silicon rt's gates therefore sit behind about
+  120 µm of Metal4 and sx's do not, a difference that the capacitance-only extraction does
+  not show.
 - The p and n wires of every pair run 3 to 4 µm apart. At the 0.5 µm gap first drawn, their
   coupling was two thirds of each net's capacitance, and the bank failed its bench at ss_hot
   (see below).
@@ -122,9 +155,10 @@ The paths that set the sampling phase are matched:
 The master-to-slave wires are not matched (q_p runs 23.5 µm and q_n 38.5 µm), but every
 sampler has the same pair, 7.5 fF and 8.9 fF.
 
-``signoff extract signoff/latch_bank.toml latch_bank`` at commit 3559b49 gives the wiring
-capacitance below (capacitance only, to substrate and to other nets). For a differential net, the load is its total plus its coupling to its partner
-once more, because the partner swings the other way. The drawn wiring replaces the
+``signoff extract layout/extract.toml latch_bank`` at commit cccf903 gives the wiring
+capacitance below (capacitance only, to substrate and to other nets, after the merge described
+below). For a differential net, the load is its total plus its coupling to its partner once
+more, because the partner swings the other way. The drawn wiring replaces the
 estimates that the schematic carried inside the block.
 
 ==================  ===========  ============  ==================  ===================
@@ -134,11 +168,12 @@ Net                 Total (fF)   p to n (fF)   Differential load   Estimate repl
 sampler_p/n         16.4, 15.8   1.9           18.3, 17.7          10 each
 sd_p/n              14.9, 16.1   3.0           17.9, 19.0          8 each
 se_p/n              14.9, 16.1   3.0           17.9, 19.0          8 each
-rt_p/n              27.7, 29.2   5.3           33.0, 34.5          8 each
+rt_p/n              27.7, 29.1   5.3           33.0, 34.5          8 each
+sx_p/n              29.7, 28.2   4.7           34.4, 32.9          none
 ckdc_p/n            6.4, 5.9     1.3           7.7, 7.2            none
-d_p/n (inputs)      4.7, 4.6     0             4.7, 4.6            none
+d_p/n (inputs)      4.8, 4.7     0             4.8, 4.7            none
 ckd_p/n (inputs)    2.9, 3.7     0.9           3.9, 4.6            none
-cke_p/n (inputs)    2.8, 3.6     0.9           3.7, 4.5            none
+cke_p/n (inputs)    2.9, 3.7     0.9           3.8, 4.6            none
 ==================  ===========  ============  ==================  ===================
 
 The wires between the blocks stay estimates in circuits/lane.spice: 15 fF and 10 ohm from the
@@ -149,15 +184,17 @@ characterisation of commit d408e61, with the extracted bank in every blocks deck
 then took 1092 to 1377 CPU seconds a corner, of which the interpolator deck took 396 to 658 s
 and the latch decks 380 to 610 s.
 
-Magic writes each MOS finger as its own device, 257 in all against the schematic's 52, and
+Magic writes each MOS finger as its own device, 289 in all against the schematic's 60, and
 ties each of 74 floating conductors (pieces of metal and poly that touch no device) to ground
 through 1e15 ohm. ``make layout`` therefore runs ``python3 -m kerla.extraction``, which joins
 the fingers of each device into one instance of m fingers with their mean diffusion areas, and
 takes each floating conductor out by the star-mesh transform (each pair of its neighbours
-gains Ca Cb / sum C, exact for a node that holds no charge of its own). The netlist keeps
-771.9 fF of Magic's 788.0 fF as capacitor values, and the capacitance between the remaining
-nets is unchanged. Both configurations simulate that netlist (the ``extracted`` key, which
-signoff matches against the schematic and against Magic's capacitance).
+gains Ca Cb / sum C, exact for a node that holds no charge of its own). The four dummy pairs
+become one device on each sx net, because their devices are in parallel, so the netlist holds
+54 devices. At commit cccf903 it keeps 819.5 fF of Magic's 835.6 fF as capacitor values, and
+the capacitance between the remaining nets is unchanged. Both configurations simulate that
+netlist (the ``extracted`` key, which signoff matches against the schematic and against
+Magic's capacitance).
 
 Results
 -------
@@ -186,6 +223,10 @@ ss_hot     0       44.5       38.5         1.246       1.427       1.286       0
 ss_cold    0       43.5       36.5         1.366       1.268       1.183       0.329
 ff_cold    0       35         28.5         1.286       1.562       1.497       0.709
 =========  ======  =========  ===========  ==========  ==========  ==========  ==========
+
+With the dummy clock pairs (``signoff run signoff/latch_bank.toml`` at commit cccf903, SIGNOFF
+PASS) the table repeated to the digits shown except for mos_max_v at tt (1.478 V) and
+vce_max_v, which fell to 1.233, 1.213, 1.336 and 1.260 V.
 
 ck_to_q is 5 to 8 ps longer than on the schematic, about 5 ps of it from the drawn clock wiring
 (see the design problems below). The schematic column is the table that this note gave before
@@ -222,6 +263,40 @@ ff_cold keeps 3.5 ps over its 25 ps.
 
 On the schematic the four streams lay within 1 ps of each other at every corner, as the
 retiming intends. That spread was not read again on the extracted bank.
+
+Edge-sampler skew
+-----------------
+
+The skew is the instant at which E0 samples after its CKE crossing less the instant at which D0
+samples after its CKD crossing, from the latch sweeps of the skew bench (``make skew-check``)
+or the blocks bench, on the extracted bank. The loop's phase offset moves with it.
+
+=======  ======  =====  ======  =========  ======  ===========
+Corner   Skew (ps)      Phase offset (UI)  Gate crossings (ps)
+-------  -------------  -----------------  -------------------
+\        before  after  before  after      before  after
+=======  ======  =====  ======  =========  ======  ===========
+tt       -1.8    -1.1   0.0760  0.0648     -0.47   +0.02
+ss_hot   -1.1    -0.7   0.0634  0.0565     -0.60   +0.03
+ss_cold  -1.4    -0.7   0.0676  0.0561     -0.44   +0.03
+ff_cold  -1.1    -0.4   0.0655  0.0543     -0.33   +0.01
+=======  ======  =====  ======  =========  ======  ===========
+
+The before columns are from the CI run of commit a951e08, at tt from the skew bench and at the
+other corners from the blocks bench (D0 sampled 12.7, 13.4, 11.6 and 12.7 ps after CKD). The
+after columns are from ``signoff sim signoff/kerla.toml skew --corner C --samples 0`` at commit
+cccf903, one corner at a time, which found D0's instant unchanged at every corner. The phase
+offset is the worst of the four post-training loop runs (±200 ppm, ±0.1 UI asymmetry) of the
+RTL loop. The blocks bench runs that loop with forced starts and the skew bench without, and
+at tt before the change they gave 0.0763 and 0.0760 UI.
+
+E0's instant moved by one step of the sweeps (0.7 ps) at every corner. Because that step is as
+large as the change, the last two columns measure the load
+mismatch alone: the se crossing less the sd crossing in scratch decks of the extracted bank
+(commit a951e08's and commit cccf903's), with CKD and CKE driven by one source at the skew
+bench's levels. There the CKE amplifier's output led the CKD amplifier's by 0.19 to 0.35 ps
+before and by 0.01 ps after. The remaining skew of -0.4 to -1.1 ps does not come from the clock
+loads.
 
 Design problems met
 -------------------
@@ -335,5 +410,13 @@ Design problems met
   brought the skew to -1.1 ps in the same sweeps, for 1.2 mA more from vcc. The committed
   characterisation (make characterisation runs of commits 3b4647b and 8548975) reads -1.4 ps at tt and ss_cold and
   -1.1 ps at ss_hot and ff_cold, at the interpolator's own clock levels. The rest is within the
-  sweeps' repeatability of about 1 ps, and the dummy's outputs carry no clock pairs, so the
-  retimers' load on ``rt`` is not matched on the CKE side.
+  sweeps' repeatability of about 1 ps, and the dummy's outputs carried no clock pairs, so the
+  retimers' load on ``rt`` was not matched on the CKE side. On the extracted bank, where rt
+  also carries 28 fF of wire, the skew grew to -1.8 ps at tt. Four dummy clock pairs and a wire
+  drawn like rt's now load sx (see Edge-sampler skew above).
+- The first route of sx ran sx_p on a lane 1 µm from the retimers' links (y = ±50 µm) and
+  sx_n 3.4 µm from rt_p. sx_p then coupled 9 fF into retimer data nets (q3l_p 3.3 fF, q2l_p
+  2.0 fF, e0r_p 1.9 fF) and sx_n 3.3 fF into rt_p, and the differential loads of sx were 36.3
+  and 29.4 fF against rt's 33.0 and 34.5 fF (``signoff extract`` of the uncommitted drawing).
+  The tracks now run outside the links, 3.3 µm apart as rt's do. Their coupling to any data
+  net is at most 1.9 fF (q1l_n) and their loads are within 1.5 fF of rt's.
