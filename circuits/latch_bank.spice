@@ -62,9 +62,9 @@ xmsn sink_n nb vss vss sg13_lv_nmos w=12u l=1u ng=6
 .ends latch_bank_shift
 
 * Dummy clock pair, the load of one latch's clock pair on the dummy shifter
-* Drain, source and bulk go to vss, so the pair draws no current, because four running pairs
-* would add 2.4 mA against the bank's 18 mA in the lane. The gate then stays inverted over its
-* whole swing, which loads the shifter about as much as a switching pair with its tail does.
+* Drain, source and bulk go to vss to draw no current, because four running pairs would add
+* 2.4 mA to a bank held under 18 mA in the lane. The gates then stay inverted over the whole
+* swing and load the shifter slightly more than a switching pair does.
 .subckt latch_bank_dummy g_p g_n vss
 xmdt vss g_p vss vss sg13_lv_nmos w=10u l=0.13u ng=4
 xmdh vss g_n vss vss sg13_lv_nmos w=10u l=0.13u ng=4
