@@ -592,8 +592,14 @@ Findings of the review of the interpolator and the drawn latch bank
        shifter while CKE's dummy shifter drives nothing, so the edge-sampler skew grew from
        -1.4 ps on the schematic to -1.8 ps extracted.
      - medium
-     - Not fixed yet: the dummy shifter's load comes with the work on row 4 in the samples.
-     - None yet. The skew at each corner is in the blocks bench's figures (edge_skew_ps).
+     - Four dummy clock pairs (the retimers' clock-pair device, gates on sx, drain, source and
+       bulk on vss, so no current) load the dummy shifter, and sx is routed like rt over both
+       retimer rows. Extracted, sx carries 34.4 and 32.9 fF against rt's 33.0 and 34.5 fF (the
+       latch bank's design note).
+     - signoff run signoff/latch_bank.toml on commit cccf903: SIGNOFF PASS. The skew bench at
+       the four corners on that commit read -1.1, -0.7, -0.7 and -0.4 ps at tt, ss_hot, ss_cold
+       and ff_cold, against -1.8, -1.1, -1.4 and -1.1 ps in the CI run of commit a951e08, and a
+       phase offset of 0.0648 UI at tt against 0.0760 UI.
    * - B6
      - ``make lane`` on a fresh clone stopped because no target built the extracted latch bank.
      - medium

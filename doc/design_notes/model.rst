@@ -243,7 +243,7 @@ clean circuit (make characterisation runs of commit 3b4647b). The committed char
 reads a skew of -1.4 ps at tt and ss_cold and -1.1 ps at ss_hot and ff_cold, which is what
 lifts the offset from 0.048 UI to 0.065 to 0.071 UI.
 
-Until commit TBD the edge sweep was centred on D0's offset, so E0's own threshold turned into
+Before commit 4d60fb2 the edge sweep was centred on D0's offset, so E0's own threshold turned into
 time at the slope of the 20 mV test edge, about 1 ps a millivolt, where the lane's eye moves its
 crossing by well under 0.1 ps a millivolt. The offset ramp drives both samplers, and it now
 reads E0's flips as well as D0's, and each sampler's sweep is centred on its own offset. The
