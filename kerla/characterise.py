@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from kerla import model, pibench
-from kerla.deck import (BLOCK_OPTION_SETS, STEP_OPTION_SETS, CLOCK_PERIOD, SOURCE_EDGE,
+from kerla.deck import (BLOCK_OPTION_SETS, STEP_OPTION_SETS, CLOCK_EDGE, CLOCK_PERIOD, SOURCE_EDGE,
                         SOURCE_EMF_V, STEER_DATA, STEER_EDGE, UI, bench_clock_levels, clock_lines,
                         common_mode_clock_lines, crossings, data_source, diff, figure, pi_option_sets, pwl, say,
                         steering_lines, wrap)
@@ -47,6 +47,17 @@ PI_CURVE_FILE = "pi_curve.txt"
 # with its mean removed (blocks run of commit 56e266c against a rerun of its deck) and takes
 # about 60 % of the CPU time.
 PI_STEP = "5p"
+
+# Ramp start of the interpolator run: supplies from 0 V over the first time, clocks alone for the
+# second. After the ramp the bias lines and HBT temperatures settle with a time constant of 16 to
+# 18 ns, and what the lead leaves of that tail bends the curve. The full 300 ns lead costs nine
+# times the regular deck. At ss_cold, 30 ns after a 5 ns ramp read 0.19 ps for 1.4 times the
+# regular deck's CPU (blocks bench), and 55 ns read 0.037 ps for 2.1 times (the ramp deck alone
+# on the corner's files of the CI run of commit a951e08).
+PI_RAMP_LEAD = (5e-9, 55e-9)
+PI_RAMP_OPTIONS = ".option gmin=1e-10"
+PI_RAMP_CORNERS = {"ss_cold"}
+PI_RAMP_CURVE_FILE = "pi_ramp_curve.txt"
 
 # Latch runs
 LATCH_AMPLITUDE_V = 0.02
@@ -86,22 +97,36 @@ def sweep_codes():
     return np.append(np.arange(64), 0)
 
 
-def pi_deck(bench):
+def pi_deck(bench, lead=None):
     """Code sweep up through all 64 data codes and over the wrap to code 0 while the clocks run, pi
     loaded by latch_bank and clkdiv. Segment 0 holds code 0 for PI_SETTLE, every other segment one
-    code for PI_HOLD_PERIODS clock periods, as long as the pi testbench holds a code."""
+    code for PI_HOLD_PERIODS clock periods, as long as the pi testbench holds a code.
+
+    With lead, a pair (ramp, run) in seconds, every source rises from 0 V over ramp with the bench
+    clocks running from time zero, and the sweep begins run after the ramp. That deck has no
+    operating point and must be run with uic."""
     high, low = bench_clock_levels(bench.vcc)
     segment = PI_HOLD_PERIODS * CLOCK_PERIOD
     codes = sweep_codes()
-    starts = np.concatenate([[0.0], PI_SETTLE + segment * np.arange(codes.size - 1)])
-    stop = PI_SETTLE + segment * (codes.size - 1)
+    ramp, run = lead or (0.0, 0.0)
+    begin = ramp + run
+    starts = begin + np.concatenate([[0.0], PI_SETTLE + segment * np.arange(codes.size - 1)])
+    stop = begin + PI_SETTLE + segment * (codes.size - 1)
 
-    lines = ["* interpolator switch gates start at the levels of code 0"]
-    lines += pibench.gate_nodesets("xpi", steering_lines(0), steering_lines(16))
-    lines += ["* supplies and bias", "vvcc vcc 0 {vcc}", "vvdd vdd 0 {vdd}"]
-    lines += [f"iib{k} vcc ib{k} 50u" for k in range(3)]
-    lines += ["* bench clocks from their common mode", common_mode_clock_lines("cki", "cki_p", "cki_n", 0.0, high, low),
-              common_mode_clock_lines("ckq", "ckq_p", "ckq_n", CLOCK_PERIOD / 4, high, low)]
+    if lead:
+        lines = ["* supplies, bias and bench clocks rise from zero", f"vvcc vcc 0 pwl(0 0 {ramp:.6e} {{vcc}})",
+                 f"vvdd vdd 0 pwl(0 0 {ramp:.6e} {{vdd}})"]
+        lines += [f"iib{k} vcc ib{k} pwl(0 0 {ramp:.6e} 50u)" for k in range(3)]
+        lines += [ramp_clock_lines("cki", "cki_p", "cki_n", 0.0, high, low, ramp),
+                  ramp_clock_lines("ckq", "ckq_p", "ckq_n", CLOCK_PERIOD / 4, high, low, ramp)]
+    else:
+        lines = ["* interpolator switch gates start at the levels of code 0"]
+        lines += pibench.gate_nodesets("xpi", steering_lines(0), steering_lines(16))
+        lines += ["* supplies and bias", "vvcc vcc 0 {vcc}", "vvdd vdd 0 {vdd}"]
+        lines += [f"iib{k} vcc ib{k} 50u" for k in range(3)]
+        lines += ["* bench clocks from their common mode",
+                  common_mode_clock_lines("cki", "cki_p", "cki_n", 0.0, high, low),
+                  common_mode_clock_lines("ckq", "ckq_p", "ckq_n", CLOCK_PERIOD / 4, high, low)]
 
     # step every line at the start of each code's segment
     lines.append("* steering, one code a segment")
@@ -110,6 +135,8 @@ def pi_deck(bench):
     for names, levels in table.items():
         for column, net in enumerate(names):
             points, previous = [(0.0, levels[0, column])], levels[0, column]
+            if lead and previous:
+                points = [(0.0, 0), (ramp, previous)]
             for k in range(1, codes.size):
                 if levels[k, column] != previous:
                     points += [(starts[k], previous), (starts[k] + SOURCE_EDGE, levels[k, column])]
@@ -118,6 +145,9 @@ def pi_deck(bench):
             lines.append(wrap(f"v{net} {net} 0 pwl({values})"))
 
     cm = bench.vcc - 0.25
+    data = [f"vdp dsrc_p 0 {cm + 0.1:.4f}", f"vdn dsrc_n 0 {cm - 0.1:.4f}"]
+    if lead:
+        data = [f"vdp dsrc_p 0 pwl(0 0 {ramp:.6e} {cm + 0.1:.4f})", f"vdn dsrc_n 0 pwl(0 0 {ramp:.6e} {cm - 0.1:.4f})"]
     lines += [
         "* interpolator and its loads",
         "xpi cki_p cki_n ckq_p ckq_n ckd_p ckd_n cke_p cke_n " + " ".join(STEER_DATA + STEER_EDGE)
@@ -125,7 +155,7 @@ def pi_deck(bench):
         "xwckd ckd_p ckd_n ckdl_p ckdl_n 0 lane_ckwire",
         "xwcke cke_p cke_n ckel_p ckel_n 0 lane_ckwire",
         "* static data through 50 ohm; driven stiffly, the loaded interpolator's operating point fails",
-        f"vdp dsrc_p 0 {cm + 0.1:.4f}", f"vdn dsrc_n 0 {cm - 0.1:.4f}", "rdp dsrc_p dl_p 50", "rdn dsrc_n dl_n 50",
+        *data, "rdp dsrc_p dl_p 50", "rdn dsrc_n dl_n 50",
         "xlatch dl_p dl_n ckdl_p ckdl_n ckel_p ckel_n q0_p q0_n q1_p q1_n q2_p q2_n q3_p q3_n ib1 vcc 0 latch_bank",
         "xdiv ckdl_p ckdl_n ck4_p ck4_n ck2_p ck2_n ck1_p ck1_n ib2 vcc 0 clkdiv",
         "* demux4 inputs, estimated",
@@ -135,22 +165,38 @@ def pi_deck(bench):
     return "\n".join(lines), stop, starts
 
 
-def interpolator_phase(bench):
-    say(f"interpolator: 64 data codes up and over the wrap, {PI_HOLD_PERIODS} clock periods a code, "
-        "I and Q bench clocks at 8 GHz")
-    body, stop, starts = pi_deck(bench)
+def ramp_clock_lines(name, p, n, crossing, high, low, ramp):
+    """Bench clock as clock_lines, running from time zero on a common mode that rises from 0 V over ramp."""
+    middle, half = (high + low) / 2, (high - low) / 2
+    delay = (crossing - CLOCK_EDGE / 2) % CLOCK_PERIOD
+    spec = f"{delay:.6e} {CLOCK_EDGE:.6e} {CLOCK_EDGE:.6e} {CLOCK_PERIOD / 2 - CLOCK_EDGE:.6e} {CLOCK_PERIOD:.6e}"
+    lines = [f"v{name}m {name}_m 0 pwl(0 0 {ramp:.6e} {middle:.6f})"]
+    for side, node, sign in (("p", p, 1), ("n", n, -1)):
+        lines.append(f"v{name}{side} {name}_e{side} {name}_m pulse({-sign * half:.6f} {sign * half:.6f} {spec})")
+        lines.append(f"r{name}{side} {name}_e{side} {node} 50")
+    return "\n".join(lines)
+
+
+def run_pi_sweep(bench, name, title, lead=None):
+    """Run one code sweep deck; return its settled curve, the late-against-early drift in ps and its vectors."""
+    body, stop, starts = pi_deck(bench, lead)
 
     # run a quarter period past the last code, whose window ends an eighth of a period late
-    vectors = bench.simulate("pi_phase", "interpolator phase against code", body,
-                             ["v(ckdl_p)", "v(ckdl_n)"], f"tran {PI_STEP} {stop + CLOCK_PERIOD / 4:.6e}",
-                             option_sets=pi_option_sets(bench.seed))
+    analysis = f"tran {PI_STEP} {stop + CLOCK_PERIOD / 4:.6e}" + (" uic" if lead else "")
+    option_sets = [PI_RAMP_OPTIONS] if lead else pi_option_sets(bench.seed)
+    vectors = bench.simulate(name, title, body, ["v(ckdl_p)", "v(ckdl_n)"], analysis, option_sets=option_sets)
     t = vectors["time"]
     rising = crossings(t, diff(vectors, "ckdl_p", "ckdl_n"))
     ends = np.append(starts[1:], stop)
     late = code_phases(rising, starts, ends, PI_LATE_PERIODS)
     early = code_phases(rising, starts, ends, PI_EARLY_PERIODS)
-    curve = settled_curve(late)
-    drift = wrap_ps(late - early) * 1e12
+    return settled_curve(late), wrap_ps(late - early) * 1e12, vectors
+
+
+def interpolator_phase(bench):
+    say(f"interpolator: 64 data codes up and over the wrap, {PI_HOLD_PERIODS} clock periods a code, "
+        "I and Q bench clocks at 8 GHz")
+    curve, drift, vectors = run_pi_sweep(bench, "pi_phase", "interpolator phase against code")
     say(f"interpolator: the last period of a code differs from the one before by {np.min(drift[1:]):.2f} "
         f"to {np.max(drift[1:]):.2f} ps")
     say(f"interpolator: code 0 read again after the wrap moved {curve['closure_ps']:.2f} ps")
@@ -160,8 +206,38 @@ def interpolator_phase(bench):
     figure("pi_phase_wrap_step_ps", curve["wrap_step_ps"])
     figure("pi_phase_settling_ps", float(np.max(np.abs(drift[1:]))))
     write_curve(bench.dir / PI_CURVE_FILE, curve["phase_ps"])
+    if bench.seed or bench.corner in PI_RAMP_CORNERS:
+        pi_ramp_start(bench, curve["phase_ps"])
+    t = vectors["time"]
     level = (np.percentile(vectors["ckdl_p"][t > PI_SETTLE], 98), np.percentile(vectors["ckdl_p"][t > PI_SETTLE], 2))
     return curve["phase_ps"], level
+
+
+def pi_ramp_start(bench, dc_ps):
+    """Sweep again from a supply ramp with the clocks running and compare with the curve of the regular start."""
+    ramp, run = PI_RAMP_LEAD
+    say(f"interpolator: ramp start, supplies from 0 V over {ramp * 1e9:.0f} ns, clocks running, "
+        f"sweep {run * 1e9:.0f} ns after the ramp")
+    curve, _, _ = run_pi_sweep(bench, "pi_ramp", "interpolator phase against code from a supply ramp", PI_RAMP_LEAD)
+    write_curve(bench.dir / PI_RAMP_CURVE_FILE, curve["phase_ps"])
+    worst, code, shift = ramp_start_difference(curve["phase_ps"], dc_ps)
+    say(f"interpolator: ramp start moved the curve by {shift:.3f} ps as a whole and code {code} "
+        f"by {worst:.3f} ps beside that; INL {curve['inl_pp_ps']:.3f} ps, largest step {curve['max_step_ps']:.3f} ps")
+    figure("pi_ramp_start_difference_ps", worst)
+
+
+def ramp_start_difference(ramp_ps, dc_ps, period_ps=CLOCK_PERIOD * 1e12):
+    """Largest code-by-code difference in ps of the ramp start's curve from the regular start's,
+    the code where it lies, and the common shift that is removed first.
+
+    The shift is taken out because a move of every code alike moves the data and edge clocks
+    together, which the loop follows and no row reads, while a thermal tail left by a short
+    lead-in shows up mostly in it."""
+    apart = wrap_ps(np.asarray(ramp_ps, dtype=float) - np.asarray(dc_ps, dtype=float), period_ps)
+    shift = float(np.mean(apart))
+    centred = apart - shift
+    code = int(np.argmax(np.abs(centred)))
+    return float(abs(centred[code])), code, shift
 
 
 def code_phases(rising, starts, ends, periods, period=CLOCK_PERIOD):

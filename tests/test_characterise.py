@@ -224,3 +224,19 @@ def test_offset_beyond_the_wide_ramp_stops_the_bench():
     with pytest.raises(RuntimeError, match="outside"):
         characterise.latch_offset(bench, 2.4, 2.1, 2.3)
     assert bench.decks == ["latch_offset", "latch_offset_wide"]
+
+
+def test_ramp_start_difference_removes_the_common_shift():
+    print("a ramp start curve shifted as a whole and bent at one code is compared with the regular start's")
+    dc = np.linspace(20.0, 145.0, 65) + 0.5 * np.sin(np.arange(65) / 5)
+    bend = np.zeros(65)
+    bend[10], bend[40] = 0.13, -0.13
+    worst, code, shift = characterise.ramp_start_difference(dc + 0.4 + bend, dc)
+    assert worst == pytest.approx(0.13) and code in (10, 40) and shift == pytest.approx(0.4)
+
+
+def test_ramp_start_difference_across_the_period():
+    print("a curve read one clock period apart, less 0.2 ps, differs from the other by its shift alone")
+    dc = np.linspace(100.0, 225.0, 65)
+    worst, _, shift = characterise.ramp_start_difference(dc - 125.2, dc)
+    assert worst == pytest.approx(0.0, abs=1e-9) and shift == pytest.approx(-0.2)

@@ -429,6 +429,126 @@ corners runs the samples at each of them. Their runs were stopped after the inte
 which read 4.86, 7.02, 7.57, 9.03 and 3.50 ps of INL with steps up to 3.02 ps, so mismatch
 moves the spans further at the slow hot corner. No row holds the samples there.
 
+Start from a supply ramp
+------------------------
+
+The blocks bench's settled curve starts from the operating point, and in
+mismatch sample 1 at tt that operating point is found only by a transient
+with every source held (finding B3). A transient start shows a state that
+the deck can reach, not one that the circuit reaches at power-up, so the
+bench also sweeps the codes from a supply ramp. ``pi_deck`` with a lead-in
+raises vcc, vdd, the three bias currents, the data levels, the steering
+lines at vdd and the bench clocks' common mode from 0 V together, with the
+clocks switching from time zero, and the deck runs with ``uic`` and no
+operating point. Code 0 is held through the lead-in, and the same sweep
+follows. The bench runs it at ss_cold and in every mismatch sample and
+prints the largest code-by-code difference from the regular start's curve
+(``pi_ramp_start_difference_ps``). A shift common to every code is removed
+first and printed on its own, because it moves the data and edge clocks
+together and no row reads it. The rows pi_ramp_start and
+pi_ramp_start_mismatch hold the difference to 0.1 ps.
+
+Mismatch sample 1 from a 100 ns ramp
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The sample's settled-curve deck of the CI run of commit a951e08 was run by
+hand from a 100 ns ramp of every source, followed by 200 ns at full supply
+with the clocks running from time zero, and then the sweep (335 ns in all,
+2242 CPU-s against the held start's 495 s). CKD starts to switch once vcc
+passes about 1.2 V, 45 ns into the ramp, so the clocks run and no device
+holds them. After the ramp, the vcc current, the bias lines and the HBT
+temperatures go on rising with a time constant of 16 to 18 ns, and all are
+steady from about 200 ns. Each row is the mean over 5 ns from the time given:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time (ns)
+     - vcc current (mA)
+     - ib0 (V)
+     - nbias (V)
+     - CKD phase at code 0 (ps)
+   * - 100
+     - 30.94
+     - 0.791
+     - 0.502
+     - 58.130
+   * - 120
+     - 33.60
+     - 0.806
+     - 0.518
+     - 57.890
+   * - 140
+     - 34.54
+     - 0.811
+     - 0.523
+     - 57.823
+   * - 160
+     - 34.87
+     - 0.813
+     - 0.524
+     - 57.803
+   * - 200
+     - 35.02
+     - 0.814
+     - 0.525
+     - 57.796
+   * - 295
+     - 35.04
+     - 0.814
+     - 0.525
+     - 57.795
+
+The held start is not this steady state. Averaged over the last two periods
+of code 0 (2.75 to 3.0 ns into the held deck, against 302.75 to 303.0 ns),
+it draws 31.45 mA from vcc against 35.04 mA, its bias lines sit low (ib0
+0.794 V against 0.814 V, ib1 0.767 V against 0.812 V, the interpolator's
+nbias 0.506 V against 0.525 V), the receiver outputs sit 52 mV higher at
+2.129 V, and the latch bank's level-shift HBTs run 1.5 to 2.6 K cooler.
+Its sweep therefore starts while the circuit still warms up. Every sample
+whose DC operating point converges draws 33.9 to 34.7 mA at tt (the held
+start of sample 1 alone draws 30.8 mA), so the ramp start, not the held
+one, is the sample's normal state.
+
+The curve from the ramp is nevertheless the held start's within
+0.053 ps (code 8) once the common shift of 0.30 ps is removed, with INL
+2.418 ps against 2.429 ps and the largest step 2.293 ps against 2.290 ps.
+The sample's figures on the held start therefore stand, and its INL is the
+circuit's own (the mismatch section), not an artefact of the start.
+
+Lead-in of the bench
+~~~~~~~~~~~~~~~~~~~~
+
+A 300 ns lead-in costs about nine times the regular deck, so the bench
+ramps the supplies over 5 ns and waits a shorter time. What that time leaves
+of the warm-up tail bends the curve, because the correction for the drift
+of code 0 in the settled curve is linear. Scratch runs of the ramp deck
+(``kerla.characterise.pi_ramp_start`` on the decks of the CI run of commit
+a951e08) read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Clocks after the ramp (ns)
+     - Difference (ps)
+     - Common shift (ps)
+     - CPU (s)
+   * - sample 1
+     - 15
+     - 0.49
+     - 2.85
+     - 380
+   * - ss_cold (blocks bench)
+     - 30
+     - 0.188
+     - 0.64
+     - 486
+RAMP_TABLE_ROWS
+
+The bench waits 55 ns after the ramp, which costs about RATIO times the
+regular deck.
+
 Design failures met
 -------------------
 
@@ -613,6 +733,18 @@ Cell tails below 0.3 V after the rework
    switches and a lifted receiver common mode brought it only to 0.29 V.
    The cell switches are 12 µm again, and a 50 fF capacitor on every cell
    tail holds the node while the current moves between the switches.
+
+Mismatch sample 1 reaches its operating point only by a held transient
+   In mismatch sample 1 at tt every DC option set fails on the settled-curve
+   deck, and the deck starts from a 50 ns transient with every source held
+   (finding B3). That start is 3.6 mA short of the steady vcc current at
+   the end of code 0, with its bias lines up to 45 mV low (the section on the
+   start from a supply ramp), so it is not a state that the circuit holds.
+   Why the DC iteration fails in this sample was not found. A ramp of every
+   source from 0 V with the clocks running reaches the steady state, and
+   its curve equals the held start's within 0.053 ps, common shift removed.
+   The blocks bench now repeats the sweep from a ramp at ss_cold and in
+   every mismatch sample (rows pi_ramp_start and pi_ramp_start_mismatch).
 
 Testbench
 ---------
