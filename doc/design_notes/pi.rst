@@ -519,12 +519,15 @@ circuit's own (the mismatch section), not an artefact of the start.
 Lead-in of the bench
 ~~~~~~~~~~~~~~~~~~~~
 
-A 300 ns lead-in costs about nine times the regular deck, so the bench
-ramps the supplies over 5 ns and waits a shorter time. What that time leaves
-of the warm-up tail bends the curve, because the correction for the drift
-of code 0 in the settled curve is linear. Scratch runs of the ramp deck
-(``kerla.characterise.pi_ramp_start`` on the decks of the CI run of commit
-a951e08) read:
+A 300 ns lead-in costs five to nine times the regular deck (259 to 424
+CPU-s in the CI run of commit a951e08 where the DC operating point
+converges), so the bench ramps the supplies over 5 ns and waits a shorter
+time. What that time leaves of the warm-up tail bends the curve, because
+the settled curve takes out the drift of code 0 as a straight line. The
+ramp deck (``kerla.characterise.pi_ramp_start``) was run alone on the files
+of each corner and sample of the CI run of commit a951e08, and once in the
+blocks bench at ss_cold. The CPU ratio is to that run's regular deck (the
+held start in sample 1):
 
 .. list-table::
    :header-rows: 1
@@ -534,20 +537,63 @@ a951e08) read:
      - Difference (ps)
      - Common shift (ps)
      - CPU (s)
+     - CPU ratio
    * - sample 1
      - 15
      - 0.49
      - 2.85
      - 380
+     - 0.8
    * - ss_cold (blocks bench)
      - 30
      - 0.188
      - 0.64
      - 486
-RAMP_TABLE_ROWS
+     - 1.4
+   * - sample 1
+     - 55
+     - 0.017
+     - -0.13
+     - 599
+     - 1.2
+   * - sample 2
+     - 55
+     - 0.079
+     - -0.03
+     - 628
+     - 1.8
+   * - sample 3
+     - 55
+     - 0.070
+     - 0.15
+     - 626
+     - 2.0
+   * - sample 4
+     - 55
+     - 0.085
+     - 0.17
+     - 709
+     - 2.3
+   * - sample 5
+     - 55
+     - 0.060
+     - 0.10
+     - 702
+     - 2.5
+   * - ss_cold
+     - 55
+     - 0.037
+     - 0.11
+     - 736
+     - 2.1
 
-The bench waits 55 ns after the ramp, which costs about RATIO times the
-regular deck.
+The bench waits 55 ns after the ramp. Shorter waits leave a bow (high at
+both ends of the sweep), which is the warm-up tail. At 55 ns what is left
+differs from sample to sample: in samples 3 and 4 the codes of the first
+quadrant sit 0.04 to 0.08 ps early against the rest in the ramp start's curve, and the INL from the
+ramp reads 4.216 and 5.123 ps against 4.121 and 4.988 ps from the DC
+start, so that figure depends on the start by about 0.1 ps there. A wait
+within 1.5 times the regular deck (about 35 ns) misses the row at ss_cold.
 
 Design failures met
 -------------------
