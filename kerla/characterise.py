@@ -49,12 +49,12 @@ PI_CURVE_FILE = "pi_curve.txt"
 PI_STEP = "5p"
 
 # Ramp start of the interpolator run: the supplies rise from 0 V over the first time, and the sweep
-# starts the second time later, the clocks running throughout. After the ramp the bias lines and HBT temperatures settle with a time constant of 16 to
-# 18 ns, and what the lead leaves of that tail bends the curve. A 300 ns lead took 2242 CPU-s in
-# mismatch sample 1. At ss_cold, 30 ns after a 5 ns ramp read 0.19 ps for 1.4 times the
-# regular deck's CPU (blocks bench). 55 ns read 0.037 ps for 2.1 times, and 0.017 to 0.085 ps in
-# the five samples at tt for 1.2 to 2.5 times (the ramp deck alone on the files of the CI run of
-# commit a951e08).
+# starts the second time later, the clocks running throughout. After the ramp the bias lines and HBT
+# temperatures settle with a time constant of 16 to 18 ns, and what the lead leaves of that tail
+# bends the curve. A 300 ns lead took 2242 CPU-s in mismatch sample 1. At ss_cold, 30 ns after a 5
+# ns ramp read 0.19 ps for 1.4 times the regular deck's CPU (blocks bench). 55 ns read 0.037 ps for
+# 2.1 times, and 0.017 to 0.085 ps in the five samples at tt for 1.2 to 2.5 times (the ramp deck
+# alone on the files of the CI run of commit a951e08).
 PI_RAMP_LEAD = (5e-9, 55e-9)
 PI_RAMP_OPTIONS = ".option gmin=1e-10"
 PI_RAMP_CORNERS = {"ss_cold"}
