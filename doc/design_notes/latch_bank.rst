@@ -298,6 +298,44 @@ bench's levels. There the CKE amplifier's output led the CKD amplifier's by 0.19
 before and by 0.01 ps after. The remaining skew of -0.4 to -1.1 ps does not come from the clock
 loads.
 
+Skew under mismatch
+~~~~~~~~~~~~~~~~~~~
+
+In the five mismatch samples at tt the skew reads -1.4, -1.8, -1.8, -3.9 and -2.5 ps, against
+-1.1 ps at nominal tt with each sampler's sweep centred on its own offset (commit 4d60fb2, the
+latch decks of the CI run of commit a951e08 simulated again, before the dummy clock pairs).
+Sample 4's mismatch was switched off group by group in scratch runs of ``latch_figures`` on that
+sample's decks, with the offsets measured again in each run. The kit's ``mm_ok=0`` skips an
+instance's random draws and so draws every later device anew, so the runs used a copy of the
+kit's models in which a switched-off device still draws but with a negligible spread. With
+nothing switched off the copy reproduced the sample (D0 14.1 ps, E0 10.2 ps).
+
+===========================================  =======  =======  =========
+Mismatch switched off                         D0 (ps)  E0 (ps)  Skew (ps)
+===========================================  =======  =======  =========
+nothing                                       14.1     10.2     -3.9
+the whole latch bank                          12.7     11.6     -1.1
+both clock amplifiers                         13.4     10.9     -2.5
+the clock pairs of the four masters           12.7     10.2     -2.5
+D0 and E0 masters                             12.7     10.9     -1.8
+the shifters onto sd and se                   14.8     9.8      -5.0
+the slaves, the data buffer, the masters'     14.1     10.2     -3.9
+HBTs and resistors (each alone)
+===========================================  =======  =======  =========
+
+The skew moves with the clock paths, not with the latches' data side. D0's master clock pair
+(a 13.6 mV threshold difference between its two devices, 2.8 sigma at 10 µm by 0.13 µm) makes
+-1.4 ps, the CKD amplifier's input pair -0.7 ps and the CKE amplifier's loads +0.7 ps, while
+the sampler shifters take back about 1.1 ps. A sigma of either master clock pair is worth about
+0.5 ps of skew, and one of either amplifier's input pair about 0.46 ps. Master clock pairs of
+twice the width read a deviation of -2.1 ps against -2.8 ps in sample 4 and four times the width
+-1.4 ps, but they add 5.0 and 10.7 ps of sampling delay, and the timing into the demultiplexers
+keeps only 28.5 ps of setup slack against its 25 ps row. Clock amplifier HBTs of Nx=2 took the
+amplifiers' part from -0.7 to -0.4 ps for 1.4 ps of delay on both paths. Neither change is in
+the circuit. The loop's edge trim moves the data samplers against the edge samplers in steps
+of 1.95 ps, and a bring-up calibration of it from the chip's own decisions would take the
+skew's spread out without a sizing change.
+
 Design problems met
 -------------------
 
