@@ -166,9 +166,12 @@ vqn gqn 0 pwl(0.00p {vcc-0.3} 31.25p {vcc-0.3} 43.75p {vcc-0.425} 81.25p {vcc-0.
 rqp gqp ckq_p 50
 rqn gqn ckq_n 50
 
+* receiver trims low, their centre code
 xdut cki_p cki_n ckq_p ckq_n ckd_p ckd_n cke_p cke_n
 + sd0 sd1 sd2 sd3 sd4 sd5 sd6 sd7 sd8 sd9 sd10 sd11 sd12 sd13 sd14 sd15 sdi sdq
 + se0 se1 se2 se3 se4 se5 se6 se7 se8 se9 se10 se11 se12 se13 se14 se15 sei seq
++ 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0
 + ib vcc vdd 0 pi
 
 * CKE goes to the latch bank alone, which is not in this testbench: an estimated 30 fF a side

@@ -11,10 +11,10 @@ from pathlib import Path
 import numpy as np
 
 from kerla import model, pibench
-from kerla.deck import (BLOCK_OPTION_SETS, STEP_OPTION_SETS, CLOCK_EDGE, CLOCK_PERIOD, SOURCE_EDGE,
-                        SOURCE_EMF_V, STEER_DATA, STEER_EDGE, UI, bench_clock_levels, clock_lines,
+from kerla.deck import (BLOCK_OPTION_SETS, STEP_OPTION_SETS, CENTRE_TRIMS, CLOCK_EDGE, CLOCK_PERIOD, SOURCE_EDGE,
+                        SOURCE_EMF_V, STEER_DATA, STEER_EDGE, TRIM_LINES, UI, bench_clock_levels, clock_lines,
                         common_mode_clock_lines, crossings, data_source, diff, figure, pi_option_sets, pwl, say,
-                        steering_lines, wrap)
+                        steering_lines, trim_levels, wrap)
 
 ROOT = Path(__file__).resolve().parent.parent
 COMMITTED = ROOT / "characterisation"
@@ -60,6 +60,18 @@ PI_RAMP_OPTIONS = ".option gmin=1e-10"
 PI_RAMP_CORNERS = {"ss_cold"}
 PI_RAMP_CURVE_FILE = "pi_ramp_curve.txt"
 
+# Receiver trims in the mismatch samples. Steps in ps a code at tt of the duty trims and of the
+# delay trim, from the first round of scratch trim searches in sample 4 on commit 5827636; later
+# rounds measure their own. Quadrant codes are held 12 periods, and the last two are read,
+# because a jump of 16 codes moves every cell at once.
+TRIM_ROUNDS = 5
+TRIM_DONE_PS = 0.15
+TRIM_FIRST_STEPS_PS = np.array([-0.25, -0.25, 0.15])
+TRIM_LIMITS = np.array([15, 15, 31])
+QUADRANT_CODES = [0, 16, 32, 48]
+QUADRANT_HOLD_PERIODS = 12
+QUADRANT_READ_PERIODS = (10, 12)
+
 # Latch runs
 LATCH_AMPLITUDE_V = 0.02
 LATCH_SHARE = 0.5
@@ -98,17 +110,17 @@ def sweep_codes():
     return np.append(np.arange(64), 0)
 
 
-def pi_deck(bench, lead=None):
+def pi_deck(bench, lead=None, trims=CENTRE_TRIMS, codes=None, hold=PI_HOLD_PERIODS):
     """Code sweep up through all 64 data codes and over the wrap to code 0 while the clocks run, pi
     loaded by latch_bank and clkdiv. Segment 0 holds code 0 for PI_SETTLE, every other segment one
     code for PI_HOLD_PERIODS clock periods, as long as the pi testbench holds a code.
 
     With lead, a pair (ramp, run) in seconds, every source rises from 0 V over ramp with the bench
     clocks running from time zero, and the sweep begins run after the ramp. That deck has no
-    operating point and must be run with uic."""
+    operating point and must be run with uic. trims holds the receiver trim codes."""
     high, low = bench_clock_levels(bench.vcc)
-    segment = PI_HOLD_PERIODS * CLOCK_PERIOD
-    codes = sweep_codes()
+    segment = hold * CLOCK_PERIOD
+    codes = sweep_codes() if codes is None else np.asarray(codes)
     ramp, run = lead or (0.0, 0.0)
     begin = ramp + run
     starts = begin + np.concatenate([[0.0], PI_SETTLE + segment * np.arange(codes.size - 1)])
@@ -145,13 +157,18 @@ def pi_deck(bench, lead=None):
             values = " ".join(f"{t:.6e} {{{'vdd' if v else '0'}}}" for t, v in points)
             lines.append(wrap(f"v{net} {net} 0 pwl({values})"))
 
+    lines.append("* receiver trims")
+    for net, level in zip(TRIM_LINES, trim_levels(trims)):
+        high_level = f"pwl(0 0 {ramp:.6e} {{vdd}})" if lead else "{vdd}"
+        lines.append(f"v{net} {net} 0 {high_level if level else 0}")
+
     cm = bench.vcc - 0.25
     data = [f"vdp dsrc_p 0 {cm + 0.1:.4f}", f"vdn dsrc_n 0 {cm - 0.1:.4f}"]
     if lead:
         data = [f"vdp dsrc_p 0 pwl(0 0 {ramp:.6e} {cm + 0.1:.4f})", f"vdn dsrc_n 0 pwl(0 0 {ramp:.6e} {cm - 0.1:.4f})"]
     lines += [
         "* interpolator and its loads",
-        "xpi cki_p cki_n ckq_p ckq_n ckd_p ckd_n cke_p cke_n " + " ".join(STEER_DATA + STEER_EDGE)
+        "xpi cki_p cki_n ckq_p ckq_n ckd_p ckd_n cke_p cke_n " + " ".join(STEER_DATA + STEER_EDGE + TRIM_LINES)
         + " ib0 vcc vdd 0 pi",
         "xwckd ckd_p ckd_n ckdl_p ckdl_n 0 lane_ckwire",
         "xwcke cke_p cke_n ckel_p ckel_n 0 lane_ckwire",
@@ -178,9 +195,9 @@ def ramp_clock_lines(name, p, n, crossing, high, low, ramp):
     return "\n".join(lines)
 
 
-def run_pi_sweep(bench, name, title, lead=None):
+def run_pi_sweep(bench, name, title, lead=None, trims=CENTRE_TRIMS):
     """Run one code sweep deck; return its settled curve, the late-against-early drift in ps and its vectors."""
-    body, stop, starts = pi_deck(bench, lead)
+    body, stop, starts = pi_deck(bench, lead, trims)
 
     # run a quarter period past the last code, whose window ends an eighth of a period late
     analysis = f"tran {PI_STEP} {stop + CLOCK_PERIOD / 4:.6e}" + (" uic" if lead else "")
@@ -195,9 +212,10 @@ def run_pi_sweep(bench, name, title, lead=None):
 
 
 def interpolator_phase(bench):
+    trims = receiver_trims(bench) if bench.seed else CENTRE_TRIMS
     say(f"interpolator: 64 data codes up and over the wrap, {PI_HOLD_PERIODS} clock periods a code, "
         "I and Q bench clocks at 8 GHz")
-    curve, drift, vectors = run_pi_sweep(bench, "pi_phase", "interpolator phase against code")
+    curve, drift, vectors = run_pi_sweep(bench, "pi_phase", "interpolator phase against code", trims=trims)
     say(f"interpolator: the last period of a code differs from the one before by {np.min(drift[1:]):.2f} "
         f"to {np.max(drift[1:]):.2f} ps")
     say(f"interpolator: code 0 read again after the wrap moved {curve['closure_ps']:.2f} ps")
@@ -208,18 +226,81 @@ def interpolator_phase(bench):
     figure("pi_phase_settling_ps", float(np.max(np.abs(drift[1:]))))
     write_curve(bench.dir / PI_CURVE_FILE, curve["phase_ps"])
     if bench.seed or bench.corner in PI_RAMP_CORNERS:
-        pi_ramp_start(bench, curve["phase_ps"])
+        pi_ramp_start(bench, curve["phase_ps"], trims)
     t = vectors["time"]
     level = (np.percentile(vectors["ckdl_p"][t > PI_SETTLE], 98), np.percentile(vectors["ckdl_p"][t > PI_SETTLE], 2))
     return curve["phase_ps"], level
 
 
-def pi_ramp_start(bench, dc_ps):
+def quadrant_spans(bench, name, trims):
+    """Spans in ps of the four quadrants, from the CKD phases of codes 0, 16, 32 and 48 held in turn."""
+    body, stop, starts = pi_deck(bench, trims=trims, codes=QUADRANT_CODES, hold=QUADRANT_HOLD_PERIODS)
+    vectors = bench.simulate(name, "interpolator quadrant codes", body, ["v(ckdl_p)", "v(ckdl_n)"],
+                             f"tran {PI_STEP} {stop + CLOCK_PERIOD / 4:.6e}", option_sets=pi_option_sets(bench.seed))
+    rising = crossings(vectors["time"], diff(vectors, "ckdl_p", "ckdl_n"))
+    phase = code_phases(rising, starts, np.append(starts[1:], stop), QUADRANT_READ_PERIODS,
+                        hold=QUADRANT_HOLD_PERIODS)
+    steps = wrap_ps(np.diff(phase))
+    return np.append(steps, CLOCK_PERIOD - steps.sum()) * 1e12
+
+
+def trim_errors(spans_ps):
+    """I duty, Q duty and Q's lag behind I in ps from the four spans: each receiver's high half
+    lasts from its rising to its falling crossing, and Q's crossings sit mid-way between I's."""
+    d = np.asarray(spans_ps) - CLOCK_PERIOD * 1e12 / 4
+    return np.array([(d[0] + d[1]) / 2, (d[1] + d[2]) / 2, (d[0] + d[2]) / 2])
+
+
+def trim_vector(trims):
+    """Duty I, duty Q and one signed delay code, positive where Q is delayed."""
+    return np.array([trims["duty_i"], trims["duty_q"], trims["delay_q"] - trims["delay_i"]])
+
+
+def trims_of(vector):
+    duty_i, duty_q, delay = (int(v) for v in vector)
+    return dict(duty_i=duty_i, duty_q=duty_q, delay_i=max(-delay, 0), delay_q=max(delay, 0))
+
+
+def receiver_trims(bench):
+    """Trim codes of the clock receivers, found as at bring-up: read the spans, move each code by its
+    error over its step, and take each step from what the round before moved, for TRIM_ROUNDS
+    rounds at most. The round whose spans lie nearest a quarter period gives the codes."""
+    say(f"interpolator: receiver trims from the four quadrant spans, {TRIM_ROUNDS} rounds at most")
+    vector, steps = trim_vector(CENTRE_TRIMS), TRIM_FIRST_STEPS_PS.copy()
+    best, before = None, None
+    for round_ in range(TRIM_ROUNDS):
+        spans = quadrant_spans(bench, f"pi_trim{round_}", trims_of(vector))
+        errors = trim_errors(spans)
+        worst = float(np.max(np.abs(spans - CLOCK_PERIOD * 1e12 / 4)))
+        say(f"interpolator: trim round {round_}, codes {trims_of(vector)}, spans "
+            + ", ".join(f"{span:.2f}" for span in spans) + " ps")
+        if best is None or worst < best[0]:
+            best = (worst, vector.copy())
+        if worst <= TRIM_DONE_PS:
+            break
+
+        # steps measured by the last move, where it moved the error the expected way and not too far
+        if before is not None:
+            moved = vector - before[0]
+            for k in np.nonzero(moved)[0]:
+                measured = (errors[k] - before[1][k]) / moved[k]
+                if 0.3 <= measured / TRIM_FIRST_STEPS_PS[k] <= 3:
+                    steps[k] = measured
+        before = (vector.copy(), errors)
+        vector = np.clip(vector - np.round(errors / steps), -TRIM_LIMITS, TRIM_LIMITS)
+    figure("pi_trim_span_error_ps", best[0])
+    trims = trims_of(best[1])
+    say(f"interpolator: receiver trims {trims}, spans within {best[0]:.2f} ps of a quarter period")
+    return trims
+
+
+def pi_ramp_start(bench, dc_ps, trims=CENTRE_TRIMS):
     """Sweep again from a supply ramp with the clocks running and compare with the curve of the regular start."""
     ramp, run = PI_RAMP_LEAD
     say(f"interpolator: ramp start, supplies from 0 V over {ramp * 1e9:.0f} ns, clocks running, "
         f"sweep {run * 1e9:.0f} ns after the ramp")
-    curve, _, _ = run_pi_sweep(bench, "pi_ramp", "interpolator phase against code from a supply ramp", PI_RAMP_LEAD)
+    curve, _, _ = run_pi_sweep(bench, "pi_ramp", "interpolator phase against code from a supply ramp", PI_RAMP_LEAD,
+                               trims)
     write_curve(bench.dir / PI_RAMP_CURVE_FILE, curve["phase_ps"])
     worst, code, shift = ramp_start_difference(curve["phase_ps"], dc_ps)
     say(f"interpolator: ramp start moved the curve by {shift:.3f} ps as a whole and code {code} "
@@ -241,7 +322,7 @@ def ramp_start_difference(ramp_ps, dc_ps, period_ps=CLOCK_PERIOD * 1e12):
     return float(abs(centred[code])), code, shift
 
 
-def code_phases(rising, starts, ends, periods, period=CLOCK_PERIOD):
+def code_phases(rising, starts, ends, periods, period=CLOCK_PERIOD, hold=PI_HOLD_PERIODS):
     """Mean phase, modulo period, of the CKD rising crossings of periods [first, last) of each code.
 
     The code's last crossing, up to an eighth of a period after its segment ends, fixes where its
@@ -257,7 +338,7 @@ def code_phases(rising, starts, ends, periods, period=CLOCK_PERIOD):
         own = rising[(rising >= start) & (rising <= end + guard)]
         if own.size == 0 or own[-1] <= end + guard - period:
             raise RuntimeError(f"code {code}: no CKD rising crossing in its last period")
-        targets = own[-1] - (PI_HOLD_PERIODS - 1 - np.arange(first, last)) * period
+        targets = own[-1] - (hold - 1 - np.arange(first, last)) * period
         nearest = own[np.argmin(np.abs(own[None, :] - targets[:, None]), axis=1)]
         if np.any(np.abs(nearest - targets) > period / 4) or targets[0] < start:
             raise RuntimeError(f"code {code}: no CKD rising crossing in each of periods {first} to {last - 1}")

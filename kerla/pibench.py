@@ -197,8 +197,9 @@ def deck_text():
     out.append("")
 
     data, edge = line_names("sd"), line_names("se")
-    out += ["xdut cki_p cki_n ckq_p ckq_n ckd_p ckd_n cke_p cke_n", "+ " + " ".join(data), "+ " + " ".join(edge),
-            "+ ib vcc vdd 0 pi", ""]
+    out += ["* receiver trims low, their centre code",
+            "xdut cki_p cki_n ckq_p ckq_n ckd_p ckd_n cke_p cke_n", "+ " + " ".join(data), "+ " + " ".join(edge),
+            "+ " + " ".join(["0"] * 10), "+ " + " ".join(["0"] * 10), "+ ib vcc vdd 0 pi", ""]
     out += ["* CKE goes to the latch bank alone, which is not in this testbench: an estimated 30 fF a side"]
     for node in ("cke_p", "cke_n"):
         out.append(f"xl{node} {node} 0 cparasitic c=30f")
