@@ -429,6 +429,229 @@ corners runs the samples at each of them. Their runs were stopped after the inte
 which read 4.86, 7.02, 7.57, 9.03 and 3.50 ps of INL with steps up to 3.02 ps, so mismatch
 moves the spans further at the slow hot corner. No row holds the samples there.
 
+Receiver trims
+^^^^^^^^^^^^^^
+
+The four spans have three free parameters, and three trims take them
+out. With d0 to d3 the spans of quadrants 0 to 3 less
+31.25 ps, the I receiver's duty error is (d0 + d1)/2, the Q receiver's is
+(d1 + d2)/2, and Q leads I by (d0 + d2)/2. A duty trim moves its receiver's
+rising and falling crossings in opposite directions, and a delay trim moves
+both crossings of one receiver the same way. Each receiver therefore gets
+two trims, placed after every other device of the block so that a mismatch
+sample draws the same values for the receivers and interpolators as it did
+without them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trim
+     - Circuit
+     - Code
+   * - Duty, I and Q (tdi0 to tdi4, tdq0 to tdq4)
+     - sink of up to 15 units (2 µm at L = 10 µm each) under vdd
+       cascodes on the receiver outputs
+     - bits 0 to 3 the magnitude, bit 4 puts the sink on out_p, so
+       codes 0 and 16 are the centre and draw no current
+   * - Delay, I and Q (tli0 to tli4, tlq0 to tlq4)
+     - binary cap_cmim of 1.14 µm to 4.56 µm on both bases, behind the
+       250 ohm base resistors, over nMOS switches
+     - binary, 0 at the centre; only one of the two receivers is
+       delayed at a time
+
+The delay trim sits at the bases, because the receiver restores the edge
+that it slows, so the signal at the pairs keeps its shape. The same
+capacitors on the receiver outputs would slow the pairs' drive and bend the
+curve within each quadrant. Sign and magnitude keep the duty trim's current
+at zero at the centre code, where the block draws what it drew before
+(10.56 mA in the pi testbench, not rerun on the trims). At full scale a duty
+trim sinks 15 units, nominally 37.5 µA, so with both duty codes at full
+scale the block would exceed the 10.6 mA budget line by up to 0.04 mA.
+
+Feasibility with ideal trims
+   Ideal differential current sources across each receiver's outputs and
+   ideal capacitors on one receiver's bases were set once from the
+   untrimmed settled spans of the CI run of commit a951e08 and the
+   sensitivities of sample 4 (static decks of the four pure-quadrant
+   codes: 0.174 ps/µA on I, 0.186 ps/µA on Q, 0.22 ps/fF on the bases).
+   Scratch settled-curve decks on the circuit of commit f71b4d8 at tt gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample at tt
+     - INL untrimmed
+     - INL trimmed
+     - Largest step trimmed
+     - Spans trimmed
+     - Ideal trims (I duty, Q duty, delay)
+   * - 1
+     - 2.43
+     - 0.80
+     - 2.37
+     - 31.36, 31.16, 31.19, 31.29
+     - 2.50 µA, -5.08 µA, Q by 2.5 fF
+   * - 2
+     - 3.67
+     - 0.81
+     - 2.27
+     - 31.22, 31.01, 31.36, 31.41
+     - -6.64 µA, -2.72 µA, Q by 6.4 fF
+   * - 3
+     - 4.12
+     - 0.79
+     - 2.22
+     - 31.03, 31.60, 31.56, 30.82
+     - 4.05 µA, 10.59 µA, I by 0.6 fF
+   * - 4
+     - 4.99
+     - 0.80
+     - 2.24
+     - 31.40, 31.42, 31.22, 30.96
+     - 7.82 µA, 3.28 µA, Q by 13.1 fF
+   * - 5
+     - 2.04
+     - 1.01
+     - 2.32
+     - 31.27, 31.26, 31.23, 31.24
+     - -2.05 µA, 1.82 µA, I by 4.8 fF
+
+Trims of the receivers alone therefore hold the 1.2 ps row in all five
+samples with a single setting, without touching the pairs. What is left,
+0.8 to 1.0 ps, is the curve within the quadrants. Sample 5 reads 1.01 ps
+with all four spans within 0.02 ps of 31.25 ps, because the pairs' own
+offsets bend the mixed codes.
+
+Trim circuit in the block
+   The circuit in circuits/pi.spice (commit 5827636) carries the trims as
+   kit devices. At the centre code (every trim line low) scratch
+   settled-curve decks of that circuit read the nominal corners below,
+   against the blocks bench of the CI run of commit a951e08 on the
+   untrimmed block.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - INL untrimmed
+     - INL at the centre code
+     - Largest step untrimmed
+     - Largest step at the centre code
+   * - tt
+     - 0.520
+     - 0.501
+     - 2.323
+     - 2.185
+   * - ss_hot
+     - 1.244
+     - 1.223
+     - 2.418
+     - 2.426
+   * - ss_cold
+     - 1.230
+     - 1.100
+     - 2.561
+     - 2.423
+   * - ff_cold
+     - 1.204
+     - 1.203
+     - 2.334
+     - 2.414
+
+The INL is no worse at any corner. The largest step grew by 0.08 ps at
+ff_cold and by 0.01 ps at ss_hot, still within the 2.7 ps row, and its cause
+(the open switches' junctions on the bases or the cascodes on the receiver
+outputs) was not separated.
+
+A first layout of the delay trim, 16 steps of about 2.5 fF at the centre
+on both receivers, slowed the clocks at the bases so far that code 0 came
+8.7 ps later and the INL at tt grew from 0.52 to 0.65 ps, because the
+cell widths are fitted to the present edges. The centre code now puts no
+capacitor on either base.
+
+In sample 4 at tt (scratch settled-curve decks of the same circuit, with
+the transient start, because the regular operating point failed), the
+codes were found in rounds that stand for the bring-up search. Each round reads the four spans, takes the three errors
+above and moves each code by its error over the step that the previous
+round showed. The first round used the ideal trims' sensitivities.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Round
+     - Codes (tdi, tdq, tli, tlq)
+     - INL
+     - Largest step
+     - Spans
+   * - untrimmed
+     - 
+     - 4.99
+     - 2.62
+     - 29.12, 36.10, 27.62, 32.16
+   * - 1
+     - 22, 18, 0, 16
+     - 1.67
+     - 2.34
+     - 29.98, 32.24, 31.56, 31.22
+   * - 2
+     - 22, 21, 0, 19
+     - 2.67
+     - 2.45
+     - 32.18, 29.94, 31.23, 31.65
+   * - 3
+     - 22, 19, 0, 17
+     - 1.39
+     - 2.35
+     - 30.62, 31.57, 31.52, 31.29
+   * - 3, second choice
+     - 22, 20, 0, 18
+     - 2.00
+     - 2.40
+     - 31.55, 30.59, 31.29, 31.56
+
+Round 1 showed about 0.25 ps a duty unit and 0.15 ps a delay step at tt,
+and round 2, moving the Q codes by three steps each, overshot: the Q duty
+error went from 0.65 to -0.67 ps (0.44 ps a unit) and the Q delay error
+from 0.48 to -0.46 ps (0.31 ps a step). A delay trim on a receiver also
+moves its duty error, because the slower edge at the base turns the
+receiver's offset into more time, so the steps depend on each other and
+the search needs its rounds. Round 3 took each Q code a third and two
+thirds of the way back. With the round-1 steps the ranges are about
+±3.7 ps for the duty trims and 4.6 ps for each delay trim, against the
+largest needs of the five samples, 2.0 ps of Q duty in sample 3 and 2.9 ps
+of Q delay in sample 4. Samples 1, 2, 3 and 5 were not run on the trim
+circuit, and neither were the corners other than tt with mismatch.
+
+This is a recorded attempt, not yet a met row. The best figure of the trim
+circuit in sample 4 is 1.39 ps after three rounds, against 0.80 ps for
+the ideal trims, and the two round-3 choices, with spans alike within
+0.66 ps of 31.25 ps, read 1.39 and 2.00 ps. So the curve within the
+quadrants moves with the codes as well. The likely cause is the delay
+trim's 17 or 18 steps on the Q bases, which slow Q's edges against I's
+more than the ideal capacitor of 13.1 fF did, so the pairs mix unlike
+edges. A fourth round was not run. What remains open is a search that
+reads the settled curve and ends at the best INL rather than at the best
+spans, a delay trim that changes the edge less, and runs of the other four
+samples.
+
+Finding the code at bring-up
+   While the loop tracks a frequency offset, the code sweeps the curve
+   at a steady rate of phase, so the time it spends in each quadrant is
+   proportional to that quadrant's span. The logic counts clock cycles
+   against the code's two top bits over many wraps. The sign of (n0 + n1)
+   against (n2 + n3) steps the I duty code, (n1 + n2) against (n3 + n0)
+   the Q duty code, and (n0 + n2) against (n1 + n3) the delay codes, one
+   step per counting window, until each comparison has changed sign. The
+   duty code moves toward out_p (bit 4 set) while its receiver's high
+   quadrants last longer, and a short (n0 + n2) delays Q, otherwise I.
+   The blocks bench does not search yet. A search that stands for this
+   procedure would run the four pure-quadrant codes in one ngspice run,
+   with alterparam between rounds so that the mismatch stays (a repeated
+   run after alterparam and reset reproduced its phases to the last digit
+   in sample 4), for a fixed count of rounds. Static decks of those codes
+   sit up to 0.6 ps from the settled curve's, so the last round must be
+   read from the settled curve.
+
 Design failures met
 -------------------
 
@@ -604,6 +827,26 @@ Quadrant spans moved by the receivers in mismatch
    area apart with 10 % whatever its finger count. Sample 2 came down from
    8.35 ps to 3.44 ps, and reads 3.61 ps in the committed circuit, still
    over the 1.2 ps row.
+   Each receiver now has a duty trim and a delay trim, set at bring-up
+   (receiver trims, in the mismatch section).
+
+Trim steps half their estimate
+   The first trim circuit had 0.63 µA duty units and a least delay step of
+   two minimum capacitors in series. In sample 4 at tt its codes, set from
+   the ideal trims' sensitivities, took the INL only from 4.99 ps to
+   2.97 ps (spans 29.73, 34.10, 29.15, 32.01 ps). The sinks at L = 10 µm
+   carry less than their ratio to the reference, and the small capacitors
+   lose part of their value to the switch junctions in series, so both
+   steps came out near half their estimate and the ranges fell short. The
+   duty units and the delay capacitors are now twice as large, and the
+   delay trim has a fifth bit.
+
+INL at tt up by 0.13 ps from the delay trim
+   The first delay trim put 16 steps on both receivers' bases at its
+   centre code. Code 0 came 8.7 ps later, and the slower edges bent the
+   curve within each quadrant, to which the cell widths are fitted (INL
+   0.65 ps against 0.52 ps at tt). Each receiver now has its own delay
+   trim, which is zero at the centre code.
 
 Cell tails below 0.3 V after the rework
    The pi testbench put the tail of the edge interpolator's cell 0 at
