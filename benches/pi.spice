@@ -3,6 +3,26 @@ Phase interpolator: 64 static codes and quadrant steps with skewed lines
 * Start the switch gates at their logic levels. From an all-zero guess every
 * driver output floats on the first iteration, the switches then push the
 * emitter and tail nodes far off, and the HBT self-heating goes to NaN.
+.nodeset v(xdut.xdli.xbit0.d1)=0
+.nodeset v(xdut.xdli.xbit0.d2)=0
+.nodeset v(xdut.xdli.xbit1.d1)=0
+.nodeset v(xdut.xdli.xbit1.d2)=0
+.nodeset v(xdut.xdli.xbit2.d1)=0
+.nodeset v(xdut.xdli.xbit2.d2)=0
+.nodeset v(xdut.xdli.xbit3.d1)=0
+.nodeset v(xdut.xdli.xbit3.d2)=0
+.nodeset v(xdut.xdli.xbit4.d1)=0
+.nodeset v(xdut.xdli.xbit4.d2)=0
+.nodeset v(xdut.xdlq.xbit0.d1)=0
+.nodeset v(xdut.xdlq.xbit0.d2)=0
+.nodeset v(xdut.xdlq.xbit1.d1)=0
+.nodeset v(xdut.xdlq.xbit1.d2)=0
+.nodeset v(xdut.xdlq.xbit2.d1)=0
+.nodeset v(xdut.xdlq.xbit2.d2)=0
+.nodeset v(xdut.xdlq.xbit3.d1)=0
+.nodeset v(xdut.xdlq.xbit3.d2)=0
+.nodeset v(xdut.xdlq.xbit4.d1)=0
+.nodeset v(xdut.xdlq.xbit4.d2)=0
 .nodeset v(xdut.xdata.xc0.sd)={vdd}
 .nodeset v(xdut.xdata.xc0.sb)=0
 .nodeset v(xdut.xdata.xc0.s1)=0

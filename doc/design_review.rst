@@ -551,10 +551,18 @@ Findings of the review of the interpolator and the drawn latch bank
      - In mismatch sample 1 the interpolator deck reaches its operating point only from a held
        50 ns transient (ngspice's optran), and a start from zero volts left the clocks stopped.
      - high
-     - Not fixed yet: a start from a ramp of vcc and vdd with the clocks running, compared with
-       the held start, comes with the work on row 4 in the samples.
-     - None yet. Sample 1's settled curve and model rows still rest on the held start, which
-       every CI run repeats.
+     - Sample 1's settled-curve deck was run from a 100 ns ramp of vcc and vdd from 0 V with the
+       clocks running, then 200 ns more at full supply (2,242 CPU-s). CKD starts switching when
+       vcc passes about 1.2 V, and nothing holds the clocks, so no device was changed. The held
+       start is not the steady state (31.45 mA against 35.04 mA on vcc, the HBTs of the latch
+       bank's shifters 1.5 to 2.6 K cooler), but its curve equals the ramp start's within
+       0.053 ps once a common shift of 0.30 ps is taken out (the interpolator's design note,
+       Start from a supply ramp). The blocks bench now sweeps the curve again from a 5 ns supply
+       ramp and 55 ns of running clocks at ss_cold and in every mismatch sample, and prints the
+       largest code-by-code difference from the regular start's curve.
+     - Rows pi_ramp_start (ss_cold) and pi_ramp_start_mismatch (five samples), at most 0.1 ps.
+       Hand runs of that deck on the files of the CI run of commit a951e08 read 0.037 ps at
+       ss_cold and 0.017 to 0.085 ps in the five samples.
    * - B4
      - CI of commit e68f3e6 took 107 minutes against the 120 minutes of a landing, which leaves
        no room for the flow.

@@ -288,6 +288,8 @@ def receiver_trims(bench):
                     steps[k] = measured
         before = (vector.copy(), errors)
         vector = np.clip(vector - np.round(errors / steps), -TRIM_LIMITS, TRIM_LIMITS)
+        if np.array_equal(vector, before[0]):
+            break
     figure("pi_trim_span_error_ps", best[0])
     trims = trims_of(best[1])
     say(f"interpolator: receiver trims {trims}, spans within {best[0]:.2f} ps of a quarter period")

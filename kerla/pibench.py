@@ -154,8 +154,10 @@ def _seconds(value):
 
 
 def gate_nodesets(prefix, data_bits, edge_bits, high="{vdd}"):
-    """Nodesets for the switch gates of both interpolators from their 18 line levels."""
-    lines = []
+    """Nodesets for the switch gates of both interpolators from their 18 line levels, and for the
+    delay trims' capacitor nodes, which an open switch leaves floating at DC."""
+    lines = [f".nodeset v({prefix}.{trim}.xbit{bit}.{node})=0" for trim in ("xdli", "xdlq") for bit in range(5)
+             for node in ("d1", "d2")]
     for instance, bits in (("xdata", data_bits), ("xedge", edge_bits)):
         levels = {}
         for cell in range(CELLS):
