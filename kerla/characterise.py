@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kerla import model, pibench
+from kerla import model, pibench, pitrim
 from kerla.deck import (BLOCK_OPTION_SETS, STEP_OPTION_SETS, CENTRE_TRIMS, CLOCK_EDGE, CLOCK_PERIOD, SOURCE_EDGE,
                         SOURCE_EMF_V, STEER_DATA, STEER_EDGE, TRIM_LINES, UI, bench_clock_levels, clock_lines,
                         common_mode_clock_lines, crossings, data_source, diff, figure, pi_option_sets, pwl, say,
@@ -59,18 +59,6 @@ PI_RAMP_LEAD = (5e-9, 55e-9)
 PI_RAMP_OPTIONS = ".option gmin=1e-10"
 PI_RAMP_CORNERS = {"ss_cold"}
 PI_RAMP_CURVE_FILE = "pi_ramp_curve.txt"
-
-# Receiver trims in the mismatch samples. Steps in ps a code at tt of the duty trims and of the
-# delay trim, from the first round of scratch trim searches in sample 4 on commit 5827636; later
-# rounds measure their own. Quadrant codes are held 12 periods, and the last two are read,
-# because a jump of 16 codes moves every cell at once.
-TRIM_ROUNDS = 5
-TRIM_DONE_PS = 0.15
-TRIM_FIRST_STEPS_PS = np.array([-0.25, -0.25, 0.15])
-TRIM_LIMITS = np.array([15, 15, 31])
-QUADRANT_CODES = [0, 16, 32, 48]
-QUADRANT_HOLD_PERIODS = 12
-QUADRANT_READ_PERIODS = (10, 12)
 
 # Latch runs
 LATCH_AMPLITUDE_V = 0.02
@@ -212,7 +200,7 @@ def run_pi_sweep(bench, name, title, lead=None, trims=CENTRE_TRIMS):
 
 
 def interpolator_phase(bench):
-    trims = receiver_trims(bench) if bench.seed else CENTRE_TRIMS
+    trims = pitrim.receiver_trims(bench) if bench.seed else CENTRE_TRIMS
     say(f"interpolator: 64 data codes up and over the wrap, {PI_HOLD_PERIODS} clock periods a code, "
         "I and Q bench clocks at 8 GHz")
     curve, drift, vectors = run_pi_sweep(bench, "pi_phase", "interpolator phase against code", trims=trims)
@@ -230,70 +218,6 @@ def interpolator_phase(bench):
     t = vectors["time"]
     level = (np.percentile(vectors["ckdl_p"][t > PI_SETTLE], 98), np.percentile(vectors["ckdl_p"][t > PI_SETTLE], 2))
     return curve["phase_ps"], level
-
-
-def quadrant_spans(bench, name, trims):
-    """Spans in ps of the four quadrants, from the CKD phases of codes 0, 16, 32 and 48 held in turn."""
-    body, stop, starts = pi_deck(bench, trims=trims, codes=QUADRANT_CODES, hold=QUADRANT_HOLD_PERIODS)
-    vectors = bench.simulate(name, "interpolator quadrant codes", body, ["v(ckdl_p)", "v(ckdl_n)"],
-                             f"tran {PI_STEP} {stop + CLOCK_PERIOD / 4:.6e}", option_sets=pi_option_sets(bench.seed))
-    rising = crossings(vectors["time"], diff(vectors, "ckdl_p", "ckdl_n"))
-    phase = code_phases(rising, starts, np.append(starts[1:], stop), QUADRANT_READ_PERIODS,
-                        hold=QUADRANT_HOLD_PERIODS)
-    steps = wrap_ps(np.diff(phase))
-    return np.append(steps, CLOCK_PERIOD - steps.sum()) * 1e12
-
-
-def trim_errors(spans_ps):
-    """I duty, Q duty and Q's lag behind I in ps from the four spans: each receiver's high half
-    lasts from its rising to its falling crossing, and Q's crossings sit mid-way between I's."""
-    d = np.asarray(spans_ps) - CLOCK_PERIOD * 1e12 / 4
-    return np.array([(d[0] + d[1]) / 2, (d[1] + d[2]) / 2, (d[0] + d[2]) / 2])
-
-
-def trim_vector(trims):
-    """Duty I, duty Q and one signed delay code, positive where Q is delayed."""
-    return np.array([trims["duty_i"], trims["duty_q"], trims["delay_q"] - trims["delay_i"]])
-
-
-def trims_of(vector):
-    duty_i, duty_q, delay = (int(v) for v in vector)
-    return dict(duty_i=duty_i, duty_q=duty_q, delay_i=max(-delay, 0), delay_q=max(delay, 0))
-
-
-def receiver_trims(bench):
-    """Trim codes of the clock receivers, found as at bring-up: read the spans, move each code by its
-    error over its step, and take each step from what the round before moved, for TRIM_ROUNDS
-    rounds at most. The round whose spans lie nearest a quarter period gives the codes."""
-    say(f"interpolator: receiver trims from the four quadrant spans, {TRIM_ROUNDS} rounds at most")
-    vector, steps = trim_vector(CENTRE_TRIMS), TRIM_FIRST_STEPS_PS.copy()
-    best, before = None, None
-    for round_ in range(TRIM_ROUNDS):
-        spans = quadrant_spans(bench, f"pi_trim{round_}", trims_of(vector))
-        errors = trim_errors(spans)
-        worst = float(np.max(np.abs(spans - CLOCK_PERIOD * 1e12 / 4)))
-        say(f"interpolator: trim round {round_}, codes {trims_of(vector)}, spans "
-            + ", ".join(f"{span:.2f}" for span in spans) + " ps")
-        if best is None or worst < best[0]:
-            best = (worst, vector.copy())
-        if worst <= TRIM_DONE_PS:
-            break
-
-        # steps measured by the last move, where it moved the error the expected way and not too far
-        if before is not None:
-            moved = vector - before[0]
-            for k in np.nonzero(moved)[0]:
-                measured = (errors[k] - before[1][k]) / moved[k]
-                if 0.3 <= measured / TRIM_FIRST_STEPS_PS[k] <= 3:
-                    steps[k] = measured
-        before = (vector.copy(), errors)
-        vector = np.clip(vector - np.round(errors / steps), -TRIM_LIMITS, TRIM_LIMITS)
-        if np.array_equal(vector, before[0]):
-            break
-    figure("pi_trim_span_error_ps", best[0])
-    trims = trims_of(best[1])
-    say(f"interpolator: receiver trims {trims}, spans within {best[0]:.2f} ps of a quarter period")
-    return trims
 
 
 def pi_ramp_start(bench, dc_ps, trims=CENTRE_TRIMS):
