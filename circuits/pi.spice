@@ -128,6 +128,12 @@ xc1 b1 d1 cap_cmim w={wc} l={wc}
 xc2 b2 d2 cap_cmim w={wc} l={wc}
 xs1 d1 t vss vss sg13_lv_nmos w={ws} l=0.13u
 xs2 d2 t vss vss sg13_lv_nmos w={ws} l=0.13u
+* About 100 kohm holds an open switch's capacitor plate at vss. Left floating,
+* the plate kept the charge of the supply ramp, and a start from a ramp moved
+* the trimmed curve by up to 1.3 ps against the start from the operating point.
+* At 8 GHz even the smallest capacitor's 10 kohm is a tenth of it.
+xr1 d1 vss vss rhigh w=0.5u l=37u
+xr2 d2 vss vss rhigh w=0.5u l=37u
 .ends pi_delay_bit
 
 * Interpolator: I and Q pairs in both signs over their sign switches,

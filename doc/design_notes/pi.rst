@@ -644,13 +644,23 @@ Finding the code at bring-up
    step per counting window, until each comparison has changed sign. The
    duty code moves toward out_p (bit 4 set) while its receiver's high
    quadrants last longer, and a short (n0 + n2) delays Q, otherwise I.
-   The blocks bench does not search yet. A search that stands for this
-   procedure would run the four pure-quadrant codes in one ngspice run,
-   with alterparam between rounds so that the mismatch stays (a repeated
-   run after alterparam and reset reproduced its phases to the last digit
-   in sample 4), for a fixed count of rounds. Static decks of those codes
-   sit up to 0.6 ps from the settled curve's, so the last round must be
-   read from the settled curve.
+   kerla_logic holds neither the trim register nor this count yet, and the
+   item stands on the pending list (pi_trim_bring_up).
+
+Search in the blocks bench
+   In every mismatch sample the blocks bench finds the codes before it
+   sweeps the settled curve (``kerla/pitrim.py``). Each round holds codes
+   0, 16, 32 and 48 in turn for 12 clock periods in one deck, reads the last
+   two periods of each, and takes the I duty, Q duty and quadrature errors
+   from the four spans. It moves each code by its error over its step, which
+   the first round takes from sample 4's scratch rounds (0.25 ps a duty
+   unit, 0.15 ps a delay step) and every later round from what the last
+   move did, where that lies within a third and three times the first. The
+   search ends after five rounds, when the spans lie within 0.15 ps of a
+   quarter period, or when a round changes no code, and keeps the round
+   whose spans lie nearest a quarter period. The settled curve and the
+   ramp start then run at those codes. The four nominal corners keep the
+   centre code, as the lane and the pi testbench do.
 
 Start from a supply ramp
 ------------------------
