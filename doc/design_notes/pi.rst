@@ -1017,6 +1017,19 @@ Trim steps half their estimate
    duty units and the delay capacitors are now twice as large, and the
    delay trim has a fifth bit.
 
+Trim capacitor plates charged by the supply ramp
+   In the first blocks runs with the trim search (commit 0b9b618, tt and its
+   five samples, and ss_cold at the centre code), the ramp start's curve
+   differed from the regular start's by 0.35 ps at ss_cold and by 0.83 to
+   1.30 ps in samples 2, 4 and 5, against 0.04 to 0.09 ps before the trims,
+   and moved by 1.5 to 3.0 ps as a whole. An open delay-trim switch leaves
+   its capacitor plate floating, which is the likely cause: from the
+   operating point the plate sits at vss, while a supply ramp can lift it
+   with the bases, and the switch's junction in series with the capacitor
+   then weighs less, so the receivers' delays differ between the two
+   starts. The node voltages were not saved, so this was not seen directly.
+   About 100 kohm of rhigh now holds every plate at vss.
+
 INL at tt up by 0.13 ps from the delay trim
    The first delay trim put 16 steps on both receivers' bases at its
    centre code. Code 0 came 8.7 ps later, and the slower edges bent the
