@@ -3,26 +3,6 @@ Phase interpolator: 64 static codes and quadrant steps with skewed lines
 * Start the switch gates at their logic levels. From an all-zero guess every
 * driver output floats on the first iteration, the switches then push the
 * emitter and tail nodes far off, and the HBT self-heating goes to NaN.
-.nodeset v(xdut.xdli.xbit0.d1)=0
-.nodeset v(xdut.xdli.xbit0.d2)=0
-.nodeset v(xdut.xdli.xbit1.d1)=0
-.nodeset v(xdut.xdli.xbit1.d2)=0
-.nodeset v(xdut.xdli.xbit2.d1)=0
-.nodeset v(xdut.xdli.xbit2.d2)=0
-.nodeset v(xdut.xdli.xbit3.d1)=0
-.nodeset v(xdut.xdli.xbit3.d2)=0
-.nodeset v(xdut.xdli.xbit4.d1)=0
-.nodeset v(xdut.xdli.xbit4.d2)=0
-.nodeset v(xdut.xdlq.xbit0.d1)=0
-.nodeset v(xdut.xdlq.xbit0.d2)=0
-.nodeset v(xdut.xdlq.xbit1.d1)=0
-.nodeset v(xdut.xdlq.xbit1.d2)=0
-.nodeset v(xdut.xdlq.xbit2.d1)=0
-.nodeset v(xdut.xdlq.xbit2.d2)=0
-.nodeset v(xdut.xdlq.xbit3.d1)=0
-.nodeset v(xdut.xdlq.xbit3.d2)=0
-.nodeset v(xdut.xdlq.xbit4.d1)=0
-.nodeset v(xdut.xdlq.xbit4.d2)=0
 .nodeset v(xdut.xdata.xc0.sd)={vdd}
 .nodeset v(xdut.xdata.xc0.sb)=0
 .nodeset v(xdut.xdata.xc0.s1)=0
@@ -186,12 +166,9 @@ vqn gqn 0 pwl(0.00p {vcc-0.3} 31.25p {vcc-0.3} 43.75p {vcc-0.425} 81.25p {vcc-0.
 rqp gqp ckq_p 50
 rqn gqn ckq_n 50
 
-* receiver trims low, their centre code
 xdut cki_p cki_n ckq_p ckq_n ckd_p ckd_n cke_p cke_n
 + sd0 sd1 sd2 sd3 sd4 sd5 sd6 sd7 sd8 sd9 sd10 sd11 sd12 sd13 sd14 sd15 sdi sdq
 + se0 se1 se2 se3 se4 se5 se6 se7 se8 se9 se10 se11 se12 se13 se14 se15 sei seq
-+ 0 0 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 0 0
 + ib vcc vdd 0 pi
 
 * CKE goes to the latch bank alone, which is not in this testbench: an estimated 30 fF a side

@@ -39,8 +39,6 @@ xwdata lim_p lim_n dl_p dl_n vss lane_wire c=15f r=10
 .subckt lane pad_p pad_n cki_p cki_n ckq_p ckq_n
 + sd0 sd1 sd2 sd3 sd4 sd5 sd6 sd7 sd8 sd9 sd10 sd11 sd12 sd13 sd14 sd15 sdi sdq
 + se0 se1 se2 se3 se4 se5 se6 se7 se8 se9 se10 se11 se12 se13 se14 se15 sei seq
-+ tdi0 tdi1 tdi2 tdi3 tdi4 tdq0 tdq1 tdq2 tdq3 tdq4
-+ tli0 tli1 tli2 tli3 tli4 tlq0 tlq1 tlq2 tlq3 tlq4
 + iref s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 ck1g
 + vcc_term vcc_ctle vcc_limamp vcc_pi vcc_latch vcc_clkdiv vcc_demux vcc_c2c vcc_bias vdd vss
 
@@ -64,8 +62,6 @@ xfront pad_p pad_n dl_p dl_n ib0 ib1 vcc_term vcc_ctle vcc_limamp vss lane_front
 xpi cki_p cki_n ckq_p ckq_n ckd_p ckd_n cke_p cke_n
 + sd0 sd1 sd2 sd3 sd4 sd5 sd6 sd7 sd8 sd9 sd10 sd11 sd12 sd13 sd14 sd15 sdi sdq
 + se0 se1 se2 se3 se4 se5 se6 se7 se8 se9 se10 se11 se12 se13 se14 se15 sei seq
-+ tdi0 tdi1 tdi2 tdi3 tdi4 tdq0 tdq1 tdq2 tdq3 tdq4
-+ tli0 tli1 tli2 tli3 tli4 tlq0 tlq1 tlq2 tlq3 tlq4
 + ib2 vcc_pi vdd vss pi
 * clock input wires from the bench pads, 50 um
 xccki_p cki_p vss cparasitic c=8f

@@ -3,8 +3,6 @@
 .subckt pi cki_p cki_n ckq_p ckq_n ckd_p ckd_n cke_p cke_n
 + sd0 sd1 sd2 sd3 sd4 sd5 sd6 sd7 sd8 sd9 sd10 sd11 sd12 sd13 sd14 sd15 sdi sdq
 + se0 se1 se2 se3 se4 se5 se6 se7 se8 se9 se10 se11 se12 se13 se14 se15 sei seq
-+ tdi0 tdi1 tdi2 tdi3 tdi4 tdq0 tdq1 tdq2 tdq3 tdq4
-+ tli0 tli1 tli2 tli3 tli4 tlq0 tlq1 tlq2 tlq3 tlq4
 + ibias vcc vdd vss
 
 * bias reference
@@ -14,8 +12,8 @@ xrref ibias nbias vss rppd w=0.5u l=11.2u
 xmref nbias nbias vss vss sg13_lv_nmos w=4u l=1u ng=2
 
 * clock receivers
-xrxi cki_p cki_n rxi_p rxi_n rxi_b1 rxi_b2 nbias vcc vss pi_rx
-xrxq ckq_p ckq_n rxq_p rxq_n rxq_b1 rxq_b2 nbias vcc vss pi_rx
+xrxi cki_p cki_n rxi_p rxi_n nbias vcc vss pi_rx
+xrxq ckq_p ckq_n rxq_p rxq_n nbias vcc vss pi_rx
 
 * receiver output wires, about 100 um to both interpolators
 xwri_p rxi_p vss cparasitic c=15f
@@ -30,15 +28,6 @@ xdata rxi_p rxi_n rxq_p rxq_n ckd_p ckd_n
 xedge rxi_p rxi_n rxq_p rxq_n cke_p cke_n
 + se0 se1 se2 se3 se4 se5 se6 se7 se8 se9 se10 se11 se12 se13 se14 se15 sei seq
 + nbias vcc vdd vss pi_interp
-
-* receiver trims
-* They come after every other device of the block, so that each mismatch
-* sample draws the same values for the receivers and interpolators as the
-* untrimmed block did.
-xdti rxi_p rxi_n tdi0 tdi1 tdi2 tdi3 tdi4 nbias vdd vss pi_duty
-xdtq rxq_p rxq_n tdq0 tdq1 tdq2 tdq3 tdq4 nbias vdd vss pi_duty
-xdli rxi_b1 rxi_b2 tli0 tli1 tli2 tli3 tli4 vss pi_delay
-xdlq rxq_b1 rxq_b2 tlq0 tlq1 tlq2 tlq3 tlq4 vss pi_delay
 .ends pi
 
 * Clock receiver: lightly degenerated pair that drives the interpolating pairs
@@ -48,7 +37,7 @@ xdlq rxq_b1 rxq_b2 tlq0 tlq1 tlq2 tlq3 tlq4 vss pi_delay
 * common resistor sets the output common mode near vcc - 0.42 V, which keeps
 * the steering switches below them within 1.6 V at ff_cold and on at ss_cold,
 * and the collectors' small swing keeps the input devices out of saturation.
-.subckt pi_rx in_p in_n out_p out_n b1 b2 nbias vcc vss
+.subckt pi_rx in_p in_n out_p out_n nbias vcc vss
 * 0.8 mA tail, 16 x the reference
 xmtail tail nbias vss vss sg13_lv_nmos w=64u l=1u ng=32
 * 0.4 square of rppd per emitter. Every receiver resistor is drawn at
@@ -77,64 +66,6 @@ xrl2 top out_n vss rppd w=8u l=5.08u
 * common resistor, 0.34 V of the drop at tt
 xrtop vcc top vss rppd w=4u l=5.4u
 .ends pi_rx
-
-* Duty trim: a sink of up to 15 units, steered by the sign bit t4 to either
-* receiver output, which moves the receiver's rising and falling crossings
-* in opposite directions. Sign and magnitude, rather than a steered pair of
-* halves, draw no current at the centre code, so the supply stays within
-* its budget.
-.subckt pi_duty out_p out_n t0 t1 t2 t3 t4 nbias vdd vss
-* Cascodes at vdd hold the switches and sinks below 1 V, because the
-* outputs sit near 2.1 V and a switch gate at 0 V would see it all.
-xcp out_p vdd np vss sg13_lv_nmos w=2u l=0.13u
-xcn out_n vdd nn vss sg13_lv_nmos w=2u l=0.13u
-* sign switches, up to about 20 uA
-xsp np t4 mag vss sg13_lv_nmos w=4u l=0.13u
-xsn nn t4b mag vss sg13_lv_nmos w=4u l=0.13u
-xinv t4 t4b vdd vss pi_inv
-xbit0 t0 mag nbias vss pi_duty_bit ws=2u
-xbit1 t1 mag nbias vss pi_duty_bit ws=4u
-xbit2 t2 mag nbias vss pi_duty_bit ws=8u
-xbit3 t3 mag nbias vss pi_duty_bit ws=16u
-.ends pi_duty
-
-* One binary-weighted magnitude bit, 2 um at L of 10 um a unit. So long a
-* device carries less than its ratio to the reference, and the code is
-* found at bring-up, so its weights need only be monotonic.
-.subckt pi_duty_bit t mag nbias vss ws=1u
-xsink tail nbias vss vss sg13_lv_nmos w={ws} l=10u
-xsw mag t tail vss sg13_lv_nmos w=1u l=0.13u
-.ends pi_duty_bit
-
-* Delay trim: a 5-bit switched capacitor on both bases of a receiver,
-* behind their 250 ohm base resistors. It delays both crossings of the
-* clock alike, and the receiver that follows restores the edge, so the
-* signal at the pairs keeps its shape. Only one of the two receivers is
-* delayed at a time, so at the centre code both bases carry nothing but
-* the open switches' junctions. The large bits' switches are narrower
-* than their capacitors' share to keep those junctions small.
-.subckt pi_delay b1 b2 t0 t1 t2 t3 t4 vss
-xbit0 b1 b2 t0 vss pi_delay_bit wc=1.14u ws=1u
-xbit1 b1 b2 t1 vss pi_delay_bit wc=1.62u ws=1u
-xbit2 b1 b2 t2 vss pi_delay_bit wc=2.28u ws=2u
-xbit3 b1 b2 t3 vss pi_delay_bit wc=3.22u ws=4u
-xbit4 b1 b2 t4 vss pi_delay_bit wc=4.56u ws=8u
-.ends pi_delay
-
-* One delay trim bit, a square cap_cmim on each base over its switch. An
-* open switch leaves its junction in series with the capacitor.
-.subckt pi_delay_bit b1 b2 t vss wc=1.14u ws=1u
-xc1 b1 d1 cap_cmim w={wc} l={wc}
-xc2 b2 d2 cap_cmim w={wc} l={wc}
-xs1 d1 t vss vss sg13_lv_nmos w={ws} l=0.13u
-xs2 d2 t vss vss sg13_lv_nmos w={ws} l=0.13u
-* About 100 kohm holds an open switch's capacitor plate at vss. Left floating,
-* the plate kept the charge of the supply ramp, and a start from a ramp moved
-* the trimmed curve by up to 1.3 ps against the start from the operating point.
-* At 8 GHz even the smallest capacitor's 10 kohm is a tenth of it.
-xr1 d1 vss vss rhigh w=0.5u l=37u
-xr2 d2 vss vss rhigh w=0.5u l=37u
-.ends pi_delay_bit
 
 * Interpolator: I and Q pairs in both signs over their sign switches,
 * sixteen steered unit cells and an output buffer

@@ -10,11 +10,11 @@ from pathlib import Path
 
 import numpy as np
 
-from kerla import model, pibench, pitrim
-from kerla.deck import (BLOCK_OPTION_SETS, STEP_OPTION_SETS, CENTRE_TRIMS, CLOCK_EDGE, CLOCK_PERIOD, SOURCE_EDGE,
-                        SOURCE_EMF_V, STEER_DATA, STEER_EDGE, TRIM_LINES, UI, bench_clock_levels, clock_lines,
+from kerla import model, pibench
+from kerla.deck import (BLOCK_OPTION_SETS, STEP_OPTION_SETS, CLOCK_EDGE, CLOCK_PERIOD, SOURCE_EDGE,
+                        SOURCE_EMF_V, STEER_DATA, STEER_EDGE, UI, bench_clock_levels, clock_lines,
                         common_mode_clock_lines, crossings, data_source, diff, figure, pi_option_sets, pwl, say,
-                        steering_lines, trim_levels, wrap)
+                        steering_lines, wrap)
 
 ROOT = Path(__file__).resolve().parent.parent
 COMMITTED = ROOT / "characterisation"
@@ -98,17 +98,17 @@ def sweep_codes():
     return np.append(np.arange(64), 0)
 
 
-def pi_deck(bench, lead=None, trims=CENTRE_TRIMS, codes=None, hold=PI_HOLD_PERIODS):
+def pi_deck(bench, lead=None):
     """Code sweep up through all 64 data codes and over the wrap to code 0 while the clocks run, pi
     loaded by latch_bank and clkdiv. Segment 0 holds code 0 for PI_SETTLE, every other segment one
     code for PI_HOLD_PERIODS clock periods, as long as the pi testbench holds a code.
 
     With lead, a pair (ramp, run) in seconds, every source rises from 0 V over ramp with the bench
     clocks running from time zero, and the sweep begins run after the ramp. That deck has no
-    operating point and must be run with uic. trims holds the receiver trim codes."""
+    operating point and must be run with uic."""
     high, low = bench_clock_levels(bench.vcc)
-    segment = hold * CLOCK_PERIOD
-    codes = sweep_codes() if codes is None else np.asarray(codes)
+    segment = PI_HOLD_PERIODS * CLOCK_PERIOD
+    codes = sweep_codes()
     ramp, run = lead or (0.0, 0.0)
     begin = ramp + run
     starts = begin + np.concatenate([[0.0], PI_SETTLE + segment * np.arange(codes.size - 1)])
@@ -145,18 +145,13 @@ def pi_deck(bench, lead=None, trims=CENTRE_TRIMS, codes=None, hold=PI_HOLD_PERIO
             values = " ".join(f"{t:.6e} {{{'vdd' if v else '0'}}}" for t, v in points)
             lines.append(wrap(f"v{net} {net} 0 pwl({values})"))
 
-    lines.append("* receiver trims")
-    for net, level in zip(TRIM_LINES, trim_levels(trims)):
-        high_level = f"pwl(0 0 {ramp:.6e} {{vdd}})" if lead else "{vdd}"
-        lines.append(f"v{net} {net} 0 {high_level if level else 0}")
-
     cm = bench.vcc - 0.25
     data = [f"vdp dsrc_p 0 {cm + 0.1:.4f}", f"vdn dsrc_n 0 {cm - 0.1:.4f}"]
     if lead:
         data = [f"vdp dsrc_p 0 pwl(0 0 {ramp:.6e} {cm + 0.1:.4f})", f"vdn dsrc_n 0 pwl(0 0 {ramp:.6e} {cm - 0.1:.4f})"]
     lines += [
         "* interpolator and its loads",
-        "xpi cki_p cki_n ckq_p ckq_n ckd_p ckd_n cke_p cke_n " + " ".join(STEER_DATA + STEER_EDGE + TRIM_LINES)
+        "xpi cki_p cki_n ckq_p ckq_n ckd_p ckd_n cke_p cke_n " + " ".join(STEER_DATA + STEER_EDGE)
         + " ib0 vcc vdd 0 pi",
         "xwckd ckd_p ckd_n ckdl_p ckdl_n 0 lane_ckwire",
         "xwcke cke_p cke_n ckel_p ckel_n 0 lane_ckwire",
@@ -183,9 +178,9 @@ def ramp_clock_lines(name, p, n, crossing, high, low, ramp):
     return "\n".join(lines)
 
 
-def run_pi_sweep(bench, name, title, lead=None, trims=CENTRE_TRIMS):
+def run_pi_sweep(bench, name, title, lead=None):
     """Run one code sweep deck; return its settled curve, the late-against-early drift in ps and its vectors."""
-    body, stop, starts = pi_deck(bench, lead, trims)
+    body, stop, starts = pi_deck(bench, lead)
 
     # run a quarter period past the last code, whose window ends an eighth of a period late
     analysis = f"tran {PI_STEP} {stop + CLOCK_PERIOD / 4:.6e}" + (" uic" if lead else "")
@@ -200,10 +195,9 @@ def run_pi_sweep(bench, name, title, lead=None, trims=CENTRE_TRIMS):
 
 
 def interpolator_phase(bench):
-    trims = pitrim.receiver_trims(bench) if bench.seed else CENTRE_TRIMS
     say(f"interpolator: 64 data codes up and over the wrap, {PI_HOLD_PERIODS} clock periods a code, "
         "I and Q bench clocks at 8 GHz")
-    curve, drift, vectors = run_pi_sweep(bench, "pi_phase", "interpolator phase against code", trims=trims)
+    curve, drift, vectors = run_pi_sweep(bench, "pi_phase", "interpolator phase against code")
     say(f"interpolator: the last period of a code differs from the one before by {np.min(drift[1:]):.2f} "
         f"to {np.max(drift[1:]):.2f} ps")
     say(f"interpolator: code 0 read again after the wrap moved {curve['closure_ps']:.2f} ps")
@@ -214,19 +208,18 @@ def interpolator_phase(bench):
     figure("pi_phase_settling_ps", float(np.max(np.abs(drift[1:]))))
     write_curve(bench.dir / PI_CURVE_FILE, curve["phase_ps"])
     if bench.seed or bench.corner in PI_RAMP_CORNERS:
-        pi_ramp_start(bench, curve["phase_ps"], trims)
+        pi_ramp_start(bench, curve["phase_ps"])
     t = vectors["time"]
     level = (np.percentile(vectors["ckdl_p"][t > PI_SETTLE], 98), np.percentile(vectors["ckdl_p"][t > PI_SETTLE], 2))
     return curve["phase_ps"], level
 
 
-def pi_ramp_start(bench, dc_ps, trims=CENTRE_TRIMS):
+def pi_ramp_start(bench, dc_ps):
     """Sweep again from a supply ramp with the clocks running and compare with the curve of the regular start."""
     ramp, run = PI_RAMP_LEAD
     say(f"interpolator: ramp start, supplies from 0 V over {ramp * 1e9:.0f} ns, clocks running, "
         f"sweep {run * 1e9:.0f} ns after the ramp")
-    curve, _, _ = run_pi_sweep(bench, "pi_ramp", "interpolator phase against code from a supply ramp", PI_RAMP_LEAD,
-                               trims)
+    curve, _, _ = run_pi_sweep(bench, "pi_ramp", "interpolator phase against code from a supply ramp", PI_RAMP_LEAD)
     write_curve(bench.dir / PI_RAMP_CURVE_FILE, curve["phase_ps"])
     worst, code, shift = ramp_start_difference(curve["phase_ps"], dc_ps)
     say(f"interpolator: ramp start moved the curve by {shift:.3f} ps as a whole and code {code} "
@@ -248,7 +241,7 @@ def ramp_start_difference(ramp_ps, dc_ps, period_ps=CLOCK_PERIOD * 1e12):
     return float(abs(centred[code])), code, shift
 
 
-def code_phases(rising, starts, ends, periods, period=CLOCK_PERIOD, hold=PI_HOLD_PERIODS):
+def code_phases(rising, starts, ends, periods, period=CLOCK_PERIOD):
     """Mean phase, modulo period, of the CKD rising crossings of periods [first, last) of each code.
 
     The code's last crossing, up to an eighth of a period after its segment ends, fixes where its
@@ -264,7 +257,7 @@ def code_phases(rising, starts, ends, periods, period=CLOCK_PERIOD, hold=PI_HOLD
         own = rising[(rising >= start) & (rising <= end + guard)]
         if own.size == 0 or own[-1] <= end + guard - period:
             raise RuntimeError(f"code {code}: no CKD rising crossing in its last period")
-        targets = own[-1] - (hold - 1 - np.arange(first, last)) * period
+        targets = own[-1] - (PI_HOLD_PERIODS - 1 - np.arange(first, last)) * period
         nearest = own[np.argmin(np.abs(own[None, :] - targets[:, None]), axis=1)]
         if np.any(np.abs(nearest - targets) > period / 4) or targets[0] < start:
             raise RuntimeError(f"code {code}: no CKD rising crossing in each of periods {first} to {last - 1}")

@@ -319,35 +319,6 @@ STEER_DATA = [f"sd{k}" for k in range(16)] + ["sdi", "sdq"]
 STEER_EDGE = [f"se{k}" for k in range(16)] + ["sei", "seq"]
 
 
-# Receiver trims of the interpolator: duty of I and Q (bits 0 to 3 the magnitude, bit 4 the sink
-# on the positive output), delay of I and Q (5-bit binary, one receiver at a time)
-TRIM_LINES = ([f"tdi{k}" for k in range(5)] + [f"tdq{k}" for k in range(5)]
-              + [f"tli{k}" for k in range(5)] + [f"tlq{k}" for k in range(5)])
-CENTRE_TRIMS = dict(duty_i=0, duty_q=0, delay_i=0, delay_q=0)
-
-
-def trim_levels(trims):
-    """Line levels (0 or 1) of TRIM_LINES for signed duty codes (-15 to 15) and delay codes (0 to 31)."""
-    levels = []
-    for duty in (trims["duty_i"], trims["duty_q"]):
-        if abs(int(duty)) > 15:
-            raise ValueError(f"duty trim {duty} outside -15 to 15")
-        levels += [(abs(int(duty)) >> bit) & 1 for bit in range(4)] + [int(duty > 0)]
-    for delay in (trims["delay_i"], trims["delay_q"]):
-        if not 0 <= int(delay) <= 31:
-            raise ValueError(f"delay trim {delay} outside 0 to 31")
-        levels += [(int(delay) >> bit) & 1 for bit in range(5)]
-    if trims["delay_i"] and trims["delay_q"]:
-        raise ValueError("only one receiver is delayed at a time")
-    return levels
-
-
-def static_trims(trims=CENTRE_TRIMS):
-    """Trim lines held at their levels from the start."""
-    return "\n".join(f"v{net} {net} 0 {'{vdd}' if level else '0'}"
-                     for net, level in zip(TRIM_LINES, trim_levels(trims)))
-
-
 def static_steering(data_code, edge_code):
     """Steering levels held from STEER_AT on. Every line starts low because the operating point of
     the whole lane fails to converge with some codes applied from the start."""

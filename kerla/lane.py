@@ -8,8 +8,8 @@ import numpy as np
 
 from kerla import bitmap, characterise, cputime, measure, model, pibench, prbs, rtlloop, streams
 from kerla.deck import (BIT_RATE, BLOCK_OPTION_SETS, CLOCK_PERIOD, LANE_OPTION_SETS, STEER_DATA, STEER_EDGE, STREAM_PERIOD,
-                        SWING_V, TRIM_LINES, UI, Bench, bench_clock_levels, clock_lines, data_source, diff, figure,
-                        say, source_points, static_steering, static_trims)
+                        SWING_V, UI, Bench, bench_clock_levels, clock_lines, data_source, diff, figure, say,
+                        source_points, static_steering)
 
 RJ_RMS_UI = rtlloop.RJ_RMS_UI
 ASYM_UI = 0.1
@@ -166,7 +166,7 @@ def lane_option_sets(corner):
 def lane_deck(bench, data_code, edge_code, bits, stop):
     high, low = bench_clock_levels(bench.vcc)
     points, rest = source_points(bits, LEAD_IN_UI * UI)
-    ports = ("pad_p pad_n cki_p cki_n ckq_p ckq_n " + " ".join(STEER_DATA + STEER_EDGE + TRIM_LINES) + " iref "
+    ports = ("pad_p pad_n cki_p cki_n ckq_p ckq_n " + " ".join(STEER_DATA + STEER_EDGE) + " iref "
              + " ".join(f"s{k}" for k in range(16)) + " ck1g "
              + " ".join(f"vcc_{name}" for name in SUPPLIES) + " vdd 0 lane")
     lines = ["* one source a supply group"]
@@ -175,7 +175,6 @@ def lane_deck(bench, data_code, edge_code, bits, stop):
               "* bench clocks", clock_lines("cki", "cki_p", "cki_n", 0.0, high, low),
               clock_lines("ckq", "ckq_p", "ckq_n", CLOCK_PERIOD / 4, high, low),
               f"* steering, data code {data_code} and edge code {edge_code}", static_steering(data_code, edge_code),
-              "* interpolator receiver trims at their centre code", static_trims(),
               "* PRBS7 source, resting at its mean through the operating point and the lead-in",
               data_source("src", "tx_p", "tx_n", points), "xch tx_p tx_n pad_p pad_n channel",
               "xlane " + ports,

@@ -154,10 +154,8 @@ def _seconds(value):
 
 
 def gate_nodesets(prefix, data_bits, edge_bits, high="{vdd}"):
-    """Nodesets for the switch gates of both interpolators from their 18 line levels, and for the
-    delay trims' capacitor nodes, which an open switch leaves floating at DC."""
-    lines = [f".nodeset v({prefix}.{trim}.xbit{bit}.{node})=0" for trim in ("xdli", "xdlq") for bit in range(5)
-             for node in ("d1", "d2")]
+    """Nodesets for the switch gates of both interpolators from their 18 line levels."""
+    lines = []
     for instance, bits in (("xdata", data_bits), ("xedge", edge_bits)):
         levels = {}
         for cell in range(CELLS):
@@ -199,9 +197,8 @@ def deck_text():
     out.append("")
 
     data, edge = line_names("sd"), line_names("se")
-    out += ["* receiver trims low, their centre code",
-            "xdut cki_p cki_n ckq_p ckq_n ckd_p ckd_n cke_p cke_n", "+ " + " ".join(data), "+ " + " ".join(edge),
-            "+ " + " ".join(["0"] * 10), "+ " + " ".join(["0"] * 10), "+ ib vcc vdd 0 pi", ""]
+    out += ["xdut cki_p cki_n ckq_p ckq_n ckd_p ckd_n cke_p cke_n", "+ " + " ".join(data), "+ " + " ".join(edge),
+            "+ ib vcc vdd 0 pi", ""]
     out += ["* CKE goes to the latch bank alone, which is not in this testbench: an estimated 30 fF a side"]
     for node in ("cke_p", "cke_n"):
         out.append(f"xl{node} {node} 0 cparasitic c=30f")

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from kerla import characterise, deck, model, pitrim
+from kerla import characterise, deck, model
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -302,30 +302,3 @@ def test_ramp_start_difference_across_the_period():
     dc = np.linspace(100.0, 225.0, 65)
     worst, _, shift = characterise.ramp_start_difference(dc - 125.2, dc)
     assert worst == pytest.approx(0.0, abs=1e-9) and shift == pytest.approx(-0.2)
-
-
-def test_trim_errors_read_duty_and_quadrature():
-    print("an I duty error, a Q duty error and a Q lag are read back from the spans they make")
-    quarter = 31.25
-    spans = np.array([quarter + 1.0 + 0.5, quarter + 1.0 - 0.5, quarter - 1.0 + 0.5, quarter - 1.0 - 0.5])
-    assert pitrim.trim_errors(spans) == pytest.approx([1.0, 0.0, 0.5])
-
-
-@pytest.mark.parametrize("errors", [(1.4, 0.6, -2.9), (-1.7, 2.0, 1.2), (0.3, -0.2, 0.0)])
-def test_trim_search_settles_on_a_coupled_circuit(monkeypatch, errors):
-    print(f"a receiver pair with errors {errors} ps, steps 0.4 and 0.2 ps a code and the delay moving the duty")
-    effect = np.array([[-0.4, 0.0, 0.05], [0.0, -0.35, 0.08], [0.0, 0.0, 0.2]])
-    rounds = []
-
-    def exact(bench, name, trims):
-        rounds.append(name)
-        i, q, lag = np.array(errors) + effect @ pitrim.trim_vector(trims)
-        d0, d1, d2 = i + lag - q, i - lag + q, q + lag - i
-        return 31.25 + np.array([d0, d1, d2, -(d0 + d1 + d2)])
-
-    monkeypatch.setattr(pitrim, "quadrant_spans", exact)
-    trims = pitrim.receiver_trims(type("Bench", (), {"seed": "4"})())
-    left = np.array(errors) + effect @ pitrim.trim_vector(trims)
-    print(f"codes {trims} after {len(rounds)} rounds leave {np.round(left, 3)} ps")
-    assert len(rounds) <= pitrim.TRIM_ROUNDS
-    assert np.all(np.abs(left) <= 0.25)

@@ -250,8 +250,7 @@ def test_nodesets_name_real_gates():
     from kerla.pi_decode import decode
     steer, sign_i, sign_q = decode(15)
     lines = pibench.gate_nodesets("xdut", [*steer, sign_i, sign_q], [*steer, sign_i, sign_q], high="1")
-    assert len(lines) == 2 * (4 * 16 + 8) + 20
-    assert ".nodeset v(xdut.xdlq.xbit4.d2)=0" in lines
+    assert len(lines) == 2 * (4 * 16 + 8)
     assert ".nodeset v(xdut.xdata.xc0.sq)=1" in lines
     assert ".nodeset v(xdut.xdata.xc15.sq)=0" in lines
     assert ".nodeset v(xdut.xdata.xc15.sd)=0" in lines
@@ -266,12 +265,7 @@ def test_nodesets_name_real_gates():
         name = block.split()[0]
         bodies[name] = " ".join(block.split(".ends")[0].split())
     for line in lines:
-        path = line.split("v(")[1].split(")")[0].split(".")[1:]
-        if path[0].startswith("xdl"):
-            assert f"{path[0]} " in bodies["pi"] and f"{path[1]} " in bodies["pi_delay"]
-            assert f" {path[2]} " in bodies["pi_delay_bit"]
-            continue
-        path = path[1:]
+        path = line.split("v(")[1].split(")")[0].split(".")[2:]
         if path[0].startswith("xc"):
             assert f"{path[0]} " in bodies["pi_interp"]
             assert f" {path[1]} " in bodies["pi_cell"]
