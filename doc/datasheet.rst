@@ -35,14 +35,6 @@ Ports
    * - se0 to se15, sei, seq
      - in
      - edge interpolator's lines and signs, from kerla_logic (steer_e, sign_e_i, sign_e_q)
-   * - tdi0 to tdi4, tdq0 to tdq4
-     - in
-     - duty trims of the I and Q clock receivers, bits 0 to 3 the magnitude and bit 4 the sign,
-       all low at the centre code
-   * - tli0 to tli4, tlq0 to tlq4
-     - in
-     - delay trims of the I and Q clock receivers, 5-bit binary, one receiver at a time, all low
-       at the centre code
    * - iref
      - in
      - 100 uA reference current into the bias block
@@ -239,16 +231,6 @@ curve that the blocks bench reads in the lane's load, with the mean offset remov
 testbench runs at the four corners only: the interpolator under mismatch is judged on the blocks
 bench's settled curve in the five samples: its largest step is in the loops table below, and
 it steps backward at no code in any sample (the README's results table).
-
-Offsets of the clock receivers and the interpolating pairs move the four quadrant spans, which
-no cell width can set. Each clock receiver therefore has a duty trim, a current sink of up to
-15 units on one of its outputs, and a delay trim, up to 31 steps of capacitance on its bases.
-The codes are found at bring-up from the quadrant spans, and the blocks bench finds them in
-each mismatch sample in at most five rounds before it sweeps the settled curve (the
-interpolator's design note, Receiver trims). The lane, the pi testbench and the four corners
-run at the centre code, where the trims draw no current.
-kerla_logic does not hold the trim codes or count the quadrants yet, so until it does the
-codes must be written from outside the lane.
 
 .. pi: written by python3 -m kerla.results from a whole sign-off run; do not edit
 

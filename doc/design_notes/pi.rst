@@ -432,6 +432,10 @@ moves the spans further at the slow hot corner. No row holds the samples there.
 Receiver trims
 ^^^^^^^^^^^^^^
 
+This attempt is not in the circuit. The trims were in circuits/pi.spice
+from commit 5827636 to commit e6b7364 and were taken out in commit
+e7a07f5, for the reasons at the end of this section.
+
 The four spans have three free parameters, and three trims take them
 out. With d0 to d3 the spans of quadrants 0 to 3 less
 31.25 ps, the I receiver's duty error is (d0 + d1)/2, the Q receiver's is
@@ -523,8 +527,7 @@ with all four spans within 0.02 ps of 31.25 ps, because the pairs' own
 offsets bend the mixed codes.
 
 Trim circuit in the block
-   The circuit in circuits/pi.spice (commit 5827636) carries the trims as
-   kit devices. At the centre code (every trim line low) scratch
+   The circuit of commit 5827636 carried the trims as kit devices. At the centre code (every trim line low) scratch
    settled-curve decks of that circuit read the nominal corners below,
    against the blocks bench of the CI run of commit a951e08 on the
    untrimmed block.
@@ -622,45 +625,80 @@ largest needs of the five samples, 2.0 ps of Q duty in sample 3 and 2.9 ps
 of Q delay in sample 4. Samples 1, 2, 3 and 5 were not run on the trim
 circuit, and neither were the corners other than tt with mismatch.
 
-This is a recorded attempt, not yet a met row. The best figure of the trim
-circuit in sample 4 is 1.39 ps after three rounds, against 0.80 ps for
-the ideal trims, and the two round-3 choices, with spans alike within
-0.66 ps of 31.25 ps, read 1.39 and 2.00 ps. So the curve within the
-quadrants moves with the codes as well. The likely cause is the delay
-trim's 17 or 18 steps on the Q bases, which slow Q's edges against I's
-more than the ideal capacitor of 13.1 fF did, so the pairs mix unlike
-edges. A fourth round was not run. What remains open is a search that
-reads the settled curve and ends at the best INL rather than at the best
-spans, a delay trim that changes the edge less, and runs of the other four
-samples.
+The best figure of the scratch rounds in sample 4 was 1.39 ps after
+three rounds, against 0.80 ps for the ideal trims, and the two round-3
+choices, with spans alike within 0.66 ps of 31.25 ps, read 1.39 and
+2.00 ps, so the curve within the quadrants moves with the codes as well.
 
-Finding the code at bring-up
-   While the loop tracks a frequency offset, the code sweeps the curve
-   at a steady rate of phase, so the time it spends in each quadrant is
-   proportional to that quadrant's span. The logic counts clock cycles
-   against the code's two top bits over many wraps. The sign of (n0 + n1)
-   against (n2 + n3) steps the I duty code, (n1 + n2) against (n3 + n0)
-   the Q duty code, and (n0 + n2) against (n1 + n3) the delay codes, one
-   step per counting window, until each comparison has changed sign. The
-   duty code moves toward out_p (bit 4 set) while its receiver's high
-   quadrants last longer, and a short (n0 + n2) delays Q, otherwise I.
-   kerla_logic holds neither the trim register nor this count yet, and the
-   item stands on the pending list (pi_trim_bring_up).
+At bring-up the codes would come from the loop itself. While it tracks a
+frequency offset, the code sweeps the curve at a steady rate of phase, so
+the time it spends in each quadrant is proportional to that quadrant's
+span. Counting clock cycles against the code's two top bits, the sign of
+(n0 + n1) against (n2 + n3) steps the I duty code, (n1 + n2) against
+(n3 + n0) the Q duty code, and (n0 + n2) against (n1 + n3) the delay
+codes. kerla_logic was never given this count or a trim register.
 
-Search in the blocks bench
-   In every mismatch sample the blocks bench finds the codes before it
-   sweeps the settled curve (``kerla/pitrim.py``). Each round holds codes
-   0, 16, 32 and 48 in turn for 12 clock periods in one deck, reads the last
-   two periods of each, and takes the I duty, Q duty and quadrature errors
-   from the four spans. It moves each code by its error over its step, which
-   the first round takes from sample 4's scratch rounds (0.25 ps a duty
-   unit, 0.15 ps a delay step) and every later round from what the last
-   move did, where that lies within a third and three times the first. The
-   search ends after five rounds, when the spans lie within 0.15 ps of a
-   quarter period, or when a round changes no code, and keeps the round
-   whose spans lie nearest a quarter period. The settled curve and the
-   ramp start then run at those codes. The four nominal corners keep the
-   centre code, as the lane and the pi testbench do.
+The blocks bench of commits 0b9b618 to e6b7364 stood for that search
+(kerla/pitrim.py in those commits). Each round held codes 0, 16, 32 and
+48 in turn for 12 clock periods in one deck, took the three errors from
+the four spans and moved each code by its error over a step measured by
+the round before, for five rounds at most, and the settled curve then ran
+at the round whose spans lay nearest a quarter period. The four corners
+kept the centre code. In ``signoff sim signoff/kerla.toml blocks`` runs of
+commit e6b7364:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Codes (duty I, duty Q, delay)
+     - INL
+     - Phase offset (UI)
+     - Wander (UI)
+   * - tt
+     - centre
+     - 0.55
+     - 0.065
+     - 0.094
+   * - sample 1
+     - 3, -5, Q 8
+     - 2.20
+     - not run
+     - not run
+   * - sample 2
+     - -4, -2, Q 7
+     - 0.75
+     - 0.068
+     - 0.105
+   * - sample 3
+     - 2, 6, none
+     - 0.85
+     - 0.086
+     - 0.102
+   * - sample 4
+     - 4, 2, Q 13
+     - 0.93
+     - 0.093
+     - 0.101
+   * - sample 5
+     - -1, 1, I 4
+     - 0.97
+     - 0.046
+     - 0.112
+
+The corners read 1.18, 1.15 and 1.19 ps of INL at ss_hot, ss_cold and
+ff_cold. Samples 2 to 5 met row 4 and the INL row, and sample 1 did not,
+with its static spans within 0.39 ps of a quarter period. The circuit was
+still taken out, because at its centre code the pi testbench (``signoff
+sim signoff/kerla.toml pi`` on commit fb68fc3) lost CKD's edges at ss_cold
+and at ss_hot read 2.0 V between two terminals of an sg13_lv device
+against the 1.6 V row, most likely a duty-trim cascode whose source floats
+when its sink is off, and 1.36 ps of model curve difference against
+0.87 ps, and because the ramp start differed from the regular start by
+0.36 ps at ss_cold and 0.21 to 1.50 ps in the samples (design failures
+below). A trim that keeps every node defined at its centre code, a
+search that reads the settled curve, and the count in kerla_logic are
+what the next attempt needs.
 
 Start from a supply ramp
 ------------------------
@@ -1003,7 +1041,7 @@ Quadrant spans moved by the receivers in mismatch
    area apart with 10 % whatever its finger count. Sample 2 came down from
    8.35 ps to 3.44 ps, and reads 3.61 ps in the committed circuit, still
    over the 1.2 ps row.
-   Each receiver now has a duty trim and a delay trim, set at bring-up
+   Receiver trims set at bring-up were tried next and taken out again
    (receiver trims, in the mismatch section).
 
 Trim steps half their estimate
@@ -1014,28 +1052,30 @@ Trim steps half their estimate
    carry less than their ratio to the reference, and the small capacitors
    lose part of their value to the switch junctions in series, so both
    steps came out near half their estimate and the ranges fell short. The
-   duty units and the delay capacitors are now twice as large, and the
-   delay trim has a fifth bit.
+   duty units and the delay capacitors were made twice as large, and the
+   delay trim got a fifth bit.
 
-Trim capacitor plates charged by the supply ramp
+Ramp start apart from the regular start with the trims in
    In the first blocks runs with the trim search (commit 0b9b618, tt and its
    five samples, and ss_cold at the centre code), the ramp start's curve
    differed from the regular start's by 0.35 ps at ss_cold and by 0.83 to
-   1.30 ps in samples 2, 4 and 5, against 0.04 to 0.09 ps before the trims,
-   and moved by 1.5 to 3.0 ps as a whole. An open delay-trim switch leaves
-   its capacitor plate floating, which is the likely cause: from the
-   operating point the plate sits at vss, while a supply ramp can lift it
-   with the bases, and the switch's junction in series with the capacitor
-   then weighs less, so the receivers' delays differ between the two
-   starts. The node voltages were not saved, so this was not seen directly.
-   About 100 kohm of rhigh now holds every plate at vss.
+   1.30 ps in samples 2, 4 and 5, against 0.04 to 0.09 ps in the hand runs
+   of the untrimmed block, and moved by 1.5 to 3.0 ps as a whole. An open
+   delay-trim switch leaves its capacitor plate floating, which a supply
+   ramp can lift with the bases, so about 100 kohm of rhigh was put on
+   every plate to hold it at vss. That did not close the gap: the blocks runs of commit
+   e6b7364 read 0.36 ps at ss_cold and 0.86 to 1.50 ps in samples 2 to 5,
+   with the curve moved by 2.0 to 3.5 ps as a whole, while the regular start
+   gives the INL figures of the trimmed curve. The cause was not found
+   before the trims were taken out (receiver trims, in the mismatch
+   section).
 
 INL at tt up by 0.13 ps from the delay trim
    The first delay trim put 16 steps on both receivers' bases at its
    centre code. Code 0 came 8.7 ps later, and the slower edges bent the
    curve within each quadrant, to which the cell widths are fitted (INL
-   0.65 ps against 0.52 ps at tt). Each receiver now has its own delay
-   trim, which is zero at the centre code.
+   0.65 ps against 0.52 ps at tt). Each receiver was then given its own
+   delay trim, zero at the centre code.
 
 Cell tails below 0.3 V after the rework
    The pi testbench put the tail of the edge interpolator's cell 0 at
