@@ -644,10 +644,13 @@ the post-processing can show its gain. A trim that places the data samplers betw
 clusters from the falling edges' own votes is a later mode.
 
 The mismatch samples move the sampler skew and the interpolator curve much further than the
-corners do, so the offset and wander of some samples lie over the specification's limits,
-which hold at the four corners. A sampler skew calibration through the edge trim (one code is
-1.95 ps) and an offset trim of the interpolator's clock receivers are open items of the
-design. The margins are estimates from 0.015 UI rms random jitter.
+corners do. With each sampler's own threshold in the model and the dummy clock load in the
+latch bank, the phase offset holds in all five samples, but the wander of four samples lies
+over the specification's limit, because their settled interpolator curves carry 2.0 to 5.0 ps
+of INL. Trims of the interpolator's clock receivers took the wander of four samples under the
+limit and were taken out again (the interpolator's design note, Receiver trims). A sampler skew
+calibration through the edge trim (one code is 1.95 ps) is an open item of the design. The
+margins are estimates from 0.015 UI rms random jitter.
 
 1:8 stage
 ---------

@@ -521,12 +521,17 @@ Findings of the review of the interpolator and the drawn latch bank
        threshold reads as about 1 ps of skew a millivolt, and the settled interpolator curves
        carry 2.0 to 5.0 ps of INL.
      - high
-     - Not fixed yet. The locked limits now hold row 4 in the five samples (rows
-       phase_offset_mismatch and phase_wander_mismatch). E0's own offset ramp, each sampler's
-       threshold in the model and the interpolator's quadrant spans under mismatch come next.
-     - Both rows run in every CI run on the blocks bench's five samples and stand on
-       signoff/pending with their figures. In the CI run of commit 018fe2d they read 0.071 to
-       0.174 UI and 0.126 to 0.204 UI.
+     - The offset ramp that drives both samplers reads E0's flips as well as D0's, each
+       sampler's sweep is centred on its own offset, and the model decides the edge samples
+       against E0's threshold (commit 4d60fb2). With that and the dummy clock load of B5, the
+       nominal skew at tt reads -1.1 ps against -1.8 ps before, one step of the sweep. Receiver trims of the interpolator brought the settled INL of four samples
+       under 1.2 ps and were taken out again for the pi testbench's failures (the interpolator's
+       design note, Receiver trims), so the wander stays open with three recorded attempts.
+     - tests/test_characterise.py drives the latch measurement with a modelled latch: E0 3.6 mV
+       above D0 with no skew reads 0.0 ps of skew (the former centring read -1.8 ps), and a 3 ps
+       skew with no offsets reads 3.2 ps. In the blocks runs of commit e7a07f5 the five samples
+       read phase offsets of 0.046 to 0.090 UI, so phase_offset_mismatch is met, and wanders of
+       0.120 to 0.208 UI, so phase_wander_mismatch stands on signoff/pending.
    * - B2
      - The stock flow on kerla_logic gave -2.91 ns of setup slack at the slow corner on the 4 ns
        ck250, and one more register inside the loop costs about 0.005 UI of wander where ss_cold

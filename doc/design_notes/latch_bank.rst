@@ -336,6 +336,11 @@ the circuit. The loop's edge trim moves the data samplers against the edge sampl
 of 1.95 ps, and a bring-up calibration of it from the chip's own decisions would take the
 skew's spread out without a sizing change.
 
+The dummy clock pairs added devices to the bank, so every device after them in the extracted
+netlist draws a different mismatch in each sample. In the blocks runs of commit e7a07f5 the
+five samples read skews of +0.7, -1.4, -2.5, -2.9 and 0.0 ps, against -1.1 ps at nominal tt,
+and phase offsets of 0.050 to 0.090 UI.
+
 Design problems met
 -------------------
 

@@ -287,7 +287,10 @@ RTL loop runs with the forced starts.
      - 0.122, 0.123
 
 The skew now spreads over -1.4 to -3.9 ps against -1.8 ps at nominal tt, which is the mismatch
-of the two clock paths. The wander hardly moved, because the settled interpolator curves of
+of the two clock paths. With the dummy clock load of the latch bank as well (its design note),
+the blocks runs of commit e7a07f5 read phase offsets of 0.050, 0.067, 0.084, 0.090 and
+0.046 UI in samples 1 to 5, which hold row 4's offset, and wanders of 0.146, 0.173, 0.183,
+0.208 and 0.120 UI, which four samples miss. The wander hardly moved, because the settled interpolator curves of
 2.0 to 5.0 ps INL set it. tests/test_characterise.py drives ``latch_figures`` with a modelled
 latch: E0 3.6 mV above D0 with no skew reads a skew of 0.0 ps (the former centring on D0's offset
 reads -1.8 ps there), and a skew of 3 ps with no offsets reads 3.2 ps, within the 0.7 ps pitch
