@@ -7,7 +7,7 @@ and it gives you the recovered data and edge samples as two 128-bit words every 
 phase tracked by its own logic. The analog slice is npn13G2 CML at 2.5 V in IHP SG13G2, the
 1:8 stage (deser8) is kit flip-flops and the logic (kerla_logic) is synthesisable
 SystemVerilog at 1.2 V. The latch bank is drawn. The tables of bench figures below are from
-the CI run of commit a951e08, in which the benches that hold the bank (lane, blocks, latch_bank,
+the CI run of commit ae83ebc, in which the benches that hold the bank (lane, blocks, latch_bank,
 timing) simulated its extracted netlist and every other block its schematic with estimated
 wire loads. Model figures come from the model built from the netlists of the same run and
 corner. Every figure names its run.
@@ -145,7 +145,7 @@ eye, not a low error rate.
 
 .. lane: written by python3 -m kerla.results from a whole sign-off run; do not edit
 
-From the CI run of commit a951e08.
+From the CI run of commit ae83ebc.
 
 .. list-table::
    :header-rows: 1
@@ -166,15 +166,15 @@ From the CI run of commit a951e08.
      - 0
      - 0
    * - eye width at the samplers (UI)
-     - 0.9506
+     - 0.9507
      - 0.9318
      - 0.944
      - 0.9683
    * - eye height at the samplers (mV)
-     - 421.5
-     - 424.9
-     - 455.7
-     - 408.6
+     - 421.9
+     - 425
+     - 456.5
+     - 408.7
    * - eye width at the pins (UI)
      - 0.9525
      - 0.9378
@@ -182,39 +182,39 @@ From the CI run of commit a951e08.
      - 0.9599
    * - eye height at the pins (mV)
      - 577.5
-     - 503.8
+     - 503.7
      - 679.4
      - 599.8
    * - model eye width (UI)
-     - 0.9353
-     - 0.9223
-     - 0.9273
-     - 0.9507
+     - 0.9374
+     - 0.9216
+     - 0.9269
+     - 0.9505
    * - eye width error (%)
-     - 1.811
-     - 1.655
-     - 1.252
-     - 0.9586
+     - 1.585
+     - 1.723
+     - 1.285
+     - 0.9786
    * - pad mean (%)
      - 0.01452
-     - 0.01736
+     - 0.01715
      - 0.0129
      - 0.01081
    * - energy (pJ/bit)
-     - 9.758
+     - 9.759
      - 8.592
-     - 8.87
+     - 8.872
      - 10.95
    * - ck1g to data at deser8's pins (ps)
-     - 242.7
-     - 242.7
+     - 241.2
+     - 242.6
      - 244.3
      - 240
    * - transient CPU (s)
-     - 510.4
-     - 673.1
-     - 788
-     - 852.6
+     - 526.6
+     - 631.8
+     - 715.1
+     - 843
 
 .. end of lane
 
@@ -234,7 +234,7 @@ it steps backward at no code in any sample (the README's results table).
 
 .. pi: written by python3 -m kerla.results from a whole sign-off run; do not edit
 
-From the CI run of commit a951e08.
+From the CI run of commit ae83ebc.
 
 .. list-table::
    :header-rows: 1
@@ -270,9 +270,9 @@ From the CI run of commit a951e08.
      - 0
      - 0
    * - model curve difference (ps)
-     - 0.2968
+     - 0.2969
      - 0.8664
-     - 0.6656
+     - 0.6653
      - 0.1811
    * - worst Vce (V)
      - 1.239
@@ -306,7 +306,7 @@ whose bits last 500 ps.
 
 .. sampling: written by python3 -m kerla.results from a whole sign-off run; do not edit
 
-From the CI run of commit a951e08.
+From the CI run of commit ae83ebc.
 
 .. list-table::
    :header-rows: 1
@@ -318,9 +318,9 @@ From the CI run of commit a951e08.
      - ff_cold
    * - setup slack at the first demux latch (ps)
      - 34.5
-     - 40
      - 39.5
-     - 28.5
+     - 39
+     - 28
    * - hold slack at the first demux latch (ps)
      - 74
      - 68.5
@@ -542,7 +542,7 @@ mask open and falling edges enabled. Each figure is the worst of the four runs.
 
 .. loops: written by python3 -m kerla.results from a whole sign-off run; do not edit
 
-From the CI run of commit a951e08.
+From the CI run of commit ae83ebc.
 
 .. list-table::
    :header-rows: 1
@@ -554,77 +554,83 @@ From the CI run of commit a951e08.
      - ff_cold
      - 5 samples at tt
    * - phase offset, Kerla (UI)
-     - 0.07626
-     - 0.0634
-     - 0.0676
-     - 0.06554
-     - 0.07135 to 0.1736
+     - 0.06486
+     - 0.06328
+     - 0.05609
+     - 0.05451
+     - 0.04567 to 0.08968
    * - phase offset, plain loop (UI)
-     - 0.04855
-     - 0.03682
-     - 0.04498
-     - 0.03435
+     - 0.03773
+     - 0.03697
+     - 0.03385
+     - 0.02333
      -
    * - wander, Kerla (UI)
-     - 0.09576
-     - 0.1169
-     - 0.12
-     - 0.1037
-     - 0.1224 to 0.2075
+     - 0.09291
+     - 0.1132
+     - 0.1119
+     - 0.1028
+     - 0.1201 to 0.2081
    * - wander, plain loop (UI)
-     - 0.09203
-     - 0.1165
-     - 0.1104
-     - 0.1027
+     - 0.09083
+     - 0.1164
+     - 0.1102
+     - 0.102
      -
    * - margin at 1e-12, Kerla (UI)
-     - 0.6331
-     - 0.5944
-     - 0.5998
-     - 0.6471
-     - 0.5257 to 0.6074
+     - 0.6378
+     - 0.5978
+     - 0.6069
+     - 0.6478
+     - 0.5248 to 0.6083
    * - margin at 1e-12, plain loop (UI)
-     - 0.6369
-     - 0.5948
-     - 0.6094
-     - 0.6481
+     - 0.6398
+     - 0.5945
+     - 0.6087
+     - 0.6486
      -
    * - lock time from 64 codes (us)
      - 1.28
      - 1.28
-     - 1.024
-     - 1.024
-     - 1.28 to 1.792
+     - 1.28
+     - 1.28
+     - 1.28 to 3.072
    * - settled interpolator INL (ps)
      - 0.5205
      - 1.244
-     - 1.23
+     - 1.228
      - 1.204
-     - 2.037 to 4.988
+     - 2.035 to 4.996
    * - settled interpolator largest step (ps)
      - 2.323
      - 2.418
-     - 2.561
+     - 2.559
      - 2.334
-     - 2.29 to 2.623
+     - 2.295 to 2.63
    * - latch aperture (ps)
      - 34.15
-     - 44.21
-     - 35.24
+     - 44.2
+     - 35.84
      - 25.72
-     - 33.47 to 35.53
-   * - latch offset (mV)
+     - 33.35 to 35.78
+   * - D0 offset (mV)
      - 0.7742
      - 1.29
      - 1.032
      - 1.29
-     - -9.032 to -0.5161
+     - -7.742 to 7.484
+   * - E0 offset (mV)
+     - 1.032
+     - 1.032
+     - 1.032
+     - 1.29
+     - -5.419 to 7.226
    * - edge sampler skew (ps)
-     - -1.8
      - -1.1
-     - -1.4
      - -1.1
-     - -8.2 to 2.5
+     - -0.7
+     - -0.4
+     - -2.9 to 0.7
 
 .. end of loops
 
@@ -666,7 +672,7 @@ at ss_cold, below the pivot limit of ngspice's default solver.
 
 .. deser: written by python3 -m kerla.results from a whole sign-off run; do not edit
 
-From the CI run of commit a951e08.
+From the CI run of commit ae83ebc.
 
 .. list-table::
    :header-rows: 1

@@ -531,7 +531,8 @@ Findings of the review of the interpolator and the drawn latch bank
        above D0 with no skew reads 0.0 ps of skew (the former centring read -1.8 ps), and a 3 ps
        skew with no offsets reads 3.2 ps. In the blocks runs of commit e7a07f5 the five samples
        read phase offsets of 0.046 to 0.090 UI, so phase_offset_mismatch is met, and wanders of
-       0.120 to 0.208 UI, so phase_wander_mismatch stands on signoff/pending.
+       0.120 to 0.208 UI, so phase_wander_mismatch stands on signoff/pending. The CI run of
+       commit ae83ebc read the same figures.
    * - B2
      - The stock flow on kerla_logic gave -2.91 ns of setup slack at the slow corner on the 4 ns
        ck250, and one more register inside the loop costs about 0.005 UI of wander where ss_cold
@@ -566,8 +567,8 @@ Findings of the review of the interpolator and the drawn latch bank
        ramp and 55 ns of running clocks at ss_cold and in every mismatch sample, and prints the
        largest code-by-code difference from the regular start's curve.
      - Rows pi_ramp_start (ss_cold) and pi_ramp_start_mismatch (five samples), at most 0.1 ps.
-       Hand runs of that deck on the files of the CI run of commit a951e08 read 0.037 ps at
-       ss_cold and 0.017 to 0.085 ps in the five samples.
+       The CI run of commit ae83ebc read 0.063 ps at ss_cold and 0.020, 0.046, 0.071, 0.086 and
+       0.060 ps in the five samples.
    * - B4
      - CI of commit e68f3e6 took 107 minutes against the 120 minutes of a landing, which leaves
        no room for the flow.

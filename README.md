@@ -38,7 +38,7 @@ covers each in `doc/design_review.rst`.
 ## Results
 
 The table gives every row of the specification and every project row at each corner where it
-is judged, from the last whole sign-off run, the CI run of commit a951e08. In that run the
+is judged, from the last whole sign-off run, the CI run of commit ae83ebc. In that run the
 benches that hold the latch bank (lane, blocks, latch_bank, timing) simulated its extracted
 netlist, and every other block was a schematic netlist with estimated wire loads. The rows
 marked (model) come from kerla_logic on Verilator with its loop closed through the model of
@@ -47,34 +47,34 @@ status is open stands on `signoff/pending` with its best figure and the reason. 
 bench yourself, use `make bench BENCH=name CORNER=corner`.
 
 <!-- results: written by python3 -m kerla.results from a whole sign-off run; do not edit -->
-From the CI run of commit a951e08.
+From the CI run of commit ae83ebc.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | 5 samples at tt | Status |
 |---|---|---|---|---|---|---|---|
 | Channel insertion loss at 8 GHz, between 50 ohm ports, pads excluded | at least 7 dB | 7.078 |  |  |  |  | met |
 | Pad, ESD and termination capacitance at each receiver pad | at least 200 fF | 220.7 | 239.2 | 235.9 | 201.6 |  | met |
 | Eye width at the latch inputs, PRBS7, symmetric edges (transistors) | at least 0.5 UI |  | 0.9318 | 0.944 |  |  | met |
-| Eye height at the latch inputs, differential peak to peak (transistors) | at least 120 mV |  | 424.9 | 455.7 |  |  | met |
+| Eye height at the latch inputs, differential peak to peak (transistors) | at least 120 mV |  | 425 | 456.5 |  |  | met |
 | Largest phase step between adjacent interpolator codes, over all 64 (transistors) | at most 5 ps | 2.364 | 3.186 | 3.28 | 2.442 |  | met |
 | Interpolator codes whose phase steps backward, over all 64 (transistors) | at most 0 | 0 | 0 | 0 | 0 |  | met |
 | Interpolator codes that span one 125 ps clock period (transistors) | at least 64, at most 64 | 64 | 64 | 64 | 64 |  | met |
-| Largest step of the settled interpolator curve under mismatch, five fixed-seed samples (transistors) | at most 5 ps |  |  |  |  | 2.29 to 2.623 | met |
+| Largest step of the settled interpolator curve under mismatch, five fixed-seed samples (transistors) | at most 5 ps |  |  |  |  | 2.295 to 2.63 | met |
 | Codes whose settled interpolator phase steps backward under mismatch, five fixed-seed samples (transistors) | at most 0 |  |  |  |  | 0 | met |
-| Distance of the locked phase's mean from eye centre, 0.1 UI asymmetry, +-200 ppm (model) | at most 0.1 UI | 0.07626 | 0.0634 | 0.0676 | 0.06554 |  | met |
-| Peak-to-peak wander of the locked phase over 10^6 bits, 0.1 UI asymmetry, +-200 ppm (model) | at most 0.125 UI | 0.09576 | 0.1169 | 0.12 | 0.1037 |  | met |
-| Distance of the locked phase's mean from eye centre under latch and interpolator mismatch, five fixed-seed samples (model) | at most 0.1 UI |  |  |  |  | 0.07135 to 0.1736 | open |
-| Peak-to-peak wander of the locked phase over 10^6 bits under latch and interpolator mismatch, five fixed-seed samples (model) | at most 0.125 UI |  |  |  |  | 0.1224 to 0.2075 | open |
+| Distance of the locked phase's mean from eye centre, 0.1 UI asymmetry, +-200 ppm (model) | at most 0.1 UI | 0.06486 | 0.06328 | 0.05609 | 0.05451 |  | met |
+| Peak-to-peak wander of the locked phase over 10^6 bits, 0.1 UI asymmetry, +-200 ppm (model) | at most 0.125 UI | 0.09291 | 0.1132 | 0.1119 | 0.1028 |  | met |
+| Distance of the locked phase's mean from eye centre under latch and interpolator mismatch, five fixed-seed samples (model) | at most 0.1 UI |  |  |  |  | 0.04567 to 0.08968 | met |
+| Peak-to-peak wander of the locked phase over 10^6 bits under latch and interpolator mismatch, five fixed-seed samples (model) | at most 0.125 UI |  |  |  |  | 0.1201 to 0.2081 | open |
 | Bits over which the wander is taken (model) | at least 1e+06 bit | 1e+06 | 1e+06 | 1e+06 | 1e+06 |  | met |
-| Bathtub opening at an estimated 1e-12 less phase wander, 0.015 UI rms RJ, +-200 ppm (model) | at least 0.1 UI |  | 0.5944 | 0.5998 |  |  | met |
-| Timing margin with latch and interpolator mismatch, five fixed-seed samples (model) | at least 0.1 UI |  |  |  |  | 0.5257 to 0.6074 | met |
-| Stretch: timing margin of 0.2 UI (model) | at least 0.2 UI |  | 0.5944 | 0.5998 |  |  | stretch met |
-| Phase lock time after the frequency check, worst over all 64 start codes (model) | at most 8 us | 1.28 | 1.28 | 1.024 | 1.024 |  | met |
-| Stretch: phase lock within 2 us (model) | at most 2 us | 1.28 | 1.28 | 1.024 | 1.024 |  | stretch met |
-| Energy from pad to the 2 Gb/s CMOS outputs, clock buffers included (transistors) | at most 12 pJ/bit | 9.758 |  |  |  |  | met |
+| Bathtub opening at an estimated 1e-12 less phase wander, 0.015 UI rms RJ, +-200 ppm (model) | at least 0.1 UI |  | 0.5978 | 0.6069 |  |  | met |
+| Timing margin with latch and interpolator mismatch, five fixed-seed samples (model) | at least 0.1 UI |  |  |  |  | 0.5248 to 0.6083 | met |
+| Stretch: timing margin of 0.2 UI (model) | at least 0.2 UI |  | 0.5978 | 0.6069 |  |  | stretch met |
+| Phase lock time after the frequency check, worst over all 64 start codes (model) | at most 8 us | 1.28 | 1.28 | 1.28 | 1.28 |  | met |
+| Stretch: phase lock within 2 us (model) | at most 2 us | 1.28 | 1.28 | 1.28 | 1.28 |  | stretch met |
+| Energy from pad to the 2 Gb/s CMOS outputs, clock buffers included (transistors) | at most 12 pJ/bit | 9.759 |  |  |  |  | met |
 | Bit errors of PRBS7 through pads, channel and the transistor lane, typical corner | at most 0 | 0 |  |  |  |  | met |
 | Bit errors of PRBS7 through pads, channel and the transistor lane, every corner | at most 0 | 0 | 0 | 0 | 0 |  | met |
 | Bits compared with those sent in each lane run | at least 254 bit | 266 | 266 | 266 | 266 |  | met |
-| Model against transistors on eye width at the latch inputs | at most 20 % | 1.811 | 1.655 | 1.252 | 0.9586 |  | met |
+| Model against transistors on eye width at the latch inputs | at most 20 % | 1.585 | 1.723 | 1.285 | 0.9786 |  | met |
 | Bit errors through the shift-and-load 1:8 stage from 2 Gb/s to 250 MHz (transistors) | at most 0 | 0 | 0 | 0 | 0 |  | met |
 | Bits compared in each run of the 1:8 stage | at least 256 bit | 256 | 256 | 256 | 256 |  | met |
 | Failed cases of the logic's self-checking bench | at most 0 | 0 |  |  |  |  | met |
@@ -97,10 +97,10 @@ From the CI run of commit a951e08.
 | Worst voltage between two terminals of an sg13_lv device in pi | at most 1.6 V | 1.404 | 1.317 | 1.232 | 1.492 |  | met |
 | Worst drain-source voltage of an sg13_lv device in pi | at most 1.5 V | 1.403 | 1.317 | 1.232 | 1.483 |  | met |
 | Lowest tail node voltage in pi | at least 0.3 V | 0.4408 | 0.3527 | 0.316 | 0.5281 |  | met |
-| Worst npn13G2 collector-emitter voltage in latch_bank | at most 1.6 V | 1.264 | 1.246 | 1.366 | 1.286 |  | met |
-| Worst voltage between two terminals of an sg13_lv device in latch_bank | at most 1.6 V | 1.479 | 1.427 | 1.268 | 1.562 |  | met |
+| Worst npn13G2 collector-emitter voltage in latch_bank | at most 1.6 V | 1.233 | 1.213 | 1.336 | 1.26 |  | met |
+| Worst voltage between two terminals of an sg13_lv device in latch_bank | at most 1.6 V | 1.478 | 1.427 | 1.268 | 1.562 |  | met |
 | Worst drain-source voltage of an sg13_lv device in latch_bank | at most 1.5 V | 1.395 | 1.286 | 1.183 | 1.497 |  | met |
-| Lowest tail node voltage in latch_bank | at least 0.3 V | 0.5978 | 0.482 | 0.3291 | 0.7089 |  | met |
+| Lowest tail node voltage in latch_bank | at least 0.3 V | 0.5976 | 0.482 | 0.3288 | 0.7087 |  | met |
 | Worst npn13G2 collector-emitter voltage in clkdiv | at most 1.6 V | 1.329 | 1.312 | 1.458 | 1.346 |  | met |
 | Worst voltage between two terminals of an sg13_lv device in clkdiv | at most 1.6 V | 1.498 | 1.413 | 1.325 | 1.567 |  | met |
 | Worst drain-source voltage of an sg13_lv device in clkdiv | at most 1.5 V | 1.388 | 1.291 | 1.173 | 1.475 |  | met |
@@ -122,21 +122,23 @@ From the CI run of commit a951e08.
 | Worst bias output error over a 0.6 to 1.3 V pin voltage | at most 5 % | 0.3021 | 1.235 | 0.5522 | 0.6374 |  | met |
 | Largest change of a CKD half-period while the code crosses a quadrant boundary, 100 ps line skew | at most 3.95 ps | 2.78 | 3.164 | 3.869 | 2.775 |  | met |
 | Missing or extra ck4 edges of clkdiv on CKD while the code crosses the four quadrant boundaries, 100 ps line skew | at most 0 | 0 | 0 | 0 | 0 |  | met |
-| Largest difference at one code between the model's interpolator curve and the static curve, mean offset removed | at most 0.5 ps | 0.2968 | 0.8664 | 0.6656 | 0.1811 |  | open |
-| Peak-to-peak deviation of the settled interpolator curve from uniform steps, lane's load | at most 1.2 ps | 0.5205 | 1.244 | 1.23 | 1.204 |  | open |
-| Peak-to-peak deviation of the settled interpolator curve from uniform steps under mismatch, five fixed-seed samples | at most 1.2 ps |  |  |  |  | 2.037 to 4.988 | open |
-| Largest step of the settled interpolator curve, lane's load | at most 2.7 ps | 2.323 | 2.418 | 2.561 | 2.334 |  | met |
-| Largest step of the settled interpolator curve under mismatch, five fixed-seed samples | at most 2.7 ps |  |  |  |  | 2.29 to 2.623 | met |
+| Largest difference at one code between the model's interpolator curve and the static curve, mean offset removed | at most 0.5 ps | 0.2969 | 0.8664 | 0.6653 | 0.1811 |  | open |
+| Peak-to-peak deviation of the settled interpolator curve from uniform steps, lane's load | at most 1.2 ps | 0.5205 | 1.244 | 1.228 | 1.204 |  | open |
+| Peak-to-peak deviation of the settled interpolator curve from uniform steps under mismatch, five fixed-seed samples | at most 1.2 ps |  |  |  |  | 2.035 to 4.996 | open |
+| Largest step of the settled interpolator curve, lane's load | at most 2.7 ps | 2.323 | 2.418 | 2.559 | 2.334 |  | met |
+| Largest step of the settled interpolator curve under mismatch, five fixed-seed samples | at most 2.7 ps |  |  |  |  | 2.295 to 2.63 | met |
+| Largest code-by-code difference of the settled interpolator curve started from a supply ramp against the regular start, common shift removed | at most 0.1 ps |  |  | 0.06333 |  |  | met |
+| Largest code-by-code difference of the settled interpolator curve started from a supply ramp against the regular start under mismatch, five fixed-seed samples | at most 0.1 ps |  |  |  |  | 0.02023 to 0.08616 | met |
 | Committed characterisation of the corner that is stale, missing or differs from the blocks run's | at most 0 | 0 | 0 | 0 | 0 |  | met |
 | Worst setup slack of the sixteen streams at deser8's first rank, less the kit Liberty's setup | at least 25 ps | 168.2 | 111.1 | 101.9 | 196.1 |  | met |
 | Worst hold slack of the sixteen streams at deser8's first rank, less the kit Liberty's hold | at least 25 ps | 151.3 | 128.4 | 127.2 | 166.3 |  | met |
 | Difference between the deser bench's ck1g-to-data delay at deser8's pins and the lane's, which it sets | at most 10 ps | 0.5 | 0.9 | 0.4 | 1.2 |  | met |
-| Worst setup slack of the four streams at the first demux latch | at least 25 ps | 34.5 | 40 | 39.5 | 28.5 |  | met |
+| Worst setup slack of the four streams at the first demux latch | at least 25 ps | 34.5 | 39.5 | 39 | 28 |  | met |
 | Worst hold slack of the four streams at the first demux latch | at least 25 ps | 74 | 68.5 | 69 | 80 |  | met |
 | Shortest pulse on the sixteen demultiplexer outputs, whose bits last 500 ps | at least 450 ps | 499.1 | 499 | 498.9 | 499.9 |  | met |
-| Mean differential pad voltage over the compared bits, as a share of the 400 mV swing | at most 2 % | 0.01452 | 0.01736 | 0.0129 | 0.01081 |  | met |
+| Mean differential pad voltage over the compared bits, as a share of the 400 mV swing | at most 2 % | 0.01452 | 0.01715 | 0.0129 | 0.01081 |  | met |
 | Largest phase step between adjacent interpolator codes at tt, the interpolator fault's row (transistors) | at most 5 ps | 2.364 |  |  |  |  | met |
-| Distance of the locked phase's mean from eye centre, both samplers measured again at tt (model) | at most 0.1 UI | 0.07599 |  |  |  |  | met |
+| Distance of the locked phase's mean from eye centre, both samplers measured again at tt (model) | at most 0.1 UI | 0.06451 |  |  |  |  | met |
 <!-- end of results -->
 
 `python3 -m kerla.results build/signoff/kerla --run "..."` rewrites this table, the supply table
@@ -148,20 +150,20 @@ The lane bench measures the current of each supply group in the whole lane at tt
 plan's line for each block.
 
 <!-- supplies: written by python3 -m kerla.results from a whole sign-off run; do not edit -->
-From the CI run of commit a951e08.
+From the CI run of commit ae83ebc.
 
 | Supply | Measured (mA) | Budget (mA) |
 |---|---|---|
 | term | 0.207 | 0.20 |
 | ctle | 2.780 | 3.50 |
 | limamp | 4.092 | 4.50 |
-| pi | 10.471 | 10.60 |
-| latch_bank | 17.326 | 18.00 |
-| clkdiv | 6.773 | 5.00 |
-| demux4 | 16.403 | 16.00 |
-| cml2cmos | 2.318 | 2.55 |
+| pi | 10.475 | 10.60 |
+| latch_bank | 17.329 | 18.00 |
+| clkdiv | 6.774 | 5.00 |
+| demux4 | 16.402 | 16.00 |
+| cml2cmos | 2.319 | 2.55 |
 | bias | 0.601 | 0.80 |
-| vdd | 3.080 | 5.00 |
+| vdd | 3.078 | 5.00 |
 <!-- end of supplies -->
 
 clkdiv and demux4 run over their lines, because both clock followers of clkdiv drive the
@@ -179,7 +181,7 @@ the CI run of commit f9a69b6) stays under the plan's 61.2 mA.
 
 The lane bench writes the eye plot in its run folder at tt, and the logic bench draws the
 training plot from its case restart_then_track_+200ppm (`plot_training` in
-`kerla/logicbench.py`). Both here come from the CI run of commit a951e08. The training plot
+`kerla/logicbench.py`). Both here come from the CI run of commit ae83ebc. The training plot
 shows the sampling phase against the eye centre, unwrapped, from reset through signal detect,
 the frequency check, the first lock, a restart's walk and lock, and tracking, with the
 sequencer's states shaded. `make plots` runs both benches and copies the plots here.
@@ -201,36 +203,36 @@ time and grows with the runs that share the machine, so deck benches of earlier 
 high. The rows whose bench is named after a fault are that fault's reruns in a copy of the project.
 `make cpu-table RUN=build/signoff/kerla` prints the same table for any sign-off run folder.
 Rows that begin with latch_bank.toml come from the latch bank's own configuration.
-The whole .ci/run of commit a951e08 on a clean clone with an empty HOME took 49 minutes
-(2,964 s) on an eight-core machine, tests included, with eight sign-off runs at once. The flow
-bench started 26 minutes in and took 2,706 CPU-s on four threads.
+The whole .ci/run of commit ae83ebc on a clean clone with an empty HOME took 57 minutes
+(3,438 s) on an eight-core machine, tests included, with eight sign-off runs at once. The flow
+bench started 31 minutes in and took 2,999 CPU-s on four threads.
 
 <!-- cpu: written by python3 -m kerla.results from a whole sign-off run; do not edit -->
-From the CI run of commit a951e08.
+From the CI run of commit ae83ebc.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold | tt_sample_1 | tt_sample_2 | tt_sample_3 | tt_sample_4 | tt_sample_5 | Total |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| bias | 0 | 0 | 0 | 1 |  |  |  |  |  | 2 |
-| blocks | 706 | 676 | 898 | 831 | 955 | 704 | 753 | 618 | 729 | 6869 |
+| bias | 1 | 0 | 0 | 1 |  |  |  |  |  | 2 |
+| blocks | 729 | 694 | 1684 | 794 | 1384 | 1305 | 1216 | 1278 | 1282 | 10367 |
 | channel | 0 |  |  |  |  |  |  |  |  | 0 |
-| clkdiv | 91 | 128 | 93 | 145 |  |  |  |  |  | 458 |
-| cml2cmos | 15 | 16 | 18 | 16 |  |  |  |  |  | 66 |
-| ctle | 16 | 17 | 17 | 17 |  |  |  |  |  | 67 |
-| demux4 | 24 | 27 | 21 | 22 |  |  |  |  |  | 94 |
-| deser | 188 | 268 | 178 | 222 |  |  |  |  |  | 857 |
-| flow | 2706 |  |  |  |  |  |  |  |  | 2706 |
-| lane | 550 | 724 | 838 | 890 |  |  |  |  |  | 3002 |
-| latch_bank | 96 | 87 | 114 | 77 |  |  |  |  |  | 374 |
-| limamp | 2 | 4 | 2 | 3 |  |  |  |  |  | 12 |
-| logic | 767 |  |  |  |  |  |  |  |  | 767 |
-| pi | 327 | 318 | 408 | 422 |  |  |  |  |  | 1476 |
-| skew | 289 |  |  |  |  |  |  |  |  | 289 |
+| clkdiv | 86 | 128 | 90 | 140 |  |  |  |  |  | 444 |
+| cml2cmos | 16 | 16 | 17 | 18 |  |  |  |  |  | 67 |
+| ctle | 17 | 19 | 17 | 16 |  |  |  |  |  | 70 |
+| demux4 | 26 | 32 | 26 | 24 |  |  |  |  |  | 107 |
+| deser | 186 | 295 | 181 | 224 |  |  |  |  |  | 887 |
+| flow | 2999 |  |  |  |  |  |  |  |  | 2999 |
+| lane | 563 | 677 | 758 | 882 |  |  |  |  |  | 2880 |
+| latch_bank | 108 | 73 | 82 | 78 |  |  |  |  |  | 341 |
+| limamp | 3 | 3 | 3 | 3 |  |  |  |  |  | 12 |
+| logic | 738 |  |  |  |  |  |  |  |  | 738 |
+| pi | 287 | 263 | 325 | 357 |  |  |  |  |  | 1232 |
+| skew | 378 |  |  |  |  |  |  |  |  | 378 |
 | termination | 0 | 0 | 0 | 0 |  |  |  |  |  | 1 |
-| timing | 163 | 164 | 151 | 221 |  |  |  |  |  | 699 |
-| pi_cell_width: pi | 256 |  |  |  |  |  |  |  |  | 256 |
-| retimers_on_edge_clock: skew | 291 |  |  |  |  |  |  |  |  | 291 |
-| latch_bank.toml: latch_bank | 117 | 106 | 156 | 110 |  |  |  |  |  | 489 |
-| Total | 6606 | 2536 | 2896 | 2977 | 955 | 704 | 753 | 618 | 729 | 18774 |
+| timing | 180 | 183 | 198 | 212 |  |  |  |  |  | 773 |
+| pi_cell_width: pi | 270 |  |  |  |  |  |  |  |  | 270 |
+| retimers_on_edge_clock: skew | 331 |  |  |  |  |  |  |  |  | 331 |
+| latch_bank.toml: latch_bank | 121 | 78 | 94 | 87 |  |  |  |  |  | 379 |
+| Total | 7040 | 2460 | 3476 | 2835 | 1384 | 1305 | 1216 | 1278 | 1282 | 22276 |
 <!-- end of cpu -->
 
 ## Running it
