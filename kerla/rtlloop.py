@@ -208,7 +208,7 @@ def sampler_library():
     pointer = ctypes.c_void_p
     library.decide.restype = ctypes.c_int
     library.decide.argtypes = [ctypes.c_int] + [pointer] * 7 + [ctypes.c_int64] + [ctypes.c_int] * 3 \
-        + [pointer, pointer, ctypes.c_int64, ctypes.c_double, ctypes.c_double, ctypes.c_double, pointer, pointer, pointer]
+        + [pointer, pointer, ctypes.c_int64] + [ctypes.c_double] * 3 + [pointer] * 3
     return library
 
 
